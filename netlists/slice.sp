@@ -1,0 +1,62 @@
+.subckt slice ck ckb ckq ck2 ck4 ibias_comparator ibias_dqs
++ wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7
++ pu_code0 pu_code1 pu_code2 pu_code3 pd_code0 pd_code1 pd_code2 pd_code3
++ dq_mode0 dq_mode1 dqs_mode0 dqs_mode1 half_enable
++ cal_enable cal_swap cal_edge cal_arm cal_early cal_decision cal_valid
++ vref_rise0 vref_rise1 vref_rise2 vref_rise3 vref_rise4 vref_rise5 vref_fall0 vref_fall1 vref_fall2 vref_fall3 vref_fall4 vref_fall5
++ vref_dqs0 vref_dqs1 vref_dqs2 vref_dqs3 vref_dqs4 vref_dqs5 dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5
++ dqs_gate fifo_reset read_word read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7
++ dq dqs vdd vss
+
+* WRITE PATH
+Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck dq_data vdd vss serializer8
+Xdq_driver dq_data dq_mode0 dq_mode1 half_enable pu_code0 pu_code1 pu_code2 pu_code3 pd_code0 pd_code1 pd_code2 pd_code3 dq vdd vss driver
+Cw_dq_data dq_data vss 5f $ serializer to predrivers, about 30 um
+
+* WRITE DQS
+* d0 low and d1 high, so the pad rises 250 ps after ck, in the middle of each DQ bit.
+Xdqs_serializer vss vdd ckq dqs_data vdd vss latch_mux
+Xdqs_driver dqs_data dqs_mode0 dqs_mode1 half_enable pu_code0 pu_code1 pu_code2 pu_code3 pd_code0 pd_code1 pd_code2 pd_code3 dqs vdd vss driver
+Cw_dqs_data dqs_data vss 5f $ as dq_data
+
+* CALIBRATION STROBE
+* The replica copies the launch path (last latch_mux, a weight-8 predriver and its leg) on ckq.
+Xreplica_mux edge_b cal_edge ckq replica_q vdd vss latch_mux
+Xreplica_predriver replica_q vdd vss vdd vdd vss vss replica_pg replica_ng vdd vss predriver weight=8
+Xreplica_leg replica_pg replica_ng replica_pad vdd vss driver_leg weight=8
+Creplica_pad replica_pad vss 20f $ dummy pad, no channel
+Cw_replica_q replica_q vss 5f $ as dq_data
+Cw_replica_pg replica_pg vss 3f $ predriver to leg, about 20 um
+Cw_replica_ng replica_ng vss 3f $ as replica_pg
+Xoneshot replica_q replica_pg replica_ng cal_edge cal_arm cal_early edge_b strobe vdd vss oneshot
+Cw_strobe strobe vss 5f $ oneshot to comparator, about 30 um
+
+* PLATEAU COMPARATOR
+Xvref_half vhalf vdd vss vref_half
+Xcomparator dq vhalf cal_swap cal_enable strobe cal_arm ibias_comparator cal_decision cal_valid vdd vss comparator
+Cw_vhalf vhalf vss 5f $ reference route, about 30 um
+
+* READ REFERENCES
+Xladder t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vdd vss vref_ladder
+Xselect_rise t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vref_rise0 vref_rise1 vref_rise2 vref_rise3 vref_rise4 vref_rise5 vref_r vdd vss vref_select
+Xselect_fall t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vref_fall0 vref_fall1 vref_fall2 vref_fall3 vref_fall4 vref_fall5 vref_f vdd vss vref_select
+Xselect_dqs t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vref_dqs0 vref_dqs1 vref_dqs2 vref_dqs3 vref_dqs4 vref_dqs5 vref_d vdd vss vref_select
+Cw_vref_r vref_r vss 5f $ select to slicer, about 30 um
+Cw_vref_f vref_f vss 5f $ as vref_r
+Cw_vref_d vref_d vss 5f $ as vref_r
+
+* READ DQS PATH
+Xdqs_receiver dqs vref_d dqs_gate ibias_dqs dqs_rx vdd vss dqs_receiver
+Xdqs_delay dqs_rx dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5 clk_rise clk_fall vdd vss dqs_delay
+Cw_dqs_rx dqs_rx vss 5f $ receiver to delay line, about 30 um
+Cw_clk_rise clk_rise vss 10f $ delay line to slicer and FIFO, about 60 um
+Cw_clk_fall clk_fall vss 10f $ as clk_rise
+
+* READ SLICERS AND FIFO
+Xslicer_rise dq vref_r clk_rise q_rise qb_rise vdd vss slicer
+Xslicer_fall dq vref_f clk_fall q_fall qb_fall vdd vss slicer
+Cw_dq_read dq vss 10f $ pad to slicers and comparator, about 60 um
+Cw_q_rise q_rise vss 5f $ slicer to FIFO, about 30 um
+Cw_q_fall q_fall vss 5f $ as q_rise
+Xfifo q_rise q_fall clk_rise dqs_gate fifo_reset ck4 read_word read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 vdd vss read_fifo
+.ends slice
