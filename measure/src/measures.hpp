@@ -1,0 +1,43 @@
+#pragma once
+
+#include "sequence.hpp"
+#include "wave.hpp"
+
+#include <string>
+#include <vector>
+
+double loss_db(const WaveTable& table, const std::string& source, const std::string& output, double frequency);
+
+struct ImpedanceResult {
+    double edge_time = 0;
+    double step = 0;
+    std::vector<double> ohms;  // one per delay
+};
+
+ImpedanceResult step_impedance(const WaveTable& table, const std::string& source, const std::string& node,
+                               double resistance, const std::vector<double>& delays);
+
+// Slicing against a fixed threshold, or against another vector when reference is set
+struct Slicer {
+    std::string signal;
+    std::string reference;
+    double threshold = 0;
+};
+
+std::vector<double> clock_sample_times(const WaveTable& table, const std::string& clock, double threshold,
+                                       Direction edges, double delay, double from);
+std::vector<double> uniform_sample_times(const WaveTable& table, double first_sample, double ui, double from);
+std::vector<int> slice(const WaveTable& table, const Slicer& slicer, const std::vector<double>& times);
+
+struct EyeResult {
+    double height = 0;     // volts
+    double width_ui = 0;
+    double centre_ui = 0;  // from the start of the bit
+    Alignment alignment;
+};
+
+EyeResult measure_eye(const WaveTable& table, const std::string& signal, double threshold, double ui,
+                      double bit_start, long count, const std::vector<int>& expected, double step);
+
+double supply_energy(const WaveTable& table, const std::string& voltage, const std::string& current,
+                     double from, double to);
