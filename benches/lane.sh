@@ -34,7 +34,7 @@ cd "$run"
 
 # Behavioural stand-ins replace the named leaves while the lane is being closed (SUCAL_STANDINS=a,b).
 # No figure of a signoff run is made with them: signoff runs leave the variable unset.
-cells=$run/cells.spice
+cells=$run/lane_cells.spice
 cp "$netlist" "$cells"
 standins=${SUCAL_STANDINS:-}
 if [ -n "$standins" ]; then
@@ -52,8 +52,13 @@ fi
 # Clocks rise together at 1 ns. Words change 200 ps after a ck4 edge, and the tree sends the
 # first bit of a word 3.5 ns after that edge, in a ck-low half, so bit 1 starts on a rising ck.
 ui=500e-12
-first_edge=1e-9
 word_delay=200e-12
+
+# Read training codes, fixed for now: Vref taps at the middle of the terminated swing,
+# and the DQS delay that puts the slicer clocks near the DQ bit centres at tt.
+read_vref=${SUCAL_READ_VREF:-32}
+read_vref_dqs=${SUCAL_READ_VREF_DQS:-32}
+read_delay=${SUCAL_READ_DELAY:-16}
 
 # Sources through a real impedance: clocks 50 ohm, static inputs and data 100 ohm.
 clock_lines() {
@@ -112,6 +117,7 @@ $1
 .include $cells
 .include $root/netlists/serializer8.sp
 .include $root/netlists/driver.sp
+.include $root/netlists/calibration.sp
 .include $root/netlists/slice.sp
 .include $root/channel/channel.sp
 Vdd vdd 0 {vdd}
@@ -142,8 +148,9 @@ spice() {  # deck log
 
 # CALIBRATION
 # One comparison a run. The line is held at the opposite rail by the other side's default
-# code, the test word launches the edge on a rising ck, and cal_arm rises 300 ps before it.
-test_word_edge=13e-9
+# code, the test word launches the edge on a rising ck, and cal_arm rises 100 ps before it,
+# after the replica edge of the previous ckq cycle (up to 430 ps after ckq at slow).
+test_word_edge=9e-9
 edge_time=$(awk -v t="$test_word_edge" 'BEGIN { printf "%.4g", t + 4e-9 }')
 word_start=$(awk -v t="$test_word_edge" 'BEGIN { printf "%.6g", t + 1.8e-10 }')
 word_end=$(awk -v t="$test_word_edge" 'BEGIN { printf "%.6g", t + 2.2e-10 }')
@@ -152,11 +159,17 @@ default_code=8
 compare() {  # side swap code early -> prints the decision, leaves the run's log
   local side=$1 swap=$2 code=$3 early=$4
   local name=cal_${side}_s${swap}_c${code}_e${early}
-  local hold test edge pu pd
+  local hold test edge pu pd bit
   if [ "$side" = pullup ]; then hold=0; test=254; edge=1; pu=$code; pd=$default_code
   else hold=255; test=1; edge=0; pu=$default_code; pd=$code; fi
   {
-    deck_head "Calibration comparison, $side, swap $swap, code $code"
+    echo "Calibration comparison, $side, swap $swap, code $code"
+    echo ".include $header"
+    echo ".include $cells"
+    for level in serializer8 driver calibration; do echo ".include $root/netlists/$level.sp"; done
+    echo ".include $root/channel/channel.sp"
+    echo "Vdd vdd 0 {vdd}"
+    echo "Vdd_bench vdd_bench 0 {vdd}"
     clock_lines
     for ((bit = 0; bit < 8; bit++)); do
       local before=$(( (hold >> bit) & 1 )) after=$(( (test >> bit) & 1 ))
@@ -166,17 +179,23 @@ compare() {  # side swap code early -> prints the decision, leaves the run's log
     bits_of pu_code 4 "$pu"
     bits_of pd_code 4 "$pd"
     static_line dq_mode0 "{vdd}"; static_line dq_mode1 0
-    static_line dqs_mode0 0; static_line dqs_mode1 0
     static_line half_enable 0
     static_line cal_enable "{vdd}"
     static_line cal_swap "{$swap*vdd}"
     static_line cal_edge "{$edge*vdd}"
     static_line cal_early "{$early*vdd}"
-    awk -v t="$edge_time" 'BEGIN { printf "Vcal_arm cal_arm_s 0 pwl(0 0 %.6g 0 %.6g {vdd})\nRcal_arm cal_arm_s cal_arm 100\n", t - 3.2e-10, t - 2.8e-10 }'
-    bits_of vref_rise 6 32; bits_of vref_fall 6 32; bits_of vref_dqs 6 32; bits_of dqs_delay 6 0
-    static_line dqs_gate 0; static_line fifo_reset "{vdd}"; static_line read_word 0
-    slice_instance
-    channel_lines
+    awk -v t="$edge_time" 'BEGIN { printf "Vcal_arm cal_arm_s 0 pwl(0 0 %.6g 0 %.6g {vdd})\nRcal_arm cal_arm_s cal_arm 100\n", t - 1.2e-10, t - 0.8e-10 }'
+    echo "Ibias_comparator vdd_bench ibias_comparator 50u"
+    echo "Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck dq_data vdd 0 serializer8"
+    echo "Xdriver dq_data dq_mode0 dq_mode1 half_enable pu_code0 pu_code1 pu_code2 pu_code3 pd_code0 pd_code1 pd_code2 pd_code3 dq vdd 0 driver"
+    echo "Cw_dq_data dq_data 0 5f"
+    echo "Xcalibration ckq dq cal_enable cal_swap cal_edge cal_arm cal_early ibias_comparator cal_decision cal_valid vdd 0 calibration"
+    # The read side is left out of the calibration runs. Its load on the pad (route and two
+    # slicer inputs) stands as a capacitor.
+    echo "Cread_side dq 0 15f"
+    echo "Ccal_decision cal_decision 0 5f"
+    echo "Ccal_valid cal_valid 0 5f"
+    if [ "$channel" = long ]; then echo "Xdq_channel dq $dram_pins 0 chan_long"; else echo "Xdq_channel dq $dram_pins 0 chan_short"; fi
     awk -v t="$edge_time" -v side="$side" 'BEGIN {
       level = (side == "pullup") ? "vdd/4" : "3*vdd/4"
       direction = (side == "pullup") ? "rise" : "fall"
@@ -184,7 +203,7 @@ compare() {  # side swap code early -> prints the decision, leaves the run's log
       print ".control"
       print "run"
       printf "meas tran t_pad when v(dq)=%s %s=1 from=%.6g\n", level, direction, t - 2e-10
-      printf "meas tran t_strobe when v(xslice.strobe)=vdd/2 rise=1 from=%.6g\n", t - 2e-10
+      printf "meas tran t_strobe when v(xcalibration.strobe)=vdd/2 rise=1 from=%.6g\n", t - 2e-10
       printf "meas tran t_valid when v(cal_valid)=vdd/2 rise=1 from=%.6g\n", t - 2e-10
       printf "meas tran hold_level find v(dq) at=%.6g\n", t - 1e-10
       printf "meas tran decision_level find v(cal_decision) at=%.6g\n", t + 2.1e-9
@@ -192,7 +211,7 @@ compare() {  # side swap code early -> prints the decision, leaves the run's log
       print "let strobe_delay = t_strobe - t_pad"
       print "let decision_time = t_valid - t_pad"
       print "meas tran plateau find v(dq) at=t_strobe"
-      print "echo \"strobe_delay_ps = $&strobe_delay\""
+      print "echo \"strobe_delay_s = $&strobe_delay\""
       print "echo \"decision_time_s = $&decision_time\""
       print "echo \"plateau_v = $&plateau\""
       print "echo \"hold_v = $&hold_level\""
@@ -219,12 +238,18 @@ stronger() {  # side swap decision -> 1 when the trial code is stronger than the
 }
 
 search() {  # side swap -> the code, or 'fail' when the bracket does not hold
-  local side=$1 swap=$2 code=0 bit trial decision
-  decision=$(compare "$side" "$swap" 0 0) || return 1
-  [ "$(stronger "$side" "$swap" "$decision")" = 0 ] || { echo fail; return 0; }
-  decision=$(compare "$side" "$swap" 15 0) || return 1
-  [ "$(stronger "$side" "$swap" "$decision")" = 1 ] || { echo fail; return 0; }
-  for bit in 3 2 1 0; do
+  local side=$1 swap=$2 code=0 bit trial decision low high first
+  # The bracket and the first step do not depend on each other, so they run together.
+  ( compare "$side" "$swap" 0 0 > "bracket_${side}_${swap}_low.txt" ) &
+  low=$!
+  ( compare "$side" "$swap" 15 0 > "bracket_${side}_${swap}_high.txt" ) &
+  high=$!
+  first=$(compare "$side" "$swap" 8 0) || return 1
+  wait $low && wait $high || return 1
+  [ "$(stronger "$side" "$swap" "$(cat "bracket_${side}_${swap}_low.txt")")" = 0 ] || { echo fail; return 0; }
+  [ "$(stronger "$side" "$swap" "$(cat "bracket_${side}_${swap}_high.txt")")" = 1 ] || { echo fail; return 0; }
+  [ "$(stronger "$side" "$swap" "$first")" = 1 ] || code=8
+  for bit in 2 1 0; do
     trial=$(( code | (1 << bit) ))
     decision=$(compare "$side" "$swap" "$trial" 0) || return 1
     [ "$(stronger "$side" "$swap" "$decision")" = 1 ] || code=$trial
@@ -252,13 +277,16 @@ for side in pullup pulldown; do
   eval "${side}_code=$(( (first + second + 1) / 2 ))"
 done
 
-# Plateau check: the final code and the next again, on the early strobe.
+# Plateau check. In each input order the early strobe must still find the code below that
+# order's threshold weaker and the code one step above it stronger. Codes next to the
+# threshold are not used, because a healthy line moves by a fraction of a code in 100 ps.
 for side in pullup pulldown; do
-  code=${side}_code; code=${!code}
-  next=$(( code < 15 ? code + 1 : 15 ))
-  for trial in "$code" "$next"; do
-    for early in 0 1; do
-      ( compare "$side" 0 "$trial" "$early" > "plateau_${side}_${trial}_$early.txt" ) &
+  for swap in 0 1; do
+    found=$(cat "search_${side}_$swap.txt")
+    [ "$found" = fail ] && continue
+    for trial in $(( found - 1 )) $(( found + 2 )); do
+      (( trial >= 0 && trial <= 15 )) || continue
+      ( compare "$side" "$swap" "$trial" 1 > "plateau_${side}_${swap}_$trial.txt" ) &
     done
   done
 done
@@ -267,10 +295,14 @@ for job in $(jobs -p); do wait "$job" || failed=1; done
 [ "$failed" = 0 ] || { echo "a plateau comparison failed" >&2; exit 1; }
 plateau_status=0
 for side in pullup pulldown; do
-  code=${side}_code; code=${!code}
-  next=$(( code < 15 ? code + 1 : 15 ))
-  for trial in "$code" "$next"; do
-    cmp -s "plateau_${side}_${trial}_0.txt" "plateau_${side}_${trial}_1.txt" || plateau_status=1
+  for swap in 0 1; do
+    found=$(cat "search_${side}_$swap.txt")
+    [ "$found" = fail ] && continue
+    for trial in $(( found - 1 )) $(( found + 2 )); do
+      (( trial >= 0 && trial <= 15 )) || continue
+      want=$(( trial > found ? 1 : 0 ))
+      [ "$(stronger "$side" "$swap" "$(cat "plateau_${side}_${swap}_$trial.txt")")" = "$want" ] || plateau_status=1
+    done
   done
 done
 echo "calibration_failed = $status"
@@ -278,11 +310,12 @@ echo "no_plateau = $plateau_status"
 echo "pu_code = $pullup_code"
 echo "pd_code = $pulldown_code"
 
-# Strobe delay and plateau of the final comparisons
+# Strobe delay and plateau of the comparison at each side's own result in the first order
 for side in pullup pulldown; do
-  code=${side}_code; code=${!code}
+  code=$(cat "search_${side}_0.txt")
+  [ "$code" = fail ] && continue
   log=cal_${side}_s0_c${code}_e0.log
-  echo "${side}_strobe_delay_ps = $(awk -v d="$(figure strobe_delay_ps "$log")" 'BEGIN { printf "%.1f", d * 1e12 }')"
+  echo "${side}_strobe_delay_ps = $(awk -v d="$(figure strobe_delay_s "$log")" 'BEGIN { printf "%.1f", d * 1e12 }')"
   echo "${side}_plateau_v = $(figure plateau_v "$log")"
   echo "${side}_hold_v = $(figure hold_v "$log")"
 done
@@ -330,7 +363,7 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
   for ((bit = 0; bit < 8; bit++)); do
     "$measure" pwl --bits "$(printf '0%.0s' $(seq $((8 * settle_words))))$("$measure" prbs7 --count $((8 * prbs_words)))" \
       --stride 8 --offset "$bit" --ui 4e-9 --t0 "$(awk -v d="$word_delay" 'BEGIN { printf "%.6g", 1e-9 + d }')" --edge 40e-12 \
-      --low 0 --high "$vdd" --name "wr_data$bit" --node "wr_data$bit" --rsource 100
+      --low 0 --high "$vdd" --name "Vwr_data$bit" --node "wr_data$bit" --rsource 100
   done
   bits_of pu_code 4 "$pullup_code"
   bits_of pd_code 4 "$pulldown_code"
@@ -353,3 +386,83 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
   echo ".endc"
   echo ".end"
 } > write.sp
+
+# READ
+# The last DRAM drives a burst of 128 bits of PRBS7 with DQS edge-aligned, after an
+# eight-cycle low preamble and before an eight-cycle low postamble; outside them both
+# lines are released to the termination. dqs_gate opens and closes on ck4 inside them.
+burst_start=17.8e-9
+gate_open=13.2e-9
+gate_close=85.2e-9
+first_read=25e-9
+read_end=101e-9
+dram_edge=150e-12
+{
+  deck_head "Lane read, $channel channel"
+  clock_lines
+  bits_of wr_data 8 0
+  bits_of pu_code 4 "$pullup_code"
+  bits_of pd_code 4 "$pulldown_code"
+  static_line dq_mode0 0; static_line dq_mode1 "{vdd}"
+  static_line dqs_mode0 0; static_line dqs_mode1 "{vdd}"
+  static_line half_enable "{vdd}"
+  static_line cal_enable 0; static_line cal_swap 0; static_line cal_edge "{vdd}"; static_line cal_early 0; static_line cal_arm 0
+  bits_of vref_rise 6 "$read_vref"; bits_of vref_fall 6 "$read_vref"; bits_of vref_dqs 6 "$read_vref_dqs"
+  bits_of dqs_delay 6 "$read_delay"
+  echo "Vdqs_gate dqs_gate_s 0 pwl(0 0 $gate_open 0 $(awk -v t=$gate_open 'BEGIN { print t + 4e-11 }') {vdd} $gate_close {vdd} $(awk -v t=$gate_close 'BEGIN { print t + 4e-11 }') 0)"
+  echo "Rdqs_gate dqs_gate_s dqs_gate 100"
+  echo "Vfifo_reset fifo_reset_s 0 pwl(0 {vdd} 5n {vdd} 5.04n 0)"
+  echo "Rfifo_reset fifo_reset_s fifo_reset 100"
+  # read_word changes half a ck4 cycle before each read edge
+  "$measure" pwl --bits "$(printf '01%.0s' $(seq 12))" --ui 4e-9 \
+    --t0 "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 2e-9 }')" --edge 40e-12 --low 0 --high "$vdd" \
+    --name Vread_word --node read_word --rsource 100 --idle low
+  slice_instance
+  channel_lines
+  # DRAM drivers, released outside the burst
+  "$measure" pwl --bits "$(printf '0%.0s' $(seq 16))$("$measure" prbs7 --count 128)$(printf '0%.0s' $(seq 16))" \
+    --ui "$ui" --t0 "$(awk -v t=$burst_start 'BEGIN { printf "%.6g", t - 8e-9 }')" --edge "$dram_edge" \
+    --low 0 --high "$vdd" --name Vdram_dq --node dram_dq_src --idle low
+  "$measure" pwl --bits "$(printf '0%.0s' $(seq 16))$(printf '10%.0s' $(seq 64))$(printf '0%.0s' $(seq 16))" \
+    --ui "$ui" --t0 "$(awk -v t=$burst_start 'BEGIN { printf "%.6g", t - 8e-9 }')" --edge "$dram_edge" \
+    --low 0 --high "$vdd" --name Vdram_dqs --node dram_dqs_src --idle low
+  awk -v a=$burst_start 'BEGIN {
+    on = a - 8.3e-9; off = a + 72.3e-9
+    printf "Vdram_enable dram_enable 0 pwl(0 0 %.6g 0 %.6g 1 %.6g 1 %.6g 0)\n", on, on + 5e-11, off, off + 5e-11 }'
+  echo "Xdram_dq dram_dq_pin dram_dq_src dram_driver"
+  echo "Sdram_dq dram_dq_pin dq_dram$last dram_enable 0 dram_switch"
+  echo "Xdram_dqs dram_dqs_pin dram_dqs_src dram_driver"
+  echo "Sdram_dqs dram_dqs_pin dqs_dram$last dram_enable 0 dram_switch"
+  echo ".model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9"
+  echo ".tran 2p $read_end 0 10p"
+  echo ".control"
+  echo "run"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "wrdata read.dat v(ck4) $(for bit in 0 1 2 3 4 5 6 7; do printf 'v(read_data%s) ' $bit; done) v(dq) v(dqs) v(xslice.clk_rise) v(xslice.vref_r)"
+  echo ".endc"
+  echo ".end"
+} > read.sp
+
+spice write.sp write.log &
+write_job=$!
+spice read.sp read.log &
+read_job=$!
+wait $write_job || { echo "write run failed" >&2; exit 1; }
+wait $read_job || { echo "read run failed" >&2; exit 1; }
+
+# FIGURES
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+dqs_edge=$(figure dqs_edge_s write.log)
+"$measure" bits write.dat --signal "v(dq_dram$last)" --threshold "$half" --clock "v(dqs_dram$last)" \
+  --clock-threshold "$half" --edges both --expect prbs7 --count 127 --from "$first_bit" --prefix write
+"$measure" eye write.dat --signal "v(dq_dram$last)" --threshold "$half" --ui "$ui" \
+  --t0 "$(awk -v t="$dqs_edge" 'BEGIN { printf "%.6g", t - 2.5e-10 }')" --count 127 --expect prbs7
+"$measure" energy write.dat --v "v(vdd)" --i "i(vdd)" --from "$first_bit" \
+  --to "$(awk -v t="$first_bit" 'BEGIN { printf "%.6g", t + 127 * 5e-10 }')" --bits 127
+"$measure" bits read.dat --signal "$(echo v\(read_data{0..7}\) | tr ' ' ,)" --threshold "$half" \
+  --clock "v(ck4)" --clock-threshold "$half" --edges rise --delay 1e-9 \
+  --from "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 4.5e-9 }')" --expect prbs7 --count 127 --prefix read
+echo "read_vref_code = $read_vref"
+echo "read_vref_dqs_code = $read_vref_dqs"
+echo "read_delay_code = $read_delay"

@@ -19,22 +19,9 @@ Xdqs_serializer vss vdd ckq dqs_data vdd vss latch_mux
 Xdqs_driver dqs_data dqs_mode0 dqs_mode1 half_enable pu_code0 pu_code1 pu_code2 pu_code3 pd_code0 pd_code1 pd_code2 pd_code3 dqs vdd vss driver
 Cw_dqs_data dqs_data vss 5f $ as dq_data
 
-* CALIBRATION STROBE
-* The replica copies the launch path (last latch_mux, a weight-8 predriver and its leg) on ckq.
-Xreplica_mux edge_b cal_edge ckq replica_q vdd vss latch_mux
-Xreplica_predriver replica_q vdd vss vdd vdd vss vss replica_pg replica_ng vdd vss predriver weight=8
-Xreplica_leg replica_pg replica_ng replica_pad vdd vss driver_leg weight=8
-Creplica_pad replica_pad vss 20f $ dummy pad, no channel
-Cw_replica_q replica_q vss 5f $ as dq_data
-Cw_replica_pg replica_pg vss 3f $ predriver to leg, about 20 um
-Cw_replica_ng replica_ng vss 3f $ as replica_pg
-Xoneshot replica_q replica_pg replica_ng cal_edge cal_arm cal_early edge_b strobe vdd vss oneshot
-Cw_strobe strobe vss 5f $ oneshot to comparator, about 30 um
-
-* PLATEAU COMPARATOR
-Xvref_half vhalf vdd vss vref_half
-Xcomparator dq vhalf cal_swap cal_enable strobe cal_arm ibias_comparator cal_decision cal_valid vdd vss comparator
-Cw_vhalf vhalf vss 5f $ reference route, about 30 um
+* CALIBRATION
+Xcalibration ckq dq cal_enable cal_swap cal_edge cal_arm cal_early ibias_comparator
++ cal_decision cal_valid vdd vss calibration
 
 * READ REFERENCES
 Xladder t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vdd vss vref_ladder
