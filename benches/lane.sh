@@ -110,14 +110,20 @@ slice_instance() {
   echo "Ccal_valid cal_valid 0 5f"
 }
 
+# The operating point's first direct Newton pass fails on the read path and leaves gmin
+# stepping a poor start; going straight to gmin stepping takes a fifth of the time.
+op_option=".option noopiter"
+
 deck_head() {  # title
   cat <<EOF
 $1
+$op_option
 .include $header
 .include $cells
 .include $root/netlists/serializer8.sp
 .include $root/netlists/driver.sp
 .include $root/netlists/calibration.sp
+.include $root/netlists/read_path.sp
 .include $root/netlists/slice.sp
 .include $root/channel/channel.sp
 Vdd vdd 0 {vdd}
@@ -164,6 +170,7 @@ compare() {  # side swap code early -> prints the decision, leaves the run's log
   else hold=255; test=1; edge=0; pu=$default_code; pd=$code; fi
   {
     echo "Calibration comparison, $side, swap $swap, code $code"
+    echo "$op_option"
     echo ".include $header"
     echo ".include $cells"
     for level in serializer8 driver calibration; do echo ".include $root/netlists/$level.sp"; done
@@ -325,6 +332,7 @@ done
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 {
   echo "Driver impedance at the calibrated codes"
+  echo "$op_option"
   echo ".include $header"
   echo ".include $cells"
   echo ".include $root/netlists/driver.sp"
@@ -351,7 +359,40 @@ spice impedance.sp impedance.log
 echo "pu_ohm = $(figure pu_ohm impedance.log)"
 echo "pd_ohm = $(figure pd_ohm impedance.log)"
 
+# WHOLE SLICE
+# One operating point of the slice netlist, with the inputs of a write, shows that the
+# levels above connect every leaf. The write and read runs below hold their own paths.
+{
+  deck_head "Slice operating point"
+  for clock in ck ckb ckq ck2 ck4; do static_line "$clock" 0; done
+  bits_of wr_data 8 0
+  bits_of pu_code 4 "$pullup_code"
+  bits_of pd_code 4 "$pulldown_code"
+  static_line dq_mode0 "{vdd}"; static_line dq_mode1 0
+  static_line dqs_mode0 "{vdd}"; static_line dqs_mode1 0
+  static_line half_enable "{vdd}"
+  static_line cal_enable 0; static_line cal_swap 0; static_line cal_edge "{vdd}"; static_line cal_early 0; static_line cal_arm 0
+  bits_of vref_rise 6 "$read_vref"; bits_of vref_fall 6 "$read_vref"; bits_of vref_dqs 6 "$read_vref_dqs"
+  bits_of dqs_delay 6 "$read_delay"
+  static_line dqs_gate 0; static_line fifo_reset "{vdd}"; static_line read_word 0
+  slice_instance
+  channel_lines
+  echo ".control"
+  echo "op"
+  echo 'let slice_supply = -i(vdd)'
+  echo 'echo "slice_supply_a = $&slice_supply"'
+  echo ".endc"
+  echo ".end"
+} > slice.sp
+spice slice.sp slice.log
+echo "slice_static_ua = $(awk -v i="$(figure slice_supply_a slice.log)" 'BEGIN { printf "%.1f", i * 1e6 }')"
+
 # WRITE
+# The write deck holds the write path. The read path and the comparator load the pads as
+# capacitors: the comparator's input with enable low (27 fF), two slicer inputs and the route
+# on dq (15 fF), the DQS receiver's input and its route on dqs (15 fF).
+codes="pu_code0 pu_code1 pu_code2 pu_code3 pd_code0 pd_code1 pd_code2 pd_code3"
+idle_loads=$'Cidle_dq dq 0 42f\nCidle_dqs dqs 0 15f'
 # Two words of zeros settle the line, then seventeen words of PRBS7, bit 0 of the stream first.
 prbs_words=17
 settle_words=2
@@ -367,13 +408,14 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
   done
   bits_of pu_code 4 "$pullup_code"
   bits_of pd_code 4 "$pulldown_code"
-  static_line dq_mode0 "{vdd}"; static_line dq_mode1 0
-  static_line dqs_mode0 "{vdd}"; static_line dqs_mode1 0
-  static_line half_enable "{vdd}"
-  static_line cal_enable 0; static_line cal_swap 0; static_line cal_edge "{vdd}"; static_line cal_early 0; static_line cal_arm 0
-  bits_of vref_rise 6 32; bits_of vref_fall 6 32; bits_of vref_dqs 6 32; bits_of dqs_delay 6 0
-  static_line dqs_gate 0; static_line fifo_reset "{vdd}"; static_line read_word 0
-  slice_instance
+  static_line drive "{vdd}"; static_line term 0; static_line half_enable "{vdd}"
+  echo "Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck dq_data vdd 0 serializer8"
+  echo "Xdq_driver dq_data drive term half_enable $codes dq vdd 0 driver"
+  echo "Cw_dq_data dq_data 0 5f"
+  echo "Xdqs_serializer 0 vdd ckq dqs_data vdd 0 latch_mux"
+  echo "Xdqs_driver dqs_data drive term half_enable $codes dqs vdd 0 driver"
+  echo "Cw_dqs_data dqs_data 0 5f"
+  echo "$idle_loads"
   channel_lines
   echo ".tran 2p $write_end 0 10p"
   echo ".control"
@@ -388,6 +430,8 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
 } > write.sp
 
 # READ
+# The read deck holds the read path and both drivers, which terminate the pads. The
+# comparator's idle input stays as a capacitor on dq.
 # The last DRAM drives a burst of 128 bits of PRBS7 with DQS edge-aligned, after an
 # eight-cycle low preamble and before an eight-cycle low postamble; outside them both
 # lines are released to the termination. dqs_gate opens and closes on ck4 inside them.
@@ -395,18 +439,14 @@ burst_start=17.8e-9
 gate_open=13.2e-9
 gate_close=85.2e-9
 first_read=25e-9
-read_end=101e-9
+read_end=92e-9
 dram_edge=150e-12
 {
   deck_head "Lane read, $channel channel"
   clock_lines
-  bits_of wr_data 8 0
   bits_of pu_code 4 "$pullup_code"
   bits_of pd_code 4 "$pulldown_code"
-  static_line dq_mode0 0; static_line dq_mode1 "{vdd}"
-  static_line dqs_mode0 0; static_line dqs_mode1 "{vdd}"
-  static_line half_enable "{vdd}"
-  static_line cal_enable 0; static_line cal_swap 0; static_line cal_edge "{vdd}"; static_line cal_early 0; static_line cal_arm 0
+  static_line drive 0; static_line term "{vdd}"; static_line half_enable "{vdd}"; static_line data 0
   bits_of vref_rise 6 "$read_vref"; bits_of vref_fall 6 "$read_vref"; bits_of vref_dqs 6 "$read_vref_dqs"
   bits_of dqs_delay 6 "$read_delay"
   echo "Vdqs_gate dqs_gate_s 0 pwl(0 0 $gate_open 0 $(awk -v t=$gate_open 'BEGIN { print t + 4e-11 }') {vdd} $gate_close {vdd} $(awk -v t=$gate_close 'BEGIN { print t + 4e-11 }') 0)"
@@ -417,7 +457,12 @@ dram_edge=150e-12
   "$measure" pwl --bits "$(printf '01%.0s' $(seq 12))" --ui 4e-9 \
     --t0 "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 2e-9 }')" --edge 40e-12 --low 0 --high "$vdd" \
     --name Vread_word --node read_word --rsource 100 --idle low
-  slice_instance
+  echo "Xdq_driver data drive term half_enable $codes dq vdd 0 driver"
+  echo "Xdqs_driver data drive term half_enable $codes dqs vdd 0 driver"
+  echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word $(echo read_data{0..7}) vdd 0 read_path"
+  echo "Ibias_dqs vdd_bench ibias_dqs 100u"
+  for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
+  echo "Ccomparator_idle dq 0 27f"
   channel_lines
   # DRAM drivers, released outside the burst
   "$measure" pwl --bits "$(printf '0%.0s' $(seq 16))$("$measure" prbs7 --count 128)$(printf '0%.0s' $(seq 16))" \
@@ -439,7 +484,7 @@ dram_edge=150e-12
   echo "run"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
-  echo "wrdata read.dat v(ck4) $(for bit in 0 1 2 3 4 5 6 7; do printf 'v(read_data%s) ' $bit; done) v(dq) v(dqs) v(xslice.clk_rise) v(xslice.vref_r)"
+  echo "wrdata read.dat v(ck4) $(for bit in 0 1 2 3 4 5 6 7; do printf 'v(read_data%s) ' $bit; done) v(dq) v(dqs) v(xread_path.clk_rise) v(xread_path.vref_r)"
   echo ".endc"
   echo ".end"
 } > read.sp

@@ -1,0 +1,313 @@
+Design notes
+============
+
+Each entry is a design failure met while building the slice, with its cause
+and the fix. Figures are from the block decks in ``benches/blocks`` or from the
+lane bench, on the schematic.
+
+Lane
+----
+
+- The first lane runs instantiated the whole slice in every deck. A 19 ns
+  calibration comparison took over 6 CPU minutes and the read run about 18 CPU
+  seconds per simulated ns. The calibration decks now hold only the launch
+  path (serializer8, driver), the calibration blocks and the DQ channel, with
+  the read side's pad load as a 15 fF capacitor. The write deck holds the
+  write path and the read deck the read path with both drivers terminating.
+  A comparison now takes about 90 CPU seconds.
+- Most of the read deck's first minutes went into its operating point: the
+  direct Newton pass failed, then dynamic and true gmin stepping failed, and
+  source stepping took about 3,400 iterations. ``.option noopiter`` goes
+  straight to gmin stepping, which then converges in about 600 iterations
+  (36 s against 180 s). Nodesets on the ladder taps and ``rshunt`` did not help.
+- cal_arm first rose 300 ps before the test edge. At the slow corner the
+  replica edge of the previous ckq cycle arrives up to 430 ps after that ckq
+  edge, which is 320 ps before the test edge, so the strobe could fire one
+  cycle early. cal_arm now rises 100 ps before the test edge.
+- The plateau check first compared the final code and the next with the early
+  strobe. On the healthy long line at tt the final code sits next to the
+  threshold, and the early strobe flipped it. The check now uses, in each input
+  order, the code below that order's threshold and the code one step above it.
+  The pull-down side still flags no plateau at tt, because the early strobe
+  comes about 90 ps after the pad edge (an advance of about 140 ps instead of
+  about 100 ps), while the falling pad is still moving. Not fixed yet: the
+  oneshot's early tap must come later.
+- The kit's resistor model prints a warning that ``V(i1,c)`` exceeds vmax for
+  every rppd body above the substrate. The model sets no usable vmax, so the
+  warning carries no information. The lane logs are large for this reason.
+
+Channels
+--------
+
+* Dielectric poles placed at and above 1 GHz could not carry the required
+  conductance. At 75% of 3.5 dB in 5 cm the short trace needs about 0.27 mS/mm
+  at 1 GHz (a loss tangent near 0.3), and a causal R-C branch adds at least
+  2G/omega of low-frequency capacitance, so the outer capacitor came out
+  negative. We spread the poles from 0.2 to 5 GHz and the generator now refuses
+  a fit with a negative outer L or C.
+* Removing the dielectric R-C branches to show the loss split gave only 61.5%
+  dielectric share on the short trace. The branches hold about 57% of the 1 GHz
+  capacitance, so without them the trace is a 66 ohm line in 45 ohm
+  terminations and the mismatch adds loss. We measure the split instead with
+  each branch replaced by its 1 GHz capacitance (lossless dielectric, 75.0%)
+  and with lossless conductors (73.1% short, 74.3% long).
+* With the design impedance set to the nominal value, the pad impedance at
+  250 ps came out about 43 ohm (short) and 48.5 ohm (long), because the
+  dielectric relaxation keeps lowering the impedance after the edge. We set the
+  1 GHz design impedance to 46.96 and 51.72 ohm, which puts the 250 ps figures
+  at 45.0 and 50.0 ohm.
+* A single dielectric pole at 0.5 GHz let the plateau droop by about 2.1 ohm
+  between 200 and 300 ps (frequency-domain model of the ladder). Three poles at
+  0.2, 1 and 5 GHz with 25% of the loss in the skin sections cut this to about
+  1.7 ohm.
+* The dispersive dielectric lets the fast part of the edge travel at about
+  4 ps/mm, so the reflection of the first load on the long channel starts to
+  show at the pad about 350 ps after the edge, earlier than the 440 ps given by
+  the 6 ps/mm delay at 1 GHz. It is half way down at about 400 ps. A strobe
+  later than about 330 ps would see it.
+* In a .control foreach loop, ``meas tran ... at={115+$delay}p`` is not
+  evaluated and the measure fails as out of interval. The chan_target deck
+  spells each measure out.
+
+Write path
+----------
+
+- A single-finger MOS of 100 um or more (ng=1, no m) switched far slower in the kit
+  model than the same width split into fingers: an inverter into a leg PMOS gate gave a
+  47 ps edge with one 112 um finger and 17.6 ps with m=8 fingers of 14 um, at the same
+  total widths. The first predriver sizing therefore looked weight dependent (pg rise
+  31 ps at weight 0.5, 64 ps at weight 8) although every width scaled with weight.
+  Fix: every device wider than 4 um in latch_mux, predriver and driver_leg is split into
+  ng=1 fingers of at most 4 um with m.
+- pg and ng are both inversions of d in drive mode, so the predriver data path needs an
+  odd number of inverting stages; a two-stage path is not possible. The first three-stage
+  version (NAND-NAND-INV for pg, NOR-NOR-INV for ng) turned the leg NMOS on about 30 ps
+  before the PMOS was off at weight 8 and had unequal turn-on delays. Fix: one shared
+  input inverter, then OAI21 (pg) and AOI21 (ng) gates skewed so that each half turns off
+  15 to 25 ps before the other half turns on, then the gate buffers.
+- latch_mux with the clocked-inverter mux driving an internal node and an output
+  inverter gave 135 to 145 ps clock-to-out into 40 fF at tt. The stacked mux into the
+  large output inverter was the slow step. Fix: the mux drives q directly, fed by small
+  data buffers, with its clock devices next to q; 86 to 98 ps into the real driver input
+  at tt.
+- A mux clock pair made of two inverters (ckt) and one inverter (ckb) made the q edge
+  time depend on the data direction by one inverter delay. Fix: ckt through an always-on
+  transmission gate and ckb through one inverter, trimmed until they cross together.
+- ngspice control language: vectors made by let belong to the current plot and are lost
+  after the next op, so a code sweep with one op per point found no loop variables.
+  Fix: loop state is created in the const plot first and updated as const.NAME.
+- ngspice control language: a `meas` inside .control prints `name = value`, which would
+  mix with the figures. Fix: every meas is redirected to /dev/null. The "Doing analysis
+  at TEMP = ..." line is printed by ngspice itself and cannot be switched off.
+- ngspice control language: `let got = vs > vh` is read as `let got = vs` with its output
+  redirected to a file named vh, so the bit check flagged all 128 bits as wrong although
+  the sampled pad levels were right. Fix: comparisons in the decks use gt, lt, ge, le.
+- The first write bench ran 16 minutes for 69 ns with a 2 ps step bound. A 5 ps maximum
+  step (the solver still shortens it on edges) brought it to about 7 minutes.
+
+Calibration comparator, oneshot and vref_half
+---------------------------------------------
+
+- The swap gates are at a 0.6 V common mode, so both devices sit near threshold. A first cut with 1u/2u
+  gates and a single-stage preamp still had the preamp input lagging the pad by several millivolts and
+  the preamp output on the wrong side 250 ps after the edge. The fix was three changes. The nmos in the
+  gate went to L = 0.2u, which gives 31 uA/um at VGS 0.6 V against 20 uA/um at 0.13u. The gates and
+  the pairs use four fingers to halve the drain junctions. The preamp was split into two stages of gain
+  about 2.3 each.
+- A falling test edge was the slowest case. With a small pmos in the swap gate the preamp input stayed
+  near vdd, the first-stage tail rose to 0.45 V and the pair starved for about 200 ps. The pmos was widened
+  to 14u. This is still the case with the least margin (4.8 mV of 21 mV at the strobe, slow corner).
+- An nmos-only swap gate meant to clamp the high side made the falling case worse. Subthreshold
+  conduction lets the preamp input creep up to vdd before the edge, and the pull-down at VGS 0.6 V is slow.
+  It was dropped. A resistor tail for a faster common-mode recovery was also worse, because its current
+  is far too high before the edge. It was dropped as well.
+- The StrongARM first drove the NAND SR latch directly. With +12 mV at its input it sat near mid-rail for
+  about 150 ps, the latch resolved first and its kick decided the StrongARM the wrong way. Small
+  inverters now sit between the StrongARM and NOR latches. The StrongARM latch devices went from 1u to
+  2u and the tail from 2u to 3u.
+- A strobe through a transmission-gate select and a NOR took 115 ps from rep_pg, which put the strobe
+  345 ps after the pad edge. A single OAI stage with its static pmos at the output side was no better,
+  because the inner node discharged through the on device. The static device now sits at vdd. For a
+  falling edge rep_ng is passed straight to strobe through a transmission gate. The strobe now comes
+  265 to 295 ps after the pad edge, and about 275 ps at tt. That is 25 ps above the target, because the
+  oneshot needs about 50 ps from rep_pg against 25 ps from leg gate to pad.
+- At the slow corner the arm chain (select, NAND latch, enable NAND, NOR, inverter) opened the rep_ng
+  pass gate only after rep_ng had started to rise, so the strobe was late and did not reach the rail. The
+  chain was cut to three gates after trig_b and widened. The ng_b inverter got a 2u pull-up.
+- With arm 500 ps before the launching ck edge, the replica edge of the previous ckq cycle (330 ps after
+  ckq at tt, 430 ps at the slow corner) arrived after arm and fired the strobe one cycle early. The bench
+  now raises arm 200 ps before the launching ck edge. arm has to rise later than the previous ckq
+  rising edge plus the replica delay and earlier than the next ckq rising edge.
+- The bench first took the plateau source from vref itself. That closed a positive loop through the swap
+  gates (a pad below ground turns the off gates on), and the operating point put vref at -0.86 V. The
+  plateau now follows an unloaded vref_half copy.
+- In ngspice a parameter named sgn collides with the sgn() function ("Misplaced operator"). It was
+  renamed polarity.
+- meas prints its own "name = value" lines. The deck takes crossing times from vector arithmetic instead,
+  by counting the time a signal spends below its threshold within a window. The strobe window must end
+  before the strobe pulse falls, or the count runs on.
+
+Vref ladder and select
+----------------------
+
+* The first vref_select was a six-level binary tree of 2u/4u transmission gates
+  on a 96 uA ladder. It settled from code 0 to 63 in 82 ns at tt, too close to
+  the 100 ns budget. Six switches in series near mid range (about 2 kohm each)
+  and the other two selects recovering through the same high resistance kept
+  the ladder sagging for tens of ns. Fix: a two-level select (8 groups of 8
+  taps, each level steered by a 3-to-8 predecoder) with 3u/8u switches, and a
+  ladder of 57 ohm units (167 uA). Settling became 41 ns at tt and 49 ns at slow.
+* In ngspice control blocks, ``let x = (a > b)`` fails with "ambiguous output
+  redirect" because ``>`` is taken as a redirection. Use ``gt`` and ``lt``.
+* ``meas`` inside a control block prints its own ``name = value`` line, which
+  collides with the figure lines of a deck. The block deck takes the settled
+  tap voltage as a vector mean over a window instead.
+* At slow (125 C) the taps sit up to 0.28 mV high with three selects attached,
+  against 0.4 uV for the bare ladder, so the cause is leakage of the 192
+  tap switches into the taps (not split further). It is well inside 3 mV.
+* A code jump on one select disturbs the other two by tens of mV (0 to 63:
+  up to 47 mV at tt and 55 mV at fast), because its 1 pF is charged from the
+  shared ladder. A one-code step at the worst boundary (31 to 32, where all
+  eight group nodes jump by seven taps) still moves them by 3.5 mV at tt.
+  The other outputs are back within 1 mV 47 ns (tt), 57 ns (slow) and 39 ns
+  (fast) after the 0 to 63 jump. Not fixed. Codes should be changed while the
+  other outputs are not in use, or with about 100 ns left for them to recover.
+
+DQS receiver and delay line
+---------------------------
+
+* dqs_receiver, first cut (nmos pair from ibias, pmos mirror load, inverter): duty-cycle
+  distortion was -114 ps at tt. The amplifier output swung from 0.04 V to 1.20 V, far from
+  symmetric about the inverter trip point, and the mirror turned off slowly on the falling
+  edge. Resistive clamps and a wider inverter pmos could trim it to zero at tt only.
+* dqs_receiver, fixed-tail variants (resistive preamplifier, mirror or mirror-OTA second
+  stage): once trimmed at tt the distortion moved to +75 ps at slow and -74 ps at fast. With
+  vref fixed, the tail node follows whichever gate is higher, collapses to about 0.08 V while
+  the pad is low and slews back slowly when the pad falls, so the two edges see different
+  transconductance. Feeding the same stage a complementary vref gave 0 ps, which confirmed
+  the cause.
+* dqs_receiver, tail with a large decoupling capacitor (pseudo-differential pair): the pad
+  device carries several times more current at 0.87 V than at 0.6 V, so the push and pull
+  slopes at the output differ and the distortion was -150 to -380 ps.
+* dqs_receiver fix: complementary self-biased amplifier (nmos and pmos pairs on pad and vref,
+  pad half drives the output, vref half drives both tail gates). Widths were swept at tt,
+  slow and fast together. Distortion is now within 10 ps at all three corners. ibias is no
+  longer needed by the amplifier and only sees a diode load.
+* dqs_receiver: the full-size amplifier (3u/8u pairs) loaded the pad with 28 fF at the trip
+  point because of the Miller effect on the pad half. Quarter-size pairs give 4 to 9 fF with
+  the same distortion.
+* dqs_delay, first cut (units as pairs of 3.2 fF cmim capacitors on adjacent nodes through
+  transmission gates, 128 capacitors): 26 ps a step and 1.1 ns at code 0 at tt, and 75 s a
+  code in ngspice. A unit costs about 4 ps per fF with a 1u/2u inverter once the slower edge
+  into the next stage is counted, twice the load-only figure of inverter_delay_tt.txt. Fix:
+  one capacitor per unit (63 units and one spare), balanced over odd and even nodes.
+* dqs_delay with nmos-only switches: the transient operating point failed (timestep too
+  small) whenever a unit was off, because its capacitor plate floated. Fix: a 0.3u nmos
+  grounds every unselected plate.
+* dqs_delay with nmos-only switches: an nmos passes the rising node edge only up to about
+  VDD - VT, and the rise-fall skew reached 25 ps at slow. Fix: transmission gates.
+* dqs_delay: the outb error against out grew with the code, because the slow edge at the last
+  loaded node reached the splitter (inverter in one branch, pass gate in the other). Fix: two
+  unloaded inverters before the splitter, and the pass gate trimmed to 0.8u/1.6u.
+* Benches: ngspice prints every meas result as a line with "=", and the operating point
+  table at each transient. Redirect meas to /dev/null and set .option noinit so that only the
+  figures carry "=".
+* dqs_delay: the first full sweep at slow gave a largest step of 25.9 ps (limit 25 ps) at the
+  carries 39 to 40 and 55 to 56. A unit on n16 is worth less than one inside the chain,
+  because the stage after n16 carries no switched load and so adds little delay for a slower
+  input edge, and c2 had its fourth unit there. Fix: the spare unit moved to n16 and the c2
+  unit to n12, which brought these steps from 25.9 ps to 21.6 ps at slow.
+* dqs_delay bench: 64 codes at 2 ps maximum step took about 40 minutes a corner on the
+  shared machine. A 5 ps maximum step moves every delay by about 0.3 ps and every step by
+  under 0.1 ps, and runs 2.5 times faster, so the bench uses it.
+
+Slicer and read FIFO
+--------------------
+
+- The first slicer hung the NAND set/reset latch directly on the StrongARM outputs. The NAND whose output
+  swings during a decision couples back through its Miller capacitance, and this gave more than 10 mV of
+  hysteresis (toggling +-10 mV stuck at the previous decision, while static +-5 mV decided correctly).
+  Identical inverters now buffer both outputs, so the load is the same at every evaluation, and the latch is a
+  cross-coupled inverter pair with nmos set and reset pull-downs.
+- With 1 um precharge devices the StrongARM outputs still differed by about 5 mV after 500 ps of precharge, and
+  that residue acted as memory of the last decision. Two pmos equalizers (outp to outn, p to n), on during
+  precharge, removed it.
+- Kickback differs between the pad (50 ohm with 200 fF) and the reference tap (1 kohm with 2 pF), so it is not
+  common mode. Without training it shifts the slicer threshold by about +5 mV at 0.6 V and by about +10 mV at
+  0.85 V, and the untrained bench makes wrong decisions at 0.85 V. A clock-coupled compensation capacitor on
+  the inputs did not help and was dropped. Vref training has to absorb this offset.
+- The nmos input pair does not evaluate within the 500 ps clock-high phase at 0.35 V and 0.45 V common mode
+  (input pair below threshold). It works from 0.5 V up. A pmos pair would fail at the top end in the same way.
+- Sizing sweeps of the StrongARM (input 8 to 20 um, latch and output stages) left the 10 mV resolution time
+  near 250 ps at tt and 345 ps at slow. The latch regenerates around a balance point near VDD/2 with about
+  0.15 V of overdrive (time constant near 35 ps). A double-tail latch was tried and was slower (about 330 ps
+  at tt).
+- In an ngspice control block, ``>`` in a ``let`` line is an output redirection and silently wrote files named
+  ``0.6``. Comparisons use ``gt`` and ``lt``.
+- The ``meas ... failed!`` message of ngspice contains ``=`` signs. The slicer deck counts samples on a 1 ps
+  linearized grid instead of using ``meas``.
+- The first FIFO capture scheme closed the fall-bit latches at the next DQS rising edge. The postamble has no
+  rising edge after the last falling edge, so the last fall bit would never be held. Both bits of a DQS cycle
+  are now written while clk is low and held at the next rising edge, or by the gate closing after the burst.
+- The FIFO bench first read word 0 on an odd ck4 edge, where read_word selects word 1 (21 wrong bits). The
+  first read edge index must be even.
+
+Measurement program
+-------------------
+
+* An eye folded over one UI cut off part of an eye whose crossings do not sit
+  on the fold boundary. With a fold of one UI, the test eye (slow rise, fast
+  fall, odd boundaries 40 ps late) measured 0.84 UI instead of 0.92 UI, and
+  0.64 UI when t0 was given 0.1 ns early. The cause is that the eye runs 40 ps
+  past the next bit boundary, and wrapping the phase does not bring that part
+  back because the samples beyond the boundary belong to the next bit. We now
+  fold every bit from half a UI before its start to half a UI after its end.
+  Samples assigned to the wrong bit close the eye there, so the longer fold
+  cannot widen it, and the width is capped at one UI.
+* The first test set missed two faults, found by editing the code on purpose.
+  An eye that ignored the alignment's start sample, and an alignment search
+  that tried only the first start sample, still passed every case because in
+  every test waveform the data began on the first sample. We added cases with
+  three junk bits ahead of the data, which need a start offset of 3.
+* A test built with a structured binding over a braced list of pairs did not
+  compile, because the braced list has no type of its own. The list is now a
+  named vector.
+
+Behavioural stand-ins
+---------------------
+
+- A deck placed in benches/standins read the transistor leaves from
+  circuits/, because ngspice looks for a bare include name in the working
+  folder and then along sourcepath, not in the deck's own folder. The run
+  folder's .spiceinit now lists /work/main/benches/standins ahead of
+  circuits/. A NAME.sp copied into the working folder overrides both, which
+  can be used to swap one leaf at a time.
+- 64 ideal T lines (one per delay tap) made ngspice stall in breakpoints:
+  3 ns ran in under a second, 6 ns did not finish in 5 minutes, and the stall
+  set in between 48 and 52 lines on one node. Every line now uses rel=10
+  abs=10, and dqs_delay uses six binary sections (11 to 352 ps) after a
+  61 ps base line instead of 64 taps. Three delay lines then ran 31 ns in
+  1.5 s with the delays within 1 ps.
+- Delays through ideal lines lost several ps when the time step was coarse
+  (100 ps step: 288 ps for a 300 ps line) while the input edge was a bare
+  tanh. Every path is now shaped by two 23 ps RC poles ahead of its line,
+  so the step control sees the edge, and the delays hold within 1 ps.
+- In the control block, ``let x = a > b`` is taken as output redirection.
+  Comparisons use gt and lt.
+- meas prints its own ``name = value`` lines (with targ= and trig=), which
+  would be read as figures. check.sp takes samples and crossings from a
+  linearized 1 ps grid with vector arithmetic instead.
+- A deck vector named like a node (half) hid the node in v(half); the
+  vref_half output net is now vhalf.
+- The read_fifo stand-in spent most of the deck's time in B sources, each
+  built from several tanh levels on vdd and vss. Normalized 0 to 1 V levels
+  inside the fifo, E buffers between master and slave and shared clock
+  phase nodes cut its time about fivefold.
+- A 64-term B-source selector in vref_select cost 0.2 ms per load. A switch
+  tree cut it fivefold and also draws the ladder current at a code change.
+- The strobe came 301 ps after the pad edge. The oneshot triggers now trip
+  at 0.35 vdd (rising) and 0.65 vdd (falling), and the pulse is shaped by
+  10 ps poles without a line, giving 254 ps.
+- A lone high-impedance driver_leg left its pad without a DC path (singular
+  matrix in the predriver table sweep). The leg switches now keep a 1e-6
+  share of their on conductance, standing for off leakage.
