@@ -145,6 +145,12 @@ figure() {  # name file: the value of 'name = number' in file, or failure
   awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2" | tail -n 1
 }
 
+wait_all() {  # message: waits for every background run, and stops the bench if one failed
+  local job failed=0
+  for job in $(jobs -p); do wait "$job" || failed=1; done
+  [ "$failed" = 0 ] || { echo "$1" >&2; exit 1; }
+}
+
 spice() {  # deck log
   ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1, see $2" >&2; tail -n 20 "$2" >&2; return 1; }
   if grep -qiE "^error|fatal|singular matrix|timestep too small" "$2"; then
@@ -269,9 +275,7 @@ for side in pullup pulldown; do
     ( search "$side" "$swap" > "search_${side}_$swap.txt" ) &
   done
 done
-failed=0
-for job in $(jobs -p); do wait "$job" || failed=1; done
-[ "$failed" = 0 ] || { echo "a calibration search failed" >&2; exit 1; }
+wait_all "a calibration search failed"
 
 status=0
 for side in pullup pulldown; do
@@ -297,9 +301,7 @@ for side in pullup pulldown; do
     done
   done
 done
-failed=0
-for job in $(jobs -p); do wait "$job" || failed=1; done
-[ "$failed" = 0 ] || { echo "a plateau comparison failed" >&2; exit 1; }
+wait_all "a plateau comparison failed"
 plateau_status=0
 for side in pullup pulldown; do
   for swap in 0 1; do
@@ -361,7 +363,8 @@ echo "pd_ohm = $(figure pd_ohm impedance.log)"
 
 # WHOLE SLICE
 # One operating point of the slice netlist, with the inputs of a write, shows that the
-# levels above connect every leaf. The write and read runs below hold their own paths.
+# levels above connect every leaf. The write and read runs below hold their own paths. Its
+# supply current is not printed, because the latches settle differently from run to run.
 {
   deck_head "Slice operating point"
   for clock in ck ckb ckq ck2 ck4; do static_line "$clock" 0; done
@@ -379,13 +382,12 @@ echo "pd_ohm = $(figure pd_ohm impedance.log)"
   channel_lines
   echo ".control"
   echo "op"
-  echo 'let slice_supply = -i(vdd)'
-  echo 'echo "slice_supply_a = $&slice_supply"'
+  echo 'echo "slice_op = 1"'
   echo ".endc"
   echo ".end"
 } > slice.sp
 spice slice.sp slice.log
-echo "slice_static_ua = $(awk -v i="$(figure slice_supply_a slice.log)" 'BEGIN { printf "%.1f", i * 1e6 }')"
+figure slice_op slice.log > /dev/null || { echo "the slice operating point did not converge, see slice.log" >&2; exit 1; }
 
 # WRITE
 # The write deck holds the write path. The read path and the comparator load the pads as

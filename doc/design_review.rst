@@ -81,3 +81,68 @@ First review
      - The fault that must move a model row is the weight-8 pull-down leg left
        open (wakeup_short). The delay-line fault aims at dqs_range.
      - Not built yet: the faults in signoff/sucal.toml.
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification again, without
+simulation. Each was worked against the first cut as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - At fast on a 48.8 ohm line the ideal code is 4.05. With half a code of
+       comparator offset one search returns 5 and the other 4, and the mean
+       rounds to 5 (7.7%). The true bound of the mean of two rounded codes is
+       a whole code, not the half code of the budget, so the total reaches
+       12.4%.
+     - serious
+     - Open. Both searches should resolve a quarter code with segments used
+       only in calibration, and the mean be rounded once.
+     - Listed in signoff/pending. The cal bench with offsets of both signs
+       near half a code is not built.
+   * - 2
+     - The plateau check on the final code and the next flips on a healthy
+       line whose ideal code sits near a threshold, because the early strobe
+       sees the line a little higher.
+     - moderate
+     - The lane bench checks, in each input order, the code below that
+       order's threshold and the code one step above it on the early strobe.
+       The pull-down side still flags the healthy long line at tt, because
+       the oneshot's early tap comes too early. Open.
+     - lane_long calibration prints no_plateau at every corner; the early
+       tap is listed in signoff/pending.
+   * - 3
+     - Nothing ties the strobe to the test edge through the serializer, so a
+       slice whose one-shot fires on the wrong ckq edge can still pass every
+       row.
+     - serious
+     - The lane's calibration now launches every test edge through
+       serializer8 on transistors. cal_arm is timed by the bench from the
+       serializer's latency; the arm marker through matching latch stages
+       belongs to the logic and is not built.
+     - lane_long calibration at every corner; the arm marker is listed in
+       signoff/pending.
+   * - 4
+     - Gate training cannot see the preamble, so in a noiseless simulation it
+       can open the gate on an idle DQS and still pass.
+     - serious
+     - Not built yet. Gate training must search with vref_dqs between the
+       driven-low and idle levels, use 12-cycle preambles and postambles,
+       and take the middle of the three passing cycles.
+     - Listed in signoff/pending for the logic.
+   * - 5
+     - A two-word read FIFO leaves a word valid for about 4.5 ns against reads
+       every 4 ns, so some DQS phases leave about 0.25 ns of margin.
+     - moderate
+     - Holds for the first cut: the FIFO block deck reads word 0 correctly
+       from 4.25 to 8.65 ns after the first DQS edge at tt, a window of
+       4.4 ns. A four-word FIFO with a 2-bit read_word is not built.
+     - read_fifo block deck; listed in signoff/pending.

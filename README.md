@@ -32,7 +32,31 @@ Every figure below is from the schematic (transistor netlists of the leaves with
 loads), at the corner named, by the run named. No layout is drawn yet, so no figure is extracted,
 and there is no model yet.
 
-RESULTS_TABLE
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Trace loss at 1 GHz, short / long (dB) | 3.50 / 7.00 | | | chan |
+| Pad impedance 250 ps after a test edge, short / long (ohm) | 44.99 / 50.00 | | | chan |
+| Same at 200 and 300 ps, long (ohm) | 51.31, 49.59 | | | chan |
+| Calibrated codes, pull-up / pull-down, long channel | 6 / 6 | 8 / 8 | 4 / 4 | lane_long calibration |
+| Calibrated impedance, pull-up / pull-down (ohm) | 49.9 / 50.0 | 50.4 / 51.0 | 50.6 / 52.1 | lane_long calibration |
+| Pad edge to strobe, rising / falling test edge (ps) | 233 / 236 | 232 / 224 | 237 / 234 | lane_long calibration |
+| Plateau check on the healthy long line | flags no plateau | flags no plateau | flags no plateau | lane_long calibration |
+| PRBS7 write errors at the last DRAM pin, of 127 bits | 0 | 0 | 0 | lane_long write |
+| Write eye at the last DRAM pin, height (mV) / width (UI) | 313 / 0.66 | 240 / 0.58 | 337 / 0.67 | lane_long write |
+| Write energy from the slice supply (pJ/bit) | 5.7 | 5.2 | 6.2 | lane_long write |
+| PRBS7 read errors into read_data, of 127 bits | 19 | 28 | 2 | lane_long read |
+
+The calibrated impedances are printed by the lane, and the 12% rows that judge them belong to
+the cal bench, which is not built yet. Reads still fail at every corner: every wrong bit at tt
+comes from the rise slicer, and at the fixed DQS delay code (16) its clock samples about 150 ps
+ahead of the eye centre. The slow write eye is 240 mV high against the specification's 300 mV.
+Both stand in `signoff/pending`. The runs are `signoff run signoff/sucal.toml` as CI runs it
+(bench chan at tt, bench lane_long at each corner). The lane simulates 127 bits each way, which
+shows no low error rate.
+
+![Trace loss](doc/channel_loss.png) ![Write eye](doc/write_eye.png) ![Read eye](doc/read_eye.png)
+
+The plots are drawn by `doc/plots.py` from the same runs at tt.
 
 The specification's other rows are not built yet. They stand, each with its reason, in
 `signoff/pending`, which CI prints.
