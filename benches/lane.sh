@@ -33,7 +33,7 @@ cd "$run"
 } > .spiceinit
 
 # Behavioural stand-ins replace the named leaves while the lane is being closed (SUCAL_STANDINS=a,b).
-# No figure of a signoff run is made with them: signoff runs leave the variable unset.
+# A run with stand-ins prints its figures and then exits with a failure, so no row is judged on it.
 cells=$run/lane_cells.spice
 cp "$netlist" "$cells"
 standins=${SUCAL_STANDINS:-}
@@ -54,8 +54,9 @@ fi
 ui=500e-12
 word_delay=200e-12
 
-# Read training codes, fixed for now: Vref taps at the middle of the terminated swing,
-# and the DQS delay that puts the slicer clocks near the DQ bit centres at tt.
+# Read training codes, fixed for now: Vref taps at the middle of the terminated swing, and a
+# DQS delay code estimated from the block delays. At tt it clocks the rise slicer about 150 ps
+# ahead of the eye centre.
 read_vref=${SUCAL_READ_VREF:-32}
 read_vref_dqs=${SUCAL_READ_VREF_DQS:-32}
 read_delay=${SUCAL_READ_DELAY:-16}
@@ -513,3 +514,5 @@ dqs_edge=$(figure dqs_edge_s write.log)
 echo "read_vref_code = $read_vref"
 echo "read_vref_dqs_code = $read_vref_dqs"
 echo "read_delay_code = $read_delay"
+
+[ -z "$standins" ] || { echo "stand-ins were used for $standins: these are not the transistor lane's figures" >&2; exit 1; }

@@ -32,6 +32,17 @@ Lane
   comes about 90 ps after the pad edge (an advance of about 140 ps instead of
   about 100 ps), while the falling pad is still moving. Not fixed yet: the
   oneshot's early tap must come later.
+- The first lane reads failed at every corner (19 of 127 bits wrong at tt, 28 at
+  slow, 2 at fast). At tt every wrong bit is a rise-slicer bit, and the DQ pad
+  sampled against vref_r at the rise clock shows no error when the sample is
+  taken 100 to 300 ps after or 100 to 200 ps before the clock edge. The read
+  eye folded on the rise clock puts the edge about 150 ps ahead of the eye
+  centre, because the DQS delay code (16) was estimated from block delays
+  before the lane ran. Not fixed yet: the DQS delay must be set from the lane
+  (a run at code 26 was started), and the rise slicer's margin checked with
+  its kickback on the pad.
+- The writes pass at every corner, but the slow write eye at the last DRAM pin
+  is 240 mV high against 300 mV. Not addressed yet.
 - The kit's resistor model prints a warning that ``V(i1,c)`` exceeds vmax for
   every rppd body above the substrate. The model sets no usable vmax, so the
   warning carries no information. The lane logs are large for this reason.
