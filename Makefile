@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/sucal.toml
 CORNER ?= tt
 
-.PHONY: all measure channel tables test lane chan signoff pending clean
+.PHONY: all measure channel tables logic test lane chan signoff pending clean
 
 all: measure channel
 
@@ -14,10 +14,15 @@ channel:
 tables:
 	tables/make_tables.sh
 
-# Measurement tests and the channel pulse check
+# Lint, reset test and simulation tests of the logic
+logic:
+	$(MAKE) -C rtl lint reset test
+
+# Measurement tests, the channel pulse check and the logic's tests
 test: all
 	$(MAKE) -C measure test
 	$(MAKE) -C channel check
+	$(MAKE) logic
 
 # The long-channel lane at one corner, with its figures
 lane: all
@@ -36,3 +41,4 @@ clean:
 	rm -rf build
 	$(MAKE) -C measure clean
 	$(MAKE) -C channel clean
+	$(MAKE) -C rtl clean

@@ -263,6 +263,46 @@ Slicer and read FIFO
 - The FIFO bench first read word 0 on an odd ck4 edge, where read_word selects word 1 (21 wrong bits). The
   first read edge index must be even.
 
+Logic
+-----
+
+Figures are from the Icarus tests in ``tests/logic`` (behavioural lines, comparators, DRAM, DQS
+path and FIFO, not the link model). No ngspice deck belongs to this block, so no deck was timed.
+``make -C rtl lint reset test`` takes about 31 CPU s and ``make -C rtl synth`` about 64 CPU s.
+
+- The first byte-lane run reported zero PRBS errors although the FIFO model received no DQS
+  edges, because a testbench expression mixed an unsigned 6-bit code with an int and made the
+  DQS delay huge. The reads then returned all zeros, and an all-zero stream satisfies the PRBS7
+  recurrence, so a dead read path passed the self-synchronising checker. The checker now counts
+  a bit preceded by seven zeros as an error (PRBS7 never holds seven zeros in a row).
+- The checkers first took the FIFO words straight from a 250 MHz flip-flop, which left 4 ns at
+  the slow corner for the compare, count and saturating add. The words now pass a core register
+  first, so those paths get 8 ns, at one more cycle of round trip.
+- The FIFO being built retimes its output on ck4, so read_data answers a read_word one slot
+  later than the serializer first assumed. Every read latency would then have failed gate and
+  latency training. The slot count is now the top parameter FIFO_LATENCY (1 for a retimed FIFO,
+  0 for a transparent one), and the byte-lane test runs both.
+- Coarse delay runs of equal length went to the lowest, which was the window cut off at code 0.
+  Its centre is biased because the eye continues below the range. A run from code 0 now loses a
+  tie.
+- The retraining search of +-2 codes first tried 5 codes from c - 2 to c + 2. An edge that moved
+  by 2 codes outward was then never seen failing and was flagged outside the search. The sweep
+  now runs from 2 codes inside to 3 outside.
+- The first vref_dqs loop stepped by half the measured rise-minus-fall difference and turned
+  round on any step that did not improve it. The difference is quantised to half a delay code and
+  one vref_dqs code moves it by about 0.6 half-codes, so equal results were common and the loop
+  stopped 4 to 6 codes short, or at its start with the other polarity. The loop now steps by 4
+  codes until the sign changes (turning round once if a step makes it clearly worse) and then
+  halves the bracket. Both polarities end within one half-code of equal centres.
+- A comparison first held the line for 32 ns after the decision of the previous one. The line
+  now returns to the hold level right after the test word, because the comparator has latched by
+  then, so the hold overlaps the wait for cal_valid. A comparison went from about 13 to about 11
+  core cycles, and the byte-lane wake-up in the test from 52 to 48 us (49 us once the FIFO
+  output slot was added).
+- The reset test first found every output unknown: a variable initialiser does not create a
+  negedge, so the asynchronous resets never fired before the first clock. The test now drives
+  reset_n low from its initial block.
+
 Measurement program
 -------------------
 
