@@ -80,7 +80,10 @@ First review
      - moderate
      - The fault that must move a model row is the weight-8 pull-down leg left
        open (wakeup_short). The delay-line fault aims at dqs_range.
-     - Not built yet: the faults in signoff/sucal.toml.
+     - The delay-line fault (tests/faults, c5 bank unconnected) fails
+       dqs_range at tt and fast. At slow the 31 lower units still span
+       569 ps, so the row holds there; dqs_monotonic fails at every corner.
+       The wakeup_short fault needs the model and is not built yet.
 
 Second review
 -------------

@@ -232,6 +232,53 @@ DQS receiver and delay line
   shared machine. A 5 ps maximum step moves every delay by about 0.3 ps and every step by
   under 0.1 ps, and runs 2.5 times faster, so the bench uses it.
 
+DQS delay line signoff bench
+----------------------------
+
+* The block deck (``benches/blocks/dqs_delay_tb.sp``) took 421 CPU s at
+  slow on the shared machine, against a budget of 300 CPU s a corner. Each
+  code ran 5 ns of a 1 GHz train with a 5 ps step bound, and the bound set
+  the number of time points. The signoff deck (``benches/dqs_delay.sp``)
+  changes the code with ``alter`` in one process, ends each run 2% and 60 ps
+  after the previous code's slowest delay, and bounds the step at 7 ps. With
+  the block deck's 25 fF loads it moves no delay by more than 0.46 ps and no
+  step by more than 0.07 ps at slow. The signoff deck takes 200 CPU s at slow
+  through ``signoff sim`` (schematic).
+* A coarser step with tighter truncation-error control did not pay. In a
+  1 GHz train some node of the chain is always switching, so there is no
+  quiet stretch to step over. A 20 ps bound with trtol 1 to 3, reltol 1e-4 or
+  gear moved the delays by 2 to 11 ps, and an 8 ps bound moved code 0 by
+  0.65 ps.
+* Each code's operating point took about 400 Newton iterations with dynamic
+  gmin stepping (0.76 s, about 49 s a corner). ``.option noopiter
+  gminsteps=0`` goes to source stepping, which takes about 86 iterations.
+  The delays agree within 0.01 ps.
+* At code 63 (slow) the first rising edge after a long low level comes out
+  18.8 ps later than the second rising edge of a 1 GHz train (2474.5 ps
+  against 2455.7 ps, 25 fF loads). Edges 3 ns apart give 2475.0 ps (rise)
+  and 2479.3 ps (fall). The difference builds up along the chain, about
+  2 ps on each odd stage and 0.8 ps on each even one, and stays under 1 ps up
+  to code 33. A 1 pF capacitor on every code line and its complement did not
+  change it, so the shared code lines do not carry it. The bench measures the
+  second edges, as the block deck did. Not fixed: the first DQS edge of a
+  read burst follows the low preamble and sees this extra delay at high
+  codes.
+* Real loads: both slicers and the read_fifo clock input add about 15 ps
+  (rising) and 26 ps (falling) to the clk_rise delays and 12 ps to clk_fall
+  against 25 fF, and move range and steps by under 0.1 ps. The whole read_fifo made each run six
+  times slower, so the deck holds its first two clock stages. They give the
+  whole FIFO's delays within 0.03 ps (codes 0, 1, 62 and 63 at slow).
+* signoff resolves a deck's ``.include`` against the deck's folder and then
+  the project root. A bare ``.include slicer.sp`` failed, and a bare
+  ``.include dqs_delay.sp`` from ``benches/`` quietly named the deck itself.
+  The deck includes ``circuits/NAME.sp``.
+* Planted fault (c5 bank unconnected): codes 32 to 63 repeat the delays of
+  codes 0 to 31 exactly. The range falls to 379 ps at tt and 258 ps at fast,
+  but stays at 569 ps at slow, where a unit is worth about 18 ps, so
+  dqs_range fails at tt and fast only. The review's estimate of 250 to 370 ps
+  left out the slow corner. dqs_monotonic fails at every corner (a step of
+  -570 ps at slow).
+
 Slicer and read FIFO
 --------------------
 
