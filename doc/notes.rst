@@ -279,6 +279,65 @@ DQS delay line signoff bench
   left out the slow corner. dqs_monotonic fails at every corner (a step of
   -570 ps at slow).
 
+Slicer and its signoff bench
+----------------------------
+
+- The slicer used single fingers of 16 um (tail), 12 um (input pair) and 6 um
+  (nmos latch), against the 4 um finger rule. Split into 4 um fingers with m it
+  became about 40 ps slower at slow, because a 4 um finger carries about 27%
+  less current per um than a 12 um one at VGS 0.5 V (narrow-width effect of
+  the kit model, op of sg13_lv_nmos at ss, 125 C). The nmos latch went to 4u,
+  the pmos latch to 1u, and the set/reset latch was resized (weak qb keeper,
+  2u q inverter, 4u reset device). With matched 50 ohm sources at VDD/2 the
+  slicer now resolves 10 mV in 339 ps (q rising) and 305 ps (q falling) at
+  slow, against 354 ps and 286 ps for the single-finger cut
+  (benches/blocks/slicer_tb.sp, schematic).
+- Leaving p and n without precharge made the slow decision about 25 ps faster,
+  but the outputs then kept up to 46 mV of the last decision with the 0.5u
+  output precharge, and with 1u precharge and equalizers the threshold still
+  moved by about 3 mV with the last decision. The p and n precharge stays.
+- On the same StrongARM at slow, a NOR set/reset latch gave 351 to 395 ps for
+  a rising q against 306 ps for the cross-coupled latch, and a push-pull latch
+  with a second inverter on each side 396 ps against 394 ps. The series pmos
+  and the extra load on the buffer outputs cost more than the fight that they
+  remove. Neither was kept.
+- The 250 ps budget for 10 mV at slow is not met. The input pair sits at the
+  terminated idle level (0.57 V at slow), close to threshold, and sizing moves
+  the resolution time little. The read margin holds all the same: the read eye
+  at the slicer input at slow (long channel, termination codes 8/8, taps at
+  code 32, PRBS7 from the last DRAM) is 182 mV high and 405 ps wide, and still
+  390 ps wide at +-5 mV, while the slicer resolves 3 mV within 392 ps. Of 128
+  bits none was wrong, and the slowest clock-to-q was 258 ps.
+- The block deck first took half the supply before ``linearize``. The new plot
+  no longer held it, every comparison was silently false and every case read
+  zero wrong decisions. It is taken after ``linearize`` now.
+- With the 1 pF of the select output (instead of 2 pF) as the reference, the
+  untrained kickback offset exceeds 3 mV, so the 1 mV and 3 mV toggles all
+  decided one way. The resolution cases now use matched sources on both inputs,
+  and a separate case keeps the 1 kohm and 1 pF reference for the kickback.
+- The default sparse solver took 203 CPU s for 6 ns of the ladder, two selects
+  and two slicers, KLU 8.5 s. The slicer bench sets ``.options klu``. The
+  selects' 592 devices still take most of the load time (about 5 ms an
+  iteration at slow).
+- At the first decisions of a clocked run the vref taps at the slicer inputs
+  sit about 4 mV below their clocked steady state, which they reach with a time
+  constant of about 13 ns at slow. The slicers' gate charge in the clocked
+  state differs from the operating point, and the select and ladder present
+  about 13 kohm to the 1 pF at mid range at slow. A read burst after an idle
+  clock starts from the same state. The bench counts the first two decisions
+  of each burst in training and in the flip-point searches alike.
+- The training state machine first applied its final code correction on every
+  pass, so a slicer that had finished kept stepping while the other trained.
+  The correction is now made once, on the way to the finished state.
+- Decisions at the flip point are metastable at slow. Reading q 550 ps after
+  its edge instead of 800 ps moved a flip point by 1 mV and one trained code.
+  The bench reads q 800 ps after its edge.
+- ``let const.x = ...`` fails when const.x does not exist yet, and the figure
+  then prints empty. Every loop variable is created in the const plot first.
+- CPU time of benches/slicer.sp at slow, one mismatch sample: 45 s (seed 1,
+  14 bursts), 57 s and 62 s (seeds 3 and 2, 15 and 16 bursts) on the shared
+  machine. The first cut (three decisions a burst, 18 bursts) took 87 s.
+
 Slicer and read FIFO
 --------------------
 
