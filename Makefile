@@ -1,15 +1,18 @@
 SIGNOFF_CONFIG := signoff/sucal.toml
 CORNER ?= tt
 
-.PHONY: all measure channel tables logic test lane chan signoff pending clean
+.PHONY: all measure channel model tables logic test lane chan signoff pending clean
 
-all: measure channel
+all: measure channel model
 
 measure:
 	$(MAKE) -C measure
 
 channel:
 	$(MAKE) -C channel
+
+model: measure
+	$(MAKE) -C model
 
 tables:
 	tables/make_tables.sh
@@ -18,10 +21,11 @@ tables:
 logic:
 	$(MAKE) -C rtl lint reset test
 
-# Measurement tests, the channel pulse check and the logic's tests
+# Measurement tests, the channel pulse check, the model's tests and the logic's tests
 test: all
 	$(MAKE) -C measure test
 	$(MAKE) -C channel check
+	$(MAKE) -C model test
 	$(MAKE) logic
 
 # The long-channel lane at one corner, with its figures
@@ -42,3 +46,4 @@ clean:
 	$(MAKE) -C measure clean
 	$(MAKE) -C channel clean
 	$(MAKE) -C rtl clean
+	$(MAKE) -C model clean

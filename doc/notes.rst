@@ -369,6 +369,100 @@ Slicer and read FIFO
 - The FIFO bench first read word 0 on an odd ck4 edge, where read_word selects word 1 (21 wrong bits). The
   first read edge index must be even.
 
+Link model
+----------
+
+- The first driver I-V deck put all 64 code and half-bit settings in one dc
+  sweep, 64 driver instances on one swept node. It took 230 CPU s at slow with
+  the default sparse solver and 1.9 GB, then 75 s with ``.option klu``, almost
+  all in subcircuit and parameter expansion (57 s) and the operating point. Fix:
+  one driver per side, the codes altered in a control loop with one dc sweep of
+  21 points each, one table per setting. 58 CPU s at slow.
+- ``echo "$&vsup"`` after ``linearize`` or a later analysis failed, because the
+  vector lived in an earlier plot. Fix: the decks keep such values in the const
+  plot (``setplot const`` and ``op1.v(...)``) or compute them after
+  ``linearize``. ``write_$file.txt`` in a foreach is read as the variable
+  ``file.txt``. Fix: ``write_{$file}.txt``.
+- ngspice wrote the last time point of the read transient twice, and the reader
+  refused the file because time must rise. Fix: the read and write decks
+  ``linearize`` before ``wrdata`` (5 ps grid).
+- The DQS path deck at slow failed its fall measure at codes 59 to 63, because
+  the second fall of the slicer clock came after the 4.5 ns stop time. The
+  deck writes a line the reader refuses in that case, and the file was
+  refused. Fix: stop at 5 ns, and codes 56 to 63 were run again (rows 56 to
+  58 repeated to 0.01 ps).
+- Superposing 508 bits of a clock pattern from the slow write responses
+  (setting 17) gave a DQS whose mean sat 74 mV above vdd/2. The 12 ns window
+  of the falling response ends 0.8 mV short of the rail, and the shortfall of
+  each pair of edges accumulates. Fix: the rising and falling steps of each
+  pair get finals of equal size, blended over the last tenth of the window.
+  The same applies to the read pair (enable and release) and (rise and fall).
+- The first DQS path deck drove the receiver with 150 ps edges of full swing
+  (0.33 to 0.87 V) and measured from the pad to the slicer clocks. At tt,
+  code 26, it gave 1442 and 1443 ps, while the lane's read at tt (code 26)
+  shows 1594 ps (rise) and 1554 ps (fall) from the pad's crossing of the tap to
+  the slicer clocks. The long channel leaves the 1 GHz DQS at about +-0.15 V
+  around 0.6 V with slow edges, and the receiver is then about 140 ps slower.
+  A 1 GHz sine of +-0.15 V gave 1560 and 1531 ps. Fix: the delay line is
+  measured from the receiver output (a CMOS edge whatever the pad), and the
+  receiver alone behind each channel with the DRAM's DQS and the termination
+  (dqs_receiver.sp). At tt on the long channel the receiver takes 402 and
+  373 ps, so the model's path at code 26 is 1581 and 1548 ps, 13 and 6 ps from
+  the lane.
+- The first read check compared ``read_data`` with the burst bit for bit and
+  failed at every DQS delay code. The DQS path takes 1.8 to 3.0 ns from pad to
+  slicer clock at slow (code 0 to 63, receiver behind the long channel), and
+  1.3 to 2.1 ns at tt, while DQ goes straight to the slicers, so each rise
+  slicer clock samples a DQ bit three to six places (two to four at tt) after
+  the bit sent with its own DQS edge. ``read_data`` holds the
+  burst shifted by that many bits, and the last bits are never sampled because
+  DQS stops. Where the rise and fall clocks fall in different UIs after their
+  edges, one bit is sampled twice and its neighbour never. This is the
+  circuit's behaviour, not the model's. The reference check now searches the
+  shift. Not fixed in the design: the logic's gate and latency training on
+  words of all ones and zeros must allow a bit shift, or the DQ path needs a
+  matching delay.
+- The FIFO ring counter was only sent back to its reset position when a clock
+  arrived while the gate was closed. The gate closes in the postamble, where
+  DQS has no edge, so a second burst started where the first had left the
+  counter. Fix: a cycle with the gate closed or ``fifo_reset`` high resets the
+  counter at its start.
+- Plateau check on the healthy long line at slow: with the strobe 232 ps after
+  the pad edge and the early tap 100 ps before it, the early comparison falls
+  132 ps after the edge, on the controller package's bump (the chan bench
+  shows 55 to 60 ohm from 105 to 135 ps after the source edge). The model
+  flags no plateau on 15 of the 16 sides of the lane at slow, because code
+  c - 1 then sits within 0.1 mV of vref_half. With the early tap 80 ps before
+  the strobe (152 ps after the edge, 52 ohm) it flags none, and with 120 ps
+  it flags 11. A transistor run of the driver at code 8 on the long channel at
+  slow gave the pad 0.586 V at 132 ps, against 0.590 V from the model. Not
+  fixed: the early advance belongs to the oneshot, and the comparator file
+  here holds the lane's strobe delays, not a block run.
+- Write eye, model against transistors, slow, setting 17, long channel, last
+  DRAM pin: the model gives 387 mV and 0.749 UI. A transistor run of 254 PRBS7
+  bits through the driver alone (ideal 40 ps data edges into the predriver, no
+  serializer, 107 CPU s) gave 337 mV and 0.675 UI, and the lane with the whole
+  serializer gave 240 mV and 0.58 UI. The falling edge after a short high bit
+  comes about 50 ps earlier in the transistor run than the isolated falling
+  edge predicts, so the driver is not linear enough for plain superposition,
+  and the serializer costs a further 97 mV. Not fixed. Next step: edge
+  responses through the final latch_mux on even and odd bit positions, and
+  responses that depend on the time since the previous edge.
+
+- The ladder deck's operating point at tt printed "singular matrix" and "Pivot
+  for step not found" warnings on a ladder node before it converged. The taps
+  came out at the ideal ratios (0.3 V plus 9.524 mV a code). Not followed up.
+  A failed operating point would leave the taps out of the file, which the
+  reader refuses.
+
+CPU time of the model decks at slow, one thread: line.sp 1.5 s, driver_iv.sp
+58 s, write.sp 39 to 44 s a setting (both channels), read.sp 51 to 57 s (both
+channels), dqs_receiver.sp 31 s (both channels), dqs_path.sp 42 to 50 s for each
+group of eight codes (eight groups), ladder.sp 4.1 s. At tt: 1.5, 59, 41, 66, 33,
+45 to 59 and 3.1 s. Checks outside the decks: the PRBS7 transistor run at slow
+107 s, the driver transient at code 8 and the sine-driven DQS path at tt under
+10 s each.
+
 Logic
 -----
 

@@ -1,0 +1,122 @@
+Model input, DQS receiver delay from the pad behind each channel
+.include corner.spice
+.include circuits/predriver.sp
+.include circuits/driver_leg.sp
+.include netlists/driver.sp
+.include circuits/dqs_receiver.sp
+.include channel/channel.sp
+
+* SUPPLY, BIAS AND STATIC INPUTS
+* The pad drivers terminate at the setting given with -D setting (half-LSB units).
+Vdd vdd 0 {vdd}
+Rdrive drive 0 100
+Vterm term_s 0 {vdd}
+Rterm term_s term 100
+Rd d 0 100
+Vhalf half_s 0 0
+Rhalf half_s half 100
+Vb0 b0_s 0 0
+Rb0 b0_s b0 100
+Vb1 b1_s 0 0
+Rb1 b1_s b1 100
+Vb2 b2_s 0 0
+Rb2 b2_s b2 100
+Vb3 b3_s 0 0
+Rb3 b3_s b3 100
+Vgate gate_s 0 {vdd}
+Rgate gate_s gate 100
+Btemp temp_c 0 v=temper
+
+* VREF TAP
+* vdd/2 through 1 kohm and 1 pF, which stand for the tap select output
+Vvref vref_s 0 {vdd/2}
+Rvref vref_s vref 1k
+Cvref vref 0 1p
+
+* DRAM DQS
+* Driven low from 1 ns, ten 1 GHz cycles from 5 ns, 150 ps edges into 40 ohm
+Vdram dram_s 0 pulse(0 {vdd} 4.925n 150p 150p 350p 1n 10)
+Venable enable 0 pwl(0 0 0.975n 0 1.025n 1)
+.model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9
+
+* LONG CHANNEL
+Xlong d drive term half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
+Croute_long pad_long 0 10f $ pad to receiver route
+Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
+Xlong_dram long_pin dram_s dram_driver
+Slong long_pin dram4 enable 0 dram_switch
+Ibias_long vdd ibias_long 100u
+Xlong_receiver pad_long vref gate ibias_long rx_long vdd 0 dqs_receiver
+Crx_long rx_long 0 10f $ delay line input and route
+
+* SHORT CHANNEL
+Xshort d drive term half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
+Croute_short pad_short 0 10f
+Xshort_channel pad_short dram_short 0 chan_short
+Xshort_dram short_pin dram_s dram_driver
+Sshort short_pin dram_short enable 0 dram_switch
+Ibias_short vdd ibias_short 100u
+Xshort_receiver pad_short vref gate ibias_short rx_short vdd 0 dqs_receiver
+Crx_short rx_short 0 10f
+
+.option noinit
+.control
+if $?setting = 0
+  set setting = 13
+end
+op > /dev/null
+setplot const
+let vsup = op1.v(vdd)
+let temp = op1.v(temp_c)
+let half = vsup / 2
+let code = floor($setting / 2)
+let bit = code % 2
+alter vb0 dc = bit * vsup
+let bit = floor(code / 2) % 2
+alter vb1 dc = bit * vsup
+let bit = floor(code / 4) % 2
+alter vb2 dc = bit * vsup
+let bit = floor(code / 8) % 2
+alter vb3 dc = bit * vsup
+alter vhalf dc = ($setting % 2) * vsup
+tran 5p 15.5n 0 10p
+
+* One edge of each direction after 11 ns, in steady state, from the pad crossing of the tap to
+* the receiver output's 50% point. A receiver edge before the pad's belongs to the edge before.
+foreach file long short
+  let rise = -1
+  let fall = -1
+  foreach edge rise fall
+    let pad_at = -1
+    let first = -1
+    let second = -1
+    meas tran pad_at when v(pad_{$file})=const.half {$edge}=1 td=11n > /dev/null
+    meas tran first when v(rx_{$file})=const.half {$edge}=1 td=11n > /dev/null
+    meas tran second when v(rx_{$file})=const.half {$edge}=2 td=11n > /dev/null
+    let found = first - pad_at
+    if found le 0
+      let found = second - pad_at
+    end
+    if pad_at le 0
+      let found = -1
+    end
+    let {$edge} = found
+  end
+  echo "kind = receiver" > receiver_{$file}.txt
+  echo "channel = $file" >> receiver_{$file}.txt
+  echo "vdd_v = $&const.vsup" >> receiver_{$file}.txt
+  echo "temp_c = $&const.temp" >> receiver_{$file}.txt
+  echo "term_pu = $setting" >> receiver_{$file}.txt
+  echo "term_pd = $setting" >> receiver_{$file}.txt
+  echo "vref_v = $&const.half" >> receiver_{$file}.txt
+  if rise le 0
+    echo "failed measure of the rising edge" >> receiver_{$file}.txt
+  end
+  if fall le 0
+    echo "failed measure of the falling edge" >> receiver_{$file}.txt
+  end
+  echo "rise_s = $&rise" >> receiver_{$file}.txt
+  echo "fall_s = $&fall" >> receiver_{$file}.txt
+end
+.endc
+.end

@@ -1,0 +1,299 @@
+#include "calibration.hpp"
+
+#include "numbers.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+
+const char* side_name(Side side)
+{
+    return side == Side::pullup ? "pullup" : "pulldown";
+}
+
+namespace {
+
+std::string curve_name(Side side, int code, bool half)
+{
+    return std::string(side_name(side)) + "_h" + (half ? "1" : "0") + "_c" + std::to_string(code);
+}
+
+void check_code(int code)
+{
+    if (code < 0 || code >= code_count)
+        throw ModelError("code " + std::to_string(code) + " outside 0 to 15");
+}
+
+}
+
+// DRIVER
+
+DriverTable::DriverTable(const InputFile& file)
+{
+    corner_ = file_corner(file);
+    std::vector<std::string> tables;
+    for (Side side : {Side::pullup, Side::pulldown})
+        for (bool half : {false, true})
+            for (int code = 0; code < code_count; ++code) tables.push_back(curve_name(side, code, half));
+    file.allow_only({"vdd_v", "temp_c"}, tables);
+
+    for (Side side : {Side::pullup, Side::pulldown})
+        for (bool half : {false, true})
+            for (int code = 0; code < code_count; ++code) {
+                std::string name = curve_name(side, code, half);
+                Curve curve{file.column(name, "pad_v"), file.column(name, "current_a")};
+                const std::vector<double>& pad = curve.pad_v;
+                std::string where = file.origin() + ": table " + name;
+                for (std::size_t index = 1; index < pad.size(); ++index)
+                    if (!(pad[index] > pad[index - 1]))
+                        throw ModelError(where + ": pad_v does not increase");
+                if (pad.front() > 1e-3 || pad.back() < vdd() - 1e-3)
+                    throw ModelError(where + ": pad_v covers " + format_number(pad.front()) + " to "
+                                     + format_number(pad.back()) + " V, not 0 to vdd");
+
+                // The pull-up sources current into a low pad, the pull-down sinks it from a high one.
+                double sign = side == Side::pullup ? 1 : -1;
+                double at_far_rail = sign * (side == Side::pullup ? curve.current_a.front() : curve.current_a.back());
+                if (!(at_far_rail > 0))
+                    throw ModelError(where + ": current of the wrong sign (" + format_number(at_far_rail * sign)
+                                     + " A at the far rail), current_a is the current out of the driver");
+                for (double& value : curve.current_a) value *= sign;
+                curves_[static_cast<std::size_t>((side == Side::pullup ? 0 : 2 * code_count)
+                                                 + (half ? code_count : 0) + code)] = curve;
+            }
+}
+
+const DriverTable::Curve& DriverTable::curve(Side side, int code, bool half) const
+{
+    check_code(code);
+    return curves_[static_cast<std::size_t>((side == Side::pullup ? 0 : 2 * code_count) + (half ? code_count : 0)
+                                            + code)];
+}
+
+double DriverTable::current(Side side, int code, bool half, double pad_v) const
+{
+    const Curve& found = curve(side, code, half);
+    double slack = 1e-3;
+    if (pad_v < found.pad_v.front() && pad_v > found.pad_v.front() - slack) pad_v = found.pad_v.front();
+    if (pad_v > found.pad_v.back() && pad_v < found.pad_v.back() + slack) pad_v = found.pad_v.back();
+    try {
+        return interpolate(found.pad_v, found.current_a, pad_v);
+    } catch (const MeasureError& error) {
+        throw ModelError(std::string("driver current: ") + error.what());
+    }
+}
+
+// The line is held at the other rail, so the pad settles where the leg current equals the
+// line current (V - V0) / Z. That difference falls monotonically with V, so bisection holds.
+double DriverTable::plateau(Side side, int code, bool half, double line_ohm) const
+{
+    if (!(line_ohm > 0))
+        throw ModelError("line impedance " + format_number(line_ohm) + " ohm is not positive");
+    double hold = side == Side::pullup ? 0 : vdd();
+    auto excess = [&](double pad) {
+        double line_current = (side == Side::pullup ? pad - hold : hold - pad) / line_ohm;
+        return current(side, code, half, pad) - line_current;
+    };
+    double low = 0;
+    double high = vdd();
+    bool rising_side = side == Side::pullup;
+    for (int step = 0; step < 60; ++step) {
+        double middle = (low + high) / 2;
+        bool above = rising_side ? excess(middle) > 0 : excess(middle) < 0;
+        (above ? low : high) = middle;
+    }
+    return (low + high) / 2;
+}
+
+double DriverTable::impedance(Side side, int code, bool half) const
+{
+    double pad = vdd() / 2;
+    double flow = current(side, code, half, pad);
+    if (!(flow > 0))
+        throw ModelError(std::string(side_name(side)) + " code " + std::to_string(code) + " carries no current at vdd/2");
+    return (side == Side::pullup ? vdd() - pad : pad) / flow;
+}
+
+// LINE
+
+Line::Line(const InputFile& file)
+{
+    file.allow_only({"channel", "vdd_v", "temp_c", "source_ohm"}, {"impedance"});
+    file_corner(file);
+    channel_ = file.word("channel");
+    origin_ = file.origin();
+    if (!(file.number("source_ohm") > 0))
+        throw ModelError(file.origin() + ": source_ohm must be positive");
+    delay_s_ = file.table("impedance").scale();
+    impedance_ohm_ = file.column("impedance", "impedance_ohm");
+    check();
+}
+
+Line::Line(std::string channel, std::vector<double> delay_s, std::vector<double> impedance_ohm)
+    : channel_(std::move(channel)), origin_("line " + channel_), delay_s_(std::move(delay_s)),
+      impedance_ohm_(std::move(impedance_ohm))
+{
+    check();
+}
+
+void Line::check() const
+{
+    if (delay_s_.size() < 2 || delay_s_.size() != impedance_ohm_.size())
+        throw ModelError(origin_ + ": a line needs two or more delays, each with an impedance");
+    for (std::size_t index = 0; index < delay_s_.size(); ++index) {
+        if (index > 0 && !(delay_s_[index] > delay_s_[index - 1]))
+            throw ModelError(origin_ + ": delays must increase");
+        if (!(impedance_ohm_[index] > 0))
+            throw ModelError(origin_ + ": impedance " + format_number(impedance_ohm_[index]) + " ohm at "
+                             + format_number(delay_s_[index]) + " s is not positive");
+    }
+}
+
+double Line::impedance(double delay_s) const
+{
+    try {
+        return interpolate(delay_s_, impedance_ohm_, delay_s);
+    } catch (const MeasureError& error) {
+        throw ModelError(origin_ + ": no impedance at the strobe, " + error.what());
+    }
+}
+
+Line Line::scaled(double factor) const
+{
+    Line copy = *this;
+    for (double& value : copy.impedance_ohm_) value *= factor;
+    copy.check();
+    return copy;
+}
+
+// COMPARATOR
+
+ComparatorInput::ComparatorInput(const InputFile& file)
+{
+    file.allow_only({"vdd_v", "temp_c", "vref_half_v", "strobe_rise_s", "strobe_fall_s", "early_advance_s"},
+                    {"offset"});
+    Corner corner = file_corner(file);
+    vref_half_v = file.number("vref_half_v");
+    strobe_rise_s = file.number("strobe_rise_s");
+    strobe_fall_s = file.number("strobe_fall_s");
+    early_advance_s = file.number("early_advance_s");
+    if (std::fabs(vref_half_v - corner.vdd / 2) > 0.05 * corner.vdd)
+        throw ModelError(file.origin() + ": vref_half_v " + format_number(vref_half_v) + " V is far from vdd/2");
+    if (!(strobe_rise_s > 0) || !(strobe_fall_s > 0) || !(early_advance_s > 0)
+        || early_advance_s >= std::min(strobe_rise_s, strobe_fall_s))
+        throw ModelError(file.origin() + ": strobe delays and the early advance must be positive, "
+                         "and the early tap must come after the edge");
+
+    std::vector<double> lines = file.table("offset").scale();
+    std::vector<double> offsets = file.column("offset", "offset_v");
+    if (lines.size() != lane_width)
+        throw ModelError(file.origin() + ": table offset needs one row for each of the 8 DQ lines");
+    for (int line = 0; line < lane_width; ++line) {
+        if (lines[static_cast<std::size_t>(line)] != line)
+            throw ModelError(file.origin() + ": table offset rows must be DQ 0 to 7 in order");
+        offset_v[static_cast<std::size_t>(line)] = offsets[static_cast<std::size_t>(line)];
+    }
+}
+
+// PLATEAU DECISIONS
+
+PlateauModel::PlateauModel(const DriverTable& driver, const std::vector<Line>& lines,
+                           const ComparatorInput& comparator, const Assumptions& assumptions)
+    : driver_(driver), comparator_(comparator), assumptions_(assumptions),
+      noise_(assumptions.seed, static_cast<std::uint64_t>(Stream::comparator_noise)),
+      jitter_(assumptions.seed, static_cast<std::uint64_t>(Stream::strobe_jitter))
+{
+    if (lines.size() != lane_width)
+        throw ModelError("the plateau model needs one line for each of the 8 DQ lines");
+    LaneDraws draws = draw_lane(assumptions);
+    for (int index = 0; index < lane_width; ++index)
+        lines_.push_back(lines[static_cast<std::size_t>(index)].scaled(draws.line_scale[static_cast<std::size_t>(index)]));
+}
+
+const Line& PlateauModel::line(int index) const
+{
+    if (index < 0 || index >= lane_width)
+        throw ModelError("DQ line " + std::to_string(index) + " outside 0 to 7");
+    return lines_[static_cast<std::size_t>(index)];
+}
+
+// The strobe jitters against the launching edge by two clock edges' jitter. With swap 0 the
+// comparator's plus input is the pad, and cal_decision is 1 when plus exceeds minus by more
+// than the offset.
+PlateauResult PlateauModel::decide(const PlateauTrial& trial)
+{
+    const Line& chosen = line(trial.line);
+    PlateauResult result;
+    result.strobe_s = (trial.side == Side::pullup ? comparator_.strobe_rise_s : comparator_.strobe_fall_s)
+                      - (trial.early ? comparator_.early_advance_s : 0)
+                      + std::sqrt(2.0) * assumptions_.clock_jitter_s * jitter_.normal();
+    result.line_ohm = chosen.impedance(result.strobe_s);
+    result.plateau_v = driver_.plateau(trial.side, trial.code, trial.half, result.line_ohm);
+    double difference = trial.swap ? comparator_.vref_half_v - result.plateau_v
+                                   : result.plateau_v - comparator_.vref_half_v;
+    double threshold = comparator_.offset_v[static_cast<std::size_t>(trial.line)]
+                       + assumptions_.comparator_noise_v * noise_.normal();
+    result.decision = difference > threshold;
+    return result;
+}
+
+// A stronger pull-up lifts the plateau above vref_half, a stronger pull-down pulls it below.
+bool PlateauModel::stronger(Side side, bool swap, bool decision)
+{
+    bool above = decision != swap;
+    return side == Side::pullup ? above : !above;
+}
+
+CalibrationSet CalibrationSet::load(const std::string& folder, const std::string& channel)
+{
+    InputFile driver = InputFile::read(folder + "/driver.txt", "driver");
+    InputFile line = InputFile::read(folder + "/line_" + channel + ".txt", "line");
+    InputFile comparator = InputFile::read(folder + "/comparator.txt", "comparator");
+    Corner corner = file_corner(driver);
+    check_same_corner(corner, line, driver.origin());
+    check_same_corner(corner, comparator, driver.origin());
+    CalibrationSet set{DriverTable(driver), Line(line), ComparatorInput(comparator)};
+    if (set.line.channel() != channel)
+        throw ModelError(line.origin() + ": channel " + set.line.channel() + ", " + channel + " was asked for");
+    return set;
+}
+
+// REFERENCE SEARCH
+
+SearchResult reference_search(PlateauModel& model, int line, Side side)
+{
+    SearchResult result;
+    auto reads_stronger = [&](int code, bool swap, bool early) {
+        ++result.comparisons;
+        PlateauTrial trial{line, side, code, false, swap, early};
+        return PlateauModel::stronger(side, swap, model.decide(trial).decision);
+    };
+
+    // bracket in both orders, then four steps in each
+    for (bool swap : {false, true}) {
+        if (reads_stronger(0, swap, false) || !reads_stronger(code_count - 1, swap, false)) {
+            result.bracket_failed = true;
+            result.units = 2 * 8;
+            return result;
+        }
+    }
+    for (bool swap : {false, true}) {
+        int code = 0;
+        for (int bit = 3; bit >= 0; --bit) {
+            int trial = code | (1 << bit);
+            if (!reads_stronger(trial, swap, false)) code = trial;
+        }
+        result.found[swap ? 1 : 0] = code;
+    }
+    result.units = result.found[0] + result.found[1] + 1;
+
+    // plateau check on the early strobe, skipping codes outside the range
+    for (bool swap : {false, true}) {
+        int found = result.found[swap ? 1 : 0];
+        for (int trial : {found - 1, found + 2}) {
+            if (trial < 0 || trial >= code_count) continue;
+            if (reads_stronger(trial, swap, true) != (trial > found)) result.no_plateau = true;
+        }
+    }
+    return result;
+}

@@ -1,0 +1,134 @@
+#pragma once
+
+#include "assumptions.hpp"
+#include "inputs.hpp"
+#include "random.hpp"
+
+#include <array>
+#include <string>
+#include <vector>
+
+enum class Side { pullup, pulldown };
+const char* side_name(Side side);
+
+constexpr int code_count = 16;        // binary legs of one side
+constexpr double target_delay_s = 250e-12;  // matching target, after the test edge
+
+// Pad current of one side against pad voltage, per code and half bit (op sweeps)
+class DriverTable {
+public:
+    explicit DriverTable(const InputFile& file);
+
+    const Corner& corner() const { return corner_; }
+    double vdd() const { return corner_.vdd; }
+
+    // Current sourced by the pull-up or sunk by the pull-down, in amperes
+    double current(Side side, int code, bool half, double pad_v) const;
+
+    // Pad voltage when the side switches on into a line of line_ohm held at the other rail
+    double plateau(Side side, int code, bool half, double line_ohm) const;
+
+    // Resistance at vdd/2: (vdd - V) / I for the pull-up, V / I for the pull-down
+    double impedance(Side side, int code, bool half) const;
+
+private:
+    struct Curve {
+        std::vector<double> pad_v;
+        std::vector<double> current_a;
+    };
+    const Curve& curve(Side side, int code, bool half) const;
+
+    Corner corner_;
+    std::array<Curve, 2 * 2 * code_count> curves_;
+};
+
+// Impedance that a line shows to a step, against the delay after the edge
+class Line {
+public:
+    explicit Line(const InputFile& file);
+    Line(std::string channel, std::vector<double> delay_s, std::vector<double> impedance_ohm);
+
+    const std::string& channel() const { return channel_; }
+    double impedance(double delay_s) const;
+    Line scaled(double factor) const;
+
+private:
+    void check() const;
+
+    std::string channel_;
+    std::string origin_;
+    std::vector<double> delay_s_;
+    std::vector<double> impedance_ohm_;
+};
+
+struct ComparatorInput {
+    ComparatorInput() = default;
+    explicit ComparatorInput(const InputFile& file);
+
+    double vref_half_v = 0;
+    double strobe_rise_s = 0;    // pad edge to strobe, rising test edge
+    double strobe_fall_s = 0;
+    double early_advance_s = 0;  // early tap before the strobe
+    std::array<double, lane_width> offset_v{};
+};
+
+struct PlateauTrial {
+    int line = 0;
+    Side side = Side::pullup;
+    int code = 0;
+    bool half = false;
+    bool swap = false;
+    bool early = false;
+};
+
+struct PlateauResult {
+    bool decision = false;  // cal_decision
+    double plateau_v = 0;
+    double line_ohm = 0;
+    double strobe_s = 0;    // after the pad edge
+};
+
+// Comparator decisions on the plateau of each DQ line
+class PlateauModel {
+public:
+    // One line per DQ, before the lane-to-lane spread of the assumptions
+    PlateauModel(const DriverTable& driver, const std::vector<Line>& lines, const ComparatorInput& comparator,
+                 const Assumptions& assumptions);
+
+    PlateauResult decide(const PlateauTrial& trial);
+
+    // The trial code reads stronger than the line
+    static bool stronger(Side side, bool swap, bool decision);
+
+    const DriverTable& driver() const { return driver_; }
+    const Line& line(int index) const;
+    const ComparatorInput& comparator() const { return comparator_; }
+
+private:
+    DriverTable driver_;
+    std::vector<Line> lines_;
+    ComparatorInput comparator_;
+    Assumptions assumptions_;
+    Random noise_;
+    Random jitter_;
+};
+
+// One corner's calibration inputs, all from the same supply and temperature
+struct CalibrationSet {
+    static CalibrationSet load(const std::string& folder, const std::string& channel);
+
+    DriverTable driver;
+    Line line;
+    ComparatorInput comparator;
+};
+
+// The search of one side in both input orders, with the plateau check
+struct SearchResult {
+    bool bracket_failed = false;
+    bool no_plateau = false;
+    std::array<int, 2> found{};  // largest code reading weaker, per input order
+    int units = 0;               // half-LSB units, legs units / 2 and half segment units % 2
+    int comparisons = 0;
+};
+
+SearchResult reference_search(PlateauModel& model, int line, Side side);

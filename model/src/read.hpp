@@ -1,0 +1,173 @@
+#pragma once
+
+#include "assumptions.hpp"
+#include "inputs.hpp"
+#include "random.hpp"
+#include "response.hpp"
+
+#include <array>
+#include <cstdint>
+#include <string>
+#include <vector>
+
+constexpr int delay_codes = 64;     // dqs_delay and every Vref tap select
+constexpr int preamble_cycles = 12;  // DQS cycles driven low before and after a burst
+constexpr int fifo_positions = 16;   // DQS cycles held by the read FIFO, four words of four
+constexpr int word_bits = 8;         // read_data bits of one DQ per 250 MHz cycle
+
+// Edge responses of the DRAM driver into the termination, at the slicer input
+struct ReadResponses {
+    explicit ReadResponses(const InputFile& file);
+
+    std::string channel;
+    Corner corner;
+    double ui_s = 0;
+    int term_pullup = 0;     // half-LSB units of the termination the responses were taken with
+    int term_pulldown = 0;
+    StepResponse enable;     // released to driven low
+    StepResponse rise;
+    StepResponse fall;
+    StepResponse release;    // driven low to released
+};
+
+// The DQS receiver behind one channel, from the pad's crossing of the tap to its output
+struct Receiver {
+    explicit Receiver(const InputFile& file);
+
+    std::string channel;
+    int term_pullup = 0;
+    int term_pulldown = 0;
+    double rise_s = 0;
+    double fall_s = 0;
+};
+
+// The delay line, from the receiver output to each slicer clock
+struct DqsPath {
+    explicit DqsPath(const InputFile& file);
+
+    std::array<double, delay_codes> rise_s{};
+    std::array<double, delay_codes> fall_s{};
+};
+
+struct Slicers {
+    explicit Slicers(const InputFile& file);
+
+    double aperture_s = 0;  // sampling instant after the slicer clock's 50% point
+    std::array<double, lane_width> rise_offset_v{};
+    std::array<double, lane_width> fall_offset_v{};
+};
+
+struct Ladder {
+    explicit Ladder(const InputFile& file);
+
+    std::array<double, delay_codes> tap_v{};
+};
+
+struct FifoTiming {
+    explicit FifoTiming(const InputFile& file);
+
+    double gate_delay_s = 0;   // ck4 edge to a dqs_gate change at the receiver
+    double write_delay_s = 0;  // fall slicer clock to both bits of a position in storage
+    double setup_s = 0;        // storage to the ck4 edge that captures read_data
+};
+
+// One corner's read inputs, all from the same supply and temperature
+struct ReadSet {
+    static ReadSet load(const std::string& folder, const std::string& channel);
+
+    ReadResponses responses;
+    Receiver receiver;
+    DqsPath dqs_path;
+    Slicers slicers;
+    Ladder ladder;
+    FifoTiming fifo;
+};
+
+struct ReadCodes {
+    std::array<int, lane_width> vref_rise{};
+    std::array<int, lane_width> vref_fall{};
+    int vref_dqs = 0;
+    int dqs_delay = 0;
+};
+
+// Logic outputs during one 250 MHz cycle
+struct ReadControls {
+    bool dqs_gate = false;
+    bool fifo_reset = false;
+    int read_word = 0;
+};
+
+using ReadData = std::array<std::uint8_t, lane_width>;  // read_data of each DQ, bit 0 the first rise bit
+
+// The byte lane's read path, one 250 MHz cycle a call
+class ReadLane {
+public:
+    // The DRAM starts a burst's preamble dram_delay_s after the ck4 edge of the cycle it is sent in.
+    ReadLane(const ReadSet& inputs, const Assumptions& assumptions, double dram_delay_s);
+    ReadLane(const ReadLane&) = delete;
+    ReadLane& operator=(const ReadLane&) = delete;
+
+    void set_codes(const ReadCodes& codes);
+
+    // One bit sequence per DQ, of equal even length. DQS and DQ are driven low for the preamble,
+    // then the bits go out edge-aligned with DQS, then the postamble, then both are released.
+    void send_burst(long cycle, const std::vector<std::vector<int>>& bits);
+
+    // Runs the current cycle and returns read_data as captured at its closing ck4 edge.
+    ReadData clock(const ReadControls& controls);
+
+    long cycle() const { return cycle_; }
+    double cycle_s() const { return word_bits * inputs_.responses.ui_s; }
+    double idle_level() const { return inputs_.responses.enable.level_before(); }
+    double low_level() const { return idle_level() + inputs_.responses.enable.final_change(); }
+    double high_level() const { return low_level() + inputs_.responses.rise.final_change(); }
+    double channel_delay() const { return inputs_.responses.rise.crossing(0.5); }
+    double tap(int code) const;
+    double burst_start(long cycle) const { return static_cast<double>(cycle) * cycle_s() + dram_delay_s_; }
+
+private:
+    struct Clock {
+        double time;
+        bool rise;  // rise slicer clock, otherwise the fall slicer clock
+    };
+    struct Cell {
+        std::uint8_t value = 0;
+        std::uint8_t previous = 0;
+        double valid_s = -1e30;
+    };
+    struct Window {
+        double start;
+        double end;
+        bool reset;
+    };
+
+    double edge_time(long index);
+    void receiver_edges(const Window& window, bool gate);
+    void queue_clock(double time, bool rise);
+    bool reset_at(double time) const;
+    void run_clocks(double before);
+    std::uint8_t slice(int line, bool rise, double time);
+
+    const ReadSet& inputs_;
+    Assumptions assumptions_;
+    LaneDraws draws_;
+    double dram_delay_s_;
+    ReadCodes codes_;
+    Random dram_jitter_;
+    Random clock_jitter_;
+    Random slicer_noise_;
+
+    Superposition dqs_;
+    std::vector<Superposition> dq_;
+    double released_s_ = -1e30;
+
+    long cycle_ = 0;
+    std::vector<double> edges_;  // ck4 edges with their jitter
+    bool gate_ = false;
+    std::vector<Window> windows_;
+    std::vector<Clock> clocks_;
+    int position_ = fifo_positions - 1;
+    int open_position_ = -1;
+    std::array<std::uint8_t, lane_width> rise_bits_{};
+    std::array<std::array<Cell, 2 * fifo_positions>, lane_width> storage_{};
+};

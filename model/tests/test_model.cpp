@@ -1,0 +1,968 @@
+#include "calibration.hpp"
+#include "commands.hpp"
+#include "inputs.hpp"
+#include "numbers.hpp"
+#include "procedures.hpp"
+#include "read.hpp"
+#include "sequence.hpp"
+#include "write.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// HARNESS
+
+int passed = 0;
+int failed = 0;
+fs::path cases;
+fs::path work;
+
+std::string text(double value)
+{
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+// Collects what went wrong in one case; the first miss is reported.
+class Check {
+public:
+    void close(const std::string& what, double got, double want, double tolerance)
+    {
+        if (!(std::fabs(got - want) <= tolerance))
+            miss(what + " " + text(got) + ", expected " + text(want) + " within " + text(tolerance));
+    }
+
+    void equal(const std::string& what, long got, long want)
+    {
+        if (got != want) miss(what + " " + std::to_string(got) + ", expected " + std::to_string(want));
+    }
+
+    void problem(const std::string& found)
+    {
+        if (!found.empty()) miss(found);
+    }
+
+    void miss(const std::string& found)
+    {
+        if (first_.empty()) first_ = found;
+    }
+
+    const std::string& first() const { return first_; }
+
+private:
+    std::string first_;
+};
+
+void tally(const std::string& name, const std::string& problem)
+{
+    std::cout << (problem.empty() ? "pass " : "FAIL ") << name << (problem.empty() ? "" : ": " + problem) << '\n';
+    ++(problem.empty() ? passed : failed);
+}
+
+void run_case(const std::string& name, const std::function<void(Check&)>& body)
+{
+    Check check;
+    try {
+        body(check);
+    } catch (const std::exception& error) {
+        check.miss(std::string("unexpected error: ") + error.what());
+    }
+    tally(name, check.first());
+}
+
+// Input that must be refused, with the fragment in the message
+void refusal_case(const std::string& name, const std::string& fragment, const std::function<void()>& body)
+{
+    try {
+        body();
+        tally(name, "no error raised");
+    } catch (const ModelError& error) {
+        bool named = std::string(error.what()).find(fragment) != std::string::npos;
+        tally(name, named ? "" : std::string("refused for another reason: ") + error.what());
+    } catch (const std::exception& error) {
+        tally(name, std::string("wrong kind of error: ") + error.what());
+    }
+}
+
+double normal_tail(double sigmas)
+{
+    return 0.5 * std::erfc(sigmas / std::sqrt(2.0));
+}
+
+// Assumptions with no noise, jitter, skew or spread, so that results are exact
+Assumptions quiet()
+{
+    Assumptions assumptions;
+    assumptions.clock_jitter_s = 0;
+    assumptions.slicer_noise_v = 0;
+    assumptions.comparator_noise_v = 0;
+    assumptions.lane_skew_s = 0;
+    assumptions.line_spread = 0;
+    return assumptions;
+}
+
+// INPUT TEXTS
+
+const double vdd = 1.2;
+
+std::string corner_lines(double supply = vdd, double temp = 27)
+{
+    return "vdd_v = " + text(supply) + "\ntemp_c = " + text(temp) + "\n";
+}
+
+// Piecewise-linear waveform as a column table, with every breakpoint and a 10 ps grid
+struct Wave {
+    std::vector<std::pair<double, double>> points;
+
+    double at(double time) const
+    {
+        if (time <= points.front().first) return points.front().second;
+        for (std::size_t index = 1; index < points.size(); ++index)
+            if (time <= points[index].first) {
+                const auto& low = points[index - 1];
+                const auto& high = points[index];
+                return low.second + (time - low.first) / (high.first - low.first) * (high.second - low.second);
+            }
+        return points.back().second;
+    }
+};
+
+std::string wave_table(const std::string& name, const std::string& column, const Wave& wave, double end)
+{
+    std::vector<double> times;
+    for (double time = 0; time < end; time += 10e-12) times.push_back(time);
+    for (const auto& point : wave.points)
+        if (point.first > 0 && point.first < end) times.push_back(point.first);
+    times.push_back(end);
+    std::sort(times.begin(), times.end());
+    std::string table = "table " + name + "\n time " + column + "\n";
+    double last = -1;
+    char row[80];
+    for (double time : times) {
+        if (time - last < 1e-16) continue;
+        std::snprintf(row, sizeof row, " %.15e %.15e\n", time, wave.at(time));
+        table += row;
+        last = time;
+    }
+    return table;
+}
+
+// Ideal legs: the pull-up sources (vdd - V) G and the pull-down sinks V G, with
+// G = on + code lsb + half lsb / 2.
+struct Legs {
+    double pullup_on = 11e-3;
+    double pullup_lsb = 1.5e-3;
+    double pulldown_on = 10e-3;
+    double pulldown_lsb = 1.3e-3;
+
+    double conductance(Side side, int code, bool half) const
+    {
+        double on = side == Side::pullup ? pullup_on : pulldown_on;
+        double lsb = side == Side::pullup ? pullup_lsb : pulldown_lsb;
+        return on + code * lsb + (half ? lsb / 2 : 0);
+    }
+};
+
+std::string driver_text(const Legs& legs, double sign = 1, const std::string& skip = "")
+{
+    std::string file = "kind = driver\n" + corner_lines();
+    for (Side side : {Side::pullup, Side::pulldown})
+        for (int half = 0; half < 2; ++half)
+            for (int code = 0; code < code_count; ++code) {
+                std::string name = std::string(side_name(side)) + "_h" + std::to_string(half) + "_c"
+                                   + std::to_string(code);
+                if (name == skip) continue;
+                file += "table " + name + "\n v-sweep pad_v current_a\n";
+                double conductance = legs.conductance(side, code, half != 0);
+                for (int step = 0; step <= 12; ++step) {
+                    double pad = vdd * step / 12;
+                    double current = side == Side::pullup ? (vdd - pad) * conductance : -pad * conductance;
+                    file += " " + text(step / 12.0) + " " + text(pad) + " " + text(sign * current) + "\n";
+                }
+            }
+    return file;
+}
+
+std::string line_text(const std::string& channel, const std::vector<std::pair<double, double>>& rows)
+{
+    std::string file = "kind = line\nchannel = " + channel + "\n" + corner_lines() + "source_ohm = 50\n"
+                       + "table impedance\n delay_s impedance_ohm\n";
+    for (const auto& row : rows) file += " " + text(row.first) + " " + text(row.second) + "\n";
+    return file;
+}
+
+std::string comparator_text(double offset, double temp = 27)
+{
+    std::string file = "kind = comparator\n" + corner_lines(vdd, temp) + "vref_half_v = 0.6\n"
+                       + "strobe_rise_s = 200e-12\nstrobe_fall_s = 200e-12\nearly_advance_s = 100e-12\n"
+                       + "table offset\n dq offset_v\n";
+    for (int line = 0; line < lane_width; ++line) file += " " + std::to_string(line) + " " + text(offset) + "\n";
+    return file;
+}
+
+Line flat_line(double ohm)
+{
+    return Line("long", {0, 500e-12}, {ohm, ohm});
+}
+
+// Write edges: a step of the given swing, a fraction of it in a ramp after delay, the rest
+// one UI later (the post-cursor of a two-tap channel)
+Wave write_edges(double delay, double rise_ramp, double fall_ramp, double main_part)
+{
+    double ui = 500e-12;
+    Wave wave;
+    double rise = 2e-9;
+    double fall = 14e-9;
+    wave.points = {{0, 0},
+                   {rise + delay, 0},
+                   {rise + delay + rise_ramp, main_part * vdd},
+                   {rise + delay + ui, main_part * vdd},
+                   {rise + delay + ui + rise_ramp, vdd},
+                   {fall + delay, vdd},
+                   {fall + delay + fall_ramp, (1 - main_part) * vdd},
+                   {fall + delay + ui, (1 - main_part) * vdd},
+                   {fall + delay + ui + fall_ramp, 0}};
+    return wave;
+}
+
+std::string write_text(const Wave& wave, int pullup, int pulldown)
+{
+    return "kind = write\nchannel = long\n" + corner_lines() + "ui_s = 500e-12\nrise_time_s = 2e-9\n"
+           + "fall_time_s = 14e-9\n"
+           + wave_table("pu" + std::to_string(pullup) + "_pd" + std::to_string(pulldown), "pin_v", wave, 26e-9);
+}
+
+// Read set: ideal 50 ps ramps 1 ns after each DRAM event, idle 0.6 V, low 0.3 V, high 0.9 V.
+// The slicers sample 20 ps after a clock that comes 300 ps (receiver) and 680 + 20 code ps
+// (delay line) after its DQS crossing.
+struct ReadFiles {
+    double fall_extra = 100e-12;  // fall clock later than the rise clock
+    std::vector<double> taps;
+    std::string fifo = "gate_delay_s = 100e-12\nwrite_delay_s = 100e-12\nsetup_s = 50e-12\n";
+};
+
+void write_read_set(const fs::path& folder, const ReadFiles& files)
+{
+    fs::create_directories(folder);
+    double delay = 1e-9;
+    double ramp = 50e-12;
+    Wave pad;
+    pad.points = {{0, 0.6},
+                  {1e-9 + delay, 0.6}, {1e-9 + delay + ramp, 0.3},
+                  {11e-9 + delay, 0.3}, {11e-9 + delay + ramp, 0.9},
+                  {21e-9 + delay, 0.9}, {21e-9 + delay + ramp, 0.3},
+                  {31e-9 + delay, 0.3}, {31e-9 + delay + ramp, 0.6}};
+    std::ofstream(folder / "read_long.txt")
+        << "kind = read\nchannel = long\n" << corner_lines() << "ui_s = 500e-12\nterm_pu = 13\nterm_pd = 13\n"
+        << "enable_time_s = 1e-9\nrise_time_s = 11e-9\nfall_time_s = 21e-9\nrelease_time_s = 31e-9\n"
+        << wave_table("response", "pad_v", pad, 41e-9);
+
+    std::ofstream(folder / "receiver_long.txt")
+        << "kind = receiver\nchannel = long\n" << corner_lines()
+        << "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nrise_s = 300e-12\nfall_s = 300e-12\n";
+    std::ofstream path(folder / "dqs_path.txt");
+    path << "kind = dqs_path\n" << corner_lines() << "table delay\n code rise_s fall_s\n";
+    for (int code = 0; code < delay_codes; ++code)
+        path << ' ' << code << ' ' << text(680e-12 + 20e-12 * code) << ' '
+             << text(680e-12 + 20e-12 * code + files.fall_extra) << '\n';
+    path.close();
+
+    std::ofstream slicer(folder / "slicer.txt");
+    slicer << "kind = slicer\n" << corner_lines() << "aperture_s = 20e-12\ntable offset\n dq rise_v fall_v\n";
+    for (int line = 0; line < lane_width; ++line) slicer << ' ' << line << " 0 0\n";
+    slicer.close();
+
+    std::ofstream ladder(folder / "ladder.txt");
+    ladder << "kind = ladder\n" << corner_lines() << "table taps\n code tap_v\n";
+    for (int code = 0; code < delay_codes; ++code)
+        ladder << ' ' << code << ' '
+               << text(files.taps.empty() ? 0.3 + code * 0.6 / 63 : files.taps[static_cast<std::size_t>(code)]) << '\n';
+    ladder.close();
+
+    std::ofstream(folder / "fifo.txt") << "kind = fifo\n" << corner_lines() << files.fifo;
+}
+
+ReadCodes middle_codes(int delay)
+{
+    ReadCodes codes;
+    codes.vref_rise.fill(32);
+    codes.vref_fall.fill(32);
+    codes.vref_dqs = 32;
+    codes.dqs_delay = delay;
+    return codes;
+}
+
+// READER
+
+void test_reader()
+{
+    run_case("reader_scalars_and_table", [](Check& check) {
+        InputFile file = InputFile::parse("# comment\nkind = ladder\nvdd_v = 1.2\ntemp_c = 27\n"
+                                          "table taps\n code tap_v\n 0 0.3\n * comment inside\n 1 0.31\n",
+                                          "inline", "ladder");
+        std::vector<double> taps = file.column("taps", "tap_v");
+        check.close("vdd_v", file.number("vdd_v"), 1.2, 0);
+        check.equal("rows", taps.size(), 2);
+        check.close("second tap", taps.at(1), 0.31, 0);
+    });
+    refusal_case("reader_missing_file", "cannot open", [] { InputFile::read((work / "no_such_file.txt").string(), "driver"); });
+    refusal_case("reader_garbled_number_in_table", "not a number",
+                 [] { DriverTable(InputFile::read((cases / "model_garbled_driver.txt").string(), "driver")); });
+    refusal_case("reader_garbled_scalar", "is not a number", [] {
+        InputFile::parse("kind = ladder\nvdd_v = 1.2q\ntemp_c = 27\n", "inline", "ladder").number("vdd_v");
+    });
+    refusal_case("reader_missing_scalar", "no 'vdd_v = ...' line", [] {
+        std::string file = driver_text(Legs());
+        file.replace(file.find("vdd_v = "), file.find('\n', file.find("vdd_v = ")) - file.find("vdd_v = ") + 1, "");
+        DriverTable(InputFile::parse(file, "inline", "driver"));
+    });
+    refusal_case("reader_missing_table", "no 'table pulldown_h1_c15'",
+                 [] { DriverTable(InputFile::parse(driver_text(Legs(), 1, "pulldown_h1_c15"), "inline", "driver")); });
+    refusal_case("reader_wrong_kind", "a ladder file is needed", [] { InputFile::parse(driver_text(Legs()), "inline", "ladder"); });
+    refusal_case("reader_unknown_name", "unknown name 'vref_v'", [] {
+        std::string file = "kind = ladder\nvdd_v = 1.2\ntemp_c = 27\nvref_v = 0.6\ntable taps\n code tap_v\n";
+        for (int code = 0; code < delay_codes; ++code) file += " " + std::to_string(code) + " " + text(0.3 + code * 0.009) + "\n";
+        Ladder(InputFile::parse(file, "inline", "ladder"));
+    });
+    refusal_case("reader_short_row", "1 fields", [] {
+        InputFile::parse("kind = ladder\nvdd_v = 1.2\ntemp_c = 27\ntable taps\n code tap_v\n 0 0.3\n 1\n", "inline",
+                         "ladder");
+    });
+    refusal_case("reader_duplicate_name", "given twice",
+                 [] { InputFile::parse("kind = ladder\nvdd_v = 1.2\nvdd_v = 1.2\n", "inline", "ladder"); });
+    refusal_case("reader_empty_file", "empty", [] { InputFile::parse("\n# nothing\n", "inline", "ladder"); });
+    refusal_case("reader_mixed_corners", "inputs from two corners", [] {
+        fs::path folder = work / "mixed";
+        fs::create_directories(folder);
+        std::ofstream(folder / "driver.txt") << driver_text(Legs());
+        std::ofstream(folder / "line_long.txt") << line_text("long", {{0, 50}, {500e-12, 50}});
+        std::ofstream(folder / "comparator.txt") << comparator_text(0, 125);
+        CalibrationSet::load(folder.string(), "long");
+    });
+    refusal_case("reader_read_set_missing_file", "fifo.txt", [] {
+        fs::path folder = work / "read_missing";
+        write_read_set(folder, ReadFiles());
+        fs::remove(folder / "fifo.txt");
+        ReadSet::load(folder.string(), "long");
+    });
+    refusal_case("reader_receiver_termination", "taken at another termination", [] {
+        fs::path folder = work / "read_receiver";
+        write_read_set(folder, ReadFiles());
+        std::string text_of;
+        {
+            std::ifstream input(folder / "receiver_long.txt");
+            std::ostringstream buffer;
+            buffer << input.rdbuf();
+            text_of = buffer.str();
+        }
+        text_of.replace(text_of.find("term_pu = 13"), 12, "term_pu = 15");
+        std::ofstream(folder / "receiver_long.txt") << text_of;
+        ReadSet::load(folder.string(), "long");
+    });
+    refusal_case("reader_driver_current_sign", "wrong sign", [] { DriverTable(InputFile::parse(driver_text(Legs(), -1), "inline", "driver")); });
+}
+
+// DRIVER AND PLATEAU
+
+PlateauModel plateau_model(const Legs& legs, const Line& line, double offset, const Assumptions& assumptions)
+{
+    DriverTable driver(InputFile::parse(driver_text(legs), "inline", "driver"));
+    ComparatorInput comparator(InputFile::parse(comparator_text(offset), "inline", "comparator"));
+    return PlateauModel(driver, std::vector<Line>(lane_width, line), comparator, assumptions);
+}
+
+void test_plateau()
+{
+    Legs legs;
+    run_case("plateau_both_sides", [&](Check& check) {
+        DriverTable driver(InputFile::parse(driver_text(legs), "inline", "driver"));
+        double up = legs.conductance(Side::pullup, 5, false) * 50;
+        double down = legs.conductance(Side::pulldown, 5, true) * 50;
+        check.close("pull-up plateau", driver.plateau(Side::pullup, 5, false, 50), vdd * up / (1 + up), 1e-4);
+        check.close("pull-down plateau", driver.plateau(Side::pulldown, 5, true, 50), vdd / (1 + down), 1e-4);
+        check.close("pull-up ohm", driver.impedance(Side::pullup, 9, true), 1 / legs.conductance(Side::pullup, 9, true),
+                    1e-3);
+        check.close("pull-down ohm", driver.impedance(Side::pulldown, 9, false),
+                    1 / legs.conductance(Side::pulldown, 9, false), 1e-3);
+    });
+
+    // Code 6 pull-up into a line whose plateau lands 10 mV above vref_half
+    double conductance = legs.conductance(Side::pullup, 6, false);
+    double above = 0.61;
+    double ohm = above / ((vdd - above) * conductance);
+    run_case("comparator_orders_and_offset", [&](Check& check) {
+        for (double offset : {0.0, 15e-3, -15e-3}) {
+            PlateauModel model = plateau_model(legs, flat_line(ohm), offset, quiet());
+            for (bool swap : {false, true}) {
+                PlateauResult result = model.decide(PlateauTrial{0, Side::pullup, 6, false, swap, false});
+                double difference = swap ? -0.01 : 0.01;
+                bool want = difference > offset;
+                check.close("plateau", result.plateau_v, above, 1e-4);
+                check.equal("decision, offset " + text(offset) + " swap " + std::to_string(swap),
+                            result.decision, want);
+            }
+        }
+        // with no offset both orders read the code stronger, and a pull-down above vref reads weaker
+        PlateauModel model = plateau_model(legs, flat_line(ohm), 0, quiet());
+        for (bool swap : {false, true}) {
+            bool decision = model.decide(PlateauTrial{0, Side::pullup, 6, false, swap, false}).decision;
+            check.equal("pull-up stronger", PlateauModel::stronger(Side::pullup, swap, decision), 1);
+            check.equal("pull-down stronger", PlateauModel::stronger(Side::pulldown, swap, decision), 0);
+        }
+    });
+
+    run_case("comparator_noise_1mv", [&](Check& check) {
+        // plateau 0.5 mV above the reference: P(decision) = P(noise < 0.5 mV) = 0.691
+        double target = 0.6005;
+        double line = target / ((vdd - target) * conductance);
+        Assumptions assumptions = quiet();
+        assumptions.comparator_noise_v = 1e-3;
+        PlateauModel model = plateau_model(legs, flat_line(line), 0, assumptions);
+        int ones = 0;
+        int trials = 4000;
+        for (int trial = 0; trial < trials; ++trial)
+            ones += model.decide(PlateauTrial{0, Side::pullup, 6, false, false, false}).decision;
+        check.close("fraction deciding high", static_cast<double>(ones) / trials, 1 - normal_tail(0.5), 0.03);
+    });
+
+    run_case("early_strobe", [&](Check& check) {
+        Line line("long", {0, 100e-12, 200e-12, 300e-12, 400e-12}, {40, 40, 50, 60, 60});
+        PlateauModel model = plateau_model(legs, line, 0, quiet());
+        double normal = model.decide(PlateauTrial{0, Side::pulldown, 3, false, false, false}).line_ohm;
+        double early = model.decide(PlateauTrial{0, Side::pulldown, 3, false, false, true}).line_ohm;
+        check.close("line at the strobe", normal, 50, 1e-9);
+        check.close("line at the early tap", early, 40, 1e-9);
+    });
+
+    run_case("lane_spread", [&](Check& check) {
+        Assumptions assumptions = quiet();
+        assumptions.line_spread = 0.02;
+        PlateauModel model = plateau_model(legs, flat_line(50), 0, assumptions);
+        LaneDraws draws = draw_lane(assumptions);
+        double lowest = 1e9;
+        double highest = 0;
+        for (int line = 0; line < lane_width; ++line) {
+            double value = model.line(line).impedance(250e-12);
+            lowest = std::min(lowest, value);
+            highest = std::max(highest, value);
+            check.close("line " + std::to_string(line), value,
+                        50 * draws.line_scale[static_cast<std::size_t>(line)], 1e-9);
+        }
+        check.problem(lowest >= 49 && highest <= 51 && highest - lowest > 0.2
+                      ? ""
+                      : "spread " + text(lowest) + " to " + text(highest) + " ohm, expected within 2% and not flat");
+    });
+}
+
+// SEARCH
+
+void test_search()
+{
+    Legs legs;
+    // a line at code 6.3 of the pull-up: the search in half-LSB units gives 13
+    double line_ohm = 1 / (legs.pullup_on + 6.3 * legs.pullup_lsb);
+    run_case("search_offset_both_signs", [&](Check& check) {
+        std::map<double, SearchResult> results;
+        for (double offset : {0.0, 20e-3, -20e-3}) {
+            PlateauModel model = plateau_model(legs, flat_line(line_ohm), offset, quiet());
+            SearchResult result = reference_search(model, 0, Side::pullup);
+            results[offset] = result;
+            check.equal("units at offset " + text(offset), result.units, 13);
+            check.equal("bracket failed", result.bracket_failed, 0);
+            check.equal("no plateau", result.no_plateau, 0);
+        }
+        // each order moves the other way with the offset's sign
+        check.problem(results[20e-3].found[0] > results[20e-3].found[1] ? ""
+                      : "positive offset: order 0 should find the higher code");
+        check.problem(results[-20e-3].found[0] < results[-20e-3].found[1] ? ""
+                      : "negative offset: order 1 should find the higher code");
+        check.equal("no offset, order 0", results[0.0].found[0], 6);
+        check.equal("no offset, order 1", results[0.0].found[1], 6);
+    });
+
+    run_case("search_pulldown_half_bit", [&](Check& check) {
+        // pull-down at code 9.8: the two orders find 9, the half bit is set
+        double ohm = 1 / (legs.pulldown_on + 9.8 * legs.pulldown_lsb);
+        PlateauModel model = plateau_model(legs, flat_line(ohm), 0, quiet());
+        SearchResult result = reference_search(model, 0, Side::pulldown);
+        check.equal("units", result.units, 19);
+    });
+
+    run_case("search_bracket_fails", [&](Check& check) {
+        PlateauModel model = plateau_model(legs, flat_line(20), 0, quiet());
+        SearchResult result = reference_search(model, 0, Side::pullup);
+        check.equal("bracket failed", result.bracket_failed, 1);
+        check.equal("default units", result.units, 16);
+    });
+
+    run_case("search_no_plateau", [&](Check& check) {
+        // a lumped load reads 30 ohm at the early tap and 50 ohm at the strobe
+        Line lumped("long", {0, 100e-12, 200e-12, 400e-12}, {20, 30, 50, 70});
+        PlateauModel model = plateau_model(legs, lumped, 0, quiet());
+        SearchResult result = reference_search(model, 0, Side::pullup);
+        PlateauModel healthy = plateau_model(legs, flat_line(50), 0, quiet());
+        SearchResult good = reference_search(healthy, 0, Side::pullup);
+        check.equal("lumped load flagged", result.no_plateau, 1);
+        check.equal("flat line flagged", good.no_plateau, 0);
+    });
+}
+
+// WRITE
+
+void test_write()
+{
+    double ui = 500e-12;
+    run_case("write_two_tap_eye", [&](Check& check) {
+        // main cursor 0.8 in a 400 ps ramp, post-cursor 0.2: height 0.6 swing, width UI - R/8
+        WriteModel model(InputFile::parse(write_text(write_edges(1e-9, 400e-12, 400e-12, 0.8), 13, 13), "inline", "write"));
+        WriteResult result = model.evaluate(13, 13, {0.0}, quiet());
+        check.close("delay", result.delay_s, 1e-9 + 250e-12, 1e-12);
+        check.close("eye height", result.eye_height_v, 0.6 * vdd, 2e-3);
+        check.close("eye width", result.eye_width_ui, 0.9, 0.01);
+        check.close("eye centre", result.eye_centre_ui, 0.45, 0.01);
+        check.equal("eye errors", result.eye_errors, 0);
+        // a channel of one UI of memory gives the same eye after a quiet start
+        WriteResult quiet_start = model.evaluate(13, 13, {0.0}, quiet(), 1e-12, 16);
+        check.close("eye height after 16 zeros", quiet_start.eye_height_v, 0.6 * vdd, 2e-3);
+        check.close("eye width after 16 zeros", quiet_start.eye_width_ui, 0.9, 0.01);
+        check.equal("eye errors after 16 zeros", quiet_start.eye_errors, 0);
+    });
+
+    run_case("write_unequal_tails", [&](Check& check) {
+        // The falling edge creeps from 10 mV to 6 mV over its window and is cut off there.
+        // Unless the two finals are made equal, the level climbs by 6 mV for each pair of
+        // edges, about 0.75 V by the measured period. The creep of the falls of the last
+        // 11 ns still lifts the levels by up to about 0.1 V.
+        Wave wave;
+        wave.points = {{0, 0}, {3e-9, 0}, {3.1e-9, vdd}, {15e-9, vdd}, {15.1e-9, 0.01}, {26e-9, 0.006}};
+        WriteModel model(InputFile::parse(write_text(wave, 13, 13), "inline", "write"));
+        WriteResult result = model.evaluate(13, 13, {0.0}, quiet());
+        double lowest = *std::min_element(result.pin_v.begin(), result.pin_v.end());
+        double highest = *std::max_element(result.pin_v.begin(), result.pin_v.end());
+        check.problem(lowest > -0.01 && lowest < 0.12 ? "" : "lowest level " + text(lowest) + " V");
+        check.problem(highest > vdd - 0.01 && highest < vdd + 0.12 ? "" : "highest level " + text(highest) + " V");
+    });
+
+    run_case("write_rate_height", [&](Check& check) {
+        // 32 of 127 zeros sit at 0.24 V and 32 ones at 0.96 V: solve 32/127 Q((t - 0.24)/s) = 1e-12
+        WriteModel model(InputFile::parse(write_text(write_edges(1e-9, 400e-12, 400e-12, 0.8), 13, 13), "inline", "write"));
+        Assumptions assumptions = quiet();
+        assumptions.slicer_noise_v = 2e-3;
+        WriteResult result = model.evaluate(13, 13, {0.0}, assumptions);
+        double low = 0;
+        double high = 20;
+        for (int step = 0; step < 80; ++step) {
+            double middle = (low + high) / 2;
+            (32.0 / 127 * normal_tail(middle) > 1e-12 ? low : high) = middle;
+        }
+        double expected = 0.6 * vdd - 2 * low * 2e-3;
+        check.close("height at 1e-12", result.rate_height_v, expected, 0.5e-3);
+    });
+
+    run_case("write_dqs_edges_both_orders", [&](Check& check) {
+        // rise ramp 100 ps and fall ramp 300 ps, then the reverse: the DQS edges split by 100 ps
+        // and the margins from the earlier and the later edge are both 150 ps. A second line
+        // is sampled 160 ps later.
+        for (bool slow_fall : {true, false}) {
+            double rise = slow_fall ? 100e-12 : 300e-12;
+            double fall = slow_fall ? 300e-12 : 100e-12;
+            WriteModel model(InputFile::parse(write_text(write_edges(1e-9, rise, fall, 1.0), 9, 11), "inline", "write"));
+            WriteResult result = model.evaluate(9, 11, {0.0, -160e-12}, quiet());
+            std::string order = slow_fall ? "slow fall: " : "slow rise: ";
+            check.close(order + "dqs rise", result.dqs_rise_ui * ui, 250e-12, 1e-12);
+            check.close(order + "dqs fall", result.dqs_fall_ui * ui, 250e-12 + (fall - rise) / 2, 1e-12);
+            check.close(order + "setup", result.lines.at(0).setup_margin_s, 150e-12, 2e-12);
+            check.close(order + "hold", result.lines.at(0).hold_margin_s, 150e-12, 2e-12);
+            // 160 ps later the later DQS edge lies past the rate width and the earlier one inside
+            check.close(order + "rate at DQS", result.lines.at(0).rate_at_dqs, 0, 1e-15);
+            check.problem(result.lines.at(1).rate_at_dqs > 0.1 ? "" : order + "rate of the late-sampled line at DQS "
+                                                                          + text(result.lines.at(1).rate_at_dqs));
+        }
+    });
+
+    run_case("write_skew_moves_margins", [&](Check& check) {
+        WriteModel model(InputFile::parse(write_text(write_edges(1e-9, 100e-12, 100e-12, 1.0), 13, 13), "inline", "write"));
+        WriteResult result = model.evaluate(13, 13, {0.0, 20e-12}, quiet());
+        const WriteLine& late = result.lines.at(1);
+        const WriteLine& even = result.lines.at(0);
+        check.close("setup of the late DQ", late.setup_margin_s, even.setup_margin_s - 20e-12, 1e-12);
+        check.close("hold of the late DQ", late.hold_margin_s, even.hold_margin_s + 20e-12, 1e-12);
+    });
+
+    run_case("write_rate_width_jitter", [&](Check& check) {
+        // 64 of 127 bits follow a change and 64 precede one. With the sample jittering against
+        // the data by two 3 ps edges, the width is UI - 2 x s, where 64/127 Q(x) = 1e-12.
+        WriteModel model(InputFile::parse(write_text(write_edges(1e-9, 100e-12, 100e-12, 1.0), 13, 13), "inline", "write"));
+        Assumptions assumptions = quiet();
+        assumptions.clock_jitter_s = 3e-12;
+        WriteResult result = model.evaluate(13, 13, {0.0}, assumptions);
+        double low = 0;
+        double high = 20;
+        for (int step = 0; step < 80; ++step) {
+            double middle = (low + high) / 2;
+            (64.0 / 127 * normal_tail(middle) > 1e-12 ? low : high) = middle;
+        }
+        double expected = (ui - 2 * low * std::sqrt(2.0) * 3e-12) / ui;
+        check.close("width at 1e-12", result.rate_width_ui, expected, 0.004);
+    });
+
+    run_case("passing_span_both_orders", [](Check& check) {
+        // from a failing index the widest span wins, from a passing one its own span
+        std::vector<double> narrow_first{1, 0, 0, 1, 0, 0, 0, 0, 1};
+        std::vector<double> wide_first{1, 0, 0, 0, 0, 1, 0, 0, 1};
+        RateSpan one = passing_span(narrow_first, 0, 1e-12);
+        RateSpan other = passing_span(wide_first, 8, 1e-12);
+        RateSpan own = passing_span(narrow_first, 1, 1e-12);
+        check.close("wide span low, narrow first", one.low, 3.04, 1e-9);
+        check.close("wide span high, narrow first", one.high, 7.96, 1e-9);
+        check.close("wide span low, wide first", other.low, 0.04, 1e-9);
+        check.close("wide span high, wide first", other.high, 4.96, 1e-9);
+        check.close("own span low", own.low, 0.04, 1e-9);
+        check.close("own span high", own.high, 2.96, 1e-9);
+    });
+
+    run_case("rate_noise", [](Check& check) {
+        std::vector<double> samples(100, 0.6);
+        RateEstimate estimate(samples, 1e-12, 10, 10, {1, 1, 1}, 2e-3, 0);
+        check.close("rate", estimate.rate(5, 0.596), normal_tail(2), 1e-9);
+    });
+
+    run_case("rate_jitter", [](Check& check) {
+        // a one that is high from sample 100 on, sampled 20 grid points late, jitter 10 grid points
+        std::vector<double> samples(300, 0.0);
+        for (std::size_t index = 100; index < samples.size(); ++index) samples[index] = 1.0;
+        RateEstimate estimate(samples, 1e-12, 0, 1, {1}, 0, 10e-12);
+        double discrete = 0;
+        double total = 0;
+        for (int offset = -80; offset <= 80; ++offset) {
+            double weight = std::exp(-0.5 * offset * offset / 100.0);
+            total += weight;
+            if (120 + offset < 100) discrete += weight;
+        }
+        check.close("rate", estimate.rate(120, 0.5), discrete / total, 1e-6);
+        check.close("rate against the normal tail", estimate.rate(120, 0.5), normal_tail(2.05), 0.003);
+    });
+
+    refusal_case("write_unsettled", "has not settled", [] {
+        Wave creeping;
+        creeping.points = {{0, 0}, {2e-9, 0}, {3e-9, 0.8}, {14e-9, 1.1}, {15e-9, 0.3}, {26e-9, 0.0}};
+        WriteModel(InputFile::parse(write_text(creeping, 13, 13), "inline", "write"));
+    });
+    refusal_case("write_missing_setting", "no edge responses at pull-up 13 and pull-down 14", [] {
+        WriteModel model(InputFile::parse(write_text(write_edges(1e-9, 100e-12, 100e-12, 1.0), 13, 13), "inline", "write"));
+        model.evaluate(13, 14, {0.0}, quiet());
+    });
+}
+
+// READ
+
+struct CodeErrors {
+    std::vector<long> failing;  // codes with an error on either slicer
+    std::vector<long> rise;     // errors of each code
+    std::vector<long> fall;
+};
+
+CodeErrors code_errors(const ReadSet& set)
+{
+    CodeErrors result;
+    std::vector<std::vector<int>> bits = burst_bits(128);
+    for (int code = 0; code < delay_codes; ++code) {
+        ReadErrors errors = run_read(set, quiet(), 1.3e-9, middle_codes(code), bits);
+        long rise = 0;
+        long fall = 0;
+        for (int line = 0; line < lane_width; ++line) {
+            rise += errors.rise[static_cast<std::size_t>(line)];
+            fall += errors.fall[static_cast<std::size_t>(line)];
+        }
+        result.rise.push_back(rise);
+        result.fall.push_back(fall);
+        if (rise + fall > 0) result.failing.push_back(code);
+    }
+    return result;
+}
+
+std::string same_codes(const std::string& what, const std::vector<long>& got, const std::vector<long>& want)
+{
+    if (got == want) return "";
+    std::string list;
+    for (long code : got) list += " " + std::to_string(code);
+    return what + " fail at" + list;
+}
+
+void test_read()
+{
+    // The rise slicer samples 1000 + 20 code ps after its DQS crossing and the fall slicer
+    // 100 ps later (or earlier), and DQ crosses the reference every 500 ps from the DQS
+    // crossing on. A code fails where a sample lands on a crossing, and where the two clocks
+    // fall in different UIs after their edges, so that one bit is sampled twice and one never.
+    run_case("read_failing_codes_both_orders", [](Check& check) {
+        for (double extra : {100e-12, -100e-12}) {
+            ReadFiles files;
+            files.fall_extra = extra;
+            fs::path folder = work / (extra > 0 ? "read_late_fall" : "read_early_fall");
+            write_read_set(folder, files);
+            ReadSet set = ReadSet::load(folder.string(), "long");
+            CodeErrors errors = code_errors(set);
+            std::string order = extra > 0 ? "late fall clock: " : "early fall clock: ";
+            check.problem(same_codes(order + "codes", errors.failing,
+                          extra > 0 ? std::vector<long>{0, 20, 21, 22, 23, 24, 25, 45, 46, 47, 48, 49, 50}
+                          : std::vector<long>{0, 1, 2, 3, 4, 5, 25, 26, 27, 28, 29, 30, 50,
+                          51, 52, 53, 54, 55}));
+            // one code in each order where a single slicer samples on a crossing
+            std::size_t clean = extra > 0 ? 25 : 55;
+            bool rise_fails = errors.rise[clean] > 0;
+            bool fall_fails = errors.fall[clean] > 0;
+            if (rise_fails == fall_fails || rise_fails != (extra > 0))
+                check.problem(order + "code " + std::to_string(clean) + " should fail on the "
+                              + (extra > 0 ? "rise" : "fall") + " slicer alone, has "
+                              + std::to_string(errors.rise[clean]) + " rise and "
+                              + std::to_string(errors.fall[clean]) + " fall errors");
+        }
+    });
+
+    run_case("read_word_order_and_shift", [](Check& check) {
+        fs::path folder = work / "read_shift";
+        write_read_set(folder, ReadFiles());
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        // 1240 ps after its DQS edge the rise clock samples two bits later
+        ReadErrors errors = run_read(set, quiet(), 1.3e-9, middle_codes(12), burst_bits(128));
+        check.equal("errors", errors.total(), 0);
+        check.equal("bit shift", errors.bit_shift, 2);
+    });
+
+    run_case("read_gate_opened_on_idle", [](Check& check) {
+        // A tap below the idle level: a gate that opens on the released line passes one
+        // extra edge, and the burst lands one FIFO position (two bits) later.
+        fs::path folder = work / "read_gate";
+        write_read_set(folder, ReadFiles());
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        ReadCodes codes = middle_codes(12);
+        codes.vref_dqs = 20;
+        std::vector<std::vector<int>> bits = burst_bits(128);
+        ReadLane probe(set, quiet(), 1.3e-9);
+        ReadPlan plan = plan_read(probe, set, codes, 128);
+        ReadErrors good = run_read(set, quiet(), 1.3e-9, codes, bits, &plan);
+        ReadPlan early = plan;
+        early.gate_open = 1;
+        ReadErrors slipped = run_read(set, quiet(), 1.3e-9, codes, bits, &early);
+        check.equal("errors with the gate in the preamble", good.total(), 0);
+        check.equal("shift with the gate in the preamble", good.bit_shift, 2);
+        check.equal("shift with the gate on the idle line", slipped.bit_shift, 0);
+        check.problem(slipped.total() <= 2 * lane_width ? "" : "more errors than the two slipped bits a line");
+    });
+
+    run_case("read_two_bursts", [](Check& check) {
+        // The gate closes between bursts and resets the ring counter, so both land alike. The
+        // first burst of 68 DQS cycles leaves the counter four positions on.
+        fs::path folder = work / "read_two";
+        write_read_set(folder, ReadFiles());
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        ReadCodes codes = middle_codes(12);
+        ReadLane lane(set, quiet(), 1.3e-9);
+        lane.set_codes(codes);
+        ReadPlan plan = plan_read(lane, set, codes, 128);
+        long gap = 40;
+        std::vector<std::vector<int>> first = burst_bits(136);
+        std::vector<std::vector<int>> second = burst_bits(256);
+        for (auto& line : second) line.erase(line.begin(), line.begin() + 128);
+        lane.send_burst(plan.burst_cycle, first);
+        lane.send_burst(plan.burst_cycle + gap, second);
+        std::vector<int> received[2];
+        for (long cycle = 0; cycle < plan.gate_close + gap + 4; ++cycle) {
+            long local = cycle % gap;
+            ReadControls controls;
+            controls.dqs_gate = local >= plan.gate_open && local < plan.gate_close;
+            long word = local - plan.first_read;
+            controls.read_word = word >= 0 ? static_cast<int>(word % 4) : 0;
+            ReadData data = lane.clock(controls);
+            if (word < 0 || word >= 16) continue;
+            for (int bit = 0; bit < word_bits; ++bit) received[cycle / gap].push_back((data[0] >> bit) & 1);
+        }
+        for (int burst = 0; burst < 2; ++burst) {
+            const std::vector<int>& sent = (burst == 0 ? first : second)[0];
+            long errors = 0;
+            for (std::size_t index = 0; index + 2 < received[burst].size(); ++index)
+                errors += received[burst][index] != sent[index + 2];
+            check.equal("errors in burst " + std::to_string(burst + 1) + " at a shift of 2", errors, 0);
+        }
+    });
+
+    run_case("read_fifo_setup", [](Check& check) {
+        // With 4.5 ns of setup, reading two cycles before the planned cycle puts the
+        // capturing edge after the last write of each word but inside its setup time, so
+        // every word reads as the storage held it before.
+        ReadFiles files;
+        files.fifo = "gate_delay_s = 100e-12\nwrite_delay_s = 100e-12\nsetup_s = 4.5e-9\n";
+        fs::path folder = work / "read_setup";
+        write_read_set(folder, files);
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        ReadCodes codes = middle_codes(12);
+        ReadLane probe(set, quiet(), 1.3e-9);
+        ReadPlan plan = plan_read(probe, set, codes, 128);
+        ReadErrors planned = run_read(set, quiet(), 1.3e-9, codes, burst_bits(128), &plan);
+        plan.first_read -= 2;
+        ReadErrors early = run_read(set, quiet(), 1.3e-9, codes, burst_bits(128), &plan);
+        check.equal("errors as planned", planned.total(), 0);
+        check.problem(early.total() > 100 ? "" : "reading inside the setup time gave only "
+                      + std::to_string(early.total()) + " errors");
+    });
+
+    run_case("read_slicer_noise_2mv", [](Check& check) {
+        // rise tap 2 mV below the high level: each one reads low with probability Q(1)
+        ReadFiles files;
+        for (int code = 0; code < delay_codes; ++code)
+            files.taps.push_back(code < 62 ? 0.3 + code * 0.598 / 62 : code == 62 ? 0.898 : 0.95);
+        fs::path folder = work / "read_noise";
+        write_read_set(folder, files);
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        Assumptions assumptions = quiet();
+        assumptions.slicer_noise_v = 2e-3;
+        ReadCodes codes = middle_codes(12);
+        codes.vref_rise.fill(62);
+        codes.vref_fall.fill(31);
+        std::vector<std::vector<int>> bits = burst_bits(128);
+        ReadErrors errors = run_read(set, assumptions, 1.3e-9, codes, bits);
+        long ones = 0;
+        long rise_errors = 0;
+        for (int line = 0; line < lane_width; ++line) {
+            for (long index = 0; index < errors.compared_bits; index += 2)
+                ones += bits[static_cast<std::size_t>(line)][static_cast<std::size_t>(index + errors.bit_shift)];
+            rise_errors += errors.rise[static_cast<std::size_t>(line)];
+        }
+        double expected = normal_tail(1) * static_cast<double>(ones);
+        long fall_errors = errors.total() - rise_errors;
+        check.equal("bit shift", errors.bit_shift, 2);
+        check.equal("fall errors", fall_errors, 0);
+        check.close("rise errors", static_cast<double>(rise_errors), expected,
+                    4 * std::sqrt(expected));
+    });
+
+    run_case("passing_runs_both_orders", [](Check& check) {
+        std::vector<long> early_rise(20, 0);
+        std::vector<long> late_rise(20, 0);
+        for (int code : {0, 1, 9, 10, 19}) early_rise[static_cast<std::size_t>(code)] = 3;
+        for (int code : {0, 5, 6, 15, 16}) late_rise[static_cast<std::size_t>(code)] = 1;
+        std::vector<CodeRun> one = overlap(passing_runs(early_rise), passing_runs(late_rise));
+        std::vector<CodeRun> other = overlap(passing_runs(late_rise), passing_runs(early_rise));
+        CodeRun best = widest(one);
+        CodeRun best_other = widest(other);
+        check.equal("runs", one.size(), 4);
+        check.equal("runs the other way", other.size(), 4);
+        check.equal("widest first", best.first, 11);
+        check.equal("widest last", best.last, 14);
+        check.equal("other widest first", best_other.first, 11);
+        check.equal("other widest last", best_other.last, 14);
+    });
+}
+
+// PROGRAM
+
+struct Run {
+    int status = 0;
+    std::string output;
+    std::map<std::string, double> figures;
+};
+
+Run run(const std::vector<std::string>& words)
+{
+    Run result;
+    std::ostringstream output;
+    std::ostringstream messages;
+    result.status = run_command(words, output, messages);
+    result.output = output.str();
+    std::istringstream lines(result.output);
+    for (std::string line; std::getline(lines, line);) {
+        std::size_t equals = line.find(" = ");
+        if (equals != std::string::npos)
+            result.figures[line.substr(0, equals)] = std::strtod(line.c_str() + equals + 3, nullptr);
+    }
+    return result;
+}
+
+void check_figure(Check& check, const Run& result, const std::string& name, double want, double tolerance)
+{
+    auto found = result.figures.find(name);
+    if (result.status != 0) check.miss("exit status " + std::to_string(result.status));
+    else if (found == result.figures.end()) check.miss("no figure " + name);
+    else check.close(name, found->second, want, tolerance);
+}
+
+void test_program()
+{
+    // The slow-corner block runs of the long channel: the transistor lane at slow also
+    // calibrated both sides to code 8 with the half segment, 50.4 and 51.0 ohm.
+    run_case("program_calibrate_slow_blocks", [](Check& check) {
+        Run result = run({"calibrate", "--inputs", (cases / "model_slow").string(), "--channel", "long"});
+        check_figure(check, result, "dq0_pullup_units", 17, 0);
+        check_figure(check, result, "dq0_pullup_ohm", 50.42, 0.05);
+        check_figure(check, result, "assumed_comparator_noise_mv_rms", 1, 0);
+        check_figure(check, result, "assumed_clock_jitter_ps_rms", 3, 0);
+        check_figure(check, result, "assumed_slicer_noise_mv_rms", 2, 0);
+        check_figure(check, result, "assumed_lane_skew_ps", 10, 0);
+    });
+
+    run_case("program_refuses_garbled_input", [](Check& check) {
+        fs::path folder = work / "garbled";
+        fs::create_directories(folder);
+        fs::copy_file(cases / "model_garbled_driver.txt", folder / "driver.txt");
+        std::ofstream(folder / "line_long.txt") << line_text("long", {{0, 50}, {500e-12, 50}});
+        std::ofstream(folder / "comparator.txt") << comparator_text(0);
+        Run result = run({"calibrate", "--inputs", folder.string(), "--channel", "long"});
+        check.equal("exit status", result.status, 1);
+        check.problem(result.output.empty() ? "" : "figures printed");
+    });
+
+    run_case("program_refuses_missing_folder", [](Check& check) {
+        Run result = run({"write", "--inputs", (work / "absent").string(), "--channel", "long", "--pullup", "13",
+                          "--pulldown", "13"});
+        check.equal("exit status", result.status, 1);
+        check.problem(result.output.empty() ? "" : "figures printed");
+    });
+
+    run_case("program_refuses_unknown_option", [](Check& check) {
+        Run result = run({"calibrate", "--inputs", (cases / "model_slow").string(), "--channel", "long", "--cornr", "x"});
+        check.equal("exit status", result.status, 2);
+    });
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::cerr << "usage: test_model CASES_FOLDER\n";
+        return 2;
+    }
+    cases = argv[1];
+
+    // scratch files go to the temporary folder, never into the work tree
+    auto stamp = std::chrono::steady_clock::now().time_since_epoch().count();
+    work = fs::temp_directory_path() / ("sucal_model_test_" + std::to_string(stamp));
+    fs::create_directories(work);
+
+    test_reader();
+    test_plateau();
+    test_search();
+    test_write();
+    test_read();
+    test_program();
+
+    fs::remove_all(work);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
