@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/sucal.toml
 CORNER ?= tt
 
-.PHONY: all measure channel model tables logic test lane chan signoff pending clean
+.PHONY: all measure channel model tables logic test lane chan signoff pending fifo-phase clean
 
 all: measure channel model
 
@@ -37,6 +37,10 @@ chan: all
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
+
+# Read FIFO over one ck4 cycle of DQS phase at the slow corner, outside CI (about 140 CPU minutes)
+fifo-phase:
+	bash benches/fifo_phase.sh build/fifo_phase
 
 pending:
 	@cat signoff/pending

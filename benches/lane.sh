@@ -54,12 +54,13 @@ fi
 ui=500e-12
 word_delay=200e-12
 
-# Read training codes, fixed for now: Vref taps at the middle of the terminated swing, and a
-# DQS delay code estimated from the block delays. At tt it clocks the rise slicer about 150 ps
-# ahead of the eye centre.
+# Read codes, fixed by the bench until the logic trains them: Vref taps at the middle of the
+# terminated swing (0.604 V), and the DQS delay code that puts both slicer clocks near the eye
+# centres at tt. A tt run at code 26 sampled the rise slicer 150 ps ahead of its eye centre and
+# the fall slicer 208 ps ahead, and the line moves 13.6 ps a code there.
 read_vref=${SUCAL_READ_VREF:-32}
 read_vref_dqs=${SUCAL_READ_VREF_DQS:-32}
-read_delay=${SUCAL_READ_DELAY:-16}
+read_delay=${SUCAL_READ_DELAY:-39}
 
 # Sources through a real impedance: clocks 50 ohm, static inputs and data 100 ohm.
 clock_lines() {
@@ -101,7 +102,7 @@ slice_instance() {
   for bus in vref_rise vref_fall vref_dqs dqs_delay; do
     for ((bit = 0; bit < 6; bit++)); do ports+=" $bus$bit"; done
   done
-  ports+=" dqs_gate fifo_reset read_word"
+  ports+=" dqs_gate fifo_reset read_word0 read_word1"
   for ((bit = 0; bit < 8; bit++)); do ports+=" read_data$bit"; done
   echo "Xslice $ports dq dqs vdd 0 slice" | fold -s -w 100 | sed '2,$s/^/+ /'
   echo "Ibias_comparator vdd_bench ibias_comparator 50u"
@@ -252,18 +253,12 @@ stronger() {  # side swap decision -> 1 when the trial code is stronger than the
 }
 
 search() {  # side swap -> the code, or 'fail' when the bracket does not hold
-  local side=$1 swap=$2 code=0 bit trial decision low high first
-  # The bracket and the first step do not depend on each other, so they run together.
-  ( compare "$side" "$swap" 0 0 > "bracket_${side}_${swap}_low.txt" ) &
-  low=$!
-  ( compare "$side" "$swap" 15 0 > "bracket_${side}_${swap}_high.txt" ) &
-  high=$!
-  first=$(compare "$side" "$swap" 8 0) || return 1
-  wait $low && wait $high || return 1
-  [ "$(stronger "$side" "$swap" "$(cat "bracket_${side}_${swap}_low.txt")")" = 0 ] || { echo fail; return 0; }
-  [ "$(stronger "$side" "$swap" "$(cat "bracket_${side}_${swap}_high.txt")")" = 1 ] || { echo fail; return 0; }
-  [ "$(stronger "$side" "$swap" "$first")" = 1 ] || code=8
-  for bit in 2 1 0; do
+  local side=$1 swap=$2 code=0 bit trial decision
+  decision=$(compare "$side" "$swap" 0 0) || return 1
+  [ "$(stronger "$side" "$swap" "$decision")" = 0 ] || { echo fail; return 0; }
+  decision=$(compare "$side" "$swap" 15 0) || return 1
+  [ "$(stronger "$side" "$swap" "$decision")" = 1 ] || { echo fail; return 0; }
+  for bit in 3 2 1 0; do
     trial=$(( code | (1 << bit) ))
     decision=$(compare "$side" "$swap" "$trial" 0) || return 1
     [ "$(stronger "$side" "$swap" "$decision")" = 1 ] || code=$trial
@@ -271,6 +266,8 @@ search() {  # side swap -> the code, or 'fail' when the bracket does not hold
   echo "$code"
 }
 
+# The four searches run side by side, one comparison at a time each, so the bench keeps to
+# four ngspice runs at once.
 for side in pullup pulldown; do
   for swap in 0 1; do
     ( search "$side" "$swap" > "search_${side}_$swap.txt" ) &
@@ -292,24 +289,33 @@ done
 # Plateau check. In each input order the early strobe must still find the code below that
 # order's threshold weaker and the code one step above it stronger. Codes next to the
 # threshold are not used, because a healthy line moves by a fraction of a code in 100 ps.
+plateau_trials() {  # found -> the trial codes inside 0..15
+  local trial
+  for trial in $(( $1 - 1 )) $(( $1 + 2 )); do
+    (( trial >= 0 && trial <= 15 )) && echo "$trial"
+  done
+  return 0
+}
+
+failed=0
 for side in pullup pulldown; do
   for swap in 0 1; do
     found=$(cat "search_${side}_$swap.txt")
     [ "$found" = fail ] && continue
-    for trial in $(( found - 1 )) $(( found + 2 )); do
-      (( trial >= 0 && trial <= 15 )) || continue
+    for trial in $(plateau_trials "$found"); do
+      while (( $(jobs -rp | wc -l) >= 4 )); do wait -n || failed=1; done
       ( compare "$side" "$swap" "$trial" 1 > "plateau_${side}_${swap}_$trial.txt" ) &
     done
   done
 done
+[ "$failed" = 0 ] || { echo "a plateau comparison failed" >&2; exit 1; }
 wait_all "a plateau comparison failed"
 plateau_status=0
 for side in pullup pulldown; do
   for swap in 0 1; do
     found=$(cat "search_${side}_$swap.txt")
     [ "$found" = fail ] && continue
-    for trial in $(( found - 1 )) $(( found + 2 )); do
-      (( trial >= 0 && trial <= 15 )) || continue
+    for trial in $(plateau_trials "$found"); do
       want=$(( trial > found ? 1 : 0 ))
       [ "$(stronger "$side" "$swap" "$(cat "plateau_${side}_${swap}_$trial.txt")")" = "$want" ] || plateau_status=1
     done
@@ -378,7 +384,7 @@ echo "pd_ohm = $(figure pd_ohm impedance.log)"
   static_line cal_enable 0; static_line cal_swap 0; static_line cal_edge "{vdd}"; static_line cal_early 0; static_line cal_arm 0
   bits_of vref_rise 6 "$read_vref"; bits_of vref_fall 6 "$read_vref"; bits_of vref_dqs 6 "$read_vref_dqs"
   bits_of dqs_delay 6 "$read_delay"
-  static_line dqs_gate 0; static_line fifo_reset "{vdd}"; static_line read_word 0
+  static_line dqs_gate 0; static_line fifo_reset "{vdd}"; static_line read_word0 0; static_line read_word1 0
   slice_instance
   channel_lines
   echo ".control"
@@ -435,14 +441,18 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
 # READ
 # The read deck holds the read path and both drivers, which terminate the pads. The
 # comparator's idle input stays as a capacitor on dq.
-# The last DRAM drives a burst of 128 bits of PRBS7 with DQS edge-aligned, after an
-# eight-cycle low preamble and before an eight-cycle low postamble; outside them both
+# The last DRAM drives a burst of 128 bits of PRBS7 with DQS edge-aligned, after a
+# twelve-cycle low preamble and before a twelve-cycle low postamble; outside them both
 # lines are released to the termination. dqs_gate opens and closes on ck4 inside them.
+amble_bits=24
 burst_start=17.8e-9
 gate_open=13.2e-9
 gate_close=85.2e-9
-first_read=25e-9
-read_end=92e-9
+# A word stays in the four-word FIFO for about 12 ns after its last bit is written. At tt the
+# first word is complete about 26 ns into the run and overwritten about 38 ns in, so the first
+# read edge sits at 33 ns, near the middle.
+first_read=33e-9
+read_end=96e-9
 dram_edge=150e-12
 {
   deck_head "Lane read, $channel channel"
@@ -456,26 +466,29 @@ dram_edge=150e-12
   echo "Rdqs_gate dqs_gate_s dqs_gate 100"
   echo "Vfifo_reset fifo_reset_s 0 pwl(0 {vdd} 5n {vdd} 5.04n 0)"
   echo "Rfifo_reset fifo_reset_s fifo_reset 100"
-  # read_word changes half a ck4 cycle before each read edge
-  "$measure" pwl --bits "$(printf '01%.0s' $(seq 12))" --ui 4e-9 \
-    --t0 "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 2e-9 }')" --edge 40e-12 --low 0 --high "$vdd" \
-    --name Vread_word --node read_word --rsource 100 --idle low
+  # Word j is read on the ck4 edge first_read + j x 4 ns with read_word = j mod 4, set half a
+  # ck4 cycle before it.
+  for bit in 0 1; do
+    "$measure" pwl --bits "$(for ((word = 0; word < 16; word++)); do printf '%d' $(( (word >> bit) & 1 )); done)" \
+      --ui 4e-9 --t0 "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 2e-9 }')" --edge 40e-12 --low 0 --high "$vdd" \
+      --name "Vread_word$bit" --node "read_word$bit" --rsource 100 --idle low
+  done
   echo "Xdq_driver data drive term half_enable $codes dq vdd 0 driver"
   echo "Xdqs_driver data drive term half_enable $codes dqs vdd 0 driver"
-  echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word $(echo read_data{0..7}) vdd 0 read_path"
+  echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) vdd 0 read_path"
   echo "Ibias_dqs vdd_bench ibias_dqs 100u"
   for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
   echo "Ccomparator_idle dq 0 27f"
   channel_lines
   # DRAM drivers, released outside the burst
-  "$measure" pwl --bits "$(printf '0%.0s' $(seq 16))$("$measure" prbs7 --count 128)$(printf '0%.0s' $(seq 16))" \
-    --ui "$ui" --t0 "$(awk -v t=$burst_start 'BEGIN { printf "%.6g", t - 8e-9 }')" --edge "$dram_edge" \
+  "$measure" pwl --bits "$(printf '0%.0s' $(seq $amble_bits))$("$measure" prbs7 --count 128)$(printf '0%.0s' $(seq $amble_bits))" \
+    --ui "$ui" --t0 "$(awk -v t=$burst_start -v n=$amble_bits -v ui=$ui 'BEGIN { printf "%.6g", t - n * ui }')" --edge "$dram_edge" \
     --low 0 --high "$vdd" --name Vdram_dq --node dram_dq_src --idle low
-  "$measure" pwl --bits "$(printf '0%.0s' $(seq 16))$(printf '10%.0s' $(seq 64))$(printf '0%.0s' $(seq 16))" \
-    --ui "$ui" --t0 "$(awk -v t=$burst_start 'BEGIN { printf "%.6g", t - 8e-9 }')" --edge "$dram_edge" \
+  "$measure" pwl --bits "$(printf '0%.0s' $(seq $amble_bits))$(printf '10%.0s' $(seq 64))$(printf '0%.0s' $(seq $amble_bits))" \
+    --ui "$ui" --t0 "$(awk -v t=$burst_start -v n=$amble_bits -v ui=$ui 'BEGIN { printf "%.6g", t - n * ui }')" --edge "$dram_edge" \
     --low 0 --high "$vdd" --name Vdram_dqs --node dram_dqs_src --idle low
-  awk -v a=$burst_start 'BEGIN {
-    on = a - 8.3e-9; off = a + 72.3e-9
+  awk -v a=$burst_start -v n=$amble_bits -v ui=$ui 'BEGIN {
+    on = a - n * ui - 3e-10; off = a + 128 * ui + n * ui + 3e-10
     printf "Vdram_enable dram_enable 0 pwl(0 0 %.6g 0 %.6g 1 %.6g 1 %.6g 0)\n", on, on + 5e-11, off, off + 5e-11 }'
   echo "Xdram_dq dram_dq_pin dram_dq_src dram_driver"
   echo "Sdram_dq dram_dq_pin dq_dram$last dram_enable 0 dram_switch"
@@ -487,7 +500,7 @@ dram_edge=150e-12
   echo "run"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
-  echo "wrdata read.dat v(ck4) $(for bit in 0 1 2 3 4 5 6 7; do printf 'v(read_data%s) ' $bit; done) v(dq) v(dqs) v(xread_path.clk_rise) v(xread_path.vref_r)"
+  echo "wrdata read.dat v(ck4) $(for bit in 0 1 2 3 4 5 6 7; do printf 'v(read_data%s) ' $bit; done) v(dq) v(dqs) v(xread_path.clk_rise) v(xread_path.clk_fall) v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v(xread_path.q_fall) v(dqs_gate)"
   echo ".endc"
   echo ".end"
 } > read.sp

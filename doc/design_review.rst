@@ -54,8 +54,8 @@ First review
        and crosstalk clock the slicers and the FIFO ring counter before and
        after a burst.
      - serious
-     - The DRAM sends an eight-cycle low preamble and postamble, dqs_gate
-       opens and closes inside them, the ring counter is held in reset while
+     - The DRAM sends a twelve-cycle low preamble and postamble (eight in the
+       first cut), dqs_gate opens and closes inside them, the ring counter is held in reset while
        the gate is closed, and the receiver compares with its own ladder tap.
      - lane_long read at tt, slow and fast: the DRAM releases DQS to the
        termination before and after the burst, and the read goes through the
@@ -145,7 +145,129 @@ simulation. Each was worked against the first cut as it stands.
      - A two-word read FIFO leaves a word valid for about 4.5 ns against reads
        every 4 ns, so some DQS phases leave about 0.25 ns of margin.
      - moderate
-     - Holds for the first cut: the FIFO block deck reads word 0 correctly
-       from 4.25 to 8.65 ns after the first DQS edge at tt, a window of
-       4.4 ns. A four-word FIFO with a 2-bit read_word is not built.
-     - read_fifo block deck; listed in signoff/pending.
+     - Fixed: a four-word FIFO with a 16-position ring counter and
+       read_word[1:0]. Each word is valid 12.78 to 12.81 ns at slow, and
+       three or four read latencies pass at every one of 16 DQS phases (read
+       delays 4.50 to 16.75 ns after a word's first DQS edge).
+     - read_fifo block deck at tt; ``make fifo-phase`` at slow (outside CI,
+       doc/fifo_phase.rst); lane_long read at tt.
+
+Review of the first lane
+------------------------
+
+The first lane was read as a whole after it landed: leaves, level netlists,
+lane bench, pending list, eyes at tt and one clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - L1
+     - Reads fail at every corner (19, 28 and 2 of 127 bits at tt, slow and
+       fast) with the DQS delay, Vref and read latency fixed by the bench.
+     - serious
+     - At tt the bench now sets the DQS delay code from a lane run (code 39)
+       and reads the four-word FIFO near the middle of its window. Training
+       by the logic on the model, and the lane taking its codes, are not
+       built yet.
+     - lane_long read at every corner (rows prbs_long_read_typical,
+       prbs_long_read).
+   * - L2
+     - The write eye at the last DRAM pin is 240 mV at slow against 300 mV.
+     - serious
+     - Open. The link model puts the driver alone at 337 mV at slow (254
+       bits of PRBS7 on transistors) and the lane with serializer8 at
+       240 mV, so the serializer's share is being found first.
+     - lane_long write at slow (row eye_height).
+   * - L3
+     - CI took about 55 minutes for the long lane alone, with up to 36
+       ngspice runs on 8 cores.
+     - serious
+     - The lane bench keeps to four ngspice runs at once. Moving the SAR to
+       the model is not built yet.
+     - CI wall time.
+   * - L4
+     - The plateau check flags the healthy long line at every corner,
+       because the early tap comes about 140 ps before the strobe.
+     - moderate
+     - Open. The link model shows that an early tap 80 ps before the strobe
+       clears the check at slow, while 120 ps still lands on the package's
+       impedance bump.
+     - lane_long calibration prints no_plateau.
+   * - L5
+     - The slicer resolves 10 mV in 345 ps at slow against 250 ps.
+     - moderate
+     - Not mended (339 ps after the finger split). The read eye at the slicer
+       input at slow is 405 ps wide, 390 ps at +-5 mV, and 3 mV resolves
+       within 392 ps, so the read margin holds.
+     - slicer block deck; slicer bench (rows slicer_*_residual).
+   * - L6
+     - The DQS path moves about 350 ps against DQ from tt to slow, so a
+       slice trained cold keeps a stale sampling point when it warms.
+     - moderate
+     - Retraining from retained codes on the model, not built yet.
+     - model bench drift case (not built).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - R1
+     - A falling test edge strobed on a ckq fall comes 750 ps late.
+     - serious
+     - The replica's data follows cal_edge, so the test's edge always comes
+       on a ckq rise, and the test bit sits at a position sent on a rising
+       ck.
+     - lane_long calibration prints the strobe delay on both edges.
+   * - R2
+     - A gate-training tap midway between the driven-low and idle levels sits
+       on the troughs of the attenuated DQS.
+     - serious
+     - The logic trains the gate with vref_dqs 40 to 60 mV below the idle
+       code (register IDLE).
+     - logic Icarus byte-lane test; the logic bench on the model is not
+       built.
+   * - R3
+     - Gate and latency trained on PRBS fail before a delay exists, and a
+       self-synchronising checker accepts a burst slipped by a word.
+     - serious
+     - The logic trains gate and latency on training words checked against
+       their position.
+     - logic Icarus byte-lane test.
+   * - R4
+     - A logic that drops the +1 of m = c0 + c1 + 1 lands a whole code off
+       and still passes one-target rows.
+     - serious
+     - The logic keeps m in half-LSB units. The logic bench sweep and the
+       cal bench at the logic's own setting are not built.
+     - logic Icarus calibration sweep (540 cases).
+   * - R5
+     - The plateau check asks for code 16, which wraps to code 0.
+     - moderate
+     - Codes outside 0 to 15 are skipped and the other order's pair stands
+       for them, in the logic and in the lane bench.
+     - logic Icarus calibration test (a case with c0 = 14).
+   * - R6
+     - The cal bench's confirmations would cost about 80 CPU minutes a
+       corner.
+     - moderate
+     - Not built yet: the comparison deck of about 5 ns.
+     - CPU figures in doc/notes.rst.
+   * - R7
+     - cal_arm raised early in the hold fires the strobe at once.
+     - moderate
+     - Open: the oneshot armed from the data is being built.
+     - comparator bench with two comparisons back to back (not built).

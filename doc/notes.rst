@@ -33,14 +33,27 @@ Lane
   about 100 ps), while the falling pad is still moving. Not fixed yet: the
   oneshot's early tap must come later.
 - The first lane reads failed at every corner (19 of 127 bits wrong at tt, 28 at
-  slow, 2 at fast). At tt every wrong bit is a rise-slicer bit, and the DQ pad
-  sampled against vref_r at the rise clock shows no error when the sample is
-  taken 100 to 300 ps after or 100 to 200 ps before the clock edge. The read
-  eye folded on the rise clock puts the edge about 150 ps ahead of the eye
-  centre, because the DQS delay code (16) was estimated from block delays
-  before the lane ran. Not fixed yet: the DQS delay must be set from the lane
-  (a run at code 26 was started), and the rise slicer's margin checked with
-  its kickback on the pad.
+  slow, 2 at fast). A tt run at DQS delay code 26 gave 1 wrong bit. Sampling
+  the pad against the slicer taps at each slicer clock edge of that run showed
+  the rise clock 150 ps ahead of its eye centre and the fall clock 208 ps
+  ahead, on the data transitions; the earlier folded-eye reading had put code
+  16 there. The DQS receiver and delay line alone, driven with that run's pad
+  waveform, move 13.6 ps a code at tt, so code 39 puts the rise clock 25 ps
+  after its centre and the fall clock 35 ps before its own (tt run of the lane
+  at code 39: at least 197 ps of timing margin and 61 mV at the sampling
+  instants, on the schematic).
+- At code 39 the slicers made no error, yet 19 read bits were wrong. The last
+  rise and fall bits of every word reached the two-word FIFO after the ck4 edge
+  that read it: the FIFO's 4.4 ns window, which a 177 ps later DQS had moved
+  past the fixed read edge. Fix: the four-word FIFO, read 11.4 ns after the
+  first DQS edge of each word, near the middle of its passing read delays
+  (4.50 to 16.75 ns at slow). The tt lane then read 0 of 127 bits wrong.
+- The lane's calibration ran up to twelve comparisons at once (four searches,
+  each with its bracket and first step side by side), on 8 cores shared with
+  the other corners. The searches now make one comparison at a time each and
+  the plateau comparisons run four at a time, so the bench never has more
+  than four ngspice runs. A comparison took about 110 s of wall time at tt on
+  the loaded machine.
 - The writes pass at every corner, but the slow write eye at the last DRAM pin
   is 240 mV high against 300 mV. Not addressed yet.
 - The kit's resistor model prints a warning that ``V(i1,c)`` exceeds vmax for
@@ -502,6 +515,31 @@ path and FIFO, not the link model). No ngspice deck belongs to this block, so no
 - The reset test first found every output unknown: a variable initialiser does not create a
   negedge, so the asynchronous resets never fired before the first clock. The test now drives
   reset_n low from its initial block.
+
+Read FIFO, four words
+---------------------
+
+- The four-word FIFO deck first ran with ngspice's default step bound, which
+  is the 10 ps print step. It took 6,273 time points and about 205 CPU
+  seconds at tt and at slow for 56 ns. A 50 ps bound (``tran 10p ... 0 50p``)
+  takes about 2,150 points and 94 CPU seconds at slow (98 at tt), and moves
+  every valid-window edge by 10 ps or less. Bounds of 100 and 200 ps saved
+  only a further 15%, because the DQS and data edges set most of the steps.
+- The valid window of a word is taken from its eight storage latch outputs,
+  so a bit is only seen where its stored value changes. The deck therefore
+  writes PRBS7, its complement, then PRBS7 again, and measures the second
+  turn. Even so, word 2 came out valid from 3.85 ns after its first DQS edge
+  against 4.02 ns for the others (tt). A fall latch opens while the fall
+  slicer still shows the previous fall bit, and in word 2 that bit (bit 5)
+  equalled the word's last fall bit (bit 7), so the latch looked valid about
+  170 ps early. Bit 5 of every word is now set to the inverse of bit 7, and
+  all four words read 4.02 to 4.03 ns at tt.
+- The two-word netlist had a single 6 um ckp pmos. The generator now splits
+  any device over 4 um into equal fingers with m.
+- CPU time of one FIFO block deck (48 DQS cycles, 8 words read, about 56 ns)
+  at slow: 94.5 CPU seconds (user time), against 70 CPU seconds for the
+  two-word deck (41 ns, 10 ps step bound). The phase sweep at slow
+  (``make fifo-phase``) took 82 such runs, 8,170 CPU seconds.
 
 Measurement program
 -------------------

@@ -1,6 +1,6 @@
 .subckt read_path dq dqs ibias_dqs vref_rise0 vref_rise1 vref_rise2 vref_rise3 vref_rise4 vref_rise5
 + vref_fall0 vref_fall1 vref_fall2 vref_fall3 vref_fall4 vref_fall5 vref_dqs0 vref_dqs1 vref_dqs2 vref_dqs3 vref_dqs4 vref_dqs5
-+ dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5 dqs_gate fifo_reset ck4 read_word
++ dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5 dqs_gate fifo_reset ck4 read_word0 read_word1
 + read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 vdd vss
 
 * READ REFERENCES
@@ -25,5 +25,5 @@ Xslicer_fall dq vref_f clk_fall q_fall qb_fall vdd vss slicer
 Cw_dq_read dq vss 10f $ pad to slicers and comparator, about 60 um
 Cw_q_rise q_rise vss 5f $ slicer to FIFO, about 30 um
 Cw_q_fall q_fall vss 5f $ as q_rise
-Xfifo q_rise q_fall clk_rise dqs_gate fifo_reset ck4 read_word read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 vdd vss read_fifo
+Xfifo q_rise q_fall clk_rise dqs_gate fifo_reset ck4 read_word0 read_word1 read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 vdd vss read_fifo
 .ends read_path
