@@ -476,6 +476,41 @@ group of eight codes (eight groups), ladder.sp 4.1 s. At tt: 1.5, 59, 41, 66, 33
 107 s, the driver transient at code 8 and the sine-driven DQS path at tt under
 10 s each.
 
+Logic on the link model
+-----------------------
+
+- The first wrapper applied ``read_data`` from the lane's closing edge before
+  the next rising edge was evaluated, so the logic took each FIFO word in the
+  slot it was selected in (``FIFO_LATENCY`` 0 behaviour). Fix: the word is
+  applied just after the rising edge, as a flip-flop output changes.
+- Gate training failed at all 128 gate and latency pairs on the long channel at
+  slow. ``read_data`` holds the burst shifted by 3 to 6 bits at slow (2 to 4 at
+  tt), because the DQS path takes 1.8 to 3.0 ns from pad to slicer clock while
+  DQ goes straight to the slicers, and the training words are compared on bits
+  1 to 6. With the mask on bit 0 only (8'h01), gate and latency train, and the
+  DQS delay scan then failed at every code: the last bits of a PRBS burst are
+  never sampled because DQS stops, so the last word of every burst holds stale
+  bits. With the last PRBS word left out of the check as well, the lane trains
+  at fast and slow with no read error. Not fixed in ``rtl``: both changes are
+  in the logic (``sucal_centring.sv``).
+- With the early tap 100 ps before the strobe (the comparator estimate of the
+  model), calibration at slow flags no plateau on every side, as the model's
+  notes found, and wake-up ends there. The bench's comparator estimate uses
+  80 ps. The oneshot's early tap sets the real figure.
+- ``awk`` took ``code[n]`` with ``n`` unset as the key ``""``, not ``0``, and the
+  interpolated DQS path started at 0 s. Fix: ``n = 0`` at the start.
+- Under the weight-8 pull-down fault the write model refused the slow write
+  responses (the falling edge does not settle within its 12 ns window), and the
+  bench exited non-zero, so ``wakeup_short`` went unmeasured instead of failing.
+  Fix: a write model that refuses its responses leaves only the write figures
+  out, and the wake-up figures (200 us, untrained) are still printed.
+
+CPU time of ``benches/model.sh``, one thread a run, build excluded: 252 s at
+slow and 231 s at tt (user time of ``signoff sim`` with two runs at once). Single
+DQS path codes took 7.1 to 9.3 s at fast, driver_iv.sp 66 s, ladder.sp 5.5 s and
+line.sp 1.8 s at fast. The Verilator and model build takes about 72 CPU s once.
+``sucal_link logic`` takes about 8 CPU s.
+
 Logic
 -----
 

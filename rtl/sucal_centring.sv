@@ -76,9 +76,9 @@ module sucal_centring #(
     localparam int PRBS_WORDS = 16;
     // Training burst, one FIFO word of all ones or all zeros per bit, word 0 first.
     localparam logic [TRAIN_WORDS-1:0] TRAIN_PATTERN = 8'b1000_1101;
-    // Bit 0 and bit 7 of a training word lie next to its neighbours and are not compared,
-    // so that a DQS delay off by up to a bit still passes.
-    localparam logic [7:0] TRAIN_MASK = 8'h7E;
+    // The DQS path is several UI longer than the DQ path, so each read word holds its burst word
+    // shifted by 2 to 6 bits, the upper bits coming from the next word. Only bit 0 is compared.
+    localparam logic [7:0] TRAIN_MASK = 8'h01;
 
     localparam int STATUS_GATE = 0, STATUS_LATENCY = 1, STATUS_DELAY = 2, STATUS_VREF = 3;
     localparam int STATUS_SKEW = 4, STATUS_OUTSIDE = 5;
@@ -161,7 +161,7 @@ module sucal_centring #(
             slot_index[half] = slot[half] - 7'(gate) - 7'(latency);
             slot_gate[half] = slot[half] >= 7'(gate) && slot[half] < 7'(gate) + 7'(burst_words) + 7'd3;
             slot_valid[half] = slot[half] >= 7'(gate) + 7'(latency)
-                             && slot[half] < 7'(gate) + 7'(latency) + 7'(burst_words);
+                             && slot[half] < 7'(gate) + 7'(latency) + 7'(burst_words) - 7'(burst_prbs);
             slot_fifo_reset[half] = slot[half] < 7'(gate);
         end
     end

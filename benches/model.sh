@@ -1,0 +1,194 @@
+#!/bin/bash
+# Model testbench: the link model's block runs at the corner, then wake-up, retraining and write margin.
+set -euo pipefail
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?model.sh runs under signoff (SIGNOFF_DIR is unset)}
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is unset}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is unset}
+temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is unset}
+pdk_root=${PDK_ROOT:-/opt/pdk}
+decks=$root/model/decks
+build=$root/model/build
+parallel=${SUCAL_PARALLEL:-4}   # ngspice runs at once, one thread each, at most 4
+[ "$parallel" -ge 1 ] && [ "$parallel" -le 4 ] || parallel=4
+
+# Corners build side by side, so the build is serialised on a lock in the build folder.
+mkdir -p "$build"
+flock "$build/.lock" make -s -C "$root/model" all >&2
+model=$build/sucal_model
+link=$build/sucal_link
+test -x "$model" && test -x "$link" || { echo "model programs missing in $build" >&2; exit 1; }
+
+inputs=$run/inputs
+mkdir -p "$inputs"
+cd "$run"
+
+# SIMULATOR SET-UP
+{
+  echo "set num_threads=1"
+  echo "set ng_nomodcheck"
+  for osdi in psp103 psp103_nqs r3_cmc mosvar; do
+    file=$pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi
+    test -f "$file" || { echo "missing OSDI model $file" >&2; exit 1; }
+    echo "osdi $file"
+  done
+  echo "setcs sourcepath = ( \$sourcepath '$root' )"
+} > .spiceinit
+[ "$header" -ef corner.spice ] || cp "$header" corner.spice
+[ "$netlist" -ef cells.spice ] || cp "$netlist" cells.spice
+
+# The decks include each cell from circuits/. Here the cells come from the netlist that is
+# being signed off, so those lines become one include of it.
+for deck in line driver_iv write read dqs_receiver dqs_path ladder; do
+  awk '/^\.include circuits\// { if (!done) print ".include cells.spice"; done = 1; next } { print }' \
+    "$decks/$deck.sp" > "$deck.sp"
+done
+
+# deck_job FOLDER DECK [ngspice options]: one run in its own folder, which fails on an ngspice error
+deck_job() {
+  local folder=$1 deck=$2
+  shift 2
+  mkdir -p "$folder"
+  cp .spiceinit corner.spice cells.spice "$folder/"
+  ( cd "$folder" && ngspice -b "$@" "$run/$deck.sp" > run.log 2>&1 ) || { echo "$deck.sp failed in $folder" >&2; return 1; }
+  if grep -q -i -E "^error|fatal|failed measure|singular matrix.*abort" "$folder/run.log"; then
+    echo "$deck.sp reported an error in $folder" >&2
+    return 1
+  fi
+}
+
+pids=()
+pool() {  # starts a job once fewer than $parallel run
+  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || failed=1; done
+  "$@" &
+  pids+=($!)
+}
+wait_pool() {  # message
+  local pid
+  for pid in "${pids[@]}"; do wait "$pid" || failed=1; done
+  pids=()
+  if [ "$failed" != 0 ]; then echo "$1" >&2; exit 1; fi
+}
+failed=0
+
+# BLOCK RUNS, FIRST GROUP
+# The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
+# the 64-code runs at tt and slow that was within 4.4 ps of every code.
+path_codes="0 8 16 24 32 40 48 56 63"
+pool deck_job driver driver_iv
+for code in $path_codes; do
+  pool deck_job "path_$code" dqs_path -D first=$code -D last=$code
+done
+pool deck_job line line
+pool deck_job ladder ladder
+wait_pool "a block run of the first group failed"
+
+cp driver/driver.txt line/line_long.txt line/line_short.txt ladder/ladder.txt "$inputs/"
+{
+  first=1
+  for code in $path_codes; do
+    if [ $first = 1 ]; then grep -v -E "^[0-9]" "path_$code/dqs_path.txt"; first=0; fi
+    grep -E "^[0-9]" "path_$code/dqs_path.txt"
+  done
+} | awk 'BEGIN { n = 0 }
+  /^[0-9]/ { code[n] = $1; rise[n] = $2; fall[n] = $3; n++; next }
+  NF && $0 !~ /^(kind|vdd_v|temp_c|table|code) / { bad = 1 }
+  { print }
+  END {
+    if (bad || n < 2) exit 1
+    for (i = 0; i + 1 < n; i++)
+      for (c = code[i]; c < code[i + 1] || (i + 2 == n && c <= code[i + 1]); c++) {
+        f = (c - code[i]) / (code[i + 1] - code[i])
+        printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
+      }
+  }' > "$inputs/dqs_path.txt" || { echo "DQS path runs incomplete" >&2; exit 1; }
+
+# BLOCKS WITHOUT A DECK
+# The comparator, slicer and FIFO have no model deck yet. Their files hold estimates: the lane's
+# strobe delays, the early tap 80 ps before the strobe, slicer offsets of +5 mV, FIFO timing.
+cat > "$inputs/comparator.txt" <<EOF
+# Estimates, no deck: strobe delays from the lane's calibration, no offset.
+kind = comparator
+vdd_v = $vdd
+temp_c = $temp
+vref_half_v = $(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+strobe_rise_s = 232e-12
+strobe_fall_s = 224e-12
+early_advance_s = ${SUCAL_EARLY_ADVANCE:-80e-12}
+table offset
+dq offset_v
+$(for dq in 0 1 2 3 4 5 6 7; do echo "$dq 0"; done)
+EOF
+cat > "$inputs/slicer.txt" <<EOF
+# Estimates, no deck: kickback offset of about +5 mV at 0.6 V.
+kind = slicer
+vdd_v = $vdd
+temp_c = $temp
+aperture_s = 20e-12
+table offset
+dq rise_v fall_v
+$(for dq in 0 1 2 3 4 5 6 7; do echo "$dq 5e-3 5e-3"; done)
+EOF
+cat > "$inputs/fifo.txt" <<EOF
+# Estimates, no deck.
+kind = fifo
+vdd_v = $vdd
+temp_c = $temp
+gate_delay_s = 150e-12
+write_delay_s = 100e-12
+setup_s = 50e-12
+EOF
+
+# SETTING FOR THE EDGE RESPONSES
+# The write, read and receiver runs take one setting, the model's own calibration of DQ0's
+# pull-up on the long channel.
+"$model" calibrate --inputs "$inputs" --channel long > calibrate_long.txt || { echo "model calibration failed" >&2; exit 1; }
+setting=$(awk '$1 == "dq0_pullup_units" { print $3 }' calibrate_long.txt)
+case "$setting" in
+  ''|*[!0-9]*) echo "no setting from the model's calibration" >&2; exit 1 ;;
+esac
+echo "edge responses at setting $setting" >&2
+
+# BLOCK RUNS, SECOND GROUP
+pool deck_job write write -D settings=$setting
+pool deck_job read read -D setting=$setting
+pool deck_job receiver dqs_receiver -D setting=$setting
+wait_pool "a block run of the second group failed"
+cp write/write_long.txt write/write_short.txt read/read_long.txt read/read_short.txt \
+   receiver/receiver_long.txt receiver/receiver_short.txt "$inputs/"
+
+# MODEL
+status=0
+"$link" wakeup --inputs "$inputs" --channel long --codes "$run/codes_long.txt" > wakeup_long.txt || status=1
+"$link" wakeup --inputs "$inputs" --channel short --codes "$run/codes_short.txt" > wakeup_short.txt || status=1
+if [ $status != 0 ]; then echo "the link model failed" >&2; exit 1; fi
+
+# A write model that refuses the responses (an edge that never settles, say) leaves the write
+# figures out, so their rows fail as unmeasured while the wake-up figures still count.
+write_ok=1
+"$model" write --inputs "$inputs" --channel long --pullup "$setting" --pulldown "$setting" > write_long.txt || write_ok=0
+
+figure() {  # name file
+  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2"
+}
+
+# FIGURES
+grep "^assumed_" wakeup_long.txt
+echo "write_setting = $setting"
+echo "wakeup_long_us = $(figure wakeup_us wakeup_long.txt)"
+echo "wakeup_short_us = $(figure wakeup_us wakeup_short.txt)"
+echo "retrain_us = $(figure retrain_us wakeup_long.txt)"
+if [ $write_ok = 1 ]; then
+  echo "write_width_1e12_ui = $(figure margin_width_ui write_long.txt)"
+  echo "write_height_1e12_mv = $(figure margin_height_mv write_long.txt)"
+  echo "write_bits_simulated = $(figure bits write_long.txt)"
+else
+  echo "the write model refused the responses at setting $setting; no write figures" >&2
+fi
+for channel in long short; do
+  awk -v channel="$channel" '
+    $2 == "=" && $1 !~ /^(assumed_|skew_|line_scale_|wakeup_us|retrain_us)/ { print channel "_" $1 " = " $3 }
+  ' "wakeup_$channel.txt"
+done

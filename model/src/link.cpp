@@ -1,0 +1,317 @@
+#include "link.hpp"
+
+#include "Vsucal_top.h"
+#include "Vsucal_top___024root.h"
+#include "verilated.h"
+#include "procedures.hpp"
+
+#include <ostream>
+
+namespace {
+
+constexpr std::uint8_t train_pattern = 0x8D;  // word i of a training burst is all ones where bit i is set
+constexpr int train_words = 8;
+constexpr int prbs_words = 16;
+constexpr int decision_delay = 2;  // serial cycles from the test byte to the latched decision: tree, strobe, latch
+
+// centring states, in the order of sucal_centring
+enum CentreState {
+    centre_idle, centre_gate, centre_latency, centre_delay_coarse, centre_delay_low, centre_delay_high,
+    centre_delay_result, centre_vref_coarse, centre_vref_low, centre_vref_high, centre_vref_result,
+    centre_loop, centre_loop_step, centre_check, centre_finish
+};
+
+enum SequencePhase { phase_idle, phase_calibrate, phase_centre, phase_track, phase_retrack, phase_check };
+
+int field(std::uint64_t word, int width, int index)
+{
+    return static_cast<int>((word >> (width * index)) & ((1u << width) - 1));
+}
+
+}
+
+Link::Link(const PlateauModel& plateau, const ReadSet& read, const Assumptions& assumptions, double dram_delay_s)
+    : context_(new VerilatedContext), plateau_(plateau)
+{
+    top_.reset(new Vsucal_top(context_.get(), "sucal_top"));
+    lane_.reset(new ReadLane(read, assumptions, dram_delay_s));
+    for (int line = 0; line < lane_width; ++line) {
+        prbs_state_[static_cast<std::size_t>(line)] = static_cast<std::uint8_t>(line + 1);
+        decision_due_[static_cast<std::size_t>(line)] = -1;
+    }
+    top_->clk = 0;
+    top_->clk_serial = 0;
+    top_->reset_n = 0;
+    top_->reg_address = 0;
+    top_->reg_write_data = 0;
+    top_->reg_write = 0;
+    top_->cal_decision = 0;
+    top_->cal_valid = 0;
+    top_->read_data = 0;
+    top_->eval();
+}
+
+Link::~Link()
+{
+    top_->final();
+}
+
+void Link::reset()
+{
+    top_->reset_n = 0;
+    core_cycles(4);
+    top_->reset_n = 1;
+    core_cycles(2);
+}
+
+void Link::core_cycles(long count)
+{
+    for (long index = 0; index < 2 * count; ++index) serial_cycle();
+}
+
+void Link::write_register(int address, int data)
+{
+    top_->reg_address = static_cast<std::uint8_t>(address);
+    top_->reg_write_data = static_cast<std::uint16_t>(data);
+    top_->reg_write = 1;
+    core_cycles(1);
+    top_->reg_write = 0;
+    core_cycles(1);
+}
+
+int Link::read_register(int address)
+{
+    top_->reg_address = static_cast<std::uint8_t>(address);
+    core_cycles(2);
+    return top_->reg_read_data;
+}
+
+long Link::run(int command, long limit)
+{
+    write_register(address::control, command);
+    long cycles = 1;
+    while (top_->busy && cycles < limit) {
+        core_cycles(1);
+        ++cycles;
+    }
+    return top_->busy ? -1 : cycles;
+}
+
+bool Link::trained() const { return top_->trained; }
+bool Link::busy() const { return top_->busy; }
+
+// ONE 4 NS CYCLE
+// The ck4 edge that opens serial cycle n is a core edge when n is even, and the ReadLane counts
+// the same cycles.
+void Link::serial_cycle()
+{
+    bool core_edge = serial_cycle_ % 2 == 0;
+
+    // DRAM sees read_request at this core edge
+    if (core_edge && top_->read_request) {
+        bool prbs = top_->read_pattern;
+        std::vector<std::vector<int>> bits(lane_width);
+        for (int line = 0; line < lane_width; ++line) {
+            std::vector<int>& sequence = bits[static_cast<std::size_t>(line)];
+            if (prbs) {
+                std::uint8_t& state = prbs_state_[static_cast<std::size_t>(line)];
+                for (int bit = 0; bit < prbs_words * word_bits; ++bit) {
+                    int next = ((state >> 6) ^ (state >> 5)) & 1;
+                    state = static_cast<std::uint8_t>(((state << 1) | next) & 0x7F);
+                    sequence.push_back(next);
+                }
+            } else {
+                for (int bit = 0; bit < train_words * word_bits; ++bit)
+                    sequence.push_back((train_pattern >> (bit / word_bits)) & 1);
+            }
+        }
+        lane_->send_burst(serial_cycle_, bits);
+        ++bursts_;
+    }
+
+    top_->clk_serial = 1;
+    top_->clk = core_edge ? 1 : 0;
+    top_->eval();
+
+    // The read_data flip-flops change just after the edge that captured them, so the logic
+    // takes the new word at the next edge.
+    std::uint64_t packed = 0;
+    for (int line = 0; line < lane_width; ++line)
+        packed |= static_cast<std::uint64_t>(read_data_[static_cast<std::size_t>(line)]) << (word_bits * line);
+    top_->read_data = packed;
+
+    watch_calibration();
+
+    ReadCodes codes;
+    for (int line = 0; line < lane_width; ++line) {
+        codes.vref_rise[static_cast<std::size_t>(line)] = field(top_->vref_rise, 6, line);
+        codes.vref_fall[static_cast<std::size_t>(line)] = field(top_->vref_fall, 6, line);
+    }
+    codes.vref_dqs = top_->vref_dqs;
+    codes.dqs_delay = top_->dqs_delay;
+    lane_->set_codes(codes);
+    ReadControls controls;
+    controls.dqs_gate = top_->dqs_gate;
+    controls.fifo_reset = top_->fifo_reset;
+    controls.read_word = top_->read_word;
+    read_data_ = lane_->clock(controls);
+    if (trace_)
+        *trace_ << serial_cycle_ << ' ' << int(top_->read_request) << ' ' << int(controls.dqs_gate) << ' '
+                << int(controls.fifo_reset) << ' ' << controls.read_word << ' ' << int(codes.dqs_delay) << ' '
+                << int(codes.vref_dqs) << ' ' << std::hex << int(read_data_[0]) << std::dec << '\n';
+
+    if (core_edge) {
+        count_phase();
+        ++core_cycle_;
+    }
+
+    // falling serial clock: comparator outputs change here, half a cycle from any sampling edge
+    for (int line = 0; line < lane_width; ++line) {
+        std::size_t index = static_cast<std::size_t>(line);
+        std::uint32_t bit = 1u << line;
+        bool armed = (top_->cal_arm & bit) != 0;
+        if (!armed) {
+            top_->cal_valid &= static_cast<std::uint8_t>(~bit);
+            top_->cal_decision &= static_cast<std::uint8_t>(~bit);
+            decision_due_[index] = -1;
+        } else if (decision_due_[index] == serial_cycle_) {
+            if (decision_[index]) top_->cal_decision |= static_cast<std::uint8_t>(bit);
+            else top_->cal_decision &= static_cast<std::uint8_t>(~bit);
+            top_->cal_valid |= static_cast<std::uint8_t>(bit);
+            decision_due_[index] = -1;
+        }
+    }
+    top_->clk_serial = 0;
+    top_->eval();
+    ++serial_cycle_;
+}
+
+// A test edge is the serial byte changing from the hold level to the test byte while armed.
+void Link::watch_calibration()
+{
+    for (int line = 0; line < lane_width; ++line) {
+        std::size_t index = static_cast<std::size_t>(line);
+        std::uint8_t byte = static_cast<std::uint8_t>(field(top_->wr_data, 8, line));
+        bool armed = (top_->cal_arm >> line) & 1;
+        bool rising = (top_->cal_edge >> line) & 1;
+        std::uint8_t test = rising ? 0xFE : 0x01;
+        if (armed && byte != previous_byte_[index] && byte == test) {
+            PlateauTrial trial;
+            trial.line = line;
+            trial.side = rising ? Side::pullup : Side::pulldown;
+            trial.code = field(rising ? top_->pu_code : top_->pd_code, 4, line);
+            trial.half = ((rising ? top_->pu_half : top_->pd_half) >> line) & 1;
+            trial.swap = (top_->cal_swap >> line) & 1;
+            trial.early = (top_->cal_early >> line) & 1;
+            if (trial.half || field(top_->dq_mode, 2, line) != 1 || !((top_->cal_enable >> line) & 1))
+                ++wrong_settings_;
+            decision_[index] = plateau_.decide(trial).decision;
+            decision_due_[index] = serial_cycle_ + decision_delay;
+            ++comparisons_;
+        }
+        previous_byte_[index] = byte;
+    }
+}
+
+void Link::count_phase()
+{
+    int phase = top_->rootp->sucal_top__DOT__sequencer__DOT__phase;
+    int state = top_->rootp->sucal_top__DOT__centring__DOT__state;
+    if (phase == phase_calibrate) {
+        int enabled = top_->cal_enable;
+        for (int line = 0; line < lane_width; ++line)
+            if ((enabled >> line) & 1) {
+                ++phases_.calibration[static_cast<std::size_t>(line)];
+                return;
+            }
+        ++phases_.other;
+    } else if (phase == phase_track) {
+        ++phases_.tracking;
+    } else if (phase == phase_centre || phase == phase_retrack || phase == phase_check) {
+        switch (state) {
+        case centre_gate: ++phases_.gate; break;
+        case centre_latency: ++phases_.latency; break;
+        case centre_delay_coarse: case centre_delay_low: case centre_delay_high: case centre_delay_result:
+            ++phases_.delay; break;
+        case centre_vref_coarse: case centre_vref_low: case centre_vref_high: case centre_vref_result:
+            ++phases_.vref; break;
+        case centre_loop: case centre_loop_step: ++phases_.duty; break;
+        case centre_check: case centre_finish: ++phases_.check; break;
+        default: ++phases_.other; break;
+        }
+    } else if (phase != phase_idle) {
+        ++phases_.other;
+    }
+}
+
+// REGISTERS
+TrainedCodes Link::codes()
+{
+    TrainedCodes codes;
+    for (int line = 0; line < lane_width; ++line) {
+        std::size_t index = static_cast<std::size_t>(line);
+        int base = address::lines + 8 * line;
+        codes.pullup_reg[index] = read_register(base + address::pullup);
+        codes.pulldown_reg[index] = read_register(base + address::pulldown);
+        int status = read_register(base + address::cal_status);
+        codes.pullup_status[index] = status & 0x1F;
+        codes.pulldown_status[index] = (status >> 8) & 0x1F;
+        codes.vref[index] = read_register(base + address::vref);
+        codes.rise_edges[index] = read_register(base + address::rise_edges);
+        codes.fall_edges[index] = read_register(base + address::fall_edges);
+        codes.term_pullup[index] = 2 * field(top_->term_pu_code, 4, line) + ((top_->term_pu_half >> line) & 1);
+        codes.term_pulldown[index] = 2 * field(top_->term_pd_code, 4, line) + ((top_->term_pd_half >> line) & 1);
+    }
+    codes.gate = read_register(address::gate);
+    codes.dqs_delay = read_register(address::delay);
+    codes.vref_dqs = read_register(address::vref_dqs);
+    codes.delay_edges = read_register(address::delay_edges);
+    return codes;
+}
+
+void Link::restore(const TrainedCodes& codes)
+{
+    for (int line = 0; line < lane_width; ++line) {
+        std::size_t index = static_cast<std::size_t>(line);
+        int base = address::lines + 8 * line;
+        write_register(base + address::pullup, codes.pullup_reg[index]);
+        write_register(base + address::pulldown, codes.pulldown_reg[index]);
+        write_register(base + address::vref, codes.vref[index]);
+        write_register(base + address::rise_edges, codes.rise_edges[index]);
+        write_register(base + address::fall_edges, codes.fall_edges[index]);
+    }
+    write_register(address::gate, codes.gate);
+    write_register(address::delay, codes.dqs_delay);
+    write_register(address::vref_dqs, codes.vref_dqs);
+    write_register(address::delay_edges, codes.delay_edges);
+}
+
+// SEQUENCES
+
+ReadCheck read_check(Link& link)
+{
+    ReadCheck check;
+    link.write_register(address::control, command_clear);
+    check.finished = link.run(command_check, wakeup_limit) >= 0;
+    for (int line = 0; line < lane_width; ++line) {
+        check.errors += link.read_register(address::lines + 8 * line + address::errors_rise);
+        check.errors += link.read_register(address::lines + 8 * line + address::errors_fall);
+    }
+    return check;
+}
+
+Wakeup wake_up(Link& link)
+{
+    Wakeup result;
+    link.reset();
+    long released = link.cycle() - 2;  // reset() runs two cycles after the release
+    link.write_register(address::idle, nearest_tap(link.lane(), link.lane().idle_level()));
+    link.clear_phases();
+    long cycles = link.run(command_wakeup, wakeup_limit);
+    result.cycles = cycles < 0 ? wakeup_limit : link.cycle() - released;
+    result.trained = cycles >= 0 && link.trained();
+    result.status = link.read_register(address::status);
+    result.phases = link.phases();
+    return result;
+}
+

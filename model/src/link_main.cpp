@@ -1,0 +1,224 @@
+#include "link.hpp"
+#include "numbers.hpp"
+#include "procedures.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+namespace {
+
+
+// OPTIONS
+
+std::map<std::string, std::string> options_of(const std::vector<std::string>& words,
+                                              const std::vector<std::string>& allowed)
+{
+    std::map<std::string, std::string> options;
+    for (std::size_t index = 1; index < words.size(); index += 2) {
+        std::string key = words[index].rfind("--", 0) == 0 ? words[index].substr(2) : "";
+        if (std::find(allowed.begin(), allowed.end(), key) == allowed.end())
+            throw UsageError("unknown option '" + words[index] + "'");
+        if (index + 1 >= words.size())
+            throw UsageError("option " + words[index] + " needs a value");
+        options[key] = words[index + 1];
+    }
+    return options;
+}
+
+std::string option(const std::map<std::string, std::string>& options, const std::string& key)
+{
+    auto found = options.find(key);
+    if (found == options.end())
+        throw UsageError("option --" + key + " is needed");
+    return found->second;
+}
+
+std::string option(const std::map<std::string, std::string>& options, const std::string& key,
+                   const std::string& fallback)
+{
+    auto found = options.find(key);
+    return found == options.end() ? fallback : found->second;
+}
+
+Assumptions assumptions_of(const std::map<std::string, std::string>& options)
+{
+    Assumptions assumptions;
+    long seed = parse_integer(option(options, "seed", "1"));
+    if (seed < 1)
+        throw UsageError("--seed must be a positive integer");
+    assumptions.seed = static_cast<std::uint64_t>(seed);
+    return assumptions;
+}
+
+void print_phases(std::ostream& output, const std::string& prefix, const PhaseCycles& phases, long total)
+{
+    auto share = [&](const std::string& name, long cycles) {
+        output << format_figure(prefix + name + "_us", static_cast<double>(cycles) * core_cycle_s * 1e6) << '\n'
+               << format_figure(prefix + name + "_percent", total > 0 ? 100.0 * static_cast<double>(cycles) / static_cast<double>(total) : 0)
+               << '\n';
+    };
+    for (int line = 0; line < lane_width; ++line)
+        share("calibration_dq" + std::to_string(line), phases.calibration[static_cast<std::size_t>(line)]);
+    share("gate", phases.gate);
+    share("read_latency", phases.latency);
+    share("delay", phases.delay);
+    share("vref", phases.vref);
+    share("duty_cycle", phases.duty);
+    share("check", phases.check);
+    share("tracking", phases.tracking);
+    share("other", phases.other);
+}
+
+// Codes in the form that the lane bench reads: kind = codes, then one "name = value" a line.
+void print_codes(std::ostream& output, const TrainedCodes& codes)
+{
+    for (int line = 0; line < lane_width; ++line) {
+        std::size_t index = static_cast<std::size_t>(line);
+        std::string dq = "dq" + std::to_string(line) + "_";
+        int pullup = units_of(codes.pullup_reg[index]);
+        int pulldown = units_of(codes.pulldown_reg[index]);
+        output << format_figure(dq + "pullup_m", pullup) << '\n'
+               << format_figure(dq + "pullup_legs", pullup / 2) << '\n'
+               << format_figure(dq + "pullup_half", pullup % 2) << '\n'
+               << format_figure(dq + "pulldown_m", pulldown) << '\n'
+               << format_figure(dq + "pulldown_legs", pulldown / 2) << '\n'
+               << format_figure(dq + "pulldown_half", pulldown % 2) << '\n'
+               << format_figure(dq + "pullup_status", codes.pullup_status[index]) << '\n'
+               << format_figure(dq + "pulldown_status", codes.pulldown_status[index]) << '\n'
+               << format_figure(dq + "term_pullup_legs", codes.term_pullup[index] / 2) << '\n'
+               << format_figure(dq + "term_pullup_half", codes.term_pullup[index] % 2) << '\n'
+               << format_figure(dq + "term_pulldown_legs", codes.term_pulldown[index] / 2) << '\n'
+               << format_figure(dq + "term_pulldown_half", codes.term_pulldown[index] % 2) << '\n'
+               << format_figure(dq + "vref_rise", codes.vref[index] & 0x3F) << '\n'
+               << format_figure(dq + "vref_fall", (codes.vref[index] >> 8) & 0x3F) << '\n';
+    }
+    output << format_figure("gate_slot", codes.gate & 0x1F) << '\n'
+           << format_figure("read_latency", (codes.gate >> 8) & 0x7) << '\n'
+           << format_figure("dqs_delay", codes.dqs_delay & 0x3F) << '\n'
+           << format_figure("vref_dqs", codes.vref_dqs & 0x3F) << '\n'
+           << format_figure("delay_low", codes.delay_edges & 0x3F) << '\n'
+           << format_figure("delay_high", (codes.delay_edges >> 8) & 0x3F) << '\n';
+}
+
+// WAKE-UP, READ CHECK AND RETRAINING ON ONE CHANNEL
+
+void wakeup(const std::map<std::string, std::string>& options, std::ostream& output)
+{
+    std::string folder = option(options, "inputs");
+    std::string channel = option(options, "channel");
+    if (channel != "long" && channel != "short")
+        throw UsageError("--channel must be long or short");
+    Assumptions assumptions = assumptions_of(options);
+    double dram_delay = parse_number(option(options, "dram-delay", "20e-9"));
+    CalibrationSet calibration = CalibrationSet::load(folder, channel);
+    ReadSet read = ReadSet::load(folder, channel);
+    check_same_corner(calibration.driver.corner(), InputFile::read(folder + "/read_" + channel + ".txt", "read"),
+                      folder + "/driver.txt");
+    PlateauModel plateau(calibration.driver, std::vector<Line>(lane_width, calibration.line), calibration.comparator,
+                         assumptions);
+    Link link(plateau, read, assumptions, dram_delay);
+    std::ofstream trace;
+    if (!option(options, "trace", "").empty()) {
+        trace.open(option(options, "trace"));
+        link.trace(&trace);
+    }
+
+    std::ostringstream figures;
+    Wakeup first = wake_up(link);
+    figures << format_figure("trained", first.trained) << '\n'
+            << format_figure("status", first.status) << '\n';
+    if (first.trained) {
+        figures << format_figure("wakeup_us", static_cast<double>(first.cycles) * core_cycle_s * 1e6) << '\n';
+    } else {
+        // The sequence ended without training, so the time to trained is longer than the whole run.
+        std::cerr << "sucal_link: wake-up on the " << channel << " channel ended untrained, status 0x" << std::hex
+                  << first.status << std::dec << "; wakeup_us is the simulated span\n";
+        figures << format_figure("wakeup_us", static_cast<double>(wakeup_limit) * core_cycle_s * 1e6) << '\n';
+    }
+    print_phases(figures, "wakeup_", first.phases, first.cycles);
+    figures << format_figure("comparisons", static_cast<double>(link.comparisons())) << '\n'
+            << format_figure("comparisons_with_wrong_settings", static_cast<double>(link.wrong_settings())) << '\n';
+    TrainedCodes codes = link.codes();
+    print_codes(figures, codes);
+
+    if (first.trained) {
+        ReadCheck check = read_check(link);
+        figures << format_figure("read_check_finished", check.finished) << '\n'
+                << format_figure("train_errors", static_cast<double>(check.errors)) << '\n';
+
+        // retained codes across a reset of the logic
+        link.reset();
+        link.write_register(address::idle, nearest_tap(link.lane(), link.lane().idle_level()));
+        link.restore(codes);
+        link.clear_phases();
+        long cycles = link.run(command_retrain, wakeup_limit);
+        bool retrained = cycles >= 0 && link.trained();
+        figures << format_figure("retrained", retrained) << '\n'
+                << format_figure("retrain_us", static_cast<double>(cycles < 0 ? wakeup_limit : cycles) * core_cycle_s * 1e6)
+                << '\n';
+        print_phases(figures, "retrain_", link.phases(), cycles < 0 ? wakeup_limit : cycles);
+        ReadCheck after = read_check(link);
+        figures << format_figure("retrain_errors", static_cast<double>(after.errors)) << '\n';
+    } else {
+        // no retained codes to retrain from
+        figures << format_figure("retrained", 0) << '\n'
+                << format_figure("retrain_us", static_cast<double>(wakeup_limit) * core_cycle_s * 1e6) << '\n';
+    }
+    figures << format_figure("bursts", static_cast<double>(link.bursts())) << '\n';
+
+    std::string codes_path = option(options, "codes", "");
+    if (!codes_path.empty()) {
+        std::ofstream file(codes_path);
+        file << "kind = codes\nchannel = " << channel << '\n'
+             << format_figure("vdd_v", calibration.driver.vdd()) << '\n'
+             << format_figure("temp_c", calibration.driver.corner().temp_c) << '\n'
+             << format_figure("trained", first.trained) << '\n';
+        print_codes(file, codes);
+        if (!file)
+            throw ModelError("cannot write " + codes_path);
+    }
+
+    print_assumptions(output, assumptions);
+    print_draws(output, draw_lane(assumptions));
+    output << format_figure("dram_delay_ps", dram_delay * 1e12) << '\n' << figures.str();
+}
+
+}
+
+int logic_bench(const std::map<std::string, std::string>& options, std::ostream& output);
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> words(argv + 1, argv + argc);
+    const std::string usage = "usage: sucal_link wakeup --inputs FOLDER --channel long|short [--seed N] "
+                              "[--dram-delay S] [--codes FILE]\n       sucal_link logic --cases FOLDER [--seed N]";
+    try {
+        if (words.empty())
+            throw UsageError(usage);
+        std::ostringstream figures;
+        if (words.front() == "wakeup") {
+            wakeup(options_of(words, {"inputs", "channel", "seed", "dram-delay", "codes", "trace"}), figures);
+        } else if (words.front() == "logic") {
+            int status = logic_bench(options_of(words, {"cases", "seed"}), figures);
+            std::cout << figures.str();
+            return status;
+        } else {
+            throw UsageError(usage);
+        }
+        std::cout << figures.str();
+        return 0;
+    } catch (const UsageError& error) {
+        std::cerr << "sucal_link: " << error.what() << '\n';
+        return 2;
+    } catch (const ModelError& error) {
+        std::cerr << "sucal_link: " << error.what() << '\n';
+        return 1;
+    } catch (const MeasureError& error) {
+        std::cerr << "sucal_link: " << error.what() << '\n';
+        return 1;
+    }
+}
