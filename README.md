@@ -45,6 +45,10 @@ and there is no model yet.
 | Write eye at the last DRAM pin, height (mV) / width (UI) | 313 / 0.66 | 240 / 0.58 | 337 / 0.67 | lane_long write |
 | Write energy from the slice supply (pJ/bit) | 5.7 | 5.2 | 6.2 | lane_long write |
 | PRBS7 read errors into read_data, of 127 bits (DQS delay code 39, Vref taps 32) | 0 | | | lane_long read |
+| DQS delay range, code 0 to 63 (ps) | 827 | 1237 | 558 | dqs_delay |
+| DQS delay step, largest / smallest (ps) | 14.9 / 10.7 | 22.3 / 16.0 | 10.2 / 7.2 | dqs_delay |
+| Slicer offset after Vref training, worst of 8 mismatch samples, rise / fall (mV) | 8.5 / 8.5 | 8.5 / 8.5 | 10.5 / 9.5 | slicer |
+| Slicer offset before training, sigma of 8 samples, rise / fall (mV) | 4.7 / 6.8 | | | slicer |
 
 The calibrated impedances are printed by the lane, and the 12% rows that judge them belong to
 the cal bench, which is not built yet. The read at tt uses DQS delay code 39 and Vref taps 32,
@@ -60,6 +64,24 @@ rate.
 ![Trace loss](doc/channel_loss.png) ![Write eye](doc/write_eye.png) ![Read eye](doc/read_eye.png)
 
 The plots are drawn by `doc/plots.py` from the same runs at tt.
+
+The dqs_delay and slicer figures are from `signoff sim` runs of those benches at each corner on
+this revision's schematic. The link model runs the logic's wake-up on the byte lane, fed by block
+runs of the schematic at the same corner (bench model). Its figures are estimates that assume
+3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer, 1 mV rms at the
+comparator and a lane-to-lane skew of up to 10 ps from a fixed seed. Its comparator, slicer and
+FIFO figures are still estimates written by the bench, not block runs.
+
+| Model figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Wake-up to fully trained, long / short channel (us) | 46.5 / 46.6 | 50.6 / 43.6 | 47.3 / 47.5 | model |
+| Retraining from retained codes, long channel (us) | 5.58 | 5.21 | 5.34 | model |
+| Write eye at a 1e-12 estimate, long channel, width (UI) / height (mV), 127 bits simulated | 0.62 / 394 | 0.58 / 361 | 0.57 / 392 | model |
+
+The logic bench (no corners) closes the logic's loops around the model with the committed input
+sets of every corner: the calibrated setting lies within 0.5 LSB of the model's best over the
+offset sweep, the short open line ends with its failure flag, the trained byte lane reads no PRBS
+error, and no output is unknown after reset in Icarus.
 
 The specification's other rows are not built yet. They stand, each with its reason, in
 `signoff/pending`, which CI prints.
