@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/sucal.toml
 CORNER ?= tt
 
-.PHONY: all measure channel model tables logic test lane chan signoff pending fifo-phase clean
+.PHONY: all measure channel model tables logic test lane chan signoff pending fifo-phase crossed clean
 
 all: measure channel model
 
@@ -41,6 +41,10 @@ signoff: all
 # Read FIFO over one ck4 cycle of DQS phase at the slow corner, outside CI (about 140 CPU minutes)
 fifo-phase:
 	bash benches/fifo_phase.sh build/fifo_phase
+
+# Block decks at the crossed corners, outside CI (about 46 CPU minutes)
+crossed:
+	bash benches/crossed.sh build/crossed
 
 pending:
 	@cat signoff/pending

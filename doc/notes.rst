@@ -576,6 +576,28 @@ Read FIFO, four words
   two-word deck (41 ns, 10 ps step bound). The phase sweep at slow
   (``make fifo-phase``) took 82 such runs, 8,170 CPU seconds.
 
+Crossed corners
+---------------
+
+- The first cut of ``benches/crossed.sh`` copied each deck into its crossing folder under
+  the block's name, and ``dqs_receiver.sp`` replaced the cell it includes. The deck then
+  included itself and ngspice ended on signal 11. Fix: decks are copied as
+  ``deck_NAME.sp``, next to the cells.
+- ``/usr/bin/time -o`` writes an extra first line when a run ends on a signal or a
+  non-zero status. Fix: the CPU time is read from the last line.
+- ``benches/blocks/read_fifo_tb.sp`` prints ``checked_bits = 64`` and ``wrong_bits = 0``
+  after a transient that failed at its operating point (cold_slow). The script judges no
+  figure of a run that ended in error.
+- ``benches/dqs_delay.sp`` fails its operating point at ss, -40 C, 1.14 V with
+  ``.option noopiter gminsteps=0`` (source stepping only). With gmin stepping the same
+  deck converges and gives 1179 ps at code 0.
+- ``benches/blocks/dqs_receiver_tb.sp`` at cold_slow: the open-gate delays are guarded by
+  -1 before their measures, so the failed measures show as -1e12 ps and not as old values.
+- CPU time of ``make crossed`` (a42ce5c, two ngspice at once): 2,756 CPU s, 23.4 minutes.
+  Per run: comparator 95 to 107 s, slicer 41 to 62 s, dqs_delay 187 to 249 s, write 190
+  to 279 s, write_impedance 29 to 49 s, dqs_receiver 2 s, vref 27 to 44 s, read_fifo 63
+  to 92 s.
+
 Measurement program
 -------------------
 

@@ -1,0 +1,161 @@
+Crossed corners
+===============
+
+The locked corners tie process, supply and temperature together: slow is ss with wcs
+passives at 1.14 V and 125 C, fast is ff with bcs passives at 1.26 V and -40 C. The
+specification's ranges also allow the crossings below, so we run each block's shortest
+deck at them once, outside CI, with ``make crossed`` (``benches/crossed.sh``). These runs
+are a record next to the locked corners and add no signoff row.
+
+========= ========= ================ ====== ====== ==============================================
+Crossing  MOS, dio  res, cap, hbt    VDD    Temp   Reason for supply and temperature
+========= ========= ================ ====== ====== ==============================================
+cold_slow ss        wcs              1.14 V -40 C  slow process at the cold end
+hot_fast  ff        bcs              1.14 V 125 C  fast process, hot, at low supply
+ss_bcs    ss        bcs              1.14 V 125 C  weakest MOS against the lowest rppd
+ff_wcs    ff        wcs              1.26 V -40 C  fastest MOS against the largest rppd and cap_cmim
+========= ========= ================ ====== ====== ==============================================
+
+For ss_bcs we take the supply and temperature at which the MOS are weakest, because
+that is where a MOS part of a path weighs most against its rppd and cap_cmim. The
+driver leg's rppd share is lowest there, since the MOS on-resistance rises far more
+from 27 C to 125 C than rppd does (tc1 of 170 ppm/K, under 2%). For ff_wcs we take the
+end where the MOS are fastest, so MOS-timed paths run furthest ahead of RC-timed ones
+(the half-supply reference and the Vref ladder against the comparator and selects).
+
+Decks
+-----
+
+The script writes a corner header in the form of signoff's (the kit's corner sections,
+``.temp`` and ``.param vdd``) and a ``.spiceinit`` with one thread and the kit's OSDI
+models into one folder a crossing. It copies ``circuits/*.sp`` and ``netlists/*.sp``
+there, because the block decks include ``corner.spice`` and their cells by bare name.
+``benches/dqs_delay.sp`` gets ``.include corner.spice`` after its title and its
+``circuits/`` includes made bare, as signoff would supply them. No deck is shortened.
+
+=============== ========================================= ===============================================
+Deck            File                                      Blocks judged
+=============== ========================================= ===============================================
+comparator      ``benches/blocks/comparator_tb.sp``       comparator, oneshot, vref_half
+slicer          ``benches/blocks/slicer_tb.sp``           slicer
+dqs_delay       ``benches/dqs_delay.sp``                  dqs_delay
+write           ``benches/blocks/write_tb.sp``            latch_mux, predriver, serializer8 bit order
+write_impedance ``benches/blocks/write_impedance.sp``     driver_leg
+dqs_receiver    ``benches/blocks/dqs_receiver_tb.sp``     dqs_receiver
+vref            ``benches/blocks/vref_tb.sp``             vref_ladder, vref_select
+read_fifo       ``benches/blocks/read_fifo_tb.sp``        read_fifo at the committed phase (2 ns, latency 4)
+=============== ========================================= ===============================================
+
+The budgets are those of the block table in the architecture. The dqs_delay range and
+step are both judged at every crossing, because a crossing lies outside the corners
+that the table names. The slicer is judged on its 10 mV case (clock to q within
+250 ps, no wrong decision). The runs go deck by deck, every crossing of a deck before
+the next, with at most two ngspice runs at once. ``crossed.sh RUN_FOLDER DECK ...``
+runs only the named decks.
+
+The script prints every figure of every run, a verdict per deck and crossing, and the
+CPU seconds. A run that ends with an ngspice error, a failed operating point, a missing
+figure or an unguarded failed measure is an error, and its figures are not judged. It
+exits with 1 when a run is in error, 2 when every run simulated but a budget was missed,
+and 0 otherwise.
+
+Results
+-------
+
+Run: ``make crossed`` on the schematic at the committed revision a42ce5c, 23.4 minutes
+on the shared machine, 2,756 CPU s (46 CPU minutes) of ngspice. Exit status 1, with two
+runs in error and eight runs missing a budget. F marks a missed budget, E a run that
+failed to simulate.
+
+============= ======================== ============ ============= ============= ============= =============
+Block         Figure                   Budget       cold_slow     hot_fast      ss_bcs        ff_wcs
+============= ======================== ============ ============= ============= ============= =============
+comparator    decisions                >= 8         8             8             8             8
+comparator    wrong_decisions          = 0          1 F           0             0             0
+comparator    missing_events           = 0          0             0             0             0
+comparator    decision_ns              <= 2.0       1.07          0.68          0.98          0.595
+comparator    swing_at_strobe_mv       >= 20        -17.44 F      12.51 F       4.167 F       11.42 F
+comparator    preamp_gain              >= 4         5.115         3.88 F        3.036 F       7.935
+oneshot       strobe_delay_ps          200 to 300   285           270           285           265
+oneshot       strobe_delay_fall_ps     200 to 300   290           280           290           270
+oneshot       early_advance_ps         80 to 120    115           130 F         130 F         100
+oneshot       early_advance_fall_ps    80 to 120    215 F         150 F         215 F         115
+vref_half     vref_error_mv            abs < 1      -0.00053      -1.968 F      -0.07444      -0.00205
+slicer        tcq_rise_10mv_ps         0 to 250     none F        186           339 F         172
+slicer        tcq_fall_10mv_ps         0 to 250     none F        157           305 F         155
+slicer        wrong_10mv               = 0          8 F           0             0             0
+dqs_delay     failed_codes             = 0          E             0             0             0
+dqs_delay     range_ps                 >= 500       E             717.1         1117          621.1
+dqs_delay     max_step_ps              <= 25        E             13.07         19.96         11.4
+dqs_delay     min_step_ps              > 0          E             9.206         14.77         7.737
+latch_mux     tcq_max_ps               < 150        130.9         95.95         137.4         77.28
+latch_mux     dcd_ps                   abs < 15     1.807         0.8528        1.787         0.5619
+predriver     gate_edge_min_ps         >= 30        50.65         42.76         58.81         31.34
+predriver     gate_edge_max_ps         <= 80        68.14         56.4          76.8          42.19
+serializer8   wrong_bits               = 0          0             0             0             0
+driver_leg    rppd_share_pu            >= 0.75      0.8012        0.815         0.7373 F      0.8746
+driver_leg    rppd_share_pd            >= 0.75      0.8053        0.7519        0.7159 F      0.8514
+dqs_receiver  delay_rise_ps            > 0          none F        208.6         358.4         191.2
+dqs_receiver  delay_fall_ps            > 0          none F        200.8         349.5         195.9
+dqs_receiver  dcd_ps                   abs < 20     none F        7.81          8.914         -4.708
+dqs_receiver  closed_edges             = 0          0             0             0             0
+dqs_receiver  open_edges               > 0          0 F           6             6             6
+vref_ladder   tap_error_mv             < 3          0.0002824     0.2893        0.2435        0.001417
+vref_select   settle_ns                <= 100       48.86         34.56         38.15         45.28
+read_fifo     checked_bits             = 64         E             64            64            64
+read_fifo     wrong_bits               = 0          E             0             0             0
+read_fifo     word0_window_ns          >= 12        E             12.77         12.79         12.76
+read_fifo     word1_window_ns          >= 12        E             12.76         12.79         12.77
+read_fifo     word2_window_ns          >= 12        E             12.78         12.8          12.76
+read_fifo     word3_window_ns          >= 12        E             12.78         12.8          12.77
+============= ======================== ============ ============= ============= ============= =============
+
+The write path, vref ladder and select pass at every crossing, and so do the oneshot's
+strobe delays and the comparator's decision time.
+
+CPU seconds a run: comparator 95 to 107, slicer 41 to 62, dqs_delay 187 to 249, write
+190 to 279, write_impedance 29 to 49, dqs_receiver 2, vref 27 to 44, read_fifo 63 to 92.
+
+Failures
+--------
+
+We list what failed and the cause where the runs show it. The mending belongs to each
+block.
+
+- dqs_receiver, cold_slow: the output never rises (no edge while the gate is open, so
+  no delay and no duty cycle). At DC the amplifier still switches near 0.6 V, but in the
+  1 GHz run its output only swings from 0.49 V to 1.13 V, and the full-swing inverter
+  after it reaches 0.18 V at most. The amplifier's pull-down is too slow at ss, -40 C
+  and 1.14 V. The swings come from a separate transient of the same deck at this
+  crossing, outside ``make crossed``.
+- slicer, cold_slow: no case toggles q within 450 ps, so every resolution time is
+  missing and 7 or 8 of 15 decisions are wrong in every case, 100 mV included. In a
+  separate run of the deck outside ``make crossed``, in the 100 mV case the first
+  (positive) decision sets q 335 ps after the clock, and the following negative
+  decision never pulls setp up, so q stays high.
+- slicer, ss_bcs: 10 mV resolves in 339 ps (rise) and 305 ps (fall), against 250 ps.
+- comparator, cold_slow: one wrong decision (falling edge, negative sign, swapped
+  inputs), with the preamp output at the strobe 17 mV on the wrong side.
+- comparator: the preamp swing at the strobe misses 20 mV at every crossing (4.2 to
+  12.5 mV, and -17 mV at cold_slow), although the DC preamp swing with the pad held on
+  the plateau is 15 to 40 mV. The preamp gain misses 4 at hot_fast (3.88) and ss_bcs
+  (3.04).
+- oneshot: the early tap comes 130 to 215 ps before the strobe at cold_slow, hot_fast
+  and ss_bcs, against 80 to 120 ps. The falling-edge figure is the larger one every time.
+- vref_half, hot_fast: 1.97 mV below VDD/2 with the comparator on it, against 1 mV.
+- driver_leg, ss_bcs: rppd carries 73.7% (pull-up) and 71.6% (pull-down) of the leg at
+  VDD/2, against 75%. The pull-down at hot_fast is close to the edge (75.2%).
+- dqs_delay, cold_slow: the run failed to simulate. With ``.option noopiter
+  gminsteps=0`` the deck leaves the operating point to source stepping, which fails at
+  -40 C, and every code then reads NaN. The same deck with gmin stepping allowed found
+  the operating point and gave a code-0 delay of 1179 ps (rising), so the failure is the
+  deck's and the line's range and step at this crossing are not known.
+- read_fifo, cold_slow: the run failed to simulate (gmin and source stepping both fail,
+  timestep too small at node gate). Note that the deck still prints
+  ``checked_bits = 64`` and ``wrong_bits = 0`` after the failed run, so the exit status
+  of ngspice must be read before either figure.
+
+What was not run: read_fifo at one phase only, as committed (the full phase sweep is
+``make fifo-phase``). The dqs_delay block deck (``benches/blocks/dqs_delay_tb.sp``) is
+longer than the signoff deck and was left out. Every deck in the list above ran at all
+four crossings.
