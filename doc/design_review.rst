@@ -65,8 +65,8 @@ First review
        calibrated to a wrong impedance with good status.
      - moderate
      - Plateau check with an early strobe about 100 ps sooner.
-     - Not built yet: the logic bench cases with a lumped load and a short
-       open line.
+     - logic bench on the link model: a 6 pF lumped load and a short open
+       line both end with the failure status (row logic_short_line).
    * - 6
      - A trace fitted to its loss mostly by skin effect reads 63.5 to 67.9 ohm
        over 200 to 300 ps, so both targets leave their rows.
@@ -83,7 +83,9 @@ First review
      - The delay-line fault (tests/faults, c5 bank unconnected) fails
        dqs_range at tt and fast. At slow the 31 lower units still span
        569 ps, so the row holds there; dqs_monotonic fails at every corner.
-       The wakeup_short fault needs the model and is not built yet.
+       The weight-8 pull-down fault stops the short channel's wake-up at
+       slow (model bench); at fast the driver needs only about 5.5 codes and
+       still calibrates.
 
 Second review
 -------------
@@ -188,8 +190,10 @@ lane bench, pending list, eyes at tt and one clean-clone CI run.
      - CI took about 55 minutes for the long lane alone, with up to 36
        ngspice runs on 8 cores.
      - serious
-     - The lane bench keeps to four ngspice runs at once. Moving the SAR to
-       the model is not built yet.
+     - The lane bench keeps to four ngspice runs at once, and CI prints each
+       bench's ngspice CPU minutes. The logic's SAR runs on the link model
+       (model bench), but the lane still makes its own transistor SAR,
+       because it does not take the model's codes yet.
      - CI wall time.
    * - L4
      - The plateau check flags the healthy long line at every corner,
@@ -197,7 +201,8 @@ lane bench, pending list, eyes at tt and one clean-clone CI run.
      - moderate
      - Open. The link model shows that an early tap 80 ps before the strobe
        clears the check at slow, while 120 ps still lands on the package's
-       impedance bump.
+       impedance bump. At the crossed corners the committed oneshot puts the
+       early tap 115 to 215 ps ahead (doc/crossed.rst).
      - lane_long calibration prints no_plateau.
    * - L5
      - The slicer resolves 10 mV in 345 ps at slow against 250 ps.
@@ -210,8 +215,10 @@ lane bench, pending list, eyes at tt and one clean-clone CI run.
      - The DQS path moves about 350 ps against DQ from tt to slow, so a
        slice trained cold keeps a stale sampling point when it warms.
      - moderate
-     - Retraining from retained codes on the model, not built yet.
-     - model bench drift case (not built).
+     - Retraining from retained codes runs on the model (5.2 to 5.6 us on
+       the long channel). The drift case, trained at one corner and run at
+       another, is not built.
+     - model bench (row retrain); the drift case is not built.
 
 Review of the revised plan
 --------------------------
@@ -238,8 +245,8 @@ Review of the revised plan
      - serious
      - The logic trains the gate with vref_dqs 40 to 60 mV below the idle
        code (register IDLE).
-     - logic Icarus byte-lane test; the logic bench on the model is not
-       built.
+     - logic Icarus byte-lane test; logic bench on the link model, with an
+       idle DQS before and after a burst (row logic_trained_errors).
    * - R3
      - Gate and latency trained on PRBS fail before a delay exists, and a
        self-synchronising checker accepts a burst slipped by a word.
@@ -251,9 +258,12 @@ Review of the revised plan
      - A logic that drops the +1 of m = c0 + c1 + 1 lands a whole code off
        and still passes one-target rows.
      - serious
-     - The logic keeps m in half-LSB units. The logic bench sweep and the
-       cal bench at the logic's own setting are not built.
-     - logic Icarus calibration sweep (540 cases).
+     - The logic keeps m in half-LSB units. The cal bench at the logic's own
+       setting is not built, and the driver still has one half_enable for
+       both sides.
+     - logic bench sweep across one code in tenths with offsets up to
+       +-40 mV on the slow and fast driver tables (row logic_cal_codes,
+       0.5 LSB); logic Icarus calibration sweep (540 cases).
    * - R5
      - The plateau check asks for code 16, which wraps to code 0.
      - moderate
