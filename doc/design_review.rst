@@ -174,9 +174,9 @@ lane bench, pending list, eyes at tt and one clean-clone CI run.
        fast) with the DQS delay, Vref and read latency fixed by the bench.
      - serious
      - At tt the bench now sets the DQS delay code from a lane run (code 39)
-       and reads the four-word FIFO near the middle of its window. Training
-       by the logic on the model, and the lane taking its codes, are not
-       built yet.
+       and reads the four-word FIFO near the middle of its window: 0 wrong
+       bits at tt and fast, 14 at slow. Training by the logic on the model is
+       built (model bench), but the lane does not take its codes yet.
      - lane_long read at every corner (rows prbs_long_read_typical,
        prbs_long_read).
    * - L2

@@ -53,7 +53,9 @@ Lane
   the other corners. The searches now make one comparison at a time each and
   the plateau comparisons run four at a time, so the bench never has more
   than four ngspice runs. A comparison took about 110 s of wall time at tt on
-  the loaded machine.
+  the loaded machine. In the clean-clone CI run of revision 72489dd the lane
+  took 159.5 CPU minutes over its three corners in 108 ngspice runs, about
+  53 CPU minutes a corner, and the whole CI run 50 minutes on 8 cores.
 - The writes pass at every corner, but the slow write eye at the last DRAM pin
   is 240 mV high against 300 mV. Not addressed yet.
 - The kit's resistor model prints a warning that ``V(i1,c)`` exceeds vmax for

@@ -44,7 +44,7 @@ and there is no model yet.
 | PRBS7 write errors at the last DRAM pin, of 127 bits | 0 | 0 | 0 | lane_long write |
 | Write eye at the last DRAM pin, height (mV) / width (UI) | 313 / 0.66 | 240 / 0.58 | 337 / 0.67 | lane_long write |
 | Write energy from the slice supply (pJ/bit) | 5.7 | 5.2 | 6.2 | lane_long write |
-| PRBS7 read errors into read_data, of 127 bits (DQS delay code 39, Vref taps 32) | 0 | | | lane_long read |
+| PRBS7 read errors into read_data, of 127 bits (DQS delay code 39, Vref taps 32) | 0 | 14 | 0 | lane_long read |
 | DQS delay range, code 0 to 63 (ps) | 827 | 1237 | 558 | dqs_delay |
 | DQS delay step, largest / smallest (ps) | 14.9 / 10.7 | 22.3 / 16.0 | 10.2 / 7.2 | dqs_delay |
 | Slicer offset after Vref training, worst of 8 mismatch samples, rise / fall (mV) | 8.5 / 8.5 | 8.5 / 8.5 | 10.5 / 9.5 | slicer |
@@ -53,20 +53,19 @@ and there is no model yet.
 The calibrated impedances are printed by the lane, and the 12% rows that judge them belong to
 the cal bench, which is not built yet. The read at tt uses DQS delay code 39 and Vref taps 32,
 which the bench sets (a tt run at code 26 put the slicer clocks 150 and 208 ps ahead of their eye
-centres), and reads the four-word FIFO near the middle of its window. The slow and fast reads are
-not listed above because the bench's tt codes do not suit them, and the logic's training does not
-reach the lane yet. The slow write eye is 240 mV high against the specification's 300 mV. These
-stand in `signoff/pending`. The runs are `signoff run signoff/sucal.toml` as CI runs it (bench
-chan at tt, bench lane_long at each corner); the read row at tt is from a `signoff sim` run of
-lane_long at tt on this revision. The lane simulates 127 bits each way, which shows no low error
-rate.
+centres), and reads the four-word FIFO near the middle of its window. The same codes read the
+fast corner without error, but at slow the DQS path is later and 14 bits are wrong, because the
+logic's training does not reach the lane yet. The slow write eye is 240 mV high against the
+specification's 300 mV. Both stand in `signoff/pending`. The runs are `signoff run
+signoff/sucal.toml` as CI runs it (bench chan at tt, bench lane_long at each corner), on a clean
+clone of revision 72489dd. The lane simulates 127 bits each way, which shows no low error rate.
 
 ![Trace loss](doc/channel_loss.png) ![Write eye](doc/write_eye.png) ![Read eye](doc/read_eye.png)
 
 The plots are drawn by `doc/plots.py` from the same runs at tt.
 
-The dqs_delay and slicer figures are from `signoff sim` runs of those benches at each corner on
-this revision's schematic. The link model runs the logic's wake-up on the byte lane, fed by block
+The dqs_delay, slicer, model and logic figures are from the same CI run of revision 72489dd, on
+the schematic. The link model runs the logic's wake-up on the byte lane, fed by block
 runs of the schematic at the same corner (bench model). Its figures are estimates that assume
 3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer, 1 mV rms at the
 comparator and a lane-to-lane skew of up to 10 ps from a fixed seed. Its comparator, slicer and
