@@ -215,9 +215,9 @@ lane bench, pending list, eyes at tt and one clean-clone CI run.
      - The DQS path moves about 350 ps against DQ from tt to slow, so a
        slice trained cold keeps a stale sampling point when it warms.
      - moderate
-     - Retraining from retained codes runs on the model (5.2 to 5.6 us on
-       the long channel). The drift case, trained at one corner and run at
-       another, is not built.
+     - Retraining from retained codes runs on the model (2.9 to 3.6 us,
+       both channels, with each stored edge tried first). The drift case,
+       trained at one corner and run at another, is not built.
      - model bench (row retrain); the drift case is not built.
 
 Review of the revised plan

@@ -553,6 +553,70 @@ path and FIFO, not the link model). No ngspice deck belongs to this block, so no
   negedge, so the asynchronous resets never fired before the first clock. The test now drives
   reset_n low from its initial block.
 
+Retraining time
+---------------
+
+Figures are from ``sucal_link wakeup`` on the committed sets ``model_lane_tt``, ``_slow`` and
+``_fast`` (model, seed 1, DRAM delay 20 ns). No ngspice deck belongs to this work, so no deck
+was timed. One ``sucal_link wakeup`` run takes 0.32 to 0.45 CPU s, ``sucal_link logic`` 5.4 to
+6.0 CPU s and ``make -C rtl lint reset test`` about 22 CPU s.
+
+- Retraining took 5.58 us (tt), 5.21 us (slow) and 5.34 us (fast) on the long channel and 4.61
+  to 4.79 us on the short one. The tracking step took 0.72 us (13 to 16%), the delay search 1.53
+  to 2.26 us (33 to 42%) and the Vref search 2.33 to 2.56 us (44 to 51%). A delay burst costs 23
+  core cycles and a Vref burst 29, because each Vref code change waits 8 cycles for the select.
+  Cause: each search ran from 2 codes inside the stored edge to 3 outside, so an edge that had
+  not moved still cost 4 to 6 bursts. The delay search also went on until the rise-only and
+  fall-only classes failed, although retraining uses only the class where both slicers pass.
+- Attempt 1 (``sucal_centring.sv``). Retraining now tries each stored edge first. A passing
+  edge is followed outward until a code fails, at most 3 codes out, and a failing one inward
+  until a code passes, at most 2 codes in. The delay search follows only the class where both
+  slicers pass. The range is the same as before (an edge that moved by up to 2 codes is found,
+  with its first failing code seen), an edge not found is still flagged (STATUS bit 6, CENTRING
+  bit 5) and taken as 3 codes inside or outside, and an unmoved edge now costs 2 bursts. The
+  full training, the time-outs, the tracking step and the read check are unchanged.
+
+  ===========  =============  =============  ============  ============  ==============
+  Corner       wakeup_us      retrain_us     tracking_us   delay_us      vref_us
+  ===========  =============  =============  ============  ============  ==============
+  tt long      46.536         3.592          0.720         0.976         1.864
+  tt short     46.648         2.944          0.720         0.792         1.400
+  slow long    50.592         3.592          0.720         0.976         1.864
+  slow short   43.608         2.944          0.720         0.792         1.400
+  fast long    47.288         2.944          0.720         0.792         1.400
+  fast short   47.496         2.944          0.720         0.792         1.400
+  ===========  =============  =============  ============  ============  ==============
+
+  The wake-up figures and codes are the same as before the change. ``train_errors`` and
+  ``retrain_errors`` are 0 in all six runs. After retraining the DQS delay moved by 0 or +1
+  code and the delay window by at most 1 code at each edge (tt long 39 [28, 51] to 39 [27, 51],
+  slow long 25 [18, 33] to 26 [18, 34], fast long 39 [23, 56] to 39 [23, 55]). The slicer taps
+  moved by -1 to +1 code and the narrowest slicer window kept 90% (slow long, fast long) to 97%
+  of its width after the wake-up, against 89% before the change. The logic bench passes every
+  case with ``cal_code_error_lsb`` 0.5, ``short_line_flagged`` 1, ``train_errors`` 0 and
+  ``misses`` 0, as before. ``make -C rtl lint reset test`` and ``make -C model test`` pass.
+  The Icarus byte-lane retraining went from 514 to 375 cycles (1 line) and from 554 to 386
+  (8 lines). The row is met at every corner on both channels, so no further attempt was made.
+- Checks beyond the benches (run folder only). Seeds 2 to 9 at every corner and channel: the
+  31 runs that wake up retrain in at most 3.59 us (5.62 us before) with no read error. A copy
+  of the byte-lane test with every Vref edge moved by -2 to +2 codes and the DQS path by 2
+  codes retrained in 502 and 517 cycles (641 and 661 before) without a flag, with the same DQS
+  delay and windows as the old search and every tap within a code of its window middle. Edges
+  moved by 3 codes (a Vref edge in, a Vref edge out, the DQS path) were flagged as before, and
+  the DQS delay followed the 3-code move. ``make -C rtl synth`` passes with 26,684 cells (25,303 before).
+- The DQS delay window of the fast short set reaches code 63, so its high edge is flagged as
+  outside the search after every retraining. This was the same before the change.
+- The wake-up stores the Vref edges found before the vref_dqs loop and the final delay scan.
+  Retraining measures them at the final settings, where an edge of the fall slicer's window at
+  slow can sit up to 3 codes further out, so some seeds (slow long 3, 5 and 9) end with the
+  outside flag without any drift. The old search flagged such runs too (9 of the 31 trained
+  runs, against 6 now).
+- The link prints no status after retraining, and the read check that follows clears the
+  centring flags, so the outside flag must be read before that check.
+- Seeds 2 to 9 end the wake-up untrained in 17 of 48 runs (mostly the short channel, and slow
+  long seed 7), with calibration status 8 (no plateau) on 1 to 5 sides. The same runs fail
+  with the logic as committed, so this comes from the plateau check (L4), not from retraining.
+
 Read FIFO, four words
 ---------------------
 

@@ -125,6 +125,11 @@ module sucal_centring #(
         return (room < {3'b000, limit}) ? room[2:0] : limit;
     endfunction
 
+    function automatic logic [2:0] edge_length(input logic [5:0] code, input logic up, input logic inward);
+        // codes a retraining search can try from a stored edge, that edge included
+        return sweep_length(up ? 6'd63 - code : code, inward ? 3'd2 : 3'd3) + 3'd1;
+    endfunction
+
     // BURST ENGINE
     // A burst asks the DRAM for TRAIN_WORDS training words or PRBS_WORDS PRBS7 words. The gate
     // opens at slot gate and closes three slots after the last word, in the postamble. Word i
@@ -311,7 +316,6 @@ module sucal_centring #(
     logic [2:0] delay_length;
     logic [2:0] next_frozen;
     logic       delay_sweep_end;
-    logic       delay_outside;
     logic [5:0] delay_centre;
     logic [7:0] delay_diff;
 
@@ -319,11 +323,25 @@ module sucal_centring #(
     assign delay_run = longest_run(coarse_rise & coarse_fall);
     assign next_frozen = class_frozen | ~class_pass;
     assign delay_sweep_end = sweep + 3'd1 == delay_length || next_frozen == 3'b111;
-    // a tracking sweep that fails at once, or never fails, leaves the edge outside its range
-    assign delay_outside = !class_frozen[2]
-                         && (class_pass[2] ? sweep + 3'd1 == delay_length : !class_passed[2]);
     assign delay_centre = 6'((7'(class_low[2]) + 7'(class_high[2])) >> 1);
     assign delay_diff = (8'(class_low[0]) + 8'(class_high[0])) - (8'(class_low[1]) + 8'(class_high[1]));
+
+    // Retraining tries each stored edge first. A passing edge is followed outward until a code
+    // fails, at most 3 codes out, and a failing one inward until a code passes, at most 2 codes
+    // in. The delay search follows the class where both slicers pass.
+    logic       delay_inward;              // the stored edge failed
+    logic       delay_track_inward;
+    logic       delay_track_up;
+    logic [2:0] delay_track_length;
+    logic       delay_track_more;          // the search goes on after this burst
+    logic       delay_track_outside;       // still passing at the last code out, or failing at the last in
+
+    assign delay_track_inward = sweep == '0 ? !class_pass[2] : delay_inward;
+    assign delay_track_up = (state == CENTRE_DELAY_HIGH) ^ delay_track_inward;
+    assign delay_track_length = sweep == '0 ? edge_length(delay, delay_track_up, delay_track_inward)
+                                            : delay_length;
+    assign delay_track_more = (class_pass[2] ^ delay_track_inward) && sweep + 3'd1 < delay_track_length;
+    assign delay_track_outside = (class_pass[2] ^ delay_track_inward) && sweep + 3'd1 == delay_track_length;
 
     // Vref scan, one entry for each slicer
     logic [5:0] vref_code [SLICERS];
@@ -333,11 +351,15 @@ module sucal_centring #(
     logic [2:0] vref_length [SLICERS];
     logic [6:0] vref_run [SLICERS];
     logic [SLICERS-1:0] vref_frozen;
-    logic [SLICERS-1:0] vref_passed;
     logic [SLICERS-1:0] vref_found;
     logic [SLICERS-1:0] vref_sweeping;   // this burst counts for the slicer
     logic [SLICERS-1:0] vref_active;     // the slicer sweeps on after this burst
-    logic [SLICERS-1:0] vref_outside;
+    logic [SLICERS-1:0] vref_inward;     // retraining, the stored edge failed
+    logic [SLICERS-1:0] vref_track_inward;
+    logic [SLICERS-1:0] vref_track_up;
+    logic [2:0]         vref_track_length [SLICERS];
+    logic [SLICERS-1:0] vref_track_more;
+    logic [SLICERS-1:0] vref_track_outside;
 
     always_comb begin
         for (int s = 0; s < SLICERS; s++) begin
@@ -345,8 +367,14 @@ module sucal_centring #(
             vref_found[s] = vref_run[s][6];
             vref_sweeping[s] = !vref_frozen[s] && sweep < vref_length[s];
             vref_active[s] = vref_sweeping[s] && slicer_pass[s] && sweep + 3'd1 < vref_length[s];
-            vref_outside[s] = vref_sweeping[s]
-                            && (slicer_pass[s] ? sweep + 3'd1 == vref_length[s] : !vref_passed[s]);
+            vref_track_inward[s] = sweep == '0 ? !slicer_pass[s] : vref_inward[s];
+            vref_track_up[s] = (state == CENTRE_VREF_HIGH) ^ vref_track_inward[s];
+            vref_track_length[s] = sweep == '0 ? edge_length(vref_code[s], vref_track_up[s], vref_track_inward[s])
+                                               : vref_length[s];
+            vref_track_more[s] = !vref_frozen[s] && (slicer_pass[s] ^ vref_track_inward[s])
+                               && sweep + 3'd1 < vref_track_length[s];
+            vref_track_outside[s] = !vref_frozen[s] && (slicer_pass[s] ^ vref_track_inward[s])
+                                  && sweep + 3'd1 == vref_track_length[s];
         end
     end
 
@@ -426,6 +454,7 @@ module sucal_centring #(
             class_frozen <= '0;
             class_passed <= '0;
             delay_length <= '0;
+            delay_inward <= 1'b0;
             for (int c = 0; c < 3; c++) begin
                 class_low[c] <= '0;
                 class_high[c] <= '0;
@@ -438,7 +467,7 @@ module sucal_centring #(
                 vref_length[s] <= '0;
             end
             vref_frozen <= '0;
-            vref_passed <= '0;
+            vref_inward <= '0;
             loop_count <= '0;
             start_vref_dqs <= '0;
             best_vref_dqs <= '0;
@@ -509,7 +538,9 @@ module sucal_centring #(
                     end else if (start_track) begin
                         scan <= SCAN_TRACK;
                         step <= 1'b1;
-                        begin_delay_low_track();
+                        burst_prbs <= 1'b1;
+                        burst_settle <= 4'(VREF_SETTLE);
+                        begin_delay_track(1'b0);
                     end else if (start_check) begin
                         count <= '0;
                         burst_prbs <= 1'b1;
@@ -588,27 +619,47 @@ module sucal_centring #(
                 end
 
                 CENTRE_DELAY_LOW, CENTRE_DELAY_HIGH: if (burst_done) begin
-                    // every class keeps the last passing code before its first failure
-                    for (int c = 0; c < 3; c++) begin
-                        if (!class_frozen[c] && class_pass[c]) begin
-                            if (state == CENTRE_DELAY_LOW) class_low[c] <= delay;
-                            else class_high[c] <= delay;
+                    if (tracking) begin
+                        if (class_pass[2]) begin
+                            if (state == CENTRE_DELAY_LOW) class_low[2] <= delay;
+                            else class_high[2] <= delay;
                         end
-                    end
-                    class_passed <= class_passed | (class_pass & ~class_frozen);
-                    class_frozen <= next_frozen;
-                    if (tracking && delay_outside) flags[STATUS_OUTSIDE] <= 1'b1;
-                    if (delay_sweep_end && fine_only && !(class_passed[2] || (class_pass[2] && !class_frozen[2])))
-                        scan_lost <= 1'b1;
-                    if (!delay_sweep_end) begin
-                        sweep <= sweep + 3'd1;
-                        delay <= (state == CENTRE_DELAY_LOW) ? delay - 6'd1 : delay + 6'd1;
+                        delay_inward <= delay_track_inward;
+                        delay_length <= delay_track_length;
                         burst_settle <= 4'(DELAY_SETTLE);
-                        burst_go <= 1'b1;
-                    end else if (state == CENTRE_DELAY_LOW) begin
-                        begin_delay_high();
+                        if (delay_track_outside) flags[STATUS_OUTSIDE] <= 1'b1;
+                        if (delay_track_more) begin
+                            sweep <= sweep + 3'd1;
+                            delay <= delay_track_up ? delay + 6'd1 : delay - 6'd1;
+                            burst_go <= 1'b1;
+                        end else if (state == CENTRE_DELAY_LOW) begin
+                            begin_delay_track(1'b1);
+                        end else begin
+                            state <= CENTRE_DELAY_RESULT;
+                        end
                     end else begin
-                        state <= CENTRE_DELAY_RESULT;
+                        // every class keeps the last passing code before its first failure
+                        for (int c = 0; c < 3; c++) begin
+                            if (!class_frozen[c] && class_pass[c]) begin
+                                if (state == CENTRE_DELAY_LOW) class_low[c] <= delay;
+                                else class_high[c] <= delay;
+                            end
+                        end
+                        class_passed <= class_passed | (class_pass & ~class_frozen);
+                        class_frozen <= next_frozen;
+                        if (delay_sweep_end && fine_only
+                            && !(class_passed[2] || (class_pass[2] && !class_frozen[2])))
+                            scan_lost <= 1'b1;
+                        if (!delay_sweep_end) begin
+                            sweep <= sweep + 3'd1;
+                            delay <= (state == CENTRE_DELAY_LOW) ? delay - 6'd1 : delay + 6'd1;
+                            burst_settle <= 4'(DELAY_SETTLE);
+                            burst_go <= 1'b1;
+                        end else if (state == CENTRE_DELAY_LOW) begin
+                            begin_delay_high();
+                        end else begin
+                            state <= CENTRE_DELAY_RESULT;
+                        end
                     end
                 end
 
@@ -676,21 +727,34 @@ module sucal_centring #(
                 end
 
                 CENTRE_VREF_LOW, CENTRE_VREF_HIGH: if (burst_done) begin
-                    // each slicer moves its own code away from its eye until it fails
-                    for (int s = 0; s < SLICERS; s++) begin
-                        if (vref_sweeping[s]) begin
-                            if (slicer_pass[s]) begin
+                    if (tracking) begin
+                        // each slicer searches from its own stored edge
+                        for (int s = 0; s < SLICERS; s++) begin
+                            if (!vref_frozen[s] && slicer_pass[s]) begin
                                 if (state == CENTRE_VREF_LOW) vref_low[s] <= vref_code[s];
                                 else vref_high[s] <= vref_code[s];
                             end
+                            if (vref_track_more[s])
+                                vref_code[s] <= vref_track_up[s] ? vref_code[s] + 6'd1 : vref_code[s] - 6'd1;
+                            vref_length[s] <= vref_track_length[s];
                         end
-                        if (vref_active[s])
-                            vref_code[s] <= (state == CENTRE_VREF_LOW) ? vref_code[s] - 6'd1 : vref_code[s] + 6'd1;
+                        vref_inward <= vref_track_inward;
+                        vref_frozen <= vref_frozen | ~vref_track_more;
+                        if (vref_track_outside != '0) flags[STATUS_OUTSIDE] <= 1'b1;
+                    end else begin
+                        // each slicer moves its own code away from its eye until it fails
+                        for (int s = 0; s < SLICERS; s++) begin
+                            if (vref_sweeping[s] && slicer_pass[s]) begin
+                                if (state == CENTRE_VREF_LOW) vref_low[s] <= vref_code[s];
+                                else vref_high[s] <= vref_code[s];
+                            end
+                            if (vref_active[s])
+                                vref_code[s] <= (state == CENTRE_VREF_LOW) ? vref_code[s] - 6'd1
+                                                                           : vref_code[s] + 6'd1;
+                        end
+                        vref_frozen <= vref_frozen | (~slicer_pass & vref_sweeping);
                     end
-                    vref_passed <= vref_passed | (slicer_pass & vref_sweeping);
-                    vref_frozen <= vref_frozen | (~slicer_pass & vref_sweeping);
-                    if (tracking && vref_outside != '0) flags[STATUS_OUTSIDE] <= 1'b1;
-                    if (vref_active != '0) begin
+                    if (tracking ? vref_track_more != '0 : vref_active != '0) begin
                         sweep <= sweep + 3'd1;
                         burst_go <= 1'b1;
                     end else if (state == CENTRE_VREF_LOW) begin
@@ -839,6 +903,21 @@ module sucal_centring #(
         state <= CENTRE_DELAY_LOW;
     endtask
 
+    task automatic begin_delay_track(input logic high);
+        // an edge that is never seen passing is taken as 3 codes inside
+        sweep <= '0;
+        if (high) begin
+            class_high[2] <= subtract_clamp(delay_high, 4'd3);
+            delay <= delay_high;
+            state <= CENTRE_DELAY_HIGH;
+        end else begin
+            class_low[2] <= add_clamp(delay_low, 4'd3);
+            delay <= delay_low;
+            state <= CENTRE_DELAY_LOW;
+        end
+        burst_go <= 1'b1;
+    endtask
+
     task automatic begin_delay_high();
         logic [5:0] start;
         if (fine_only) begin
@@ -880,7 +959,6 @@ module sucal_centring #(
     task automatic begin_vref_low_full();
         logic [5:0] first_code;
         sweep <= '0;
-        vref_passed <= '1;
         for (int s = 0; s < SLICERS; s++) begin
             first_code = {vref_run[s][5:3], 3'b000};
             vref_low[s] <= first_code;
@@ -895,15 +973,12 @@ module sucal_centring #(
     endtask
 
     task automatic begin_vref_low_track();
-        logic [5:0] start;
+        // an edge that is never seen passing is taken as 3 codes inside
         sweep <= '0;
-        vref_passed <= '0;
         vref_frozen <= '0;
         for (int s = 0; s < SLICERS; s++) begin
-            start = add_clamp(vref_low[s], 4'd2);
-            vref_low[s] <= add_clamp(start, 4'd1);
-            vref_length[s] <= sweep_length(start, 3'd5) + 3'd1;
-            vref_code[s] <= start;
+            vref_low[s] <= add_clamp(vref_low[s], 4'd3);
+            vref_code[s] <= vref_low[s];
         end
         burst_settle <= 4'(VREF_SETTLE);
         burst_go <= 1'b1;
@@ -912,22 +987,19 @@ module sucal_centring #(
     endtask
 
     task automatic begin_vref_high();
-        logic [5:0] start;
         logic [2:0] length;
         sweep <= '0;
-        if (tracking) vref_passed <= '0;
         for (int s = 0; s < SLICERS; s++) begin
             if (tracking) begin
-                start = subtract_clamp(vref_high[s], 4'd2);
-                length = sweep_length(6'd63 - start, 3'd5) + 3'd1;
-                vref_high[s] <= subtract_clamp(start, 4'd1);
+                vref_high[s] <= subtract_clamp(vref_high[s], 4'd3);
+                vref_frozen[s] <= 1'b0;
+                vref_code[s] <= vref_high[s];
             end else begin
-                start = add_clamp(vref_high[s], 4'd1);
                 length = sweep_length(6'd63 - vref_high[s], 3'd7);
+                vref_length[s] <= length;
+                vref_frozen[s] <= length == '0;
+                vref_code[s] <= length == '0 ? vref_high[s] : add_clamp(vref_high[s], 4'd1);
             end
-            vref_length[s] <= length;
-            vref_frozen[s] <= length == '0;
-            vref_code[s] <= length == '0 ? vref_high[s] : start;
         end
         burst_settle <= 4'(VREF_SETTLE);
         burst_go <= 1'b1;

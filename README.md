@@ -74,7 +74,7 @@ FIFO figures are still estimates written by the bench, not block runs.
 | Model figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Wake-up to fully trained, long / short channel (us) | 46.5 / 46.6 | 50.6 / 43.6 | 47.3 / 47.5 | model |
-| Retraining from retained codes, long channel (us) | 5.58 | 5.21 | 5.34 | model |
+| Retraining from retained codes, long channel (us) | 3.59 | 3.59 | 2.94 | model (sucal_link wakeup on the committed input sets, seed 1) |
 | Write eye at a 1e-12 estimate, long channel, width (UI) / height (mV), 127 bits simulated | 0.62 / 394 | 0.58 / 361 | 0.57 / 392 | model |
 
 The logic bench (no corners) closes the logic's loops around the model with the committed input

@@ -123,9 +123,11 @@ the slicers at the idle code (the middle of the passing gates, searching up to t
 gate after them); the read latency (the middle of the passing latencies 0 to 7); the DQS delay
 (codes 0, 8, ... 56, then single codes out from the longest passing run); each slicer's Vref the
 same way, all slicers at once; `vref_dqs` in steps of 4 codes until the rise-minus-fall eye centre
-changes sign, then halving, for at most six scans; the DQS delay again. Retraining sweeps the
-stored delay window edges and each slicer's Vref edges from 2 codes inside to 3 codes outside,
-which follows an edge that moved by up to 2 codes.
+changes sign, then halving, for at most six scans; the DQS delay again. Retraining tries each
+stored edge of the delay window and of each slicer's Vref window first. A passing edge is
+followed outward until a code fails, at most 3 codes out, and a failing one inward until a code
+passes, at most 2 codes in, which follows an edge that moved by up to 2 codes. The delay search
+uses the codes where both slicers of every line pass.
 
 ## Registers
 
