@@ -10,7 +10,12 @@ for line in open(sys.argv[1]):
         sys.exit(f"unparsed line in the CPU log: {line.rstrip()}")
     user, system, folder = float(fields[0]), float(fields[1]), fields[2].strip()
     parts = folder.split("/")
-    bench = parts[parts.index("spec") + 1] if "spec" in parts[:-1] else "other (" + folder + ")"
+    if "model_runs" in parts:
+        bench = "model runs of lane and cal"
+    elif "spec" in parts[:-1]:
+        bench = parts[parts.index("spec") + 1]
+    else:
+        bench = "other (" + folder + ")"
     if "fault" in folder:
         bench = "faults: " + bench
     minutes[bench] += (user + system) / 60

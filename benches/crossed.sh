@@ -84,6 +84,9 @@ dqs_receiver delay_fall_ps gt 0
 dqs_receiver dcd_ps abslt 20
 dqs_receiver closed_edges eq 0
 dqs_receiver open_edges gt 0
+dqs_receiver low_tap_edges eq 10
+dqs_receiver centre_tap_edges eq 10
+dqs_receiver high_tap_edges eq 10
 EOF
       ;;
     vref) cat <<EOF
@@ -222,7 +225,7 @@ limit_text() {  # test low high
 # measure shows in a figure and not as an old value
 guarded_measures() {  # deck
   case $1 in
-    dqs_receiver) echo "trise|tfall" ;;
+    dqs_receiver) echo "trise|tfall|tap_pad_rise|tap_pad_fall|tap_out_rise|tap_out_fall" ;;
     dqs_delay) echo "rise|fall|comp" ;;
     *) echo "-" ;;
   esac

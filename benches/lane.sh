@@ -1,5 +1,5 @@
 #!/bin/bash
-# Lane testbench: calibrate the driver on the channel, then write and read PRBS7 through it.
+# Lane testbench: the codes the logic trained on the model, then PRBS7 written and read through the channel.
 set -euo pipefail
 
 channel=${1:?usage: lane.sh long|short}
@@ -25,6 +25,7 @@ cd "$run"
 {
   echo "set num_threads=1"
   echo "set ng_nomodcheck"
+  echo "set norefvalue"
   for model in psp103 psp103_nqs r3_cmc mosvar; do
     file=$pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi
     test -f "$file" || { echo "missing OSDI model $file" >&2; exit 1; }
@@ -54,13 +55,11 @@ fi
 ui=500e-12
 word_delay=200e-12
 
-# Read codes, fixed by the bench until the logic trains them: Vref taps at the middle of the
-# terminated swing (0.604 V), and the DQS delay code that puts both slicer clocks near the eye
-# centres at tt. A tt run at code 26 sampled the rise slicer 150 ps ahead of its eye centre and
-# the fall slicer 208 ps ahead, and the line moves 13.6 ps a code there.
-read_vref=${SUCAL_READ_VREF:-32}
-read_vref_dqs=${SUCAL_READ_VREF_DQS:-32}
-read_delay=${SUCAL_READ_DELAY:-39}
+# The logic's outputs change a clock-to-output delay after the ck4 edge, like the words.
+logic_delay=200e-12
+
+# The read request goes out on the ck4 edge at 1 ns, the time origin of the codes file's read timing.
+request_edge=1e-9
 
 # Sources through a real impedance: clocks 50 ohm, static inputs and data 100 ohm.
 clock_lines() {
@@ -97,7 +96,7 @@ slice_instance() {
   for bus in wr_data:8 pu_code:4 pd_code:4; do
     name=${bus%:*}; for ((bit = 0; bit < ${bus#*:}; bit++)); do ports+=" $name$bit"; done
   done
-  ports+=" dq_mode0 dq_mode1 dqs_mode0 dqs_mode1 half_enable"
+  ports+=" dq_mode0 dq_mode1 dqs_mode0 dqs_mode1 dq_emphasis dq_emphasis_b pu_half pd_half"
   ports+=" cal_enable cal_swap cal_edge cal_arm cal_early cal_decision cal_valid"
   for bus in vref_rise vref_fall vref_dqs dqs_delay; do
     for ((bit = 0; bit < 6; bit++)); do ports+=" $bus$bit"; done
@@ -105,7 +104,7 @@ slice_instance() {
   ports+=" dqs_gate fifo_reset read_word0 read_word1"
   for ((bit = 0; bit < 8; bit++)); do ports+=" read_data$bit"; done
   echo "Xslice $ports dq dqs vdd 0 slice" | fold -s -w 100 | sed '2,$s/^/+ /'
-  echo "Ibias_comparator vdd_bench ibias_comparator 50u"
+  echo "Ibias_comparator vdd_bench ibias_comparator 100u"
   echo "Ibias_dqs vdd_bench ibias_dqs 100u"
   for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
   echo "Ccal_decision cal_decision 0 5f"
@@ -160,187 +159,46 @@ spice() {  # deck log
   fi
 }
 
-# CALIBRATION
-# One comparison a run. The line is held at the opposite rail by the other side's default
-# code, the test word launches the edge on a rising ck, and cal_arm rises 100 ps before it,
-# after the replica edge of the previous ckq cycle (up to 430 ps after ckq at slow).
-test_word_edge=9e-9
-edge_time=$(awk -v t="$test_word_edge" 'BEGIN { printf "%.4g", t + 4e-9 }')
-word_start=$(awk -v t="$test_word_edge" 'BEGIN { printf "%.6g", t + 1.8e-10 }')
-word_end=$(awk -v t="$test_word_edge" 'BEGIN { printf "%.6g", t + 2.2e-10 }')
-default_code=8
-
-compare() {  # side swap code early -> prints the decision, leaves the run's log
-  local side=$1 swap=$2 code=$3 early=$4
-  local name=cal_${side}_s${swap}_c${code}_e${early}
-  local hold test edge pu pd bit
-  if [ "$side" = pullup ]; then hold=0; test=254; edge=1; pu=$code; pd=$default_code
-  else hold=255; test=1; edge=0; pu=$default_code; pd=$code; fi
-  {
-    echo "Calibration comparison, $side, swap $swap, code $code"
-    echo "$op_option"
-    echo ".include $header"
-    echo ".include $cells"
-    for level in serializer8 driver calibration; do echo ".include $root/netlists/$level.sp"; done
-    echo ".include $root/channel/channel.sp"
-    echo "Vdd vdd 0 {vdd}"
-    echo "Vdd_bench vdd_bench 0 {vdd}"
-    clock_lines
-    for ((bit = 0; bit < 8; bit++)); do
-      local before=$(( (hold >> bit) & 1 )) after=$(( (test >> bit) & 1 ))
-      echo "Vwr_data$bit wr_data${bit}_s 0 pwl(0 {$before*vdd} $word_start {$before*vdd} $word_end {$after*vdd})"
-      echo "Rwr_data$bit wr_data${bit}_s wr_data$bit 100"
-    done
-    bits_of pu_code 4 "$pu"
-    bits_of pd_code 4 "$pd"
-    static_line dq_mode0 "{vdd}"; static_line dq_mode1 0
-    static_line half_enable 0
-    static_line cal_enable "{vdd}"
-    static_line cal_swap "{$swap*vdd}"
-    static_line cal_edge "{$edge*vdd}"
-    static_line cal_early "{$early*vdd}"
-    awk -v t="$edge_time" 'BEGIN { printf "Vcal_arm cal_arm_s 0 pwl(0 0 %.6g 0 %.6g {vdd})\nRcal_arm cal_arm_s cal_arm 100\n", t - 1.2e-10, t - 0.8e-10 }'
-    echo "Ibias_comparator vdd_bench ibias_comparator 50u"
-    echo "Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck dq_data vdd 0 serializer8"
-    echo "Xdriver dq_data dq_mode0 dq_mode1 half_enable pu_code0 pu_code1 pu_code2 pu_code3 pd_code0 pd_code1 pd_code2 pd_code3 dq vdd 0 driver"
-    echo "Cw_dq_data dq_data 0 5f"
-    echo "Xcalibration ckq dq cal_enable cal_swap cal_edge cal_arm cal_early ibias_comparator cal_decision cal_valid vdd 0 calibration"
-    # The read side is left out of the calibration runs. Its load on the pad (route and two
-    # slicer inputs) stands as a capacitor.
-    echo "Cread_side dq 0 15f"
-    echo "Ccal_decision cal_decision 0 5f"
-    echo "Ccal_valid cal_valid 0 5f"
-    if [ "$channel" = long ]; then echo "Xdq_channel dq $dram_pins 0 chan_long"; else echo "Xdq_channel dq $dram_pins 0 chan_short"; fi
-    awk -v t="$edge_time" -v side="$side" 'BEGIN {
-      level = (side == "pullup") ? "vdd/4" : "3*vdd/4"
-      direction = (side == "pullup") ? "rise" : "fall"
-      printf ".tran 2p %.6g 0 10p\n", t + 2.2e-9
-      print ".control"
-      print "run"
-      printf "meas tran t_pad when v(dq)=%s %s=1 from=%.6g\n", level, direction, t - 2e-10
-      printf "meas tran t_strobe when v(xcalibration.strobe)=vdd/2 rise=1 from=%.6g\n", t - 2e-10
-      printf "meas tran t_valid when v(cal_valid)=vdd/2 rise=1 from=%.6g\n", t - 2e-10
-      printf "meas tran hold_level find v(dq) at=%.6g\n", t - 1e-10
-      printf "meas tran decision_level find v(cal_decision) at=%.6g\n", t + 2.1e-9
-      printf "meas tran valid_level find v(cal_valid) at=%.6g\n", t + 2.1e-9
-      print "let strobe_delay = t_strobe - t_pad"
-      print "let decision_time = t_valid - t_pad"
-      print "meas tran plateau find v(dq) at=t_strobe"
-      print "echo \"strobe_delay_s = $&strobe_delay\""
-      print "echo \"decision_time_s = $&decision_time\""
-      print "echo \"plateau_v = $&plateau\""
-      print "echo \"hold_v = $&hold_level\""
-      print "echo \"decision_v = $&decision_level\""
-      print "echo \"valid_v = $&valid_level\""
-      print ".endc"
-      print ".end"
-    }'
-  } > "$name.sp"
-  spice "$name.sp" "$name.log" || return 1
-  local valid decision
-  valid=$(figure valid_v "$name.log") && decision=$(figure decision_v "$name.log") || {
-    echo "comparison $name gave no decision, see $name.log" >&2; return 1; }
-  awk -v v="$valid" -v vdd="$vdd" 'BEGIN { exit !(v > 0.8 * vdd) }' || {
-    echo "comparison $name: cal_valid did not rise" >&2; return 1; }
-  awk -v d="$decision" -v vdd="$vdd" 'BEGIN { print (d > vdd / 2) ? 1 : 0 }'
+# CODES FROM THE MODEL
+# The model's block runs and the logic on the link model give every code and the read timing.
+# SUCAL_CODES=FILE takes a codes file instead, to debug the decks; such a run prints its
+# figures and then exits with a failure, so no row is judged on it.
+codes_given=${SUCAL_CODES:-}
+if [ -n "$codes_given" ]; then
+  codes_file=$codes_given
+  echo "note: codes taken from $codes_file, the model was not run" >&2
+else
+  model_folder=$(cd "$root" && bash benches/model_run.sh "$cells") || exit 1
+  echo "note: model run in $model_folder" >&2
+  codes_file=$model_folder/codes_$channel.txt
+fi
+test -f "$codes_file" || { echo "codes file missing: $codes_file" >&2; exit 1; }
+code() {  # name -> its value in the codes file, or failure
+  local value
+  value=$(figure "$1" "$codes_file") || { echo "the codes file has no $1" >&2; return 1; }
+  echo "$value"
 }
-
-stronger() {  # side swap decision -> 1 when the trial code is stronger than the line
-  local side=$1 swap=$2 decision=$3
-  # A rising edge against a stronger pull-up ends above the reference, a falling one below.
-  local above=$(( decision ^ swap ))
-  if [ "$side" = pullup ]; then echo "$above"; else echo $(( 1 - above )); fi
-}
-
-search() {  # side swap -> the code, or 'fail' when the bracket does not hold
-  local side=$1 swap=$2 code=0 bit trial decision
-  decision=$(compare "$side" "$swap" 0 0) || return 1
-  [ "$(stronger "$side" "$swap" "$decision")" = 0 ] || { echo fail; return 0; }
-  decision=$(compare "$side" "$swap" 15 0) || return 1
-  [ "$(stronger "$side" "$swap" "$decision")" = 1 ] || { echo fail; return 0; }
-  for bit in 3 2 1 0; do
-    trial=$(( code | (1 << bit) ))
-    decision=$(compare "$side" "$swap" "$trial" 0) || return 1
-    [ "$(stronger "$side" "$swap" "$decision")" = 1 ] || code=$trial
-  done
-  echo "$code"
-}
-
-# The four searches run side by side, one comparison at a time each, so the bench keeps to
-# four ngspice runs at once.
-for side in pullup pulldown; do
-  for swap in 0 1; do
-    ( search "$side" "$swap" > "search_${side}_$swap.txt" ) &
-  done
+[ "$(code trained)" = 1 ] || { echo "the logic did not train on the model ($codes_file)" >&2; exit 1; }
+pullup_code=$(code dq0_pullup_legs); pullup_half=$(code dq0_pullup_half)
+pulldown_code=$(code dq0_pulldown_legs); pulldown_half=$(code dq0_pulldown_half)
+read_vref_rise=$(code dq0_vref_rise); read_vref_fall=$(code dq0_vref_fall)
+read_vref_dqs=$(code vref_dqs); read_delay=$(code dqs_delay)
+dram_preamble=$(code dram_preamble_s); gate_open_edge=$(code gate_open_s); gate_close_edge=$(code gate_close_s)
+read_first_edge=$(code read_first_s); read_word_first=$(code read_word_first); read_words=$(code read_words)
+fifo_release_edge=$(figure fifo_reset_release_s "$codes_file" || echo none)
+for value in "$pullup_code" "$pulldown_code"; do
+  (( value >= 0 && value <= 15 )) || { echo "drive code $value outside 0 to 15" >&2; exit 1; }
 done
-wait_all "a calibration search failed"
-
-status=0
-for side in pullup pulldown; do
-  first=$(cat "search_${side}_0.txt"); second=$(cat "search_${side}_1.txt")
-  if [ "$first" = fail ] || [ "$second" = fail ]; then
-    echo "${side}_bracket_failed = 1"; eval "${side}_code=$default_code"; status=1; continue
-  fi
-  echo "${side}_code_swap0 = $first"
-  echo "${side}_code_swap1 = $second"
-  eval "${side}_code=$(( (first + second + 1) / 2 ))"
-done
-
-# Plateau check. In each input order the early strobe must still find the code below that
-# order's threshold weaker and the code one step above it stronger. Codes next to the
-# threshold are not used, because a healthy line moves by a fraction of a code in 100 ps.
-plateau_trials() {  # found -> the trial codes inside 0..15
-  local trial
-  for trial in $(( $1 - 1 )) $(( $1 + 2 )); do
-    (( trial >= 0 && trial <= 15 )) && echo "$trial"
-  done
-  return 0
-}
-
-failed=0
-for side in pullup pulldown; do
-  for swap in 0 1; do
-    found=$(cat "search_${side}_$swap.txt")
-    [ "$found" = fail ] && continue
-    for trial in $(plateau_trials "$found"); do
-      while (( $(jobs -rp | wc -l) >= 4 )); do wait -n || failed=1; done
-      ( compare "$side" "$swap" "$trial" 1 > "plateau_${side}_${swap}_$trial.txt" ) &
-    done
-  done
-done
-[ "$failed" = 0 ] || { echo "a plateau comparison failed" >&2; exit 1; }
-wait_all "a plateau comparison failed"
-plateau_status=0
-for side in pullup pulldown; do
-  for swap in 0 1; do
-    found=$(cat "search_${side}_$swap.txt")
-    [ "$found" = fail ] && continue
-    for trial in $(plateau_trials "$found"); do
-      want=$(( trial > found ? 1 : 0 ))
-      [ "$(stronger "$side" "$swap" "$(cat "plateau_${side}_${swap}_$trial.txt")")" = "$want" ] || plateau_status=1
-    done
-  done
-done
-echo "calibration_failed = $status"
-echo "no_plateau = $plateau_status"
 echo "pu_code = $pullup_code"
+echo "pu_half = $pullup_half"
 echo "pd_code = $pulldown_code"
+echo "pd_half = $pulldown_half"
 
-# Strobe delay and plateau of the comparison at each side's own result in the first order
-for side in pullup pulldown; do
-  code=$(cat "search_${side}_0.txt")
-  [ "$code" = fail ] && continue
-  log=cal_${side}_s0_c${code}_e0.log
-  echo "${side}_strobe_delay_ps = $(awk -v d="$(figure strobe_delay_s "$log")" 'BEGIN { printf "%.1f", d * 1e12 }')"
-  echo "${side}_plateau_v = $(figure plateau_v "$log")"
-  echo "${side}_hold_v = $(figure hold_v "$log")"
-done
-
-# IMPEDANCE OF THE CALIBRATED CODES
+# IMPEDANCE OF THE MODEL'S CODES
 # The driver alone with its pad held at vdd/2: (vdd - V)/I for the pull-up, V/I for the pull-down.
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 {
-  echo "Driver impedance at the calibrated codes"
+  echo "Driver impedance at the model's codes"
   echo "$op_option"
   echo ".include $header"
   echo ".include $cells"
@@ -348,9 +206,11 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
   echo "Vdd vdd 0 {vdd}"
   echo "Vup d_up 0 {vdd}"
   echo "Vpad_up pad_up 0 $half"
-  echo "Xdriver_up d_up vdd 0 vdd pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_up vdd 0 driver"
+  echo "Xdriver_up d_up 0 0 vdd 0 0 vdd puh pdh pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_up vdd 0 driver"
   echo "Vpad_down pad_down 0 $half"
-  echo "Xdriver_down 0 vdd 0 vdd pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_down vdd 0 driver"
+  echo "Xdriver_down 0 0 0 vdd 0 0 vdd puh pdh pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_down vdd 0 driver"
+  echo "Vpuh puh 0 {$pullup_half*vdd}"
+  echo "Vpdh pdh 0 {$pulldown_half*vdd}"
   for bit in 0 1 2 3; do
     echo "Vpu$bit pu$bit 0 {$(( (pullup_code >> bit) & 1 ))*vdd}"
     echo "Vpd$bit pd$bit 0 {$(( (pulldown_code >> bit) & 1 ))*vdd}"
@@ -368,6 +228,12 @@ spice impedance.sp impedance.log
 echo "pu_ohm = $(figure pu_ohm impedance.log)"
 echo "pd_ohm = $(figure pd_ohm impedance.log)"
 
+# WRITE MODE
+# The long channel is written with the post-cursor de-emphasis on, the short one without.
+write_emphasis=0
+[ "$channel" = long ] && write_emphasis=1
+echo "write_emphasis = $write_emphasis"
+
 # WHOLE SLICE
 # One operating point of the slice netlist, with the inputs of a write, shows that the
 # levels above connect every leaf. The write and read runs below hold their own paths. Its
@@ -380,9 +246,10 @@ echo "pd_ohm = $(figure pd_ohm impedance.log)"
   bits_of pd_code 4 "$pulldown_code"
   static_line dq_mode0 "{vdd}"; static_line dq_mode1 0
   static_line dqs_mode0 "{vdd}"; static_line dqs_mode1 0
-  static_line half_enable "{vdd}"
+  static_line pu_half "{$pullup_half*vdd}"; static_line pd_half "{$pulldown_half*vdd}"
+  static_line dq_emphasis "{$write_emphasis*vdd}"; static_line dq_emphasis_b "{$((1 - write_emphasis))*vdd}"
   static_line cal_enable 0; static_line cal_swap 0; static_line cal_edge "{vdd}"; static_line cal_early 0; static_line cal_arm 0
-  bits_of vref_rise 6 "$read_vref"; bits_of vref_fall 6 "$read_vref"; bits_of vref_dqs 6 "$read_vref_dqs"
+  bits_of vref_rise 6 "$read_vref_rise"; bits_of vref_fall 6 "$read_vref_fall"; bits_of vref_dqs 6 "$read_vref_dqs"
   bits_of dqs_delay 6 "$read_delay"
   static_line dqs_gate 0; static_line fifo_reset "{vdd}"; static_line read_word0 0; static_line read_word1 0
   slice_instance
@@ -417,17 +284,22 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
   done
   bits_of pu_code 4 "$pullup_code"
   bits_of pd_code 4 "$pulldown_code"
-  static_line drive "{vdd}"; static_line term 0; static_line half_enable "{vdd}"
-  echo "Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck dq_data vdd 0 serializer8"
-  echo "Xdq_driver dq_data drive term half_enable $codes dq vdd 0 driver"
+  static_line drive "{vdd}"; static_line term 0
+  static_line pu_half "{$pullup_half*vdd}"; static_line pd_half "{$pulldown_half*vdd}"
+  static_line emphasis "{$write_emphasis*vdd}"; static_line emphasis_b "{$((1 - write_emphasis))*vdd}"
+  echo "Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck ckb dq_data dq_post1 dq_post2 vdd 0 serializer8"
+  echo "Xdq_driver dq_data dq_post1 dq_post2 drive term emphasis emphasis_b pu_half pd_half $codes dq vdd 0 driver"
   echo "Cw_dq_data dq_data 0 5f"
+  echo "Cw_dq_post1 dq_post1 0 5f"
+  echo "Cw_dq_post2 dq_post2 0 5f"
   echo "Xdqs_serializer 0 vdd ckq dqs_data vdd 0 latch_mux"
-  echo "Xdqs_driver dqs_data drive term half_enable $codes dqs vdd 0 driver"
+  echo "Xdqs_driver dqs_data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
   echo "Cw_dqs_data dqs_data 0 5f"
   echo "$idle_loads"
   channel_lines
   echo ".tran 2p $write_end 0 10p"
   echo ".control"
+  echo "save v(dq_dram$last) v(dqs_dram$last) v(dq) v(vdd) vdd#branch"
   echo "run"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
@@ -443,38 +315,50 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
 # comparator's idle input stays as a capacitor on dq.
 # The last DRAM drives a burst of 128 bits of PRBS7 with DQS edge-aligned, after a
 # twelve-cycle low preamble and before a twelve-cycle low postamble; outside them both
-# lines are released to the termination. dqs_gate opens and closes on ck4 inside them.
+# lines are released to the termination. The DRAM's timing, dqs_gate, fifo_reset and the
+# read words follow the codes file, in time from the request edge.
 amble_bits=24
-burst_start=17.8e-9
-gate_open=13.2e-9
-gate_close=85.2e-9
-# A word stays in the four-word FIFO for about 12 ns after its last bit is written. At tt the
-# first word is complete about 26 ns into the run and overwritten about 38 ns in, so the first
-# read edge sits at 33 ns, near the middle.
-first_read=33e-9
-read_end=96e-9
+at() {  # offset -> the instant, in s, of request edge + offset + the logic's output delay
+  awk -v e="$request_edge" -v t="$1" -v d="$logic_delay" 'BEGIN { printf "%.6g", e + t + d }'
+}
+# The logic's own check may read fewer words than the burst holds. The bench reads on, one word
+# a ck4 cycle in the same order, until 127 bits can be compared.
+(( read_words >= 16 )) || read_words=16
+burst_start=$(awk -v e="$request_edge" -v p="$dram_preamble" -v n=$amble_bits -v ui=$ui 'BEGIN { printf "%.6g", e + p + n * ui }')
+gate_open=$(at "$gate_open_edge")
+gate_close=$(at "$gate_close_edge")
+first_read=$(awk -v e="$request_edge" -v t="$read_first_edge" 'BEGIN { printf "%.6g", e + t }')
+read_end=$(awk -v t="$first_read" -v n="$read_words" 'BEGIN { printf "%.6g", t + 4e-9 * (n - 1) + 2e-9 }')
+if [ "$fifo_release_edge" = none ]; then fifo_release=5e-9; else fifo_release=$(at "$fifo_release_edge"); fi
+echo "read_gate_open_ns = $(awk -v t="$gate_open" 'BEGIN { printf "%.3f", t * 1e9 }')"
+echo "read_gate_close_ns = $(awk -v t="$gate_close" 'BEGIN { printf "%.3f", t * 1e9 }')"
+echo "read_first_ns = $(awk -v t="$first_read" 'BEGIN { printf "%.3f", t * 1e9 }')"
 dram_edge=150e-12
+read_vectors="v(ck4) $(echo v\(read_data{0..7}\)) v(dq) v(dqs) v(xread_path.clk_rise) v(xread_path.clk_fall)"
+read_vectors+=" v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v(xread_path.q_fall) v(dqs_gate)"
 {
   deck_head "Lane read, $channel channel"
-  clock_lines
+  # Only ck4 reaches the read path. The other clock sources would add eight breakpoints a ns,
+  # and the short steps after them cost about a seventh of the run.
+  clock_lines | grep -E '^[VR]ck4 '
   bits_of pu_code 4 "$pullup_code"
   bits_of pd_code 4 "$pulldown_code"
-  static_line drive 0; static_line term "{vdd}"; static_line half_enable "{vdd}"; static_line data 0
-  bits_of vref_rise 6 "$read_vref"; bits_of vref_fall 6 "$read_vref"; bits_of vref_dqs 6 "$read_vref_dqs"
+  static_line drive 0; static_line term "{vdd}"; static_line data 0
+  static_line pu_half "{$pullup_half*vdd}"; static_line pd_half "{$pulldown_half*vdd}"
+  bits_of vref_rise 6 "$read_vref_rise"; bits_of vref_fall 6 "$read_vref_fall"; bits_of vref_dqs 6 "$read_vref_dqs"
   bits_of dqs_delay 6 "$read_delay"
   echo "Vdqs_gate dqs_gate_s 0 pwl(0 0 $gate_open 0 $(awk -v t=$gate_open 'BEGIN { print t + 4e-11 }') {vdd} $gate_close {vdd} $(awk -v t=$gate_close 'BEGIN { print t + 4e-11 }') 0)"
   echo "Rdqs_gate dqs_gate_s dqs_gate 100"
-  echo "Vfifo_reset fifo_reset_s 0 pwl(0 {vdd} 5n {vdd} 5.04n 0)"
+  echo "Vfifo_reset fifo_reset_s 0 pwl(0 {vdd} $fifo_release {vdd} $(awk -v t=$fifo_release 'BEGIN { print t + 4e-11 }') 0)"
   echo "Rfifo_reset fifo_reset_s fifo_reset 100"
-  # Word j is read on the ck4 edge first_read + j x 4 ns with read_word = j mod 4, set half a
-  # ck4 cycle before it.
+  # Word j is captured on the ck4 edge first_read + j x 4 ns, with read_word set on the edge before.
   for bit in 0 1; do
-    "$measure" pwl --bits "$(for ((word = 0; word < 16; word++)); do printf '%d' $(( (word >> bit) & 1 )); done)" \
-      --ui 4e-9 --t0 "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 2e-9 }')" --edge 40e-12 --low 0 --high "$vdd" \
+    "$measure" pwl --bits "$(for ((word = 0; word < read_words; word++)); do printf '%d' $(( ((read_word_first + word) % 4 >> bit) & 1 )); done)" \
+      --ui 4e-9 --t0 "$(awk -v t=$first_read -v d=$logic_delay 'BEGIN { printf "%.6g", t - 4e-9 + d }')" --edge 40e-12 --low 0 --high "$vdd" \
       --name "Vread_word$bit" --node "read_word$bit" --rsource 100 --idle low
   done
-  echo "Xdq_driver data drive term half_enable $codes dq vdd 0 driver"
-  echo "Xdqs_driver data drive term half_enable $codes dqs vdd 0 driver"
+  echo "Xdq_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dq vdd 0 driver"
+  echo "Xdqs_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
   echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) vdd 0 read_path"
   echo "Ibias_dqs vdd_bench ibias_dqs 100u"
   for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
@@ -495,12 +379,15 @@ dram_edge=150e-12
   echo "Xdram_dqs dram_dqs_pin dram_dqs_src dram_driver"
   echo "Sdram_dqs dram_dqs_pin dqs_dram$last dram_enable 0 dram_switch"
   echo ".model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9"
-  echo ".tran 2p $read_end 0 10p"
+  # An 11 ps step bound keeps the slicer clocks within about 1 ps of a 10 ps run. At 20 ps the
+  # DQS path comes out 4 to 5 ps late, because the error builds up along the delay line.
+  echo ".tran 2p $read_end 0 11p"
   echo ".control"
+  echo "save $read_vectors"
   echo "run"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
-  echo "wrdata read.dat v(ck4) $(for bit in 0 1 2 3 4 5 6 7; do printf 'v(read_data%s) ' $bit; done) v(dq) v(dqs) v(xread_path.clk_rise) v(xread_path.clk_fall) v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v(xread_path.q_fall) v(dqs_gate)"
+  echo "wrdata read.dat $read_vectors"
   echo ".endc"
   echo ".end"
 } > read.sp
@@ -518,14 +405,36 @@ dqs_edge=$(figure dqs_edge_s write.log)
 "$measure" bits write.dat --signal "v(dq_dram$last)" --threshold "$half" --clock "v(dqs_dram$last)" \
   --clock-threshold "$half" --edges both --expect prbs7 --count 127 --from "$first_bit" --prefix write
 "$measure" eye write.dat --signal "v(dq_dram$last)" --threshold "$half" --ui "$ui" \
-  --t0 "$(awk -v t="$dqs_edge" 'BEGIN { printf "%.6g", t - 2.5e-10 }')" --count 127 --expect prbs7
+  --t0 "$(awk -v t="$dqs_edge" 'BEGIN { printf "%.6g", t - 2.5e-10 }')" --count 127 --expect prbs7 > eye.txt
+cat eye.txt
 "$measure" energy write.dat --v "v(vdd)" --i "i(vdd)" --from "$first_bit" \
   --to "$(awk -v t="$first_bit" 'BEGIN { printf "%.6g", t + 127 * 5e-10 }')" --bits 127
 "$measure" bits read.dat --signal "$(echo v\(read_data{0..7}\) | tr ' ' ,)" --threshold "$half" \
   --clock "v(ck4)" --clock-threshold "$half" --edges rise --delay 1e-9 \
-  --from "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 4.5e-9 }')" --expect prbs7 --count 127 --prefix read
-echo "read_vref_code = $read_vref"
+  --from "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 5e-10 }')" --expect prbs7 --count 127 --prefix read
+echo "read_vref_rise_code = $read_vref_rise"
+echo "read_vref_fall_code = $read_vref_fall"
 echo "read_vref_dqs_code = $read_vref_dqs"
 echo "read_delay_code = $read_delay"
 
+# DQS swing at the pad over the burst
+awk -v from="$burst_start" -v to="$(awk -v t="$burst_start" 'BEGIN { print t + 128 * 5e-10 }')" '
+  NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(dqs)") column = i; next }
+  $1 >= from && $1 <= to { v = $column; if (!n++ || v < low) low = v; if (n == 1 || v > high) high = v }
+  END { if (!column || !n) exit 1; printf "read_dqs_swing_mv = %.1f\n", (high - low) * 1e3 }' read.dat ||
+  { echo "no DQS swing in read.dat" >&2; exit 1; }
+
+# MODEL AGAINST TRANSISTORS
+# The model's write eye for the same pattern, codes and write mode, against the transistor eye.
+if [ -z "$codes_given" ]; then
+  model_eye=$(figure eye_height_mv "$model_folder/model_eye_$channel.txt") ||
+    { echo "the model printed no write eye for the $channel channel" >&2; exit 1; }
+  transistor_eye=$(figure eye_height_mv eye.txt)
+  echo "model_eye_height_mv = $model_eye"
+  awk -v m="$model_eye" -v t="$transistor_eye" 'BEGIN {
+    if (t <= 0) { print "the transistor eye is closed, no comparison" > "/dev/stderr"; exit 1 }
+    d = (m - t) / t * 100; printf "model_eye_error_pct = %.1f\n", d < 0 ? -d : d }'
+fi
+
+[ -z "$codes_given" ] || { echo "the codes were given, not trained on the model: these are not the lane's figures" >&2; exit 1; }
 [ -z "$standins" ] || { echo "stand-ins were used for $standins: these are not the transistor lane's figures" >&2; exit 1; }

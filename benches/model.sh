@@ -6,8 +6,6 @@ root=$(pwd)
 run=${SIGNOFF_DIR:?model.sh runs under signoff (SIGNOFF_DIR is unset)}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is unset}
-vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is unset}
-temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is unset}
 pdk_root=${PDK_ROOT:-/opt/pdk}
 decks=$root/model/decks
 build=$root/model/build
@@ -24,6 +22,7 @@ test -x "$model" && test -x "$link" || { echo "model programs missing in $build"
 inputs=$run/inputs
 mkdir -p "$inputs"
 cd "$run"
+rm -f codes_long.txt codes_short.txt model_eye_long.txt model_eye_short.txt
 
 # SIMULATOR SET-UP
 {
@@ -41,7 +40,7 @@ cd "$run"
 
 # The decks include each cell from circuits/. Here the cells come from the netlist that is
 # being signed off, so those lines become one include of it.
-for deck in line driver_iv write read dqs_receiver dqs_path ladder; do
+for deck in line driver_iv write read dqs_receiver dqs_path ladder comparator slicer fifo; do
   awk '/^\.include circuits\// { if (!done) print ".include cells.spice"; done = 1; next } { print }' \
     "$decks/$deck.sp" > "$deck.sp"
 done
@@ -83,9 +82,13 @@ for code in $path_codes; do
 done
 pool deck_job line line
 pool deck_job ladder ladder
+pool deck_job comparator comparator
+pool deck_job slicer slicer
+pool deck_job fifo fifo
 wait_pool "a block run of the first group failed"
 
-cp driver/driver.txt line/line_long.txt line/line_short.txt ladder/ladder.txt "$inputs/"
+cp driver/driver.txt line/line_long.txt line/line_short.txt ladder/ladder.txt comparator/comparator.txt \
+   slicer/slicer.txt fifo/fifo.txt "$inputs/"
 {
   first=1
   for code in $path_codes; do
@@ -105,70 +108,78 @@ cp driver/driver.txt line/line_long.txt line/line_short.txt ladder/ladder.txt "$
       }
   }' > "$inputs/dqs_path.txt" || { echo "DQS path runs incomplete" >&2; exit 1; }
 
-# BLOCKS WITHOUT A DECK
-# The comparator, slicer and FIFO have no model deck yet. Their files hold estimates: the lane's
-# strobe delays, the early tap 80 ps before the strobe, slicer offsets of +5 mV, FIFO timing.
-cat > "$inputs/comparator.txt" <<EOF
-# Estimates, no deck: strobe delays from the lane's calibration, no offset.
-kind = comparator
-vdd_v = $vdd
-temp_c = $temp
-vref_half_v = $(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-strobe_rise_s = 232e-12
-strobe_fall_s = 224e-12
-early_advance_s = ${SUCAL_EARLY_ADVANCE:-80e-12}
-table offset
-dq offset_v
-$(for dq in 0 1 2 3 4 5 6 7; do echo "$dq 0"; done)
-EOF
-cat > "$inputs/slicer.txt" <<EOF
-# Estimates, no deck: kickback offset of about +5 mV at 0.6 V.
-kind = slicer
-vdd_v = $vdd
-temp_c = $temp
-aperture_s = 20e-12
-table offset
-dq rise_v fall_v
-$(for dq in 0 1 2 3 4 5 6 7; do echo "$dq 5e-3 5e-3"; done)
-EOF
-cat > "$inputs/fifo.txt" <<EOF
-# Estimates, no deck.
-kind = fifo
-vdd_v = $vdd
-temp_c = $temp
-gate_delay_s = 150e-12
-write_delay_s = 100e-12
-setup_s = 50e-12
-EOF
-
-# SETTING FOR THE EDGE RESPONSES
-# The write, read and receiver runs take one setting, the model's own calibration of DQ0's
-# pull-up on the long channel.
+# SETTINGS FOR THE EDGE RESPONSES
+# The read and receiver runs take the model's own calibration of DQ0's pull-up on the long
+# channel. The write runs take DQ0's settings on each channel, which the logic is expected to
+# find as well, because DQ0 has no lane-to-lane spread. They are run again below at the logic's
+# codes where these differ.
+units() {  # side file -> the setting, or nothing
+  awk -v name="dq0_$1_units" '$1 == name && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3 }' "$2"
+}
 "$model" calibrate --inputs "$inputs" --channel long > calibrate_long.txt || { echo "model calibration failed" >&2; exit 1; }
-setting=$(awk '$1 == "dq0_pullup_units" { print $3 }' calibrate_long.txt)
-case "$setting" in
-  ''|*[!0-9]*) echo "no setting from the model's calibration" >&2; exit 1 ;;
-esac
-echo "edge responses at setting $setting" >&2
+setting=$(units pullup calibrate_long.txt)
+[ -n "$setting" ] || { echo "no setting from the model's calibration" >&2; exit 1; }
+long_pulldown=$(units pulldown calibrate_long.txt)
+
+# A short channel that does not calibrate (a failed bracket, say) takes the long channel's
+# settings, so that the wake-up still runs and its figures fail as they should.
+"$model" calibrate --inputs "$inputs" --channel short > calibrate_short.txt || true
+short_pullup=$(units pullup calibrate_short.txt)
+short_pulldown=$(units pulldown calibrate_short.txt)
+write_settings="-D long_pu=$setting -D long_pd=${long_pulldown:-$setting}"
+write_settings+=" -D short_pu=${short_pullup:-$setting} -D short_pd=${short_pulldown:-$setting}"
+echo "edge responses at setting $setting, write $write_settings" >&2
 
 # BLOCK RUNS, SECOND GROUP
-pool deck_job write write -D settings=$setting
+pool deck_job write write $write_settings
 pool deck_job read read -D setting=$setting
 pool deck_job receiver dqs_receiver -D setting=$setting
 wait_pool "a block run of the second group failed"
-cp write/write_long.txt write/write_short.txt read/read_long.txt read/read_short.txt \
-   receiver/receiver_long.txt receiver/receiver_short.txt "$inputs/"
+cp read/read_long.txt read/read_short.txt receiver/receiver_long.txt receiver/receiver_short.txt "$inputs/"
+cp write/write_long.txt write/write_short.txt "$inputs/"
 
 # MODEL
+# The DRAM starts the preamble 4.8 ns after the edge at which it takes read_request, as the lane's
+# read deck does.
+dram_delay=4.8e-9
 status=0
-"$link" wakeup --inputs "$inputs" --channel long --codes "$run/codes_long.txt" > wakeup_long.txt || status=1
-"$link" wakeup --inputs "$inputs" --channel short --codes "$run/codes_short.txt" > wakeup_short.txt || status=1
+"$link" wakeup --inputs "$inputs" --channel long --dram-delay $dram_delay --codes "$run/codes_long.txt" > wakeup_long.txt || status=1
+"$link" wakeup --inputs "$inputs" --channel short --dram-delay $dram_delay --codes "$run/codes_short.txt" > wakeup_short.txt || status=1
 if [ $status != 0 ]; then echo "the link model failed" >&2; exit 1; fi
 
+# WRITE RESPONSES AT THE LOGIC'S CODES
+code_of() {  # name file
+  awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"
+}
+rerun=""
+for channel in long short; do
+  pullup=$(code_of dq0_pullup_m "$run/codes_$channel.txt")
+  pulldown=$(code_of dq0_pulldown_m "$run/codes_$channel.txt")
+  case "$pullup$pulldown" in
+    ''|*[!0-9]*) echo "no DQ0 settings in codes_$channel.txt" >&2; exit 1 ;;
+  esac
+  eval "${channel}_pullup=$pullup ${channel}_pulldown=$pulldown"
+  grep -q "^table pu${pullup}_pd${pulldown}\$" "$inputs/write_$channel.txt" || rerun=1
+done
+if [ -n "$rerun" ]; then
+  echo "write responses again at the logic's codes" >&2
+  deck_job write_codes write -D long_pu=$long_pullup -D long_pd=$long_pulldown -D short_pu=$short_pullup \
+    -D short_pd=$short_pulldown || { echo "the write run at the logic's codes failed" >&2; exit 1; }
+  cp write_codes/write_long.txt write_codes/write_short.txt "$inputs/"
+fi
+
 # A write model that refuses the responses (an edge that never settles, say) leaves the write
-# figures out, so their rows fail as unmeasured while the wake-up figures still count.
+# figures out, so their rows fail as unmeasured while the wake-up figures still count. The eyes
+# are for the lane's own write pattern, two words of zeros and then PRBS7.
 write_ok=1
-"$model" write --inputs "$inputs" --channel long --pullup "$setting" --pulldown "$setting" > write_long.txt || write_ok=0
+"$model" write --inputs "$inputs" --channel long --pullup "$long_pullup" --pulldown "$long_pulldown" > write_long.txt || write_ok=0
+for channel in long short; do
+  pullup=${channel}_pullup
+  pulldown=${channel}_pulldown
+  "$model" write --inputs "$inputs" --channel $channel --pullup "${!pullup}" --pulldown "${!pulldown}" --lead-zeros 16 \
+    > "eye_$channel.txt" || { echo "the write model refused the $channel responses; no model eye" >&2; continue; }
+  grep -E "^(eye_height_mv|eye_width_ui|emphasis|bits|lead_zeros) " "eye_$channel.txt" > "$run/model_eye_$channel.txt"
+done
 
 figure() {  # name file
   awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2"
@@ -176,7 +187,8 @@ figure() {  # name file
 
 # FIGURES
 grep "^assumed_" wakeup_long.txt
-echo "write_setting = $setting"
+echo "write_long_pullup = $long_pullup"
+echo "write_long_pulldown = $long_pulldown"
 echo "wakeup_long_us = $(figure wakeup_us wakeup_long.txt)"
 echo "wakeup_short_us = $(figure wakeup_us wakeup_short.txt)"
 echo "retrain_us = $(figure retrain_us wakeup_long.txt)"
@@ -185,8 +197,14 @@ if [ $write_ok = 1 ]; then
   echo "write_height_1e12_mv = $(figure margin_height_mv write_long.txt)"
   echo "write_bits_simulated = $(figure bits write_long.txt)"
 else
-  echo "the write model refused the responses at setting $setting; no write figures" >&2
+  echo "the write model refused the long responses; no write figures" >&2
 fi
+for channel in long short; do
+  if [ -f "$run/model_eye_$channel.txt" ]; then
+    echo "model_eye_${channel}_height_mv = $(figure eye_height_mv "$run/model_eye_$channel.txt")"
+    echo "model_eye_${channel}_width_ui = $(figure eye_width_ui "$run/model_eye_$channel.txt")"
+  fi
+done
 for channel in long short; do
   awk -v channel="$channel" '
     $2 == "=" && $1 !~ /^(assumed_|skew_|line_scale_|wakeup_us|retrain_us)/ { print channel "_" $1 " = " $3 }

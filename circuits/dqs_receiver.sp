@@ -5,15 +5,31 @@
 * gates, so the two edges pass through mirror-image nmos and pmos paths. A current tail from
 * ibias was not used because its node follows the higher gate and slews back slowly when the
 * pad falls, which moved the duty cycle by up to 75 ps between slow and fast.
-* widths from a duty-cycle sweep over tt, slow and fast, kept small for the pad load
-XN1 amp pad ntail vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XN2 tailbias vref ntail vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-* pmos pair over 3x the nmos pair, ID/W near 0.6 V at 0.13u is 20.6 against 10.5 uA/um
-* (sg13_lv_nmos_gmid_tt.txt, sg13_lv_pmos_gmid_tt.txt)
-XP1 amp pad ptail vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XP2 tailbias vref ptail vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XN3 ntail tailbias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP3 ptail tailbias vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XN1 amp pad ntail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ twice the first cut for bandwidth at slow
+XN2 tailbias vref ntail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matches XN1
+XP1 amp pad ptail vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=2 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 3.3x XN1, ID/W 20.6 against 10.5 uA/um
+XP2 tailbias vref ptail vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=2 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ matches XP1
+XN3 ntail tailbias vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ tails wide, so the pairs keep their gate drive
+XP3 ptail tailbias vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ at the low input level of the long channel
+
+* Load amp against tailbias with a transmission gate, which carries no current at balance.
+* It holds the DC gain near the gain at 1 GHz. Without it the DC gain is 16 against 3 at
+* 1 GHz (slow), so a tap some tens of mV off the swing centre parks amp beyond the next
+* stage's trip and the long channel's 1 GHz swing no longer crosses it.
+XN10 amp vdd tailbias vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ DC gain 4.8 (slow) to 3.8 (fast), 3 dB at 1.4 GHz at slow
+XP10 amp vss tailbias vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XN10
+
+* SECOND STAGE
+* The same amplifier on amp against tailbias, so its threshold is the first stage's balance
+* point at every corner.
+XN11 amp2 amp ntail2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, the first stage's load
+XN12 tailbias2 tailbias ntail2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XN11
+XP11 amp2 amp ptail2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 3x XN11
+XP12 tailbias2 tailbias ptail2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matches XP11
+XN13 ntail2 tailbias2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ tail ratios as in the first stage
+XP13 ptail2 tailbias2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=2 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ as XN13
+XN14 amp2 vdd tailbias2 vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ smallest width, DC gain about 2.5
+XP14 amp2 vss tailbias2 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XN14
 
 * BIAS PIN
 * The amplifier needs no reference current, so ibias only sinks into a diode.
@@ -21,9 +37,10 @@ XP3 ptail tailbias vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6
 XN4 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * FULL SWING
-* a weak pmos sets the trip point a little low, which centres the duty cycle over corners
-XN5 dqs amp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XP5 dqs amp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN5 dqsb amp2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ trip near the second stage's balance
+XP5 dqsb amp2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XN5
+XN9 dqs dqsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the NAND
+XP9 dqs dqsb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XN9
 
 * GATE
 * Gate must change only while DQS is low. If it falls while DQS is high, out falls at

@@ -1,71 +1,110 @@
-.subckt oneshot rep_q rep_pg rep_ng cal_edge arm early edge_b strobe vdd vss
+.subckt oneshot rep_pg early_q early_d early_pg data cal_edge arm early bias edge_b strobe vdd vss
 
 * REPLICA DATA
-XMebn edge_b cal_edge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives only the replica latch_mux d0
+XMebn edge_b cal_edge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static, data of both replica latch_mux copies
 XMebp edge_b cal_edge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * TRIGGER SELECT
-XMerbn early_b early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMerbp early_b early vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMspgn1 sel_pg edge_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMspgn2 sel_pg early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* sel_rise and sel_fall take the strobe replica, sel_early_rise and sel_early_fall the early one
+XMspgn1 sel_rise edge_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMspgn2 sel_rise early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMspgp1 spg_x edge_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMspgp2 sel_pg early spg_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsngn1 sel_ng cal_edge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsngn2 sel_ng early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMspgp2 sel_rise early spg_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsngn1 sel_fall cal_edge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsngn2 sel_fall early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMsngp1 sng_x cal_edge vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsngp2 sel_ng early sng_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsqrn1 sel_qr edge_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsqrn2 sel_qr early_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsqrp1 sqr_x edge_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsqrp2 sel_qr early_b sqr_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsqfn1 sel_qf cal_edge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsqfn2 sel_qf early_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsqfp1 sqf_x cal_edge vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsqfp2 sel_qf early_b sqf_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMspgbn sel_pg_b sel_pg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMspgbp sel_pg_b sel_pg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsngbn sel_ng_b sel_ng vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsngbp sel_ng_b sel_ng vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsqrbn sel_qr_b sel_qr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsqrbp sel_qr_b sel_qr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsqfbn sel_qf_b sel_qf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsqfbp sel_qf_b sel_qf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* ng_b feeds only the latches, q_b the latches and the early tap
-XMngin ng_b rep_ng vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMngip ng_b rep_ng vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMqin q_b rep_q vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ fast falling q_b for the early tap
-XMqip q_b rep_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* trig_b falls on the chosen replica edge and stays low while that edge is active
-XMtpgn trig_b sel_pg rep_pg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ latch inputs only
-XMtpgp trig_b sel_pg_b rep_pg vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMtngn trig_b sel_ng ng_b vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMtngp trig_b sel_ng_b ng_b vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMtqrn trig_b sel_qr q_b vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMtqrp trig_b sel_qr_b q_b vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMtqfn trig_b sel_qf rep_q vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMtqfp trig_b sel_qf_b rep_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsngp2 sel_fall early sng_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMserbn1 sel_early_rise_b cal_edge ser_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMserbn2 ser_x early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMserbp1 sel_early_rise_b cal_edge vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMserbp2 sel_early_rise_b early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsefbn1 sel_early_fall_b edge_b sef_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsefbn2 sef_x early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsefbp1 sel_early_fall_b edge_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsefbp2 sel_early_fall_b early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMspgbn sel_rise_b sel_rise vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMspgbp sel_rise_b sel_rise vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsngbn sel_fall_b sel_fall vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsngbp sel_fall_b sel_fall vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsern sel_early_rise sel_early_rise_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMserp sel_early_rise sel_early_rise_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsefn sel_early_fall sel_early_fall_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsefp sel_early_fall sel_early_fall_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpgin rep_pg_b rep_pg vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives a 12u pull-up
+XMpgip rep_pg_b rep_pg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMepgin early_pg_b early_pg vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMepgip early_pg_b early_pg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* trig_b is low while the chosen trigger is active
+XMtpgn trig_b sel_rise rep_pg vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ trig_b carries the ready and done gates
+XMtpgp trig_b sel_rise_b rep_pg vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMtngn trig_b sel_fall rep_pg_b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMtngp trig_b sel_fall_b rep_pg_b vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMtern trig_b sel_early_rise early_pg vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMterp trig_b sel_early_rise_b early_pg vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMtefn trig_b sel_early_fall early_pg_b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMtefp trig_b sel_early_fall_b early_pg_b vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* ARM LATCH
-* primed only once trig_b is high after arm rises, so a replica edge already under way is not cut short
-XMpsn1 prime_set_b arm ps_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ wide, this path sets how soon the gates open
-XMpsn2 ps_x trig_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMpsp1 prime_set_b arm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMpsp2 prime_set_b trig_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMpqn1 primed prime_set_b pq_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMpqn2 pq_x primed_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMpqp1 primed prime_set_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMpqp2 primed primed_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* DATA LEVEL
+XMdbn data_b data vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ light load on dq_data
+XMdbp data_b data vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* hold is high while data sits at the level opposite to cal_edge
+XMhdn1 hold cal_edge data_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ not timed, the hold lasts nanoseconds
+XMhdp1 hold edge_b data_b vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMhdn2 hold edge_b data vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMhdp2 hold cal_edge data vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* PRIME LATCH
+* set while arm is high and data sits at the hold level, cleared by arm low
+XMpsn1 prime_set_b arm ps_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ not timed
+XMpsn2 ps_x hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpsp1 prime_set_b arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpsp2 prime_set_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpqn1 primed prime_set_b pq_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpqn2 pq_x primed_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpqp1 primed prime_set_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpqp2 primed primed_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMpqbn1 primed_b primed pqb_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMpqbn2 pqb_x arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMpqbp1 primed_b primed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMpqbp2 primed_b arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* READY LATCH
+* Set once primed, data at the test level and the trigger idle. At the slow corner the replica pulse of
+* the previous ckq cycle is still active when the test bit appears, so the level alone would fire it.
+* data sits at the top of each stack, as it arrives last.
+XMrrn1 set_rise_b data rr_x vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ a four-high stack, widened for speed
+XMrrn2 rr_x trig_b rr_y vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMrrn3 rr_y primed rr_z vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMrrn4 rr_z cal_edge vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMrrp1 set_rise_b data vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrrp2 set_rise_b trig_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrrp3 set_rise_b primed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrrp4 set_rise_b cal_edge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrfn1 set_fall_b data_b rf_x vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMrfn2 rf_x trig_b rf_y vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMrfn3 rf_y primed rf_z vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMrfn4 rf_z edge_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMrfp1 set_fall_b data_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrfp2 set_fall_b trig_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrfp3 set_fall_b primed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrfp4 set_fall_b edge_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrqp1 ready set_rise_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=2 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ ready drives the four gate stacks and the done latch
+XMrqp2 ready set_fall_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=2 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMrqp3 ready ready_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrqn1 ready set_rise_b rq_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrqn2 rq_x set_fall_b rq_y vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrqn3 rq_y ready_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrqbn1 ready_b ready rqb_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrqbn2 rqb_x arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrqbp1 ready_b ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrqbp2 ready_b arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * FIRED AND DONE LATCHES
-* done is set when trig_b returns high after the pulse and disarms until arm is lowered
+* done is set when trig_b returns high after the pulse and disarms until ready falls. It clears only after
+* ready, because a done cleared first by arm would reopen the gates for a moment on an active trigger.
 XMsbin strobe_b strobe vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum load on strobe
 XMsbip strobe_b strobe vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMfqn1 fired strobe_b fq_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMfqn1 fired strobe_b fq_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ has the whole pulse to set
 XMfqn2 fq_x fired_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMfqp1 fired strobe_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMfqp2 fired fired_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -73,63 +112,82 @@ XMfqbn1 fired_b fired fqb_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p
 XMfqbn2 fqb_x arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMfqbp1 fired_b fired vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMfqbp2 fired_b arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdsn1 done_set_b fired ds_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdsn2 ds_x trig_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdsp1 done_set_b fired vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdsp2 done_set_b trig_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdqn1 done done_set_b dq_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdqn2 dq_x done_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdqp1 done done_set_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdqp2 done done_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdqbn1 done_b done dqb_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdqbn2 dqb_x arm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdqbp1 done_b done vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdqbp2 done_b arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* done_b = not (fired and trig_b, or done and ready), one stage from trig_b to the gates
+XMdan1 done_b fired da_x vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ done_b drives the four gate stacks
+XMdan2 da_x trig_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMdan3 done_b done db_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMdan4 db_x ready vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMdap1 dp_x fired vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMdap2 dp_x trig_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMdap3 done_b done dp_x vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMdap4 done_b ready dp_x vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMdin done done_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ feedback only
+XMdip done done_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * GATES PER TRIGGER
-* open while primed and not done; only three gates follow trig_b, so the gates are open well before
-* the next replica edge at the slow corner
-XMgpgn1 go_pg_b primed gpg_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the 12u static pull-up and the pull-down
-XMgpgn2 gpg_x done_b gpg_y vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMgpgn3 gpg_y sel_pg vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMgpgp1 go_pg_b primed vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgpgp2 go_pg_b done_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgpgp3 go_pg_b sel_pg vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgngn1 go_ng_b primed gng_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMgngn2 gng_x done_b gng_y vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMgngn3 gng_y sel_ng vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMgngp1 go_ng_b primed vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgngp2 go_ng_b done_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgngp3 go_ng_b sel_ng vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgqn1 go_q_b primed gq_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMgqn2 gq_x done_b gq_y vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMgqn3 gq_y early vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMgqp1 go_q_b primed vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgqp2 go_q_b done_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgqp3 go_q_b early vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgngin go_ng go_ng_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ nmos gate of the rep_ng pass gate
-XMgngip go_ng go_ng_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* early tap, q_b for a rising test edge and rep_q for a falling one
-XMteqn qsel_b cal_edge q_b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ early tap about 100 ps ahead, its own delay matters little
-XMteqp qsel_b edge_b q_b vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMtefn qsel_b edge_b rep_q vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMtefp qsel_b cal_edge rep_q vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* open while ready and not done
+XMgpgn1 go_rise_b ready gpg_x vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives the 12u static pull-up and the pull-down
+XMgpgn2 gpg_x done_b gpg_y vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgpgn3 gpg_y sel_rise vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgpgp1 go_rise_b ready vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgpgp2 go_rise_b done_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgpgp3 go_rise_b sel_rise vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgngn1 go_fall_b ready gng_x vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgngn2 gng_x done_b gng_y vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgngn3 gng_y sel_fall vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgngp1 go_fall_b ready vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgngp2 go_fall_b done_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgngp3 go_fall_b sel_fall vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgern1 go_early_rise_b ready ger_x vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgern2 ger_x done_b ger_y vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgern3 ger_y sel_early_rise vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgerp1 go_early_rise_b ready vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgerp2 go_early_rise_b done_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgerp3 go_early_rise_b sel_early_rise vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgefn1 go_early_fall_b ready gef_x vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgefn2 gef_x done_b gef_y vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgefn3 gef_y sel_early_fall vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMgefp1 go_early_fall_b ready vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgefp2 go_early_fall_b done_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgefp3 go_early_fall_b sel_early_fall vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* EARLY RAMP
+* The early replica runs on ck, 250 ps ahead of the strobe replica, and this current-starved inverter
+* between its latch_mux and its predriver gives back about 150 ps. A gate delay spreads 0.73 to 1.4 over
+* corners and could not hold the advance within 80 to 120 ps, while C dV / I moves only with the
+* capacitors, because the currents are copies of the bench bias. The advance therefore needs
+* ibias_comparator at 100 uA. The switches sit on the ramp side, so each copy keeps its gate voltage.
+XMbmn pbias bias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 12u against the comparator's 60u diode, about 17 uA at 100 uA
+XMbpd pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ strong inversion, so switch drops barely move the copies
+XMbpm nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ the same into the nmos diode
+XMbnd nbias nbias vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong inversion, as the pmos diode
+XCpbias pbias vdd cap_cmim w=12u l=12u $ 220 fF holds the gates against the ramp steps
+XCnbias nbias vss cap_cmim w=12u l=12u
+XMrup up_x pbias vdd vdd sg13_lv_pmos w=3.12u l=0.3u ng=1 m=6 ad=1.061p as=1.061p pd=6.92u ps=6.92u $ about 155 uA, sets the advance on a rising test edge near 90 ps
+XMrups early_d early_q up_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide switches, so the copies stay in saturation up to the predriver threshold
+XMrdns early_d early_q dn_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrdn dn_x nbias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ about 150 uA, sets the advance on a falling test edge near 90 ps
 
 * PULSE DRIVER
-* strobe rises straight from the replica nets, so the trigger delay stays close to the leg delay it
-* stands against. rep_ng is passed through for a falling test edge, the other triggers use a series
-* pull-up whose static device sits at vdd and keeps the inner node charged. The pulse lasts while the
-* replica net stays active, half a ckq period.
-XMdrp1 strobe rep_pg s1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ two fingers on strobe; 12u pulls the 15 fF strobe net up in about 40 ps
-XMdrp2 s1 go_pg_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-XMdrp3 strobe qsel_b s3 vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ early path, half the main pull-up
-XMdrp4 s3 go_q_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMdrtn strobe go_ng rep_ng vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ nmos passes the low half of the rising rep_ng
-XMdrtp strobe go_ng_b rep_ng vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ pmos carries strobe through mid-rail, where the nmos fades
-* pull-down, off while rep_ng is passed
-XMdrn1 strobe rep_pg t1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ narrow, so the pull-up wins early in the falling rep_pg
-XMdrn2 strobe go_pg_b t1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMdrn3 t1 qsel_b t2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMdrn4 t1 go_q_b t2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMdrn5 t2 go_ng_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Each trigger pulls strobe up through its own 12u pmos in series with its gate device, whose static
+* side sits at vdd and keeps the inner node charged. A falling test edge takes the pg net inverted,
+* because the pad falls about one stage later than it rises. The pulse lasts while the trigger stays
+* active, half a clock period.
+XMdrp1 strobe rep_pg s1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 12u pulls the strobe net up in about 40 ps
+XMdrp2 s1 go_rise_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdrp3 strobe rep_pg_b s2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdrp4 s2 go_fall_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdrp5 strobe early_pg s3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdrp6 s3 go_early_rise_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdrp7 strobe early_pg_b s4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdrp8 s4 go_early_fall_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* pull-down, on while every path is off
+XMdrn1 strobe rep_pg t1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ trigger devices narrow, so the pull-up wins early in the trigger edge
+XMdrn2 strobe go_rise_b t1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gate devices wide, so strobe is down soon after done
+XMdrn3 t1 rep_pg_b t2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdrn4 t1 go_fall_b t2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdrn5 t2 early_pg t3 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdrn6 t2 go_early_rise_b t3 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdrn7 t3 early_pg_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdrn8 t3 go_early_fall_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends

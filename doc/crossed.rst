@@ -159,3 +159,49 @@ What was not run: read_fifo at one phase only, as committed (the full phase swee
 ``make fifo-phase``). The dqs_delay block deck (``benches/blocks/dqs_delay_tb.sp``) is
 longer than the signoff deck and was left out. Every deck in the list above ran at all
 four crossings.
+
+Comparator and oneshot after the strobe was armed from the data
+----------------------------------------------------------------
+
+The oneshot was then rebuilt to arm from the data, with its early tap from a replica on
+ck and a current ramp, and the comparator deck was rewritten around it. Its new version
+(``benches/blocks/comparator_tb.sp``) was run once at each crossing with the corner
+headers of ``make crossed``, outside CI, on the schematic, one ngspice run at a time
+(113 to 161 CPU s a run).
+
+============= ======================== ============ ============= ============= ============= =============
+Block         Figure                   Budget       cold_slow     hot_fast      ss_bcs        ff_wcs
+============= ======================== ============ ============= ============= ============= =============
+comparator    decisions                >= 8         7 F           8             8             8
+comparator    wrong_decisions          = 0          2 F           0             0             0
+comparator    missing_events           = 0          1 F           0             0             0
+comparator    decision_ns              <= 2.0       1.03          0.67          0.94          0.58
+comparator    swing_at_strobe_mv       >= 20        -102.7 F      8.11 F        3.66 F        15.6 F
+comparator    preamp_gain              >= 4         5.11          3.88 F        3.04 F        7.93
+oneshot       strobe_delay_ps          200 to 300   234           241           241           239
+oneshot       strobe_delay_fall_ps     200 to 300   259           254           267           252
+oneshot       early_advance_ps         80 to 120    53.5 F        132.5 F       105.5         105.5
+oneshot       early_advance_fall_ps    80 to 120    49 F          132 F         109           98.5
+vref_half     vref_error_mv            abs < 1      -0.00052      0.0142        0.0268        -0.00070
+============= ======================== ============ ============= ============= ============= =============
+
+The early tap now holds at ss_bcs and ff_wcs, where process and temperature cancel as
+they do at the locked corners, and moves with temperature at the other two. Its ramp
+current is copied from the comparator's bias diode, which runs in weak inversion at
+about 0.3 V, so the copy runs about 25% low at cold_slow and 20% high at hot_fast. At
+cold_slow the comparator now misses the decision of its first test edge at 8 ns and
+makes two wrong ones (28 and 36 ns, falling edges), one more than before. Neither is
+mended. The strobe delays stay inside 200 to 300 ps at every crossing.
+
+DQS receiver after the tap-range repair
+---------------------------------------
+
+The receiver was rebuilt after it held the slicer clocks in the lane's slow read with its
+tap 26 mV below the DQS swing's centre (doc/notes.rst, DQS receiver tap range). Its block
+deck (``benches/blocks/dqs_receiver_tb.sp``, with the new tap-range case) was run at
+cold_slow outside ``make crossed``, on the schematic. The full-swing pulse case now passes
+there (413 and 415 ps, -1.8 ps of duty-cycle distortion), where the old receiver passed no
+edge. On the long channel's 1 GHz swing it passes every edge with the tap from 30 mV below
+to 40 mV above the centre, 9 of 10 edges with the tap 50 mV low and none with it 70 mV low,
+so the new case ``low_tap_edges`` fails at cold_slow. At tt, slow and fast it passes from
+90 mV below to 70 mV above. Not mended further.

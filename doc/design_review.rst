@@ -109,40 +109,48 @@ simulation. Each was worked against the first cut as it stands.
        a whole code, not the half code of the budget, so the total reaches
        12.4%.
      - serious
-     - Open. Both searches should resolve a quarter code with segments used
-       only in calibration, and the mean be rounded once.
-     - Listed in signoff/pending. The cal bench with offsets of both signs
-       near half a code is not built.
+     - Fixed. Each side has its own half bit (pu_half, pd_half), the logic
+       keeps m = c0 + c1 + 1 in half-LSB units and sets legs m / 2 and the
+       half bit exactly, and termination halves m inside the driver. The odd
+       steps of m land within 0.011 LSB of the midpoint at tt, slow and fast.
+     - driver block deck (write_impedance.sp, every m from 0 to 31); logic
+       bench offset sweep (row logic_cal_codes); cal bench at the logic's own
+       setting (rows cal_*).
    * - 2
      - The plateau check on the final code and the next flips on a healthy
        line whose ideal code sits near a threshold, because the early strobe
        sees the line a little higher.
      - moderate
-     - The lane bench checks, in each input order, the code below that
-       order's threshold and the code one step above it on the early strobe.
-       The pull-down side still flags the healthy long line at tt, because
-       the oneshot's early tap comes too early. Open.
-     - lane_long calibration prints no_plateau at every corner; the early
-       tap is listed in signoff/pending.
+     - The check uses, in each input order, the code below that order's
+       threshold and the code one step above it. The early tap now comes 87
+       to 92 ps before the strobe at tt, slow and fast, clear of the
+       package's impedance bump, and the model's line table is taken behind
+       the real driver.
+     - cal bench prints no_plateau for both channels at every corner on
+       transistors; model bench (the logic trains only if no healthy side is
+       flagged).
    * - 3
      - Nothing ties the strobe to the test edge through the serializer, so a
        slice whose one-shot fires on the wrong ckq edge can still pass every
        row.
      - serious
-     - The lane's calibration now launches every test edge through
-       serializer8 on transistors. cal_arm is timed by the bench from the
-       serializer's latency; the arm marker through matching latch stages
-       belongs to the logic and is not built.
-     - lane_long calibration at every corner; the arm marker is listed in
-       signoff/pending.
+     - Fixed. The oneshot arms while cal_arm is high and dq_data sits at the
+       hold level, and fires on the first replica edge after dq_data moves to
+       the test level, so the data itself marks the test edge. cal_arm is a
+       level that the logic may raise at any time in the hold.
+     - comparator bench (8 comparisons back to back, both edges, cal_arm
+       raised in the hold); cal bench, one comparison a corner through the
+       whole serializer8 with its strobe delay printed.
    * - 4
      - Gate training cannot see the preamble, so in a noiseless simulation it
        can open the gate on an idle DQS and still pass.
      - serious
-     - Not built yet. Gate training must search with vref_dqs between the
-       driven-low and idle levels, use 12-cycle preambles and postambles,
-       and take the middle of the three passing cycles.
-     - Listed in signoff/pending for the logic.
+     - Built. The bench DRAM sends twelve-cycle preambles and postambles,
+       and the logic trains the gate and read latency on training words
+       checked against their position, with vref_dqs 40 to 60 mV below the
+       idle level, taking the middle of the passing gate cycles.
+     - logic bench with an idle DQS before and after a burst; lane reads at
+       every corner with the gate and read timing from the codes file.
    * - 5
      - A two-word read FIFO leaves a word valid for about 4.5 ns against reads
        every 4 ns, so some DQS phases leave about 0.25 ns of margin.
@@ -173,36 +181,40 @@ lane bench, pending list, eyes at tt and one clean-clone CI run.
      - Reads fail at every corner (19, 28 and 2 of 127 bits at tt, slow and
        fast) with the DQS delay, Vref and read latency fixed by the bench.
      - serious
-     - At tt the bench now sets the DQS delay code from a lane run (code 39)
-       and reads the four-word FIFO near the middle of its window: 0 wrong
-       bits at tt and fast, 14 at slow. Training by the logic on the model is
-       built (model bench), but the lane does not take its codes yet.
+     - The lane takes every code from the logic trained on the model: drive
+       legs and half bits, Vref taps, vref_dqs, DQS delay, gate and read
+       timing. At slow on the long channel the model's delay code put the
+       slicer clocks 36 ps (rise) and 17 ps (fall) from their eye centres,
+       with no read error (signoff sim of lane_long, schematic).
      - lane_long read at every corner (rows prbs_long_read_typical,
        prbs_long_read).
    * - L2
      - The write eye at the last DRAM pin is 240 mV at slow against 300 mV.
      - serious
-     - Open. The link model puts the driver alone at 337 mV at slow (254
-       bits of PRBS7 on transistors) and the lane with serializer8 at
-       240 mV, so the serializer's share is being found first.
+     - Fixed. The cause is the long channel's loss at its four loads (post
+       cursors of 64, 47 and 38 mV at 2 to 4 UI at slow), not the driver's
+       edge. The driver has a post-cursor de-emphasis write mode with taps at
+       1 and 2 UI carved out of its always-on leg, so its impedance does not
+       change. The lane writes the long channel in that mode: 408 mV and
+       0.76 UI at slow with the model's codes (signoff sim of lane_long).
      - lane_long write at slow (row eye_height).
    * - L3
      - CI took about 55 minutes for the long lane alone, with up to 36
        ngspice runs on 8 cores.
      - serious
-     - The lane bench keeps to four ngspice runs at once, and CI prints each
-       bench's ngspice CPU minutes. The logic's SAR runs on the link model
-       (model bench), but the lane still makes its own transistor SAR,
-       because it does not take the model's codes yet.
+     - The lane bench keeps to four ngspice runs at once and no longer runs
+       a transistor SAR: it takes the model's codes, and the cal bench
+       confirms them with 33 short comparisons a corner. The read deck drops
+       its unused clock sources and saves only what it writes.
      - CI wall time.
    * - L4
      - The plateau check flags the healthy long line at every corner,
        because the early tap comes about 140 ps before the strobe.
      - moderate
-     - Open. The link model shows that an early tap 80 ps before the strobe
-       clears the check at slow, while 120 ps still lands on the package's
-       impedance bump. At the crossed corners the committed oneshot puts the
-       early tap 115 to 215 ps ahead (doc/crossed.rst).
+     - The early tap comes from a replica on ck with a current ramp, 87 to
+       92 ps before the strobe at tt, slow and fast. At the crossed corners
+       it moves with temperature (49 to 54 ps at cold_slow, 132 ps at
+       hot_fast; doc/crossed.rst), which is listed in signoff/pending.
      - lane_long calibration prints no_plateau.
    * - L5
      - The slicer resolves 10 mV in 345 ps at slow against 250 ps.
@@ -258,9 +270,8 @@ Review of the revised plan
      - A logic that drops the +1 of m = c0 + c1 + 1 lands a whole code off
        and still passes one-target rows.
      - serious
-     - The logic keeps m in half-LSB units. The cal bench at the logic's own
-       setting is not built, and the driver still has one half_enable for
-       both sides.
+     - The logic keeps m in half-LSB units and the driver takes one half bit
+       a side. The cal bench judges the logic's own final setting.
      - logic bench sweep across one code in tenths with offsets up to
        +-40 mV on the slow and fast driver tables (row logic_cal_codes,
        0.5 LSB); logic Icarus calibration sweep (540 cases).
@@ -274,10 +285,14 @@ Review of the revised plan
      - The cal bench's confirmations would cost about 80 CPU minutes a
        corner.
      - moderate
-     - Not built yet: the comparison deck of about 5 ns.
+     - The comparison deck holds the final latch_mux, driver, calibration
+       level and channel and ends at the decision: 14.3 CPU s at slow. The
+       cal bench takes 16 to 20 CPU minutes a corner with its model run.
      - CPU figures in doc/notes.rst.
    * - R7
      - cal_arm raised early in the hold fires the strobe at once.
      - moderate
-     - Open: the oneshot armed from the data is being built.
-     - comparator bench with two comparisons back to back (not built).
+     - Fixed: the oneshot is armed from the data, and cal_arm raised early
+       in the hold only primes it.
+     - comparator bench, 8 comparisons back to back with cal_arm raised at
+       the start of each hold, at tt, slow and fast.

@@ -56,11 +56,94 @@ Lane
   the loaded machine. In the clean-clone CI run of revision 72489dd the lane
   took 159.5 CPU minutes over its three corners in 108 ngspice runs, about
   53 CPU minutes a corner, and the whole CI run 50 minutes on 8 cores.
-- The writes pass at every corner, but the slow write eye at the last DRAM pin
-  is 240 mV high against 300 mV. Not addressed yet.
+- The writes passed at every corner, but the slow write eye at the last DRAM pin
+  was 240 mV high against 300 mV. The cause was the long channel's loss at its
+  four loads, not the driver's edge, and the fix is the post-cursor de-emphasis
+  write mode (see "Driver: half bit per side and post-cursor de-emphasis" and
+  doc/write_eye.rst).
+- The lane no longer runs a transistor SAR. It runs the model bench in its own folder and
+  takes every code from the codes file (drive legs and half bits, Vref taps, vref_dqs, DQS
+  delay, and the gate, FIFO and read-word timing in time from the read request). The long
+  channel is written with the post-cursor de-emphasis on, the short one without. With the
+  codes of the last CI run's model bench at slow, given to the lane by hand, the long
+  channel wrote with 417 mV and 0.76 UI at the last pin and 6.19 pJ/bit, and the short
+  channel with 767 mV and 0.80 UI and 5.81 pJ/bit, both without error (schematic,
+  ``signoff sim`` of lane_long and lane_short at slow). The write deck took about 8 minutes
+  of wall time and the read deck about 19 (1,124 CPU s) on the shared machine.
+- In that slow run the long channel read 53 of 127 bits wrong at vref_dqs code 28, a tap
+  26 mV below the centre of the 270 mV DQS swing: the slicer clocks toggled three times and
+  then stopped. The short channel at vref_dqs 32 read without error, with its slicer clocks
+  10 to 18 ps from the eye centres at the model's delay code 28. Cause and fix are under
+  "DQS receiver tap range". With the rebuilt receiver the same slow long read gave no error.
 - The kit's resistor model prints a warning that ``V(i1,c)`` exceeds vmax for
   every rppd body above the substrate. The model sets no usable vmax, so the
   warning carries no information. The lane logs are large for this reason.
+
+Lane read deck, CPU time
+------------------------
+
+- The read deck spends most of its time loading devices, not solving. At
+  slow (one thread, sparse solver, 10 ps step bound) it took 1,291 CPU s for
+  12,699 time points and 39,016 Newton iterations. The matrix load took
+  959 s, the factorization 187 s and the solve 54 s. About 3,300 PSP devices
+  are evaluated at every iteration.
+- The step bound sets the number of time points. With the 10 ps bound 7,923 of
+  the 12,699 steps are exactly 10 ps, and the deck takes 124 points a ns while
+  idle and 136 during the burst, so truncation error hardly ever shortens a
+  step.
+- Most of the load time goes to blocks that do not move during a read. Short
+  runs at slow gave 23.5 ms of load an iteration for the whole deck, 14.5 ms
+  with the two drivers replaced by 33 ohm resistors and 16.2 ms with the three
+  Vref selects replaced by a short to tap 32. The drivers (38%) and the
+  selects (31%) sit at fixed codes for the whole run. ngspice evaluates every
+  OSDI device at every iteration, and we found no option that leaves a quiet
+  block at its operating point, so this share can only go with a change of
+  circuit. Not changed.
+- The bench's ck, ckb, ckq and ck2 sources are connected to nothing but their
+  own 50 ohm resistors in the read deck. Each corner of their pulses is a
+  breakpoint, eight a ns, and ngspice shortens the step after every one of
+  them: 2,931 of the 12,699 time points lay within 5 ps of such a corner.
+  Leaving the four sources out (only ck4 reaches the read path) cut the
+  points to 10,668 and the iterations by 14%, and moved no slicer clock
+  instant by more than 0.61 ps.
+- A 20 ps step bound cut the iterations by 31% at slow, but the DQS path came
+  out 4 to 5 ps later at every slicer clock edge (up to 5.65 ps) and the pad
+  level at the sampling instants moved by up to 4.3 mV. The error builds up
+  along the receiver and the 64-unit delay line. A 13 ps bound gave 1.9 ps and
+  1.5 mV at slow. A 12 ps bound gave 1.4 ps and 1.2 mV at slow and 1.7 ps and
+  0.8 mV at tt, but 2.2 ps and 1.5 mV at fast, where the clocks came out
+  2.0 ps late on average. An 11 ps bound gave 1.1 ps and 0.5 mV at fast. The
+  read deck uses 11 ps.
+- KLU took the deck from 1,291 to 1,024 CPU s at slow (17,108 fill-ins
+  against 30,467) and moved no clock instant by more than 0.23 ps. Its
+  operating point fails at fast: dynamic gmin, true gmin and source stepping
+  all fail, with or without ``noopiter`` and with ``gminsteps=20``, and the
+  transient stops with "timestep too small". The sparse solver converges
+  there in 384 iterations. At tt the KLU operating point took 4,100
+  iterations (about 90 s) against 630, and left the fall slicer and the
+  FIFO's fall input buffer in the other state. KLU is not used.
+- ``.option gminsteps=0`` (source stepping) took the operating point at slow
+  from about 1,750 to 250 iterations under KLU, but failed at fast. Not used.
+- Saving every node (the default inside ``.control``) took 1.88 GB per read
+  run. A ``save`` of the vectors that ``wrdata`` writes brings it to 0.28 GB
+  and changes no figure.
+- Moving the DRAM burst, the gate, the FIFO reads and the stop time one ck4
+  cycle (4 ns) earlier, with the twelve-cycle preamble unchanged, saves 4 ns
+  of 96. It was not run alone: the runs below carry it together with the
+  other changes and were compared with the unshifted deck, 4 ns apart.
+- CPU seconds on this machine depend on the load of the other runs: nearly
+  the same sparse deck cost 24 ms of load an iteration in one run and 29 ms in
+  another. The iteration count is the steadier measure of a setting.
+- Without the unused clocks, with the short ``save`` and the 4 ns shift, the
+  read deck took 29,441 iterations at slow with a 12 ps bound (39,524 before),
+  30,878 at tt (41,904) and 31,020 at fast (42,250), and 33,698 at fast with
+  an 11 ps bound. The read errors, bits and offsets were the same as before
+  at every corner.
+
+CPU time, one thread, read deck as CI writes it: 1,291 s at slow, 1,152 s at
+tt, 1,409 s at fast. Without the unused clocks, 12 ps bound, short ``save``,
+4 ns shift: 1,228 s at slow, 1,064 s at tt, 1,168 s at fast (a busier
+machine), and 1,103 s at fast with the 11 ps bound.
 
 Channels
 --------
@@ -131,6 +214,85 @@ Write path
 - The first write bench ran 16 minutes for 69 ns with a 2 ps step bound. A 5 ps maximum
   step (the solver still shortens it on edges) brought it to about 7 minutes.
 
+Driver: half bit per side and post-cursor de-emphasis
+-----------------------------------------------------
+
+- The driver had one half_en input for the half-LSB segment of both sides, so the
+  calibrated mean could only be set as a whole code per side plus a shared half
+  step, which rounded a second time. Fix: pu_half and pd_half, one per side. The
+  logic sets legs m >> 1 and half bit m & 1 from m = c0 + c1 + 1. Termination
+  halves m, so the half segment's term enables come from code bit 0 of its side
+  (legs m >> 2, half (m >> 1) & 1). write_impedance.sp prints every m from 0 to
+  31: the odd steps land within 0.011 LSB of the midpoint at tt, slow and fast.
+- The slow write eye (240 mV, lane write deck) was first taken for a slow
+  driver edge. The decks showed otherwise: leg gate edges are 59 to 77 ps
+  (20 to 80%) at slow, the pad edge is 37 to 46 ps, and the far-end step
+  response normalised to the swing is the same at tt and slow within 1% (20 to
+  50% in 198 ps at both). The far end reaches 68% of its swing at the delay
+  of an isolated one's peak and creeps up over about 5 ns, so the worst one is
+  the first one after the 22 zeros ahead of the PRBS (675 mV against a 570 mV
+  threshold at slow) and the worst zero follows a run of ones. Slow loses a further 20 to 30 mV to the
+  5% lower supply and to falling edges that come about 40 ps after the rising
+  ones at the last pin (22 ps at tt).
+- A one-tap post-cursor de-emphasis was estimated first, as (1 - a) v(t) +
+  a (vdd - v(t - UI)) on the slow run's own waveform. This reproduces the run's
+  240 mV at a = 0 and peaks at 337 mV near a = 0.15, because the pulse response
+  has a small first post-cursor (18 mV) and its largest ones at 2 to 4 UI (63,
+  45, 36 mV), which come from the four loads. A second tap at 2 UI gives
+  390 mV in the same estimate. Fix: two tap segments (post1 and post2) carved
+  out of the always-on leg.
+- A superposition of the measured rising and falling step responses predicted
+  338 mV for the plain slow write against the 240 mV of the transistor run.
+  Isolated bits leave the serializer and predriver shorter than two separate
+  edges would make them (even and odd bit boundaries differ by about 13 ps at
+  dq_data, and each leg half turns on 15 to 40 ps late by design). The tap
+  weights were therefore chosen from the run's own waveform and then confirmed
+  with transistor runs.
+- The taps need the complement of the delayed data, and no leaf inverts. A
+  latch_mux with its inputs tied to 1 and 0 and the data on its clock pin is an
+  inverter (the DQS path already uses the same cell this way), and a latch_mux
+  with both inputs joined is a flip-flop. The inversion sits ahead of the
+  1 GHz cells, so post1 and post2 leave cells like the data cell.
+- The first tap version ran its two flip-flops and two tap cells on ck. Five
+  cells on the bench's 50 ohm ck source made q leave 26 ps later at slow (23 ps
+  at fast), and through write_tb's 100 ohm the 1 GHz cell's clock-to-out rose
+  from 109 to 137 ps to 142 to 175 ps at slow, past the 150 ps budget. The
+  strobe replica on ckq would not have followed the shift. Fix: the tap cells
+  run on ckb, an unused slice port. Sampling the inverted pairs at the ck
+  rising edge, about 250 ps before they change, needs one flip-flop instead of
+  two, and ck carries the data cell alone again (q 143 ps after the ck source
+  edge at slow, against 141.5 ps before the taps).
+- The tap inverters hold their power-up state until their data has moved both
+  ways. write_tb first counted 13 wrong tap bits at every corner, all in the
+  first word (bits 2 to 8), while the data sat at its first word from time 0.
+  The check now starts at the third word.
+- Fixed tap weights are a larger share of a fast driver (code 4) than of a slow
+  one (code 8). Weights of 1.9 and 1.5 gave 396 mV at slow but an estimated
+  349 mV at fast. 1.75 and 1.5 gave 396 mV at slow and 392 mV at fast, and
+  1.5 and 1.75 gave 396 mV at slow, so the slow eye was no longer limited by
+  the tap weights.
+- The tap cells drive one predriver each while the data cell drives the whole
+  driver input, so post1 and post2 left about 31 ps ahead of dq_data at slow.
+  A spare latch_mux clock pin on each tap (about 50 fF) brought them within
+  2 ps and the slow eye from 396 to 407 mV (taps on ck). With the taps on ckb,
+  whose three cells slow its edge, the spare loads leave the taps 10 ps late
+  (408 mV) and without them the taps are 19 ps early (398 mV), so the spare
+  loads stay. A wider AOI pull-down in the predriver (0.7 to 1.0 um a weight),
+  which turns the NMOS half on earlier, gained only 3 mV and was not kept, so
+  the predriver is unchanged.
+- ngspice: mod() is not known in a parameter expression and stops the run
+  with a fatal error. Use the % operator.
+- ngspice: meas max gives the value but no time. The pulse deck finds a peak
+  where the deriv() vector crosses zero after the pulse has passed a quarter
+  of its swing.
+- ngspice: ${name} is not expanded in echo. A foreach variable must end its
+  token (skew_ps_$tap).
+- CPU time, one thread, on a loaded machine. The lane write deck (19 words,
+  83 ns) took 411 s at slow before the taps and 570 s after them (542 s with
+  emphasis low), 555 s at tt and 577 s at fast with emphasis. write_tb took
+  174 s at slow before the taps and 417 to 480 s after them. write_pulse.sp
+  takes about 300 s and write_impedance.sp about 130 s at each corner.
+
 Calibration comparator, oneshot and vref_half
 ---------------------------------------------
 
@@ -172,6 +334,192 @@ Calibration comparator, oneshot and vref_half
 - meas prints its own "name = value" lines. The deck takes crossing times from vector arithmetic instead,
   by counting the time a signal spends below its threshold within a window. The strobe window must end
   before the strobe pulse falls, or the count runs on.
+
+Calibration strobe armed from the data, and the early tap
+---------------------------------------------------------
+
+- The early tap could not be set with gate delay. The first oneshot took it from the replica
+  latch_mux output, 140 ps (rising) and 155 ps (falling) ahead of the strobe at tt and 100 to
+  115 ps at fast. Every gate stage of the replica spreads 0.73 (fast) to 1.4 (slow) against tt
+  (the weight-8 predriver takes 152, 207 and 290 ps), so an advance made of gates spreads 1.9 to 1,
+  against the 1.5 to 1 of its 80 to 120 ps range. An rppd and cap_cmim RC spreads 0.81 to 1.23
+  (fast to slow), which is no better. Fix: an early replica on ck, 250 ps ahead of the strobe
+  replica, with a current-starved inverter between its latch_mux and its predriver. Its currents
+  are copies of the bench bias (ibias_comparator), so it gives back about 150 ps as C dV / I, which
+  moves only with the capacitors and the supply. The advance is 101 to 109 ps at tt, slow and fast.
+- A ramp placed after the predriver copy needed its own detector inverter, which added gate delay,
+  and the ramp bent near the threshold as the source left saturation. The early path kept about
+  65 ps more gate delay than the strobe path, and the advance moved with the corner. With the ramp
+  ahead of the predriver copy, the predriver's input stage is the detector, and the early path is
+  the strobe path plus the ramp.
+- The first ramp source was a mirror of the comparator's bias diode, which runs in weak
+  inversion at 0.3 V. A switch on its source side dropped 11 mV and took a third of the current.
+  The copies now come from pmos and nmos diodes of about 17 uA in strong inversion, with the switches on
+  the ramp side. A pmos enable between source and ramp pinned the source drain at about 0.68 V and
+  dumped its charge into the ramp as the trigger started, and an nmos enable starved the ramp above
+  0.5 V. The starved inverter needs neither.
+- The strobe replica pulse of the previous ckq cycle is still active when the test bit reaches
+  dq_data at the slow corner (replica_pg low until about 160 ps after ck, dq_data moves at about
+  120 ps), so a gate opened by the data level alone would fire at once. The ready latch sets only
+  while the chosen trigger is idle.
+- Clearing the done latch from cal_arm reopened the gates for a moment when cal_arm fell, because
+  done cleared before ready. The strobe fired again on the active trigger, set done, and the next
+  comparison got no strobe (slow corner). done is now held by ready and clears after it.
+- The done path (five stages from the trigger to the gates) closed the gates about 200 ps after
+  the early trigger went idle at the slow corner, so the next trigger passed and a third strobe
+  pulse appeared. done_b now comes from one AOI stage.
+- The ready path (data inverter, pass-gate mux, NAND3, latch) opened the early gate only 67 ps
+  before its trigger at the slow corner. One NAND4 for each edge, with data at the top of the
+  stack, and stronger trig_b and ready drivers give at least 110 ps at slow.
+- The early predriver copy without its dummy leg ran about 80 ps faster than the strobe replica,
+  more than the ramp path adds, and the advance came out highest at slow. With the full weight-8
+  leg the copy is exact and the remaining spread is about 15 ps.
+- The falling strobe, rep_ng through a pass gate, came 15 to 30 ps earlier against the pad than
+  the rising one, because the pad falls about one stage later than it rises. The strobe delay was
+  188 ps on a falling edge at slow behind the real driver. The falling strobe now takes rep_pg
+  inverted into its own 12u pull-up. Taking rep_ng inverted instead added 65 ps and put the
+  falling strobe at 305 ps at slow.
+- The strobe replica latch drove one predriver where the launch latch drives six and the oneshot,
+  and ran about 20 ps early. replica_q now carries 45 fF, which puts the strobe delay at 238 to
+  270 ps at every corner.
+- The strobe pull-down is a four-high stack, one level for each trigger. With 0.5 to 2 um devices
+  the strobe took about 700 ps to fall at slow, the StrongARM was still evaluating when cal_arm
+  rose for the next comparison with the pad at its rail, and valid came up before the test edge.
+  The gate devices of the stack are now 4 um, which pull strobe down once done closes the gates,
+  and the trigger devices stay 1 um, so they do not fight the pull-up on the trigger edge.
+- Switching cal_swap while the pad sits at a rail pulled vref_half down by 16 mV at fast, which
+  then recovered with a time constant near 20 ns (2.4 pF against 10 kohm). The charge of the
+  preamp inputs, which follow the pad, goes to vref when the swap gates turn over. The comparator
+  bench changes the order only while the pad is on the plateau. In calibration the logic changes
+  cal_swap during the hold, with the pad at a rail, and a comparison 32 ns later would still see
+  about 3 mV of it. Not addressed in the comparator or vref_half.
+- ngspice control: ``compose v values 1 -1 1`` reads ``1 -1`` as one expression and gives 0. The
+  decks code signs as 0 and 1.
+- The comparator bench sets the line end from a short first run. A one-point correction with the
+  divider's large-signal slope left the plateau 0.7 mV (rising) and 1.5 mV (falling) off at slow,
+  because the driver is not linear. Two points 0.1 V apart give the slope at the operating point,
+  and the plateau within 0.3 mV of vdd/2 plus or minus 5 mV.
+- A 20 ps maximum step instead of 5 ps cut the comparator bench from 259 to 111 CPU seconds at
+  tt, and moved the strobe delay by 1 ps and the advance by 1.3 ps.
+- The comparator bench (benches/comparator.sp) first took 85 to 100 CPU seconds at slow by
+  /usr/bin/time on a quiet machine, with 4 ns between comparisons and the six-leg driver. The
+  ten-leg driver with emphasis adds about 35% and the load of the shared machine up to 60%. With
+  3 ns between comparisons where nothing but the plateau changes it took 124 CPU seconds at slow,
+  149 at tt and 163 at fast under signoff sim (8 comparisons, 2 early ones and the plateau
+  setting run, 46 ns in all). ngspice's own count at slow was 15,800 Newton iterations on
+  4,000 time points, 87% of it in device evaluation, and a 40 ps step bound instead of 20 ps
+  changed neither the count nor the figures.
+- Not changed, and seen on the way: at the slow corner the StrongARM input at the normal strobe is
+  on the wrong side by up to 1.9 mV for a -5 mV plateau (falling edge, inputs swapped), because the
+  preamp is still recovering from the pad's swing. The decision still comes out right within
+  0.96 ns.
+- Open: the advance moves with temperature at the crossed corners (comparator block deck,
+  schematic): 53.5 and 49 ps (rising and falling) at cold_slow, 132.5 and 132 ps at hot_fast,
+  105.5 and 109 ps at ss_bcs, 105.5 and 98.5 ps at ff_wcs. The signoff corners pair ss with 125 C
+  and ff with -40 C, where process and temperature cancel. The ramp current copied from the
+  comparator's bias diode runs about 25% low at cold_slow and 20% high at hot_fast against tt.
+  That diode works in weak inversion at about 0.3 V with 10 um fingers, while the copy has 4 um
+  fingers and sits at 0.45 to 0.67 V of drain, so both the narrow-width threshold and the
+  drain-induced barrier lowering come in through exp(dV / n kT/q). A copy with 10 um fingers took
+  the spread from 122 to 190 uA down to 163 to 208 uA. A copy at the diode's drain voltage as
+  well, or a bias current of its own in strong inversion, would remove most of the rest. The
+  strobe delay stays at 234 to 267 ps at all four crossings.
+
+- With the early tap 105 to 108 ps before the strobe, the early comparison fell about
+  130 ps after the pad's crossing, on the controller package's impedance bump, where code
+  c - 1 of a healthy line sits within about 1 mV of vref_half. The link model then flagged
+  no plateau on healthy sides and the logic did not train (both channels at tt, the short
+  one at every corner, model bench with the line table behind the driver). Fix: the ramp's
+  current copies were made about 8% narrower (3.12 and 2.0 um fingers), which puts the
+  advance at 87.3 and 90.5 ps at tt, 91 and 92 ps at slow and 88 and 91.5 ps at fast
+  (rising and falling test edge, comparator bench under ``signoff sim``, schematic), away
+  from the bump and inside the 80 to 120 ps of the plan. The strobe delays did not move.
+  A first step to 3.05 and 1.95 um gave 81 and 86.5 ps at tt.
+
+Calibration bench
+-----------------
+
+- The first comparison deck left the final latch_mux to its operating point. With
+  the clocks low, both latches that reach q are closed, and the operating point
+  put q and the long line at vdd while the bench held the data at 0. The line then
+  took more than 2 ns to discharge through the pull-down, and the pad sat at 0.58 V
+  when the test edge left at 3 ns (slow). A ``.nodeset`` on the latch nodes did
+  not hold: the operating point went through dynamic gmin stepping and came out in
+  the other state all the same. Fix: ``.ic`` on the data latches of the cell (y0,
+  y1, y3) at the hold level, which the transient's operating point keeps. The line
+  then starts settled at the rail, as after the logic's hold of 32 ns.
+- The comparison through the whole serializer8 first let the tree's latches take
+  their operating point and flushed them with the hold word. The long line was
+  still at 0.13 V when the test edge left at 9 ns, and the pad sat 61 mV above
+  vref_half at the strobe against -8.5 mV for the same trial behind the final
+  latch_mux alone, so the decision flipped. The tree's data latches now start at
+  the hold level as well. Both runs then give the same plateau (-8.5 mV) and
+  strobe delay (242 ps) at slow, 234 and 236 ps at tt, and 236 ps at fast.
+- The model bench runs the read-side decks as well (ladder, DQS path), so a cal
+  bench that lists only the six cells of the calibration path hands it a netlist
+  without vref_ladder, and the model bench stops. The cal bench lists all twelve
+  cells, as the model bench does.
+- The model bench builds the model from ``$(pwd)``, so the cal bench calls it from
+  the project root.
+- Slow corner, with the model bench's own comparator deck (strobe 240 ps rising and
+  268 ps falling, early tap 108 ps sooner). The model reads pull-up code c - 1
+  stronger on the early strobe on both channels (long +5.9 mV at code 7, short
+  +19.2 mV at code 9), so the logic flags no plateau on both pull-up sides and keeps
+  the default setting (m 16, status 8). The transistors read both codes weaker (pad
+  -10.6 mV and +9.6 mV at the strobe's crossing), so the bench fails on four
+  decisions, and the short pull-up's default setting is 15.8% from its target.
+  Cause: the model takes the line's impedance at 132 ps from a 30 ps step through
+  50 ohm, which puts the controller package's bump (57.5 ohm from 110 to 130 ps,
+  52 ohm at 150 ps) at full height at the early strobe. The real driver's edge is
+  far slower and rounds the bump off. The same happens at tt (long pull-up code 5,
+  model +2.2 mV, transistors -9.3 mV), and both pull-up sides again end with
+  status 8, which leaves the long pull-up 10.3% from its target. Not resolved: the
+  model's early plateau needs a line response to the driver's own edge, or the
+  early tap must clear the bump.
+- Fast, short pull-down at code 6 (the logic's code in both orders): the pad sits
+  4.5 mV above vref_half at the strobe (7.7 mV in the model), yet the transistor
+  comparator reads the code stronger in both input orders, while the model reads it
+  weaker. The error is the same in both orders, so it is not an input offset that
+  the swap cancels. A probe of the comparator showed the cause. The falling pad
+  undershoots to 34 mV below vref_half about 120 ps after its edge and is still
+  rising through the strobe (4.3 mV above at the strobe's crossing, 15.8 mV above
+  180 ps later). The preamp output lags by about 40 ps and still reads 14 mV below
+  at the strobe, so the StrongARM decides on the undershoot. The model takes a
+  settled plateau at the strobe instant and sees neither the undershoot nor the
+  preamp's lag. Not resolved.
+- Tt, short pull-down at code 8 with the normal strobe (the logic's codes 7 and 8):
+  the model puts the plateau 1.2 mV above vref_half and reads the code weaker in
+  both orders, and the transistors put it 2.5 mV below and read it stronger. Over
+  all normal-strobe comparisons the two plateaus differ by 1.1 to 3.7 mV at slow,
+  0.3 to 3.7 mV at tt and 1.0 to 3.6 mV at fast, so a code whose plateau lies
+  within about 4 mV of vref_half can go either way. On the early strobe they differ
+  by up to 16.5 mV.
+- Fast, long pull-down at code 5, order 1 (the logic's codes 5 and 4): the model's
+  plateau sits on vref_half (0.0 mV), and its comparator noise and strobe jitter
+  draws decide the trial (weaker with seed 1, stronger with two of six seeds). The
+  transistors put it 3.1 mV below and read it stronger. The tt short pull-up at
+  code 6 on the early strobe, order 1, is the same case (model -0.2 mV, read
+  stronger with four of six seeds, transistors -2.0 mV and weaker).
+- On the short channel the early strobe of a rising edge falls on the package's
+  bump, so code c - 1 sits close to vref_half there on transistors as well: 2.0 mV
+  below it at tt, and at slow 9.6 mV above it at the strobe's crossing, where the
+  comparator still read it weaker. The transistors' plateau check passed on both
+  channels at every corner, with little margin on the short channel's pull-up.
+- The first runs took the logic's codes from ``sucal_link wakeup`` on the stored
+  input sets ``tests/cases/model_lane_{slow,tt,fast}``, before the model bench's
+  comparator deck ran. Those sets assume an early tap 80 ps before the strobe,
+  while the transistor oneshot puts it 106 to 110 ps before on a rising edge and
+  102 to 114 ps on a falling one at the three corners. No early decision
+  changed, and at fast the short pull-down at code 6 disagreed in the same way.
+
+CPU time, one thread, slow corner, by ``/usr/bin/time``: one comparison deck
+(long channel, pull-up at code 8, final latch_mux, 5.2 ns) 14.3 CPU s, the
+comparison through the whole serializer8 (11.2 ns) 49.7 CPU s, the channel target
+deck 1.8 CPU s. The 32 comparisons, the serializer8 run, the two impedance
+operating points and the channel deck took 644 CPU s at slow, 645 at tt and
+716 at fast with two runs at once, without the model bench. The whole bench
+under ``signoff sim`` with the work tree's model bench, two runs at once, took
+954 CPU s at slow (15.9 CPU minutes), 1088 at tt (18.1) and 1068 at fast (17.8).
 
 Vref ladder and select
 ----------------------
@@ -246,6 +594,60 @@ DQS receiver and delay line
 * dqs_delay bench: 64 codes at 2 ps maximum step took about 40 minutes a corner on the
   shared machine. A 5 ps maximum step moves every delay by about 0.3 ps and every step by
   under 0.1 ps, and runs 2.5 times faster, so the bench uses it.
+
+DQS receiver tap range
+----------------------
+
+* dqs_receiver, self-biased pair with a full-swing inverter: the lane's read at slow on the
+  long channel (vref_dqs code 28, 0.539 V, 26 mV below the swing centre) passed three DQS
+  edges and then held the slicer clocks. The pad is a clean 1 GHz sine there (0.565 V, 134 mV
+  peak, harmonics under 1 mV). The receiver alone on that pad waveform, with the real ladder,
+  select and delay line, showed the cause. The amplifier's DC gain is 16 but only 3 at 1 GHz
+  (3 dB point 212 MHz at slow), so a tap 26 mV low moves amp's mean by about 0.4 V while its
+  1 GHz swing is only about 0.4 V peak. Amp swung 0.03 to 0.75 V around a balance point of
+  0.65 V, and the inverter after it, whose trip sits low on purpose, only came down to 0.49 V.
+  The bias itself was not the limit. The same failure comes at tt and fast with the tap
+  70 mV low.
+* A second self-biased stage on amp against tailbias, with no other change, did not help,
+  because the first stage still saturates on the DC offset. Every stage before the signal
+  is large must have a DC gain close to its gain at 1 GHz.
+* Fix: a transmission gate (0.3u/0.5u nmos and pmos) between amp and tailbias. It carries
+  no current at balance, so the threshold stays where it was, and it holds the DC gain at
+  3.8 to 4.8 with the 3 dB point at 1.4 GHz (slow). A second amplifier of the same kind,
+  on amp against tailbias with a 0.15u/0.5u gate, takes the threshold from the first
+  stage's balance point at every corner, and two inverters bring it to full swing. The
+  first stage was doubled (1.5u/5u pairs) and its tails widened (4u/16u) for bandwidth at
+  slow. With the first stage at 2/3 of that size (1u/3.5u pairs, 12.3 fF at the pad at
+  tt against 19.9 fF) the receiver passed the tap 80 mV low at slow but not 90 mV low, so
+  we kept the larger stage for margin.
+* Result on the long channel's sine (schematic, ``benches/blocks/dqs_receiver_tb.sp`` and
+  a sweep outside it): every edge passes with the tap from 90 mV below to 70 mV above the
+  swing centre at tt, slow and fast, and with a 270 mV peak sine from 70 mV below to 40 mV
+  above. The old receiver passed no edge with the tap 70 mV low at any of the three corners,
+  and none with it 40 mV high at slow.
+* On the lane's own slow pad waveform (tap 28 from the ladder and select, delay code 25) the
+  new receiver toggled on every DQS cycle to the end of the 40 ns run, 481 ps (rise) and
+  492 ps (fall) from the pad's crossing of the tap. The lane's read deck at slow, rerun with
+  the same codes and only the receiver changed, read 0 of 127 bits wrong (53 before), with
+  64 slicer clocks of each kind from 21 to 85 ns.
+* The model's receiver deck (``model/decks/dqs_receiver.sp``, tap at VDD/2, termination
+  setting 13) now gives 338 and 330 ps (long) and 310 and 303 ps (short) at tt, and 463 and
+  475 ps (long) and 422 and 435 ps (short) at slow. The old receiver gave 397 and 369 ps
+  (long) and 340 and 325 ps (short) at tt, and 539 and 511 ps (long) and 453 and 462 ps
+  (short) at slow. The committed model inputs in ``tests/cases/model_lane_*`` still hold the
+  old receiver's delays.
+* Costs: the pad load at the trip point rose from 4 to 9 fF to 15 to 23 fF, and the static
+  current from 11 to 23 uA to 41 to 67 uA (slow to fast, ibias diode not counted).
+* cold_slow (ss, wcs, 1.14 V, -40 C): the full-swing pulse case now passes (413 and 415 ps,
+  -1.8 ps of duty-cycle distortion). On the long channel's sine the receiver passes every
+  edge with the tap from 30 mV below to 40 mV above the centre, 9 of 10 with it 50 mV low and
+  none with it 70 mV low. Wider first-stage loads and a longer or larger second stage did
+  not change that, because the first stage's 3 dB point falls to 680 MHz there.
+* CPU time at slow, one thread: ``dqs_receiver_tb.sp`` 19.1 s (10.8 s before the tap range
+  runs were added). The diagnosis deck (receiver, ladder, select and delay line on the
+  lane's pad waveform of 6,657 points, 40 ns) took 216 s (old receiver) and 224 s (new).
+  The lane's read deck at slow took 1,124 s, and the model's receiver deck 47 s (slow) and
+  49 s (tt).
 
 DQS delay line signoff bench
 ----------------------------
@@ -477,6 +879,148 @@ group of eight codes (eight groups), ladder.sp 4.1 s. At tt: 1.5, 59, 41, 66, 33
 45 to 59 and 3.1 s. Checks outside the decks: the PRBS7 transistor run at slow
 107 s, the driver transient at code 8 and the sine-driven DQS path at tt under
 10 s each.
+
+Link model on the new driver and calibration strobe
+---------------------------------------------------
+
+- The model decks failed after the driver gained its tap inputs, mode pair and one
+  half bit a side (``driver d post1 post2 drive term emphasis emphasis_b pu_half
+  pd_half ...``). Fix: every deck instantiates the new ports. ``driver_iv.sp`` and the
+  read and receiver decks run with emphasis off. ``write.sp`` now takes one setting a
+  side and channel (``-D long_pu`` and so on), drives the long channel in its write
+  mode with ``post1`` and ``post2`` stepping one and two UI after each data edge, so
+  each response is that of a data change with its taps, and writes ``emphasis`` into
+  each write file. The superposition needs no change.
+- ``min()`` is not an ngspice vector function, and the comparator deck stopped with
+  "no such function as min". Fix: ``vecmin``. ``vecmax(a, b)`` of two scalars gave a
+  vector of two values, not the larger one, in the FIFO deck. Fix: an explicit
+  comparison.
+- The first FIFO deck sampled ``read_data`` 400 ps after the capturing ck4 edge and
+  took every late capture for a missed one, which put the setup at 269 ps. The
+  read_data flip-flops take about 350 ps from ck4 at slow. Fix: the sample is taken
+  480 ps after the edge, and the setup is 63 ps at slow.
+- The first FIFO deck ran seven 6 ns transients (145 CPU s at slow). Fix: the gate
+  release and the write delay come from the first trial, later trials hold the gate
+  open and release ``fifo_reset`` at 0.1 ns so that DQS can start sooner, and the
+  capture edge sits at 2 ns (five trials of 2.5 ns, 49 CPU s).
+- With the comparator file from the calibration level at slow (strobe 240 ps after a
+  rising pad edge, early tap 108 to 109 ps sooner) the model flags no plateau on 7 of the 16
+  sides of the long channel and 8 of the short, DQ0's pull-up among them, and neither
+  channel wakes up (status 0x4, ``wakeup_us`` 200). The same happens at tt (105 ps, 6
+  and 6 sides), and at fast the short channel fails (106 ps, 3 sides). The early
+  comparison falls about 130 ps after the pad edge, on the controller package's bump.
+  With the same inputs and only ``early_advance_s`` changed, in 5 ps steps, the long
+  channel trains at 95 ps and below at tt and 100 ps at slow, the short one at 100 ps
+  at tt, 95 ps at slow and 105 ps at fast. Not fixed here: the early tap belongs to
+  the oneshot, which needs about 90 ps at every corner.
+- The logic's codes differ from the model's reference search when the calibration
+  ends on a failure (16/17 against 17/17 at slow above), and the bench then runs the
+  write deck a second time at the logic's codes, about 26 CPU s more at slow.
+- The write deck at a 10 ps step bound took 61 CPU s at slow. At 20 ps it takes 26 s,
+  and the long channel's eye for the lane's pattern moved from 428.1 mV and 0.798 UI
+  to 426.8 mV and 0.796 UI (setting 17, slow), the 1e-12 opening from 355.9 to 354.7
+  mV. Fix: 20 ps. The same bound on the receiver deck moved its rising delay on the
+  long channel from 551 to 471 ps, so the read and receiver decks keep 10 ps. The DQS
+  path deck moved by at most 1.6 ps at codes 0, 32 and 63 with 10 ps instead of 5 ps,
+  at 4.1 instead of 5.7 CPU s a code, and now uses 10 ps.
+- Write eye, model against the transistor lane, long channel, lane pattern: with the
+  write mode in the responses the model gives 436 mV and 0.78 UI (tt, setting 13),
+  427 mV and 0.80 UI (slow, 17) and 416 mV and 0.73 UI (fast, 9 and 10) against 433,
+  408 and 393 mV and 0.75, 0.76 and 0.71 UI, so 0.7%, 4.6% and 5.9% high. Without the
+  taps at slow the model gives 340 mV and 0.71 UI against 238 mV and 0.58 UI, still
+  43% high. Responses taken through serializer8 gave 424 mV (taps) and 354 mV (no
+  taps) at slow, so the serializer's edges do not account for the gap without taps.
+  Not fixed for the mode without taps, which only the short channel uses.
+- The weight-8 pull-down fault, applied to a copy of the new driver (the patch applies
+  14 lines lower), fails the pull-down bracket on all 8 lines of the short channel at
+  slow, so ``wakeup_short`` stays at 200 us whatever the early advance. At fast the
+  bracket holds (code 15 less its weight-8 pull-down still reaches the short line), and
+  only the early advance stops the short channel there. The whole model bench on a
+  patched copy at slow gave ``wakeup_short`` 200 us with the bracket failed on 8 sides
+  of each channel, and left the write rows unmeasured (the write model refused the
+  responses), 591 CPU s with the build of the copy.
+
+CPU time of ``signoff sim`` of the model bench, one ngspice at a time, with other
+benches loading the machine (load average 4 to 5): 361 s at slow, 441 s at tt and 493 s
+at fast. The tt and slow runs include a second write run (about 26 to 42 s), because
+their calibration failed, and the fast run includes the rebuild of the link program
+after a source change. Per deck, as wall time between the run logs' writes: comparator 35 to 56 s, slicer
+15 to 20 s, FIFO about 40 s, write 25 to 29 s, read 68 to 82 s, receiver 46 to 75 s.
+
+CPU time of single deck runs at slow, one thread: ``comparator.sp`` 48 s (51 s at a 10 ps bound and 3 ns
+more of idle lead-in), ``slicer.sp`` 14 s, ``fifo.sp`` 49 s, ``write.sp`` 26 s,
+``driver_iv.sp`` 64 to 67 s, ``dqs_path.sp`` 4.0 to 4.2 s a code. The driver I-V deck
+with the weight-8 fault took 81 s at fast.
+
+Line table behind the driver
+----------------------------
+
+- The line table came from an ideal 30 ps step through 50 ohm, which puts the
+  controller package's bump (57.5 ohm from 110 to 130 ps) at full height at the
+  early strobe. The model then read pull-up code c - 1 stronger on the early strobe
+  (long +5.8 mV at code 7, short +19.1 mV at code 9 at slow) where the transistors
+  read it weaker (-10.6 mV, +9.6 mV), and both pull-up sides were flagged with no
+  plateau at slow and tt. Fix: ``line.sp`` launches the test edges from the last
+  latch_mux through the driver into each channel and writes the pad and the driver's
+  current for each side.
+- Taking ``Z = V / I`` from the sense current of a code-8 edge left the early
+  plateau at code 7 (slow, long) 3.6 mV above the same deck run at code 7. The
+  driver's current at the early strobe is still below the driver table's current at
+  the same pad voltage, because its gates are still settling. Fix: each row is taken
+  as the impedance that gives the row's pad level with the driver table's current at
+  the deck's code, so the model reproduces the deck's pad at that code.
+- The comparator's input gates load the pad during calibration. Without them the
+  line deck's pad at code 7 sat 2.5 mV above the cal bench's transistor pad at the
+  early strobe (slow, long). Fix: the comparator, enabled and never strobed, is on
+  every pad of the line deck. Its strobe net must be tied to ground in the
+  instance. A separate capacitor on an unused strobe net left a floating node, and
+  the operating point failed.
+- One code-8 table per side still left the early plateau 5.1 mV (tt, long pull-up
+  code 5) and 5.5 mV (fast, long pull-up code 3) above the transistors, because the
+  line's answer during the bump depends on the driver's own impedance. ``Z`` at the
+  early strobe was nearly linear in the driver's impedance at vdd/2 (codes 3, 5, 8
+  and 12 at tt, within 0.03 ohm), and much less so in the code. Fix: tables at codes
+  4 and 12 on each side, interpolated in the driver's impedance.
+- The rows were first timed from each pad's own crossing on the channel. The
+  comparator file's strobe delays are timed from the crossing into 45 ohm, which
+  comes 1 to 7 ps later than on the channels. Fix: the deck runs the same launch at
+  code 8 into the comparator deck's load and times every row from that crossing.
+- Still open: at tt the short channel's pull-down on the early strobe reads 3.3 to
+  3.4 mV below the transistors (codes 6 and 7). The transistor strobe there comes 6
+  to 8 ps later after the pad's crossing than the comparator file's delay. The
+  preamp's lag (fast, short pull-down at code 6) is not modelled.
+
+CPU time, one thread, ``/usr/bin/time``: ``line.sp`` 132 CPU s at slow (145 at tt),
+of which about 60 s is the operating point (ten launch paths with latch_mux, driver
+and comparator, eight of them with a channel). An earlier cut with four paths at one
+code and no reference edges took 62 CPU s at slow.
+
+Wake-up on the link model with the new line table
+-------------------------------------------------
+
+- Model bench, schematic, seed 1. Slow: the long channel trains (42.1 us), the
+  short one ends untrained (status 0x4) with the pull-up of six lines and the
+  pull-down of two flagged with no plateau. Tt: both channels end untrained
+  (status 0x4), with DQ1's pull-up flagged on the long channel and three pull-ups
+  and one pull-down on the short one. DQ0, which has no lane spread, passes the
+  check on both channels at tt. Fast: the long channel trains (41.9 us, retraining
+  3.5 us), the short one ends untrained (status 0x4) with two pull-ups and three
+  pull-downs flagged.
+- Cause: on both channels the early strobe falls on the controller package's bump,
+  which lifts the plateau by about one code step (tt, long channel, DQ1's pull-up at
+  code 5: 0.5754 V at the strobe, 0.5988 V at the early tap, against a vref_half of
+  0.5996 V). Where the search ends on a code boundary, code c - 1 on the early strobe
+  sits within about 1 mV of vref_half, and the comparator noise decides it. The
+  transistor pads agree with the model within 4.5 mV on the early strobe (slow 9.6 mV above
+  vref_half for the short pull-up at code 9, model 11.4 mV). The transistor
+  comparator reads that code weaker only through its preamp's lag. Not resolved:
+  the check needs an early tap that clears the bump, or the preamp's lag taken
+  into the model from a comparator run.
+
+The model bench (``signoff sim`` with two ngspice runs at once) took 566 CPU s at
+slow, 595 at tt and 571 at fast by ``/usr/bin/time``. The README's deck times add
+up to about 360 CPU s a corner with the old ``line.sp`` (1.5 s), so most of the rise
+is the new deck.
 
 Logic on the link model
 -----------------------

@@ -1,12 +1,26 @@
-.subckt driver d drive term half_en pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vdd vss
+.subckt driver d post1 post2 drive term emphasis emphasis_b pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vdd vss
++ tap1=1.75 tap2=1.5
 
 * ALWAYS-ON LEG
-* Weight 6.83 so that with the half segment G_on = 7.33 x 1.5 mS = 11 mS.
-XPM d drive term vdd vdd vdd vdd pgm ngm vdd vss predriver weight=6.83
-XLM pgm ngm pad vdd vss driver_leg weight=6.83
+* Weight 6.83 in all, so that with the half segment G_on = 7.33 x 1.5 mS = 11 mS. The two tap
+* segments are carved out of it and come in pairs: the plain copy follows d while emphasis is
+* low, the tap copy follows post1 or post2 while it is high. Either way every segment is on,
+* so the output impedance and the termination do not depend on the write mode.
+XPM d drive term vdd vdd vdd vdd pgm ngm vdd vss predriver weight={6.83-tap1-tap2}
+XLM pgm ngm pad vdd vss driver_leg weight={6.83-tap1-tap2}
+XPA1 d drive term emphasis_b emphasis_b vdd vdd pga1 nga1 vdd vss predriver weight={tap1}
+XLA1 pga1 nga1 pad vdd vss driver_leg weight={tap1}
+XPB1 post1 drive term emphasis emphasis vss vss pgb1 ngb1 vdd vss predriver weight={tap1}
+XLB1 pgb1 ngb1 pad vdd vss driver_leg weight={tap1}
+XPA2 d drive term emphasis_b emphasis_b vdd vdd pga2 nga2 vdd vss predriver weight={tap2}
+XLA2 pga2 nga2 pad vdd vss driver_leg weight={tap2}
+XPB2 post2 drive term emphasis emphasis vss vss pgb2 ngb2 vdd vss predriver weight={tap2}
+XLB2 pgb2 ngb2 pad vdd vss driver_leg weight={tap2}
 
 * HALF-LSB SEGMENT
-XPH d drive term half_en half_en half_en half_en pgh ngh vdd vss predriver weight=0.5
+* Each side takes its own half bit. Termination halves the code in half-LSB units, so the
+* segment's term enables come from code bit 0 of its side.
+XPH d drive term pu_half pd_half pu0 pd0 pgh ngh vdd vss predriver weight=0.5
 XLH pgh ngh pad vdd vss driver_leg weight=0.5
 
 * SWITCHED LEGS
@@ -21,9 +35,17 @@ XP8 d drive term pu3 pd3 vss vss pg8 ng8 vdd vss predriver weight=8
 XL8 pg8 ng8 pad vdd vss driver_leg weight=8
 
 * WIRE LOADS
-* About 0.2 fF/um of routing. Gate nets grow with the leg they feed, d and pad span all six legs.
-CPM pgm vss 8f
-CNM ngm vss 8f
+* About 0.2 fF/um of routing. Gate nets grow with the leg they feed, d and pad span all ten legs.
+CPM pgm vss 5f
+CNM ngm vss 5f
+CPA1 pga1 vss 3f
+CNA1 nga1 vss 3f
+CPB1 pgb1 vss 3f
+CNB1 ngb1 vss 3f
+CPA2 pga2 vss 3f
+CNA2 nga2 vss 3f
+CPB2 pgb2 vss 3f
+CNB2 ngb2 vss 3f
 CPH pgh vss 3f
 CNH ngh vss 3f
 CP1 pg1 vss 3f
@@ -34,6 +56,8 @@ CP4 pg4 vss 5f
 CN4 ng4 vss 5f
 CP8 pg8 vss 8f
 CN8 ng8 vss 8f
-CD d vss 10f
-CPAD pad vss 10f
+CD d vss 12f
+CPOST1 post1 vss 4f
+CPOST2 post2 vss 4f
+CPAD pad vss 12f
 .ends

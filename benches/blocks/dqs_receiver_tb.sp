@@ -1,4 +1,4 @@
-DQS receiver duty cycle, delay, gating and input capacitance
+DQS receiver duty cycle, delay, gating, tap range and input capacitance
 .include corner.spice
 .include dqs_receiver.sp
 
@@ -8,8 +8,11 @@ Ibias vdd ibias dc 100u
 
 * DQS PAD
 * 1 GHz, 0.33 to 0.87 V, 150 ps edges, 35 ohm source
+* Vsine is zero until the tap range runs, which replace the pulses with the long channel's
+* 1 GHz sine at the pad (0.565 V, 134 mV peak in the lane's read at slow).
 Vdqs source 0 ac 1 pulse(0.33 0.87 0.2n 150p 150p 350p 1n)
-Rdqs source pad 35
+Vsine drive source sin(0 0 1e9 0)
+Rdqs drive pad 35
 
 * VREF TAP
 * 1 kohm and 1 pF stand for the tap select output
@@ -30,6 +33,7 @@ Cout out 0 5f
 .control
 tran 1p 11n
 let half = 0.5*mean(v(vdd))
+let supply = mean(v(vdd))
 
 * DELAY AND DUTY CYCLE
 * fourth pulse after the gate opens, in steady state
@@ -58,8 +62,62 @@ echo "closed_edges = $&closed_edges"
 echo "open_edges = $&open_edges"
 echo "closed_max_v = $&closed_max_v"
 
+* TAP RANGE
+* Driven-low preamble, then the long channel's sine from 4 ns, with the gate open from 3 ns
+* to the end. The tap sits 70 mV below, at and 40 mV above the swing centre, the range
+* that gate training and the duty-cycle loop give vref_dqs. Every one of the ten sine
+* periods from 6 to 16 ns must give an output edge.
+alter @vdqs[pulse] = [ 0.3 0.565 3.7n 300p 300p 100n 200n ]
+alter @vsine[sin] = [ 0 0.134 1e9 4n ]
+alter @vgate[pwl] = [ 0 0 2.98n 0 3.03n $&supply ]
+setplot const
+compose offsets values -0.07 0 0.04
+let index = 0
+foreach name low centre high
+  setplot const
+  let tap = 0.565 + offsets[index]
+  let index = index + 1
+  alter vvref dc = $&tap
+  tran 1p 16n
+  let half = 0.5*mean(v(vdd))
+  let high = v(out) gt half
+  let count = length(high)
+  let rising = (high[1,count-1] - high[0,count-2]) gt 0.5
+  let stamp = time[1,count-1]
+  let edges = mean(rising*(stamp gt 6e-9))*(count-1)
+
+  * pad crossing of the tap to the output's 50% point, first edge after 10 ns
+  let tap_pad_rise = -1
+  let tap_pad_fall = -1
+  let tap_out_rise = -1
+  let tap_out_fall = -1
+  meas tran tap_pad_rise when v(pad)=$&const.tap rise=1 td=10n > /dev/null
+  meas tran tap_pad_fall when v(pad)=$&const.tap fall=1 td=10n > /dev/null
+  if tap_pad_rise gt 0
+    meas tran tap_out_rise when v(out)=$&half rise=1 td=$&tap_pad_rise > /dev/null
+  end
+  if tap_pad_fall gt 0
+    meas tran tap_out_fall when v(out)=$&half fall=1 td=$&tap_pad_fall > /dev/null
+  end
+  let rise_ps = -1
+  let fall_ps = -1
+  if tap_pad_rise gt 0 and tap_out_rise gt 0
+    let rise_ps = (tap_out_rise - tap_pad_rise)*1e12
+  end
+  if tap_pad_fall gt 0 and tap_out_fall gt 0
+    let fall_ps = (tap_out_fall - tap_pad_fall)*1e12
+  end
+  let skew_ps = rise_ps - fall_ps
+  echo "{$name}_tap_edges = $&edges"
+  echo "{$name}_tap_delay_rise_ps = $&rise_ps"
+  echo "{$name}_tap_delay_fall_ps = $&fall_ps"
+  echo "{$name}_tap_dcd_ps = $&skew_ps"
+end
+
 * INPUT CAPACITANCE
 * at the trip point, where the Miller part is largest
+alter @vsine[sin] = [ 0 0 1e9 0 ]
+alter vvref dc = 0.6
 alter @vdqs[pulse] = [ 0.6 0.6 0 1p 1p 1n 2n ]
 ac lin 1 1e9 1e9
 let cin_ff = -imag(i(vdqs))/(2*pi*1e9)*1e15

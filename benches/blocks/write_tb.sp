@@ -1,5 +1,7 @@
 write path testbench
 .include corner.spice
+* Write mode: 0 plain, 1 with the de-emphasis taps
+.param emphasis_on=0
 .include latch_mux.sp
 .include predriver.sp
 .include driver_leg.sp
@@ -12,11 +14,13 @@ Vddd vddd 0 {vdd}
 Vmid mid 0 {vdd/2}
 
 * CLOCKS
-* All three rise together at 1 ns and enter through 100 ohm.
+* ck, ck2 and ck4 rise together at 1 ns as ckb falls, and all enter through 100 ohm.
 Vck cks 0 pulse(0 {vdd} 1n 40p 40p 460p 1n)
+Vckb ckbs 0 pulse({vdd} 0 1n 40p 40p 460p 1n)
 Vck2 ck2s 0 pulse(0 {vdd} 1n 40p 40p 960p 2n)
 Vck4 ck4s 0 pulse(0 {vdd} 1n 40p 40p 1960p 4n)
 Rck cks ck 100
+Rckb ckbs ckb 100
 Rck2 ck2s ck2 100
 Rck4 ck4s ck4 100
 
@@ -80,10 +84,13 @@ Rw6 w6s w6 100
 Rw7 w7s w7 100
 
 * DRIVER MODE AND CODE 15
-* Every leg switches, so each predriver edge can be measured.
+* Every leg of the mode switches, so each predriver edge can be measured.
 Vdrive drive 0 {vdd}
+Vemphasis emphasis 0 {emphasis_on*vdd}
+Vemphasis_b emphasis_b 0 {(1-emphasis_on)*vdd}
 Vterm term 0 0
-Vhalf half_en 0 {vdd}
+Vpu_half pu_half 0 {vdd}
+Vpd_half pd_half 0 {vdd}
 Vpu0 pu0 0 {vdd}
 Vpd0 pd0 0 {vdd}
 Vpu1 pu1 0 {vdd}
@@ -94,8 +101,8 @@ Vpu3 pu3 0 {vdd}
 Vpd3 pd3 0 {vdd}
 
 * DEVICE UNDER TEST
-Xser w0 w1 w2 w3 w4 w5 w6 w7 ck4 ck2 ck q vdds 0 serializer8
-Xdrv q drive term half_en pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vddd 0 driver
+Xser w0 w1 w2 w3 w4 w5 w6 w7 ck4 ck2 ck ckb q post1 post2 vdds 0 serializer8
+Xdrv q post1 post2 drive term emphasis emphasis_b pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vddd 0 driver
 
 * PAD LOAD
 Cpad pad 0 200f
@@ -153,10 +160,38 @@ echo "tcq_min_ps = $&tcq_min"
 echo "tcq_max_ps = $&tcq_max"
 echo "dcd_ps = $&dcd"
 
+* CLOCK-TO-OUT OF THE TAP CELLS
+* A failed meas keeps its old value, so tp is cleared first and a negative dt is dropped.
+let tcq_q = 1e12 * (sr + sf) / (nr + nf)
+foreach tap post1 post2
+  let n = 0
+  let st = 0
+  let j = 1
+  while j le 128
+    let te = tstart + (j - 1) * 0.5e-9 - 0.2e-9
+    meas tran tck when v(ck)=vh td=te cross=1 > /dev/null
+    let tp = 0
+    meas tran tp when v($tap)=vh td=tck cross=1 > /dev/null
+    let dt = tp - tck
+    if dt gt 0 and dt lt 0.35e-9
+      let n = n + 1
+      let st = st + dt
+    end
+    let j = j + 1
+  end
+  let skew = 1e12 * st / n - tcq_q
+  echo "skew_ps_$tap = $&skew"
+end
+
 * LEG GATE EDGES, 20 TO 80 PERCENT
 let emin = 1e3
 let emax = 0
-foreach gate pgm ngm pgh ngh pg1 ng1 pg2 ng2 pg4 ng4 pg8 ng8
+if v(emphasis)[0] gt vh
+  set gates = ( pgm ngm pgb1 ngb1 pgb2 ngb2 pgh ngh pg1 ng1 pg2 ng2 pg4 ng4 pg8 ng8 )
+else
+  set gates = ( pgm ngm pga1 nga1 pga2 nga2 pgh ngh pg1 ng1 pg2 ng2 pg4 ng4 pg8 ng8 )
+end
+foreach gate $gates
   let r1 = 0
   let r2 = 0
   let f1 = 0
@@ -199,6 +234,7 @@ echo "pad_latency_ps = $&lat_ps"
 * Comparisons are written as gt and lt, because a bare > on a let line redirects its output.
 compose pattern values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1
 let wrong = 0
+let tap_wrong = 0
 let hmin = 10
 let lmax = -10
 let k = 0
@@ -208,6 +244,19 @@ while k lt 128
   let got = vs gt vh
   if got ne pattern[k]
     let wrong = wrong + 1
+  end
+  * A tap inverter is a cell with the data on its clock pin, so it holds its power-up state until
+  * the data has moved both ways. The taps are compared from the third word on.
+  if k ge 16
+    let tsq = tstart + (k + 0.5) * 0.5e-9 + 1e-12 * tcq_q
+    meas tran vs1 find v(post1) at=tsq > /dev/null
+    meas tran vs2 find v(post2) at=tsq > /dev/null
+    if (vs1 gt vh) eq pattern[k - 1]
+      let tap_wrong = tap_wrong + 1
+    end
+    if (vs2 gt vh) eq pattern[k - 2]
+      let tap_wrong = tap_wrong + 1
+    end
   end
   if pattern[k] gt 0.5
     if vs lt hmin
@@ -221,6 +270,7 @@ while k lt 128
   let k = k + 1
 end
 echo "wrong_bits = $&wrong"
+echo "tap_wrong_bits = $&tap_wrong"
 echo "pad_high_min_v = $&hmin"
 echo "pad_low_max_v = $&lmax"
 

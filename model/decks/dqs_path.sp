@@ -85,7 +85,7 @@ while code le $last
   alter vc4 dc = bit * vsup
   let const.bit = floor(code / 32) % 2
   alter vc5 dc = bit * vsup
-  tran 5p 5n 0 5p
+  tran 5p 5n 0 10p
   let rise = -1
   let fall = -1
   meas tran rise trig v(dqs_rx) val=const.half rise=2 targ v(clk_rise) val=const.half rise=2 > /dev/null

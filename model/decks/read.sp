@@ -12,6 +12,9 @@ Rdrive drive 0 100
 Vterm term_s 0 {vdd}
 Rterm term_s term 100
 Rd d 0 100
+Remphasis emphasis 0 100
+Vemphasis_b emphasis_b_s 0 {vdd}
+Remphasis_b emphasis_b_s emphasis_b 100
 Vhalf half_s 0 0
 Rhalf half_s half 100
 Vb0 b0_s 0 0
@@ -32,14 +35,14 @@ Venable enable 0 pwl(0 0 0.975n 0 1.025n 1 30.975n 1 31.025n 0)
 .model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9
 
 * LONG CHANNEL, LAST LOAD DRIVING
-Xlong d drive term half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
+Xlong d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
 Cread_long pad_long 0 42f $ slicers, route and the comparator's idle input
 Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
 Xlong_dram long_pin dram_s dram_driver
 Slong long_pin dram4 enable 0 dram_switch
 
 * SHORT CHANNEL
-Xshort d drive term half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
+Xshort d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
 Cread_short pad_short 0 42f
 Xshort_channel pad_short dram_short 0 chan_short
 Xshort_dram short_pin dram_s dram_driver

@@ -10,29 +10,76 @@ Vdd vdd 0 {vdd}
 Vdrive drive_s 0 {vdd}
 Rdrive drive_s drive 100
 Rterm term 0 100
-Vhalf half_s 0 0
-Rhalf half_s half 100
-Vb0 b0_s 0 0
-Rb0 b0_s b0 100
-Vb1 b1_s 0 0
-Rb1 b1_s b1 100
-Vb2 b2_s 0 0
-Rb2 b2_s b2 100
-Vb3 b3_s 0 0
-Rb3 b3_s b3 100
 Btemp temp_c 0 v=temper
 
-* DATA
-* One rising edge at 2 ns and one falling edge at 14 ns (50% points), 40 ps ramps through 100 ohm
+* CODE SOURCES
+* One set a channel, altered below from -D long_pu, long_pd, short_pu, short_pd (half-LSB units).
+Vlh lh_s 0 0
+Rlh lh_s long_pu_half 100
+Vl0 l0_s 0 0
+Rl0 l0_s long_pu0 100
+Vl1 l1_s 0 0
+Rl1 l1_s long_pu1 100
+Vl2 l2_s 0 0
+Rl2 l2_s long_pu2 100
+Vl3 l3_s 0 0
+Rl3 l3_s long_pu3 100
+Vmh mh_s 0 0
+Rmh mh_s long_pd_half 100
+Vm0 m0_s 0 0
+Rm0 m0_s long_pd0 100
+Vm1 m1_s 0 0
+Rm1 m1_s long_pd1 100
+Vm2 m2_s 0 0
+Rm2 m2_s long_pd2 100
+Vm3 m3_s 0 0
+Rm3 m3_s long_pd3 100
+Vsh sh_s 0 0
+Rsh sh_s short_pu_half 100
+Vs0 s0_s 0 0
+Rs0 s0_s short_pu0 100
+Vs1 s1_s 0 0
+Rs1 s1_s short_pu1 100
+Vs2 s2_s 0 0
+Rs2 s2_s short_pu2 100
+Vs3 s3_s 0 0
+Rs3 s3_s short_pu3 100
+Vth th_s 0 0
+Rth th_s short_pd_half 100
+Vt0 t0_s 0 0
+Rt0 t0_s short_pd0 100
+Vt1 t1_s 0 0
+Rt1 t1_s short_pd1 100
+Vt2 t2_s 0 0
+Rt2 t2_s short_pd2 100
+Vt3 t3_s 0 0
+Rt3 t3_s short_pd3 100
+
+* WRITE MODES
+* The long channel is written with the de-emphasis taps, the short one without.
+Vemphasis_on on_s 0 {vdd}
+Ron on_s emphasis_on 100
+Roff emphasis_off 0 100
+
+* DATA AND TAPS
+* One rising edge at 2 ns and one falling edge at 14 ns (50% points), 40 ps ramps through 100 ohm.
+* post1 and post2 carry the complement of the data one and two UI later, so each response is that
+* of a data change with its taps.
 Vd d_s 0 pwl(0 0 1.98n 0 2.02n {vdd} 13.98n {vdd} 14.02n 0)
 Rd d_s d 100
+Vpost1 post1_s 0 pwl(0 {vdd} 2.48n {vdd} 2.52n 0 14.48n 0 14.52n {vdd})
+Rpost1 post1_s post1 100
+Vpost2 post2_s 0 pwl(0 {vdd} 2.98n {vdd} 3.02n 0 14.98n 0 15.02n {vdd})
+Rpost2 post2_s post2 100
 
 * DRIVERS AND CHANNELS
 * The pads carry the comparator's idle input (27 fF) and the read side (15 fF), as in the lane write.
-Xlong d drive term half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
+Xlong d post1 post2 drive term emphasis_on emphasis_off long_pu_half long_pd_half long_pu0 long_pu1 long_pu2
++ long_pu3 long_pd0 long_pd1 long_pd2 long_pd3 pad_long vdd 0 driver
 Cidle_long pad_long 0 42f
 Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
-Xshort d drive term half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
+Xshort d post1 post2 drive term emphasis_off emphasis_on short_pu_half short_pd_half short_pu0 short_pu1 short_pu2
++ short_pu3 short_pd0 short_pd1 short_pd2 short_pd3 pad_short vdd 0 driver
 Cidle_short pad_short 0 42f
 Xshort_channel pad_short dram_short 0 chan_short
 
@@ -40,48 +87,70 @@ Xshort_channel pad_short dram_short 0 chan_short
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-if $?settings = 0
-  set settings = 13
+if $?long_pu = 0
+  set long_pu = 13
+end
+if $?long_pd = 0
+  set long_pd = $long_pu
+end
+if $?short_pu = 0
+  set short_pu = $long_pu
+end
+if $?short_pd = 0
+  set short_pd = $short_pu
 end
 op > /dev/null
 setplot const
 let vsup = op1.v(vdd)
 let temp = op1.v(temp_c)
-let code = 0
-let half = 0
-let bit = 0
+
+* CODES
+* Legs m/2 and half segment m%2 of each setting m
+let m = $long_pu
+alter vlh dc = (m % 2) * vsup
+alter vl0 dc = (floor(m / 2) % 2) * vsup
+alter vl1 dc = (floor(m / 4) % 2) * vsup
+alter vl2 dc = (floor(m / 8) % 2) * vsup
+alter vl3 dc = (floor(m / 16) % 2) * vsup
+let m = $long_pd
+alter vmh dc = (m % 2) * vsup
+alter vm0 dc = (floor(m / 2) % 2) * vsup
+alter vm1 dc = (floor(m / 4) % 2) * vsup
+alter vm2 dc = (floor(m / 8) % 2) * vsup
+alter vm3 dc = (floor(m / 16) % 2) * vsup
+let m = $short_pu
+alter vsh dc = (m % 2) * vsup
+alter vs0 dc = (floor(m / 2) % 2) * vsup
+alter vs1 dc = (floor(m / 4) % 2) * vsup
+alter vs2 dc = (floor(m / 8) % 2) * vsup
+alter vs3 dc = (floor(m / 16) % 2) * vsup
+let m = $short_pd
+alter vth dc = (m % 2) * vsup
+alter vt0 dc = (floor(m / 2) % 2) * vsup
+alter vt1 dc = (floor(m / 4) % 2) * vsup
+alter vt2 dc = (floor(m / 8) % 2) * vsup
+alter vt3 dc = (floor(m / 16) % 2) * vsup
+
+tran 5p 26n 0 20p
+linearize v(dram4) v(dram_short)
+echo "kind = write" > write_long.txt
+echo "channel = long" >> write_long.txt
+echo "emphasis = 1" >> write_long.txt
+echo "kind = write" > write_short.txt
+echo "channel = short" >> write_short.txt
+echo "emphasis = 0" >> write_short.txt
 foreach file long short
-  echo "kind = write" > write_{$file}.txt
-  echo "channel = $file" >> write_{$file}.txt
-  echo "vdd_v = $&vsup" >> write_{$file}.txt
-  echo "temp_c = $&temp" >> write_{$file}.txt
+  echo "vdd_v = $&const.vsup" >> write_{$file}.txt
+  echo "temp_c = $&const.temp" >> write_{$file}.txt
   echo "ui_s = 500e-12" >> write_{$file}.txt
   echo "rise_time_s = 2e-9" >> write_{$file}.txt
   echo "fall_time_s = 14e-9" >> write_{$file}.txt
 end
-
-* One transient a setting, in half-LSB units (legs m/2, half segment m%2)
-foreach m $settings
-  let const.code = floor($m / 2)
-  let const.half = $m % 2
-  alter vhalf dc = half * vsup
-  let const.bit = code % 2
-  alter vb0 dc = bit * vsup
-  let const.bit = floor(code / 2) % 2
-  alter vb1 dc = bit * vsup
-  let const.bit = floor(code / 4) % 2
-  alter vb2 dc = bit * vsup
-  let const.bit = floor(code / 8) % 2
-  alter vb3 dc = bit * vsup
-  tran 5p 26n 0 10p
-  linearize v(dram4) v(dram_short)
-  let pin_v = v(dram4)
-  echo "table pu{$m}_pd$m" >> write_long.txt
-  wrdata write_long.txt pin_v
-  let pin_v = v(dram_short)
-  echo "table pu{$m}_pd$m" >> write_short.txt
-  wrdata write_short.txt pin_v
-  setplot const
-end
+let pin_v = v(dram4)
+echo "table pu{$long_pu}_pd$long_pd" >> write_long.txt
+wrdata write_long.txt pin_v
+let pin_v = v(dram_short)
+echo "table pu{$short_pu}_pd$short_pd" >> write_short.txt
+wrdata write_short.txt pin_v
 .endc
 .end

@@ -14,6 +14,11 @@ LaneDraws draw_lane(const Assumptions& assumptions)
         draws.skew_s[line] = skew.uniform(-assumptions.lane_skew_s, assumptions.lane_skew_s);
         draws.line_scale[line] = 1 + spread.uniform(-assumptions.line_spread, assumptions.line_spread);
     }
+
+    // DQ0 is the slice's own line, which the transistor benches hold at the nominal channel. Its
+    // draws are still taken, so that the other lines keep theirs.
+    draws.skew_s[0] = 0;
+    draws.line_scale[0] = 1;
     return draws;
 }
 

@@ -116,53 +116,115 @@ double DriverTable::impedance(Side side, int code, bool half) const
 
 // LINE
 
-Line::Line(const InputFile& file)
+// Each row of line.sp is taken as the impedance that gives that pad level from the driver table at
+// the same code, so the driver's own settling at the strobe carries over to the other codes.
+Line::Line(const InputFile& file, const DriverTable& driver)
 {
-    file.allow_only({"channel", "vdd_v", "temp_c", "source_ohm"}, {"impedance"});
+    origin_ = file.origin();
+    if (file.has_table("impedance")) {
+        file.allow_only({"channel", "vdd_v", "temp_c", "source_ohm"}, {"impedance"});
+        if (!(file.number("source_ohm") > 0))
+            throw ModelError(origin_ + ": source_ohm must be positive");
+        rise_.push_back({0, file.table("impedance").scale(), file.column("impedance", "impedance_ohm")});
+        fall_ = rise_;
+    } else {
+        std::vector<std::string> tables;
+        for (Side side : {Side::pullup, Side::pulldown})
+            for (int code = 0; code < code_count; ++code)
+                tables.push_back(std::string(side_name(side)) + "_c" + std::to_string(code));
+        file.allow_only({"channel", "vdd_v", "temp_c"}, tables);
+        for (Side side : {Side::pullup, Side::pulldown}) {
+            std::vector<Table>& found = side == Side::pullup ? rise_ : fall_;
+            for (int code = 0; code < code_count; ++code) {
+                std::string name = std::string(side_name(side)) + "_c" + std::to_string(code);
+                if (!file.has_table(name)) continue;
+                std::vector<double> pad = file.column(name, "pad_v");
+                std::vector<double> current = file.column(name, "current_a");
+                Table table{driver.impedance(side, code, false), file.table(name).scale(), {}};
+                for (std::size_t row = 0; row < pad.size(); ++row) {
+                    if (!(current[row] > 0))
+                        throw ModelError(origin_ + ": table " + name + ": current_a " + format_number(current[row])
+                                         + " A in row " + std::to_string(row + 1) + " is not positive");
+                    double across = side == Side::pullup ? pad[row] : driver.vdd() - pad[row];
+                    table.impedance_ohm.push_back(across / driver.current(side, code, false, pad[row]));
+                }
+                found.push_back(table);
+            }
+            if (found.size() < 2)
+                throw ModelError(origin_ + ": a line file needs tables " + side_name(side) + "_cC at two codes or "
+                                 "more (or the older table impedance)");
+            std::sort(found.begin(), found.end(),
+                      [](const Table& one, const Table& other) { return one.driver_ohm < other.driver_ohm; });
+        }
+    }
     file_corner(file);
     channel_ = file.word("channel");
-    origin_ = file.origin();
-    if (!(file.number("source_ohm") > 0))
-        throw ModelError(file.origin() + ": source_ohm must be positive");
-    delay_s_ = file.table("impedance").scale();
-    impedance_ohm_ = file.column("impedance", "impedance_ohm");
-    check();
+    for (const Table& table : rise_) check(table, "pullup");
+    for (const Table& table : fall_) check(table, "pulldown");
 }
 
 Line::Line(std::string channel, std::vector<double> delay_s, std::vector<double> impedance_ohm)
-    : channel_(std::move(channel)), origin_("line " + channel_), delay_s_(std::move(delay_s)),
-      impedance_ohm_(std::move(impedance_ohm))
+    : channel_(std::move(channel)), origin_("line " + channel_)
 {
-    check();
+    rise_.push_back({0, std::move(delay_s), std::move(impedance_ohm)});
+    fall_ = rise_;
+    check(rise_.front(), "pullup");
 }
 
-void Line::check() const
+void Line::check(const Table& table, const std::string& where) const
 {
-    if (delay_s_.size() < 2 || delay_s_.size() != impedance_ohm_.size())
-        throw ModelError(origin_ + ": a line needs two or more delays, each with an impedance");
-    for (std::size_t index = 0; index < delay_s_.size(); ++index) {
-        if (index > 0 && !(delay_s_[index] > delay_s_[index - 1]))
-            throw ModelError(origin_ + ": delays must increase");
-        if (!(impedance_ohm_[index] > 0))
-            throw ModelError(origin_ + ": impedance " + format_number(impedance_ohm_[index]) + " ohm at "
-                             + format_number(delay_s_[index]) + " s is not positive");
+    std::string prefix = origin_ + ": " + where;
+    if (table.delay_s.size() < 2 || table.delay_s.size() != table.impedance_ohm.size())
+        throw ModelError(prefix + ": a line needs two or more delays, each with an impedance");
+    for (std::size_t index = 0; index < table.delay_s.size(); ++index) {
+        if (index > 0 && !(table.delay_s[index] > table.delay_s[index - 1]))
+            throw ModelError(prefix + ": delays must increase");
+        if (!(table.impedance_ohm[index] > 0))
+            throw ModelError(prefix + ": impedance " + format_number(table.impedance_ohm[index]) + " ohm at "
+                             + format_number(table.delay_s[index]) + " s is not positive");
     }
+}
+
+// Linear in the driver's impedance between the two nearest tables, and along the end pair outside
+// them. Between codes 3 and 12 at tt this was within 0.03 ohm of runs at codes 5 and 8.
+double Line::impedance(Side side, double driver_ohm, double delay_s) const
+{
+    const std::vector<Table>& tables = side == Side::pullup ? rise_ : fall_;
+    auto at = [&](const Table& table) {
+        try {
+            return interpolate(table.delay_s, table.impedance_ohm, delay_s);
+        } catch (const MeasureError& error) {
+            throw ModelError(origin_ + ": no " + side_name(side) + " impedance at the strobe, " + error.what());
+        }
+    };
+    if (tables.size() == 1) return at(tables.front());
+    std::size_t upper = 1;
+    while (upper + 1 < tables.size() && driver_ohm > tables[upper].driver_ohm) ++upper;
+    const Table& low = tables[upper - 1];
+    const Table& high = tables[upper];
+    double fraction = (driver_ohm - low.driver_ohm) / (high.driver_ohm - low.driver_ohm);
+    double ohm = at(low) + fraction * (at(high) - at(low));
+    if (!(ohm > 0))
+        throw ModelError(origin_ + ": the " + side_name(side) + " impedance at a driver of "
+                         + format_number(driver_ohm) + " ohm is not positive");
+    return ohm;
 }
 
 double Line::impedance(double delay_s) const
 {
-    try {
-        return interpolate(delay_s_, impedance_ohm_, delay_s);
-    } catch (const MeasureError& error) {
-        throw ModelError(origin_ + ": no impedance at the strobe, " + error.what());
-    }
+    double ohm = impedance(Side::pullup, 50, delay_s);
+    for (int step = 0; step < 20; ++step) ohm = impedance(Side::pullup, ohm, delay_s);
+    return ohm;
 }
 
 Line Line::scaled(double factor) const
 {
     Line copy = *this;
-    for (double& value : copy.impedance_ohm_) value *= factor;
-    copy.check();
+    for (std::vector<Table>* tables : {&copy.rise_, &copy.fall_})
+        for (Table& table : *tables) {
+            for (double& value : table.impedance_ohm) value *= factor;
+            copy.check(table, tables == &copy.rise_ ? "pullup" : "pulldown");
+        }
     return copy;
 }
 
@@ -227,7 +289,8 @@ PlateauResult PlateauModel::decide(const PlateauTrial& trial)
     result.strobe_s = (trial.side == Side::pullup ? comparator_.strobe_rise_s : comparator_.strobe_fall_s)
                       - (trial.early ? comparator_.early_advance_s : 0)
                       + std::sqrt(2.0) * assumptions_.clock_jitter_s * jitter_.normal();
-    result.line_ohm = chosen.impedance(result.strobe_s);
+    result.line_ohm = chosen.impedance(trial.side, driver_.impedance(trial.side, trial.code, trial.half),
+                                       result.strobe_s);
     result.plateau_v = driver_.plateau(trial.side, trial.code, trial.half, result.line_ohm);
     double difference = trial.swap ? comparator_.vref_half_v - result.plateau_v
                                    : result.plateau_v - comparator_.vref_half_v;
@@ -252,7 +315,8 @@ CalibrationSet CalibrationSet::load(const std::string& folder, const std::string
     Corner corner = file_corner(driver);
     check_same_corner(corner, line, driver.origin());
     check_same_corner(corner, comparator, driver.origin());
-    CalibrationSet set{DriverTable(driver), Line(line), ComparatorInput(comparator)};
+    DriverTable driver_table(driver);
+    CalibrationSet set{driver_table, Line(line, driver_table), ComparatorInput(comparator)};
     if (set.line.channel() != channel)
         throw ModelError(line.origin() + ": channel " + set.line.channel() + ", " + channel + " was asked for");
     return set;

@@ -42,23 +42,32 @@ private:
     std::array<Curve, 2 * 2 * code_count> curves_;
 };
 
-// Impedance that a line shows to a step, against the delay after the edge
+// Impedance that a line shows to a test edge, against the delay after the edge. A file from
+// line.sp holds the pad behind the driver at two or more codes for each side, and the impedance at
+// another code is interpolated in the driver's impedance at vdd/2. An older file holds one table from
+// an ideal step, which stands for every code and both sides.
 class Line {
 public:
-    explicit Line(const InputFile& file);
+    Line(const InputFile& file, const DriverTable& driver);
     Line(std::string channel, std::vector<double> delay_s, std::vector<double> impedance_ohm);
 
     const std::string& channel() const { return channel_; }
-    double impedance(double delay_s) const;
+    double impedance(Side side, double driver_ohm, double delay_s) const;
+    double impedance(double delay_s) const;  // pull-up whose own impedance equals the line's
     Line scaled(double factor) const;
 
 private:
-    void check() const;
+    struct Table {
+        double driver_ohm = 0;
+        std::vector<double> delay_s;
+        std::vector<double> impedance_ohm;
+    };
+    void check(const Table& table, const std::string& where) const;
 
     std::string channel_;
     std::string origin_;
-    std::vector<double> delay_s_;
-    std::vector<double> impedance_ohm_;
+    std::vector<Table> rise_;  // by rising driver_ohm
+    std::vector<Table> fall_;
 };
 
 struct ComparatorInput {

@@ -205,6 +205,7 @@ void write(const Options& options, std::ostream& output)
     print_draws(output, draws);
     output << format_figure("rate_target", rate) << '\n'
            << format_figure("lead_zeros", static_cast<double>(lead)) << '\n'
+           << format_figure("emphasis", model.emphasis() ? 1 : 0) << '\n'
            << format_figure("bits", prbs7_period) << '\n'
            << format_figure("delay_ps", result.delay_s * 1e12) << '\n'
            << format_figure("eye_height_mv", result.eye_height_v * 1e3) << '\n'

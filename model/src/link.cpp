@@ -11,7 +11,6 @@ namespace {
 
 constexpr std::uint8_t train_pattern = 0x8D;  // word i of a training burst is all ones where bit i is set
 constexpr int train_words = 8;
-constexpr int prbs_words = 16;
 constexpr int decision_delay = 2;  // serial cycles from the test byte to the latched decision: tree, strobe, latch
 
 // centring states, in the order of sucal_centring
@@ -108,14 +107,16 @@ void Link::serial_cycle()
     bool core_edge = serial_cycle_ % 2 == 0;
 
     // DRAM sees read_request at this core edge
-    if (core_edge && top_->read_request) {
-        bool prbs = top_->read_pattern;
+    bool requested = core_edge && top_->read_request;
+    bool pattern = top_->read_pattern;
+    if (requested) {
+        bool prbs = pattern;
         std::vector<std::vector<int>> bits(lane_width);
         for (int line = 0; line < lane_width; ++line) {
             std::vector<int>& sequence = bits[static_cast<std::size_t>(line)];
             if (prbs) {
                 std::uint8_t& state = prbs_state_[static_cast<std::size_t>(line)];
-                for (int bit = 0; bit < prbs_words * word_bits; ++bit) {
+                for (int bit = 0; bit < prbs_burst_words * word_bits; ++bit) {
                     int next = ((state >> 6) ^ (state >> 5)) & 1;
                     state = static_cast<std::uint8_t>(((state << 1) | next) & 0x7F);
                     sequence.push_back(next);
@@ -155,6 +156,9 @@ void Link::serial_cycle()
     controls.fifo_reset = top_->fifo_reset;
     controls.read_word = top_->read_word;
     read_data_ = lane_->clock(controls);
+    if (recording_)
+        slots_.push_back(SerialSlot{serial_cycle_, requested, pattern, controls.dqs_gate,
+                                    controls.fifo_reset, controls.read_word});
     if (trace_)
         *trace_ << serial_cycle_ << ' ' << int(top_->read_request) << ' ' << int(controls.dqs_gate) << ' '
                 << int(controls.fifo_reset) << ' ' << controls.read_word << ' ' << int(codes.dqs_delay) << ' '
@@ -315,3 +319,43 @@ Wakeup wake_up(Link& link)
     return result;
 }
 
+// The logic reads word i of a burst in the slot gate + latency + i with read_word i mod 4, the
+// slot counted from the one that opens dqs_gate, and leaves out the last word of a PRBS burst.
+// read_data holds that word from the slot's closing edge.
+ReadTiming read_timing(const Link& link, double dram_delay_s, int latency)
+{
+    const std::vector<SerialSlot>& slots = link.slots();
+    double cycle_s = link.lane().cycle_s();
+    std::size_t request = 0;
+    while (request < slots.size() && !(slots[request].request && slots[request].prbs)) ++request;
+    if (request == slots.size())
+        throw ModelError("no PRBS burst was requested while the read timing was recorded");
+    // A gate or a FIFO release launched before the request edge is found by walking back.
+    std::size_t open = request;
+    while (open < slots.size() && !slots[open].gate) ++open;
+    if (open == request)
+        while (open > 0 && slots[open - 1].gate) --open;
+    std::size_t close = open;
+    while (close < slots.size() && slots[close].gate) ++close;
+    if (close >= slots.size() || open + static_cast<std::size_t>(latency) >= slots.size())
+        throw ModelError("the recorded burst has no complete gate window");
+    std::size_t release = open;
+    while (release > 0 && !slots[release].fifo_reset && !slots[release - 1].fifo_reset) --release;
+    std::size_t first = open + static_cast<std::size_t>(latency);
+    if (slots[first].read_word != 0)
+        throw ModelError("read_word is " + std::to_string(slots[first].read_word) + " in the slot of the first word, not 0");
+
+    auto since = [&](std::size_t index, long extra) {
+        return static_cast<double>(slots[index].cycle + extra - slots[request].cycle) * cycle_s;
+    };
+    ReadTiming timing;
+    timing.dram_preamble_s = dram_delay_s;
+    timing.gate_open_s = since(open, 0);
+    timing.gate_close_s = since(close, 0);
+    timing.fifo_released = !slots[open].fifo_reset;
+    timing.fifo_release_s = since(release, 0);
+    timing.read_first_s = since(first, 1);
+    timing.read_word_first = slots[first].read_word;
+    timing.read_words = prbs_burst_words - 1;
+    return timing;
+}

@@ -14,6 +14,7 @@ class Vsucal_top;
 class VerilatedContext;
 
 constexpr double core_cycle_s = 8e-9;  // 125 MHz
+constexpr int prbs_burst_words = 16;   // PRBS words the DRAM sends in a burst, as the logic asks
 constexpr long wakeup_limit = 25000;   // core cycles simulated for a sequence (200 us)
 constexpr int command_wakeup = 0x01, command_retrain = 0x02, command_check = 0x04, command_clear = 0x08;
 
@@ -55,6 +56,16 @@ struct TrainedCodes {
     int delay_edges = 0;
 };
 
+// Logic outputs of one serial cycle, kept while recording
+struct SerialSlot {
+    long cycle = 0;
+    bool request = false;  // the DRAM takes read_request at this cycle's opening edge
+    bool prbs = false;
+    bool gate = false;
+    bool fifo_reset = false;
+    int read_word = 0;
+};
+
 // The Verilated logic of the byte lane with its loops closed around the model: plateau decisions
 // per line for calibration and the read lane for bursts.
 class Link {
@@ -86,6 +97,12 @@ public:
     long wrong_settings() const { return wrong_settings_; }
     const ReadLane& lane() const { return *lane_; }
     void trace(std::ostream* output) { trace_ = output; }
+    void record(bool on)  // starting a recording drops the one before
+    {
+        if (on && !recording_) slots_.clear();
+        recording_ = on;
+    }
+    const std::vector<SerialSlot>& slots() const { return slots_; }
 
 private:
     void serial_cycle();
@@ -114,6 +131,8 @@ private:
 
     PhaseCycles phases_;
     std::ostream* trace_ = nullptr;
+    bool recording_ = false;
+    std::vector<SerialSlot> slots_;
 };
 
 inline int units_of(int reg) { return (reg >> 8) & 0x1F; }
@@ -135,3 +154,18 @@ Wakeup wake_up(Link& link);
 
 // Sixteen PRBS bursts into cleared error counters, and the sum of every slicer's flags
 ReadCheck read_check(Link& link);
+
+// Read timing of the first PRBS burst of a recording, in seconds from the edge at which the DRAM
+// takes read_request
+struct ReadTiming {
+    double dram_preamble_s = 0;  // start of the preamble at the DRAM
+    double gate_open_s = 0;      // ck4 edges at which dqs_gate rises and falls
+    double gate_close_s = 0;
+    bool fifo_released = false;
+    double fifo_release_s = 0;   // ck4 edge at which fifo_reset falls
+    double read_first_s = 0;     // ck4 edge that captures the first word the logic reads
+    int read_word_first = 0;
+    int read_words = 0;
+};
+
+ReadTiming read_timing(const Link& link, double dram_delay_s, int latency);

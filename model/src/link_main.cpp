@@ -87,6 +87,10 @@ void print_codes(std::ostream& output, const TrainedCodes& codes)
                << format_figure(dq + "pulldown_m", pulldown) << '\n'
                << format_figure(dq + "pulldown_legs", pulldown / 2) << '\n'
                << format_figure(dq + "pulldown_half", pulldown % 2) << '\n'
+               << format_figure(dq + "pullup_code_order0", codes.pullup_reg[index] & 0xF) << '\n'
+               << format_figure(dq + "pullup_code_order1", (codes.pullup_reg[index] >> 4) & 0xF) << '\n'
+               << format_figure(dq + "pulldown_code_order0", codes.pulldown_reg[index] & 0xF) << '\n'
+               << format_figure(dq + "pulldown_code_order1", (codes.pulldown_reg[index] >> 4) & 0xF) << '\n'
                << format_figure(dq + "pullup_status", codes.pullup_status[index]) << '\n'
                << format_figure(dq + "pulldown_status", codes.pulldown_status[index]) << '\n'
                << format_figure(dq + "term_pullup_legs", codes.term_pullup[index] / 2) << '\n'
@@ -145,10 +149,22 @@ void wakeup(const std::map<std::string, std::string>& options, std::ostream& out
     TrainedCodes codes = link.codes();
     print_codes(figures, codes);
 
+    std::ostringstream timing_lines;
     if (first.trained) {
+        link.record(true);
         ReadCheck check = read_check(link);
+        link.record(false);
         figures << format_figure("read_check_finished", check.finished) << '\n'
                 << format_figure("train_errors", static_cast<double>(check.errors)) << '\n';
+        ReadTiming timing = read_timing(link, dram_delay, (codes.gate >> 8) & 0x7);
+        timing_lines << format_figure("dram_preamble_s", timing.dram_preamble_s) << '\n'
+                     << format_figure("gate_open_s", timing.gate_open_s) << '\n'
+                     << format_figure("gate_close_s", timing.gate_close_s) << '\n';
+        if (timing.fifo_released)
+            timing_lines << format_figure("fifo_reset_release_s", timing.fifo_release_s) << '\n';
+        timing_lines << format_figure("read_first_s", timing.read_first_s) << '\n'
+                     << format_figure("read_word_first", timing.read_word_first) << '\n'
+                     << format_figure("read_words", timing.read_words) << '\n';
 
         // retained codes across a reset of the logic
         link.reset();
@@ -178,13 +194,14 @@ void wakeup(const std::map<std::string, std::string>& options, std::ostream& out
              << format_figure("temp_c", calibration.driver.corner().temp_c) << '\n'
              << format_figure("trained", first.trained) << '\n';
         print_codes(file, codes);
+        file << timing_lines.str();
         if (!file)
             throw ModelError("cannot write " + codes_path);
     }
 
     print_assumptions(output, assumptions);
     print_draws(output, draw_lane(assumptions));
-    output << format_figure("dram_delay_ps", dram_delay * 1e12) << '\n' << figures.str();
+    output << format_figure("dram_delay_ps", dram_delay * 1e12) << '\n' << figures.str() << timing_lines.str();
 }
 
 }

@@ -81,10 +81,14 @@ WriteModel::WriteModel(const InputFile& file) : origin_(file.origin())
     static const std::regex setting_pattern(R"(pu(\d{1,2})_pd(\d{1,2}))");
     std::vector<std::string> settings;
     for (const std::string& name : file.table_names()) settings.push_back(name);
-    file.allow_only({"channel", "vdd_v", "temp_c", "ui_s", "rise_time_s", "fall_time_s"}, settings);
+    file.allow_only({"channel", "emphasis", "vdd_v", "temp_c", "ui_s", "rise_time_s", "fall_time_s"}, settings);
     corner_ = file_corner(file);
     channel_ = file.word("channel");
     ui_s_ = file.number("ui_s");
+    long emphasis = file.integer("emphasis");
+    if (emphasis != 0 && emphasis != 1)
+        throw ModelError(origin_ + ": emphasis must be 0 or 1");
+    emphasis_ = emphasis == 1;
     double rise_time = file.number("rise_time_s");
     double fall_time = file.number("fall_time_s");
     if (!(ui_s_ > 0) || std::fabs(std::round(ui_s_ / grid_s) * grid_s - ui_s_) > 1e-3 * grid_s)

@@ -44,6 +44,7 @@ public:
     const std::string& channel() const { return channel_; }
     const Corner& corner() const { return corner_; }
     double ui() const { return ui_s_; }
+    bool emphasis() const { return emphasis_; }  // responses taken with the de-emphasis taps
 
     // Settings in half-LSB units. DQS goes out a quarter clock after DQ through the same
     // driver and channel, and the DRAM samples DQ at its crossings of vdd/2. With lead_zeros
@@ -62,6 +63,7 @@ private:
     std::string channel_;
     Corner corner_;
     double ui_s_ = 0;
+    bool emphasis_ = false;
     std::map<std::pair<int, int>, Edges> edges_;
 };
 

@@ -3,6 +3,7 @@
 #include "inputs.hpp"
 #include "numbers.hpp"
 #include "procedures.hpp"
+#include "random.hpp"
 #include "read.hpp"
 #include "sequence.hpp"
 #include "write.hpp"
@@ -242,7 +243,7 @@ Wave write_edges(double delay, double rise_ramp, double fall_ramp, double main_p
 
 std::string write_text(const Wave& wave, int pullup, int pulldown)
 {
-    return "kind = write\nchannel = long\n" + corner_lines() + "ui_s = 500e-12\nrise_time_s = 2e-9\n"
+    return "kind = write\nchannel = long\nemphasis = 0\n" + corner_lines() + "ui_s = 500e-12\nrise_time_s = 2e-9\n"
            + "fall_time_s = 14e-9\n"
            + wave_table("pu" + std::to_string(pullup) + "_pd" + std::to_string(pulldown), "pin_v", wave, 26e-9);
 }
@@ -466,6 +467,29 @@ void test_plateau()
         check.problem(lowest >= 49 && highest <= 51 && highest - lowest > 0.2
                       ? ""
                       : "spread " + text(lowest) + " to " + text(highest) + " ohm, expected within 2% and not flat");
+    });
+
+    // DQ0 is held at the nominal line and DQS timing, and the other lines keep the draws that the
+    // seed gives them with DQ0 drawn first.
+    run_case("dq0_nominal", [&](Check& check) {
+        Assumptions assumptions = quiet();
+        assumptions.lane_skew_s = 10e-12;
+        assumptions.line_spread = 0.02;
+        LaneDraws draws = draw_lane(assumptions);
+        check.close("DQ0 skew", draws.skew_s[0], 0, 0);
+        check.close("DQ0 line scale", draws.line_scale[0], 1, 0);
+        Random skew(assumptions.seed, static_cast<std::uint64_t>(Stream::lane_skew));
+        Random spread(assumptions.seed, static_cast<std::uint64_t>(Stream::line_spread));
+        skew.uniform(-10e-12, 10e-12);
+        spread.uniform(-0.02, 0.02);
+        bool spread_out = false;
+        for (int line = 1; line < lane_width; ++line) {
+            std::size_t index = static_cast<std::size_t>(line);
+            check.close("skew of DQ" + std::to_string(line), draws.skew_s[index], skew.uniform(-10e-12, 10e-12), 1e-18);
+            check.close("scale of DQ" + std::to_string(line), draws.line_scale[index], 1 + spread.uniform(-0.02, 0.02), 1e-12);
+            spread_out = spread_out || std::fabs(draws.skew_s[index]) > 1e-12;
+        }
+        check.problem(spread_out ? "" : "no line other than DQ0 has a skew");
     });
 }
 

@@ -1,0 +1,457 @@
+#!/bin/bash
+# Calibration testbench: the logic's codes from the model, confirmed by transistor comparisons on both channels.
+set -euo pipefail
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?cal.sh runs under signoff (SIGNOFF_DIR is unset)}
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is unset}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is unset}
+pdk_root=${PDK_ROOT:-/opt/pdk}
+model=$root/model/build/sucal_model
+measure=$root/measure/build/sucal_measure
+parallel=${SUCAL_PARALLEL:-4}   # ngspice runs at once, one thread each, at most 4
+[ "$parallel" -ge 1 ] && [ "$parallel" -le 4 ] || parallel=4
+export SUCAL_PARALLEL=$parallel
+
+make -s -C "$root/measure" >&2
+test -x "$measure" || { echo "measurement program missing: $measure" >&2; exit 1; }
+cd "$run"
+
+# SIMULATOR SET-UP
+{
+  echo "set num_threads=1"
+  echo "set ng_nomodcheck"
+  for osdi in psp103 psp103_nqs r3_cmc mosvar; do
+    file=$pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi
+    test -f "$file" || { echo "missing OSDI model $file" >&2; exit 1; }
+    echo "osdi $file"
+  done
+} > .spiceinit
+
+spice() {  # deck log
+  ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1, see $run/$2" >&2; return 1; }
+  if grep -qiE "^error|fatal|singular matrix|timestep too small" "$2"; then
+    echo "ngspice reported an error on $1, see $run/$2" >&2; return 1
+  fi
+}
+
+figure() {  # name file: the value of 'name = value' in file, or failure
+  awk -v name="$1" '$1 == name && $2 == "=" { value = $3; found = 1 } END { if (found) print value; exit !found }' "$2"
+}
+
+result() {  # name log: a value that a deck printed as 'cal_result name value'
+  awk -v name="$1" '$1 == "cal_result" && $2 == name { value = $3; found = 1 } END { if (found) print value; exit !found }' "$2"
+}
+
+whole() {  # name log: the same value as a whole number
+  local value
+  value=$(result "$1" "$2") && awk -v x="$value" 'BEGIN { printf "%d", x + (x < 0 ? -0.5 : 0.5) }'
+}
+
+# CODES OF THE LOGIC
+# The model bench runs the block decks at this corner and the Verilated logic on the link model.
+# DQ0 of the model is this slice's own line.
+model_folder=$(cd "$root" && bash benches/model_run.sh "$netlist") || exit 1
+echo "note: model run in $model_folder" >&2
+inputs=$model_folder/inputs
+
+declare -A code
+for channel in long short; do
+  file=$model_folder/codes_$channel.txt
+  test -f "$file" || { echo "the model bench wrote no $file" >&2; exit 1; }
+  for side in pullup pulldown; do
+    for name in code_order0 code_order1 m legs half status; do
+      value=$(figure "dq0_${side}_$name" "$file") || { echo "dq0_${side}_$name missing from $file" >&2; exit 1; }
+      case "$value" in
+        ''|*[!0-9]*) echo "dq0_${side}_$name = $value in $file is not a whole number" >&2; exit 1 ;;
+      esac
+      code[${channel}_${side}_$name]=$value
+    done
+  done
+done
+
+# A side that passed (status 1) must hold the mean of its two searches in half-LSB units, split
+# into legs and half bit. A failure status (bits 1 to 4) leaves the default setting, which counts
+# as a failed calibration on these healthy lines.
+setting_errors=0
+calibration_failures=0
+for channel in long short; do
+  for side in pullup pulldown; do
+    key=${channel}_$side
+    c0=${code[${key}_code_order0]} c1=${code[${key}_code_order1]} status=${code[${key}_status]}
+    m=${code[${key}_m]} legs=${code[${key}_legs]} half=${code[${key}_half]}
+    echo "$channel $side: codes $c0 and $c1, m $m, legs $legs, half bit $half, status $status"
+    if [ "$status" != 1 ]; then
+      echo "$channel $side: the logic's calibration ended with status $status"
+      calibration_failures=$(( calibration_failures + 1 ))
+    elif (( c0 > 15 || c1 > 15 || m != c0 + c1 + 1 || legs != m / 2 || half != m % 2 )); then
+      echo "$channel $side: the setting does not follow from the codes of the two orders"
+      setting_errors=$(( setting_errors + 1 ))
+    fi
+  done
+done
+
+# SOURCES
+# Clocks through 50 ohm, data and static controls through 100 ohm, with 40 ps edges.
+static_line() {  # name value
+  echo "V$1 $1_source 0 $2"
+  echo "R$1 $1_source $1 100"
+}
+
+channel_line() {  # channel
+  if [ "$1" = long ]; then
+    echo "Xchannel dq dq_dram1 dq_dram2 dq_dram3 dq_dram4 0 chan_long"
+  else
+    echo "Xchannel dq dq_dram1 0 chan_short"
+  fi
+}
+
+# COMPARISON DECK
+# The line is held at the opposite rail by the other side at code 8, and the trial code launches
+# the test edge on a rising ck. The deck ends once the decision has latched. With launch=last the
+# bench drives the final latch_mux of the tree and the edge leaves at 3 ns. With launch=tree the
+# whole serializer8 takes the test word at the ck4 edge at 5 ns, and the edge leaves at 9 ns.
+# The data latches start at the hold level (.ic), as after the logic's hold of 32 ns, because
+# their keepers are bistable and the operating point would otherwise pick either state, and a
+# long line takes several ns to discharge from the wrong one.
+default_code=8
+
+compare_deck() {  # channel side order code early launch
+  local channel=$1 side=$2 order=$3 trial=$4 early=$5 launch=$6
+  local hold test edge pu pd bit t0 stop
+  if [ "$side" = pullup ]; then hold=0; test=1; edge=1; pu=$trial; pd=$default_code
+  else hold=1; test=0; edge=0; pu=$default_code; pd=$trial; fi
+  if [ "$launch" = last ]; then t0=3; else t0=9; fi
+  stop=$(( t0 + 2 )).2
+
+  echo "Calibration comparison, $channel channel, $side, order $order, code $trial, early $early, launch $launch"
+  echo ".option noinit"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo ".include $root/netlists/driver.sp"
+  echo ".include $root/netlists/calibration.sp"
+  [ "$launch" = tree ] && echo ".include $root/netlists/serializer8.sp"
+  echo ".include $root/channel/channel.sp"
+  echo
+  echo "* SUPPLY AND BIAS"
+  echo "Vdd vdd 0 {vdd}"
+  echo "Ibias vdd ibias_comparator 100u"
+  echo
+  echo "* CLOCKS"
+  if [ "$launch" = last ]; then
+    echo "Vck ck_source 0 pulse(0 {vdd} 0 40p 40p 460p 1n)"
+    echo "Rck ck_source ck 50"
+    echo "Vckq ckq_source 0 pulse(0 {vdd} 250p 40p 40p 460p 1n)"
+    echo "Rckq ckq_source ckq 50"
+  else
+    echo "Vck ck_source 0 pulse(0 {vdd} 980p 40p 40p 460p 1n)"
+    echo "Rck ck_source ck 50"
+    echo "Vckb ckb_source 0 pulse({vdd} 0 980p 40p 40p 460p 1n)"
+    echo "Rckb ckb_source ckb 50"
+    echo "Vckq ckq_source 0 pulse(0 {vdd} 1230p 40p 40p 460p 1n)"
+    echo "Rckq ckq_source ckq 50"
+    echo "Vck2 ck2_source 0 pulse(0 {vdd} 980p 40p 40p 960p 2n)"
+    echo "Rck2 ck2_source ck2 50"
+    echo "Vck4 ck4_source 0 pulse(0 {vdd} 980p 40p 40p 1960p 4n)"
+    echo "Rck4 ck4_source ck4 50"
+  fi
+  echo
+  echo "* DATA AND CONTROLS"
+  if [ "$launch" = last ]; then
+    # d1 carries the test bit, which the latch_mux sends on the rising ck at 3 ns. d0 follows with
+    # the rest of the test word.
+    echo "Vd1 d1_source 0 pwl(0 {$hold*vdd} 2.2n {$hold*vdd} 2.24n {$test*vdd})"
+    echo "Rd1 d1_source d1 100"
+    echo "Vd0 d0_source 0 pwl(0 {$hold*vdd} 3.2n {$hold*vdd} 3.24n {$test*vdd})"
+    echo "Rd0 d0_source d0 100"
+    echo "Varm arm_source 0 pwl(0 0 1.5n 0 1.54n {vdd})"
+  else
+    # Word bit 0 keeps the hold level and bits 1 to 7 take the test level, as in the logic's test
+    # words. Bit 1 is sent on the rising ck at 9 ns.
+    for bit in 0 1 2 3 4 5 6 7; do
+      if [ $bit = 0 ]; then
+        echo "Vw$bit w${bit}_source 0 {$hold*vdd}"
+      else
+        echo "Vw$bit w${bit}_source 0 pwl(0 {$hold*vdd} 5.2n {$hold*vdd} 5.24n {$test*vdd})"
+      fi
+      echo "Rw$bit w${bit}_source w$bit 100"
+    done
+    echo "Varm arm_source 0 pwl(0 0 7n 0 7.04n {vdd})"
+  fi
+  echo "Rarm arm_source cal_arm 100"
+  static_line cal_enable "{vdd}"
+  static_line cal_swap "{$order*vdd}"
+  static_line cal_edge "{$edge*vdd}"
+  static_line cal_early "{$early*vdd}"
+  static_line drive "{vdd}"
+  static_line emphasis_b "{vdd}"
+  for bit in 0 1 2 3; do
+    static_line pu$bit "{$(( (pu >> bit) & 1 ))*vdd}"
+    static_line pd$bit "{$(( (pd >> bit) & 1 ))*vdd}"
+  done
+  echo
+  echo "* LAUNCH PATH"
+  local level=0
+  if [ "$hold" = 1 ]; then level=$vdd; fi
+  if [ "$launch" = last ]; then
+    echo "Xlast d0 d1 ck dq_data vdd 0 latch_mux"
+    echo "Cw_dq_data dq_data 0 5f"
+    echo ".ic v(xlast.y0)=$level v(xlast.y1)=$level v(xlast.y3)=$level"
+    echo "Xdriver dq_data 0 0 drive 0 0 emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
+  else
+    echo "Xserializer w0 w1 w2 w3 w4 w5 w6 w7 ck4 ck2 ck ckb dq_data post1 post2 vdd 0 serializer8"
+    echo "Cw_dq_data dq_data 0 5f"
+    for cell in x4a x4b x4c x4d x2a x2b x1a; do
+      echo ".ic v(xserializer.$cell.y0)=$level v(xserializer.$cell.y1)=$level v(xserializer.$cell.y3)=$level"
+    done
+    echo "Xdriver dq_data post1 post2 drive 0 0 emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
+  fi
+  echo
+  echo "* LINE"
+  echo "* The read side's load on the pad (route and two slicer inputs)"
+  echo "Cread_side dq 0 15f"
+  channel_line "$channel"
+  echo
+  echo "* CALIBRATION BLOCKS"
+  echo "Xcal ck ckq dq dq_data cal_enable cal_swap cal_edge cal_arm cal_early ibias_comparator cal_decision cal_valid vdd 0 calibration"
+  echo "Cdecision cal_decision 0 5f"
+  echo "Cvalid cal_valid 0 5f"
+  echo
+  cat <<EOF
+.control
+tran 2p ${stop}n 0 20p
+linearize v(dq) v(xcal.vhalf) v(xcal.strobe) v(cal_decision) v(cal_valid) v(vdd)
+let dt = time[1] - time[0]
+let n = length(time)
+let half = v(vdd)[0]/2
+let t0 = ${t0}n
+let t_end = ${stop}n
+
+* hold level and the pad's crossing half way to vdd/2
+let w_hold = (time ge t0 - 0.3n) and (time lt t0)
+let hold = mean(v(dq)*w_hold)/mean(w_hold)
+let level = (hold + half)/2
+if $edge eq 1
+  let t_pad = vecmin(time + 1*((v(dq) le level) or (time lt t0)))
+else
+  let t_pad = vecmin(time + 1*((v(dq) ge level) or (time lt t0)))
+end
+
+* strobe pulses over the whole run, and the first one
+let high = v(xcal.strobe) gt half
+let pulses = floor(0.5 + (n - 1)*mean(high[1,n-1] and not high[0,n-2]))
+let t_strobe = vecmin(time + 1*((v(xcal.strobe) le half) or (time lt t0)))
+let i_strobe = floor((t_strobe - time[0])/dt)
+if i_strobe gt n - 1
+  let i_strobe = n - 1
+end
+let plateau = 1000*(v(dq)[i_strobe] - v(xcal.vhalf)[i_strobe])
+
+* valid must be low through the hold, and the decision latched at the end of the run
+let valid_before = (mean(v(cal_valid)*w_hold)/mean(w_hold)) gt half
+let w_end = time ge t_end - 50p
+let decision = (mean(v(cal_decision)*w_end)/mean(w_end)) gt half
+let valid = (mean(v(cal_valid)*w_end)/mean(w_end)) gt half
+let t_valid = vecmin(time + 1*((v(cal_valid) le half) or (time lt t0)))
+
+let strobe_delay = 1e12*(t_strobe - t_pad)
+let decision_time = 1e9*(t_valid - t_pad)
+echo "cal_result hold_v \$&hold"
+echo "cal_result pad_ns \$&t_pad"
+echo "cal_result pulses \$&pulses"
+echo "cal_result strobe_delay_ps \$&strobe_delay"
+echo "cal_result plateau_mv \$&plateau"
+echo "cal_result valid_before \$&valid_before"
+echo "cal_result valid \$&valid"
+echo "cal_result decision \$&decision"
+echo "cal_result decision_ns \$&decision_time"
+.endc
+.end
+EOF
+}
+
+compare() {  # channel side order code early launch: runs one comparison
+  local name=compare_$1_$2_o$3_c$4_e$5_$6
+  compare_deck "$@" > "$name.sp"
+  spice "$name.sp" "$name.log"
+}
+
+# IMPEDANCE DECK
+# The driver alone at each side's setting, its pad held at vdd/2: (vdd - V)/I for the pull-up and
+# V/I for the pull-down.
+impedance_deck() {  # channel
+  local channel=$1 bit pu_legs pd_legs
+  pu_legs=${code[${channel}_pullup_legs]}
+  pd_legs=${code[${channel}_pulldown_legs]}
+  echo "Driver impedance at the calibrated setting, $channel channel"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo ".include $root/netlists/driver.sp"
+  echo "Vdd vdd 0 {vdd}"
+  echo "Vpad_up pad_up 0 {vdd/2}"
+  echo "Vpad_down pad_down 0 {vdd/2}"
+  echo "Xdriver_up vdd 0 0 vdd 0 0 vdd pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_up vdd 0 driver"
+  echo "Xdriver_down 0 0 0 vdd 0 0 vdd pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_down vdd 0 driver"
+  echo "Vpu_half pu_half 0 {${code[${channel}_pullup_half]}*vdd}"
+  echo "Vpd_half pd_half 0 {${code[${channel}_pulldown_half]}*vdd}"
+  for bit in 0 1 2 3; do
+    echo "Vpu$bit pu$bit 0 {$(( (pu_legs >> bit) & 1 ))*vdd}"
+    echo "Vpd$bit pd$bit 0 {$(( (pd_legs >> bit) & 1 ))*vdd}"
+  done
+  cat <<'EOF'
+.control
+op
+let pullup_ohm = (v(vdd) - v(pad_up))/abs(i(Vpad_up))
+let pulldown_ohm = v(pad_down)/abs(i(Vpad_down))
+echo "cal_result pullup_ohm $&pullup_ohm"
+echo "cal_result pulldown_ohm $&pulldown_ohm"
+.endc
+.end
+EOF
+}
+
+# CHANNEL TARGETS
+# The channel is passive, so its impedance at the strobe instant is taken with the chan bench's own
+# deck and measurement at every corner.
+{ echo "chan_target"; echo ".param vdd=1.2"
+  sed -e '1d' -e "s#^\.include channel/#.include $root/channel/#" "$root/benches/chan_target.sp"; } > chan_target.sp
+spice chan_target.sp chan_target.log
+declare -A target
+for channel in long short; do
+  "$measure" impedance "chan_target_$channel.txt" --src "v(src_$channel)" --node "v(pad_$channel)" --r 50 \
+    --at 250p --prefix "$channel" > "target_$channel.txt"
+  target[$channel]=$(figure "${channel}_target_ohm" "target_$channel.txt") || {
+    echo "no $channel target from the channel deck" >&2; exit 1; }
+done
+
+# TRIALS
+# Codes c and c + 1 of each order with the normal strobe, c - 1 and c + 2 with the early one.
+# Codes outside 0 to 15 are skipped.
+trials=()
+for channel in long short; do
+  for side in pullup pulldown; do
+    for order in 0 1; do
+      c=${code[${channel}_${side}_code_order$order]}
+      for pair in "$c 0" "$(( c + 1 )) 0" "$(( c - 1 )) 1" "$(( c + 2 )) 1"; do
+        set -- $pair
+        (( $1 >= 0 && $1 <= 15 )) && trials+=("$channel $side $order $1 $2")
+      done
+    done
+  done
+done
+
+# Each comparison is its own run, at most $parallel at once. One more goes through the whole
+# serializer8: the long channel's pull-up at code c of order 0.
+tree_trial="long pullup 0 ${code[long_pullup_code_order0]} 0"
+failed=0
+for trial in "${trials[@]}" "$tree_trial tree"; do
+  set -- $trial
+  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || failed=1; done
+  compare "$1" "$2" "$3" "$4" "$5" "${6:-last}" &
+done
+while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
+for channel in long short; do
+  impedance_deck "$channel" > "impedance_$channel.sp"
+  spice "impedance_$channel.sp" "impedance_$channel.log" || failed=1
+done
+[ "$failed" = 0 ] || { echo "a simulation of the calibration bench failed" >&2; exit 1; }
+
+# DECISIONS
+# A comparison counts only with one strobe pulse and a valid decision. The model decides the same
+# trial on DQ0, with the half bit off.
+stronger() {  # side order decision: 1 when the trial code reads stronger than the line
+  local above=$(( $3 ^ $2 ))
+  if [ "$1" = pullup ]; then echo "$above"; else echo $(( 1 - above )); fi
+}
+word() { if [ "$1" = 1 ]; then echo stronger; else echo weaker; fi; }
+
+model_vref=$(figure vref_half_v "$inputs/comparator.txt") || { echo "no vref_half_v in the model's inputs" >&2; exit 1; }
+declare -A reading
+disagreements=0
+broken=0
+for trial in "${trials[@]}" "$tree_trial tree"; do
+  set -- $trial
+  channel=$1 side=$2 order=$3 trial_code=$4 early=$5 launch=${6:-last}
+  log=compare_${channel}_${side}_o${order}_c${trial_code}_e${early}_$launch.log
+  strobe=$( [ "$early" = 1 ] && echo early || echo normal )
+  label="$channel $side order $order code $trial_code $strobe strobe"
+  [ "$launch" = tree ] && label="$label through serializer8"
+  pulses=$(whole pulses "$log") && valid=$(whole valid "$log") && early_valid=$(whole valid_before "$log") \
+    && decision=$(whole decision "$log") && plateau=$(result plateau_mv "$log") \
+    && delay=$(result strobe_delay_ps "$log") || {
+    echo "$label: no figures in $log"; broken=$(( broken + 1 )); continue; }
+  if [ "$pulses" != 1 ] || [ "$valid" != 1 ] || [ "$early_valid" != 0 ]; then
+    echo "$label: $pulses strobe pulses, valid $early_valid before the edge and $valid at the end, no decision"
+    broken=$(( broken + 1 )); continue
+  fi
+  model_out=model_${channel}_${side}_o${order}_c${trial_code}_e$early.txt
+  "$model" plateau --inputs "$inputs" --channel "$channel" --side "$side" --code "$trial_code" --half 0 \
+    --swap "$order" --early "$early" --line 0 > "$model_out" || {
+    echo "$label: the model gave no decision"; broken=$(( broken + 1 )); continue; }
+  model_decision=$(figure decision "$model_out") && model_plateau=$(figure plateau_v "$model_out") || {
+    echo "$label: the model gave no decision"; broken=$(( broken + 1 )); continue; }
+  transistors=$(stronger "$side" "$order" "$decision")
+  modelled=$(stronger "$side" "$order" "$model_decision")
+  reading[$channel,$side,$order,$trial_code,$early,$launch]=$transistors
+  line=$(awk -v label="$label" -v t="$(word "$transistors")" -v p="$plateau" -v d="$delay" \
+    -v m="$(word "$modelled")" -v mp="$model_plateau" -v vref="$model_vref" 'BEGIN {
+    printf "%s: transistors %s (pad %+.1f mV from vref_half, strobe %.0f ps after the pad edge), model %s (%+.1f mV)",
+      label, t, p, d, m, 1000 * (mp - vref) }')
+  if [ "$transistors" != "$modelled" ]; then
+    line="$line, DISAGREE"
+    disagreements=$(( disagreements + 1 ))
+  fi
+  echo "$line"
+done
+
+# PLATEAU CHECK
+# In each order c - 1 must still read weaker and c + 2 stronger on the early strobe.
+declare -A no_plateau
+for channel in long short; do
+  no_plateau[$channel]=0
+  for side in pullup pulldown; do
+    for order in 0 1; do
+      c=${code[${channel}_${side}_code_order$order]}
+      for pair in "$(( c - 1 )) 0" "$(( c + 2 )) 1"; do
+        set -- $pair
+        (( $1 >= 0 && $1 <= 15 )) || continue
+        value=${reading[$channel,$side,$order,$1,1,last]:-}
+        if [ -z "$value" ]; then no_plateau[$channel]=1
+        elif [ "$value" != "$2" ]; then no_plateau[$channel]=1; fi
+      done
+    done
+  done
+done
+
+# FIGURES
+echo "comparisons = $(( ${#trials[@]} + 1 ))"
+echo "failed_comparisons = $broken"
+echo "disagreements = $disagreements"
+echo "setting_errors = $setting_errors"
+echo "calibration_failures = $calibration_failures"
+for channel in long short; do
+  echo "${channel}_no_plateau = ${no_plateau[$channel]}"
+done
+for launch in last tree; do
+  set -- $tree_trial
+  log=compare_$1_$2_o$3_c$4_e$5_$launch.log
+  delay=$(result strobe_delay_ps "$log") || delay=failed
+  if [ "$launch" = last ]; then echo "last_mux_strobe_delay_ps = $delay"; else echo "tree_strobe_delay_ps = $delay"; fi
+done
+for channel in long short; do
+  echo "${channel}_target_ohm = ${target[$channel]}"
+  for side in pullup pulldown; do
+    ohm=$(result "${side}_ohm" "impedance_$channel.log") || { echo "no impedance from impedance_$channel.log" >&2; exit 1; }
+    echo "${channel}_${side}_ohm = $ohm"
+    echo "${channel}_${side}_error_pct = $(awk -v z="$ohm" -v t="${target[$channel]}" \
+      'BEGIN { e = 100 * (z - t) / t; printf "%.3f", e < 0 ? -e : e }')"
+  done
+done
+
+if (( disagreements || broken || setting_errors || calibration_failures )); then
+  echo "the transistors do not confirm the logic's codes: $disagreements decisions disagree with the model," \
+       "$broken comparisons gave no decision, $setting_errors settings do not follow from their codes," \
+       "$calibration_failures sides ended with a failure status" >&2
+  exit 1
+fi

@@ -1,0 +1,31 @@
+#!/bin/bash
+# The model bench's block runs and link model for a bench that needs the logic's codes.
+# usage: model_run.sh NETLIST -> prints the folder that holds codes_long.txt, codes_short.txt
+set -euo pipefail
+
+netlist=${1:?usage: model_run.sh NETLIST}
+root=$(pwd)
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
+
+# The lane and cal benches of one corner would each repeat the same block runs and model, which
+# cost about 9 CPU minutes. The run is kept under the hash of the cells (less their comment
+# lines, which name the bench), the corner header and the model's sources, and a second bench
+# takes it once the first has finished. A different netlist, such as a planted fault's, makes
+# its own run.
+store=$root/build/model_runs
+mkdir -p "$store"
+key=$( { grep -v '^\*' "$netlist"; cat "$header"; cat benches/model.sh model/decks/*.sp model/src/* rtl/*.sv; } |
+  sha256sum | cut -c1-16)
+folder=$store/$key
+
+(
+  flock 9
+  if [ ! -f "$folder/done" ]; then
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    SIGNOFF_DIR=$folder SIGNOFF_NETLIST=$netlist bash benches/model.sh > "$folder/figures.txt" 2> "$folder/messages.txt" || {
+      echo "the model bench failed, see $folder/messages.txt" >&2; tail -n 20 "$folder/messages.txt" >&2; exit 1; }
+    touch "$folder/done"
+  fi
+) 9> "$folder.lock"
+echo "$folder"

@@ -17,8 +17,10 @@ standard.
 
 ```
  wr_data[7:0] @250 MHz
-   -> serializer8 (7 latch_mux: ck4, ck2, ck) -> predriver x6 -> driver legs -> dq pad -> package -> trace -> DRAM
- ckq -> latch_mux copy -> predriver copy -> oneshot -> strobe -> comparator (dq pad against vref_half)
+   -> serializer8 (7 latch_mux: ck4, ck2, ck; post1, post2 taps on ckb) -> predrivers -> driver legs -> dq pad
+   -> package -> trace -> DRAM
+ ckq -> latch_mux copy -> predriver copy -> oneshot (armed from dq_data) -> strobe -> comparator (dq pad against vref_half)
+ ck  -> latch_mux copy -> current ramp -> predriver copy -> oneshot -> early strobe
  ckq -> latch_mux (1/0) -> driver copy -> dqs pad -> package -> trace -> DRAM
 
  dq pad (legs terminate) -> slicer rise / slicer fall <- vref_select x2 <- vref_ladder
@@ -109,12 +111,15 @@ make test      # builds everything and runs the tests of the measurement program
 `make lane CORNER=slow` runs another corner. `make signoff` runs the whole sign-off, as CI does
 (`.ci/run`, which also installs the packages). `make tables` rebuilds the sizing tables.
 
-## Calibration steps
+## Calibration and training
 
-In the lane bench the calibration steps (bracket in both input orders, four SAR steps in each
-order, rounded mean, plateau check on the early strobe) are made by the bench script
-(`benches/lane.sh`), one ngspice run per comparison. The logic's own calibration module takes them
-over in the next stage of work.
+The logic (`rtl/`) calibrates and trains the slice. In the benches it runs Verilated on the link
+model (`model/`), which is built from block runs of the schematic at the same corner (bench
+model). The lane benches take every code the logic found there (drive legs and half bit of each
+side, Vref taps, vref_dqs, DQS delay, gate and read timing) and write and read PRBS7 on
+transistors with them. The cal bench confirms the logic's calibration on transistors: for each
+side and input order it compares codes c and c + 1 with the normal strobe and c - 1 and c + 2 with
+the early one, and any decision that differs from the model's fails the bench.
 
 ## Repository
 
@@ -123,7 +128,7 @@ over in the next stage of work.
 | `circuits/` | The twelve leaves, one subcircuit a file; `generate/` holds the generators of the generated ones |
 | `netlists/` | The levels above: serializer8, driver, calibration, read_path, slice |
 | `channel/` | Channel models, their generator and the pulse check against the inverse FFT of S21 |
-| `benches/` | The signoff benches (chan, lane, model, logic, slicer, dqs_delay), block decks (`blocks/`) and behavioural stand-ins (`standins/`) |
+| `benches/` | The signoff benches (chan, lane, cal, comparator, model, logic, slicer, dqs_delay), block decks (`blocks/`) and behavioural stand-ins (`standins/`) |
 | `rtl/` | The logic in SystemVerilog, its Makefile (lint, reset test, tests, synthesis) and its port and register tables |
 | `tests/logic/` | Icarus testbenches of the logic: reset, calibration sweep, PRBS, sequencer and byte lane |
 | `model/` | The link model (C++17) with the Verilated logic, its block-run decks and its tests |
