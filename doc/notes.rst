@@ -75,6 +75,13 @@ Lane
   then stopped. The short channel at vref_dqs 32 read without error, with its slicer clocks
   10 to 18 ps from the eye centres at the model's delay code 28. Cause and fix are under
   "DQS receiver tap range". With the rebuilt receiver the same slow long read gave no error.
+- The lane and cal benches of one corner share one model run, kept in ``build/model_runs``
+  under the hash of the cells, the corner header and the model's sources
+  (``benches/model_run.sh``), because each would otherwise repeat the same 9 CPU minutes.
+  In the clean-clone CI run of revision 76b3058 the long lane took 82.3 CPU minutes over its
+  three corners, the short lane 53.4 (its slow corner stopped before the decks, untrained),
+  the shared model runs 26.3 and the cal bench 35.9. The whole run took 48 minutes on
+  8 cores and 303 CPU minutes of ngspice.
 - The kit's resistor model prints a warning that ``V(i1,c)`` exceeds vmax for
   every rppd body above the substrate. The model sets no usable vmax, so the
   warning carries no information. The lane logs are large for this reason.
@@ -432,7 +439,7 @@ Calibration strobe armed from the data, and the early tap
   one at every corner, model bench with the line table behind the driver). Fix: the ramp's
   current copies were made about 8% narrower (3.12 and 2.0 um fingers), which puts the
   advance at 87.3 and 90.5 ps at tt, 91 and 92 ps at slow and 88 and 91.5 ps at fast
-  (rising and falling test edge, comparator bench under ``signoff sim``, schematic), away
+  (least and greatest over the test edges, comparator bench under ``signoff sim``, schematic, and the same in the CI run of revision 76b3058), away
   from the bump and inside the 80 to 120 ps of the plan. The strobe delays did not move.
   A first step to 3.05 and 1.95 um gave 81 and 86.5 ps at tt.
 
@@ -520,6 +527,18 @@ operating points and the channel deck took 644 CPU s at slow, 645 at tt and
 716 at fast with two runs at once, without the model bench. The whole bench
 under ``signoff sim`` with the work tree's model bench, two runs at once, took
 954 CPU s at slow (15.9 CPU minutes), 1088 at tt (18.1) and 1068 at fast (17.8).
+
+- CI run of revision 76b3058 (clean clone, schematic), after the early tap moved to about
+  90 ps and the line table was taken behind the driver: at tt every one of the 33 transistor
+  decisions agrees with the model, no side is flagged, and the logic's settings lie 0.02 to
+  3.4% from the targets. At slow one decision disagrees: the short pull-up at code 9 on the
+  early strobe, where the pad sits 5.1 mV above vref_half on transistors and 6.2 mV in the
+  model, but the transistor comparator reads the code weaker. The model reads it stronger,
+  flags no plateau on that side, and the logic keeps its default setting, 15.8% from the
+  target. At fast two decisions disagree, the short pull-down at code 6 in both orders, as
+  before. Both cases are the preamp's lag: the StrongARM decides on the pad level of about
+  40 ps before the strobe, where the pad is still on the other side of vref_half. The model
+  does not carry that lag yet.
 
 Vref ladder and select
 ----------------------

@@ -1,6 +1,6 @@
 """Draw the documentation plots from the wrdata files of a chan run and a lane run.
 
-Usage: python3 doc/plots.py CHAN_RUN_FOLDER LANE_RUN_FOLDER
+Usage: python3 doc/plots.py CHAN_RUN_FOLDER LANE_RUN_FOLDER [CORNER]
 Writes doc/channel_loss.png, doc/write_eye.png and doc/read_eye.png.
 """
 import sys
@@ -84,15 +84,20 @@ def eye(path, signal, clock, threshold, start, stop, title, output):
     fig.savefig(HERE / output, dpi=100)
 
 
+SUPPLY = {"tt": 1.2, "slow": 1.14, "fast": 1.26}
+
+
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
-    chan_folder, lane_folder = sys.argv[1:]
+    chan_folder, lane_folder = sys.argv[1:3]
+    corner = sys.argv[3] if len(sys.argv) == 4 else "tt"
+    half = SUPPLY[corner] / 2
     channel_loss(chan_folder)
-    eye(Path(lane_folder) / "write.dat", "v(dq_dram4)", "v(dqs_dram4)", 0.6, 14e-9, 76e-9,
-        "Write eye at the last DRAM pin (lane_long, tt)", "write_eye.png")
-    eye(Path(lane_folder) / "read.dat", "v(dq)", "v(dqs)", 0.6, 19e-9, 82e-9,
-        "Read eye at the slicer input (lane_long, tt)", "read_eye.png")
+    eye(Path(lane_folder) / "write.dat", "v(dq_dram4)", "v(dqs_dram4)", half, 14e-9, 76e-9,
+        f"Write eye at the last DRAM pin (lane_long, {corner})", "write_eye.png")
+    eye(Path(lane_folder) / "read.dat", "v(dq)", "v(dqs)", half, 19e-9, 82e-9,
+        f"Read eye at the slicer input (lane_long, {corner})", "read_eye.png")
 
 
 if __name__ == "__main__":

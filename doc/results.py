@@ -12,7 +12,10 @@ END = "<!-- end of results table -->"
 CORNERS = ("tt", "slow", "fast")
 
 # Rows whose figures the link model makes, from block runs of the schematic at the corner
-MODEL_BENCHES = {"model", "logic"}
+MODEL_BENCHES = {"model"}
+
+# Benches that no die corner bears on, whose rows are held at tt
+NO_CORNERS = {"chan", "logic"}
 
 
 def number(text):
@@ -32,9 +35,9 @@ def limit_text(row):
 
 
 def worst(row, values):
-    if "max" in row:
-        return max(values)
-    return min(values)
+    if "min" in row and "max" not in row:
+        return min(values)
+    return max(values)
 
 
 def holds(row, value):
@@ -46,6 +49,8 @@ def view(bench, netlists):
         return "model"
     if bench == "chan":
         return "channel model"
+    if bench == "logic":
+        return "logic on the model"
     return "/".join(sorted(netlists))
 
 
@@ -55,7 +60,7 @@ def table(limits, values_csv, run):
     netlists = defaultdict(set)
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             found[record["row"]][corner].append(float(record["value"]))
             netlists[record["row"]].add(record["netlist"])
 
@@ -76,10 +81,18 @@ def table(limits, values_csv, run):
             values = found[row["name"]].get(corner)
             cells.append(number(worst(row, values)) if values else "")
             every += values or []
+        expected = row.get("corners", ["tt"] if bench in NO_CORNERS else list(CORNERS))
+        missing = [corner for corner in expected if corner not in found[row["name"]]]
         if not every:
             status = "not measured"
+        elif "min" not in row and "max" not in row:
+            status = "measured"
+        elif not all(holds(row, value) for value in every):
+            status = "missed"
+        elif missing:
+            status = "not measured at " + ", ".join(missing)
         else:
-            status = "met" if all(holds(row, value) for value in every) else "missed"
+            status = "met"
         stretch = " (stretch)" if row.get("stretch") else ""
         shown = view(bench, netlists[row["name"]]) if found[row["name"]] else "not measured"
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {row.get('unit', '')} | "

@@ -30,62 +30,109 @@ standard.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists of the leaves with estimated wire
-loads), at the corner named, by the run named. No layout is drawn yet, so no figure is extracted,
-and there is no model yet.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the clean-clone CI
+run of revision 76b3058 (`.ci/run`, 48 minutes on 8 cores, 303 CPU minutes of ngspice). Every
+transistor figure is from the schematic (leaves with estimated wire loads). No layout is drawn
+yet, so no figure is extracted. The model rows come from the link model, built at each corner
+from block runs of the schematic, with the logic Verilated around it. Its figures are estimates
+that assume 3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer, 1 mV rms at
+the comparator and a lane-to-lane skew of up to 10 ps from a fixed seed (DQ0, the slice's own
+line, has none). The lanes simulate 127 bits each way, which shows no low error rate.
 
-| Figure | tt | slow | fast | Run |
+<!-- results table: written by doc/results.py, do not edit by hand -->
+
+Figures from the clean-clone CI run of revision 76b3058. A blank cell is a corner the row was not measured at.
+
+| Row | Limit | Unit | tt | slow | fast | Status | View | Bench |
+|---|---|---|---|---|---|---|---|---|
+| short_loss | at least 3.3, at most 3.7 | dB | 3.5 |  |  | met | channel model | chan |
+| long_loss | at least 6.65, at most 7.35 | dB | 7 |  |  | met | channel model | chan |
+| short_target | at least 42.3, at most 47.7 | ohm | 45 |  |  | met | channel model | chan |
+| long_target | at least 47, at most 53 | ohm | 50 |  |  | met | channel model | chan |
+| prbs_long_write_typical | at most 0 | bits | 0 |  |  | met | schematic | lane_long |
+| prbs_long_read_typical | at most 0 | bits | 0 |  |  | met | schematic | lane_long |
+| prbs_long_write | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
+| prbs_long_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
+| prbs_long_write_bits | at least 127 | bits | 127 | 127 | 127 | met | schematic | lane_long |
+| prbs_long_read_bits | at least 127 | bits | 127 | 127 | 127 | met | schematic | lane_long |
+| eye_height | at least 300 | mV |  | 408.4 |  | met | schematic | lane_long |
+| eye_width | at least 0.55 | UI |  | 0.759 |  | met | schematic | lane_long |
+| model_eye_long | at most 20 | % | 0.8 | 4.5 | 1.5 | met | schematic | lane_long |
+| energy_long (stretch) | at most 10 | pJ | 6.89 | 6.15 | 7.53 | met | schematic | lane_long |
+| prbs_short_write | at most 0 | bits |  |  |  | not measured | not measured | lane_short |
+| prbs_short_read | at most 0 | bits |  |  |  | not measured | not measured | lane_short |
+| prbs_short_write_bits | at least 127 | bits |  |  |  | not measured | not measured | lane_short |
+| prbs_short_read_bits | at least 127 | bits |  |  |  | not measured | not measured | lane_short |
+| model_eye_short | at most 20 | % |  |  |  | not measured | not measured | lane_short |
+| cal_short_pullup | at most 12 | % |  |  |  | not measured | not measured | cal |
+| cal_short_pulldown | at most 12 | % |  |  |  | not measured | not measured | cal |
+| cal_long_pullup | at most 12 | % |  |  |  | not measured | not measured | cal |
+| cal_long_pulldown | at most 12 | % |  |  |  | not measured | not measured | cal |
+| comparator_resolve | at most 0 | decisions | 0 | 0 | 0 | met | schematic | comparator |
+| comparator_decisions | at least 8 | decisions | 8 | 8 | 8 | met | schematic | comparator |
+| comparator_time | at most 2 | ns | 0.728 | 0.955 | 0.58 | met | schematic | comparator |
+| strobe_delay | at least 200, at most 300 | ps | 238 | 270 | 238 | met | schematic | comparator |
+| slicer_rise_residual | at most 15 | mV | 8.5 | 8.5 | 10.5 | met | schematic | slicer |
+| slicer_fall_residual | at most 15 | mV | 8.5 | 8.5 | 9.5 | met | schematic | slicer |
+| slicer_rise_offset (stretch) |  | mV | 4.66 |  |  | measured | schematic | slicer |
+| slicer_fall_offset (stretch) |  | mV | 6.82 |  |  | measured | schematic | slicer |
+| dqs_range | at least 500 | ps | 826.7 | 1237 | 558.2 | met | schematic | dqs_delay |
+| dqs_step | at most 25 | ps | 14.9 | 22.3 | 10.2 | met | schematic | dqs_delay |
+| dqs_monotonic | at least 1 | ps | 10.7 | 16 | 7.22 | met | schematic | dqs_delay |
+| wakeup_long | at most 100 | us | 42.2 | 42.1 | 41.9 | met | model | model |
+| wakeup_short | at most 100 | us | 40.6 | 200 | 39.3 | missed | model | model |
+| retrain (stretch) | at most 5 | us | 3.26 | 3.04 | 3.5 | met | model | model |
+| write_margin_width (stretch) | at least 0.2 | UI | 0.651 | 0.654 | 0.571 | met | model | model |
+| write_margin_height (stretch) | at least 120 | mV | 343.7 | 354.7 | 302 | met | model | model |
+| logic_cal_codes | at most 1 | LSB | 0.5 |  |  | met | logic on the model | logic |
+| logic_short_line | at least 1 | flag | 1 |  |  | met | logic on the model | logic |
+| logic_trained_errors | at most 0 | bits | 0 |  |  | met | logic on the model | logic |
+| logic_reset | at most 0 | outputs | 0 |  |  | met | logic on the model | logic |
+| flow_route | at most 0 | violations |  |  |  | not measured | not measured | flow |
+| flow_core_period | at most 8 | ns |  |  |  | not measured | not measured | flow |
+| flow_serial_period | at most 4 | ns |  |  |  | not measured | not measured | flow |
+| flow_derate | at least 5 | % |  |  |  | not measured | not measured | flow |
+| flow_setup_slow | at least 0 | ns |  |  |  | not measured | not measured | flow |
+| flow_hold_slow | at least 0 | ns |  |  |  | not measured | not measured | flow |
+| flow_setup_fast | at least 0 | ns |  |  |  | not measured | not measured | flow |
+| flow_hold_fast | at least 0 | ns |  |  |  | not measured | not measured | flow |
+
+<!-- end of results table -->
+
+The lanes take every code from the logic trained on the model, and write the long channel with
+the post-cursor de-emphasis on. The long lane reads and writes without error at every corner.
+Its write eye at the last DRAM pin is 433 mV and 0.75 UI at tt, 408 mV and 0.76 UI at slow and
+393 mV and 0.71 UI at fast, and the model's eye for the same pattern and codes lies within 0.8
+to 4.5% of it. The short lane writes 808 mV and 0.85 UI (tt) and 890 mV and 0.89 UI (fast) at
+the DRAM pin and reads without error at tt and fast, within 5.1% of the model's eye. At slow
+the logic does not train on the model on the short channel (below), so the short rows are not
+measured there.
+
+The cal bench confirms the logic's calibration on transistors. At tt all 33 decisions agree
+with the model and the logic's settings lie 0.3% (long pull-up), 0.02% (long pull-down), 3.0%
+(short pull-up) and 3.4% (short pull-down) from the targets, with no plateau flagged on either
+channel. At slow and fast one and two decisions disagree, so the bench fails there and its
+rows are not judged. In both cases the transistor comparator decides on the pad level about
+40 ps before its strobe, where the pad is still on the other side of vref_half, and the model
+does not carry that lag yet. At slow this also makes the model flag no plateau on six healthy
+short pull-up sides, which stops the short channel's wake-up. The pending list holds each of
+these rows with its reason.
+
+| Figure (CI run of 76b3058) | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Trace loss at 1 GHz, short / long (dB) | 3.50 / 7.00 | | | chan |
-| Pad impedance 250 ps after a test edge, short / long (ohm) | 44.99 / 50.00 | | | chan |
-| Same at 200 and 300 ps, long (ohm) | 51.31, 49.59 | | | chan |
-| Calibrated codes, pull-up / pull-down, long channel | 6 / 6 | 8 / 8 | 4 / 4 | lane_long calibration |
-| Calibrated impedance, pull-up / pull-down (ohm) | 49.9 / 50.0 | 50.4 / 51.0 | 50.6 / 52.1 | lane_long calibration |
-| Pad edge to strobe, rising / falling test edge (ps) | 233 / 236 | 232 / 224 | 237 / 234 | lane_long calibration |
-| Plateau check on the healthy long line | flags no plateau | flags no plateau | flags no plateau | lane_long calibration |
-| PRBS7 write errors at the last DRAM pin, of 127 bits | 0 | 0 | 0 | lane_long write |
-| Write eye at the last DRAM pin, height (mV) / width (UI) | 313 / 0.66 | 240 / 0.58 | 337 / 0.67 | lane_long write |
-| Write energy from the slice supply (pJ/bit) | 5.7 | 5.2 | 6.2 | lane_long write |
-| PRBS7 read errors into read_data, of 127 bits (DQS delay code 39, Vref taps 32) | 0 | 14 | 0 | lane_long read |
-| DQS delay range, code 0 to 63 (ps) | 827 | 1237 | 558 | dqs_delay |
-| DQS delay step, largest / smallest (ps) | 14.9 / 10.7 | 22.3 / 16.0 | 10.2 / 7.2 | dqs_delay |
-| Slicer offset after Vref training, worst of 8 mismatch samples, rise / fall (mV) | 8.5 / 8.5 | 8.5 / 8.5 | 10.5 / 9.5 | slicer |
-| Slicer offset before training, sigma of 8 samples, rise / fall (mV) | 4.7 / 6.8 | | | slicer |
-
-The calibrated impedances are printed by the lane, and the 12% rows that judge them belong to
-the cal bench, which is not built yet. The read at tt uses DQS delay code 39 and Vref taps 32,
-which the bench sets (a tt run at code 26 put the slicer clocks 150 and 208 ps ahead of their eye
-centres), and reads the four-word FIFO near the middle of its window. The same codes read the
-fast corner without error, but at slow the DQS path is later and 14 bits are wrong, because the
-logic's training does not reach the lane yet. The slow write eye is 240 mV high against the
-specification's 300 mV. Both stand in `signoff/pending`. The runs are `signoff run
-signoff/sucal.toml` as CI runs it (bench chan at tt, bench lane_long at each corner), on a clean
-clone of revision 72489dd. The lane simulates 127 bits each way, which shows no low error rate.
+| Logic's setting of DQ0, long channel, pull-up / pull-down (legs + half bit) | 6.5 / 6.5 | 8.5 / 8.5 | 4.5 / 4.5 | lane_long, model |
+| DQS delay code and vref_dqs code the logic trained, long channel | 42, 30 | 28, 30 | 43, 32 | lane_long, model |
+| DQS swing at the pad during the read, long / short (mV) | 410 / 477 | 408 / - | 422 / 480 | lane_long, lane_short |
+| Write energy from the slice supply, short channel, no emphasis (pJ/bit) | 6.2 | - | 6.9 | lane_short |
+| Strobe after the pad edge through the whole serializer8 (ps) | 236 | 242 | 236 | cal |
+| Early tap before the strobe, least / greatest of the test edges (ps) | 87.3 / 90.5 | 91 / 92 | 88 / 91.5 | comparator |
 
 ![Trace loss](doc/channel_loss.png) ![Write eye](doc/write_eye.png) ![Read eye](doc/read_eye.png)
 
-The plots are drawn by `doc/plots.py` from the same runs at tt.
-
-The dqs_delay, slicer, model and logic figures are from the same CI run of revision 72489dd, on
-the schematic. The link model runs the logic's wake-up on the byte lane, fed by block
-runs of the schematic at the same corner (bench model). Its figures are estimates that assume
-3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer, 1 mV rms at the
-comparator and a lane-to-lane skew of up to 10 ps from a fixed seed. Its comparator, slicer and
-FIFO figures are still estimates written by the bench, not block runs.
-
-| Model figure | tt | slow | fast | Run |
-|---|---|---|---|---|
-| Wake-up to fully trained, long / short channel (us) | 46.5 / 46.6 | 50.6 / 43.6 | 47.3 / 47.5 | model |
-| Retraining from retained codes, long channel (us) | 3.59 | 3.59 | 2.94 | model (sucal_link wakeup on the committed input sets, seed 1) |
-| Write eye at a 1e-12 estimate, long channel, width (UI) / height (mV), 127 bits simulated | 0.62 / 394 | 0.58 / 361 | 0.57 / 392 | model |
-
-The logic bench (no corners) closes the logic's loops around the model with the committed input
-sets of every corner: the calibrated setting lies within 0.5 LSB of the model's best over the
-offset sweep, the short open line ends with its failure flag, the trained byte lane reads no PRBS
-error, and no output is unknown after reset in Icarus.
-
-The specification's other rows are not built yet. They stand, each with its reason, in
-`signoff/pending`, which CI prints.
+The plots are drawn by `doc/plots.py` from the chan run and the long lane's run at slow of the
+same CI run. The logic bench (no corners) closes the logic's loops around the model with the
+committed input sets of every corner. The crossed corners (`make crossed`) are recorded in
+`doc/crossed.rst`, and what failed there stands in `signoff/pending`.
 
 ## Tools
 
