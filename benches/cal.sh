@@ -3,11 +3,11 @@
 set -euo pipefail
 
 root=$(pwd)
+source "$root/benches/bench.sh"
 run=${SIGNOFF_DIR:?cal.sh runs under signoff (SIGNOFF_DIR is unset)}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is unset}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is unset}
-pdk_root=${PDK_ROOT:-/opt/pdk}
 model=$root/model/build/sucal_model
 measure=$root/measure/build/sucal_measure
 parallel=${SUCAL_PARALLEL:-4}   # ngspice runs at once, one thread each, at most 4
@@ -19,26 +19,7 @@ test -x "$measure" || { echo "measurement program missing: $measure" >&2; exit 1
 cd "$run"
 
 # SIMULATOR SET-UP
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  for osdi in psp103 psp103_nqs r3_cmc mosvar; do
-    file=$pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi
-    test -f "$file" || { echo "missing OSDI model $file" >&2; exit 1; }
-    echo "osdi $file"
-  done
-} > .spiceinit
-
-spice() {  # deck log
-  ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1, see $run/$2" >&2; return 1; }
-  if grep -qiE "^error|fatal|singular matrix|timestep too small" "$2"; then
-    echo "ngspice reported an error on $1, see $run/$2" >&2; return 1
-  fi
-}
-
-figure() {  # name file: the value of 'name = value' in file, or failure
-  awk -v name="$1" '$1 == name && $2 == "=" { value = $3; found = 1 } END { if (found) print value; exit !found }' "$2"
-}
+spiceinit
 
 result() {  # name log: a value that a deck printed as 'cal_result name value'
   awk -v name="$1" '$1 == "cal_result" && $2 == name { value = $3; found = 1 } END { if (found) print value; exit !found }' "$2"

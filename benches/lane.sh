@@ -4,11 +4,11 @@ set -euo pipefail
 
 channel=${1:?usage: lane.sh long|short}
 root=$(pwd)
+source "$root/benches/bench.sh"
 run=${SIGNOFF_DIR:?lane.sh runs under signoff (SIGNOFF_DIR is unset)}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is unset}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is unset}
-pdk_root=${PDK_ROOT:-/opt/pdk}
 measure=$root/measure/build/sucal_measure
 
 case "$channel" in
@@ -22,16 +22,7 @@ test -x "$measure" || { echo "measurement program missing: $measure" >&2; exit 1
 cd "$run"
 
 # SIMULATOR SET-UP
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  echo "set norefvalue"
-  for model in psp103 psp103_nqs r3_cmc mosvar; do
-    file=$pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi
-    test -f "$file" || { echo "missing OSDI model $file" >&2; exit 1; }
-    echo "osdi $file"
-  done
-} > .spiceinit
+spiceinit "set norefvalue"
 
 # Behavioural stand-ins replace the named leaves while the lane is being closed (SUCAL_STANDINS=a,b).
 # A run with stand-ins prints its figures and then exits with a failure, so no row is judged on it.
@@ -142,21 +133,10 @@ channel_lines() {
   fi
 }
 
-figure() {  # name file: the value of 'name = number' in file, or failure
-  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2" | tail -n 1
-}
-
 wait_all() {  # message: waits for every background run, and stops the bench if one failed
   local job failed=0
   for job in $(jobs -p); do wait "$job" || failed=1; done
   [ "$failed" = 0 ] || { echo "$1" >&2; exit 1; }
-}
-
-spice() {  # deck log
-  ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1, see $2" >&2; tail -n 20 "$2" >&2; return 1; }
-  if grep -qiE "^error|fatal|singular matrix|timestep too small" "$2"; then
-    echo "ngspice reported an error on $1, see $2" >&2; return 1
-  fi
 }
 
 # CODES FROM THE MODEL

@@ -3,10 +3,10 @@
 set -euo pipefail
 
 root=$(pwd)
+source "$root/benches/bench.sh"
 run=${SIGNOFF_DIR:?model.sh runs under signoff (SIGNOFF_DIR is unset)}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is unset}
-pdk_root=${PDK_ROOT:-/opt/pdk}
 decks=$root/model/decks
 build=$root/model/build
 parallel=${SUCAL_PARALLEL:-4}   # ngspice runs at once, one thread each, at most 4
@@ -25,16 +25,7 @@ cd "$run"
 rm -f codes_long.txt codes_short.txt model_eye_long.txt model_eye_short.txt
 
 # SIMULATOR SET-UP
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  for osdi in psp103 psp103_nqs r3_cmc mosvar; do
-    file=$pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi
-    test -f "$file" || { echo "missing OSDI model $file" >&2; exit 1; }
-    echo "osdi $file"
-  done
-  echo "setcs sourcepath = ( \$sourcepath '$root' )"
-} > .spiceinit
+spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
 [ "$header" -ef corner.spice ] || cp "$header" corner.spice
 [ "$netlist" -ef cells.spice ] || cp "$netlist" cells.spice
 
@@ -180,10 +171,6 @@ for channel in long short; do
     > "eye_$channel.txt" || { echo "the write model refused the $channel responses; no model eye" >&2; continue; }
   grep -E "^(eye_height_mv|eye_width_ui|emphasis|bits|lead_zeros) " "eye_$channel.txt" > "$run/model_eye_$channel.txt"
 done
-
-figure() {  # name file
-  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2"
-}
 
 # FIGURES
 grep "^assumed_" wakeup_long.txt

@@ -1,0 +1,26 @@
+# Shared pieces of the command benches, sourced by each of them.
+
+spiceinit() {  # extra lines -> .spiceinit in the current folder: one thread and the kit's OSDI models
+  local osdi file
+  {
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    for osdi in psp103 psp103_nqs r3_cmc mosvar; do
+      file=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi
+      test -f "$file" || { echo "missing OSDI model $file" >&2; return 1; }
+      echo "osdi $file"
+    done
+    [ $# -eq 0 ] || printf '%s\n' "$@"
+  } > .spiceinit
+}
+
+spice() {  # deck log: one batch run, which fails on an ngspice error
+  ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1, see $PWD/$2" >&2; tail -n 20 "$2" >&2; return 1; }
+  if grep -qiE "^error|fatal|singular matrix|timestep too small" "$2"; then
+    echo "ngspice reported an error on $1, see $PWD/$2" >&2; return 1
+  fi
+}
+
+figure() {  # name file: the last value printed as 'name = value' in file, or failure
+  awk -v name="$1" '$1 == name && $2 == "=" { value = $3; found = 1 } END { if (found) print value; exit !found }' "$2"
+}
