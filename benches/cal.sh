@@ -307,14 +307,14 @@ for channel in long short; do
 done
 
 # TRIALS
-# Codes c and c + 1 of each order with the normal strobe, c - 1 and c + 2 with the early one.
+# Codes c and c + 1 of each order with the normal strobe, c - 2 and c + 2 with the early one.
 # Codes outside 0 to 15 are skipped.
 trials=()
 for channel in long short; do
   for side in pullup pulldown; do
     for order in 0 1; do
       c=${code[${channel}_${side}_code_order$order]}
-      for pair in "$c 0" "$(( c + 1 )) 0" "$(( c - 1 )) 1" "$(( c + 2 )) 1"; do
+      for pair in "$c 0" "$(( c + 1 )) 0" "$(( c - 2 )) 1" "$(( c + 2 )) 1"; do
         set -- $pair
         (( $1 >= 0 && $1 <= 15 )) && trials+=("$channel $side $order $1 $2")
       done
@@ -387,14 +387,14 @@ for trial in "${trials[@]}" "$tree_trial tree"; do
 done
 
 # PLATEAU CHECK
-# In each order c - 1 must still read weaker and c + 2 stronger on the early strobe.
+# In each order c - 2 must still read weaker and c + 2 stronger on the early strobe.
 declare -A no_plateau
 for channel in long short; do
   no_plateau[$channel]=0
   for side in pullup pulldown; do
     for order in 0 1; do
       c=${code[${channel}_${side}_code_order$order]}
-      for pair in "$(( c - 1 )) 0" "$(( c + 2 )) 1"; do
+      for pair in "$(( c - 2 )) 0" "$(( c + 2 )) 1"; do
         set -- $pair
         (( $1 >= 0 && $1 <= 15 )) || continue
         value=${reading[$channel,$side,$order,$1,1,last]:-}

@@ -5,6 +5,7 @@ set -uo pipefail
 run=${1:?usage: crossed.sh RUN_FOLDER [DECK ...]}
 shift
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/bench.sh"
 pdk_root=${PDK_ROOT:-/opt/pdk}
 models=$pdk_root/ihp-sg13g2/libs.tech/ngspice/models
 workers=2           # ngspice runs at once
@@ -145,17 +146,7 @@ for crossing in "${crossings[@]}"; do
     echo ".temp $temp"
     echo ".param vdd=$vdd"
   } > "$folder/corner.spice"
-  {
-    echo "set num_threads=1"
-    echo "set ng_nomodcheck"
-    echo "set norefvalue"
-    echo "set numdgt=10"
-    for model in mosvar psp103 psp103_nqs r3_cmc; do
-      file=$pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi
-      test -f "$file" || { echo "missing OSDI model $file" >&2; exit 1; }
-      echo "osdi $file"
-    done
-  } > "$folder/.spiceinit"
+  ( cd "$folder" && spiceinit "set norefvalue" "set numdgt=10" ) || exit 1
   cp "$root"/circuits/*.sp "$root"/netlists/*.sp "$folder/"
 
   for entry in "${decks[@]}"; do
@@ -197,10 +188,6 @@ done
 wait
 
 # FIGURES AND VERDICTS
-figure() {  # name log: the last value printed as 'name = number', or failure
-  awk -v name="$1" '$1 == name && $2 == "=" && NF == 3 { value = $3 } END { if (value == "") exit 1; print value }' "$2"
-}
-
 judge() {  # value test low high -> pass or fail
   awk -v v="$1" -v test="$2" -v a="$3" -v b="$4" 'BEGIN {
     if (test == "ge") ok = v >= a

@@ -17,15 +17,8 @@ mkdir -p "$run"
 cd "$run"
 
 # SIMULATOR SET-UP
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  for model in psp103 psp103_nqs r3_cmc mosvar; do
-    file=$pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi
-    test -f "$file" || { echo "missing OSDI model $file" >&2; exit 1; }
-    echo "osdi $file"
-  done
-} > .spiceinit
+source "$root/benches/bench.sh"
+spiceinit
 
 # Slow corner, the same sections as the signoff header
 cat > corner.spice <<EOF
@@ -42,10 +35,6 @@ cat > corner.spice <<EOF
 EOF
 cp "$root/circuits/read_fifo.sp" "$root/benches/blocks/read_fifo_tb.sp" .
 grep -q '^\.param phase=.* latency=' read_fifo_tb.sp || { echo "read_fifo_tb.sp has no phase and latency line" >&2; exit 1; }
-
-figure() {  # name log
-  awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$2"
-}
 
 # One deck at one phase and latency. Prints pass, fail or error (no result).
 run_deck() {  # index latency

@@ -24,21 +24,8 @@ cd "$run"
 # SIMULATOR SET-UP
 spiceinit "set norefvalue"
 
-# Behavioural stand-ins replace the named leaves while the lane is being closed (SUCAL_STANDINS=a,b).
-# A run with stand-ins prints its figures and then exits with a failure, so no row is judged on it.
 cells=$run/lane_cells.spice
 cp "$netlist" "$cells"
-standins=${SUCAL_STANDINS:-}
-if [ -n "$standins" ]; then
-  for name in ${standins//,/ }; do
-    awk -v name="$name" 'tolower($1) == ".subckt" && $2 == name { skip = 1 }
-                         !skip { print }
-                         skip && tolower($1) ~ /^\.ends/ { skip = 0 }' "$cells" > "$cells.tmp"
-    mv "$cells.tmp" "$cells"
-    cat "$root/benches/standins/$name.sp" >> "$cells"
-  done
-  echo "note: stand-ins used for $standins" >&2
-fi
 
 # TIMING OF THE BENCH
 # Clocks rise together at 1 ns. Words change 200 ps after a ck4 edge, and the tree sends the
@@ -417,4 +404,3 @@ if [ -z "$codes_given" ]; then
 fi
 
 [ -z "$codes_given" ] || { echo "the codes were given, not trained on the model: these are not the lane's figures" >&2; exit 1; }
-[ -z "$standins" ] || { echo "stand-ins were used for $standins: these are not the transistor lane's figures" >&2; exit 1; }

@@ -215,7 +215,13 @@ lane bench, pending list, eyes at tt and one clean-clone CI run.
        92 ps before the strobe at tt, slow and fast. At the crossed corners
        it moves with temperature (49 to 54 ps at cold_slow, 132 ps at
        hot_fast; doc/crossed.rst), which is listed in signoff/pending.
-     - lane_long calibration prints no_plateau.
+       A healthy short line at slow still falls back from the controller
+       package's reflection at the early strobe, by about 1.5 codes on the
+       stronger side, so the check takes c - 2 and c + 2 (plan: c - 1);
+       no healthy side is flagged with the advance anywhere from 80 to
+       120 ps at tt, slow and fast on the model.
+     - cal bench prints no_plateau on both channels (0 at slow after the
+       change; doc/notes.rst, calibration bench).
    * - L5
      - The slicer resolves 10 mV in 345 ps at slow against 250 ps.
      - moderate

@@ -540,6 +540,40 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   40 ps before the strobe, where the pad is still on the other side of vref_half. The model
   does not carry that lag yet.
 
+- Comparator sampling instant, tried on 2026-12-20 and not kept. A deck searched by
+  bisection for the strobe position at which the decision turns on a pad that leaves
+  its rail and then ramps through vdd/2 at 0.25 mV/ps, with the strobe rebuilt from
+  the comparator deck's 20 to 80% edges (100 and 116 ps at slow). The pad's crossing
+  lay 20.6 ps (rising) and 35.6 ps (falling) before the strobe at slow, 21.9 and 35.6
+  at tt, 24.4 and 33.1 at fast (6.2 CPU s at slow). With the model taking the line at
+  that instant, it agreed with 27, 31 and 30 of the 32 transistor decisions of the CI
+  run of 76b3058 at slow, tt and fast, against 31, 32 and 30 at the strobe itself:
+  the rising pads at slow, still falling back from the package's reflection, read
+  as if sampled at or after the strobe, and the falling pad at fast, rising out of
+  its undershoot, as if about 40 ps before. A single lead does not describe the
+  comparator, and the change was reverted. The deck and model change are not in the
+  tree.
+- Plateau check with c - 2 (fix). On the short channel at slow the pad behind a
+  healthy line is still falling back from the controller package's reflection at the
+  early strobe: behind pull-up code 12 it is 0.625 V at 146 ps against 0.599 V at
+  250 ps (line table of the model bench at slow), about 1.5 codes. A healthy line
+  then reads up to about 1.5 codes stronger on the early strobe, and c - 1 flips. A
+  lumped load or a line that opens reads weaker early, which c + 2 catches. The
+  check now takes c - 2 and c + 2 (the plan had c - 1), in the logic, the model's
+  reference search and the cal bench. With only ``early_advance_s`` changed in the
+  CI run's input sets of 76b3058, c - 1 flagged 2 to 7 healthy short-channel sides at
+  slow for an advance of 80 to 110 ps and 2 to 5 at tt for 95 to 110 ps; c - 2
+  flags none at slow, tt or fast anywhere from 80 to 120 ps. The logic's Icarus
+  tests still flag the lumped load and the short line, and the logic bench's 6 pF
+  and open short line cases end with the failure status. ``sucal_link wakeup`` with
+  seeds 2 to 9 on those input sets trained all 48 wake-ups (both channels, three
+  corners; 35.6 to 47.3 us).
+- Cal bench at slow after the fix (``signoff sim`` of the work tree, schematic):
+  33 comparisons, every decision agrees with the model, no side flagged, settings
+  0.38 to 2.15% from the targets (long pull-up 0.77, pull-down 2.15, short pull-up
+  2.02, pull-down 0.38). 17.0 CPU minutes with its model run, 6.2 minutes of wall.
+  The model bench in the same run trains the short channel at slow in 36.5 us.
+
 Vref ladder and select
 ----------------------
 
@@ -1250,6 +1284,11 @@ Measurement program
 
 Behavioural stand-ins
 ---------------------
+
+- The stand-ins were removed on 2026-12-20. The read_fifo stand-in still held two
+  words, and the oneshot one had the old ports, so a lane run with either no
+  longer matched the slice, and no bench used them. The notes below are kept
+  for what they found.
 
 - A deck placed in benches/standins read the transistor leaves from
   circuits/, because ngspice looks for a bare include name in the working

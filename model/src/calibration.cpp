@@ -351,10 +351,11 @@ SearchResult reference_search(PlateauModel& model, int line, Side side)
     }
     result.units = result.found[0] + result.found[1] + 1;
 
-    // plateau check on the early strobe, skipping codes outside the range
+    // plateau check on the early strobe, skipping codes outside the range: c - 2 must read weaker
+    // (a healthy line still falls back from the package's reflection there) and c + 2 stronger
     for (bool swap : {false, true}) {
         int found = result.found[swap ? 1 : 0];
-        for (int trial : {found - 1, found + 2}) {
+        for (int trial : {found - 2, found + 2}) {
             if (trial < 0 || trial >= code_count) continue;
             if (reads_stronger(trial, swap, true) != (trial > found)) result.no_plateau = true;
         }

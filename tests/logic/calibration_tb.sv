@@ -177,7 +177,7 @@ module calibration_tb;
             expected_m = e0 + e1 + 1;
             mean = (threshold(pull_down, 1'b0) + threshold(pull_down, 1'b1)) / 2.0;
             error = m / 2.0 - mean;
-            if (e0 == 14 || e1 == 14 || e0 == 0 || e1 == 0) skipped_plateau_codes = skipped_plateau_codes + 1;
+            if (e0 >= 14 || e1 >= 14 || e0 <= 1 || e1 <= 1) skipped_plateau_codes = skipped_plateau_codes + 1;
             if (m != 5'(expected_m) || status != 5'b00001 || c0 != 4'(e0) || c1 != 4'(e1)
                 || error > 0.5 + 1e-9 || error < -0.5 - 1e-9) begin
                 $display("FAIL %s %s line %0.2f offset %0.0f mV: c0 %0d c1 %0d m %0d status %b, expected c0 %0d c1 %0d m %0d",
@@ -219,7 +219,7 @@ module calibration_tb;
             end
         end
         $display("sweep cases = %0d", cases);
-        $display("cases with c = 0 or 14 (a plateau code off the ends) = %0d", skipped_plateau_codes);
+        $display("cases with c <= 1 or c >= 14 (a plateau code off the ends) = %0d", skipped_plateau_codes);
 
         // HALF-LSB RESULT WITHIN HALF A CODE
         // With no offset the result is the code below the line plus half a code.

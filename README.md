@@ -165,7 +165,7 @@ model (`model/`), which is built from block runs of the schematic at the same co
 model). The lane benches take every code the logic found there (drive legs and half bit of each
 side, Vref taps, vref_dqs, DQS delay, gate and read timing) and write and read PRBS7 on
 transistors with them. The cal bench confirms the logic's calibration on transistors: for each
-side and input order it compares codes c and c + 1 with the normal strobe and c - 1 and c + 2 with
+side and input order it compares codes c and c + 1 with the normal strobe and c - 2 and c + 2 with
 the early one, and any decision that differs from the model's fails the bench.
 
 ## Repository
@@ -175,7 +175,7 @@ the early one, and any decision that differs from the model's fails the bench.
 | `circuits/` | The twelve leaves, one subcircuit a file; `generate/` holds the generators of the generated ones |
 | `netlists/` | The levels above: serializer8, driver, calibration, read_path, slice |
 | `channel/` | Channel models, their generator and the pulse check against the inverse FFT of S21 |
-| `benches/` | The signoff benches (chan, lane, cal, comparator, model, logic, slicer, dqs_delay), block decks (`blocks/`) and behavioural stand-ins (`standins/`) |
+| `benches/` | The signoff benches (chan, lane, cal, comparator, model, logic, slicer, dqs_delay) and block decks (`blocks/`) |
 | `rtl/` | The logic in SystemVerilog, its Makefile (lint, reset test, tests, synthesis) and its port and register tables |
 | `tests/logic/` | Icarus testbenches of the logic: reset, calibration sweep, PRBS, sequencer and byte lane |
 | `model/` | The link model (C++17) with the Verilated logic, its block-run decks and its tests |

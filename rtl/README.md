@@ -81,8 +81,10 @@ read one cycle after `cal_valid` is seen high. A comparison takes about 11 core 
 The tested side drives the trial code, the other side its stored legs, both half bits off.
 
 A side calibrates in up to 16 comparisons: code 0 and code 15 in both input orders, four SAR
-steps in each order, then codes c - 1 and c + 2 of each order on the early strobe, where a code
-outside 0 to 15 is skipped. The result in half-LSB units is m = c0 + c1 + 1. A failure keeps
+steps in each order, then codes c - 2 and c + 2 of each order on the early strobe, where a code
+outside 0 to 15 is skipped. The plan had c - 1: a healthy short line at slow still falls back
+from the controller package's reflection at the early strobe, up to about 1.5 codes on the
+stronger side (doc/notes.rst, calibration bench). The result in half-LSB units is m = c0 + c1 + 1. A failure keeps
 m = 16 (code 8, half bit off). Wake-up calibrates the lines one after another, pull-up first.
 Retraining makes one tracking step per side on all lines together: per order, c steps down if it
 reads stronger, or up if c + 1 reads weaker.
