@@ -1,5 +1,6 @@
 #!/bin/bash
-# Model testbench: the link model's block runs at the corner, then wake-up, retraining and write margin.
+# The link model's block runs at the corner, then wake-up, retraining and write margin. Run by
+# benches/model_run.sh into build/model_runs, which the model, lane and cal benches share.
 set -euo pipefail
 
 root=$(pwd)
@@ -31,7 +32,7 @@ spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
 
 # The decks include each cell from circuits/. Here the cells come from the netlist that is
 # being signed off, so those lines become one include of it.
-for deck in line driver_iv write read dqs_receiver dqs_path ladder comparator slicer fifo; do
+for deck in line driver_iv write read dqs_receiver dqs_path ladder comparator comparator_sample slicer fifo; do
   awk '/^\.include circuits\// { if (!done) print ".include cells.spice"; done = 1; next } { print }' \
     "$decks/$deck.sp" > "$deck.sp"
 done
@@ -73,13 +74,27 @@ for code in $path_codes; do
 done
 pool deck_job line line
 pool deck_job ladder ladder
-pool deck_job comparator comparator
+# The comparator's sampling instant on a falling test edge is searched for with the strobe edge of
+# the comparator run.
+comparator_job() {
+  deck_job comparator comparator || return 1
+  local edges=comparator/strobe_edges.txt fall
+  fall=$(figure strobe_edge_fall_s "$edges") || { echo "no strobe edge in $edges" >&2; return 1; }
+  deck_job comparator_sample comparator_sample -D edge_fall="$fall" || return 1
+  if grep -q "failed measure" comparator_sample/comparator_sample.txt; then
+    grep "failed measure" comparator_sample/comparator_sample.txt >&2; return 1
+  fi
+}
+pool comparator_job
 pool deck_job slicer slicer
 pool deck_job fifo fifo
 wait_pool "a block run of the first group failed"
 
-cp driver/driver.txt line/line_long.txt line/line_short.txt ladder/ladder.txt comparator/comparator.txt \
-   slicer/slicer.txt fifo/fifo.txt "$inputs/"
+cp driver/driver.txt line/line_long.txt line/line_short.txt ladder/ladder.txt slicer/slicer.txt fifo/fifo.txt "$inputs/"
+# The sampling instant goes in before the comparator file's table.
+awk 'FNR == NR { if ($0 ~ /^sample_before_/) lines = lines $0 "\n"; next }
+     /^table / && lines != "" { printf "%s", lines; lines = "" } { print }' \
+  comparator_sample/comparator_sample.txt comparator/comparator.txt > "$inputs/comparator.txt"
 {
   first=1
   for code in $path_codes; do

@@ -1,14 +1,22 @@
 #!/bin/bash
-# The model bench's block runs and link model for a bench that needs the logic's codes.
+# The model bench's block runs and link model, shared by the model bench and every bench that
+# needs the logic's codes.
 # usage: model_run.sh NETLIST -> prints the folder that holds codes_long.txt, codes_short.txt
+#        model_run.sh --figures -> the model bench: the run of SIGNOFF_NETLIST, and its figures
 set -euo pipefail
 
-netlist=${1:?usage: model_run.sh NETLIST}
+usage="usage: model_run.sh NETLIST | --figures"
+netlist=${1:?$usage}
+figures=""
+if [ "$netlist" = --figures ]; then
+  figures=1
+  netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is unset}
+fi
 root=$(pwd)
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
 
-# The lane and cal benches of one corner would each repeat the same block runs and model, which
-# cost about 9 CPU minutes. The run is kept under the hash of the cells (less their comment
+# The model, lane and cal benches of one corner would each repeat the same block runs and model,
+# which cost about 9 CPU minutes. The run is kept under the hash of the cells (less their comment
 # lines, which name the bench), the corner header and the model's sources, and a second bench
 # takes it once the first has finished. A different netlist, such as a planted fault's, makes
 # its own run.
@@ -28,4 +36,10 @@ folder=$store/$key
     touch "$folder/done"
   fi
 ) 9> "$folder.lock"
-echo "$folder"
+if [ -n "$figures" ]; then
+  echo "block runs and model in $folder" >&2
+  cat "$folder/messages.txt" >&2
+  cat "$folder/figures.txt"
+else
+  echo "$folder"
+fi

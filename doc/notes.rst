@@ -540,19 +540,50 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   40 ps before the strobe, where the pad is still on the other side of vref_half. The model
   does not carry that lag yet.
 
-- Comparator sampling instant, tried on 2026-12-20 and not kept. A deck searched by
-  bisection for the strobe position at which the decision turns on a pad that leaves
-  its rail and then ramps through vdd/2 at 0.25 mV/ps, with the strobe rebuilt from
-  the comparator deck's 20 to 80% edges (100 and 116 ps at slow). The pad's crossing
-  lay 20.6 ps (rising) and 35.6 ps (falling) before the strobe at slow, 21.9 and 35.6
-  at tt, 24.4 and 33.1 at fast (6.2 CPU s at slow). With the model taking the line at
-  that instant, it agreed with 27, 31 and 30 of the 32 transistor decisions of the CI
-  run of 76b3058 at slow, tt and fast, against 31, 32 and 30 at the strobe itself:
-  the rising pads at slow, still falling back from the package's reflection, read
-  as if sampled at or after the strobe, and the falling pad at fast, rising out of
-  its undershoot, as if about 40 ps before. A single lead does not describe the
-  comparator, and the change was reverted. The deck and model change are not in the
-  tree.
+- Comparator sampling instant on both edges, tried on 2026-12-20 and not kept. A deck
+  searched by bisection for the strobe position at which the decision turns on a pad
+  that leaves its rail and then ramps through vdd/2 at 0.25 mV/ps, with the strobe
+  rebuilt from the comparator deck's 20 to 80% edges (100 and 116 ps at slow). The
+  pad's crossing lay 20.6 ps (rising) and 35.6 ps (falling) before the strobe at slow,
+  21.9 and 35.6 at tt, 24.4 and 33.1 at fast. With the model taking the line at that
+  instant, it agreed with 27, 31 and 30 of the 32 transistor decisions of the CI run
+  of 76b3058 at slow, tt and fast (plateau check with c - 1), against 31, 32 and 30
+  at the strobe itself. On the decisions of the cal bench runs at slow and fast with
+  c - 2 (below) it agreed with 30 of 32 at slow, where the short pull-up at code 10
+  (pad 2.4 mV below vref_half at the strobe, still falling back from the package's
+  reflection) reads weaker on transistors but stronger 20.6 ps earlier, and 32 of 32
+  at fast.
+- Comparator sampling instant on a falling test edge (fix). A probe of the fast case
+  (short pull-down at code 6, normal strobe) shows where the lag sits: the pad crosses
+  vref_half upwards about 20 ps before the strobe's 50% point, the preamp input (after
+  the swap gates) about 8 ps later, the first stage's output about 25 ps later and the
+  second stage's about 37 ps after the strobe, so the StrongARM integrates a second
+  stage that still reads 14 to 17 mV below. The falling pad rises out of its undershoot
+  through the strobe, so the lag turns the decision; on a rising edge the cal bench's
+  decisions show no such lag. The model now reads the line ``sample_before_fall_s``
+  before the strobe on a falling test edge only, from the falling half of the deck
+  above (2.9 CPU s at slow, one ngspice run). Cal bench, work tree under
+  ``signoff sim``, schematic: at slow the same codes and all 33 decisions agree; at
+  fast the short pull-down moves from m 13 to m 12 (codes 5 and 6), all 33 decisions
+  agree and the settings lie 1.2 to 4.3% from the targets (long pull-up 1.15,
+  pull-down 4.28, short pull-up 3.26, pull-down 2.33). The model's plateau at its
+  sampling instant is printed beside the transistors' pad at the strobe, so the two
+  no longer describe the same instant on a falling edge.
+- The logic bench's input sets (``tests/cases/model_lane_*``) held estimates for the
+  comparator, slicer and FIFO and a line table behind an ideal step, which puts the
+  package's reflection at full height at the early strobe; with the falling sample
+  instant the short channel then flagged no plateau at slow and fast on them. They
+  are now copied from the model bench's block runs at each corner by
+  ``model/refresh_cases.sh``. On the new slow set the long channel's wake-up at the
+  logic bench's DRAM delay of 20 ns ends untrained (centring failed, status 0x8):
+  gate training keeps its defaults (gate slot 8, latency 4) and no DQS delay code
+  passes. ``sucal_link wakeup`` on that set trains at DRAM delays of 4.8 to 7.3, 10
+  to 11.5, 14 and 18 ns (gate slot 4 to 7) and fails at 7.6 to 9.5, 12 to 13, 16 and
+  20 to 36 ns; tt and fast train at 8, 20 and 36 ns. The slow FIFO's block figures
+  (gate delay 402 ps, write delay 472 ps) are well above the old estimates (150 and
+  100 ps), and the transistor FIFO passes every DQS phase at slow
+  (doc/fifo_phase.rst), so the cause lies in the model's FIFO and gate or in the
+  logic's gate training. Not traced yet; the case stays in the logic bench as a miss.
 - Plateau check with c - 2 (fix). On the short channel at slow the pad behind a
   healthy line is still falling back from the controller package's reflection at the
   early strobe: behind pull-up code 12 it is 0.625 V at 146 ps against 0.599 V at

@@ -88,6 +88,7 @@ compose case_time values 5 8 12 15
 compose case_edge values 1 1 0 0
 let offset = vector(4)
 let from_pad = vector(4)
+let edge = vector(4)
 let i = 0
 while i lt 4
   let t0 = case_time[i] * 1n
@@ -108,6 +109,8 @@ while i lt 4
   else
     let offset[i] = t_strobe - t0
     let from_pad[i] = t_strobe - t_pad
+    let w_rising = (time ge t0 + 0.2n) and (time lt t_strobe + 0.25n)
+    let edge[i] = dt * n * (mean(w_rising * (v(xcal.strobe) lt 0.8 * vsup)) - mean(w_rising * (v(xcal.strobe) lt 0.2 * vsup)))
   end
   let i = i + 1
 end
@@ -132,5 +135,11 @@ echo "dq offset_v" >> comparator.txt
 foreach dq 0 1 2 3 4 5 6 7
   echo "$dq 0" >> comparator.txt
 end
+
+* STROBE EDGE
+* 20 to 80% of the strobe after the normal falling test edge, for the deck of the comparator's
+* sampling instant (comparator_sample.sp), which rebuilds the strobe from it.
+let edge_fall = edge[2]
+echo "strobe_edge_fall_s = $&edge_fall" > strobe_edges.txt
 .endc
 .end

@@ -232,19 +232,25 @@ Line Line::scaled(double factor) const
 
 ComparatorInput::ComparatorInput(const InputFile& file)
 {
-    file.allow_only({"vdd_v", "temp_c", "vref_half_v", "strobe_rise_s", "strobe_fall_s", "early_advance_s"},
+    file.allow_only({"vdd_v", "temp_c", "vref_half_v", "strobe_rise_s", "strobe_fall_s", "early_advance_s",
+                     "sample_before_fall_s"},
                     {"offset"});
     Corner corner = file_corner(file);
     vref_half_v = file.number("vref_half_v");
     strobe_rise_s = file.number("strobe_rise_s");
     strobe_fall_s = file.number("strobe_fall_s");
     early_advance_s = file.number("early_advance_s");
+    sample_before_fall_s = file.number("sample_before_fall_s");
     if (std::fabs(vref_half_v - corner.vdd / 2) > 0.05 * corner.vdd)
         throw ModelError(file.origin() + ": vref_half_v " + format_number(vref_half_v) + " V is far from vdd/2");
     if (!(strobe_rise_s > 0) || !(strobe_fall_s > 0) || !(early_advance_s > 0)
         || early_advance_s >= std::min(strobe_rise_s, strobe_fall_s))
         throw ModelError(file.origin() + ": strobe delays and the early advance must be positive, "
                          "and the early tap must come after the edge");
+    // The preamp lags its input, so the pad is sampled before the strobe, but after the edge.
+    if (sample_before_fall_s < 0 || sample_before_fall_s + early_advance_s >= strobe_fall_s)
+        throw ModelError(file.origin() + ": the sampling instant before the strobe must not be negative, and "
+                         "the early sample must come after the edge");
 
     std::vector<double> lines = file.table("offset").scale();
     std::vector<double> offsets = file.column("offset", "offset_v");
@@ -279,18 +285,22 @@ const Line& PlateauModel::line(int index) const
     return lines_[static_cast<std::size_t>(index)];
 }
 
-// The strobe jitters against the launching edge by two clock edges' jitter. With swap 0 the
-// comparator's plus input is the pad, and cal_decision is 1 when plus exceeds minus by more
-// than the offset.
+// The strobe jitters against the launching edge by two clock edges' jitter. On a falling test edge
+// the comparator decides on the pad of sample_before_fall before its strobe (the preamp's lag on a
+// pad that rises out of its undershoot, less the StrongARM's own aperture), so the line is taken at
+// that instant; a rising test edge is taken at the strobe. With swap 0 the comparator's plus input
+// is the pad, and cal_decision is 1 when plus exceeds minus by more than the offset.
 PlateauResult PlateauModel::decide(const PlateauTrial& trial)
 {
     const Line& chosen = line(trial.line);
+    bool rising = trial.side == Side::pullup;
     PlateauResult result;
-    result.strobe_s = (trial.side == Side::pullup ? comparator_.strobe_rise_s : comparator_.strobe_fall_s)
+    result.strobe_s = (rising ? comparator_.strobe_rise_s : comparator_.strobe_fall_s)
                       - (trial.early ? comparator_.early_advance_s : 0)
                       + std::sqrt(2.0) * assumptions_.clock_jitter_s * jitter_.normal();
+    result.sample_s = result.strobe_s - (rising ? 0 : comparator_.sample_before_fall_s);
     result.line_ohm = chosen.impedance(trial.side, driver_.impedance(trial.side, trial.code, trial.half),
-                                       result.strobe_s);
+                                       result.sample_s);
     result.plateau_v = driver_.plateau(trial.side, trial.code, trial.half, result.line_ohm);
     double difference = trial.swap ? comparator_.vref_half_v - result.plateau_v
                                    : result.plateau_v - comparator_.vref_half_v;

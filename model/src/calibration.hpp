@@ -78,6 +78,7 @@ struct ComparatorInput {
     double strobe_rise_s = 0;    // pad edge to strobe, rising test edge
     double strobe_fall_s = 0;
     double early_advance_s = 0;  // early tap before the strobe
+    double sample_before_fall_s = 0;  // on a falling test edge, the comparator decides on the pad this long before its strobe
     std::array<double, lane_width> offset_v{};
 };
 
@@ -95,6 +96,7 @@ struct PlateauResult {
     double plateau_v = 0;
     double line_ohm = 0;
     double strobe_s = 0;    // after the pad edge
+    double sample_s = 0;    // the pad the comparator decides on, after the pad edge
 };
 
 // Comparator decisions on the plateau of each DQ line

@@ -123,7 +123,8 @@ void plateau(const Options& options, std::ostream& output)
            << format_figure("stronger", PlateauModel::stronger(trial.side, trial.swap, result.decision)) << '\n'
            << format_figure("plateau_v", result.plateau_v) << '\n'
            << format_figure("line_ohm", result.line_ohm) << '\n'
-           << format_figure("strobe_ps", result.strobe_s * 1e12) << '\n';
+           << format_figure("strobe_ps", result.strobe_s * 1e12) << '\n'
+           << format_figure("sample_ps", result.sample_s * 1e12) << '\n';
 }
 
 // CALIBRATION

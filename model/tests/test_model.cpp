@@ -207,10 +207,11 @@ std::string line_text(const std::string& channel, const std::vector<std::pair<do
     return file;
 }
 
-std::string comparator_text(double offset, double temp = 27)
+std::string comparator_text(double offset, double temp = 27, double before_fall = 0)
 {
     std::string file = "kind = comparator\n" + corner_lines(vdd, temp) + "vref_half_v = 0.6\n"
                        + "strobe_rise_s = 200e-12\nstrobe_fall_s = 200e-12\nearly_advance_s = 100e-12\n"
+                       + "sample_before_fall_s = " + text(before_fall) + "\n"
                        + "table offset\n dq offset_v\n";
     for (int line = 0; line < lane_width; ++line) file += " " + std::to_string(line) + " " + text(offset) + "\n";
     return file;
@@ -448,6 +449,27 @@ void test_plateau()
         double early = model.decide(PlateauTrial{0, Side::pulldown, 3, false, false, true}).line_ohm;
         check.close("line at the strobe", normal, 50, 1e-9);
         check.close("line at the early tap", early, 40, 1e-9);
+    });
+
+    // On a falling test edge the comparator decides on the pad 60 ps before its strobe, which puts
+    // the strobe at 200 ps on 44 ohm and the early tap at 100 ps on 40; a rising edge stays at 50.
+    run_case("sample_before_strobe", [&](Check& check) {
+        Line line("long", {0, 100e-12, 200e-12, 300e-12, 400e-12}, {40, 40, 50, 60, 60});
+        DriverTable driver(InputFile::parse(driver_text(legs), "inline", "driver"));
+        ComparatorInput comparator(InputFile::parse(comparator_text(0, 27, 60e-12), "inline", "comparator"));
+        PlateauModel model(driver, std::vector<Line>(lane_width, line), comparator, quiet());
+        PlateauResult up = model.decide(PlateauTrial{0, Side::pullup, 3, false, false, false});
+        PlateauResult down = model.decide(PlateauTrial{0, Side::pulldown, 3, false, false, false});
+        PlateauResult early = model.decide(PlateauTrial{0, Side::pulldown, 3, false, false, true});
+        check.close("pull-up sample", up.sample_s, 200e-12, 1e-18);
+        check.close("pull-up line", up.line_ohm, 50, 1e-9);
+        check.close("pull-down sample", down.sample_s, 140e-12, 1e-18);
+        check.close("pull-down line", down.line_ohm, 44, 1e-9);
+        check.close("early pull-down line", early.line_ohm, 40, 1e-9);
+        check.close("strobe kept", down.strobe_s, 200e-12, 1e-18);
+    });
+    refusal_case("reader_comparator_sample_before_edge", "early sample must come after the edge", [] {
+        ComparatorInput(InputFile::parse(comparator_text(0, 27, 100e-12), "inline", "comparator"));
     });
 
     run_case("lane_spread", [&](Check& check) {
