@@ -604,6 +604,11 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   0.38 to 2.15% from the targets (long pull-up 0.77, pull-down 2.15, short pull-up
   2.02, pull-down 0.38). 17.0 CPU minutes with its model run, 6.2 minutes of wall.
   The model bench in the same run trains the short channel at slow in 36.5 us.
+- Short lane at slow after both fixes (``signoff sim`` of the work tree, schematic,
+  codes from the model): pull-up code 10 and pull-down code 10 with the half bit
+  (45.9 and 45.2 ohm), 0 of 127 write bits and 0 of 127 read bits wrong, write eye
+  753 mV and 0.79 UI at the last DRAM pin, model eye 9.5% above it, 5.74 pJ/bit,
+  DQS swing 465 mV at the pad. 20.0 CPU minutes, 13.5 minutes of wall.
 
 Vref ladder and select
 ----------------------
