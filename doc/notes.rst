@@ -610,6 +610,12 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   753 mV and 0.79 UI at the last DRAM pin, model eye 9.5% above it, 5.74 pJ/bit,
   DQS swing 465 mV at the pad. 20.0 CPU minutes, 13.5 minutes of wall.
 
+- The slicer aperture was an estimate of 20 ps. The model's slicer deck now moves a
+  40 mV pad step through the rise slicer's flip point by bisection (7 steps after
+  both ends, about 5 ps) and takes the pad's crossing against the clock's at the
+  turn: 68 ps after the clock at slow, 54 ps at tt and 39 ps at fast (schematic). The
+  whole deck took 33.2 CPU s at slow, 35.4 at tt and 43.3 at fast.
+
 Vref ladder and select
 ----------------------
 

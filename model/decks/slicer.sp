@@ -5,7 +5,7 @@ Model input, systematic offset of the rise and fall slicers at the mid Vref code
 .include circuits/slicer.sp
 * KLU solves the ladder and selects about twenty times faster than the default solver.
 .options klu
-.save v(q_rise) v(q_fall) v(t32) v(temp_c)
+.save v(q_rise) v(q_fall) v(t32) v(temp_c) v(dq)
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -138,18 +138,74 @@ while step lt 6
   let step = step + 1
 end
 
+* APERTURE
+* The pad steps from 20 mV below the rise slicer's flip point to 20 mV above it, and the step is
+* moved by bisection until the decision at the clock edge of 1.1 ns turns. The aperture is the
+* pad's 50% crossing at that step against the clock's 50% crossing, positive when the slicer
+* samples after the clock. The step goes from 300 ps before to 300 ps after the clock edge.
+let flip_r = centre + (low_r + high_r) / 2
+let early = -300p
+let late = 300p
+let early_seen = 0
+let late_seen = 0
+let cross = 0
+let cross_early = 0
+let shift = 0
+let start = 0
+let up = 0
+let step = 0
+alter vpad_base dc = flip_r - 20m
+while step lt 9
+  if step eq 0
+    let shift = early
+  else
+    if step eq 1
+      let shift = late
+    else
+      let shift = (early + late) / 2
+    end
+  end
+  let start = 1.1n + shift - 10p
+  alter @vpad_step[pulse] = [ 0 40m $&start 20p 20p 10n 20n ]
+  tran 2p 2n 0 50p
+  let sample = length(time) * mean(time lt 1.9n)
+  let const.up = v(q_rise)[sample] gt const.half
+  let const.cross = vecmin(time + 1 * ((v(dq) lt const.flip_r) or (time lt 0.6n)))
+  setplot const
+  destroy all
+  if step eq 0
+    let early_seen = up eq 1
+    let cross_early = cross
+  end
+  if step eq 1
+    let late_seen = up eq 0
+  end
+  if step gt 1
+    if up eq 1
+      let early = shift
+      let cross_early = cross
+    else
+      let late = shift
+    end
+  end
+  let step = step + 1
+end
+let aperture = cross_early - 1.1n
+
 * FILE
 * The offset is the flip point against the ladder tap, as the model samples against the tap. A
-* flip point outside the search range writes a line that the model's reader refuses. The aperture
-* is an estimate, because no deck measures it.
+* flip point outside the search range writes a line that the model's reader refuses.
 let offset_r = centre + (low_r + high_r) / 2 - tap
 let offset_f = centre + (low_f + high_f) / 2 - tap
 echo "kind = slicer" > slicer.txt
 echo "vdd_v = $&supply" >> slicer.txt
 echo "temp_c = $&temp" >> slicer.txt
-echo "aperture_s = 20e-12" >> slicer.txt
+echo "aperture_s = $&aperture" >> slicer.txt
 if low_seen_r * high_seen_r * low_seen_f * high_seen_f eq 0
   echo "failed measure: a flip point lies outside the search range" >> slicer.txt
+end
+if early_seen * late_seen eq 0
+  echo "failed measure: the aperture search did not turn the decision" >> slicer.txt
 end
 echo "table offset" >> slicer.txt
 echo "dq rise_v fall_v" >> slicer.txt
