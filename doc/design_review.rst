@@ -148,9 +148,14 @@ simulation. Each was worked against the first cut as it stands.
      - Built. The bench DRAM sends twelve-cycle preambles and postambles,
        and the logic trains the gate and read latency on training words
        checked against their position, with vref_dqs 40 to 60 mV below the
-       idle level, taking the middle of the passing gate cycles.
-     - logic bench with an idle DQS before and after a burst; lane reads at
-       every corner with the gate and read timing from the codes file.
+       idle level, taking the middle of the passing gate cycles. The slicers
+       sit 47.5 mV above the idle level during gate training, so a gate
+       opened on the idle DQS fails on its extra ring position.
+     - logic bench with an idle DQS before and after a burst, and its
+       wake-ups on the slow block-run set (the long channel trains at all 313
+       DRAM delays from 4.8 to 36 ns in 0.1 ns steps, 157 before); the byte-
+       lane testbench's long DQS path case; lane reads at every corner with
+       the gate and read timing from the codes file.
    * - 5
      - A two-word read FIFO leaves a word valid for about 4.5 ns against reads
        every 4 ns, so some DQS phases leave about 0.25 ns of margin.

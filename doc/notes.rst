@@ -575,15 +575,76 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   instant the short channel then flagged no plateau at slow and fast on them. They
   are now copied from the model bench's block runs at each corner by
   ``model/refresh_cases.sh``. On the new slow set the long channel's wake-up at the
-  logic bench's DRAM delay of 20 ns ends untrained (centring failed, status 0x8):
-  gate training keeps its defaults (gate slot 8, latency 4) and no DQS delay code
-  passes. ``sucal_link wakeup`` on that set trains at DRAM delays of 4.8 to 7.3, 10
-  to 11.5, 14 and 18 ns (gate slot 4 to 7) and fails at 7.6 to 9.5, 12 to 13, 16 and
-  20 to 36 ns; tt and fast train at 8, 20 and 36 ns. The slow FIFO's block figures
-  (gate delay 402 ps, write delay 472 ps) are well above the old estimates (150 and
-  100 ps), and the transistor FIFO passes every DQS phase at slow
-  (doc/fifo_phase.rst), so the cause lies in the model's FIFO and gate or in the
-  logic's gate training. Not traced yet; the case stays in the logic bench as a miss.
+  logic bench's DRAM delay of 20 ns ended untrained (centring failed, status 0x8).
+- Gate training on the slow input set kept a gate that opened on the idle DQS. With
+  ``vref_dqs`` 5 codes below the idle level the idle DQS reads high, so such a gate
+  clocks the ring once before the preamble and the burst lands one position (2 bits)
+  late. The training check compares bit 0 of each word, which the DQS path places 3 bits
+  into its burst word at code 16 at slow, so a 2-bit slip changes only the first word,
+  whose bit 0 is then the extra position's sample. The slicers sat at the idle code,
+  where the idle DQ reads 1 at slow (0.5742 V against the idle tap's 0.5748 V and the
+  rise slicer's offset of -3.7 mV), so a gate opened well before the preamble passed.
+  The gate just before the preamble failed at every latency, because its extra sample
+  fell on the preamble's low DQ, and the search stopped there and kept the early gate
+  (slot 2 at a DRAM delay of 7.6 ns, slot 5 at 20 ns). The gate then closed before the
+  DQS cycles of the last word read in a 16-word PRBS burst had reached the FIFO, so that
+  word failed at every DQS delay code (status 0x8). On ``sucal_link wakeup`` the long
+  channel trained at 157 of the 313 DRAM delays from 4.8 to 36 ns in 0.1 ns steps at
+  slow. tt failed the same way at 13.0 to 13.3 ns (long) and 13.7 to 14.0 ns (short).
+  There the idle DQ lies 0.2 mV below the rise slicer's threshold, so the extra sample
+  read 1 in some bursts and 0 in others. Fix: the slicers sit 5 codes (47.5 mV) above
+  the idle code during gate and latency training, so the extra position reads 0 against
+  the first training word's ones and every gate opened on the idle DQS fails. The
+  passing gates are now the ones that open in the preamble, up to about two DQS cycles
+  into the burst, with no gap. All 313 delays then train with no read error and retrain
+  without error on the long channel at slow, tt and fast, and on the short channel at tt
+  and fast. The same holds on the long channel at slow for seeds 2, 3 and 4 (4.8 to 36
+  ns in 0.4 ns steps). At the model bench's DRAM delay of 4.8 ns every code and figure
+  of ``wakeup`` is unchanged at all three corners on both channels.
+- The model's FIFO was not at fault. From the slow block figures, a word can be read
+  from 4.03 ns (3.5 ns to the fall clock of its last position, 472 ps write delay, 62.5
+  ps setup) to 16.91 ns after its first DQS edge. The transistor FIFO's sweep
+  (doc/fifo_phase.rst) gives 4.11 to 16.91 ns. At every gate that opens in the preamble,
+  four consecutive latencies pass the training check. The model's spurious edge, when a
+  gate opens while the pad is above the tap, matches the receiver's NAND gate, and so
+  does the loss of clocks that are still in the delay line when the gate's reset reaches
+  the ring.
+- The byte-lane test drew an undriven DQ at random and had a DQS path of 0.05 ns plus
+  0.02 ns a code. That put bit 0 of each word at its own burst bit, where a one-position
+  slip fails every word, so the test could not show the failure. A first change made the
+  released DQ read 1 at the idle code and below, and the old logic still passed: the
+  extra sample of the gate just before the preamble was still drawn at random. Fix: DQ
+  reads 0 while the DRAM drives the preamble and postamble, and a new case wakes the
+  lane up with the DQS path 1.75 ns longer. The old logic fails it (gate 6, opened on
+  the idle DQS, passes, gate 7 fails, wake-up untrained, 5896 error flags at 8 lines).
+  The new logic picks gate 9, opened 6.1 ns into the preamble, with no error flag at 1
+  and 8 lines.
+- Open, short channel at slow: the DQS delay scan can miss a crossing. The model's own
+  scan (``sucal_model read``, seeds 1 to 3) fails only at codes 16 to 19 and 42 to 44,
+  so each failing band is 3 to 4 codes wide and never meets the coarse codes 0, 8, ...
+  56. The first scan then passes at every code (window 0 to 63, centre 31), and a later
+  scan can see one band and not the other (window 20 to 63, centre 41, one code from the
+  band at 42). Over 4.8 to 36 ns in 0.1 ns steps with seed 1, 22 of 313 wake-ups trained
+  with 3 to 18 error flags. With seed 2, the wake-ups at 23.6 and 24.0 ns ended with the
+  Vref coarse scan failing at delay code 41 (status 0x8). The old logic shows the same
+  read errors at the delays where it trained (6.5, 7.5, 10.3 to 12.0 and 26.5 ns). This
+  is separate from gate training and not fixed here. It needs a delay scan that cannot
+  step over a band of three codes, for example a full scan of single codes, at about 50
+  more bursts a scan.
+- Open, model: the model applies ``dqs_gate`` to the DQS pad at the ck4 edge plus
+  ``gate_delay_s`` (402 ps at slow, ck4 to the release of the ring counter). On
+  transistors the gate reaches the receiver's output NAND about 200 ps after the ck4
+  edge. A pad crossing only reaches that NAND after most of the receiver's 469 ps.
+  Against the pad, the model's gate is therefore an estimated 0.4 to 0.6 ns late, which
+  moves the DRAM delays at which the gate opens on an edge. In the model the trained
+  gate opens 3.8 to 7.7 ns after the preamble reaches the pad (slow, long channel, all
+  313 delays, channel delay 1.12 ns), so a shift of this size keeps it inside the 12 ns
+  preamble. The 0.4 to 0.6 ns comes from the netlist and the receiver's delay, not from a
+  run, because no deck gives the receiver's gate-to-output delay yet.
+
+- Time of the link work: one ``sucal_link wakeup`` about 0.37 CPU s, a 313-delay sweep
+  about 105 CPU s a corner and channel, ``make logic`` 24 to 33 s, the logic bench
+  under ``signoff sim`` about 8 CPU s (no ngspice).
 - Plateau check with c - 2 (fix). On the short channel at slow the pad behind a
   healthy line is still falling back from the controller package's reflection at the
   early strobe: behind pull-up code 12 it is 0.625 V at 146 ps against 0.599 V at

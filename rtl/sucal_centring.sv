@@ -9,6 +9,7 @@ module sucal_centring #(
     parameter int DELAY_SETTLE    = 2,
     parameter int LOOP_ITERATIONS = 6,    // vref_dqs steps at most
     parameter int GATE_VREF_DROP  = 5,    // 47.5 mV below the idle level during gate training
+    parameter int GATE_SLICER_UP  = 5,    // slicers 47.5 mV above the idle level during gate training
     parameter int RETURN_CYCLES   = 5     // core cycles from a slot pair to its FIFO words
 ) (
     input  logic                  clk,
@@ -524,9 +525,12 @@ module sucal_centring #(
                     tracking <= start_track;
                     checking <= start_check;
                     if (start_full) begin
-                        // gate training with vref_dqs below the idle level and the slicers at it
+                        // Gate training: vref_dqs below the idle level, so that a gate opened on the
+                        // idle DQS clocks the ring once before the preamble, and the slicers above
+                        // it, so that this extra position reads 0 against the first training word.
+                        // At the idle level its sample could read either way.
                         vref_dqs <= subtract_clamp(idle_code, 4'(GATE_VREF_DROP));
-                        for (int s = 0; s < SLICERS; s++) vref_code[s] <= idle_code;
+                        for (int s = 0; s < SLICERS; s++) vref_code[s] <= add_clamp(idle_code, 4'(GATE_SLICER_UP));
                         gate <= 5'(GATE_FIRST);
                         latency <= '0;
                         found <= 1'b0;
@@ -595,6 +599,7 @@ module sucal_centring #(
                         end else begin
                             latency <= 3'((4'(latency_first_found) + 4'(latency_last_found)) >> 1);
                             vref_dqs <= idle_code;
+                            for (int s = 0; s < SLICERS; s++) vref_code[s] <= idle_code;
                             scan <= SCAN_FIRST;
                             begin_delay_coarse();
                         end

@@ -162,7 +162,10 @@ module top_tb;
     // The DRAM starts a twelve-cycle low DQS preamble dram_latency after it sees read_request,
     // then sends the burst with DQS edge-aligned, then a twelve-cycle low postamble. The idle
     // pad reads high against the lowered gate-training vref_dqs. Each DQ has a rectangular
-    // eye: eye_open to eye_close within the UI, and a Vref window per slicer.
+    // eye: eye_open to eye_close within the UI, and a Vref window per slicer. DQ is driven low
+    // with the preamble and postamble. A released DQ sits at the idle tap and reads 1 at that
+    // code and below, the case in which a ring position clocked on the idle DQS looks like the
+    // first training word.
     real  dram_latency = 26.0;
     logic dram_mute = 1'b0;
     real  delay_base = 0.05;          // ns at code 0
@@ -170,6 +173,7 @@ module top_tb;
     real  skew_per_code = 0.003;      // ns of rise clock delay per vref_dqs code
     logic skew_sign = 1'b0;           // 1 if raising vref_dqs advances the rise clock
     int   neutral_vref_dqs = 38;      // vref_dqs at which rise and fall clocks have equal delay
+    int   idle_dq_code = 32;          // highest slicer code at which a released DQ reads 1
     real  eye_open = 0.12;
     real  eye_close = 0.40;
     real  dq_skew [DQ_COUNT];
@@ -180,6 +184,7 @@ module top_tb;
     int           burst_length = 0;
     real          first_bit_time = 0.0;
     logic         driving_data = 1'b0;
+    logic         dq_released = 1'b1;
     logic         dqs_rx = 1'b1;
     logic         gate_open = 1'b0;
     logic         gated;
@@ -231,7 +236,9 @@ module top_tb;
         logic value;
         x = when - first_bit_time - dq_skew[dq];
         code = slicer < DQ_COUNT ? vref_rise[6*dq +: 6] : vref_fall[6*dq +: 6];
-        if (!driving_data || x < 0.0 || x >= 0.5 * burst_length) return 1'($random(seed));
+        if (dq_released) return code <= idle_dq_code;
+        if (!driving_data) return 1'b0;
+        if (x < 0.0 || x >= 0.5 * burst_length) return 1'($random(seed));
         j = $rtoi(x / 0.5);
         u = x - 0.5 * j;
         value = burst_bits[dq][j];
@@ -279,6 +286,7 @@ module top_tb;
                 #(dram_latency);
                 preamble_time = $realtime;
                 dqs_rx = 1'b0;
+                dq_released = 1'b0;
                 #12;
                 first_bit_time = $realtime;
                 burst_length = length;
@@ -290,6 +298,7 @@ module top_tb;
                 end
                 #2 driving_data = 1'b0;
                 #10 dqs_rx = 1'b1;
+                dq_released = 1'b1;
             end
         join_none
     endtask
@@ -518,6 +527,22 @@ module top_tb;
         check_errors("other skew polarity", total);
         report_training("other skew polarity");
         skew_sign = 1'b0;
+
+        // LONG DQS PATH
+        // As at slow, the slicer clocks come some UI after their DQS edges, so a burst shifted
+        // by one DQS cycle still matches every training word but the first.
+        delay_base = delay_base + 1.75;
+        run(16'h0001, cycles);
+        if (!trained) fail("wake-up with a long DQS path");
+        write_register(CONTROL, 16'h0008);
+        measure_gate = 1'b1;
+        gate_margin_before = 1.0e9;
+        gate_margin_after = 1.0e9;
+        run(16'h0004, cycles);
+        measure_gate = 1'b0;
+        check_errors("long DQS path", total);
+        report_training("long DQS path");
+        delay_base = delay_base - 1.75;
 
         $display("longest calibration side %0d cycles (time-out 1024), longest centring step %0d cycles (time-out 8192), longest comparison wait %0d cycles (time-out 64)",
                  longest_side, longest_step, longest_compare);

@@ -114,15 +114,16 @@ burst and before the gate opens. Word i is selected in slot `gate` + `latency` +
 `FIFO_LATENCY` slots later, so the FIFO puts word i in its word i mod 4. Gate training tries
 slots 2 to 17, so the preamble should reach the DQS receiver 8 to 48 ns after that core edge.
 
-Training words are compared with their position, bits 1 to 6 of each word, so a DQS delay off
-by a bit still passes while a burst slipped by a DQS cycle fails. PRBS bursts go to the checkers.
+Training words are compared on bit 0, which the DQS path puts 2 to 6 bits into its burst word. A
+burst slipped by one DQS cycle from a gate opened on the idle DQS is caught on the first word. PRBS bursts go to the checkers.
 Every second bit of PRBS7 is PRBS7 again, so the rise slicer's bits and the fall slicer's bits
 are checked on their own and each error is charged to its slicer. Seven zeros in a row count as
 an error, because a stuck-low read path satisfies the recurrence.
 
 Full centring, in order: gate training with `vref_dqs` 5 codes (47.5 mV) below the idle code and
-the slicers at the idle code (the middle of the passing gates, searching up to the first failing
-gate after them); the read latency (the middle of the passing latencies 0 to 7); the DQS delay
+the slicers 5 codes (47.5 mV) above it, so that a gate opened on the idle DQS, which clocks the
+ring once before the preamble, fails on the first training word (the middle of the passing gates,
+searching up to the first failing gate after them); the read latency (the middle of the passing latencies 0 to 7); the DQS delay
 (codes 0, 8, ... 56, then single codes out from the longest passing run); each slicer's Vref the
 same way, all slicers at once; `vref_dqs` in steps of 4 codes until the rise-minus-fall eye centre
 changes sign, then halving, for at most six scans; the DQS delay again. Retraining tries each
