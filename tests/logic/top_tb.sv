@@ -411,6 +411,20 @@ module top_tb;
         if (vref_error > 1) fail({name, ": Vref off the window middle"});
     endtask
 
+    // READ CHECK
+    // Sixteen PRBS bursts with the gate margins measured
+    task automatic read_check(input string name);
+        int cycles;
+        int total;
+        measure_gate = 1'b1;
+        gate_margin_before = 1.0e9;
+        gate_margin_after = 1.0e9;
+        run(16'h0004, cycles);
+        measure_gate = 1'b0;
+        check_errors(name, total);
+        report_training(name);
+    endtask
+
     // PRBS WRITE
     task automatic check_write_prbs();
         logic [1023:0] bits;
@@ -477,13 +491,7 @@ module top_tb;
             fail($sformatf("comparisons with a short hold (%0d) or wrong settings (%0d)", wrong_hold, wrong_setting));
 
         // READ CHECK
-        measure_gate = 1'b1;
-        gate_margin_before = 1.0e9;
-        gate_margin_after = 1.0e9;
-        run(16'h0004, cycles);
-        measure_gate = 1'b0;
-        check_errors("wake-up", total);
-        report_training("wake-up");
+        read_check("wake-up");
 
         // PRBS WRITE
         check_write_prbs();
@@ -505,27 +513,15 @@ module top_tb;
         if (cycles > 625) fail("retraining over 5 us");
         if (dqs_delay != delay_before - 6'd2) fail("retraining did not follow the DQS path");
         check_codes("retraining");
-        measure_gate = 1'b1;
-        gate_margin_before = 1.0e9;
-        gate_margin_after = 1.0e9;
         write_register(CONTROL, 16'h0008);
-        run(16'h0004, cycles);
-        measure_gate = 1'b0;
-        check_errors("retraining", total);
-        report_training("retraining");
+        read_check("retraining");
 
         // OTHER SKEW POLARITY
         skew_sign = 1'b1;
         run(16'h0001, cycles);
         if (!trained) fail("wake-up with the other skew polarity");
         write_register(CONTROL, 16'h0008);
-        measure_gate = 1'b1;
-        gate_margin_before = 1.0e9;
-        gate_margin_after = 1.0e9;
-        run(16'h0004, cycles);
-        measure_gate = 1'b0;
-        check_errors("other skew polarity", total);
-        report_training("other skew polarity");
+        read_check("other skew polarity");
         skew_sign = 1'b0;
 
         // LONG DQS PATH
@@ -535,13 +531,7 @@ module top_tb;
         run(16'h0001, cycles);
         if (!trained) fail("wake-up with a long DQS path");
         write_register(CONTROL, 16'h0008);
-        measure_gate = 1'b1;
-        gate_margin_before = 1.0e9;
-        gate_margin_after = 1.0e9;
-        run(16'h0004, cycles);
-        measure_gate = 1'b0;
-        check_errors("long DQS path", total);
-        report_training("long DQS path");
+        read_check("long DQS path");
         delay_base = delay_base - 1.75;
 
         $display("longest calibration side %0d cycles (time-out 1024), longest centring step %0d cycles (time-out 8192), longest comparison wait %0d cycles (time-out 64)",
