@@ -17,12 +17,14 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
 
 # The model, lane and cal benches of one corner would each repeat the same block runs and model,
 # which cost about 9 CPU minutes. The run is kept under the hash of the cells (less their comment
-# lines, which name the bench), the corner header and the model's sources, and a second bench
-# takes it once the first has finished. A different netlist, such as a planted fault's, makes
-# its own run.
+# lines, which name the bench), the corner header, the model's sources and decks and the levels
+# and channel that the decks include, and a second bench takes it once the first has finished.
+# A planted fault in a leaf or a level makes its own run, even where signoff's copy of the
+# project carries the store of earlier runs.
 store=$root/build/model_runs
 mkdir -p "$store"
-key=$( { grep -v '^\*' "$netlist"; cat "$header"; cat benches/model.sh model/decks/*.sp model/src/* rtl/*.sv; } |
+key=$( { grep -v '^\*' "$netlist"; cat "$header"; cat benches/model.sh model/decks/*.sp model/src/* rtl/*.sv \
+  netlists/*.sp channel/channel.sp; } |
   sha256sum | cut -c1-16)
 folder=$store/$key
 

@@ -82,6 +82,18 @@ Lane
   three corners, the short lane 53.4 (its slow corner stopped before the decks, untrained),
   the shared model runs 26.3 and the cal bench 35.9. The whole run took 48 minutes on
   8 cores and 303 CPU minutes of ngspice.
+- The model bench now takes the same shared run (``model_run.sh --figures``), which saved
+  its own 33 CPU minutes. In the clean-clone CI run of revision e49360a the planted
+  weight-8 fault then did not reach wakeup_short: signoff's copy of the project carried
+  the store of unfaulted runs, and the key hashed the cells but not the levels that the
+  decks include (``netlists/driver.sp``, where the fault sits), so the faulted bench took
+  the unfaulted run (0 s, 1 of 9 items). Fix: the key also hashes ``netlists/*.sp`` and
+  ``channel/channel.sp``. With it, ``signoff sim`` of the model bench at slow in a copy of
+  the tree made one run, and after the fault's patch a second one under another key in
+  the same store, where wakeup_short ended at 200 us (untrained) against 39.3 us. That
+  CI run otherwise took 50 minutes on 8 cores and 324 CPU minutes
+  of ngspice (lane_long 102.9, lane_short 96.5, cal 42.6, shared model runs 30.1, slicer
+  23.5, dqs_delay 9.9, comparator 9.3, dqs_delay fault 9.0).
 - The kit's resistor model prints a warning that ``V(i1,c)`` exceeds vmax for
   every rppd body above the substrate. The model sets no usable vmax, so the
   warning carries no information. The lane logs are large for this reason.

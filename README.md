@@ -31,17 +31,20 @@ standard.
 ## Results
 
 The table below is written by `doc/results.py` from the `spec/values.csv` of the clean-clone CI
-run of revision 76b3058 (`.ci/run`, 48 minutes on 8 cores, 303 CPU minutes of ngspice). Every
+run of revision e49360a (`.ci/run`, 50 minutes on 8 cores, 324 CPU minutes of ngspice). Every
 transistor figure is from the schematic (leaves with estimated wire loads). No layout is drawn
 yet, so no figure is extracted. The model rows come from the link model, built at each corner
 from block runs of the schematic, with the logic Verilated around it. Its figures are estimates
 that assume 3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer, 1 mV rms at
 the comparator and a lane-to-lane skew of up to 10 ps from a fixed seed (DQ0, the slice's own
-line, has none). The lanes simulate 127 bits each way, which shows no low error rate.
+line, has none). The lanes simulate 127 bits each way, which shows no low error rate. That run
+ended with exit status 1 on one item outside the table: the planted weight-8 fault did not
+reach its row, because the fault's model run was taken from the store of unfaulted runs
+(`benches/model_run.sh` did not hash the levels that the decks include; mended after the run).
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of revision 76b3058. A blank cell is a corner the row was not measured at.
+Figures from the clean-clone CI run of revision e49360a. A blank cell is a corner the row was not measured at.
 
 | Row | Limit | Unit | tt | slow | fast | Status | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -59,15 +62,15 @@ Figures from the clean-clone CI run of revision 76b3058. A blank cell is a corne
 | eye_width | at least 0.55 | UI |  | 0.759 |  | met | schematic | lane_long |
 | model_eye_long | at most 20 | % | 0.8 | 4.5 | 1.5 | met | schematic | lane_long |
 | energy_long (stretch) | at most 10 | pJ | 6.89 | 6.15 | 7.53 | met | schematic | lane_long |
-| prbs_short_write | at most 0 | bits |  |  |  | not measured | not measured | lane_short |
-| prbs_short_read | at most 0 | bits |  |  |  | not measured | not measured | lane_short |
-| prbs_short_write_bits | at least 127 | bits |  |  |  | not measured | not measured | lane_short |
-| prbs_short_read_bits | at least 127 | bits |  |  |  | not measured | not measured | lane_short |
-| model_eye_short | at most 20 | % |  |  |  | not measured | not measured | lane_short |
-| cal_short_pullup | at most 12 | % |  |  |  | not measured | not measured | cal |
-| cal_short_pulldown | at most 12 | % |  |  |  | not measured | not measured | cal |
-| cal_long_pullup | at most 12 | % |  |  |  | not measured | not measured | cal |
-| cal_long_pulldown | at most 12 | % |  |  |  | not measured | not measured | cal |
+| prbs_short_write | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
+| prbs_short_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
+| prbs_short_write_bits | at least 127 | bits | 127 | 127 | 127 | met | schematic | lane_short |
+| prbs_short_read_bits | at least 127 | bits | 127 | 127 | 127 | met | schematic | lane_short |
+| model_eye_short | at most 20 | % | 5.1 | 9.5 | 2.6 | met | schematic | lane_short |
+| cal_short_pullup | at most 12 | % | 3.04 | 2.02 | 3.26 | met | schematic | cal |
+| cal_short_pulldown | at most 12 | % | 3.35 | 0.383 | 2.33 | met | schematic | cal |
+| cal_long_pullup | at most 12 | % | 0.294 | 0.774 | 1.15 | met | schematic | cal |
+| cal_long_pulldown | at most 12 | % | 0.02 | 2.15 | 4.28 | met | schematic | cal |
 | comparator_resolve | at most 0 | decisions | 0 | 0 | 0 | met | schematic | comparator |
 | comparator_decisions | at least 8 | decisions | 8 | 8 | 8 | met | schematic | comparator |
 | comparator_time | at most 2 | ns | 0.728 | 0.955 | 0.58 | met | schematic | comparator |
@@ -79,12 +82,12 @@ Figures from the clean-clone CI run of revision 76b3058. A blank cell is a corne
 | dqs_range | at least 500 | ps | 826.7 | 1237 | 558.2 | met | schematic | dqs_delay |
 | dqs_step | at most 25 | ps | 14.9 | 22.3 | 10.2 | met | schematic | dqs_delay |
 | dqs_monotonic | at least 1 | ps | 10.7 | 16 | 7.22 | met | schematic | dqs_delay |
-| wakeup_long | at most 100 | us | 42.2 | 42.1 | 41.9 | met | model | model |
-| wakeup_short | at most 100 | us | 40.6 | 200 | 39.3 | missed | model | model |
-| retrain (stretch) | at most 5 | us | 3.26 | 3.04 | 3.5 | met | model | model |
+| wakeup_long | at most 100 | us | 42.3 | 41.9 | 37.2 | met | model | model |
+| wakeup_short | at most 100 | us | 40.7 | 39.3 | 40.3 | met | model | model |
+| retrain (stretch) | at most 5 | us | 2.86 | 2.86 | 3.17 | met | model | model |
 | write_margin_width (stretch) | at least 0.2 | UI | 0.651 | 0.654 | 0.571 | met | model | model |
 | write_margin_height (stretch) | at least 120 | mV | 343.7 | 354.7 | 302 | met | model | model |
-| logic_cal_codes | at most 1 | LSB | 0.5 |  |  | met | logic on the model | logic |
+| logic_cal_codes | at most 1 | LSB | 0.524 |  |  | met | logic on the model | logic |
 | logic_short_line | at least 1 | flag | 1 |  |  | met | logic on the model | logic |
 | logic_trained_errors | at most 0 | bits | 0 |  |  | met | logic on the model | logic |
 | logic_reset | at most 0 | outputs | 0 |  |  | met | logic on the model | logic |
@@ -100,31 +103,28 @@ Figures from the clean-clone CI run of revision 76b3058. A blank cell is a corne
 <!-- end of results table -->
 
 The lanes take every code from the logic trained on the model, and write the long channel with
-the post-cursor de-emphasis on. The long lane reads and writes without error at every corner.
-Its write eye at the last DRAM pin is 433 mV and 0.75 UI at tt, 408 mV and 0.76 UI at slow and
-393 mV and 0.71 UI at fast, and the model's eye for the same pattern and codes lies within 0.8
-to 4.5% of it. The short lane writes 808 mV and 0.85 UI (tt) and 890 mV and 0.89 UI (fast) at
-the DRAM pin and reads without error at tt and fast, within 5.1% of the model's eye. At slow
-the logic does not train on the model on the short channel (below), so the short rows are not
-measured there.
+the post-cursor de-emphasis on. Both lanes read and write without error at every corner. The
+long lane's write eye at the last DRAM pin is 433 mV and 0.75 UI at tt, 408 mV and 0.76 UI at
+slow and 393 mV and 0.71 UI at fast, and the model's eye for the same pattern and codes lies
+within 0.8 to 4.5% of it. The short lane writes 808 mV and 0.85 UI (tt), 753 mV and 0.79 UI
+(slow) and 870 mV and 0.88 UI (fast) at the DRAM pin, within 2.6 to 9.5% of the model's eye.
 
-The cal bench confirms the logic's calibration on transistors. At tt all 33 decisions agree
-with the model and the logic's settings lie 0.3% (long pull-up), 0.02% (long pull-down), 3.0%
-(short pull-up) and 3.4% (short pull-down) from the targets, with no plateau flagged on either
-channel. At slow and fast one and two decisions disagree, so the bench fails there and its
-rows are not judged. In both cases the transistor comparator decides on the pad level about
-40 ps before its strobe, where the pad is still on the other side of vref_half, and the model
-does not carry that lag yet. At slow this also makes the model flag no plateau on six healthy
-short pull-up sides, which stops the short channel's wake-up. The pending list holds each of
-these rows with its reason.
+The cal bench confirms the logic's calibration on transistors. At every corner all 33 decisions
+agree with the model, no plateau is flagged on either channel, and the logic's settings lie
+0.02 to 4.3% from the targets. Two changes got it there. The plateau check compares codes c - 2
+and c + 2 on the early strobe, because a healthy short line at slow still falls back from the
+controller package's reflection there, by about 1.5 codes. On a falling test edge the model
+reads the pad 33 to 36 ps before the strobe (the preamp's lag on a pad that rises out of its
+undershoot), from a block deck of the comparator's sampling instant.
 
-| Figure (CI run of 76b3058) | tt | slow | fast | Run |
+| Figure (CI run of e49360a) | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Logic's setting of DQ0, long channel, pull-up / pull-down (legs + half bit) | 6.5 / 6.5 | 8.5 / 8.5 | 4.5 / 4.5 | lane_long, model |
-| DQS delay code and vref_dqs code the logic trained, long channel | 42, 30 | 28, 30 | 43, 32 | lane_long, model |
-| DQS swing at the pad during the read, long / short (mV) | 410 / 477 | 408 / - | 422 / 480 | lane_long, lane_short |
-| Write energy from the slice supply, short channel, no emphasis (pJ/bit) | 6.2 | - | 6.9 | lane_short |
-| Strobe after the pad edge through the whole serializer8 (ps) | 236 | 242 | 236 | cal |
+| Logic's setting of DQ0, short channel, pull-up / pull-down (legs + half bit) | 7.5 / 7.5 | 10 / 10.5 | 5.5 / 6 | lane_short, model |
+| DQS delay code and vref_dqs code the logic trained, long channel | 40, 30 | 26, 30 | 40, 32 | lane_long, model |
+| DQS swing at the pad during the read, long / short (mV) | 410 / 477 | 408 / 465 | 422 / 480 | lane_long, lane_short |
+| Write energy from the slice supply, short channel, no emphasis (pJ/bit) | 6.2 | 5.7 | 6.8 | lane_short |
+| Strobe after the pad edge through the whole serializer8 (ps) | 234 | 242 | 236 | cal |
 | Early tap before the strobe, least / greatest of the test edges (ps) | 87.3 / 90.5 | 91 / 92 | 88 / 91.5 | comparator |
 
 ![Trace loss](doc/channel_loss.png) ![Write eye](doc/write_eye.png) ![Read eye](doc/read_eye.png)
