@@ -31,20 +31,20 @@ standard.
 ## Results
 
 The table below is written by `doc/results.py` from the `spec/values.csv` of the clean-clone CI
-run of revision e49360a (`.ci/run`, 50 minutes on 8 cores, 324 CPU minutes of ngspice). Every
+run of revision 58b0b63 (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
+the three planted faults caught, 54 minutes on 8 cores, 336 CPU minutes of ngspice). Every
 transistor figure is from the schematic (leaves with estimated wire loads). No layout is drawn
 yet, so no figure is extracted. The model rows come from the link model, built at each corner
 from block runs of the schematic, with the logic Verilated around it. Its figures are estimates
 that assume 3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer, 1 mV rms at
 the comparator and a lane-to-lane skew of up to 10 ps from a fixed seed (DQ0, the slice's own
-line, has none). The lanes simulate 127 bits each way, which shows no low error rate. That run
-ended with exit status 1 on one item outside the table: the planted weight-8 fault did not
-reach its row, because the fault's model run was taken from the store of unfaulted runs
-(`benches/model_run.sh` did not hash the levels that the decks include; mended after the run).
+line, has none). The lanes simulate 127 bits each way, which shows no low error rate. The CI
+run of e49360a before it gave the same figures but missed the weight-8 fault, whose model run
+was taken from the store of unfaulted runs; 58b0b63 mended the store's key.
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of revision e49360a. A blank cell is a corner the row was not measured at.
+Figures from the clean-clone CI run of revision 58b0b63. A blank cell is a corner the row was not measured at.
 
 | Row | Limit | Unit | tt | slow | fast | Status | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ controller package's reflection there, by about 1.5 codes. On a falling test edg
 reads the pad 33 to 36 ps before the strobe (the preamp's lag on a pad that rises out of its
 undershoot), from a block deck of the comparator's sampling instant.
 
-| Figure (CI run of e49360a) | tt | slow | fast | Run |
+| Figure (CI run of 58b0b63) | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Logic's setting of DQ0, long channel, pull-up / pull-down (legs + half bit) | 6.5 / 6.5 | 8.5 / 8.5 | 4.5 / 4.5 | lane_long, model |
 | Logic's setting of DQ0, short channel, pull-up / pull-down (legs + half bit) | 7.5 / 7.5 | 10 / 10.5 | 5.5 / 6 | lane_short, model |
