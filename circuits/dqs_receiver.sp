@@ -1,4 +1,4 @@
-.subckt dqs_receiver pad vref gate ibias out vdd vss
+.subckt dqs_receiver pad vref gate ibias out level vdd vss
 
 * INPUT AMPLIFIER
 * Complementary self-biased pair. The pad half drives amp and the vref half sets both tail
@@ -37,21 +37,25 @@ XP14 amp2 vss tailbias2 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p
 XN4 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * FULL SWING
-XN5 dqsb amp2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ trip near the second stage's balance
+XN5 dqsb amp2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ trip near the second stage's balance, kept small because amp2 has little drive
 XP5 dqsb amp2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XN5
-XN9 dqs dqsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the NAND
-XP9 dqs dqsb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XN9
+
+* LEVEL
+* Taken before the gate, so the logic can read the idle pad with the gate closed.
+XN9 level dqsb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ smallest devices, every fF on dqsb narrows the tap range
+XP9 level dqsb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XN9
 
 * GATE
-* Gate must change only while DQS is low. If it falls while DQS is high, out falls at
-* once and the last pulse is cut short.
-XN6 nand dqs stack vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XN7 stack gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP6 nand dqs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP7 nand gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* out is the NOR of dqsb and the inverted gate, one stage after dqsb instead of an inverter,
+* NAND and inverter (80 ps less at slow). The gate must change only while DQS is low. If it
+* falls while DQS is high, out falls at once and the last pulse is cut short.
+XN6 gateb gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static, off the DQS path
+XP6 gateb gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XN6
 
 * OUTPUT
-XN8 out nand vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP8 out nand vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XN7 out dqsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ sets the falling edge, duty cycle -8 ps at slow (-20 ps with 0.4u)
+XN8 out gateb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds out low while the gate is closed
+XP7 stack gateb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ static while the gate is open, wide so that the stack costs little
+XP8 out dqsb stack vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ next to out, so stack stays charged. 2u loaded dqsb enough to lose the tap 90 mV low at slow
 
 .ends dqs_receiver

@@ -1,7 +1,7 @@
 .subckt read_path dq dqs ibias_dqs vref_rise0 vref_rise1 vref_rise2 vref_rise3 vref_rise4 vref_rise5
 + vref_fall0 vref_fall1 vref_fall2 vref_fall3 vref_fall4 vref_fall5 vref_dqs0 vref_dqs1 vref_dqs2 vref_dqs3 vref_dqs4 vref_dqs5
 + dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5 dqs_gate fifo_reset ck4 read_word0 read_word1
-+ read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 vdd vss
++ read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 dqs_level vdd vss
 
 * READ REFERENCES
 Xladder t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vdd vss vref_ladder
@@ -13,7 +13,7 @@ Cw_vref_f vref_f vss 5f $ as vref_r
 Cw_vref_d vref_d vss 5f $ as vref_r
 
 * READ DQS PATH
-Xdqs_receiver dqs vref_d dqs_gate ibias_dqs dqs_rx vdd vss dqs_receiver
+Xdqs_receiver dqs vref_d dqs_gate ibias_dqs dqs_rx dqs_level vdd vss dqs_receiver
 Xdqs_delay dqs_rx dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5 clk_rise clk_fall vdd vss dqs_delay
 Cw_dqs_rx dqs_rx vss 5f $ receiver to delay line, about 30 um
 Cw_clk_rise clk_rise vss 10f $ delay line to slicer and FIFO, about 60 um

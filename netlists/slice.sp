@@ -6,7 +6,7 @@
 + vref_rise0 vref_rise1 vref_rise2 vref_rise3 vref_rise4 vref_rise5 vref_fall0 vref_fall1 vref_fall2 vref_fall3 vref_fall4 vref_fall5
 + vref_dqs0 vref_dqs1 vref_dqs2 vref_dqs3 vref_dqs4 vref_dqs5 dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5
 + dqs_gate fifo_reset read_word0 read_word1 read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7
-+ dq dqs vdd vss
++ dqs_level dq dqs vdd vss
 
 * WRITE PATH
 Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck ckb dq_data dq_post1 dq_post2
@@ -33,5 +33,5 @@ Xcalibration ck ckq dq dq_data cal_enable cal_swap cal_edge cal_arm cal_early ib
 Xread_path dq dqs ibias_dqs vref_rise0 vref_rise1 vref_rise2 vref_rise3 vref_rise4 vref_rise5
 + vref_fall0 vref_fall1 vref_fall2 vref_fall3 vref_fall4 vref_fall5 vref_dqs0 vref_dqs1 vref_dqs2 vref_dqs3 vref_dqs4 vref_dqs5
 + dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5 dqs_gate fifo_reset ck4 read_word0 read_word1
-+ read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 vdd vss read_path
++ read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 dqs_level vdd vss read_path
 .ends slice

@@ -25,10 +25,12 @@ Cvref vref 0 1p
 Vgate gate_source 0 pwl(0 0 2.98n 0 3.03n {vdd} 8.98n {vdd} 9.03n 0)
 Rgate gate_source gate 100
 
-X1 pad vref gate ibias out vdd 0 dqs_receiver
+X1 pad vref gate ibias out level vdd 0 dqs_receiver
 
 * delay line input gate and wire
 Cout out 0 5f
+* route to the logic's synchroniser
+Clevel level 0 5f
 
 .control
 tran 1p 11n
@@ -61,6 +63,12 @@ let closed_max_v = vecmax(v(out)*shut)
 echo "closed_edges = $&closed_edges"
 echo "open_edges = $&open_edges"
 echo "closed_max_v = $&closed_max_v"
+
+* LEVEL WHILE GATE LOW
+let level_high = v(level) gt half
+let level_rising = (level_high[1,count-1] - level_high[0,count-2]) gt 0.5
+let closed_level_edges = mean(level_rising*closed)*(count-1)
+echo "closed_level_edges = $&closed_level_edges"
 
 * TAP RANGE
 * Driven-low preamble, then the long channel's sine from 4 ns, with the gate open from 3 ns

@@ -49,7 +49,8 @@ Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
 Xlong_dram long_pin dram_s dram_driver
 Slong long_pin dram4 enable 0 dram_switch
 Ibias_long vdd ibias_long 100u
-Xlong_receiver pad_long vref gate ibias_long rx_long vdd 0 dqs_receiver
+Xlong_receiver pad_long vref gate ibias_long rx_long level_long vdd 0 dqs_receiver
+Clevel_long level_long 0 5f $ route to the logic's synchroniser
 Crx_long rx_long 0 10f $ delay line input and route
 
 * SHORT CHANNEL
@@ -59,8 +60,16 @@ Xshort_channel pad_short dram_short 0 chan_short
 Xshort_dram short_pin dram_s dram_driver
 Sshort short_pin dram_short enable 0 dram_switch
 Ibias_short vdd ibias_short 100u
-Xshort_receiver pad_short vref gate ibias_short rx_short vdd 0 dqs_receiver
+Xshort_receiver pad_short vref gate ibias_short rx_short level_short vdd 0 dqs_receiver
+Clevel_short level_short 0 5f $ route to the logic's synchroniser
 Crx_short rx_short 0 10f
+
+* STATIC LEVEL
+* A third receiver with its pad on a source and its gate closed, swept after the transient
+Vlevel_pad level_pad 0 {vdd/2}
+Ibias_level vdd ibias_level 100u
+Xlevel_receiver level_pad vref 0 ibias_level rx_level level vdd 0 dqs_receiver
+Clevel level 0 5f
 
 .option noinit
 .control
@@ -83,6 +92,20 @@ let bit = floor(code / 8) % 2
 alter vb3 dc = bit * vsup
 alter vhalf dc = ($setting % 2) * vsup
 tran 5p 15.5n 0 10p
+
+* Pad voltage where level crosses half the supply, against the tap at vdd/2
+setplot const
+let level_at = -1
+let level_offset = -1
+let from = half - 0.1
+let to = half + 0.1
+dc vlevel_pad $&const.from $&const.to 1m
+meas dc level_at when v(level)=const.half rise=1 > /dev/null
+let const.level_offset = level_at - const.half
+if level_at lt 0
+  let const.level_offset = -1
+end
+setplot tran1
 
 * One edge of each direction after 11 ns, in steady state, from the pad crossing of the tap to
 * the receiver output's 50% point. A receiver edge before the pad's belongs to the edge before.
@@ -118,8 +141,12 @@ foreach file long short
   if fall le 0
     echo "failed measure of the falling edge" >> receiver_{$file}.txt
   end
+  if const.level_offset lt -0.5
+    echo "failed measure of the level flip" >> receiver_{$file}.txt
+  end
   echo "rise_s = $&rise" >> receiver_{$file}.txt
   echo "fall_s = $&fall" >> receiver_{$file}.txt
+  echo "level_offset_v = $&const.level_offset" >> receiver_{$file}.txt
 end
 .endc
 .end
