@@ -1,6 +1,6 @@
 RTL = sucal_prbs.sv sucal_serializer.sv sucal_calibration.sv sucal_centring.sv \
       sucal_sequencer.sv sucal_registers.sv sucal_top.sv
-TESTS = ../tests/logic
+TESTS ?= ../tests/logic
 BUILD ?= build
 DQ_COUNT ?= 8
 
@@ -22,7 +22,7 @@ define simulate
 	test $$status -eq 0 && grep -q "^$(2)" $(1).log
 endef
 
-.PHONY: all lint reset synth test clean
+.PHONY: all lint reset synth test test-calibration test-prbs test-sequencer test-top1 test-top8 clean
 
 all: lint reset test
 
@@ -40,15 +40,26 @@ synth:
 	    synth -top sucal_top; check -assert; stat" > /dev/null
 	@grep -E "^ +[0-9]+ +cells$$" $(BUILD)/synth.log | tail -1 | sed 's/^ */sucal_top DQ_COUNT=$(DQ_COUNT): /'
 
-test:
+# Each testbench is its own target, so make -j runs them side by side
+test: test-calibration test-prbs test-sequencer test-top1 test-top8
+
+test-calibration:
 	$(call icarus,$(BUILD)/calibration.vvp,$(TESTS)/calibration_tb.sv sucal_calibration.sv)
 	$(call simulate,$(BUILD)/calibration.vvp,calibration_failures = 0)
+
+test-prbs:
 	$(call icarus,$(BUILD)/prbs.vvp,$(TESTS)/prbs_tb.sv sucal_prbs.sv)
 	$(call simulate,$(BUILD)/prbs.vvp,prbs_failures = 0)
+
+test-sequencer:
 	$(call icarus,$(BUILD)/sequencer.vvp,$(TESTS)/sequencer_tb.sv sucal_sequencer.sv)
 	$(call simulate,$(BUILD)/sequencer.vvp,sequencer_failures = 0)
+
+test-top1:
 	$(call icarus,$(BUILD)/top1.vvp,$(TESTS)/top_tb.sv $(RTL),-P top_tb.DQ_COUNT=1 -P top_tb.FIFO_LATENCY=0)
 	$(call simulate,$(BUILD)/top1.vvp,top_failures = 0)
+
+test-top8:
 	$(call icarus,$(BUILD)/top8.vvp,$(TESTS)/top_tb.sv $(RTL),-P top_tb.DQ_COUNT=8 -P top_tb.FIFO_LATENCY=1)
 	$(call simulate,$(BUILD)/top8.vvp,top_failures = 0)
 

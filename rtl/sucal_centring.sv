@@ -9,7 +9,11 @@ module sucal_centring #(
     parameter int DELAY_SETTLE    = 2,
     parameter int LOOP_ITERATIONS = 6,    // vref_dqs steps at most
     parameter int GATE_VREF_DROP  = 5,    // 47.5 mV below the idle level during gate training
-    parameter int GATE_SLICER_UP  = 5,    // slicers 47.5 mV above the idle level during gate training
+    parameter int GATE_SLICER_DOWN = 5,   // slicers 47.5 mV below the idle level during gate training
+    parameter int GATE_POINTS     = 8,    // DQS delay codes a gate-training candidate may be read at
+    parameter int GATE_POINT_STEP = 8,    // codes between them, a whole delay range in all
+    parameter int GATE_RETRIES    = 48,   // bursts at other codes, at most, in gate and latency training
+    parameter int LEVEL_SETTLE    = 20,   // core cycles from a vref_dqs change to a dqs_level sample
     parameter int RETURN_CYCLES   = 5     // core cycles from a slot pair to its FIFO words
 ) (
     input  logic                  clk,
@@ -22,14 +26,19 @@ module sucal_centring #(
     output logic                  busy,
     output logic                  done,
     output logic                  failed,
-    output logic [5:0]            centring_status,
+    output logic [6:0]            centring_status,
     output logic                  step,             // a new training step begins
     output logic                  result_write,
 
+    // IDLE LEVEL OF THE DQS PAD
+    input  logic                  dqs_level,        // synchronised, 1 pad above vref_dqs
+    output logic                  idle_write,
+    output logic [5:0]            idle_code,
+
     // STORED SETTINGS
-    input  logic [5:0]            idle_code,
     input  logic [4:0]            gate_in,
     input  logic [2:0]            latency_in,
+    input  logic [2:0]            alignment_in,
     input  logic [5:0]            delay_in,
     input  logic [5:0]            vref_dqs_in,
     input  logic [5:0]            delay_low_in,
@@ -44,6 +53,7 @@ module sucal_centring #(
     // PRESENT SETTINGS, FOLLOWING THE STORED ONES WHEN IDLE
     output logic [4:0]            gate,
     output logic [2:0]            latency,
+    output logic [2:0]            alignment,
     output logic [5:0]            delay,
     output logic [5:0]            vref_dqs,
     output logic [5:0]            delay_low,
@@ -65,8 +75,10 @@ module sucal_centring #(
     input  logic [16*DQ_COUNT-1:0] read_words,
 
     // PRBS CHECKERS
+    output logic [16*DQ_COUNT-1:0] aligned_words,
     output logic                  check_clear,
     output logic [1:0]            check_valid,
+    output logic [7:0]            check_index,
     output logic                  accumulate,
     input  logic [8*DQ_COUNT-1:0] burst_errors_rise,
     input  logic [8*DQ_COUNT-1:0] burst_errors_fall
@@ -77,12 +89,10 @@ module sucal_centring #(
     localparam int PRBS_WORDS = 16;
     // Training burst, one FIFO word of all ones or all zeros per bit, word 0 first.
     localparam logic [TRAIN_WORDS-1:0] TRAIN_PATTERN = 8'b1000_1101;
-    // The DQS path is several UI longer than the DQ path, so each read word holds its burst word
-    // shifted by 2 to 6 bits, the upper bits coming from the next word. Only bit 0 is compared.
-    localparam logic [7:0] TRAIN_MASK = 8'h01;
 
     localparam int STATUS_GATE = 0, STATUS_LATENCY = 1, STATUS_DELAY = 2, STATUS_VREF = 3;
-    localparam int STATUS_SKEW = 4, STATUS_OUTSIDE = 5;
+    localparam int STATUS_SKEW = 4, STATUS_OUTSIDE = 5, STATUS_ALIGNMENT = 6;
+    localparam logic [6:0] FAILURE_FLAGS = 7'b1001111;
 
     localparam logic [4:0] GATE_LAST = 5'(GATE_FIRST + GATE_COUNT - 1);
     localparam logic [2:0] LATENCY_LAST = 3'(LATENCY_COUNT - 1);
@@ -133,9 +143,10 @@ module sucal_centring #(
 
     // BURST ENGINE
     // A burst asks the DRAM for TRAIN_WORDS training words or PRBS_WORDS PRBS7 words. The gate
-    // opens at slot gate and closes three slots after the last word, in the postamble. Word i
-    // is read at slot gate + latency + i with read_word = i mod 4. Slot s is half (s mod 2) of
-    // burst cycle s / 2.
+    // opens at slot gate, in the low part of the preamble, and closes burst_words + 3 slots
+    // later, after the last data edge. The ring also counts the preamble edges, so the burst
+    // spans one raw FIFO word more than it has words: raw word i is read at slot
+    // gate + latency + i with read_word = i mod 4. Slot s is half (s mod 2) of burst cycle s / 2.
     typedef enum logic [1:0] {BURST_IDLE, BURST_SETTLE, BURST_RUN, BURST_EVALUATE} burst_t;
 
     burst_t     burst;
@@ -145,7 +156,13 @@ module sucal_centring #(
     logic [5:0] burst_cycle;
     logic [5:0] burst_last;
     logic       burst_done;
-    logic       burst_mismatch;
+    logic       burst_mismatch;            // no alignment reads the training burst right
+    logic       edge_only;                 // some alignment fails only next to word boundaries
+    logic [7:0] alignment_bad;             // training burst, one bit for each alignment
+    logic [7:0] inner_bad;                 // the same without the bits next to a word boundary
+    logic [7:0] word_bad;
+    logic [7:0] word_inner_bad;
+    logic [2:0] alignment_found;
     logic [4:0] burst_words;
     logic [6:0] slot [2];
     logic [6:0] slot_index [2];
@@ -153,11 +170,9 @@ module sucal_centring #(
     logic [1:0] slot_valid;
     logic [1:0] slot_fifo_reset;
     logic [1:0] return_valid [RETURN_CYCLES];
-    logic [5:0] return_index [RETURN_CYCLES];   // word index of each slot, modulo 8
+    logic [9:0] return_index [RETURN_CYCLES];   // raw word of each slot
     logic [1:0] tap_valid;
-    logic [5:0] tap_index;
-    logic       word_mismatch;
-    logic [7:0] expected;
+    logic [4:0] tap_index [2];
 
     assign burst_words = burst_prbs ? 5'(PRBS_WORDS) : 5'(TRAIN_WORDS);
 
@@ -167,23 +182,63 @@ module sucal_centring #(
             slot_index[half] = slot[half] - 7'(gate) - 7'(latency);
             slot_gate[half] = slot[half] >= 7'(gate) && slot[half] < 7'(gate) + 7'(burst_words) + 7'd3;
             slot_valid[half] = slot[half] >= 7'(gate) + 7'(latency)
-                             && slot[half] < 7'(gate) + 7'(latency) + 7'(burst_words) - 7'(burst_prbs);
+                             && slot[half] <= 7'(gate) + 7'(latency) + 7'(burst_words);
             slot_fifo_reset[half] = slot[half] < 7'(gate);
         end
     end
 
     assign tap_valid = return_valid[RETURN_CYCLES-1];
-    assign tap_index = return_index[RETURN_CYCLES-1];
+    assign tap_index[0] = return_index[RETURN_CYCLES-1][4:0];
+    assign tap_index[1] = return_index[RETURN_CYCLES-1][9:5];
     assign burst_done = burst == BURST_EVALUATE;
-    assign check_valid = burst_prbs ? tap_valid : 2'b00;
+    assign burst_mismatch = alignment_bad == '1;
+    assign edge_only = burst_mismatch && inner_bad != '1;
 
     always_comb begin
-        word_mismatch = 1'b0;
+        alignment_found = '0;
+        for (int a = 7; a >= 0; a--) if (!alignment_bad[a]) alignment_found = 3'(a);
+    end
+
+    // ALIGNMENT
+    // Aligned word i is bits alignment to alignment + 7 of raw words i + 1 and i, so the
+    // previous raw word is kept. A training burst is judged at every alignment at once: an
+    // alignment reads it right when every bit of each aligned word matches and the raw bits
+    // ahead of burst bit 0, sampled in the preamble, are all zeros.
+    logic [7:0]            raw_previous [DQ_COUNT];
+    logic [1:0]            aligned_valid;
+    logic [7:0]            aligned_index;
+
+    assign aligned_valid = {tap_valid[1] && tap_valid[0], tap_valid[0] && tap_index[0] != '0};
+    assign aligned_index = {4'(tap_index[1] - 5'd1), 4'(tap_index[0] - 5'd1)};
+    assign check_valid = burst_prbs ? aligned_valid : 2'b00;
+    assign check_index = aligned_index;
+
+    always_comb begin
+        logic [7:0]  raw;
+        logic [15:0] window;
+        logic [7:0]  word;
+        logic [7:0]  expected;
+        expected = '0;
+        word_bad = '0;
+        word_inner_bad = '0;
+        aligned_words = '0;
         for (int dq = 0; dq < DQ_COUNT; dq++) begin
             for (int half = 0; half < 2; half++) begin
-                expected = {8{TRAIN_PATTERN[tap_index[3*half +: 3]]}};
-                if (tap_valid[half] && ((read_words[16*dq + 8*half +: 8] ^ expected) & TRAIN_MASK) != '0)
-                    word_mismatch = 1'b1;
+                raw = read_words[16*dq + 8*half +: 8];
+                window = {raw, half == 0 ? raw_previous[dq] : read_words[16*dq +: 8]};
+                aligned_words[16*dq + 8*half +: 8] = 8'(window >> alignment);
+                for (int a = 0; a < 8; a++) begin
+                    word = 8'(window >> a);
+                    if (tap_valid[half] && tap_index[half] == '0) begin
+                        if ((raw & 8'((1 << a) - 1)) != '0) word_bad[a] = 1'b1;
+                        if (a > 0 && (raw & (8'((1 << a) >> 1) - 8'd1)) != '0) word_inner_bad[a] = 1'b1;
+                    end
+                    if (aligned_valid[half] && tap_index[half] <= 5'(TRAIN_WORDS)) begin
+                        expected = {8{TRAIN_PATTERN[3'(tap_index[half] - 5'd1)]}};
+                        if (word != expected) word_bad[a] = 1'b1;
+                        if (((word ^ expected) & 8'h7E) != '0) word_inner_bad[a] = 1'b1;
+                    end
+                end
             end
         end
     end
@@ -193,12 +248,14 @@ module sucal_centring #(
             burst <= BURST_IDLE;
             burst_cycle <= '0;
             burst_last <= '0;
-            burst_mismatch <= 1'b0;
+            alignment_bad <= '0;
+            inner_bad <= '0;
             read_request <= 1'b0;
             gate_pair <= '0;
             read_word_pair <= '0;
             fifo_reset_pair <= 2'b11;
             check_clear <= 1'b0;
+            for (int dq = 0; dq < DQ_COUNT; dq++) raw_previous[dq] <= '0;
             for (int stage = 0; stage < RETURN_CYCLES; stage++) begin
                 return_valid[stage] <= '0;
                 return_index[stage] <= '0;
@@ -214,7 +271,14 @@ module sucal_centring #(
                 return_valid[stage] <= return_valid[stage-1];
                 return_index[stage] <= return_index[stage-1];
             end
-            if (!burst_prbs && tap_valid != '0 && word_mismatch) burst_mismatch <= 1'b1;
+            if (!burst_prbs) begin
+                alignment_bad <= alignment_bad | word_bad;
+                inner_bad <= inner_bad | word_inner_bad;
+            end
+            for (int dq = 0; dq < DQ_COUNT; dq++) begin
+                if (tap_valid[1]) raw_previous[dq] <= read_words[16*dq + 8 +: 8];
+                else if (tap_valid[0]) raw_previous[dq] <= read_words[16*dq +: 8];
+            end
 
             case (burst)
                 BURST_SETTLE: begin
@@ -230,7 +294,7 @@ module sucal_centring #(
                     read_word_pair <= {slot_index[1][1:0], slot_index[0][1:0]};
                     fifo_reset_pair <= slot_fifo_reset;
                     return_valid[0] <= slot_valid;
-                    return_index[0] <= {slot_index[1][2:0], slot_index[0][2:0]};
+                    return_index[0] <= {slot_index[1][4:0], slot_index[0][4:0]};
                     burst_cycle <= burst_cycle + 6'd1;
                     if (burst_cycle == burst_last) burst <= BURST_EVALUATE;
                 end
@@ -241,10 +305,11 @@ module sucal_centring #(
             if (burst_go) begin
                 burst <= BURST_SETTLE;
                 burst_cycle <= '0;
-                burst_mismatch <= 1'b0;
+                alignment_bad <= '0;
+                inner_bad <= '0;
                 check_clear <= 1'b1;
-                // the last FIFO word comes back RETURN_CYCLES after its slot pair
-                burst_last <= 6'((7'(gate) + 7'(latency) + 7'(burst_words) - 7'd1) >> 1) + 6'(RETURN_CYCLES);
+                // the last raw word comes back RETURN_CYCLES after its slot pair
+                burst_last <= 6'((7'(gate) + 7'(latency) + 7'(burst_words)) >> 1) + 6'(RETURN_CYCLES);
             end
             if (cancel) burst <= BURST_IDLE;
         end
@@ -269,11 +334,12 @@ module sucal_centring #(
 
 
     // SEQUENCE
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         CENTRE_IDLE, CENTRE_GATE, CENTRE_LATENCY,
         CENTRE_DELAY_COARSE, CENTRE_DELAY_LOW, CENTRE_DELAY_HIGH, CENTRE_DELAY_RESULT,
         CENTRE_VREF_COARSE, CENTRE_VREF_LOW, CENTRE_VREF_HIGH, CENTRE_VREF_RESULT,
-        CENTRE_LOOP, CENTRE_LOOP_STEP, CENTRE_CHECK, CENTRE_FINISH
+        CENTRE_LOOP, CENTRE_LOOP_STEP, CENTRE_CHECK, CENTRE_FINISH,
+        CENTRE_LEVEL, CENTRE_ALIGNMENT
     } centre_t;
 
     // What a delay scan is for. Loop and track scans skip the coarse pass and sweep from the
@@ -284,27 +350,68 @@ module sucal_centring #(
     scan_t      scan;
     logic       tracking;
     logic       checking;
-    logic [5:0] flags;
+    logic [6:0] flags;
     logic       fine_only;
     logic       coarse_done;           // the coarse pass of a scan is over
     logic [2:0] sweep;                 // position within a coarse pass or a sweep
     logic [4:0] count;                 // bursts of a read check
 
+    // idle level search, one tap bit at a time from the top
+    logic [5:0] level_bit;
+    logic [4:0] level_wait;
+
     // gate and latency
     logic       found;
-    logic [4:0] first_gate;
+    logic [2:0] point;                 // sample points tried on this candidate before the present one
+    logic [6:0] retries_left;
+    logic       retry_point;
+    logic [5:0] point_home;            // DQS delay code the candidate was first read at
+    logic [4:0] first_gate;            // longest run of passing gates with one alignment
     logic [4:0] last_gate;
+    logic [4:0] best_length;
+    logic [4:0] run_first;             // present run
+    logic [4:0] run_length;
+    logic [2:0] run_alignment;
+    logic [2:0] gate_alignment;        // alignment of the longest run
+    logic [5:0] gate_delay;            // DQS delay code of its last gate
+    logic [4:0] previous_gate;         // last passing gate
+    logic       run_goes_on;
+    logic       run_best;              // this gate makes the present run the longest
+    logic [4:0] next_run_length;
     logic [2:0] first_latency;
     logic [2:0] last_latency;
-    logic [4:0] gate_first_found;
-    logic [4:0] gate_last_found;
+    logic [4:0] middle_first;
+    logic [4:0] middle_last;
+    logic [4:0] gate_middle;
     logic [2:0] latency_first_found;
     logic [2:0] latency_last_found;
+    logic       candidate_fail;
+    logic       candidate_edge;        // fails only next to word boundaries
 
-    assign gate_first_found = found ? first_gate : gate;
-    assign gate_last_found = burst_mismatch ? last_gate : gate;
+    // A gate opened on the idle DQS just ahead of the preamble adds a ring position whose
+    // sample may fall in the preamble's low DQ, and a gate opened after the preamble loses
+    // edges. Either moves the alignment by whole DQS cycles, so only gates that read the burst
+    // with one alignment form a run, and the gate is placed in the middle of the longest run.
+    assign run_goes_on = found && gate == previous_gate + 5'd1 && alignment_found == run_alignment;
+    assign run_best = !burst_mismatch && next_run_length > best_length;
+    assign middle_first = run_best ? (run_goes_on ? run_first : gate) : first_gate;
+    assign middle_last = run_best ? gate : last_gate;
+    assign gate_middle = 5'((6'(middle_first) + 6'(middle_last)) >> 1);
+    assign next_run_length = run_goes_on ? run_length + 5'd1 : 5'd1;
     assign latency_first_found = found ? first_latency : latency;
-    assign latency_last_found = burst_mismatch ? last_latency : latency;
+
+    // A candidate that fails only next to a word boundary is read again GATE_POINT_STEP codes
+    // later, until it passes or every point of the range has been tried. A passing code stays
+    // for the next candidates, so the gates of a run are read at one sample lag, and a failing
+    // candidate puts the delay back. Latency training starts from the code of the longest run,
+    // and a latency passes only at that run's alignment, so a wrong latency that passes at
+    // another lag is not taken.
+    assign candidate_fail = state == CENTRE_LATENCY ? alignment_bad[gate_alignment] : burst_mismatch;
+    assign candidate_edge = state == CENTRE_LATENCY ? alignment_bad[gate_alignment] && !inner_bad[gate_alignment]
+                                                    : edge_only;
+    assign retry_point = candidate_edge && point != 3'(GATE_POINTS - 1) && retries_left != '0;
+    assign point_home = delay - 6'(int'(point) * GATE_POINT_STEP);
+    assign latency_last_found = candidate_fail ? last_latency : latency;
 
     // delay scan, one entry for each class (rise, fall, both)
     logic [7:0] coarse_rise;
@@ -445,9 +552,22 @@ module sucal_centring #(
             coarse_done <= 1'b0;
             sweep <= '0;
             count <= '0;
+            level_bit <= '0;
+            level_wait <= '0;
+            idle_code <= 6'd32;
+            idle_write <= 1'b0;
             found <= 1'b0;
+            point <= '0;
+            retries_left <= '0;
             first_gate <= '0;
             last_gate <= '0;
+            best_length <= '0;
+            run_first <= '0;
+            run_length <= '0;
+            run_alignment <= '0;
+            gate_alignment <= '0;
+            gate_delay <= '0;
+            previous_gate <= '0;
             first_latency <= '0;
             last_latency <= '0;
             coarse_rise <= '0;
@@ -489,6 +609,7 @@ module sucal_centring #(
             burst_settle <= '0;
             gate <= 5'd8;
             latency <= 3'd4;
+            alignment <= '0;
             delay <= 6'd16;
             vref_dqs <= 6'd32;
             delay_low <= '0;
@@ -504,11 +625,13 @@ module sucal_centring #(
             step <= 1'b0;
             done <= 1'b0;
             result_write <= 1'b0;
+            idle_write <= 1'b0;
 
             case (state)
                 CENTRE_IDLE: begin
                     gate <= gate_in;
                     latency <= latency_in;
+                    alignment <= alignment_in;
                     delay <= delay_in;
                     vref_dqs <= vref_dqs_in;
                     delay_low <= delay_low_in;
@@ -524,27 +647,14 @@ module sucal_centring #(
                     flags <= '0;
                     tracking <= start_track;
                     checking <= start_check;
-                    if (start_full) begin
-                        // Gate training: vref_dqs below the idle level, so that a gate opened on the
-                        // idle DQS clocks the ring once before the preamble, and the slicers above
-                        // it, so that this extra position reads 0 against the first training word.
-                        // At the idle level its sample could read either way.
-                        vref_dqs <= subtract_clamp(idle_code, 4'(GATE_VREF_DROP));
-                        for (int s = 0; s < SLICERS; s++) vref_code[s] <= add_clamp(idle_code, 4'(GATE_SLICER_UP));
-                        gate <= 5'(GATE_FIRST);
-                        latency <= '0;
-                        found <= 1'b0;
-                        burst_prbs <= 1'b0;
-                        burst_settle <= 4'(VREF_SETTLE);
-                        burst_go <= 1'b1;
+                    if (start_full || start_track) begin
+                        // The DRAM is idle and the gate closed, so the pad sits at its idle level.
+                        level_bit <= 6'b100000;
+                        level_wait <= '0;
+                        idle_code <= '0;
+                        vref_dqs <= 6'b100000;
                         step <= 1'b1;
-                        state <= CENTRE_GATE;
-                    end else if (start_track) begin
-                        scan <= SCAN_TRACK;
-                        step <= 1'b1;
-                        burst_prbs <= 1'b1;
-                        burst_settle <= 4'(VREF_SETTLE);
-                        begin_delay_track(1'b0);
+                        state <= CENTRE_LEVEL;
                     end else if (start_check) begin
                         count <= '0;
                         burst_prbs <= 1'b1;
@@ -555,57 +665,119 @@ module sucal_centring #(
                     end
                 end
 
-                CENTRE_GATE: if (burst_done) begin
-                    // A gate passes when some latency reads the burst right. The search stops
-                    // at the first failing gate after the passing ones.
-                    burst_settle <= 4'd1;
-                    if (!burst_mismatch) begin
-                        first_gate <= gate_first_found;
-                        last_gate <= gate;
-                        found <= 1'b1;
-                    end
-                    if (burst_mismatch && latency != LATENCY_LAST) begin
-                        latency <= latency + 3'd1;
-                        burst_go <= 1'b1;
-                    end else if ((burst_mismatch && found) || gate == GATE_LAST) begin
-                        if (!found && burst_mismatch) begin
-                            flags[STATUS_GATE] <= 1'b1;
-                            state <= CENTRE_FINISH;
-                        end else begin
-                            gate <= 5'((6'(gate_first_found) + 6'(gate_last_found)) >> 1);
-                            latency <= '0;
-                            found <= 1'b0;
-                            burst_go <= 1'b1;
-                            step <= 1'b1;
-                            state <= CENTRE_LATENCY;
+                CENTRE_LEVEL: begin
+                    // keep each tap bit at which the pad still reads above the tap
+                    level_wait <= level_wait + 5'd1;
+                    if (level_wait == 5'(LEVEL_SETTLE - 1)) begin
+                        level_wait <= '0;
+                        level_bit <= level_bit >> 1;
+                        if (dqs_level) idle_code <= idle_code | level_bit;
+                        vref_dqs <= (dqs_level ? idle_code | level_bit : idle_code) | (level_bit >> 1);
+                        if (level_bit == 6'b000001) begin
+                            idle_write <= 1'b1;
+                            if (tracking) begin
+                                vref_dqs <= vref_dqs_in;
+                                scan <= SCAN_TRACK;
+                                step <= 1'b1;
+                                burst_prbs <= 1'b1;
+                                burst_settle <= 4'(VREF_SETTLE);
+                                begin_delay_track(1'b0);
+                            end else begin
+                                begin_gate(dqs_level ? idle_code | level_bit : idle_code);
+                            end
                         end
-                    end else begin
-                        gate <= gate + 5'd1;
-                        latency <= '0;
+                    end
+                end
+
+                CENTRE_GATE: if (burst_done) begin
+                    if (retry_point) begin
+                        // The sample point may sit on a bit edge, where the bits next to a word
+                        // boundary read either way, or where a slow falling DQ still reads 1 at the
+                        // low slicer taps of gate training.
+                        point <= point + 3'd1;
+                        retries_left <= retries_left - 7'd1;
+                        delay <= delay + 6'(GATE_POINT_STEP);
+                        burst_settle <= 4'(DELAY_SETTLE);
                         burst_go <= 1'b1;
+                    end else begin
+                        if (candidate_fail) delay <= point_home;
+                        point <= '0;
+                        burst_settle <= 4'(DELAY_SETTLE);
+                        // A gate passes when some latency reads the burst right. The search stops
+                        // at the first failing gate after a run of two passing gates.
+                        if (!burst_mismatch) begin
+                            previous_gate <= gate;
+                            run_length <= next_run_length;
+                            if (!run_goes_on) begin
+                                run_first <= gate;
+                                run_alignment <= alignment_found;
+                            end
+                            if (run_best) begin
+                                first_gate <= run_goes_on ? run_first : gate;
+                                last_gate <= gate;
+                                best_length <= next_run_length;
+                                gate_alignment <= run_goes_on ? run_alignment : alignment_found;
+                                gate_delay <= delay;
+                            end
+                            found <= 1'b1;
+                        end
+                        if (burst_mismatch && latency != LATENCY_LAST) begin
+                            latency <= latency + 3'd1;
+                            burst_go <= 1'b1;
+                        end else if ((burst_mismatch && best_length > 5'd1) || gate == GATE_LAST) begin
+                            if (!found && burst_mismatch) begin
+                                flags[STATUS_GATE] <= 1'b1;
+                                state <= CENTRE_FINISH;
+                            end else begin
+                                gate <= gate_middle;
+                                delay <= run_best ? delay : gate_delay;
+                                latency <= '0;
+                                found <= 1'b0;
+                                burst_go <= 1'b1;
+                                step <= 1'b1;
+                                state <= CENTRE_LATENCY;
+                            end
+                        end else begin
+                            gate <= gate + 5'd1;
+                            latency <= '0;
+                            burst_go <= 1'b1;
+                        end
                     end
                 end
 
                 CENTRE_LATENCY: if (burst_done) begin
-                    if (!burst_mismatch) begin
-                        first_latency <= latency_first_found;
-                        last_latency <= latency;
-                        found <= 1'b1;
-                    end
-                    if ((burst_mismatch && found) || latency == LATENCY_LAST) begin
-                        if (!found && burst_mismatch) begin
-                            flags[STATUS_LATENCY] <= 1'b1;
-                            state <= CENTRE_FINISH;
-                        end else begin
-                            latency <= 3'((4'(latency_first_found) + 4'(latency_last_found)) >> 1);
-                            vref_dqs <= idle_code;
-                            for (int s = 0; s < SLICERS; s++) vref_code[s] <= idle_code;
-                            scan <= SCAN_FIRST;
-                            begin_delay_coarse();
-                        end
-                    end else begin
-                        latency <= latency + 3'd1;
+                    if (retry_point) begin
+                        point <= point + 3'd1;
+                        retries_left <= retries_left - 7'd1;
+                        delay <= delay + 6'(GATE_POINT_STEP);
+                        burst_settle <= 4'(DELAY_SETTLE);
                         burst_go <= 1'b1;
+                    end else begin
+                        if (candidate_fail) delay <= point_home;
+                        point <= '0;
+                        burst_settle <= 4'(DELAY_SETTLE);
+                        // the alignment is kept provisionally until the sample point is trained
+                        if (!candidate_fail) begin
+                            alignment <= gate_alignment;
+                            first_latency <= latency_first_found;
+                            last_latency <= latency;
+                            found <= 1'b1;
+                        end
+                        if ((candidate_fail && found) || latency == LATENCY_LAST) begin
+                            if (!found && candidate_fail) begin
+                                flags[STATUS_LATENCY] <= 1'b1;
+                                state <= CENTRE_FINISH;
+                            end else begin
+                                latency <= 3'((4'(latency_first_found) + 4'(latency_last_found)) >> 1);
+                                vref_dqs <= idle_code;
+                                for (int s = 0; s < SLICERS; s++) vref_code[s] <= idle_code;
+                                scan <= SCAN_FIRST;
+                                begin_delay_coarse();
+                            end
+                        end else begin
+                            latency <= latency + 3'd1;
+                            burst_go <= 1'b1;
+                        end
                     end
                 end
 
@@ -784,17 +956,31 @@ module sucal_centring #(
                         if (tracking) begin
                             state <= CENTRE_FINISH;
                         end else begin
-                            loop_count <= '0;
-                            start_vref_dqs <= vref_dqs;
-                            best_vref_dqs <= vref_dqs;
-                            best_error <= 7'd127;
-                            have_positive <= 1'b0;
-                            have_negative <= 1'b0;
-                            flipped <= 1'b0;
-                            scan <= SCAN_LOOP;
+                            // confirm the alignment on the training burst at the trained sample point
+                            burst_prbs <= 1'b0;
+                            burst_settle <= 4'(VREF_SETTLE);
+                            burst_go <= 1'b1;
                             step <= 1'b1;
-                            begin_delay_low_track();
+                            state <= CENTRE_ALIGNMENT;
                         end
+                    end
+                end
+
+                CENTRE_ALIGNMENT: if (burst_done) begin
+                    if (alignment_bad[alignment]) begin
+                        flags[STATUS_ALIGNMENT] <= 1'b1;
+                        state <= CENTRE_FINISH;
+                    end else begin
+                        loop_count <= '0;
+                        start_vref_dqs <= vref_dqs;
+                        best_vref_dqs <= vref_dqs;
+                        best_error <= 7'd127;
+                        have_positive <= 1'b0;
+                        have_negative <= 1'b0;
+                        flipped <= 1'b0;
+                        scan <= SCAN_LOOP;
+                        step <= 1'b1;
+                        begin_delay_low_track();
                     end
                 end
 
@@ -842,9 +1028,9 @@ module sucal_centring #(
 
                 CENTRE_FINISH: begin
                     done <= 1'b1;
-                    failed <= (flags & 6'b001111) != '0;
+                    failed <= (flags & FAILURE_FLAGS) != '0;
                     centring_status <= flags;
-                    result_write <= !checking && (flags & 6'b001111) == '0;
+                    result_write <= !checking && (flags & FAILURE_FLAGS) == '0;
                     state <= CENTRE_IDLE;
                 end
 
@@ -856,6 +1042,27 @@ module sucal_centring #(
     end
 
     // STEP ENTRIES
+    task automatic begin_gate(input logic [5:0] idle);
+        // Gate training: vref_dqs below the idle level, so that a gate opened on the idle DQS
+        // clocks the ring once before the preamble, and the slicers below it, so that this
+        // extra position reads the released DQ as 1 where only preamble zeros may come before
+        // burst bit 0. Every alignment then fails. At the idle level its sample could read
+        // either way, and read as 0 it would pass as a shorter DQS path.
+        vref_dqs <= subtract_clamp(idle, 4'(GATE_VREF_DROP));
+        for (int s = 0; s < SLICERS; s++) vref_code[s] <= subtract_clamp(idle, 4'(GATE_SLICER_DOWN));
+        point <= '0;
+        retries_left <= 7'(GATE_RETRIES);
+        gate <= 5'(GATE_FIRST);
+        latency <= '0;
+        found <= 1'b0;
+        best_length <= '0;
+        burst_prbs <= 1'b0;
+        burst_settle <= 4'(VREF_SETTLE);
+        burst_go <= 1'b1;
+        step <= 1'b1;
+        state <= CENTRE_GATE;
+    endtask
+
     task automatic begin_delay_coarse();
         // codes 0, 8, ... 56
         coarse_done <= 1'b0;

@@ -1,4 +1,4 @@
-// PRBS7 generator and self-synchronising checker of one DQ, 16 bits a core cycle.
+// PRBS7 generator and in-position read burst checker of one DQ, 16 bits a core cycle.
 module sucal_prbs (
     input  logic        clk,
     input  logic        reset_n,
@@ -6,8 +6,10 @@ module sucal_prbs (
     input  logic        generate_enable,
     output logic [15:0] generate_word,      // bit 0 is sent first
 
-    input  logic [15:0] check_word,         // bit 0 first, two FIFO words
+    input  logic [15:0] check_word,         // two aligned 8-bit words of the burst
     input  logic [1:0]  check_valid,        // bits 7:0 and bits 15:8 of check_word
+    input  logic [7:0]  check_index,        // burst word of each half, 3:0 for bits 7:0
+    input  logic        check_odd,          // odd alignment: even burst bits came from the fall slicer
     input  logic        check_clear,
     input  logic        accumulate,
     input  logic        clear_totals,
@@ -21,12 +23,9 @@ module sucal_prbs (
     // (x^7 + x^6 + 1). The state holds the last seven bits, the newest in bit 0.
     localparam logic [6:0] SEED = 7'h7F;
 
-    // SLICER ORDER
-    // Even bits of a word come from the rise slicer and odd bits from the fall slicer
-    // (read_data bit 0 is the first rise bit, bit 1 the first fall bit). Every second bit of
-    // a PRBS7 stream is again the same PRBS7 sequence, so each slicer's bits are checked
-    // on their own and an error is charged to the slicer that made it. One wrong bit raises
-    // up to three error flags, all in its own slicer.
+    // Every read burst carries these 128 bits of the same sequence from seed 0x40, bit k sent
+    // k-th. Its first and last bits are ones, so a lost edge at either end shows.
+    localparam logic [127:0] READ_BURST = 128'h81FD533BA58DED6C91C2F95CD13C50C1;
 
     function automatic logic [22:0] prbs_step(input logic [6:0] state);
         logic [6:0]  next;
@@ -38,12 +37,6 @@ module sucal_prbs (
             next = {next[5:0], word[i]};
         end
         return {next, word};
-    endfunction
-
-    function automatic logic [7:0] slicer_bits(input logic [15:0] word, input logic odd);
-        logic [7:0] bits;
-        for (int i = 0; i < 8; i++) bits[i] = word[2 * i + (odd ? 1 : 0)];
-        return bits;
     endfunction
 
     // GENERATOR
@@ -58,54 +51,27 @@ module sucal_prbs (
         end
     end
 
-    // CHECKERS
-    logic [7:0] flags_rise;
-    logic [7:0] flags_fall;
+    // CHECKER
+    // Each bit is compared with the burst bit sent in its place, so a lost, doubled or shifted
+    // bit is an error. An error is charged to the slicer that read the bit: the rise slicer
+    // takes the even bits of the raw FIFO stream, which are the odd burst bits when the
+    // alignment is odd.
+    logic [15:0] mismatch;
+    logic [7:0]  flags_rise;
+    logic [7:0]  flags_fall;
 
-    for (genvar slicer = 0; slicer < 2; slicer++) begin : g_slicer
-        logic [6:0]  history;       // oldest bit in bit 0
-        logic [2:0]  history_count; // valid history bits, saturating at 7
-        logic [7:0]  bits;
-        logic [7:0]  packed_bits;   // valid bits of this word, oldest first
-        logic [3:0]  new_count;
-        logic [14:0] stream;
-        logic [7:0]  flags;
-
-        assign bits = slicer_bits(check_word, slicer == 1);
-
-        always_comb begin
-            // A high word without a low word only starts a burst, so it is packed down.
-            packed_bits = check_valid[0] ? bits : {4'b0000, bits[7:4]};
-            new_count = 4'(check_valid[0] ? 4 : 0) + 4'(check_valid[1] ? 4 : 0);
-            stream = {packed_bits, history};
-            // Seven zeros in a row never occur in PRBS7 but satisfy its recurrence, so a dead
-            // read path would pass. They are flagged as an error.
-            for (int i = 0; i < 8; i++) begin
-                flags[i] = (4'(i) < new_count) && (4'(history_count) + 4'(i) >= 4'd7)
-                         && ((stream[i + 7] ^ stream[i + 1] ^ stream[i]) || stream[i +: 7] == '0);
+    always_comb begin
+        for (int half = 0; half < 2; half++) begin
+            for (int b = 0; b < 8; b++) begin
+                mismatch[8*half + b] = check_valid[half]
+                    && check_word[8*half + b] != READ_BURST[{check_index[4*half +: 4], 3'(b)}];
             end
         end
-
-        always_ff @(posedge clk or negedge reset_n) begin
-            if (!reset_n) begin
-                history <= '0;
-                history_count <= '0;
-            end else if (check_clear) begin
-                history <= '0;
-                history_count <= '0;
-            end else begin
-                case (new_count)
-                    4'd4: history <= stream[10:4];
-                    4'd8: history <= stream[14:8];
-                    default: history <= history;
-                endcase
-                history_count <= (4'(history_count) + new_count >= 4'd7) ? 3'd7 : history_count + new_count[2:0];
-            end
+        for (int i = 0; i < 8; i++) begin
+            flags_rise[i] = mismatch[2*i + (check_odd ? 1 : 0)];
+            flags_fall[i] = mismatch[2*i + (check_odd ? 0 : 1)];
         end
     end
-
-    assign flags_rise = g_slicer[0].flags;
-    assign flags_fall = g_slicer[1].flags;
 
     // COUNTERS
     function automatic logic [3:0] count_ones(input logic [7:0] bits);

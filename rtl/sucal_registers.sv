@@ -7,7 +7,7 @@ module sucal_registers #(
 
     // REGISTER PORT
     input  logic [7:0]             address,
-    /* verilator lint_off UNUSEDSIGNAL */  // bits 15:14 of a write reach no register
+    /* verilator lint_off UNUSEDSIGNAL */  // bit 15 of a write reaches no register
     input  logic [15:0]            write_data,
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic                   write_enable,
@@ -19,12 +19,13 @@ module sucal_registers #(
     output logic                   start_check,
     output logic                   clear_errors,
     output logic                   write_prbs,
+    output logic                   write_emphasis,   // MODE[0]
 
     // STATUS
     input  logic                   busy,
     input  logic [15:0]            status,
     input  logic [15:0]            elapsed,
-    input  logic [5:0]             centring_status,
+    input  logic [6:0]             centring_status,
     input  logic [7:0]             skew,
 
     // CALIBRATION RESULTS
@@ -36,9 +37,12 @@ module sucal_registers #(
     input  logic [5*DQ_COUNT-1:0]  cal_status,
 
     // CENTRING RESULTS
+    input  logic                   idle_write,
+    input  logic [5:0]             new_idle_code,
     input  logic                   centre_write,
     input  logic [4:0]             new_gate,
     input  logic [2:0]             new_latency,
+    input  logic [2:0]             new_alignment,
     input  logic [5:0]             new_delay,
     input  logic [5:0]             new_vref_dqs,
     input  logic [5:0]             new_delay_low,
@@ -54,9 +58,9 @@ module sucal_registers #(
     input  logic [16*DQ_COUNT-1:0] errors_fall,
 
     // STORED SETTINGS
-    output logic [5:0]             idle_code,
     output logic [4:0]             gate,
     output logic [2:0]             latency,
+    output logic [2:0]             alignment,
     output logic [5:0]             delay,
     output logic [5:0]             vref_dqs,
     output logic [5:0]             delay_low,
@@ -85,6 +89,7 @@ module sucal_registers #(
     localparam logic [7:0] ADDRESS_VREF_DQS    = 8'h06;
     localparam logic [7:0] ADDRESS_DELAY_EDGES = 8'h07;
     localparam logic [7:0] ADDRESS_CENTRING    = 8'h08;
+    localparam logic [7:0] ADDRESS_MODE        = 8'h09;
     localparam logic [7:0] ADDRESS_LINES       = 8'h10;   // eight registers a line from here
 
     localparam int LINE_PU = 0, LINE_PD = 1, LINE_CAL_STATUS = 2, LINE_VREF = 3;
@@ -93,6 +98,7 @@ module sucal_registers #(
     logic [4:0] cal_status_pu [DQ_COUNT];
     logic [4:0] cal_status_pd [DQ_COUNT];
     logic       write_allowed;
+    logic [5:0] idle_code;
 
     // Stored settings take no bus write while a sequence runs, so training owns them.
     assign write_allowed = write_enable && !busy;
@@ -105,6 +111,7 @@ module sucal_registers #(
             start_check <= 1'b0;
             clear_errors <= 1'b0;
             write_prbs <= 1'b0;
+            write_emphasis <= 1'b0;
         end else begin
             start_wakeup <= 1'b0;
             start_retrain <= 1'b0;
@@ -117,15 +124,16 @@ module sucal_registers #(
                 clear_errors <= write_data[3];
                 write_prbs <= write_data[4];
             end
+            if (write_enable && address == ADDRESS_MODE) write_emphasis <= write_data[0];
         end
     end
 
     // BYTE SETTINGS
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            idle_code <= 6'd32;
             gate <= 5'd8;
             latency <= 3'd4;
+            alignment <= 3'd0;
             delay <= 6'd16;
             vref_dqs <= 6'd32;
             delay_low <= 6'd8;
@@ -133,20 +141,27 @@ module sucal_registers #(
         end else if (centre_write) begin
             gate <= new_gate;
             latency <= new_latency;
+            alignment <= new_alignment;
             delay <= new_delay;
             vref_dqs <= new_vref_dqs;
             delay_low <= new_delay_low;
             delay_high <= new_delay_high;
         end else if (write_allowed) begin
             case (address)
-                ADDRESS_IDLE: idle_code <= write_data[5:0];
-                ADDRESS_GATE: {latency, gate} <= {write_data[10:8], write_data[4:0]};
+                ADDRESS_GATE: {alignment, latency, gate} <= {write_data[14:12], write_data[10:8], write_data[4:0]};
                 ADDRESS_DELAY: delay <= write_data[5:0];
                 ADDRESS_VREF_DQS: vref_dqs <= write_data[5:0];
                 ADDRESS_DELAY_EDGES: {delay_high, delay_low} <= {write_data[13:8], write_data[5:0]};
                 default: ;
             endcase
         end
+    end
+
+    // The idle search overwrites any value written before a sequence.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) idle_code <= 6'd32;
+        else if (idle_write) idle_code <= new_idle_code;
+        else if (write_allowed && address == ADDRESS_IDLE) idle_code <= write_data[5:0];
     end
 
     // LINE SETTINGS
@@ -218,11 +233,12 @@ module sucal_registers #(
             ADDRESS_STATUS: read_value = status;
             ADDRESS_ELAPSED: read_value = elapsed;
             ADDRESS_IDLE: read_value = {10'b0, idle_code};
-            ADDRESS_GATE: read_value = {5'b0, latency, 3'b0, gate};
+            ADDRESS_GATE: read_value = {1'b0, alignment, 1'b0, latency, 3'b0, gate};
             ADDRESS_DELAY: read_value = {10'b0, delay};
             ADDRESS_VREF_DQS: read_value = {10'b0, vref_dqs};
             ADDRESS_DELAY_EDGES: read_value = {2'b0, delay_high, 2'b0, delay_low};
-            ADDRESS_CENTRING: read_value = {skew, 2'b0, centring_status};
+            ADDRESS_CENTRING: read_value = {skew, 1'b0, centring_status};
+            ADDRESS_MODE: read_value = {15'b0, write_emphasis};
             default: ;
         endcase
         for (int dq = 0; dq < DQ_COUNT; dq++) begin

@@ -34,6 +34,7 @@ module sucal_sequencer #(
 
     // STATUS
     output logic                busy,
+    output logic                comparing,         // calibration or tracking, the write mode is held off
     output logic                trained,
     output logic                cal_error,
     output logic                centring_error,
@@ -189,6 +190,7 @@ module sucal_sequencer #(
     end
 
     assign busy = phase != SEQUENCE_IDLE || cal_busy != '0 || centre_busy;
+    assign comparing = phase == SEQUENCE_CALIBRATE || phase == SEQUENCE_TRACK || cal_busy != '0;
     assign phase_code = phase;
 
 endmodule

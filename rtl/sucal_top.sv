@@ -33,6 +33,7 @@ module sucal_top #(
     input  logic [DQ_COUNT-1:0]    cal_decision,
     input  logic [DQ_COUNT-1:0]    cal_valid,
     output logic [8*DQ_COUNT-1:0]  wr_data,          // 250 MHz, bit 0 first
+    output logic                   dq_emphasis,      // write de-emphasis of every line
     output logic [6*DQ_COUNT-1:0]  vref_rise,
     output logic [6*DQ_COUNT-1:0]  vref_fall,
     input  logic [8*DQ_COUNT-1:0]  read_data,        // 250 MHz
@@ -40,6 +41,7 @@ module sucal_top #(
     // BYTE
     output logic [1:0]             dqs_mode,
     output logic [5:0]             vref_dqs,
+    input  logic                   dqs_level,        // asynchronous, 1 pad above vref_dqs
     output logic [5:0]             dqs_delay,
     output logic                   dqs_gate,         // 250 MHz
     output logic                   fifo_reset,       // 250 MHz
@@ -78,11 +80,12 @@ module sucal_top #(
     logic                   start_check;
     logic                   clear_errors;
     logic                   write_prbs;
+    logic                   write_emphasis;
     logic [15:0]            status;
     logic [15:0]            elapsed;
-    logic [5:0]             idle_code;
     logic [4:0]             stored_gate;
     logic [2:0]             stored_latency;
+    logic [2:0]             stored_alignment;
     logic [5:0]             stored_delay;
     logic [5:0]             stored_vref_dqs;
     logic [5:0]             stored_delay_low;
@@ -129,9 +132,13 @@ module sucal_top #(
     logic                   centre_failed;
     logic                   centre_step;
     logic                   centre_write;
-    logic [5:0]             centring_status;
+    logic [6:0]             centring_status;
+    logic                   idle_write;
+    logic [5:0]             idle_code;
+    logic [1:0]             level_sync;
     logic [4:0]             gate;
     logic [2:0]             latency;
+    logic [2:0]             alignment;
     logic [5:0]             delay;
     logic [5:0]             present_vref_dqs;
     logic [5:0]             delay_low;
@@ -149,6 +156,8 @@ module sucal_top #(
     logic [3:0]             read_word_pair;
     logic [1:0]             fifo_reset_pair;
     logic [16*DQ_COUNT-1:0] read_words;
+    logic [16*DQ_COUNT-1:0] aligned_words;
+    logic [7:0]             check_index;
     logic                   check_clear;
     logic [1:0]             check_valid;
     logic                   accumulate;
@@ -160,6 +169,7 @@ module sucal_top #(
 
     // sequencer
     logic                   sequence_busy;
+    logic                   comparing;
     logic                   cal_error;
     logic                   centring_error;
     logic                   timeout;
@@ -174,17 +184,19 @@ module sucal_top #(
         .clk(clk), .reset_n(core_reset_n),
         .address(reg_address), .write_data(reg_write_data), .write_enable(reg_write), .read_data(reg_read_data),
         .start_wakeup(start_wakeup), .start_retrain(start_retrain), .start_check(start_check),
-        .clear_errors(clear_errors), .write_prbs(write_prbs),
+        .clear_errors(clear_errors), .write_prbs(write_prbs), .write_emphasis(write_emphasis),
         .busy(sequence_busy), .status(status), .elapsed(elapsed),
         .centring_status(centring_status), .skew(skew),
         .cal_write(cal_done), .cal_side(cal_side), .cal_c0(cal_c0), .cal_c1(cal_c1), .cal_m(cal_m),
         .cal_status(cal_status),
-        .centre_write(centre_write), .new_gate(gate), .new_latency(latency), .new_delay(delay),
+        .idle_write(idle_write), .new_idle_code(idle_code),
+        .centre_write(centre_write), .new_gate(gate), .new_latency(latency), .new_alignment(alignment),
+        .new_delay(delay),
         .new_vref_dqs(present_vref_dqs), .new_delay_low(delay_low), .new_delay_high(delay_high),
         .new_vref_rise(present_vref_rise), .new_vref_fall(present_vref_fall),
         .new_rise_low(rise_low), .new_rise_high(rise_high), .new_fall_low(fall_low), .new_fall_high(fall_high),
         .errors_rise(total_errors_rise), .errors_fall(total_errors_fall),
-        .idle_code(idle_code), .gate(stored_gate), .latency(stored_latency), .delay(stored_delay),
+        .gate(stored_gate), .latency(stored_latency), .alignment(stored_alignment), .delay(stored_delay),
         .vref_dqs(stored_vref_dqs), .delay_low(stored_delay_low), .delay_high(stored_delay_high),
         .pu_c0(pu_c0), .pu_c1(pu_c1), .pu_m(pu_m), .pd_c0(pd_c0), .pd_c1(pd_c1), .pd_m(pd_m),
         .vref_rise(stored_vref_rise), .vref_fall(stored_vref_fall),
@@ -201,7 +213,7 @@ module sucal_top #(
         .centre_full(centre_full), .centre_track(centre_track), .centre_check(centre_check),
         .centre_cancel(centre_cancel), .centre_busy(centre_busy), .centre_done(centre_done),
         .centre_failed(centre_failed), .centre_step(centre_step),
-        .busy(sequence_busy), .trained(trained), .cal_error(cal_error), .centring_error(centring_error),
+        .busy(sequence_busy), .comparing(comparing), .trained(trained), .cal_error(cal_error), .centring_error(centring_error),
         .timeout(timeout), .over_limit(over_limit), .timeout_step(timeout_step), .phase_code(phase_code),
         .elapsed(elapsed)
     );
@@ -225,23 +237,30 @@ module sucal_top #(
     end
 
     // CENTRING
+    always_ff @(posedge clk or negedge core_reset_n) begin
+        if (!core_reset_n) level_sync <= '0;
+        else level_sync <= {level_sync[0], dqs_level};
+    end
+
     sucal_centring #(.DQ_COUNT(DQ_COUNT), .RETURN_CYCLES(4 + FIFO_LATENCY)) centring (
         .clk(clk), .reset_n(core_reset_n), .cancel(centre_cancel),
         .start_full(centre_full), .start_track(centre_track), .start_check(centre_check),
         .busy(centre_busy), .done(centre_done), .failed(centre_failed), .centring_status(centring_status),
         .step(centre_step), .result_write(centre_write),
-        .idle_code(idle_code), .gate_in(stored_gate), .latency_in(stored_latency), .delay_in(stored_delay),
+        .dqs_level(level_sync[1]), .idle_write(idle_write), .idle_code(idle_code),
+        .gate_in(stored_gate), .latency_in(stored_latency), .alignment_in(stored_alignment), .delay_in(stored_delay),
         .vref_dqs_in(stored_vref_dqs), .delay_low_in(stored_delay_low), .delay_high_in(stored_delay_high),
         .vref_rise_in(stored_vref_rise), .vref_fall_in(stored_vref_fall),
         .rise_low_in(stored_rise_low), .rise_high_in(stored_rise_high),
         .fall_low_in(stored_fall_low), .fall_high_in(stored_fall_high),
-        .gate(gate), .latency(latency), .delay(delay), .vref_dqs(present_vref_dqs),
+        .gate(gate), .latency(latency), .alignment(alignment), .delay(delay), .vref_dqs(present_vref_dqs),
         .delay_low(delay_low), .delay_high(delay_high), .skew(skew),
         .vref_rise(present_vref_rise), .vref_fall(present_vref_fall),
         .rise_low(rise_low), .rise_high(rise_high), .fall_low(fall_low), .fall_high(fall_high),
         .read_request(request), .read_pattern(pattern), .gate_pair(gate_pair),
         .read_word_pair(read_word_pair), .fifo_reset_pair(fifo_reset_pair), .read_words(read_words),
-        .check_clear(check_clear), .check_valid(check_valid), .accumulate(accumulate),
+        .aligned_words(aligned_words), .check_clear(check_clear), .check_valid(check_valid),
+        .check_index(check_index), .accumulate(accumulate),
         .burst_errors_rise(burst_errors_rise), .burst_errors_fall(burst_errors_fall)
     );
 
@@ -250,7 +269,8 @@ module sucal_top #(
         sucal_prbs prbs (
             .clk(clk), .reset_n(core_reset_n),
             .generate_enable(write_prbs && !sequence_busy), .generate_word(prbs_words[16*dq +: 16]),
-            .check_word(read_words[16*dq +: 16]), .check_valid(check_valid), .check_clear(check_clear),
+            .check_word(aligned_words[16*dq +: 16]), .check_valid(check_valid), .check_index(check_index),
+            .check_odd(alignment[0]), .check_clear(check_clear),
             .accumulate(accumulate), .clear_totals(clear_errors),
             .burst_errors_rise(burst_errors_rise[8*dq +: 8]), .burst_errors_fall(burst_errors_fall[8*dq +: 8]),
             .total_errors_rise(total_errors_rise[16*dq +: 16]), .total_errors_fall(total_errors_fall[16*dq +: 16])
@@ -282,6 +302,7 @@ module sucal_top #(
             cal_arm <= '0;
             cal_early <= '0;
             write_words <= '0;
+            dq_emphasis <= 1'b0;
             vref_rise <= {DQ_COUNT{6'd32}};
             vref_fall <= {DQ_COUNT{6'd32}};
             dqs_mode <= MODE_OFF;
@@ -313,6 +334,8 @@ module sucal_top #(
                     write_words[16*dq +: 16] <= (write_prbs && !sequence_busy) ? prbs_words[16*dq +: 16] : '0;
                 end
             end
+            // The de-emphasis taps would hold the line off the rail during a comparison.
+            dq_emphasis <= write_emphasis && !comparing;
             cal_enable <= cal_busy;
             cal_swap <= line_swap & cal_busy;
             cal_edge <= line_edge & cal_busy;

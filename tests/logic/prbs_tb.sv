@@ -9,6 +9,8 @@ module prbs_tb;
     logic [15:0] generate_word;
     logic [15:0] check_word = '0;
     logic [1:0]  check_valid = '0;
+    logic [7:0]  check_index = '0;
+    logic        check_odd = 1'b0;
     logic        check_clear = 1'b0;
     logic        accumulate = 1'b0;
     logic        clear_totals = 1'b0;
@@ -20,7 +22,8 @@ module prbs_tb;
     sucal_prbs dut (
         .clk(clk), .reset_n(reset_n),
         .generate_enable(generate_enable), .generate_word(generate_word),
-        .check_word(check_word), .check_valid(check_valid), .check_clear(check_clear),
+        .check_word(check_word), .check_valid(check_valid), .check_index(check_index),
+        .check_odd(check_odd), .check_clear(check_clear),
         .accumulate(accumulate), .clear_totals(clear_totals),
         .burst_errors_rise(burst_errors_rise), .burst_errors_fall(burst_errors_fall),
         .total_errors_rise(total_errors_rise), .total_errors_fall(total_errors_fall)
@@ -31,7 +34,12 @@ module prbs_tb;
     // First 48 bits of `sucal_measure prbs7` (seed 0x7F), bit 0 of each word sent first.
     localparam logic [47:0] REFERENCE = {16'h5734, 16'h4F14, 16'h3040};
 
-    logic [15:0] stream [64];
+    // The read burst, `sucal_measure prbs7 --seed 0x40 --count 128`, first bit on the left
+    string read_burst =
+        "10000011000010100011110010001011001110101001111101000011100010010011011010110111101100011010010111011100110010101011111110000001";
+
+    logic [15:0]  stream [64];
+    logic [127:0] burst;
     int failures;
 
     task automatic expect_errors(input string name, input int rise_min, input int rise_max,
@@ -44,18 +52,36 @@ module prbs_tb;
         end
     endtask
 
-    // Send words first to last of the stream with one bit flipped (none if flip < 0). With
-    // odd_start the first word carries only its high byte, as a burst that starts in the
-    // second slot of a core cycle; the last word then carries only its low byte.
-    task automatic send(input int first, input int last, input int flip, input logic odd_start);
+    // Sends the 16 aligned words of a burst, two a cycle, with bits shifted by shift places
+    // (later bits move down) and one bit flipped (none if flip < 0). With odd_start the first
+    // word comes alone in the high half, as a burst that starts in the second slot of a core
+    // cycle, and the last word alone in the low half.
+    task automatic send(input int shift, input int flip, input logic odd_start);
+        logic [135:0] bits;
+        int word;
+        bits = {8'h00, burst} >> shift;
+        if (shift < 0) bits = {8'h00, burst} << -shift;
+        if (flip >= 0) bits[flip] = ~bits[flip];
         @(negedge clk) check_clear = 1'b1;
         @(negedge clk) check_clear = 1'b0;
-        for (int w = first; w <= last; w++) begin
-            check_word = stream[w];
-            for (int b = 0; b < 16; b++) if (16 * w + b == flip) check_word[b] = ~check_word[b];
+        word = 0;
+        while (word < 16) begin
             check_valid = 2'b11;
-            if (odd_start && w == first) check_valid = 2'b10;
-            if (odd_start && w == last) check_valid = 2'b01;
+            if (odd_start && word == 0) begin
+                check_valid = 2'b10;
+                check_word = {bits[7:0], 8'hA5};
+                check_index = {4'd0, 4'd15};
+                word = 1;
+            end else if (odd_start && word == 15) begin
+                check_valid = 2'b01;
+                check_word = {8'h5A, bits[127:120]};
+                check_index = {4'd0, 4'd15};
+                word = 16;
+            end else begin
+                check_word = bits[8*word +: 16];
+                check_index = {4'(word + 1), 4'(word)};
+                word = word + 2;
+            end
             @(negedge clk);
         end
         check_valid = 2'b00;
@@ -64,6 +90,7 @@ module prbs_tb;
 
     initial begin
         failures = 0;
+        for (int k = 0; k < 128; k++) burst[k] = read_burst[k] == "1";
         repeat (2) @(negedge clk);
         reset_n = 1'b1;
 
@@ -89,28 +116,41 @@ module prbs_tb;
             end
         end
 
-        // LOOPBACKS
-        send(0, 15, -1, 1'b0);
-        expect_errors("loopback", 0, 0, 0, 0);
-        send(20, 40, -1, 1'b1);
-        expect_errors("loopback from a second slot", 0, 0, 0, 0);
-        // one wrong bit is flagged up to three times, in its own slicer only
-        send(0, 15, 100, 1'b0);
-        expect_errors("error in bit 100 (rise slicer)", 1, 3, 0, 0);
-        send(0, 15, 101, 1'b0);
-        expect_errors("error in bit 101 (fall slicer)", 0, 0, 1, 3);
-        // a burst slipped by a bit is still PRBS7, so only a checker with positions sees it
-        for (int w = 0; w < 63; w++) stream[w] = {stream[w + 1][0], stream[w][15:1]};
-        send(0, 15, -1, 1'b0);
-        expect_errors("stream shifted by one bit", 0, 0, 0, 0);
+        // CHECKER
+        send(0, -1, 1'b0);
+        expect_errors("burst in position", 0, 0, 0, 0);
+        send(0, -1, 1'b1);
+        expect_errors("burst in position from a second slot", 0, 0, 0, 0);
+        // one wrong bit is one error, in the slicer that read it
+        send(0, 100, 1'b0);
+        expect_errors("error in bit 100 (rise slicer)", 1, 1, 0, 0);
+        send(0, 101, 1'b0);
+        expect_errors("error in bit 101 (fall slicer)", 0, 0, 1, 1);
+        check_odd = 1'b1;
+        send(0, 100, 1'b0);
+        expect_errors("error in bit 100 at an odd alignment (fall slicer)", 0, 0, 1, 1);
+        check_odd = 1'b0;
+        send(0, 0, 1'b0);
+        expect_errors("first bit lost", 1, 1, 0, 0);
+        send(0, 127, 1'b1);
+        expect_errors("last bit lost", 0, 0, 1, 1);
+        // a burst slipped by a bit or a word is still PRBS7, and every slip is caught
+        send(1, -1, 1'b0);
+        expect_errors("burst one bit early", 20, 255, 20, 255);
+        send(-1, -1, 1'b0);
+        expect_errors("burst one bit late", 20, 255, 20, 255);
+        send(8, -1, 1'b0);
+        expect_errors("burst one word early", 20, 255, 20, 255);
+        send(-8, -1, 1'b1);
+        expect_errors("burst one word late", 20, 255, 20, 255);
 
         // TOTALS
         accumulate = 1'b1;
-        send(0, 15, 37, 1'b0);
-        send(0, 15, 38, 1'b0);
+        send(0, 37, 1'b0);
+        send(0, 38, 1'b0);
         accumulate = 1'b0;
         $display("totals: rise %0d, fall %0d", total_errors_rise, total_errors_fall);
-        if (total_errors_rise == 0 || total_errors_fall == 0) begin
+        if (total_errors_rise != 1 || total_errors_fall != 1) begin
             $display("FAIL totals");
             failures = failures + 1;
         end
@@ -121,10 +161,11 @@ module prbs_tb;
             failures = failures + 1;
         end
 
-        // a read path stuck low satisfies the recurrence and must still fail
-        for (int w = 0; w < 16; w++) stream[w] = '0;
-        send(0, 15, -1, 1'b0);
-        expect_errors("all zeros", 50, 255, 50, 255);
+        // a read path stuck low
+        burst = '0;
+        send(0, -1, 1'b0);
+        for (int k = 0; k < 128; k++) burst[k] = read_burst[k] == "1";
+        expect_errors("all zeros", 20, 255, 20, 255);
 
         $display("prbs_failures = %0d", failures);
         if (failures != 0) $fatal(1, "PRBS test failed");

@@ -31,6 +31,7 @@ module reset_lane;
     logic [DQ_COUNT-1:0]    cal_decision = '0;
     logic [DQ_COUNT-1:0]    cal_valid = '0;
     logic [8*DQ_COUNT-1:0]  read_data = '0;
+    logic                   dqs_level = 1'b0;
 
     logic [15:0]            reg_read_data;
     logic                   busy;
@@ -50,6 +51,7 @@ module reset_lane;
     logic [DQ_COUNT-1:0]    cal_arm;
     logic [DQ_COUNT-1:0]    cal_early;
     logic [8*DQ_COUNT-1:0]  wr_data;
+    logic                   dq_emphasis;
     logic [6*DQ_COUNT-1:0]  vref_rise;
     logic [6*DQ_COUNT-1:0]  vref_fall;
     logic [1:0]             dqs_mode;
@@ -68,7 +70,7 @@ module reset_lane;
 
     // every output bit in one vector
     localparam int WIDTH = 16 + 2 + 4*DQ_COUNT*4 + DQ_COUNT*4 + 2*DQ_COUNT + 5*DQ_COUNT
-                         + 8*DQ_COUNT + 12*DQ_COUNT + 2 + 6 + 6 + 1 + 1 + 2 + 1 + 1;
+                         + 8*DQ_COUNT + 1 + 12*DQ_COUNT + 2 + 6 + 6 + 1 + 1 + 2 + 1 + 1;
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown;
     int               unknown_count = 0;
@@ -77,7 +79,7 @@ module reset_lane;
 
     assign outputs = {reg_read_data, busy, trained, pu_code, pd_code, term_pu_code, term_pd_code,
                       pu_half, pd_half, term_pu_half, term_pd_half, dq_mode,
-                      cal_enable, cal_swap, cal_edge, cal_arm, cal_early, wr_data, vref_rise, vref_fall,
+                      cal_enable, cal_swap, cal_edge, cal_arm, cal_early, wr_data, dq_emphasis, vref_rise, vref_fall,
                       dqs_mode, vref_dqs, dqs_delay, dqs_gate, fifo_reset, read_word, read_request, read_pattern};
 
     task automatic sample();

@@ -26,6 +26,7 @@ module sequencer_tb;
     logic                centre_failed = 1'b0;
     logic                centre_step = 1'b0;
     logic                busy;
+    logic                comparing;
     logic                trained;
     logic                cal_error;
     logic                centring_error;
@@ -90,6 +91,14 @@ module sequencer_tb;
                 @(posedge clk) centre_done <= 1'b0;
             end
         end
+    end
+
+    // The write mode is held off while a line calibrates or tracks, and only then.
+    int wrong_hold = 0;
+
+    always @(negedge clk) begin
+        if (cal_busy != '0 && !comparing) wrong_hold = wrong_hold + 1;
+        if (centre_busy && comparing) wrong_hold = wrong_hold + 1;
     end
 
     task automatic command(input int which);
@@ -160,6 +169,12 @@ module sequencer_tb;
             failures = failures + 1;
         end
         cal_failed = '0;
+
+        $display("cycles with the write mode hold wrong: %0d", wrong_hold);
+        if (wrong_hold != 0) begin
+            $display("FAIL write mode hold");
+            failures = failures + 1;
+        end
 
         $display("sequencer_failures = %0d", failures);
         if (failures != 0) $fatal(1, "sequencer test failed");

@@ -15,7 +15,7 @@ module top_tb;
     // REGISTER ADDRESSES
     localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, ELAPSED = 8'h02, IDLE = 8'h03;
     localparam logic [7:0] GATE = 8'h04, DELAY = 8'h05, VREF_DQS = 8'h06, DELAY_EDGES = 8'h07;
-    localparam logic [7:0] CENTRING = 8'h08, LINES = 8'h10;
+    localparam logic [7:0] CENTRING = 8'h08, MODE = 8'h09, LINES = 8'h10;
 
     logic                   clk = 1'b0;
     logic                   clk_serial = 1'b1;
@@ -26,6 +26,7 @@ module top_tb;
     logic [DQ_COUNT-1:0]    cal_decision = '0;
     logic [DQ_COUNT-1:0]    cal_valid = '0;
     logic [8*DQ_COUNT-1:0]  read_data;
+    logic                   dqs_level;
 
     logic [15:0]            reg_read_data;
     logic                   busy;
@@ -45,6 +46,7 @@ module top_tb;
     logic [DQ_COUNT-1:0]    cal_arm;
     logic [DQ_COUNT-1:0]    cal_early;
     logic [8*DQ_COUNT-1:0]  wr_data;
+    logic                   dq_emphasis;
     logic [6*DQ_COUNT-1:0]  vref_rise;
     logic [6*DQ_COUNT-1:0]  vref_fall;
     logic [1:0]             dqs_mode;
@@ -81,6 +83,7 @@ module top_tb;
     real  early_settled = 1.0;
     int   wrong_hold = 0;
     int   wrong_setting = 0;
+    int   emphasis_compares = 0;
 
     function automatic real pad_level(input int dq, input logic pull_down, input int code, input logic early);
         real g_driver, g_line, level, start_level;
@@ -139,6 +142,7 @@ module top_tb;
             code = pull_down ? pd_code[4*dq +: 4] : pu_code[4*dq +: 4];
             if (pu_half[dq] || pd_half[dq] || dq_mode[2*dq +: 2] != 2'b01 || !cal_enable[dq])
                 wrong_setting = wrong_setting + 1;
+            if (dq_emphasis) emphasis_compares = emphasis_compares + 1;
             pad = pad_level(dq, pull_down, code, early);
             fork
                 begin
@@ -159,33 +163,41 @@ module top_tb;
     end
 
     // READ CHANNEL, DRAM AND FIFO
-    // The DRAM starts a twelve-cycle low DQS preamble dram_latency after it sees read_request,
-    // then sends the burst with DQS edge-aligned, then a twelve-cycle low postamble. The idle
-    // pad reads high against the lowered gate-training vref_dqs. Each DQ has a rectangular
-    // eye: eye_open to eye_close within the UI, and a Vref window per slicer. DQ is driven low
-    // with the preamble and postamble. A released DQ sits at the idle tap and reads 1 at that
-    // code and below, the case in which a ring position clocked on the idle DQS looks like the
-    // first training word.
+    // The DRAM starts its preamble dram_latency after it sees read_request: DQS and DQ low for
+    // 12 ns, then two DQS cycles with DQ low, then the burst with DQS edge-aligned, then 1.5 ns
+    // low and the release of both to the termination. Each DQ has a rectangular eye: eye_open
+    // to eye_close within the UI, and a Vref window per slicer. A released DQ sits at the idle
+    // tap and reads 1 at that code and below. The released DQS is compared with vref_dqs, and
+    // within half a code of it the receiver chatters. The slicer clocks lag the DQS edges by
+    // rise_delay and fall_delay, so a lag of N UI puts burst bit k at raw FIFO bit k + 4 - N.
+    localparam logic [127:0] READ_BURST = 128'h81FD533BA58DED6C91C2F95CD13C50C1;
+    localparam real TAP_STEP = 0.0095;
+
     real  dram_latency = 26.0;
     logic dram_mute = 1'b0;
+    real  data_shift = 0.0;           // ns by which DQ comes late against DQS
     real  delay_base = 0.05;          // ns at code 0
     real  delay_step = 0.020;         // ns a code
     real  skew_per_code = 0.003;      // ns of rise clock delay per vref_dqs code
     logic skew_sign = 1'b0;           // 1 if raising vref_dqs advances the rise clock
-    int   neutral_vref_dqs = 38;      // vref_dqs at which rise and fall clocks have equal delay
-    int   idle_dq_code = 32;          // highest slicer code at which a released DQ reads 1
-    real  eye_open = 0.12;
-    real  eye_close = 0.40;
+    int   idle_tap = 32;              // highest vref_dqs tap below the idle DQS pad
+    int   neutral_offset = 6;         // vref_dqs above the idle tap at which rise and fall clocks match
+    real  low_fall_late = 0.0;        // ns by which a falling DQ reaches the taps 5 codes or more below idle later
+    // The eye edges sit between the 1 ps steps of the delays, so no sample lands on one.
+    real  eye_open = 0.1205;
+    real  eye_close = 0.3995;
     real  dq_skew [DQ_COUNT];
     int   vref_low_model [SLICERS];
     int   vref_high_model [SLICERS];
 
-    logic [127:0] burst_bits [DQ_COUNT];
+    logic [127:0] burst_bits;
     int           burst_length = 0;
-    real          first_bit_time = 0.0;
-    logic         driving_data = 1'b0;
+    real          first_bit_time = -1.0e9;
     logic         dq_released = 1'b1;
-    logic         dqs_rx = 1'b1;
+    logic         dqs_driven = 1'b0;
+    logic         dqs_drive = 1'b0;
+    logic         chatter = 1'b0;
+    logic         dqs_rx;
     logic         gate_open = 1'b0;
     logic         gated;
     logic         clk_rise = 1'b0;
@@ -193,22 +205,55 @@ module top_tb;
     logic [8*DQ_COUNT-1:0] fifo_slot [4];
     int           ring_position = 0;
     int           last_position = -1;
-    logic [6:0]   dram_prbs [DQ_COUNT];
     real          preamble_time = 0.0;
     real          gate_margin_before = 1.0e9;
     real          gate_margin_after = 1.0e9;
     logic         measure_gate = 1'b0;
 
+    function automatic real tap_voltage(input int code);
+        return 0.3 + TAP_STEP * code;
+    endfunction
+
+    real idle_v = 0.3 + 32.4 * TAP_STEP;
+    real pad_v;
+    real tap_v;
+
+    always @(idle_tap) idle_v = tap_voltage(idle_tap) + 0.4 * TAP_STEP;
+    always #0.35 chatter = ~chatter;
+
+    // the receiver's static comparison of the pad against the vref_dqs tap, and its output
+    always @(dqs_driven or dqs_drive or idle_v or vref_dqs or chatter) begin
+        pad_v = dqs_driven ? (dqs_drive ? 0.87 : 0.33) : idle_v;
+        tap_v = tap_voltage(int'(vref_dqs));
+        dqs_level = pad_v > tap_v;
+        if (!dqs_driven && pad_v - tap_v < 0.5 * TAP_STEP && tap_v - pad_v < 0.5 * TAP_STEP) dqs_rx = chatter;
+        else dqs_rx = pad_v > tap_v;
+    end
+
     function automatic real rise_delay();
         real skew;
-        skew = skew_per_code * (int'(vref_dqs) - neutral_vref_dqs);
+        skew = skew_per_code * (int'(vref_dqs) - idle_tap - neutral_offset);
         return delay_base + delay_step * int'(dqs_delay) + (skew_sign ? -skew : skew);
     endfunction
 
     function automatic real fall_delay();
         real skew;
-        skew = skew_per_code * (int'(vref_dqs) - neutral_vref_dqs);
+        skew = skew_per_code * (int'(vref_dqs) - idle_tap - neutral_offset);
         return delay_base + delay_step * int'(dqs_delay) - (skew_sign ? -skew : skew);
+    endfunction
+
+    // Each slicer's Vref window lies about the DQ swing, whose middle is the idle level.
+    task automatic set_vref_windows();
+        for (int s = 0; s < SLICERS; s++) begin
+            vref_low_model[s] = idle_tap - 21 + (s * 3) % 7;
+            vref_high_model[s] = idle_tap + 18 - (s * 5) % 6;
+            if (vref_low_model[s] < 0) vref_low_model[s] = 0;
+            if (vref_high_model[s] > 63) vref_high_model[s] = 63;
+        end
+    endtask
+
+    function automatic int sample_lag();
+        return $rtoi($floor(rise_delay() / 0.5));
     endfunction
 
     always @(dqs_gate) gate_open <= #0.1 dqs_gate;
@@ -218,45 +263,52 @@ module top_tb;
         clk_fall <= #(fall_delay()) !gated;
     end
 
+    // The ring is held at its start while the gate is closed, and a clock that reaches it
+    // then is lost.
     always @(negedge gate_open or posedge fifo_reset) begin
         ring_position = 0;
         last_position = -1;
     end
 
     always @(posedge gate_open) begin
-        if (measure_gate && driving_data == 1'b0 && preamble_time > 0.0) begin
+        if (measure_gate && preamble_time > 0.0) begin
             if ($realtime - preamble_time < gate_margin_before) gate_margin_before = $realtime - preamble_time;
             if (preamble_time + 12.0 - $realtime < gate_margin_after) gate_margin_after = preamble_time + 12.0 - $realtime;
         end
     end
 
+    function automatic logic burst_bit(input int j);
+        return (j >= 0 && j < burst_length) ? burst_bits[j] : 1'b0;
+    endfunction
+
     function automatic logic slice(input int dq, input int slicer, input real when);
         real  x, u;
         int   j, code;
         logic value;
-        x = when - first_bit_time - dq_skew[dq];
         code = slicer < DQ_COUNT ? vref_rise[6*dq +: 6] : vref_fall[6*dq +: 6];
-        if (dq_released) return code <= idle_dq_code;
-        if (!driving_data) return 1'b0;
-        if (x < 0.0 || x >= 0.5 * burst_length) return 1'($random(seed));
-        j = $rtoi(x / 0.5);
+        if (dq_released) return code <= idle_tap;
+        x = when - first_bit_time - data_shift - dq_skew[dq];
+        j = $rtoi($floor(x / 0.5));
         u = x - 0.5 * j;
-        value = burst_bits[dq][j];
+        value = burst_bit(j);
         if (code < vref_low_model[slicer] || code > vref_high_model[slicer]) return 1'($random(seed));
-        if (u < eye_open && (j == 0 || burst_bits[dq][j-1] != value)) return 1'($random(seed));
-        if (u > eye_close && (j + 1 >= burst_length || burst_bits[dq][j+1] != value)) return 1'($random(seed));
+        if (u < eye_open && burst_bit(j - 1) != value) return 1'($random(seed));
+        if (code + 5 <= idle_tap && u < eye_open + low_fall_late && burst_bit(j - 1) && !value) return 1'b1;
+        if (u > eye_close && burst_bit(j + 1) != value) return 1'($random(seed));
         return value;
     endfunction
 
     always @(posedge clk_rise) begin
-        last_position = ring_position;
-        ring_position = ring_position + 1;
-        for (int dq = 0; dq < DQ_COUNT; dq++)
-            fifo_slot[(last_position / 4) % 4][8*dq + 2*(last_position % 4)] = slice(dq, dq, $realtime);
+        if (gate_open && !fifo_reset) begin
+            last_position = ring_position;
+            ring_position = ring_position + 1;
+            for (int dq = 0; dq < DQ_COUNT; dq++)
+                fifo_slot[(last_position / 4) % 4][8*dq + 2*(last_position % 4)] = slice(dq, dq, $realtime);
+        end
     end
 
     always @(posedge clk_fall) begin
-        if (last_position >= 0)
+        if (gate_open && !fifo_reset && last_position >= 0)
             for (int dq = 0; dq < DQ_COUNT; dq++)
                 fifo_slot[(last_position / 4) % 4][8*dq + 2*(last_position % 4) + 1] = slice(dq, DQ_COUNT + dq, $realtime);
     end
@@ -273,35 +325,47 @@ module top_tb;
             begin
                 int length;
                 length = prbs ? 128 : 64;
-                for (int dq = 0; dq < DQ_COUNT; dq++) begin
-                    for (int b = 0; b < length; b++) begin
-                        if (prbs) begin
-                            burst_bits[dq][b] = dram_prbs[dq][6] ^ dram_prbs[dq][5];
-                            dram_prbs[dq] = {dram_prbs[dq][5:0], burst_bits[dq][b]};
-                        end else begin
-                            burst_bits[dq][b] = TRAIN_PATTERN[b / 8];
-                        end
-                    end
-                end
                 #(dram_latency);
-                preamble_time = $realtime;
-                dqs_rx = 1'b0;
-                dq_released = 1'b0;
-                #12;
-                first_bit_time = $realtime;
+                for (int b = 0; b < 128; b++) burst_bits[b] = prbs ? READ_BURST[b] : TRAIN_PATTERN[b / 8 % 8];
                 burst_length = length;
-                driving_data = 1'b1;
-                for (int k = 0; k < length / 2; k++) begin
-                    dqs_rx = 1'b1;
-                    #0.5 dqs_rx = 1'b0;
+                preamble_time = $realtime;
+                first_bit_time = $realtime + 14.0;
+                dq_released = 1'b0;
+                dqs_driven = 1'b1;
+                dqs_drive = 1'b0;
+                #12;
+                repeat (2) begin
+                    dqs_drive = 1'b1;
+                    #0.5 dqs_drive = 1'b0;
                     #0.5;
                 end
-                #2 driving_data = 1'b0;
-                #10 dqs_rx = 1'b1;
+                for (int k = 0; k < length / 2; k++) begin
+                    dqs_drive = 1'b1;
+                    #0.5 dqs_drive = 1'b0;
+                    #0.5;
+                end
+                #1.5 dqs_driven = 1'b0;
                 dq_released = 1'b1;
             end
         join_none
     endtask
+
+    // INDEPENDENT POSITION CHECK
+    // Every aligned word that reaches the PRBS checkers is compared here with the burst bits
+    // at its place.
+    int position_errors = 0;
+    int position_words = 0;
+
+    always @(posedge clk) begin
+        for (int half = 0; half < 2; half++) begin
+            if (dut.check_valid[half]) begin
+                position_words = position_words + 1;
+                for (int dq = 0; dq < DQ_COUNT; dq++)
+                    if (dut.aligned_words[16*dq + 8*half +: 8] != READ_BURST[8*dut.check_index[4*half +: 4] +: 8])
+                        position_errors = position_errors + 1;
+            end
+        end
+    end
 
     // REGISTER PORT
     task automatic write_register(input logic [7:0] address, input logic [15:0] data);
@@ -346,6 +410,19 @@ module top_tb;
             longest_compare = dut.g_calibration[0].calibration.compare_count;
     end
 
+    // gate training length, and vref_dqs while the gate is trained
+    int gate_cycles = 0;
+    int gate_vref_dqs = -1;
+    int longest_wakeup = 0;
+    int longest_gate = 0;
+
+    always @(posedge clk) begin
+        if (dut.centring.state == 5'd1) begin
+            gate_cycles = gate_cycles + 1;
+            gate_vref_dqs = vref_dqs;
+        end
+    end
+
     // CHECKS
     task automatic check_codes(input string name);
         logic [15:0] value;
@@ -364,7 +441,7 @@ module top_tb;
         end
     endtask
 
-    task automatic check_errors(input string name, output int total);
+    task automatic count_errors(output int total);
         logic [15:0] value;
         total = 0;
         for (int dq = 0; dq < DQ_COUNT; dq++) begin
@@ -373,8 +450,6 @@ module top_tb;
             read_register(LINES + 8'(8 * dq + 7), value);
             total = total + value;
         end
-        $display("%s: error flags after the read check = %0d", name, total);
-        if (total != 0) fail({name, ": read errors"});
     endtask
 
     function automatic real centre_error();
@@ -392,9 +467,10 @@ module top_tb;
         logic [15:0] value;
         int vref_error;
         read_register(GATE, value);
-        $display("%s: gate slot %0d, read latency %0d, gate opened %0.1f ns into the preamble and %0.1f ns before the burst",
-                 name, value[4:0], value[10:8], gate_margin_before, gate_margin_after);
+        $display("%s: gate slot %0d, read latency %0d, alignment %0d at a lag of %0d UI, gate opened %0.1f ns into the preamble and %0.1f ns before its toggles",
+                 name, value[4:0], value[10:8], value[14:12], sample_lag(), gate_margin_before, gate_margin_after);
         if (gate_margin_before < 3.0 || gate_margin_after < 3.0) fail({name, ": gate not inside the preamble"});
+        if (int'(value[14:12]) != 4 - sample_lag()) fail({name, ": alignment is not 4 - lag"});
         read_register(DELAY_EDGES, value);
         $display("%s: DQS delay %0d (window %0d to %0d), vref_dqs %0d, rise delay %0.3f ns, fall delay %0.3f ns, worst distance from the eye middle %0.3f ns",
                  name, dqs_delay, value[5:0], value[13:8], vref_dqs, rise_delay(), fall_delay(), centre_error());
@@ -416,13 +492,51 @@ module top_tb;
     task automatic read_check(input string name);
         int cycles;
         int total;
+        write_register(CONTROL, 16'h0008);
         measure_gate = 1'b1;
         gate_margin_before = 1.0e9;
         gate_margin_after = 1.0e9;
+        position_errors = 0;
+        position_words = 0;
         run(16'h0004, cycles);
         measure_gate = 1'b0;
-        check_errors(name, total);
+        count_errors(total);
+        $display("%s: error flags after the read check = %0d, %0d words checked in position by the testbench with %0d wrong",
+                 name, total, position_words, position_errors);
+        if (total != 0 || position_errors != 0) fail({name, ": read errors"});
+        if (position_words != 16 * 16) fail({name, ": not every burst word was checked"});
         report_training(name);
+    endtask
+
+    // A read check on a burst that comes shifted against its DQS must count errors.
+    task automatic shifted_check(input string name, input real shift);
+        int cycles;
+        int total;
+        data_shift = shift;
+        write_register(CONTROL, 16'h0008);
+        run(16'h0004, cycles);
+        count_errors(total);
+        $display("%s: error flags after the read check = %0d", name, total);
+        if (total == 0) fail({name, ": shifted burst not caught"});
+        data_shift = 0.0;
+    endtask
+
+    // A wake-up that must train, followed by a read check
+    task automatic wake_up(input string name, output int cycles);
+        logic [15:0] value;
+        gate_cycles = 0;
+        run(16'h0001, cycles);
+        read_register(STATUS, value);
+        $display("%s: wake-up %0d cycles (%0.1f us), gate training %0d cycles (%0.1f us), %0d retries left, status %h",
+                 name, cycles, cycles * 0.008, gate_cycles, gate_cycles * 0.008, dut.centring.retries_left, value);
+        if (!trained || value[5:2] != 4'b0000) fail({name, ": wake-up not trained"});
+        if (cycles > 12500) fail({name, ": wake-up over 100 us"});
+        if (cycles > longest_wakeup) longest_wakeup = cycles;
+        if (gate_cycles > longest_gate) longest_gate = gate_cycles;
+        read_register(IDLE, value);
+        if (value != 16'(idle_tap)) fail($sformatf("%s: idle register %0d, idle tap %0d", name, value, idle_tap));
+        if (gate_vref_dqs != idle_tap - 5) fail($sformatf("%s: gate trained at vref_dqs %0d", name, gate_vref_dqs));
+        read_check(name);
     endtask
 
     // PRBS WRITE
@@ -449,8 +563,8 @@ module top_tb;
     logic [15:0] value;
     int          cycles;
     int          total;
-    int          wakeup_cycles;
     logic [5:0]  delay_before;
+    logic [15:0] codes_off [2*DQ_COUNT];
 
     initial begin
         for (int dq = 0; dq < DQ_COUNT; dq++) begin
@@ -459,39 +573,35 @@ module top_tb;
             offset[dq] = (dq % 2 == 0 ? 1.0 : -1.0) * (0.004 + 0.004 * dq);
             short_line[dq] = 1'b0;
             dq_skew[dq] = 0.002 * (dq % 5) - 0.004;
-            dram_prbs[dq] = 7'(dq + 1);
         end
-        for (int s = 0; s < SLICERS; s++) begin
-            vref_low_model[s] = 11 + (s * 3) % 7;
-            vref_high_model[s] = 50 - (s * 5) % 6;
-        end
+        set_vref_windows();
         for (int slot = 0; slot < 4; slot++) fifo_slot[slot] = '0;
 
         reset_n = 1'b0;
         repeat (4) @(negedge clk);
         reset_n = 1'b1;
         repeat (4) @(negedge clk);
-        write_register(IDLE, 16'd32);
 
         // WAKE-UP
-        measure_gate = 1'b0;
-        run(16'h0001, wakeup_cycles);
-        read_register(STATUS, value);
-        $display("wake-up: %0d cycles (%0.1f us), status %h", wakeup_cycles, wakeup_cycles * 0.008, value);
-        if (!trained || value[5:2] != 4'b0000) fail("wake-up not trained");
-        if (wakeup_cycles > 12500) fail("wake-up over 100 us");
+        // The idle register is never written: the logic finds the idle tap itself.
+        wake_up("wake-up", cycles);
         check_codes("wake-up");
         for (int dq = 0; dq < DQ_COUNT; dq++) begin
             read_register(LINES + 8'(8 * dq), value);
             if (term_pu_code[4*dq +: 4] != 4'(value[12:10]) || term_pu_half[dq] != value[9]
                 || pu_code[4*dq +: 4] != value[12:9] || pu_half[dq] != value[8])
                 fail("drive and termination codes against m");
+            codes_off[2*dq] = value;
+            read_register(LINES + 8'(8 * dq + 1), codes_off[2*dq + 1]);
         end
         if (wrong_hold != 0 || wrong_setting != 0)
             fail($sformatf("comparisons with a short hold (%0d) or wrong settings (%0d)", wrong_hold, wrong_setting));
+        if (dq_emphasis) fail("write mode on without a request");
 
-        // READ CHECK
-        read_check("wake-up");
+        // SHIFTED BURSTS
+        shifted_check("burst one bit late", 0.5);
+        shifted_check("burst one bit early", -0.5);
+        shifted_check("burst one word late", 4.0);
 
         // PRBS WRITE
         check_write_prbs();
@@ -513,27 +623,103 @@ module top_tb;
         if (cycles > 625) fail("retraining over 5 us");
         if (dqs_delay != delay_before - 6'd2) fail("retraining did not follow the DQS path");
         check_codes("retraining");
-        write_register(CONTROL, 16'h0008);
         read_check("retraining");
+        delay_base = delay_base - 2 * delay_step;
+        for (int dq = 0; dq < DQ_COUNT; dq++) begin
+            line_pu[dq] = line_pu[dq] - 0.4;
+            line_pd[dq] = line_pd[dq] + 0.4;
+        end
+
+        // WRITE MODE
+        // Requested before the wake-up, it stays off at every comparison and on afterwards,
+        // and the calibration ends with the codes of the mode-off wake-up.
+        write_register(MODE, 16'h0001);
+        emphasis_compares = 0;
+        wake_up("write mode", cycles);
+        for (int dq = 0; dq < DQ_COUNT; dq++) begin
+            read_register(LINES + 8'(8 * dq), value);
+            if (value != codes_off[2*dq]) fail("write mode: pull-up codes differ from the mode-off wake-up");
+            read_register(LINES + 8'(8 * dq + 1), value);
+            if (value != codes_off[2*dq + 1]) fail("write mode: pull-down codes differ from the mode-off wake-up");
+        end
+        run(16'h0002, cycles);
+        if (!trained) fail("write mode: retraining");
+        $display("write mode: %0d comparisons with dq_emphasis high, dq_emphasis %0d after the retraining",
+                 emphasis_compares, dq_emphasis);
+        if (emphasis_compares != 0 || !dq_emphasis) fail("write mode not held off through calibration");
+        write_register(MODE, 16'h0000);
+        repeat (2) @(negedge clk);
+        if (dq_emphasis) fail("write mode not cleared");
 
         // OTHER SKEW POLARITY
         skew_sign = 1'b1;
-        run(16'h0001, cycles);
-        if (!trained) fail("wake-up with the other skew polarity");
-        write_register(CONTROL, 16'h0008);
-        read_check("other skew polarity");
+        wake_up("other skew polarity", cycles);
         skew_sign = 1'b0;
 
-        // LONG DQS PATH
-        // As at slow, the slicer clocks come some UI after their DQS edges, so a burst shifted
-        // by one DQS cycle still matches every training word but the first.
-        delay_base = delay_base + 1.75;
-        run(16'h0001, cycles);
-        if (!trained) fail("wake-up with a long DQS path");
-        write_register(CONTROL, 16'h0008);
-        read_check("long DQS path");
-        delay_base = delay_base - 1.75;
+        // IDLE LEVEL FAR FROM THE RESET VALUE
+        idle_tap = 20;
+        set_vref_windows();
+        wake_up("idle tap 20", cycles);
+        idle_tap = 45;
+        set_vref_windows();
+        wake_up("idle tap 45", cycles);
+        idle_tap = 32;
+        set_vref_windows();
 
+        // DQS PATH LAGS
+        // Each extra UI of DQS path moves burst bit 0 one raw bit down, into the other slicer
+        // for an odd lag.
+        // The wake-up starts from a stored delay code of 10, at the middle of the eye.
+        for (int lag = 0; lag <= 4; lag++) begin
+            delay_base = 0.05 + 0.5 * lag;
+            write_register(DELAY, 16'd10);
+            wake_up($sformatf("lag %0d UI", lag), cycles);
+            if (sample_lag() != lag) fail($sformatf("lag %0d UI: trained at a lag of %0d", lag, sample_lag()));
+        end
+
+        // PREAMBLE PHASES
+        // At 29.5 ns a gate opens 1.4 ns ahead of the preamble, less than a 4 UI DQS path, so
+        // its extra ring position is sampled in the preamble and passes with another alignment.
+        dram_latency = 29.5;
+        write_register(DELAY, 16'd10);
+        wake_up("lag 4 UI, DRAM 29.5 ns", cycles);
+        delay_base = 0.05;
+        dram_latency = 28.0;
+        write_register(DELAY, 16'd10);
+        wake_up("lag 0 UI, DRAM 28.0 ns", cycles);
+        delay_base = 1.05;
+        dram_latency = 31.0;
+        write_register(DELAY, 16'd10);
+        wake_up("lag 2 UI, DRAM 31.0 ns", cycles);
+        delay_base = 0.05;
+        dram_latency = 26.0;
+
+        // SHORT DELAY STEPS AND A LATE FALLING DQ
+        // As at the fast corner with a long DQS path: 8 ps a code, a lag of 2 UI, and at the
+        // gate-training taps the bit after a word of ones reads 1 until 0.21 ns into its UI. The
+        // gate-training rise clock sits on the bit edges at code 16, reads that bit as 1 from
+        // code 24 to 32, and first reads the training burst at code 40. The clock skew per
+        // vref_dqs code shrinks with the step, so the skew in codes is that of the other cases.
+        delay_step = 0.008;
+        delay_base = 0.955;
+        skew_per_code = 0.0012;
+        low_fall_late = 0.09;
+        write_register(DELAY, 16'd16);
+        wake_up("lag 2 UI, 8 ps codes, late falling DQ", cycles);
+        if (sample_lag() != 2) fail($sformatf("8 ps codes: trained at a lag of %0d", sample_lag()));
+        delay_step = 0.020;
+        delay_base = 0.05;
+        skew_per_code = 0.003;
+        low_fall_late = 0.0;
+
+        // IDLE DQS AT THE TRAINED TAP
+        // The released DQS chatters after every burst until the gate closes.
+        neutral_offset = 0;
+        wake_up("chattering idle DQS", cycles);
+        neutral_offset = 6;
+
+        $display("longest wake-up %0d cycles (%0.1f us), longest gate training %0d cycles (%0.1f us)",
+                 longest_wakeup, longest_wakeup * 0.008, longest_gate, longest_gate * 0.008);
         $display("longest calibration side %0d cycles (time-out 1024), longest centring step %0d cycles (time-out 8192), longest comparison wait %0d cycles (time-out 64)",
                  longest_side, longest_step, longest_compare);
         if (2 * longest_side > 1024 || 2 * longest_step > 8192 || 2 * longest_compare > 64)
@@ -556,6 +742,20 @@ module top_tb;
         $display("lumped load: status %h, line 0 status %h", value, 16'(total));
         if (trained || !value[2] || total[3] != 1'b1) fail("lumped load not flagged");
         early_settled = 1.0;
+
+        // NO READABLE SAMPLE POINT
+        // The bit after a word of ones reads 1 at every code, so the right candidates fail only
+        // next to word boundaries and use up the retries. The search must end with the gate or
+        // latency status inside its time-out.
+        low_fall_late = 0.5;
+        gate_cycles = 0;
+        run(16'h0001, cycles);
+        read_register(STATUS, value);
+        read_register(CENTRING, total);
+        $display("no readable sample point: status %h, centring %h, gate training %0d cycles (%0.1f us), %0d retries left",
+                 value, 16'(total), gate_cycles, gate_cycles * 0.008, dut.centring.retries_left);
+        if (trained || !value[3] || value[4] || total[1:0] == 2'b00) fail("unreadable training burst not flagged");
+        low_fall_late = 0.0;
 
         // NO BURST
         dram_mute = 1'b1;
