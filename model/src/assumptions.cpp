@@ -27,6 +27,7 @@ void print_assumptions(std::ostream& output, const Assumptions& assumptions)
     output << format_figure("assumed_clock_jitter_ps_rms", assumptions.clock_jitter_s * 1e12) << '\n'
            << format_figure("assumed_slicer_noise_mv_rms", assumptions.slicer_noise_v * 1e3) << '\n'
            << format_figure("assumed_comparator_noise_mv_rms", assumptions.comparator_noise_v * 1e3) << '\n'
+           << format_figure("assumed_level_noise_mv_rms", assumptions.level_noise_v * 1e3) << '\n'
            << format_figure("assumed_lane_skew_ps", assumptions.lane_skew_s * 1e12) << '\n'
            << format_figure("assumed_line_spread_percent", assumptions.line_spread * 100) << '\n'
            << format_figure("assumed_seed", static_cast<double>(assumptions.seed)) << '\n';

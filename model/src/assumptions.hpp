@@ -10,6 +10,7 @@ struct Assumptions {
     double clock_jitter_s = 3e-12;     // rms, on every clock and data edge
     double slicer_noise_v = 2e-3;      // rms, at each slicer and at the DRAM receiver
     double comparator_noise_v = 1e-3;  // rms
+    double level_noise_v = 2e-3;       // rms, at the DQS receiver's static comparison (dqs_level)
     double lane_skew_s = 10e-12;       // uniform within plus or minus, each DQ against DQS
     double line_spread = 0.02;         // uniform within plus or minus, impedance of each DQ line
     std::uint64_t seed = 1;

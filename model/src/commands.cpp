@@ -265,7 +265,13 @@ void read(const Options& options, std::ostream& output)
 
     std::ostringstream figures;
     if (options.has("delay")) {
-        ReadErrors errors = run_read(set, assumptions, dram_delay, codes, bits);
+        ReadPlan plan = plan_read(probe, set, codes, count);
+        if (options.has("latency")) plan.first_read = plan.gate_open + options.integer("latency", 0, 7);
+        if (options.has("alignment")) {
+            plan.alignment = static_cast<int>(options.integer("alignment", 0, word_bits - 1));
+            plan.measured_alignment = false;
+        }
+        ReadErrors errors = run_read(set, assumptions, dram_delay, codes, bits, &plan);
         for (int line = 0; line < lane_width; ++line) {
             std::string dq = "dq" + std::to_string(line);
             figures << format_figure(dq + "_rise_errors", static_cast<double>(errors.rise[static_cast<std::size_t>(line)]))
@@ -275,7 +281,11 @@ void read(const Options& options, std::ostream& output)
         }
         figures << format_figure("errors", static_cast<double>(errors.total())) << '\n'
                 << format_figure("compared_bits_per_dq", static_cast<double>(errors.compared_bits)) << '\n'
-                << format_figure("bit_shift", errors.bit_shift) << '\n';
+                << format_figure("gate_open_cycle", static_cast<double>(plan.gate_open)) << '\n'
+                << format_figure("gate_close_cycle", static_cast<double>(plan.gate_close)) << '\n'
+                << format_figure("read_latency", static_cast<double>(plan.first_read - plan.gate_open)) << '\n'
+                << format_figure("read_alignment", errors.alignment) << '\n';
+        if (errors.lag_found) figures << format_figure("sample_lag_ui", errors.lag_ui) << '\n';
     } else {
         // every delay code, with the runs of codes that pass on each slicer edge over the lane
         std::vector<long> rise_errors;
@@ -294,7 +304,7 @@ void read(const Options& options, std::ostream& output)
             std::string name = "code" + std::to_string(code);
             figures << format_figure(name + "_rise_errors", static_cast<double>(rise)) << '\n'
                     << format_figure(name + "_fall_errors", static_cast<double>(fall)) << '\n'
-                    << format_figure(name + "_bit_shift", errors.bit_shift) << '\n';
+                    << format_figure(name + "_sample_lag_ui", errors.lag_ui) << '\n';
         }
         std::vector<CodeRun> both = overlap(passing_runs(rise_errors), passing_runs(fall_errors));
         if (both.empty())
@@ -335,7 +345,8 @@ int run_command(const std::vector<std::string>& words, std::ostream& output, std
         else if (command == "write")
             write(Options(words, with_common({"pullup", "pulldown", "rate", "lead-zeros"})), figures);
         else if (command == "read")
-            read(Options(words, with_common({"delay", "vref-rise", "vref-fall", "vref-dqs", "dram-delay", "bits"})),
+            read(Options(words, with_common({"delay", "vref-rise", "vref-fall", "vref-dqs", "dram-delay", "bits", "latency",
+                                             "alignment"})),
                  figures);
         else
             throw UsageError("unknown command '" + command + "'\n" + usage);

@@ -4,6 +4,7 @@
 #include "Vsucal_top___024root.h"
 #include "verilated.h"
 #include "procedures.hpp"
+#include "sequence.hpp"
 
 #include <ostream>
 
@@ -17,7 +18,7 @@ constexpr int decision_delay = 2;  // serial cycles from the test byte to the la
 enum CentreState {
     centre_idle, centre_gate, centre_latency, centre_delay_coarse, centre_delay_low, centre_delay_high,
     centre_delay_result, centre_vref_coarse, centre_vref_low, centre_vref_high, centre_vref_result,
-    centre_loop, centre_loop_step, centre_check, centre_finish
+    centre_loop, centre_loop_step, centre_check, centre_finish, centre_level, centre_alignment
 };
 
 enum SequencePhase { phase_idle, phase_calibrate, phase_centre, phase_track, phase_retrack, phase_check };
@@ -29,15 +30,17 @@ int field(std::uint64_t word, int width, int index)
 
 }
 
-Link::Link(const PlateauModel& plateau, const ReadSet& read, const Assumptions& assumptions, double dram_delay_s)
-    : context_(new VerilatedContext), plateau_(plateau)
+std::vector<int> prbs_burst()
+{
+    return prbs7(prbs_burst_words * word_bits, prbs_burst_seed);
+}
+
+Link::Link(const PlateauModel& plateau, const ReadSet* read, const Assumptions& assumptions, double dram_delay_s)
+    : context_(new VerilatedContext), plateau_(plateau), prbs_burst_(prbs_burst())
 {
     top_.reset(new Vsucal_top(context_.get(), "sucal_top"));
-    lane_.reset(new ReadLane(read, assumptions, dram_delay_s));
-    for (int line = 0; line < lane_width; ++line) {
-        prbs_state_[static_cast<std::size_t>(line)] = static_cast<std::uint8_t>(line + 1);
-        decision_due_[static_cast<std::size_t>(line)] = -1;
-    }
+    if (read) lane_.reset(new ReadLane(*read, assumptions, dram_delay_s));
+    for (int line = 0; line < lane_width; ++line) decision_due_[static_cast<std::size_t>(line)] = -1;
     top_->clk = 0;
     top_->clk_serial = 0;
     top_->reset_n = 0;
@@ -47,6 +50,7 @@ Link::Link(const PlateauModel& plateau, const ReadSet& read, const Assumptions& 
     top_->cal_decision = 0;
     top_->cal_valid = 0;
     top_->read_data = 0;
+    top_->dqs_level = 0;
     top_->eval();
 }
 
@@ -98,6 +102,15 @@ long Link::run(int command, long limit)
 
 bool Link::trained() const { return top_->trained; }
 bool Link::busy() const { return top_->busy; }
+bool Link::dq_emphasis() const { return top_->dq_emphasis; }
+int Link::phase() const { return top_->rootp->sucal_top__DOT__sequencer__DOT__phase; }
+
+const ReadLane& Link::lane() const
+{
+    if (!lane_)
+        throw ModelError("this run has no read inputs");
+    return *lane_;
+}
 
 // ONE 4 NS CYCLE
 // The ck4 edge that opens serial cycle n is a core edge when n is even, and the ReadLane counts
@@ -110,21 +123,14 @@ void Link::serial_cycle()
     bool requested = core_edge && top_->read_request;
     bool pattern = top_->read_pattern;
     if (requested) {
-        bool prbs = pattern;
+        if (!lane_)
+            throw ModelError("the logic asked for a read burst in a run without read inputs");
         std::vector<std::vector<int>> bits(lane_width);
-        for (int line = 0; line < lane_width; ++line) {
-            std::vector<int>& sequence = bits[static_cast<std::size_t>(line)];
-            if (prbs) {
-                std::uint8_t& state = prbs_state_[static_cast<std::size_t>(line)];
-                for (int bit = 0; bit < prbs_burst_words * word_bits; ++bit) {
-                    int next = ((state >> 6) ^ (state >> 5)) & 1;
-                    state = static_cast<std::uint8_t>(((state << 1) | next) & 0x7F);
-                    sequence.push_back(next);
-                }
-            } else {
+        for (std::vector<int>& sequence : bits) {
+            if (pattern) sequence = prbs_burst_;
+            else
                 for (int bit = 0; bit < train_words * word_bits; ++bit)
                     sequence.push_back((train_pattern >> (bit / word_bits)) & 1);
-            }
         }
         lane_->send_burst(serial_cycle_, bits);
         ++bursts_;
@@ -140,29 +146,33 @@ void Link::serial_cycle()
     for (int line = 0; line < lane_width; ++line)
         packed |= static_cast<std::uint64_t>(read_data_[static_cast<std::size_t>(line)]) << (word_bits * line);
     top_->read_data = packed;
+    if (lane_) top_->dqs_level = lane_->dqs_level();
 
     watch_calibration();
 
-    ReadCodes codes;
-    for (int line = 0; line < lane_width; ++line) {
-        codes.vref_rise[static_cast<std::size_t>(line)] = field(top_->vref_rise, 6, line);
-        codes.vref_fall[static_cast<std::size_t>(line)] = field(top_->vref_fall, 6, line);
-    }
-    codes.vref_dqs = top_->vref_dqs;
-    codes.dqs_delay = top_->dqs_delay;
-    lane_->set_codes(codes);
     ReadControls controls;
     controls.dqs_gate = top_->dqs_gate;
     controls.fifo_reset = top_->fifo_reset;
     controls.read_word = top_->read_word;
-    read_data_ = lane_->clock(controls);
+    if (lane_) {
+        ReadCodes codes;
+        for (int line = 0; line < lane_width; ++line) {
+            codes.vref_rise[static_cast<std::size_t>(line)] = field(top_->vref_rise, 6, line);
+            codes.vref_fall[static_cast<std::size_t>(line)] = field(top_->vref_fall, 6, line);
+        }
+        codes.vref_dqs = top_->vref_dqs;
+        codes.dqs_delay = top_->dqs_delay;
+        lane_->set_codes(codes);
+        read_data_ = lane_->clock(controls);
+    }
     if (recording_)
-        slots_.push_back(SerialSlot{serial_cycle_, requested, pattern, controls.dqs_gate,
-                                    controls.fifo_reset, controls.read_word});
+        slots_.push_back(SerialSlot{serial_cycle_, requested, pattern, controls.dqs_gate, controls.fifo_reset,
+                                    controls.read_word, read_data_});
     if (trace_)
         *trace_ << serial_cycle_ << ' ' << int(top_->read_request) << ' ' << int(controls.dqs_gate) << ' '
-                << int(controls.fifo_reset) << ' ' << controls.read_word << ' ' << int(codes.dqs_delay) << ' '
-                << int(codes.vref_dqs) << ' ' << std::hex << int(read_data_[0]) << std::dec << '\n';
+                << int(controls.fifo_reset) << ' ' << controls.read_word << ' ' << int(top_->dqs_delay) << ' '
+                << int(top_->vref_dqs) << ' ' << int(top_->dqs_level) << ' ' << int(top_->dq_emphasis) << ' '
+                << std::hex << int(read_data_[0]) << std::dec << '\n';
 
     if (core_edge) {
         count_phase();
@@ -209,9 +219,17 @@ void Link::watch_calibration()
             trial.early = (top_->cal_early >> line) & 1;
             if (trial.half || field(top_->dq_mode, 2, line) != 1 || !((top_->cal_enable >> line) & 1))
                 ++wrong_settings_;
-            decision_[index] = plateau_.decide(trial).decision;
-            decision_due_[index] = serial_cycle_ + decision_delay;
             ++comparisons_;
+
+            // The driver table has no de-emphasis taps, which would hold the line off the rail, so
+            // the comparison is refused and no decision comes back.
+            if (top_->dq_emphasis) {
+                ++emphasis_comparisons_;
+                decision_due_[index] = -1;
+            } else {
+                decision_[index] = plateau_.decide(trial).decision;
+                decision_due_[index] = serial_cycle_ + decision_delay;
+            }
         }
         previous_byte_[index] = byte;
     }
@@ -241,6 +259,8 @@ void Link::count_phase()
             ++phases_.vref; break;
         case centre_loop: case centre_loop_step: ++phases_.duty; break;
         case centre_check: case centre_finish: ++phases_.check; break;
+        case centre_level: ++phases_.level; break;
+        case centre_alignment: ++phases_.alignment; break;
         default: ++phases_.other; break;
         }
     } else if (phase != phase_idle) {
@@ -267,6 +287,7 @@ TrainedCodes Link::codes()
         codes.term_pulldown[index] = 2 * field(top_->term_pd_code, 4, line) + ((top_->term_pd_half >> line) & 1);
     }
     codes.gate = read_register(address::gate);
+    codes.idle = read_register(address::idle);
     codes.dqs_delay = read_register(address::delay);
     codes.vref_dqs = read_register(address::vref_dqs);
     codes.delay_edges = read_register(address::delay_edges);
@@ -304,28 +325,65 @@ ReadCheck read_check(Link& link)
     return check;
 }
 
-Wakeup wake_up(Link& link)
+namespace {
+
+long start_sequence(Link& link, int emphasis)
 {
-    Wakeup result;
     link.reset();
     long released = link.cycle() - 2;  // reset() runs two cycles after the release
-    link.write_register(address::idle, nearest_tap(link.lane(), link.lane().idle_level()));
+    link.write_register(address::mode, emphasis);
     link.clear_phases();
+    return released;
+}
+
+}
+
+Wakeup wake_up(Link& link, int emphasis)
+{
+    Wakeup result;
+    long released = start_sequence(link, emphasis);
+    long refused = link.emphasis_comparisons();
     long cycles = link.run(command_wakeup, wakeup_limit);
     result.cycles = cycles < 0 ? wakeup_limit : link.cycle() - released;
     result.trained = cycles >= 0 && link.trained();
+    result.cal_emphasis = link.emphasis_comparisons() > refused;
     result.status = link.read_register(address::status);
     result.phases = link.phases();
     return result;
 }
 
-// The logic reads word i of a burst in the slot gate + latency + i with read_word i mod 4, the
-// slot counted from the one that opens dqs_gate, and leaves out the last word of a PRBS burst.
-// read_data holds that word from the slot's closing edge.
-ReadTiming read_timing(const Link& link, double dram_delay_s, int latency)
+// Calibration has ended when the sequencer leaves its calibration phase, for centring or idle.
+Wakeup calibrate(Link& link, int emphasis)
+{
+    Wakeup result;
+    long released = start_sequence(link, emphasis);
+    long refused = link.emphasis_comparisons();
+    link.write_register(address::control, command_wakeup);
+    long cycles = 1;
+    while (link.phase() == phase_calibrate && cycles < wakeup_limit) {
+        link.core_cycles(1);
+        ++cycles;
+    }
+    if (link.phase() == phase_calibrate)
+        throw ModelError("calibration had not ended after " + std::to_string(wakeup_limit) + " core cycles");
+    result.cycles = link.cycle() - released;
+    result.trained = link.phase() == phase_centre;
+    result.cal_emphasis = link.emphasis_comparisons() > refused;
+    result.status = link.read_register(address::status);
+    result.phases = link.phases();
+    return result;
+}
+
+// The logic reads raw word i of a burst in the slot gate + latency + i with read_word i mod 4, the
+// slot counted from the one that opens dqs_gate, and takes burst bit k from raw bit k + alignment.
+// read_data holds that word from the slot's closing edge. The recorded raw words are checked
+// against the burst in that position.
+ReadTiming read_timing(const Link& link, double dram_delay_s, int gate_register)
 {
     const std::vector<SerialSlot>& slots = link.slots();
     double cycle_s = link.lane().cycle_s();
+    int latency = (gate_register >> 8) & 0x7;
+    int alignment = (gate_register >> 12) & 0x7;
     std::size_t request = 0;
     while (request < slots.size() && !(slots[request].request && slots[request].prbs)) ++request;
     if (request == slots.size())
@@ -337,13 +395,16 @@ ReadTiming read_timing(const Link& link, double dram_delay_s, int latency)
         while (open > 0 && slots[open - 1].gate) --open;
     std::size_t close = open;
     while (close < slots.size() && slots[close].gate) ++close;
-    if (close >= slots.size() || open + static_cast<std::size_t>(latency) >= slots.size())
-        throw ModelError("the recorded burst has no complete gate window");
+    std::size_t first = open + static_cast<std::size_t>(latency);
+    if (close >= slots.size() || first + raw_read_words > slots.size())
+        throw ModelError("the recorded burst has no complete gate window and read");
     std::size_t release = open;
     while (release > 0 && !slots[release].fifo_reset && !slots[release - 1].fifo_reset) --release;
-    std::size_t first = open + static_cast<std::size_t>(latency);
     if (slots[first].read_word != 0)
         throw ModelError("read_word is " + std::to_string(slots[first].read_word) + " in the slot of the first word, not 0");
+    for (int word = 0; word < raw_read_words; ++word)
+        if (slots[first + static_cast<std::size_t>(word)].read_word != word % 4)
+            throw ModelError("read_word does not step through the FIFO words after the first word");
 
     auto since = [&](std::size_t index, long extra) {
         return static_cast<double>(slots[index].cycle + extra - slots[request].cycle) * cycle_s;
@@ -356,6 +417,15 @@ ReadTiming read_timing(const Link& link, double dram_delay_s, int latency)
     timing.fifo_release_s = since(release, 0);
     timing.read_first_s = since(first, 1);
     timing.read_word_first = slots[first].read_word;
-    timing.read_words = prbs_burst_words - 1;
+    timing.read_words = raw_read_words;
+    timing.alignment = alignment;
+
+    std::vector<int> burst = prbs_burst();
+    for (std::size_t bit = 0; bit < burst.size(); ++bit) {
+        std::size_t raw = bit + static_cast<std::size_t>(alignment);
+        const ReadData& word = slots[first + raw / word_bits].read_data;
+        for (int line = 0; line < lane_width; ++line)
+            if (((word[static_cast<std::size_t>(line)] >> (raw % word_bits)) & 1) != burst[bit]) ++timing.position_errors;
+    }
     return timing;
 }

@@ -1,5 +1,6 @@
 #include "link.hpp"
 #include "numbers.hpp"
+#include "procedures.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -25,6 +26,9 @@ struct Tally {
     long train_errors = 0;
     double code_error = 0;
     int short_line_flagged = 0;
+    double idle_error_v = 0;
+    long position_errors = 0;
+    long emphasis_comparisons = 0;
 
     void record(const std::string& name, bool pass, const std::string& detail)
     {
@@ -113,23 +117,136 @@ std::string text(double value)
 
 // CASES
 
-void corner_case(Tally& tally, const CornerSet& set, const std::string& channel, const Assumptions& assumptions,
-                 double dram_delay, const std::string& name)
+// One wake-up on a corner's set with its read check recorded
+struct Outcome {
+    Wakeup wakeup;
+    TrainedCodes codes;
+    long errors = check_bits;   // every checked bit of an untrained lane
+    bool write_emphasis = false;
+    long refused = 0;
+    bool lag_found = false;
+    int lag_ui = 0;
+    ReadTiming timing;
+    double idle_v = 0;
+    double idle_tap_v = 0;
+    double flip_v = 0;          // pad level at which dqs_level flips, from the model
+    double tap_step_v = 0;      // largest tap spacing of the ladder
+};
+
+Outcome wake_and_read(const CornerSet& set, const std::string& channel, const Assumptions& assumptions,
+                      double dram_delay, int emphasis, double receiver_later_s = 0)
 {
     CalibrationSet calibration = CalibrationSet::load(set.folder, channel);
     ReadSet read = ReadSet::load(set.folder, channel);
+    read.receiver.rise_s += receiver_later_s;
+    read.receiver.fall_s += receiver_later_s;
     PlateauModel plateau(calibration.driver, std::vector<Line>(lane_width, calibration.line), calibration.comparator,
                          assumptions);
-    Link link(plateau, read, assumptions, dram_delay);
-    Wakeup wakeup = wake_up(link);
-    long errors = check_bits;
-    if (wakeup.trained) errors = read_check(link).errors;
-    tally.train_errors += errors;
-    tally.record(name, wakeup.trained && errors == 0,
-                 std::string(wakeup.trained ? "trained" : "not trained") + " in " +
-                 text(static_cast<double>(wakeup.cycles) * core_cycle_s * 1e6) + " us, status " +
-                 std::to_string(wakeup.status) + ", " + std::to_string(errors) + " read errors" +
-                 (wakeup.trained ? "" : " (every checked bit counted)"));
+    Link link(plateau, &read, assumptions, dram_delay);
+    Outcome outcome;
+    outcome.wakeup = wake_up(link, emphasis);
+    outcome.write_emphasis = link.dq_emphasis();
+    outcome.codes = link.codes();
+    if (outcome.wakeup.trained) {
+        link.record(true);
+        outcome.errors = read_check(link).errors;
+        link.record(false);
+        outcome.timing = read_timing(link, dram_delay, outcome.codes.gate);
+        outcome.lag_found = link.lane().sample_lag(outcome.lag_ui);
+    }
+    outcome.refused = link.emphasis_comparisons();
+    const ReadLane& lane = link.lane();
+    outcome.idle_v = lane.idle_level();
+    outcome.idle_tap_v = lane.tap(outcome.codes.idle & 0x3F);
+    outcome.flip_v = outcome.idle_v - read.receiver.level_offset_v;
+    for (int code = 1; code < delay_codes; ++code)
+        outcome.tap_step_v = std::max(outcome.tap_step_v, lane.tap(code) - lane.tap(code - 1));
+    return outcome;
+}
+
+std::string wakeup_text(const Outcome& outcome)
+{
+    return std::string(outcome.wakeup.trained ? "trained" : "not trained") + " in " +
+           text(static_cast<double>(outcome.wakeup.cycles) * core_cycle_s * 1e6) + " us, status " +
+           std::to_string(outcome.wakeup.status);
+}
+
+// The logic's alignment must put burst bit 0 where the model's own sample lag puts it, and the
+// recorded raw words must hold the burst there.
+bool in_position(const Outcome& outcome)
+{
+    return outcome.wakeup.trained && outcome.lag_found && outcome.timing.position_errors == 0
+           && outcome.timing.alignment == preamble_raw_bits - outcome.lag_ui;
+}
+
+std::string read_text(const Outcome& outcome)
+{
+    if (!outcome.wakeup.trained) return "every checked bit counted";
+    return std::to_string(outcome.errors) + " read errors, " + std::to_string(outcome.timing.position_errors)
+           + " bits out of position, gate slot " + std::to_string(outcome.codes.gate & 0x1F) + ", latency "
+           + std::to_string((outcome.codes.gate >> 8) & 0x7) + ", alignment " + std::to_string(outcome.timing.alignment)
+           + ", model lag " + (outcome.lag_found ? std::to_string(outcome.lag_ui) + " UI" : "not found");
+}
+
+Outcome corner_case(Tally& tally, const CornerSet& set, const std::string& channel, const Assumptions& assumptions,
+                    double dram_delay, const std::string& name)
+{
+    Outcome outcome = wake_and_read(set, channel, assumptions, dram_delay, channel == "long" ? 1 : 0);
+    tally.train_errors += outcome.errors;
+    tally.position_errors += outcome.timing.position_errors;
+    tally.emphasis_comparisons += outcome.refused;
+    tally.record(name, outcome.wakeup.trained && outcome.errors == 0 && in_position(outcome) && outcome.refused == 0,
+                 wakeup_text(outcome) + ", " + read_text(outcome) + ", " + std::to_string(outcome.refused)
+                     + " comparisons with dq_emphasis high");
+    return outcome;
+}
+
+// IDLE is left at its reset value, so the code is the logic's own. It must lie within one tap of
+// the level at which the model's dqs_level flips.
+void idle_case(Tally& tally, const CornerSet& set, const std::string& channel, const Outcome& outcome)
+{
+    double error = outcome.idle_tap_v - outcome.flip_v;
+    tally.idle_error_v = std::max(tally.idle_error_v, std::fabs(error));
+    tally.record("idle_level_" + set.name + "_" + channel,
+                 outcome.wakeup.trained && std::fabs(error) <= outcome.tap_step_v,
+                 "idle code " + std::to_string(outcome.codes.idle & 0x3F) + " (" + text(outcome.idle_tap_v * 1e3)
+                     + " mV) against the model's idle level " + text(outcome.idle_v * 1e3) + " mV, flip at "
+                     + text(outcome.flip_v * 1e3) + " mV, error " + text(error * 1e3) + " mV, " + wakeup_text(outcome));
+}
+
+// The write mode asked for before wake-up must leave calibration as it is with the mode off.
+void emphasis_case(Tally& tally, const CornerSet& set, const std::string& channel, const Assumptions& assumptions)
+{
+    Outcome off = wake_and_read(set, channel, assumptions, 20e-9, 0);
+    Outcome on = wake_and_read(set, channel, assumptions, 20e-9, 1);
+    tally.emphasis_comparisons += on.refused + off.refused;
+    bool same = true;
+    for (std::size_t line = 0; line < lane_width; ++line)
+        same = same && on.codes.pullup_reg[line] == off.codes.pullup_reg[line]
+               && on.codes.pulldown_reg[line] == off.codes.pulldown_reg[line]
+               && on.codes.pullup_status[line] == off.codes.pullup_status[line]
+               && on.codes.pulldown_status[line] == off.codes.pulldown_status[line];
+    tally.record("write_mode_" + set.name + "_" + channel,
+                 same && on.refused == 0 && !on.wakeup.cal_emphasis && on.write_emphasis && !off.write_emphasis
+                     && on.wakeup.trained,
+                 std::string(same ? "calibration as with the mode off" : "calibration differs from the mode off")
+                     + ", " + std::to_string(on.refused) + " comparisons with dq_emphasis high, dq_emphasis "
+                     + std::to_string(on.write_emphasis) + " after wake-up (" + std::to_string(off.write_emphasis)
+                     + " with the mode off), " + wakeup_text(on));
+}
+
+// A later DRAM moves the burst against the ck4 edges, and a slower DQS receiver moves the sample
+// point against the bits. Each read is checked in position.
+void alignment_case(Tally& tally, const CornerSet& set, const Assumptions& assumptions, double dram_delay,
+                    double receiver_later_s, const std::string& name)
+{
+    Outcome outcome = wake_and_read(set, "long", assumptions, dram_delay, 1, receiver_later_s);
+    tally.train_errors += outcome.errors;
+    tally.position_errors += outcome.timing.position_errors;
+    tally.emphasis_comparisons += outcome.refused;
+    tally.record(name, outcome.errors == 0 && in_position(outcome),
+                 "DRAM at " + text(dram_delay * 1e9) + " ns, receiver " + text(receiver_later_s * 1e12)
+                     + " ps later, " + wakeup_text(outcome) + ", " + read_text(outcome));
 }
 
 void short_line_case(Tally& tally, const CornerSet& set, const Assumptions& assumptions)
@@ -140,8 +257,8 @@ void short_line_case(Tally& tally, const CornerSet& set, const Assumptions& assu
     std::vector<Line> lines(lane_width, calibration.line);
     lines[open] = open_line();
     PlateauModel plateau(calibration.driver, lines, calibration.comparator, assumptions);
-    Link link(plateau, read, assumptions, 20e-9);
-    Wakeup wakeup = wake_up(link);
+    Link link(plateau, &read, assumptions, 20e-9);
+    Wakeup wakeup = wake_up(link, 1);
     int line_status = link.read_register(address::lines + 8 * open + address::cal_status);
     bool flagged = !wakeup.trained && (wakeup.status & status_calibration_failed)
                    && (line_status & line_status_code0_stronger);
@@ -156,8 +273,8 @@ void lumped_case(Tally& tally, const CornerSet& set, const Assumptions& assumpti
     ReadSet read = ReadSet::load(set.folder, "long");
     PlateauModel plateau(calibration.driver, std::vector<Line>(lane_width, lumped_line(6e-12)), calibration.comparator,
                          assumptions);
-    Link link(plateau, read, assumptions, 20e-9);
-    Wakeup wakeup = wake_up(link);
+    Link link(plateau, &read, assumptions, 20e-9);
+    Wakeup wakeup = wake_up(link, 1);
     int line_status = link.read_register(address::lines + address::cal_status);
     bool flagged = !wakeup.trained && (wakeup.status & status_calibration_failed)
                    && ((line_status | line_status >> 8) & (line_status_no_plateau | line_status_code0_stronger));
@@ -200,8 +317,8 @@ void sweep_case(Tally& tally, const CornerSet& set, const Assumptions& assumptio
             comparator.offset_v[dq] = trials[index].offset_v;
         }
         PlateauModel plateau(driver, constant_lines(ohms), comparator, assumptions);
-        Link link(plateau, read, assumptions, 20e-9);
-        wake_up(link);
+        Link link(plateau, &read, assumptions, 20e-9);
+        wake_up(link, 1);
         for (int line = 0; line < lane_width; ++line) {
             std::size_t dq = static_cast<std::size_t>(line);
             if (line > 0 && used[dq] == used[dq - 1]) continue;
@@ -242,23 +359,38 @@ int logic_bench(const std::map<std::string, std::string>& options, std::ostream&
 
     Tally tally;
     for (const CornerSet& set : sets)
-        for (std::string channel : {"long", "short"})
-            corner_case(tally, set, channel, assumptions, 20e-9, "wakeup_" + set.name + "_" + channel);
+        for (std::string channel : {"long", "short"}) {
+            Outcome outcome = corner_case(tally, set, channel, assumptions, 20e-9, "wakeup_" + set.name + "_" + channel);
+            idle_case(tally, set, channel, outcome);
+        }
     short_line_case(tally, sets[1], assumptions);
     lumped_case(tally, sets[1], assumptions);
     sweep_case(tally, sets[1], assumptions);
     sweep_case(tally, sets[2], assumptions);
+    for (const CornerSet& set : sets) emphasis_case(tally, set, "short", assumptions);
 
     // The DRAM answers early and late, so that gate training opens the gate on the idle DQS
     // both before and after the burst.
     corner_case(tally, sets[0], "long", assumptions, 8e-9, "idle_dqs_early_tt");
     corner_case(tally, sets[0], "long", assumptions, 36e-9, "idle_dqs_late_tt");
 
+    // one UI and one word (4 ns) later than the wake-up cases, then the sample point one and two
+    // UI later
+    alignment_case(tally, sets[0], assumptions, 20.5e-9, 0, "read_bit_later_tt");
+    alignment_case(tally, sets[0], assumptions, 24e-9, 0, "read_word_later_tt");
+    alignment_case(tally, sets[1], assumptions, 20.5e-9, 0, "read_bit_later_slow");
+    alignment_case(tally, sets[1], assumptions, 24e-9, 0, "read_word_later_slow");
+    alignment_case(tally, sets[0], assumptions, 20e-9, 500e-12, "read_lag_one_ui_more_tt");
+    alignment_case(tally, sets[2], assumptions, 20e-9, 1e-9, "read_lag_two_ui_more_fast");
+
     print_assumptions(output, assumptions);
     output << tally.cases.str()
            << format_figure("cal_code_error_lsb", tally.code_error) << '\n'
            << format_figure("short_line_flagged", tally.short_line_flagged) << '\n'
            << format_figure("train_errors", static_cast<double>(tally.train_errors)) << '\n'
+           << format_figure("position_errors", static_cast<double>(tally.position_errors)) << '\n'
+           << format_figure("idle_code_error_mv", tally.idle_error_v * 1e3) << '\n'
+           << format_figure("emphasis_comparisons", static_cast<double>(tally.emphasis_comparisons)) << '\n'
            << format_figure("misses", tally.misses) << '\n';
     return 0;
 }

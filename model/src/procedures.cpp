@@ -13,18 +13,14 @@ long ReadErrors::total() const
     return sum;
 }
 
-// PRBS7 on every DQ, each line starting 16 bits further into the stream
+// The same PRBS7 burst on every DQ, as the DRAM sends it
 std::vector<std::vector<int>> burst_bits(long count)
 {
-    std::vector<int> stream = prbs7(count + 16 * lane_width);
-    std::vector<std::vector<int>> bits;
-    for (int line = 0; line < lane_width; ++line)
-        bits.emplace_back(stream.begin() + 16 * line, stream.begin() + 16 * line + count);
-    return bits;
+    return std::vector<std::vector<int>>(lane_width, prbs7(count, prbs_burst_seed));
 }
 
-// The gate opens and closes mid-preamble and mid-postamble at the pad. Each word is read at
-// the ck4 edge nearest the middle of the 12 ns for which it stays valid.
+// The gate opens mid-preamble at the pad and closes at the first ck4 edge of the postamble. Raw
+// word 0 is read at the ck4 edge nearest the middle of the 12 ns for which it stays valid.
 ReadPlan plan_read(const ReadLane& lane, const ReadSet& inputs, const ReadCodes& codes, long bit_count)
 {
     ReadPlan plan;
@@ -32,14 +28,13 @@ ReadPlan plan_read(const ReadLane& lane, const ReadSet& inputs, const ReadCodes&
     double cycle = lane.cycle_s();
     double start = lane.burst_start(plan.burst_cycle) + lane.channel_delay();
     double gate_delay = inputs.fifo.gate_delay_s;
-    double preamble = 2 * preamble_cycles * ui;
-    double first_bit = start + preamble;
-    plan.gate_open = std::lround((start + preamble / 2 - gate_delay) / cycle);
-    plan.gate_close = std::lround((first_bit + static_cast<double>(bit_count) * ui + preamble / 2 - gate_delay) / cycle);
+    double first_bit = start + preamble_ui * ui;
+    plan.gate_open = std::lround((start + preamble_low_ui * ui / 2 - gate_delay) / cycle);
+    plan.gate_close = static_cast<long>(std::ceil((first_bit + static_cast<double>(bit_count) * ui - gate_delay) / cycle));
 
     std::size_t code = static_cast<std::size_t>(codes.dqs_delay);
-    double written = first_bit + (word_bits - 1) * ui + inputs.receiver.fall_s + inputs.dqs_path.fall_s[code]
-                     + inputs.fifo.write_delay_s + inputs.fifo.setup_s;
+    double written = start + (preamble_low_ui + word_bits - 1) * ui + inputs.receiver.fall_s
+                     + inputs.dqs_path.fall_s[code] + inputs.fifo.write_delay_s + inputs.fifo.setup_s;
     double valid = (fifo_positions - word_bits / 2) * 2 * ui;
     plan.first_read = std::lround((written + valid / 2) / cycle) - 1;
     return plan;
@@ -51,13 +46,13 @@ ReadErrors run_read(const ReadSet& inputs, const Assumptions& assumptions, doubl
     ReadLane lane(inputs, assumptions, dram_delay_s);
     lane.set_codes(codes);
     long count = static_cast<long>(bits.front().size());
-    if (count % word_bits != 0 || count <= 2 * largest_shift)
-        throw ModelError("a read burst must hold whole words of 8 bits, and more than 30 bits");
+    if (count % word_bits != 0)
+        throw ModelError("a read burst must hold whole words of 8 bits");
     ReadPlan timing = plan ? *plan : plan_read(lane, inputs, codes, count);
     lane.send_burst(timing.burst_cycle, bits);
 
-    // read_data of each DQ as one stream, word by word
-    long words = count / word_bits;
+    // raw read_data of each DQ as one stream, one word more than the burst for the alignment
+    long words = count / word_bits + 1;
     std::vector<std::vector<int>> received(lane_width);
     long last = std::max(timing.gate_close, timing.first_read + words) + 2;
     for (long cycle = 0; cycle <= last; ++cycle) {
@@ -72,26 +67,23 @@ ReadErrors run_read(const ReadSet& inputs, const Assumptions& assumptions, doubl
                 received[static_cast<std::size_t>(line)].push_back((data[static_cast<std::size_t>(line)] >> bit) & 1);
     }
 
-    ReadErrors best;
-    long fewest = -1;
-    long compared = count - largest_shift;
-    for (int shift = 0; shift <= largest_shift; ++shift) {
-        ReadErrors errors;
-        errors.bit_shift = shift;
-        errors.compared_bits = compared;
-        for (int line = 0; line < lane_width; ++line)
-            for (long index = 0; index < compared; ++index) {
-                std::size_t position = static_cast<std::size_t>(index);
-                int sent = bits[static_cast<std::size_t>(line)][position + static_cast<std::size_t>(shift)];
-                if (received[static_cast<std::size_t>(line)][position] != sent)
-                    ++(index % 2 == 0 ? errors.rise : errors.fall)[static_cast<std::size_t>(line)];
-            }
-        if (fewest < 0 || errors.total() < fewest) {
-            fewest = errors.total();
-            best = errors;
+    ReadErrors errors;
+    errors.compared_bits = count;
+    errors.lag_found = lane.sample_lag(errors.lag_ui);
+    errors.alignment = timing.measured_alignment ? preamble_raw_bits - errors.lag_ui : timing.alignment;
+
+    // A burst bit ahead of raw bit 0 was never sampled and counts as an error, and so does every
+    // bit of a burst without a position.
+    if (timing.measured_alignment && !errors.lag_found) errors.alignment = -static_cast<int>(count);
+    for (int line = 0; line < lane_width; ++line)
+        for (long index = 0; index < count; ++index) {
+            long raw = index + errors.alignment;
+            int sent = bits[static_cast<std::size_t>(line)][static_cast<std::size_t>(index)];
+            bool wrong = raw < 0 || raw >= static_cast<long>(received[static_cast<std::size_t>(line)].size())
+                         || received[static_cast<std::size_t>(line)][static_cast<std::size_t>(raw)] != sent;
+            if (wrong) ++((raw % 2 == 0) ? errors.rise : errors.fall)[static_cast<std::size_t>(line)];
         }
-    }
-    return best;
+    return errors;
 }
 
 int nearest_tap(const ReadLane& lane, double level)

@@ -10,27 +10,33 @@ struct ReadPlan {
     long burst_cycle = 2;
     long gate_open = 0;    // first cycle with dqs_gate high
     long gate_close = 0;   // first cycle with dqs_gate low again
-    long first_read = 0;   // cycle whose read_data holds the burst's first word
+    long first_read = 0;   // cycle whose read_data holds raw word 0 (FIFO positions 0 to 3)
+    int alignment = 0;     // raw bit of burst bit 0
+    bool measured_alignment = true;  // alignment from the run's own sample lag
 };
 
-// The slicer clocks come several UI after their DQS edge, so read_data holds the burst shifted
-// by whole bits. The shift with the fewest errors is kept, and the bits that the last clocks
-// never reach are not compared.
+// The FIFO counts the preamble's two rising DQS edges, so raw bit j was sampled by the DQS edge
+// sent 24 + j UI after the preamble began. A sample point N UI behind its own edge puts burst
+// bit k at raw bit k + 4 - N. Every burst bit is compared in that position.
 struct ReadErrors {
     std::array<long, lane_width> rise{};
     std::array<long, lane_width> fall{};
     long compared_bits = 0;  // per DQ
-    int bit_shift = 0;
+    int alignment = 0;
+    int lag_ui = 0;
+    bool lag_found = false;
 
     long total() const;
 };
+
+constexpr int prbs_burst_seed = 0x40;  // every read burst, on every line
+constexpr int preamble_raw_bits = preamble_ui - preamble_low_ui;  // raw bits ahead of burst bit 0 at no lag
 
 std::vector<std::vector<int>> burst_bits(long count);
 ReadPlan plan_read(const ReadLane& lane, const ReadSet& inputs, const ReadCodes& codes, long bit_count);
 ReadErrors run_read(const ReadSet& inputs, const Assumptions& assumptions, double dram_delay_s,
                     const ReadCodes& codes, const std::vector<std::vector<int>>& bits, const ReadPlan* plan = nullptr);
 
-constexpr int largest_shift = 15;
 int nearest_tap(const ReadLane& lane, double level);
 
 // Runs of codes without an error, in code order

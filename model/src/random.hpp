@@ -27,4 +27,5 @@ enum class Stream : std::uint64_t {
     slicer_noise = 5,
     dram_jitter = 6,
     clock_jitter = 7,
+    level_noise = 8,
 };

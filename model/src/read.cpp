@@ -65,7 +65,8 @@ ReadResponses::ReadResponses(const InputFile& file)
 
 Receiver::Receiver(const InputFile& file)
 {
-    file.allow_only({"channel", "vdd_v", "temp_c", "term_pu", "term_pd", "vref_v", "rise_s", "fall_s"}, {});
+    file.allow_only({"channel", "vdd_v", "temp_c", "term_pu", "term_pd", "vref_v", "rise_s", "fall_s", "level_offset_v"},
+                    {});
     file_corner(file);
     channel = file.word("channel");
     term_pullup = static_cast<int>(file.integer("term_pu"));
@@ -73,8 +74,11 @@ Receiver::Receiver(const InputFile& file)
     file.number("vref_v");
     rise_s = file.number("rise_s");
     fall_s = file.number("fall_s");
+    level_offset_v = file.number("level_offset_v");
     if (!(rise_s > 0) || !(fall_s > 0))
         throw ModelError(file.origin() + ": receiver delays must be positive");
+    if (std::fabs(level_offset_v) > 0.1)
+        throw ModelError(file.origin() + ": level_offset_v beyond 100 mV is not a receiver offset");
 }
 
 DqsPath::DqsPath(const InputFile& file)
@@ -148,6 +152,7 @@ ReadLane::ReadLane(const ReadSet& inputs, const Assumptions& assumptions, double
       dram_jitter_(assumptions.seed, static_cast<std::uint64_t>(Stream::dram_jitter)),
       clock_jitter_(assumptions.seed, static_cast<std::uint64_t>(Stream::clock_jitter)),
       slicer_noise_(assumptions.seed, static_cast<std::uint64_t>(Stream::slicer_noise)),
+      level_noise_(assumptions.seed, static_cast<std::uint64_t>(Stream::level_noise)),
       dqs_(inputs.responses.enable.level_before())
 {
     for (int line = 0; line < lane_width; ++line) dq_.emplace_back(idle_level());
@@ -188,15 +193,15 @@ void ReadLane::send_burst(long cycle, const std::vector<std::vector<int>>& bits)
     double start = burst_start(cycle);
     if (start < released_s_)
         throw ModelError("burst at cycle " + std::to_string(cycle) + " starts before the last one has ended");
-    double first_bit = start + 2 * preamble_cycles * ui;
-    double release = first_bit + static_cast<double>(count) * ui + 2 * preamble_cycles * ui;
+    double first_bit = start + preamble_ui * ui;
+    double release = first_bit + static_cast<double>(count + postamble_ui) * ui;
     const ReadResponses& responses = inputs_.responses;
     auto jittered = [&](double time) { return time + assumptions_.clock_jitter_s * dram_jitter_.normal(); };
 
-    // DQS
+    // DQS, toggling from the end of the low preamble to the last bit
     dqs_.add(jittered(start), responses.enable);
-    for (std::size_t bit = 0; bit < count; ++bit)
-        dqs_.add(jittered(first_bit + static_cast<double>(bit) * ui), bit % 2 == 0 ? responses.rise : responses.fall);
+    for (int edge = preamble_low_ui; edge < preamble_ui + static_cast<int>(count); ++edge)
+        dqs_.add(jittered(start + edge * ui), edge % 2 == 0 ? responses.rise : responses.fall);
     dqs_.add(jittered(release), responses.release);
 
     // DQ, each with its own skew against DQS
@@ -215,6 +220,7 @@ void ReadLane::send_burst(long cycle, const std::vector<std::vector<int>>& bits)
         pin.add(jittered(release + skew), responses.release);
     }
     released_s_ = release;
+    starts_.push_back(start);
 }
 
 double ReadLane::edge_time(long index)
@@ -225,9 +231,9 @@ double ReadLane::edge_time(long index)
     return edges_[static_cast<std::size_t>(index)];
 }
 
-void ReadLane::queue_clock(double time, bool rise)
+void ReadLane::queue_clock(double time, bool rise, double pad_s)
 {
-    Clock clock{time, rise};
+    Clock clock{time, rise, pad_s};
     auto later = std::upper_bound(clocks_.begin(), clocks_.end(), time,
                                   [](double instant, const Clock& queued) { return instant < queued.time; });
     clocks_.insert(later, clock);
@@ -241,7 +247,7 @@ void ReadLane::receiver_edges(const Window& window, bool gate)
     std::size_t code = static_cast<std::size_t>(codes_.dqs_delay);
     double rise_delay = inputs_.receiver.rise_s + inputs_.dqs_path.rise_s[code];
     double fall_delay = inputs_.receiver.fall_s + inputs_.dqs_path.fall_s[code];
-    auto emit = [&](double time, bool rising) { queue_clock(time + (rising ? rise_delay : fall_delay), rising); };
+    auto emit = [&](double time, bool rising) { queue_clock(time + (rising ? rise_delay : fall_delay), rising, time); };
 
     bool high = dqs_.at(window.start) > threshold;
     if (gate != gate_ && high) emit(window.start, gate);
@@ -257,6 +263,26 @@ void ReadLane::receiver_edges(const Window& window, bool gate)
         time = next;
         before = after;
     }
+}
+
+// DQ bit u of a burst crosses the pad from start + u UI + the channel's delay, and a DQS crossing
+// belongs to the edge sent nearest that instant.
+void ReadLane::measure_lag(const Clock& clock, double sample_s)
+{
+    auto later = std::upper_bound(starts_.begin(), starts_.end(), clock.pad_s);
+    if (later == starts_.begin()) return;
+    double ui = inputs_.responses.ui_s;
+    double origin = *std::prev(later) + channel_delay();
+    long edge = std::lround((clock.pad_s - origin) / ui);
+    if (edge != preamble_low_ui) return;
+    lag_ui_ = static_cast<int>(std::floor((sample_s - origin) / ui)) - preamble_low_ui;
+    lag_found_ = true;
+}
+
+bool ReadLane::sample_lag(int& lag_ui) const
+{
+    if (lag_found_) lag_ui = lag_ui_;
+    return lag_found_;
 }
 
 bool ReadLane::reset_at(double time) const
@@ -291,6 +317,7 @@ void ReadLane::run_clocks(double before)
         }
         double sample = clock.time + inputs_.slicers.aperture_s;
         if (clock.rise) {
+            measure_lag(clock, sample);
             position_ = (position_ + 1) % fifo_positions;
             open_position_ = position_;
             for (int line = 0; line < lane_width; ++line)
@@ -345,6 +372,10 @@ ReadData ReadLane::clock(const ReadControls& controls)
         }
         data[static_cast<std::size_t>(line)] = word;
     }
+
+    // dqs_level
+    double threshold = tap(codes_.vref_dqs) + inputs_.receiver.level_offset_v;
+    level_ = dqs_.at(closing) > threshold + assumptions_.level_noise_v * level_noise_.normal();
     ++cycle_;
     return data;
 }

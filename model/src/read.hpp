@@ -10,8 +10,10 @@
 #include <string>
 #include <vector>
 
-constexpr int delay_codes = 64;     // dqs_delay and every Vref tap select
-constexpr int preamble_cycles = 12;  // DQS cycles driven low before and after a burst
+constexpr int delay_codes = 64;      // dqs_delay and every Vref tap select
+constexpr int preamble_low_ui = 24;  // DQS and DQ driven low for twelve cycles
+constexpr int preamble_ui = 28;      // then two toggling DQS cycles before the first bit
+constexpr int postamble_ui = 3;      // both driven low after the last bit, then released
 constexpr int fifo_positions = 16;   // DQS cycles held by the read FIFO, four words of four
 constexpr int word_bits = 8;         // read_data bits of one DQ per 250 MHz cycle
 
@@ -39,6 +41,7 @@ struct Receiver {
     int term_pulldown = 0;
     double rise_s = 0;
     double fall_s = 0;
+    double level_offset_v = 0;  // pad level at which dqs_level flips, less the tap
 };
 
 // The delay line, from the receiver output to each slicer clock
@@ -109,12 +112,20 @@ public:
 
     void set_codes(const ReadCodes& codes);
 
-    // One bit sequence per DQ, of equal even length. DQS and DQ are driven low for the preamble,
-    // then the bits go out edge-aligned with DQS, then the postamble, then both are released.
+    // One bit sequence per DQ, of equal even length. DQS and DQ are driven low for twelve
+    // cycles, DQS toggles twice, the bits go out edge-aligned with DQS, both are driven low for
+    // the postamble and then released.
     void send_burst(long cycle, const std::vector<std::vector<int>>& bits);
 
     // Runs the current cycle and returns read_data as captured at its closing ck4 edge.
     ReadData clock(const ReadControls& controls);
+
+    // The receiver's static comparison of the DQS pad at the closing edge of the last cycle
+    bool dqs_level() const { return level_; }
+
+    // UI by which the rise slicer clock of DQS edge 24 sampled DQ after the bit sent with that
+    // edge, in the latest burst where it ran, or false if it never ran
+    bool sample_lag(int& lag_ui) const;
 
     long cycle() const { return cycle_; }
     double cycle_s() const { return word_bits * inputs_.responses.ui_s; }
@@ -128,7 +139,8 @@ public:
 private:
     struct Clock {
         double time;
-        bool rise;  // rise slicer clock, otherwise the fall slicer clock
+        bool rise;     // rise slicer clock, otherwise the fall slicer clock
+        double pad_s;  // the DQS pad crossing that made it
     };
     struct Cell {
         std::uint8_t value = 0;
@@ -143,7 +155,8 @@ private:
 
     double edge_time(long index);
     void receiver_edges(const Window& window, bool gate);
-    void queue_clock(double time, bool rise);
+    void queue_clock(double time, bool rise, double pad_s);
+    void measure_lag(const Clock& clock, double sample_s);
     bool reset_at(double time) const;
     void run_clocks(double before);
     std::uint8_t slice(int line, bool rise, double time);
@@ -156,10 +169,12 @@ private:
     Random dram_jitter_;
     Random clock_jitter_;
     Random slicer_noise_;
+    Random level_noise_;
 
     Superposition dqs_;
     std::vector<Superposition> dq_;
     double released_s_ = -1e30;
+    std::vector<double> starts_;  // preamble of each burst at the DRAM
 
     long cycle_ = 0;
     std::vector<double> edges_;  // ck4 edges with their jitter
@@ -170,4 +185,7 @@ private:
     int open_position_ = -1;
     std::array<std::uint8_t, lane_width> rise_bits_{};
     std::array<std::array<Cell, 2 * fifo_positions>, lane_width> storage_{};
+    bool level_ = false;
+    bool lag_found_ = false;
+    int lag_ui_ = 0;
 };

@@ -112,6 +112,7 @@ Assumptions quiet()
     assumptions.clock_jitter_s = 0;
     assumptions.slicer_noise_v = 0;
     assumptions.comparator_noise_v = 0;
+    assumptions.level_noise_v = 0;
     assumptions.lane_skew_s = 0;
     assumptions.line_spread = 0;
     return assumptions;
@@ -254,6 +255,8 @@ std::string write_text(const Wave& wave, int pullup, int pulldown)
 // (delay line) after its DQS crossing.
 struct ReadFiles {
     double fall_extra = 100e-12;  // fall clock later than the rise clock
+    double receiver_s = 300e-12;
+    double level_offset_v = 0;
     std::vector<double> taps;
     std::string fifo = "gate_delay_s = 100e-12\nwrite_delay_s = 100e-12\nsetup_s = 50e-12\n";
 };
@@ -276,7 +279,8 @@ void write_read_set(const fs::path& folder, const ReadFiles& files)
 
     std::ofstream(folder / "receiver_long.txt")
         << "kind = receiver\nchannel = long\n" << corner_lines()
-        << "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nrise_s = 300e-12\nfall_s = 300e-12\n";
+        << "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nrise_s = " << text(files.receiver_s) << "\nfall_s = "
+        << text(files.receiver_s) << "\nlevel_offset_v = " << text(files.level_offset_v) << "\n";
     std::ofstream path(folder / "dqs_path.txt");
     path << "kind = dqs_path\n" << corner_lines() << "table delay\n code rise_s fall_s\n";
     for (int code = 0; code < delay_codes; ++code)
@@ -750,8 +754,45 @@ std::string same_codes(const std::string& what, const std::vector<long>& got, co
     return what + " fail at" + list;
 }
 
+// The raw stream of DQ0 over the 17 words from the planned first read
+std::vector<int> raw_stream(ReadLane& lane, const ReadPlan& plan, long cycles)
+{
+    std::vector<int> raw;
+    for (long cycle = 0; cycle < cycles; ++cycle) {
+        ReadControls controls;
+        controls.dqs_gate = cycle >= plan.gate_open && cycle < plan.gate_close;
+        long word = cycle - plan.first_read;
+        controls.read_word = word >= 0 ? static_cast<int>(word % 4) : 0;
+        ReadData data = lane.clock(controls);
+        if (word < 0 || word > 16) continue;
+        for (int bit = 0; bit < word_bits; ++bit) raw.push_back((data[0] >> bit) & 1);
+    }
+    return raw;
+}
+
+// Burst bits k that differ from bit k - distance, low outside the burst: the errors of a read
+// whose bits land distance places later than its alignment expects
+long moved_errors(const std::vector<int>& burst, int distance)
+{
+    long errors = 0;
+    long count = static_cast<long>(burst.size());
+    for (long bit = 0; bit < count; ++bit) {
+        long source = bit - distance;
+        int seen = source >= 0 && source < count ? burst[static_cast<std::size_t>(source)] : 0;
+        errors += seen != burst[static_cast<std::size_t>(bit)];
+    }
+    return errors;
+}
+
 void test_read()
 {
+    run_case("read_burst_is_prbs7_seed_0x40", [](Check& check) {
+        std::string want = "10000011000010100011110010001011001110101001111101000011100010010011011010110111101100011010010111011100110010101011111110000001";
+        std::vector<std::vector<int>> bits = burst_bits(128);
+        check.equal("lines", bits.size(), lane_width);
+        for (const std::vector<int>& line : bits) check.problem(bit_string(line) == want ? "" : "burst " + bit_string(line));
+    });
+
     // The rise slicer samples 1000 + 20 code ps after its DQS crossing and the fall slicer
     // 100 ps later (or earlier), and DQ crosses the reference every 500 ps from the DQS
     // crossing on. A code fails where a sample lands on a crossing, and where the two clocks
@@ -781,19 +822,79 @@ void test_read()
         }
     });
 
-    run_case("read_word_order_and_shift", [](Check& check) {
-        fs::path folder = work / "read_shift";
+    // 1000 + 20 code ps is a lag of floor(2 + code / 25) UI, and burst bit k lands at raw bit
+    // k + 4 - lag, behind two preamble positions.
+    run_case("read_in_position_by_lag", [](Check& check) {
+        fs::path folder = work / "read_lag";
         write_read_set(folder, ReadFiles());
         ReadSet set = ReadSet::load(folder.string(), "long");
-        // 1240 ps after its DQS edge the rise clock samples two bits later
-        ReadErrors errors = run_read(set, quiet(), 1.3e-9, middle_codes(12), burst_bits(128));
-        check.equal("errors", errors.total(), 0);
-        check.equal("bit shift", errors.bit_shift, 2);
+        for (int code : {12, 40, 63}) {
+            ReadErrors errors = run_read(set, quiet(), 1.3e-9, middle_codes(code), burst_bits(128));
+            std::string at = " at code " + std::to_string(code);
+            int lag = 2 + code / 25;
+            check.equal("errors" + at, errors.total(), 0);
+            check.equal("compared bits" + at, errors.compared_bits, 128);
+            check.equal("lag found" + at, errors.lag_found, 1);
+            check.equal("lag" + at, errors.lag_ui, lag);
+            check.equal("alignment" + at, errors.alignment, 4 - lag);
+        }
+    });
+
+    run_case("read_raw_word_holds_preamble", [](Check& check) {
+        // At a lag of 2 raw bits 0 and 1 are the preamble's last two UI of low DQ and raw bit 2
+        // is burst bit 0, so raw word 0 of 1000 0011 ... is 0000 0100 read from bit 7 down.
+        fs::path folder = work / "read_raw";
+        write_read_set(folder, ReadFiles());
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        ReadCodes codes = middle_codes(12);
+        ReadLane lane(set, quiet(), 1.3e-9);
+        lane.set_codes(codes);
+        ReadPlan plan = plan_read(lane, set, codes, 128);
+        lane.send_burst(plan.burst_cycle, burst_bits(128));
+        std::vector<int> raw = raw_stream(lane, plan, plan.first_read + 20);
+        std::vector<int> burst = burst_bits(128)[0];
+        std::vector<int> want = {0, 0};
+        want.insert(want.end(), burst.begin(), burst.end());
+        check.equal("raw bits", raw.size(), 136);
+        raw.resize(130);
+        check.problem(raw == want ? "" : "raw stream " + bit_string(raw));
+    });
+
+    run_case("read_lag_5_loses_bit_0", [](Check& check) {
+        // 600 ps in the receiver: code 63 samples 2560 ps after its edge, so burst bit 0 would
+        // sit at raw bit -1 and is lost on every line, whatever its value.
+        ReadFiles files;
+        files.receiver_s = 600e-12;
+        fs::path folder = work / "read_lag5";
+        write_read_set(folder, files);
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        ReadErrors errors = run_read(set, quiet(), 1.3e-9, middle_codes(63), burst_bits(128));
+        check.equal("lag", errors.lag_ui, 5);
+        check.equal("alignment", errors.alignment, -1);
+        check.equal("errors", errors.total(), lane_width);
+    });
+
+    run_case("read_given_alignment", [](Check& check) {
+        // an alignment one bit off compares each bit with its neighbour
+        fs::path folder = work / "read_given";
+        write_read_set(folder, ReadFiles());
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        std::vector<std::vector<int>> bits = burst_bits(128);
+        ReadCodes codes = middle_codes(12);
+        ReadLane probe(set, quiet(), 1.3e-9);
+        for (int alignment : {1, 2, 3}) {
+            ReadPlan plan = plan_read(probe, set, codes, 128);
+            plan.alignment = alignment;
+            plan.measured_alignment = false;
+            ReadErrors errors = run_read(set, quiet(), 1.3e-9, codes, bits, &plan);
+            check.equal("errors at alignment " + std::to_string(alignment), errors.total(),
+                        lane_width * moved_errors(bits[0], 2 - alignment));
+        }
     });
 
     run_case("read_gate_opened_on_idle", [](Check& check) {
         // A tap below the idle level: a gate that opens on the released line passes one
-        // extra edge, and the burst lands one FIFO position (two bits) later.
+        // extra edge, and the burst lands one FIFO position (two bits) later than its lag says.
         fs::path folder = work / "read_gate";
         write_read_set(folder, ReadFiles());
         ReadSet set = ReadSet::load(folder.string(), "long");
@@ -807,14 +908,14 @@ void test_read()
         early.gate_open = 1;
         ReadErrors slipped = run_read(set, quiet(), 1.3e-9, codes, bits, &early);
         check.equal("errors with the gate in the preamble", good.total(), 0);
-        check.equal("shift with the gate in the preamble", good.bit_shift, 2);
-        check.equal("shift with the gate on the idle line", slipped.bit_shift, 0);
-        check.problem(slipped.total() <= 2 * lane_width ? "" : "more errors than the two slipped bits a line");
+        check.equal("alignment with the gate in the preamble", good.alignment, 2);
+        check.equal("alignment with the gate on the idle line", slipped.alignment, 2);
+        check.equal("errors with the gate on the idle line", slipped.total(), lane_width * moved_errors(bits[0], 2));
     });
 
     run_case("read_two_bursts", [](Check& check) {
         // The gate closes between bursts and resets the ring counter, so both land alike. The
-        // first burst of 68 DQS cycles leaves the counter four positions on.
+        // first burst of 68 DQS cycles leaves the counter six positions on.
         fs::path folder = work / "read_two";
         write_read_set(folder, ReadFiles());
         ReadSet set = ReadSet::load(folder.string(), "long");
@@ -823,9 +924,8 @@ void test_read()
         lane.set_codes(codes);
         ReadPlan plan = plan_read(lane, set, codes, 128);
         long gap = 40;
-        std::vector<std::vector<int>> first = burst_bits(136);
-        std::vector<std::vector<int>> second = burst_bits(256);
-        for (auto& line : second) line.erase(line.begin(), line.begin() + 128);
+        std::vector<std::vector<int>> first(lane_width, prbs7(136));
+        std::vector<std::vector<int>> second = burst_bits(128);
         lane.send_burst(plan.burst_cycle, first);
         lane.send_burst(plan.burst_cycle + gap, second);
         std::vector<int> received[2];
@@ -836,15 +936,33 @@ void test_read()
             long word = local - plan.first_read;
             controls.read_word = word >= 0 ? static_cast<int>(word % 4) : 0;
             ReadData data = lane.clock(controls);
-            if (word < 0 || word >= 16) continue;
+            if (word < 0 || word > 16) continue;
             for (int bit = 0; bit < word_bits; ++bit) received[cycle / gap].push_back((data[0] >> bit) & 1);
         }
         for (int burst = 0; burst < 2; ++burst) {
             const std::vector<int>& sent = (burst == 0 ? first : second)[0];
             long errors = 0;
-            for (std::size_t index = 0; index + 2 < received[burst].size(); ++index)
-                errors += received[burst][index] != sent[index + 2];
-            check.equal("errors in burst " + std::to_string(burst + 1) + " at a shift of 2", errors, 0);
+            for (std::size_t index = 0; index < 128; ++index) errors += received[burst][index + 2] != sent[index];
+            check.equal("errors in burst " + std::to_string(burst + 1) + " at alignment 2", errors, 0);
+        }
+    });
+
+    run_case("read_postamble_length", [](Check& check) {
+        // A burst of 128 bits releases its lines 159 UI (79.5 ns) after its preamble begins,
+        // so the next may start 20 cycles later and not 19.
+        fs::path folder = work / "read_postamble";
+        write_read_set(folder, ReadFiles());
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        for (long gap : {19, 20}) {
+            ReadLane lane(set, quiet(), 1.3e-9);
+            lane.send_burst(2, burst_bits(128));
+            bool refused = false;
+            try {
+                lane.send_burst(2 + gap, burst_bits(128));
+            } catch (const ModelError&) {
+                refused = true;
+            }
+            check.equal("second burst refused " + std::to_string(gap) + " cycles later", refused, gap == 19);
         }
     });
 
@@ -886,16 +1004,62 @@ void test_read()
         long ones = 0;
         long rise_errors = 0;
         for (int line = 0; line < lane_width; ++line) {
-            for (long index = 0; index < errors.compared_bits; index += 2)
-                ones += bits[static_cast<std::size_t>(line)][static_cast<std::size_t>(index + errors.bit_shift)];
+            for (long index = 0; index < 128; index += 2) ones += bits[static_cast<std::size_t>(line)][static_cast<std::size_t>(index)];
             rise_errors += errors.rise[static_cast<std::size_t>(line)];
         }
         double expected = normal_tail(1) * static_cast<double>(ones);
         long fall_errors = errors.total() - rise_errors;
-        check.equal("bit shift", errors.bit_shift, 2);
+        check.equal("alignment", errors.alignment, 2);
         check.equal("fall errors", fall_errors, 0);
-        check.close("rise errors", static_cast<double>(rise_errors), expected,
-                    4 * std::sqrt(expected));
+        check.close("rise errors", static_cast<double>(rise_errors), expected, 4 * std::sqrt(expected));
+    });
+
+    run_case("dqs_level_against_tap_and_offset", [](Check& check) {
+        // idle pad 600 mV, taps 595.2 (31) and 604.8 mV (32); the pad is low from the preamble on
+        struct Trial {
+            double offset_v;
+            int code;
+            bool idle;
+        };
+        for (Trial trial : {Trial{0, 31, true}, Trial{0, 32, false}, Trial{-10e-3, 32, true}, Trial{10e-3, 31, false}}) {
+            ReadFiles files;
+            files.level_offset_v = trial.offset_v;
+            fs::path folder = work / "read_level";
+            write_read_set(folder, files);
+            ReadSet set = ReadSet::load(folder.string(), "long");
+            ReadLane lane(set, quiet(), 1.3e-9);
+            ReadCodes codes = middle_codes(12);
+            codes.vref_dqs = trial.code;
+            lane.set_codes(codes);
+            lane.send_burst(4, burst_bits(128));
+            std::string at = " at code " + std::to_string(trial.code) + ", offset " + text(trial.offset_v * 1e3) + " mV";
+            lane.clock(ReadControls());
+            check.equal("idle level" + at, lane.dqs_level(), trial.idle);
+            while (lane.cycle() < 6) lane.clock(ReadControls());  // pad driven low from 18.3 ns
+            check.equal("driven low" + at, lane.dqs_level(), 0);
+        }
+    });
+
+    run_case("dqs_level_noise_2mv", [](Check& check) {
+        // threshold 2 mV under the idle pad: low with probability Q(1)
+        ReadFiles files;
+        for (int code = 0; code < delay_codes; ++code) files.taps.push_back(0.3 + code * 0.6 / 63);
+        files.taps[32] = 0.598;
+        fs::path folder = work / "read_level_noise";
+        write_read_set(folder, files);
+        ReadSet set = ReadSet::load(folder.string(), "long");
+        Assumptions assumptions = quiet();
+        assumptions.level_noise_v = 2e-3;
+        ReadLane lane(set, assumptions, 1.3e-9);
+        lane.set_codes(middle_codes(12));
+        const long cycles = 20000;
+        long low = 0;
+        for (long cycle = 0; cycle < cycles; ++cycle) {
+            lane.clock(ReadControls());
+            low += !lane.dqs_level();
+        }
+        double expected = normal_tail(1) * cycles;
+        check.close("cycles reading low", static_cast<double>(low), expected, 4 * std::sqrt(expected));
     });
 
     run_case("passing_runs_both_orders", [](Check& check) {
@@ -960,6 +1124,24 @@ void test_program()
         check_figure(check, result, "assumed_clock_jitter_ps_rms", 3, 0);
         check_figure(check, result, "assumed_slicer_noise_mv_rms", 2, 0);
         check_figure(check, result, "assumed_lane_skew_ps", 10, 0);
+    });
+
+    run_case("program_read_in_position", [](Check& check) {
+        // the ramp set of the read tests at code 12: a lag of 2, so alignment 2, and one bit
+        // off in the given alignment compares each bit with the one after it
+        fs::path folder = work / "program_read";
+        write_read_set(folder, ReadFiles());
+        std::vector<std::string> words = {"read", "--inputs", folder.string(), "--channel", "long", "--delay", "12"};
+        Run result = run(words);
+        check_figure(check, result, "errors", 0, 0);
+        check_figure(check, result, "compared_bits_per_dq", 128, 0);
+        check_figure(check, result, "sample_lag_ui", 2, 0);
+        check_figure(check, result, "read_alignment", 2, 0);
+        check_figure(check, result, "assumed_level_noise_mv_rms", 2, 0);
+        words.insert(words.end(), {"--alignment", "3"});
+        Run moved = run(words);
+        check_figure(check, moved, "read_alignment", 3, 0);
+        check_figure(check, moved, "errors", static_cast<double>(lane_width * moved_errors(burst_bits(128)[0], -1)), 0);
     });
 
     run_case("program_refuses_garbled_input", [](Check& check) {
