@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/sucal.toml
 CORNER ?= tt
 
-.PHONY: all measure channel model tables logic test lane chan signoff pending fifo-phase crossed clean
+.PHONY: all measure channel model tables logic test test-measure test-channel test-model lane chan signoff pending fifo-phase crossed clean
 
 all: measure channel model
 
@@ -21,12 +21,20 @@ tables:
 logic:
 	$(MAKE) -C rtl lint reset test
 
-# Measurement tests, the channel pulse check, the model's tests and the logic's tests
-test: all
+# Measurement tests, the channel pulse check, the model's tests and the logic's tests. Each group is
+# its own target, so make -j runs them side by side.
+test: test-measure test-channel test-model logic
+
+test-measure test-channel test-model: all
+
+test-measure:
 	$(MAKE) -C measure test
+
+test-channel:
 	$(MAKE) -C channel check
+
+test-model:
 	$(MAKE) -C model test
-	$(MAKE) logic
 
 # The long-channel lane at one corner, with its figures
 lane: all

@@ -31,16 +31,25 @@ whole() {  # name log: the same value as a whole number
 }
 
 # CODES OF THE LOGIC
-# The model bench runs the block decks at this corner and the Verilated logic on the link model.
-# DQ0 of the model is this slice's own line.
-model_folder=$(cd "$root" && bash benches/model_run.sh "$netlist") || exit 1
-echo "note: model run in $model_folder" >&2
+# The calibration's block runs at this corner and the Verilated logic's calibration on the link
+# model, in this bench's own folder. DQ0 of the model is this slice's own line.
+link=$root/model/build/sucal_link
+( cd "$root" && SIGNOFF_DIR=$run/model bash benches/model.sh cal ) > model.log ||
+  { echo "the calibration's model run failed, see $run/model" >&2; exit 1; }
+model_folder=$run/model
 inputs=$model_folder/inputs
 
+# The write mode requested on before the wake-up must not reach the calibration. The link
+# refuses a comparison that sees dq_emphasis high and then fails, but still writes its codes,
+# so the transistor comparison below runs on them either way.
+emphasis_refused=0
+"$link" calibrate --inputs "$inputs" --channel long --emphasis 1 --codes "$model_folder/codes_long_emphasis.txt" \
+  > "$model_folder/calibrate_long_emphasis.txt" || emphasis_refused=1
+
 declare -A code
-for channel in long short; do
+for channel in long short long_emphasis; do
   file=$model_folder/codes_$channel.txt
-  test -f "$file" || { echo "the model bench wrote no $file" >&2; exit 1; }
+  test -f "$file" || { echo "the model run wrote no $file" >&2; exit 1; }
   for side in pullup pulldown; do
     for name in code_order0 code_order1 m legs half status; do
       value=$(figure "dq0_${side}_$name" "$file") || { echo "dq0_${side}_$name missing from $file" >&2; exit 1; }
@@ -51,6 +60,12 @@ for channel in long short; do
     done
   done
 done
+cal_emphasis=$(figure cal_emphasis "$model_folder/codes_long_emphasis.txt") ||
+  { echo "cal_emphasis missing from codes_long_emphasis.txt" >&2; exit 1; }
+case "$cal_emphasis" in
+  0|1) ;;
+  *) echo "cal_emphasis = $cal_emphasis is not 0 or 1" >&2; exit 1 ;;
+esac
 
 # A side that passed (status 1) must hold the mean of its two searches in half-LSB units, split
 # into legs and half bit. A failure status (bits 1 to 4) leaves the default setting, which counts
@@ -98,15 +113,15 @@ channel_line() {  # channel
 # long line takes several ns to discharge from the wrong one.
 default_code=8
 
-compare_deck() {  # channel side order code early launch
-  local channel=$1 side=$2 order=$3 trial=$4 early=$5 launch=$6
+compare_deck() {  # channel side order code early launch emphasis
+  local channel=$1 side=$2 order=$3 trial=$4 early=$5 launch=$6 emphasis=${7:-0}
   local hold test edge pu pd bit t0 stop
   if [ "$side" = pullup ]; then hold=0; test=1; edge=1; pu=$trial; pd=$default_code
   else hold=1; test=0; edge=0; pu=$default_code; pd=$trial; fi
   if [ "$launch" = last ]; then t0=3; else t0=9; fi
   stop=$(( t0 + 2 )).2
 
-  echo "Calibration comparison, $channel channel, $side, order $order, code $trial, early $early, launch $launch"
+  echo "Calibration comparison, $channel channel, $side, order $order, code $trial, early $early, launch $launch, emphasis $emphasis"
   echo ".option noinit"
   echo ".include $header"
   echo ".include $netlist"
@@ -166,7 +181,8 @@ compare_deck() {  # channel side order code early launch
   static_line cal_edge "{$edge*vdd}"
   static_line cal_early "{$early*vdd}"
   static_line drive "{vdd}"
-  static_line emphasis_b "{vdd}"
+  static_line emphasis "{$emphasis*vdd}"
+  static_line emphasis_b "{$(( 1 - emphasis ))*vdd}"
   for bit in 0 1 2 3; do
     static_line pu$bit "{$(( (pu >> bit) & 1 ))*vdd}"
     static_line pd$bit "{$(( (pd >> bit) & 1 ))*vdd}"
@@ -179,14 +195,14 @@ compare_deck() {  # channel side order code early launch
     echo "Xlast d0 d1 ck dq_data vdd 0 latch_mux"
     echo "Cw_dq_data dq_data 0 5f"
     echo ".ic v(xlast.y0)=$level v(xlast.y1)=$level v(xlast.y3)=$level"
-    echo "Xdriver dq_data 0 0 drive 0 0 emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
+    echo "Xdriver dq_data 0 0 drive 0 emphasis emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
   else
     echo "Xserializer w0 w1 w2 w3 w4 w5 w6 w7 ck4 ck2 ck ckb dq_data post1 post2 vdd 0 serializer8"
     echo "Cw_dq_data dq_data 0 5f"
     for cell in x4a x4b x4c x4d x2a x2b x1a; do
       echo ".ic v(xserializer.$cell.y0)=$level v(xserializer.$cell.y1)=$level v(xserializer.$cell.y3)=$level"
     done
-    echo "Xdriver dq_data post1 post2 drive 0 0 emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
+    echo "Xdriver dq_data post1 post2 drive 0 emphasis emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
   fi
   echo
   echo "* LINE"
@@ -252,9 +268,9 @@ echo "cal_result decision_ns \$&decision_time"
 EOF
 }
 
-compare() {  # channel side order code early launch: runs one comparison
-  local name=compare_$1_$2_o$3_c$4_e$5_$6
-  compare_deck "$@" > "$name.sp"
+compare() {  # channel side order code early launch [emphasis [tag]]: runs one comparison
+  local name=compare_$1_$2_o$3_c$4_e$5_$6${8:+_$8}
+  compare_deck "$1" "$2" "$3" "$4" "$5" "$6" "${7:-0}" > "$name.sp"
   spice "$name.sp" "$name.log"
 }
 
@@ -325,11 +341,23 @@ done
 # Each comparison is its own run, at most $parallel at once. One more goes through the whole
 # serializer8: the long channel's pull-up at code c of order 0.
 tree_trial="long pullup 0 ${code[long_pullup_code_order0]} 0"
+
+# WRITE MODE REQUESTED
+# The code c of order 0 that the logic found with the write mode requested is compared again
+# through serializer8, whose post-cursor taps follow the data, with dq_emphasis as the logic drove
+# it then. Its decision must be that of the same comparison with the mode off.
+emphasis_code=${code[long_emphasis_pullup_code_order0]}
+(( emphasis_code <= 15 )) || { echo "code $emphasis_code of the calibration with the write mode requested is outside 0 to 15" >&2; exit 1; }
+emphasis_off="long pullup 0 $emphasis_code 0 tree 0"
+emphasis_on="long pullup 0 $emphasis_code 0 tree $cal_emphasis requested"
+runs=("${trials[@]}" "$tree_trial tree" "$emphasis_on")
+[ "$emphasis_code" = "${code[long_pullup_code_order0]}" ] || runs+=("$emphasis_off")
+
 failed=0
-for trial in "${trials[@]}" "$tree_trial tree"; do
+for trial in "${runs[@]}"; do
   set -- $trial
   while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || failed=1; done
-  compare "$1" "$2" "$3" "$4" "$5" "${6:-last}" &
+  compare "$1" "$2" "$3" "$4" "$5" "${6:-last}" "${7:-0}" "${8:-}" &
 done
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
 for channel in long short; do
@@ -386,6 +414,25 @@ for trial in "${trials[@]}" "$tree_trial tree"; do
   echo "$line"
 done
 
+# DECISION WITH THE WRITE MODE REQUESTED
+decision_of() {  # log: the latched decision of a comparison with one strobe pulse, or failure
+  local pulses valid early_valid
+  pulses=$(whole pulses "$1") && valid=$(whole valid "$1") && early_valid=$(whole valid_before "$1") || return 1
+  [ "$pulses" = 1 ] && [ "$valid" = 1 ] && [ "$early_valid" = 0 ] || return 1
+  whole decision "$1"
+}
+set -- $emphasis_on
+emphasis_mismatches=0
+label="long pullup order 0 code $emphasis_code through serializer8"
+if requested=$(decision_of "compare_$1_$2_o$3_c$4_e$5_$6_$8.log") && off=$(decision_of "compare_$1_$2_o$3_c$4_e$5_$6.log"); then
+  echo "$label: write mode requested, dq_emphasis $cal_emphasis at the comparison: $(word "$(stronger pullup 0 "$requested")");" \
+       "write mode off: $(word "$(stronger pullup 0 "$off")")"
+  [ "$requested" = "$off" ] || { echo "$label: the write mode changed the decision, DISAGREE"; emphasis_mismatches=1; }
+else
+  echo "$label: no decision with the write mode requested or off"
+  broken=$(( broken + 1 ))
+fi
+
 # PLATEAU CHECK
 # In each order c - 2 must still read weaker and c + 2 stronger on the early strobe.
 declare -A no_plateau
@@ -407,6 +454,9 @@ done
 
 # FIGURES
 echo "comparisons = $(( ${#trials[@]} + 1 ))"
+echo "cal_emphasis = $cal_emphasis"
+echo "emphasis_mismatches = $emphasis_mismatches"
+echo "emphasis_refused = $emphasis_refused"
 echo "failed_comparisons = $broken"
 echo "disagreements = $disagreements"
 echo "setting_errors = $setting_errors"
@@ -430,9 +480,10 @@ for channel in long short; do
   done
 done
 
-if (( disagreements || broken || setting_errors || calibration_failures )); then
+if (( disagreements || broken || setting_errors || calibration_failures || emphasis_mismatches || emphasis_refused )); then
   echo "the transistors do not confirm the logic's codes: $disagreements decisions disagree with the model," \
        "$broken comparisons gave no decision, $setting_errors settings do not follow from their codes," \
-       "$calibration_failures sides ended with a failure status" >&2
+       "$calibration_failures sides ended with a failure status, $emphasis_mismatches decisions changed with the" \
+       "write mode requested, and the link refused $emphasis_refused calibrations for dq_emphasis high" >&2
   exit 1
 fi

@@ -81,10 +81,11 @@ slice_instance() {
   done
   ports+=" dqs_gate fifo_reset read_word0 read_word1"
   for ((bit = 0; bit < 8; bit++)); do ports+=" read_data$bit"; done
-  echo "Xslice $ports dq dqs vdd 0 slice" | fold -s -w 100 | sed '2,$s/^/+ /'
+  echo "Xslice $ports dqs_level dq dqs vdd 0 slice" | fold -s -w 100 | sed '2,$s/^/+ /'
   echo "Ibias_comparator vdd_bench ibias_comparator 100u"
   echo "Ibias_dqs vdd_bench ibias_dqs 100u"
   for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
+  echo "Cdqs_level dqs_level 0 5f"
   echo "Ccal_decision cal_decision 0 5f"
   echo "Ccal_valid cal_valid 0 5f"
 }
@@ -135,8 +136,9 @@ if [ -n "$codes_given" ]; then
   codes_file=$codes_given
   echo "note: codes taken from $codes_file, the model was not run" >&2
 else
-  model_folder=$(cd "$root" && bash benches/model_run.sh "$cells") || exit 1
-  echo "note: model run in $model_folder" >&2
+  model_folder=$run/model
+  ( cd "$root" && SIGNOFF_DIR=$model_folder SIGNOFF_NETLIST=$cells bash benches/model.sh "$channel" ) > model.log ||
+    { echo "the model run of the $channel channel failed, see $model_folder" >&2; exit 1; }
   codes_file=$model_folder/codes_$channel.txt
 fi
 test -f "$codes_file" || { echo "codes file missing: $codes_file" >&2; exit 1; }
@@ -152,10 +154,19 @@ read_vref_rise=$(code dq0_vref_rise); read_vref_fall=$(code dq0_vref_fall)
 read_vref_dqs=$(code vref_dqs); read_delay=$(code dqs_delay)
 dram_preamble=$(code dram_preamble_s); gate_open_edge=$(code gate_open_s); gate_close_edge=$(code gate_close_s)
 read_first_edge=$(code read_first_s); read_word_first=$(code read_word_first); read_words=$(code read_words)
+read_alignment=$(code read_alignment); write_emphasis=$(code write_emphasis)
+idle_code=$(code idle_code); sample_lag=$(code sample_lag_ui)
 fifo_release_edge=$(figure fifo_reset_release_s "$codes_file" || echo none)
+whole_in() {  # value low high
+  [[ "$1" =~ ^[0-9]+$ ]] && (( $1 >= $2 && $1 <= $3 ))
+}
 for value in "$pullup_code" "$pulldown_code"; do
-  (( value >= 0 && value <= 15 )) || { echo "drive code $value outside 0 to 15" >&2; exit 1; }
+  whole_in "$value" 0 15 || { echo "drive code $value outside 0 to 15" >&2; exit 1; }
 done
+whole_in "$read_alignment" 0 7 || { echo "read_alignment = $read_alignment is not 0 to 7" >&2; exit 1; }
+whole_in "$write_emphasis" 0 1 || { echo "write_emphasis = $write_emphasis is not 0 or 1" >&2; exit 1; }
+whole_in "$idle_code" 0 63 || { echo "idle_code = $idle_code is not 0 to 63" >&2; exit 1; }
+whole_in "$read_words" 1 64 || { echo "read_words = $read_words is not a word count" >&2; exit 1; }
 echo "pu_code = $pullup_code"
 echo "pu_half = $pullup_half"
 echo "pd_code = $pulldown_code"
@@ -196,9 +207,7 @@ echo "pu_ohm = $(figure pu_ohm impedance.log)"
 echo "pd_ohm = $(figure pd_ohm impedance.log)"
 
 # WRITE MODE
-# The long channel is written with the post-cursor de-emphasis on, the short one without.
-write_emphasis=0
-[ "$channel" = long ] && write_emphasis=1
+# The write mode is the logic's dq_emphasis after the wake-up.
 echo "write_emphasis = $write_emphasis"
 
 # WHOLE SLICE
@@ -236,17 +245,19 @@ figure slice_op slice.log > /dev/null || { echo "the slice operating point did n
 # on dq (15 fF), the DQS receiver's input and its route on dqs (15 fF).
 codes="pu_code0 pu_code1 pu_code2 pu_code3 pd_code0 pd_code1 pd_code2 pd_code3"
 idle_loads=$'Cidle_dq dq 0 42f\nCidle_dqs dqs 0 15f'
-# Two words of zeros settle the line, then seventeen words of PRBS7, bit 0 of the stream first.
-prbs_words=17
+# Two words of zeros settle the line, then the 128 bits of the read burst, bit 0 of the stream
+# first, then a word of zeros. The burst's first and last bits are ones, so a lost bit at either
+# end counts as an error.
+burst_bits=$("$measure" prbs7 --seed 0x40 --count 128)
 settle_words=2
-write_end=$(awk -v n=$((settle_words + prbs_words)) 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 6e-9 }')
+write_stream=$(printf '0%.0s' $(seq $((8 * settle_words))))$burst_bits$(printf '0%.0s' $(seq 8))
+write_end=$(awk -v n=$(( ${#write_stream} / 8 )) 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 6e-9 }')
 first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5e-9 }')
 {
   deck_head "Lane write, $channel channel"
   clock_lines
   for ((bit = 0; bit < 8; bit++)); do
-    "$measure" pwl --bits "$(printf '0%.0s' $(seq $((8 * settle_words))))$("$measure" prbs7 --count $((8 * prbs_words)))" \
-      --stride 8 --offset "$bit" --ui 4e-9 --t0 "$(awk -v d="$word_delay" 'BEGIN { printf "%.6g", 1e-9 + d }')" --edge 40e-12 \
+    "$measure" pwl --bits "$write_stream" --stride 8 --offset "$bit" --ui 4e-9 --t0 "$(awk -v d="$word_delay" 'BEGIN { printf "%.6g", 1e-9 + d }')" --edge 40e-12 \
       --low 0 --high "$vdd" --name "Vwr_data$bit" --node "wr_data$bit" --rsource 100
   done
   bits_of pu_code 4 "$pullup_code"
@@ -266,13 +277,21 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
   channel_lines
   echo ".tran 2p $write_end 0 10p"
   echo ".control"
-  echo "save v(dq_dram$last) v(dqs_dram$last) v(dq) v(vdd) vdd#branch"
+  echo "save v(dq_dram$last) v(dqs_dram$last) v(dq) v(dqs_data) v(vdd) vdd#branch"
   echo "run"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
   echo "wrdata write.dat v(dq_dram$last) v(dqs_dram$last) v(dq) v(vdd) i(vdd)"
-  echo "meas tran dqs_edge when v(dqs_dram$last)=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') rise=1 from=$first_bit"
-  echo 'echo "dqs_edge_s = $&dqs_edge"'
+  # DQS toggles from the first ckq edge. Its first crossings of each direction at the driver
+  # input and at the pin give the path delay to within a few hundred ps, and the driver-input
+  # crossings after first_bit give bit 0's edge and its direction.
+  level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+  for edge in rise fall; do
+    echo "meas tran dqs_source_$edge when v(dqs_data)=$level $edge=1"
+    echo "meas tran dqs_pin_$edge when v(dqs_dram$last)=$level $edge=1"
+    echo "meas tran dqs_bit0_$edge when v(dqs_data)=$level $edge=1 from=$first_bit"
+    for name in source pin bit0; do echo "echo \"dqs_${name}_${edge}_s = \$&dqs_${name}_$edge\""; done
+  done
   echo ".endc"
   echo ".end"
 } > write.sp
@@ -280,18 +299,24 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
 # READ
 # The read deck holds the read path and both drivers, which terminate the pads. The
 # comparator's idle input stays as a capacitor on dq.
-# The last DRAM drives a burst of 128 bits of PRBS7 with DQS edge-aligned, after a
-# twelve-cycle low preamble and before a twelve-cycle low postamble; outside them both
-# lines are released to the termination. The DRAM's timing, dqs_gate, fifo_reset and the
-# read words follow the codes file, in time from the request edge.
-amble_bits=24
+# The last DRAM drives both lines low for twelve cycles from dram_preamble_s, toggles DQS twice
+# while DQ stays low, sends the 128-bit burst with DQS edge-aligned, drives both low for one and a
+# half cycles and then releases them to the termination. dqs_gate, fifo_reset and the read words
+# follow the codes file, in time from the request edge.
 at() {  # offset -> the instant, in s, of request edge + offset + the logic's output delay
   awk -v e="$request_edge" -v t="$1" -v d="$logic_delay" 'BEGIN { printf "%.6g", e + t + d }'
 }
 # The logic's own check may read fewer words than the burst holds. The bench reads on, one word
-# a ck4 cycle in the same order, until 127 bits can be compared.
-(( read_words >= 16 )) || read_words=16
-burst_start=$(awk -v e="$request_edge" -v p="$dram_preamble" -v n=$amble_bits -v ui=$ui 'BEGIN { printf "%.6g", e + p + n * ui }')
+# a ck4 cycle in the same order, until the whole burst can be compared.
+needed_words=$(( (read_alignment + 128 + 7) / 8 ))
+(( read_words >= needed_words )) || read_words=$needed_words
+preamble_start=$(awk -v e="$request_edge" -v p="$dram_preamble" 'BEGIN { printf "%.6g", e + p }')
+burst_start=$(awk -v t="$preamble_start" -v ui=$ui 'BEGIN { printf "%.6g", t + 28 * ui }')
+release=$(awk -v t="$preamble_start" -v ui=$ui 'BEGIN { printf "%.6g", t + 159 * ui }')
+idle_from=$(awk -v t="$preamble_start" 'BEGIN { f = t - 3e-9; printf "%.6g", f < 5e-10 ? 5e-10 : f }')
+idle_to=$(awk -v t="$preamble_start" 'BEGIN { printf "%.6g", t - 2e-10 }')
+awk -v from="$idle_from" -v to="$idle_to" 'BEGIN { exit !(to - from >= 1e-9) }' ||
+  { echo "the preamble starts at $preamble_start s, too early to see the idle pad before it" >&2; exit 1; }
 gate_open=$(at "$gate_open_edge")
 gate_close=$(at "$gate_close_edge")
 first_read=$(awk -v e="$request_edge" -v t="$read_first_edge" 'BEGIN { printf "%.6g", e + t }')
@@ -302,7 +327,7 @@ echo "read_gate_close_ns = $(awk -v t="$gate_close" 'BEGIN { printf "%.3f", t * 
 echo "read_first_ns = $(awk -v t="$first_read" 'BEGIN { printf "%.3f", t * 1e9 }')"
 dram_edge=150e-12
 read_vectors="v(ck4) $(echo v\(read_data{0..7}\)) v(dq) v(dqs) v(xread_path.clk_rise) v(xread_path.clk_fall)"
-read_vectors+=" v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v(xread_path.q_fall) v(dqs_gate)"
+read_vectors+=" v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v(xread_path.q_fall) v(dqs_gate) v(dqs_level)"
 {
   deck_head "Lane read, $channel channel"
   # Only ck4 reaches the read path. The other clock sources would add eight breakpoints a ns,
@@ -326,21 +351,21 @@ read_vectors+=" v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v
   done
   echo "Xdq_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dq vdd 0 driver"
   echo "Xdqs_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
-  echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) vdd 0 read_path"
+  echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) dqs_level vdd 0 read_path"
   echo "Ibias_dqs vdd_bench ibias_dqs 100u"
   for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
+  echo "Cdqs_level dqs_level 0 5f"
   echo "Ccomparator_idle dq 0 27f"
   channel_lines
-  # DRAM drivers, released outside the burst
-  "$measure" pwl --bits "$(printf '0%.0s' $(seq $amble_bits))$("$measure" prbs7 --count 128)$(printf '0%.0s' $(seq $amble_bits))" \
-    --ui "$ui" --t0 "$(awk -v t=$burst_start -v n=$amble_bits -v ui=$ui 'BEGIN { printf "%.6g", t - n * ui }')" --edge "$dram_edge" \
+  # DRAM drivers, released outside the preamble, burst and postamble
+  "$measure" pwl --bits "$(printf '0%.0s' $(seq 28))$burst_bits$(printf '0%.0s' $(seq 3))" \
+    --ui "$ui" --t0 "$preamble_start" --edge "$dram_edge" \
     --low 0 --high "$vdd" --name Vdram_dq --node dram_dq_src --idle low
-  "$measure" pwl --bits "$(printf '0%.0s' $(seq $amble_bits))$(printf '10%.0s' $(seq 64))$(printf '0%.0s' $(seq $amble_bits))" \
-    --ui "$ui" --t0 "$(awk -v t=$burst_start -v n=$amble_bits -v ui=$ui 'BEGIN { printf "%.6g", t - n * ui }')" --edge "$dram_edge" \
+  "$measure" pwl --bits "$(printf '0%.0s' $(seq 24))$(printf '10%.0s' $(seq 66))$(printf '0%.0s' $(seq 3))" \
+    --ui "$ui" --t0 "$preamble_start" --edge "$dram_edge" \
     --low 0 --high "$vdd" --name Vdram_dqs --node dram_dqs_src --idle low
-  awk -v a=$burst_start -v n=$amble_bits -v ui=$ui 'BEGIN {
-    on = a - n * ui - 3e-10; off = a + 128 * ui + n * ui + 3e-10
-    printf "Vdram_enable dram_enable 0 pwl(0 0 %.6g 0 %.6g 1 %.6g 1 %.6g 0)\n", on, on + 5e-11, off, off + 5e-11 }'
+  awk -v on="$preamble_start" -v off="$release" 'BEGIN {
+    printf "Vdram_enable dram_enable 0 pwl(0 0 %.6g 0 %.6g 1 %.6g 1 %.6g 0)\n", on - 5e-11, on, off, off + 5e-11 }'
   echo "Xdram_dq dram_dq_pin dram_dq_src dram_driver"
   echo "Sdram_dq dram_dq_pin dq_dram$last dram_enable 0 dram_switch"
   echo "Xdram_dqs dram_dqs_pin dram_dqs_src dram_driver"
@@ -368,21 +393,77 @@ wait $read_job || { echo "read run failed" >&2; exit 1; }
 
 # FIGURES
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-dqs_edge=$(figure dqs_edge_s write.log)
+instant() {  # name log: a time that a deck printed, or failure
+  local value
+  value=$(figure "$1" "$2") && [[ "$value" =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] ||
+    { echo "no $1 in $2" >&2; return 1; }
+  echo "$value"
+}
+
+# WRITE CHECK
+# Bit k is sampled at the DRAM pin on the DQS crossing that the tree sent with it, with no search
+# over shift or offset. The first crossings leave a settled line and so reach the pin late (about
+# 160 ps on the long channel at slow). Bit 0's crossing at the pin is therefore taken as the next
+# one of its direction from one UI before the estimate, and the samples start half a UI before it.
+bit0_rise=$(instant dqs_bit0_rise_s write.log)
+bit0_fall=$(instant dqs_bit0_fall_s write.log)
+edge=$(awk -v r="$bit0_rise" -v f="$bit0_fall" 'BEGIN { print (r < f) ? "rise" : "fall" }')
+bit0_source=$(instant "dqs_bit0_${edge}_s" write.log)
+first_source=$(instant "dqs_source_${edge}_s" write.log)
+first_pin=$(instant "dqs_pin_${edge}_s" write.log)
+estimate=$(awk -v b="$bit0_source" -v s="$first_source" -v p="$first_pin" 'BEGIN { printf "%.6g", b + p - s }')
+bit0_pin=$(awk -v est="$estimate" -v ui=$ui -v level="$half" -v edge="$edge" -v name="v(dqs_dram$last)" '
+  NR == 1 { for (i = 1; i <= NF; i++) if ($i == name) column = i; next }
+  { v = $column; t = $1
+    if (n++ && t >= est - ui && ((edge == "rise" && last < level && v >= level) || (edge == "fall" && last > level && v <= level))) {
+      printf "%.6g\n", lastt + (level - last) * (t - lastt) / (v - last); found = 1; exit }
+    last = v; lastt = t }
+  END { exit !(column && found) }' write.dat) || { echo "no DQS crossing at the pin for bit 0 in write.dat" >&2; exit 1; }
+write_bit0=$(awk -v t="$bit0_pin" -v ui=$ui 'BEGIN { printf "%.6g", t - ui / 2 }')
+echo "write_dqs_delay_ps = $(awk -v a="$bit0_source" -v b="$bit0_pin" 'BEGIN { printf "%.1f", (b - a) * 1e12 }')"
 "$measure" bits write.dat --signal "v(dq_dram$last)" --threshold "$half" --clock "v(dqs_dram$last)" \
-  --clock-threshold "$half" --edges both --expect prbs7 --count 127 --from "$first_bit" --prefix write
+  --clock-threshold "$half" --edges both --from "$write_bit0" \
+  --expect prbs7 --seed 0x40 --count 128 --offset 0 --prefix write
 "$measure" eye write.dat --signal "v(dq_dram$last)" --threshold "$half" --ui "$ui" \
-  --t0 "$(awk -v t="$dqs_edge" 'BEGIN { printf "%.6g", t - 2.5e-10 }')" --count 127 --expect prbs7 > eye.txt
+  --t0 "$write_bit0" --count 127 --expect prbs7 > eye.txt
 cat eye.txt
 "$measure" energy write.dat --v "v(vdd)" --i "i(vdd)" --from "$first_bit" \
   --to "$(awk -v t="$first_bit" 'BEGIN { printf "%.6g", t + 127 * 5e-10 }')" --bits 127
+
+# READ CHECK
+# The raw stream from the word read at read_first_s holds burst bit k at raw bit k + read_alignment.
 "$measure" bits read.dat --signal "$(echo v\(read_data{0..7}\) | tr ' ' ,)" --threshold "$half" \
   --clock "v(ck4)" --clock-threshold "$half" --edges rise --delay 1e-9 \
-  --from "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 5e-10 }')" --expect prbs7 --count 127 --prefix read
+  --from "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 5e-10 }')" \
+  --expect prbs7 --seed 0x40 --count 128 --offset "$read_alignment" --prefix read
+echo "read_alignment = $read_alignment"
+echo "read_sample_lag_ui = $sample_lag"
 echo "read_vref_rise_code = $read_vref_rise"
 echo "read_vref_fall_code = $read_vref_fall"
 echo "read_vref_dqs_code = $read_vref_dqs"
 echo "read_delay_code = $read_delay"
+
+# IDLE LEVEL
+# The DQS pad terminated and undriven before the preamble, against the idle tap that the logic found.
+awk -v from="$idle_from" -v to="$idle_to" -v vdd="$vdd" '
+  NR == 1 { for (i = 1; i <= NF; i++) { if ($i == "v(dqs)") pad = i; if ($i == "v(dqs_level)") level = i }; next }
+  $1 >= from && $1 <= to { if (n++) area += ($1 - t) * (v + $pad) / 2; t = $1; v = $pad; if (n == 1) start = $1; last = $level }
+  END {
+    if (!pad || !level || n < 2 || t <= start) exit 1
+    printf "read_idle_pad_mv = %.1f\nread_idle_level = %d\n", area / (t - start) * 1e3, (last > vdd / 2) }' read.dat ||
+  { echo "no idle DQS pad level in read.dat" >&2; exit 1; }
+echo "idle_code = $idle_code"
+if [ -z "$codes_given" ]; then
+  awk -v code="$idle_code" -v vref="$read_vref_dqs" '
+    /^table / { taps = $2 == "taps"; next }
+    taps && $1 ~ /^[0-9]+$/ { tap[$1 + 0] = $2 }
+    END {
+      if (!(code in tap) || !(vref in tap)) exit 1
+      printf "idle_tap_mv = %.1f\nread_vref_dqs_mv = %.1f\n", tap[code] * 1e3, tap[vref] * 1e3 }' "$model_folder/inputs/ladder.txt" ||
+    { echo "no ladder taps in $model_folder/inputs/ladder.txt" >&2; exit 1; }
+  model_idle=$(code idle_v)
+  echo "model_idle_mv = $(awk -v v="$model_idle" 'BEGIN { printf "%.1f", v * 1e3 }')"
+fi
 
 # DQS swing at the pad over the burst
 awk -v from="$burst_start" -v to="$(awk -v t="$burst_start" 'BEGIN { print t + 128 * 5e-10 }')" '
@@ -396,6 +477,10 @@ awk -v from="$burst_start" -v to="$(awk -v t="$burst_start" 'BEGIN { print t + 1
 if [ -z "$codes_given" ]; then
   model_eye=$(figure eye_height_mv "$model_folder/model_eye_$channel.txt") ||
     { echo "the model printed no write eye for the $channel channel" >&2; exit 1; }
+  model_emphasis=$(figure emphasis "$model_folder/model_eye_$channel.txt") ||
+    { echo "the model's write eye names no write mode" >&2; exit 1; }
+  [ "$model_emphasis" = "$write_emphasis" ] ||
+    { echo "the model's write responses have emphasis $model_emphasis, the logic writes with $write_emphasis" >&2; exit 1; }
   transistor_eye=$(figure eye_height_mv eye.txt)
   echo "model_eye_height_mv = $model_eye"
   awk -v m="$model_eye" -v t="$transistor_eye" 'BEGIN {

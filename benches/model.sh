@@ -1,11 +1,18 @@
 #!/bin/bash
-# The link model's block runs at the corner, then wake-up, retraining and write margin. Run by
-# benches/model_run.sh into build/model_runs, which the model, lane and cal benches share.
+# Block runs at the corner and the link model on them, in the calling bench's own run folder.
 set -euo pipefail
+
+usage="usage: model.sh [all|cal|long|short]"
+scope=${1:-all}
+case "$scope" in
+  all|cal) channels="long short" ;;
+  long|short) channels=$scope ;;
+  *) echo "$usage" >&2; exit 2 ;;
+esac
 
 root=$(pwd)
 source "$root/benches/bench.sh"
-run=${SIGNOFF_DIR:?model.sh runs under signoff (SIGNOFF_DIR is unset)}
+run=${SIGNOFF_DIR:?model.sh runs under signoff or a bench (SIGNOFF_DIR is unset)}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is unset}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is unset}
 decks=$root/model/decks
@@ -13,17 +20,19 @@ build=$root/model/build
 parallel=${SUCAL_PARALLEL:-4}   # ngspice runs at once, one thread each, at most 4
 [ "$parallel" -ge 1 ] && [ "$parallel" -le 4 ] || parallel=4
 
-# Corners build side by side, so the build is serialised on a lock in the build folder.
+# Corners and benches build side by side, so the build is serialised on a lock in the build folder.
 mkdir -p "$build"
 flock "$build/.lock" make -s -C "$root/model" all >&2
 model=$build/sucal_model
 link=$build/sucal_link
 test -x "$model" && test -x "$link" || { echo "model programs missing in $build" >&2; exit 1; }
 
-inputs=$run/inputs
-mkdir -p "$inputs"
+mkdir -p "$run"
 cd "$run"
-rm -f codes_long.txt codes_short.txt model_eye_long.txt model_eye_short.txt
+inputs=$run/inputs
+rm -rf "$inputs" done
+mkdir -p "$inputs"
+rm -f codes_*.txt model_eye_*.txt
 
 # SIMULATOR SET-UP
 spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
@@ -64,16 +73,7 @@ wait_pool() {  # message
 }
 failed=0
 
-# BLOCK RUNS, FIRST GROUP
-# The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
-# the 64-code runs at tt and slow that was within 4.4 ps of every code.
-path_codes="0 8 16 24 32 40 48 56 63"
-pool deck_job driver driver_iv
-for code in $path_codes; do
-  pool deck_job "path_$code" dqs_path -D first=$code -D last=$code
-done
-pool deck_job line line
-pool deck_job ladder ladder
+# CALIBRATION BLOCK RUNS
 # The comparator's sampling instant on a falling test edge is searched for with the strobe edge of
 # the comparator run.
 comparator_job() {
@@ -86,15 +86,41 @@ comparator_job() {
   fi
 }
 pool comparator_job
-pool deck_job slicer slicer
-pool deck_job fifo fifo
+pool deck_job driver driver_iv
+pool deck_job line line
+
+# READ BLOCK RUNS
+# The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
+# the 64-code runs at tt and slow that was within 4.4 ps of every code.
+path_codes="0 8 16 24 32 40 48 56 63"
+if [ "$scope" != cal ]; then
+  for code in $path_codes; do
+    pool deck_job "path_$code" dqs_path -D first=$code -D last=$code
+  done
+  pool deck_job ladder ladder
+  pool deck_job slicer slicer
+  pool deck_job fifo fifo
+fi
 wait_pool "a block run of the first group failed"
 
-cp driver/driver.txt line/line_long.txt line/line_short.txt ladder/ladder.txt slicer/slicer.txt fifo/fifo.txt "$inputs/"
+cp driver/driver.txt line/line_long.txt line/line_short.txt "$inputs/"
 # The sampling instant goes in before the comparator file's table.
 awk 'FNR == NR { if ($0 ~ /^sample_before_/) lines = lines $0 "\n"; next }
      /^table / && lines != "" { printf "%s", lines; lines = "" } { print }' \
   comparator_sample/comparator_sample.txt comparator/comparator.txt > "$inputs/comparator.txt"
+
+# CALIBRATION ALONE
+# The cal bench takes the logic's calibration of each channel, with the write mode off.
+if [ "$scope" = cal ]; then
+  for channel in $channels; do
+    "$link" calibrate --inputs "$inputs" --channel "$channel" --emphasis 0 --codes "$run/codes_$channel.txt" \
+      > "calibrate_$channel.txt" || { echo "the logic's calibration on the model failed on the $channel channel" >&2; exit 1; }
+  done
+  touch done
+  exit 0
+fi
+
+cp ladder/ladder.txt slicer/slicer.txt fifo/fifo.txt "$inputs/"
 {
   first=1
   for code in $path_codes; do
@@ -114,78 +140,70 @@ awk 'FNR == NR { if ($0 ~ /^sample_before_/) lines = lines $0 "\n"; next }
       }
   }' > "$inputs/dqs_path.txt" || { echo "DQS path runs incomplete" >&2; exit 1; }
 
-# SETTINGS FOR THE EDGE RESPONSES
+# SETTING FOR THE READ RESPONSES
 # The read and receiver runs take the model's own calibration of DQ0's pull-up on the long
-# channel. The write runs take DQ0's settings on each channel, which the logic is expected to
-# find as well, because DQ0 has no lane-to-lane spread. They are run again below at the logic's
-# codes where these differ.
-units() {  # side file -> the setting, or nothing
-  awk -v name="dq0_$1_units" '$1 == name && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3 }' "$2"
-}
+# channel, whichever channel wakes up, so a lane reads the same responses as the model bench.
 "$model" calibrate --inputs "$inputs" --channel long > calibrate_long.txt || { echo "model calibration failed" >&2; exit 1; }
-setting=$(units pullup calibrate_long.txt)
+setting=$(awk '$1 == "dq0_pullup_units" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3 }' calibrate_long.txt)
 [ -n "$setting" ] || { echo "no setting from the model's calibration" >&2; exit 1; }
-long_pulldown=$(units pulldown calibrate_long.txt)
+echo "read responses at setting $setting" >&2
 
-# A short channel that does not calibrate (a failed bracket, say) takes the long channel's
-# settings, so that the wake-up still runs and its figures fail as they should.
-"$model" calibrate --inputs "$inputs" --channel short > calibrate_short.txt || true
-short_pullup=$(units pullup calibrate_short.txt)
-short_pulldown=$(units pulldown calibrate_short.txt)
-write_settings="-D long_pu=$setting -D long_pd=${long_pulldown:-$setting}"
-write_settings+=" -D short_pu=${short_pullup:-$setting} -D short_pd=${short_pulldown:-$setting}"
-echo "edge responses at setting $setting, write $write_settings" >&2
-
-# BLOCK RUNS, SECOND GROUP
-pool deck_job write write $write_settings
 pool deck_job read read -D setting=$setting
 pool deck_job receiver dqs_receiver -D setting=$setting
-wait_pool "a block run of the second group failed"
-cp read/read_long.txt read/read_short.txt receiver/receiver_long.txt receiver/receiver_short.txt "$inputs/"
-cp write/write_long.txt write/write_short.txt "$inputs/"
+wait_pool "a read block run failed"
+for channel in $channels; do
+  cp "read/read_$channel.txt" "receiver/receiver_$channel.txt" "$inputs/"
+done
 
-# MODEL
+# WAKE-UP ON THE MODEL
 # The DRAM starts the preamble 4.8 ns after the edge at which it takes read_request, as the lane's
 # read deck does.
 dram_delay=4.8e-9
-status=0
-"$link" wakeup --inputs "$inputs" --channel long --dram-delay $dram_delay --codes "$run/codes_long.txt" > wakeup_long.txt || status=1
-"$link" wakeup --inputs "$inputs" --channel short --dram-delay $dram_delay --codes "$run/codes_short.txt" > wakeup_short.txt || status=1
-if [ $status != 0 ]; then echo "the link model failed" >&2; exit 1; fi
+for channel in $channels; do
+  "$link" wakeup --inputs "$inputs" --channel "$channel" --dram-delay $dram_delay --codes "$run/codes_$channel.txt" \
+    > "wakeup_$channel.txt" || { echo "the link model failed on the $channel channel" >&2; exit 1; }
+done
 
 # WRITE RESPONSES AT THE LOGIC'S CODES
+# The write deck holds both channels. A lane sets the other channel to its own settings.
 code_of() {  # name file
   awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"
 }
-rerun=""
-for channel in long short; do
+for channel in $channels; do
   pullup=$(code_of dq0_pullup_m "$run/codes_$channel.txt")
   pulldown=$(code_of dq0_pulldown_m "$run/codes_$channel.txt")
   case "$pullup$pulldown" in
     ''|*[!0-9]*) echo "no DQ0 settings in codes_$channel.txt" >&2; exit 1 ;;
   esac
-  eval "${channel}_pullup=$pullup ${channel}_pulldown=$pulldown"
-  grep -q "^table pu${pullup}_pd${pulldown}\$" "$inputs/write_$channel.txt" || rerun=1
+  declare "${channel}_pullup=$pullup" "${channel}_pulldown=$pulldown"
 done
-if [ -n "$rerun" ]; then
-  echo "write responses again at the logic's codes" >&2
-  deck_job write_codes write -D long_pu=$long_pullup -D long_pd=$long_pulldown -D short_pu=$short_pullup \
-    -D short_pd=$short_pulldown || { echo "the write run at the logic's codes failed" >&2; exit 1; }
-  cp write_codes/write_long.txt write_codes/write_short.txt "$inputs/"
-fi
-
-# A write model that refuses the responses (an edge that never settles, say) leaves the write
-# figures out, so their rows fail as unmeasured while the wake-up figures still count. The eyes
-# are for the lane's own write pattern, two words of zeros and then PRBS7.
-write_ok=1
-"$model" write --inputs "$inputs" --channel long --pullup "$long_pullup" --pulldown "$long_pulldown" > write_long.txt || write_ok=0
+write_settings=""
 for channel in long short; do
-  pullup=${channel}_pullup
-  pulldown=${channel}_pulldown
-  "$model" write --inputs "$inputs" --channel $channel --pullup "${!pullup}" --pulldown "${!pulldown}" --lead-zeros 16 \
+  own=$channel
+  [ "$scope" = all ] || own=$scope
+  pullup=${own}_pullup pulldown=${own}_pulldown
+  write_settings+=" -D ${channel}_pu=${!pullup} -D ${channel}_pd=${!pulldown}"
+done
+deck_job write write $write_settings || { echo "the write run at the logic's codes failed" >&2; exit 1; }
+for channel in $channels; do cp "write/write_$channel.txt" "$inputs/"; done
+
+# MODEL EYES
+# The eyes are for the lane's own write pattern: two words of zeros, then PRBS7 from seed 0x40,
+# which is the default stream after its first six zeros, so the model leads with ten zeros.
+for channel in $channels; do
+  pullup=${channel}_pullup pulldown=${channel}_pulldown
+  "$model" write --inputs "$inputs" --channel $channel --pullup "${!pullup}" --pulldown "${!pulldown}" --lead-zeros 10 \
     > "eye_$channel.txt" || { echo "the write model refused the $channel responses; no model eye" >&2; continue; }
   grep -E "^(eye_height_mv|eye_width_ui|emphasis|bits|lead_zeros) " "eye_$channel.txt" > "$run/model_eye_$channel.txt"
 done
+touch done
+[ "$scope" = all ] || exit 0
+
+# WRITE MARGIN
+# A write model that refuses the responses (an edge that never settles, say) leaves the write
+# figures out, so their rows fail as unmeasured while the wake-up figures still count.
+write_ok=1
+"$model" write --inputs "$inputs" --channel long --pullup "$long_pullup" --pulldown "$long_pulldown" > write_long.txt || write_ok=0
 
 # FIGURES
 grep "^assumed_" wakeup_long.txt

@@ -23,7 +23,7 @@ const char* const usage_text =
     "      [--stride S] [--offset K] [--count N] [--rsource OHMS] [--idle low|high] [--seed 0x7F]\n"
     "  bits FILE --signal NAME[,NAME...] (--threshold V | --ref NAME)\n"
     "      (--clock NAME --clock-threshold V --edges rise|fall|both [--delay T] | --t0 T --ui T)\n"
-    "      --expect prbs7|BITS --count N [--from T] [--seed 0x7F] [--prefix P]\n"
+    "      --expect prbs7|BITS --count N [--offset K] [--from T] [--seed 0x7F] [--prefix P]\n"
     "  eye FILE --signal NAME --threshold V --ui T --t0 T --count N --expect prbs7|BITS\n"
     "      [--step 1p] [--seed 0x7F] [--prefix P]\n"
     "  energy FILE --v NAME --i NAME --from T --to T --bits N [--prefix P]\n";
@@ -192,7 +192,7 @@ void command_pwl(const std::vector<std::string>& words, std::ostream& output)
 void command_bits(const std::vector<std::string>& words, std::ostream& output)
 {
     Options options(words, {"signal", "threshold", "ref", "clock", "clock-threshold", "edges", "delay", "t0",
-                            "ui", "expect", "count", "from", "seed", "prefix"}, true);
+                            "ui", "expect", "count", "offset", "from", "seed", "prefix"}, true);
     Slicer slicer;
     slicer.signal = options.text("signal");
     if (options.has("threshold") == options.has("ref"))
@@ -207,8 +207,13 @@ void command_bits(const std::vector<std::string>& words, std::ostream& output)
         throw UsageError("--ui goes with --t0, not with --clock");
     if (options.has("t0") && (options.has("edges") || options.has("delay") || options.has("clock-threshold")))
         throw UsageError("--edges, --delay and --clock-threshold go with --clock");
-    std::vector<int> expected = expected_sequence(options.text("expect"), options.seed());
     long count = options.integer("count");
+    bool in_position = options.has("offset");
+    long offset = options.integer("offset", 0);
+    if (in_position && offset < 0)
+        throw UsageError("offset must not be negative");
+    std::vector<int> expected = in_position ? sent_sequence(options.text("expect"), options.seed(), count)
+                                            : expected_sequence(options.text("expect"), options.seed());
     double from = options.number("from", -INFINITY);
 
     WaveTable table = WaveTable::read(options.file());
@@ -231,8 +236,16 @@ void command_bits(const std::vector<std::string>& words, std::ostream& output)
     for (std::size_t sample = 0; sample < times.size(); ++sample)
         for (const std::vector<int>& lane : lanes)
             stream.push_back(lane[sample]);
-    Alignment alignment = align(stream, expected, count);
 
+    // IN POSITION
+    if (in_position) {
+        Alignment result = compare_in_position(stream, expected, offset, count);
+        output << format_figure(options.figure("errors"), static_cast<double>(result.errors)) << '\n'
+               << format_figure(options.figure("bits"), static_cast<double>(result.bits)) << '\n';
+        return;
+    }
+
+    Alignment alignment = align(stream, expected, count);
     output << format_figure(options.figure("errors"), static_cast<double>(alignment.errors)) << '\n'
            << format_figure(options.figure("bits"), static_cast<double>(alignment.bits)) << '\n'
            << format_figure(options.figure("sample_offset"), static_cast<double>(alignment.sample_offset)) << '\n'

@@ -115,6 +115,40 @@ Alignment align(const std::vector<int>& sampled, const std::vector<int>& expecte
     return best;
 }
 
+// The first count bits sent: prbs7 runs on from its seed, and a literal string must hold them all.
+std::vector<int> sent_sequence(const std::string& text, int seed, long count)
+{
+    if (count < 1)
+        throw UsageError("count must be at least 1");
+    if (text == "prbs7") return prbs7(count, seed);
+    std::vector<int> bits = bit_source(text, seed);
+    if (static_cast<long>(bits.size()) < count)
+        throw UsageError(std::to_string(bits.size()) + " bits given to compare, " + std::to_string(count) + " needed");
+    bits.resize(static_cast<std::size_t>(count));
+    return bits;
+}
+
+// Sample offset + k against bit k sent, with no search. A missing sample is an error of the input.
+Alignment compare_in_position(const std::vector<int>& sampled, const std::vector<int>& sent, long offset, long count)
+{
+    long samples = static_cast<long>(sampled.size());
+    if (offset < 0)
+        throw UsageError("offset must not be negative");
+    if (count < 1 || static_cast<long>(sent.size()) < count)
+        throw MeasureError("no bits to compare");
+    if (samples < offset + count)
+        throw MeasureError(std::to_string(samples) + " samples, " + std::to_string(offset + count)
+                           + " needed at offset " + std::to_string(offset));
+
+    Alignment result;
+    result.bits = count;
+    result.sample_offset = offset;
+    for (long index = 0; index < count; ++index)
+        if (sampled[static_cast<std::size_t>(offset + index)] != sent[static_cast<std::size_t>(index)])
+            ++result.errors;
+    return result;
+}
+
 std::string bit_string(const std::vector<int>& bits)
 {
     std::string text;

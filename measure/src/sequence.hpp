@@ -19,4 +19,6 @@ std::vector<int> bit_source(const std::string& text, int seed);
 std::vector<int> expected_sequence(const std::string& text, int seed);
 std::vector<int> select_bits(const std::vector<int>& source, long stride, long offset, long count);
 Alignment align(const std::vector<int>& sampled, const std::vector<int>& expected, long count);
+std::vector<int> sent_sequence(const std::string& text, int seed, long count);
+Alignment compare_in_position(const std::vector<int>& sampled, const std::vector<int>& sent, long offset, long count);
 std::string bit_string(const std::vector<int>& bits);

@@ -794,6 +794,122 @@ void test_bits()
     });
 }
 
+// BITS IN POSITION
+
+// Three zeros, then 128 bits of PRBS7 from seed 0x40, as the bench DRAM sends them
+std::vector<int> lead_then_burst()
+{
+    std::vector<int> bits{0, 0, 0};
+    std::vector<int> burst = prbs7(128, 0x40);
+    bits.insert(bits.end(), burst.begin(), burst.end());
+    return bits;
+}
+
+fs::path serial_file(const std::string& file_name, const std::vector<int>& bits)
+{
+    double end = 1e-9 + static_cast<double>(bits.size()) * 500e-12;
+    return write_waves(file_name, end, {{"v(dq)", bit_wave(bit_levels(bits, 0, 1.2), BitShape(), end)}});
+}
+
+Run in_position(const fs::path& path, const std::string& offset, const std::string& count = "128")
+{
+    return run({"bits", path.string(), "--signal", "dq", "--threshold", "0.6", "--t0", "1.25n", "--ui", "500p",
+                "--expect", "prbs7", "--seed", "0x40", "--count", count, "--offset", offset, "--prefix", "read"});
+}
+
+void test_bits_in_position()
+{
+    run_case("position_burst_from_seed_40_starts_and_ends_with_one", [] {
+        std::string bits = bit_string(prbs7(128, 0x40));
+        if (bits.front() != '1' || bits.back() != '1') return "burst " + bits;
+        return bits.rfind("1000001100001010", 0) == 0 ? std::string() : "burst starts " + bits.substr(0, 16);
+    });
+
+    fs::path clean = serial_file("position_clean.txt", lead_then_burst());
+    run_case("position_known_answer", [&] {
+        Run result = in_position(clean, "3");
+        if (result.figures.count("read_sample_offset") || result.figures.count("read_expect_offset"))
+            return std::string("alignment figures printed in position");
+        return first_problem({figure(result, "read_errors", 0, 0), figure(result, "read_bits", 128, 0)});
+    });
+    run_case("position_one_bit_early_counts_errors", [&] {
+        Run result = in_position(clean, "2");
+        if (result.status != 0) return "exit status " + std::to_string(result.status);
+        return result.figures["read_errors"] > 30 ? "" : "only " + text(result.figures["read_errors"]) + " errors";
+    });
+    run_case("position_one_bit_late_counts_errors", [&] {
+        Run result = in_position(clean, "4", "127");
+        if (result.status != 0) return "exit status " + std::to_string(result.status);
+        return result.figures["read_errors"] > 30 ? "" : "only " + text(result.figures["read_errors"]) + " errors";
+    });
+    run_case("position_flipped_first_and_last_bits", [] {
+        std::vector<int> bits = lead_then_burst();
+        bits[3] ^= 1;
+        bits.back() ^= 1;
+        return figure(in_position(serial_file("position_ends.txt", bits), "3"), "read_errors", 2, 0);
+    });
+    run_case("position_lost_bit_counts_errors", [] {
+        std::vector<int> bits = lead_then_burst();
+        bits.erase(bits.begin() + 70);
+        bits.push_back(1);
+        Run result = in_position(serial_file("position_lost.txt", bits), "3");
+        if (result.status != 0) return "exit status " + std::to_string(result.status);
+        return result.figures["read_errors"] > 10 ? "" : "only " + text(result.figures["read_errors"]) + " errors";
+    });
+    run_case("position_doubled_bit_counts_errors", [] {
+        std::vector<int> bits = lead_then_burst();
+        bits.insert(bits.begin() + 70, bits[70]);
+        Run result = in_position(serial_file("position_doubled.txt", bits), "3");
+        if (result.status != 0) return "exit status " + std::to_string(result.status);
+        return result.figures["read_errors"] > 10 ? "" : "only " + text(result.figures["read_errors"]) + " errors";
+    });
+    run_case("position_literal_sequence", [&] {
+        std::string sent = bit_string(prbs7(128, 0x40));
+        return figure(run({"bits", clean.string(), "--signal", "dq", "--threshold", "0.6", "--t0", "1.25n", "--ui",
+                           "500p", "--expect", sent, "--count", "128", "--offset", "3"}), "errors", 0, 0);
+    });
+
+    // a 250 MHz word of four lanes whose raw stream holds the burst from raw bit 2
+    run_case("position_parallel_word_alignment", [] {
+        std::vector<int> stream{1, 1};
+        std::vector<int> burst = prbs7(128, 0x40);
+        stream.insert(stream.end(), burst.begin(), burst.end());
+        stream.resize(132, 0);
+        double end = 1e-9 + 33 * 2e-9;
+        std::vector<std::pair<std::string, Points>> waves;
+        for (int lane = 0; lane < 4; ++lane) {
+            std::vector<int> bits;
+            for (int word = 0; word < 33; ++word)
+                bits.push_back(stream[static_cast<std::size_t>(std::min(4 * word + lane, 131))]);
+            BitShape shape;
+            shape.ui = 2e-9;
+            waves.push_back({"v(r" + std::to_string(lane) + ")", bit_wave(bit_levels(bits, 0, 1.2), shape, end)});
+        }
+        fs::path path = write_waves("position_word.txt", end, waves);
+        auto word = [&](const std::string& offset) {
+            return run({"bits", path.string(), "--signal", "r0,r1,r2,r3", "--threshold", "0.6", "--t0", "2n", "--ui",
+                        "2n", "--expect", "prbs7", "--seed", "0x40", "--count", "128", "--offset", offset});
+        };
+        Run aligned = word("2");
+        Run slipped = word("3");
+        if (slipped.status != 0 || slipped.figures["errors"] < 30)
+            return std::string("a one-bit slip was not seen as errors");
+        return first_problem({figure(aligned, "errors", 0, 0), figure(aligned, "bits", 128, 0)});
+    });
+
+    run_case("position_too_few_samples_refused", [&] { return refused(in_position(clean, "4"), 1); });
+    run_case("position_missing_file_refused", [] { return refused(in_position(work / "absent.txt", "3"), 1); });
+    run_case("position_garbled_file_refused", [] {
+        return refused(run({"bits", (cases / "measure_garbled.txt").string(), "--signal", "v(pad)", "--threshold",
+                            "0.6", "--t0", "0", "--ui", "1n", "--expect", "prbs7", "--count", "4", "--offset", "0"}), 1);
+    });
+    run_case("position_negative_offset_refused", [&] { return refused(in_position(clean, "-1"), 2); });
+    run_case("position_short_literal_refused", [&] {
+        return refused(run({"bits", clean.string(), "--signal", "dq", "--threshold", "0.6", "--t0", "1.25n", "--ui",
+                            "500p", "--expect", "0110", "--count", "8", "--offset", "0"}), 2);
+    });
+}
+
 // EYE
 
 struct EyeCase {
@@ -1079,6 +1195,7 @@ int main(int argc, char** argv)
     test_loss();
     test_impedance();
     test_bits();
+    test_bits_in_position();
     test_eye();
     test_energy();
     test_reading();

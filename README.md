@@ -152,7 +152,7 @@ On a fresh machine, from the repository root:
 
 ```
 make lane      # builds the tools and runs the long-channel lane at tt, printing its figures
-make test      # builds everything and runs the tests of the measurement program, channel, model and logic
+make -j4 test  # builds everything and runs the tests of the measurement program, channel, model and logic
 ```
 
 `make lane CORNER=slow` runs another corner. `make signoff` runs the whole sign-off, as CI does
