@@ -307,3 +307,76 @@ Review of the revised plan
        in the hold only primes it.
      - comparator bench, 8 comparisons back to back with cal_arm raised at
        the start of each hold, at tt, slow and fast.
+
+Review of the trained slice
+---------------------------
+
+The slice trained by the logic on the model was read as a whole after it
+landed, with lines, offsets and drifts that no bench used run on the model, and
+the read waveforms of the lanes checked bit by bit against the burst that the
+DRAM sent. T1 to T4 are mended here. T5 to T9 (offsets on transistors, short
+lines at every corner, retraining after drift, wake-up at every DRAM delay and
+the crossed corners) are open and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Every read lost the first bits of its burst. The DQS path took 1.3 to
+       3.0 ns from pad to slicer clock while DQ goes straight to the slicers,
+       so DQS edge k sampled bit k + N with N of 2 to 6, and the DRAM's DQS
+       had no edge before its first data bit. The lanes' read check searched
+       every shift, and PRBS7 from the all-ones seed starts with six zeros,
+       so 2 to 4 unsampled bits went unseen.
+     - serious
+     - The bench DRAM sends a DDR5-style preamble (twelve cycles of DQS low,
+       then four toggling edges) and a 1.5-cycle postamble. The receiver ends
+       in one NOR and the delay line has 14 loaded stages with nmos-gate
+       units and no input buffer, so the sample point lags its bit by at
+       most 4 UI at every code at tt, slow and fast (2.41 ns at the worst,
+       slow, code 63). The logic trains a bit alignment of 0 to 7 bits after
+       the FIFO and checks training words and PRBS in position on every bit.
+       The lanes compare read and write bit for bit at the trained latency
+       and alignment, on a burst whose first and last bits are ones.
+     - lane_long and lane_short reads and writes at every corner (rows
+       prbs_*); dqs_delay bench; logic bench alignment cases; Icarus
+       byte-lane cases with lags of 0 to 4 UI and shifted bursts.
+   * - T2
+     - The de-emphasis write mode was a bench port. A calibration with it on
+       holds the line off the rail through the tap segments and lands near
+       91 ohm on the 50 ohm line with good status.
+     - serious
+     - MODE[0] drives dq_emphasis. The sequencer holds it low through every
+       comparison (wake-up calibration and retraining's tracking step) and
+       restores it afterwards. The model refuses a comparison made with the
+       mode on, so a logic that leaves it on cannot calibrate there.
+     - cal bench comparison from a calibration with the mode requested on;
+       logic bench cases write_mode_* at tt, slow and fast; Icarus byte-lane
+       case.
+   * - T3
+     - The idle DQS level under which gate training places vref_dqs was
+       written into the logic by the model before every wake-up. The register
+       resets to tap 32, 2 to 8 taps from the real idle level.
+     - serious
+     - The receiver has a static level output (dqs_level). With the DRAM idle
+       and the gate closed, the logic binary-searches vref_dqs on it and
+       stores the flip in IDLE on every wake-up and retraining. Nothing
+       writes the register from outside.
+     - logic bench cases idle_level_* at every corner's inputs; lanes print
+       the tap found and the idle level at the pad.
+   * - T4
+     - The model, lane and cal benches shared a store of model runs under
+       build/, keyed by a hash that left out some inputs. It once handed the
+       weight-8 fault the unfaulted run.
+     - serious
+     - The store is gone. Each bench that needs the logic's codes runs its
+       own block decks and model in its own run folder: the cal bench only
+       the calibration decks, a lane only its own channel's.
+     - .ci/run CPU table; the weight-8 fault fails wakeup_short from its own
+       model run.

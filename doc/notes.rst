@@ -1440,3 +1440,411 @@ Behavioural stand-ins
 - A lone high-impedance driver_leg left its pad without a DC path (singular
   matrix in the predriver table sweep). The leg switches now keep a 1e-6
   share of their on conductance, standing for off leakage.
+
+Read DQS path timing
+--------------------
+
+DQ goes from the pad straight to the slicers, while DQS passes the receiver, the
+delay line and the clock wiring. A slicer therefore samples at the pad time of its
+own DQS edge plus the receiver delay behind the channel, the line's delay at the
+code and the slicer aperture. We call the whole UIs in that sum the lag N: DQS edge
+k samples bit k + N. The preamble has four toggling DQS edges before the first data
+edge, so every burst bit is sampled only while N is at most 4, which means a sum
+under 2.5 ns. Each edge direction is taken on its own (rising: receiver rise and
+clk_rise, falling: receiver fall and clk_fall), and the worse one sets N.
+
+The figures below are from the model's block runs of the schematic in
+``tests/cases/model_lane_{tt,slow,fast}`` (receiver behind each channel with the
+calibrated termination and the tap at VDD/2, delay line from the receiver output,
+slicer aperture), before any circuit change. The trained codes are those that the
+logic found on the long channel (40 at tt, 26 at slow, 40 at fast).
+
+=======  =======  ===========  ========  ==========  =========  ========  ========  ========  ============
+Corner   Channel  Receiver     Aperture  Line at 0   Line at    Lag at 0  Lag at    Lag at    Last code
+                  rise/fall                          trained              trained   63        with N <= 4
+=======  =======  ===========  ========  ==========  =========  ========  ========  ========  ============
+tt       long     338/330 ps   54 ps     864 ps      1368 ps    2         3         4         63
+tt       short    310/303 ps   54 ps     864 ps      1368 ps    2         3         4         63
+slow     long     469/481 ps   68 ps     1234 ps     1710 ps    3         4         6         37
+slow     short    427/439 ps   68 ps     1234 ps     1710 ps    3         4         5         39
+fast     long     243/232 ps   39 ps     617 ps      958 ps     1         2         2         63
+fast     short    224/216 ps   39 ps     617 ps      958 ps     1         2         2         63
+=======  =======  ===========  ========  ==========  =========  ========  ========  ========  ============
+
+Pad to slicer clock, on the long channel: 1.20 ns at code 0 and 1.71 ns at the trained
+code at tt, 1.71 and 2.19 ns at slow, 0.86 and 1.20 ns at fast. With the aperture the
+sample lands 1.26, 1.76 (tt), 1.78, 2.26 (slow), 0.90 and 1.24 ns (fast) after the
+pad edge.
+
+- At the trained codes the lag is 3 (tt), 4 (slow) and 2 (fast), which is the number of
+  first bits that the lanes lost before the preamble had toggling edges. The slow
+  corner's trained point is 2.26 ns, 240 ps inside the limit.
+- The line spans 2.4 UI at slow (1.24 ns), so three eye windows fall inside the code
+  range there: N = 3 below about code 12, N = 4 up to code 37 (39 on the short channel)
+  and N = 5 or 6 above. A training that settles in the last window reads every burst
+  shifted by a bit at slow. tt and fast have N <= 4 at every code.
+- The path is mostly fixed delay. At slow the receiver (481 ps) and the line at code 0
+  (1234 ps) are 1.7 ns, against 1.24 ns of range that the specification's 500 ps at fast
+  needs at slow. The line's 1234 ps at code 0 pass 2 input buffer stages, 16 loaded
+  stages and 4 output stages, and every loaded node carries the drains of its four
+  switches at every code.
+
+Shorter read DQS path
+---------------------
+
+The receiver and the delay line were rebuilt for less insertion at the same range
+and step. Figures are from the schematic: the delay line from ``signoff sim ...
+dqs_delay`` at tt, slow and fast, the receiver from
+``benches/blocks/dqs_receiver_tb.sp``, and the lag from the model decks
+``model/decks/dqs_receiver.sp`` and ``model/decks/dqs_path.sp`` (codes 0, 8, ... 56, 63,
+interpolated as the model bench does) with each corner's committed slicer aperture.
+
+- Receiver: the inverter, NAND and output inverter after the dqsb inverter became one
+  NOR of dqsb and the inverted gate. The first try (dqsb inverter 0.8u/1.6u, NOR of 1u
+  and 4u stacked pmos) passed no edge at slow with the tap 90 mV below the swing centre,
+  and neither did the old 0.5u/1u dqsb inverter with a NOR of 0.7u and 3u or of 0.5u
+  and 2u. The narrow dqsb pulses of that tap do not survive a heavy dqsb load. The dqsb
+  inverter kept 0.5u/1u, the NOR went down to 0.5u and 1.6u, and the level inverter uses
+  the smallest devices (0.15u/0.3u). With a 0.4u NOR nmos the duty-cycle distortion was
+  -20.1 ps at slow.
+- Delay line: the two-inverter input buffer is gone (the receiver's NOR drives the
+  first stage) and one restoring stage follows the chain instead of two, with the
+  splitter's branches swapped so that out still follows in. The 16 loaded stages
+  became 14, and the switches went from 0.6u to 0.4u. On a 12-stage line, 0.4u
+  switches took 92 ps off code 0 at slow against 0.6u, and 0.3u another 45 ps but lost
+  13% of the range.
+- Fewer loaded stages failed at slow. With 8 stages and the old units the edge died by
+  n8 at code 63 (n4 swung 0.04 to 0.99 V), and with 12 stages and 3.9 fF units the
+  edges were lost at code 63, while 3.3 fF units still passed. A loaded stage that adds
+  about 100 ps no longer settles within half a 1 GHz period, so 14 stages were kept.
+- The first 14-stage cut kept cap_cmim units (3.7 fF). It met the rows with little to
+  spare (513 ps of range at fast, largest step 24.8 ps at slow) and still sampled codes
+  59 to 63 with N = 5 at slow. Its range at slow was 2.19 times that at fast, because
+  the switched charge is largest (wcs) where the drive is weakest. With the gate of a
+  0.52u/0.6u nmos as the unit, the charge follows the process and the ratio fell to
+  1.80, which took 168 ps off code 63 at slow for more range at fast.
+- Units now go out by rule in the generator: whole units a node first, then the rest
+  of each bit half on odd and half on even nodes, on the least loaded node, with the
+  spare on the last node.
+
+Delay line rows (``benches/dqs_delay.sp``, 25 fF class loads of two slicers and the
+FIFO clock stages):
+
+=======  ===========  ============  ===========  ==========  ==========
+Corner   Code 0       Code 63       Range        Largest     Smallest
+                                                 step        step
+=======  ===========  ============  ===========  ==========  ==========
+tt       671 ps       1374 ps       703 ps       16.7 ps     5.8 ps
+slow     956 ps       1911 ps       954 ps       22.5 ps     8.1 ps
+fast     488 ps       1017 ps       529 ps       12.4 ps     4.8 ps
+=======  ===========  ============  ===========  ==========  ==========
+
+Before the change the same bench gave 1234 ps at code 0 at slow and 623 ps at fast,
+with 1236 ps of range at slow, 558 ps at fast and a largest step of 21.6 ps at slow.
+The largest steps at slow are the carries into codes 48 (22.5 ps) and 32 (21.7 ps) on
+the falling edge, against an average of 15.1 ps. The delay is convex in the load: at
+slow a unit is worth 11.9 ps at low codes (c1 to c3 switched on from code 0), 14.0 ps
+for c5 from code 0 and 16.4 ps for c4 from code 32, because the heavier nodes slow the
+next stage's input edge. On the cap_cmim cut, two other placements of the leftover
+units (spread evenly along the chain, or toward its ends) took 1 to 3 ps off the
+carries into 32 and 48 but raised the carry into 56 from 23.4 to 26.3 ps at slow, so
+the placement above was kept.
+
+Receiver (``dqs_receiver_tb.sp``, 0.33 to 0.87 V pulses at 1 GHz, tap 0.6 V):
+
+=======  ================  ===============  ========================
+Corner   Delay rise/fall   Duty-cycle        Tap range on the long
+                           distortion        channel's sine
+=======  ================  ===============  ========================
+tt       196/200 ps        -4.3 ps          -90 to +70 mV, 10 of 10
+slow     274/282 ps        -7.9 ps          -90 to +70 mV, 10 of 10
+fast     151/151 ps        -0.4 ps          -90 to +70 mV, 10 of 10
+=======  ================  ===============  ========================
+
+The old receiver gave 351/368 ps and -17.5 ps at slow on the same deck. No edge
+passes while the gate is closed at any of the three corners, and ``level`` follows the
+pad through the closed periods (5 rising edges at slow and at every crossing). The
+input capacitance at the trip point is 15 fF (slow) to 23 fF (fast), as before.
+
+Receiver delay behind the channels (``model/decks/dqs_receiver.sp``, tap at VDD/2,
+the committed termination settings 13, 17 and 9):
+
+=======  =================  =================  ================
+Corner   Long rise/fall     Short rise/fall    level_offset_v
+=======  =================  =================  ================
+tt       289/279 ps         261/252 ps         +3.7 mV
+slow     402/410 ps         360/367 ps         +2.5 mV
+fast     207/195 ps         187/179 ps         +6.2 mV
+=======  =================  =================  ================
+
+Before: 338/330, 469/481 and 243/232 ps on the long channel. The level output flips
+2.5 to 6.2 mV above the tap.
+
+Lag after the change:
+
+=======  =======  ==========  ===========  ========  ========  ==============  ==================
+Corner   Channel  Line at 0   Line at 63   Lag at 0  Lag at    Last code       Eye window centres
+                                                     63        with N <= 4     (N at code)
+=======  =======  ==========  ===========  ========  ========  ==============  ==================
+tt       long     680 ps      1388 ps      2         3         63              2 at 24
+tt       short    680 ps      1388 ps      1         3         63              2 at 26
+slow     long     976 ps      1936 ps      2         4         63              3 at 22, 4 at 53
+slow     short    976 ps      1936 ps      2         4         63              3 at 25, 4 at 56
+fast     long     489 ps      1022 ps      1         2         63              1 at 2, 2 at 61
+fast     short    489 ps      1022 ps      1         2         63              1 at 5, 2 at 63
+=======  =======  ==========  ===========  ========  ========  ==============  ==================
+
+- N <= 4 holds at every code 0 to 63 at tt, slow and fast on both channels, so any
+  window the training settles in is sampled in place. The largest sum is 2.41 ns (slow,
+  long channel, code 63), 86 ps inside the limit.
+- Pad to slicer clock on the long channel now spans 0.96 to 1.68 ns at tt, 1.38 to
+  2.35 ns at slow and 0.68 to 1.23 ns at fast (1.20 to 2.03, 1.71 to 2.96 and 0.86 to
+  1.42 ns before).
+- The first rising edge after a long low level (the preamble's first toggle) comes out
+  later than an edge inside a 1 GHz train, by 1.2 ps at code 0, 1.7 ps at code 22,
+  14.5 ps at code 53 and 23 ps at code 63 at slow (19 ps at code 63 on the old line).
+  With N = 4 that edge samples burst bit 0, so bit 0 is sampled up to 15 ps later than
+  the model assumes at the slow corner's N = 4 window centre, and the sum for that edge
+  at code 63 is 2.44 ns.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``benches/crossed.sh RUN dqs_delay dqs_receiver`` (schematic) gave:
+
+===========  ===============================  ==========================================
+Crossing     dqs_delay                        dqs_receiver
+===========  ===============================  ==========================================
+cold_slow    range 888 ps, step 22.0 ps       pass except the tap 70 mV low (0 of 10
+                                              edges), DCD +4.2 ps
+hot_fast     range 690 ps, step 16.0 ps       pass, DCD -17.3 ps
+ss_bcs       range 954 ps, step 22.5 ps       pass, DCD -7.9 ps
+ff_wcs       range 529 ps, step 12.3 ps       pass, DCD -0.4 ps
+===========  ===============================  ==========================================
+
+- Every run converged. ``benches/dqs_delay.sp`` found no operating point at cold_slow
+  under source stepping with the cap_cmim line (39 of 64 codes failed), and finds one
+  at every code with the nmos-gate units. The line has no passive device left, so
+  ss_bcs and ff_wcs give the slow and fast figures.
+- At cold_slow the receiver passes the long channel's sine with the tap 70 mV low on no
+  edge, as the old receiver did. On the same deck the old receiver took 666/692 ps on
+  the sine at the centre tap (DCD -27 ps) and the new one 587/627 ps (DCD -39 ps), and
+  with the tap 40 mV high the DCD is +159 ps (old) and +205 ps (new).
+
+Lag at the crossings, from the receiver's delay on the sine at the centre tap (about
+20 ps under the model deck behind the long channel at slow), the line's clk_rise and
+clk_fall delays, and the slow corner's 68 ps aperture, because the slicer's aperture
+was not measured at the crossings:
+
+===========  ================  =============  ========  =========  ================
+Crossing     Receiver          Line at 0/63   Lag at 0  Lag at 63  Sum at 63
+             rise/fall
+===========  ================  =============  ========  =========  ================
+cold_slow    587/627 ps        911/1799 ps    3         4          2.49 ns
+hot_fast     220/225 ps        623/1316 ps    1         3          1.60 ns
+ss_bcs       384/387 ps        956/1911 ps    2         4          2.36 ns
+ff_wcs       230/204 ps        488/1017 ps    1         2          1.32 ns
+===========  ================  =============  ========  =========  ================
+
+N <= 4 holds at every code at the four crossings on these figures, but cold_slow has
+only 6 ps to spare at code 63. With the 20 ps by which the model deck exceeds the sine
+figure at slow, the top one or two codes at cold_slow would sample with N = 5. The receiver's
+slow sine response at cold_slow (the first stage's bandwidth falls there) is the cause.
+
+CPU time
+~~~~~~~~
+
+One thread, slow corner, ``/usr/bin/time``, on a loaded machine
+(load average 4 to 8): ``model/decks/dqs_receiver.sp`` 109 and 129 s (two runs, the
+level sweep included), ``model/decks/dqs_path.sp`` 11.1 to 16.0 s a code,
+``benches/blocks/dqs_receiver_tb.sp`` 48 s. The crossed runs took 341 to 505 CPU s for
+``benches/dqs_delay.sp`` and 51 to 59 s for the receiver deck.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/dqs_delay_largest_load_open.patch`` was regenerated for the new line
+and applied with ``patch -p1`` to a copy of the tree. ``signoff sim ... dqs_delay
+--corner fast`` on that copy gave a range of 224 ps (dqs_range
+fails) and a smallest step of -226 ps (dqs_monotonic fails).
+
+Logic: reads in position
+------------------------
+
+Figures are from the Icarus tests in ``tests/logic`` (behavioural lines, comparators, DRAM, DQS
+path and FIFO, not the link model). No ngspice
+deck belongs to this block, so no deck was timed. ``make -C rtl lint reset test`` now takes about
+6.5 minutes (user time 6 min 8 s, most of it the byte-lane test at 8 lines, which now runs 15
+wake-ups), and ``make -C rtl synth`` about 2 minutes (27,566 cells at 8 lines).
+
+- With the training burst judged on all eight bits, the first wake-up from reset failed gate and
+  latency training. At the reset DQS delay code 16 and the gate-training vref_dqs, the fall clock
+  of the test's DQS path sat 7 ps past the eye, so the last bit of each word read either way. One
+  gate passed by chance with alignment 3 and every latency at it then failed. Fix: a candidate
+  that fails at every alignment, but at some alignment only in bits next to a word boundary, is
+  read again with the DQS delay 12 codes (about half a UI) later. The wake-up then trains on the
+  eye of a 1 UI lag with alignment 3. Reading every failing candidate twice doubled gate training
+  to 2,400 cycles (19 us at 1 line, 5,446 cycles when every candidate failed at 8 lines); reading
+  again only the candidates that fail next to a boundary brought it back to 1,200 to 1,400 cycles.
+- At a 4 UI lag the gate went to slot 8, 2.1 ns into the preamble. The gate in slot 7 opened
+  1.9 ns ahead of the preamble on the idle DQS, but the extra ring position's sample came 2.3 ns
+  later, in the preamble's low DQ, so it read 0 and the burst passed with alignment 2 instead of
+  0. The middle of the passing gates 7 to 10 was 8. Fix: only consecutive passing gates with one
+  alignment form a run, and the gate goes to the middle of the longest run (slot 9, 6.1 ns in).
+  The search stops at a failing gate only after a run of two, so a lone early gate does not end it.
+- With the slicers 5 codes above the idle tap during gate training, as in the first cut, a gate
+  opened on the idle DQS reads 0 at its extra position and passes as a DQS path one cycle shorter,
+  because the alignment is free. The slicers now sit 5 codes below the idle tap, so the extra
+  position reads the released DQ as 1 ahead of the preamble zeros, and every alignment fails.
+- The retraining case expected the DQS delay to follow a 2-code drift exactly, and at 8 lines it
+  moved by 1. The testbench's eye edges fell exactly on sample instants (0.120 ns against delays
+  in steps of 1 ps), where floating-point rounding decided pass or fail. The testbench eye now
+  runs from 0.1205 to 0.3995 ns of the UI, between the 1 ps steps.
+- At an idle tap of 20 the gate training failed at 8 lines: the testbench's slicer Vref windows
+  were fixed at taps 11 to 17 and up, and gate training puts the slicers at the idle tap minus 5.
+  The testbench windows now lie about the idle tap, as the DQ swing does.
+
+Logic: gate training away from the first delay code
+---------------------------------------------------
+
+Figures are from the link model's logic bench on the development input sets in
+the input sets of the model bench (model, built from block runs), and from the Icarus tests in
+``tests/logic`` (behavioural lane, not the link model). No ngspice deck belongs to this
+block, so no deck was timed. The logic bench takes about 24 CPU s.
+
+- Gate training failed on the fast input set with the long channel and the DQS receiver
+  1 ns later (``read_lag_two_ui_more_fast``). It read the training burst at DQS delay code
+  16 and, for a candidate that failed only next to a word boundary, at code 28. Code 16
+  sampled on the transitions, and at code 28 a falling DQ crossed the gate-training slicer
+  tap so late that the bit after each word of ones read 1. At about 8 ps a code the second
+  point was only 96 ps on, against 216 ps at slow. Fix: such a candidate is read again every
+  8 codes, up to 7 times (the whole delay range), within a budget of 48 readings a wake-up.
+  The case now trains at a lag of 4 UI with 0 read errors.
+- With every candidate starting again from the first code, the fast long channel at the
+  nominal DRAM delay then failed its delay scan (CENTRING 0x04). One gate passed only at
+  code 40, at another sample lag than its neighbours at code 16, so every run had one gate
+  and the search chose the first gate, ahead of the preamble. Fix: a code that reads a
+  candidate right is kept for the following candidates, and a failing candidate puts the
+  delay back.
+- In the byte-lane test at lags of 2 and 3 UI, latency 5 failed next to a word boundary at
+  the stored code and passed at code 58, 2 UI later, with alignment 0. The latency search
+  took its alignment, and the delay scan then trained on an eye cut off at code 63
+  (worst distance from the eye middle 56 ps). Fix: latency training starts from the code of
+  the longest gate run and takes a latency only at that run's alignment.
+- The first byte-lane case for the fix put the late falling DQ at every slicer tap more
+  than 2 codes below idle. The trained slicer taps sit about 1.5 codes below the window
+  middle, so the final delay scan found a window cut at its low edge and the point ended
+  38 ps from the eye middle. The late crossing is now applied 5 codes or more below idle,
+  where gate training puts the slicers, as in the model. The rise and fall clock skew per
+  vref_dqs code is scaled with the delay step in that case (1.2 ps), because at 3 ps a
+  code the skew at the idle tap is 4.5 codes at 8 ps a code, beyond the 2 to 3 codes the
+  vref_dqs loop's edge searches follow.
+
+Link model
+----------
+
+- With the read burst of the new preamble, the logic then in the tree (its read path
+  not yet in position) trained at every corner with 0 errors on its own PRBS counters,
+  while 512 to 536 of the 1,024 bits of the first checked burst were not where they
+  were sent. Its checker synchronised itself on the received stream, so a burst read
+  at the wrong alignment still counted no error. The link now checks the recorded raw
+  words against the burst at the codes file's read timing and the logic's alignment
+  (``read_position_errors``), and the logic bench fails a case with any bit out of
+  position or an alignment other than 4 - N. With the logic's read path in
+  position every wake-up case reads in position (model, on the input sets of the
+  model bench at tt, slow and fast).
+- Gate training fails (CENTRING bit 0, status 0x8) on the fast input set of the long
+  channel with the DQS receiver 1 ns later in both edges (logic bench case
+  ``read_lag_two_ui_more_fast``). The logic reads the training burst at DQS delay codes
+  16 and then 28, with vref_dqs and every slicer five codes below the idle tap (27). The
+  model's raw words at each gate slot (``probe/probe.cpp``) show why: at code 28 the
+  rise clock of edge 24 samples 4 UI after its bit, but a falling DQ crosses the low
+  slicer tap so late that the rise bit after every word of ones still reads 1 (raw words
+  ff 01 ff ff 01 00 00 ff for ff 00 ff ff 00 00 00 ff), and code 16 falls on the
+  transitions. Neither code reads the burst right at any gate, while the PRBS read with
+  the slicers at the middle tap passes from code 24 to 56 (model). The fix is in the
+  logic's gate search, below.
+- The weight-8 pull-down fault (tests/faults/driver_pulldown_weight8_open.patch) still
+  stops the wake-up through the model. With ``driver_iv.sp`` and ``line.sp`` rerun at
+  slow on a patched copy of the netlists (156.5 and 273.2 CPU s, one thread, on a
+  loaded machine) and the other slow inputs from the committed set, both channels end
+  untrained with status 0x4 (calibration), and ``sucal_link calibrate`` on the short
+  channel ends with ``calibrated = 0`` and DQ0's pull-down status 2. Schematic block
+  runs, model and logic.
+
+Benches
+-------
+
+- The model, lane and cal benches shared one model run a corner through a store under
+  ``build/model_runs`` (``benches/model_run.sh``), which the project's rules forbid. The store
+  and its script are gone. ``benches/model.sh`` now runs in the calling bench's own folder
+  (``model`` under the lane's or cal bench's run folder) and runs only the block decks that its
+  caller needs: every deck and both channels for the model bench, the calibration decks
+  (driver I-V, the line at the strobe, the comparator and its sampling instant) and
+  ``sucal_link calibrate`` on each channel for the cal bench, and a lane's own channel for each
+  lane. The write deck now runs once, after the wake-up, at the logic's own settings, instead
+  of once at the model's reference search and again where the logic differed. The planted
+  weight-8 fault, applied to a copy of the tree, fails wakeup_short from the model bench's own
+  run (200 us, untrained, ``signoff sim`` at slow).
+- CPU seconds of each block deck at the slow corner, timed with ``/usr/bin/time`` on the shared
+  machine (four to six other ngspice runs at once), on the schematic. The first column is
+  ``signoff sim`` of the model bench before the change,
+  the second ``model.sh long`` after it and before the new DQS path, the third the lane_long bench's own model run with the
+  new DQS path and logic.
+
+  ==================== ======== ======== ======== ====================
+  Deck                 Before   After    Lane     Benches that run it
+  ==================== ======== ======== ======== ====================
+  line                 266.8    270.5    227.3    model, cal, lanes
+  driver_iv            165.2    153.5    162.5    model, cal, lanes
+  read                 168.2    162.7    141.3    model, lanes
+  dqs_receiver         111.9    110.9    103.0    model, lanes
+  dqs_path, 9 codes    102.5    107.1    90.1     model, lanes
+  fifo                 102.7    97.3     88.2     model, lanes
+  comparator           94.5     89.9     87.4     model, cal, lanes
+  slicer               85.1     84.0     81.6     model, lanes
+  write                68.0     67.8     68.4     model, lanes
+  comparator_sample    9.2      8.9      8.9      model, cal, lanes
+  ladder               7.6      6.8      5.6      model, lanes
+  all                  1181     1159     1065
+  ==================== ======== ======== ======== ====================
+
+  The line, read, receiver and write decks hold both channels in one run, so a lane still pays
+  for the other channel, and a lane's model run costs about 18 CPU minutes at slow against the
+  plan's 5. The cal bench's model run costs 456 CPU s (comparator 87.8, sample 6.2, driver_iv
+  145.7, line 216.5).
+- The lane's write check first took bit 0's DQS crossing at the pin as its crossing at the
+  driver input plus the delay of DQS's first edge. On the long channel at slow that first edge
+  leaves a settled line and reaches the pin 160 ps later than the toggling edges, so the window
+  start fell 91 ps before bit 0's crossing instead of 250 ps (0 errors still, but little
+  margin). Fix: the estimate only picks bit 0's crossing, the next one of the same direction
+  from one UI before it, and the samples start half a UI before that crossing. On the same
+  write.dat this gave 0 errors in 128 bits, with the DQS crossings at 0.48 UI of the eye
+  (410 mV, 0.76 UI).
+- Lane long at slow with the read preamble, the logic's read latency and bit alignment, and the
+  new DQS path (``signoff sim`` of lane_long, schematic).
+  The logic trained on the lane's own model run with read_alignment 1 (sample lag 3 UI), DQS
+  delay code 19 and vref_dqs 30. Read: 0 errors in 128 bits compared in position from the word
+  at read_first_s; the same read.dat gives 65 errors at alignment 0 and at 2, and starting one
+  word late leaves too few samples, which fails. Write: 0 errors in 128 bits at the last DRAM
+  pin; moving the window one UI either way gives 64 errors. Write eye 410 mV and 0.76 UI,
+  model eye 426.7 mV (4.0%), 6.13 pJ/bit. The idle DQS pad sat at 574.2 mV before the preamble
+  with dqs_level high against vref_dqs 30 (556.7 mV). The logic's idle tap 32 is 574.8 mV and
+  the model's idle level 574.2 mV.
+- In the same run the read deck took 2,095 CPU s and the write deck 922 CPU s, so the lane cost
+  69 CPU minutes at slow (17.7 of them in its model run).
+- Cal bench at slow: all 33 transistor decisions agree with
+  the model, the comparison through serializer8 with the write mode requested (dq_emphasis 0 at
+  that comparison, code 8) reads as the mode-off one, and the four settings are within 2.2% of
+  the channel targets. The bench cost 31.2 CPU minutes (7.6 in its model run, 23.6 in 37
+  transistor runs of about 40 s each).
+- With the model's test bug that leaves dq_emphasis on through the comparisons (applied to a
+  copy of the tree, ``signoff sim`` of cal at slow),
+  the cal bench fails: the link refused the calibration run with the write mode requested
+  (cal_emphasis 1, every side with status 16, code 0). The transistor comparison at that code
+  read weaker with the mode on and off alike, so here only the link's refusal failed the bench.
+  A comparison at code c + 1 of the mode-off run (which reads stronger with the mode off) would
+  also catch a logic that calibrates with the taps on.
+- A bare ``printf ..., last > vdd / 2`` in awk redirects to a file named after the threshold
+  (the first lane run wrote its idle figures into a file ``0.57``). The comparison is now in
+  parentheses.
