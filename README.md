@@ -25,7 +25,19 @@ standard.
 
  dq pad (legs terminate) -> slicer rise / slicer fall <- vref_select x2 <- vref_ladder
  dqs pad -> dqs_receiver (vref_select, dqs_gate) -> dqs_delay -> slicer clocks, read_fifo clock
- slicers -> read_fifo (ck4, read_word[1:0]) -> read_data[7:0] @250 MHz
+         -> dqs_level (static comparison, read by the logic while the gate is closed)
+ slicers -> read_fifo (ck4, read_word[1:0]) -> read_data[7:0] @250 MHz -> read latency, bit alignment
+```
+
+Read timing at the DRAM pin, in UI of 500 ps from the start of the preamble:
+
+```
+ UI     0 ... 23 | 24 25 26 27 | 28 29 ...  155 | 156 157 158 | 159 ...
+ DQS    low      | /  \  /  \  | /  \  ...  \   | low         | released
+ DQ     low      | low         | b0 b1 ... b127 | low         | released
+ gate   opens in the low part of the preamble, closes after the last edge
+ slicer clock of DQS edge k = edge k + receiver + delay line, N UI later (N at most 4)
+ so the preamble edge 28 - N samples b0, and the logic's bit alignment is 4 - N
 ```
 
 ## Results
@@ -160,13 +172,21 @@ make -j4 test  # builds everything and runs the tests of the measurement program
 
 ## Calibration and training
 
-The logic (`rtl/`) calibrates and trains the slice. In the benches it runs Verilated on the link
-model (`model/`), which is built from block runs of the schematic at the same corner (bench
-model). The lane benches take every code the logic found there (drive legs and half bit of each
-side, Vref taps, vref_dqs, DQS delay, gate and read timing) and write and read PRBS7 on
-transistors with them. The cal bench confirms the logic's calibration on transistors: for each
-side and input order it compares codes c and c + 1 with the normal strobe and c - 2 and c + 2 with
-the early one, and any decision that differs from the model's fails the bench.
+The logic (`rtl/`) calibrates and trains the slice from the slice's own outputs. In the benches it
+runs Verilated on the link model (`model/`), which each bench builds from its own block runs of
+the schematic at the same corner. The lane benches take every code the logic found there (drive
+legs and half bit of each side, write mode, Vref taps, vref_dqs, DQS delay, gate, read latency and
+bit alignment) and write and read PRBS7 on transistors with them, each bit compared in the position
+it was sent. The cal bench confirms the logic's calibration on transistors: for each side and
+input order it compares codes c and c + 1 with the normal strobe and c - 2 and c + 2 with the early
+one, and any decision that differs from the model's fails the bench. One more comparison comes from
+a calibration with the write mode requested, which the logic holds off through every comparison.
+
+Before gate training the logic finds the idle level of the terminated DQS pad itself: with the
+DRAM idle and the gate closed it searches vref_dqs on the receiver's static output dqs_level, and
+trains the gate with the tap 47.5 mV below the level found. Gate and read latency are trained on
+words of all ones and all zeros checked on every bit, then the DQS delay and the Vref taps on PRBS,
+then the bit alignment is confirmed on a training word of known position.
 
 ## Repository
 
