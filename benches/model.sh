@@ -46,6 +46,17 @@ for deck in line driver_iv write read dqs_receiver dqs_path ladder comparator co
     "$decks/$deck.sp" > "$deck.sp"
 done
 
+# The line, read, receiver and write decks hold both channels, and each run here takes one. Its copy
+# sets the other channel's parameter to 0, which leaves that channel's instances out.
+for deck in line write read dqs_receiver; do
+  for channel in long short; do
+    awk -v channel=$channel '
+      $0 == ".param long = 1 short = 1" { print ".param long = " (channel == "long") " short = " (channel == "short"); found = 1; next }
+      { print }
+      END { exit !found }' "$deck.sp" > "${deck}_$channel.sp" || { echo "no channel parameters in $deck.sp" >&2; exit 1; }
+  done
+done
+
 # deck_job FOLDER DECK [ngspice options]: one run in its own folder, which fails on an ngspice error
 deck_job() {
   local folder=$1 deck=$2
@@ -87,7 +98,13 @@ comparator_job() {
 }
 pool comparator_job
 pool deck_job driver driver_iv
-pool deck_job line line
+# The read responses are taken at the long channel's setting (see below), so a short lane runs
+# the long channel's line too.
+line_channels=$channels
+[ "$scope" != short ] || line_channels="long short"
+for channel in $line_channels; do
+  pool deck_job "line_$channel" "line_$channel"
+done
 
 # READ BLOCK RUNS
 # The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
@@ -103,7 +120,8 @@ if [ "$scope" != cal ]; then
 fi
 wait_pool "a block run of the first group failed"
 
-cp driver/driver.txt line/line_long.txt line/line_short.txt "$inputs/"
+cp driver/driver.txt "$inputs/"
+for channel in $line_channels; do cp "line_$channel/line_$channel.txt" "$inputs/"; done
 # The sampling instant goes in before the comparator file's table.
 awk 'FNR == NR { if ($0 ~ /^sample_before_/) lines = lines $0 "\n"; next }
      /^table / && lines != "" { printf "%s", lines; lines = "" } { print }' \
@@ -148,11 +166,13 @@ setting=$(awk '$1 == "dq0_pullup_units" && $2 == "=" && $3 ~ /^[0-9]+$/ { print 
 [ -n "$setting" ] || { echo "no setting from the model's calibration" >&2; exit 1; }
 echo "read responses at setting $setting" >&2
 
-pool deck_job read read -D setting=$setting
-pool deck_job receiver dqs_receiver -D setting=$setting
+for channel in $channels; do
+  pool deck_job "read_$channel" "read_$channel" -D setting=$setting
+  pool deck_job "receiver_$channel" "dqs_receiver_$channel" -D setting=$setting
+done
 wait_pool "a read block run failed"
 for channel in $channels; do
-  cp "read/read_$channel.txt" "receiver/receiver_$channel.txt" "$inputs/"
+  cp "read_$channel/read_$channel.txt" "receiver_$channel/receiver_$channel.txt" "$inputs/"
 done
 
 # WAKE-UP ON THE MODEL
@@ -165,7 +185,6 @@ for channel in $channels; do
 done
 
 # WRITE RESPONSES AT THE LOGIC'S CODES
-# The write deck holds both channels. A lane sets the other channel to its own settings.
 code_of() {  # name file
   awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"
 }
@@ -177,15 +196,12 @@ for channel in $channels; do
   esac
   declare "${channel}_pullup=$pullup" "${channel}_pulldown=$pulldown"
 done
-write_settings=""
-for channel in long short; do
-  own=$channel
-  [ "$scope" = all ] || own=$scope
-  pullup=${own}_pullup pulldown=${own}_pulldown
-  write_settings+=" -D ${channel}_pu=${!pullup} -D ${channel}_pd=${!pulldown}"
+for channel in $channels; do
+  pullup=${channel}_pullup pulldown=${channel}_pulldown
+  pool deck_job "write_$channel" "write_$channel" -D "${channel}_pu=${!pullup}" -D "${channel}_pd=${!pulldown}"
 done
-deck_job write write $write_settings || { echo "the write run at the logic's codes failed" >&2; exit 1; }
-for channel in $channels; do cp "write/write_$channel.txt" "$inputs/"; done
+wait_pool "the write run at the logic's codes failed"
+for channel in $channels; do cp "write_$channel/write_$channel.txt" "$inputs/"; done
 
 # MODEL EYES
 # The eyes are for the lane's own write pattern: two words of zeros, then PRBS7 from seed 0x40,

@@ -81,7 +81,8 @@ Lane
   In the clean-clone CI run of revision 76b3058 the long lane took 82.3 CPU minutes over its
   three corners, the short lane 53.4 (its slow corner stopped before the decks, untrained),
   the shared model runs 26.3 and the cal bench 35.9. The whole run took 48 minutes on
-  8 cores and 303 CPU minutes of ngspice.
+  8 cores and 303 CPU minutes of ngspice. The store has since been removed (see Benches, at the
+  end), because a shared result can hide a fault.
 - The model bench now takes the same shared run (``model_run.sh --figures``), which saved
   its own 33 CPU minutes. In the clean-clone CI run of revision e49360a the planted
   weight-8 fault then did not reach wakeup_short: signoff's copy of the project carried
@@ -1848,3 +1849,133 @@ Benches
 - A bare ``printf ..., last > vdd / 2`` in awk redirects to a file named after the threshold
   (the first lane run wrote its idle figures into a file ``0.57``). The comparison is now in
   parentheses.
+
+Model block decks, CPU time
+---------------------------
+
+- The line, read, receiver and write decks held both channels in one run, so a lane paid for
+  the other channel. Each deck now carries ``.param long = 1 short = 1`` with ``.csparam``
+  copies for its control section, and the instances of each channel sit in an ``.if`` block on
+  its parameter. ``benches/model.sh`` writes ``DECK_long.sp`` and ``DECK_short.sp`` with the
+  other channel set to 0. A lane runs its own channel, the model bench runs both side by side,
+  and the cal bench runs the line of both. A short lane also runs the long channel's line,
+  because its read responses are taken at the setting of the model's calibration of the long
+  channel. The file names in ``inputs`` are unchanged, and a deck run by hand still writes both
+  channels.
+- The short channel's line run alone spent about 150 CPU s in its operating point at slow:
+  plain iteration, dynamic and true gmin stepping failed, and source stepping converged. With
+  both channels in the run, dynamic gmin stepping had converged. ``.option noopiter`` goes
+  straight to gmin stepping, which converges in 177 iterations (77 CPU s for the whole short
+  run against 234 s). The read, receiver and write decks take the same option, and they read
+  the supply from a ``.csparam`` instead of running a separate ``op`` ahead of the transient.
+- The write deck fed the data and tap inputs of both drivers through one 100 ohm resistor each,
+  so each driver's input edge was slowed by the other driver's input load. Alone, a channel's
+  edges reached the last DRAM pin 12.7 ps earlier (long and short, rising and falling), with
+  the same levels to 0.1 mV. Each driver now has its own 100 ohm from the shared sources, as the
+  deck's comment describes, so a channel's response does not depend on the other channel.
+- The driver I-V deck ran 32 dc sweeps of 21 points. Each sweep started from a fresh operating
+  point (100 iterations of plain iteration that failed, then about 200 of gmin stepping), while
+  a pad point took about 3 iterations, so about 85% of the run went into operating points. The
+  deck now runs one nested sweep, with the pad inside and a step source outside (16 times the
+  half bit plus the code), whose bits reach the driver through behavioural sources and the same
+  100 ohm. Every code then starts from the last code's solution. The 21 pad points are kept. The
+  table's first column is now named ``pad_fraction`` instead of ``v-sweep``, and the model does
+  not read it.
+- ``.option noopiter`` in the fifo, comparator and slicer decks gave identical files and saved
+  almost nothing (slicer 78.6 s, fifo 82.7 s, comparator 98.8 s, against 81.6, 88.2 and 87.4 s
+  in the lane run), so those decks are unchanged. Their time goes into the transients (``rusage``
+  at slow: slicer 66.6 of 78.5 s in 15 transients, fifo 62.4 of 90.3 s in 5, comparator 82.4 of
+  87.6 s in one), at 10 to 15 ms an iteration, so a cut there means shorter spans or fewer
+  bisection steps.
+
+CPU time
+~~~~~~~~
+
+CPU seconds at slow, each deck timed alone with ``/usr/bin/time`` on the
+schematic netlist of a model bench run at slow, with four to six other ngspice runs on the
+machine. Read and receiver are at setting 17, write at pull-up 17 and pull-down 18.
+
+============== ============== ============ ============
+Deck           Both channels  Long alone   Short alone
+               before         after        after
+============== ============== ============ ============
+line           223.9          97.8         76.8
+read           159.3          66.5         64.6
+dqs_receiver   128.7          57.9         51.7
+write          54.7           32.5         29.2
+driver_iv      172.8          39.9         39.9
+============== ============== ============ ============
+
+The driver I-V deck has no channel and runs once. At tt it took 56.2 s. The new line deck run
+by hand with both channels took 216.6 s and wrote the old deck's files to 1 nV.
+
+The five decks cost 739 CPU s a corner before, in every bench that ran them. After the change
+they cost 295 s in a long lane, 360 s in a short lane, 215 s in the cal bench and 517 s in the
+model bench. The other block decks (DQS path, fifo, comparator and its sampling instant, slicer
+and ladder) still cost about 360 s a run.
+
+============================================== ========
+Whole run at slow                              CPU s
+============================================== ========
+``signoff sim`` of the model bench             959
+``model.sh cal``, two ngspice runs at once     333
+``model.sh long``                              718
+``model.sh short``                             714
+============================================== ========
+
+Accuracy
+~~~~~~~~
+
+We compared each per-channel file with the both-channel run's file at slow, row by row and
+column by column. The differences come from the time steps, which the solver picks for the
+whole circuit.
+
+================== ============================================== ==========================
+File               Largest difference                             Runs
+================== ============================================== ==========================
+line_long.txt      pad 0.64 mV, current 13 uA (pullup_c12),       line2-long, line-both
+                   crossings within 0.035 ps
+line_short.txt     pad 0.17 mV, current 7 uA (pulldown_c12)       line2-short, line-both
+read_long.txt      1.4 uV                                         read3-long, coord
+                                                                  model-slow
+read_short.txt     74 uV                                          read3-short, coord
+                                                                  model-slow
+receiver_long.txt  rise 0.15 ps and fall 0.24 ps (of 402, 410 ps) receiver3-long, coord
+                                                                  model-slow
+receiver_short.txt rise 0.03 ps, fall 0.03 ps                     receiver3-short, coord
+                                                                  model-slow
+write_long.txt     0.10 mV, crossings within 0.04 ps              write2-long,
+                                                                  write-both-new
+write_short.txt    1.9 mV on an edge, crossings within 0.4 ps     write2-short,
+                                                                  write-both-new
+================== ============================================== ==========================
+
+With the per-channel line files in the slow input set, ``sucal_model calibrate`` gives the same
+codes on both channels. Every plateau of ``sucal_model plateau`` (both channels and sides,
+codes 0 to 15, half bit 0 and 1) moves by at most 0.036 mV and the line impedance at the
+strobe by at most 0.007 ohm. The short channel's target impedance moves by 0.009 ohm.
+
+The new driver table equals the old one at every printed digit at slow and at tt (largest
+difference 1e-16 A). ``sucal_model calibrate`` on both channels and ``plateau`` on the long
+channel at every code and half bit give identical output with the old and the new driver.txt
+at both corners.
+
+Model bench
+~~~~~~~~~~~
+
+The model bench at slow, model figures on the schematic, before and after:
+
+==================== ============ ============
+Row                  Before       After
+==================== ============ ============
+wakeup_long          44.976 us    44.976 us
+wakeup_short         40.28 us     40.28 us
+retrain              4.048 us     4.048 us
+write_margin_width   0.653614 UI  0.651497 UI
+write_margin_height  354.717 mV   355.871 mV
+==================== ============ ============
+
+Both channels take the same codes in both runs. The write rows move with the write deck's
+separate input resistors. The long channel's model eye went from 426.75 mV and 0.7959 UI to
+428.21 mV and 0.7936 UI. The ``model.sh short`` run gave the same short-channel files, codes,
+wake-up and model eye as the model bench, and ``model.sh long`` the same for the long channel.

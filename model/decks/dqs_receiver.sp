@@ -6,6 +6,13 @@ Model input, DQS receiver delay from the pad behind each channel
 .include circuits/dqs_receiver.sp
 .include channel/channel.sp
 
+* CHANNELS
+* Both channels unless model.sh sets one of them to 0 in its copy of the deck
+.param long = 1 short = 1
+.csparam long = {long}
+.csparam short = {short}
+.csparam vsup = {vdd}
+
 * SUPPLY, BIAS AND STATIC INPUTS
 * The pad drivers terminate at the setting given with -D setting (half-LSB units).
 Vdd vdd 0 {vdd}
@@ -43,6 +50,7 @@ Venable enable 0 pwl(0 0 0.975n 0 1.025n 1)
 .model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9
 
 * LONG CHANNEL
+.if (long == 1)
 Xlong d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
 Croute_long pad_long 0 10f $ pad to receiver route
 Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
@@ -52,8 +60,10 @@ Ibias_long vdd ibias_long 100u
 Xlong_receiver pad_long vref gate ibias_long rx_long level_long vdd 0 dqs_receiver
 Clevel_long level_long 0 5f $ route to the logic's synchroniser
 Crx_long rx_long 0 10f $ delay line input and route
+.endif
 
 * SHORT CHANNEL
+.if (short == 1)
 Xshort d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
 Croute_short pad_short 0 10f
 Xshort_channel pad_short dram_short 0 chan_short
@@ -63,6 +73,7 @@ Ibias_short vdd ibias_short 100u
 Xshort_receiver pad_short vref gate ibias_short rx_short level_short vdd 0 dqs_receiver
 Clevel_short level_short 0 5f $ route to the logic's synchroniser
 Crx_short rx_short 0 10f
+.endif
 
 * STATIC LEVEL
 * A third receiver with its pad on a source and its gate closed, swept after the transient
@@ -71,15 +82,13 @@ Ibias_level vdd ibias_level 100u
 Xlevel_receiver level_pad vref 0 ibias_level rx_level level vdd 0 dqs_receiver
 Clevel level 0 5f
 
-.option noinit
+* The operating point goes straight to gmin stepping, which plain iteration ends in anyway.
+.option noinit noopiter
 .control
 if $?setting = 0
   set setting = 13
 end
-op > /dev/null
 setplot const
-let vsup = op1.v(vdd)
-let temp = op1.v(temp_c)
 let half = vsup / 2
 let code = floor($setting / 2)
 let bit = code % 2
@@ -92,6 +101,7 @@ let bit = floor(code / 8) % 2
 alter vb3 dc = bit * vsup
 alter vhalf dc = ($setting % 2) * vsup
 tran 5p 15.5n 0 10p
+let temp = v(temp_c)[0]
 
 * Pad voltage where level crosses half the supply, against the tap at vdd/2
 setplot const
@@ -109,7 +119,14 @@ setplot tran1
 
 * One edge of each direction after 11 ns, in steady state, from the pad crossing of the tap to
 * the receiver output's 50% point. A receiver edge before the pad's belongs to the edge before.
-foreach file long short
+set channels = ( )
+if const.long
+  set channels = ( $channels long )
+end
+if const.short
+  set channels = ( $channels short )
+end
+foreach file $channels
   let rise = -1
   let fall = -1
   foreach edge rise fall
@@ -131,7 +148,7 @@ foreach file long short
   echo "kind = receiver" > receiver_{$file}.txt
   echo "channel = $file" >> receiver_{$file}.txt
   echo "vdd_v = $&const.vsup" >> receiver_{$file}.txt
-  echo "temp_c = $&const.temp" >> receiver_{$file}.txt
+  echo "temp_c = $&tran1.temp" >> receiver_{$file}.txt
   echo "term_pu = $setting" >> receiver_{$file}.txt
   echo "term_pd = $setting" >> receiver_{$file}.txt
   echo "vref_v = $&const.half" >> receiver_{$file}.txt

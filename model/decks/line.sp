@@ -7,7 +7,15 @@ Model input, channel impedance behind the driver's own test edges
 .include circuits/vref_half.sp
 .include netlists/driver.sp
 .include channel/channel.sp
-.option noinit
+* The operating point goes straight to gmin stepping. Plain iteration fails on the short channel
+* alone, and the source stepping after it costs about 150 CPU seconds at slow.
+.option noinit noopiter
+
+* CHANNELS
+* Both channels unless model.sh sets one of them to 0 in its copy of the deck
+.param long = 1 short = 1
+.csparam long = {long}
+.csparam short = {short}
 
 * SUPPLY AND CONTROLS
 * Half segments and emphasis off, as in calibration
@@ -73,6 +81,7 @@ Cvalid_fall_reference valid_fall_reference 0 5f
 * The pad also carries the read side (route and two slicer inputs) and the comparator, enabled and
 * never strobed, because its input gates load the pad during calibration.
 
+.if (long == 1)
 Vck_long_rise_c4 ck_source_long_rise_c4 0 pulse(0 {vdd} 0 40p 40p 460p 1n)
 Rck_long_rise_c4 ck_source_long_rise_c4 ck_long_rise_c4 50
 Vd1_long_rise_c4 d1_source_long_rise_c4 0 pwl(0 {0*vdd} 0.2n {0*vdd} 0.24n {1*vdd})
@@ -152,7 +161,9 @@ Cw_vhalf_long_fall_c12 vhalf_long_fall_c12 0 5f
 Xcomparator_long_fall_c12 pad_long_fall_c12 vhalf_long_fall_c12 0 cal_enable 0 0 ibias_long_fall_c12 decision_long_fall_c12 valid_long_fall_c12 vdd 0 comparator
 Cdecision_long_fall_c12 decision_long_fall_c12 0 5f
 Cvalid_long_fall_c12 valid_long_fall_c12 0 5f
+.endif
 
+.if (short == 1)
 Vck_short_rise_c4 ck_source_short_rise_c4 0 pulse(0 {vdd} 0 40p 40p 460p 1n)
 Rck_short_rise_c4 ck_source_short_rise_c4 ck_short_rise_c4 50
 Vd1_short_rise_c4 d1_source_short_rise_c4 0 pwl(0 {0*vdd} 0.2n {0*vdd} 0.24n {1*vdd})
@@ -232,19 +243,35 @@ Cw_vhalf_short_fall_c12 vhalf_short_fall_c12 0 5f
 Xcomparator_short_fall_c12 pad_short_fall_c12 vhalf_short_fall_c12 0 cal_enable 0 0 ibias_short_fall_c12 decision_short_fall_c12 valid_short_fall_c12 vdd 0 comparator
 Cdecision_short_fall_c12 decision_short_fall_c12 0 5f
 Cvalid_short_fall_c12 valid_short_fall_c12 0 5f
+.endif
 
 * CORNER READBACK
 Btemp temp_c 0 v=temper
 
 .control
 tran 2p 1.95n 0 20p
-linearize v(pad_rise_reference) v(pad_fall_reference) v(pad_long_rise_c4) v(pad_long_rise_c12) v(pad_long_fall_c4) v(pad_long_fall_c12) v(pad_short_rise_c4) v(pad_short_rise_c12) v(pad_short_fall_c4) v(pad_short_fall_c12) i(vsense_long_rise_c4) i(vsense_long_rise_c12) i(vsense_long_fall_c4) i(vsense_long_fall_c12) i(vsense_short_rise_c4) i(vsense_short_rise_c12) i(vsense_short_fall_c4) i(vsense_short_fall_c12) v(vdd) v(temp_c)
+linearize
 let dt = time[1] - time[0]
 let n = length(time)
 let vsup = v(vdd)[0]
 let temp = v(temp_c)[0]
 let t0 = 1n
 let rows = 175
+
+* CASES
+set channels = ( )
+if long
+  set channels = ( $channels long )
+end
+if short
+  set channels = ( $channels short )
+end
+set tests = ( )
+foreach channel $channels
+  foreach edge rise_c4 rise_c12 fall_c4 fall_c12
+    set tests = ( $tests {$channel}_$edge )
+  end
+end
 
 * CROSSINGS
 * Each crossing is the pad's 50% point between the hold level and the plateau, as for the
@@ -253,7 +280,7 @@ let w_hold = (time ge t0 - 0.3n) and (time lt t0)
 let w_plateau = (time ge t0 + 0.6n) and (time lt t0 + 0.9n)
 let w_edge = (time ge t0) and (time lt t0 + 0.9n)
 let i_edge = floor(t0 / dt + 0.5)
-foreach case rise_reference fall_reference long_rise_c4 long_rise_c12 long_fall_c4 long_fall_c12 short_rise_c4 short_rise_c12 short_fall_c4 short_fall_c12
+foreach case rise_reference fall_reference $tests
   let pad = v(pad_$case)
   let hold = mean(pad * w_hold) / mean(w_hold)
   let level = (hold + mean(pad * w_plateau) / mean(w_plateau)) / 2
@@ -270,7 +297,7 @@ end
 * Rows run 350 ps from each pad's own crossing and are timed from the reference edge. The pull-down's
 * current is the current sunk by the driver.
 let failed = 0
-foreach case long_rise_c4 long_rise_c12 long_fall_c4 long_fall_c12 short_rise_c4 short_rise_c12 short_fall_c4 short_fall_c12
+foreach case $tests
   let i_first = i_$case
   let i_last = i_first + rows
   if i_last gt n - 1
@@ -295,77 +322,31 @@ end
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-echo "kind = line" > line_long.txt
-if failed eq 1
-  echo "failed measure: the run ends before the last row" >> line_long.txt
+foreach channel $channels
+  set file = line_{$channel}.txt
+  echo "kind = line" > $file
+  if failed eq 1
+    echo "failed measure: the run ends before the last row" >> $file
+  end
+  echo "channel = $channel" >> $file
+  echo "vdd_v = $&vsup" >> $file
+  echo "temp_c = $&temp" >> $file
+  foreach code c4 c12
+    let delay_s = delay_{$channel}_rise_$code
+    setscale delay_s
+    let pad_v = pad_rows_{$channel}_rise_$code
+    let current_a = current_rows_{$channel}_rise_$code
+    echo "table pullup_$code" >> $file
+    wrdata $file pad_v current_a
+  end
+  foreach code c4 c12
+    let delay_s = delay_{$channel}_fall_$code
+    setscale delay_s
+    let pad_v = pad_rows_{$channel}_fall_$code
+    let current_a = current_rows_{$channel}_fall_$code
+    echo "table pulldown_$code" >> $file
+    wrdata $file pad_v current_a
+  end
 end
-echo "channel = long" >> line_long.txt
-echo "vdd_v = $&vsup" >> line_long.txt
-echo "temp_c = $&temp" >> line_long.txt
-
-let delay_s = delay_long_rise_c4
-setscale delay_s
-let pad_v = pad_rows_long_rise_c4
-let current_a = current_rows_long_rise_c4
-echo "table pullup_c4" >> line_long.txt
-wrdata line_long.txt pad_v current_a
-
-let delay_s = delay_long_rise_c12
-setscale delay_s
-let pad_v = pad_rows_long_rise_c12
-let current_a = current_rows_long_rise_c12
-echo "table pullup_c12" >> line_long.txt
-wrdata line_long.txt pad_v current_a
-
-let delay_s = delay_long_fall_c4
-setscale delay_s
-let pad_v = pad_rows_long_fall_c4
-let current_a = current_rows_long_fall_c4
-echo "table pulldown_c4" >> line_long.txt
-wrdata line_long.txt pad_v current_a
-
-let delay_s = delay_long_fall_c12
-setscale delay_s
-let pad_v = pad_rows_long_fall_c12
-let current_a = current_rows_long_fall_c12
-echo "table pulldown_c12" >> line_long.txt
-wrdata line_long.txt pad_v current_a
-
-echo "kind = line" > line_short.txt
-if failed eq 1
-  echo "failed measure: the run ends before the last row" >> line_short.txt
-end
-echo "channel = short" >> line_short.txt
-echo "vdd_v = $&vsup" >> line_short.txt
-echo "temp_c = $&temp" >> line_short.txt
-
-let delay_s = delay_short_rise_c4
-setscale delay_s
-let pad_v = pad_rows_short_rise_c4
-let current_a = current_rows_short_rise_c4
-echo "table pullup_c4" >> line_short.txt
-wrdata line_short.txt pad_v current_a
-
-let delay_s = delay_short_rise_c12
-setscale delay_s
-let pad_v = pad_rows_short_rise_c12
-let current_a = current_rows_short_rise_c12
-echo "table pullup_c12" >> line_short.txt
-wrdata line_short.txt pad_v current_a
-
-let delay_s = delay_short_fall_c4
-setscale delay_s
-let pad_v = pad_rows_short_fall_c4
-let current_a = current_rows_short_fall_c4
-echo "table pulldown_c4" >> line_short.txt
-wrdata line_short.txt pad_v current_a
-
-let delay_s = delay_short_fall_c12
-setscale delay_s
-let pad_v = pad_rows_short_fall_c12
-let current_a = current_rows_short_fall_c12
-echo "table pulldown_c12" >> line_short.txt
-wrdata line_short.txt pad_v current_a
-
 .endc
 .end

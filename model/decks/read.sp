@@ -5,6 +5,13 @@ Model input, read edge responses at the slicer input
 .include netlists/driver.sp
 .include channel/channel.sp
 
+* CHANNELS
+* Both channels unless model.sh sets one of them to 0 in its copy of the deck
+.param long = 1 short = 1
+.csparam long = {long}
+.csparam short = {short}
+.csparam vsup = {vdd}
+
 * SUPPLY AND STATIC INPUTS
 * The pad driver terminates: drive low, term high, data low.
 Vdd vdd 0 {vdd}
@@ -35,19 +42,25 @@ Venable enable 0 pwl(0 0 0.975n 0 1.025n 1 30.975n 1 31.025n 0)
 .model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9
 
 * LONG CHANNEL, LAST LOAD DRIVING
+.if (long == 1)
 Xlong d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
 Cread_long pad_long 0 42f $ slicers, route and the comparator's idle input
 Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
 Xlong_dram long_pin dram_s dram_driver
 Slong long_pin dram4 enable 0 dram_switch
+.endif
 
 * SHORT CHANNEL
+.if (short == 1)
 Xshort d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
 Cread_short pad_short 0 42f
 Xshort_channel pad_short dram_short 0 chan_short
 Xshort_dram short_pin dram_s dram_driver
 Sshort short_pin dram_short enable 0 dram_switch
+.endif
 
+* The operating point goes straight to gmin stepping, which plain iteration ends in anyway.
+.option noopiter
 .control
 set wr_singlescale
 set wr_vecnames
@@ -55,10 +68,7 @@ set appendwrite
 if $?setting = 0
   set setting = 13
 end
-op > /dev/null
 setplot const
-let vsup = op1.v(vdd)
-let temp = op1.v(temp_c)
 let code = floor($setting / 2)
 let half = $setting % 2
 let bit = code % 2
@@ -72,8 +82,16 @@ alter vb3 dc = bit * vsup
 alter vhalf dc = half * vsup
 tran 5p 41n 0 10p
 * A uniform grid, because the raw steps may repeat the last time point
-linearize v(pad_long) v(pad_short)
-foreach file long short
+linearize
+let temp = v(temp_c)[0]
+set channels = ( )
+if long
+  set channels = ( $channels long )
+end
+if short
+  set channels = ( $channels short )
+end
+foreach file $channels
   echo "kind = read" > read_{$file}.txt
   echo "channel = $file" >> read_{$file}.txt
   echo "vdd_v = $&vsup" >> read_{$file}.txt
@@ -86,10 +104,8 @@ foreach file long short
   echo "fall_time_s = 21e-9" >> read_{$file}.txt
   echo "release_time_s = 31e-9" >> read_{$file}.txt
   echo "table response" >> read_{$file}.txt
+  let pad_v = v(pad_{$file})
+  wrdata read_{$file}.txt pad_v
 end
-let pad_v = v(pad_long)
-wrdata read_long.txt pad_v
-let pad_v = v(pad_short)
-wrdata read_short.txt pad_v
 .endc
 .end

@@ -5,6 +5,13 @@ Model input, write edge responses at the last DRAM pin
 .include netlists/driver.sp
 .include channel/channel.sp
 
+* CHANNELS
+* Both channels unless model.sh sets one of them to 0 in its copy of the deck
+.param long = 1 short = 1
+.csparam long = {long}
+.csparam short = {short}
+.csparam vsup = {vdd}
+
 * SUPPLY AND STATIC INPUTS
 Vdd vdd 0 {vdd}
 Vdrive drive_s 0 {vdd}
@@ -66,23 +73,34 @@ Roff emphasis_off 0 100
 * post1 and post2 carry the complement of the data one and two UI later, so each response is that
 * of a data change with its taps.
 Vd d_s 0 pwl(0 0 1.98n 0 2.02n {vdd} 13.98n {vdd} 14.02n 0)
-Rd d_s d 100
 Vpost1 post1_s 0 pwl(0 {vdd} 2.48n {vdd} 2.52n 0 14.48n 0 14.52n {vdd})
-Rpost1 post1_s post1 100
 Vpost2 post2_s 0 pwl(0 {vdd} 2.98n {vdd} 3.02n 0 14.98n 0 15.02n {vdd})
-Rpost2 post2_s post2 100
 
 * DRIVERS AND CHANNELS
 * The pads carry the comparator's idle input (27 fF) and the read side (15 fF), as in the lane write.
-Xlong d post1 post2 drive term emphasis_on emphasis_off long_pu_half long_pd_half long_pu0 long_pu1 long_pu2
+* Each driver takes the data and taps through its own 100 ohm, so that its edges do not depend on
+* whether the other channel is in the run.
+.if (long == 1)
+Rd_long d_s d_long 100
+Rpost1_long post1_s post1_long 100
+Rpost2_long post2_s post2_long 100
+Xlong d_long post1_long post2_long drive term emphasis_on emphasis_off long_pu_half long_pd_half long_pu0 long_pu1 long_pu2
 + long_pu3 long_pd0 long_pd1 long_pd2 long_pd3 pad_long vdd 0 driver
 Cidle_long pad_long 0 42f
 Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
-Xshort d post1 post2 drive term emphasis_off emphasis_on short_pu_half short_pd_half short_pu0 short_pu1 short_pu2
+.endif
+.if (short == 1)
+Rd_short d_s d_short 100
+Rpost1_short post1_s post1_short 100
+Rpost2_short post2_s post2_short 100
+Xshort d_short post1_short post2_short drive term emphasis_off emphasis_on short_pu_half short_pd_half short_pu0 short_pu1 short_pu2
 + short_pu3 short_pd0 short_pd1 short_pd2 short_pd3 pad_short vdd 0 driver
 Cidle_short pad_short 0 42f
 Xshort_channel pad_short dram_short 0 chan_short
+.endif
 
+* The operating point goes straight to gmin stepping, which plain iteration ends in anyway.
+.option noopiter
 .control
 set wr_singlescale
 set wr_vecnames
@@ -99,10 +117,7 @@ end
 if $?short_pd = 0
   set short_pd = $short_pu
 end
-op > /dev/null
 setplot const
-let vsup = op1.v(vdd)
-let temp = op1.v(temp_c)
 
 * CODES
 * Legs m/2 and half segment m%2 of each setting m
@@ -132,25 +147,41 @@ alter vt2 dc = (floor(m / 8) % 2) * vsup
 alter vt3 dc = (floor(m / 16) % 2) * vsup
 
 tran 5p 26n 0 20p
-linearize v(dram4) v(dram_short)
-echo "kind = write" > write_long.txt
-echo "channel = long" >> write_long.txt
-echo "emphasis = 1" >> write_long.txt
-echo "kind = write" > write_short.txt
-echo "channel = short" >> write_short.txt
-echo "emphasis = 0" >> write_short.txt
-foreach file long short
+linearize
+let temp = v(temp_c)[0]
+set channels = ( )
+if long
+  set channels = ( $channels long )
+end
+if short
+  set channels = ( $channels short )
+end
+foreach file $channels
+  echo "kind = write" > write_{$file}.txt
+  echo "channel = $file" >> write_{$file}.txt
+end
+if long
+  echo "emphasis = 1" >> write_long.txt
+end
+if short
+  echo "emphasis = 0" >> write_short.txt
+end
+foreach file $channels
   echo "vdd_v = $&const.vsup" >> write_{$file}.txt
-  echo "temp_c = $&const.temp" >> write_{$file}.txt
+  echo "temp_c = $&temp" >> write_{$file}.txt
   echo "ui_s = 500e-12" >> write_{$file}.txt
   echo "rise_time_s = 2e-9" >> write_{$file}.txt
   echo "fall_time_s = 14e-9" >> write_{$file}.txt
 end
-let pin_v = v(dram4)
-echo "table pu{$long_pu}_pd$long_pd" >> write_long.txt
-wrdata write_long.txt pin_v
-let pin_v = v(dram_short)
-echo "table pu{$short_pu}_pd$short_pd" >> write_short.txt
-wrdata write_short.txt pin_v
+if long
+  let pin_v = v(dram4)
+  echo "table pu{$long_pu}_pd$long_pd" >> write_long.txt
+  wrdata write_long.txt pin_v
+end
+if short
+  let pin_v = v(dram_short)
+  echo "table pu{$short_pu}_pd$short_pd" >> write_short.txt
+  wrdata write_short.txt pin_v
+end
 .endc
 .end
