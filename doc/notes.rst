@@ -1979,3 +1979,18 @@ Both channels take the same codes in both runs. The write rows move with the wri
 separate input resistors. The long channel's model eye went from 426.75 mV and 0.7959 UI to
 428.21 mV and 0.7936 UI. The ``model.sh short`` run gave the same short-channel files, codes,
 wake-up and model eye as the model bench, and ``model.sh long`` the same for the long channel.
+
+CI time
+~~~~~~~
+
+- The clean-clone CI run of 4a0716d (``.ci/run``, 8 cores, SIGNOFF OPEN, 37 of 45 rows met
+  with the eight flow rows pending, every fault caught) took 115 minutes and 740 CPU
+  minutes of ngspice, against 54 minutes and 336 CPU minutes for 58b0b63. Each bench that
+  needs the logic's codes now makes its own model run (12 CPU minutes a lane at slow, timed
+  alone), and the machine ran up to 30 ngspice processes at once while six lanes, three cal
+  corners and their model runs started together, so every deck took about twice its CPU
+  seconds on a quiet machine: the lanes' model phase took about 35 minutes of wall time and
+  their read decks 35 to 40 CPU minutes each. Not mended: the next step is fewer runs in
+  flight at once and a cheaper weight-8 fault rerun. That run also carried one lane_short
+  run at slow outside CI for its first 35 minutes.
+

@@ -43,20 +43,20 @@ Read timing at the DRAM pin, in UI of 500 ps from the start of the preamble:
 ## Results
 
 The table below is written by `doc/results.py` from the `spec/values.csv` of the clean-clone CI
-run of revision 58b0b63 (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
-the three planted faults caught, 54 minutes on 8 cores, 336 CPU minutes of ngspice). Every
-transistor figure is from the schematic (leaves with estimated wire loads). No layout is drawn
-yet, so no figure is extracted. The model rows come from the link model, built at each corner
-from block runs of the schematic, with the logic Verilated around it. Its figures are estimates
-that assume 3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer, 1 mV rms at
-the comparator and a lane-to-lane skew of up to 10 ps from a fixed seed (DQ0, the slice's own
-line, has none). The lanes simulate 127 bits each way, which shows no low error rate. The CI
-run of e49360a before it gave the same figures but missed the weight-8 fault, whose model run
-was taken from the store of unfaulted runs; 58b0b63 mended the store's key.
+run of revision 4a0716d (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
+the three planted faults caught, 115 minutes on 8 cores, 740 CPU minutes of ngspice, over the
+60 minutes that CI must keep to, which stands in the pending list). Every transistor figure is
+from the schematic (leaves with estimated wire loads). No layout is drawn yet, so no figure is
+extracted. The model rows come from the link model, which each bench builds from its own block
+runs of the schematic at the corner, with the logic Verilated around it. Its figures are
+estimates that assume 3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer and
+at the DQS receiver's level output, 1 mV rms at the comparator and a lane-to-lane skew of up to
+10 ps from a fixed seed (DQ0, the slice's own line, has none). The lanes simulate 128 bits each
+way, which shows no low error rate.
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of revision 58b0b63. A blank cell is a corner the row was not measured at.
+Figures from the clean-clone CI run of revision 4a0716d. A blank cell is a corner the row was not measured at.
 
 | Row | Limit | Unit | tt | slow | fast | Status | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -68,17 +68,17 @@ Figures from the clean-clone CI run of revision 58b0b63. A blank cell is a corne
 | prbs_long_read_typical | at most 0 | bits | 0 |  |  | met | schematic | lane_long |
 | prbs_long_write | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
 | prbs_long_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
-| prbs_long_write_bits | at least 127 | bits | 127 | 127 | 127 | met | schematic | lane_long |
-| prbs_long_read_bits | at least 127 | bits | 127 | 127 | 127 | met | schematic | lane_long |
-| eye_height | at least 300 | mV |  | 408.4 |  | met | schematic | lane_long |
-| eye_width | at least 0.55 | UI |  | 0.759 |  | met | schematic | lane_long |
-| model_eye_long | at most 20 | % | 0.8 | 4.5 | 1.5 | met | schematic | lane_long |
-| energy_long (stretch) | at most 10 | pJ | 6.89 | 6.15 | 7.53 | met | schematic | lane_long |
+| prbs_long_write_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_long |
+| prbs_long_read_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_long |
+| eye_height | at least 300 | mV |  | 410.1 |  | met | schematic | lane_long |
+| eye_width | at least 0.55 | UI |  | 0.758 |  | met | schematic | lane_long |
+| model_eye_long | at most 20 | % | 1.1 | 4.4 | 1.3 | met | schematic | lane_long |
+| energy_long (stretch) | at most 10 | pJ | 6.86 | 6.13 | 7.5 | met | schematic | lane_long |
 | prbs_short_write | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
 | prbs_short_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
-| prbs_short_write_bits | at least 127 | bits | 127 | 127 | 127 | met | schematic | lane_short |
-| prbs_short_read_bits | at least 127 | bits | 127 | 127 | 127 | met | schematic | lane_short |
-| model_eye_short | at most 20 | % | 5.1 | 9.5 | 2.6 | met | schematic | lane_short |
+| prbs_short_write_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_short |
+| prbs_short_read_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_short |
+| model_eye_short | at most 20 | % | 4.9 | 9.3 | 2.5 | met | schematic | lane_short |
 | cal_short_pullup | at most 12 | % | 3.04 | 2.02 | 3.26 | met | schematic | cal |
 | cal_short_pulldown | at most 12 | % | 3.35 | 0.383 | 2.33 | met | schematic | cal |
 | cal_long_pullup | at most 12 | % | 0.294 | 0.774 | 1.15 | met | schematic | cal |
@@ -91,14 +91,14 @@ Figures from the clean-clone CI run of revision 58b0b63. A blank cell is a corne
 | slicer_fall_residual | at most 15 | mV | 8.5 | 8.5 | 9.5 | met | schematic | slicer |
 | slicer_rise_offset (stretch) |  | mV | 4.66 |  |  | measured | schematic | slicer |
 | slicer_fall_offset (stretch) |  | mV | 6.82 |  |  | measured | schematic | slicer |
-| dqs_range | at least 500 | ps | 826.7 | 1237 | 558.2 | met | schematic | dqs_delay |
-| dqs_step | at most 25 | ps | 14.9 | 22.3 | 10.2 | met | schematic | dqs_delay |
-| dqs_monotonic | at least 1 | ps | 10.7 | 16 | 7.22 | met | schematic | dqs_delay |
-| wakeup_long | at most 100 | us | 42.3 | 41.9 | 37.2 | met | model | model |
-| wakeup_short | at most 100 | us | 40.7 | 39.3 | 40.3 | met | model | model |
-| retrain (stretch) | at most 5 | us | 2.86 | 2.86 | 3.17 | met | model | model |
-| write_margin_width (stretch) | at least 0.2 | UI | 0.651 | 0.654 | 0.571 | met | model | model |
-| write_margin_height (stretch) | at least 120 | mV | 343.7 | 354.7 | 302 | met | model | model |
+| dqs_range | at least 500 | ps | 702.7 | 954.3 | 529.4 | met | schematic | dqs_delay |
+| dqs_step | at most 25 | ps | 16.7 | 22.5 | 12.4 | met | schematic | dqs_delay |
+| dqs_monotonic | at least 1 | ps | 5.75 | 8.09 | 4.78 | met | schematic | dqs_delay |
+| wakeup_long | at most 100 | us | 41.4 | 45 | 39.2 | met | model | model |
+| wakeup_short | at most 100 | us | 38.1 | 40.3 | 36.5 | met | model | model |
+| retrain (stretch) | at most 5 | us | 4 | 4.05 | 3.65 | met | model | model |
+| write_margin_width (stretch) | at least 0.2 | UI | 0.646 | 0.651 | 0.567 | met | model | model |
+| write_margin_height (stretch) | at least 120 | mV | 345.7 | 355.9 | 304.1 | met | model | model |
 | logic_cal_codes | at most 1 | LSB | 0.524 |  |  | met | logic on the model | logic |
 | logic_short_line | at least 1 | flag | 1 |  |  | met | logic on the model | logic |
 | logic_trained_errors | at most 0 | bits | 0 |  |  | met | logic on the model | logic |
@@ -114,30 +114,36 @@ Figures from the clean-clone CI run of revision 58b0b63. A blank cell is a corne
 
 <!-- end of results table -->
 
-The lanes take every code from the logic trained on the model, and write the long channel with
-the post-cursor de-emphasis on. Both lanes read and write without error at every corner. The
-long lane's write eye at the last DRAM pin is 433 mV and 0.75 UI at tt, 408 mV and 0.76 UI at
-slow and 393 mV and 0.71 UI at fast, and the model's eye for the same pattern and codes lies
-within 0.8 to 4.5% of it. The short lane writes 808 mV and 0.85 UI (tt), 753 mV and 0.79 UI
-(slow) and 870 mV and 0.88 UI (fast) at the DRAM pin, within 2.6 to 9.5% of the model's eye.
+The lanes take every code from the logic trained on the model in their own model run, and write
+in the mode that the logic's register holds (the long channel with the post-cursor de-emphasis
+on). The DRAM sends a DDR5-style read preamble, and reads and writes are compared bit for bit in
+the position they were sent, on 128-bit bursts whose first and last bits are ones, with no search
+over shift. Both lanes read and write all 128 bits without error at every corner. The trained
+sample point lags its DQS edge by 2 UI at tt, 3 at slow and 1 at fast on both channels, and the logic's bit alignment is 4 minus that lag in each case. The long lane's write eye at
+the last DRAM pin is 433 mV and 0.75 UI at tt, 410 mV and 0.76 UI at slow and 393 mV and 0.71 UI at
+fast, within 1.1 to 4.4% of the model's eye for the same pattern and codes. The short lane writes
+808 mV and 0.85 UI (tt), 753 mV and 0.79 UI (slow) and 870 mV and 0.88 UI (fast), within 2.5 to
+9.3% of the model's eye.
+
+The logic finds the idle level of the DQS pad itself on dqs_level. The tap it found lies within
+6 mV of the idle pad that the read deck shows at tt, at slow and on the long channel at fast (tap
+31 at 595.2 mV against 601.1 mV at tt, tap 32 at 574.8 mV against 574.2 mV at slow). On the short
+channel at fast it lies 11.8 mV above the pad (tap 32 at 635.0 mV against 623.2 mV), because the
+read deck's idle pad there sits 16.6 mV below the model's idle level (639.8 mV).
 
 The cal bench confirms the logic's calibration on transistors. At every corner all 33 decisions
 agree with the model, no plateau is flagged on either channel, and the logic's settings lie
-0.02 to 4.3% from the targets. Two changes got it there. The plateau check compares codes c - 2
-and c + 2 on the early strobe, because a healthy short line at slow still falls back from the
-controller package's reflection there, by about 1.5 codes. On a falling test edge the model
-reads the pad 33 to 36 ps before the strobe (the preamp's lag on a pad that rises out of its
-undershoot), from a block deck of the comparator's sampling instant.
+0.02 to 4.3% from the targets. The comparison taken from a calibration with the write mode
+requested sees dq_emphasis low, as the logic holds it, and decides as the mode-off one.
 
-| Figure (CI run of 58b0b63) | tt | slow | fast | Run |
+| Figure (CI run of 4a0716d) | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Logic's setting of DQ0, long channel, pull-up / pull-down (legs + half bit) | 6.5 / 6.5 | 8.5 / 8.5 | 4.5 / 4.5 | lane_long, model |
 | Logic's setting of DQ0, short channel, pull-up / pull-down (legs + half bit) | 7.5 / 7.5 | 10 / 10.5 | 5.5 / 6 | lane_short, model |
-| DQS delay code and vref_dqs code the logic trained, long channel | 40, 30 | 26, 30 | 40, 32 | lane_long, model |
-| DQS swing at the pad during the read, long / short (mV) | 410 / 477 | 408 / 465 | 422 / 480 | lane_long, lane_short |
-| Write energy from the slice supply, short channel, no emphasis (pJ/bit) | 6.2 | 5.7 | 6.8 | lane_short |
+| DQS delay code, vref_dqs code and bit alignment the logic trained, long channel | 23, 31, 2 | 23, 31, 1 | 14, 32, 3 | lane_long, model |
+| Same, short channel | 25, 31, 2 | 24, 32, 1 | 16, 32, 3 | lane_short, model |
+| Write energy from the slice supply, short channel, no emphasis (pJ/bit) | 6.3 | 5.8 | 6.9 | lane_short |
 | Strobe after the pad edge through the whole serializer8 (ps) | 234 | 242 | 236 | cal |
-| Early tap before the strobe, least / greatest of the test edges (ps) | 87.3 / 90.5 | 91 / 92 | 88 / 91.5 | comparator |
 
 ![Trace loss](doc/channel_loss.png) ![Write eye](doc/write_eye.png) ![Read eye](doc/read_eye.png)
 
