@@ -20,11 +20,12 @@ for line in open(sys.argv[1]):
         corner = parts[at + 2] if len(parts) > at + 2 else ""
         if bench != "model" and len(parts) > at + 3 and parts[at + 3] == "model":
             bench += ", model run"
-        corners[bench].add(corner)
     else:
         bench = "other (" + folder + ")"
+        corner = ""
     if "fault" in folder:
         bench = "faults: " + bench
+    corners[bench].add(corner)
     minutes[bench] += (user + system) / 60
     runs[bench] += 1
 
