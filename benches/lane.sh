@@ -91,8 +91,9 @@ slice_instance() {
 }
 
 # The operating point's first direct Newton pass fails on the read path and leaves gmin
-# stepping a poor start; going straight to gmin stepping takes a fifth of the time.
-op_option=".option noopiter"
+# stepping a poor start; going straight to gmin stepping takes a fifth of the time. KLU takes
+# about a quarter off the read and write runs.
+op_option=".option noopiter klu"
 
 deck_head() {  # title
   cat <<EOF
@@ -275,7 +276,9 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
   echo "Cw_dqs_data dqs_data 0 5f"
   echo "$idle_loads"
   channel_lines
-  echo ".tran 2p $write_end 0 10p"
+  # A 20 ps step bound moves the pin crossings by under 2 ps and the eye height by 0.4% against
+  # a 10 ps run, at half the CPU time.
+  echo ".tran 2p $write_end 0 20p"
   echo ".control"
   echo "save v(dq_dram$last) v(dqs_dram$last) v(dq) v(dqs_data) v(vdd) vdd#branch"
   echo "run"
@@ -371,9 +374,11 @@ read_vectors+=" v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v
   echo "Xdram_dqs dram_dqs_pin dram_dqs_src dram_driver"
   echo "Sdram_dqs dram_dqs_pin dqs_dram$last dram_enable 0 dram_switch"
   echo ".model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9"
-  # An 11 ps step bound keeps the slicer clocks within about 1 ps of a 10 ps run. At 20 ps the
-  # DQS path comes out 4 to 5 ps late, because the error builds up along the delay line.
-  echo ".tran 2p $read_end 0 11p"
+  # At a 20 ps step bound the slicer clocks come out 4 to 5 ps later than in an 11 ps run,
+  # because the error builds up along the delay line, but every read_data edge moves by about
+  # 1 ps and the bits are the same. The trained sample point sits far inside the eye, so the
+  # 20 ps bound stands, at half the CPU time.
+  echo ".tran 2p $read_end 0 20p"
   echo ".control"
   echo "save $read_vectors"
   echo "run"

@@ -1986,11 +1986,25 @@ CI time
 - The clean-clone CI run of 4a0716d (``.ci/run``, 8 cores, SIGNOFF OPEN, 37 of 45 rows met
   with the eight flow rows pending, every fault caught) took 115 minutes and 740 CPU
   minutes of ngspice, against 54 minutes and 336 CPU minutes for 58b0b63. Each bench that
-  needs the logic's codes now makes its own model run (12 CPU minutes a lane at slow, timed
-  alone), and the machine ran up to 30 ngspice processes at once while six lanes, three cal
-  corners and their model runs started together, so every deck took about twice its CPU
-  seconds on a quiet machine: the lanes' model phase took about 35 minutes of wall time and
-  their read decks 35 to 40 CPU minutes each. Not mended: the next step is fewer runs in
-  flight at once and a cheaper weight-8 fault rerun. That run also carried one lane_short
-  run at slow outside CI for its first 35 minutes.
+  needs the logic's codes now makes its own model run (12 CPU minutes a lane at slow), the
+  machine ran up to 30 ngspice processes at once while six lanes, three cal corners and their
+  model runs started together, and the lanes' read decks took 35 to 40 CPU minutes each and
+  their write decks about 19. That run also carried one lane_short run at slow outside CI
+  for its first 35 minutes.
+- The load was not the cause. The long lane's read and write decks of that run, taken again
+  at slow outside CI, took 2,294 and 1,182 CPU s against 2,277 and 1,125 in CI, so the
+  decks cost what they cost, and the budget has to come out of the decks. About 60% of a
+  read deck's CPU time is the PSP evaluation of its 3,300 transistors, and most of its
+  10,000 time points are set by the 11 ps step bound rather than by the error control.
+- Two changes halve the lane decks. ngspice here is built with KLU, and ``.option klu`` in
+  the lane's decks takes about a quarter off them (read 1,768 CPU s, write 899). KLU is not
+  taken everywhere: the model's line deck, which is mostly the channel's RLGC ladder, took
+  112 CPU s with the default solver and was still in gmin stepping after 300 s with KLU. A
+  20 ps step bound in the read and write decks then halves the time points (read 1,091 CPU s,
+  write 605). At 20 ps the write's pin crossings move by under 2 ps and the eye height by
+  0.4% (408.5 mV against 410.1), and the read's slicer clocks come out 4 to 5 ps late,
+  as an earlier note found, while every read_data edge moves by about 1 ps and the 128
+  bits read are the same. A 30 ps bound with ``trtol=3`` saved nothing more and put the
+  slicer clocks 8 to 11 ps late. Runs: the read and write decks that the CI run of 4a0716d
+  wrote for lane_long at slow, run again outside CI with each option (schematic).
 
