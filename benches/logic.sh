@@ -16,10 +16,42 @@ esac
 
 # LINK MODEL
 # Corners may build side by side, so the build is serialised on a lock in the build folder.
+# The cases and the DRAM delay sweep of each corner run as four processes at once.
 flock "$build/.lock" make -s -C "$root/model" link >&2
-"$build/sucal_link" logic --cases "$root/tests/cases" > "$run/link.txt" || { echo "the link model failed" >&2; exit 1; }
+"$build/sucal_link" logic --cases "$root/tests/cases" > "$run/link.txt" &
+jobs=("$!")
+for corner in tt slow fast; do
+  "$build/sucal_link" sweep --cases "$root/tests/cases" --corner "$corner" > "$run/sweep_$corner.txt" &
+  jobs+=("$!")
+done
+failed=0
+for job in "${jobs[@]}"; do wait "$job" || failed=1; done
+[ "$failed" = 0 ] || { echo "the link model failed" >&2; exit 1; }
+
+# SWEEP FIGURES
+# Every sweep must print its counts, and its read errors, position errors and misses count with
+# the cases' own.
+for corner in tt slow fast; do
+  for figure in wakeups misses train_errors position_errors; do
+    grep -q "^sweep_${corner}_$figure = [0-9]" "$run/sweep_$corner.txt" ||
+      { echo "the $corner sweep printed no sweep_${corner}_$figure" >&2; exit 1; }
+  done
+done
+total() {
+  awk -v name="$1" '$1 == name || $1 ~ "^sweep_(tt|slow|fast)_" name "$" { sum += $3; n++ }
+                    END { if (n == 4) print sum }' "$run/link.txt" "$run"/sweep_{tt,slow,fast}.txt
+}
+errors=$(total train_errors)
+positions=$(total position_errors)
+misses=$(total misses)
+[ -n "$errors" ] && [ -n "$positions" ] && [ -n "$misses" ] ||
+  { echo "the link model printed no train_errors, position_errors or misses" >&2; exit 1; }
 
 echo "reset_unknown_outputs = $unknown"
-grep -E "^(assumed_|cal_code_error_lsb|short_line_flagged|train_errors|position_errors|idle_code_error_mv|emphasis_comparisons|misses) " "$run/link.txt"
+grep -E "^(assumed_|cal_code_error_lsb|short_line_flagged|idle_code_error_mv|emphasis_comparisons) " "$run/link.txt"
+echo "train_errors = $errors"
+echo "position_errors = $positions"
+echo "misses = $misses"
+grep -h "^sweep_[a-z]*_[a-z_0-9]* = " "$run"/sweep_{tt,slow,fast}.txt
 grep -E "^(pass|miss) idle_level_" "$run/link.txt" || true
-grep "^miss " "$run/link.txt" || true
+grep -h "^miss " "$run/link.txt" "$run"/sweep_{tt,slow,fast}.txt || true

@@ -343,6 +343,86 @@ void sweep_case(Tally& tally, const CornerSet& set, const Assumptions& assumptio
     }
 }
 
+// DRAM DELAY SWEEP
+// The DRAM delay moves the burst against the ck4 edges, which sets the gate slot, the read
+// latency and the FIFO's capture margin at each DQS delay code. The step (2.13 ns) is 8/15 of
+// the 4 ns cycle, and 8 and 15 share no factor, so the 15 delays of a seed (4.8 to 34.7 ns)
+// fall once each on the multiples of 4/15 ns within the cycle. Each seed starts 4/60 ns later
+// than the one before, so the four seeds meet the cycle every 67 ps, finer than the 0.1 ns of
+// the first sweep (about 5 delay codes at slow and 9 at fast).
+constexpr int sweep_delays = 15;
+constexpr int sweep_seeds = 4;
+constexpr double sweep_cycle_s = 4e-9;
+constexpr double sweep_first_s = 4.8e-9;
+constexpr double sweep_step_s = sweep_cycle_s * 8 / sweep_delays;
+constexpr double sweep_seed_offset_s = sweep_cycle_s / (sweep_delays * sweep_seeds);
+
+struct SweepTally {
+    std::ostringstream cases;
+    long wakeups = 0;
+    long misses = 0;
+    long train_errors = 0;
+    long position_errors = 0;
+    long untrained = 0;
+    double longest_us = 0;
+    int least_margin = delay_codes;  // trained DQS delay code to the nearer edge of its window
+};
+
+void sweep_point(SweepTally& tally, const CornerSet& set, const std::string& channel, int seed, double dram_delay)
+{
+    Assumptions assumptions;
+    assumptions.seed = static_cast<std::uint64_t>(seed);
+    Outcome outcome = wake_and_read(set, channel, assumptions, dram_delay, channel == "long" ? 1 : 0);
+    int delay = outcome.codes.dqs_delay & 0x3F;
+    int low = outcome.codes.delay_edges & 0x3F;
+    int high = (outcome.codes.delay_edges >> 8) & 0x3F;
+    bool pass = outcome.wakeup.trained && outcome.errors == 0 && in_position(outcome) && outcome.refused == 0;
+    ++tally.wakeups;
+    if (!pass) ++tally.misses;
+    tally.train_errors += outcome.errors;
+    tally.position_errors += outcome.timing.position_errors;
+    if (!outcome.wakeup.trained) ++tally.untrained;
+    if (outcome.wakeup.trained) {
+        tally.longest_us = std::max(tally.longest_us, static_cast<double>(outcome.wakeup.cycles) * core_cycle_s * 1e6);
+        tally.least_margin = std::min(tally.least_margin, std::min(delay - low, high - delay));
+    }
+    std::ostringstream name;
+    name << "sweep_" << set.name << "_" << channel << "_seed" << seed << "_" << text(dram_delay * 1e9) << "ns";
+    tally.cases << (pass ? "pass " : "miss ") << name.str() << ": " << wakeup_text(outcome) << ", DQS delay " << delay << " in " << low
+                << " to " << high << ", " << read_text(outcome) << '\n';
+}
+
+}
+
+int sweep_bench(const std::map<std::string, std::string>& options, std::ostream& output)
+{
+    auto cases = options.find("cases");
+    auto corner = options.find("corner");
+    if (cases == options.end() || corner == options.end())
+        throw UsageError("options --cases and --corner are needed");
+    if (corner->second != "tt" && corner->second != "slow" && corner->second != "fast")
+        throw UsageError("--corner must be tt, slow or fast");
+    CornerSet set{corner->second, cases->second + "/model_lane_" + corner->second};
+
+    SweepTally tally;
+    for (std::string channel : {"short", "long"})
+        for (int seed = 1; seed <= sweep_seeds; ++seed) {
+            long misses = tally.misses;
+            for (int index = 0; index < sweep_delays; ++index)
+                sweep_point(tally, set, channel, seed,
+                            sweep_first_s + (seed - 1) * sweep_seed_offset_s + index * sweep_step_s);
+            output << format_figure("sweep_" + set.name + "_" + channel + "_seed" + std::to_string(seed) + "_misses",
+                                    static_cast<double>(tally.misses - misses)) << '\n';
+        }
+    output << tally.cases.str()
+           << format_figure("sweep_" + set.name + "_wakeups", static_cast<double>(tally.wakeups)) << '\n'
+           << format_figure("sweep_" + set.name + "_misses", static_cast<double>(tally.misses)) << '\n'
+           << format_figure("sweep_" + set.name + "_untrained", static_cast<double>(tally.untrained)) << '\n'
+           << format_figure("sweep_" + set.name + "_train_errors", static_cast<double>(tally.train_errors)) << '\n'
+           << format_figure("sweep_" + set.name + "_position_errors", static_cast<double>(tally.position_errors)) << '\n'
+           << format_figure("sweep_" + set.name + "_wakeup_max_us", tally.longest_us) << '\n'
+           << format_figure("sweep_" + set.name + "_least_margin_codes", tally.least_margin) << '\n';
+    return 0;
 }
 
 int logic_bench(const std::map<std::string, std::string>& options, std::ostream& output)

@@ -310,6 +310,7 @@ int wakeup(const std::map<std::string, std::string>& options, std::ostream& outp
 }
 
 int logic_bench(const std::map<std::string, std::string>& options, std::ostream& output);
+int sweep_bench(const std::map<std::string, std::string>& options, std::ostream& output);
 
 int main(int argc, char** argv)
 {
@@ -318,7 +319,8 @@ int main(int argc, char** argv)
         "usage: sucal_link wakeup --inputs FOLDER --channel long|short [--emphasis 0|1] [--seed N] [--dram-delay S] "
         "[--codes FILE] [--trace FILE]\n"
         "       sucal_link calibrate --inputs FOLDER --channel long|short [--emphasis 0|1] [--seed N] --codes FILE\n"
-        "       sucal_link logic --cases FOLDER [--seed N]";
+        "       sucal_link logic --cases FOLDER [--seed N]\n"
+        "       sucal_link sweep --cases FOLDER --corner tt|slow|fast";
     try {
         if (words.empty())
             throw UsageError(usage);
@@ -331,6 +333,8 @@ int main(int argc, char** argv)
             status = calibrate_command(options_of(words, {"inputs", "channel", "emphasis", "seed", "codes"}), figures);
         else if (words.front() == "logic")
             status = logic_bench(options_of(words, {"cases", "seed"}), figures);
+        else if (words.front() == "sweep")
+            status = sweep_bench(options_of(words, {"cases", "corner"}), figures);
         else
             throw UsageError(usage);
         std::cout << figures.str();

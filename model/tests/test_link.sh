@@ -155,6 +155,19 @@ name="a write mode other than 0 or 1 is refused with exit status 2"
 [ $? = 2 ]
 verdict "$name" $?
 
+name="a sweep without --corner, or at a corner other than tt, slow and fast, is refused with exit status 2"
+"$build/sucal_link" sweep --cases "$cases" > "$scratch/out.txt" 2>&1
+first=$?
+"$build/sucal_link" sweep --cases "$cases" --corner nominal >> "$scratch/out.txt" 2>&1
+second=$?
+[ "$first" = 2 ] && [ "$second" = 2 ] && ! grep -q "=" "$scratch/out.txt"
+verdict "$name" $?
+
+name="a sweep from a folder without the corner's input set is refused with exit status 1"
+"$build/sucal_link" sweep --cases "$scratch/none" --corner slow > "$scratch/out.txt" 2>&1
+[ $? = 1 ] && ! grep -qE "^[a-z0-9_]+ = " "$scratch/out.txt"
+verdict "$name" $?
+
 name="a missing input folder is refused with exit status 1"
 "$build/sucal_link" wakeup --inputs "$scratch/none" --channel long > "$scratch/out.txt" 2>&1
 [ $? = 1 ] && ! grep -q "=" "$scratch/out.txt"

@@ -712,6 +712,22 @@ module top_tb;
         skew_per_code = 0.003;
         low_fall_late = 0.0;
 
+        // NARROW BANDS BETWEEN THE COARSE CODES
+        // The bit edges close 51 ps of each UI, at codes 19 to 20 and 44 to 45, which the coarse
+        // codes 0, 8, ... 56 step over. Only the eye of the gate-training alignment passes in
+        // position, so the window must stay inside the eye of codes 21 to 43 and centre on it.
+        eye_open = 0.0255;
+        eye_close = 0.4745;
+        delay_base = 0.11;
+        write_register(DELAY, 16'd32);
+        wake_up("bands between the coarse codes", cycles);
+        read_register(DELAY_EDGES, value);
+        if (sample_lag() != 1 || value[5:0] < 6'd21 || value[13:8] > 6'd43)
+            fail("bands between the coarse codes: window across a band");
+        eye_open = 0.1205;
+        eye_close = 0.3995;
+        delay_base = 0.05;
+
         // IDLE DQS AT THE TRAINED TAP
         // The released DQS chatters after every burst until the gate closes.
         neutral_offset = 0;
