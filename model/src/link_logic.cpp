@@ -368,15 +368,21 @@ struct SweepTally {
     int least_margin = delay_codes;  // trained DQS delay code to the nearer edge of its window
 };
 
-void sweep_point(SweepTally& tally, const CornerSet& set, const std::string& channel, int seed, double dram_delay)
+// A window wider than one UI holds two eyes and the bit edge between them, which only a check
+// that passes a burst read one bit late would accept.
+void sweep_point(SweepTally& tally, const CornerSet& set, const std::string& channel, int seed, double dram_delay,
+                 double receiver_later_s, const std::string& name)
 {
     Assumptions assumptions;
     assumptions.seed = static_cast<std::uint64_t>(seed);
-    Outcome outcome = wake_and_read(set, channel, assumptions, dram_delay, channel == "long" ? 1 : 0);
+    Outcome outcome = wake_and_read(set, channel, assumptions, dram_delay, channel == "long" ? 1 : 0, receiver_later_s);
+    ReadSet read = ReadSet::load(set.folder, channel);
     int delay = outcome.codes.dqs_delay & 0x3F;
     int low = outcome.codes.delay_edges & 0x3F;
     int high = (outcome.codes.delay_edges >> 8) & 0x3F;
-    bool pass = outcome.wakeup.trained && outcome.errors == 0 && in_position(outcome) && outcome.refused == 0;
+    double span = read.dqs_path.rise_s[static_cast<std::size_t>(high)] - read.dqs_path.rise_s[static_cast<std::size_t>(low)];
+    bool pass = outcome.wakeup.trained && outcome.errors == 0 && in_position(outcome) && outcome.refused == 0
+                && span < read.responses.ui_s;
     ++tally.wakeups;
     if (!pass) ++tally.misses;
     tally.train_errors += outcome.errors;
@@ -386,10 +392,15 @@ void sweep_point(SweepTally& tally, const CornerSet& set, const std::string& cha
         tally.longest_us = std::max(tally.longest_us, static_cast<double>(outcome.wakeup.cycles) * core_cycle_s * 1e6);
         tally.least_margin = std::min(tally.least_margin, std::min(delay - low, high - delay));
     }
-    std::ostringstream name;
-    name << "sweep_" << set.name << "_" << channel << "_seed" << seed << "_" << text(dram_delay * 1e9) << "ns";
-    tally.cases << (pass ? "pass " : "miss ") << name.str() << ": " << wakeup_text(outcome) << ", DQS delay " << delay << " in " << low
-                << " to " << high << ", " << read_text(outcome) << '\n';
+    tally.cases << (pass ? "pass " : "miss ") << name << ": " << wakeup_text(outcome) << ", DQS delay " << delay
+                << " in " << low << " to " << high << " (" << text(span * 1e12) << " ps), " << read_text(outcome) << '\n';
+}
+
+std::string sweep_name(const CornerSet& set, const std::string& channel, const std::string& what, int seed,
+                       double dram_delay)
+{
+    return "sweep_" + set.name + "_" + channel + what + "_seed" + std::to_string(seed) + "_" + text(dram_delay * 1e9)
+           + "ns";
 }
 
 }
@@ -408,12 +419,28 @@ int sweep_bench(const std::map<std::string, std::string>& options, std::ostream&
     for (std::string channel : {"short", "long"})
         for (int seed = 1; seed <= sweep_seeds; ++seed) {
             long misses = tally.misses;
-            for (int index = 0; index < sweep_delays; ++index)
-                sweep_point(tally, set, channel, seed,
-                            sweep_first_s + (seed - 1) * sweep_seed_offset_s + index * sweep_step_s);
+            for (int index = 0; index < sweep_delays; ++index) {
+                double dram_delay = sweep_first_s + (seed - 1) * sweep_seed_offset_s + index * sweep_step_s;
+                sweep_point(tally, set, channel, seed, dram_delay, 0, sweep_name(set, channel, "", seed, dram_delay));
+            }
             output << format_figure("sweep_" + set.name + "_" + channel + "_seed" + std::to_string(seed) + "_misses",
                                     static_cast<double>(tally.misses - misses)) << '\n';
         }
+
+    // On the slow set the short channel's bands lie at codes 6 to 10 and 40 to 42, where the
+    // coarse codes 8 and 40 meet them. With the receiver 90 ps later they lie at 0 to 3 and 34
+    // to 37, between the coarse codes, and a scan that accepts the next eye joins the two.
+    if (set.name == "slow") {
+        constexpr double receiver_later_s = 90e-12;
+        long misses = tally.misses;
+        for (int seed = 1; seed <= sweep_seeds; ++seed)
+            for (double dram_delay : {7e-9, 11.27e-9, 17.8e-9, 26.33e-9})
+                sweep_point(tally, set, "short", seed, dram_delay, receiver_later_s,
+                            sweep_name(set, "short", "_receiver_late", seed, dram_delay));
+        output << format_figure("sweep_slow_short_receiver_late_misses", static_cast<double>(tally.misses - misses))
+               << '\n';
+    }
+
     output << tally.cases.str()
            << format_figure("sweep_" + set.name + "_wakeups", static_cast<double>(tally.wakeups)) << '\n'
            << format_figure("sweep_" + set.name + "_misses", static_cast<double>(tally.misses)) << '\n'
