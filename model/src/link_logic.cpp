@@ -343,6 +343,113 @@ void sweep_case(Tally& tally, const CornerSet& set, const Assumptions& assumptio
     }
 }
 
+// DRAM DELAY SWEEP
+// The DRAM delay moves the burst against the ck4 edges, which sets the gate slot, the read
+// latency and the FIFO's capture margin at each DQS delay code. The step (2.13 ns) is 8/15 of
+// the 4 ns cycle, and 8 and 15 share no factor, so the 15 delays of a seed (4.8 to 34.7 ns)
+// fall once each on the multiples of 4/15 ns within the cycle. Each seed starts 4/60 ns later
+// than the one before, so the four seeds meet the cycle every 67 ps, finer than the 0.1 ns of
+// the first sweep (about 5 delay codes at slow and 9 at fast).
+constexpr int sweep_delays = 15;
+constexpr int sweep_seeds = 4;
+constexpr double sweep_cycle_s = 4e-9;
+constexpr double sweep_first_s = 4.8e-9;
+constexpr double sweep_step_s = sweep_cycle_s * 8 / sweep_delays;
+constexpr double sweep_seed_offset_s = sweep_cycle_s / (sweep_delays * sweep_seeds);
+
+struct SweepTally {
+    std::ostringstream cases;
+    long wakeups = 0;
+    long misses = 0;
+    long train_errors = 0;
+    long position_errors = 0;
+    long untrained = 0;
+    double longest_us = 0;
+    int least_margin = delay_codes;  // trained DQS delay code to the nearer edge of its window
+};
+
+// A window wider than one UI holds two eyes and the bit edge between them, which only a check
+// that passes a burst read one bit late would accept.
+void sweep_point(SweepTally& tally, const CornerSet& set, const std::string& channel, int seed, double dram_delay,
+                 double receiver_later_s, const std::string& name)
+{
+    Assumptions assumptions;
+    assumptions.seed = static_cast<std::uint64_t>(seed);
+    Outcome outcome = wake_and_read(set, channel, assumptions, dram_delay, channel == "long" ? 1 : 0, receiver_later_s);
+    ReadSet read = ReadSet::load(set.folder, channel);
+    int delay = outcome.codes.dqs_delay & 0x3F;
+    int low = outcome.codes.delay_edges & 0x3F;
+    int high = (outcome.codes.delay_edges >> 8) & 0x3F;
+    double span = read.dqs_path.rise_s[static_cast<std::size_t>(high)] - read.dqs_path.rise_s[static_cast<std::size_t>(low)];
+    bool pass = outcome.wakeup.trained && outcome.errors == 0 && in_position(outcome) && outcome.refused == 0
+                && span < read.responses.ui_s;
+    ++tally.wakeups;
+    if (!pass) ++tally.misses;
+    tally.train_errors += outcome.errors;
+    tally.position_errors += outcome.timing.position_errors;
+    if (!outcome.wakeup.trained) ++tally.untrained;
+    if (outcome.wakeup.trained) {
+        tally.longest_us = std::max(tally.longest_us, static_cast<double>(outcome.wakeup.cycles) * core_cycle_s * 1e6);
+        tally.least_margin = std::min(tally.least_margin, std::min(delay - low, high - delay));
+    }
+    tally.cases << (pass ? "pass " : "miss ") << name << ": " << wakeup_text(outcome) << ", DQS delay " << delay
+                << " in " << low << " to " << high << " (" << text(span * 1e12) << " ps), " << read_text(outcome) << '\n';
+}
+
+std::string sweep_name(const CornerSet& set, const std::string& channel, const std::string& what, int seed,
+                       double dram_delay)
+{
+    return "sweep_" + set.name + "_" + channel + what + "_seed" + std::to_string(seed) + "_" + text(dram_delay * 1e9)
+           + "ns";
+}
+
+}
+
+int sweep_bench(const std::map<std::string, std::string>& options, std::ostream& output)
+{
+    auto cases = options.find("cases");
+    auto corner = options.find("corner");
+    if (cases == options.end() || corner == options.end())
+        throw UsageError("options --cases and --corner are needed");
+    if (corner->second != "tt" && corner->second != "slow" && corner->second != "fast")
+        throw UsageError("--corner must be tt, slow or fast");
+    CornerSet set{corner->second, cases->second + "/model_lane_" + corner->second};
+
+    SweepTally tally;
+    for (std::string channel : {"short", "long"})
+        for (int seed = 1; seed <= sweep_seeds; ++seed) {
+            long misses = tally.misses;
+            for (int index = 0; index < sweep_delays; ++index) {
+                double dram_delay = sweep_first_s + (seed - 1) * sweep_seed_offset_s + index * sweep_step_s;
+                sweep_point(tally, set, channel, seed, dram_delay, 0, sweep_name(set, channel, "", seed, dram_delay));
+            }
+            output << format_figure("sweep_" + set.name + "_" + channel + "_seed" + std::to_string(seed) + "_misses",
+                                    static_cast<double>(tally.misses - misses)) << '\n';
+        }
+
+    // On the slow set the short channel's bands lie at codes 6 to 10 and 40 to 42, where the
+    // coarse codes 8 and 40 meet them. With the receiver 90 ps later they lie at 0 to 3 and 34
+    // to 37, between the coarse codes, and a scan that accepts the next eye joins the two.
+    if (set.name == "slow") {
+        constexpr double receiver_later_s = 90e-12;
+        long misses = tally.misses;
+        for (int seed = 1; seed <= sweep_seeds; ++seed)
+            for (double dram_delay : {7e-9, 11.27e-9, 17.8e-9, 26.33e-9})
+                sweep_point(tally, set, "short", seed, dram_delay, receiver_later_s,
+                            sweep_name(set, "short", "_receiver_late", seed, dram_delay));
+        output << format_figure("sweep_slow_short_receiver_late_misses", static_cast<double>(tally.misses - misses))
+               << '\n';
+    }
+
+    output << tally.cases.str()
+           << format_figure("sweep_" + set.name + "_wakeups", static_cast<double>(tally.wakeups)) << '\n'
+           << format_figure("sweep_" + set.name + "_misses", static_cast<double>(tally.misses)) << '\n'
+           << format_figure("sweep_" + set.name + "_untrained", static_cast<double>(tally.untrained)) << '\n'
+           << format_figure("sweep_" + set.name + "_train_errors", static_cast<double>(tally.train_errors)) << '\n'
+           << format_figure("sweep_" + set.name + "_position_errors", static_cast<double>(tally.position_errors)) << '\n'
+           << format_figure("sweep_" + set.name + "_wakeup_max_us", tally.longest_us) << '\n'
+           << format_figure("sweep_" + set.name + "_least_margin_codes", tally.least_margin) << '\n';
+    return 0;
 }
 
 int logic_bench(const std::map<std::string, std::string>& options, std::ostream& output)
