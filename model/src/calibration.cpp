@@ -116,6 +116,21 @@ double DriverTable::impedance(Side side, int code, bool half) const
 
 // LINE
 
+namespace {
+
+// An open line's reflection can hold the pad at the rail, where the driver carries no current, or
+// drive it past the rail, where the driver table has no current at all. No positive impedance gives
+// such a row, and it is kept as NaN.
+double row_impedance(const DriverTable& driver, Side side, int code, double pad_v, double current_a)
+{
+    if (!(current_a > 0) || pad_v <= 0 || pad_v >= driver.vdd()) return std::nan("");
+    double flow = driver.current(side, code, false, pad_v);
+    double across = side == Side::pullup ? pad_v : driver.vdd() - pad_v;
+    return flow > 0 ? across / flow : std::nan("");
+}
+
+}
+
 // Each row of line.sp is taken as the impedance that gives that pad level from the driver table at
 // the same code, so the driver's own settling at the strobe carries over to the other codes.
 Line::Line(const InputFile& file, const DriverTable& driver)
@@ -141,13 +156,12 @@ Line::Line(const InputFile& file, const DriverTable& driver)
                 std::vector<double> pad = file.column(name, "pad_v");
                 std::vector<double> current = file.column(name, "current_a");
                 Table table{driver.impedance(side, code, false), file.table(name).scale(), {}};
-                for (std::size_t row = 0; row < pad.size(); ++row) {
-                    if (!(current[row] > 0))
-                        throw ModelError(origin_ + ": table " + name + ": current_a " + format_number(current[row])
-                                         + " A in row " + std::to_string(row + 1) + " is not positive");
-                    double across = side == Side::pullup ? pad[row] : driver.vdd() - pad[row];
-                    table.impedance_ohm.push_back(across / driver.current(side, code, false, pad[row]));
-                }
+                for (std::size_t row = 0; row < pad.size(); ++row)
+                    table.impedance_ohm.push_back(row_impedance(driver, side, code, pad[row], current[row]));
+                if (std::none_of(table.impedance_ohm.begin(), table.impedance_ohm.end(),
+                                 [](double ohm) { return ohm > 0; }))
+                    throw ModelError(origin_ + ": table " + name + " has no row with a positive current_a below "
+                                     "the rail, current_a is the current out of the driver");
                 found.push_back(table);
             }
             if (found.size() < 2)
@@ -179,10 +193,13 @@ void Line::check(const Table& table, const std::string& where) const
     for (std::size_t index = 0; index < table.delay_s.size(); ++index) {
         if (index > 0 && !(table.delay_s[index] > table.delay_s[index - 1]))
             throw ModelError(prefix + ": delays must increase");
+        if (std::isnan(table.impedance_ohm[index])) continue;
         if (!(table.impedance_ohm[index] > 0))
             throw ModelError(prefix + ": impedance " + format_number(table.impedance_ohm[index]) + " ohm at "
                              + format_number(table.delay_s[index]) + " s is not positive");
     }
+    if (std::none_of(table.impedance_ohm.begin(), table.impedance_ohm.end(), [](double ohm) { return ohm > 0; }))
+        throw ModelError(prefix + ": no row has an impedance");
 }
 
 // Linear in the driver's impedance between the two nearest tables, and along the end pair outside
@@ -204,10 +221,7 @@ double Line::impedance(Side side, double driver_ohm, double delay_s) const
     const Table& high = tables[upper];
     double fraction = (driver_ohm - low.driver_ohm) / (high.driver_ohm - low.driver_ohm);
     double ohm = at(low) + fraction * (at(high) - at(low));
-    if (!(ohm > 0))
-        throw ModelError(origin_ + ": the " + side_name(side) + " impedance at a driver of "
-                         + format_number(driver_ohm) + " ohm is not positive");
-    return ohm;
+    return ohm > 0 ? ohm : std::nan("");
 }
 
 double Line::impedance(double delay_s) const
@@ -301,6 +315,8 @@ PlateauResult PlateauModel::decide(const PlateauTrial& trial)
     result.sample_s = result.strobe_s - (rising ? 0 : comparator_.sample_before_fall_s);
     result.line_ohm = chosen.impedance(trial.side, driver_.impedance(trial.side, trial.code, trial.half),
                                        result.sample_s);
+    result.solved = result.line_ohm > 0;
+    if (!result.solved) return result;
     result.plateau_v = driver_.plateau(trial.side, trial.code, trial.half, result.line_ohm);
     double difference = trial.swap ? comparator_.vref_half_v - result.plateau_v
                                    : result.plateau_v - comparator_.vref_half_v;
@@ -340,15 +356,24 @@ SearchResult reference_search(PlateauModel& model, int line, Side side)
     auto reads_stronger = [&](int code, bool swap, bool early) {
         ++result.comparisons;
         PlateauTrial trial{line, side, code, false, swap, early};
-        return PlateauModel::stronger(side, swap, model.decide(trial).decision);
+        PlateauResult decided = model.decide(trial);
+        if (!decided.solved) result.unsolved = true;
+        return PlateauModel::stronger(side, swap, decided.decision);
+    };
+    auto failed = [&] {
+        result.units = 2 * 8;
+        return result;
     };
 
     // bracket in both orders, then four steps in each
     for (bool swap : {false, true}) {
-        if (reads_stronger(0, swap, false) || !reads_stronger(code_count - 1, swap, false)) {
+        bool low = reads_stronger(0, swap, false);
+        if (result.unsolved) return failed();
+        bool high = reads_stronger(code_count - 1, swap, false);
+        if (result.unsolved) return failed();
+        if (low || !high) {
             result.bracket_failed = true;
-            result.units = 2 * 8;
-            return result;
+            return failed();
         }
     }
     for (bool swap : {false, true}) {
@@ -356,18 +381,25 @@ SearchResult reference_search(PlateauModel& model, int line, Side side)
         for (int bit = 3; bit >= 0; --bit) {
             int trial = code | (1 << bit);
             if (!reads_stronger(trial, swap, false)) code = trial;
+            if (result.unsolved) return failed();
         }
         result.found[swap ? 1 : 0] = code;
     }
     result.units = result.found[0] + result.found[1] + 1;
 
-    // plateau check on the early strobe, skipping codes outside the range: c - 2 must read weaker
-    // (a healthy line still falls back from the package's reflection there) and c + 2 stronger
+    // plateau check on the early strobe as the logic runs it, skipping codes outside the range and
+    // ending at the first failure: c - 2 must read weaker (a healthy line still falls back from the
+    // package's reflection there) and c + 1 stronger
     for (bool swap : {false, true}) {
         int found = result.found[swap ? 1 : 0];
-        for (int trial : {found - 2, found + 2}) {
+        for (int trial : {found - 2, found + 1}) {
             if (trial < 0 || trial >= code_count) continue;
-            if (reads_stronger(trial, swap, true) != (trial > found)) result.no_plateau = true;
+            bool stronger = reads_stronger(trial, swap, true);
+            if (result.unsolved) return failed();
+            if (stronger != (trial > found)) {
+                result.no_plateau = true;
+                return failed();
+            }
         }
     }
     return result;

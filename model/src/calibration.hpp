@@ -45,14 +45,16 @@ private:
 // Impedance that a line shows to a test edge, against the delay after the edge. A file from
 // line.sp holds the pad behind the driver at two or more codes for each side, and the impedance at
 // another code is interpolated in the driver's impedance at vdd/2. An older file holds one table from
-// an ideal step, which stands for every code and both sides.
+// an ideal step, which stands for every code and both sides. A line that no positive impedance
+// describes at some instant (an open line whose reflection drives the pad to or past the rail, or an
+// interpolation that leaves the positive range) gives NaN there, and a trial on it is unsolved.
 class Line {
 public:
     Line(const InputFile& file, const DriverTable& driver);
     Line(std::string channel, std::vector<double> delay_s, std::vector<double> impedance_ohm);
 
     const std::string& channel() const { return channel_; }
-    double impedance(Side side, double driver_ohm, double delay_s) const;
+    double impedance(Side side, double driver_ohm, double delay_s) const;  // NaN where unsolved
     double impedance(double delay_s) const;  // pull-up whose own impedance equals the line's
     Line scaled(double factor) const;
 
@@ -97,6 +99,7 @@ struct PlateauResult {
     double line_ohm = 0;
     double strobe_s = 0;    // after the pad edge
     double sample_s = 0;    // the pad the comparator decides on, after the pad edge
+    bool solved = true;     // false: no positive line impedance at the sample, and no decision
 };
 
 // Comparator decisions on the plateau of each DQ line
@@ -137,6 +140,7 @@ struct CalibrationSet {
 struct SearchResult {
     bool bracket_failed = false;
     bool no_plateau = false;
+    bool unsolved = false;       // a trial the model could not decide, which ends the search
     std::array<int, 2> found{};  // largest code reading weaker, per input order
     int units = 0;               // half-LSB units, legs units / 2 and half segment units % 2
     int comparisons = 0;

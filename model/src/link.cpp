@@ -227,8 +227,12 @@ void Link::watch_calibration()
                 ++emphasis_comparisons_;
                 decision_due_[index] = -1;
             } else {
-                decision_[index] = plateau_.decide(trial).decision;
-                decision_due_[index] = serial_cycle_ + decision_delay;
+                // A line the model cannot solve gives no decision, so the logic's time-out ends that
+                // calibration with a failure status.
+                PlateauResult result = plateau_.decide(trial);
+                decision_[index] = result.decision;
+                decision_due_[index] = result.solved ? serial_cycle_ + decision_delay : -1;
+                if (!result.solved) ++unsolved_comparisons_;
             }
         }
         previous_byte_[index] = byte;

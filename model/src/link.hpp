@@ -104,6 +104,7 @@ public:
     long comparisons() const { return comparisons_; }
     long wrong_settings() const { return wrong_settings_; }
     long emphasis_comparisons() const { return emphasis_comparisons_; }  // refused, dq_emphasis high
+    long unsolved_comparisons() const { return unsolved_comparisons_; }  // no line impedance, no decision
     bool has_lane() const { return lane_ != nullptr; }
     const ReadLane& lane() const;
     void trace(std::ostream* output) { trace_ = output; }
@@ -135,6 +136,7 @@ private:
     long comparisons_ = 0;
     long wrong_settings_ = 0;
     long emphasis_comparisons_ = 0;
+    long unsolved_comparisons_ = 0;
 
     // DRAM
     std::vector<int> prbs_burst_;

@@ -208,6 +208,28 @@ std::string line_text(const std::string& channel, const std::vector<std::pair<do
     return file;
 }
 
+// A line file as line.sp writes it, tables at codes 4 and 12 of each side, with the pad and the
+// driver's current from the ideal legs into a line of ohm(code, delay); a negative ohm stands for
+// a pad driven past its rail, where the driver's current is reversed.
+std::string driver_line_text(const Legs& legs, const std::function<double(int, double)>& ohm)
+{
+    std::string file = "kind = line\nchannel = long\n" + corner_lines();
+    for (Side side : {Side::pullup, Side::pulldown})
+        for (int code : {4, 12}) {
+            file += "table " + std::string(side_name(side)) + "_c" + std::to_string(code) + "\n delay_s pad_v current_a\n";
+            double conductance = legs.conductance(side, code, false);
+            for (int row = 0; row <= 40; ++row) {
+                double delay = row * 10e-12;
+                double line = ohm(code, delay);
+                double across = line > 0 ? vdd * line * conductance / (1 + line * conductance) : vdd * 1.02;
+                double pad = side == Side::pullup ? across : vdd - across;
+                double current = line > 0 ? (vdd - across) * conductance : -1e-4;
+                file += " " + text(delay) + " " + text(pad) + " " + text(current) + "\n";
+            }
+        }
+    return file;
+}
+
 std::string comparator_text(double offset, double temp = 27, double before_fall = 0)
 {
     std::string file = "kind = comparator\n" + corner_lines(vdd, temp) + "vref_half_v = 0.6\n"
@@ -520,6 +542,86 @@ void test_plateau()
 }
 
 // SEARCH
+
+// UNSOLVED LINES
+// An open line whose reflection holds the pad past the rail, or whose impedance, taken between the
+// tables of two codes, leaves the positive range, has no impedance at that instant. A trial there
+// gives no decision and the search ends with the failure setting.
+
+void test_unsolved()
+{
+    Legs legs;
+    DriverTable driver(InputFile::parse(driver_text(legs), "inline", "driver"));
+    // 50 ohm until 150 ps, then past the rail at both codes
+    auto open = [](int, double delay) { return delay < 150e-12 ? 50.0 : -1.0; };
+    // 50 ohm until 150 ps, then 100 ohm at code 4 and 400 ohm at code 12, which, taken along the
+    // drivers' impedance, is negative for the weakest codes
+    auto diverging = [](int code, double delay) { return delay < 150e-12 ? 50.0 : code == 4 ? 100.0 : 400.0; };
+
+    run_case("unsolved_rows_kept", [&](Check& check) {
+        Line line(InputFile::parse(driver_line_text(legs, open), "inline", "line"), driver);
+        double ohm = driver.impedance(Side::pullup, 8, false);
+        check.close("before the reflection", line.impedance(Side::pullup, ohm, 100e-12), 50, 0.5);
+        check.problem(std::isnan(line.impedance(Side::pullup, ohm, 200e-12)) ? "" : "a row past the rail is not NaN");
+        check.problem(std::isnan(line.impedance(Side::pulldown, ohm, 300e-12)) ? "" : "a pull-down row past the rail is not NaN");
+    });
+
+    run_case("unsolved_trial_no_decision", [&](Check& check) {
+        Line line(InputFile::parse(driver_line_text(legs, open), "inline", "line"), driver);
+        PlateauModel model = plateau_model(legs, line, 0, quiet());
+        PlateauResult late = model.decide(PlateauTrial{0, Side::pullup, 8, false, false, false});
+        PlateauResult early = model.decide(PlateauTrial{0, Side::pullup, 8, false, false, true});
+        check.equal("solved at the strobe", late.solved, 0);
+        check.equal("decision at the strobe", late.decision, 0);
+        check.equal("solved at the early tap", early.solved, 1);
+    });
+
+    run_case("unsolved_search_fails", [&](Check& check) {
+        std::vector<std::pair<std::string, std::function<double(int, double)>>> shapes = {
+            {"past the rail", open}, {"diverging tables", diverging}};
+        for (const auto& shape : shapes) {
+            Line line(InputFile::parse(driver_line_text(legs, shape.second), "inline", "line"), driver);
+            for (Side side : {Side::pullup, Side::pulldown}) {
+                PlateauModel model = plateau_model(legs, line, 0, quiet());
+                SearchResult result = reference_search(model, 0, side);
+                check.equal(shape.first + " " + side_name(side) + " unsolved", result.unsolved, 1);
+                check.equal(shape.first + " " + side_name(side) + " default units", result.units, 16);
+            }
+        }
+        Line line(InputFile::parse(driver_line_text(legs, diverging), "inline", "line"), driver);
+        double weakest = driver.impedance(Side::pullup, 0, false);
+        check.problem(std::isnan(line.impedance(Side::pullup, weakest, 200e-12)) ? ""
+                      : "diverging tables: code 0 has an impedance");
+    });
+
+    refusal_case("reader_line_no_row", "no row with a positive current_a",
+                 [&] { Line(InputFile::parse(driver_line_text(legs, [](int, double) { return -1.0; }), "inline", "line"), driver); });
+    refusal_case("reader_line_table_all_nan", "no row has an impedance",
+                 [] { Line("long", {0, 500e-12}, {std::nan(""), std::nan("")}); });
+}
+
+// The weaker-early side of the plateau check compares code c + 1: a line that reads a code or more
+// weaker at the early tap than at the strobe fails, and one that reads up to two codes stronger
+// (the package's reflection) passes.
+void test_plateau_check()
+{
+    Legs legs;
+    for (double shift : {1.0, 1.2, -0.3, -1.0, -1.6}) {
+        run_case("plateau_check_early_shift_" + text(shift), [&](Check& check) {
+            for (int tenth = 25; tenth <= 125; ++tenth) {
+                double code = tenth / 10.0 + 0.013;
+                double strobe = 1 / (legs.pullup_on + code * legs.pullup_lsb);
+                double early = 1 / (legs.pullup_on + (code + shift) * legs.pullup_lsb);
+                Line line("long", {0, 120e-12, 130e-12, 500e-12}, {early, early, strobe, strobe});
+                PlateauModel model = plateau_model(legs, line, 0, quiet());
+                SearchResult result = reference_search(model, 0, Side::pullup);
+                check.equal("line at code " + text(code) + " flagged", result.no_plateau, shift > 0);
+                check.equal("line at code " + text(code) + " units", result.units,
+                            shift > 0 ? 16 : 2 * static_cast<int>(code) + 1);
+            }
+        });
+    }
+}
 
 void test_search()
 {
@@ -1185,6 +1287,8 @@ int main(int argc, char** argv)
 
     test_reader();
     test_plateau();
+    test_unsolved();
+    test_plateau_check();
     test_search();
     test_write();
     test_read();

@@ -45,6 +45,7 @@ module calibration_tb;
     real  line_code;          // line conductance in codes above G_on
     real  offset;             // comparator input offset (V), either sign
     real  early_settled;      // fraction of the step the pad has made by the early strobe
+    real  early_shift;        // line at the early strobe, in codes above the line at the strobe
     logic short_line;         // reflection from an open end back by the strobe
     logic mute;               // no decision at all
     int   comparisons;
@@ -53,7 +54,7 @@ module calibration_tb;
     function automatic real pad_level(input logic pull_down, input int code, input logic early);
         real g_driver, g_line, level, start_level;
         g_driver = G_ON + code * G_LSB;
-        g_line = G_ON + line_code * G_LSB;
+        g_line = G_ON + (line_code + (early ? early_shift : 0.0)) * G_LSB;
         if (short_line) level = pull_down ? 0.1 * VDD : 0.9 * VDD;
         else if (pull_down) level = VDD * g_line / (g_driver + g_line);
         else level = VDD * g_driver / (g_driver + g_line);
@@ -199,6 +200,7 @@ module calibration_tb;
         line_code = 8.0;
         offset = 0.0;
         early_settled = 1.0;
+        early_shift = 0.0;
         short_line = 1'b0;
         mute = 1'b0;
         hold_words = 0;
@@ -237,7 +239,8 @@ module calibration_tb;
         end
 
         // PLATEAU CODE OFF THE END
-        // 30 mV of offset puts c0 at 14, so c0 + 2 is skipped and order 1 stands for it.
+        // 30 mV of offset puts c0 at 14, where c0 + 1 is code 15, the last in range, and at 1 on a
+        // low line, where c0 - 2 is skipped and order 1 stands for it.
         line_code = 12.4;
         offset = -0.030;
         calibrate(1'b0, 1'b0);
@@ -245,6 +248,50 @@ module calibration_tb;
         if (status != 5'b00001 || c0 != 4'd14 || m != 5'(expected_code(1'b0, 1'b0) + expected_code(1'b0, 1'b1) + 1)) begin
             $display("FAIL line 12.4 with 30 mV of offset");
             failures = failures + 1;
+        end
+        line_code = 2.5;
+        offset = 0.030;
+        calibrate(1'b0, 1'b0);
+        $display("line 2.5 offset 30 mV: c0 %0d c1 %0d m %0d status %b", c0, c1, m, status);
+        if (status != 5'b00001 || c0 > 4'd1 || c1 < 4'd2
+            || m != 5'(expected_code(1'b0, 1'b0) + expected_code(1'b0, 1'b1) + 1)) begin
+            $display("FAIL line 2.5 with 30 mV of offset");
+            failures = failures + 1;
+        end
+
+        // EARLY READING AGAINST THE STROBE'S
+        // A healthy line reads 0.3 to 1.8 codes stronger at the early strobe (the package's
+        // reflection), and must pass at every fraction of a code and offset. A line that reads a
+        // code or more weaker early (a reflection arriving, a lumped load) must fail. The shift
+        // is in the line's conductance, which 40 mV of offset scales by up to 14% in one order.
+        begin
+            real shifts [4] = '{-0.3, -1.0, -1.6, 1.0};
+            int missed;
+            for (int s = 0; s < 4; s++) begin
+                early_shift = shifts[s];
+                missed = 0;
+                for (int side_index = 0; side_index < 2; side_index++)
+                    for (int o = 0; o < 5; o++) begin
+                        offset = offsets[o];
+                        for (int tenth = 25; tenth <= 125; tenth = tenth + 1) begin
+                            line_code = tenth / 10.0 + 0.013;
+                            if (expected_code(side_index == 1, 1'b0) < 0 || expected_code(side_index == 1, 1'b1) < 0
+                                || expected_code(side_index == 1, 1'b0) > 14 || expected_code(side_index == 1, 1'b1) > 14)
+                                continue;
+                            calibrate(side_index == 1, 1'b0);
+                            cases = cases + 1;
+                            if (early_shift > 0.0 ? (status != 5'b01000 || m != 5'd16) : (status != 5'b00001)) begin
+                                if (missed == 0)
+                                    $display("FAIL early shift %0.1f %s line %0.2f offset %0.0f mV: c0 %0d c1 %0d m %0d status %b",
+                                             early_shift, side_index == 1 ? "pd" : "pu", line_code, offset * 1e3, c0, c1, m, status);
+                                missed = missed + 1;
+                            end
+                        end
+                    end
+                $display("early shift %0.1f codes: %0d cases missed", early_shift, missed);
+                if (missed != 0) failures = failures + 1;
+            end
+            early_shift = 0.0;
         end
 
         // PLATEAU FAILURE
