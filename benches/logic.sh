@@ -20,6 +20,7 @@ flock "$build/.lock" make -s -C "$root/model" link >&2
 "$build/sucal_link" logic --cases "$root/tests/cases" > "$run/link.txt" || { echo "the link model failed" >&2; exit 1; }
 
 echo "reset_unknown_outputs = $unknown"
-grep -E "^(assumed_|cal_code_error_lsb|short_line_flagged|train_errors|position_errors|idle_code_error_mv|emphasis_comparisons|misses) " "$run/link.txt"
+grep -E "^(assumed_|cal_code_error_lsb|short_line_flagged|open_line_misses|train_errors|position_errors|idle_code_error_mv|emphasis_comparisons|misses) " "$run/link.txt"
+grep -E "^open_line( |_misses_|_boundary_mm_)" "$run/link.txt"
 grep -E "^(pass|miss) idle_level_" "$run/link.txt" || true
 grep "^miss " "$run/link.txt" || true

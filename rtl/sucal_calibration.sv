@@ -97,18 +97,18 @@ module sucal_calibration #(
                 plan_code = (step[2] ? code1 : code0) | sar_bit;
             end
             PHASE_PLATEAU: begin
-                // codes c - 2 and c + 1 of each order, early strobe; a code off the ends is skipped.
-                // A healthy line's pad still falls back from the controller package's reflection
-                // at the early strobe, so its early reading lies 0.3 to 1.8 codes on the stronger
-                // side. A lumped load or an open line whose reflection is arriving reads weaker
-                // early, and c + 1 catches that from one code on, which is 12% or less of the line
-                // at every corner. Two codes would pass a short open line at the fast corner's low
-                // codes, where a code is about 10%.
+                // codes c - 2 and c + 2 of each order, early strobe. A healthy line's pad still
+                // falls back from the controller package's reflection at the early strobe, so its
+                // early reading lies 0.3 to 1.8 codes on the stronger side; a lumped load or a line
+                // whose reflection is arriving reads weaker early. c + 2 is taken as code 15 from
+                // c = 14, because skipping it there passed a 6 pF load whose search ended at 14 in
+                // both orders. c + 1 elsewhere would fail a flat line whose threshold lies within
+                // the comparator's noise of c + 1. c - 2 below code 0 is skipped.
                 plan_swap = step[1];
                 plan_early = 1'b1;
                 if (step[0]) begin
                     plan_skip = order_code == 4'd15;
-                    plan_code = order_code + 4'd1;
+                    plan_code = order_code >= 4'd14 ? 4'd15 : order_code + 4'd2;
                 end else begin
                     plan_skip = order_code <= 4'd1;
                     plan_code = order_code - 4'd2;
@@ -286,7 +286,7 @@ module sucal_calibration #(
                 end
 
                 PHASE_PLATEAU: begin
-                    // c - 2 must still read weaker and c + 1 stronger on the early strobe
+                    // c - 2 must still read weaker and c + 2 stronger on the early strobe
                     if (next_pending && plan_skip) begin
                         step <= step + 3'd1;
                         if (step == 3'd3) begin

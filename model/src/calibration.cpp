@@ -387,12 +387,13 @@ SearchResult reference_search(PlateauModel& model, int line, Side side)
     }
     result.units = result.found[0] + result.found[1] + 1;
 
-    // plateau check on the early strobe as the logic runs it, skipping codes outside the range and
-    // ending at the first failure: c - 2 must read weaker (a healthy line still falls back from the
-    // package's reflection there) and c + 1 stronger
+    // plateau check on the early strobe as the logic runs it, ending at the first failure: c - 2
+    // must read weaker (a healthy line still falls back from the package's reflection there) and
+    // c + 2 stronger, taken as code 15 from c = 14; c - 2 below code 0 is skipped
     for (bool swap : {false, true}) {
         int found = result.found[swap ? 1 : 0];
-        for (int trial : {found - 2, found + 1}) {
+        for (int trial : {found - 2, std::min(found + 2, code_count - 1)}) {
+            if (trial == found) continue;
             if (trial < 0 || trial >= code_count) continue;
             bool stronger = reads_stronger(trial, swap, true);
             if (result.unsolved) return failed();

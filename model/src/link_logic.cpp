@@ -29,6 +29,8 @@ struct Tally {
     double idle_error_v = 0;
     long position_errors = 0;
     long emphasis_comparisons = 0;
+    std::ostringstream open_lines;   // the open-line sweep, a line per load and corner
+    int open_misses = 0;
 
     void record(const std::string& name, bool pass, const std::string& detail)
     {
@@ -343,6 +345,113 @@ void sweep_case(Tally& tally, const CornerSet& set, const Assumptions& assumptio
     }
 }
 
+// OPEN LINES
+// Open 50 ohm lines of 1 to 3 cm and a 6 pF load from block runs at each corner (open_line.sp),
+// eight DQ on the same load. A side whose line at the comparator's sampling instant lies more than
+// 12% from its plateau, or has no impedance there, is too short and must end with a failure status
+// and the default code. Any other side must calibrate with good status within 12% of its plateau.
+// The plateau is the 3 cm line's, whose reflection returns more than 80 ps after the strobe at
+// every corner.
+
+constexpr double plateau_row = 0.12;
+const std::vector<std::pair<std::string, double>> open_loads = {
+    {"open_10mm", 10}, {"open_15mm", 15}, {"open_20mm", 20}, {"open_25mm", 25}, {"open_30mm", 30}, {"lumped_6pf", 0}};
+
+struct OpenSide {
+    bool too_short = false;
+    double deviation = 0;       // line against its plateau at the sampling instant
+    int failed = 0;             // DQ lines with a failure status and the default code
+    int passed = 0;             // DQ lines with good status within the row
+    int misses = 0;
+    double worst_code_error = 0;  // LSB, against the plateau's best code, DQ with good status
+    double worst_error = 0;       // of the setting's impedance against the plateau
+    std::string statuses;
+};
+
+OpenSide open_side(Link& link, const PlateauModel& plateau, const Line& reference, const LaneDraws& draws,
+                   Side side, double vref)
+{
+    const DriverTable& driver = plateau.driver();
+    const ComparatorInput& comparator = plateau.comparator();
+    double sample = side == Side::pullup ? comparator.strobe_rise_s
+                                         : comparator.strobe_fall_s - comparator.sample_before_fall_s;
+    OpenSide result;
+    for (int line = 0; line < lane_width; ++line) {
+        double scale = draws.line_scale[static_cast<std::size_t>(line)];
+        double driver_ohm = driver.impedance(side, 8, false);
+        double flat = reference.impedance(side, driver_ohm, sample) * scale;
+        double own = plateau.line(line).impedance(side, driver_ohm, sample);
+        double deviation = own / flat - 1;
+        if (line == 0) result.deviation = deviation;
+        bool too_short = !(std::fabs(deviation) <= plateau_row);
+        result.too_short = result.too_short || too_short;
+
+        int reg = link.read_register(address::lines + 8 * line + (side == Side::pullup ? address::pullup : address::pulldown));
+        int status = link.read_register(address::lines + 8 * line + address::cal_status);
+        status = side == Side::pullup ? status & 0x1F : (status >> 8) & 0x1F;
+        int units = units_of(reg);
+        double ohm = driver.impedance(side, units / 2, units % 2 != 0);
+        double error = ohm / flat - 1;
+        BestCode best = best_code(driver, side, flat, vref);
+        double code_error = units / 2.0 - best.code;
+        bool failed = status != 1 && units == 16;
+        bool good = status == 1 && std::fabs(error) <= plateau_row;
+        result.failed += failed;
+        result.passed += good;
+        if (too_short ? !failed : !good) ++result.misses;
+        if (status == 1) {
+            result.worst_code_error = std::max(result.worst_code_error, std::fabs(code_error));
+            result.worst_error = std::max(result.worst_error, std::fabs(error));
+        }
+        result.statuses += (line ? " " : "") + std::to_string(status) + (status == 1 ? "/" + text(code_error) : "");
+    }
+    return result;
+}
+
+void open_line_sweep(Tally& tally, const CornerSet& set, const std::string& folder, const Assumptions& assumptions)
+{
+    CalibrationSet calibration = CalibrationSet::load(set.folder, "long");
+    const DriverTable& driver = calibration.driver;
+    double vref = calibration.comparator.vref_half_v;
+    LaneDraws draws = draw_lane(assumptions);
+    auto load_line = [&](const std::string& name) {
+        InputFile file = InputFile::read(folder + "/" + name + ".txt", "line");
+        check_same_corner(driver.corner(), file, set.folder + "/driver.txt");
+        return Line(file, driver);
+    };
+    Line reference = load_line("open_30mm");
+
+    double boundary = -1;
+    int misses = 0;
+    for (const auto& load : open_loads) {
+        Line line = load_line(load.first);
+        PlateauModel plateau(driver, std::vector<Line>(lane_width, line), calibration.comparator, assumptions);
+        Link link(plateau, nullptr, assumptions, 20e-9);
+        calibrate(link, 1);
+        OpenSide up = open_side(link, plateau, reference, draws, Side::pullup, vref);
+        OpenSide down = open_side(link, plateau, reference, draws, Side::pulldown, vref);
+        int load_misses = up.misses + down.misses;
+        misses += load_misses;
+        bool calibrates = up.passed == lane_width && down.passed == lane_width;
+        if (load.second > 0 && calibrates && boundary < 0) boundary = load.second;
+        if (load.second > 0 && !calibrates) boundary = -1;
+
+        std::ostringstream detail;
+        for (const OpenSide* side : {&up, &down})
+            detail << (side == &up ? "pullup" : ", pulldown") << " at the strobe "
+                   << (std::isnan(side->deviation) ? std::string("unsolved") : text(100 * side->deviation) + "%")
+                   << (side->too_short ? " (too short)" : "") << ", " << side->failed << " failed, " << side->passed
+                   << " within 12%, status/code error " << side->statuses;
+        detail << ", " << link.unsolved_comparisons() << " unsolved comparisons";
+        tally.open_lines << "open_line " << set.name << " " << load.first << ": " << detail.str() << '\n';
+        tally.record("open_line_" + set.name + "_" + load.first, load_misses == 0,
+                     std::to_string(load_misses) + " DQ sides missed");
+    }
+    tally.open_misses += misses;
+    tally.open_lines << format_figure("open_line_misses_" + set.name, misses) << '\n'
+                     << format_figure("open_line_boundary_mm_" + set.name, boundary) << '\n';
+}
+
 }
 
 int logic_bench(const std::map<std::string, std::string>& options, std::ostream& output)
@@ -364,6 +473,7 @@ int logic_bench(const std::map<std::string, std::string>& options, std::ostream&
             idle_case(tally, set, channel, outcome);
         }
     short_line_case(tally, sets[1], assumptions);
+    for (const CornerSet& set : sets) open_line_sweep(tally, set, found->second + "/open_lines_" + set.name, assumptions);
     lumped_case(tally, sets[1], assumptions);
     sweep_case(tally, sets[1], assumptions);
     sweep_case(tally, sets[2], assumptions);
@@ -384,9 +494,10 @@ int logic_bench(const std::map<std::string, std::string>& options, std::ostream&
     alignment_case(tally, sets[2], assumptions, 20e-9, 1e-9, "read_lag_two_ui_more_fast");
 
     print_assumptions(output, assumptions);
-    output << tally.cases.str()
+    output << tally.cases.str() << tally.open_lines.str()
+           << format_figure("open_line_misses", tally.open_misses) << '\n'
            << format_figure("cal_code_error_lsb", tally.code_error) << '\n'
-           << format_figure("short_line_flagged", tally.short_line_flagged) << '\n'
+           << format_figure("short_line_flagged", tally.short_line_flagged && tally.open_misses == 0) << '\n'
            << format_figure("train_errors", static_cast<double>(tally.train_errors)) << '\n'
            << format_figure("position_errors", static_cast<double>(tally.position_errors)) << '\n'
            << format_figure("idle_code_error_mv", tally.idle_error_v * 1e3) << '\n'

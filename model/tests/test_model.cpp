@@ -600,13 +600,13 @@ void test_unsolved()
                  [] { Line("long", {0, 500e-12}, {std::nan(""), std::nan("")}); });
 }
 
-// The weaker-early side of the plateau check compares code c + 1: a line that reads a code or more
-// weaker at the early tap than at the strobe fails, and one that reads up to two codes stronger
-// (the package's reflection) passes.
+// The plateau check compares c + 2 and c - 2 on the early strobe: a line that reads two codes or
+// more weaker at the early tap than at the strobe fails, and a flat line, one up to 0.8 codes
+// weaker or one up to 1.6 codes stronger (the package's reflection) passes.
 void test_plateau_check()
 {
     Legs legs;
-    for (double shift : {1.0, 1.2, -0.3, -1.0, -1.6}) {
+    for (double shift : {2.1, 2.5, 0.0, 0.8, -0.3, -1.0, -1.6}) {
         run_case("plateau_check_early_shift_" + text(shift), [&](Check& check) {
             for (int tenth = 25; tenth <= 125; ++tenth) {
                 double code = tenth / 10.0 + 0.013;
@@ -615,12 +615,24 @@ void test_plateau_check()
                 Line line("long", {0, 120e-12, 130e-12, 500e-12}, {early, early, strobe, strobe});
                 PlateauModel model = plateau_model(legs, line, 0, quiet());
                 SearchResult result = reference_search(model, 0, Side::pullup);
-                check.equal("line at code " + text(code) + " flagged", result.no_plateau, shift > 0);
+                check.equal("line at code " + text(code) + " flagged", result.no_plateau, shift > 2);
                 check.equal("line at code " + text(code) + " units", result.units,
-                            shift > 0 ? 16 : 2 * static_cast<int>(code) + 1);
+                            shift > 2 ? 16 : 2 * static_cast<int>(code) + 1);
             }
         });
     }
+
+    // A search that ends at code 14 compares code 15 on the early strobe.
+    run_case("plateau_check_end_of_range", [&](Check& check) {
+        double strobe = 1 / (legs.pullup_on + 14.3 * legs.pullup_lsb);
+        double early = 1 / (legs.pullup_on + 15.8 * legs.pullup_lsb);
+        Line line("long", {0, 120e-12, 130e-12, 500e-12}, {early, early, strobe, strobe});
+        PlateauModel model = plateau_model(legs, line, 0, quiet());
+        SearchResult result = reference_search(model, 0, Side::pullup);
+        check.equal("order 0", result.found[0], 14);
+        check.equal("flagged", result.no_plateau, 1);
+        check.equal("units", result.units, 16);
+    });
 }
 
 void test_search()

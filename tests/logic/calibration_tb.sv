@@ -261,13 +261,15 @@ module calibration_tb;
 
         // EARLY READING AGAINST THE STROBE'S
         // A healthy line reads 0.3 to 1.8 codes stronger at the early strobe (the package's
-        // reflection), and must pass at every fraction of a code and offset. A line that reads a
-        // code or more weaker early (a reflection arriving, a lumped load) must fail. The shift
-        // is in the line's conductance, which 40 mV of offset scales by up to 14% in one order.
+        // reflection), and a flat line or one up to 0.8 codes weaker must pass at every fraction
+        // of a code and offset. A line that reads 2.1 codes or more weaker early (a reflection
+        // arriving, a lumped load) must fail. The shift is in the line's conductance, which 40 mV
+        // of offset scales by up to 14% in one order. An order that ends at code 14 compares code
+        // 15, a single code above, so the lines reading weaker early leave those cases out.
         begin
-            real shifts [4] = '{-0.3, -1.0, -1.6, 1.0};
+            real shifts [6] = '{-0.3, -1.0, -1.6, 0.0, 0.8, 2.1};
             int missed;
-            for (int s = 0; s < 4; s++) begin
+            for (int s = 0; s < 6; s++) begin
                 early_shift = shifts[s];
                 missed = 0;
                 for (int side_index = 0; side_index < 2; side_index++)
@@ -278,9 +280,12 @@ module calibration_tb;
                             if (expected_code(side_index == 1, 1'b0) < 0 || expected_code(side_index == 1, 1'b1) < 0
                                 || expected_code(side_index == 1, 1'b0) > 14 || expected_code(side_index == 1, 1'b1) > 14)
                                 continue;
+                            if (early_shift > 0.0 && (expected_code(side_index == 1, 1'b0) == 14
+                                                      || expected_code(side_index == 1, 1'b1) == 14))
+                                continue;
                             calibrate(side_index == 1, 1'b0);
                             cases = cases + 1;
-                            if (early_shift > 0.0 ? (status != 5'b01000 || m != 5'd16) : (status != 5'b00001)) begin
+                            if (early_shift > 2.0 ? (status != 5'b01000 || m != 5'd16) : (status != 5'b00001)) begin
                                 if (missed == 0)
                                     $display("FAIL early shift %0.1f %s line %0.2f offset %0.0f mV: c0 %0d c1 %0d m %0d status %b",
                                              early_shift, side_index == 1 ? "pd" : "pu", line_code, offset * 1e3, c0, c1, m, status);
@@ -293,6 +298,20 @@ module calibration_tb;
             end
             early_shift = 0.0;
         end
+
+        // END OF THE RANGE
+        // A lumped load whose search ends at code 14 in both orders reads weaker early; c + 2 is
+        // then taken as code 15.
+        line_code = 14.3;
+        offset = 0.0;
+        early_shift = 1.5;
+        calibrate(1'b0, 1'b0);
+        $display("line 14.3, 1.5 codes weaker early: c0 %0d c1 %0d m %0d status %b", c0, c1, m, status);
+        if (status != 5'b01000 || m != 5'd16 || c0 != 4'd14 || c1 != 4'd14) begin
+            $display("FAIL a line at code 14 reading weaker early is not flagged");
+            failures = failures + 1;
+        end
+        early_shift = 0.0;
 
         // PLATEAU FAILURE
         // A lumped load: the pad has made only 80% of its step by the early strobe.
