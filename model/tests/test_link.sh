@@ -139,6 +139,19 @@ for emphasis in 0 1; do
   verdict "$name" $?
 done
 
+# A line the model cannot solve, the open 1 cm line at fast, ends every side with the time-out
+# status and the default setting (m 16), and the run itself succeeds.
+mkdir -p "$scratch/open_line"
+for file in driver comparator; do cp "$cases/model_lane_fast/$file.txt" "$scratch/open_line/"; done
+sed 's/^channel = open_10mm$/channel = long/' "$cases/open_lines_fast/open_10mm.txt" > "$scratch/open_line/line_long.txt"
+name="calibration on an open 1 cm line ends with the failure status on every side, fast"
+"$build/sucal_link" calibrate --inputs "$scratch/open_line" --channel long --codes "$scratch/open_line.txt" \
+  > /dev/null 2>&1 &&
+  [ "$(value calibrated "$scratch/open_line.txt")" = 0 ] &&
+  [ "$(awk '$1 ~ /^dq[0-7]_(pullup|pulldown)_status$/ && $3 == 16 { n++ } END { print n + 0 }' "$scratch/open_line.txt")" = 16 ] &&
+  [ "$(awk '$1 ~ /^dq[0-7]_(pullup|pulldown)_m$/ && $3 == 16 { n++ } END { print n + 0 }' "$scratch/open_line.txt")" = 16 ]
+verdict "$name" $?
+
 # REFUSALS
 name="an unknown command is refused with exit status 2"
 "$build/sucal_link" train > /dev/null 2>&1
