@@ -44,14 +44,17 @@ total() {
 errors=$(total train_errors)
 positions=$(total position_errors)
 misses=$(total misses)
-[ -n "$errors" ] && [ -n "$positions" ] && [ -n "$misses" ] ||
+sweep_misses=$(awk '$1 ~ /^sweep_(tt|slow|fast)_misses$/ { sum += $3; n++ } END { if (n == 3) print sum }' "$run"/sweep_{tt,slow,fast}.txt)
+[ -n "$errors" ] && [ -n "$positions" ] && [ -n "$misses" ] && [ -n "$sweep_misses" ] ||
   { echo "the link model printed no train_errors, position_errors or misses" >&2; exit 1; }
 
 echo "reset_unknown_outputs = $unknown"
-grep -E "^(assumed_|cal_code_error_lsb|short_line_flagged|idle_code_error_mv|emphasis_comparisons) " "$run/link.txt"
+grep -E "^(assumed_|cal_code_error_lsb|short_line_flagged|open_line_misses|idle_code_error_mv|emphasis_comparisons) " "$run/link.txt"
+grep -E "^open_line( |_misses_|_boundary_mm_)" "$run/link.txt"
 echo "train_errors = $errors"
 echo "position_errors = $positions"
 echo "misses = $misses"
+echo "sweep_misses = $sweep_misses"
 grep -h "^sweep_[a-z]*_[a-z_0-9]* = " "$run"/sweep_{tt,slow,fast}.txt
 grep -E "^(pass|miss) idle_level_" "$run/link.txt" || true
 grep -h "^miss " "$run/link.txt" "$run"/sweep_{tt,slow,fast}.txt || true
