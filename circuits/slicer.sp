@@ -1,14 +1,17 @@
 .subckt slicer inp vref clk q qb vdd vss
 
 * STRONGARM CORE
-* tail switch, four 4u fingers, about 50 ohm, under 25 mV drop at 0.5 mA
-XMT tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=4
-* input pair, three 4u fingers each, wider adds kickback on the pad and load on p and n
-XM1 p inp tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=3
-XM2 n vref tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=3
-* nmos half of the latch, a third of the input width so it does not load p and n
-XM3 outn outp p vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM4 outp outn n vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The input pair sits at the terminated level near VDD/2, which at ss, -40 C and 1.14 V is only about
+* 40 mV above its threshold. Its sources therefore go to a boosted node (sink) that is kicked below
+* ground at each evaluation, see BOOST.
+* tail switch, one 4u finger is enough once its source is driven below ground
+XMT tail clk sink vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* input pair, two 4u fingers each, for offset; wider only adds kickback and load on p and n
+XM1 p inp tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=2
+XM2 n vref tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=2
+* nmos half of the latch, a quarter of the input width so it does not load p and n
+XM3 outn outp p vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM4 outp outn n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * pmos half of the latch, small because its drains load the outputs in the common-mode discharge
 XM5 outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM6 outp outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -17,13 +20,28 @@ XM6 outp outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * small output precharge to limit clock feedthrough, 500 ps of precharge is ample
 XM7 outn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM8 outp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* Internal nodes are precharged too. Without them p and n start lower and decide about 25 ps sooner
-* at slow, but the reset is incomplete and the last decision shifts the threshold by about 3 mV.
-XM9 p clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM10 n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Internal nodes are precharged too, so that the last decision leaves no millivolts on them.
+XM9 p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM10 n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * The equalizers remove the millivolts left by the last decision, which otherwise act as hysteresis.
 XM11 outp clk outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM12 p clk n vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* BOOST
+* While clk is low, kick is high and XMR holds sink at ground, so XCB charges to VDD. When clk rises,
+* kick falls and takes sink 0.3 to 0.4 V below ground, which raises the input pair's gate drive by as
+* much and speeds the common-mode discharge about fourfold at ss and -40 C. XMR's gate is then at
+* ground, so it also clamps sink at about one threshold below ground. The pn junctions on sink, tail,
+* p and n are forward biased by at most 0.4 V and carry no current of note.
+* kick inverter, nmos sized to pull XCB down within about 60 ps at slow
+XMKN kick clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=2
+* pmos wide enough that kick is back at VDD within the 500 ps of precharge
+XMKP kick clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* sink reset, 2u so that sink is back at ground within the precharge
+XMR sink kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* about 100 fF, large against the 25 fF or so on sink and tail, so that most of the kick reaches
+* them and the evaluation's own charge moves sink little
+XCB kick sink cap_cmim w=8.1u l=8.1u
 
 * OUTPUT BUFFERS
 * The latch is not hung directly on outp and outn, because its state-dependent Miller load gave more than 10 mV of hysteresis.
@@ -39,9 +57,9 @@ XM16 setp outp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u
 * and the reset device wide enough to overcome it.
 XM17 qb setn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XM18 q setp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* q inverter, pmos sized to drive about 10 fF of route and next-stage input
+* q inverter, pmos sized to drive about 10 fF of route and next-stage input with the rising q in one stage
 XM19 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM20 q qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM20 q qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * qb keeper
 XM21 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM22 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
