@@ -79,227 +79,294 @@ let supply = @vdd[dc]
 let half = supply / 2
 * idle level of the terminated pad, a little below VDD/2
 let idle = 0.49 * supply
+* ladder step and the nominal tap of the mid code
+let tap_step = supply / 126
 let mid_code = 32
-let code_r = mid_code
-let code_f = mid_code
-let level_r = idle
-let level_f = idle
+let centre = supply * (0.25 + mid_code / 126)
+* q is read 500 ps after its clock edge, and the burst ends just after the last read
+let read_delay = 500p
+let stop = 1.6n + read_delay + 20p
+let bursts = 0
+let failed = 0
 let ones_r = 0
 let ones_f = 0
 let tap_r = 0
 let tap_f = 0
-let bursts = 0
-let failed = 0
 
-* A burst is one tran of two decisions a slicer, started from the operating point with the codes and
-* pad levels above, so that every code change has settled. A slicer decides its level high (input
-* above its reference) when at least one of its two decisions is a one.
+* SEARCH STATE
+* Each slicer goes through its own phases, and both share every burst.
+* phase 0: flip point at the mid code, bisected over 64 mV in 6 bursts
+* phase 1: Vref training at the idle level, a walk of single codes from the code that phase 0 predicts
+* phase 2: flip point at the trained code, to 1 mV, first split at the predicted point
+* phase 3: done
+let phase_r = 0
+let phase_f = 0
+let code_r = mid_code
+let code_f = mid_code
+let low_r = -32m
+let high_r = 32m
+let low_f = -32m
+let high_f = 32m
+let low_seen_r = 0
+let high_seen_r = 0
+let low_seen_f = 0
+let high_seen_f = 0
+let count_r = 0
+let count_f = 0
+let level_r = centre
+let level_f = centre
+let flip_r = 0
+let flip_f = 0
+let offset_r = 0
+let offset_f = 0
+let direction_r = 0
+let direction_f = 0
+let guess_r = 0
+let guess_f = 0
+let trial_r = 0
+let trial_f = 0
+let residual_r = 0
+let residual_f = 0
+let lo_r = 0
+let hi_r = 0
+let lo_f = 0
+let hi_f = 0
+let up_r = 0
+let up_f = 0
+let high = 0
 
-* Stage 0 finds each slicer's flip point at the mid code, bisected over 64 mV in 6 bursts, and trains
-* the codes. Stage 1 finds the flip points at the trained codes, over 32 mV in 5 bursts. Both slicers
-* are searched in the same bursts.
-let stage = 0
-while stage lt 2
-  if stage eq 0
-    let centre = supply * (0.25 + mid_code / 126)
-    let range = 32m
-    let steps = 6
-  else
-    let centre = idle
-    let range = 16m
-    let steps = 5
+while phase_r + phase_f lt 6
+  * BURST
+  * One tran of two decisions a slicer from the operating point, so that every code change has
+  * settled. A slicer decides its level high when at least one of its two decisions is a one.
+  foreach b 0 1 2 3 4 5
+    alter vvref_rise$b dc = supply * (floor(code_r / 2^$b) - 2 * floor(code_r / 2^($b + 1)))
+    alter vvref_fall$b dc = supply * (floor(code_f / 2^$b) - 2 * floor(code_f / 2^($b + 1)))
   end
-  let low_r = -range
-  let high_r = range
-  let low_f = -range
-  let high_f = range
-  let low_seen_r = 0
-  let high_seen_r = 0
-  let low_seen_f = 0
-  let high_seen_f = 0
+  alter vpad_base dc = level_r
+  let delta = level_f - level_r
+  alter @vpad_step[pulse] = [ 0 $&delta 350p 20p 20p 480p 1n ]
+  tran 2p $&stop 0 50p
+  let const.ones_r = 0
+  let const.ones_f = 0
+  foreach k 0 1
+    let sample_r = length(time) * mean(time lt (0.1n + const.read_delay + $k * 1n))
+    let sample_f = length(time) * mean(time lt (0.6n + const.read_delay + $k * 1n))
+    let const.ones_r = const.ones_r + (v(q_rise)[sample_r] gt const.half)
+    let const.ones_f = const.ones_f + (v(q_fall)[sample_f] gt const.half)
+  end
+  let const.tap_r = v(vref_r)[0]
+  let const.tap_f = v(vref_f)[0]
+  setplot const
+  destroy all
+  let bursts = bursts + 1
+  let up_r = ones_r ge 1
+  let up_f = ones_f ge 1
 
-  * FLIP POINTS
-  let step = 0
-  while step lt steps
-    let level_r = centre + (low_r + high_r) / 2
-    let level_f = centre + (low_f + high_f) / 2
-    foreach b 0 1 2 3 4 5
-      alter vvref_rise$b dc = supply * (floor(code_r / 2^$b) - 2 * floor(code_r / 2^($b + 1)))
-      alter vvref_fall$b dc = supply * (floor(code_f / 2^$b) - 2 * floor(code_f / 2^($b + 1)))
+  * RISE SLICER
+  let high = up_r
+  if phase_r eq 2
+    if high
+      let hi_r = trial_r
+      let high_seen_r = 1
+    else
+      let lo_r = trial_r
     end
-    alter vpad_base dc = level_r
-    let delta = level_f - level_r
-    alter @vpad_step[pulse] = [ 0 $&delta 350p 20p 20p 480p 1n ]
-    tran 2p 2.45n 0 50p
-    let const.ones_r = 0
-    let const.ones_f = 0
-    foreach k 0 1
-      let sample_r = length(time) * mean(time lt (0.9n + $k * 1n))
-      let sample_f = length(time) * mean(time lt (1.4n + $k * 1n))
-      let const.ones_r = const.ones_r + (v(q_rise)[sample_r] gt const.half)
-      let const.ones_f = const.ones_f + (v(q_fall)[sample_f] gt const.half)
+    let count_r = count_r + 1
+    if (hi_r - lo_r lt 1.001m) * high_seen_r
+      let residual_r = (lo_r + hi_r) / 2
+      let phase_r = 3
+    else
+      * A split next to the last one while the prediction holds, then bisection.
+      let trial_r = trial_r + 1m * (1 - 2 * high)
+      if (count_r ge 2) + (trial_r le lo_r) + (trial_r ge hi_r) gt 0
+        let trial_r = (lo_r + hi_r) / 2
+      end
+      if count_r ge 8
+        echo "the rise slicer's residual search did not close"
+        let failed = 1
+        let phase_r = 3
+      end
     end
-    let const.tap_r = v(vref_r)[0]
-    let const.tap_f = v(vref_f)[0]
-    setplot const
-    destroy all
-    let bursts = bursts + 1
-
-    if ones_r ge 1
+  end
+  if phase_r eq 1
+    if direction_r eq 0
+      let direction_r = 2 * high - 1
+    end
+    * Going down, a low decision moves one code lower and a high one ends the walk one code up.
+    * Going up, a high decision moves one code higher and a low one ends the walk there.
+    if direction_r lt 0
+      if high
+        let code_r = code_r + 1
+        let phase_r = 2
+      else
+        let code_r = code_r - 1
+      end
+    else
+      if high
+        let code_r = code_r + 1
+      else
+        let phase_r = 2
+      end
+    end
+    let count_r = count_r + 1
+    if (code_r lt 0) + (code_r gt 63) + (count_r gt 16) gt 0
+      echo "the rise slicer's training left the ladder or did not end"
+      let failed = 1
+      let code_r = mid_code
+      let phase_r = 3
+    end
+    if phase_r eq 2
+      * The trained code decides the idle level low, so its flip point lies above idle.
+      let lo_r = 0
+      let hi_r = 16m
+      let high_seen_r = 0
+      let guess_r = flip_r + (code_r - mid_code) * tap_step - idle
+      let trial_r = guess_r + 0.5m
+      if (trial_r le lo_r) + (trial_r ge hi_r) gt 0
+        let trial_r = (lo_r + hi_r) / 2
+      end
+      let count_r = 0
+    end
+  end
+  if phase_r eq 0
+    if high
       let high_r = (low_r + high_r) / 2
       let high_seen_r = 1
     else
       let low_r = (low_r + high_r) / 2
       let low_seen_r = 1
     end
-    if ones_f ge 1
+    let count_r = count_r + 1
+    if count_r ge 6
+      if low_seen_r * high_seen_r eq 0
+        echo "the rise slicer's flip point lies outside the search range"
+        let failed = 1
+      end
+      let flip_r = centre + (low_r + high_r) / 2
+      let offset_r = flip_r - tap_r
+      * lowest code whose flip point, at this offset from its tap, lies above idle
+      let code_r = floor(mid_code + (idle - flip_r) / tap_step) + 1
+      if code_r lt 1
+        let code_r = 1
+      end
+      if code_r gt 63
+        let code_r = 63
+      end
+      let direction_r = 0
+      let count_r = 0
+      let phase_r = 1
+    end
+  end
+  if phase_r eq 0
+    let level_r = centre + (low_r + high_r) / 2
+  end
+  if phase_r eq 1
+    let level_r = idle
+  end
+  if phase_r eq 2
+    let level_r = idle + trial_r
+  end
+
+  * FALL SLICER
+  let high = up_f
+  if phase_f eq 2
+    if high
+      let hi_f = trial_f
+      let high_seen_f = 1
+    else
+      let lo_f = trial_f
+    end
+    let count_f = count_f + 1
+    if (hi_f - lo_f lt 1.001m) * high_seen_f
+      let residual_f = (lo_f + hi_f) / 2
+      let phase_f = 3
+    else
+      let trial_f = trial_f + 1m * (1 - 2 * high)
+      if (count_f ge 2) + (trial_f le lo_f) + (trial_f ge hi_f) gt 0
+        let trial_f = (lo_f + hi_f) / 2
+      end
+      if count_f ge 8
+        echo "the fall slicer's residual search did not close"
+        let failed = 1
+        let phase_f = 3
+      end
+    end
+  end
+  if phase_f eq 1
+    if direction_f eq 0
+      let direction_f = 2 * high - 1
+    end
+    if direction_f lt 0
+      if high
+        let code_f = code_f + 1
+        let phase_f = 2
+      else
+        let code_f = code_f - 1
+      end
+    else
+      if high
+        let code_f = code_f + 1
+      else
+        let phase_f = 2
+      end
+    end
+    let count_f = count_f + 1
+    if (code_f lt 0) + (code_f gt 63) + (count_f gt 16) gt 0
+      echo "the fall slicer's training left the ladder or did not end"
+      let failed = 1
+      let code_f = mid_code
+      let phase_f = 3
+    end
+    if phase_f eq 2
+      let lo_f = 0
+      let hi_f = 16m
+      let high_seen_f = 0
+      let guess_f = flip_f + (code_f - mid_code) * tap_step - idle
+      let trial_f = guess_f + 0.5m
+      if (trial_f le lo_f) + (trial_f ge hi_f) gt 0
+        let trial_f = (lo_f + hi_f) / 2
+      end
+      let count_f = 0
+    end
+  end
+  if phase_f eq 0
+    if high
       let high_f = (low_f + high_f) / 2
       let high_seen_f = 1
     else
       let low_f = (low_f + high_f) / 2
       let low_seen_f = 1
     end
-    let step = step + 1
-  end
-
-  * A flip point must lie between a level decided low and one decided high.
-  if low_seen_r * high_seen_r * low_seen_f * high_seen_f eq 0
-    echo "a flip point lies outside the search range"
-    let failed = 1
-  end
-  let flip_r = centre + (low_r + high_r) / 2
-  let flip_f = centre + (low_f + high_f) / 2
-
-  if stage eq 0
-    * offset before training, against the mid-code tap at the slicer's input
-    let offset_r = flip_r - tap_r
-    let offset_f = flip_f - tap_f
-
-    * VREF TRAINING
-    * Decisions at the idle level from the mid code, steps of 8 in the direction that they ask for
-    * until they change, then steps of 1 from the last code before the change. The trained code is
-    * the lowest code that decides the idle level low.
-    let phase_r = 0
-    let phase_f = 0
-    let turns = 0
-    while phase_r + phase_f lt 6
-      foreach b 0 1 2 3 4 5
-        alter vvref_rise$b dc = supply * (floor(code_r / 2^$b) - 2 * floor(code_r / 2^($b + 1)))
-        alter vvref_fall$b dc = supply * (floor(code_f / 2^$b) - 2 * floor(code_f / 2^($b + 1)))
-      end
-      alter vpad_base dc = idle
-      alter @vpad_step[pulse] = [ 0 0 350p 20p 20p 480p 1n ]
-      tran 2p 2.45n 0 50p
-      let const.ones_r = 0
-      let const.ones_f = 0
-      foreach k 0 1
-        let sample_r = length(time) * mean(time lt (0.9n + $k * 1n))
-        let sample_f = length(time) * mean(time lt (1.4n + $k * 1n))
-        let const.ones_r = const.ones_r + (v(q_rise)[sample_r] gt const.half)
-        let const.ones_f = const.ones_f + (v(q_fall)[sample_f] gt const.half)
-      end
-      setplot const
-      destroy all
-      let bursts = bursts + 1
-
-      * rise slicer
-      let high = ones_r ge 1
-      if phase_r eq 0
-        let first_r = high
-        let direction_r = 2 * high - 1
-        let before_r = code_r
-        let code_r = code_r + 8 * direction_r
-        let phase_r = 1
-      else
-        if phase_r eq 1
-          if high eq first_r
-            let before_r = code_r
-            let code_r = code_r + 8 * direction_r
-          else
-            let changed_r = code_r
-            let code_r = before_r + direction_r
-            let phase_r = 2
-          end
-        else
-          if phase_r eq 2
-            if high eq first_r
-              let before_r = code_r
-              let code_r = code_r + direction_r
-              * the coarse step has already decided this code
-              if code_r eq changed_r
-                let phase_r = 4
-              end
-            else
-              let phase_r = 4
-            end
-          end
-        end
-      end
-      if phase_r eq 4
-        let code_r = code_r + (direction_r lt 0)
-        let phase_r = 3
-      end
-
-      * fall slicer
-      let high = ones_f ge 1
-      if phase_f eq 0
-        let first_f = high
-        let direction_f = 2 * high - 1
-        let before_f = code_f
-        let code_f = code_f + 8 * direction_f
-        let phase_f = 1
-      else
-        if phase_f eq 1
-          if high eq first_f
-            let before_f = code_f
-            let code_f = code_f + 8 * direction_f
-          else
-            let changed_f = code_f
-            let code_f = before_f + direction_f
-            let phase_f = 2
-          end
-        else
-          if phase_f eq 2
-            if high eq first_f
-              let before_f = code_f
-              let code_f = code_f + direction_f
-              if code_f eq changed_f
-                let phase_f = 4
-              end
-            else
-              let phase_f = 4
-            end
-          end
-        end
-      end
-      if phase_f eq 4
-        let code_f = code_f + (direction_f lt 0)
-        let phase_f = 3
-      end
-
-      * the ladder ends, and a bound on the bursts
-      if (code_r lt 0) + (code_r gt 63) + (code_f lt 0) + (code_f gt 63) gt 0
-        echo "training left the ladder"
+    let count_f = count_f + 1
+    if count_f ge 6
+      if low_seen_f * high_seen_f eq 0
+        echo "the fall slicer's flip point lies outside the search range"
         let failed = 1
-        let phase_r = 3
-        let phase_f = 3
-        let code_r = mid_code
-        let code_f = mid_code
       end
-      let turns = turns + 1
-      if turns ge 16
-        echo "training did not end within 16 bursts"
-        let failed = 1
-        let phase_r = 3
-        let phase_f = 3
+      let flip_f = centre + (low_f + high_f) / 2
+      let offset_f = flip_f - tap_f
+      let code_f = floor(mid_code + (idle - flip_f) / tap_step) + 1
+      if code_f lt 1
+        let code_f = 1
       end
+      if code_f gt 63
+        let code_f = 63
+      end
+      let direction_f = 0
+      let count_f = 0
+      let phase_f = 1
     end
-  else
-    * residual offset, against the idle level that the codes were trained on
-    let residual_r = abs(flip_r - idle)
-    let residual_f = abs(flip_f - idle)
   end
-  let stage = stage + 1
+  if phase_f eq 0
+    let level_f = centre + (low_f + high_f) / 2
+  end
+  if phase_f eq 1
+    let level_f = idle
+  end
+  if phase_f eq 2
+    let level_f = idle + trial_f
+  end
 end
 
 * FIGURES
