@@ -57,7 +57,7 @@ XM16 setp outp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u
 * and the reset device wide enough to overcome it.
 XM17 qb setn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XM18 q setp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* q inverter, pmos sized to drive about 10 fF of route and next-stage input with the rising q in one stage
+* q inverter, 3u pmos for the rising q into about 10 fF of route and next-stage input
 XM19 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM20 q qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * qb keeper
