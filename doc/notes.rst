@@ -643,7 +643,9 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   read errors at the delays where it trained (6.5, 7.5, 10.3 to 12.0 and 26.5 ns). This
   is separate from gate training and not fixed here. It needs a delay scan that cannot
   step over a band of three codes, for example a full scan of single codes, at about 50
-  more bursts a scan.
+  more bursts a scan. Closed later without a change to the scan: the bands are the DQ bit
+  edges, and the coarse run crossed them only through the scan's self-synchronising
+  checker, which the in-position check replaced (see "DQS delay scan at every DRAM delay").
 - Open, model: the model applies ``dqs_gate`` to the DQS pad at the ck4 edge plus
   ``gate_delay_s`` (402 ps at slow, ck4 to the release of the ring counter). On
   transistors the gate reaches the receiver's output NAND about 200 ps after the ck4
@@ -2008,3 +2010,269 @@ CI time
   slicer clocks 8 to 11 ps late. Runs: the read and write decks that the CI run of 4a0716d
   wrote for lane_long at slow, run again outside CI with each option (schematic).
 
+Slicer with a boosted tail
+--------------------------
+
+- At cold_slow (ss, wcs, 1.14 V, -40 C) the old slicer made 7 or 8 wrong decisions of 15
+  in every case, 100 mV included, and at slow and ss_bcs it resolved 10 mV in 339 ps (q
+  rising) and 305 ps (q falling) against 250 ps (``make crossed``, schematic). The cause is
+  the input pair's gate drive. Its gates sit at the terminated level near VDD/2 (0.57 V at
+  1.14 V), and the sg13_lv_nmos threshold is 0.53 V at ss and -40 C (0.47 V at slow), so a
+  pair at 0.57 V carries 3 uA/um at cold_slow and 12 uA/um at slow. In a StrongARM every
+  charge of the common-mode discharge and of the nmos latch's regeneration passes through
+  the pair in series, so at cold_slow the outputs were still near 0.4 V at the end of the
+  500 ps evaluation. The latch never completed, the SR latch saw both set inputs in the
+  common-mode dip, and a zero after a one never raised setp. Sizing cannot mend this: a
+  pmos pair or any other device with its gate at the pad sees the same 0.57 V.
+- Fix: the tail switch no longer goes to ground but to a node (sink) that is kicked below
+  ground at each evaluation. A local inverter on clk drives a 100 fF cap_cmim (8.1u x 8.1u)
+  into sink, and an nmos reset (2u, gate on the inverter output) holds sink at ground while
+  clk is low. When clk rises, sink falls 0.3 to 0.4 V below ground (0.35 V at slow, 0.41 V
+  at cold_slow, 0.32 V at hot_fast) and stays below -0.17 V to the end of the evaluation.
+  The pair's gate drive rises by as much, and with forward body bias its current at
+  cold_slow rises about eightfold (25 uA/um at 0.72 V against 3 uA/um at 0.57 V). The reset
+  device also clamps sink at about one threshold below ground once its gate is low. The
+  junctions on sink, tail, p and n are forward biased by at most 0.4 V.
+- With the boost the pair has current to spare, so it went from three 4u fingers a side to
+  two (less load on p and n, 33% less gate area on dq and vref), the tail switch from four
+  fingers to one, the nmos latch from 4u to 2u, the p and n precharge from 1u to 0.5u and
+  the q inverter's pmos from 2u to 3u. Sweeps of each (probe deck of two slicers at 10 and
+  100 mV, slow and cold_slow) moved the 10 mV times by under 20 ps except the boost cap
+  (55 fF: 232/275 ps at slow, 150 fF: 165/225 ps), the kick inverter (2u nmos: 194/241 ps)
+  and the reset device (1u: 241/289 ps, because sink then starts each evaluation 0.1 V
+  above ground).
+- The first kick inverter (1u/2u) took 250 ps to pull the cap down, and with a 2u pmos the
+  kick node only came back to 0.9 V within the precharge, which left sink at 0.14 V and no
+  boost. The inverter is now 6u nmos (two 3u fingers) and 4u pmos.
+- Block deck (``benches/blocks/slicer_tb.sp``, schematic), 10 mV with matched sources, q
+  rising and falling, before and after:
+
+  ========= ============ ============ ============= ============= ==========
+  Corner    rise before  fall before  rise after    fall after    wrong 10 mV
+  ========= ============ ============ ============= ============= ==========
+  tt        -            -            153           128           0
+  slow      339          305          207           172           0
+  fast      -            -            120           103           0
+  cold_slow none         none         194           160           0
+  hot_fast  186          157          159           128           0
+  ss_bcs    339          305          213           178           0
+  ff_wcs    172          155          118           100           0
+  ========= ============ ============ ============= ============= ==========
+
+  The crossings are ``bash benches/crossed.sh a run outside CI slicer`` (before:
+  ``crossed-0``); tt, slow and fast are the same deck with the locked corners' headers.
+  The old slicer was not rerun at tt and fast. ss_bcs is slower than slow because cap_cmim
+  is 10% smaller at bcs. Every case from 1 mV to 100 mV now decides without error at every corner and crossing, and so does the low
+  end (0.35 V), which failed at every crossing before. The high end (0.85 V against a 1 kohm,
+  1 pF reference) still fails as before, because the untrained kickback exceeds its 10 mV.
+- Kickback grew. The 10 mV case against a 1 kohm, 1 pF reference (untrained, printed
+  only) made no error before at hot_fast, ss_bcs and ff_wcs and now makes 6 or 7 at fast and ff_wcs. Peak
+  kickback at 10 mV is 8 to 14 mV on the pad and 12 to 14 mV on that reference (7 to 11 and
+  10 to 14 mV before). The charge drawn from an ideal input at the clock edge is 11.9 fC at
+  tt against 11.3 fC. The kickback is trained out with the rest of the offset: over the
+  bench's mismatch samples the offset before training is mostly positive (about +7 mV on
+  average at tt), and the trained codes sit at 29 to 31 against the mid code 32.
+- Clock load: 35.8 fF at tt and 34.0 fF at slow against 36.5 and 34.7 fF (charge into clk
+  over a rising edge divided by VDD, slicer alone), 2% less. The kick
+  inverter's 10 um of gate takes the place of three of the four tail fingers. Input load:
+  the pair's gate area on dq and on vref is 1.04 um2 against 1.56 um2 (33% less), and the
+  charge drawn from an ideal input at the clock edge is 11.9 fC at tt and 10.8 fC at slow
+  against 11.3 and 9.9 fC (5% and 9% more).
+- Supply charge: 268 fC a cycle at tt against 146 fC (322 uW against 176 uW a slicer at
+  1 GHz), most of it the boost cap and its inverter. That is about 2.3 mW more for the 16
+  slicers of a byte lane.
+- Signoff slicer bench with mismatch (``signoff sim ... slicer --corner tt,slow,fast
+  --samples 8``, schematic): residual at most 7.7 and 8.7 mV
+  (rise, fall) at tt, 8.4 and 7.4 mV at slow, 9.1 and 7.1 mV at fast, against 15 mV (the
+  README's run of the old slicer: 8.5, 8.5, 10.5 and 9.5 mV). Offset sigma before training at
+  tt 5.0 and 7.4 mV (old 4.66 and 6.82 mV), with a mean of about +4 and +7 mV.
+- Model bench at slow (``signoff sim signoff/sucal.toml model --corner slow``, 625 CPU s): the model's slicer file gives 2.31 mV of offset on both
+  slicers and an aperture of 44.8 ps. Both channels train (trained = 1, no training or
+  position errors, retrained without errors), wakeup_long 44.6 us, wakeup_short 38.2 us,
+  retrain 3.82 us, write margin 0.65 UI and 356 mV, model eyes 428 mV and 0.79 UI (long).
+
+Slicer signoff bench, CPU time
+------------------------------
+
+- ``benches/slicer.sp`` took 86 CPU s at slow for seed 1 on the old slicer (14 bursts)
+  and 114 CPU s on the new one (17 bursts), one run alone on the shared machine (load
+  average 12 to 19 on 8 cores), with ``/usr/bin/time``. CI had 1.9 CPU minutes a run.
+- Nearly all of it is the two vref selects. A burst without them took 1.0 s against 9 s of
+  transient, and their 594 devices under the kit's mismatch library take about 9 s to
+  parse and expand, once a run. A burst is an operating point (97 iterations) and a 2.45 ns
+  transient (about 520 iterations); the operating point is 16% of it.
+- The training walked from the mid code in steps of 8 and then of 1, which took 3 to 7
+  bursts, and the residual search bisected 32 mV in 5 bursts. The mid-code flip point
+  already tells where the trained code lies, so training now starts at the code whose flip
+  point it predicts above idle and walks single codes until a code decides idle low and the
+  one below it high, usually 2 bursts. That is the same trained code as before, the lowest
+  one that decides idle low, checked on both sides. The residual search then knows the
+  flip point lies above idle and splits first 0.5 mV above and 0.5 mV below the predicted
+  point, then bisects the rest up to 16 mV, usually 2 bursts to a 1 mV interval. q is read
+  500 ps after its clock edge instead of 800 ps and the burst ends 20 ps after the last
+  read (2.12 ns against 2.45 ns). Reading at 400 ps or 800 ps gave the same codes and
+  flip points to 0.01 mV on the sample tried.
+- Result: 10 bursts a sample (10 to 13 over the 24 runs of that bench). Slow seed 1:
+  55 CPU s against 84 s for the old bench on the old slicer, run side by side (old bench on
+  the new slicer 114 s),
+  same trained codes (31, 29) and mid-code offsets (0.50 and 12.50 mV), residuals 6.38 and
+  0.39 mV against 6.5 and 0.5 mV on the old bench's 1 mV grid. tt seed 3: 57 s, codes 29 and
+  29 and offsets 12.20 and 18.20 mV as on the old bench. ``.options gminsteps=0`` saved 4%
+  and a 400 ps read another 4%, within the machine's noise, and neither was kept.
+- Not reached: 0.6 CPU minutes a run. The floor with both selects in every burst is about
+  9 s of parsing and 3 to 4 s a burst on this machine. Going further needs fewer burst
+  nanoseconds with the selects in them (for example both slicers clocked on the same edge
+  with a pad each, which changes the shared-pad timing that the bench keeps), or the selects
+  out of the bursts.
+
+DQS delay scan at every DRAM delay (review T8)
+----------------------------------------------
+
+Figures are from the link model (``sucal_link``, Verilated logic) on the committed input sets
+``tests/cases/model_lane_{tt,slow,fast}``, which hold schematic block runs of the model bench.
+No transistor deck was run for this entry.
+
+- The failing bands of the DQS delay are the DQ bit edges. With every slicer at tap 32, the
+  model's own read (``sucal_model read``, seed 1) of the short channel at slow fails at codes 6
+  to 10 and 40 to 42, and the sample lag steps from 2 to 3 UI across the first band and from 3
+  to 4 UI across the second. A probe of the same read sorts the wrong
+  bits of each failing code: every one sits next to a bit of the other value (at code 8, 268
+  of 276 before a change of level and 8 just after one), and they are spread over all 16 burst
+  words, all eight DQ lines and both slicers. No FIFO slot, word or DQS edge is singled out, so
+  the model's FIFO and DQS path are not at fault, and the band width (3 to 5 codes, 45 to 75 ps)
+  is the part of the UI that the short channel's edges, the ±8 ps DQ skew and the jitter take.
+  The other sets give the same picture: tt short fails at codes 0 to 5 and 45 to 50, tt long
+  at 0 to 7 and 39 to 54, slow long at 0 to 12, 35 to 43 and 62 to 63, fast short at 35 to 41
+  and fast long at 30 to 44.
+- The wake-up could land next to a band because the delay scan's checker then synchronised
+  itself on the received stream. The eye one UI later read as a valid PRBS7 stream too, so
+  whenever the coarse codes 0, 8, ... 56 missed the band between two eyes the coarse run
+  joined both, and the window centre could fall one code from the far band (the old figures
+  of 22 of 313 wake-ups with error flags and two untrained). Since the bit alignment landed,
+  the checker compares each bit with the burst bit sent in its place at gate training's
+  alignment, so only one eye passes. The coarse run cannot cross a band, and the fine steps
+  find both of that eye's edges code by code. No change to the scan was needed.
+- The old failure was reproduced on purpose, to show that this is the cause. A copy of the
+  tree whose checker is self-synchronising again (a deliberate test bug in ``sucal_prbs.sv``,
+ ), run with the short channel's DQS receiver 90 ps later in the slow
+  set so that the bands (codes 0 to 3 and 34 to 37) miss the coarse codes, took windows of 3
+  or 4 to 63 with the centre at 33, one code from the band. Of 60 wake-ups (four seeds, 15
+  delays each), 10 ended untrained (status 0x8) and 5 trained with 3 to 440 read errors. The
+  logic as committed, on the same set, trains all 120 wake-ups of both channels with no error,
+  in windows of 3 or 4 to 33 or 34 (centre 18 or 19). With the receiver 45 ps later, or on the
+  committed set, coarse codes land in both bands and the self-synchronising copy passes too,
+  which is why the failure came and went with the inputs and why the sweep on the committed
+  sets alone would not catch it.
+- The sweep therefore fails a wake-up whose window spans one UI or more of DQS path (the
+  dqs_path table at the window's two codes), because such a window holds two eyes and the bit
+  edge between them. The slow corner's sweep also wakes the short channel with its receiver
+  90 ps later at four DRAM delays and four seeds. On the self-synchronising copy all 16 of
+  these miss: 4 end untrained, and the 12 that train take windows of 898 to 922 ps, 3 of them
+  with 3 to 425 read errors (65,967 errors in all, counting every checked bit of an untrained
+  wake-up). The logic as committed passes all 16 (windows of 3 to 33 or 34, 431 to 447 ps).
+- On the committed sets the delay window never spans a band. Over the logic bench's sweep the
+  window runs from code 10 to 12 up to 38 to 40 (slow short), 11 to 13 up to 34 to 35 (slow
+  long), 5 to 6 up to 44 to 45 (tt short), 6 to 9 up to 39 to 41 (tt long), and from 0 up to
+  33 to 35 (fast short) or 27 to 30 (fast long), where the eye goes on below code 0. The
+  trained code lies at least 10 codes from either edge of its window.
+- Remaining risk, not seen in any run: gate training reads at the stored delay code (16 after
+  reset), and the scan centres the eye of that alignment. An eye cut by code 0 or 63 gives a
+  narrower window, whose centre still lies half the window from the band. At fast both
+  channels train in the eye cut at code 0, 15 to 18 codes (130 to 150 ps) from the band above
+  it.
+
+Runs (logic bench figures are model, from schematic block runs):
+
+- ``sucal_link wakeup`` at 0.1 ns steps from 4.8 to 36 ns (313 delays): slow short seeds 1
+  and 2, slow long seed 1, tt short seed 1, 1,252 wake-ups, all trained with no read error
+  and no bit out of position (about 1.1 CPU s a wake-up with the
+  retraining).
+- Logic bench (``benches/logic.sh`` in, and ``signoff sim`` in
+  ``sim-logic``, where every logic row is met): 376 sweep wake-ups (360 over the DRAM delays and 16 with the later
+  receiver), 0 misses, 0 read errors, 0 bits out of position. The whole bench takes 185 to
+  197 CPU s at a machine load of about 14, and took 263 to 315 CPU s at a load of about 20
+  before the 16 later-receiver wake-ups were added .
+- The Icarus byte-lane test has a case with narrow bands between the coarse codes (bit edges
+  closing 51 ps of each UI at codes 19 to 20 and 44 to 45, gate training from code 32). It
+  trains in the window 21 to 42 (1 DQ) and 21 to 43 (8 DQ), at most 26 ps from the eye middle,
+  with no error flag.
+
+  ====== ======= ===================== =============== =================
+  Corner Channel Misses, seeds 1 to 4  Longest wake-up Window edges
+  ====== ======= ===================== =============== =================
+  tt     short   0, 0, 0, 0            58.9 us         5-6 to 44-45
+  tt     long    0, 0, 0, 0            (both channels) 6-9 to 39-41
+  slow   short   0, 0, 0, 0            60.9 us         10-12 to 38-40
+  slow   long    0, 0, 0, 0                            11-13 to 34-35
+  fast   short   0, 0, 0, 0            54.2 us         0 to 33-35
+  fast   long    0, 0, 0, 0                            0 to 27-30
+  ====== ======= ===================== =============== =================
+
+  Each seed takes 15 DRAM delays, so each row is 60 wake-ups and each corner 120. The slow
+  corner adds the 16 wake-ups with the later receiver (0 misses).
+
+- CPU time: one sweep wake-up with its read check takes about 0.6 CPU s (0.75 at a load of
+  20), a corner's 120 about 73 to 90 CPU s. A first version with 25 delays a seed (600
+  wake-ups) took 470 CPU s for the bench at a load of 20, too close to its 8 minutes, so the
+  sweep now takes 15 delays a seed.
+
+Short open lines and the plateau check
+-------------------------------------
+
+Figures are from the model on block runs of the schematic: the committed sets
+``tests/cases/model_lane_{tt,slow,fast}`` for the driver, the comparator timing and the
+channels, and the new ``tests/cases/open_lines_{tt,slow,fast}`` from ``model/open_lines.sh``
+(``model/decks/open_line.sp``: open lines of the long channel's trace, 1 to 3 cm in 0.5 cm
+steps, and a 6 pF load, each behind the pad and the controller package, driven at codes 4 and 12
+as ``line.sp`` drives the channels). The logic runs are ``sucal_link logic`` in
+a run outside CI. A line is called too short on a side when its impedance at the
+comparator's sampling instant lies more than 12% from the 3 cm line's, whose reflection returns
+more than 80 ps after the strobe at every corner.
+
+- The model aborted on the 1 cm line at every corner. With the driver at code 12 the reflection
+  drives the pad to the rail, where the driver current goes to zero and then reverses (fast,
+  pull-up, row 155: -79 uA), and the reader refused the file. Where both codes' rows were
+  readable, the impedance taken along the driver's impedance between codes 4 and 12 went
+  negative for the weakest codes (slow, 240 ps: 231 ohm at code 4 and 486 ohm at code 12 give
+  about -100 ohm at code 0), and the plateau solver stopped on it. Fix: such rows and such
+  interpolations are kept as NaN. A trial on them is unsolved and gives no decision, so the
+  model's search ends with the failure setting and the logic's comparison time-out ends the
+  calibration with status 0x10 and the default code. The 1 cm line now ends so on all 16 sides
+  at tt, slow and fast, with 16 unsolved comparisons a corner.
+- On a healthy line the early strobe reads 0.3 to 1.8 codes on the stronger side (the package's
+  reflection), except the long channel's pull-down at fast with the tap 116 to 120 ps early,
+  where the early sample falls before the bump and reads up to 0.02 codes weaker. A line whose
+  reflection is arriving reads weaker early. Over the 80 to 120 ps window the fast corner's
+  1.5 cm line reads 1.25 to 1.6 codes weaker early on the pull-up (75% high at the strobe) and
+  0.57 to 1.36 codes on the pull-down (20% high), because the early sample lies on the same
+  package bump, 0.6 to 1 code below the plateau. Code c + 2 reads weaker only when the early
+  reading moves two codes less the threshold's fraction of a code, so the check passes the
+  pull-up in 40% to 78% of threshold positions and the pull-down in 64% to 100%. At tt the
+  1.5 cm pull-down (28% high) passes in up to half of them. Logic bench: the 1.5 cm line at fast
+  calibrates with good status on all 16 sides (pull-up 1.8 to 2.1 codes low), at tt on 2 of 8
+  pull-downs (1.9 and 2.0 codes low).
+- Code c + 1 instead of c + 2 caught every pull-up of that line and 7 of 8 pull-downs, but a
+  flat line whose threshold lies within the comparator's noise of c + 1 then fails: 7 cases of
+  the logic bench's flat-line sweep at slow and fast ended with status 8. A check on whole codes
+  in one input order cannot tell an early reading one code weaker from a flat line at the top of
+  its code, so c + 2 is kept. Not resolved.
+- A 6 pF load at tt ended its pull-up search at code 14 in both orders on some lines, c + 2 was
+  off the range in both orders, and only c - 2 was compared. Fix: c + 2 is taken as code 15 from
+  c = 14. The 6 pF load now fails on every side at every corner (range or no-plateau status).
+
+Estimates for a mended check, over threshold positions spread evenly within a code (model, no
+noise, from the same files, a run outside CI): an early comparison at c + 1 with
+the half segment on when a normal-strobe comparison at c with the half segment reads weaker (so
+the compared code lies 0.5 to 1 code above the threshold) catches the fast 1.5 cm pull-up always
+and its pull-down in 7% to 100% of positions, depending on the early tap (20% at the present
+92 ps, where that pull-down reads only 0.60 codes weaker early). A late comparison at the same distance below the
+threshold 30 to 40 ps after the strobe catches every too-short side at every corner, and passes
+the 2.5 cm and 3 cm lines and both channels, but also fails the 2 cm line (3% and 5% high at the
+strobe at tt and slow), whose reflection starts at the strobe. At 20 ps it misses the fast 1.5 cm
+pull-up, and at 60 and 80 ps it fails the 2.5 cm line as well. No healthy channel side is
+flagged by any of them.
+
+CPU time, one thread, ``/usr/bin/time``, on a loaded machine: ``model/open_lines.sh`` 363 CPU s
+at slow (six runs of ``open_line.sp``, about 60 s each), 553 at tt and 532 at fast.
+``sucal_link logic`` with the sweep 18 to 22 CPU s, the logic bench 19 CPU s, and 17 CPU s under
+``signoff sim`` (a run outside CI, row logic_short_line missed).
