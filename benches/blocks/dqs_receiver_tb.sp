@@ -72,14 +72,14 @@ echo "closed_level_edges = $&closed_level_edges"
 
 * TAP RANGE
 * Driven-low preamble, then the long channel's sine from 4 ns, with the gate open from 3 ns
-* to the end. The tap sits 70 mV below, at and 40 mV above the swing centre, the range
+* to the end. The tap sits 90 mV below, at and 40 mV above the swing centre, the range
 * that gate training and the duty-cycle loop give vref_dqs. Every one of the ten sine
 * periods from 6 to 16 ns must give an output edge.
 alter @vdqs[pulse] = [ 0.3 0.565 3.7n 300p 300p 100n 200n ]
 alter @vsine[sin] = [ 0 0.134 1e9 4n ]
 alter @vgate[pwl] = [ 0 0 2.98n 0 3.03n $&supply ]
 setplot const
-compose offsets values -0.07 0 0.04
+compose offsets values -0.09 0 0.04
 let index = 0
 foreach name low centre high
   setplot const
