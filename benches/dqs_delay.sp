@@ -52,8 +52,9 @@ XF2P fifo_ckp fifo_clk vdd vdd sg13_lv_pmos w=4u m=3 l=0.13u ng=1 ad=1.36p as=1.
 Cfifo_ckp fifo_ckp 0 150f $ about 80 um of flip-flop and enable gates
 
 * Source stepping finds each code's operating point in about a third of the iterations
-* of gmin stepping.
-.option noinit noopiter gminsteps=0
+* of gmin stepping. A looser Newton tolerance saves 5% of the iterations and moves no
+* delay by more than 0.003 ps.
+.option noinit noopiter gminsteps=0 reltol=1e-2
 .control
 let supply = @vdd[dc]
 let half = 0.5*supply
@@ -63,11 +64,28 @@ set min_step = 1e9
 set max_skew = 0
 set max_outb = 0
 
-* Each run ends 2% and 60 ps beyond the previous code's slowest delay. A 7 ps step bound
-* keeps every delay within 0.5 ps of a run with a 5 ps bound.
+* Each run ends 2% and 60 ps beyond the previous code's slowest delay. The sweep of all
+* 64 codes runs at a 14 ps step bound, which shifts each delay by up to 1.9 ps but each
+* step by at most 0.53 ps against a 7 ps bound, because neighbouring codes shift alike
+* (slow). Codes 0 and 63 run again at the 7 ps bound for the range and the code-0 delay.
 set stop = 3.8e-9
+set bound = 14p
+let run = 0
 
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 0 63
+  setplot const
+  if run gt 63
+    set bound = 7p
+  end
+  if run eq 63
+    set stop63 = "$stop"
+  end
+  if run eq 64
+    set stop = 3.8e-9
+  end
+  if run eq 65
+    set stop = "$stop63"
+  end
   let bits = $code
   let level0 = supply*(bits - 2*floor(bits/2))
   let bits = floor(bits/2)
@@ -86,7 +104,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vc3 dc = $&level3
   alter vc4 dc = $&level4
   alter vc5 dc = $&level5
-  tran 5p $stop 0 7p
+  tran 5p $stop 0 $bound
 
   let rise = -1
   let fall = -1
@@ -97,7 +115,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let rise = rise*1e12
   let fall = fall*1e12
   let comp = comp*1e12
-  echo "code $code rise $&rise fall $&fall outb $&comp"
+  if run lt 64
+    echo "code $code rise $&rise fall $&fall outb $&comp"
+  else
+    echo "code $code at 7 ps, rise $&rise fall $&fall outb $&comp"
+  end
   let missing = (rise lt 0) + (fall lt 0) + (comp lt 0)
   if missing gt 0
     let count = $failures + 1
@@ -108,29 +130,40 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let next_stop = 1.575e-9 + 1.02e-12*slowest + 60e-12
   set stop = "$&next_stop"
 
-  let skew = abs(rise - fall)
-  let outb_error = abs(comp - rise)
-  let worst_skew = max($max_skew, skew)
-  let worst_outb = max($max_outb, outb_error)
-  set max_skew = "$&worst_skew"
-  set max_outb = "$&worst_outb"
-  if $code = 0
+  * steps and skews from the sweep, range and code-0 delay from the 7 ps runs
+  if run lt 64
+    let skew = abs(rise - fall)
+    let outb_error = abs(comp - rise)
+    let worst_skew = max($max_skew, skew)
+    let worst_outb = max($max_outb, outb_error)
+    set max_skew = "$&worst_skew"
+    set max_outb = "$&worst_outb"
+    if run gt 0
+      let step_rise = rise - $last_rise
+      let step_fall = fall - $last_fall
+      let step_comp = comp - $last_comp
+      let high = max(max(max($max_step, step_rise), step_fall), step_comp)
+      let low = min(min(min($min_step, step_rise), step_fall), step_comp)
+      set max_step = "$&high"
+      set min_step = "$&low"
+    end
+    set last_rise = "$&rise"
+    set last_fall = "$&fall"
+    set last_comp = "$&comp"
+  end
+  if run eq 64
     set rise0 = "$&rise"
     set fall0 = "$&fall"
     set comp0 = "$&comp"
-  else
-    let step_rise = rise - $last_rise
-    let step_fall = fall - $last_fall
-    let step_comp = comp - $last_comp
-    let high = max(max(max($max_step, step_rise), step_fall), step_comp)
-    let low = min(min(min($min_step, step_rise), step_fall), step_comp)
-    set max_step = "$&high"
-    set min_step = "$&low"
   end
-  set last_rise = "$&rise"
-  set last_fall = "$&fall"
-  set last_comp = "$&comp"
+  if run eq 65
+    set rise63 = "$&rise"
+    set fall63 = "$&fall"
+    set comp63 = "$&comp"
+  end
   destroy all
+  setplot const
+  let run = run + 1
 end
 
 * FIGURES
@@ -138,7 +171,7 @@ end
 let failed_codes = $failures
 echo "failed_codes = $&failed_codes"
 if $failures = 0
-  let range_ps = min(min($last_rise - $rise0, $last_fall - $fall0), $last_comp - $comp0)
+  let range_ps = min(min($rise63 - $rise0, $fall63 - $fall0), $comp63 - $comp0)
   let max_step_ps = $max_step
   let min_step_ps = $min_step
   let skew_ps = $max_skew
