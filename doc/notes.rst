@@ -2276,3 +2276,164 @@ CPU time, one thread, ``/usr/bin/time``, on a loaded machine: ``model/open_lines
 at slow (six runs of ``open_line.sp``, about 60 s each), 553 at tt and 532 at fast.
 ``sucal_link logic`` with the sweep 18 to 22 CPU s, the logic bench 19 CPU s, and 17 CPU s under
 ``signoff sim`` (a run outside CI, row logic_short_line missed).
+
+DQS receiver at the crossed corners
+-----------------------------------
+
+* Cause at cold_slow (ss, wcs, 1.14 V, -40 C): the complementary self-biased first stage
+  needs an nmos and a pmos threshold in series, and at ss and -40 C these take almost the
+  whole 1.14 V. Its operating point there (schematic, ``op`` with pad and tap at 0.565 V,
+ ) has the nmos tail at 17 mV and the pmos tail at 1.096 V,
+  so the tails are not the limit, and the receiver draws about 10 uA against 40 uA at slow.
+  The pairs run in weak inversion and the transmission gate that holds the first stage's
+  DC gain is nearly off, so a tap 70 mV low parks amp beyond the second stage's range.
+* Tried and dropped (``rx/sweep_template.sp``, long channel's sine at cold_slow):
+  an rppd of 2.2 to 8.5 kohm instead of either transmission gate, and an rppd of 8.5 to
+  34 kohm beside the first stage's gate. Both lowered the gain at 1 GHz so far that no
+  tap passed every edge, because the stage's transconductance at cold_slow is a fraction
+  of a mS.
+* Fix: an nmos pair with a 150 uA tail mirrored from ibias and 6.4 kohm rppd loads, then an
+  nmos pair with a pmos mirror and a 200 uA tail to full swing, then the old inverter,
+  level inverter and NOR. The first stage's output is differential, so a tap far from the
+  swing centre moves the crossing and not the operating point. The current tail keeps the
+  transconductance at cold_slow, where the pair runs in weak inversion on a forced
+  current. The receiver draws about 350 uA (ibias diode not counted) against 41 to 67 uA.
+* Duty-cycle distortion on the full-swing pulse case was the hard part. With the old
+  inverter and NOR sizes the new front end gave -42 to -84 ps (fast, tt, slow, cold_slow).
+  A diagnosis deck (``rx/diag_template.sp``) shows that the first stage answers a falling
+  pad 46 ps later than a rising one at cold_slow and 22 ps later at slow, and the second
+  stage is symmetric (39 ps both ways). A 4:1 dqsb inverter and a 1 um NOR nmos trim it.
+  The trim moves every corner by about the same amount, so the spread of about 40 ps
+  between cold_slow and the hot corners stays. Wider pairs and tails (8 and 12 um pairs,
+  10 um bias diode) did not narrow it. Not mended: with the drawn junction areas the
+  figures are -31.9 ps at cold_slow and +19.3 ps at ss_bcs.
+* Two opposite effects set the spread. At -40 C the first stage saturates deeper with the
+  pad high (gate 0.87 V) than with it low (only vref, 0.6 V, on the other side), so it
+  recovers later when the pad falls. Halving the load (3.2 kohm) or the tail (75 uA)
+  moved cold_slow from -31.9 to +12.2 and +1.7 ps, but the first lost the high tap at
+  cold_slow and the second gave +40.3 ps at slow and +64.7 ps at ss_bcs. At 125 C the
+  mirror pulls x up more slowly. A 3 um mirror moved every corner by about -16 ps. Every
+  variant tried kept 48 to 51 ps between cold_slow and ss_bcs (``rx/c_*/tb_rG*``,
+  ``tb_rH*``).
+
+Results of the block deck (``benches/blocks/dqs_receiver_tb.sp`` with the low tap now 90 mV
+below the sine's centre, schematic):
+
+=========== ============ ======== ============================= ==================
+Corner      Pulse delay  DCD      Sine, rise/fall at the centre  Edges low/centre/
+            rise/fall                                            high (of 10)
+=========== ============ ======== ============================= ==================
+tt          184/190 ps   -5.3 ps  252/208 ps                     10/10/10
+slow        239/226 ps   +13.2 ps 319/242 ps                     10/10/10
+fast        151/165 ps   -14.2 ps 205/188 ps                     10/10/10
+cold_slow   225/257 ps   -31.9 ps 324/255 ps                     10/10/10
+hot_fast    177/166 ps   +10.7 ps 234/192 ps                     10/10/10
+ss_bcs      235/216 ps   +19.3 ps 331/228 ps                     10/10/10
+ff_wcs      154/171 ps   -16.9 ps 206/194 ps                     10/10/10
+=========== ============ ======== ============================= ==================
+
+No edge passes while the gate is closed (closed_edges 0, open_edges 6) and ``level``
+follows the pad with the gate closed (5 edges) at every corner. The input capacitance
+at the trip point is 11.4 to 12.8 fF (15 to 23 fF before). Old receiver at cold_slow on
+the same sine: 587/627 ps at the centre tap and no edge with the tap 70 mV low.
+
+Lag at code 63 (receiver on the sine at the centre tap, the larger edge, plus the line at
+code 63 from doc/notes.rst, Shorter read DQS path, plus the aperture: 54 ps tt, 39 ps fast,
+68 ps elsewhere):
+
+=========== ========= ========== ======== =====
+Corner      Receiver  Line at 63 Sum      N
+=========== ========= ========== ======== =====
+tt          252 ps    1388 ps    1.69 ns  3
+slow        319 ps    1936 ps    2.32 ns  4
+fast        205 ps    1022 ps    1.27 ns  2
+cold_slow   324 ps    1799 ps    2.19 ns  4
+hot_fast    234 ps    1316 ps    1.62 ns  3
+ss_bcs      331 ps    1911 ps    2.31 ns  4
+ff_wcs      206 ps    1017 ps    1.29 ns  2
+=========== ========= ========== ======== =====
+
+The sum at cold_slow falls from 2.49 to 2.19 ns. The model deck behind the long channel
+read about 20 ps more than the sine figure at slow on the old receiver; that is not taken
+again here.
+
+CPU time of the receiver deck: 32 to 39 CPU s a corner (one thread, loaded machine).
+
+Model bench at slow with the new receiver (``signoff sim signoff/sucal.toml model --corner
+slow``, schematic): both channels train (trained 1, status 2,
+no training, read-position or retraining errors), dqs_delay 31 on both, vref_dqs 26 (long)
+and 23 (short), sample lag 3 UI. The receiver behind the channels now takes 340/256 ps
+(long) and 305/252 ps (short) against 402/410 and 360/367 ps. Its level output flips
+18.5 mV above the tap against 2.5 mV before; the logic's idle-level search takes the tap
+where it flips, so that offset moves the trained gate tap by about two ladder steps. Every
+model row met at slow (wakeup 45.2 and 47.2 us, retrain 3.82 us).
+
+Read FIFO deck at cold_slow
+---------------------------
+
+* ``benches/blocks/read_fifo_tb.sp`` failed its operating point at cold_slow with every
+  node NaN after gmin and source stepping (run folder ``x/cold_slow``, 131 CPU s to fail).
+  An ``op`` of the same netlist converged with ``.option rshunt=1e12`` under Sparse 1.3
+  (8.3 CPU s) and with ``.option klu`` and no shunt (9.1 CPU s). Nodes between two off
+  devices of the latch and tri-state stacks see almost no conductance at ss and -40 C,
+  and Sparse 1.3 returns NaN on that matrix. Fix: the deck uses KLU, which changes no
+  device. With it the deck passes at cold_slow: 64 bits checked, 0 wrong, windows 12.79
+  to 12.8 ns (143.7 CPU s, schematic).
+* ``benches/crossed.sh ... read_fifo`` with the KLU deck (``crossed-1``): 64 bits checked and
+  0 wrong at all four crossings, windows 12.79 to 12.80 ns (cold_slow), 12.76 to 12.78 ns
+  (hot_fast), 12.79 to 12.80 ns (ss_bcs) and 12.76 to 12.77 ns (ff_wcs), 92 to 112 CPU s a
+  run. At hot_fast, ss_bcs and ff_wcs the windows equal those of the Sparse 1.3 runs in
+  doc/crossed.rst to the printed 10 ps.
+* The deck printed ``checked_bits = 64`` and ``wrong_bits = 0`` after the failed run. A
+  bit that can't be read now counts as wrong and not as checked.
+
+Crossed run
+-----------
+
+``bash benches/crossed.sh a run outside CI dqs_receiver read_fifo dqs_delay``
+(schematic, two ngspice at once, 1,490 CPU s): exit status 2, no run in error, one budget
+missed (dqs_receiver dcd_ps at cold_slow, -31.88 ps). The receiver passes every tap case
+at every crossing and its duty-cycle distortion is +10.7 ps (hot_fast), +19.3 ps (ss_bcs)
+and -16.9 ps (ff_wcs). The delay line's figures with the new bench: range 888.4, 690.0,
+954.3 and 529.3 ps, largest step 22.0, 16.0, 22.7 and 12.4 ps, smallest step 7.06, 6.35,
+8.16 and 4.71 ps (cold_slow, hot_fast, ss_bcs, ff_wcs), 210 to 263 CPU s a run. The
+read_fifo figures are above.
+
+DQS delay bench CPU time
+------------------------
+
+Timed at slow through ``signoff sim`` and ``/usr/bin/time`` on a machine with a load of 13
+to 17 on 8 cores, schematic (run folders ``base`` and ``dd``):
+
+* Present deck: 513 CPU s (range 954.295 ps, largest step 22.474 ps, smallest 8.091 ps).
+* Each code's operating point takes about 0.85 CPU s (54 s a corner). The transient takes
+  the rest: 597 time points for 3.8 ns at a 7 ps bound, every step at the bound and none
+  rejected, about 3.1 Newton iterations a point.
+* ``.option klu``: no gain (26.0 against 23.4 CPU s on four codes). ``bypass=1`` and saving
+  only the three measured vectors: no change. ``reltol=1e-2``: 1788 against 1874
+  iterations, delays within 0.003 ps.
+* Step bound 10 ps with ``reltol=1e-2``, all 64 codes: 379 CPU s, range 953.837 ps (-0.46),
+  largest step 22.656 ps (+0.18), smallest 7.997 ps (-0.09), code 0 956.436 ps (+0.71).
+  A 14 ps bound moves single steps by up to 0.43 ps and code 0 by 1.9 ps, a 20 ps bound
+  steps by up to 0.76 ps.
+* Measuring the first falling edge instead of the second would end each run 500 ps
+  sooner, but at code 63 it reads 4.5 ps earlier (1939.1 against 1943.6 ps).
+* Fix: the sweep of all 64 codes runs at a 14 ps bound with ``reltol=1e-2``, and codes 0
+  and 63 run again at 7 ps. Steps and skews come from the sweep, because neighbouring
+  codes shift alike (worst single step 0.53 ps off at slow, code 1 to 2), and the range
+  and code-0 delay come from the 7 ps runs. At slow (``ddnew/new.log``, the signoff deck
+  run directly, 190 CPU s on a load of about 10): range 954.283 ps (-0.012), largest step
+  22.688 ps (+0.214), smallest 8.156 ps (+0.065), skew 34.493 ps (-0.37), outb skew
+  9.911 ps (+0.069), code 0 955.723 ps (+0.002). The present deck took 513 CPU s under a
+  heavier load (13 to 17) and a 14 ps sweep alone 264 s under the same, so the saving is
+  about 45% to 60%, and the 3.5-minute figure should be checked in CI.
+* ``signoff sim signoff/sucal.toml dqs_delay`` with the new bench (``sim-dqs_delay-*``):
+  tt range 702.68 ps, largest step 17.06 ps, smallest 5.55 ps (231 CPU s, two runs at
+  once); slow 954.28, 22.69 and 8.16 ps (202 CPU s, alone, load about 8); fast 529.35,
+  12.45 and 4.71 ps (218 CPU s, two runs at once).
+* A 20 ps sweep took 182 CPU s but moved single steps by up to 1.7 ps and the skew by
+  0.66 ps, so it was not used.
+* Planted fault: ``tests/faults/dqs_delay_largest_load_open.patch`` applies to the
+  unchanged line (``patch --dry-run``), and on a patched copy ``signoff sim ... dqs_delay
+  --corner fast`` gave a range of 223.9 ps (dqs_range missed) and a smallest step of
+  -222.67 ps (dqs_monotonic missed), 168.5 CPU s (``sim-fault-fast``).
