@@ -2372,7 +2372,7 @@ Read FIFO deck at cold_slow
 ---------------------------
 
 * ``benches/blocks/read_fifo_tb.sp`` failed its operating point at cold_slow with every
-  node NaN after gmin and source stepping (run folder ``x/cold_slow``, 131 CPU s to fail).
+  node NaN after gmin and source stepping (131 CPU s to fail).
   An ``op`` of the same netlist converged with ``.option rshunt=1e12`` under Sparse 1.3
   (8.3 CPU s) and with ``.option klu`` and no shunt (9.1 CPU s). Nodes between two off
   devices of the latch and tri-state stacks see almost no conductance at ss and -40 C,
@@ -2403,7 +2403,7 @@ DQS delay bench CPU time
 ------------------------
 
 Timed at slow through ``signoff sim`` and ``/usr/bin/time`` on a machine with a load of 13
-to 17 on 8 cores, schematic (run folders ``base`` and ``dd``):
+to 17 on 8 cores, schematic:
 
 * Present deck: 513 CPU s (range 954.295 ps, largest step 22.474 ps, smallest 8.091 ps).
 * Each code's operating point takes about 0.85 CPU s (54 s a corner). The transient takes
