@@ -22,7 +22,7 @@ VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 VERILATED = $(BUILD)/verilated
 VERILATED_LIBRARY = $(VERILATED)/Vsucal_top__ALL.a
 VERILATED_FLAGS = -O2 -std=c++17 -I$(VERILATED) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd
-LINK_SOURCES = src/link.cpp src/link_logic.cpp src/link_main.cpp
+LINK_SOURCES = src/link.cpp src/link_logic.cpp src/link_main.cpp src/link_drift.cpp
 LINK_OBJECTS = $(LINK_SOURCES:%.cpp=$(BUILD)/link/%.o)
 LINK_PROGRAM = $(BUILD)/sucal_link
 

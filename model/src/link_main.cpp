@@ -310,6 +310,7 @@ int wakeup(const std::map<std::string, std::string>& options, std::ostream& outp
 }
 
 int logic_bench(const std::map<std::string, std::string>& options, std::ostream& output);
+int drift_command(const std::map<std::string, std::string>& options, std::ostream& output);
 
 int main(int argc, char** argv)
 {
@@ -318,7 +319,9 @@ int main(int argc, char** argv)
         "usage: sucal_link wakeup --inputs FOLDER --channel long|short [--emphasis 0|1] [--seed N] [--dram-delay S] "
         "[--codes FILE] [--trace FILE]\n"
         "       sucal_link calibrate --inputs FOLDER --channel long|short [--emphasis 0|1] [--seed N] --codes FILE\n"
-        "       sucal_link logic --cases FOLDER [--seed N]";
+        "       sucal_link logic --cases FOLDER [--seed N]\n"
+        "       sucal_link drift --inputs FOLDER --drifted FOLDER [--channel long|short] [--emphasis 0|1] [--seed N] "
+        "[--dram-delay S]";
     try {
         if (words.empty())
             throw UsageError(usage);
@@ -329,6 +332,9 @@ int main(int argc, char** argv)
                             figures);
         else if (words.front() == "calibrate")
             status = calibrate_command(options_of(words, {"inputs", "channel", "emphasis", "seed", "codes"}), figures);
+        else if (words.front() == "drift")
+            status = drift_command(options_of(words, {"inputs", "drifted", "channel", "emphasis", "seed", "dram-delay"}),
+                                   figures);
         else if (words.front() == "logic")
             status = logic_bench(options_of(words, {"cases", "seed"}), figures);
         else
