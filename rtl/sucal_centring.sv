@@ -136,9 +136,13 @@ module sucal_centring #(
         return (room < {3'b000, limit}) ? room[2:0] : limit;
     endfunction
 
-    function automatic logic [2:0] edge_length(input logic [5:0] code, input logic up, input logic inward);
-        // codes a retraining search can try from a stored edge, that edge included
-        return sweep_length(up ? 6'd63 - code : code, inward ? 3'd2 : 3'd3) + 3'd1;
+    function automatic logic [5:0] code_distance(input logic [5:0] one, input logic [5:0] other);
+        return one > other ? one - other : other - one;
+    endfunction
+
+    function automatic logic short_of(input logic [5:0] code, input logic [5:0] limit, input logic up);
+        // a retraining search may step on from code towards limit
+        return up ? code < limit : code > limit;
     endfunction
 
     // BURST ENGINE
@@ -435,21 +439,32 @@ module sucal_centring #(
     assign delay_diff = (8'(class_low[0]) + 8'(class_high[0])) - (8'(class_low[1]) + 8'(class_high[1]));
 
     // Retraining tries each stored edge first. A passing edge is followed outward until a code
-    // fails, at most 3 codes out, and a failing one inward until a code passes, at most 2 codes
-    // in. The delay search follows the class where both slicers pass.
+    // fails, and a failing one inward until a code passes. An edge found 3 or more codes out or 2
+    // or more codes in raises the outside flag, and the search goes on, outward as far as the end
+    // of the code range and inward as far as the other edge (the stored high edge for the low
+    // search, the new low edge for the high one). An edge not found there is lost, and the
+    // retraining fails, so that the sequencer runs a full centring. The delay search follows the
+    // class where both slicers pass.
     logic       delay_inward;              // the stored edge failed
     logic       delay_track_inward;
     logic       delay_track_up;
-    logic [2:0] delay_track_length;
+    logic [5:0] delay_track_stored;
+    logic [5:0] delay_track_limit;
     logic       delay_track_more;          // the search goes on after this burst
-    logic       delay_track_outside;       // still passing at the last code out, or failing at the last in
+    logic       delay_track_outside;
+    logic       delay_track_lost;
 
     assign delay_track_inward = sweep == '0 ? !class_pass[2] : delay_inward;
     assign delay_track_up = (state == CENTRE_DELAY_HIGH) ^ delay_track_inward;
-    assign delay_track_length = sweep == '0 ? edge_length(delay, delay_track_up, delay_track_inward)
-                                            : delay_length;
-    assign delay_track_more = (class_pass[2] ^ delay_track_inward) && sweep + 3'd1 < delay_track_length;
-    assign delay_track_outside = (class_pass[2] ^ delay_track_inward) && sweep + 3'd1 == delay_track_length;
+    assign delay_track_stored = state == CENTRE_DELAY_HIGH ? delay_high : delay_low;
+    assign delay_track_limit = !delay_track_inward ? (delay_track_up ? 6'd63 : 6'd0)
+                             : (state == CENTRE_DELAY_HIGH ? class_low[2] : delay_high);
+    assign delay_track_more = (class_pass[2] ^ delay_track_inward)
+                            && short_of(delay, delay_track_limit, delay_track_up);
+    assign delay_track_lost = delay_track_inward && !class_pass[2]
+                            && !short_of(delay, delay_track_limit, delay_track_up);
+    assign delay_track_outside = (class_pass[2] ^ delay_track_inward)
+                               && code_distance(delay, delay_track_stored) >= (delay_track_inward ? 6'd2 : 6'd3);
 
     // Vref scan, one entry for each slicer
     logic [5:0] vref_code [SLICERS];
@@ -465,9 +480,22 @@ module sucal_centring #(
     logic [SLICERS-1:0] vref_inward;     // retraining, the stored edge failed
     logic [SLICERS-1:0] vref_track_inward;
     logic [SLICERS-1:0] vref_track_up;
-    logic [2:0]         vref_track_length [SLICERS];
+    logic [5:0]         vref_stored_low [SLICERS];
+    logic [5:0]         vref_stored_high [SLICERS];
+    logic [5:0]         vref_track_stored [SLICERS];
+    logic [5:0]         vref_track_limit [SLICERS];
     logic [SLICERS-1:0] vref_track_more;
     logic [SLICERS-1:0] vref_track_outside;
+    logic [SLICERS-1:0] vref_track_lost;
+
+    always_comb begin
+        for (int dq = 0; dq < DQ_COUNT; dq++) begin
+            vref_stored_low[dq] = rise_low_in[6*dq +: 6];
+            vref_stored_high[dq] = rise_high_in[6*dq +: 6];
+            vref_stored_low[DQ_COUNT + dq] = fall_low_in[6*dq +: 6];
+            vref_stored_high[DQ_COUNT + dq] = fall_high_in[6*dq +: 6];
+        end
+    end
 
     always_comb begin
         for (int s = 0; s < SLICERS; s++) begin
@@ -477,12 +505,16 @@ module sucal_centring #(
             vref_active[s] = vref_sweeping[s] && slicer_pass[s] && sweep + 3'd1 < vref_length[s];
             vref_track_inward[s] = sweep == '0 ? !slicer_pass[s] : vref_inward[s];
             vref_track_up[s] = (state == CENTRE_VREF_HIGH) ^ vref_track_inward[s];
-            vref_track_length[s] = sweep == '0 ? edge_length(vref_code[s], vref_track_up[s], vref_track_inward[s])
-                                               : vref_length[s];
+            vref_track_stored[s] = state == CENTRE_VREF_HIGH ? vref_stored_high[s] : vref_stored_low[s];
+            vref_track_limit[s] = !vref_track_inward[s] ? (vref_track_up[s] ? 6'd63 : 6'd0)
+                                : (state == CENTRE_VREF_HIGH ? vref_low[s] : vref_stored_high[s]);
             vref_track_more[s] = !vref_frozen[s] && (slicer_pass[s] ^ vref_track_inward[s])
-                               && sweep + 3'd1 < vref_track_length[s];
+                               && short_of(vref_code[s], vref_track_limit[s], vref_track_up[s]);
+            vref_track_lost[s] = !vref_frozen[s] && vref_track_inward[s] && !slicer_pass[s]
+                               && !short_of(vref_code[s], vref_track_limit[s], vref_track_up[s]);
             vref_track_outside[s] = !vref_frozen[s] && (slicer_pass[s] ^ vref_track_inward[s])
-                                  && sweep + 3'd1 == vref_track_length[s];
+                                  && code_distance(vref_code[s], vref_track_stored[s])
+                                     >= (vref_track_inward[s] ? 6'd2 : 6'd3);
         end
     end
 
@@ -802,13 +834,15 @@ module sucal_centring #(
                             else class_high[2] <= delay;
                         end
                         delay_inward <= delay_track_inward;
-                        delay_length <= delay_track_length;
                         burst_settle <= 4'(DELAY_SETTLE);
                         if (delay_track_outside) flags[STATUS_OUTSIDE] <= 1'b1;
                         if (delay_track_more) begin
-                            sweep <= sweep + 3'd1;
+                            sweep <= 3'd1;
                             delay <= delay_track_up ? delay + 6'd1 : delay - 6'd1;
                             burst_go <= 1'b1;
+                        end else if (delay_track_lost) begin
+                            flags[STATUS_DELAY] <= 1'b1;
+                            state <= CENTRE_FINISH;
                         end else if (state == CENTRE_DELAY_LOW) begin
                             begin_delay_track(1'b1);
                         end else begin
@@ -913,11 +947,11 @@ module sucal_centring #(
                             end
                             if (vref_track_more[s])
                                 vref_code[s] <= vref_track_up[s] ? vref_code[s] + 6'd1 : vref_code[s] - 6'd1;
-                            vref_length[s] <= vref_track_length[s];
                         end
                         vref_inward <= vref_track_inward;
                         vref_frozen <= vref_frozen | ~vref_track_more;
                         if (vref_track_outside != '0) flags[STATUS_OUTSIDE] <= 1'b1;
+                        if (vref_track_lost != '0) flags[STATUS_VREF] <= 1'b1;
                     end else begin
                         // each slicer moves its own code away from its eye until it fails
                         for (int s = 0; s < SLICERS; s++) begin
@@ -932,8 +966,11 @@ module sucal_centring #(
                         vref_frozen <= vref_frozen | (~slicer_pass & vref_sweeping);
                     end
                     if (tracking ? vref_track_more != '0 : vref_active != '0) begin
-                        sweep <= sweep + 3'd1;
+                        sweep <= tracking ? 3'd1 : sweep + 3'd1;
                         burst_go <= 1'b1;
+                    end else if (tracking && (flags[STATUS_VREF] || vref_track_lost != '0)) begin
+                        flags[STATUS_VREF] <= 1'b1;
+                        state <= CENTRE_FINISH;
                     end else if (state == CENTRE_VREF_LOW) begin
                         begin_vref_high();
                     end else begin
@@ -954,7 +991,13 @@ module sucal_centring #(
                         for (int s = 0; s < SLICERS; s++)
                             vref_code[s] <= 6'((7'(vref_low[s]) + 7'(vref_high[s])) >> 1);
                         if (tracking) begin
-                            state <= CENTRE_FINISH;
+                            // A retraining ends with one PRBS burst at its new settings, and an
+                            // error there fails it.
+                            count <= 5'(CHECK_BURSTS - 1);
+                            burst_settle <= 4'(VREF_SETTLE);
+                            burst_go <= 1'b1;
+                            step <= 1'b1;
+                            state <= CENTRE_CHECK;
                         end else begin
                             // confirm the alignment on the training burst at the trained sample point
                             burst_prbs <= 1'b0;
@@ -1022,6 +1065,7 @@ module sucal_centring #(
 
                 CENTRE_CHECK: if (burst_done) begin
                     count <= count + 5'd1;
+                    if (tracking && !class_pass[2]) flags[STATUS_DELAY] <= 1'b1;
                     if (count == 5'(CHECK_BURSTS - 1)) state <= CENTRE_FINISH;
                     else burst_go <= 1'b1;
                 end

@@ -63,6 +63,7 @@ module sucal_sequencer #(
     logic [13:0]             timer_limit;
     logic                    timer_expired;
     logic                    any_failed;
+    logic                    fallback;       // retraining failed, so a full centring runs
 
     assign timer_expired = timer == timer_limit;
 
@@ -74,6 +75,7 @@ module sucal_sequencer #(
             timer <= '0;
             timer_limit <= '0;
             any_failed <= 1'b0;
+            fallback <= 1'b0;
             cal_start <= '0;
             cal_side <= 1'b0;
             cal_track <= 1'b0;
@@ -112,6 +114,7 @@ module sucal_sequencer #(
                         timeout_step <= '0;
                         elapsed <= '0;
                         any_failed <= 1'b0;
+                        fallback <= 1'b0;
                         cal_side <= 1'b0;
                         timer_limit <= 14'(SIDE_TIMEOUT);
                     end
@@ -170,9 +173,22 @@ module sucal_sequencer #(
                 SEQUENCE_CENTRE, SEQUENCE_RETRACK, SEQUENCE_CHECK: begin
                     if (centre_step) timer <= '0;
                     if (centre_done) begin
-                        if (centre_failed) centring_error <= 1'b1;
-                        else if (phase != SEQUENCE_CHECK) trained <= 1'b1;
-                        phase <= SEQUENCE_IDLE;
+                        if (phase == SEQUENCE_RETRACK && centre_failed && !fallback) begin
+                            // An edge was lost or the closing check burst read errors. A full
+                            // centring follows, then a retraining from its edges, which must pass.
+                            fallback <= 1'b1;
+                            timer <= '0;
+                            centre_full <= 1'b1;
+                            phase <= SEQUENCE_CENTRE;
+                        end else if (phase == SEQUENCE_CENTRE && fallback && !centre_failed) begin
+                            timer <= '0;
+                            centre_track <= 1'b1;
+                            phase <= SEQUENCE_RETRACK;
+                        end else begin
+                            if (centre_failed) centring_error <= 1'b1;
+                            else if (phase != SEQUENCE_CHECK) trained <= 1'b1;
+                            phase <= SEQUENCE_IDLE;
+                        end
                     end
                 end
 

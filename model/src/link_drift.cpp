@@ -164,7 +164,8 @@ int drift_command(const std::map<std::string, std::string>& options, std::ostrea
                 << '\n'
                 << format_figure("retrain_tracking_us", static_cast<double>(link.phases().tracking) * core_cycle_s * 1e6)
                 << '\n'
-                << format_figure("retrain_gate_us", static_cast<double>(link.phases().gate) * core_cycle_s * 1e6) << '\n';
+                << format_figure("retrain_gate_us", static_cast<double>(link.phases().gate) * core_cycle_s * 1e6) << '\n'
+                << format_figure("retrain_full_centring", link.phases().gate > 0) << '\n';
         print_delay(figures, "retrain_", after_codes);
         DriftRead after = drift_read(link, dram_delay);
         print_read(figures, "after_", after);

@@ -139,7 +139,40 @@ for emphasis in 0 1; do
   verdict "$name" $?
 done
 
+# DRIFT
+# Trained on the tt set and read on the slow one, every stored point reads out of position. The
+# retraining must not end trained with errors: here it falls back to a full centring and reads
+# clean. Trained and read on one set, it retrains from the stored edges alone.
+name="drift from the tt set to the slow set retrains through a full centring and reads clean"
+"$build/sucal_link" drift --inputs "$cases/model_lane_tt" --drifted "$cases/model_lane_slow" --channel long \
+  > "$scratch/drift_tt_slow.txt" 2> /dev/null &&
+  [ "$(value trained "$scratch/drift_tt_slow.txt")" = 1 ] &&
+  [ "$(value before_errors "$scratch/drift_tt_slow.txt")" -gt 0 ] &&
+  [ "$(value retrained "$scratch/drift_tt_slow.txt")" = 1 ] &&
+  [ "$(value retrain_full_centring "$scratch/drift_tt_slow.txt")" = 1 ] &&
+  [ "$(value after_errors "$scratch/drift_tt_slow.txt")" = 0 ] &&
+  [ "$(value after_position_errors "$scratch/drift_tt_slow.txt")" = 0 ] &&
+  [ "$(value trained_with_errors "$scratch/drift_tt_slow.txt")" = 0 ] &&
+  [ "$(value drifted_dqs_path_temp_c "$scratch/drift_tt_slow.txt")" = 125 ] &&
+  [ "$(value trained_dqs_path_temp_c "$scratch/drift_tt_slow.txt")" = 27 ]
+verdict "$name" $?
+
+name="drift command on one set retrains from the stored edges with no error"
+"$build/sucal_link" drift --inputs "$scratch/long_only" --drifted "$scratch/long_only" \
+  > "$scratch/drift_none.txt" 2> /dev/null &&
+  [ "$(value before_errors "$scratch/drift_none.txt")" = 0 ] &&
+  [ "$(value retrained "$scratch/drift_none.txt")" = 1 ] &&
+  [ "$(value retrain_full_centring "$scratch/drift_none.txt")" = 0 ] &&
+  [ "$(value after_errors "$scratch/drift_none.txt")" = 0 ] &&
+  [ "$(value after_position_errors "$scratch/drift_none.txt")" = 0 ]
+verdict "$name" $?
+
 # REFUSALS
+name="a drift run without --drifted is refused with exit status 2"
+"$build/sucal_link" drift --inputs "$scratch/long_only" > /dev/null 2>&1
+[ $? = 2 ]
+verdict "$name" $?
+
 name="an unknown command is refused with exit status 2"
 "$build/sucal_link" train > /dev/null 2>&1
 [ $? = 2 ]

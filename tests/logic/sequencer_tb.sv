@@ -42,9 +42,12 @@ module sequencer_tb;
 
     // ENGINES
     // A calibration answers after 20 cycles unless it stalls; the centring answers after
-    // centre_cycles, pulsing step every step_every cycles.
+    // centre_cycles, pulsing step every step_every cycles, and the next failing_tracks
+    // retrainings end failed.
     logic stall_calibration = 1'b0;
     int   centre_cycles = 100;
+    int   failing_tracks = 0;
+    logic track_run;
     int   step_every = 0;
     int   failures = 0;
     string order = "";
@@ -77,6 +80,7 @@ module sequencer_tb;
     always @(posedge clk) begin
         if (centre_full || centre_track || centre_check) begin
             order = {order, centre_full ? "full " : centre_track ? "track " : "check "};
+            track_run = centre_track;
             centre_busy <= 1'b1;
             cancelled = 1'b0;
             for (int cycle = 1; cycle <= centre_cycles && !cancelled; cycle++) begin
@@ -88,7 +92,11 @@ module sequencer_tb;
             centre_busy <= 1'b0;
             if (!cancelled) begin
                 centre_done <= 1'b1;
-                @(posedge clk) centre_done <= 1'b0;
+                centre_failed <= track_run && failing_tracks > 0;
+                if (track_run && failing_tracks > 0) failing_tracks = failing_tracks - 1;
+                @(posedge clk);
+                centre_done <= 1'b0;
+                centre_failed <= 1'b0;
             end
         end
     end
@@ -135,6 +143,20 @@ module sequencer_tb;
         expect_result("wake-up", 1'b1, 1'b0, 0, "1u 1d 2u 2d full ");
         command(1);
         expect_result("retraining", 1'b1, 1'b0, 0, "3ut 3dt track ");
+
+        // a failed retraining is followed by a full centring and a retraining from its edges,
+        // and a second failure ends untrained
+        failing_tracks = 1;
+        command(1);
+        expect_result("retraining after a lost edge", 1'b1, 1'b0, 0, "3ut 3dt track full track ");
+        failing_tracks = 2;
+        command(1);
+        expect_result("retraining that fails after the full centring", 1'b0, 1'b0, 0, "3ut 3dt track full track ");
+        if (!centring_error) begin
+            $display("FAIL centring error not flagged after the second failed retraining");
+            failures = failures + 1;
+        end
+        failing_tracks = 0;
 
         // a calibration that never answers ends at the side time-out
         stall_calibration = 1'b1;

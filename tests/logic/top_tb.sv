@@ -630,6 +630,38 @@ module top_tb;
             line_pd[dq] = line_pd[dq] + 0.4;
         end
 
+        // RETRAINING AFTER A LARGE DRIFT
+        // The codes are still those of the path 2 codes longer, so a path 9 codes longer than at
+        // the wake-up moves every delay edge 7 codes, beyond its window: the edges are followed,
+        // flagged outside, and no full centring runs.
+        delay_before = dqs_delay;
+        delay_base = delay_base + 9 * delay_step;
+        gate_cycles = 0;
+        run(16'h0002, cycles);
+        read_register(STATUS, value);
+        $display("retraining after 7 codes of drift: %0d cycles (%0.2f us), status %h, DQS delay %0d to %0d, gate training %0d cycles",
+                 cycles, cycles * 0.008, value, delay_before, dqs_delay, gate_cycles);
+        if (!trained || value[5:2] != 4'b0000 || !value[6]) fail("retraining after 7 codes of drift");
+        if (gate_cycles != 0) fail("retraining after 7 codes of drift ran a full centring");
+        if (dqs_delay != delay_before - 6'd7) fail("retraining did not follow 7 codes of drift");
+        read_check("retraining after 7 codes of drift");
+
+        // A path one UI and 3 codes longer samples every stored point a bit late, so no stored
+        // edge passes in position. The retraining fails, and the full centring and the
+        // retraining after it train at the new lag.
+        delay_base = delay_base + 0.5 + 3 * delay_step;
+        gate_cycles = 0;
+        run(16'h0002, cycles);
+        read_register(STATUS, value);
+        $display("retraining after a UI of drift: %0d cycles (%0.2f us), status %h, DQS delay %0d, lag %0d UI, gate training %0d cycles",
+                 cycles, cycles * 0.008, value, dqs_delay, sample_lag(), gate_cycles);
+        if (!trained || value[5:2] != 4'b0000) fail("retraining after a UI of drift");
+        if (gate_cycles == 0) fail("retraining after a UI of drift ran no full centring");
+        if (cycles > 12500) fail("retraining after a UI of drift over 100 us");
+        read_check("retraining after a UI of drift");
+        delay_base = delay_base - 0.5 - 12 * delay_step;
+        wake_up("wake-up after the drift", cycles);
+
         // WRITE MODE
         // Requested before the wake-up, it stays off at every comparison and on afterwards,
         // and the calibration ends with the codes of the mode-off wake-up.
