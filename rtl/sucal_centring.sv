@@ -466,6 +466,15 @@ module sucal_centring #(
     assign delay_track_outside = (class_pass[2] ^ delay_track_inward)
                                && code_distance(delay, delay_track_stored) >= (delay_track_inward ? 6'd2 : 6'd3);
 
+    // A new window cut by code 0 or 63 to under half the stored one is an eye leaving the code
+    // range, which a full centring can find whole at another lag. It fails the retraining.
+    logic [5:0] delay_track_high;          // high edge with this burst's result
+    logic       delay_track_clipped;
+
+    assign delay_track_high = class_pass[2] ? delay : class_high[2];
+    assign delay_track_clipped = (class_low[2] == 6'd0 || delay_track_high == 6'd63)
+                               && {1'b0, delay_track_high - class_low[2], 1'b0} < {2'b00, delay_high - delay_low};
+
     // Vref scan, one entry for each slicer
     logic [5:0] vref_code [SLICERS];
     logic [7:0] vref_map [SLICERS];
@@ -680,6 +689,10 @@ module sucal_centring #(
                     tracking <= start_track;
                     checking <= start_check;
                     if (start_full || start_track) begin
+                        // A full centring starts from the delay code of a reset, also when it
+                        // follows a failed retraining: gate training at a retained code next to
+                        // the end of the range would keep the lag that retraining gave up.
+                        if (start_full) delay <= 6'd16;
                         // The DRAM is idle and the gate closed, so the pad sits at its idle level.
                         level_bit <= 6'b100000;
                         level_wait <= '0;
@@ -845,6 +858,9 @@ module sucal_centring #(
                             state <= CENTRE_FINISH;
                         end else if (state == CENTRE_DELAY_LOW) begin
                             begin_delay_track(1'b1);
+                        end else if (delay_track_clipped) begin
+                            flags[STATUS_DELAY] <= 1'b1;
+                            state <= CENTRE_FINISH;
                         end else begin
                             state <= CENTRE_DELAY_RESULT;
                         end
