@@ -354,6 +354,7 @@ module sucal_centring #(
     scan_t      scan;
     logic       tracking;
     logic       checking;
+    logic       restart_delay;         // the last retraining failed
     logic [6:0] flags;
     logic       fine_only;
     logic       coarse_done;           // the coarse pass of a scan is over
@@ -589,6 +590,7 @@ module sucal_centring #(
             scan <= SCAN_FIRST;
             tracking <= 1'b0;
             checking <= 1'b0;
+            restart_delay <= 1'b0;
             flags <= '0;
             coarse_done <= 1'b0;
             sweep <= '0;
@@ -689,10 +691,11 @@ module sucal_centring #(
                     tracking <= start_track;
                     checking <= start_check;
                     if (start_full || start_track) begin
-                        // A full centring starts from the delay code of a reset, also when it
-                        // follows a failed retraining: gate training at a retained code next to
-                        // the end of the range would keep the lag that retraining gave up.
-                        if (start_full) delay <= 6'd16;
+                        // A full centring after a failed retraining starts from the delay code
+                        // of a reset: gate training at the retained code, next to the end of the
+                        // range, would keep the lag that the retraining gave up.
+                        if (start_full && restart_delay) delay <= 6'd16;
+                        restart_delay <= 1'b0;
                         // The DRAM is idle and the gate closed, so the pad sits at its idle level.
                         level_bit <= 6'b100000;
                         level_wait <= '0;
@@ -1091,6 +1094,7 @@ module sucal_centring #(
                     failed <= (flags & FAILURE_FLAGS) != '0;
                     centring_status <= flags;
                     result_write <= !checking && (flags & FAILURE_FLAGS) == '0;
+                    restart_delay <= tracking && (flags & FAILURE_FLAGS) != '0;
                     state <= CENTRE_IDLE;
                 end
 
