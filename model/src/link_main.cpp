@@ -311,6 +311,7 @@ int wakeup(const std::map<std::string, std::string>& options, std::ostream& outp
 
 int logic_bench(const std::map<std::string, std::string>& options, std::ostream& output);
 int sweep_bench(const std::map<std::string, std::string>& options, std::ostream& output);
+int drift_command(const std::map<std::string, std::string>& options, std::ostream& output);
 
 int main(int argc, char** argv)
 {
@@ -320,7 +321,9 @@ int main(int argc, char** argv)
         "[--codes FILE] [--trace FILE]\n"
         "       sucal_link calibrate --inputs FOLDER --channel long|short [--emphasis 0|1] [--seed N] --codes FILE\n"
         "       sucal_link logic --cases FOLDER [--seed N]\n"
-        "       sucal_link sweep --cases FOLDER --corner tt|slow|fast";
+        "       sucal_link sweep --cases FOLDER --corner tt|slow|fast\n"
+        "       sucal_link drift --inputs FOLDER --drifted FOLDER [--channel long|short] [--emphasis 0|1] [--seed N] "
+        "[--dram-delay S]";
     try {
         if (words.empty())
             throw UsageError(usage);
@@ -331,6 +334,9 @@ int main(int argc, char** argv)
                             figures);
         else if (words.front() == "calibrate")
             status = calibrate_command(options_of(words, {"inputs", "channel", "emphasis", "seed", "codes"}), figures);
+        else if (words.front() == "drift")
+            status = drift_command(options_of(words, {"inputs", "drifted", "channel", "emphasis", "seed", "dram-delay"}),
+                                   figures);
         else if (words.front() == "logic")
             status = logic_bench(options_of(words, {"cases", "seed"}), figures);
         else if (words.front() == "sweep")
