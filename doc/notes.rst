@@ -2437,3 +2437,189 @@ to 17 on 8 cores, schematic:
   unchanged line (``patch --dry-run``), and on a patched copy ``signoff sim ... dqs_delay
   --corner fast`` gave a range of 223.9 ps (dqs_range missed) and a smallest step of
   -222.67 ps (dqs_monotonic missed), 168.5 CPU s (``sim-fault-fast``).
+
+Retraining after drift
+----------------------
+
+Figures are from the link model (``sucal_link``, seed 1, long channel, DRAM delay 4.8 ns) on the
+input sets named with each one, from the Icarus tests in ``tests/logic`` (behavioural lane), and
+from ``signoff sim ... drift`` (schematic block runs and the model). Run folders are under
+a run outside CI.
+
+- Trained on the committed tt set and read on the slow set (``sucal_link drift --inputs
+  model_lane_tt --drifted model_lane_slow``, logic as committed at 5bb6004), the read check
+  counted 8,320 errors in 16,384 bits before retraining and 8,320 after it, with 520 of the
+  first burst's 1,024 bits out of position both times. The retraining took 4.18 us and ended
+  trained with status 0x42 (the outside flag). Cause: the sample point had moved by a whole UI
+  (the full training at slow takes alignment 1 where tt took 2), so every stored delay edge
+  failed in position. The inward search of 2 codes never saw a pass, each edge was taken as 3
+  codes inside, and the outside flag that this raised is not a failure flag. No burst was read
+  at the final settings, so nothing caught the errors.
+- The same happens on the drift bench's own inputs at slow (``sim-slow2``, logic as committed,
+  run on the bench's ``trained``, ``hot`` and ``cold`` sets): at 125 C the edges taken 3 codes
+  inside happened to pass (delay 35 to 32, no error), and at -40 C the eye moved 16 codes up,
+  the retraining ended trained at delay 38 with 234 errors and 17 bits out of position.
+- Fix (``sucal_centring.sv``, retraining paths only). A passing stored edge is followed outward
+  until a code fails, as far as the end of the code range, and a failing one inward until a
+  code passes, as far as the other edge (the stored high edge for the low search, the new low
+  edge for the high search). The delay and every slicer's Vref search work this way. An edge
+  3 or more codes out or 2 or more in still raises the outside flag, which now only reports a
+  move. An edge not found inside that range is lost and ends the retraining with the delay or
+  Vref failure flag. The retraining then reads one PRBS burst at its new settings, and any error
+  there sets the delay failure flag. A passing edge at code 0 or 63 is taken as the edge and
+  raises the outside flag only if it moved. The committed fast set on the short channel, whose
+  retraining with no drift ended with the outside flag (status 0x42), now ends without it (0x02).
+- Fix (``sucal_sequencer.sv``). A retraining that ends with a failure flag is followed by a full
+  centring (idle level, gate, latency, delay, Vref, alignment and vref_dqs) on the retained
+  calibration, then by a retraining from the new edges, which ends with its own check burst. A
+  failure there ends untrained with the centring error. The lane therefore never reports trained
+  after a retraining whose check burst had an error.
+- The check burst costs 28 core cycles, so retraining with no drift takes 0.224 us longer on every
+  committed set (``sucal_link wakeup``, DRAM delay 4.8 ns):
+
+  ===========  ==========  ==========
+  Set          Before      After
+  ===========  ==========  ==========
+  tt long      4.000 us    4.224 us
+  tt short     3.824 us    4.048 us
+  slow long    4.048 us    4.272 us
+  slow short   3.824 us    4.048 us
+  fast long    3.648 us    3.872 us
+  fast short   3.648 us    3.872 us
+  ===========  ==========  ==========
+
+  Every run trains and retrains with no read error, before and after. The row retrain (5 us)
+  stays met on every committed set. The model bench itself was not run again.
+- With the fix, the committed tt-to-slow case runs the full centring: 28.1 us, alignment 1, DQS
+  delay 22 (window 11 to 34), 0 errors and 0 bits out of position after it.
+- Icarus byte-lane test (1 line): a DQS path that moves every delay edge by 7 codes retrains in
+  776 cycles (6.2 us) with status 0x42, no full centring, the delay 7 codes lower and a clean
+  read check. A path one UI and 3 codes longer fails the retraining, and the full centring and
+  the retraining after it take 4,615 cycles (36.9 us) and train at the new lag with a clean read
+  check. The plain retraining case takes 536 cycles (1 line) and 548 (8 lines), within the test's
+  625. The sequencer test has a retraining that fails once (track, full, track, trained) and
+  one that fails twice (untrained, centring error). ``make -C rtl lint reset test`` and ``make -C
+  model test`` pass.
+
+Drift bench
+~~~~~~~~~~~
+
+``benches/drift.sh`` (bench ``drift``, every block in cell) makes its own block runs. The long
+channel trains with the DQS path, receiver and slicer of the corner's process at 27 C and 1.2 V,
+and is then read and retrained with those three blocks at 125 C and 1.14 V (hot) and at -40 C
+and 1.26 V (cold). Each condition's header is the corner header with its ``.temp`` line and vdd
+parameter replaced, so the process sections stay the corner's. The retained codes survive a
+reset of the logic as a host keeps them.
+
+The runs and what each is for:
+
+- Calibration (driver I-V, the line at the strobe, the comparator and its sampling instant), the
+  ladder, the FIFO and the read responses run once, at the corner's own header, and serve both
+  the training and the drifted reads. At 27 C and 1.2 V the corner's runs stand in for them. None
+  of them sets when a slicer samples within the UI: calibration sets the driver and termination
+  codes, which the logic takes to match the line at any temperature, the ladder sets the Vref
+  taps, the FIFO's delays decide which 4 ns read slot holds a word, and the read responses are
+  the DRAM driver and a channel with no die corner into the calibrated termination.
+- The DQS path (codes 0, 16, 32, 48 and 63), the slicer (aperture and offsets) and the receiver
+  behind the long channel (delays and level offset) run at each of the three conditions. These
+  set the sample point and the idle-level search, and are what the drift moves.
+- The DQS path runs at every sixteenth code where the model bench runs every eighth. Against
+  the eight-code runs at slow (``sim-slow1``, 27 C and 125 C), the codes with bit 3 set come out
+  5 to 7 ps late at both temperatures alike, so the drift between conditions moves by under 1 ps.
+
+Slow (``sim-slow2``, ``signoff sim`` with two ngspice runs at once, schematic and model). The
+wake-up trained in 42.2 us at DQS delay 35 (window 23 to 48), alignment 1, with no read error.
+From 27 C to 125 C the path at the trained code grew by about 207 ps, the receiver by 4 ps
+(rise) and 26 ps (fall), and the slicer aperture fell from 85 to 68 ps; from 27 C to -40 C the
+path shrank by about 175 ps and the receiver by 33 and 43 ps. Errors below count the 16 bursts
+of a read check (16,384 bits) in position, and position errors the first burst's raw words
+(1,024 bits).
+
+The three corners (``sim-slow2`` with two ngspice runs at once, ``sim-tt`` and ``sim-fast`` with
+four), trained at 27 C and 1.2 V, every end read and retrained with the seed-1 noise:
+
+=======  ====  =============  ==============  ============  ==========  ======  ============
+Corner   End   Errors before  Position errors Errors after  Retraining  Status  DQS delay
+                              before                        (us)                (window)
+=======  ====  =============  ==============  ============  ==========  ======  ============
+tt       hot   0              0               0             7.040       0x42    13 (0-27)
+tt       cold  0              0               0             8.448       0x42    36 (20-52)
+slow     hot   169            10              0             8.224       0x42    22 (11-34)
+slow     cold  2,595          163             0             8.880       0x42    51 (40-63)
+fast     hot   571            46              0             24.624      0x02    34 (19-49)
+fast     cold  0              0               0             6.704       0x42    14 (0-28)
+=======  ====  =============  ==============  ============  ==========  ======  ============
+
+The wake-ups at 27 C and 1.2 V trained in 37.0 us (tt, delay 23, window 7 to 39, alignment 2),
+42.2 us (slow, 35, 23 to 48, alignment 1) and 38.4 us (fast, 8, 0 to 17, alignment 3), each with
+no read error. Only the fast hot end needed a full centring (marked by its status 0x02, with no
+outside flag left from the retraining after it), every retraining ended trained, and none left an
+error. The fast figures are from ``sim-fast2``, the others from ``sim-slow2`` and ``sim-tt``. The logic as committed at 5bb6004, on the same input sets, ended trained with errors at
+two ends: slow cold (234 errors, 17 out of position, delay 38) and fast hot (123 and 10, delay
+7). At the other four ends its edges taken 3 codes inside happened to pass (delay 20 and 26 at
+tt, 32 at slow hot, 10 at fast cold).
+
+- At fast the delay line's range (about 530 ps) is about one UI, and the eye trained at 27 C
+  already runs into code 0 (window 0 to 17, alignment 3). At 125 C its high edge moved 12 codes
+  lower, and the first version of the fix kept a window of 0 to 5 with the delay at code 2, 3
+  codes from the failing edge, while the rest of the eye lay below code 0. It read clean
+  (``sim-fast``), but with little margin, and a fresh wake-up on the same 125 C set trains at
+  alignment 2 with a window of 19 to 49. Fix: a retrained window that code 0 or 63 cuts to
+  under half the stored width fails the retraining, and the full centring that follows a failed
+  retraining starts from the reset delay code (16) instead of the retained one, so its gate
+  training takes the lag that a wake-up takes. A first try without the second part ran the full
+  centring from code 2, kept alignment 3 and ended at the same 0 to 5 window. A second try that
+  started every full centring from code 16 failed two lag cases of the byte-lane test (lag 0 and
+  2 UI trained at 1 and 3), whose wake-ups follow earlier ones, so only the fallback does. With both, the fast hot end retrains through
+  the full centring in 24.6 us to delay 34 (window 19 to 49), alignment 2, with no error
+  (``sim-fast2``). The other five ends and every committed set give the same figures as before
+  this rule, because no window there is cut to under half.
+- At tt the eye is 33 codes wide, so neither end reads an error before retraining, and the
+  retraining moves the delay 10 and 13 codes to the new centre.
+
+CPU time
+~~~~~~~~
+
+CPU seconds of each ngspice run of ``sim-slow2`` (bash ``times`` after each run, recorded by the
+bench in ``cpu_seconds.txt``), slow corner, on a machine with a load of 18 to 20 on 8 cores:
+
+=================== ======== ======== ========
+Run                 27 C     125 C    -40 C
+=================== ======== ======== ========
+DQS path, 5 codes   68.2     60.9     69.6
+slicer              79.4     75.0     100.8
+receiver, long      61.5     50.4     50.8
+line, long                   110.7
+comparator                   84.3
+comparator sample            9.4
+driver I-V                   42.4
+fifo                         86.4
+read, long                   79.3
+ladder                       7.5
+=================== ======== ======== ========
+
+The sum is 1,037 CPU s (17.3 minutes), and ``/usr/bin/time`` of the whole ``signoff sim`` gave
+1,044 s with the model runs. That is over the bench's budget of 12 CPU minutes a corner at slow.
+The three conditions of the timing blocks cost 617 s and the runs at the corner 420 s; the
+calibration runs alone (line, comparator, sample, driver) are 247 s. Not mended: with every deck
+as it stands, three conditions of the receiver and slicer alone cost 418 s, so the budget needs
+cheaper decks, which are outside this work. A DQS path run with no code (load and operating
+point only, slow at 125 C) took 1.9 CPU s, so the path's 12 to 15 s a code is its transient,
+and running the five codes in one ngspice run would save only about 8 s a condition.
+
+The same bench took 907 CPU s at tt and 779 at fast (``sim-tt``, ``sim-fast``, four ngspice runs
+at once, load 15 to 19), and 872 at fast with two at once (``sim-fast2``):
+
+=================== ============ ============
+Run                 tt           fast
+=================== ============ ============
+DQS path, 3 x 5     164.3        148.0
+slicer, 3           217.0        195.2
+receiver, 3         121.7        121.0
+line                112.5        83.5
+comparator, sample  97.8         83.2
+driver I-V          55.0         30.2
+fifo                81.7         56.7
+read                53.1         55.8
+ladder              4.2          5.9
+=================== ============ ============
