@@ -55,15 +55,15 @@ let half = vsup/2
 * Bisection of the plateau in each input order, on a rising and on a falling test edge. A ramp of
 * the plateau would need one comparison for each resolution step across the range, about 500 here,
 * where the bisection needs 9. The first case searches vdd/2 +- 64 mV in 9 steps. The others start
-* +- 8 mV about a guess from the cases before (the other order mirrors the offset, the other edge
-* shifts both orders alike) and need 6 steps; a threshold found at either end of that window is
+* +- 16 mV about a guess from the cases before (the other order mirrors the offset, the other edge
+* shifts both orders alike) and need 7 steps; a threshold found at either end of that window is
 * searched again over the whole range. Every search ends between two measured pad levels 0.25 mV
 * apart, and their midpoint is taken. A threshold outside the whole range leaves one side of it
 * without a decision, and the figures are then printed as failed.
 let width = 64m
 let steps = 9
-let near_width = 8m
-let near_steps = 6
+let near_width = 16m
+let near_steps = 7
 let t_edge = 0.4n
 let t_plateau = t_edge + 100p
 let ramp = 100p/0.6

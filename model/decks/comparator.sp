@@ -130,10 +130,12 @@ end
 echo "strobe_rise_s = $&strobe_rise" >> comparator.txt
 echo "strobe_fall_s = $&strobe_fall" >> comparator.txt
 echo "early_advance_s = $&advance" >> comparator.txt
+* The offsets of each test edge and input order come from a mismatch sample (cal bench), not from
+* this deck, and are 0 here.
 echo "table offset" >> comparator.txt
-echo "dq offset_v" >> comparator.txt
+echo "dq rise_order0_v rise_order1_v fall_order0_v fall_order1_v" >> comparator.txt
 foreach dq 0 1 2 3 4 5 6 7
-  echo "$dq 0" >> comparator.txt
+  echo "$dq 0 0 0 0" >> comparator.txt
 end
 
 * STROBE EDGE

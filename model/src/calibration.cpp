@@ -252,15 +252,43 @@ ComparatorInput::ComparatorInput(const InputFile& file)
         throw ModelError(file.origin() + ": the sampling instant before the strobe must not be negative, and "
                          "the early sample must come after the edge");
 
-    std::vector<double> lines = file.table("offset").scale();
-    std::vector<double> offsets = file.column("offset", "offset_v");
+    // An older file holds one input offset a line (offset_v), which reverses with the swap.
+    const WaveTable& table = file.table("offset");
+    std::vector<double> lines = table.scale();
     if (lines.size() != lane_width)
         throw ModelError(file.origin() + ": table offset needs one row for each of the 8 DQ lines");
+    std::vector<std::string> names;
+    for (const Column& column : table.columns()) names.push_back(column.name);
+    const std::vector<std::string> by_order = {"rise_order0_v", "rise_order1_v", "fall_order0_v", "fall_order1_v"};
+    bool older = names == std::vector<std::string>{"offset_v"};
+    if (!older && names != by_order)
+        throw ModelError(file.origin() + ": table offset needs the columns rise_order0_v rise_order1_v fall_order0_v "
+                         "fall_order1_v (or the older offset_v alone)");
+    std::vector<std::vector<double>> columns;
+    for (const std::string& name : names) columns.push_back(file.column("offset", name));
     for (int line = 0; line < lane_width; ++line) {
-        if (lines[static_cast<std::size_t>(line)] != line)
+        std::size_t row = static_cast<std::size_t>(line);
+        if (lines[row] != line)
             throw ModelError(file.origin() + ": table offset rows must be DQ 0 to 7 in order");
-        offset_v[static_cast<std::size_t>(line)] = offsets[static_cast<std::size_t>(line)];
+        for (const std::vector<double>& column : columns)
+            if (!(std::fabs(column[row]) < 0.1))
+                throw ModelError(file.origin() + ": a comparator offset of " + format_number(column[row])
+                                 + " V on DQ " + std::to_string(line) + " is not below 100 mV");
+        if (older) {
+            offset[row] = ComparatorOffset::reversing(columns[0][row]);
+        } else {
+            offset[row].rise_v = {columns[0][row], columns[1][row]};
+            offset[row].fall_v = {columns[2][row], columns[3][row]};
+        }
     }
+}
+
+ComparatorOffset ComparatorOffset::reversing(double input_v)
+{
+    ComparatorOffset result;
+    result.rise_v = {input_v, -input_v};
+    result.fall_v = result.rise_v;
+    return result;
 }
 
 // PLATEAU DECISIONS
@@ -289,7 +317,8 @@ const Line& PlateauModel::line(int index) const
 // the comparator decides on the pad of sample_before_fall before its strobe (the preamp's lag on a
 // pad that rises out of its undershoot, less the StrongARM's own aperture), so the line is taken at
 // that instant; a rising test edge is taken at the strobe. With swap 0 the comparator's plus input
-// is the pad, and cal_decision is 1 when plus exceeds minus by more than the offset.
+// is the pad, and cal_decision is 1 when the pad lies above vref_half_v plus that edge's and order's
+// offset; with swap 1 when it lies below.
 PlateauResult PlateauModel::decide(const PlateauTrial& trial)
 {
     const Line& chosen = line(trial.line);
@@ -302,11 +331,10 @@ PlateauResult PlateauModel::decide(const PlateauTrial& trial)
     result.line_ohm = chosen.impedance(trial.side, driver_.impedance(trial.side, trial.code, trial.half),
                                        result.sample_s);
     result.plateau_v = driver_.plateau(trial.side, trial.code, trial.half, result.line_ohm);
-    double difference = trial.swap ? comparator_.vref_half_v - result.plateau_v
-                                   : result.plateau_v - comparator_.vref_half_v;
-    double threshold = comparator_.offset_v[static_cast<std::size_t>(trial.line)]
-                       + assumptions_.comparator_noise_v * noise_.normal();
-    result.decision = difference > threshold;
+    double turn = comparator_.vref_half_v
+                  + comparator_.offset[static_cast<std::size_t>(trial.line)].at(rising, trial.swap);
+    double difference = trial.swap ? turn - result.plateau_v : result.plateau_v - turn;
+    result.decision = difference > assumptions_.comparator_noise_v * noise_.normal();
     return result;
 }
 

@@ -70,6 +70,17 @@ private:
     std::vector<Table> fall_;
 };
 
+// Pad level at which the decision turns, less vref_half_v, for each test edge and input order. An
+// offset of the comparator's inputs reverses with the swap; vref_half's error and a lag that
+// follows the pad's side do not.
+struct ComparatorOffset {
+    std::array<double, 2> rise_v{};  // by cal_swap
+    std::array<double, 2> fall_v{};
+
+    static ComparatorOffset reversing(double input_v);  // plus input above minus by input_v
+    double at(bool rising, bool swap) const { return (rising ? rise_v : fall_v)[swap ? 1 : 0]; }
+};
+
 struct ComparatorInput {
     ComparatorInput() = default;
     explicit ComparatorInput(const InputFile& file);
@@ -79,7 +90,7 @@ struct ComparatorInput {
     double strobe_fall_s = 0;
     double early_advance_s = 0;  // early tap before the strobe
     double sample_before_fall_s = 0;  // on a falling test edge, the comparator decides on the pad this long before its strobe
-    std::array<double, lane_width> offset_v{};
+    std::array<ComparatorOffset, lane_width> offset{};
 };
 
 struct PlateauTrial {

@@ -314,7 +314,7 @@ void sweep_case(Tally& tally, const CornerSet& set, const Assumptions& assumptio
             used.push_back(index);
             std::size_t dq = static_cast<std::size_t>(line);
             ohms[dq] = line_for_code(driver, trials[index].target, vref) / draws.line_scale[dq];
-            comparator.offset_v[dq] = trials[index].offset_v;
+            comparator.offset[dq] = ComparatorOffset::reversing(trials[index].offset_v);
         }
         PlateauModel plateau(driver, constant_lines(ohms), comparator, assumptions);
         Link link(plateau, &read, assumptions, 20e-9);

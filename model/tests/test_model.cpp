@@ -218,6 +218,21 @@ std::string comparator_text(double offset, double temp = 27, double before_fall 
     return file;
 }
 
+// DQ0's offsets by edge and order, the other lines at 0
+std::string comparator_text_by_order(const std::array<double, 4>& dq0)
+{
+    std::string file = "kind = comparator\n" + corner_lines(vdd, 27) + "vref_half_v = 0.6\n"
+                       + "strobe_rise_s = 200e-12\nstrobe_fall_s = 200e-12\nearly_advance_s = 100e-12\n"
+                       + "sample_before_fall_s = 0\n"
+                       + "table offset\n dq rise_order0_v rise_order1_v fall_order0_v fall_order1_v\n";
+    for (int line = 0; line < lane_width; ++line) {
+        file += " " + std::to_string(line);
+        for (double value : dq0) file += " " + text(line == 0 ? value : 0);
+        file += "\n";
+    }
+    return file;
+}
+
 Line flat_line(double ohm)
 {
     return Line("long", {0, 500e-12}, {ohm, ohm});
@@ -392,6 +407,13 @@ PlateauModel plateau_model(const Legs& legs, const Line& line, double offset, co
     return PlateauModel(driver, std::vector<Line>(lane_width, line), comparator, assumptions);
 }
 
+PlateauModel plateau_model_by_order(const Legs& legs, const Line& line, const std::array<double, 4>& dq0)
+{
+    DriverTable driver(InputFile::parse(driver_text(legs), "inline", "driver"));
+    ComparatorInput comparator(InputFile::parse(comparator_text_by_order(dq0), "inline", "comparator"));
+    return PlateauModel(driver, std::vector<Line>(lane_width, line), comparator, quiet());
+}
+
 void test_plateau()
 {
     Legs legs;
@@ -430,6 +452,46 @@ void test_plateau()
             check.equal("pull-up stronger", PlateauModel::stronger(Side::pullup, swap, decision), 1);
             check.equal("pull-down stronger", PlateauModel::stronger(Side::pulldown, swap, decision), 0);
         }
+    });
+
+    // The offsets are pad levels at which the decision turns, one for each edge and order. A pull-up
+    // plateau 10 mV above vref_half lies above the turn at +5 mV (order 0) and below the one at
+    // +12 mV (order 1); the pull-down's own offsets at -20 and +20 mV put it above both.
+    run_case("comparator_offsets_by_order_and_edge", [&](Check& check) {
+        PlateauModel model = plateau_model_by_order(legs, flat_line(ohm), {5e-3, 12e-3, -20e-3, 20e-3});
+        PlateauResult order0 = model.decide(PlateauTrial{0, Side::pullup, 6, false, false, false});
+        PlateauResult order1 = model.decide(PlateauTrial{0, Side::pullup, 6, false, true, false});
+        check.close("plateau", order0.plateau_v, above, 1e-4);
+        check.equal("rising, order 0: above the turn", order0.decision, 1);
+        check.equal("rising, order 1: below the turn", order1.decision, 1);
+        double down_ohm = (vdd - above) / (above * legs.conductance(Side::pulldown, 6, false));
+        PlateauModel falling = plateau_model_by_order(legs, flat_line(down_ohm), {5e-3, 12e-3, -20e-3, 20e-3});
+        PlateauResult fall0 = falling.decide(PlateauTrial{0, Side::pulldown, 6, false, false, false});
+        PlateauResult fall1 = falling.decide(PlateauTrial{0, Side::pulldown, 6, false, true, false});
+        check.close("falling plateau", fall0.plateau_v, above, 1e-4);
+        check.equal("falling, order 0: above -20 mV", fall0.decision, 1);
+        check.equal("falling, order 1: below +20 mV", fall1.decision, 1);
+        PlateauResult other = model.decide(PlateauTrial{1, Side::pullup, 6, false, true, false});
+        check.equal("DQ1 has no offset, order 1 reads the plateau above", other.decision, 0);
+    });
+
+    run_case("reader_comparator_older_offset", [&](Check& check) {
+        ComparatorInput older(InputFile::parse(comparator_text(15e-3), "inline", "comparator"));
+        for (int line = 0; line < lane_width; ++line) {
+            const ComparatorOffset& offset = older.offset[static_cast<std::size_t>(line)];
+            check.close("rise, order 0", offset.at(true, false), 15e-3, 0);
+            check.close("rise, order 1", offset.at(true, true), -15e-3, 0);
+            check.close("fall, order 0", offset.at(false, false), 15e-3, 0);
+            check.close("fall, order 1", offset.at(false, true), -15e-3, 0);
+        }
+    });
+    refusal_case("reader_comparator_offset_columns", "rise_order0_v", [] {
+        std::string file = comparator_text_by_order({0, 0, 0, 0});
+        file.replace(file.find("fall_order1_v"), 13, "fall_order2_v");
+        ComparatorInput(InputFile::parse(file, "inline", "comparator"));
+    });
+    refusal_case("reader_comparator_offset_size", "not below 100 mV", [] {
+        ComparatorInput(InputFile::parse(comparator_text_by_order({0, 0.2, 0, 0}), "inline", "comparator"));
     });
 
     run_case("comparator_noise_1mv", [&](Check& check) {
@@ -543,6 +605,19 @@ void test_search()
                       : "negative offset: order 1 should find the higher code");
         check.equal("no offset, order 0", results[0.0].found[0], 6);
         check.equal("no offset, order 1", results[0.0].found[1], 6);
+    });
+
+    // An offset that reverses with the swap cancels in the mean; one that does not moves both
+    // searches the same way, by about a code for 20 mV.
+    run_case("search_offset_not_reversing", [&](Check& check) {
+        PlateauModel reversing = plateau_model_by_order(legs, flat_line(line_ohm), {20e-3, -20e-3, 0, 0});
+        PlateauModel alike = plateau_model_by_order(legs, flat_line(line_ohm), {20e-3, 20e-3, 0, 0});
+        SearchResult cancelled = reference_search(reversing, 0, Side::pullup);
+        SearchResult moved = reference_search(alike, 0, Side::pullup);
+        check.equal("reversing offset, units", cancelled.units, 13);
+        check.equal("offset alike in both orders, order 0 against order 1", moved.found[0], moved.found[1]);
+        check.problem(moved.units > 13 ? "" : "an offset alike in both orders should raise the code, units "
+                                              + std::to_string(moved.units));
     });
 
     run_case("search_pulldown_half_bit", [&](Check& check) {
