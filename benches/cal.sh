@@ -30,11 +30,79 @@ whole() {  # name log: the same value as a whole number
   value=$(result "$1" "$2") && awk -v x="$value" 'BEGIN { printf "%d", x + (x < 0 ? -0.5 : 0.5) }'
 }
 
+# COMPARATOR OFFSETS ON MISMATCH SAMPLES
+# The offset deck of the comparator_offset bench runs here on its own, on the kit's mismatch
+# sections with seeds 1 to 8 and once without mismatch. The sample whose swap leaves the largest
+# residual is the one that the comparisons below run on.
+mismatch_header() {  # seed: the corner's header with the kit's mismatch sections and that seed
+  awk -v seed="$1" '
+    /^\.lib .*\/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib [a-z_]+$/ && $NF !~ /_mismatch$/ { $NF = $NF "_mismatch"; libs++ }
+    /^\.option seed=[0-9]+/ { sub(/seed=[0-9]+/, "seed=" seed); seeds++ }
+    { print }
+    END { exit !(libs == 5 && seeds == 1) }' "$header"
+}
+
+offset_deck() {  # header
+  echo "Calibration comparator offsets, $(basename "$1")"
+  echo ".include $1"
+  echo ".include $netlist"
+  awk 'NR > 1 && !/^\.include circuits\//' "$root/benches/comparator_offset.sp"
+}
+
+samples="1 2 3 4 5 6 7 8"
+for seed in $samples; do
+  mismatch_header "$seed" > "header_sample_$seed.spice" ||
+    { echo "no kit mismatch sections or seed in $header" >&2; exit 1; }
+  offset_deck "header_sample_$seed.spice" > "offset_sample_$seed.sp"
+done
+offset_deck "$header" > offset_nominal.sp
+failed=0
+for name in $samples nominal; do
+  case "$name" in [0-9]*) name=sample_$name ;; esac
+  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || failed=1; done
+  spice "offset_$name.sp" "offset_$name.log" &
+done
+while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
+[ "$failed" = 0 ] || { echo "an offset run failed" >&2; exit 1; }
+
+offset_names="offset_order0_mv offset_order1_mv swap_residual_mv rise_offset_order0_mv rise_offset_order1_mv
+  fall_offset_order0_mv fall_offset_order1_mv vref_half_error_mv"
+declare -A offset
+for name in $samples nominal; do
+  case "$name" in [0-9]*) log=offset_sample_$name.log ;; *) log=offset_$name.log ;; esac
+  for figure_name in $offset_names; do
+    value=$(figure "$figure_name" "$log") || { echo "$figure_name missing from $log" >&2; exit 1; }
+    awk -v x="$value" 'BEGIN { exit !(x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) }' ||
+      { echo "$figure_name = $value in $log is not a number" >&2; exit 1; }
+    offset[$name,$figure_name]=$value
+  done
+done
+worst=
+for seed in $samples; do
+  if [ -z "$worst" ] || awk -v a="${offset[$seed,swap_residual_mv]}" -v b="${offset[$worst,swap_residual_mv]}" 'BEGIN { exit !(a > b) }'; then
+    worst=$seed
+  fi
+  echo "offset sample $seed: rising ${offset[$seed,rise_offset_order0_mv]} and ${offset[$seed,rise_offset_order1_mv]} mV," \
+       "falling ${offset[$seed,fall_offset_order0_mv]} and ${offset[$seed,fall_offset_order1_mv]} mV," \
+       "residual ${offset[$seed,swap_residual_mv]} mV, vref_half ${offset[$seed,vref_half_error_mv]} mV"
+done
+echo "offset without mismatch: rising ${offset[nominal,rise_offset_order0_mv]} and ${offset[nominal,rise_offset_order1_mv]} mV," \
+     "falling ${offset[nominal,fall_offset_order0_mv]} and ${offset[nominal,fall_offset_order1_mv]} mV"
+sample_header=$run/header_sample_$worst.spice
+
+# The model's own block runs carry the comparator's timing without mismatch, the lag after a falling
+# edge among it, so DQ0 takes what the sample's mismatch adds to each offset.
+for name in rise_offset_order0_mv rise_offset_order1_mv fall_offset_order0_mv fall_offset_order1_mv; do
+  awk -v sample="${offset[$worst,$name]}" -v nominal="${offset[nominal,$name]}" 'BEGIN { printf "%.6g ", (sample - nominal) / 1000 }'
+done > dq0_offsets.txt
+echo >> dq0_offsets.txt
+
 # CODES OF THE LOGIC
 # The calibration's block runs at this corner and the Verilated logic's calibration on the link
-# model, in this bench's own folder. DQ0 of the model is this slice's own line.
+# model, in this bench's own folder. DQ0 of the model is this slice's own line and carries the
+# chosen sample's offsets.
 link=$root/model/build/sucal_link
-( cd "$root" && SIGNOFF_DIR=$run/model bash benches/model.sh cal ) > model.log ||
+( cd "$root" && SIGNOFF_DIR=$run/model bash benches/model.sh cal "$run/dq0_offsets.txt" ) > model.log ||
   { echo "the calibration's model run failed, see $run/model" >&2; exit 1; }
 model_folder=$run/model
 inputs=$model_folder/inputs
@@ -106,29 +174,61 @@ channel_line() {  # channel
 # COMPARISON DECK
 # The line is held at the opposite rail by the other side at code 8, and the trial code launches
 # the test edge on a rising ck. The deck ends once the decision has latched. With launch=last the
-# bench drives the final latch_mux of the tree and the edge leaves at 3 ns. With launch=tree the
+# bench drives the final latch_mux of the tree and the edge leaves at 2 ns. With launch=tree the
 # whole serializer8 takes the test word at the ck4 edge at 5 ns, and the edge leaves at 9 ns.
 # The data latches start at the hold level (.ic), as after the logic's hold of 32 ns, because
 # their keepers are bistable and the operating point would otherwise pick either state, and a
 # long line takes several ns to discharge from the wrong one.
+# The trials of one deck share its parse: each sets the order, the strobe and the trial code by
+# alter and runs its own transient from the hold. Every deck runs on the chosen sample's mismatch.
+# The kit draws mismatch in the order of the instances, so the calibration block comes first, with
+# its comparator and vref_half first inside it, as in the offset deck, and they take the sample's
+# draws from that deck.
 default_code=8
+awk '
+  function flush(  lines, words, n) {
+    if (item != "") {
+      split(item, lines, "\n"); n = split(lines[1], words, " ")
+      if (lines[1] ~ /^X/ && (words[n] == "comparator" || words[n] == "vref_half")) first = first item; else rest = rest item
+    }
+    item = ""
+  }
+  /^\.subckt calibration / { inside = 1; heading = 1; head = $0 "\n"; found = 1; next }
+  inside && heading && /^\+/ { head = head $0 "\n"; next }
+  inside && /^\.ends/ { flush(); printf "%s%s%s", head, first, rest; print; inside = 0; next }
+  inside && /^\+/ { item = item $0 "\n"; next }
+  inside { heading = 0; flush(); item = $0 "\n"; next }
+  { print }
+  END { exit !(found && first ~ /comparator/ && first ~ /vref_half/) }' "$root/netlists/calibration.sp" > calibration_first.sp ||
+  { echo "no comparator and vref_half in the calibration netlist" >&2; exit 1; }
 
-compare_deck() {  # channel side order code early launch emphasis
-  local channel=$1 side=$2 order=$3 trial=$4 early=$5 launch=$6 emphasis=${7:-0}
-  local hold test edge pu pd bit t0 stop
-  if [ "$side" = pullup ]; then hold=0; test=1; edge=1; pu=$trial; pd=$default_code
-  else hold=1; test=0; edge=0; pu=$default_code; pd=$trial; fi
-  if [ "$launch" = last ]; then t0=3; else t0=9; fi
-  stop=$(( t0 + 2 )).2
+level_of() {  # bit: the source level for a logic bit
+  awk -v bit="$1" -v vdd="$vdd" 'BEGIN { printf "%g", bit * vdd }'
+}
 
-  echo "Calibration comparison, $channel channel, $side, order $order, code $trial, early $early, launch $launch, emphasis $emphasis"
+compare_deck() {  # channel side launch emphasis trial...: each trial is "order code early"
+  local channel=$1 side=$2 launch=$3 emphasis=$4
+  shift 4
+  local hold test edge bit t0 stop trial order trial_code early label own other first_code
+  if [ "$side" = pullup ]; then hold=0; test=1; edge=1; own=pu; other=pd
+  else hold=1; test=0; edge=0; own=pd; other=pu; fi
+  if [ "$launch" = last ]; then t0=2; else t0=9; fi
+  stop=$(( t0 + 1 )).8
+  read -r order first_code early <<< "$1"
+
+  echo "Calibration comparisons, $channel channel, $side, launch $launch, emphasis $emphasis"
   echo ".option noinit"
-  echo ".include $header"
+  echo ".include $sample_header"
   echo ".include $netlist"
   echo ".include $root/netlists/driver.sp"
-  echo ".include $root/netlists/calibration.sp"
+  echo ".include $run/calibration_first.sp"
   [ "$launch" = tree ] && echo ".include $root/netlists/serializer8.sp"
   echo ".include $root/channel/channel.sp"
+  echo
+  echo "* CALIBRATION BLOCKS"
+  echo "Xcal ck ckq dq dq_data cal_enable cal_swap cal_edge cal_arm cal_early ibias_comparator cal_decision cal_valid vdd 0 calibration"
+  echo "Cdecision cal_decision 0 5f"
+  echo "Cvalid cal_valid 0 5f"
   echo
   echo "* SUPPLY AND BIAS"
   echo "Vdd vdd 0 {vdd}"
@@ -155,13 +255,13 @@ compare_deck() {  # channel side order code early launch emphasis
   echo
   echo "* DATA AND CONTROLS"
   if [ "$launch" = last ]; then
-    # d1 carries the test bit, which the latch_mux sends on the rising ck at 3 ns. d0 follows with
+    # d1 carries the test bit, which the latch_mux sends on the rising ck at 2 ns. d0 follows with
     # the rest of the test word.
-    echo "Vd1 d1_source 0 pwl(0 {$hold*vdd} 2.2n {$hold*vdd} 2.24n {$test*vdd})"
+    echo "Vd1 d1_source 0 pwl(0 {$hold*vdd} 1.2n {$hold*vdd} 1.24n {$test*vdd})"
     echo "Rd1 d1_source d1 100"
-    echo "Vd0 d0_source 0 pwl(0 {$hold*vdd} 3.2n {$hold*vdd} 3.24n {$test*vdd})"
+    echo "Vd0 d0_source 0 pwl(0 {$hold*vdd} 2.2n {$hold*vdd} 2.24n {$test*vdd})"
     echo "Rd0 d0_source d0 100"
-    echo "Varm arm_source 0 pwl(0 0 1.5n 0 1.54n {vdd})"
+    echo "Varm arm_source 0 pwl(0 0 0.5n 0 0.54n {vdd})"
   else
     # Word bit 0 keeps the hold level and bits 1 to 7 take the test level, as in the logic's test
     # words. Bit 1 is sent on the rising ck at 9 ns.
@@ -177,15 +277,15 @@ compare_deck() {  # channel side order code early launch emphasis
   fi
   echo "Rarm arm_source cal_arm 100"
   static_line cal_enable "{vdd}"
-  static_line cal_swap "{$order*vdd}"
+  static_line cal_swap "$(level_of "$order")"
   static_line cal_edge "{$edge*vdd}"
-  static_line cal_early "{$early*vdd}"
+  static_line cal_early "$(level_of "$early")"
   static_line drive "{vdd}"
   static_line emphasis "{$emphasis*vdd}"
   static_line emphasis_b "{$(( 1 - emphasis ))*vdd}"
   for bit in 0 1 2 3; do
-    static_line pu$bit "{$(( (pu >> bit) & 1 ))*vdd}"
-    static_line pd$bit "{$(( (pd >> bit) & 1 ))*vdd}"
+    static_line $own$bit "$(level_of $(( (first_code >> bit) & 1 )))"
+    static_line $other$bit "$(level_of $(( (default_code >> bit) & 1 )))"
   done
   echo
   echo "* LAUNCH PATH"
@@ -210,13 +310,17 @@ compare_deck() {  # channel side order code early launch emphasis
   echo "Cread_side dq 0 15f"
   channel_line "$channel"
   echo
-  echo "* CALIBRATION BLOCKS"
-  echo "Xcal ck ckq dq dq_data cal_enable cal_swap cal_edge cal_arm cal_early ibias_comparator cal_decision cal_valid vdd 0 calibration"
-  echo "Cdecision cal_decision 0 5f"
-  echo "Cvalid cal_valid 0 5f"
-  echo
-  cat <<EOF
-.control
+  echo ".control"
+  for trial in "$@"; do
+    read -r order trial_code early <<< "$trial"
+    label=o${order}_c${trial_code}_e$early
+    echo "* TRIAL $label"
+    echo "alter vcal_swap dc = $(level_of "$order")"
+    echo "alter vcal_early dc = $(level_of "$early")"
+    for bit in 0 1 2 3; do
+      echo "alter v$own$bit dc = $(level_of $(( (trial_code >> bit) & 1 )))"
+    done
+    cat <<EOF
 tran 2p ${stop}n 0 20p
 linearize v(dq) v(xcal.vhalf) v(xcal.strobe) v(cal_decision) v(cal_valid) v(vdd)
 let dt = time[1] - time[0]
@@ -228,6 +332,7 @@ let t_end = ${stop}n
 * hold level and the pad's crossing half way to vdd/2
 let w_hold = (time ge t0 - 0.3n) and (time lt t0)
 let hold = mean(v(dq)*w_hold)/mean(w_hold)
+let vhalf_hold = mean(v(xcal.vhalf)*w_hold)/mean(w_hold)
 let level = (hold + half)/2
 if $edge eq 1
   let t_pad = vecmin(time + 1*((v(dq) le level) or (time lt t0)))
@@ -254,24 +359,34 @@ let t_valid = vecmin(time + 1*((v(cal_valid) le half) or (time lt t0)))
 
 let strobe_delay = 1e12*(t_strobe - t_pad)
 let decision_time = 1e9*(t_valid - t_pad)
-echo "cal_result hold_v \$&hold"
-echo "cal_result pad_ns \$&t_pad"
-echo "cal_result pulses \$&pulses"
-echo "cal_result strobe_delay_ps \$&strobe_delay"
-echo "cal_result plateau_mv \$&plateau"
-echo "cal_result valid_before \$&valid_before"
-echo "cal_result valid \$&valid"
-echo "cal_result decision \$&decision"
-echo "cal_result decision_ns \$&decision_time"
-.endc
-.end
+echo "cal_result $label hold_v \$&hold"
+echo "cal_result $label vhalf_v \$&vhalf_hold"
+echo "cal_result $label pad_ns \$&t_pad"
+echo "cal_result $label pulses \$&pulses"
+echo "cal_result $label strobe_delay_ps \$&strobe_delay"
+echo "cal_result $label plateau_mv \$&plateau"
+echo "cal_result $label valid_before \$&valid_before"
+echo "cal_result $label valid \$&valid"
+echo "cal_result $label decision \$&decision"
+echo "cal_result $label decision_ns \$&decision_time"
+destroy all
 EOF
+  done
+  echo ".endc"
+  echo ".end"
 }
 
-compare() {  # channel side order code early launch [emphasis [tag]]: runs one comparison
-  local name=compare_$1_$2_o$3_c$4_e$5_$6${8:+_$8}
-  compare_deck "$1" "$2" "$3" "$4" "$5" "$6" "${7:-0}" > "$name.sp"
-  spice "$name.sp" "$name.log"
+compare() {  # channel side launch emphasis tag trial...: one deck, its log split by trial
+  local channel=$1 side=$2 launch=$3 emphasis=$4 tag=$5 name trial order trial_code early
+  shift 5
+  name=compare_${channel}_${side}_${launch}${tag:+_$tag}
+  compare_deck "$channel" "$side" "$launch" "$emphasis" "$@" > "$name.sp"
+  spice "$name.sp" "$name.log" || return 1
+  for trial in "$@"; do
+    read -r order trial_code early <<< "$trial"
+    awk -v label="o${order}_c${trial_code}_e$early" '$1 == "cal_result" && $2 == label { print $1, $3, $4 }' "$name.log" \
+      > "compare_${channel}_${side}_o${order}_c${trial_code}_e${early}_$launch${tag:+_$tag}.log"
+  done
 }
 
 # IMPEDANCE DECK
@@ -338,8 +453,9 @@ for channel in long short; do
   done
 done
 
-# Each comparison is its own run, at most $parallel at once. One more goes through the whole
-# serializer8: the long channel's pull-up at code c of order 0.
+# The trials of each channel and side share one deck, and the decks run at most $parallel at once.
+# One more comparison goes through the whole serializer8: the long channel's pull-up at code c of
+# order 0.
 tree_trial="long pullup 0 ${code[long_pullup_code_order0]} 0"
 
 # WRITE MODE REQUESTED
@@ -348,16 +464,29 @@ tree_trial="long pullup 0 ${code[long_pullup_code_order0]} 0"
 # it then. Its decision must be that of the same comparison with the mode off.
 emphasis_code=${code[long_emphasis_pullup_code_order0]}
 (( emphasis_code <= 15 )) || { echo "code $emphasis_code of the calibration with the write mode requested is outside 0 to 15" >&2; exit 1; }
-emphasis_off="long pullup 0 $emphasis_code 0 tree 0"
 emphasis_on="long pullup 0 $emphasis_code 0 tree $cal_emphasis requested"
-runs=("${trials[@]}" "$tree_trial tree" "$emphasis_on")
-[ "$emphasis_code" = "${code[long_pullup_code_order0]}" ] || runs+=("$emphasis_off")
+
+decks=()
+for channel in long short; do
+  for side in pullup pulldown; do
+    deck="$channel $side last 0 -"
+    for trial in "${trials[@]}"; do
+      set -- $trial
+      [ "$1 $2" = "$channel $side" ] && deck="$deck|$3 $4 $5"
+    done
+    decks+=("$deck")
+  done
+done
+decks+=("long pullup tree 0 -|0 ${code[long_pullup_code_order0]} 0" "long pullup tree $cal_emphasis requested|0 $emphasis_code 0")
+[ "$emphasis_code" = "${code[long_pullup_code_order0]}" ] || decks+=("long pullup tree 0 -|0 $emphasis_code 0")
 
 failed=0
-for trial in "${runs[@]}"; do
-  set -- $trial
+for deck in "${decks[@]}"; do
+  IFS='|' read -r -a parts <<< "$deck"
+  read -r channel side launch emphasis tag <<< "${parts[0]}"
+  [ "$tag" = - ] && tag=
   while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || failed=1; done
-  compare "$1" "$2" "$3" "$4" "$5" "${6:-last}" "${7:-0}" "${8:-}" &
+  compare "$channel" "$side" "$launch" "$emphasis" "$tag" "${parts[@]:1}" &
 done
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
 for channel in long short; do
@@ -376,9 +505,12 @@ stronger() {  # side order decision: 1 when the trial code reads stronger than t
 word() { if [ "$1" = 1 ]; then echo stronger; else echo weaker; fi; }
 
 model_vref=$(figure vref_half_v "$inputs/comparator.txt") || { echo "no vref_half_v in the model's inputs" >&2; exit 1; }
+sample_vref=$(awk -v vdd="$vdd" -v error="${offset[$worst,vref_half_error_mv]}" 'BEGIN { printf "%.9g", vdd / 2 + error / 1000 }')
 declare -A reading
 disagreements=0
+agreements=0
 broken=0
+other_draws=0
 for trial in "${trials[@]}" "$tree_trial tree"; do
   set -- $trial
   channel=$1 side=$2 order=$3 trial_code=$4 early=$5 launch=${6:-last}
@@ -400,6 +532,15 @@ for trial in "${trials[@]}" "$tree_trial tree"; do
     echo "$label: the model gave no decision"; broken=$(( broken + 1 )); continue; }
   model_decision=$(figure decision "$model_out") && model_plateau=$(figure plateau_v "$model_out") || {
     echo "$label: the model gave no decision"; broken=$(( broken + 1 )); continue; }
+  # With the pad held low and the inputs in order 0, vref_half must sit where the offset deck's
+  # operating point put it, or the comparator did not take the sample's draws.
+  if [ "$side $order $launch" = "pullup 0 last" ]; then
+    vhalf=$(result vhalf_v "$log") || { echo "$label: no vref_half level"; broken=$(( broken + 1 )); continue; }
+    if ! awk -v a="$vhalf" -v b="$sample_vref" 'BEGIN { exit !(a - b < 5e-5 && b - a < 5e-5) }'; then
+      echo "$label: vref_half at $vhalf V in the hold against $sample_vref V in the offset deck's sample $worst"
+      other_draws=$(( other_draws + 1 ))
+    fi
+  fi
   transistors=$(stronger "$side" "$order" "$decision")
   modelled=$(stronger "$side" "$order" "$model_decision")
   reading[$channel,$side,$order,$trial_code,$early,$launch]=$transistors
@@ -410,6 +551,8 @@ for trial in "${trials[@]}" "$tree_trial tree"; do
   if [ "$transistors" != "$modelled" ]; then
     line="$line, DISAGREE"
     disagreements=$(( disagreements + 1 ))
+  else
+    agreements=$(( agreements + 1 ))
   fi
   echo "$line"
 done
@@ -453,7 +596,16 @@ for channel in long short; do
 done
 
 # FIGURES
+echo "offset_sample = $worst"
+echo "offset_sample_order0_mv = ${offset[$worst,offset_order0_mv]}"
+echo "offset_sample_order1_mv = ${offset[$worst,offset_order1_mv]}"
+echo "offset_sample_residual_mv = ${offset[$worst,swap_residual_mv]}"
+for name in rise_offset_order0_mv rise_offset_order1_mv fall_offset_order0_mv fall_offset_order1_mv vref_half_error_mv; do
+  echo "offset_sample_$name = ${offset[$worst,$name]}"
+done
 echo "comparisons = $(( ${#trials[@]} + 1 ))"
+echo "agreements = $agreements"
+echo "sample_draws_differ = $other_draws"
 echo "cal_emphasis = $cal_emphasis"
 echo "emphasis_mismatches = $emphasis_mismatches"
 echo "emphasis_refused = $emphasis_refused"
@@ -480,8 +632,9 @@ for channel in long short; do
   done
 done
 
-if (( disagreements || broken || setting_errors || calibration_failures || emphasis_mismatches || emphasis_refused )); then
+if (( disagreements || broken || setting_errors || calibration_failures || emphasis_mismatches || emphasis_refused || other_draws )); then
   echo "the transistors do not confirm the logic's codes: $disagreements decisions disagree with the model," \
+       "$other_draws comparisons did not carry the offset sample's vref_half," \
        "$broken comparisons gave no decision, $setting_errors settings do not follow from their codes," \
        "$calibration_failures sides ended with a failure status, $emphasis_mismatches decisions changed with the" \
        "write mode requested, and the link refused $emphasis_refused calibrations for dq_emphasis high" >&2

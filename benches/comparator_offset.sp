@@ -7,7 +7,17 @@ Calibration comparator threshold about vdd/2 in each input order, one mismatch s
 * replicas are left out and the strobe is a bench ramp placed where the oneshot puts it, 250 ps after
 * the pad's 50% crossing with a 100 ps 20 to 80% edge (its slow-corner edge), because the strobe path
 * more than triples the cost of a comparison and its mismatch moves the strobe in time, not the
-* threshold. The cal bench runs each sample's worst case with the whole calibration block.
+* threshold. The cal bench runs its comparisons on the worst sample with the whole calibration block.
+
+* CALIBRATION COMPARATOR
+* The kit draws mismatch in the order of the instances, so these two come first and in the
+* calibration netlist's order. The cal bench puts them first in its comparisons, which then carry
+* this sample's draws for the comparator and vref_half.
+Xvref_half vhalf vdd 0 vref_half
+Xcomparator pad vhalf cal_swap cal_enable strobe cal_arm ibias decision valid vdd 0 comparator
+Cw_vhalf vhalf 0 5f
+Cdecision decision 0 5f
+Cvalid valid 0 5f
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -16,7 +26,8 @@ Ibias vdd ibias 100u
 * PAD
 * The driver and line as a Thevenin source, 45 ohm against 45 ohm, into 200 fF of pad and ESD and the
 * read side's 15 fF. Each run starts from an operating point with the pad at the hold level, as after
-* the logic's hold, and the test edge leaves at 0.4 ns. The control block sets the hold level and the plateau by alter.
+* the logic's hold, and the test edge leaves at 0.4 ns. The control block sets the hold level and
+* the plateau by alter.
 Vpad pad_source 0 pwl(0 0 0.4n 0 0.5n 0.6)
 Rpad pad_source pad 22.5
 Cpad pad 0 215f
@@ -37,12 +48,6 @@ Rswap swap_source cal_swap 100
 Ven enable_source 0 {vdd}
 Ren enable_source cal_enable 100
 
-* CALIBRATION COMPARATOR
-Xvref_half vhalf vdd 0 vref_half
-Xcomparator pad vhalf cal_swap cal_enable strobe cal_arm ibias decision valid vdd 0 comparator
-Cw_vhalf vhalf 0 5f
-Cdecision decision 0 5f
-Cvalid valid 0 5f
 
 .control
 op > /dev/null

@@ -2,8 +2,10 @@
 # Block runs at the corner and the link model on them, in the calling bench's own run folder.
 set -euo pipefail
 
-usage="usage: model.sh [all|cal|long|short]"
+usage="usage: model.sh [all|cal|long|short] [DQ0 comparator offsets, with cal]"
 scope=${1:-all}
+dq0_offsets=${2:-}
+[ -z "$dq0_offsets" ] || [ "$scope" = cal ] || { echo "$usage" >&2; exit 2; }
 case "$scope" in
   all|cal) channels="long short" ;;
   long|short) channels=$scope ;;
@@ -128,8 +130,22 @@ awk 'FNR == NR { if ($0 ~ /^sample_before_/) lines = lines $0 "\n"; next }
   comparator_sample/comparator_sample.txt comparator/comparator.txt > "$inputs/comparator.txt"
 
 # CALIBRATION ALONE
-# The cal bench takes the logic's calibration of each channel, with the write mode off.
+# The cal bench takes the logic's calibration of each channel, with the write mode off. It may give
+# DQ0's comparator offsets (a file with the line "rise_order0_v rise_order1_v fall_order0_v
+# fall_order1_v" of numbers), which replace DQ0's row of the offset table.
 if [ "$scope" = cal ]; then
+  if [ -n "$dq0_offsets" ]; then
+    row=$(awk 'NF == 4 && $1 $2 $3 $4 !~ /[^0-9eE.+-]/ { print; found++ } END { exit found != 1 }' "$dq0_offsets") ||
+      { echo "$dq0_offsets holds no single row of four offsets" >&2; exit 1; }
+    awk -v row="$row" '
+      $0 == "table offset" { table = 1; print; next }
+      table == 1 { if ($0 != "dq rise_order0_v rise_order1_v fall_order0_v fall_order1_v") exit 1; table = 2; print; next }
+      table == 2 && $1 == "0" { print "0 " row; replaced = 1; next }
+      { print }
+      END { exit !replaced }' "$inputs/comparator.txt" > "$inputs/comparator_dq0.txt" ||
+      { echo "no offset table by edge and order in $inputs/comparator.txt" >&2; exit 1; }
+    mv "$inputs/comparator_dq0.txt" "$inputs/comparator.txt"
+  fi
   for channel in $channels; do
     "$link" calibrate --inputs "$inputs" --channel "$channel" --emphasis 0 --codes "$run/codes_$channel.txt" \
       > "calibrate_$channel.txt" || { echo "the logic's calibration on the model failed on the $channel channel" >&2; exit 1; }
