@@ -90,12 +90,16 @@ echo "offset without mismatch: rising ${offset[nominal,rise_offset_order0_mv]} a
      "falling ${offset[nominal,fall_offset_order0_mv]} and ${offset[nominal,fall_offset_order1_mv]} mV"
 sample_header=$run/header_sample_$worst.spice
 
-# The model's own block runs carry the comparator's timing without mismatch, the lag after a falling
-# edge among it, so DQ0 takes what the sample's mismatch adds to each offset.
+# The model takes a rising test edge at the strobe, so DQ0 takes the sample's rising offsets whole,
+# the preamp's lag after the swing among them. On a falling edge the model already reads the pad
+# some time before the strobe, as the comparator's sampling deck found it after a swing from vdd,
+# so DQ0 takes only what the sample's mismatch adds to the offset without mismatch.
 for name in rise_offset_order0_mv rise_offset_order1_mv fall_offset_order0_mv fall_offset_order1_mv; do
-  awk -v sample="${offset[$worst,$name]}" -v nominal="${offset[nominal,$name]}" 'BEGIN { printf "%.6g ", (sample - nominal) / 1000 }'
+  case "$name" in rise_*) nominal=0 ;; *) nominal=${offset[nominal,$name]} ;; esac
+  awk -v sample="${offset[$worst,$name]}" -v nominal="$nominal" 'BEGIN { printf "%.6g ", (sample - nominal) / 1000 }'
 done > dq0_offsets.txt
 echo >> dq0_offsets.txt
+echo "DQ0 of the model: rising $(awk '{ printf "%.3f and %.3f mV, falling %.3f and %.3f mV", 1000 * $1, 1000 * $2, 1000 * $3, 1000 * $4 }' dq0_offsets.txt)"
 
 # CODES OF THE LOGIC
 # The calibration's block runs at this corner and the Verilated logic's calibration on the link
