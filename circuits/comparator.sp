@@ -26,14 +26,14 @@ XMcrsn crossed crossed_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36
 XMcrsp crossed crossed_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * INPUT SWAP
-XMsw1n ap straight inp vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ L = 0.2u gives 31 uA/um at VGS 0.6 V against 20 uA/um at 0.13u (sg13_lv_nmos_gmid_tt.txt)
-XMsw1p ap straight_b inp vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.56p as=5.16p pd=27.04u ps=31.64u $ wide, it pulls the preamp input down from vdd after a falling test edge
-XMsw2n am straight inm vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-XMsw2p am straight_b inm vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.56p as=5.16p pd=27.04u ps=31.64u
-XMsw3n am crossed inp vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-XMsw3p am crossed_b inp vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.56p as=5.16p pd=27.04u ps=31.64u
-XMsw4n ap crossed inm vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-XMsw4p ap crossed_b inm vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.56p as=5.16p pd=27.04u ps=31.64u
+XMsw1n ap straight inp vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ L = 0.2u gives 31 uA/um at VGS 0.6 V against 20 uA/um at 0.13u (sg13_lv_nmos_gmid_tt.txt)
+XMsw1p ap straight_b inp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u $ wide, it pulls the preamp input down from vdd after a falling test edge
+XMsw2n am straight inm vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw2p am straight_b inm vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
+XMsw3n am crossed inp vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw3p am crossed_b inp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
+XMsw4n ap crossed inm vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw4p ap crossed_b inm vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
 * park the preamp inputs while disabled
 XMpark1 ap enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMpark2 am enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
