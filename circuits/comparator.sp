@@ -26,6 +26,8 @@ XMcrsn crossed crossed_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36
 XMcrsp crossed crossed_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * INPUT SWAP
+* At ss, -40 C and 1.14 V the swap gates are the slowest part of the input path (1.75 GHz into the pair).
+* Wider gates, or L = 0.3u, leak more out of vref_half while the pad sits at a rail at ff and 125 C.
 XMsw1n ap straight inp vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ L = 0.2u gives 31 uA/um at VGS 0.6 V against 20 uA/um at 0.13u (sg13_lv_nmos_gmid_tt.txt)
 XMsw1p ap straight_b inp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u $ wide, it pulls the preamp input down from vdd after a falling test edge
 XMsw2n am straight inm vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
@@ -48,16 +50,16 @@ XMtail tail nbias vss vss sg13_lv_nmos w=300u l=0.5u ng=30 ad=57p as=60p pd=311.
 
 * PREAMP FIRST STAGE
 * four fingers share the drains, which halves the junction on the loads
-XMpa1 pa_m ap tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ 16 uA/um, gm/ID 10 at L = 0.2u (sg13_lv_nmos_gmid_tt.txt), VGS 0.5 V
+XMpa1 pa_m ap tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ 20 uA/um, gm/ID about 9.5 at L = 0.2u (sg13_lv_nmos_gmid_tt.txt), VGS 0.52 V
 XMpa2 pa_p am tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-XRl1 vdd pa_m vss rppd w=0.5u l=2.8u b=0 $ 1.5 kohm, stage gain 2.3 with gm 1.65 mS
+XRl1 vdd pa_m vss rppd w=0.5u l=2.8u b=0 $ 1.5 kohm, stage gain about 2.8 at tt
 XRl2 vdd pa_p vss rppd w=0.5u l=2.8u b=0
 
 * PREAMP SECOND STAGE
 XMtail2 tail2 nbias vss vss sg13_lv_nmos w=120u l=0.5u ng=12 ad=22.8p as=25.8p pd=124.56u ps=145.16u $ 2x the diode, 200 uA
 XMpb1 pb_m pa_p tail2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 25 uA/um at an input common mode of about 0.85 V
 XMpb2 pb_p pa_m tail2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XRl3 vdd pb_m vss rppd w=0.5u l=8u b=0 $ 4.1 kohm, stage gain 2.3
+XRl3 vdd pb_m vss rppd w=0.5u l=8u b=0 $ 4.1 kohm, stage gain about 2.8 at tt
 XRl4 vdd pb_p vss rppd w=0.5u l=8u b=0
 
 * STRONGARM
