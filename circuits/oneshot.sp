@@ -168,10 +168,10 @@ XMbpm nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.6
 XMbnd nbias nbias vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong inversion, as the pmos diode
 XCpbias pbias vdd cap_cmim w=12u l=12u $ 220 fF holds the gates against the ramp steps
 XCnbias nbias vss cap_cmim w=12u l=12u $ as XCpbias
-XMrup up_x pbias vdd vdd sg13_lv_pmos w=2.94u l=0.3u ng=1 m=6 ad=1.0p as=1.0p pd=6.56u ps=6.56u $ about 150 uA, sets the advance on a rising test edge near 95 ps at tt
+XMrup up_x pbias vdd vdd sg13_lv_pmos w=3.06u l=0.3u ng=1 m=6 ad=1.04p as=1.04p pd=6.8u ps=6.8u $ about 150 uA, sets the advance on a rising test edge near 100 ps at tt
 XMrups early_d early_q up_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide switches, so the copies stay in saturation up to the predriver threshold
 XMrdns early_d early_q dn_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XMrups, a switch on the ramp side
-XMrdn dn_x nbias vss vss sg13_lv_nmos w=1.88u l=0.3u ng=1 m=4 ad=0.639p as=0.639p pd=4.44u ps=4.44u $ about 150 uA, sets the advance on a falling test edge near 95 ps at tt
+XMrdn dn_x nbias vss vss sg13_lv_nmos w=1.96u l=0.3u ng=1 m=4 ad=0.666p as=0.666p pd=4.6u ps=4.6u $ about 150 uA, sets the advance on a falling test edge near 100 ps at tt
 
 * PULSE DRIVER
 * Each trigger pulls strobe up through its own 12u pmos in series with its gate device, whose static
