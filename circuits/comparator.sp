@@ -52,15 +52,15 @@ XMtail tail nbias vss vss sg13_lv_nmos w=300u l=0.5u ng=30 ad=57p as=60p pd=311.
 * four fingers share the drains, which halves the junction on the loads
 XMpa1 pa_m ap tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ 20 uA/um, gm/ID about 9.5 at L = 0.2u (sg13_lv_nmos_gmid_tt.txt), VGS 0.52 V
 XMpa2 pa_p am tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-XRl1 vdd pa_m vss rppd w=0.5u l=2.8u b=0 $ 1.5 kohm, stage gain about 2.8 at tt
-XRl2 vdd pa_p vss rppd w=0.5u l=2.8u b=0
+XRl1 vdd pa_m vss rppd w=0.5u l=3.5u b=0 $ 1.9 kohm, stage gain about 3.3 at tt, so that the chain keeps 4 at ss, 125 C and low rppd
+XRl2 vdd pa_p vss rppd w=0.5u l=3.5u b=0
 
 * PREAMP SECOND STAGE
-XMtail2 tail2 nbias vss vss sg13_lv_nmos w=120u l=0.5u ng=12 ad=22.8p as=25.8p pd=124.56u ps=145.16u $ 2x the diode, 200 uA
-XMpb1 pb_m pa_p tail2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 25 uA/um at an input common mode of about 0.85 V
-XMpb2 pb_p pa_m tail2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XRl3 vdd pb_m vss rppd w=0.5u l=8u b=0 $ 4.1 kohm, stage gain about 2.8 at tt
-XRl4 vdd pb_p vss rppd w=0.5u l=8u b=0
+XMtail2 tail2 nbias vss vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ 1.33x the diode, 133 uA; more current lowers the StrongARM common mode, which then fails to resolve at slow
+XMpb1 pb_m pa_p tail2 vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u $ input common mode 0.85 V allows 23 uA/um at gm/ID 9
+XMpb2 pb_p pa_m tail2 vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u
+XRl3 vdd pb_m vss rppd w=0.5u l=8.8u b=0 $ 4.5 kohm, stage gain about 2.5 at tt
+XRl4 vdd pb_p vss rppd w=0.5u l=8.8u b=0
 
 * STRONGARM
 * sp_b falls when pb_p is the higher input
