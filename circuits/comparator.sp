@@ -52,7 +52,7 @@ XMtail tail nbias vss vss sg13_lv_nmos w=300u l=0.5u ng=30 ad=57p as=60p pd=311.
 * four fingers share the drains, which halves the junction on the loads
 XMpa1 pa_m ap tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ 20 uA/um, gm/ID about 9.5 at L = 0.2u (sg13_lv_nmos_gmid_tt.txt), VGS 0.52 V
 XMpa2 pa_p am tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-XRl1 vdd pa_m vss rppd w=0.5u l=3.5u b=0 $ 1.9 kohm, stage gain about 3.3 at tt, so that the chain keeps 4 at ss, 125 C and low rppd
+XRl1 vdd pa_m vss rppd w=0.5u l=3.5u b=0 $ 1.9 kohm, stage gain about 2.9 at tt, so that the chain keeps 4 at ss, 125 C and low rppd
 XRl2 vdd pa_p vss rppd w=0.5u l=3.5u b=0
 
 * PREAMP SECOND STAGE
