@@ -314,9 +314,9 @@ Review of the trained slice
 The slice trained by the logic on the model was read as a whole after it
 landed, with lines, offsets and drifts that no bench used run on the model, and
 the read waveforms of the lanes checked bit by bit against the burst that the
-DRAM sent. T1 to T4 are mended here. T5 to T9 (offsets on transistors, short
-lines at every corner, retraining after drift, wake-up at every DRAM delay and
-the crossed corners) are open and stand in signoff/pending.
+DRAM sent. T1 to T4 and T8 are mended, and T7 is mended in the logic. T5, T6
+and T9 are built as far as the rows below say, and what still fails stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -380,3 +380,76 @@ the crossed corners) are open and stand in signoff/pending.
        the calibration decks, a lane only its own channel's.
      - .ci/run CPU table; the weight-8 fault fails wakeup_short from its own
        model run.
+   * - T5
+     - The offset cancellation was never exercised on transistors: the
+       model's comparator offsets were zero and no bench had mismatch.
+     - serious
+     - A comparator_offset bench finds the threshold about VDD/2 in each
+       input order and on both test edges by bisection, on eight mismatch
+       samples at tt, slow and fast, and row comparator_swap_residual judges
+       the mean of the two orders (3 mV). The model takes an offset for each
+       edge and order. The cal bench runs the offset deck on the eight
+       samples itself, puts the worst sample's offsets into the model's DQ0
+       and runs every transistor comparison on that sample: 33 of 33
+       decisions agree at every corner. The residual misses 3 mV (3.75, 4.86
+       and 3.65 mV on the worst sample before the comparator's crossed-corner
+       repair): the falling edge's preamp lag follows the pad's side and
+       vref_half's own mismatch does not reverse with the swap. Pending.
+     - comparator_offset bench (row comparator_swap_residual); cal bench on
+       the worst sample.
+   * - T6
+     - A short open line at fast calibrated with good status, and the model
+       aborted on short lines at tt and fast.
+     - serious
+     - The model keeps a line it cannot solve as unsolved, and the calibration
+       ends with the time-out status and the default code. The logic bench
+       sweeps open 50 ohm lines of 1 to 3 cm and a 6 pF load at every
+       corner's inputs. The 1 cm line and the 6 pF load fail cleanly at
+       every corner (c + 2 is taken as code 15 from c = 14), and the
+       boundary is 2 cm at every corner. The open 1.5 cm line still
+       calibrates with good status at fast: the early sample sits on the
+       package's bump and cannot see a two-code move. A late tap 30 to 40 ps
+       after the strobe with the half segment in the check is the estimated
+       fix, not built. Pending.
+     - logic bench (open_line_* figures, row logic_short_line).
+   * - T7
+     - Retraining after a large drift reported trained while reads failed.
+     - serious
+     - Retraining follows an edge beyond its window to the end of the code
+       range, fails on a lost edge, on a window cut to under half its stored
+       width or on errors in a closing check burst, and the sequencer then
+       runs a full centring. A drift bench trains the long channel with the
+       DQS path, receiver and slicer at 27 C and 1.2 V, then reads and
+       retrains at 125 C, 1.14 V and at -40 C, 1.26 V: every case ends
+       trained with no read error at tt, slow and fast. It costs 13 to 17
+       CPU minutes a corner and has no row in CI yet. Pending.
+     - drift bench run at each corner outside CI; sequencer and byte-lane
+       tests; link tests.
+   * - T8
+     - Wake-up at slow on the short channel trained with error flags at some
+       DRAM delays.
+     - moderate
+     - The failing bands are the DQ bit edges. The coarse scan crossed them
+       only through the scan's self-synchronising checker, which the
+       in-position check of T1 replaced, so no scan change was needed. The
+       logic bench sweeps DRAM delays on both channels at every corner's
+       inputs and four seeds, and counts a window of a UI or more as a miss:
+       376 wake-ups, none missed.
+     - logic bench (row logic_wakeup_sweep); Icarus byte-lane case with
+       bands between the coarse codes.
+   * - T9
+     - At the crossing ss, 1.14 V, -40 C the slicer never resolved, the DQS
+       receiver lost the long channel's DQS with its tap low, the comparator
+       made wrong decisions and the early tap left its window.
+     - serious
+     - The slicer's tail is boosted below ground at each evaluation, and it
+       resolves 10 mV within 213 ps at every corner and crossing. The DQS
+       receiver is an nmos pair with rppd loads and a mirror stage, and
+       passes every tap from 90 mV below to 40 mV above the centre
+       everywhere, with its duty cycle 32 ps off at cold_slow against 20.
+       The read FIFO deck converges at cold_slow with KLU. The comparator's
+       swap gates, gain and vref_half were reworked and the early tap's ramp
+       is copied from a longer device. What still fails is in
+       doc/crossed.rst and signoff/pending.
+     - make crossed, recorded in doc/crossed.rst.
+

@@ -2554,7 +2554,7 @@ The wake-ups at 27 C and 1.2 V trained in 37.0 us (tt, delay 23, window 7 to 39,
 42.2 us (slow, 35, 23 to 48, alignment 1) and 38.4 us (fast, 8, 0 to 17, alignment 3), each with
 no read error. Only the fast hot end needed a full centring (marked by its status 0x02, with no
 outside flag left from the retraining after it), every retraining ended trained, and none left an
-error. The fast figures are from ``sim-fast2``, the others from ``sim-slow2`` and ``sim-tt``. The logic as committed at 5bb6004, on the same input sets, ended trained with errors at
+error. The figures are from ``signoff sim`` of the drift bench at each corner, outside CI. The logic as committed at 5bb6004, on the same input sets, ended trained with errors at
 two ends: slow cold (234 errors, 17 out of position, delay 38) and fast hot (123 and 10, delay
 7). At the other four ends its edges taken 3 codes inside happened to pass (delay 20 and 26 at
 tt, 32 at slow hot, 10 at fast cold).
@@ -2563,7 +2563,7 @@ tt, 32 at slow hot, 10 at fast cold).
   already runs into code 0 (window 0 to 17, alignment 3). At 125 C its high edge moved 12 codes
   lower, and the first version of the fix kept a window of 0 to 5 with the delay at code 2, 3
   codes from the failing edge, while the rest of the eye lay below code 0. It read clean
-  (``sim-fast``), but with little margin, and a fresh wake-up on the same 125 C set trains at
+  (first run at fast), but with little margin, and a fresh wake-up on the same 125 C set trains at
   alignment 2 with a window of 19 to 49. Fix: a retrained window that code 0 or 63 cuts to
   under half the stored width fails the retraining, and the full centring that follows a failed
   retraining starts from the reset delay code (16) instead of the retained one, so its gate
@@ -2572,7 +2572,7 @@ tt, 32 at slow hot, 10 at fast cold).
   started every full centring from code 16 failed two lag cases of the byte-lane test (lag 0 and
   2 UI trained at 1 and 3), whose wake-ups follow earlier ones, so only the fallback does. With both, the fast hot end retrains through
   the full centring in 24.6 us to delay 34 (window 19 to 49), alignment 2, with no error
-  (``sim-fast2``). The other five ends and every committed set give the same figures as before
+  (second run at fast). The other five ends and every committed set give the same figures as before
   this rule, because no window there is cut to under half.
 - At tt the eye is 33 codes wide, so neither end reads an error before retraining, and the
   retraining moves the delay 10 and 13 codes to the new centre.
@@ -2580,7 +2580,7 @@ tt, 32 at slow hot, 10 at fast cold).
 CPU time
 ~~~~~~~~
 
-CPU seconds of each ngspice run of ``sim-slow2`` (bash ``times`` after each run, recorded by the
+CPU seconds of each ngspice run of the bench at slow (bash ``times`` after each run, recorded by the
 bench in ``cpu_seconds.txt``), slow corner, on a machine with a load of 18 to 20 on 8 cores:
 
 =================== ======== ======== ========
@@ -2607,8 +2607,8 @@ cheaper decks, which are outside this work. A DQS path run with no code (load an
 point only, slow at 125 C) took 1.9 CPU s, so the path's 12 to 15 s a code is its transient,
 and running the five codes in one ngspice run would save only about 8 s a condition.
 
-The same bench took 907 CPU s at tt and 779 at fast (``sim-tt``, ``sim-fast``, four ngspice runs
-at once, load 15 to 19), and 872 at fast with two at once (``sim-fast2``):
+The same bench took 907 CPU s at tt and 779 at fast (four ngspice runs
+at once, load 15 to 19), and 872 at fast with two at once:
 
 =================== ============ ============
 Run                 tt           fast
@@ -2623,3 +2623,262 @@ fifo                81.7         56.7
 read                53.1         55.8
 ladder              4.2          5.9
 =================== ============ ============
+
+Comparator, oneshot and vref_half at the crossed corners
+--------------------------------------------------------
+
+Figures are schematic. The unit deck is a scratch deck outside the tree: the comparator alone
+behind an ideal 60 ps pad edge through 25 ohm into 200 fF, with vref an ideal vdd/2 source and an
+ideal strobe 260 ps after the edge. The AC figures come from an operating point with the pad 5 mV
+above vdd/2 and a unit AC source on the pad.
+
+- vref_half, the 1.97 mV against 0.014 mV at hot_fast. The off swap gates leak between vref and the
+  pad. The a42ce5c deck took its operating point with the pad near 0 V, where two off nmos gates
+  (gate at 0, 0.57 V across) draw current out of vref, and the rewritten deck takes it with the pad
+  on the plateau, where nothing leaks. With the pad at 0 V and the committed comparator the leak
+  operating point gives -1.969 mV at hot_fast, the a42ce5c figure. In a
+  calibration hold the pad sits at a rail for 32 ns, longer than the reference's time constant, so
+  the error is there at the strobe, and it does not cancel with the swap. Off current of one swap
+  nmos at ff, 125 C, 1.14 V (VGS 0, VDS 0.57 V): 4.1, 12.7 and 23.4 nA/um at L = 0.13, 0.2 and 0.3u;
+  a stack of two cuts it by three. Fix: the divider strings went from 20 to 6 kohm (about 95 uA),
+  which puts the reference at -0.91 mV (pad at 0) and +0.57 mV (pad at vdd) at hot_fast with the
+  12u swap gates. The block deck now judges vref_error as the worst of the operating points with
+  the pad at 0, at vdd and on the plateau.
+- Swap gates at cold_slow. The input pole (pad to preamp input) is 1.33 GHz at cold_slow against
+  5.7 GHz at tt, because both swap devices sit near threshold at vdd/2 (ss, -40 C, 1.14 V). One
+  swap nmos at VGS 0.57 V and small VDS gives 14, 54 and 92 uS/um at L = 0.13, 0.2 and 0.3u there,
+  and the pmos 5 to 11 uS/um. A 16u nmos at L = 0.3u raised the pole to 2.6 GHz but leaked 7.0 mV
+  out of vref at hot_fast (pad at 0), so the gates are 12u at L = 0.2u (1.75 GHz, 2.96 mV before
+  the divider change). L = 0.2u has the best ratio of cold conductance to hot leakage of the three.
+- Swap gate lines. A falling pad edge couples through the channels of the on swap gates into their
+  gate lines. With the 2u stacked pmos of the NOR driving them, straight dipped 100 mV and
+  straight_b went 160 mV below ground, and both recovered over more than 200 ps, dragging both
+  preamp inputs by up to 5 mV (unit deck, ss_bcs, falling edge). Fix: each line has its own
+  4u/8u inverter after a small NOR, which holds it within about 45 mV, back within 10 mV about
+  100 ps after the edge.
+- Preamp gain. The gain at ss_bcs was 3.04 and at hot_fast 3.88 (bcs rppd, and gm falls at 125 C).
+  Fix: the first-stage tail went from 4 to 5 times the diode and the first-stage loads from 1.5 to
+  1.9 kohm, the second-stage loads from 4.1 to 4.5 kohm. Operating-point gain: tt 7.3, slow 5.6,
+  fast 8.2, cold_slow 6.9, hot_fast 5.35, ss_bcs 4.15, ff_wcs 10.9.
+- A second tail of twice the diode (in a crossed run of the deck) gave the same gain with the old loads, but
+  it lowered the StrongARM's input common mode to about 0.72 V at slow, and the cal bench at slow
+  got no decision in either order for the long line's pull-up at code 9, with the
+  plateau 10.9 mV above vref_half: valid never rose within the run. The same comparison with the
+  second tail back at 1.33 times decides in 0.89 to 0.93 ns (single comparison deck copied from
+  that run, a scratch deck). The second tail is back at 1.33 times.
+- Tried and dropped. Larger loads (2.1 and 5.3 kohm) gave a gain of 4.8 at ss_bcs, but the preamp
+  then came out of overload later, and at cold_slow the rising-edge swing 240 ps after the edge went
+  from -7 to -46 mV (unit deck). Cascodes on the first stage with their gates at vdd made the
+  rising-edge recovery at cold_slow worse (-191 mV at 240 ps against -15 mV). A 24u swap pmos helped the falling
+  edge by 2 mV and added pad load.
+- What still limits cold_slow (crossed run with the 16u L = 0.3u gates, probe of the same deck).
+  The pad itself is still 1 to 2 mV from its plateau 250 ps after its crossing, the swap gate adds
+  about 10 mV of lag on a falling edge at the strobe, and the preamp is still leaving overload. The
+  strobe rises in about 150 ps (20 to 80%), and the StrongARM, at a common mode of 0.7 V, takes 500
+  to 700 ps to resolve, so it integrates the preamp output well past the strobe. On the falling
+  edge at 28 ns the preamp output crosses zero about 130 ps after the strobe's 50% point, and valid
+  comes 1.57 ns after the test edge, after the deck's 1.55 ns window.
+- Early tap. The ramp current is copied from the comparator's bias diode (weak inversion, 0.19 to
+  0.38 V). With one 10u finger at the diode's 0.5u the copy ran at 17.7 uA at cold_slow, 20.3 uA at
+  tt and 21.8 uA at hot_fast (operating point), because its drain sits at 0.45 to 0.64 V and
+  drain-induced barrier lowering counts most at 125 C. At L = 0.8u the lower threshold of the longer
+  device makes up for it: 19.7, 19.2 and 18.0 uA, and 17.3 (ss_bcs) and 21.5 uA (ff_wcs). With the
+  ramp copies at 2.94u (pmos, 6 fingers) and 1.88u (nmos, 4 fingers) the advance from the model deck
+  (mean of both edges) is 95 ps at tt, 83 at slow, 105 at fast, 90 at cold_slow, 101 at hot_fast, 84
+  at ss_bcs and 103 at ff_wcs. The advance now moves with process (ss low, ff high) where before it
+  moved with temperature.
+- Crossed runs of the comparator block deck (at revision 00d9f5b, with the second tail at
+  twice the diode and before the ramp copies were widened by 4%). cold_slow: 3 wrong decisions and one missing (valid 1.57 ns after the test
+  edge at 8 ns), against 2 and 1 before; swing at the strobe -308 mV; gain 7.17; advance 84.5 and
+  91 ps. hot_fast: no wrong decision, swing 16.4 mV (8.2 before, the reference no longer sags),
+  gain 5.62, advance 100.5 and 102 ps. ss_bcs: no wrong decision, swing 0.14 mV, gain 4.35, advance
+  85.5 and 78 ps. ff_wcs: no wrong decision, swing 19.8 mV, gain 11.6, advance 105.5 and 98 ps. The
+  strobe delays are 235 to 266 ps. 229 to 355 CPU s a run on the loaded machine. The ramp copies
+  were then widened by 4% for the 78 ps at ss_bcs.
+- With the 16u L = 0.3u gates (cold_slow and hot_fast only) cold_slow had one wrong and
+  one missing decision (-134 mV at the strobe), so the weaker gates that the reference needs cost
+  cold_slow two decisions. The larger tail currents lower the StrongARM's input common mode from
+  about 0.83 to 0.73 V at cold_slow, which slows its resolution there.
+- Comparator signoff bench after the change (revision 1e46bda, ``signoff sim`` at tt, slow and
+  fast, schematic). Every row met: no wrong decision, 8 decisions,
+  decision time 0.731, 0.985 and 0.581 ns, strobe delay 237 to 258, 242 to 269 and 238 to 251 ps.
+  Early advance 100 to 102.5 ps at tt, 87 to 90 at slow and 107 to 113.5 at fast. CPU by
+  /usr/bin/time: 182 s at slow (run alone), 208 s at tt and 234 s at fast (run together), against
+  about 310 s a corner before (the comparisons are unchanged; the load of the shared machine moves
+  these figures by tens of percent). The model deck (model/decks/comparator.sp) took 80 CPU s at
+  slow.
+- Open: the advance at fast (107 to 113.5 ps) lies where an advance of 105 to 108 ps at tt once put
+  the model's early comparison on the controller package's bump (Calibration strobe armed from the
+  data, and the early tap). The model and logic benches at fast were not run here.
+- Final revision (7cfaf1a). Cal bench at slow (schematic): 33 comparisons, no
+  disagreement with the model, no failed comparison, codes 8 and 8 (long, both sides), 10 and 9
+  (short pull-up) and 10 and 10 (short pull-down); errors 0.774% (long pull-up), 2.149% (long
+  pull-down), 2.02% (short pull-up) and 0.383% (short pull-down). 1,166 CPU s, 362 s wall.
+  Comparator bench at slow: every row met, 0.96 ns, strobe delay 242 to 269 ps,
+  advance 87 to 90 ps, least overdrive 4.67 mV; 202 CPU s, run beside one crossed run.
+
+Calibration comparator offsets on mismatch samples
+--------------------------------------------------
+
+The offset bench (``benches/comparator_offset.sp``, bench comparator_offset, row
+comparator_swap_residual) finds the pad level at which the plateau comparator's decision turns, in
+each input order and on a rising and a falling test edge, on one mismatch sample a run. The
+comparator and vref_half are connected as in the calibration netlist. The pad is a Thevenin source
+(22.5 ohm into 215 fF) that leaves the hold rail at 0.4 ns with a 100 ps ramp, and the strobe is a
+bench ramp 250 ps after the pad's 50% crossing with the oneshot's slow-corner 20 to 80% edge of
+100 ps. Each comparison is its own transient from the operating point with the pad at the hold
+rail, as after the logic's hold. The offset is the turning level less vdd/2, so vref_half's own
+error is in it.
+
+- The whole calibration block could not be afforded. One comparison of the calibration netlist with
+  the driver and the last latch_mux took 18.8 CPU s at slow on a mismatch header (2.2 ns from its
+  operating point, 6.4 s of it in parsing and subcircuit expansion), and the calibration block alone
+  behind a bench pad 10.9 s, against 18 s for a whole run of about 30 comparisons. The comparator
+  and vref_half alone take about 0.4 s a comparison (0.5 s to load the deck, 0.07 s of operating
+  point and 0.3 s of transient). The oneshot's mismatch moves the strobe in time, not the threshold,
+  and the cal bench runs the worst sample through the whole block.
+- A bisection needs 9 comparisons for 0.25 mV over vdd/2 +- 64 mV, where a ramp of the plateau
+  would need one for each 0.25 mV step, about 500. The first case searches the whole range, and the
+  other three start +- 16 mV about a guess from the cases before in 7 steps (the other order mirrors
+  the offset, the other edge moves both orders alike). With +- 8 mV windows in 6 steps the guess
+  missed on 2 of 8 samples at slow and the search was run again over the whole range.
+- ngspice control: ``if (a gt b) or (c lt d)`` came out true with both terms false, with or
+  without the parentheses. The deck adds the comparisons as numbers instead.
+- The kit draws mismatch in the order of the instances. With the same seed, a latch_mux and a
+  driver placed before the comparator changed vref_half by 0.12 mV and the first preamp stage's
+  output difference from 10.33 to 7.47 mV at slow, while placed after it they changed nothing; the
+  calibration netlist as it stands, with its replicas and oneshot first, gave -10.50 mV. The cal
+  bench therefore writes its own copy of the calibration netlist with the comparator and vref_half
+  first and puts the calibration block first in each comparison deck, which gives the offset deck's
+  draws (10.33 mV, vref_half within 1 uV), and it checks vref_half in the hold of every order-0
+  pull-up comparison against the offset deck's sample.
+
+Figures of ``signoff sim`` of comparator_offset with ``--samples 8`` (schematic, runs outside CI). Offsets in mV at the pad, rising edge order 0 and
+order 1, falling edge order 0 and order 1, the residual of the worse edge and vref_half's error:
+
+======= ====== ================ ================= ======== ========
+Corner  Sample Rising 0 / 1     Falling 0 / 1     Residual vref_half
+======= ====== ================ ================= ======== ========
+tt      1      6.01 / -1.75     0.94 / -3.13      2.13     0.92
+tt      2      -16.74 / 19.49   -26.79 / 22.13    2.33     0.22
+tt      3      12.25 / -6.24    13.19 / -14.37    3.01     1.81
+tt      4      -6.99 / 6.24     -11.81 / 4.37     3.72     -1.50
+tt      5      4.51 / -1.76     -7.30 / 2.69      2.31     0.17
+tt      6      5.26 / 2.25      2.70 / -2.37      3.75     2.40
+tt      7      21.00 / -18.99   24.93 / -30.37    2.72     -0.01
+tt      8      4.75 / -5.00     4.94 / -12.11     3.59     -1.26
+slow    1      7.69 / -2.75     1.72 / -6.44      2.47     0.80
+slow    2      -18.30 / 22.23   -28.25 / 20.55    3.85     0.12
+slow    3      14.94 / -7.99    12.21 / -16.18    3.47     1.64
+slow    4      -7.05 / 7.73     -13.27 / 3.55     4.86     -1.51
+slow    5      3.70 / 0.24      -6.53 / -0.45     3.49     0.08
+slow    6      5.19 / 3.25      0.22 / -2.94      4.22     2.20
+slow    7      24.93 / -21.98   23.69 / -31.93    4.12     -0.09
+slow    8      4.94 / -3.75     1.97 / -11.43     4.73     -1.29
+fast    1      4.79 / -0.75     -0.32 / -0.73     2.02     0.97
+fast    2      -16.20 / 18.74   -26.31 / 23.03    1.64     0.24
+fast    3      11.54 / -5.49    14.18 / -13.72    3.02     1.91
+fast    4      -6.71 / 5.74     -10.82 / 4.51     3.15     -1.57
+fast    5      4.55 / -2.01     -7.57 / 4.14      1.72     0.19
+fast    6      5.54 / 1.75      4.18 / -2.22      3.65     2.53
+fast    7      19.79 / -17.74   26.41 / -30.86    2.22     -0.01
+fast    8      5.54 / -6.00     6.43 / -12.47     3.02     -1.31
+======= ====== ================ ================= ======== ========
+
+The worst samples are 6 at tt (3.75 mV), 4 at slow (4.86 mV) and 6 at fast (3.65 mV). The row
+holds at 4 of 8 samples at tt and fast and at 1 of 8 at slow.
+
+- The swap leaves more than the 3 mV row at every corner (design failure, not mended). Without
+  mismatch the offset deck gives +1.25, +1.69 and +1.02 mV in both orders on a rising edge and
+  -2.09, -3.48 and -1.52 mV on a falling one at tt, slow and fast. That is the preamp still
+  recovering from the pad's swing from the rail at the strobe: it follows the pad's side, not the
+  input order, so the swap cannot cancel it, and it changes sign with the edge. At slow it moves
+  with the strobe delay by about 0.035 mV/ps on a falling edge (-4.57, -3.48 and -2.76 mV at 230,
+  250 and 270 ps, no mismatch). The second part is vref_half's mismatch, -1.57 to +2.53 mV over the
+  24 samples against its own budget of 1 mV: the two rppd strings of 0.5 by 38 um give about
+  1.3 mV sigma at the output. A divider of about 16 times the area (for example 2 by 152 um each)
+  would bring it to about 0.3 mV sigma; the falling-edge lag needs a faster first preamp stage
+  recovery or a later strobe on falling edges. Both sit in the comparator and vref_half, which
+  another branch is mending for the crossed corners.
+- The reversing offset is large: the offsets of one order span -31.9 to +26.4 mV over the samples
+  (about 15 mV sigma), mostly the first preamp pair (10 by 0.2 um). The swap cancels it while
+  neither search saturates, but the code range leaves only about 40 mV beyond both ends, which a
+  three-sigma sample would use up.
+
+CPU seconds of one run of the offset deck (one sample, both edges and orders, 30 comparisons) at
+slow: 8.6 to 11.5 s inside the cal bench (nine runs, 86.8 s, ngspice's own count) and 8.3 to 14.3 s
+by ``/usr/bin/time`` by hand, two at once, on a machine with about twenty other ngspice runs,
+against the 18 s of the budget. ``signoff sim`` of the bench with eight samples took 135 to
+139 CPU s at slow and fast and 107 s at tt (two runs at once).
+
+Cal bench on the worst mismatch sample
+--------------------------------------
+
+The cal bench runs the offset deck itself, on the kit's mismatch sections with seeds 1 to 8 and
+once without mismatch, in its own run folder, takes the sample with the largest residual, and runs
+every transistor comparison on that sample's header. The impedance decks, which give the rows'
+figures, stay on the corner's header without mismatch. DQ0 of the model takes the sample's
+offsets: the rising ones whole, because the model reads a rising test edge at the strobe, and the
+falling ones less the offsets without mismatch, because the model already reads a falling edge
+``sample_before_fall_s`` before the strobe, as the sampling deck found it after a swing from vdd.
+
+- With every offset taken less the one without mismatch (first run at slow, sample 4, 32 of 33 decisions agreed. The long pull-up at code 8,
+  order 0, normal strobe, read weaker on transistors (pad -7.3 mV from the sample's vref_half) and
+  stronger in the model (-7.9 mV against a turn at -8.8 mV). The transistors' turn in order 0 is
+  -7.05 mV from vdd/2 by the offset deck, and the model's lay 1.69 mV lower, which is the rising
+  lag without mismatch that the subtraction had taken out. The model has no lag of its own on a
+  rising edge, so the rising offsets now go in whole.
+- Slow, sample 4 (residual 4.86 mV), with the rising offsets whole (``signoff sim`` of cal,
+  schematic: DQ0 of the model carries -7.05 and +7.73 mV
+  (rising) and -9.75 and +6.99 mV (falling), and all 33 decisions agree with the model. The
+  non-reversing part moves both long pull-up searches the same way: the logic finds codes 8 and 8
+  (m 17) where it found 7 and 8 (m 16) with the rising lag taken out, and the transistors read
+  code 8 weaker in order 0 (pad -7.3 mV from the sample's vref_half), as the model now does. The
+  settings lie 0.77 (long pull-up), 1.06, 2.02 and 3.37% from the targets. vref_half in the hold
+  of every order-0 pull-up comparison sat within 1 uV of the offset deck's sample.
+
+- Tt, sample 6 (residual 3.75 mV on the rising edge), and fast, sample 6 (3.65 mV, rising): DQ0
+  carries +5.26 and +2.25 mV rising and +4.75 and -0.25 mV falling at tt, +5.54 and +1.75 mV rising
+  and +5.75 and -0.75 mV falling at fast. All 33 decisions agree at both corners, ``cal-fast``). Sample 6's rising offsets hardly reverse (1.5 mV at
+  tt and 1.9 mV at fast against 3.75 and 3.65 mV that do not), so the logic finds equal codes in
+  both orders on every side but the short pull-down at fast (long pull-up, long pull-down, short
+  pull-up and short pull-down: 6 and 6, 6 and 6, 7 and 7, 7 and 7 at tt; 4 and 4, 4 and 4, 5 and 5,
+  5 and 6 at fast). The settings lie 0.29, 0.02, 3.04 and 3.35% (tt) and 1.15, 4.28, 3.26 and 2.33%
+  (fast) from the targets. The whole bench took 1284 CPU s at tt and 1354 s at fast with one ngspice
+  run at a time.
+
+CPU seconds at slow of one ``signoff sim`` of cal with two runs at once, read from each ngspice
+process's own count, with about twenty other ngspice runs on the machine (none of them could be
+timed alone while the other corners ran):
+
+===================================================== ======== =================================
+Part                                                  CPU s    Before
+===================================================== ======== =================================
+offset deck, 9 runs (seeds 1 to 8 and no mismatch)    86.8     not run
+model block runs (comparator 66.6, sample 6.5,        246.4    about 396 (CI)
+driver_iv 30.7, line_long 82.5, line_short 60.1)
+channel target                                        1.6
+comparisons, four decks of 8 trials (long pull-up     646.8    32 decks of about 38 (CI)
+166.2, pull-down 148.3, short pull-up 176.5,
+pull-down 155.8)
+serializer8 decks (mode off 91.3, requested 87.7)     179.0    two of about 120 (CI)
+impedance decks                                       7.8
+whole bench (``/usr/bin/time`` of signoff sim)        1186.9   about 1980 (CI)
+===================================================== ======== =================================
+
+- A comparison behind the last latch_mux in its own deck (long pull-up, code 8, no mismatch,
+  timed side by side on the loaded machine) took 32.2 CPU s with the edge at 3 ns and a 5.2 ns
+  span, and 30.9 s with the edge at 2 ns and the stop 1.8 ns after it: the figures did not move
+  (strobe 242 ps, pad -8.51 mV, decision 0.874 ns after the pad edge against 0.876 ns). Sharing
+  one parse among the eight trials of a deck brings a trial to about 20 s. The time goes into
+  device evaluation (23 of 28 s of analysis in ``rusage``), so ``.option klu`` did not help
+  (41.0 s against 32.2 s) and was left out. Each trial's operating point fails plain Newton and goes
+  through dynamic gmin stepping, about 340 iterations; ``.option noopiter`` took it to 268 in a
+  test of the operating point alone, not yet tried on the decisions.
+- The bench takes 19.8 CPU minutes at slow, 21.4 at tt and 22.6 at fast, against its budget of 15
+  CPU minutes a corner. Left to try: the serializer8 decks still start the word at 5 ns and the edge
+  at 9 ns, ``noopiter`` in the comparison decks, and the model's comparator deck (66.6 s for four
+  test edges, of which the cal bench needs the strobe delays, the early advance and vref_half).
+- The cal bench's 30-minute limit is wall time: at slow with two ngspice runs at once on the
+  loaded machine it ran out, and the run above used a
+  configuration that only adds ``patience = 3`` (not committed).
