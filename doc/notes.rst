@@ -2436,7 +2436,7 @@ to 17 on 8 cores, schematic:
 * Planted fault: ``tests/faults/dqs_delay_largest_load_open.patch`` applies to the
   unchanged line (``patch --dry-run``), and on a patched copy ``signoff sim ... dqs_delay
   --corner fast`` gave a range of 223.9 ps (dqs_range missed) and a smallest step of
-  -222.67 ps (dqs_monotonic missed), 168.5 CPU s (``sim-fault-fast``).
+  -222.67 ps (dqs_monotonic missed), 168.5 CPU s.
 
 Retraining after drift
 ----------------------
@@ -2455,7 +2455,7 @@ a run outside CI.
   failed in position. The inward search of 2 codes never saw a pass, each edge was taken as 3
   codes inside, and the outside flag that this raised is not a failure flag. No burst was read
   at the final settings, so nothing caught the errors.
-- The same happens on the drift bench's own inputs at slow (``sim-slow2``, logic as committed,
+- The same happens on the drift bench's own inputs at slow (logic as committed,
   run on the bench's ``trained``, ``hot`` and ``cold`` sets): at 125 C the edges taken 3 codes
   inside happened to pass (delay 35 to 32, no error), and at -40 C the eye moved 16 codes up,
   the retraining ended trained at delay 38 with 234 errors and 17 bits out of position.
@@ -2524,10 +2524,10 @@ The runs and what each is for:
   behind the long channel (delays and level offset) run at each of the three conditions. These
   set the sample point and the idle-level search, and are what the drift moves.
 - The DQS path runs at every sixteenth code where the model bench runs every eighth. Against
-  the eight-code runs at slow (``sim-slow1``, 27 C and 125 C), the codes with bit 3 set come out
+  the eight-code runs at slow (27 C and 125 C), the codes with bit 3 set come out
   5 to 7 ps late at both temperatures alike, so the drift between conditions moves by under 1 ps.
 
-Slow (``sim-slow2``, ``signoff sim`` with two ngspice runs at once, schematic and model). The
+Slow (``signoff sim`` with two ngspice runs at once, schematic and model). The
 wake-up trained in 42.2 us at DQS delay 35 (window 23 to 48), alignment 1, with no read error.
 From 27 C to 125 C the path at the trained code grew by about 207 ps, the receiver by 4 ps
 (rise) and 26 ps (fall), and the slicer aperture fell from 85 to 68 ps; from 27 C to -40 C the
@@ -2535,7 +2535,7 @@ path shrank by about 175 ps and the receiver by 33 and 43 ps. Errors below count
 of a read check (16,384 bits) in position, and position errors the first burst's raw words
 (1,024 bits).
 
-The three corners (``sim-slow2`` with two ngspice runs at once, ``sim-tt`` and ``sim-fast`` with
+The three corners (slow with two ngspice runs at once, tt and fast with
 four), trained at 27 C and 1.2 V, every end read and retrained with the seed-1 noise:
 
 =======  ====  =============  ==============  ============  ==========  ======  ============
