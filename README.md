@@ -194,6 +194,41 @@ trains the gate with the tap 47.5 mV below the level found. Gate and read latenc
 words of all ones and all zeros checked on every bit, then the DQS delay and the Vref taps on PRBS,
 then the bit alignment is confirmed on a training word of known position.
 
+### At the edges
+
+The swapped searches cancel an offset that reverses with the input order, and what does not
+reverse is left. The comparator_offset bench finds the pad level at which the comparator turns in
+each order and on both test edges, on eight mismatch samples. In a `signoff sim` of that bench at
+slow on revision a6c7dcd (schematic), the offsets of the worse edge run from -12.5 to +7.9 mV in
+order 0 and from -15.0 to +0.5 mV in order 1, and the residual after the swap (the mean of the
+two) from 3.7 to 6.2 mV against 3 mV. The falling edge's preamp lag, which follows the pad's side,
+and vref_half's own mismatch make it up, and the row stands in the pending list. The cal bench
+runs the same deck on the eight samples, gives the worst sample's offsets to the model's DQ0 and
+compares on that sample's mismatch: 33 of 33 decisions agreed at tt, slow and fast on revision
+23ba677.
+
+Open 50 ohm lines from 1 to 3 cm and a 6 pF load run through the logic at every corner's inputs
+in the logic bench (model on schematic block runs, `signoff sim` of the logic bench on revision
+52d1d48). The shortest open line that calibrates with good status within 12% is 2 cm at tt, slow
+and fast. The 1 cm line and the 6 pF load end with the failure status and the default code at every
+corner, but the 1.5 cm line still calibrates with good status at fast and on two pull-downs at tt,
+which stands in the pending list.
+
+The drift bench trains the long channel with the DQS path, receiver and slicer at 27 C and 1.2 V
+and then reads and retrains with them at 125 C, 1.14 V (hot) and at -40 C, 1.26 V (cold), at each
+corner's process (`signoff sim` of the drift bench on revision 4f5784e, before the slicer,
+receiver and comparator repairs, model on schematic block runs, outside CI). Errors are counted in
+position over 16 bursts (16,384 bits).
+
+| Corner | End | Read errors before retraining | After | Retraining (us) |
+|---|---|---|---|---|
+| tt | hot | 0 | 0 | 7.0 |
+| tt | cold | 0 | 0 | 8.4 |
+| slow | hot | 169 | 0 | 8.2 |
+| slow | cold | 2,595 | 0 | 8.9 |
+| fast | hot | 571 | 0 | 24.6 (through a full centring) |
+| fast | cold | 0 | 0 | 6.7 |
+
 ## Repository
 
 | Folder | Contents |

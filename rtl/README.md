@@ -207,9 +207,12 @@ with CENTRING bit 6. Retraining keeps the stored alignment and follows the same 
 7. The DQS delay again.
 
 Retraining runs step 1, then tries each stored edge of the delay window and of each slicer's Vref
-window first. A passing edge is followed outward until a code fails, at most 3 codes out, and a
-failing one inward until a code passes, at most 2 codes in, which follows an edge that moved by
-up to 2 codes. The delay search uses the codes where both slicers of every line pass.
+window first. A passing edge is followed outward until a code fails, as far as code 0 or 63, and a
+failing one inward until a code passes, as far as the other edge. The delay search uses the codes
+where both slicers of every line pass. An edge not found, a delay window cut by the code range to
+under half its stored width, or an error in one PRBS check burst at the new settings fails the
+retraining, and the sequencer then runs a full centring from the reset delay code and a
+retraining from its edges. A second failure ends untrained.
 
 ## Registers
 
@@ -223,7 +226,7 @@ up to 2 codes. The delay search uses the codes where both slicers of every line 
 | 0x05 | DQS_DELAY | read, write | 5:0 |
 | 0x06 | VREF_DQS | read, write | 5:0 |
 | 0x07 | DELAY_EDGES | read, write | 5:0 lowest and 13:8 highest passing delay code |
-| 0x08 | CENTRING | read | 0 gate, 1 latency, 2 delay, 3 Vref failed, 4 eye centres more than a code apart, 5 edge outside the retraining search, 6 alignment not confirmed; 15:8 rise minus fall eye centre in half codes |
+| 0x08 | CENTRING | read | 0 gate, 1 latency, 2 delay failed (in a retraining also a lost delay edge, a window cut by the code range to under half its stored width, or errors in the closing check burst), 3 Vref failed (in a retraining also a lost Vref edge), 4 eye centres more than a code apart, 5 an edge moved beyond its retraining window, 6 alignment not confirmed; 15:8 rise minus fall eye centre in half codes |
 | 0x09 | MODE | read, write | 0 write de-emphasis requested |
 | 0x10 + 8n | PU | read, write | line n pull-up: 3:0 c0, 7:4 c1, 12:8 m |
 | 0x11 + 8n | PD | read, write | line n pull-down, as PU |
