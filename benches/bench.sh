@@ -16,7 +16,9 @@ spiceinit() {  # extra lines -> .spiceinit in the current folder: one thread and
 
 spice() {  # deck log: one batch run, which fails on an ngspice error
   ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1, see $PWD/$2" >&2; tail -n 20 "$2" >&2; return 1; }
-  if grep -qiE "^error|fatal|singular matrix|timestep too small" "$2"; then
+  # A singular matrix warned during gmin stepping is not an error when the stepping then completes
+  # (KLU warns of it on the read FIFO's stacks); an analysis that fails says so.
+  if grep -qiE "^error|fatal|singular matrix.*abort|simulation\(s\) aborted|doanalyses|timestep too small" "$2"; then
     echo "ngspice reported an error on $1, see $PWD/$2" >&2; return 1
   fi
 }
