@@ -6,35 +6,27 @@ XMenbn enable_b enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17
 XMenbp enable_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMswbn swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMswbp swap_b swap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMstrn1 str_sel swap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMstrn2 str_sel enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMstrn1 straight swap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMstrn2 straight enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMstrp1 str_x swap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMstrp2 str_sel enable_b str_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMcrsn1 crs_sel swap_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMcrsn2 crs_sel enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMstrp2 straight enable_b str_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMcrsn1 crossed swap_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMcrsn2 crossed enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMcrsp1 crs_x swap_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMcrsp2 crs_sel enable_b crs_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* The swap gate lines carry the pad edge through the channels of the swap gates. Weak drivers let them
-* recover over some 200 ps and drag both preamp inputs with them, so each line has its own wide inverter.
-XMstrbn straight_b str_sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ holds its line within about 20 mV of the rail on a pad edge
-XMstrbp straight_b str_sel vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMstrn straight straight_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMstrp straight straight_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMcrsbn crossed_b crs_sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMcrsbp crossed_b crs_sel vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMcrsn crossed crossed_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMcrsp crossed crossed_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMcrsp2 crossed enable_b crs_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMstrbn straight_b straight vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMstrbp straight_b straight vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMcrsbn crossed_b crossed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMcrsbp crossed_b crossed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INPUT SWAP
-* At ss, -40 C and 1.14 V the swap gates are the slowest part of the input path (1.75 GHz into the pair).
-* Wider gates, or L = 0.3u, leak more out of vref_half while the pad sits at a rail at ff and 125 C.
-XMsw1n ap straight inp vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ L = 0.2u gives 31 uA/um at VGS 0.6 V against 20 uA/um at 0.13u (sg13_lv_nmos_gmid_tt.txt)
+XMsw1n ap straight inp vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ L = 0.2u gives 31 uA/um at VGS 0.6 V against 20 uA/um at 0.13u (sg13_lv_nmos_gmid_tt.txt)
 XMsw1p ap straight_b inp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u $ wide, it pulls the preamp input down from vdd after a falling test edge
-XMsw2n am straight inm vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw2n am straight inm vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XMsw2p am straight_b inm vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
-XMsw3n am crossed inp vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw3n am crossed inp vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XMsw3p am crossed_b inp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
-XMsw4n ap crossed inm vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw4n ap crossed inm vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XMsw4p ap crossed_b inm vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
 * park the preamp inputs while disabled
 XMpark1 ap enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -46,21 +38,21 @@ XMbiasn nbias enable ibias vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p 
 XMbiasp nbias enable_b ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMboff nbias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * the tail keeps only about 90 mV under the pair at a 0.57 V input, so it runs in weak inversion
-XMtail tail nbias vss vss sg13_lv_nmos w=300u l=0.5u ng=30 ad=57p as=60p pd=311.4u ps=332u $ 5x the diode, about 390 uA in its 90 mV of drain voltage, for gain at ss and 125 C
+XMtail tail nbias vss vss sg13_lv_nmos w=240u l=0.5u ng=24 ad=45.6p as=48.6p pd=249.12u ps=269.72u $ 4x the diode, 310 uA at tt in its 90 mV of drain voltage
 
 * PREAMP FIRST STAGE
 * four fingers share the drains, which halves the junction on the loads
-XMpa1 pa_m ap tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ 20 uA/um, gm/ID about 9.5 at L = 0.2u (sg13_lv_nmos_gmid_tt.txt), VGS 0.52 V
+XMpa1 pa_m ap tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ 16 uA/um, gm/ID 10 at L = 0.2u (sg13_lv_nmos_gmid_tt.txt), VGS 0.5 V
 XMpa2 pa_p am tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-XRl1 vdd pa_m vss rppd w=0.5u l=3.5u b=0 $ 1.9 kohm, stage gain about 2.9 at tt, so that the chain keeps 4 at ss, 125 C and low rppd
-XRl2 vdd pa_p vss rppd w=0.5u l=3.5u b=0
+XRl1 vdd pa_m vss rppd w=0.5u l=2.8u b=0 $ 1.5 kohm, stage gain 2.3 with gm 1.65 mS
+XRl2 vdd pa_p vss rppd w=0.5u l=2.8u b=0
 
 * PREAMP SECOND STAGE
-XMtail2 tail2 nbias vss vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ 1.33x the diode, 133 uA; more current lowers the StrongARM common mode, which then fails to resolve at slow
-XMpb1 pb_m pa_p tail2 vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u $ input common mode 0.85 V allows 23 uA/um at gm/ID 9
+XMtail2 tail2 nbias vss vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ 1.33x the diode, 133 uA
+XMpb1 pb_m pa_p tail2 vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u $ input common mode 0.96 V allows 23 uA/um at gm/ID 9
 XMpb2 pb_p pa_m tail2 vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u
-XRl3 vdd pb_m vss rppd w=0.5u l=8.8u b=0 $ 4.5 kohm, stage gain about 2.5 at tt
-XRl4 vdd pb_p vss rppd w=0.5u l=8.8u b=0
+XRl3 vdd pb_m vss rppd w=0.5u l=8u b=0 $ 4.1 kohm, stage gain 2.3
+XRl4 vdd pb_p vss rppd w=0.5u l=8u b=0
 
 * STRONGARM
 * sp_b falls when pb_p is the higher input

@@ -157,21 +157,16 @@ XMgefp3 go_early_fall_b sel_early_fall vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 
 * corners and could not hold the advance within 80 to 120 ps, while C dV / I moves only with the
 * capacitors, because the currents are copies of the bench bias. The advance therefore needs
 * ibias_comparator at 100 uA. The switches sit on the ramp side, so each copy keeps its gate voltage.
-* The comparator's diode runs in weak inversion at 0.19 to 0.38 V, while this copy's drain sits at 0.45
-* to 0.64 V, so an equal copy ran 13% low at ss, -40 C and 7% high at ff, 125 C against tt through
-* drain-induced barrier lowering. The copy is therefore longer than the diode (0.8u against 0.5u). Its
-* lower threshold gains most where kT/q is smallest and cancels most of the drain term, so temperature
-* moves the copy by 3 to 6%, and the process corners by about 10%.
-XMbmn pbias bias vss vss sg13_lv_nmos w=10u l=0.8u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ one 10u finger as in the comparator's diode, about 19 uA
+XMbmn pbias bias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 12u against the comparator's 60u diode, about 17 uA at 100 uA
 XMbpd pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ strong inversion, so switch drops barely move the copies
 XMbpm nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ the same into the nmos diode
 XMbnd nbias nbias vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong inversion, as the pmos diode
 XCpbias pbias vdd cap_cmim w=12u l=12u $ 220 fF holds the gates against the ramp steps
 XCnbias nbias vss cap_cmim w=12u l=12u $ as XCpbias
-XMrup up_x pbias vdd vdd sg13_lv_pmos w=3.06u l=0.3u ng=1 m=6 ad=1.04p as=1.04p pd=6.8u ps=6.8u $ about 150 uA, sets the advance on a rising test edge near 100 ps at tt
+XMrup up_x pbias vdd vdd sg13_lv_pmos w=3.12u l=0.3u ng=1 m=6 ad=1.061p as=1.061p pd=6.92u ps=6.92u $ about 155 uA, sets the advance on a rising test edge near 90 ps
 XMrups early_d early_q up_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide switches, so the copies stay in saturation up to the predriver threshold
 XMrdns early_d early_q dn_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XMrups, a switch on the ramp side
-XMrdn dn_x nbias vss vss sg13_lv_nmos w=1.96u l=0.3u ng=1 m=4 ad=0.666p as=0.666p pd=4.6u ps=4.6u $ about 150 uA, sets the advance on a falling test edge near 100 ps at tt
+XMrdn dn_x nbias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ about 150 uA, sets the advance on a falling test edge near 90 ps
 
 * PULSE DRIVER
 * Each trigger pulls strobe up through its own 12u pmos in series with its gate device, whose static
