@@ -198,14 +198,15 @@ then the bit alignment is confirmed on a training word of known position.
 
 The swapped searches cancel an offset that reverses with the input order, and what does not
 reverse is left. The comparator_offset bench finds the pad level at which the comparator turns in
-each order and on both test edges, on eight mismatch samples. In a `signoff sim` of that bench at
-slow on revision a6c7dcd (schematic), the offsets of the worse edge run from -12.5 to +7.9 mV in
-order 0 and from -15.0 to +0.5 mV in order 1, and the residual after the swap (the mean of the
-two) from 3.7 to 6.2 mV against 3 mV. The falling edge's preamp lag, which follows the pad's side,
-and vref_half's own mismatch make it up, and the row stands in the pending list. The cal bench
-runs the same deck on the eight samples, gives the worst sample's offsets to the model's DQ0 and
-compares on that sample's mismatch: 33 of 33 decisions agreed at tt, slow and fast on revision
-23ba677.
+each order and on both test edges, on eight mismatch samples. In `signoff sim` of that bench on
+revision 23ba677 (schematic), the offset of one order spans -31.9 to +26.4 mV over the samples
+and reverses with the swap, and the residual after the swap (the mean of the two orders) is 2.1
+to 3.75 mV at tt, 2.5 to 4.9 mV at slow and 1.6 to 3.65 mV at fast, against 3 mV. The falling
+edge's preamp lag, which follows the pad's side (-2.1, -3.5 and -1.5 mV without mismatch), and
+vref_half's own mismatch (-1.6 to +2.5 mV) make it up, and the row stands in the pending list.
+The cal bench runs the same deck on the eight samples, gives the worst sample's offsets to the
+model's DQ0 and compares on that sample's mismatch: 33 of 33 decisions agreed at tt, slow and
+fast on that revision.
 
 Open 50 ohm lines from 1 to 3 cm and a 6 pF load run through the logic at every corner's inputs
 in the logic bench (model on schematic block runs, `signoff sim` of the logic bench on revision
