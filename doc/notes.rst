@@ -2627,6 +2627,16 @@ ladder              4.2          5.9
 Comparator, oneshot and vref_half at the crossed corners
 --------------------------------------------------------
 
+The repair below was merged and then reverted, so the comparator, oneshot and vref_half are still
+those of the crossed-corner record. With it, the cal bench at slow on its worst mismatch sample
+(sample 4, residual 6.2 mV) disagreed with the model on 2 of 33 falling-edge decisions: the long
+pull-down at code 9 in order 0 read weaker on transistors with the pad 3.9 mV below vref_half at
+the strobe, while the model read it 9.8 mV below at its sampling instant, and the short pull-down
+at code 10 in order 1 likewise (11.2 mV against 1.6 mV). The swap residual at slow rose from 2.5
+to 4.9 mV to 3.7 to 6.2 mV, and cold_slow still made 4 wrong decisions of 8 (``signoff sim`` of
+cal and comparator_offset at slow, schematic). The model's falling-edge sampling instant and the
+offset rule of the cal bench have to be taken again with the new preamp before it can go in.
+
 Figures are schematic. The unit deck is a scratch deck outside the tree: the comparator alone
 behind an ideal 60 ps pad edge through 25 ohm into 200 fF, with vref an ideal vdd/2 source and an
 ideal strobe 260 ps after the edge. The AC figures come from an operating point with the pad 5 mV
