@@ -392,8 +392,7 @@ signoff/pending.
        samples itself, puts the worst sample's offsets into the model's DQ0
        and runs every transistor comparison on that sample: 33 of 33
        decisions agree at every corner. The residual misses 3 mV (3.75, 4.86
-       and 3.65 mV on the worst sample before the comparator's crossed-corner
-       repair): the falling edge's preamp lag follows the pad's side and
+       and 3.65 mV on the worst sample at tt, slow and fast): the falling edge's preamp lag follows the pad's side and
        vref_half's own mismatch does not reverse with the swap. Pending.
      - comparator_offset bench (row comparator_swap_residual); cal bench on
        the worst sample.
@@ -447,9 +446,12 @@ signoff/pending.
        receiver is an nmos pair with rppd loads and a mirror stage, and
        passes every tap from 90 mV below to 40 mV above the centre
        everywhere, with its duty cycle 32 ps off at cold_slow against 20.
-       The read FIFO deck converges at cold_slow with KLU. The comparator's
-       swap gates, gain and vref_half were reworked and the early tap's ramp
-       is copied from a longer device. What still fails is in
+       The read FIFO deck converges at cold_slow with KLU. A comparator
+       repair (wider swap-gate drivers, more preamp gain, a stiffer
+       vref_half and an early-tap ramp copied from a longer device) held the
+       early tap at 88 to 113 ps at every crossing but still made wrong
+       decisions at cold_slow and broke the cal bench's agreement on the
+       worst mismatch sample, so it was not taken. What still fails is in
        doc/crossed.rst and signoff/pending.
      - make crossed, recorded in doc/crossed.rst.
 
