@@ -205,3 +205,49 @@ edge. On the long channel's 1 GHz swing it passes every edge with the tap from 3
 to 40 mV above the centre, 9 of 10 edges with the tap 50 mV low and none with it 70 mV low,
 so the new case ``low_tap_edges`` fails at cold_slow. At tt, slow and fast it passes from
 90 mV below to 70 mV above. Not mended further.
+
+After the slicer and DQS receiver repairs
+-----------------------------------------
+
+Run: ``benches/crossed.sh`` on revision 4cbf328 (schematic) for the slicer, dqs_delay,
+write, write_impedance and dqs_receiver decks, 6,051 CPU s, two ngspice runs at once. The
+run was stopped in the vref deck, so that the clean-clone CI run started beside it kept the
+machine; the vref and read_fifo decks are therefore not in this record. The comparator deck
+was not run again, because the comparator, oneshot and vref_half are those of the record
+above. The read_fifo deck on the same read_fifo circuit, with KLU, passed at all four
+crossings in a run of the DQS receiver's repair (64 bits checked, 0 wrong, every word window
+12.76 to 12.80 ns), and the vref blocks have not changed since the first record.
+
+============= ======================== ============ ============= ============= ============= =============
+Block         Figure                   Budget       cold_slow     hot_fast      ss_bcs        ff_wcs
+============= ======================== ============ ============= ============= ============= =============
+slicer        tcq_rise_10mv_ps         0 to 250     194           159           213           118
+slicer        tcq_fall_10mv_ps         0 to 250     160           128           178           100
+slicer        wrong_10mv               = 0          0             0             0             0
+dqs_delay     failed_codes             = 0          0             0             0             0
+dqs_delay     range_ps                 >= 500       888.4         690.0         954.3         529.4
+dqs_delay     max_step_ps              <= 25        22.06         16.08         22.53         12.47
+dqs_delay     min_step_ps              > 0          6.94          6.53          7.98          4.52
+latch_mux     tcq_max_ps               < 150        132.7         96.81         141.1         77.88
+latch_mux     dcd_ps                   abs < 15     1.611         0.804         1.152         0.544
+predriver     gate_edge_min_ps         >= 30        50.63         42.72         58.70         31.24
+predriver     gate_edge_max_ps         <= 80        68.08         56.14         76.99         41.93
+serializer8   wrong_bits               = 0          0             0             0             0
+driver_leg    rppd_share_pu            >= 0.75      0.801         0.815         0.737 F       0.875
+driver_leg    rppd_share_pd            >= 0.75      0.805         0.752         0.716 F       0.851
+dqs_receiver  delay_rise_ps            > 0          224.6         177.0         235.4         154.3
+dqs_receiver  delay_fall_ps            > 0          256.5         166.3         216.1         171.2
+dqs_receiver  dcd_ps                   abs < 20     -31.9 F       10.7          19.3          -16.9
+dqs_receiver  closed_edges             = 0          0             0             0             0
+dqs_receiver  open_edges               > 0          6             6             6             6
+dqs_receiver  tap 90 mV low, edges     = 10         10            10            10            10
+============= ======================== ============ ============= ============= ============= =============
+
+The slicer now resolves 10 mV within its budget at every crossing, with no wrong decision in
+any case from 1 to 100 mV, and the DQS receiver passes the long channel's DQS with its tap
+90 mV below the swing's centre everywhere. The untrained kickback case against a 1 kohm,
+1 pF reference, printed only, makes 7 wrong decisions at ff_wcs, where it made none before:
+the boosted slicer kicks back harder, and the Vref training takes it out with the offset.
+
+What still fails at the crossings: the DQS receiver's duty cycle at cold_slow (-31.9 ps), the
+driver leg's rppd share at ss_bcs, and the comparator and early tap of the record above.
