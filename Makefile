@@ -50,7 +50,7 @@ signoff: all
 fifo-phase:
 	bash benches/fifo_phase.sh build/fifo_phase
 
-# Block decks at the crossed corners, outside CI (about 46 CPU minutes)
+# Block decks at the crossed corners, outside CI (about 120 CPU minutes)
 crossed:
 	bash benches/crossed.sh build/crossed
 
