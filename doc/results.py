@@ -105,12 +105,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--run", required=True, help="words naming the run, for the table's heading")
-    parser.add_argument("--limits", default="signoff/sucal.limits.toml")
+    parser.add_argument("--config", default="signoff/sucal.toml",
+                        help="the configuration; its included limits come first, then its own rows")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
 
-    with open(arguments.limits, "rb") as handle:
-        limits = tomllib.load(handle)
+    with open(arguments.config, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.get("include", [])
+    limits = {"spec": []}
+    for path in [included] if isinstance(included, str) else included:
+        with open(path, "rb") as handle:
+            limits["spec"] += tomllib.load(handle).get("spec", [])
+    limits["spec"] += config.get("spec", [])
     text = Path(arguments.readme).read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         sys.exit(f"{arguments.readme} must hold the table's markers once each")
