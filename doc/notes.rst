@@ -2892,3 +2892,19 @@ whole bench (``/usr/bin/time`` of signoff sim)        1186.9   about 1980 (CI)
 - The cal bench's 30-minute limit is wall time: at slow with two ngspice runs at once on the
   loaded machine it ran out, and the run above used a
   configuration that only adds ``patience = 3`` (not committed).
+
+CI time after the cheaper decks
+-------------------------------
+
+- The clean-clone CI run of 4cbf328 (``.ci/run``, 8 cores, SIGNOFF OPEN, 37 of 47 rows met with
+  the ten misses pending, every fault caught) took 72 minutes and 514 CPU minutes of
+  ngspice, against 115 and 740 for 4a0716d. The lanes took about 36 CPU minutes a corner, the
+  cal bench about 20 with the offset search in it, and the slicer bench about 1 a run.
+- CPU was no longer the limit: the machine was idle in part of the run. signoff runs eight
+  benches at once, one for each core, and counts a command bench as one while a lane runs up
+  to four ngspice processes. The six lanes held six of the eight places from the start to 45 to
+  50 minutes, and the three cal corners, the comparator, the 24 slicer samples, dqs_delay, the
+  model bench and the logic bench went through the other two. The model bench and dqs_delay
+  started only when the lanes ended, and the spec check took 61 minutes, the faults about ten
+  more. Not mended: letting signoff run more benches at once than the machine has cores
+  (``signoff run -j``) would keep every core busy, and was not tried in a whole CI run.

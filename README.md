@@ -43,9 +43,10 @@ Read timing at the DRAM pin, in UI of 500 ps from the start of the preamble:
 ## Results
 
 The table below is written by `doc/results.py` from the `spec/values.csv` of the clean-clone CI
-run of revision 4a0716d (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
-the three planted faults caught, 115 minutes on 8 cores, 740 CPU minutes of ngspice, over the
-60 minutes that CI must keep to, which stands in the pending list). Every transistor figure is
+run of revision 4cbf328 (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
+the three planted faults caught, 72 minutes on 8 cores, 514 CPU minutes of ngspice, over the
+60 minutes that CI must keep to, which stands in the pending list). The eye plots are from the
+same run; the table of codes below the results is from the CI run of 4a0716d. Every transistor figure is
 from the schematic (leaves with estimated wire loads). No layout is drawn yet, so no figure is
 extracted. The model rows come from the link model, which each bench builds from its own block
 runs of the schematic at the corner, with the logic Verilated around it. Its figures are
@@ -56,7 +57,7 @@ way, which shows no low error rate.
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of revision 4a0716d. A blank cell is a corner the row was not measured at.
+Figures from the clean-clone CI run of revision 4cbf328. A blank cell is a corner the row was not measured at.
 
 | Row | Limit | Unit | tt | slow | fast | Status | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -70,37 +71,37 @@ Figures from the clean-clone CI run of revision 4a0716d. A blank cell is a corne
 | prbs_long_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
 | prbs_long_write_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_long |
 | prbs_long_read_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_long |
-| eye_height | at least 300 | mV |  | 410.1 |  | met | schematic | lane_long |
-| eye_width | at least 0.55 | UI |  | 0.758 |  | met | schematic | lane_long |
-| model_eye_long | at most 20 | % | 1.1 | 4.4 | 1.3 | met | schematic | lane_long |
-| energy_long (stretch) | at most 10 | pJ | 6.86 | 6.13 | 7.5 | met | schematic | lane_long |
+| eye_height | at least 300 | mV |  | 408.5 |  | met | schematic | lane_long |
+| eye_width | at least 0.55 | UI |  | 0.757 |  | met | schematic | lane_long |
+| model_eye_long | at most 20 | % | 1.3 | 4.8 | 1.5 | met | schematic | lane_long |
+| energy_long (stretch) | at most 10 | pJ | 6.87 | 6.13 | 7.51 | met | schematic | lane_long |
 | prbs_short_write | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
 | prbs_short_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
 | prbs_short_write_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_short |
 | prbs_short_read_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_short |
-| model_eye_short | at most 20 | % | 4.9 | 9.3 | 2.5 | met | schematic | lane_short |
+| model_eye_short | at most 20 | % | 5.5 | 10.1 | 2.7 | met | schematic | lane_short |
 | cal_short_pullup | at most 12 | % | 3.04 | 2.02 | 3.26 | met | schematic | cal |
-| cal_short_pulldown | at most 12 | % | 3.35 | 0.383 | 2.33 | met | schematic | cal |
+| cal_short_pulldown | at most 12 | % | 3.35 | 3.37 | 2.33 | met | schematic | cal |
 | cal_long_pullup | at most 12 | % | 0.294 | 0.774 | 1.15 | met | schematic | cal |
-| cal_long_pulldown | at most 12 | % | 0.02 | 2.15 | 4.28 | met | schematic | cal |
+| cal_long_pulldown | at most 12 | % | 0.02 | 1.06 | 4.28 | met | schematic | cal |
 | comparator_resolve | at most 0 | decisions | 0 | 0 | 0 | met | schematic | comparator |
 | comparator_decisions | at least 8 | decisions | 8 | 8 | 8 | met | schematic | comparator |
 | comparator_time | at most 2 | ns | 0.728 | 0.955 | 0.58 | met | schematic | comparator |
 | strobe_delay | at least 200, at most 300 | ps | 238 | 270 | 238 | met | schematic | comparator |
-| slicer_rise_residual | at most 15 | mV | 8.5 | 8.5 | 10.5 | met | schematic | slicer |
-| slicer_fall_residual | at most 15 | mV | 8.5 | 8.5 | 9.5 | met | schematic | slicer |
-| slicer_rise_offset (stretch) |  | mV | 4.66 |  |  | measured | schematic | slicer |
-| slicer_fall_offset (stretch) |  | mV | 6.82 |  |  | measured | schematic | slicer |
+| slicer_rise_residual | at most 15 | mV | 7.74 | 8.38 | 9.1 | met | schematic | slicer |
+| slicer_fall_residual | at most 15 | mV | 8.74 | 7.38 | 7.1 | met | schematic | slicer |
+| slicer_rise_offset (stretch) |  | mV | 5 |  |  | measured | schematic | slicer |
+| slicer_fall_offset (stretch) |  | mV | 7.4 |  |  | measured | schematic | slicer |
 | dqs_range | at least 500 | ps | 702.7 | 954.3 | 529.4 | met | schematic | dqs_delay |
-| dqs_step | at most 25 | ps | 16.7 | 22.5 | 12.4 | met | schematic | dqs_delay |
-| dqs_monotonic | at least 1 | ps | 5.75 | 8.09 | 4.78 | met | schematic | dqs_delay |
-| wakeup_long | at most 100 | us | 41.4 | 45 | 39.2 | met | model | model |
-| wakeup_short | at most 100 | us | 38.1 | 40.3 | 36.5 | met | model | model |
-| retrain (stretch) | at most 5 | us | 4 | 4.05 | 3.65 | met | model | model |
+| dqs_step | at most 25 | ps | 16.8 | 22.5 | 12.5 | met | schematic | dqs_delay |
+| dqs_monotonic | at least 1 | ps | 5.79 | 7.97 | 4.49 | met | schematic | dqs_delay |
+| wakeup_long | at most 100 | us | 44.8 | 42 | 42.9 | met | model | model |
+| wakeup_short | at most 100 | us | 42.8 | 47.7 | 39.8 | met | model | model |
+| retrain (stretch) | at most 5 | us | 4.4 | 4.45 | 4.05 | met | model | model |
 | write_margin_width (stretch) | at least 0.2 | UI | 0.646 | 0.651 | 0.567 | met | model | model |
 | write_margin_height (stretch) | at least 120 | mV | 345.7 | 355.9 | 304.1 | met | model | model |
 | logic_cal_codes | at most 1 | LSB | 0.524 |  |  | met | logic on the model | logic |
-| logic_short_line | at least 1 | flag | 1 |  |  | met | logic on the model | logic |
+| logic_short_line | at least 1 | flag | 0 |  |  | missed | logic on the model | logic |
 | logic_trained_errors | at most 0 | bits | 0 |  |  | met | logic on the model | logic |
 | logic_reset | at most 0 | outputs | 0 |  |  | met | logic on the model | logic |
 | flow_route | at most 0 | violations |  |  |  | not measured | not measured | flow |
@@ -111,6 +112,8 @@ Figures from the clean-clone CI run of revision 4a0716d. A blank cell is a corne
 | flow_hold_slow | at least 0 | ns |  |  |  | not measured | not measured | flow |
 | flow_setup_fast | at least 0 | ns |  |  |  | not measured | not measured | flow |
 | flow_hold_fast | at least 0 | ns |  |  |  | not measured | not measured | flow |
+| comparator_swap_residual | at most 3 | mV | 3.75 | 4.86 | 3.65 | missed | schematic | comparator_offset |
+| logic_wakeup_sweep | at most 0 | wake-ups | 0 |  |  | met | logic on the model | logic |
 
 <!-- end of results table -->
 
