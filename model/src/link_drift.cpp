@@ -11,26 +11,6 @@
 
 namespace {
 
-// The read inputs of a drift case mix supplies and temperatures on purpose: the DQS path, receiver
-// and slicer of one condition with the calibration, read responses, ladder and FIFO of another.
-// Each file keeps its own checks, and the mix is printed instead of refused.
-ReadSet load_mixed(const std::string& folder, const std::string& channel)
-{
-    InputFile responses = InputFile::read(folder + "/read_" + channel + ".txt", "read");
-    InputFile receiver = InputFile::read(folder + "/receiver_" + channel + ".txt", "receiver");
-    InputFile path = InputFile::read(folder + "/dqs_path.txt", "dqs_path");
-    InputFile slicers = InputFile::read(folder + "/slicer.txt", "slicer");
-    InputFile ladder = InputFile::read(folder + "/ladder.txt", "ladder");
-    InputFile fifo = InputFile::read(folder + "/fifo.txt", "fifo");
-    ReadSet set{ReadResponses(responses), Receiver(receiver), DqsPath(path), Slicers(slicers), Ladder(ladder),
-                FifoTiming(fifo)};
-    if (set.responses.channel != channel || set.receiver.channel != channel)
-        throw ModelError(responses.origin() + ", " + receiver.origin() + ": not both for the " + channel + " channel");
-    if (set.receiver.term_pullup != set.responses.term_pullup || set.receiver.term_pulldown != set.responses.term_pulldown)
-        throw ModelError(receiver.origin() + ": taken at another termination than " + responses.origin());
-    return set;
-}
-
 void print_conditions(std::ostream& output, const std::string& prefix, const std::string& folder,
                       const std::string& channel)
 {
@@ -125,7 +105,7 @@ int drift_command(const std::map<std::string, std::string>& options, std::ostrea
     Wakeup first;
     {
         CalibrationSet calibration = CalibrationSet::load(trained_folder, channel);
-        ReadSet read = load_mixed(trained_folder, channel);
+        ReadSet read = ReadSet::load(trained_folder, channel, true);
         PlateauModel plateau(calibration.driver, std::vector<Line>(lane_width, calibration.line),
                              calibration.comparator, assumptions);
         Link trained_link(plateau, &read, assumptions, dram_delay);
@@ -141,7 +121,7 @@ int drift_command(const std::map<std::string, std::string>& options, std::ostrea
 
     // DRIFT
     CalibrationSet drifted_calibration = CalibrationSet::load(drifted_folder, channel);
-    ReadSet drifted_read = load_mixed(drifted_folder, channel);
+    ReadSet drifted_read = ReadSet::load(drifted_folder, channel, true);
     PlateauModel drifted_plateau(drifted_calibration.driver, std::vector<Line>(lane_width, drifted_calibration.line),
                                  drifted_calibration.comparator, assumptions);
     Link link(drifted_plateau, &drifted_read, assumptions, dram_delay);

@@ -125,7 +125,7 @@ FifoTiming::FifoTiming(const InputFile& file)
         throw ModelError(file.origin() + ": gate and write delays cannot be negative");
 }
 
-ReadSet ReadSet::load(const std::string& folder, const std::string& channel)
+ReadSet ReadSet::load(const std::string& folder, const std::string& channel, bool mixed)
 {
     InputFile responses = InputFile::read(folder + "/read_" + channel + ".txt", "read");
     InputFile receiver = InputFile::read(folder + "/receiver_" + channel + ".txt", "receiver");
@@ -133,9 +133,11 @@ ReadSet ReadSet::load(const std::string& folder, const std::string& channel)
     InputFile slicers = InputFile::read(folder + "/slicer.txt", "slicer");
     InputFile ladder = InputFile::read(folder + "/ladder.txt", "ladder");
     InputFile fifo = InputFile::read(folder + "/fifo.txt", "fifo");
-    Corner corner = file_corner(responses);
-    for (const InputFile* file : {&receiver, &path, &slicers, &ladder, &fifo})
-        check_same_corner(corner, *file, responses.origin());
+    if (!mixed) {
+        Corner corner = file_corner(responses);
+        for (const InputFile* file : {&receiver, &path, &slicers, &ladder, &fifo})
+            check_same_corner(corner, *file, responses.origin());
+    }
     ReadSet set{ReadResponses(responses), Receiver(receiver), DqsPath(path), Slicers(slicers), Ladder(ladder),
                 FifoTiming(fifo)};
     if (set.responses.channel != channel || set.receiver.channel != channel)

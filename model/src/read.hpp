@@ -74,9 +74,10 @@ struct FifoTiming {
     double setup_s = 0;        // storage to the ck4 edge that captures read_data
 };
 
-// One corner's read inputs, all from the same supply and temperature
+// One corner's read inputs, all from the same supply and temperature unless mixed is set (a drift
+// case takes the read timing blocks of one condition with the rest of another)
 struct ReadSet {
-    static ReadSet load(const std::string& folder, const std::string& channel);
+    static ReadSet load(const std::string& folder, const std::string& channel, bool mixed = false);
 
     ReadResponses responses;
     Receiver receiver;
