@@ -26,3 +26,19 @@ spice() {  # deck log: one batch run, which fails on an ngspice error
 figure() {  # name file: the last value printed as 'name = value' in file, or failure
   awk -v name="$1" '$1 == name && $2 == "=" { value = $3; found = 1 } END { if (found) print value; exit !found }' "$2"
 }
+
+corner_header() {  # title mos passive vdd temp -> a corner header on stdout, as signoff writes one
+  local models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models
+  test -d "$models" || { echo "missing $models" >&2; return 1; }
+  echo "* $1"
+  echo ".lib $models/cornerMOSlv.lib mos_$2"
+  echo ".lib $models/cornerMOShv.lib mos_$2"
+  echo ".lib $models/cornerRES.lib res_$3"
+  echo ".lib $models/cornerCAP.lib cap_$3"
+  echo ".lib $models/cornerHBT.lib hbt_$3"
+  echo ".lib $models/cornerDIO.lib dio_$2"
+  echo ".include $models/sg13g2_bondpad.lib"
+  echo ".option seed=1"
+  echo ".temp $5"
+  echo ".param vdd=$4"
+}

@@ -6,8 +6,6 @@ run=${1:?usage: crossed.sh RUN_FOLDER [DECK ...]}
 shift
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/bench.sh"
-pdk_root=${PDK_ROOT:-/opt/pdk}
-models=$pdk_root/ihp-sg13g2/libs.tech/ngspice/models
 workers=2           # ngspice runs at once
 
 # CROSSINGS
@@ -133,19 +131,7 @@ for crossing in "${crossings[@]}"; do
   folder=$run/$name
   rm -rf "$folder"
   mkdir -p "$folder"
-  {
-    echo "* $name"
-    echo ".lib $models/cornerMOSlv.lib mos_$mos"
-    echo ".lib $models/cornerMOShv.lib mos_$mos"
-    echo ".lib $models/cornerRES.lib res_$passive"
-    echo ".lib $models/cornerCAP.lib cap_$passive"
-    echo ".lib $models/cornerHBT.lib hbt_$passive"
-    echo ".lib $models/cornerDIO.lib dio_$mos"
-    echo ".include $models/sg13g2_bondpad.lib"
-    echo ".option seed=1"
-    echo ".temp $temp"
-    echo ".param vdd=$vdd"
-  } > "$folder/corner.spice"
+  corner_header "$name" "$mos" "$passive" "$vdd" "$temp" > "$folder/corner.spice"
   ( cd "$folder" && spiceinit "set norefvalue" "set numdgt=10" ) || exit 1
   cp "$root"/circuits/*.sp "$root"/netlists/*.sp "$folder/"
 

@@ -9,8 +9,6 @@ corner=${1:?usage: open_lines.sh tt|slow|fast RUN_FOLDER}
 run=${2:?usage: open_lines.sh tt|slow|fast RUN_FOLDER}
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/bench.sh"
-models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models
-test -d "$models" || { echo "missing $models" >&2; exit 1; }
 
 # CORNER
 case "$corner" in
@@ -23,19 +21,7 @@ mkdir -p "$run"
 run=$(cd "$run" && pwd)
 target=$root/tests/cases/open_lines_$corner
 cd "$run"
-{
-  echo "* run at $corner, $vdd V, $temp C"
-  echo ".lib $models/cornerMOSlv.lib mos_$mos"
-  echo ".lib $models/cornerMOShv.lib mos_$mos"
-  echo ".lib $models/cornerRES.lib res_$passive"
-  echo ".lib $models/cornerCAP.lib cap_$passive"
-  echo ".lib $models/cornerHBT.lib hbt_$passive"
-  echo ".lib $models/cornerDIO.lib dio_$mos"
-  echo ".include $models/sg13g2_bondpad.lib"
-  echo ".option seed=1"
-  echo ".temp $temp"
-  echo ".param vdd=$vdd"
-} > corner.spice
+corner_header "run at $corner, $vdd V, $temp C" "$mos" "$passive" "$vdd" "$temp" > corner.spice
 spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
 
 # LOADS
