@@ -7,7 +7,9 @@ Calibration comparator, oneshot and half-supply reference behind a driver test e
 .include circuits/vref_half.sp
 .include netlists/driver.sp
 .include netlists/calibration.sp
-.option noinit
+
+* Source stepping finds both operating points in fewer iterations than gmin stepping.
+.option noinit noopiter gminsteps=0
 
 * The far end of the line is set from a first short run, so that the pad settles 5 mV above or below
 * vdd/2 whatever the corner's driver impedance.
@@ -92,8 +94,9 @@ Cvalid valid 0 5f
 .control
 * PLATEAU SETTING
 * The pad at the test level, with the line end at 0 and 0.1 V (rising) and at vdd and vdd - 0.1 V
-* (falling). The line end is then set on the slope between the two.
-tran 5p 4n
+* (falling). The line end is then set on the slope between the two. The pad is read as 80 ps means
+* on flat plateaus, so the 20 ps bound of the comparisons does here too.
+tran 5p 4n 0 20p
 let supply = v(vdd)[0]
 let w1 = (time ge 1.2n) and (time le 1.28n)
 let w2 = (time ge 1.9n) and (time le 1.98n)
