@@ -26,46 +26,45 @@ Vckq ckq_source 0 pulse(0 {vdd} 250p 40p 40p 460p 1n)
 Rckq ckq_source ckq 50
 
 * CONTROLS AND DATA
-* Comparisons start on the ck edge at 4 ns. The run starts from an operating point with the data high
-* and the line end at the first plateau's level, 1.3 ns before the first arm. Each block of five
-* (rising test edge, then falling) takes +5 mV and -5 mV in both input orders with the normal strobe,
-* then one with the early strobe, whose decision is not counted. cal_arm falls 1.6 ns after each test
-* edge and rises 0.4 ns later. The data goes back to the hold level 1.5 ns after a test edge, or 2.5 ns
-* after it where the input order or the test edge changes next. cal_swap and cal_edge then change while
-* the pad still sits on the plateau, because swapping with the pad at a rail dumps the preamp inputs'
-* charge into vref, and cal_arm rises while the data still shows the test level of the comparison
-* before, as it does after the plateau setting. d1 carries the test bit, which the last latch_mux sends
-* on the rising ck.
-Vd0 d0_source 0 pwl(0 {vdd} 1.7n {vdd} 1.74n 0 4.2n 0 4.24n {vdd} 4.7n {vdd} 4.74n 0 7.2n 0 7.24n {vdd} 8.7n
-+ {vdd} 8.74n 0 11.2n 0 11.24n {vdd} 11.7n {vdd} 11.74n 0 14.2n 0 14.24n {vdd} 15.7n {vdd} 15.74n 0 18.2n 0
-+ 18.24n {vdd} 22.2n {vdd} 22.24n 0 22.7n 0 22.74n {vdd} 25.2n {vdd} 25.24n 0 26.7n 0 26.74n {vdd} 29.2n
-+ {vdd} 29.24n 0 29.7n 0 29.74n {vdd} 32.2n {vdd} 32.24n 0 33.7n 0 33.74n {vdd} 36.2n {vdd} 36.24n 0)
+* Comparisons start on the ck edge at 8 ns. Each block of five (rising test edge, then falling) takes
+* +5 mV and -5 mV in both input orders with the normal strobe, then one with the early strobe, whose
+* decision is not counted. cal_arm falls 1.6 ns after each test edge and rises 0.4 ns later. The data
+* goes back to the hold level 1.5 ns after a test edge, or 2.5 ns after it where the input order or
+* the test edge changes next. cal_swap and cal_edge then change while the pad still sits on the
+* plateau, because swapping with the pad at a rail dumps the preamp inputs' charge into vref, and
+* cal_arm rises while the data still shows the test level of the comparison before, as it does after
+* the plateau setting. d1 carries the test bit, which the last latch_mux sends on the rising ck.
+Vd0 d0_source 0 pwl(0 {vdd} 1.7n {vdd} 1.74n 0 3.7n 0 3.74n {vdd} 5.7n {vdd} 5.74n 0 8.2n 0 8.24n {vdd} 8.7n
++ {vdd} 8.74n 0 11.2n 0 11.24n {vdd} 12.7n {vdd} 12.74n 0 15.2n 0 15.24n {vdd} 15.7n {vdd} 15.74n 0 18.2n 0
++ 18.24n {vdd} 19.7n {vdd} 19.74n 0 22.2n 0 22.24n {vdd} 26.2n {vdd} 26.24n 0 26.7n 0 26.74n {vdd} 29.2n {vdd}
++ 29.24n 0 30.7n 0 30.74n {vdd} 33.2n {vdd} 33.24n 0 33.7n 0 33.74n {vdd} 36.2n {vdd} 36.24n 0 37.7n 0 37.74n
++ {vdd} 40.2n {vdd} 40.24n 0)
 Rd0 d0_source d0 100
-Vd1 d1_source 0 pwl(0 {vdd} 1.7n {vdd} 1.74n 0 3.2n 0 3.24n {vdd} 4.7n {vdd} 4.74n 0 6.2n 0 6.24n {vdd} 8.7n
-+ {vdd} 8.74n 0 10.2n 0 10.24n {vdd} 11.7n {vdd} 11.74n 0 13.2n 0 13.24n {vdd} 15.7n {vdd} 15.74n 0 17.2n 0
-+ 17.24n {vdd} 21.2n {vdd} 21.24n 0 22.7n 0 22.74n {vdd} 24.2n {vdd} 24.24n 0 26.7n 0 26.74n {vdd} 28.2n
-+ {vdd} 28.24n 0 29.7n 0 29.74n {vdd} 31.2n {vdd} 31.24n 0 33.7n 0 33.74n {vdd} 35.2n {vdd} 35.24n 0)
+Vd1 d1_source 0 pwl(0 {vdd} 1.7n {vdd} 1.74n 0 3.7n 0 3.74n {vdd} 5.7n {vdd} 5.74n 0 7.2n 0 7.24n {vdd} 8.7n
++ {vdd} 8.74n 0 10.2n 0 10.24n {vdd} 12.7n {vdd} 12.74n 0 14.2n 0 14.24n {vdd} 15.7n {vdd} 15.74n 0 17.2n 0
++ 17.24n {vdd} 19.7n {vdd} 19.74n 0 21.2n 0 21.24n {vdd} 25.2n {vdd} 25.24n 0 26.7n 0 26.74n {vdd} 28.2n {vdd}
++ 28.24n 0 30.7n 0 30.74n {vdd} 32.2n {vdd} 32.24n 0 33.7n 0 33.74n {vdd} 35.2n {vdd} 35.24n 0 37.7n 0 37.74n
++ {vdd} 39.2n {vdd} 39.24n 0)
 Rd1 d1_source d1 100
-Varm arm_source 0 pwl(0 0 1.3n 0 1.34n {vdd} 5.6n {vdd} 5.64n 0 6n 0 6.04n {vdd} 8.6n {vdd} 8.64n 0 9n 0
-+ 9.04n {vdd} 12.6n {vdd} 12.64n 0 13n 0 13.04n {vdd} 15.6n {vdd} 15.64n 0 16n 0 16.04n {vdd} 19.6n {vdd}
-+ 19.64n 0 20n 0 20.04n {vdd} 23.6n {vdd} 23.64n 0 24n 0 24.04n {vdd} 26.6n {vdd} 26.64n 0 27n 0 27.04n
-+ {vdd} 30.6n {vdd} 30.64n 0 31n 0 31.04n {vdd} 33.6n {vdd} 33.64n 0 34n 0 34.04n {vdd} 37.6n {vdd}
-+ 37.64n 0)
+Varm arm_source 0 pwl(0 0 5.3n 0 5.34n {vdd} 9.6n {vdd} 9.64n 0 10n 0 10.04n {vdd} 12.6n {vdd} 12.64n 0 13n 0
++ 13.04n {vdd} 16.6n {vdd} 16.64n 0 17n 0 17.04n {vdd} 19.6n {vdd} 19.64n 0 20n 0 20.04n {vdd} 23.6n {vdd}
++ 23.64n 0 24n 0 24.04n {vdd} 27.6n {vdd} 27.64n 0 28n 0 28.04n {vdd} 30.6n {vdd} 30.64n 0 31n 0 31.04n {vdd}
++ 34.6n {vdd} 34.64n 0 35n 0 35.04n {vdd} 37.6n {vdd} 37.64n 0 38n 0 38.04n {vdd} 41.6n {vdd} 41.64n 0)
 Rarm arm_source cal_arm 100
-Vedge edge_source 0 pwl(0 {vdd} 19.8n {vdd} 19.84n 0)
+Vedge edge_source 0 pwl(0 {vdd} 23.8n {vdd} 23.84n 0)
 Redge edge_source cal_edge 100
-Vswap swap_source 0 pwl(0 0 8.8n 0 8.84n {vdd} 15.8n {vdd} 15.84n 0 26.8n 0 26.84n {vdd} 33.8n {vdd} 33.84n
+Vswap swap_source 0 pwl(0 0 12.8n 0 12.84n {vdd} 19.8n {vdd} 19.84n 0 30.8n 0 30.84n {vdd} 37.8n {vdd} 37.84n
 + 0)
 Rswap swap_source cal_swap 100
-Vearly early_source 0 pwl(0 0 15.8n 0 15.84n {vdd} 19.8n {vdd} 19.84n 0 33.8n 0 33.84n {vdd})
+Vearly early_source 0 pwl(0 0 19.8n 0 19.84n {vdd} 23.8n {vdd} 23.84n 0 37.8n 0 37.84n {vdd})
 Rearly early_source cal_early 100
-Vline line_end 0 pwl(0 {vt_rise+0.005/k_rise} 5.8n {vt_rise+0.005/k_rise} 5.84n {vt_rise-0.005/k_rise} 8.8n
-+ {vt_rise-0.005/k_rise} 8.84n {vt_rise+0.005/k_rise} 12.8n {vt_rise+0.005/k_rise} 12.84n
-+ {vt_rise-0.005/k_rise} 15.8n {vt_rise-0.005/k_rise} 15.84n {vt_rise+0.005/k_rise} 19.8n
-+ {vt_rise+0.005/k_rise} 19.84n {vt_fall+0.005/k_fall} 23.8n {vt_fall+0.005/k_fall} 23.84n
-+ {vt_fall-0.005/k_fall} 26.8n {vt_fall-0.005/k_fall} 26.84n {vt_fall+0.005/k_fall} 30.8n
-+ {vt_fall+0.005/k_fall} 30.84n {vt_fall-0.005/k_fall} 33.8n {vt_fall-0.005/k_fall} 33.84n
-+ {vt_fall+0.005/k_fall})
+Vline line_end 0 pwl(0 0 1.3n 0 1.34n 0.1 2.5n 0.1 2.54n {vdd} 3.3n {vdd} 3.34n {vdd-0.1} 4n {vdd-0.1} 4.04n
++ {vt_rise+0.005/k_rise} 9.8n {vt_rise+0.005/k_rise} 9.84n {vt_rise-0.005/k_rise} 12.8n {vt_rise-0.005/k_rise}
++ 12.84n {vt_rise+0.005/k_rise} 16.8n {vt_rise+0.005/k_rise} 16.84n {vt_rise-0.005/k_rise} 19.8n
++ {vt_rise-0.005/k_rise} 19.84n {vt_rise+0.005/k_rise} 23.8n {vt_rise+0.005/k_rise} 23.84n
++ {vt_fall+0.005/k_fall} 27.8n {vt_fall+0.005/k_fall} 27.84n {vt_fall-0.005/k_fall} 30.8n
++ {vt_fall-0.005/k_fall} 30.84n {vt_fall+0.005/k_fall} 34.8n {vt_fall+0.005/k_fall} 34.84n
++ {vt_fall-0.005/k_fall} 37.8n {vt_fall-0.005/k_fall} 37.84n {vt_fall+0.005/k_fall})
 Ven enable_source 0 {vdd}
 Ren enable_source cal_enable 100
 Vdrive drive_source 0 {vdd}
@@ -96,14 +95,7 @@ Cvalid valid 0 5f
 * PLATEAU SETTING
 * The pad at the test level, with the line end at 0 and 0.1 V (rising) and at vdd and vdd - 0.1 V
 * (falling). The line end is then set on the slope between the two. The pad is read as 80 ps means
-* on flat plateaus, so the 20 ps bound of the comparisons does here too. This run has data, arm and
-* line end of its own, and the reset below takes the deck's sources back.
-let top = @vdd[dc]
-let top_low = top - 0.1
-alter @vd0[pwl] = [ 0 $&top 1.7n $&top 1.74n 0 3.7n 0 3.74n $&top ]
-alter @vd1[pwl] = [ 0 $&top 1.7n $&top 1.74n 0 3.7n 0 3.74n $&top ]
-alter @varm[pwl] = [ 0 0 4n 0 ]
-alter @vline[pwl] = [ 0 0 1.3n 0 1.34n 0.1 2.5n 0.1 2.54n $&top 3.3n $&top 3.34n $&top_low ]
+* on flat plateaus, so the 20 ps bound of the comparisons does here too.
 tran 5p 4n 0 20p
 let supply = v(vdd)[0]
 let w1 = (time ge 1.2n) and (time le 1.28n)
@@ -125,13 +117,13 @@ alterparam k_fall = $&k_fall
 reset
 
 * COMPARISONS
-tran 1p 37.7n 0 20p
+tran 1p 41.7n 0 20p
 linearize v(pad) v(xcal.vhalf) v(xcal.strobe) v(decision) v(valid) v(vdd)
 let dt = time[1] - time[0]
 let n = length(time)
 let half = v(vdd)[0]/2
-compose case_time values 4 7 11 14 18 22 25 29 32 36
-compose case_start values 1.3 5.65 8.65 12.65 15.65 19.65 23.65 26.65 30.65 33.65
+compose case_time values 8 11 15 18 22 26 29 33 36 40
+compose case_start values 5.3 9.65 12.65 16.65 19.65 23.65 27.65 30.65 34.65 37.65
 compose case_edge values 1 1 1 1 1 0 0 0 0 0
 compose case_positive values 1 0 1 0 1 1 0 1 0 1
 compose case_swap values 0 0 1 1 0 0 0 1 1 0
