@@ -7,9 +7,7 @@ Calibration comparator, oneshot and half-supply reference behind a driver test e
 .include circuits/vref_half.sp
 .include netlists/driver.sp
 .include netlists/calibration.sp
-
-* Source stepping finds both operating points in fewer iterations than gmin stepping.
-.option noinit noopiter gminsteps=0
+.option noinit
 
 * The far end of the line is set from a first short run, so that the pad settles 5 mV above or below
 * vdd/2 whatever the corner's driver impedance.
