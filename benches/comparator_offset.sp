@@ -3,7 +3,7 @@ Calibration comparator threshold about vdd/2 in each input order, one mismatch s
 .include circuits/vref_half.sp
 
 * Source stepping finds each run's operating point in 40% of the iterations of gmin stepping
-* and gives the same offsets to the printed digit.
+* and moves no offset by more than 0.1 uV.
 .option noinit noopiter gminsteps=0
 
 * The comparator and vref_half are connected as in the calibration netlist. The oneshot and its
