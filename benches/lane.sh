@@ -331,17 +331,56 @@ echo "read_first_ns = $(awk -v t="$first_read" 'BEGIN { printf "%.3f", t * 1e9 }
 dram_edge=150e-12
 read_vectors="v(ck4) $(echo v\(read_data{0..7}\)) v(dq) v(dqs) v(xread_path.clk_rise) v(xread_path.clk_fall)"
 read_vectors+=" v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v(xread_path.q_fall) v(dqs_gate) v(dqs_level)"
-{
-  deck_head "Lane read, $channel channel"
-  # Only ck4 reaches the read path. The other clock sources would add eight breakpoints a ns,
-  # and the short steps after them cost about a seventh of the run.
-  clock_lines | grep -E '^[VR]ck4 '
+read_static_lines() {
   bits_of pu_code 4 "$pullup_code"
   bits_of pd_code 4 "$pulldown_code"
   static_line drive 0; static_line term "{vdd}"; static_line data 0
   static_line pu_half "{$pullup_half*vdd}"; static_line pd_half "{$pulldown_half*vdd}"
   bits_of vref_rise 6 "$read_vref_rise"; bits_of vref_fall 6 "$read_vref_fall"; bits_of vref_dqs 6 "$read_vref_dqs"
   bits_of dqs_delay 6 "$read_delay"
+}
+{
+  echo "Xdq_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dq vdd 0 driver"
+  echo "Xdqs_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
+  echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) dqs_level vdd 0 read_path"
+} > read_blocks.sp
+
+# HELD BLOCKS
+# The drivers' predrivers and the three Vref selects have static inputs through the whole read,
+# yet they hold about half the deck's transistors, and ngspice evaluates every one of them at
+# every iteration. The read deck therefore uses held views of them. An operating point of the
+# whole drivers, ladder and selects at the read's static inputs gives the voltage of every net,
+# and each driver keeps its legs with their gates held at those voltages. Each select keeps the
+# transmission gates on the nets between its selected tap and its output, on or off, and its
+# cap_cmim, so the slicer kickback on Vref still sees the select's own impedance and junctions.
+# The views are made from this run's cells, so a change in a cell reaches the lane.
+held_cells="$cells $root/netlists/driver.sp $root/netlists/read_path.sp"
+{
+  deck_head "Held blocks of the lane read, operating point"
+  read_static_lines
+  python3 "$root/benches/held.py" op --instances read_blocks.sp --cells $held_cells --hold driver:pad vref_select:out ||
+    { echo "no operating-point deck for the held blocks" >&2; exit 1; }
+  echo ".end"
+} > held_op.sp
+spice held_op.sp held_op.log
+python3 "$root/benches/held.py" views --instances read_blocks.sp --cells $held_cells --hold driver:pad vref_select:out \
+  --op held_op.log --vdd "$vdd" --instances-out read_blocks_held.sp > held_views.sp 2> held_views.txt ||
+  { cat held_views.txt >&2; echo "the held views could not be made" >&2; exit 1; }
+# Each held select must reach exactly the tap of its code through its on gates.
+for select in rise:$read_vref_rise fall:$read_vref_fall dqs:$read_vref_dqs; do
+  awk -v name="xread_path.xselect_${select%:*}" -v tap="t${select#*:}" '
+    $1 == name { found = 1; ok = $NF == tap && $(NF - 1) == "reaches" }
+    END { exit !(found && ok) }' held_views.txt ||
+    { echo "the held ${select%:*} select does not reach tap ${select#*:}, see held_views.txt" >&2; exit 1; }
+done
+
+{
+  deck_head "Lane read, $channel channel"
+  echo ".include $run/held_views.sp"
+  # Only ck4 reaches the read path. The other clock sources would add eight breakpoints a ns,
+  # and the short steps after them cost about a seventh of the run.
+  clock_lines | grep -E '^[VR]ck4 '
+  read_static_lines
   echo "Vdqs_gate dqs_gate_s 0 pwl(0 0 $gate_open 0 $(awk -v t=$gate_open 'BEGIN { print t + 4e-11 }') {vdd} $gate_close {vdd} $(awk -v t=$gate_close 'BEGIN { print t + 4e-11 }') 0)"
   echo "Rdqs_gate dqs_gate_s dqs_gate 100"
   echo "Vfifo_reset fifo_reset_s 0 pwl(0 {vdd} $fifo_release {vdd} $(awk -v t=$fifo_release 'BEGIN { print t + 4e-11 }') 0)"
@@ -352,9 +391,7 @@ read_vectors+=" v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v
       --ui 4e-9 --t0 "$(awk -v t=$first_read -v d=$logic_delay 'BEGIN { printf "%.6g", t - 4e-9 + d }')" --edge 40e-12 --low 0 --high "$vdd" \
       --name "Vread_word$bit" --node "read_word$bit" --rsource 100 --idle low
   done
-  echo "Xdq_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dq vdd 0 driver"
-  echo "Xdqs_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
-  echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) dqs_level vdd 0 read_path"
+  cat read_blocks_held.sp
   echo "Ibias_dqs vdd_bench ibias_dqs 100u"
   for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
   echo "Cdqs_level dqs_level 0 5f"
