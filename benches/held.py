@@ -143,9 +143,10 @@ def cell_nets(cell):
 # HOLDING RULE
 # The nets that move during the read start at the cell's dynamic port and grow through every
 # transistor that is on at the operating point. Every element that touches a moving net is
-# kept as it is, so the moving nets keep their own devices, junctions and capacitors. The
-# other nets of the kept elements are held by sources at their operating point, and the
-# elements that touch no moving net are left out.
+# kept as it is, so the moving nets keep their own devices, junctions and capacitors. So is
+# every transistor whose channel ends on a port, because the leakage of the off gates on the
+# ladder taps sets the taps by about 0.2 mV at slow. The other nets of the kept elements are
+# held by sources at their operating point, and the rest of the cell is left out.
 def hold(cell, dynamic, voltage, vdd):
     moving = {dynamic}
     changed = True
@@ -163,7 +164,10 @@ def hold(cell, dynamic, voltage, vdd):
                 if net not in moving and net not in cell.ports and net not in SUPPLIES:
                     moving.add(net)
                     changed = True
-    kept = [e for e in cell.elements if moving & set(e.nodes)]
+    def on_port(element):
+        return element.is_mos() and any(n in cell.ports and n not in SUPPLIES for n in (element.nodes[0], element.nodes[2]))
+
+    kept = [e for e in cell.elements if moving & set(e.nodes) or on_port(e)]
     held = []
     for element in kept:
         for net in element.nodes:
@@ -173,7 +177,8 @@ def hold(cell, dynamic, voltage, vdd):
     for element in kept:
         if element.is_mos() and is_on(element, voltage, vdd):
             ends = (element.nodes[0], element.nodes[2])
-            reached |= {n for n in ends if n in cell.ports and n != dynamic and n not in SUPPLIES}
+            if moving & set(ends):
+                reached |= {n for n in ends if n in cell.ports and n != dynamic and n not in SUPPLIES}
     return kept, held, sorted(reached)
 
 
