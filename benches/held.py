@@ -145,8 +145,8 @@ def cell_nets(cell):
 # transistor that is on at the operating point. Every element that touches a moving net is
 # kept as it is, so the moving nets keep their own devices, junctions and capacitors. So is
 # every transistor whose channel ends on a port, because the leakage of the off gates on the
-# ladder taps sets the taps by about 0.2 mV at slow. The other nets of the kept elements are
-# held by sources at their operating point, and the rest of the cell is left out.
+# ladder taps sets the taps by about 0.2 mV at slow. The static nets of the kept elements (the
+# gates) are held by sources at their operating point, and the rest of the cell is left out.
 def hold(cell, dynamic, voltage, vdd):
     moving = {dynamic}
     changed = True
@@ -168,10 +168,22 @@ def hold(cell, dynamic, voltage, vdd):
         return element.is_mos() and any(n in cell.ports and n not in SUPPLIES for n in (element.nodes[0], element.nodes[2]))
 
     kept = [e for e in cell.elements if moving & set(e.nodes) or on_port(e)]
+    # A net that an on transistor joins to a port or a moving net is not static (a group node of
+    # the select follows its on tap), so it is left to its devices rather than held.
+    joined = set(moving) | {p for p in cell.ports if p not in SUPPLIES}
+    changed = True
+    while changed:
+        changed = False
+        for element in kept:
+            if element.is_mos() and is_on(element, voltage, vdd):
+                ends = {element.nodes[0], element.nodes[2]}
+                if joined & ends and not ends <= joined:
+                    joined |= ends - SUPPLIES
+                    changed = True
     held = []
     for element in kept:
         for net in element.nodes:
-            if net not in moving and net not in cell.ports and net not in SUPPLIES and net not in held:
+            if net not in joined and net not in SUPPLIES and net not in held:
                 held.append(net)
     reached = set()
     for element in kept:
