@@ -350,10 +350,11 @@ read_static_lines() {
 # yet they hold about half the deck's transistors, and ngspice evaluates every one of them at
 # every iteration. The read deck therefore uses held views of them. An operating point of the
 # whole drivers, ladder and selects at the read's static inputs gives the voltage of every net,
-# and each driver keeps its legs with their gates held at those voltages. Each select keeps the
-# transmission gates on the nets between its selected tap and its output, on or off, and its
-# cap_cmim, so the slicer kickback on Vref still sees the select's own impedance and junctions.
-# The views are made from this run's cells, so a change in a cell reaches the lane.
+# and each driver keeps its legs with their gates held at those voltages. Each select keeps
+# every transmission gate on a ladder tap or on its output, on or off, and its cap_cmim, with
+# only the gate controls held, so the slicer kickback on Vref still sees the select's own
+# impedance and junctions and the taps keep their leakage. The views are made from this run's
+# cells, so a change in a cell reaches the lane.
 held_cells="$cells $root/netlists/driver.sp $root/netlists/read_path.sp"
 {
   deck_head "Held blocks of the lane read, operating point"
