@@ -356,8 +356,10 @@ read_static_lines() {
 # impedance and junctions and the taps keep their leakage. The views are made from this run's
 # cells, so a change in a cell reaches the lane.
 held_cells="$cells $root/netlists/driver.sp $root/netlists/read_path.sp"
+# KLU's operating point of these blocks fails at fast and ends in a transient op that leaves
+# the held gates 0.3 mV off the rails, so this deck takes the default solver.
 {
-  deck_head "Held blocks of the lane read, operating point"
+  op_option=".option noopiter" deck_head "Held blocks of the lane read, operating point"
   read_static_lines
   python3 "$root/benches/held.py" op --instances read_blocks.sp --cells $held_cells --hold driver:pad vref_select:out ||
     { echo "no operating-point deck for the held blocks" >&2; exit 1; }
