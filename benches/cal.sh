@@ -42,9 +42,13 @@ mismatch_header() {  # seed: the corner's header with the kit's mismatch section
     END { exit !(libs == 5 && seeds == 1) }' "$header"
 }
 
+# Plain Newton from the initial guess never converges on the latches of these decks, so every
+# operating point goes straight to gmin stepping. It reaches the same point with about 100
+# iterations fewer.
 offset_deck() {  # header
   echo "Calibration comparator offsets, $(basename "$1")"
   echo ".include $1"
+  echo ".option noopiter"
   echo ".include $netlist"
   awk 'NR > 1 && !/^\.include circuits\//' "$root/benches/comparator_offset.sp"
 }
@@ -179,7 +183,10 @@ channel_line() {  # channel
 # The line is held at the opposite rail by the other side at code 8, and the trial code launches
 # the test edge on a rising ck. The deck ends once the decision has latched. With launch=last the
 # bench drives the final latch_mux of the tree and the edge leaves at 2 ns. With launch=tree the
-# whole serializer8 takes the test word at the ck4 edge at 5 ns, and the edge leaves at 9 ns.
+# whole serializer8 takes the test word at the ck4 edge at 1 ns, and the edge leaves at 5 ns.
+# The tree deck starts one ck4 period before the word is taken, as its cells already hold the
+# hold level. The last-mux deck keeps its ck cycle ahead of the one that takes the test bit,
+# because dropping it moves the strobe by up to 24 ps at slow.
 # The data latches start at the hold level (.ic), as after the logic's hold of 32 ns, because
 # their keepers are bistable and the operating point would otherwise pick either state, and a
 # long line takes several ns to discharge from the wrong one.
@@ -216,12 +223,12 @@ compare_deck() {  # channel side launch emphasis trial...: each trial is "order 
   local hold test edge bit t0 stop trial order trial_code early label own other first_code
   if [ "$side" = pullup ]; then hold=0; test=1; edge=1; own=pu; other=pd
   else hold=1; test=0; edge=0; own=pd; other=pu; fi
-  if [ "$launch" = last ]; then t0=2; else t0=9; fi
+  if [ "$launch" = last ]; then t0=2; else t0=5; fi
   stop=$(( t0 + 1 )).8
   read -r order first_code early <<< "$1"
 
   echo "Calibration comparisons, $channel channel, $side, launch $launch, emphasis $emphasis"
-  echo ".option noinit"
+  echo ".option noinit noopiter"  # gmin stepping at once, as the offset decks
   echo ".include $sample_header"
   echo ".include $netlist"
   echo ".include $root/netlists/driver.sp"
@@ -268,16 +275,16 @@ compare_deck() {  # channel side launch emphasis trial...: each trial is "order 
     echo "Varm arm_source 0 pwl(0 0 0.5n 0 0.54n {vdd})"
   else
     # Word bit 0 keeps the hold level and bits 1 to 7 take the test level, as in the logic's test
-    # words. Bit 1 is sent on the rising ck at 9 ns.
+    # words. Bit 1 is sent on the rising ck at 5 ns.
     for bit in 0 1 2 3 4 5 6 7; do
       if [ $bit = 0 ]; then
         echo "Vw$bit w${bit}_source 0 {$hold*vdd}"
       else
-        echo "Vw$bit w${bit}_source 0 pwl(0 {$hold*vdd} 5.2n {$hold*vdd} 5.24n {$test*vdd})"
+        echo "Vw$bit w${bit}_source 0 pwl(0 {$hold*vdd} 1.2n {$hold*vdd} 1.24n {$test*vdd})"
       fi
       echo "Rw$bit w${bit}_source w$bit 100"
     done
-    echo "Varm arm_source 0 pwl(0 0 7n 0 7.04n {vdd})"
+    echo "Varm arm_source 0 pwl(0 0 3n 0 3.04n {vdd})"
   fi
   echo "Rarm arm_source cal_arm 100"
   static_line cal_enable "{vdd}"
@@ -380,19 +387,6 @@ EOF
   echo ".end"
 }
 
-compare() {  # channel side launch emphasis tag trial...: one deck, its log split by trial
-  local channel=$1 side=$2 launch=$3 emphasis=$4 tag=$5 name trial order trial_code early
-  shift 5
-  name=compare_${channel}_${side}_${launch}${tag:+_$tag}
-  compare_deck "$channel" "$side" "$launch" "$emphasis" "$@" > "$name.sp"
-  spice "$name.sp" "$name.log" || return 1
-  for trial in "$@"; do
-    read -r order trial_code early <<< "$trial"
-    awk -v label="o${order}_c${trial_code}_e$early" '$1 == "cal_result" && $2 == label { print $1, $3, $4 }' "$name.log" \
-      > "compare_${channel}_${side}_o${order}_c${trial_code}_e${early}_$launch${tag:+_$tag}.log"
-  done
-}
-
 # IMPEDANCE DECK
 # The driver alone at each side's setting, its pad held at vdd/2: (vdd - V)/I for the pull-up and
 # V/I for the pull-down.
@@ -484,15 +478,51 @@ done
 decks+=("long pullup tree 0 -|0 ${code[long_pullup_code_order0]} 0" "long pullup tree $cal_emphasis requested|0 $emphasis_code 0")
 [ "$emphasis_code" = "${code[long_pullup_code_order0]}" ] || decks+=("long pullup tree 0 -|0 $emphasis_code 0")
 
-failed=0
+# A deck with the same text as one before it is not run again but takes that run's log, because
+# ngspice gives the same deck the same result. This is the comparison with the write mode requested
+# whenever the logic kept dq_emphasis low and found the same code.
+names=()
+declare -A trials_of stem_of kind_of same_as
 for deck in "${decks[@]}"; do
   IFS='|' read -r -a parts <<< "$deck"
   read -r channel side launch emphasis tag <<< "${parts[0]}"
   [ "$tag" = - ] && tag=
+  name=compare_${channel}_${side}_${launch}${tag:+_$tag}
+  if [ -n "${trials_of[$name]:-}" ]; then
+    set -- ${parts[1]}
+    name=${name}_c$2
+  fi
+  compare_deck "$channel" "$side" "$launch" "$emphasis" "${parts[@]:1}" > "$name.sp"
+  trials_of[$name]=$(printf '%s|' "${parts[@]:1}")
+  stem_of[$name]=compare_${channel}_$side
+  kind_of[$name]=$launch${tag:+_$tag}
+  for earlier in "${names[@]}"; do
+    if cmp -s "$earlier.sp" "$name.sp"; then same_as[$name]=$earlier; break; fi
+  done
+  names+=("$name")
+done
+
+failed=0
+for name in "${names[@]}"; do
+  [ -z "${same_as[$name]:-}" ] || continue
   while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || failed=1; done
-  compare "$channel" "$side" "$launch" "$emphasis" "$tag" "${parts[@]:1}" &
+  spice "$name.sp" "$name.log" &
 done
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
+
+# Each trial's figures go to a log of their own.
+for name in "${names[@]}"; do
+  if [ -n "${same_as[$name]:-}" ]; then
+    echo "$name.sp is the same deck as ${same_as[$name]}.sp and takes its log"
+    cp "${same_as[$name]}.log" "$name.log" || failed=1
+  fi
+  IFS='|' read -r -a parts <<< "${trials_of[$name]}"
+  for trial in "${parts[@]}"; do
+    read -r order trial_code early <<< "$trial"
+    awk -v label="o${order}_c${trial_code}_e$early" '$1 == "cal_result" && $2 == label { print $1, $3, $4 }' "$name.log" \
+      > "${stem_of[$name]}_o${order}_c${trial_code}_e${early}_${kind_of[$name]}.log" || failed=1
+  done
+done
 for channel in long short; do
   impedance_deck "$channel" > "impedance_$channel.sp"
   spice "impedance_$channel.sp" "impedance_$channel.log" || failed=1
