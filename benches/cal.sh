@@ -184,12 +184,12 @@ channel_line() {  # channel
 # the test edge on a rising ck. The deck ends once the decision has latched. With launch=last the
 # bench drives the final latch_mux of the tree and the edge leaves at 2 ns. With launch=tree the
 # whole serializer8 takes the test word at the ck4 edge at 1 ns, and the edge leaves at 5 ns.
-# The tree deck starts one ck4 period before the word is taken, as its cells already hold the
-# hold level. The last-mux deck keeps its ck cycle ahead of the one that takes the test bit,
-# because dropping it moves the strobe by up to 24 ps at slow.
 # The data latches start at the hold level (.ic), as after the logic's hold of 32 ns, because
 # their keepers are bistable and the operating point would otherwise pick either state, and a
 # long line takes several ns to discharge from the wrong one.
+# The tree deck therefore takes the word in the first ck4 period. The four ck cycles ahead of
+# its edge leave the strobe where a longer lead-in puts it. The last-mux deck keeps its ck cycle
+# ahead of the one that takes the test bit, as dropping it moves the strobe by up to 24 ps at slow.
 # The trials of one deck share its parse: each sets the order, the strobe and the trial code by
 # alter and runs its own transient from the hold. Every deck runs on the chosen sample's mismatch.
 # The kit draws mismatch in the order of the instances, so the calibration block comes first, with
