@@ -33,6 +33,7 @@ mkdir -p "$run"
 cd "$run"
 inputs=$run/inputs
 rm -rf "$inputs" done
+rm -f cpu_seconds.txt */cpu.txt
 mkdir -p "$inputs"
 rm -f codes_*.txt model_eye_*.txt
 
@@ -65,12 +66,22 @@ deck_job() {
   shift 2
   mkdir -p "$folder"
   cp .spiceinit corner.spice cells.spice "$folder/"
-  ( cd "$folder" && ngspice -b "$@" "$run/$deck.sp" > run.log 2>&1 ) || { echo "$deck.sp failed in $folder" >&2; return 1; }
+  ( cd "$folder" && /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b "$@" "$run/$deck.sp" > run.log 2>&1 ) ||
+    { echo "$deck.sp failed in $folder" >&2; return 1; }
   if grep -q -i -E "^error|fatal|failed measure|singular matrix.*abort" "$folder/run.log"; then
     echo "$deck.sp reported an error in $folder" >&2
     return 1
   fi
 }
+
+# CPU seconds of each ngspice run, written however the script ends
+cpu_seconds() {
+  find . -name cpu.txt | sort | while read -r file; do
+    echo "$(basename "$(dirname "$file")") $(awk 'NF == 2 { print $1 + $2 }' "$file" | tail -n 1)"
+  done > cpu_seconds.txt
+  awk '{ sum += $2 } END { printf "ngspice CPU seconds of this model run: %.0f\n", sum }' cpu_seconds.txt >&2
+}
+trap cpu_seconds EXIT
 
 pids=()
 pool() {  # starts a job once fewer than $parallel run
@@ -100,22 +111,16 @@ comparator_job() {
 }
 pool comparator_job
 pool deck_job driver driver_iv
-# The read responses are taken at the long channel's setting (see below), so a short lane runs
-# the long channel's line too.
-line_channels=$channels
-[ "$scope" != short ] || line_channels="long short"
-for channel in $line_channels; do
+for channel in $channels; do
   pool deck_job "line_$channel" "line_$channel"
 done
 
 # READ BLOCK RUNS
 # The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
-# the 64-code runs at tt and slow that was within 4.4 ps of every code.
-path_codes="0 8 16 24 32 40 48 56 63"
+# the 64-code runs at tt and slow that was within 4.4 ps of every code. The nine codes share one
+# run, which parses the netlist once.
 if [ "$scope" != cal ]; then
-  for code in $path_codes; do
-    pool deck_job "path_$code" dqs_path -D first=$code -D last=$code
-  done
+  pool deck_job path dqs_path -D first=0 -D last=63 -D stride=8
   pool deck_job ladder ladder
   pool deck_job slicer slicer
   pool deck_job fifo fifo
@@ -123,7 +128,7 @@ fi
 wait_pool "a block run of the first group failed"
 
 cp driver/driver.txt "$inputs/"
-for channel in $line_channels; do cp "line_$channel/line_$channel.txt" "$inputs/"; done
+for channel in $channels; do cp "line_$channel/line_$channel.txt" "$inputs/"; done
 # The sampling instant goes in before the comparator file's table.
 awk 'FNR == NR { if ($0 ~ /^sample_before_/) lines = lines $0 "\n"; next }
      /^table / && lines != "" { printf "%s", lines; lines = "" } { print }' \
@@ -155,34 +160,29 @@ if [ "$scope" = cal ]; then
 fi
 
 cp ladder/ladder.txt slicer/slicer.txt fifo/fifo.txt "$inputs/"
-{
-  first=1
-  for code in $path_codes; do
-    if [ $first = 1 ]; then grep -v -E "^[0-9]" "path_$code/dqs_path.txt"; first=0; fi
-    grep -E "^[0-9]" "path_$code/dqs_path.txt"
-  done
-} | awk 'BEGIN { n = 0 }
+awk 'BEGIN { n = 0 }
   /^[0-9]/ { code[n] = $1; rise[n] = $2; fall[n] = $3; n++; next }
   NF && $0 !~ /^(kind|vdd_v|temp_c|table|code) / { bad = 1 }
   { print }
   END {
-    if (bad || n < 2) exit 1
+    if (bad || n != 9 || code[0] != 0 || code[n - 1] != 63) exit 1
     for (i = 0; i + 1 < n; i++)
       for (c = code[i]; c < code[i + 1] || (i + 2 == n && c <= code[i + 1]); c++) {
         f = (c - code[i]) / (code[i + 1] - code[i])
         printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
       }
-  }' > "$inputs/dqs_path.txt" || { echo "DQS path runs incomplete" >&2; exit 1; }
+  }' path/dqs_path.txt > "$inputs/dqs_path.txt" || { echo "DQS path run incomplete" >&2; exit 1; }
 
-# SETTING FOR THE READ RESPONSES
-# The read and receiver runs take the model's own calibration of DQ0's pull-up on the long
-# channel, whichever channel wakes up, so a lane reads the same responses as the model bench.
-"$model" calibrate --inputs "$inputs" --channel long > calibrate_long.txt || { echo "model calibration failed" >&2; exit 1; }
-setting=$(awk '$1 == "dq0_pullup_units" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3 }' calibrate_long.txt)
-[ -n "$setting" ] || { echo "no setting from the model's calibration" >&2; exit 1; }
-echo "read responses at setting $setting" >&2
-
+# SETTINGS FOR THE READ RESPONSES
+# Each channel's read and receiver runs take the model's own calibration of DQ0's pull-up on that
+# channel, as the slice terminates a read with its own channel's code. A lane and the model bench
+# so read the same responses of a channel.
 for channel in $channels; do
+  "$model" calibrate --inputs "$inputs" --channel "$channel" > "calibrate_$channel.txt" ||
+    { echo "model calibration failed on the $channel channel" >&2; exit 1; }
+  setting=$(awk '$1 == "dq0_pullup_units" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3 }' "calibrate_$channel.txt")
+  [ -n "$setting" ] || { echo "no setting from the model's calibration of the $channel channel" >&2; exit 1; }
+  echo "$channel read responses at setting $setting" >&2
   pool deck_job "read_$channel" "read_$channel" -D setting=$setting
   pool deck_job "receiver_$channel" "dqs_receiver_$channel" -D setting=$setting
 done

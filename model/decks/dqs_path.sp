@@ -51,6 +51,9 @@ end
 if $?last = 0
   set last = 63
 end
+if $?stride = 0
+  set stride = 1
+end
 op > /dev/null
 setplot const
 let vsup = op1.v(vdd)
@@ -60,8 +63,10 @@ let code = $first
 let bit = 0
 let rise = 0
 let fall = 0
+let following = 0
 
 * The first group writes the head, later groups (-D first=8 -D last=15 and so on) append rows.
+* With -D stride=N the codes from first go up by N, and last is run as well.
 if $first = 0
   echo "kind = dqs_path" > dqs_path.txt
   echo "vdd_v = $&vsup" >> dqs_path.txt
@@ -72,7 +77,8 @@ end
 
 * Second DQS pulse, from the receiver output's 50% point to the slicer clock's. The receiver
 * output is a full CMOS edge whatever the pad, so the receiver's own delay behind each
-* channel comes from dqs_receiver.sp.
+* channel comes from dqs_receiver.sp. At code 63 and slow the second clk_fall edge comes at
+* about 3.75 ns, so the run ends at 4.2 ns.
 while code le $last
   let const.bit = code % 2
   alter vc0 dc = bit * vsup
@@ -86,7 +92,7 @@ while code le $last
   alter vc4 dc = bit * vsup
   let const.bit = floor(code / 32) % 2
   alter vc5 dc = bit * vsup
-  tran 5p 5n 0 10p
+  tran 5p 4.2n 0 10p
   let rise = -1
   let fall = -1
   meas tran rise trig v(dqs_rx) val=const.half rise=2 targ v(clk_rise) val=const.half rise=2 > /dev/null
@@ -101,7 +107,13 @@ while code le $last
     echo "failed measure at code $&code" >> dqs_path.txt
   end
   echo "$&code $&rise $&fall" >> dqs_path.txt
-  let const.code = code + 1
+  let const.following = code + $stride
+  if const.following gt $last
+    if code lt $last
+      let const.following = $last
+    end
+  end
+  let const.code = const.following
 end
 .endc
 .end

@@ -2,7 +2,8 @@ Model input, read FIFO gate release, write delay and setup to the ck4 capture
 .include corner.spice
 .include circuits/slicer.sp
 .include circuits/read_fifo.sp
-.option noinit klu
+* The operating point goes straight to gmin stepping, which plain iteration ends in anyway.
+.option noinit klu noopiter
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -146,7 +146,8 @@ alter vt1 dc = (floor(m / 4) % 2) * vsup
 alter vt2 dc = (floor(m / 8) % 2) * vsup
 alter vt3 dc = (floor(m / 16) % 2) * vsup
 
-tran 5p 26n 0 20p
+* A 40 ps step bound moves the pin by at most 3.4 mV against 20 ps (slow, long channel).
+tran 5p 26n 0 40p
 linearize
 let temp = v(temp_c)[0]
 set channels = ( )
