@@ -44,7 +44,7 @@ spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
 
 # The decks include each cell from circuits/. Here the cells come from the netlist that is
 # being signed off, so those lines become one include of it.
-for deck in line driver_iv write read dqs_receiver dqs_path ladder comparator comparator_sample slicer fifo; do
+for deck in line driver_iv write read dqs_receiver term_levels dqs_path ladder comparator comparator_sample slicer fifo; do
   awk '/^\.include circuits\// { if (!done) print ".include cells.spice"; done = 1; next } { print }' \
     "$decks/$deck.sp" > "$deck.sp"
 done
@@ -183,8 +183,53 @@ for channel in $channels; do
   setting=$(awk '$1 == "dq0_pullup_units" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3 }' "calibrate_$channel.txt")
   [ -n "$setting" ] || { echo "no setting from the model's calibration of the $channel channel" >&2; exit 1; }
   echo "$channel read responses at setting $setting" >&2
-  pool deck_job "read_$channel" "read_$channel" -D setting=$setting
-  pool deck_job "receiver_$channel" "dqs_receiver_$channel" -D setting=$setting
+  declare "${channel}_setting=$setting"
+  pool deck_job "levels_$channel" term_levels -D setting=$setting
+done
+wait_pool "a run of the terminating driver's gate levels failed"
+
+# HELD PREDRIVERS
+# Every input of the terminating driver is static through a read, so its predrivers are held at
+# their operating point: in each channel's read and receiver copies the driver becomes a copy of
+# the netlist's driver in which each predriver is replaced by sources at its pg and ng levels from
+# term_levels.sp. The predrivers hold most of the devices of these decks.
+for channel in $channels; do
+  levels=levels_$channel/term_levels.txt
+  awk -v levels="$levels" '
+    BEGIN {
+      while ((getline line < levels) > 0) {
+        n = split(line, field, /[ \t]+/)
+        if (n >= 3 && field[2] == "=") { name = tolower(field[1]); gsub(/^v\(|\)$/, "", name); level[name] = field[3] }
+      }
+    }
+    /^\.subckt driver / { sub(/^\.subckt driver /, ".subckt driver_held "); print; subckt = 1; next }
+    subckt && tolower($0) ~ /[ \t]predriver([ \t]|$)/ {
+      if (NF < 13 || tolower($13) != "predriver") { bad = 1; next }
+      for (side = 9; side <= 10; side++) {
+        node = tolower($side)
+        if (!(("xterm." node) in level)) { missing = missing " " node; next }
+        print "V" $1 "_" node " " $side " vss " level["xterm." node]
+      }
+      held++
+      next
+    }
+    { print }
+    END { if (bad || missing != "" || held == 0) { print "predrivers not held:" missing > "/dev/stderr"; exit 1 } }
+  ' "$root/netlists/driver.sp" > "driver_held_$channel.sp" || { echo "no held driver for the $channel channel" >&2; exit 1; }
+  for deck in "read_$channel" "dqs_receiver_$channel"; do
+    awk -v channel="$channel" -v held="$run/driver_held_$channel.sp" '
+      /^\.include netlists\/driver\.sp/ { print; print ".include " held; next }
+      $1 == "X" channel && $NF == "driver" { $NF = "driver_held"; replaced++ }
+      { print }
+      END { exit replaced != 1 }' "$deck.sp" > "${deck}_held.sp" ||
+      { echo "no terminating driver to hold in $deck.sp" >&2; exit 1; }
+  done
+done
+
+for channel in $channels; do
+  setting=${channel}_setting
+  pool deck_job "read_$channel" "read_${channel}_held" -D setting=${!setting}
+  pool deck_job "receiver_$channel" "dqs_receiver_${channel}_held" -D setting=${!setting}
 done
 wait_pool "a read block run failed"
 for channel in $channels; do
