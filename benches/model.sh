@@ -116,13 +116,90 @@ for channel in $channels; do
 done
 
 # READ BLOCK RUNS
+# The selects' codes are static through the slicer run, so their decoders are held at the
+# operating point of the ladder run: in the slicer copy each select becomes a copy of the
+# netlist's vref_select with the tap and group switches and the filter only, and sources at the
+# levels of the switch gate lines. Both decks set both selects to code 32.
+# A select with elements other than MOS and cap_cmim (an extracted one, say) is not held.
+hold_select() {  # levels netlist: vref_select_held from the operating point of xselect_rise
+  test -s "$1" || { echo "no levels in $1" >&2; return 1; }
+  awk -v cell=vref_select -v prefix=xselect_rise. '
+    FNR == NR {
+      if (NF >= 3 && $2 == "=") { name = tolower($1); gsub(/^v\(|\)$/, "", name); level[name] = $3 }
+      next
+    }
+    tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; header = $0; for (i = 3; i <= NF; i++) port[tolower($i)] = 1; out = tolower($(NF - 2)); ground = $NF; next }
+    inside && tolower($1) ~ /^\.ends/ { inside = 0; done = 1; next }
+    inside && /^\*/ { next }
+    inside && NF { line[++count] = $0 }
+    END {
+      if (!done) { print "no subckt " cell > "/dev/stderr"; exit 1 }
+      # nets joined to the output through transistor channels, not through the rails
+      for (i = 1; i <= count; i++) {
+        split(line[i], field, /[ \t]+/)
+        mos[i] = tolower(field[6]) ~ /^sg13_lv_(n|p)mos$/
+        if (!mos[i] && tolower(field[4]) != "cap_cmim") unknown++
+        drain[i] = tolower(field[2]); gate[i] = tolower(field[3]); source[i] = tolower(field[4])
+      }
+      if (unknown) exit 2
+      path[out] = 1
+      do {
+        grown = 0
+        for (i = 1; i <= count; i++) {
+          if (!mos[i] || keep[i]) continue
+          if ((drain[i] in path) || (source[i] in path)) {
+            keep[i] = 1; grown = 1
+            if (!(drain[i] in port)) path[drain[i]] = 1
+            if (!(source[i] in port)) path[source[i]] = 1
+          }
+        }
+      } while (grown)
+      sub(/^\.subckt[ \t]+[^ \t]+/, ".subckt " cell "_held", header)
+      print header
+      kept = 0
+      for (i = 1; i <= count; i++) {
+        if (mos[i] && !keep[i]) continue
+        print line[i]
+        if (mos[i]) {
+          kept++
+          node = gate[i]
+          if (!(node in port) && !(node in path) && !(node in held)) {
+            if (!((prefix node) in level)) { print "no level for " node > "/dev/stderr"; exit 1 }
+            held[node] = level[prefix node]
+            order[++nheld] = node
+          }
+        }
+      }
+      for (i = 1; i <= nheld; i++) print "Vheld_" order[i] " " order[i] " " ground " " held[order[i]]
+      print ".ends"
+      if (kept == 0) { print "no switch kept in " cell > "/dev/stderr"; exit 1 }
+    }
+  ' "$1" "$2"
+}
+slicer_job() {
+  deck_job ladder ladder || return 1
+  local status=0
+  hold_select ladder/ladder_levels.txt cells.spice > vref_select_held.sp || status=$?
+  if [ $status = 2 ]; then
+    echo "the selects have elements other than MOS and cap_cmim, so the slicer runs with them whole" >&2
+    deck_job slicer slicer
+    return
+  fi
+  [ $status = 0 ] || { echo "no held selects for the slicer run" >&2; return 1; }
+  awk -v held="$run/vref_select_held.sp" '
+    /^\.include cells\.spice/ { print; print ".include " held; next }
+    $1 == "+" && $NF == "vref_select" { $NF = "vref_select_held"; replaced++ }
+    { print }
+    END { exit replaced != 2 }' slicer.sp > slicer_held.sp || { echo "no two selects to hold in slicer.sp" >&2; return 1; }
+  deck_job slicer slicer_held
+}
+
 # The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
 # the 64-code runs at tt and slow that was within 4.4 ps of every code. The nine codes share one
 # run, which parses the netlist once.
 if [ "$scope" != cal ]; then
   pool deck_job path dqs_path -D first=0 -D last=63 -D stride=8
-  pool deck_job ladder ladder
-  pool deck_job slicer slicer
+  pool slicer_job
   pool deck_job fifo fifo
 fi
 wait_pool "a block run of the first group failed"

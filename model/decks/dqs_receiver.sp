@@ -100,9 +100,8 @@ alter vb2 dc = bit * vsup
 let bit = floor(code / 8) % 2
 alter vb3 dc = bit * vsup
 alter vhalf dc = ($setting % 2) * vsup
-* The edges measured end by 13 ns. A 20 ps step bound moves the delays by under 1 ps against
-* 10 ps (slow, long channel).
-tran 5p 13.5n 0 20p
+* The edges measured end by 13 ns.
+tran 5p 13.5n 0 10p
 let temp = v(temp_c)[0]
 
 * Pad voltage where level crosses half the supply, against the tap at vdd/2

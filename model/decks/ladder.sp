@@ -29,5 +29,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let tap = v(t$code)
   echo "$code $&tap" >> ladder.txt
 end
+
+* Every node, for the slicer run of the model bench, which holds the selects' gate lines at code 32
+set width = 200
+print all > ladder_levels.txt
 .endc
 .end

@@ -80,8 +80,7 @@ alter vb2 dc = bit * vsup
 let bit = floor(code / 8) % 2
 alter vb3 dc = bit * vsup
 alter vhalf dc = half * vsup
-* A 20 ps step bound moves the response by at most 1.2 mV against 10 ps (slow, long channel).
-tran 5p 41n 0 20p
+tran 5p 41n 0 10p
 * A uniform grid, because the raw steps may repeat the last time point
 linearize
 let temp = v(temp_c)[0]
