@@ -33,6 +33,7 @@ mkdir -p "$run"
 cd "$run"
 inputs=$run/inputs
 rm -rf "$inputs" done
+rm -f cpu_seconds.txt */cpu.txt
 mkdir -p "$inputs"
 rm -f codes_*.txt model_eye_*.txt
 
@@ -43,7 +44,7 @@ spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
 
 # The decks include each cell from circuits/. Here the cells come from the netlist that is
 # being signed off, so those lines become one include of it.
-for deck in line driver_iv write read dqs_receiver dqs_path ladder comparator comparator_sample slicer fifo; do
+for deck in line driver_iv write read dqs_receiver term_levels dqs_path ladder comparator comparator_sample slicer fifo; do
   awk '/^\.include circuits\// { if (!done) print ".include cells.spice"; done = 1; next } { print }' \
     "$decks/$deck.sp" > "$deck.sp"
 done
@@ -65,12 +66,22 @@ deck_job() {
   shift 2
   mkdir -p "$folder"
   cp .spiceinit corner.spice cells.spice "$folder/"
-  ( cd "$folder" && ngspice -b "$@" "$run/$deck.sp" > run.log 2>&1 ) || { echo "$deck.sp failed in $folder" >&2; return 1; }
+  ( cd "$folder" && /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b "$@" "$run/$deck.sp" > run.log 2>&1 ) ||
+    { echo "$deck.sp failed in $folder" >&2; return 1; }
   if grep -q -i -E "^error|fatal|failed measure|singular matrix.*abort" "$folder/run.log"; then
     echo "$deck.sp reported an error in $folder" >&2
     return 1
   fi
 }
+
+# CPU seconds of each ngspice run, written however the script ends
+cpu_seconds() {
+  find . -name cpu.txt | sort | while read -r file; do
+    echo "$(basename "$(dirname "$file")") $(awk 'NF == 2 { print $1 + $2 }' "$file" | tail -n 1)"
+  done > cpu_seconds.txt
+  awk '{ sum += $2 } END { printf "ngspice CPU seconds of this model run: %.0f\n", sum }' cpu_seconds.txt >&2
+}
+trap cpu_seconds EXIT
 
 pids=()
 pool() {  # starts a job once fewer than $parallel run
@@ -100,30 +111,101 @@ comparator_job() {
 }
 pool comparator_job
 pool deck_job driver driver_iv
-# The read responses are taken at the long channel's setting (see below), so a short lane runs
-# the long channel's line too.
-line_channels=$channels
-[ "$scope" != short ] || line_channels="long short"
-for channel in $line_channels; do
+for channel in $channels; do
   pool deck_job "line_$channel" "line_$channel"
 done
 
 # READ BLOCK RUNS
+# The selects' codes are static through the slicer run, so their decoders are held at the
+# operating point of the ladder run: in the slicer copy each select becomes a copy of the
+# netlist's vref_select with the tap and group switches and the filter only, and sources at the
+# levels of the switch gate lines. Both decks set both selects to code 32.
+# A select with elements other than MOS and cap_cmim (an extracted one, say) is not held.
+hold_select() {  # levels netlist: vref_select_held from the operating point of xselect_rise
+  test -s "$1" || { echo "no levels in $1" >&2; return 1; }
+  awk -v cell=vref_select -v prefix=xselect_rise. '
+    FNR == NR {
+      if (NF >= 3 && $2 == "=") { name = tolower($1); gsub(/^v\(|\)$/, "", name); level[name] = $3 }
+      next
+    }
+    tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; header = $0; for (i = 3; i <= NF; i++) port[tolower($i)] = 1; out = tolower($(NF - 2)); ground = $NF; next }
+    inside && tolower($1) ~ /^\.ends/ { inside = 0; done = 1; next }
+    inside && /^\*/ { next }
+    inside && NF { line[++count] = $0 }
+    END {
+      if (!done) { print "no subckt " cell > "/dev/stderr"; exit 1 }
+      # nets joined to the output through transistor channels, not through the rails
+      for (i = 1; i <= count; i++) {
+        split(line[i], field, /[ \t]+/)
+        mos[i] = tolower(field[6]) ~ /^sg13_lv_(n|p)mos$/
+        if (!mos[i] && tolower(field[4]) != "cap_cmim") unknown++
+        drain[i] = tolower(field[2]); gate[i] = tolower(field[3]); source[i] = tolower(field[4])
+      }
+      if (unknown) exit 2
+      path[out] = 1
+      do {
+        grown = 0
+        for (i = 1; i <= count; i++) {
+          if (!mos[i] || keep[i]) continue
+          if ((drain[i] in path) || (source[i] in path)) {
+            keep[i] = 1; grown = 1
+            if (!(drain[i] in port)) path[drain[i]] = 1
+            if (!(source[i] in port)) path[source[i]] = 1
+          }
+        }
+      } while (grown)
+      sub(/^\.subckt[ \t]+[^ \t]+/, ".subckt " cell "_held", header)
+      print header
+      kept = 0
+      for (i = 1; i <= count; i++) {
+        if (mos[i] && !keep[i]) continue
+        print line[i]
+        if (mos[i]) {
+          kept++
+          node = gate[i]
+          if (!(node in port) && !(node in path) && !(node in held)) {
+            if (!((prefix node) in level)) { print "no level for " node > "/dev/stderr"; exit 1 }
+            held[node] = level[prefix node]
+            order[++nheld] = node
+          }
+        }
+      }
+      for (i = 1; i <= nheld; i++) print "Vheld_" order[i] " " order[i] " " ground " " held[order[i]]
+      print ".ends"
+      if (kept == 0) { print "no switch kept in " cell > "/dev/stderr"; exit 1 }
+    }
+  ' "$1" "$2"
+}
+slicer_job() {
+  deck_job ladder ladder || return 1
+  local status=0
+  hold_select ladder/ladder_levels.txt cells.spice > vref_select_held.sp || status=$?
+  if [ $status = 2 ]; then
+    echo "the selects have elements other than MOS and cap_cmim, so the slicer runs with them whole" >&2
+    deck_job slicer slicer
+    return
+  fi
+  [ $status = 0 ] || { echo "no held selects for the slicer run" >&2; return 1; }
+  awk -v held="$run/vref_select_held.sp" '
+    /^\.include cells\.spice/ { print; print ".include " held; next }
+    $1 == "+" && $NF == "vref_select" { $NF = "vref_select_held"; replaced++ }
+    { print }
+    END { exit replaced != 2 }' slicer.sp > slicer_held.sp || { echo "no two selects to hold in slicer.sp" >&2; return 1; }
+  deck_job slicer slicer_held
+}
+
 # The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
-# the 64-code runs at tt and slow that was within 4.4 ps of every code.
-path_codes="0 8 16 24 32 40 48 56 63"
+# the 64-code runs at tt and slow that was within 4.4 ps of every code. The nine codes share one
+# run, which parses the netlist once.
 if [ "$scope" != cal ]; then
-  for code in $path_codes; do
-    pool deck_job "path_$code" dqs_path -D first=$code -D last=$code
-  done
-  pool deck_job ladder ladder
-  pool deck_job slicer slicer
+  pool deck_job path dqs_path -D first=0 -D last=63 -D stride=8
+  pool slicer_job
   pool deck_job fifo fifo
 fi
 wait_pool "a block run of the first group failed"
 
 cp driver/driver.txt "$inputs/"
-for channel in $line_channels; do cp "line_$channel/line_$channel.txt" "$inputs/"; done
+for channel in $channels; do cp "line_$channel/line_$channel.txt" "$inputs/"; done
 # The sampling instant goes in before the comparator file's table.
 awk 'FNR == NR { if ($0 ~ /^sample_before_/) lines = lines $0 "\n"; next }
      /^table / && lines != "" { printf "%s", lines; lines = "" } { print }' \
@@ -155,36 +237,76 @@ if [ "$scope" = cal ]; then
 fi
 
 cp ladder/ladder.txt slicer/slicer.txt fifo/fifo.txt "$inputs/"
-{
-  first=1
-  for code in $path_codes; do
-    if [ $first = 1 ]; then grep -v -E "^[0-9]" "path_$code/dqs_path.txt"; first=0; fi
-    grep -E "^[0-9]" "path_$code/dqs_path.txt"
-  done
-} | awk 'BEGIN { n = 0 }
+awk 'BEGIN { n = 0 }
   /^[0-9]/ { code[n] = $1; rise[n] = $2; fall[n] = $3; n++; next }
   NF && $0 !~ /^(kind|vdd_v|temp_c|table|code) / { bad = 1 }
   { print }
   END {
-    if (bad || n < 2) exit 1
+    if (bad || n != 9 || code[0] != 0 || code[n - 1] != 63) exit 1
     for (i = 0; i + 1 < n; i++)
       for (c = code[i]; c < code[i + 1] || (i + 2 == n && c <= code[i + 1]); c++) {
         f = (c - code[i]) / (code[i + 1] - code[i])
         printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
       }
-  }' > "$inputs/dqs_path.txt" || { echo "DQS path runs incomplete" >&2; exit 1; }
+  }' path/dqs_path.txt > "$inputs/dqs_path.txt" || { echo "DQS path run incomplete" >&2; exit 1; }
 
-# SETTING FOR THE READ RESPONSES
-# The read and receiver runs take the model's own calibration of DQ0's pull-up on the long
-# channel, whichever channel wakes up, so a lane reads the same responses as the model bench.
-"$model" calibrate --inputs "$inputs" --channel long > calibrate_long.txt || { echo "model calibration failed" >&2; exit 1; }
-setting=$(awk '$1 == "dq0_pullup_units" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3 }' calibrate_long.txt)
-[ -n "$setting" ] || { echo "no setting from the model's calibration" >&2; exit 1; }
-echo "read responses at setting $setting" >&2
+# SETTINGS FOR THE READ RESPONSES
+# Each channel's read and receiver runs take the model's own calibration of DQ0's pull-up on that
+# channel, as the slice terminates a read with its own channel's code. A lane and the model bench
+# so read the same responses of a channel.
+for channel in $channels; do
+  "$model" calibrate --inputs "$inputs" --channel "$channel" > "calibrate_$channel.txt" ||
+    { echo "model calibration failed on the $channel channel" >&2; exit 1; }
+  setting=$(awk '$1 == "dq0_pullup_units" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3 }' "calibrate_$channel.txt")
+  [ -n "$setting" ] || { echo "no setting from the model's calibration of the $channel channel" >&2; exit 1; }
+  echo "$channel read responses at setting $setting" >&2
+  declare "${channel}_setting=$setting"
+  pool deck_job "levels_$channel" term_levels -D setting=$setting
+done
+wait_pool "a run of the terminating driver's gate levels failed"
+
+# HELD PREDRIVERS
+# Every input of the terminating driver is static through a read, so its predrivers are held at
+# their operating point: in each channel's read and receiver copies the driver becomes a copy of
+# the netlist's driver in which each predriver is replaced by sources at its pg and ng levels from
+# term_levels.sp. The predrivers hold most of the devices of these decks.
+for channel in $channels; do
+  levels=levels_$channel/term_levels.txt
+  awk -v levels="$levels" '
+    BEGIN {
+      while ((getline line < levels) > 0) {
+        n = split(line, field, /[ \t]+/)
+        if (n >= 3 && field[2] == "=") { name = tolower(field[1]); gsub(/^v\(|\)$/, "", name); level[name] = field[3] }
+      }
+    }
+    /^\.subckt driver / { sub(/^\.subckt driver /, ".subckt driver_held "); print; subckt = 1; next }
+    subckt && tolower($0) ~ /[ \t]predriver([ \t]|$)/ {
+      if (NF < 13 || tolower($13) != "predriver") { bad = 1; next }
+      for (side = 9; side <= 10; side++) {
+        node = tolower($side)
+        if (!(("xterm." node) in level)) { missing = missing " " node; next }
+        print "V" $1 "_" node " " $side " vss " level["xterm." node]
+      }
+      held++
+      next
+    }
+    { print }
+    END { if (bad || missing != "" || held == 0) { print "predrivers not held:" missing > "/dev/stderr"; exit 1 } }
+  ' "$root/netlists/driver.sp" > "driver_held_$channel.sp" || { echo "no held driver for the $channel channel" >&2; exit 1; }
+  for deck in "read_$channel" "dqs_receiver_$channel"; do
+    awk -v channel="$channel" -v held="$run/driver_held_$channel.sp" '
+      /^\.include netlists\/driver\.sp/ { print; print ".include " held; next }
+      $1 == "X" channel && $NF == "driver" { $NF = "driver_held"; replaced++ }
+      { print }
+      END { exit replaced != 1 }' "$deck.sp" > "${deck}_held.sp" ||
+      { echo "no terminating driver to hold in $deck.sp" >&2; exit 1; }
+  done
+done
 
 for channel in $channels; do
-  pool deck_job "read_$channel" "read_$channel" -D setting=$setting
-  pool deck_job "receiver_$channel" "dqs_receiver_$channel" -D setting=$setting
+  setting=${channel}_setting
+  pool deck_job "read_$channel" "read_${channel}_held" -D setting=${!setting}
+  pool deck_job "receiver_$channel" "dqs_receiver_${channel}_held" -D setting=${!setting}
 done
 wait_pool "a read block run failed"
 for channel in $channels; do
