@@ -2908,3 +2908,507 @@ CI time after the cheaper decks
   started only when the lanes ended, and the spec check took 61 minutes, the faults about ten
   more. Not mended: letting signoff run more benches at once than the machine has cores
   (``signoff run -j``) would keep every core busy, and was not tried in a whole CI run.
+
+Lane read deck, held blocks
+---------------------------
+
+The lane's read deck now uses held views of the blocks whose inputs stay static through the
+read. ``benches/held.py`` makes them in every lane run from the run's own cells
+(``lane_cells.spice``, ``netlists/driver.sp``, ``netlists/read_path.sp``) and from an
+operating point of those cells at the read's static inputs (``held_op.sp``: both drivers, the
+ladder and the three Vref selects, with the same source lines as the read deck). Only the read
+deck uses the views. The write deck, the slice operating point and the impedance run are as
+before.
+
+- Driver: the ten legs stay, with their gates (pg, ng) held at the operating point. The
+  predrivers (792 transistors in the two drivers) are left out. In the read, drive is low,
+  term high and the codes are fixed, so every predriver output sits at a rail.
+- Vref select: every transmission gate whose channel ends on a ladder tap or on the output
+  is kept, on or off, with the cap_cmim. Only the gates' controls (sl, slb, sh, shb) are
+  held. The decoder (152 transistors a select) is left out. A select keeps 144 of its 296
+  transistors.
+- The rule is general. Nets move from the cell's dynamic port (pad, out) through every
+  transistor that is on at the operating point, every element that touches a moving net is
+  kept, and so is every transistor whose channel ends on a port. A net that an on transistor
+  joins to a port is left to its devices. The other nets of the kept elements are held.
+- The bench checks that each held select reaches exactly the tap of its code through its on
+  gates (``held_views.txt``), and fails otherwise. The planted weight-8 pull-down fault
+  reaches the held driver (its leg keeps ng on vss).
+
+Failures met on the way, all at slow on the long channel, schematic, codes of the CI run of
+4cbf328 (``SUCAL_CODES``):
+
+- The first view kept only the gates around the selected path (33 elements a select). The
+  ladder taps lost the leakage of the other off gates (56 a select) and came out 0.21 mV low at every
+  tap (operating point of the held views against the full cells). Over the burst the read
+  was the same, but after the DRAM releases DQS the pad crosses vref_d on a slow ramp, so
+  dqs_level and the slicer clock edge at the gate's close moved by 3.5 ps (limit 2 ps). Fix:
+  every gate with its channel on a tap is kept.
+- The second view then held the group nodes g0 to g7 at their operating point. In each group
+  one fine gate is on (its control is shared by all eight groups), so the holding pinned one
+  tap in every group and changed the ladder's response to the kickback: Vref over the burst
+  came out 0.37 mV high on average and up to 1.05 mV off. Fix: a net that an on gate joins to
+  a tap is not held.
+
+- The held operating point first ran with the read deck's options (``noopiter`` and KLU). At
+  fast KLU's gmin and source stepping failed (singular matrix at a leg's drain) and ngspice
+  fell back to a transient op after about 2 CPU minutes. Its result held the leg gates 0.26 mV
+  below ground and 0.28 mV above vdd and set the taps 22 uV off. With the default solver and
+  ``noopiter`` the op converges by gmin stepping in 13 to 17 CPU s at slow, tt and fast, and
+  its held voltages match the KLU op exactly at slow and within 3 nV at tt. The fast read
+  below was run with the views of the KLU op.
+
+Read against the CI run's read (``lane_CHANNEL/slow`` of the CI run of 4cbf328),
+schematic, compared signal by signal by a script kept with those runs:
+
+============================== =========== =========== =========== =========== =======
+Figure                         long, slow  short, slow long, tt    long, fast  limit
+============================== =========== =========== =========== =========== =======
+read bits differing (17 words) 0           0           0           0           0
+slicer clock crossings         0.36 ps     0.27 ps     0.42 ps     0.89 ps     2 ps
+read_data edges                0.07 ps     0.62 ps     0.004 ps    0.19 ps     2 ps
+dqs_level crossings            0.23 ps     0.27 ps     0.20 ps     0.11 ps     2 ps
+vref_r, whole run              0.14 mV     0.02 mV     0.23 mV     0.64 mV     1 mV
+vref_f, whole run              0.09 mV     0.03 mV     0.42 mV     0.65 mV     1 mV
+read_idle_pad_mv               574.2       574.3       601.1       639.8       1 mV
+read_idle_level                1, same     1, same     1, same     1, same
+============================== =========== =========== =========== =========== =======
+
+read_idle_pad_mv is the same to 0.01 mV in every case. Vref's mean over the burst moves by
+3 uV or less, and the largest differences sit on the kickback's edges.
+
+Every crossing count (134 on each slicer clock and on dqs_level) is the same. The pads
+differ by at most 0.38 mV on either channel, on edges, where that is a fraction of a ps. The write deck is the
+same deck as before except for its paths, so the write bits cannot change. Runs:
+``held-long-slow``, ``held-short-slow``, ``held-long-tt`` and
+``held-long-fast`` (read deck alone, timed), and
+``base-long-slow`` (the CI run's read deck rerun unchanged, which reproduced the CI read.dat
+exactly).
+
+CPU time, read deck at slow, one thread, ``/usr/bin/time`` (user + sys):
+
+- Long channel: 987.7 s before (the CI run's deck, rerun here), 646.8 s with the held
+  views (35% less). The first view, which failed above, took 538.6 s.
+- Short channel: 620.0 s with the held views, against about 1,000 s in the CI run.
+- Long channel at tt 640.4 s and at fast 747.5 s with the held views (not timed before here).
+- The held operating point costs 13 to 17 s a lane run.
+
+End to end, ``signoff sim signoff/sucal.toml lane_long --corner slow`` with ``SUCAL_PARALLEL=2``
+(``sim-long-slow``, commit d07da4e, before the op's solver change, which
+leaves the slow views the same) passed every row. The model gave the CI run's codes, and every
+figure the lane printed is the CI run's except read_dqs_swing_mv (280.7 against 280.6), which
+no row judges.
+- The deck holds about 2,090 transistors against 3,340.
+
+Found, not changed:
+
+- Most of what is left of the selects is 112 off gates a select, kept for their leakage on the
+  taps. Replacing them by DC current sources at their operating-point current (taken from a
+  small op of the dropped gates with every net held) should bring the read deck to about
+  540 s, as the first view did, at the cost of their junction capacitance on the taps.
+- The write deck runs to 83 ns. On the long channel at slow the last instant that a write
+  figure reads is about 78.5 ns (bit 127's DQS crossing at the pin near 77.9 ns, the eye's
+  last UI and the energy window end before it). About 4 ns, 5% of the write deck, is
+  simulated for nothing, but the margin on the short channel and at fast was not checked.
+
+Model block runs after trimming
+-------------------------------
+
+The model bench (``benches/model.sh all``) made its block runs in 23 ngspice processes and
+took 859 CPU s at slow (``sim-model-slow-before``, the starting point, which reproduces the CI
+run's codes, wake-up files and every input table exactly). We measured each deck with
+``rusage all`` at slow (runs in ``exp``) before trimming:
+
+==================  ======  =========  ========  ========  =================================
+Deck                CPU s   parse s    op s      tran s    tran points, iterations
+==================  ======  =========  ========  ========  =================================
+line_long           103     23         42        36        155, 548
+comparator          78      4          4         70        1539, 5631
+fifo (5 trials)     85      7          25        59        1017, 3625
+slicer (15 runs)    80      4          12        68        1982, 6976
+read_long           73      3          2         69        4139, 8339
+receiver_long       49      4          8         39        1692, 4493
+driver_iv           39      5          35 (dc)   0         672 sweep points
+write_long          29      3          1         25        1368, 3148
+dqs_path, one code  11.5    1.7        2         8         569, 1850
+==================  ======  =========  ========  ========  =================================
+
+- The time goes into device evaluation (matrix load is 80 to 90% of analysis). Parsing costs
+  about 6 ms a transistor (the kit's subcircuit expansion), so the line deck with six drivers
+  and six comparators spends 23 s before its operating point, and the op of the line deck
+  takes 259 iterations of gmin stepping over the whole circuit.
+- The read deck spends its time at the 10 ps step bound (4,139 points in 41 ns, two iterations
+  each), on a circuit whose terminating driver has only static inputs. Of its 460 transistors,
+  396 are predrivers.
+
+Trims
+~~~~~
+
+- Read setting of each channel. The short channel's read and receiver runs now take the model's
+  calibration of DQ0's pull-up on the short channel (20 at slow, 15 at tt, 11 at fast, against
+  17, 13 and 9 on the long channel), as the slice terminates a read with its own channel's
+  code. A short lane's model run no longer runs the long channel's line deck (100 CPU s at
+  slow).
+- The DQS path's nine codes share one run (``-D first=0 -D last=63 -D stride=8``), which
+  parses the netlist and finds the first operating point once. The delays came out
+  bit-identical to the nine separate runs. At code 63 and slow the last edge measured is at
+  about 3.75 ns, so the run now ends at 4.2 ns instead of 5 ns, again with identical delays
+  (``exp/path_merged42``). 106 CPU s in nine runs became 75 s in one.
+- Held predrivers. Every input of the terminating driver is static through the read and
+  receiver runs, and 396 of its 460 transistors are predrivers. ``model.sh`` runs
+  ``term_levels.sp`` (the driver alone at the setting, one operating point, 3.5 CPU s) and
+  builds ``driver_held``, a copy of ``netlists/driver.sp`` in which each predriver instance is
+  replaced by sources at its pg and ng levels; the legs, their wiring and the fault patch's
+  lines are left as they are. At slow and setting 17 the long channel's read response moved by
+  at most 0.16 mV and the receiver delays by 0.08 ps and 0.01 ps (``exp/read_held10``,
+  ``exp/receiver_held10``).
+- Held select decoders. The slicer deck's two selects sit at code 32 through the run. The
+  ladder run (which holds the same selects at code 32) now also prints its operating point,
+  and ``model.sh`` keeps of each select only the transistors whose channels reach its output
+  (64 tap and 8 group transmission gates) and the 1 pF filter, with sources on their 32 gate
+  lines. The slicer file came out bit-identical (offsets 2.31 mV, aperture 44.8 ps) in 41
+  instead of 80 CPU s. A select with elements other than MOS and cap_cmim (an extracted one)
+  is run whole.
+- The receiver run ends at 13.5 ns instead of 15.5 ns. The last edge it measures is at 12.8 ns
+  on the long channel at slow, and the delays did not move.
+- The write run's step bound went from 20 ps to 40 ps (30 to 19 CPU s on the long channel):
+  the pin moved by at most 3.4 mV (long) and 6.9 mV (short), the write margin by 0.007 UI and
+  2.1 mV and the model eyes by 1.2 mV at most.
+- The FIFO deck's operating points go straight to gmin stepping (``noopiter``), as plain
+  iteration failed in each of its five trials: 85 to 76 CPU s with an identical file.
+
+Tried and left out
+~~~~~~~~~~~~~~~~~~
+
+- Read and receiver at a 20 ps step bound (73 to 38 and 49 to 34 CPU s before the predrivers
+  were held): the response moved by 1.1 mV and the delays by 0.7 ps, which turned DQ1's
+  Vref fall code on the long channel at slow from 30 to 31. Back at 10 ps.
+- DQS path at a 20 ps step bound: delays 1.4 to 4.5 ps later. Left at 10 ps.
+- FIFO at a 40 ps step bound: write delay 8 ps later. Left at 20 ps.
+- Comparator deck at a 40 ps step bound: 1,508 against 1,539 time points, no gain, as the
+  truncation error sets the step.
+- Line deck: plain iteration before gmin stepping (117 against 103 CPU s), ``.option klu``
+  (176 s: the transient took 27 instead of 36 s, but the operating point 1,476 instead of 259
+  iterations) and ``gminfactor=100`` (102 s). Left as it was.
+
+CPU seconds
+~~~~~~~~~~~
+
+CPU seconds of each ngspice run (user + sys from ``/usr/bin/time``, which ``model.sh`` now
+writes as ``cpu.txt`` in each run's folder and sums in ``cpu_seconds.txt``) at slow, with two
+runs at once on a machine shared with six to eight other ngspice runs, so a figure can move by
+about 5% between runs. Before is ``sim-model-slow-before`` (starting point), after is
+``sim-model-slow``:
+
+=========================  ========  =======
+Run                        Before    After
+=========================  ========  =======
+comparator                 85.2      84.3
+comparator_sample          7.8       8.3
+driver_iv                  41.1      42.1
+line_long                  100.0     99.1
+line_short                 73.7      73.4
+dqs_path, nine codes       106.5     75.9
+ladder                     6.9       6.4
+slicer                     77.9      41.4
+fifo                       84.2      81.3
+term_levels, two           not run   7.2
+read_long                  67.6      11.8
+read_short                 62.5      6.1
+receiver_long              48.6      8.0
+receiver_short             43.8      6.0
+write_long                 29.7      19.1
+write_short                23.7      17.1
+whole model run            859.2     587.3
+=========================  ========  =======
+
+The trimmed run took 748 CPU s at tt (``sim-model-tt``) and 661 s at fast (``sim-model-fast``).
+At tt the FIFO deck took 152 s and the line decks 114 and 98 s, so the untrimmed tt and fast
+runs were above the slow one too: the CI run's model bench took 2,796 CPU s for its three
+corners, so about 970 s for tt and fast together on average.
+
+A lane's model run (``model.sh long`` or ``short``) runs the comparator, driver, its own line,
+DQS path, ladder, slicer, FIFO, term_levels and its own read, receiver and write runs. At slow
+that is about 480 s for the long lane and 445 s for the short lane, against about 655 s and
+715 s before (the short lane also ran the long channel's line). The cal bench's run
+(``model.sh cal``) is unchanged.
+
+Same results
+~~~~~~~~~~~~
+
+Each trimmed model run (``signoff sim signoff/sucal.toml model --corner C``, schematic, in
+``sim-model-slow``, ``sim-model-tt`` and ``sim-model-fast``) was compared file by file with
+the CI run's model bench of the starting point:
+
+- Long channel: every entry of ``codes_long.txt`` and ``wakeup_long.txt`` (168 and 278) is the
+  same at slow, tt and fast, so wakeup_long_us (41.968, 44.792, 42.904 us) and retrain_us
+  (4.448, 4.4, 4.048 us) did not move.
+- Every input table of the calibration and the read timing (comparator, driver, both lines,
+  dqs_path, ladder, FIFO and at slow and tt the slicer) is identical. At fast the slicer's
+  aperture moved from 43.736 to 43.772 ps with the held selects, and its offsets are identical.
+  The long channel's read response moved by at most 0.16 mV and its receiver delays by at most
+  0.08 ps.
+- Short channel: the read and receiver files are now taken at the short channel's own setting
+  (20, 15 and 11 instead of 17, 13 and 9). The stronger termination moves the read response
+  by up to 13 mV and the receiver's rising delay by 1.3 to 3.6 ps, and some short-channel
+  codes move by one step: at slow DQ2, DQ5 and DQ6's rise Vref 31 to 32, the DQS delay 32 to
+  33 and delay_low 19 to 20 (the CENTRING register's rise-minus-fall field 1 to 2 half codes,
+  no fail flag), at tt DQ7's rise Vref 31 to 30 (and retrain_idle_code 31 to 30), at fast DQ2
+  and DQ6's rise Vref 31 to 32. Every status and trained flag is the same. The cause is the
+  setting alone: with the trimmed decks at setting 17 the slow short channel's codes and
+  wake-up time are exactly the CI run's (``exp/s17``). wakeup_short_us went from 47.728 to
+  47.328, 42.824 to 42.648 and 39.784 to 39.56 us (limit 100 us).
+- Write figures, from the 40 ps step bound of the write run: write margin width 0.6515 to
+  0.6449, 0.6464 to 0.6390 and 0.5673 to 0.5612 UI (limit 0.2 UI, a tenth of the distance is
+  0.037 UI or more), height 355.9 to 353.8, 345.7 to 343.8 and 304.1 to 301.5 mV (limit
+  120 mV, a tenth is 18 mV or more). Model eye heights: long 428.2 to 427.0, 437.2 to 436.9,
+  398.3 to 395.8 mV (at most 0.63%, against the model_eye_long row's distance of at least
+  15 points of percent at each corner), short 823.5 to 823.9, 848.0 to 849.0 and 892.1 to
+  893.5 mV (at most 0.16%, against at least 9.9 points).
+- The weight-8 pull-down fault is caught by the logic's calibration of the short channel
+  (status 4, wake-up 200 us); the model's own calibration of the short channel on the CI
+  fault run's inputs gives 21, 15 and 11 and exits normally, so the fault run now goes on to
+  read at those settings and still fails wakeup_short. It was not rerun.
+
+Not done
+~~~~~~~~
+
+- The model run is at 587 CPU s at slow, not 420. What is left is the line decks (parse of six
+  drivers and comparators, 23 s, and an operating point of 259 gmin iterations, 42 s, in
+  line_long), the comparator deck's 16.7 ns at the truncation-error step, the FIFO deck (at tt
+  each of its five operating points takes about 1,200 gmin iterations, 159 of its CPU s there)
+  and driver_iv's 672-point sweep.
+- The line deck's two reference edges are simulated in both line runs. A reference deck run
+  once would save about 30 s in the model bench and the cal bench's run, and nothing in a lane.
+
+Lane runs and the other scripts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- ``model.sh short`` at slow (``short-slow``, the header and netlist of ``sim-model-slow``)
+  ran comparator, comparator_sample, driver, line_short, the DQS path, ladder, slicer, FIFO,
+  term_levels, read_short, receiver_short and write_short, 444 CPU s, and wrote the same
+  ``codes_short.txt`` as the model bench.
+- ``benches/crossed.sh`` runs none of the model decks (its list is the block benches), so no
+  model deck was run there. ``benches/drift.sh`` runs the model's line, driver, ladder, FIFO,
+  comparator, DQS path (codes one a run), slicer, read and receiver decks unchanged by
+  ``model.sh``'s held copies; it picks up the shorter DQS path and receiver runs, the FIFO's
+  ``noopiter`` and the ladder's extra levels file.
+- ``signoff sim signoff/sucal.toml drift --corner slow`` (``sim-drift-slow``) ran with the
+  trimmed decks: trained with 0 errors, the hot end read 288 errors (16 bits out of position)
+  before retraining and 0 after it (status 2, trained, full centring), the cold end 0 before
+  and after.
+
+Cal bench decks after the CI time trim
+--------------------------------------
+
+The cal bench's own ngspice runs were profiled at slow (``rusage all``, one trial of the long
+pull-up deck, schematic, run folder ``prof``). A trial of the last-mux decks
+costs about 26 CPU s: the operating point takes 383 Newton iterations (plain Newton fails after
+100, then dynamic gmin stepping), the 3.8 ns transient 1,272 iterations on 333 time points, and
+the load of the PSP devices is 80% of both. The time points are spread evenly over the run (about
+88 a ns), because the clocks and the two replicas toggle all the time. Parsing the kit takes about
+6 s a deck.
+
+What we changed in ``benches/cal.sh``:
+
+- ``.option noopiter`` in the comparison decks and in the bench's own offset decks. Plain Newton
+  never converges on these decks, so the operating point now goes straight to gmin stepping and
+  reaches the same point with about 100 iterations fewer (383 to 285 a trial). Every figure of the
+  long pull-up deck and of offset sample 4 came out the same to the last printed digit.
+- The tree decks take the test word in the first ck4 period instead of the second: the word changes
+  at 1.2 ns, arm rises at 3 ns and the edge leaves at 5 ns (was 5.2, 7 and 9 ns), 6.8 ns of
+  transient instead of 10.8. Arm stays 2 ns ahead of the edge and every clock keeps its phase to
+  the edge. At slow the strobe delay stayed at 250 ps and the pad at the strobe moved from -7.82
+  to -7.71 mV, 0.66 mV from the sample's rising offset of order 0.
+- A deck whose text is the same as one before it takes that run's log. The comparison with the
+  write mode requested is the same deck as the plain tree comparison whenever the logic keeps
+  dq_emphasis low and finds the same code, as at all three corners of the last CI run, so one
+  tree run of about 100 CPU s a corner is saved. With dq_emphasis high the deck differs and runs.
+  A name clash of the two plain tree decks (when the code found with the write mode requested
+  differs from c) no longer lets both write the same files.
+
+CPU seconds at slow, /usr/bin/time user + sys, before (the CI decks of 4cbf328 rerun in
+``before``) and after (the decks of ``sim-cal-slow`` rerun in
+``timing``, and ``offset`` for sample 4). The machine ran 10 to 14 ngspice
+processes on 8 cores during these runs, so the seconds scatter by about 10%. The iteration counts
+above do not.
+
+==================================  ======  =====================================
+Deck                                before  after
+==================================  ======  =====================================
+compare_long_pullup_last            192.4   208.6 (load changed, see below)
+compare_long_pulldown_last          178.9   not rerun, same change
+compare_short_pullup_last           194.8   not rerun, same change
+compare_short_pulldown_last         177.6   not rerun, same change
+compare_long_pullup_tree            104.6   73.3
+compare_long_pullup_tree_requested  104.6   0 (takes the plain tree deck's log)
+offset_sample_4                     16.9    13.1 and 13.7 (nine decks a corner)
+==================================  ======  =====================================
+
+The long pull-up deck was then run before and after side by side under the same load
+(``pair``): 223.9 CPU s before and 207.1 after, 7.5% less, as the
+iteration counts give (1,655 to 1,557 a trial).
+
+The whole bench with its model run took 1,313 CPU s at slow, 1,459 at tt and 1,528 at fast
+(signoff sim under /usr/bin/time, same loaded machine). Against the decks above the bench's own
+runs lose about 220 CPU s at slow: about 105 for the shared tree run, 31 for the shorter tree
+run, 34 for the offset decks and about 50 for the last-mux decks' operating points. That is
+about a fifth of the bench's own decks, well short of half.
+
+The bench gives the same results as the CI run of 4cbf328 at every corner
+(``sim-cal-{slow,tt,fast}``, schematic): the same offset sample (4 at slow,
+6 at tt and fast) with every offset figure to the last digit, the same codes, 33 of 33
+agreements, every status, flag and row value (error_pct 0.774, 1.058, 2.020 and 3.370 % at
+slow), and every figure of the 32 last-mux comparisons to the last printed digit. Only the
+tree comparison moved: its pad at the strobe went from -7.82 to -7.71 mV at slow, by 0.05 mV at
+tt and from -17.21 to -16.96 mV at fast, 0.66 mV or more from the sample's offset. Its
+strobe delay (250, 234 and 234 ps) and decision stayed, its decision time within 2 ps. The
+bench prints one more line, saying which deck took another's log.
+
+What did not work:
+
+- Dropping the last-mux decks' first ck cycle (edge at 1.25 ns instead of 2 ns, arm 1.2 ns ahead
+  of the edge) moved the normal strobe by 6 to 20 ps and the early one by up to 24 ps at slow, the
+  pad at the strobe by up to 10 mV, and changed three decisions (``after``,
+  schematic). Arm alone at 1.2 ns ahead of the edge with the full lead-in gave the same figures as
+  before (trial order 0 code 6 early strobe), so it is the ck and ckq cycle ahead of the test
+  bit's cycle that matters, most likely through the replicas' first pulses after the operating
+  point, which set the oneshot's state. The last-mux decks keep their 2 ns lead-in.
+- ``.option klu``: the transient of a trial was 21% faster with the same figures, but its
+  operating point took 1,461 iterations instead of 285 (KLU finds the matrix singular at the
+  comparator's floating stack node ``vs_y`` during gmin stepping), so a trial cost 39 s instead of
+  27 s. Source stepping (``gminsteps=0``) or ``gshunt=1e-12`` with KLU reached another operating
+  point (strobe 250 instead of 248 ps, pad 0.11 mV lower) and was not faster.
+- Looser tolerances move the figures more than they save: ``chgtol=1e-13`` saved 10% of the
+  iterations but moved the strobe by 2 ps and the pad by 0.26 mV, ``abstol=1e-9`` with
+  ``vntol=1e-5`` saved 2%, and a 40 ps step bound 3% with the pad 0.014 mV off.
+- Holding the predrivers' enable logic (26 of each predriver's 44 devices, whose inputs are static
+  through a comparison) at its operating point would take about a third of the devices out of the
+  load, but the kit draws mismatch in the order of the instances, so every later device of the
+  driver would take other draws than in the offset sample's CI run. The closest comparison at slow
+  sits 0.2 mV from the sample's offset (long pull-up, order 0, code 8: pad -7.26 mV against -7.05
+  mV), and 0.5 mV of movement turned it in the lead-in trial above, so this was not tried.
+
+The comparison decks' figures depend on the cycles simulated ahead of the test edge, so the
+strobe delay that the last-mux decks report is the one after two ck cycles from the operating
+point. The tree deck, with four (eight before this change), gives 250 ps at slow where the
+last-mux deck gives 248 ps. We did not look further into which node of the oneshot or the
+replicas keeps the history.
+
+CPU time of the small block benches
+-----------------------------------
+
+We timed the four small decks at slow before and after, each as signoff writes it (the CI run's
+``run.sp`` header and ``cells.spice``, the same ``.spiceinit``), with ``ngspice -b`` under
+``/usr/bin/time`` on the shared machine, and read ``rusage all`` at the end of each run. Figures are
+CPU seconds (user + sys), schematic. The folders are under /work/runs/smalldecks (``exp/*`` for the
+timed runs, ``sim-*`` for the ``signoff sim`` runs that the figures below are compared from). The
+reference for every figure is the CI run of 4cbf328 (/work/runs/ci2/main/build/signoff/sucal/spec).
+
+========================================= ========== ========== ==================================
+Deck at slow                               before     after      change
+========================================= ========== ========== ==================================
+comparator_offset, sample 1                14.0-15.4  10.5-13.8  source stepping
+comparator                                 248.0      223.6      bound of the first run
+slicer, sample 1 (10 bursts)               54.6       54.6       not changed
+dqs_delay                                  302.7      302.7      not changed
+========================================= ========== ========== ==================================
+
+comparator_offset
+~~~~~~~~~~~~~~~~~
+
+- Each of the 31 runs of a sample (one operating point for vref_half, then one transient a
+  comparison) found its operating point by dynamic gmin stepping, 5,363 of the 16,078 Newton
+  iterations of a sample at slow (``exp/off_base``). ``.option noopiter gminsteps=0`` takes source
+  stepping instead: 2,194 iterations, 12,909 in all, and 14.0 to 10.5 CPU s (``exp/off_v1``). Two
+  more timings side by side on the loaded machine gave 14.5 and 15.4 s before, 13.7 and 13.8 s
+  after (``exp/off_base2``, ``off_new2``, ``off_base3``, ``off_new3``).
+- Every printed figure of the eight slow samples is the same to the last printed digit as in the
+  CI run (``sim-comparator_offset-slow``). At tt and fast (``sim-comparator_offset-tt``,
+  ``sim-comparator_offset-fast``) a few figures moved in the last digit, by at most 1e-5 mV
+  (1e-4 mV on a 23 mV offset), so every comparison decided as before. The cal bench runs this deck
+  for its offsets, so it gains the same.
+- A 40 ps step bound instead of 20 ps (``exp/off_v2``) voids the search: the pad is read as the
+  mean over 20 ps at the strobe, and a window can then hold no time point. The bound stays.
+
+comparator
+~~~~~~~~~~
+
+- The plateau-setting run had no step bound, so ngspice took 5 ps, 925 time points for 4 ns. It
+  reads 80 ps means of flat plateaus, and at the 20 ps bound of the comparisons it takes 354
+  points and sets the same line-end levels.
+- With source stepping as well (``exp/comp_a``) the deck took 218.1 CPU s, but the comparison
+  run's operating point then took 496 Newton iterations against 364 by gmin stepping, so the
+  deck keeps gmin stepping and changes only the bound of the plateau-setting run.
+- Figures against the CI run, ``signoff sim`` at each corner (``sim-comparator-tt``, ``-slow``,
+  ``-fast``): every printed figure is the same at tt and slow, and at fast only the smallest
+  overdrive moved, by 1e-5 mV. The plateau-setting run now takes 354 time points
+  (``exp/comp_final``, 223.6 CPU s).
+- The same runs under ``signoff sim`` took 229.3 CPU s at slow, 268.1 at tt and 304.0 at fast on
+  the loaded machine (load 7 on 8 cores). A second timing of the old deck at slow took 260.0 s
+  (``exp/comp_base2``). ``rusage`` counts only the comparison run here, because ``reset`` clears
+  it, and gives 14,640 Newton iterations on 3,914 time points before and after, so the gain is all
+  in the plateau-setting run.
+- Tried and not kept: the comparison run replays the plateau-setting sequence for 5.3 ns before
+  the first arm, and we started it 4 ns later instead, from an operating point with the data
+  high and the line end at the first plateau (the plateau-setting run then set its own data, arm
+  and line end by ``alter``). This took 8% of the iterations off (13,431 on 3,545 points,
+  ``exp/comp_d``) and moved no judged figure at any corner (``sim-comparator-leadin-C``), but the
+  smallest overdrive fell from 4.519 to 4.278 mV at tt and from 4.638 to 4.137 mV at fast. Each
+  comparison's vref_half at the strobe, at fast (``exp/comp_od_base``, ``exp/comp_od_d``), shows
+  why: the plateau setting's rail-to-rail swings leave vref_half about 0.7 mV low at the first
+  comparison (-0.02 mV from vdd/2 against +0.71 mV at its operating point), and it recovers
+  through the whole run (-0.12 against +0.01 mV at the last). The lead-in is part of the
+  conditions that the check runs under, so it stays. Starting 5 ns later left the oneshot
+  without a strobe at the first test edge (``exp/comp_c``).
+- A 40 ps bound in the comparison run took 3,679 to 3,356 rows but only 1.5% of the CPU
+  (``exp/comp_b``), as the notes on the comparator bench found before. Not taken.
+
+slicer
+~~~~~~
+
+- Sample 1 at slow took 54.6 CPU s: 4.2 s of parsing and subcircuit expansion, then 10 bursts of
+  about 0.9 s for the operating point and 4.3 s for the transient, 139 time points at 3.45
+  Newton iterations each and about 9 ms an iteration (``exp/slicer_base``). The time points sit
+  around the clock and pad edges, ten or so in each 100 ps with an edge and two or three
+  between (``exp/slicer_t``), so the 50 ps bound is seldom the limit.
+- Tried, none taken:
+
+  * source stepping: 54.7 s, and the offsets before training moved by 0.012 and 0.016 mV
+    (``exp/slicer_s1``);
+  * ``noopiter`` alone: 53.3 s, the same figures (``exp/slicer_s3``), within the machine's noise;
+  * ``rshunt=1e12``: 62.7 s, plain Newton still fails and gmin stepping takes longer
+    (``exp/slicer_s4``);
+  * a 100 ps bound: 53.6 s, and one decision of the flip-point search turned, which moved the
+    fall offset before training by 1 mV (``exp/slicer_s2``).
+
+- The 500 ps read delay stays, because decisions at the flip point are metastable at slow. The two
+  decisions a burst are part of the bench's decision rule, and each sample's burst count is set by
+  its search. The selects' 592 transistors take most of each iteration, but their decoders are
+  part of the block that the bench checks.
+
+dqs_delay
+~~~~~~~~~
+
+- 302.7 CPU s at slow: 66 runs, 18,562 time points, every step at the bound, about 6% of the
+  iterations in the operating points (source stepping already).
+- On four codes at slow: ``.option klu`` 17.6 against 15.9 s (``exp/dqs_p1``, ``exp/dqs_p0``);
+  ``rshunt=1e12`` sends each operating point through gmin stepping, 445 iterations against 61
+  (``exp/dqs_rs``); reltol 1e-3 with a 60 ps bound leaves the steps to the truncation error and
+  moves delays by up to 27 ps (``exp/dqs_L60``).
+- A wider bound for the 64-code sweep, the 7 ps runs of codes 0 and 63 kept:
+
+  ====== ========= ============================ ============================ =============
+  bound  corner    largest step (CI 14 ps)       smallest step (CI 14 ps)     CPU s
+  ====== ========= ============================ ============================ =============
+  18 ps  slow      22.536 (22.523)               7.962 (7.968)                275.8
+  18 ps  fast      12.657 (12.4715)              4.1773 (4.4903)              272.0
+  24 ps  slow      22.652 (22.523)               8.174 (7.968)                253.5
+  ====== ========= ============================ ============================ =============
+
+  At 18 ps single steps moved by up to 0.87 ps (slow) and 1.12 ps (fast) against the 14 ps
+  sweep, and the smallest step at fast by 0.31 ps against a tenth of its distance to the limit
+  of 0.35 ps, for 9% of the CPU. The bound stays at 14 ps.
+- The fault patch ``dqs_delay_largest_load_open`` still applies with ``patch -p1`` to a copy
+  (checked with ``--dry-run`` on an archive of this branch). The deck is unchanged, so the CI
+  fault run's range of 224 to 412 ps against the 500 ps limit stands.
