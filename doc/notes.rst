@@ -3301,9 +3301,9 @@ CPU time of the small block benches
 We timed the four small decks at slow before and after, each as signoff writes it (the CI run's
 ``run.sp`` header and ``cells.spice``, the same ``.spiceinit``), with ``ngspice -b`` under
 ``/usr/bin/time`` on the shared machine, and read ``rusage all`` at the end of each run. Figures are
-CPU seconds (user + sys), schematic. The folders are under /work/runs/smalldecks (``exp/*`` for the
+CPU seconds (user + sys), schematic. The run folders are named (``exp/*`` for the
 timed runs, ``sim-*`` for the ``signoff sim`` runs that the figures below are compared from). The
-reference for every figure is the CI run of 4cbf328 (/work/runs/ci2/main/build/signoff/sucal/spec).
+reference for every figure is the CI run of 4cbf328.
 
 ========================================= ========== ========== ==================================
 Deck at slow                               before     after      change
