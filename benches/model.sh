@@ -51,13 +51,23 @@ done
 
 # The line, read, receiver and write decks hold both channels, and each run here takes one. Its copy
 # sets the other channel's parameter to 0, which leaves that channel's instances out.
-for deck in line write read dqs_receiver; do
+for deck in write read dqs_receiver; do
   for channel in long short; do
     awk -v channel=$channel '
       $0 == ".param long = 1 short = 1" { print ".param long = " (channel == "long") " short = " (channel == "short"); found = 1; next }
       { print }
       END { exit !found }' "$deck.sp" > "${deck}_$channel.sp" || { echo "no channel parameters in $deck.sp" >&2; exit 1; }
   done
+done
+
+# The line deck's reference edges run alone, once, and each channel's line run leaves them out
+# and takes their crossings.
+for channel in reference long short; do
+  awk -v channel=$channel '
+    $0 == ".param long = 1 short = 1" { print ".param long = " (channel == "long") " short = " (channel == "short"); found++; next }
+    $0 == ".param reference = 1" { print ".param reference = " (channel == "reference"); found++; next }
+    { print }
+    END { exit found != 2 }' line.sp > "line_$channel.sp" || { echo "no channel and reference parameters in line.sp" >&2; exit 1; }
 done
 
 # deck_job FOLDER DECK [ngspice options]: one run in its own folder, which fails on an ngspice error
@@ -97,6 +107,19 @@ wait_pool() {  # message
 }
 failed=0
 
+# LINE RUNS
+# The reference edges run once, alone, and each channel's run takes their crossings.
+line_job() {
+  local channel t_rise t_fall
+  deck_job line_reference line_reference || return 1
+  t_rise=$(awk '$1 == "t_rise_reference_ps" && NF == 6 { printf "%.15g", ($3 + $4 / 1e3 + $5 / 1e6 + $6 / 1e9) * 1e-12 }' line_reference/line_reference.txt)
+  t_fall=$(awk '$1 == "t_fall_reference_ps" && NF == 6 { printf "%.15g", ($3 + $4 / 1e3 + $5 / 1e6 + $6 / 1e9) * 1e-12 }' line_reference/line_reference.txt)
+  [ -n "$t_rise" ] && [ -n "$t_fall" ] || { echo "no reference crossings in line_reference/line_reference.txt" >&2; return 1; }
+  for channel in $channels; do
+    deck_job "line_$channel" "line_$channel" -D t_rise_reference="$t_rise" -D t_fall_reference="$t_fall" || return 1
+  done
+}
+
 # CALIBRATION BLOCK RUNS
 # The comparator's sampling instant on a falling test edge is searched for with the strobe edge of
 # the comparator run.
@@ -111,9 +134,7 @@ comparator_job() {
 }
 pool comparator_job
 pool deck_job driver driver_iv
-for channel in $channels; do
-  pool deck_job "line_$channel" "line_$channel"
-done
+pool line_job
 
 # READ BLOCK RUNS
 # The selects' codes are static through the slicer run, so their decoders are held at the

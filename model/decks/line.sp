@@ -17,6 +17,11 @@ Model input, channel impedance behind the driver's own test edges
 .csparam long = {long}
 .csparam short = {short}
 
+* The reference edges run unless model.sh sets reference to 0, in which case their crossings come
+* in as t_rise_reference and t_fall_reference from a run of the edges alone.
+.param reference = 1
+.csparam reference = {reference}
+
 * SUPPLY AND CONTROLS
 * Half segments and emphasis off, as in calibration
 Vdd vdd 0 {vdd}
@@ -34,6 +39,7 @@ Renable enable_source cal_enable 100
 * and the read side. The same launch into that load gives the crossing from which every row is
 * timed, so that a delay stands for the same instant after the ck edge on both decks.
 
+.if (reference == 1)
 Vck_rise_reference ck_source_rise_reference 0 pulse(0 {vdd} 0 40p 40p 460p 1n)
 Rck_rise_reference ck_source_rise_reference ck_rise_reference 50
 Vd1_rise_reference d1_source_rise_reference 0 pwl(0 {0*vdd} 0.2n {0*vdd} 0.24n {1*vdd})
@@ -73,6 +79,7 @@ Cw_vhalf_fall_reference vhalf_fall_reference 0 5f
 Xcomparator_fall_reference pad_fall_reference vhalf_fall_reference 0 cal_enable 0 0 ibias_fall_reference decision_fall_reference valid_fall_reference vdd 0 comparator
 Cdecision_fall_reference decision_fall_reference 0 5f
 Cvalid_fall_reference valid_fall_reference 0 5f
+.endif
 
 * TEST EDGES
 * Each channel takes a rising and a falling test edge at codes 4 and 12, each from its own last
@@ -280,7 +287,14 @@ let w_hold = (time ge t0 - 0.3n) and (time lt t0)
 let w_plateau = (time ge t0 + 0.6n) and (time lt t0 + 0.9n)
 let w_edge = (time ge t0) and (time lt t0 + 0.9n)
 let i_edge = floor(t0 / dt + 0.5)
-foreach case rise_reference fall_reference $tests
+if reference
+  set crossings = ( rise_reference fall_reference $tests )
+else
+  set crossings = ( $tests )
+  let t_rise_reference = $t_rise_reference
+  let t_fall_reference = $t_fall_reference
+end
+foreach case $crossings
   let pad = v(pad_$case)
   let hold = mean(pad * w_hold) / mean(w_hold)
   let level = (hold + mean(pad * w_plateau) / mean(w_plateau)) / 2
@@ -291,6 +305,21 @@ foreach case rise_reference fall_reference $tests
   end
   let i_$case = i_cross
   let t_$case = time[i_cross - 1] + dt * (level - pad[i_cross - 1]) / (pad[i_cross] - pad[i_cross - 1])
+end
+
+* Each crossing goes out as whole picoseconds and three groups of three digits, as echo gives
+* five or six significant digits.
+if reference
+  echo "kind = line_reference" > line_reference.txt
+  foreach edge rise fall
+    let rest = t_{$edge}_reference * 1e12
+    let ps = floor(rest)
+    let rest = (rest - ps) * 1e9
+    let milli = floor(rest / 1e6)
+    let micro = floor((rest - milli * 1e6) / 1e3)
+    let nano = floor(rest - milli * 1e6 - micro * 1e3 + 0.5)
+    echo "t_{$edge}_reference_ps = $&ps $&milli $&micro $&nano" >> line_reference.txt
+  end
 end
 
 * ROWS
