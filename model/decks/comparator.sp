@@ -71,7 +71,8 @@ Cdecision decision 0 5f
 Cvalid valid 0 5f
 
 .control
-tran 2p 16.7n 0 20p
+* The last window read ends 0.9 ns after the last test edge, so the run ends at 16 ns.
+tran 2p 16n 0 20p
 linearize v(pad) v(xcal.vhalf) v(xcal.strobe) v(vdd) v(temp_c)
 let dt = time[1] - time[0]
 let n = length(time)
