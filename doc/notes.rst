@@ -3412,3 +3412,119 @@ dqs_delay
 - The fault patch ``dqs_delay_largest_load_open`` still applies with ``patch -p1`` to a copy
   (checked with ``--dry-run`` on an archive of this branch). The deck is unchanged, so the CI
   fault run's range of 224 to 412 ps against the 500 ps limit stands.
+
+Model block runs, second round
+------------------------------
+
+The first round left one model run (``benches/model.sh all``) at 587 CPU s at slow. Its two
+line runs each simulated the line deck's two reference edges (the code-8 launch into the
+comparator deck's load, from which every line row is timed) beside their own four test edges,
+so a third of each line run repeated the other's work. All figures below are from the
+schematic, at slow unless named, with two runs at once on a machine shared with six to ten
+other ngspice runs, so a CPU figure can move by 5 to 10% between runs.
+
+Reference edges run once
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The reference edges of ``line.sp`` now sit in an ``.if`` block on ``.param reference = 1``.
+  ``model.sh`` runs them once, alone (``line_reference``, both channels at 0), and that run
+  writes both crossings to ``line_reference.txt`` as whole picoseconds and nine more digits,
+  because ``echo`` gives only five or six significant digits. Each channel's line run has
+  reference set to 0 and takes the crossings as ``-D t_rise_reference`` and
+  ``-D t_fall_reference``. Run by hand or by ``drift.sh``, the deck still simulates the
+  reference edges itself.
+- ``rusage all`` on the long channel's run without the reference edges (``exp/line2/r_whole``):
+  23 s of parsing (17 s of it subcircuit and parameter expansion), an operating point of 151
+  gmin-stepping iterations (17 s, against 259 iterations and 42 s with the reference edges) and a
+  transient of 155 points and 548 iterations (26 s).
+- Against the first round's run (``sim-model-slow`` of modeldecks) every row of both line files
+  has the same pad voltage within 0.8 uV and the same current within 17 nA, and the rows' delays
+  moved by at most 0.18 ps (rising) and 0.04 ps (falling). The rows are the same samples of the
+  pad; the reference crossing that times them came 0.17 ps earlier on the rising edge in the run
+  of the edges alone, because that run takes its own time steps. The table is read at the strobe
+  delay, about 250 ps after the edge on the plateau, where the pad moves by far less than a
+  microvolt in 0.18 ps. Every code and wake-up figure, and every other input table, is identical.
+
+=========================  ==========  ==========
+Run (CPU s, slow)          Before      After
+=========================  ==========  ==========
+line_reference             not run     24.2
+line_long                  99.1        53.4
+line_short                 73.4        42.5
+the three line runs        172.5       120.1
+whole model run            587.3       516.8
+=========================  ==========  ==========
+
+Before is ``sim-model-slow`` of modeldecks, after is ``sim-model-slow`` here. The other decks
+did not change. The rest of the 70 s difference (DQS path 76 to 68 s, slicer 41 to 38 s) is
+the machine's load. In a lane's model run the reference run replaces the reference edges of its
+one line run, so a lane saves about 20 s. The cal bench's run (``model.sh cal``) saves the same
+52 s as the model bench.
+
+At tt and fast (``sim-model-tt``, ``sim-model-fast``, against the first round's runs at the
+same corners) every code, status and wake-up figure and every input table but the line files is
+again identical. The line rows moved by at most 0.9 uV and 19 nA at tt and 1.8 uV and 73 nA at
+fast, and their delays by at most 0.33 ps (tt, falling) and 0.24 ps (fast, falling). Read at
+the same delay anywhere from 150 to 360 ps, where the strobe and the early strobe fall, the pad
+of the new table is within 0.10 mV of the old one at slow and 0.19 mV at tt, against a plateau
+that moves by several millivolts for one code of the driver.
+
+=========================  ==========  ==========  ==========  ==========
+Run (CPU s)                tt before   tt after    fast before fast after
+=========================  ==========  ==========  ==========  ==========
+line_reference             not run     26.2        not run     27.7
+line_long                  113.8       66.5        107.6       72.5
+line_short                 98.1        56.6        94.2        55.5
+whole model run            748.1       700.4       661.0       619.8
+=========================  ==========  ==========  ==========  ==========
+
+Comparator run ends at 16 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The last window that ``comparator.sp`` reads ends 0.9 ns after its last test edge (15 ns),
+  and its strobe search ends at 15.85 ns, so the run now ends at 16 ns instead of 16.7 ns. The
+  tail held little: at slow the run took 82.3 CPU s both ways (``exp/comp_slow`` against
+  ``sim-model-slow``), at tt 102.7 to 98.6 s and at fast 114.8 to 112.1 s. ``comparator.txt``
+  and ``strobe_edges.txt`` are identical at all three corners (the tt and fast model runs above
+  include this change, the slow one does not and ``exp/comp_slow`` checks it alone).
+
+Tried and left out
+~~~~~~~~~~~~~~~~~~
+
+- Held predriver controls in the line runs. Through a line run every predriver input but the
+  data is static, so the 26 of each predriver's 44 transistors that decode drive, term and the
+  enables could be held: a ``predriver_held`` kept every transistor with a moving gate or
+  channel and put sources on the four static nets those transistors see at their gates
+  (pu_on_b, pu_hold_b, pd_on, pd_hold), at the levels of an operating-point run of the driver at
+  codes 4, 8 and 12 (8.2 CPU s). The three line runs then took 14.1, 43.5 and 27.7 CPU s
+  (``exp/line``), but the plateau 150 to 400 ps after the edge moved by up to 0.55 mV and 15 uA,
+  and the crossings by up to 1.2 ps (long channel, fall at code 4, ``exp/line/e1``). The four
+  nets are the gates of the data path's wide series transistors, and their Miller kickback on
+  the small decoding gates goes when the nets are sources. Holding one level further back
+  (keeping the gates that drive those four nets, with drive_b, pd_on_b and pd_hold_b as sources,
+  31 of 44 transistors kept) gave the unheld figures within 0.01 mV and 0.01 ps, but its
+  operating point took 426 instead of 151 iterations, and the long channel's run took 64.2
+  against 56.0 CPU s unheld, side by side (``exp/line2/r_held``, ``exp/line2/r_whole``). Left
+  out.
+- The DQS path run could end each code once its second clock edge has passed (about 3.3 ns at
+  code 0 against 4.2 ns at code 63), which is about 10% of its transient. Not done.
+- The FIFO deck's trials 1 to 4 start from the same sources at time 0 (only the clock's start
+  changes), so one operating point would serve all four, but ngspice starts every ``tran``
+  with its own operating point and has no control-section command to set a node's initial
+  condition or nodeset from a previous solution. Not done.
+
+Not done
+~~~~~~~~
+
+- The model run is at about 517 CPU s at slow, 700 s at tt and 620 s at fast, about 70, 48 and
+  41 s less than after the first round, not the 150 s aimed for. What is left is the FIFO deck's
+  five operating points (about 110 of its 168 CPU s at tt), the comparator deck's transient at
+  the truncation-error step (about 70 s), the DQS path's nine codes (70 to 80 s), the driver
+  sweep (40 to 64 s) and the parsing of the line runs (23 s for a channel's four test edges, at
+  about 7 ms a transistor).
+- ``model.sh short`` at slow (``short-slow``, on the header and netlist of ``sim-model-slow``)
+  ran the reference edges and the short line in 25.5 and 35.9 CPU s and took 414 CPU s in all
+  (444 s after the first round), and wrote the same ``codes_short.txt`` and
+  ``wakeup_short.txt`` as the model bench and as the first round. ``model.sh long`` and
+  ``cal`` take the same line job and were not run. ``drift.sh`` was not run either; it runs its
+  own copy of ``line.sp`` with the reference edges in the run, as before.
