@@ -252,8 +252,10 @@ idle_loads=$'Cidle_dq dq 0 42f\nCidle_dqs dqs 0 15f'
 burst_bits=$("$measure" prbs7 --seed 0x40 --count 128)
 settle_words=2
 write_stream=$(printf '0%.0s' $(seq $((8 * settle_words))))$burst_bits$(printf '0%.0s' $(seq 8))
-write_end=$(awk -v n=$(( ${#write_stream} / 8 )) 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 6e-9 }')
 first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5e-9 }')
+# The last instant a write figure reads is bit 127's DQS crossing at the pin, 1.3 ns after the
+# burst leaves the tree on the long channel at slow. The run ends 3 ns after the burst.
+write_end=$(awk -v t="$first_bit" -v n=${#burst_bits} -v ui=$ui 'BEGIN { printf "%.6g", t + n * ui + 3e-9 }')
 {
   deck_head "Lane write, $channel channel"
   clock_lines
