@@ -5,6 +5,7 @@ import re
 import sys
 
 SUPPLIES = {"vdd", "vss", "0"}
+SPREAD = 1e-3  # V between the operating points of --vary, above which a net moves
 MOS = re.compile(r"_(nmos|pmos)$")
 
 
@@ -147,8 +148,19 @@ def cell_nets(cell):
 # every transistor whose channel ends on a port, because the leakage of the off gates on the
 # ladder taps sets the taps by about 0.2 mV at slow. The static nets of the kept elements (the
 # gates) are held by sources at their operating point, and the rest of the cell is left out.
-def hold(cell, dynamic, voltage, vdd):
-    moving = {dynamic}
+#
+# With --vary, the deck's moving inputs are set all low and then all high, one operating point
+# each, and every net whose voltage differs between the two by more than SPREAD moves. That
+# covers every state only when each held instance has a single moving input, which is checked.
+# The static nets of the kept elements are then held as they are, with no joining, because a
+# static net joined by an on transistor to a moving one keeps its own driver only if it is held.
+def hold(cell, dynamic, voltage, vdd, seeds=None, others=(), leak=False):
+    moving = {dynamic} if seeds is None else set(seeds)
+
+    # A transistor whose gate moves joins its channel's ends whenever it is on in either case,
+    # so the inner nodes of a stack (up, dn) move with the edges even when their DC does not.
+    def conducts(element):
+        return any(is_on(element, v, vdd) for v in (voltage, *others))
     changed = True
     while changed:
         changed = False
@@ -158,7 +170,7 @@ def hold(cell, dynamic, voltage, vdd):
             drain, source = element.nodes[0], element.nodes[2]
             if drain not in moving and source not in moving:
                 continue
-            if not is_on(element, voltage, vdd):
+            if not conducts(element):
                 continue
             for net in (drain, source):
                 if net not in moving and net not in cell.ports and net not in SUPPLIES:
@@ -168,10 +180,16 @@ def hold(cell, dynamic, voltage, vdd):
         return element.is_mos() and any(n in cell.ports and n not in SUPPLIES for n in (element.nodes[0], element.nodes[2]))
 
     kept = [e for e in cell.elements if moving & set(e.nodes) or on_port(e)]
+    # With leak, an off transistor on a port that touches no moving net is left out, and its
+    # leakage is put back as DC currents from a second operating point (see leak_deck).
+    leaking = []
+    if leak:
+        leaking = [e for e in kept if not moving & set(e.nodes) and e.is_mos() and not conducts(e)]
+        kept = [e for e in kept if e not in leaking]
     # A net that an on transistor joins to a port or a moving net is not static (a group node of
     # the select follows its on tap), so it is left to its devices rather than held.
     joined = set(moving) | {p for p in cell.ports if p not in SUPPLIES}
-    changed = True
+    changed = seeds is None
     while changed:
         changed = False
         for element in kept:
@@ -189,9 +207,9 @@ def hold(cell, dynamic, voltage, vdd):
     for element in kept:
         if element.is_mos() and is_on(element, voltage, vdd):
             ends = (element.nodes[0], element.nodes[2])
-            if moving & set(ends):
+            if seeds is None and moving & set(ends):
                 reached |= {n for n in ends if n in cell.ports and n != dynamic and n not in SUPPLIES}
-    return kept, held, sorted(reached)
+    return kept, held, sorted(reached), leaking
 
 
 def is_on(element, voltage, vdd):
@@ -205,7 +223,11 @@ def op_deck(args, cells, top, targets, parents):
     # only its held instances and the siblings that share their static nets (the ladder for
     # the selects), so that the run stays small.
     out = []
+    written = set()
     for parent_path, parent in parents.items():
+        if parent.name in written:
+            continue
+        written.add(parent.name)
         inside = [t for t in targets if t.parent == parent_path]
         static = set()
         for target in inside:
@@ -223,15 +245,26 @@ def op_deck(args, cells, top, targets, parents):
             out.append(element.text)
         elif element.name in parents:
             out.append(rename(element.text, element.model, f"{element.model}_op"))
-    out.append(".control")
-    out.append("op")
-    printed = []
+    prints = []
     for target in targets:
         for net in cell_nets(target.cell):
             name = outer_net(parents, top, cells, target.path, net)
-            if name not in SUPPLIES and name not in printed:
-                printed.append(name)
-                out.append(f"print v({name})")
+            if name not in SUPPLIES and f"print v({name})" not in prints:
+                prints.append(f"print v({name})")
+    # The values are printed after the last op, because ngspice's notes on gmin stepping
+    # would land inside the printed lines.
+    vary = args.vary or []
+    for net in vary:
+        out.append(f"Vvary_{net} {net} 0 0")
+    out.append(".control")
+    out.append("op")
+    if vary:
+        out += [f"alter @vvary_{net}[dc] = {args.vdd:g}" for net in vary]
+        out.append("op")
+    for case in range(2 if vary else 1):
+        out.append(f"setplot op{case + 1}")
+        out.append(f"echo held_case = {case}")
+        out += prints
     out.append(".endc")
     print("\n".join(out))
 
@@ -248,19 +281,41 @@ def rename(text, old, new):
 
 
 def read_op(path):
+    """The voltages of each operating point in the log, case by case."""
+    cases = [{}]
+    with open(path) as handle:
+        for line in handle:
+            if re.match(r"^\s*held_case\s*=\s*[1-9]", line):
+                cases.append({})
+            match = re.match(r"^\s*v\(([^)]+)\)\s*=\s*(\S+)", line, re.IGNORECASE)
+            if match:
+                cases[-1][match.group(1).lower()] = float(match.group(2))
+    if any(set(case) != set(cases[0]) for case in cases):
+        raise SystemExit(f"held.py: the operating points in {path} do not print the same nets")
+    return cases
+
+
+def read_currents(path):
     values = {}
     with open(path) as handle:
         for line in handle:
-            match = re.match(r"^\s*v\(([^)]+)\)\s*=\s*(\S+)", line, re.IGNORECASE)
+            match = re.match(r"^\s*i\(([^)]+)\)\s*=\s*(\S+)", line, re.IGNORECASE)
             if match:
                 values[match.group(1).lower()] = float(match.group(2))
     return values
 
 
 def views(args, cells, top, targets, parents):
-    values = read_op(args.op)
+    cases = read_op(args.op)
+    values = cases[0]
     vdd = args.vdd
+    if len(cases) != (2 if args.vary else 1):
+        raise SystemExit(f"held.py: {len(cases)} operating points in {args.op}")
     out = [f"* Held views generated by benches/held.py from the lane's cells and the operating point in {args.op}"]
+    if args.command == "leak":
+        out = []
+    currents = read_currents(args.leak_op) if args.leak_op else None
+    prints = []
     summary = []
     for target in targets:
         def voltage(net, target=target):
@@ -273,17 +328,77 @@ def views(args, cells, top, targets, parents):
                 raise SystemExit(f"held.py: no operating point of {name} in {args.op}")
             return values[name]
 
+        def spread(net, target=target):
+            name = outer_net(parents, top, cells, target.path, net)
+            if net in SUPPLIES or name in SUPPLIES:
+                return 0.0
+            return max(case[name] for case in cases) - min(case[name] for case in cases)
+
         cell = target.cell
-        kept, held, reached = hold(cell, target.dynamic, voltage, vdd)
+        seeds = None
+        if args.vary:
+            inputs = [p for p in cell.ports if outer_net(parents, top, cells, target.path, p) in args.vary]
+            if len(inputs) > 1:
+                raise SystemExit(f"held.py: {target.path} has {len(inputs)} moving inputs ({' '.join(inputs)})")
+            seeds = {net for net in cell_nets(cell) if spread(net) > SPREAD}
+        others = []
+        if args.vary:
+            def other_voltage(net, target=target):
+                name = outer_net(parents, top, cells, target.path, net)
+                if net in SUPPLIES or name in SUPPLIES:
+                    return voltage(net)
+                return cases[1][name]
+            others.append(other_voltage)
+        kept, held, reached, leaking = hold(cell, target.dynamic, voltage, vdd, seeds, others, args.leak)
+        leak_nets = []
+        for element in leaking:
+            for net in element.nodes:
+                if net not in SUPPLIES and net not in leak_nets:
+                    leak_nets.append(net)
+        if args.command == "leak":
+            index = len(summary)
+            ports = " ".join(f"n{number}" for number in range(len(leak_nets)))
+            inner = {net: f"n{number}" for number, net in enumerate(leak_nets)}
+            out.append(f".subckt heldleak{index} {ports} vdd vss")
+            out += cell.params
+            for element in leaking:
+                tokens = element.text.split()
+                for position, net in enumerate(element.nodes, start=1):
+                    tokens[position] = inner.get(net, net)
+                out.append(" ".join(tokens))
+            out.append(f".ends heldleak{index}")
+            out.append(f"Xheldleak{index} {' '.join(f'l{index}_{n}' for n in range(len(leak_nets)))} vdd 0 heldleak{index}")
+            for number, net in enumerate(leak_nets):
+                out.append(f"Vheldleak{index}_{number} l{index}_{number} 0 {voltage(net):.6g}")
+                prints.append(f"print i(vheldleak{index}_{number})")
+            summary.append(target.path)
+            continue
         ground = "vss" if "vss" in cell.ports else "0"
         out.append(f".subckt {target.held_name()} {cell.header.split(None, 2)[2]}")
         out += cell.params
         out += [e.text for e in kept]
         for net in held:
             out.append(f"Vheld_{net} {net} {ground} {voltage(net):.6g}")
+        if leaking and currents is None:
+            raise SystemExit(f"held.py: {target.path} leaves out off transistors, and no --leak-op gives their leakage")
+        for number, net in enumerate(leak_nets):
+            if net in held:
+                continue
+            name = f"vheldleak{len(summary)}_{number}"
+            if name not in currents:
+                raise SystemExit(f"held.py: no leakage current {name} in {args.leak_op}")
+            # The source holding the net delivered -i into the left-out transistors.
+            out.append(f"Ileak_{net} {net} {ground} {-currents[name]:.6g}")
         out.append(f".ends {target.held_name()}")
         summary.append(f"{target.path} kept {len(kept)} of {len(cell.elements)} held {len(held)}"
-                       f" reaches {' '.join(reached) if reached else 'none'}")
+                       + (f" leaking {len(leaking)}" if leaking else "")
+                       + (f" moving {len(seeds)}" if seeds is not None else
+                          f" reaches {' '.join(reached) if reached else 'none'}"))
+
+    if args.command == "leak":
+        out += [".control", "op"] + prints + [".endc"]
+        print("\n".join(out))
+        return
 
     for parent_path, parent in parents.items():
         name = f"{parent.name}_held_{parent_path.replace('.', '_')}"
@@ -311,12 +426,15 @@ def views(args, cells, top, targets, parents):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("command", choices=["op", "views"])
+    parser.add_argument("command", choices=["op", "leak", "views"])
     parser.add_argument("--instances", required=True, help="the deck's instance lines")
     parser.add_argument("--cells", nargs="+", required=True, help="netlists that define the cells")
     parser.add_argument("--hold", nargs="+", required=True, help="cell:dynamic_port")
     parser.add_argument("--op", help="log of the op deck")
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--leak", action="store_true", help="leave out the off transistors on ports")
+    parser.add_argument("--leak-op", help="log of the leak deck")
+    parser.add_argument("--vary", nargs="+", help="top-level nets that move, set all to 0 and then all to vdd")
     parser.add_argument("--instances-out", help="the instance lines that use the held views")
     args = parser.parse_args()
 
@@ -329,11 +447,13 @@ def main():
     targets, parents = find_targets(top, cells, held)
     if not targets:
         raise SystemExit("held.py: the deck's instances use no held cell")
+    if args.vary and args.vdd is None:
+        raise SystemExit("held.py --vary needs --vdd")
     if args.command == "op":
         op_deck(args, cells, top, targets, parents)
     else:
-        if args.op is None or args.vdd is None or args.instances_out is None:
-            raise SystemExit("held.py views needs --op, --vdd and --instances-out")
+        if args.op is None or args.vdd is None or (args.instances_out is None and args.command == "views"):
+            raise SystemExit("held.py views and leak need --op, --vdd and (views) --instances-out")
         views(args, cells, top, targets, parents)
 
 

@@ -256,25 +256,54 @@ first_bit=$(awk -v n=$settle_words 'BEGIN { printf "%.6g", 1e-9 + 4e-9 * n + 3.5
 # The last instant a write figure reads is bit 127's DQS crossing at the pin, 1.3 ns after the
 # burst leaves the tree on the long channel at slow. The run ends 3 ns after the burst.
 write_end=$(awk -v t="$first_bit" -v n=${#burst_bits} -v ui=$ui 'BEGIN { printf "%.6g", t + n * ui + 3e-9 }')
-{
-  deck_head "Lane write, $channel channel"
-  clock_lines
-  for ((bit = 0; bit < 8; bit++)); do
-    "$measure" pwl --bits "$write_stream" --stride 8 --offset "$bit" --ui 4e-9 --t0 "$(awk -v d="$word_delay" 'BEGIN { printf "%.6g", 1e-9 + d }')" --edge 40e-12 \
-      --low 0 --high "$vdd" --name "Vwr_data$bit" --node "wr_data$bit" --rsource 100
-  done
+held_cells="$cells $root/netlists/driver.sp $root/netlists/read_path.sp"
+write_static_lines() {
   bits_of pu_code 4 "$pullup_code"
   bits_of pd_code 4 "$pulldown_code"
   static_line drive "{vdd}"; static_line term 0
   static_line pu_half "{$pullup_half*vdd}"; static_line pd_half "{$pulldown_half*vdd}"
   static_line emphasis "{$write_emphasis*vdd}"; static_line emphasis_b "{$((1 - write_emphasis))*vdd}"
-  echo "Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck ckb dq_data dq_post1 dq_post2 vdd 0 serializer8"
+}
+{
   echo "Xdq_driver dq_data dq_post1 dq_post2 drive term emphasis emphasis_b pu_half pd_half $codes dq vdd 0 driver"
+  echo "Xdqs_driver dqs_data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
+} > write_blocks.sp
+
+# HELD PREDRIVERS OF THE WRITE
+# Through the write the drivers' mode and code inputs are static, and so are the tap inputs
+# that the write mode turns off, yet their gating holds more than half of each predriver. Two
+# operating points of both drivers, with the data inputs all low and then all high, show which
+# nets move (each predriver has one data input). Each predriver keeps every transistor whose
+# gate or channel touches a moving net, and those whose channel ends on pg or ng. The other
+# nets of the kept transistors are held at the first operating point.
+write_moving="dq_data dq_post1 dq_post2 dqs_data"
+{
+  op_option=".option noopiter" deck_head "Held predrivers of the lane write, operating points"
+  write_static_lines
+  python3 "$root/benches/held.py" op --instances write_blocks.sp --cells $held_cells --hold predriver:d \
+    --vary $write_moving --vdd "$vdd" || { echo "no operating-point deck for the write's predrivers" >&2; exit 1; }
+  echo ".end"
+} > write_held_op.sp
+spice write_held_op.sp write_held_op.log
+python3 "$root/benches/held.py" views --instances write_blocks.sp --cells $held_cells --hold predriver:d \
+  --vary $write_moving --op write_held_op.log --vdd "$vdd" --instances-out write_blocks_held.sp \
+  > write_views.sp 2> write_views.txt || { cat write_views.txt >&2; echo "the write's held predrivers could not be made" >&2; exit 1; }
+
+{
+  deck_head "Lane write, $channel channel"
+  echo ".include $run/write_views.sp"
+  clock_lines
+  for ((bit = 0; bit < 8; bit++)); do
+    "$measure" pwl --bits "$write_stream" --stride 8 --offset "$bit" --ui 4e-9 --t0 "$(awk -v d="$word_delay" 'BEGIN { printf "%.6g", 1e-9 + d }')" --edge 40e-12 \
+      --low 0 --high "$vdd" --name "Vwr_data$bit" --node "wr_data$bit" --rsource 100
+  done
+  write_static_lines
+  echo "Xserializer wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5 wr_data6 wr_data7 ck4 ck2 ck ckb dq_data dq_post1 dq_post2 vdd 0 serializer8"
+  cat write_blocks_held.sp
   echo "Cw_dq_data dq_data 0 5f"
   echo "Cw_dq_post1 dq_post1 0 5f"
   echo "Cw_dq_post2 dq_post2 0 5f"
   echo "Xdqs_serializer 0 vdd ckq dqs_data vdd 0 latch_mux"
-  echo "Xdqs_driver dqs_data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
   echo "Cw_dqs_data dqs_data 0 5f"
   echo "$idle_loads"
   channel_lines
@@ -357,7 +386,6 @@ read_static_lines() {
 # only the gate controls held, so the slicer kickback on Vref still sees the select's own
 # impedance and junctions and the taps keep their leakage. The views are made from this run's
 # cells, so a change in a cell reaches the lane.
-held_cells="$cells $root/netlists/driver.sp $root/netlists/read_path.sp"
 # KLU's operating point of these blocks fails at fast and ends in a transient op that leaves
 # the held gates 0.3 mV off the rails, so this deck takes the default solver.
 {
