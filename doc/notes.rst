@@ -3528,3 +3528,127 @@ Not done
   ``wakeup_short.txt`` as the model bench and as the first round. ``model.sh long`` and
   ``cal`` take the same line job and were not run. ``drift.sh`` was not run either; it runs its
   own copy of ``line.sp`` with the reference edges in the run, as before.
+
+Lane write deck, end and held predrivers
+----------------------------------------
+
+The lane's write deck is trimmed in two steps. The read deck's held selects also leave out
+their off gates on the taps of the unselected groups, with their leakage put back as DC
+currents. Every figure below is schematic, with the codes of the CI run of 4cbf328 given by
+``SUCAL_CODES`` (``lane_CHANNEL/CORNER`` of the CI run of 4cbf328), and each
+deck was run alone under ``/usr/bin/time`` with ngspice on one thread.
+
+End of the write
+~~~~~~~~~~~~~~~~
+
+The write ran to 83 ns. The last instant that a write figure reads is bit 127's DQS crossing
+at the DRAM pin, which is also where the eye's last fold ends (the energy window closes at
+76 ns). In the six CI runs it lies at:
+
+======== ========= ========= =========
+Channel  slow      tt        fast
+======== ========= ========= =========
+long     77.76 ns  77.64 ns  77.56 ns
+short    77.11 ns  77.00 ns  76.92 ns
+======== ========= ========= =========
+
+The burst leaves the serializer at ``first_bit + 128 UI`` (76.5 ns), so the longest flight to
+the last instant read is 1.26 ns. The deck now ends 3 ns after the burst, at 79.5 ns, which
+is computed from the stream. The measurement programs fail if a sample or an eye fold falls
+after the data, so a longer channel cannot pass on a cut run.
+
+- Long channel, slow: ``write.dat`` is identical to the rerun of the CI deck in every column
+  up to the new end, and every write figure is the same.
+- CPU at slow, long channel: 601.9 s before (the CI run's deck rerun,
+  ``base-long-slow``), 576.3 s after (``end-long-slow``).
+
+Held predrivers
+~~~~~~~~~~~~~~~
+
+Through the write, drive, term, the codes and the write mode are static. Each predriver is
+44 transistors, of which 26 form the mode and code gating (drive_b, pu_on_b, pu_hold_b,
+pd_on_b, pd_on, pd_hold_b, pd_hold). ``benches/held.py`` now also makes held views of the
+predrivers inside the two drivers of the write deck:
+
+- Two operating points of both drivers at the write's static inputs, with the data inputs
+  (dq_data, dq_post1, dq_post2, dqs_data) all low and then all high
+  (``write_held_op.sp``), give every net's voltage. Each predriver has exactly one data
+  input, which is checked, so the two cases cover every state.
+- A net moves if its voltage differs between the two by more than 1 mV. Moving nets then
+  grow through every transistor that is on in either case, so the inner nodes of the
+  stacks (up, un, dn, dp) move with the edges even where their DC does not.
+- Every transistor that touches a moving net is kept, and so is every transistor whose
+  channel ends on pg or ng. The other nets of the kept transistors are held at the first
+  operating point.
+
+The result is the same on both channels and in either write mode. Every predriver whose
+data input moves keeps its 18 data-path transistors, and the gating (26) is held. The two
+DQS tap predrivers (XPB1, XPB2 of the DQS driver, input tied low) keep only their output
+inverters (4). The de-emphasis predrivers with the write mode off and the disabled switched
+legs keep their data path too, because their input still toggles their first stages. The
+deck keeps 332 of the drivers' 880 predriver transistors.
+
+Write figures against the CI run (CI, then held views; ``cmpw.sh``). Write bits and eye bits
+are the same in every case (0 errors of 128 and of 127).
+
+=================== =============== =============== =============== =============== =============== =========
+Figure              long, slow      long, tt        long, fast      short, slow     short, fast     limit
+=================== =============== =============== =============== =============== =============== =========
+eye_height_mv       408.5 / 411.1   431.4 / 433.7   392.6 / 393.4   747.6 / 750.5   868.9 / 869.9   300 min
+eye_width_ui        0.757 / 0.759   0.751 / 0.752   0.707 / 0.708   0.794 / 0.802   0.881 / 0.882   0.55 min
+energy_pj_per_bit   6.133 / 6.150   6.866 / 6.878   7.510 / 7.518   5.771 / 5.787   6.886 / 6.895   10 max
+model_eye_error_pct 4.8 / 4.2       1.3 / 0.8       1.5 / 1.2       10.1 / 9.7      2.7 / 2.6       20 max
+write_dqs_delay_ps  1386.0 / 1383.3 1296.0 / 1294.2 1234.4 / 1233.2 741.1 / 739.1   592.3 / 591.3
+=================== =============== =============== =============== =============== =============== =========
+
+The eye rows judge the long channel at slow only. model_eye_error_pct is computed here from
+the CI run's model eye height and the new transistor eye, as lane.sh does. Runs:
+``held-long-slow``, ``held-long-tt``, ``held-long-fast``, ``held-short-slow``,
+``held-short-fast`` (write deck alone, timed). The short channel at tt was not run in time
+(its set-up in ``held-short-tt`` was stopped for the deadline before the write deck).
+
+The eye opens by 1 to 2.9 mV and the DQS path is 1 to 3 ps faster. The likely cause is that
+the held gating nets are ideal sources, so the stacks' gates no longer kick with the data
+edges. Every move is within a tenth of the figure's distance to its limit (10.9 mV, 0.021 UI,
+0.39 pJ and 1.5 points on the long channel at slow).
+
+CPU at slow: long channel 407.8 s (``held-long-slow``), against 576.3 s with the end trim
+alone and 601.9 s before. Short channel 408.8 s (``held-short-slow``). Long channel at tt
+476.4 s and at fast 555.9 s, short channel at fast 649.1 s (not timed
+before). The two operating points run in one small deck, which was not timed alone.
+
+Read deck, leakage of the selects' off gates as DC currents (not committed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held selects kept every gate with its channel on a tap, so that the off gates' leakage
+still set the taps. ``held.py leak`` now leaves out the off transistors on a tap that touch no
+moving net (the off fine gates of the seven unselected groups, 98 transistors a select), and
+an operating point of those transistors alone, with every net held at the read's operating
+point (``held_leak.sp``), gives the current that each net delivers to them. The views put
+these back as DC current sources on the taps and group nodes (56 a select, about 0.65 nA into
+a tap and 4.3 nA into a group node at slow).
+A select keeps 47 of its 297 transistors, against 145.
+
+Long channel at slow (``leak-long-slow``, read deck alone), against the
+CI run's read, compared by the first round's ``compare_read.py``:
+
+- Read bits in position (17 words): none differs.
+- Slicer clock crossings: 0.43 ps (rise) and 0.44 ps (fall) at most, 134 each.
+- dqs_level: 0.40 ps at most, 134 crossings.
+- vref_r 0.34 mV and vref_f 0.24 mV at most from 2.8 ns; the burst means agree to 1 uV.
+- read_idle_pad_mv 574.21 against 574.21, read_idle_level 1 against 1.
+- read_data edges from 28.5 ns on (the first read is at 29 ns): the same counts, 0.16 ps at
+  most.
+- read_data before the first read differs. Outputs 1, 3, 5 and 7 step at 1.61 ns, and the word
+  read at 25.4 ns (before the burst's first word reaches the FIFO) is different. This is the
+  FIFO storage's power-up content, which the read deck's operating point sets. It is not reset,
+  no figure reads it, and it changed here only because the op's matrix changed. The first
+  round's held runs happened to land in the CI run's state. ``compare_read.py`` counts every
+  edge of the run, so it reports a failure.
+
+CPU at slow, long channel: 559.1 s against 646.8 s for the first round's views (14% less).
+The leakage deck adds about a second.
+
+Because of the pre-read difference this step is left out of the branch; it is in
+``read_leak.patch`` (``lane.sh`` only; ``held.py``'s leak command is
+committed and unused). It was run on the long channel at slow only.
