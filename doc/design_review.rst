@@ -377,7 +377,11 @@ signoff/pending.
      - serious
      - The store is gone. Each bench that needs the logic's codes runs its
        own block decks and model in its own run folder: the cal bench only
-       the calibration decks, a lane only its own channel's.
+       the calibration decks, a lane only its own channel's (each channel
+       is read at its own calibrated setting). To pay for the repeated
+       runs, the decks hold blocks whose inputs are static through a run
+       (terminating and gating predrivers, select decoders) at an operating
+       point of the run's own cells, and end after their last measurement.
      - .ci/run CPU table; the weight-8 fault fails wakeup_short from its own
        model run.
    * - T5

@@ -3652,3 +3652,35 @@ The leakage deck adds about a second.
 Because of the pre-read difference this step is left out of the branch; it is in
 ``read_leak.patch`` (``lane.sh`` only; ``held.py``'s leak command is
 committed and unused). It was run on the long channel at slow only.
+
+CI time after the held views
+----------------------------
+
+The clean-clone CI run of fc4ccfc (``.ci/run``, 8 cores, exit 0, SIGNOFF OPEN, 37 of 47 rows met
+with the ten misses pending, three of three faults caught) took 60 minutes by its own count in
+whole minutes and 394 CPU minutes of ngspice, against 72 and 514 for 4cbf328. Every figure is
+from the schematic or the model on schematic block runs.
+
+============================ ============ ============
+Bench, CPU minutes a corner   4cbf328      fc4ccfc
+============================ ============ ============
+lane_short                    33.1         22.5
+lane_long                     31.1         21.0
+lane model runs               13.2, 11.7   8.5, 8.8
+cal, its model run            19.5, 6.0    17.8, 5.2
+model, its fault run          15.5, 15.3   10.9, 10.9
+slicer (eight samples)        9.6          9.2
+dqs_delay, its fault run      5.0, 4.4     5.4, 4.8
+comparator                    4.9          4.5
+============================ ============ ============
+
+- The spec check took 2,835 s, with the cores loaded to 14 to 18 ngspice processes while the
+  lanes and cal ran their model runs, and the faults took 636 s after it on about half the
+  cores. The wall time is now set as much by that tail as by the CPU total.
+- Every read and write bit, code, decision and status of the benches is as before. The short
+  channel's codes moved by one step where its read responses are now taken at its own
+  setting (see the model block runs above), and the write eye is 1 to 3 mV higher with the
+  predrivers held. The rows' figures moved by under a tenth of their distance to the limits.
+- Not mended: the read deck's off select gates as DC leakage currents (559 against 647 CPU s
+  at slow on the long channel) changes the read FIFO's power-up content, which no figure
+  reads, and was left out; ``signoff run -j`` above the core count was not tried.

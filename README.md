@@ -43,10 +43,10 @@ Read timing at the DRAM pin, in UI of 500 ps from the start of the preamble:
 ## Results
 
 The table below is written by `doc/results.py` from the `spec/values.csv` of the clean-clone CI
-run of revision 4cbf328 (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
-the three planted faults caught, 72 minutes on 8 cores, 514 CPU minutes of ngspice, over the
-60 minutes that CI must keep to, which stands in the pending list). The eye plots are from the
-same run; the table of codes below the results is from the CI run of 4a0716d. Every transistor figure is
+run of revision fc4ccfc (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
+the three planted faults caught, 60 minutes on 8 cores and 394 CPU minutes of ngspice, at the
+60 minutes that CI must keep to, which stands in the pending list). The eye plots and the table
+of codes below the results are from the same run. Every transistor figure is
 from the schematic (leaves with estimated wire loads). No layout is drawn yet, so no figure is
 extracted. The model rows come from the link model, which each bench builds from its own block
 runs of the schematic at the corner, with the logic Verilated around it. Its figures are
@@ -57,7 +57,7 @@ way, which shows no low error rate.
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of revision 4cbf328. A blank cell is a corner the row was not measured at.
+Figures from the clean-clone CI run of revision fc4ccfc. A blank cell is a corner the row was not measured at.
 
 | Row | Limit | Unit | tt | slow | fast | Status | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -71,15 +71,15 @@ Figures from the clean-clone CI run of revision 4cbf328. A blank cell is a corne
 | prbs_long_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
 | prbs_long_write_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_long |
 | prbs_long_read_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_long |
-| eye_height | at least 300 | mV |  | 408.5 |  | met | schematic | lane_long |
-| eye_width | at least 0.55 | UI |  | 0.757 |  | met | schematic | lane_long |
-| model_eye_long | at most 20 | % | 1.3 | 4.8 | 1.5 | met | schematic | lane_long |
-| energy_long (stretch) | at most 10 | pJ | 6.87 | 6.13 | 7.51 | met | schematic | lane_long |
+| eye_height | at least 300 | mV |  | 411.1 |  | met | schematic | lane_long |
+| eye_width | at least 0.55 | UI |  | 0.759 |  | met | schematic | lane_long |
+| model_eye_long | at most 20 | % | 0.7 | 3.9 | 0.6 | met | schematic | lane_long |
+| energy_long (stretch) | at most 10 | pJ | 6.88 | 6.15 | 7.52 | met | schematic | lane_long |
 | prbs_short_write | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
 | prbs_short_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
 | prbs_short_write_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_short |
 | prbs_short_read_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_short |
-| model_eye_short | at most 20 | % | 5.5 | 10.1 | 2.7 | met | schematic | lane_short |
+| model_eye_short | at most 20 | % | 5.4 | 9.8 | 2.7 | met | schematic | lane_short |
 | cal_short_pullup | at most 12 | % | 3.04 | 2.02 | 3.26 | met | schematic | cal |
 | cal_short_pulldown | at most 12 | % | 3.35 | 3.37 | 2.33 | met | schematic | cal |
 | cal_long_pullup | at most 12 | % | 0.294 | 0.774 | 1.15 | met | schematic | cal |
@@ -96,10 +96,10 @@ Figures from the clean-clone CI run of revision 4cbf328. A blank cell is a corne
 | dqs_step | at most 25 | ps | 16.8 | 22.5 | 12.5 | met | schematic | dqs_delay |
 | dqs_monotonic | at least 1 | ps | 5.79 | 7.97 | 4.49 | met | schematic | dqs_delay |
 | wakeup_long | at most 100 | us | 44.8 | 42 | 42.9 | met | model | model |
-| wakeup_short | at most 100 | us | 42.8 | 47.7 | 39.8 | met | model | model |
+| wakeup_short | at most 100 | us | 42.6 | 47.3 | 39.6 | met | model | model |
 | retrain (stretch) | at most 5 | us | 4.4 | 4.45 | 4.05 | met | model | model |
-| write_margin_width (stretch) | at least 0.2 | UI | 0.646 | 0.651 | 0.567 | met | model | model |
-| write_margin_height (stretch) | at least 120 | mV | 345.7 | 355.9 | 304.1 | met | model | model |
+| write_margin_width (stretch) | at least 0.2 | UI | 0.639 | 0.645 | 0.561 | met | model | model |
+| write_margin_height (stretch) | at least 120 | mV | 343.8 | 353.8 | 301.5 | met | model | model |
 | logic_cal_codes | at most 1 | LSB | 0.524 |  |  | met | logic on the model | logic |
 | logic_short_line | at least 1 | flag | 0 |  |  | missed | logic on the model | logic |
 | logic_trained_errors | at most 0 | bits | 0 |  |  | met | logic on the model | logic |
@@ -139,14 +139,14 @@ agree with the model, no plateau is flagged on either channel, and the logic's s
 0.02 to 4.3% from the targets. The comparison taken from a calibration with the write mode
 requested sees dq_emphasis low, as the logic holds it, and decides as the mode-off one.
 
-| Figure (CI run of 4a0716d) | tt | slow | fast | Run |
+| Figure (CI run of fc4ccfc) | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Logic's setting of DQ0, long channel, pull-up / pull-down (legs + half bit) | 6.5 / 6.5 | 8.5 / 8.5 | 4.5 / 4.5 | lane_long, model |
 | Logic's setting of DQ0, short channel, pull-up / pull-down (legs + half bit) | 7.5 / 7.5 | 10 / 10.5 | 5.5 / 6 | lane_short, model |
-| DQS delay code, vref_dqs code and bit alignment the logic trained, long channel | 23, 31, 2 | 23, 31, 1 | 14, 32, 3 | lane_long, model |
-| Same, short channel | 25, 31, 2 | 24, 32, 1 | 16, 32, 3 | lane_short, model |
+| DQS delay code, vref_dqs code and bit alignment the logic trained, long channel | 30, 28, 2 | 32, 25, 1 | 14, 30, 3 | lane_long, model |
+| Same, short channel | 30, 28, 2 | 33, 23, 1 | 17, 30, 3 | lane_short, model |
 | Write energy from the slice supply, short channel, no emphasis (pJ/bit) | 6.3 | 5.8 | 6.9 | lane_short |
-| Strobe after the pad edge through the whole serializer8 (ps) | 234 | 242 | 236 | cal |
+| Strobe after the pad edge through the whole serializer8 (ps) | 234 | 250 | 234 | cal |
 
 ![Trace loss](doc/channel_loss.png) ![Write eye](doc/write_eye.png) ![Read eye](doc/read_eye.png)
 
