@@ -3683,4 +3683,9 @@ comparator                    4.9          4.5
   predrivers held. The rows' figures moved by under a tenth of their distance to the limits.
 - Not mended: the read deck's off select gates as DC leakage currents (559 against 647 CPU s
   at slow on the long channel) changes the read FIFO's power-up content, which no figure
-  reads, and was left out; ``signoff run -j`` above the core count was not tried.
+  reads, and was left out; ``signoff run -j`` above the core count was not tried in a whole
+  CI run. ``signoff run --only faults -j 16``, started to time the faults alone, first runs the
+  whole spec check on a clean copy (its ``clean-spec`` folder), so it times nothing less than a
+  full run; it was stopped after ten minutes. In the CI run the faults ran two corners of a
+  bench at once and the dqs_delay fault's third corner began only when the first two ended, so
+  its 6.6 minutes at slow and tt and 4.4 at fast set the faults' 636 s.
