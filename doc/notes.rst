@@ -3688,4 +3688,4 @@ comparator                    4.9          4.5
   whole spec check on a clean copy (its ``clean-spec`` folder), so it times nothing less than a
   full run; it was stopped after ten minutes. In the CI run the faults ran two corners of a
   bench at once and the dqs_delay fault's third corner began only when the first two ended, so
-  its 6.6 minutes at slow and tt and 4.4 at fast set the faults' 636 s.
+  its 6.1 to 6.3 minutes at slow and tt and 4.4 at fast set the faults' 636 s.
