@@ -459,3 +459,25 @@ signoff/pending.
        doc/crossed.rst and signoff/pending.
      - make crossed, recorded in doc/crossed.rst.
 
+
+Later findings
+--------------
+
+Faults found in transistor runs after the review of the trained slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - A DRAM at 3, 6 or 9 cm sampling DQ on its own DQS loses up to 23 of
+       127 written bits.
+     - minor
+     - None. The stubs skew DQS against DQ there, and the limits judge the
+       DRAM at 12 cm. The README says so.
+     - lane_long write runs

@@ -9,8 +9,10 @@ same legs terminate the line on reads, where a gated DQS receiver and a switched
 clock one StrongARM slicer on each DQS edge against its own trained Vref tap.
 
 One part serves two boards: a short point-to-point channel (5 cm, 45 ohm) to one DRAM, and a long
-bus (12 cm, 50 ohm) with four DRAM loads. The slice is hand-written SPICE of kit devices, simulated
-with ngspice. The channels are the project's own RLGC models and claim no compliance with a
+bus (12 cm, 50 ohm) with four DRAM loads. The slice writes and reads the DRAM at the end of the bus
+(12 cm). A DRAM at an inner load (3, 6 or 9 cm) that samples DQ on the DQS at its own pin fails the
+write, because the stubs delay DQS and DQ differently there. The slice is hand-written SPICE of kit
+devices, simulated with ngspice. The channels are the project's own RLGC models and claim no compliance with a
 standard.
 
 ## Block diagram
@@ -121,7 +123,8 @@ The lanes take every code from the logic trained on the model in their own model
 in the mode that the logic's register holds (the long channel with the post-cursor de-emphasis
 on). The DRAM sends a DDR5-style read preamble, and reads and writes are compared bit for bit in
 the position they were sent, on 128-bit bursts whose first and last bits are ones, with no search
-over shift. Both lanes read and write all 128 bits without error at every corner. The trained
+over shift. Both lanes read and write all 128 bits without error at every corner, at the DRAM at the end of
+each channel. The trained
 sample point lags its DQS edge by 2 UI at tt, 3 at slow and 1 at fast on both channels, and the logic's bit alignment is 4 minus that lag in each case. The long lane's write eye at
 the last DRAM pin is 433 mV and 0.75 UI at tt, 410 mV and 0.76 UI at slow and 393 mV and 0.71 UI at
 fast, within 1.1 to 4.4% of the model's eye for the same pattern and codes. The short lane writes
