@@ -151,23 +151,34 @@ code() {  # name -> its value in the codes file, or failure
 [ "$(code trained)" = 1 ] || { echo "the logic did not train on the model ($codes_file)" >&2; exit 1; }
 pullup_code=$(code dq0_pullup_legs); pullup_half=$(code dq0_pullup_half)
 pulldown_code=$(code dq0_pulldown_legs); pulldown_half=$(code dq0_pulldown_half)
-read_vref_rise=$(code dq0_vref_rise); read_vref_fall=$(code dq0_vref_fall)
-read_vref_dqs=$(code vref_dqs); read_delay=$(code dqs_delay)
-dram_preamble=$(code dram_preamble_s); gate_open_edge=$(code gate_open_s); gate_close_edge=$(code gate_close_s)
-read_first_edge=$(code read_first_s); read_word_first=$(code read_word_first); read_words=$(code read_words)
-read_alignment=$(code read_alignment); write_emphasis=$(code write_emphasis)
+dram_preamble=$(code dram_preamble_s); write_emphasis=$(code write_emphasis)
 idle_code=$(code idle_code); sample_lag=$(code sample_lag_ui)
-fifo_release_edge=$(figure fifo_reset_release_s "$codes_file" || echo none)
 whole_in() {  # value low high
   [[ "$1" =~ ^[0-9]+$ ]] && (( $1 >= $2 && $1 <= $3 ))
 }
 for value in "$pullup_code" "$pulldown_code"; do
   whole_in "$value" 0 15 || { echo "drive code $value outside 0 to 15" >&2; exit 1; }
 done
-whole_in "$read_alignment" 0 7 || { echo "read_alignment = $read_alignment is not 0 to 7" >&2; exit 1; }
 whole_in "$write_emphasis" 0 1 || { echo "write_emphasis = $write_emphasis is not 0 or 1" >&2; exit 1; }
 whole_in "$idle_code" 0 63 || { echo "idle_code = $idle_code is not 0 to 63" >&2; exit 1; }
-whole_in "$read_words" 1 64 || { echo "read_words = $read_words is not a word count" >&2; exit 1; }
+
+# Read codes of the codes file under a prefix: none for the trained read, first_ for the settings
+# the logic held in its first DQS delay scan.
+read_codes() {  # prefix
+  local prefix=$1 value
+  read_vref_rise=$(code "${prefix}dq0_vref_rise"); read_vref_fall=$(code "${prefix}dq0_vref_fall")
+  read_vref_dqs=$(code "${prefix}vref_dqs"); read_delay=$(code "${prefix}dqs_delay")
+  gate_open_edge=$(code "${prefix}gate_open_s"); gate_close_edge=$(code "${prefix}gate_close_s")
+  read_first_edge=$(code "${prefix}read_first_s"); read_word_first=$(code "${prefix}read_word_first")
+  read_words=$(code "${prefix}read_words"); read_alignment=$(code "${prefix}read_alignment")
+  fifo_release_edge=$(figure "${prefix}fifo_reset_release_s" "$codes_file" || echo none)
+  for value in "$read_vref_rise" "$read_vref_fall" "$read_vref_dqs" "$read_delay"; do
+    whole_in "$value" 0 63 || { echo "${prefix}read code $value is not 0 to 63" >&2; exit 1; }
+  done
+  whole_in "$read_alignment" 0 7 || { echo "${prefix}read_alignment = $read_alignment is not 0 to 7" >&2; exit 1; }
+  whole_in "$read_words" 1 64 || { echo "${prefix}read_words = $read_words is not a word count" >&2; exit 1; }
+}
+read_codes ""
 echo "pu_code = $pullup_code"
 echo "pu_half = $pullup_half"
 echo "pd_code = $pulldown_code"
@@ -340,10 +351,6 @@ python3 "$root/benches/held.py" views --instances write_blocks.sp --cells $held_
 at() {  # offset -> the instant, in s, of request edge + offset + the logic's output delay
   awk -v e="$request_edge" -v t="$1" -v d="$logic_delay" 'BEGIN { printf "%.6g", e + t + d }'
 }
-# The logic's own check may read fewer words than the burst holds. The bench reads on, one word
-# a ck4 cycle in the same order, until the whole burst can be compared.
-needed_words=$(( (read_alignment + 128 + 7) / 8 ))
-(( read_words >= needed_words )) || read_words=$needed_words
 preamble_start=$(awk -v e="$request_edge" -v p="$dram_preamble" 'BEGIN { printf "%.6g", e + p }')
 burst_start=$(awk -v t="$preamble_start" -v ui=$ui 'BEGIN { printf "%.6g", t + 28 * ui }')
 release=$(awk -v t="$preamble_start" -v ui=$ui 'BEGIN { printf "%.6g", t + 159 * ui }')
@@ -351,14 +358,6 @@ idle_from=$(awk -v t="$preamble_start" 'BEGIN { f = t - 3e-9; printf "%.6g", f <
 idle_to=$(awk -v t="$preamble_start" 'BEGIN { printf "%.6g", t - 2e-10 }')
 awk -v from="$idle_from" -v to="$idle_to" 'BEGIN { exit !(to - from >= 1e-9) }' ||
   { echo "the preamble starts at $preamble_start s, too early to see the idle pad before it" >&2; exit 1; }
-gate_open=$(at "$gate_open_edge")
-gate_close=$(at "$gate_close_edge")
-first_read=$(awk -v e="$request_edge" -v t="$read_first_edge" 'BEGIN { printf "%.6g", e + t }')
-read_end=$(awk -v t="$first_read" -v n="$read_words" 'BEGIN { printf "%.6g", t + 4e-9 * (n - 1) + 2e-9 }')
-if [ "$fifo_release_edge" = none ]; then fifo_release=5e-9; else fifo_release=$(at "$fifo_release_edge"); fi
-echo "read_gate_open_ns = $(awk -v t="$gate_open" 'BEGIN { printf "%.3f", t * 1e9 }')"
-echo "read_gate_close_ns = $(awk -v t="$gate_close" 'BEGIN { printf "%.3f", t * 1e9 }')"
-echo "read_first_ns = $(awk -v t="$first_read" 'BEGIN { printf "%.3f", t * 1e9 }')"
 dram_edge=150e-12
 read_vectors="v(ck4) $(echo v\(read_data{0..7}\)) v(dq) v(dqs) v(xread_path.clk_rise) v(xread_path.clk_fall)"
 read_vectors+=" v(xread_path.vref_r) v(xread_path.vref_f) v(xread_path.q_rise) v(xread_path.q_fall) v(dqs_gate) v(dqs_level)"
@@ -370,101 +369,139 @@ read_static_lines() {
   bits_of vref_rise 6 "$read_vref_rise"; bits_of vref_fall 6 "$read_vref_fall"; bits_of vref_dqs 6 "$read_vref_dqs"
   bits_of dqs_delay 6 "$read_delay"
 }
-{
-  echo "Xdq_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dq vdd 0 driver"
-  echo "Xdqs_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
-  echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) dqs_level vdd 0 read_path"
-} > read_blocks.sp
 
-# HELD BLOCKS
-# The drivers' predrivers and the three Vref selects have static inputs through the whole read,
-# yet they hold about half the deck's transistors, and ngspice evaluates every one of them at
-# every iteration. The read deck therefore uses held views of them. An operating point of the
-# whole drivers, ladder and selects at the read's static inputs gives the voltage of every net,
-# and each driver keeps its legs with their gates held at those voltages. Each select keeps
-# every transmission gate on a ladder tap or on its output, on or off, and its cap_cmim, with
-# only the gate controls held, so the slicer kickback on Vref still sees the select's own
-# impedance and junctions and the taps keep their leakage. The views are made from this run's
-# cells, so a change in a cell reaches the lane.
-# KLU's operating point of these blocks fails at fast and ends in a transient op that leaves
-# the held gates 0.3 mV off the rails, so this deck takes the default solver.
-{
-  op_option=".option noopiter" deck_head "Held blocks of the lane read, operating point"
-  read_static_lines
-  python3 "$root/benches/held.py" op --instances read_blocks.sp --cells $held_cells --hold driver:pad vref_select:out ||
-    { echo "no operating-point deck for the held blocks" >&2; exit 1; }
-  echo ".end"
-} > held_op.sp
-spice held_op.sp held_op.log
-python3 "$root/benches/held.py" views --instances read_blocks.sp --cells $held_cells --hold driver:pad vref_select:out \
-  --op held_op.log --vdd "$vdd" --instances-out read_blocks_held.sp > held_views.sp 2> held_views.txt ||
-  { cat held_views.txt >&2; echo "the held views could not be made" >&2; exit 1; }
-# Each held select must reach exactly the tap of its code through its on gates.
-for select in rise:$read_vref_rise fall:$read_vref_fall dqs:$read_vref_dqs; do
-  awk -v name="xread_path.xselect_${select%:*}" -v tap="t${select#*:}" '
-    $1 == name { found = 1; ok = $NF == tap && $(NF - 1) == "reaches" }
-    END { exit !(found && ok) }' held_views.txt ||
-    { echo "the held ${select%:*} select does not reach tap ${select#*:}, see held_views.txt" >&2; exit 1; }
-done
+read_deck() {  # name: the held views and the read deck at the present read codes
+  local name=$1
+  # The logic's own check may read fewer words than the burst holds. The bench reads on, one word
+  # a ck4 cycle in the same order, until the whole burst can be compared.
+  needed_words=$(( (read_alignment + 128 + 7) / 8 ))
+  (( read_words >= needed_words )) || read_words=$needed_words
+  gate_open=$(at "$gate_open_edge")
+  gate_close=$(at "$gate_close_edge")
+  first_read=$(awk -v e="$request_edge" -v t="$read_first_edge" 'BEGIN { printf "%.6g", e + t }')
+  read_end=$(awk -v t="$first_read" -v n="$read_words" 'BEGIN { printf "%.6g", t + 4e-9 * (n - 1) + 2e-9 }')
+  if [ "$fifo_release_edge" = none ]; then fifo_release=5e-9; else fifo_release=$(at "$fifo_release_edge"); fi
+  {
+    echo "Xdq_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dq vdd 0 driver"
+    echo "Xdqs_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
+    echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) dqs_level vdd 0 read_path"
+  } > ${name}_blocks.sp
 
-{
-  deck_head "Lane read, $channel channel"
-  echo ".include $run/held_views.sp"
-  # Only ck4 reaches the read path. The other clock sources would add eight breakpoints a ns,
-  # and the short steps after them cost about a seventh of the run.
-  clock_lines | grep -E '^[VR]ck4 '
-  read_static_lines
-  echo "Vdqs_gate dqs_gate_s 0 pwl(0 0 $gate_open 0 $(awk -v t=$gate_open 'BEGIN { print t + 4e-11 }') {vdd} $gate_close {vdd} $(awk -v t=$gate_close 'BEGIN { print t + 4e-11 }') 0)"
-  echo "Rdqs_gate dqs_gate_s dqs_gate 100"
-  echo "Vfifo_reset fifo_reset_s 0 pwl(0 {vdd} $fifo_release {vdd} $(awk -v t=$fifo_release 'BEGIN { print t + 4e-11 }') 0)"
-  echo "Rfifo_reset fifo_reset_s fifo_reset 100"
-  # Word j is captured on the ck4 edge first_read + j x 4 ns, with read_word set on the edge before.
-  for bit in 0 1; do
-    "$measure" pwl --bits "$(for ((word = 0; word < read_words; word++)); do printf '%d' $(( ((read_word_first + word) % 4 >> bit) & 1 )); done)" \
-      --ui 4e-9 --t0 "$(awk -v t=$first_read -v d=$logic_delay 'BEGIN { printf "%.6g", t - 4e-9 + d }')" --edge 40e-12 --low 0 --high "$vdd" \
-      --name "Vread_word$bit" --node "read_word$bit" --rsource 100 --idle low
+  # HELD BLOCKS
+  # The drivers' predrivers and the three Vref selects have static inputs through the whole read,
+  # yet they hold about half the deck's transistors, and ngspice evaluates every one of them at
+  # every iteration. The read deck therefore uses held views of them. An operating point of the
+  # whole drivers, ladder and selects at the read's static inputs gives the voltage of every net,
+  # and each driver keeps its legs with their gates held at those voltages. Each select keeps
+  # every transmission gate on a ladder tap or on its output, on or off, and its cap_cmim, with
+  # only the gate controls held, so the slicer kickback on Vref still sees the select's own
+  # impedance and junctions and the taps keep their leakage. The views are made from this run's
+  # cells, so a change in a cell reaches the lane.
+  # KLU's operating point of these blocks fails at fast and ends in a transient op that leaves
+  # the held gates 0.3 mV off the rails, so this deck takes the default solver.
+  {
+    op_option=".option noopiter" deck_head "Held blocks of the lane read, operating point"
+    read_static_lines
+    python3 "$root/benches/held.py" op --instances ${name}_blocks.sp --cells $held_cells --hold driver:pad vref_select:out ||
+      { echo "no operating-point deck for the held blocks" >&2; exit 1; }
+    echo ".end"
+  } > ${name}_held_op.sp
+  spice ${name}_held_op.sp ${name}_held_op.log
+  python3 "$root/benches/held.py" views --instances ${name}_blocks.sp --cells $held_cells --hold driver:pad vref_select:out \
+    --op ${name}_held_op.log --vdd "$vdd" --instances-out ${name}_blocks_held.sp > ${name}_views.sp 2> ${name}_views.txt ||
+    { cat ${name}_views.txt >&2; echo "the held views could not be made" >&2; exit 1; }
+  # Each held select must reach exactly the tap of its code through its on gates.
+  for select in rise:$read_vref_rise fall:$read_vref_fall dqs:$read_vref_dqs; do
+    awk -v name="xread_path.xselect_${select%:*}" -v tap="t${select#*:}" '
+      $1 == name { found = 1; ok = $NF == tap && $(NF - 1) == "reaches" }
+      END { exit !(found && ok) }' ${name}_views.txt ||
+      { echo "the held ${select%:*} select does not reach tap ${select#*:}, see ${name}_views.txt" >&2; exit 1; }
   done
-  cat read_blocks_held.sp
-  echo "Ibias_dqs vdd_bench ibias_dqs 100u"
-  for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
-  echo "Cdqs_level dqs_level 0 5f"
-  echo "Ccomparator_idle dq 0 27f"
-  channel_lines
-  # DRAM drivers, released outside the preamble, burst and postamble
-  "$measure" pwl --bits "$(printf '0%.0s' $(seq 28))$burst_bits$(printf '0%.0s' $(seq 3))" \
-    --ui "$ui" --t0 "$preamble_start" --edge "$dram_edge" \
-    --low 0 --high "$vdd" --name Vdram_dq --node dram_dq_src --idle low
-  "$measure" pwl --bits "$(printf '0%.0s' $(seq 24))$(printf '10%.0s' $(seq 66))$(printf '0%.0s' $(seq 3))" \
-    --ui "$ui" --t0 "$preamble_start" --edge "$dram_edge" \
-    --low 0 --high "$vdd" --name Vdram_dqs --node dram_dqs_src --idle low
-  awk -v on="$preamble_start" -v off="$release" 'BEGIN {
-    printf "Vdram_enable dram_enable 0 pwl(0 0 %.6g 0 %.6g 1 %.6g 1 %.6g 0)\n", on - 5e-11, on, off, off + 5e-11 }'
-  echo "Xdram_dq dram_dq_pin dram_dq_src dram_driver"
-  echo "Sdram_dq dram_dq_pin dq_dram$last dram_enable 0 dram_switch"
-  echo "Xdram_dqs dram_dqs_pin dram_dqs_src dram_driver"
-  echo "Sdram_dqs dram_dqs_pin dqs_dram$last dram_enable 0 dram_switch"
-  echo ".model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9"
-  # At a 20 ps step bound the slicer clocks come out 4 to 5 ps later than in an 11 ps run,
-  # because the error builds up along the delay line, but every read_data edge moves by about
-  # 1 ps and the bits are the same. The trained sample point sits far inside the eye, so the
-  # 20 ps bound stands, at half the CPU time.
-  echo ".tran 2p $read_end 0 20p"
-  echo ".control"
-  echo "save $read_vectors"
-  echo "run"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "wrdata read.dat $read_vectors"
-  echo ".endc"
-  echo ".end"
-} > read.sp
+
+  {
+    deck_head "Lane read ($name), $channel channel"
+    echo ".include $run/${name}_views.sp"
+    # Only ck4 reaches the read path. The other clock sources would add eight breakpoints a ns,
+    # and the short steps after them cost about a seventh of the run.
+    clock_lines | grep -E '^[VR]ck4 '
+    read_static_lines
+    echo "Vdqs_gate dqs_gate_s 0 pwl(0 0 $gate_open 0 $(awk -v t=$gate_open 'BEGIN { print t + 4e-11 }') {vdd} $gate_close {vdd} $(awk -v t=$gate_close 'BEGIN { print t + 4e-11 }') 0)"
+    echo "Rdqs_gate dqs_gate_s dqs_gate 100"
+    echo "Vfifo_reset fifo_reset_s 0 pwl(0 {vdd} $fifo_release {vdd} $(awk -v t=$fifo_release 'BEGIN { print t + 4e-11 }') 0)"
+    echo "Rfifo_reset fifo_reset_s fifo_reset 100"
+    # Word j is captured on the ck4 edge first_read + j x 4 ns, with read_word set on the edge before.
+    for bit in 0 1; do
+      "$measure" pwl --bits "$(for ((word = 0; word < read_words; word++)); do printf '%d' $(( ((read_word_first + word) % 4 >> bit) & 1 )); done)" \
+        --ui 4e-9 --t0 "$(awk -v t=$first_read -v d=$logic_delay 'BEGIN { printf "%.6g", t - 4e-9 + d }')" --edge 40e-12 --low 0 --high "$vdd" \
+        --name "Vread_word$bit" --node "read_word$bit" --rsource 100 --idle low
+    done
+    cat ${name}_blocks_held.sp
+    echo "Ibias_dqs vdd_bench ibias_dqs 100u"
+    for bit in 0 1 2 3 4 5 6 7; do echo "Cread_data$bit read_data$bit 0 10f"; done
+    echo "Cdqs_level dqs_level 0 5f"
+    echo "Ccomparator_idle dq 0 27f"
+    channel_lines
+    # DRAM drivers, released outside the preamble, burst and postamble
+    "$measure" pwl --bits "$(printf '0%.0s' $(seq 28))$burst_bits$(printf '0%.0s' $(seq 3))" \
+      --ui "$ui" --t0 "$preamble_start" --edge "$dram_edge" \
+      --low 0 --high "$vdd" --name Vdram_dq --node dram_dq_src --idle low
+    "$measure" pwl --bits "$(printf '0%.0s' $(seq 24))$(printf '10%.0s' $(seq 66))$(printf '0%.0s' $(seq 3))" \
+      --ui "$ui" --t0 "$preamble_start" --edge "$dram_edge" \
+      --low 0 --high "$vdd" --name Vdram_dqs --node dram_dqs_src --idle low
+    awk -v on="$preamble_start" -v off="$release" 'BEGIN {
+      printf "Vdram_enable dram_enable 0 pwl(0 0 %.6g 0 %.6g 1 %.6g 1 %.6g 0)\n", on - 5e-11, on, off, off + 5e-11 }'
+    echo "Xdram_dq dram_dq_pin dram_dq_src dram_driver"
+    echo "Sdram_dq dram_dq_pin dq_dram$last dram_enable 0 dram_switch"
+    echo "Xdram_dqs dram_dqs_pin dram_dqs_src dram_driver"
+    echo "Sdram_dqs dram_dqs_pin dqs_dram$last dram_enable 0 dram_switch"
+    echo ".model dram_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e9"
+    # At a 20 ps step bound the slicer clocks come out 4 to 5 ps later than in an 11 ps run,
+    # because the error builds up along the delay line, but every read_data edge moves by about
+    # 1 ps and the bits are the same. The trained sample point sits far inside the eye, so the
+    # 20 ps bound stands, at half the CPU time.
+    echo ".tran 2p $read_end 0 20p"
+    echo ".control"
+    echo "save $read_vectors"
+    echo "run"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata $name.dat $read_vectors"
+    echo ".endc"
+    echo ".end"
+  } > $name.sp
+}
+
+# FIRST DELAY SCAN
+# The same burst read at the settings the logic held in its first DQS delay scan (Vref taps,
+# gate, read latency and bit alignment from gate training) at the coarse delay code of the
+# trained eye. The scan finds no eye where this read fails.
+read_codes first_
+read_deck first_scan
+first_scan_alignment=$read_alignment
+first_scan_read=$first_read
+echo "first_scan_vref_dqs_code = $read_vref_dqs"
+echo "first_scan_vref_rise_code = $read_vref_rise"
+echo "first_scan_vref_fall_code = $read_vref_fall"
+echo "first_scan_delay_code = $read_delay"
+echo "first_scan_alignment = $read_alignment"
+
+# TRAINED READ
+read_codes ""
+read_deck read
+echo "read_gate_open_ns = $(awk -v t="$gate_open" 'BEGIN { printf "%.3f", t * 1e9 }')"
+echo "read_gate_close_ns = $(awk -v t="$gate_close" 'BEGIN { printf "%.3f", t * 1e9 }')"
+echo "read_first_ns = $(awk -v t="$first_read" 'BEGIN { printf "%.3f", t * 1e9 }')"
+
 
 spice write.sp write.log &
 write_job=$!
 spice read.sp read.log &
 read_job=$!
+spice first_scan.sp first_scan.log &
+first_scan_job=$!
 wait $write_job || { echo "write run failed" >&2; exit 1; }
 wait $read_job || { echo "read run failed" >&2; exit 1; }
+wait $first_scan_job || { echo "first-scan read run failed" >&2; exit 1; }
 
 # FIGURES
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
@@ -512,6 +549,17 @@ cat eye.txt
   --from "$(awk -v t=$first_read 'BEGIN { printf "%.6g", t - 5e-10 }')" \
   --expect prbs7 --seed 0x40 --count 128 --offset "$read_alignment" --prefix read
 echo "read_alignment = $read_alignment"
+"$measure" bits first_scan.dat --signal "$(echo v\(read_data{0..7}\) | tr ' ' ,)" --threshold "$half" \
+  --clock "v(ck4)" --clock-threshold "$half" --edges rise --delay 1e-9 \
+  --from "$(awk -v t=$first_scan_read 'BEGIN { printf "%.6g", t - 5e-10 }')" \
+  --expect prbs7 --seed 0x40 --count 128 --offset "$first_scan_alignment" --prefix first_scan_read
+if [ -z "$codes_given" ]; then
+  for name in first_scan_errors first_scan_position_errors; do
+    value=$(figure "$name" "$model_folder/wakeup_$channel.txt") ||
+      { echo "the model printed no $name for the $channel channel" >&2; exit 1; }
+    echo "model_$name = $value"
+  done
+fi
 echo "read_sample_lag_ui = $sample_lag"
 echo "read_vref_rise_code = $read_vref_rise"
 echo "read_vref_fall_code = $read_vref_fall"

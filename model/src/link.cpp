@@ -61,6 +61,7 @@ Link::~Link()
 
 void Link::reset()
 {
+    first_scan_ = FirstScan();
     top_->reset_n = 0;
     core_cycles(4);
     top_->reset_n = 1;
@@ -243,6 +244,18 @@ void Link::count_phase()
 {
     int phase = top_->rootp->sucal_top__DOT__sequencer__DOT__phase;
     int state = top_->rootp->sucal_top__DOT__centring__DOT__state;
+    // The slice's codes leave the logic through registers, so they are taken at the scan's first
+    // read request, after the settling cycles.
+    if (!first_scan_.seen && phase == phase_centre && state == centre_delay_coarse && top_->read_request) {
+        first_scan_.seen = true;
+        first_scan_.vref_dqs = top_->vref_dqs;
+        for (int line = 0; line < lane_width; ++line)
+            first_scan_.vref[static_cast<std::size_t>(line)] = field(top_->vref_rise, 6, line)
+                                                               | field(top_->vref_fall, 6, line) << 8;
+        first_scan_.gate = top_->rootp->sucal_top__DOT__centring__DOT__gate
+                           | top_->rootp->sucal_top__DOT__centring__DOT__latency << 8
+                           | top_->rootp->sucal_top__DOT__centring__DOT__alignment << 12;
+    }
     if (phase == phase_calibrate) {
         int enabled = top_->cal_enable;
         for (int line = 0; line < lane_width; ++line)

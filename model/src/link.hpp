@@ -60,6 +60,14 @@ struct TrainedCodes {
     int delay_edges = 0;
 };
 
+// What the centring holds when its first DQS delay scan of a sequence begins
+struct FirstScan {
+    bool seen = false;
+    int vref_dqs = 0;
+    std::array<int, lane_width> vref{};            // rise 5:0, fall 13:8, as the VREF register
+    int gate = 0;                                  // as the GATE register
+};
+
 // Logic outputs of one serial cycle, kept while recording
 struct SerialSlot {
     long cycle = 0;
@@ -97,6 +105,7 @@ public:
     int phase() const;
     long cycle() const { return core_cycle_; }   // core cycles since construction
     const PhaseCycles& phases() const { return phases_; }
+    const FirstScan& first_scan() const { return first_scan_; }  // since the last reset
     void clear_phases() { phases_ = PhaseCycles(); }
     TrainedCodes codes();
     void restore(const TrainedCodes& codes);
@@ -143,6 +152,7 @@ private:
     long bursts_ = 0;
 
     PhaseCycles phases_;
+    FirstScan first_scan_;
     std::ostream* trace_ = nullptr;
     bool recording_ = false;
     std::vector<SerialSlot> slots_;

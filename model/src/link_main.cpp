@@ -267,6 +267,42 @@ int wakeup(const std::map<std::string, std::string>& options, std::ostream& outp
                     << format_figure("read_word_first", timing.read_word_first) << '\n'
                     << format_figure("read_words", timing.read_words) << '\n';
 
+        // FIRST DELAY SCAN
+        // The settings the centring held in its first DQS delay scan, at the coarse code of the
+        // trained eye, read again through a check after a reset. The lane reads them on transistors.
+        FirstScan scan = link.first_scan();
+        if (!scan.seen)
+            throw ModelError("the wake-up trained without a first DQS delay scan");
+        TrainedCodes first = codes;
+        first.vref_dqs = scan.vref_dqs;
+        first.vref = scan.vref;
+        first.gate = scan.gate;
+        first.dqs_delay = std::min(56, 8 * static_cast<int>(std::lround((codes.dqs_delay & 0x3F) / 8.0)));
+        link.reset();
+        link.write_register(address::mode, run.emphasis);
+        link.restore(first);
+        link.record(true);
+        ReadCheck first_check = read_check(link);
+        link.record(false);
+        ReadTiming first_timing = read_timing(link, dram_delay, first.gate);
+        figures << format_figure("first_scan_check_finished", first_check.finished) << '\n'
+                << format_figure("first_scan_errors", static_cast<double>(first_check.errors)) << '\n'
+                << format_figure("first_scan_position_errors", static_cast<double>(first_timing.position_errors)) << '\n';
+        codes_lines << format_figure("first_vref_dqs", first.vref_dqs & 0x3F) << '\n'
+                    << format_figure("first_dq0_vref_rise", first.vref[0] & 0x3F) << '\n'
+                    << format_figure("first_dq0_vref_fall", (first.vref[0] >> 8) & 0x3F) << '\n'
+                    << format_figure("first_gate_slot", first.gate & 0x1F) << '\n'
+                    << format_figure("first_read_latency", (first.gate >> 8) & 0x7) << '\n'
+                    << format_figure("first_read_alignment", (first.gate >> 12) & 0x7) << '\n'
+                    << format_figure("first_dqs_delay", first.dqs_delay) << '\n'
+                    << format_figure("first_gate_open_s", first_timing.gate_open_s) << '\n'
+                    << format_figure("first_gate_close_s", first_timing.gate_close_s) << '\n';
+        if (first_timing.fifo_released)
+            codes_lines << format_figure("first_fifo_reset_release_s", first_timing.fifo_release_s) << '\n';
+        codes_lines << format_figure("first_read_first_s", first_timing.read_first_s) << '\n'
+                    << format_figure("first_read_word_first", first_timing.read_word_first) << '\n'
+                    << format_figure("first_read_words", first_timing.read_words) << '\n';
+
         // retained codes across a reset of the logic, with MODE written again as a host would
         link.reset();
         link.write_register(address::mode, run.emphasis);
