@@ -481,3 +481,9 @@ Faults found in transistor runs after the review of the trained slice.
      - None. The stubs skew DQS against DQ there, and the limits judge the
        DRAM at 12 cm. The README says so.
      - lane_long write runs
+   * - F2
+     - Long channel, slow: at the idle vref_dqs tap the receiver loses the
+       first preamble pulse, so the first delay scan finds no eye.
+     - serious
+     - The first scan runs at the gate-training tap.
+     - rows prbs_*_read_first_scan; testbench case weak first pulse

@@ -1743,6 +1743,35 @@ block, so no deck was timed. The logic bench takes about 24 CPU s.
   code the skew at the idle tap is 4.5 codes at 8 ps a code, beyond the 2 to 3 codes the
   vref_dqs loop's edge searches follow.
 
+Logic: first DQS delay scan at the gate-training tap
+----------------------------------------------------
+
+Figures are from the Icarus tests in ``tests/logic`` (behavioural lane), the logic bench on
+the committed input sets (model) and ``signoff sim`` of lane_long at slow (schematic, with the
+link model on that run's block runs).
+
+- Centring put vref_dqs back at the idle tap before its first DQS delay scan, after gate
+  training had found the alignment 5 codes lower. On the long channel at slow the first
+  preamble pulse after the twelve low cycles stays above taps 31 and 32 for only about 350 ps
+  at the pad, and the receiver (340 ps rising, 254 ps falling) loses it there. The ring then
+  starts a DQS cycle late, and no delay code reads the burst at the trained alignment. Fix:
+  vref_dqs stays at the gate-training tap through the first scan, and the slicers go to the
+  idle tap. The new testbench case with a first pulse that reaches only 2 codes below the idle
+  tap fails the wake-up with the old logic (status 0x08, 1,024 read errors) and trains with the
+  new one.
+- Starting the vref_dqs loop 5 codes lower, the testbench case with the other skew polarity
+  stepped the wrong way to tap 7 and ended at its start 0.043 ns off the eye middle: each
+  4-code step moved the rise-minus-fall difference by 1 half-code, never "clearly worse" (more
+  than 1). The loop now turns round on any step that makes the difference larger, and the case
+  ends at tap 39, 0.013 ns off the middle. Every other case ends as before.
+- The lane's first-scan read on transistors, run at slow before the fix, read 0 of 128 bits
+  wrong: the logic's idle tap on the model was 29, not 31 or 32, because dqs_level flips 18.5 mV
+  above the tap (receiver deck, slow) while the pad idles at 574.2 mV (tap 32). The fault needs
+  the idle search to land 2 or more codes higher. With the fix the first scan runs 5 codes below
+  the idle tap whatever the search finds.
+- CPU time at slow, one thread: the first-scan read deck (long channel) 283.8 s, as the
+  trained read deck. The lane at slow took 16.5 CPU minutes in all, 7.0 minutes of wall time.
+
 Link model
 ----------
 

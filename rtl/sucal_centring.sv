@@ -817,7 +817,10 @@ module sucal_centring #(
                                 state <= CENTRE_FINISH;
                             end else begin
                                 latency <= 3'((4'(latency_first_found) + 4'(latency_last_found)) >> 1);
-                                vref_dqs <= idle_code;
+                                // vref_dqs stays at the gate-training tap, where the alignment was
+                                // found. At the idle tap the first preamble pulse after the low
+                                // cycles can barely cross it, and a receiver that loses it starts
+                                // the ring a DQS cycle late, so no delay code would read the burst.
                                 for (int s = 0; s < SLICERS; s++) vref_code[s] <= idle_code;
                                 scan <= SCAN_FIRST;
                                 begin_delay_coarse();
@@ -1060,7 +1063,7 @@ module sucal_centring #(
                         have_negative <= 1'b1;
                         negative_vref_dqs <= vref_dqs;
                     end
-                    loop_worse <= !scan_ok || loop_error > previous_error + 7'd1;
+                    loop_worse <= !scan_ok || loop_error > previous_error;
                     loop_close <= loop_error <= 7'd1 || (!scan_ok && loop_count == '0);
                     previous_error <= loop_error;
                     state <= CENTRE_LOOP_STEP;

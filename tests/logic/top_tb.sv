@@ -183,6 +183,7 @@ module top_tb;
     int   idle_tap = 32;              // highest vref_dqs tap below the idle DQS pad
     int   neutral_offset = 6;         // vref_dqs above the idle tap at which rise and fall clocks match
     real  low_fall_late = 0.0;        // ns by which a falling DQ reaches the taps 5 codes or more below idle later
+    logic weak_first_pulse = 1'b0;    // the first preamble pulse reaches only 2 codes below the idle tap
     // The eye edges sit between the 1 ps steps of the delays, so no sample lands on one.
     real  eye_open = 0.1205;
     real  eye_close = 0.3995;
@@ -196,6 +197,7 @@ module top_tb;
     logic         dq_released = 1'b1;
     logic         dqs_driven = 1'b0;
     logic         dqs_drive = 1'b0;
+    logic         first_pulse = 1'b0;
     logic         chatter = 1'b0;
     logic         dqs_rx;
     logic         gate_open = 1'b0;
@@ -222,8 +224,9 @@ module top_tb;
     always #0.35 chatter = ~chatter;
 
     // the receiver's static comparison of the pad against the vref_dqs tap, and its output
-    always @(dqs_driven or dqs_drive or idle_v or vref_dqs or chatter) begin
-        pad_v = dqs_driven ? (dqs_drive ? 0.87 : 0.33) : idle_v;
+    always @(dqs_driven or dqs_drive or first_pulse or idle_v or vref_dqs or chatter) begin
+        pad_v = dqs_driven ? (dqs_drive ? (first_pulse ? tap_voltage(idle_tap - 2) + 0.5 * TAP_STEP : 0.87) : 0.33)
+                           : idle_v;
         tap_v = tap_voltage(int'(vref_dqs));
         dqs_level = pad_v > tap_v;
         if (!dqs_driven && pad_v - tap_v < 0.5 * TAP_STEP && tap_v - pad_v < 0.5 * TAP_STEP) dqs_rx = chatter;
@@ -334,9 +337,11 @@ module top_tb;
                 dqs_driven = 1'b1;
                 dqs_drive = 1'b0;
                 #12;
+                first_pulse = weak_first_pulse;
                 repeat (2) begin
                     dqs_drive = 1'b1;
                     #0.5 dqs_drive = 1'b0;
+                    first_pulse = 1'b0;
                     #0.5;
                 end
                 for (int k = 0; k < length / 2; k++) begin
@@ -759,6 +764,17 @@ module top_tb;
         eye_open = 0.1205;
         eye_close = 0.3995;
         delay_base = 0.05;
+
+        // WEAK FIRST PREAMBLE PULSE
+        // As on the long channel at the slow corner: after the low cycles the first preamble
+        // pulse rises only to 2 codes below the idle tap, so the receiver loses it at the taps
+        // above, and the rise and fall clocks match 6 codes below the idle tap. The DQS delay
+        // scan must run at the tap where gate training found the alignment.
+        weak_first_pulse = 1'b1;
+        neutral_offset = -6;
+        wake_up("weak first preamble pulse", cycles);
+        weak_first_pulse = 1'b0;
+        neutral_offset = 6;
 
         // IDLE DQS AT THE TRAINED TAP
         // The released DQS chatters after every burst until the gate closes.
