@@ -37,8 +37,15 @@ XM12 p clk n vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=
 XMKN kick clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=2
 * pmos wide enough that kick is back at VDD within the 500 ps of precharge
 XMKP kick clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* sink reset, 2u so that sink is back at ground within the precharge
-XMR sink kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* sink reset, 4u so that sink is back at ground within a 250 ps precharge. The fall slicer
+* evaluates for as long as the DQS rests, and its first precharge is the first preamble pulse,
+* which the long channel narrows to under 400 ps. With a 2u reset and sink left floating through
+* the rest, the first decision took 170 to 600 ps at slow.
+XMR sink kick vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* sink hold, a weak always-on nmos that keeps sink near ground through a long evaluation instead
+* of letting it drift up to the input pair's source level, and gives sink a DC path for the
+* operating point. Long and narrow so that it takes little of the kick.
+XMH sink vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * about 100 fF, large against the 25 fF or so on sink and tail, so that most of the kick reaches
 * them and the evaluation's own charge moves sink little
 XCB kick sink cap_cmim w=8.1u l=8.1u

@@ -2120,6 +2120,31 @@ Slicer with a boosted tail
   position errors, retrained without errors), wakeup_long 44.6 us, wakeup_short 38.2 us,
   retrain 3.82 us, write margin 0.65 UI and 356 mV, model eyes 428 mV and 0.79 UI (long).
 
+Slicer: first decision after the DQS rests
+-------------------------------------------
+
+Figures are from ``signoff sim`` of lane_long at slow (schematic) and a probe deck of one
+slicer at slow, outside CI.
+
+- With the first DQS delay scan moved to the gate-training tap, the logic trained the long
+  lane at slow to vref_dqs 26 (25 before) and the fall slicer to tap 31 (30), and the trained
+  read lost burst bit 0 (1 of 128). The fall slicer's clock is high, so the slicer evaluates,
+  for as long as the DQS rests, and its first precharge is the first preamble pulse, 376 ps
+  wide at the slicer clock there. Through a long evaluation sink drifts up from its boosted
+  level to about 0.56 V, the first precharge kicks it to about 1.4 V, and the 2u reset did
+  not bring it back to ground in time. The first decision (+84 mV) took about 550 ps in the
+  lane and the FIFO stored the old 0. In the probe deck the StrongARM decision after an
+  evaluation from the operating point took 596, 294, 167 and 127 ps after precharges of 250,
+  300, 376 and 450 ps, against 94 ps in steady toggling.
+- Fix: the sink reset goes from 2u to 4u, and a weak always-on nmos (0.15u/4u) holds sink
+  near ground through a long evaluation. The same probe now gives 119, 107, 100 and 99 ps
+  (from the operating point) and 98 to 103 ps in steady toggling. The 4u reset alone made
+  the model's FIFO deck lose its operating point at slow (gmin and source stepping failed);
+  the hold gives sink a DC path and the deck converges again (31 s).
+- Slicer signoff bench at slow (8 mismatch samples, schematic): residual 8.42 mV on both
+  slicers against 15 mV (8.38 and 7.38 before). dqs_delay at slow as before (954.3 ps range,
+  22.5 ps step).
+
 Slicer signoff bench, CPU time
 ------------------------------
 
