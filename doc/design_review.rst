@@ -482,8 +482,9 @@ Faults found in transistor runs after the review of the trained slice.
        DRAM at 12 cm. The README says so.
      - lane_long write runs
    * - F2
-     - Long channel, slow: at the idle vref_dqs tap the receiver loses the
+     - Long channel, slow: at the idle vref_dqs tap the DQS path loses the
        first preamble pulse, so the first delay scan finds no eye.
      - serious
-     - The first scan runs at the gate-training tap.
-     - rows prbs_*_read_first_scan; testbench case weak first pulse
+     - The first scan runs at the gate-training tap. The slicer's sink is
+       held, so a narrow first pulse still gives a fast first decision.
+     - rows prbs_*_read_first_scan; weak first pulse testbench case
