@@ -1752,9 +1752,11 @@ link model on that run's block runs).
 
 - Centring put vref_dqs back at the idle tap before its first DQS delay scan, after gate
   training had found the alignment 5 codes lower. On the long channel at slow the first
-  preamble pulse after the twelve low cycles stays above taps 31 and 32 for only about 350 ps
-  at the pad, and the receiver (340 ps rising, 254 ps falling) loses it there. The ring then
-  starts a DQS cycle late, and no delay code reads the burst at the trained alignment. Fix:
+  preamble pulse after the twelve low cycles stays above tap 31 for about 390 ps at the pad,
+  the receiver output makes it 295 ps wide (its rising delay exceeds the falling one by 86 ps),
+  and the delay line at code 32 swallows it (lane read at tap 31 with the codes file given,
+  schematic: 65 slicer clocks for 66 DQS pulses, 65 of 128 bits wrong). The ring then starts
+  a DQS cycle late, and no delay code reads the burst at the trained alignment. Fix:
   vref_dqs stays at the gate-training tap through the first scan, and the slicers go to the
   idle tap. The new testbench case with a first pulse that reaches only 2 codes below the idle
   tap fails the wake-up with the old logic (status 0x08, 1,024 read errors) and trains with the

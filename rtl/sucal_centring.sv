@@ -819,8 +819,8 @@ module sucal_centring #(
                                 latency <= 3'((4'(latency_first_found) + 4'(latency_last_found)) >> 1);
                                 // vref_dqs stays at the gate-training tap, where the alignment was
                                 // found. At the idle tap the first preamble pulse after the low
-                                // cycles can barely cross it, and a receiver that loses it starts
-                                // the ring a DQS cycle late, so no delay code would read the burst.
+                                // cycles can be too narrow for the DQS path, which then starts the
+                                // ring a DQS cycle late, so no delay code would read the burst.
                                 for (int s = 0; s < SLICERS; s++) vref_code[s] <= idle_code;
                                 scan <= SCAN_FIRST;
                                 begin_delay_coarse();

@@ -201,8 +201,9 @@ with CENTRING bit 6. Retraining keeps the stored alignment and follows the same 
 2. Gate, then read latency, as above (wake-up only).
 3. The DQS delay: codes 0, 8, ... 56, then single codes out from the longest passing run.
    `vref_dqs` stays at the gate-training tap, where the alignment was found, and the slicers go
-   to the idle tap. At the idle tap the first preamble pulse after the low cycles barely crosses
-   the tap on the long channel, and a receiver that loses it starts the ring a DQS cycle late.
+   to the idle tap. At the idle tap the first preamble pulse after the low cycles crosses the
+   tap only briefly on the long channel, and a DQS path that loses it starts the ring a DQS
+   cycle late.
 4. Each slicer's Vref the same way, all slicers at once.
 5. The alignment confirmed on a training burst.
 6. `vref_dqs` in steps of 4 codes until the rise-minus-fall eye centre changes sign, then halving,
