@@ -49,7 +49,7 @@ spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
 [ "$netlist" -ef cells.spice ] || cp "$netlist" cells.spice
 
 # Each cell comes from the netlist under sign-off, and each channel deck runs the long channel only.
-for deck in line driver_iv read dqs_receiver dqs_path ladder comparator comparator_sample slicer fifo; do
+for deck in line driver_iv read dqs_receiver dqs_path dqs_pulse ladder comparator comparator_sample slicer fifo; do
   awk '/^\.include circuits\// { if (!done) print ".include cells.spice"; done = 1; next } { print }' \
     "$decks/$deck.sp" > "$deck.sp"
 done
@@ -123,11 +123,17 @@ pool deck_job fifo fifo corner.spice
 # Against runs at every eighth code (slow, at 27 C and at 125 C) the codes with bit 3 set come
 # out 5 to 7 ps late, alike at both temperatures, so the drift between conditions moves by under
 # 1 ps. The model bench's eight-code spacing would cost four more runs a condition.
+# The narrowest receiver output pulse that the path passes is searched for at three codes, as in
+# the model bench.
 path_codes="0 16 32 48 63"
+pulse_codes="0 32 63"
 for condition in "${conditions[@]}"; do
   read -r name temp vdd <<< "$condition"
   for code in $path_codes; do
     pool deck_job "${name}_path_$code" dqs_path "corner_$name.spice" -D first=$code -D last=$code
+  done
+  for code in $pulse_codes; do
+    pool deck_job "${name}_pulse_$code" dqs_pulse "corner_$name.spice" -D code=$code
   done
   pool deck_job "${name}_slicer" slicer "corner_$name.spice"
 done
@@ -157,7 +163,7 @@ wait_pool "a read block run failed"
 cp jobs/read/read_long.txt base/
 
 # INPUT SETS
-# The corner's files with the condition's DQS path, receiver and slicer
+# The corner's files with the condition's DQS path, pulse widths, receiver and slicer
 for condition in "${conditions[@]}"; do
   read -r name temp vdd <<< "$condition"
   mkdir -p "$name"
@@ -181,6 +187,12 @@ for condition in "${conditions[@]}"; do
           printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
         }
     }' > "$name/dqs_path.txt" || { echo "DQS path runs incomplete at $name" >&2; exit 1; }
+  for code in $pulse_codes; do echo "jobs/${name}_pulse_$code/dqs_pulse.txt"; done | xargs awk '
+    FNR == NR && !/^[0-9]/ { print }
+    /^[0-9]/ && NF == 2 { print; rows++; next }
+    !/^(kind|vdd_v|temp_c) = / && $0 != "table min_width" && $0 != "code rx_width_s" { bad = 1 }
+    END { exit bad || rows != ARGC - 1 }' > "$name/dqs_pulse.txt" ||
+    { echo "DQS pulse runs incomplete or failed at $name" >&2; exit 1; }
 done
 
 # CPU SECONDS

@@ -44,7 +44,7 @@ spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
 
 # The decks include each cell from circuits/. Here the cells come from the netlist that is
 # being signed off, so those lines become one include of it.
-for deck in line driver_iv write read dqs_receiver term_levels dqs_path ladder comparator comparator_sample slicer fifo; do
+for deck in line driver_iv write read dqs_receiver term_levels dqs_path dqs_pulse ladder comparator comparator_sample slicer fifo; do
   awk '/^\.include circuits\// { if (!done) print ".include cells.spice"; done = 1; next } { print }' \
     "$decks/$deck.sp" > "$deck.sp"
 done
@@ -218,8 +218,12 @@ slicer_job() {
 # The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
 # the 64-code runs at tt and slow that was within 4.4 ps of every code. The nine codes share one
 # run, which parses the netlist once.
+# The narrowest receiver output pulse that the delay line passes is searched for at three codes,
+# each in a run of its own, and is taken as linear between them.
+pulse_codes="0 32 63"
 if [ "$scope" != cal ]; then
   pool deck_job path dqs_path -D first=0 -D last=63 -D stride=8
+  for code in $pulse_codes; do pool deck_job "pulse_$code" dqs_pulse -D code=$code; done
   pool slicer_job
   pool deck_job fifo fifo
 fi
@@ -270,6 +274,12 @@ awk 'BEGIN { n = 0 }
         printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
       }
   }' path/dqs_path.txt > "$inputs/dqs_path.txt" || { echo "DQS path run incomplete" >&2; exit 1; }
+for code in $pulse_codes; do echo "pulse_$code/dqs_pulse.txt"; done | xargs awk '
+  FNR == NR && !/^[0-9]/ { print }
+  /^[0-9]/ && NF == 2 { print; rows++; next }
+  !/^(kind|vdd_v|temp_c) = / && $0 != "table min_width" && $0 != "code rx_width_s" { bad = 1 }
+  END { exit bad || rows != ARGC - 1 }' > "$inputs/dqs_pulse.txt" ||
+  { echo "DQS pulse runs incomplete or failed, see pulse_*/dqs_pulse.txt" >&2; exit 1; }
 
 # SETTINGS FOR THE READ RESPONSES
 # Each channel's read and receiver runs take the model's own calibration of DQ0's pull-up on that

@@ -19,7 +19,7 @@ target=$root/tests/cases/model_lane_$corner
 
 # The write responses are left out, because the logic bench and the tests do not read them. Both
 # channels must be there, and the receiver files must carry the level offset of dqs_level.
-files="comparator dqs_path driver fifo ladder line_long line_short read_long read_short receiver_long receiver_short slicer"
+files="comparator dqs_path dqs_pulse driver fifo ladder line_long line_short read_long read_short receiver_long receiver_short slicer"
 for name in $files; do
   test -f "$run/inputs/$name.txt" || { echo "missing $run/inputs/$name.txt" >&2; exit 1; }
 done

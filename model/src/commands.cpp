@@ -286,6 +286,8 @@ void read(const Options& options, std::ostream& output)
                 << format_figure("read_latency", static_cast<double>(plan.first_read - plan.gate_open)) << '\n'
                 << format_figure("read_alignment", errors.alignment) << '\n';
         if (errors.lag_found) figures << format_figure("sample_lag_ui", errors.lag_ui) << '\n';
+        figures << format_figure("rise_slicer_clocks", static_cast<double>(errors.rise_clocks)) << '\n'
+                << format_figure("fall_slicer_clocks", static_cast<double>(errors.fall_clocks)) << '\n';
     } else {
         // every delay code, with the runs of codes that pass on each slicer edge over the lane
         std::vector<long> rise_errors;

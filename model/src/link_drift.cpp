@@ -18,7 +18,7 @@ void print_conditions(std::ostream& output, const std::string& prefix, const std
     const std::vector<std::pair<std::string, std::string>> files = {
         {"driver", "driver"}, {"line", "line_" + channel}, {"comparator", "comparator"},
         {"read", "read_" + channel}, {"receiver", "receiver_" + channel}, {"dqs_path", "dqs_path"},
-        {"slicer", "slicer"}, {"ladder", "ladder"}, {"fifo", "fifo"}};
+        {"dqs_pulse", "dqs_pulse"}, {"slicer", "slicer"}, {"ladder", "ladder"}, {"fifo", "fifo"}};
     for (const auto& [name, file] : files) {
         InputFile input = InputFile::read(folder + "/" + file + ".txt", name);
         Corner corner = file_corner(input);

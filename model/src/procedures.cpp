@@ -70,6 +70,8 @@ ReadErrors run_read(const ReadSet& inputs, const Assumptions& assumptions, doubl
     ReadErrors errors;
     errors.compared_bits = count;
     errors.lag_found = lane.sample_lag(errors.lag_ui);
+    errors.rise_clocks = lane.slicer_clocks(true);
+    errors.fall_clocks = lane.slicer_clocks(false);
     errors.alignment = timing.measured_alignment ? preamble_raw_bits - errors.lag_ui : timing.alignment;
 
     // A burst bit ahead of raw bit 0 was never sampled and counts as an error, and so does every

@@ -25,6 +25,8 @@ struct ReadErrors {
     int alignment = 0;
     int lag_ui = 0;
     bool lag_found = false;
+    long rise_clocks = 0;  // slicer clocks of the whole run
+    long fall_clocks = 0;
 
     long total() const;
 };

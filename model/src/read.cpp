@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 
 namespace {
 
@@ -24,6 +25,21 @@ void fill_rows(const InputFile& file, const std::string& table, const std::strin
             throw ModelError(file.origin() + ": table " + table + " rows must be numbered 0 to "
                              + std::to_string(size - 1) + " in order");
         target[row] = values[row];
+    }
+}
+
+// First crossing of the pad down through the threshold after from_s, which may lie beyond the
+// current window. A pad that no event will move again stays above it for good.
+double falling_crossing(const Superposition& pad, double from_s, double threshold)
+{
+    double time = from_s;
+    double before = pad.at(time) - threshold;
+    while (true) {
+        if (pad.last_event() < time && pad.quiet(time, time)) return std::numeric_limits<double>::infinity();
+        double after = pad.at(time + scan_step_s) - threshold;
+        if (after <= 0) return time + scan_step_s * before / (before - after);
+        time += scan_step_s;
+        before = after;
     }
 }
 
@@ -92,6 +108,32 @@ DqsPath::DqsPath(const InputFile& file)
             throw ModelError(file.origin() + ": delay at code " + std::to_string(code) + " is not positive");
 }
 
+DqsPulse::DqsPulse(const InputFile& file)
+{
+    file.allow_only({"vdd_v", "temp_c"}, {"min_width"});
+    file_corner(file);
+    std::vector<double> codes = file.table("min_width").scale();
+    std::vector<double> widths = file.column("min_width", "rx_width_s");
+    std::string table = file.origin() + ": table min_width";
+    if (codes.size() < 2 || codes.front() != 0 || codes.back() != delay_codes - 1)
+        throw ModelError(table + " must run from code 0 to code " + std::to_string(delay_codes - 1));
+    for (std::size_t row = 0; row < codes.size(); ++row) {
+        if (codes[row] != std::floor(codes[row]))
+            throw ModelError(table + ": codes must be whole numbers");
+        if (!(widths[row] > 0) || !(widths[row] < 1e-9))
+            throw ModelError(table + ": rx_width_s " + format_number(widths[row]) + " at code "
+                             + format_number(codes[row]) + " is not a pulse width between 0 and 1 ns");
+    }
+
+    // linear between the rows
+    std::size_t row = 0;
+    for (int code = 0; code < delay_codes; ++code) {
+        while (codes[row + 1] < code) ++row;
+        double fraction = (code - codes[row]) / (codes[row + 1] - codes[row]);
+        min_width_s[static_cast<std::size_t>(code)] = widths[row] + fraction * (widths[row + 1] - widths[row]);
+    }
+}
+
 Slicers::Slicers(const InputFile& file)
 {
     file.allow_only({"vdd_v", "temp_c", "aperture_s"}, {"offset"});
@@ -130,16 +172,17 @@ ReadSet ReadSet::load(const std::string& folder, const std::string& channel, boo
     InputFile responses = InputFile::read(folder + "/read_" + channel + ".txt", "read");
     InputFile receiver = InputFile::read(folder + "/receiver_" + channel + ".txt", "receiver");
     InputFile path = InputFile::read(folder + "/dqs_path.txt", "dqs_path");
+    InputFile pulse = InputFile::read(folder + "/dqs_pulse.txt", "dqs_pulse");
     InputFile slicers = InputFile::read(folder + "/slicer.txt", "slicer");
     InputFile ladder = InputFile::read(folder + "/ladder.txt", "ladder");
     InputFile fifo = InputFile::read(folder + "/fifo.txt", "fifo");
     if (!mixed) {
         Corner corner = file_corner(responses);
-        for (const InputFile* file : {&receiver, &path, &slicers, &ladder, &fifo})
+        for (const InputFile* file : {&receiver, &path, &pulse, &slicers, &ladder, &fifo})
             check_same_corner(corner, *file, responses.origin());
     }
-    ReadSet set{ReadResponses(responses), Receiver(receiver), DqsPath(path), Slicers(slicers), Ladder(ladder),
-                FifoTiming(fifo)};
+    ReadSet set{ReadResponses(responses), Receiver(receiver), DqsPath(path), DqsPulse(pulse), Slicers(slicers),
+                Ladder(ladder), FifoTiming(fifo)};
     if (set.responses.channel != channel || set.receiver.channel != channel)
         throw ModelError(responses.origin() + ", " + receiver.origin() + ": not both for the " + channel + " channel");
     if (set.receiver.term_pullup != set.responses.term_pullup || set.receiver.term_pulldown != set.responses.term_pulldown)
@@ -245,13 +288,15 @@ void ReadLane::queue_clock(double time, bool rise, double pad_s)
 // the pad is above the tap makes an edge of its own.
 void ReadLane::receiver_edges(const Window& window, bool gate)
 {
+    const Receiver& receiver = inputs_.receiver;
     double threshold = tap(codes_.vref_dqs);
     std::size_t code = static_cast<std::size_t>(codes_.dqs_delay);
-    double rise_delay = inputs_.receiver.rise_s + inputs_.dqs_path.rise_s[code];
-    double fall_delay = inputs_.receiver.fall_s + inputs_.dqs_path.fall_s[code];
+    double rise_delay = receiver.rise_s + inputs_.dqs_path.rise_s[code];
+    double fall_delay = receiver.fall_s + inputs_.dqs_path.fall_s[code];
+    double min_width = inputs_.dqs_pulse.min_width_s[code];
     auto emit = [&](double time, bool rising) { queue_clock(time + (rising ? rise_delay : fall_delay), rising, time); };
 
-    bool high = dqs_.at(window.start) > threshold;
+    bool high = dqs_.at(window.start) > threshold && window.start >= lost_until_s_;
     if (gate != gate_ && high) emit(window.start, gate);
     gate_ = gate;
     if (!gate || dqs_.quiet(window.start, window.end)) return;
@@ -261,7 +306,19 @@ void ReadLane::receiver_edges(const Window& window, bool gate)
     while (time < window.end) {
         double next = std::min(time + scan_step_s, window.end);
         double after = dqs_.at(next) - threshold;
-        if ((before > 0) != (after > 0)) emit(time + (next - time) * before / (before - after), after > 0);
+        if ((before > 0) != (after > 0)) {
+            double crossing = time + (next - time) * before / (before - after);
+            if (after > 0) {
+                // The delay line swallows a receiver output pulse narrower than its minimum, and
+                // neither slicer clock moves. The first preamble pulse after the long low is the one at risk.
+                double fall = falling_crossing(dqs_, crossing, threshold);
+                double width = (fall + receiver.fall_s) - (crossing + receiver.rise_s);
+                if (width < min_width) lost_until_s_ = fall;
+                else emit(crossing, true);
+            } else if (crossing > lost_until_s_ + scan_step_s) {  // look-ahead and scan interpolate apart
+                emit(crossing, false);
+            }
+        }
         time = next;
         before = after;
     }
@@ -312,6 +369,7 @@ void ReadLane::run_clocks(double before)
     std::size_t done = 0;
     for (; done < clocks_.size() && clocks_[done].time < before; ++done) {
         const Clock& clock = clocks_[done];
+        ++clocks_run_[clock.rise ? 1 : 0];
         if (reset_at(clock.time)) {
             position_ = fifo_positions - 1;
             open_position_ = -1;

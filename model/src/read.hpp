@@ -52,6 +52,13 @@ struct DqsPath {
     std::array<double, delay_codes> fall_s{};
 };
 
+// Narrowest receiver output pulse (50% crossings) that makes a slicer clock pulse, at each delay code
+struct DqsPulse {
+    explicit DqsPulse(const InputFile& file);
+
+    std::array<double, delay_codes> min_width_s{};
+};
+
 struct Slicers {
     explicit Slicers(const InputFile& file);
 
@@ -82,6 +89,7 @@ struct ReadSet {
     ReadResponses responses;
     Receiver receiver;
     DqsPath dqs_path;
+    DqsPulse dqs_pulse;
     Slicers slicers;
     Ladder ladder;
     FifoTiming fifo;
@@ -127,6 +135,9 @@ public:
     // UI by which the rise slicer clock of DQS edge 24 sampled DQ after the bit sent with that
     // edge, in the latest burst where it ran, or false if it never ran
     bool sample_lag(int& lag_ui) const;
+
+    // Slicer clocks of each kind that have run so far
+    long slicer_clocks(bool rise) const { return clocks_run_[rise ? 1 : 0]; }
 
     long cycle() const { return cycle_; }
     double cycle_s() const { return word_bits * inputs_.responses.ui_s; }
@@ -182,6 +193,8 @@ private:
     bool gate_ = false;
     std::vector<Window> windows_;
     std::vector<Clock> clocks_;
+    std::array<long, 2> clocks_run_{};
+    double lost_until_s_ = -1e30;  // falling crossing of the last pad pulse the delay line swallowed
     int position_ = fifo_positions - 1;
     int open_position_ = -1;
     std::array<std::uint8_t, lane_width> rise_bits_{};

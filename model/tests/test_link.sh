@@ -115,7 +115,7 @@ verdict "$name" $?
 # ONE CHANNEL'S FILES
 # wake-up takes only the channel's own files, and calibration only the driver, comparator and line
 mkdir -p "$scratch/long_only" "$scratch/calibration_only"
-for file in driver comparator line_long read_long receiver_long dqs_path slicer ladder fifo; do
+for file in driver comparator line_long read_long receiver_long dqs_path dqs_pulse slicer ladder fifo; do
   cp "$cases/model_lane_slow/$file.txt" "$scratch/long_only/"
 done
 for file in driver comparator line_short; do cp "$cases/model_lane_slow/$file.txt" "$scratch/calibration_only/"; done
@@ -167,7 +167,9 @@ name="drift from the tt set to the slow set retrains through a full centring and
   [ "$(value after_position_errors "$scratch/drift_tt_slow.txt")" = 0 ] &&
   [ "$(value trained_with_errors "$scratch/drift_tt_slow.txt")" = 0 ] &&
   [ "$(value drifted_dqs_path_temp_c "$scratch/drift_tt_slow.txt")" = 125 ] &&
-  [ "$(value trained_dqs_path_temp_c "$scratch/drift_tt_slow.txt")" = 27 ]
+  [ "$(value trained_dqs_path_temp_c "$scratch/drift_tt_slow.txt")" = 27 ] &&
+  [ "$(value drifted_dqs_pulse_temp_c "$scratch/drift_tt_slow.txt")" = 125 ] &&
+  [ "$(value trained_dqs_pulse_temp_c "$scratch/drift_tt_slow.txt")" = 27 ]
 verdict "$name" $?
 
 name="drift command on one set retrains from the stored edges with no error"

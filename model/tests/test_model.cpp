@@ -293,8 +293,10 @@ std::string write_text(const Wave& wave, int pullup, int pulldown)
 struct ReadFiles {
     double fall_extra = 100e-12;  // fall clock later than the rise clock
     double receiver_s = 300e-12;
+    double receiver_fall_extra = 0;  // receiver fall delay less its rise delay
     double level_offset_v = 0;
     std::vector<double> taps;
+    std::string min_width = " 0 100e-12\n 63 100e-12\n";
     std::string fifo = "gate_delay_s = 100e-12\nwrite_delay_s = 100e-12\nsetup_s = 50e-12\n";
 };
 
@@ -317,13 +319,15 @@ void write_read_set(const fs::path& folder, const ReadFiles& files)
     std::ofstream(folder / "receiver_long.txt")
         << "kind = receiver\nchannel = long\n" << corner_lines()
         << "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nrise_s = " << text(files.receiver_s) << "\nfall_s = "
-        << text(files.receiver_s) << "\nlevel_offset_v = " << text(files.level_offset_v) << "\n";
+        << text(files.receiver_s + files.receiver_fall_extra) << "\nlevel_offset_v = " << text(files.level_offset_v) << "\n";
     std::ofstream path(folder / "dqs_path.txt");
     path << "kind = dqs_path\n" << corner_lines() << "table delay\n code rise_s fall_s\n";
     for (int code = 0; code < delay_codes; ++code)
         path << ' ' << code << ' ' << text(680e-12 + 20e-12 * code) << ' '
              << text(680e-12 + 20e-12 * code + files.fall_extra) << '\n';
     path.close();
+    std::ofstream(folder / "dqs_pulse.txt")
+        << "kind = dqs_pulse\n" << corner_lines() << "table min_width\n code rx_width_s\n" << files.min_width;
 
     std::ofstream slicer(folder / "slicer.txt");
     slicer << "kind = slicer\n" << corner_lines() << "aperture_s = 20e-12\ntable offset\n dq rise_v fall_v\n";
@@ -402,6 +406,44 @@ void test_reader()
         write_read_set(folder, ReadFiles());
         fs::remove(folder / "fifo.txt");
         ReadSet::load(folder.string(), "long");
+    });
+    refusal_case("reader_read_set_missing_pulse_file", "dqs_pulse.txt", [] {
+        fs::path folder = work / "read_missing_pulse";
+        write_read_set(folder, ReadFiles());
+        fs::remove(folder / "dqs_pulse.txt");
+        ReadSet::load(folder.string(), "long");
+    });
+    refusal_case("reader_pulse_garbled_width", "dqs_pulse.txt:7", [] {
+        fs::path folder = work / "read_garbled_pulse";
+        ReadFiles files;
+        files.min_width = " 0 100e-12\n 63 1OOe-12\n";
+        write_read_set(folder, files);
+        ReadSet::load(folder.string(), "long");
+    });
+    refusal_case("reader_pulse_missing_table", "no 'table min_width'", [] {
+        DqsPulse(InputFile::parse("kind = dqs_pulse\n" + corner_lines(), "inline", "dqs_pulse"));
+    });
+    refusal_case("reader_pulse_missing_column", "rx_width_s", [] {
+        DqsPulse(InputFile::parse("kind = dqs_pulse\n" + corner_lines() + "table min_width\n code width_s\n 0 1e-10\n 63 1e-10\n",
+                                  "inline", "dqs_pulse"));
+    });
+    refusal_case("reader_pulse_short_table", "must run from code 0 to code 63", [] {
+        DqsPulse(InputFile::parse("kind = dqs_pulse\n" + corner_lines() + "table min_width\n code rx_width_s\n 0 1e-10\n 32 2e-10\n",
+                                  "inline", "dqs_pulse"));
+    });
+    refusal_case("reader_pulse_codes_out_of_order", "does not increase", [] {
+        DqsPulse(InputFile::parse("kind = dqs_pulse\n" + corner_lines()
+                                  + "table min_width\n code rx_width_s\n 0 1e-10\n 40 3e-10\n 32 2e-10\n 63 4e-10\n",
+                                  "inline", "dqs_pulse"));
+    });
+    refusal_case("reader_pulse_fractional_code", "whole numbers", [] {
+        DqsPulse(InputFile::parse("kind = dqs_pulse\n" + corner_lines()
+                                  + "table min_width\n code rx_width_s\n 0 1e-10\n 31.5 2e-10\n 63 4e-10\n",
+                                  "inline", "dqs_pulse"));
+    });
+    refusal_case("reader_pulse_width_in_picoseconds", "not a pulse width", [] {
+        DqsPulse(InputFile::parse("kind = dqs_pulse\n" + corner_lines() + "table min_width\n code rx_width_s\n 0 209\n 63 456\n",
+                                  "inline", "dqs_pulse"));
     });
     refusal_case("reader_receiver_termination", "taken at another termination", [] {
         fs::path folder = work / "read_receiver";
@@ -1249,6 +1291,49 @@ void test_read()
         }
         double expected = normal_tail(1) * cycles;
         check.close("cycles reading low", static_cast<double>(low), expected, 4 * std::sqrt(expected));
+    });
+
+    run_case("pulse_width_linear_between_codes", [](Check& check) {
+        DqsPulse pulse(InputFile::parse("kind = dqs_pulse\n" + corner_lines()
+                                        + "table min_width\n code rx_width_s\n 0 200e-12\n 32 330e-12\n 63 460e-12\n",
+                                        "inline", "dqs_pulse"));
+        check.close("code 0", pulse.min_width_s[0], 200e-12, 1e-18);
+        check.close("code 16", pulse.min_width_s[16], 265e-12, 1e-18);
+        check.close("code 32", pulse.min_width_s[32], 330e-12, 1e-18);
+        check.close("code 48", pulse.min_width_s[48], 330e-12 + 16.0 / 31 * 130e-12, 1e-18);
+        check.close("code 63", pulse.min_width_s[63], 460e-12, 1e-18);
+    });
+
+    // At tap 32 (604.76 mV) every DQS pulse is above the tap from 25.397 ps into its rising
+    // ramp to 24.603 ps into its falling ramp, 499.206 ps, and the receiver adds 40 ps on the
+    // fall. A minimum 2 ps over that width loses every pulse, 2 ps under it passes them all.
+    // From a DRAM delay of 1.3 ns each 4 ns window starts with the pad low, from 1.8 ns it
+    // starts inside a pulse, whose fall then lies in the next window.
+    run_case("pulse_lost_under_minimum_width", [](Check& check) {
+        double width = 499.206e-12 + 40e-12;
+        for (double dram_delay : {1.3e-9, 1.8e-9}) {
+            for (double margin : {2e-12, -2e-12}) {
+                ReadFiles files;
+                files.receiver_fall_extra = 40e-12;
+                files.min_width = " 0 " + text(width + margin) + "\n 63 " + text(width + margin) + "\n";
+                fs::path folder = work / "read_pulse";
+                write_read_set(folder, files);
+                ReadSet set = ReadSet::load(folder.string(), "long");
+                ReadCodes codes = middle_codes(12);
+                ReadLane lane(set, quiet(), dram_delay);
+                lane.set_codes(codes);
+                ReadPlan plan = plan_read(lane, set, codes, 128);
+                lane.send_burst(plan.burst_cycle, burst_bits(128));
+                raw_stream(lane, plan, plan.gate_close + 4);
+                std::string at = " at a DRAM delay of " + text(dram_delay * 1e9) + " ns, minimum "
+                                 + text((width + margin) * 1e12) + " ps";
+                long want = margin > 0 ? 0 : 66;
+                check.equal("rise clocks" + at, lane.slicer_clocks(true), want);
+                check.equal("fall clocks" + at, lane.slicer_clocks(false), want);
+                if (margin < 0)
+                    check.equal("errors" + at, run_read(set, quiet(), dram_delay, codes, burst_bits(128)).total(), 0);
+            }
+        }
     });
 
     run_case("passing_runs_both_orders", [](Check& check) {
