@@ -1051,6 +1051,50 @@ group of eight codes (eight groups), ladder.sp 4.1 s. At tt: 1.5, 59, 41, 66, 33
 107 s, the driver transient at code 8 and the sine-driven DQS path at tt under
 10 s each.
 
+- The link model read the long channel clean at slow at vref_dqs 31 and 32 with DQS delay
+  code 32, where the transistor lane loses the first preamble pulse and reads 65 of 128 bits
+  wrong. In lane_long at slow (schematic) the receiver passes that pulse (295 ps at its
+  output), and the delay line at code 32 swallows it. A block run of the receiver and delay
+  line (``dqs_pulse.sp``) now finds by bisection the narrowest receiver output pulse that
+  still makes a clk_rise pulse, at codes 0, 32 and 63, and the model drops both clock edges
+  of a narrower pulse. Schematic block runs, receiver output width at 50% of the narrowest
+  pulse that passed (the widest lost one 2.5 to 3.4 ps below it, 9.8 ps at fast code 0):
+
+  ======  ========  ========  ========
+  Corner  Code 0    Code 32   Code 63
+  ======  ========  ========  ========
+  slow    210.6 ps  329.3 ps  455.2 ps
+  tt      145.9 ps  235.9 ps  325.2 ps
+  fast    111.1 ps  171.7 ps  240.3 ps
+  ======  ========  ========  ========
+
+- At slow the model's first pulse is 326.5 ps at the receiver output at tap 31 (410.3 ps
+  above the tap at the pad) and 303.4 ps at tap 32. The model loses it at tap 31 from code
+  32 and at tap 32 from code 25, and at code 32 it makes one rise and one fall clock fewer
+  and reads 65 of 128 bits wrong at alignment 1, as the transistor lane does. At codes 0, 8
+  and 24 the pulse passes in the model (the minimum there is 210.6, 240.3 and 299.6 ps), and
+  taps 24 to 27 read clean at codes 31 to 33. The model's first pulse is 31.5 ps wider than
+  the transistor lane's, so its margin at code 32 is 2.8 ps against 34.3 ps on transistors.
+- The minimum is for one pulse after a settled low. Later pulses of the burst in the model
+  are 390 to 418 ps wide at slow on the long channel, so at tap 31 the model also loses the
+  second pulse from code 50 (65 clocks) and passes none of the burst from code 60. The delay
+  line does the same in a train. With ``dqs_path.sp``'s circuit at slow and a 1 GHz DQS
+  whose receiver output pulses are 382, 402 or 463 ps wide, clk_rise follows every pulse at
+  code 44 (382 ps), at code 50 (402 ps) and at code 63 (463 ps), and none at code 50 (382
+  ps) or at codes 56 and 63 (402 ps). The model's minimum there is 378.0, 402.4, 426.8 and
+  455.2 ps at codes 44, 50, 56 and 63. These runs (6.6 CPU s each) are not in a bench.
+- Wake-up on the model (long and short, slow, tt and fast) ends with the same codes and
+  times as with the rule left out, except the long channel's retraining at fast (4.32 against
+  4.272 us).
+
+CPU time of ``dqs_pulse.sp`` at slow, one thread, in the model bench's pool: 14.7, 18.0 and
+20.1 s at codes 0, 32 and 63, each the operating point and ten transients (4.2 ns, then nine
+ending 600 ps after the wide pulse's clk_rise edge). The three codes take 57.7 s at tt and
+48.4 s at fast. The drift bench at slow runs them at each of its three conditions, 208 of its
+644 CPU s, and both its drift cases end as with the rule left out (model). The logic bench on
+the committed input sets with the new files passes every case (train_errors 0,
+position_errors 0, sweep misses 0), with ``logic_short_line`` still pending.
+
 Link model on the new driver and calibration strobe
 ---------------------------------------------------
 
