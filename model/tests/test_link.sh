@@ -234,6 +234,34 @@ sed -i '/^level_offset_v/d' "$scratch/no_offset/receiver_long.txt"
 [ $? = 1 ] && grep -q "level_offset_v" "$scratch/out.txt" && ! grep -qE "^[a-z0-9_]+ = " "$scratch/out.txt"
 verdict "$name" $?
 
+# FIRST DQS DELAY SCAN
+# On the slow set's long channel the DQS path loses the first preamble pulse two codes above
+# the idle tap, at the trained delay, so the burst reads a DQS cycle late. The logic must hold
+# its first delay scan at the gate-training tap (5 codes below idle), and the burst must read
+# clean there.
+name="first delay scan at the gate-training tap, where the slow long channel reads clean"
+codes=$scratch/codes_slow_long.txt
+idle=$(value idle_code "$codes")
+first=$(value first_vref_dqs "$codes")
+alignment=$(value first_read_alignment "$codes")
+delay=$(value dqs_delay "$codes")
+if [ -n "$idle" ] && [ -n "$first" ] && [ -n "$alignment" ] && [ -n "$delay" ]; then
+  [ "$first" = $((idle - 5)) ] && [ "$(value first_scan_errors "$scratch/link_slow_long.txt")" = 0 ] &&
+    [ "$(value first_scan_position_errors "$scratch/link_slow_long.txt")" = 0 ]
+  verdict "$name" $?
+  name="the slow long channel loses the first preamble pulse 2 codes above the idle tap"
+  high=$((idle + 2))
+  "$build/sucal_model" read --inputs "$cases/model_lane_slow" --channel long --delay "$delay" --latency 3 \
+    --alignment "$alignment" --vref-dqs "$high" --vref-rise "$high" --vref-fall "$high" > "$scratch/high.txt" 2> /dev/null &&
+  "$build/sucal_model" read --inputs "$cases/model_lane_slow" --channel long --delay "$delay" --latency 3 \
+    --alignment "$alignment" --vref-dqs "$first" --vref-rise "$idle" --vref-fall "$idle" > "$scratch/low.txt" 2> /dev/null &&
+    [ "$(value errors "$scratch/high.txt")" -gt 0 ] && [ "$(value errors "$scratch/low.txt")" = 0 ] &&
+    [ "$(value rise_slicer_clocks "$scratch/high.txt")" = $(( $(value rise_slicer_clocks "$scratch/low.txt") - 1 )) ]
+  verdict "$name" $?
+else
+  verdict "$name (no first-scan codes in $codes)" 1
+fi
+
 # PLANTED BUG
 # A logic that leaves the write mode on through calibration: every comparison is refused, and
 # the run records it and fails.
