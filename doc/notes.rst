@@ -2189,7 +2189,10 @@ slicer at slow, outside CI.
   the hold gives sink a DC path and the deck converges again (31 s).
 - Slicer signoff bench at slow (8 mismatch samples, schematic): residual 8.42 mV on both
   slicers against 15 mV (8.38 and 7.38 before). dqs_delay at slow as before (954.3 ps range,
-  22.5 ps step).
+  22.5 ps step). In the CI run of 44c51f5 the residuals are 9.21 and 8.21 mV at tt and 10.1
+  and 9.1 mV at fast, but the fall slicer's offset before training has a sigma of 11.5 mV at
+  tt against 7.4 mV before (rise 5.07 against 5.0). That is a printed figure with no limit,
+  and its cause was not looked into.
 
 Slicer signoff bench, CPU time
 ------------------------------
@@ -3762,19 +3765,25 @@ whole minutes and 394 CPU minutes of ngspice, against 72 and 514 for 4cbf328. Ev
 from the schematic or the model on schematic block runs.
 
 ============================ ============ ============
-Bench, CPU minutes a corner   4cbf328      fc4ccfc
+Bench, CPU minutes a corner   fc4ccfc      44c51f5
 ============================ ============ ============
-lane_short                    33.1         22.5
-lane_long                     31.1         21.0
-lane model runs               13.2, 11.7   8.5, 8.8
-cal, its model run            19.5, 6.0    17.8, 5.2
-model, its fault run          15.5, 15.3   10.9, 10.9
-slicer (eight samples)        9.6          9.2
-dqs_delay, its fault run      5.0, 4.4     5.4, 4.8
-comparator                    4.9          4.5
+lane_short                    22.5         16.4
+lane_long                     21.0         16.5
+lane model runs               8.5, 8.8     4.7, 4.6
+cal, its model run            17.8, 5.2    8.4, 2.4
+model, its fault run          10.9, 10.9   5.3, 4.9
+slicer (eight samples)        9.2          3.5
+dqs_delay, its fault run      5.4, 4.8     2.0, 1.7
+comparator                    4.5          2.1
 ============================ ============ ============
 
-- The spec check took 2,835 s, with the cores loaded to 14 to 18 ngspice processes while the
+- The clean-clone CI run of 44c51f5 (exit 0, SIGNOFF OPEN, 39 of 49 rows met with the ten
+  misses pending, three of three faults caught) took 31 minutes on 8 cores and 232 CPU minutes
+  of user and system time, 220 of them ngspice. The spec check took 1,541 s and the faults
+  229 s. Most of the drop is the host: the long lane's read deck at slow, timed alone, took
+  284 CPU s here against 647 s in the fc4ccfc notes, and the deck has changed since only by
+  the slicer's sink hold. The lanes now run one more read deck a corner.
+- In the fc4ccfc run the spec check took 2,835 s, with the cores loaded to 14 to 18 ngspice processes while the
   lanes and cal ran their model runs, and the faults took 636 s after it on about half the
   cores. The wall time is now set as much by that tail as by the CPU total.
 - Every read and write bit, code, decision and status of the benches is as before. The short

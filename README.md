@@ -45,21 +45,20 @@ Read timing at the DRAM pin, in UI of 500 ps from the start of the preamble:
 ## Results
 
 The table below is written by `doc/results.py` from the `spec/values.csv` of the clean-clone CI
-run of revision fc4ccfc (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
-the three planted faults caught, 60 minutes on 8 cores and 394 CPU minutes of ngspice, at the
-60 minutes that CI must keep to, which stands in the pending list). The eye plots and the table
-of codes below the results are from the same run. Every transistor figure is
-from the schematic (leaves with estimated wire loads). No layout is drawn yet, so no figure is
-extracted. The model rows come from the link model, which each bench builds from its own block
-runs of the schematic at the corner, with the logic Verilated around it. Its figures are
-estimates that assume 3 ps rms of random jitter on each clock edge, 2 mV rms at each slicer and
-at the DQS receiver's level output, 1 mV rms at the comparator and a lane-to-lane skew of up to
-10 ps from a fixed seed (DQ0, the slice's own line, has none). The lanes simulate 128 bits each
-way, which shows no low error rate.
+run of revision 44c51f5 (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
+the three planted faults caught, 31 minutes on 8 cores, 232 CPU minutes in all of which 220 were
+ngspice). The eye plots and the table of codes below the results are from the same run. Every
+transistor figure is from the schematic (leaves with estimated wire loads). No layout is drawn
+yet, so no figure is extracted. The model rows come from the link model, which each bench builds
+from its own block runs of the schematic at the corner, with the logic Verilated around it. Its
+figures are estimates that assume 3 ps rms of random jitter on each clock edge, 2 mV rms at each
+slicer and at the DQS receiver's level output, 1 mV rms at the comparator and a lane-to-lane
+skew of up to 10 ps from a fixed seed (DQ0, the slice's own line, has none). The lanes simulate
+128 bits each way, which shows no low error rate.
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of revision fc4ccfc. A blank cell is a corner the row was not measured at.
+Figures from the clean-clone CI run of revision 44c51f5. A blank cell is a corner the row was not measured at.
 
 | Row | Limit | Unit | tt | slow | fast | Status | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -90,16 +89,16 @@ Figures from the clean-clone CI run of revision fc4ccfc. A blank cell is a corne
 | comparator_decisions | at least 8 | decisions | 8 | 8 | 8 | met | schematic | comparator |
 | comparator_time | at most 2 | ns | 0.728 | 0.955 | 0.58 | met | schematic | comparator |
 | strobe_delay | at least 200, at most 300 | ps | 238 | 270 | 238 | met | schematic | comparator |
-| slicer_rise_residual | at most 15 | mV | 7.74 | 8.38 | 9.1 | met | schematic | slicer |
-| slicer_fall_residual | at most 15 | mV | 8.74 | 7.38 | 7.1 | met | schematic | slicer |
-| slicer_rise_offset (stretch) |  | mV | 5 |  |  | measured | schematic | slicer |
-| slicer_fall_offset (stretch) |  | mV | 7.4 |  |  | measured | schematic | slicer |
+| slicer_rise_residual | at most 15 | mV | 9.21 | 8.42 | 10.1 | met | schematic | slicer |
+| slicer_fall_residual | at most 15 | mV | 8.21 | 8.42 | 9.1 | met | schematic | slicer |
+| slicer_rise_offset (stretch) |  | mV | 5.07 |  |  | measured | schematic | slicer |
+| slicer_fall_offset (stretch) |  | mV | 11.5 |  |  | measured | schematic | slicer |
 | dqs_range | at least 500 | ps | 702.7 | 954.3 | 529.4 | met | schematic | dqs_delay |
 | dqs_step | at most 25 | ps | 16.8 | 22.5 | 12.5 | met | schematic | dqs_delay |
-| dqs_monotonic | at least 1 | ps | 5.79 | 7.97 | 4.49 | met | schematic | dqs_delay |
-| wakeup_long | at most 100 | us | 44.8 | 42 | 42.9 | met | model | model |
-| wakeup_short | at most 100 | us | 42.6 | 47.3 | 39.6 | met | model | model |
-| retrain (stretch) | at most 5 | us | 4.4 | 4.45 | 4.05 | met | model | model |
+| dqs_monotonic | at least 1 | ps | 5.79 | 7.95 | 4.51 | met | schematic | dqs_delay |
+| wakeup_long | at most 100 | us | 42.4 | 43.1 | 42.3 | met | model | model |
+| wakeup_short | at most 100 | us | 44.6 | 40.2 | 38.4 | met | model | model |
+| retrain (stretch) | at most 5 | us | 4.27 | 4.05 | 4.32 | met | model | model |
 | write_margin_width (stretch) | at least 0.2 | UI | 0.639 | 0.645 | 0.561 | met | model | model |
 | write_margin_height (stretch) | at least 120 | mV | 343.8 | 353.8 | 301.5 | met | model | model |
 | logic_cal_codes | at most 1 | LSB | 0.524 |  |  | met | logic on the model | logic |
@@ -114,6 +113,8 @@ Figures from the clean-clone CI run of revision fc4ccfc. A blank cell is a corne
 | flow_hold_slow | at least 0 | ns |  |  |  | not measured | not measured | flow |
 | flow_setup_fast | at least 0 | ns |  |  |  | not measured | not measured | flow |
 | flow_hold_fast | at least 0 | ns |  |  |  | not measured | not measured | flow |
+| prbs_long_read_first_scan | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
+| prbs_short_read_first_scan | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
 | comparator_swap_residual | at most 3 | mV | 3.75 | 4.86 | 3.65 | missed | schematic | comparator_offset |
 | logic_wakeup_sweep | at most 0 | wake-ups | 0 |  |  | met | logic on the model | logic |
 
@@ -125,29 +126,41 @@ on). The DRAM sends a DDR5-style read preamble, and reads and writes are compare
 the position they were sent, on 128-bit bursts whose first and last bits are ones, with no search
 over shift. Both lanes read and write all 128 bits without error at every corner, at the DRAM at the end of
 each channel. The trained
-sample point lags its DQS edge by 2 UI at tt, 3 at slow and 1 at fast on both channels, and the logic's bit alignment is 4 minus that lag in each case. The long lane's write eye at
-the last DRAM pin is 433 mV and 0.75 UI at tt, 410 mV and 0.76 UI at slow and 393 mV and 0.71 UI at
-fast, within 1.1 to 4.4% of the model's eye for the same pattern and codes. The short lane writes
-808 mV and 0.85 UI (tt), 753 mV and 0.79 UI (slow) and 870 mV and 0.88 UI (fast), within 2.5 to
-9.3% of the model's eye.
+sample point lags its DQS edge by 2 UI at tt, 3 at slow and 1 at fast on both channels, and the
+logic's bit alignment is 4 minus that lag in each case. The long lane's write eye at the last DRAM
+pin is 434 mV and 0.75 UI at tt, 411 mV and 0.76 UI at slow and 393 mV and 0.71 UI at fast,
+within 0.6 to 3.9% of the model's eye for the same pattern and codes. The short lane writes
+805 mV and 0.85 UI (tt), 751 mV and 0.80 UI (slow) and 870 mV and 0.88 UI (fast), within 2.7 to
+9.8% of the model's eye.
 
-The logic finds the idle level of the DQS pad itself on dqs_level. The tap it found lies within
-6 mV of the idle pad that the read deck shows at tt, at slow and on the long channel at fast (tap
-31 at 595.2 mV against 601.1 mV at tt, tap 32 at 574.8 mV against 574.2 mV at slow). On the short
-channel at fast it lies 11.8 mV above the pad (tap 32 at 635.0 mV against 623.2 mV), because the
-read deck's idle pad there sits 16.6 mV below the model's idle level (639.8 mV).
+Each lane also reads the burst on transistors at the settings the logic holds in its first DQS
+delay scan: vref_dqs at the gate-training tap, 5 codes below the idle tap, the slicers at the
+idle tap, gate, latency and alignment from gate training, and the coarse delay code of the
+trained eye (rows prbs_long_read_first_scan and prbs_short_read_first_scan). Both read all 128
+bits at every corner, and so does the model. At the idle tap itself the long channel's first
+preamble pulse after the low cycles can be too narrow for the DQS delay line at slow, which then
+starts the FIFO ring a DQS cycle late, so the scan is held at the tap where the alignment was
+found.
+
+The logic finds the idle level of the DQS pad itself on dqs_level, which flips 10.5 mV (tt),
+18.5 mV (slow) and 6.3 mV (fast) above the tap (receiver block runs of the long channel). The
+tap it found therefore lies below the idle pad that the read deck shows: tap 30 at 585.7 mV
+against 601.1 mV at tt, tap 29 at 547.7 mV against 574.2 mV at slow and tap 32 at 635.0 mV
+against 639.8 mV on the long channel at fast. On the short channel at fast it lies 11.8 mV above
+the pad (623.2 mV), because the read deck's idle pad there sits 16.6 mV below the model's idle
+level (639.8 mV).
 
 The cal bench confirms the logic's calibration on transistors. At every corner all 33 decisions
 agree with the model, no plateau is flagged on either channel, and the logic's settings lie
 0.02 to 4.3% from the targets. The comparison taken from a calibration with the write mode
 requested sees dq_emphasis low, as the logic holds it, and decides as the mode-off one.
 
-| Figure (CI run of fc4ccfc) | tt | slow | fast | Run |
+| Figure (CI run of 44c51f5) | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Logic's setting of DQ0, long channel, pull-up / pull-down (legs + half bit) | 6.5 / 6.5 | 8.5 / 8.5 | 4.5 / 4.5 | lane_long, model |
 | Logic's setting of DQ0, short channel, pull-up / pull-down (legs + half bit) | 7.5 / 7.5 | 10 / 10.5 | 5.5 / 6 | lane_short, model |
-| DQS delay code, vref_dqs code and bit alignment the logic trained, long channel | 30, 28, 2 | 32, 25, 1 | 14, 30, 3 | lane_long, model |
-| Same, short channel | 30, 28, 2 | 33, 23, 1 | 17, 30, 3 | lane_short, model |
+| DQS delay code, vref_dqs code and bit alignment the logic trained, long channel | 29, 29, 2 | 33, 26, 1 | 15, 31, 3 | lane_long, model |
+| Same, short channel | 30, 28, 2 | 32, 24, 1 | 17, 31, 3 | lane_short, model |
 | Write energy from the slice supply, short channel, no emphasis (pJ/bit) | 6.3 | 5.8 | 6.9 | lane_short |
 | Strobe after the pad edge through the whole serializer8 (ps) | 234 | 250 | 234 | cal |
 
