@@ -42,3 +42,11 @@ corner_header() {  # title mos passive vdd temp -> a corner header on stdout, as
   echo ".temp $5"
   echo ".param vdd=$4"
 }
+
+join_pulse_runs() {  # dqs_pulse.txt of each code's run, lowest code first -> one file on stdout, or failure
+  awk '
+    FNR == NR && !/^[0-9]/ { print }
+    /^[0-9]/ && NF == 2 { print; rows++; next }
+    !/^(kind|vdd_v|temp_c) = / && $0 != "table min_width" && $0 != "code rx_width_s" { bad = 1 }
+    END { exit bad || rows != ARGC - 1 }' "$@"
+}

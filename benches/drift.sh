@@ -187,11 +187,7 @@ for condition in "${conditions[@]}"; do
           printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
         }
     }' > "$name/dqs_path.txt" || { echo "DQS path runs incomplete at $name" >&2; exit 1; }
-  for code in $pulse_codes; do echo "jobs/${name}_pulse_$code/dqs_pulse.txt"; done | xargs awk '
-    FNR == NR && !/^[0-9]/ { print }
-    /^[0-9]/ && NF == 2 { print; rows++; next }
-    !/^(kind|vdd_v|temp_c) = / && $0 != "table min_width" && $0 != "code rx_width_s" { bad = 1 }
-    END { exit bad || rows != ARGC - 1 }' > "$name/dqs_pulse.txt" ||
+  join_pulse_runs $(for code in $pulse_codes; do echo "jobs/${name}_pulse_$code/dqs_pulse.txt"; done) > "$name/dqs_pulse.txt" ||
     { echo "DQS pulse runs incomplete or failed at $name" >&2; exit 1; }
 done
 

@@ -274,11 +274,7 @@ awk 'BEGIN { n = 0 }
         printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
       }
   }' path/dqs_path.txt > "$inputs/dqs_path.txt" || { echo "DQS path run incomplete" >&2; exit 1; }
-for code in $pulse_codes; do echo "pulse_$code/dqs_pulse.txt"; done | xargs awk '
-  FNR == NR && !/^[0-9]/ { print }
-  /^[0-9]/ && NF == 2 { print; rows++; next }
-  !/^(kind|vdd_v|temp_c) = / && $0 != "table min_width" && $0 != "code rx_width_s" { bad = 1 }
-  END { exit bad || rows != ARGC - 1 }' > "$inputs/dqs_pulse.txt" ||
+join_pulse_runs $(for code in $pulse_codes; do echo "pulse_$code/dqs_pulse.txt"; done) > "$inputs/dqs_pulse.txt" ||
   { echo "DQS pulse runs incomplete or failed, see pulse_*/dqs_pulse.txt" >&2; exit 1; }
 
 # SETTINGS FOR THE READ RESPONSES

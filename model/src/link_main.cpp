@@ -141,6 +141,18 @@ Run run_of(const std::map<std::string, std::string>& options)
     return run;
 }
 
+// The lane's read timing of a recorded burst, names under a prefix
+void print_read_timing(std::ostream& output, const std::string& prefix, const ReadTiming& timing)
+{
+    output << format_figure(prefix + "gate_open_s", timing.gate_open_s) << '\n'
+           << format_figure(prefix + "gate_close_s", timing.gate_close_s) << '\n';
+    if (timing.fifo_released)
+        output << format_figure(prefix + "fifo_reset_release_s", timing.fifo_release_s) << '\n';
+    output << format_figure(prefix + "read_first_s", timing.read_first_s) << '\n'
+           << format_figure(prefix + "read_word_first", timing.read_word_first) << '\n'
+           << format_figure(prefix + "read_words", timing.read_words) << '\n';
+}
+
 void write_codes(const std::string& path, const std::string& text)
 {
     std::ofstream file(path);
@@ -258,14 +270,8 @@ int wakeup(const std::map<std::string, std::string>& options, std::ostream& outp
                 << format_figure("read_position_errors", static_cast<double>(timing.position_errors)) << '\n';
         if (lag_found) codes_lines << format_figure("sample_lag_ui", lag) << '\n';
         else lost_lag = true;
-        codes_lines << format_figure("dram_preamble_s", timing.dram_preamble_s) << '\n'
-                    << format_figure("gate_open_s", timing.gate_open_s) << '\n'
-                    << format_figure("gate_close_s", timing.gate_close_s) << '\n';
-        if (timing.fifo_released)
-            codes_lines << format_figure("fifo_reset_release_s", timing.fifo_release_s) << '\n';
-        codes_lines << format_figure("read_first_s", timing.read_first_s) << '\n'
-                    << format_figure("read_word_first", timing.read_word_first) << '\n'
-                    << format_figure("read_words", timing.read_words) << '\n';
+        codes_lines << format_figure("dram_preamble_s", timing.dram_preamble_s) << '\n';
+        print_read_timing(codes_lines, "", timing);
 
         // FIRST DELAY SCAN
         // The settings the centring held in its first DQS delay scan, at the coarse code of the
@@ -294,14 +300,8 @@ int wakeup(const std::map<std::string, std::string>& options, std::ostream& outp
                     << format_figure("first_gate_slot", first.gate & 0x1F) << '\n'
                     << format_figure("first_read_latency", (first.gate >> 8) & 0x7) << '\n'
                     << format_figure("first_read_alignment", (first.gate >> 12) & 0x7) << '\n'
-                    << format_figure("first_dqs_delay", first.dqs_delay) << '\n'
-                    << format_figure("first_gate_open_s", first_timing.gate_open_s) << '\n'
-                    << format_figure("first_gate_close_s", first_timing.gate_close_s) << '\n';
-        if (first_timing.fifo_released)
-            codes_lines << format_figure("first_fifo_reset_release_s", first_timing.fifo_release_s) << '\n';
-        codes_lines << format_figure("first_read_first_s", first_timing.read_first_s) << '\n'
-                    << format_figure("first_read_word_first", first_timing.read_word_first) << '\n'
-                    << format_figure("first_read_words", first_timing.read_words) << '\n';
+                    << format_figure("first_dqs_delay", first.dqs_delay) << '\n';
+        print_read_timing(codes_lines, "first_", first_timing);
 
         // retained codes across a reset of the logic, with MODE written again as a host would
         link.reset();
