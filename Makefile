@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/sucal.toml
 CORNER ?= tt
 
-.PHONY: all measure channel model tables logic test test-measure test-channel test-model lane chan signoff pending fifo-phase crossed clean
+.PHONY: all measure channel model tables logic test test-measure test-channel test-model test-ports lane chan signoff pending fifo-phase crossed clean
 
 all: measure channel model
 
@@ -21,9 +21,9 @@ tables:
 logic:
 	$(MAKE) -C rtl lint reset test
 
-# Measurement tests, the channel pulse check, the model's tests and the logic's tests. Each group is
-# its own target, so make -j runs them side by side.
-test: test-measure test-channel test-model logic
+# Measurement tests, the channel pulse check, the model's tests, the logic's tests and the slice's
+# ports. Each group is its own target, so make -j runs them side by side.
+test: test-measure test-channel test-model logic test-ports
 
 test-measure test-channel test-model: all
 
@@ -35,6 +35,17 @@ test-channel:
 
 test-model:
 	$(MAKE) -C model test
+
+# Every slice input must come from the logic or the bench's short list. The check must also fail
+# on a copy of the slice with an input that nothing drives, and on a missing netlist.
+test-ports:
+	python3 tests/slice_ports.py netlists/slice.sp rtl/sucal_top.sv
+	rm -rf build/ports && mkdir -p build/ports/netlists && cp netlists/slice.sp build/ports/netlists/
+	patch -s -d build/ports -p1 < tests/faults/slice_undriven_input.patch
+	! python3 tests/slice_ports.py build/ports/netlists/slice.sp rtl/sucal_top.sv > build/ports/planted.txt
+	grep -q "^dqs_emphasis is neither" build/ports/planted.txt
+	! python3 tests/slice_ports.py build/ports/missing.sp rtl/sucal_top.sv 2> /dev/null
+	rm -rf build/ports
 
 # The long-channel lane at one corner, with its figures
 lane: all

@@ -293,7 +293,6 @@ compare_deck() {  # channel side launch emphasis trial...: each trial is "order 
   static_line cal_early "$(level_of "$early")"
   static_line drive "{vdd}"
   static_line emphasis "{$emphasis*vdd}"
-  static_line emphasis_b "{$(( 1 - emphasis ))*vdd}"
   for bit in 0 1 2 3; do
     static_line $own$bit "$(level_of $(( (first_code >> bit) & 1 )))"
     static_line $other$bit "$(level_of $(( (default_code >> bit) & 1 )))"
@@ -306,14 +305,27 @@ compare_deck() {  # channel side launch emphasis trial...: each trial is "order 
     echo "Xlast d0 d1 ck dq_data vdd 0 latch_mux"
     echo "Cw_dq_data dq_data 0 5f"
     echo ".ic v(xlast.y0)=$level v(xlast.y1)=$level v(xlast.y3)=$level"
-    echo "Xdriver dq_data 0 0 drive 0 emphasis emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
+    echo "Xdriver dq_data 0 0 drive 0 emphasis 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
   else
     echo "Xserializer w0 w1 w2 w3 w4 w5 w6 w7 ck4 ck2 ck ckb dq_data post1 post2 vdd 0 serializer8"
     echo "Cw_dq_data dq_data 0 5f"
     for cell in x4a x4b x4c x4d x2a x2b x1a; do
       echo ".ic v(xserializer.$cell.y0)=$level v(xserializer.$cell.y1)=$level v(xserializer.$cell.y3)=$level"
     done
-    echo "Xdriver dq_data post1 post2 drive 0 emphasis emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
+    if [ "$emphasis" = 1 ]; then
+      # The tap cells would hold their power-up state until the data moves both ways, so they
+      # start as after the hold: the inverters' own latches at their tied inputs and the tap
+      # flip-flops at the complement of the hold level.
+      local tap_level=$vdd
+      if [ "$hold" = 1 ]; then tap_level=0; fi
+      for cell in xia xib; do
+        echo ".ic v(xserializer.$cell.y0)=$vdd v(xserializer.$cell.y1)=0 v(xserializer.$cell.y3)=0"
+      done
+      for cell in xdb x1p x1q; do
+        echo ".ic v(xserializer.$cell.y0)=$tap_level v(xserializer.$cell.y1)=$tap_level v(xserializer.$cell.y3)=$tap_level"
+      done
+    fi
+    echo "Xdriver dq_data post1 post2 drive 0 emphasis 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
   fi
   echo
   echo "* LINE"
@@ -401,8 +413,8 @@ impedance_deck() {  # channel
   echo "Vdd vdd 0 {vdd}"
   echo "Vpad_up pad_up 0 {vdd/2}"
   echo "Vpad_down pad_down 0 {vdd/2}"
-  echo "Xdriver_up vdd 0 0 vdd 0 0 vdd pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_up vdd 0 driver"
-  echo "Xdriver_down 0 0 0 vdd 0 0 vdd pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_down vdd 0 driver"
+  echo "Xdriver_up vdd 0 0 vdd 0 0 pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_up vdd 0 driver"
+  echo "Xdriver_down 0 0 0 vdd 0 0 pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_down vdd 0 driver"
   echo "Vpu_half pu_half 0 {${code[${channel}_pullup_half]}*vdd}"
   echo "Vpd_half pd_half 0 {${code[${channel}_pulldown_half]}*vdd}"
   for bit in 0 1 2 3; do
@@ -464,6 +476,12 @@ emphasis_code=${code[long_emphasis_pullup_code_order0]}
 (( emphasis_code <= 15 )) || { echo "code $emphasis_code of the calibration with the write mode requested is outside 0 to 15" >&2; exit 1; }
 emphasis_on="long pullup 0 $emphasis_code 0 tree $cal_emphasis requested"
 
+# WRITE MODE FORCED ON
+# The hazard that makes the sequencer hold the mode off, shown on transistors: with dq_emphasis
+# high through the hold, the tap segments hold the line off its rail towards the test level, so
+# code c of order 0, which reads weaker with the mode off, must read stronger.
+hazard_code=${code[long_pullup_code_order0]}
+
 decks=()
 for channel in long short; do
   for side in pullup pulldown; do
@@ -477,6 +495,7 @@ for channel in long short; do
 done
 decks+=("long pullup tree 0 -|0 ${code[long_pullup_code_order0]} 0" "long pullup tree $cal_emphasis requested|0 $emphasis_code 0")
 [ "$emphasis_code" = "${code[long_pullup_code_order0]}" ] || decks+=("long pullup tree 0 -|0 $emphasis_code 0")
+decks+=("long pullup tree 1 forced|0 $hazard_code 0")
 
 # A deck with the same text as one before it is not run again but takes that run's log, because
 # ngspice gives the same deck the same result. This is the comparison with the write mode requested
@@ -610,6 +629,23 @@ else
   broken=$(( broken + 1 ))
 fi
 
+# DECISION WITH THE WRITE MODE FORCED ON
+hazard_misses=0
+label="long pullup order 0 code $hazard_code through serializer8"
+hazard_log=compare_long_pullup_o0_c${hazard_code}_e0_tree_forced.log
+if forced=$(decision_of "$hazard_log") && off=$(decision_of "compare_long_pullup_o0_c${hazard_code}_e0_tree.log") &&
+  hazard_hold=$(result hold_v "$hazard_log") && hazard_plateau=$(result plateau_mv "$hazard_log"); then
+  echo "$label: dq_emphasis forced high: $(word "$(stronger pullup 0 "$forced")") (hold at $hazard_hold V," \
+       "pad $hazard_plateau mV from vref_half at the strobe); write mode off: $(word "$(stronger pullup 0 "$off")")"
+  if [ "$(stronger pullup 0 "$forced")" != 1 ] || [ "$(stronger pullup 0 "$off")" != 0 ]; then
+    echo "$label: the forced write mode did not turn the decision from weaker to stronger"
+    hazard_misses=1
+  fi
+else
+  echo "$label: no decision with the write mode forced high or off"
+  broken=$(( broken + 1 ))
+fi
+
 # PLATEAU CHECK
 # In each order c - 2 must still read weaker and c + 2 stronger on the early strobe.
 declare -A no_plateau
@@ -643,6 +679,7 @@ echo "sample_draws_differ = $other_draws"
 echo "cal_emphasis = $cal_emphasis"
 echo "emphasis_mismatches = $emphasis_mismatches"
 echo "emphasis_refused = $emphasis_refused"
+echo "emphasis_hazard_misses = $hazard_misses"
 echo "failed_comparisons = $broken"
 echo "disagreements = $disagreements"
 echo "setting_errors = $setting_errors"
@@ -666,11 +703,12 @@ for channel in long short; do
   done
 done
 
-if (( disagreements || broken || setting_errors || calibration_failures || emphasis_mismatches || emphasis_refused || other_draws )); then
+if (( disagreements || broken || setting_errors || calibration_failures || emphasis_mismatches || emphasis_refused || other_draws || hazard_misses )); then
   echo "the transistors do not confirm the logic's codes: $disagreements decisions disagree with the model," \
        "$other_draws comparisons did not carry the offset sample's vref_half," \
        "$broken comparisons gave no decision, $setting_errors settings do not follow from their codes," \
        "$calibration_failures sides ended with a failure status, $emphasis_mismatches decisions changed with the" \
-       "write mode requested, and the link refused $emphasis_refused calibrations for dq_emphasis high" >&2
+       "write mode requested, the link refused $emphasis_refused calibrations for dq_emphasis high, and" \
+       "$hazard_misses comparisons with the write mode forced on did not read stronger at code c" >&2
   exit 1
 fi

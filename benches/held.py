@@ -215,7 +215,7 @@ def is_on(element, voltage, vdd):
 def op_deck(args, cells, top, targets, parents):
     # The op deck holds the deck's instances of held cells as they are. A parent cell keeps
     # only its held instances and the siblings that share their static nets (the ladder for
-    # the selects), so that the run stays small.
+    # the selects, the driver's own inverter of emphasis), so that the run stays small.
     out = []
     written = set()
     for parent_path, parent in parents.items():
@@ -229,7 +229,7 @@ def op_deck(args, cells, top, targets, parents):
                        and n != target.element.nodes[target.cell.ports.index(target.dynamic)]}
         members = [t.element for t in inside]
         members += [e for e in parent.elements if e not in members and e.name[0] == "x"
-                    and e.model in cells and static & set(e.nodes)]
+                    and (e.model in cells or e.is_mos()) and static & set(e.nodes)]
         out.append(f".subckt {parent.name}_op {parent.header.split(None, 2)[2]}")
         out += parent.params
         out += [e.text for e in parent.elements if e in members]

@@ -74,7 +74,7 @@ slice_instance() {
   for bus in wr_data:8 pu_code:4 pd_code:4; do
     name=${bus%:*}; for ((bit = 0; bit < ${bus#*:}; bit++)); do ports+=" $name$bit"; done
   done
-  ports+=" dq_mode0 dq_mode1 dqs_mode0 dqs_mode1 dq_emphasis dq_emphasis_b pu_half pd_half"
+  ports+=" dq_mode0 dq_mode1 dqs_mode0 dqs_mode1 dq_emphasis pu_half pd_half"
   ports+=" cal_enable cal_swap cal_edge cal_arm cal_early cal_decision cal_valid"
   for bus in vref_rise vref_fall vref_dqs dqs_delay; do
     for ((bit = 0; bit < 6; bit++)); do ports+=" $bus$bit"; done
@@ -196,9 +196,9 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
   echo "Vdd vdd 0 {vdd}"
   echo "Vup d_up 0 {vdd}"
   echo "Vpad_up pad_up 0 $half"
-  echo "Xdriver_up d_up 0 0 vdd 0 0 vdd puh pdh pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_up vdd 0 driver"
+  echo "Xdriver_up d_up 0 0 vdd 0 0 puh pdh pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_up vdd 0 driver"
   echo "Vpad_down pad_down 0 $half"
-  echo "Xdriver_down 0 0 0 vdd 0 0 vdd puh pdh pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_down vdd 0 driver"
+  echo "Xdriver_down 0 0 0 vdd 0 0 puh pdh pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad_down vdd 0 driver"
   echo "Vpuh puh 0 {$pullup_half*vdd}"
   echo "Vpdh pdh 0 {$pulldown_half*vdd}"
   for bit in 0 1 2 3; do
@@ -235,7 +235,7 @@ echo "write_emphasis = $write_emphasis"
   static_line dq_mode0 "{vdd}"; static_line dq_mode1 0
   static_line dqs_mode0 "{vdd}"; static_line dqs_mode1 0
   static_line pu_half "{$pullup_half*vdd}"; static_line pd_half "{$pulldown_half*vdd}"
-  static_line dq_emphasis "{$write_emphasis*vdd}"; static_line dq_emphasis_b "{$((1 - write_emphasis))*vdd}"
+  static_line dq_emphasis "{$write_emphasis*vdd}"
   static_line cal_enable 0; static_line cal_swap 0; static_line cal_edge "{vdd}"; static_line cal_early 0; static_line cal_arm 0
   bits_of vref_rise 6 "$read_vref_rise"; bits_of vref_fall 6 "$read_vref_fall"; bits_of vref_dqs 6 "$read_vref_dqs"
   bits_of dqs_delay 6 "$read_delay"
@@ -273,11 +273,11 @@ write_static_lines() {
   bits_of pd_code 4 "$pulldown_code"
   static_line drive "{vdd}"; static_line term 0
   static_line pu_half "{$pullup_half*vdd}"; static_line pd_half "{$pulldown_half*vdd}"
-  static_line emphasis "{$write_emphasis*vdd}"; static_line emphasis_b "{$((1 - write_emphasis))*vdd}"
+  static_line emphasis "{$write_emphasis*vdd}"
 }
 {
-  echo "Xdq_driver dq_data dq_post1 dq_post2 drive term emphasis emphasis_b pu_half pd_half $codes dq vdd 0 driver"
-  echo "Xdqs_driver dqs_data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
+  echo "Xdq_driver dq_data dq_post1 dq_post2 drive term emphasis pu_half pd_half $codes dq vdd 0 driver"
+  echo "Xdqs_driver dqs_data 0 0 drive term 0 pu_half pd_half $codes dqs vdd 0 driver"
 } > write_blocks.sp
 
 # HELD PREDRIVERS OF THE WRITE
@@ -382,8 +382,8 @@ read_deck() {  # name: the held views and the read deck at the present read code
   read_end=$(awk -v t="$first_read" -v n="$read_words" 'BEGIN { printf "%.6g", t + 4e-9 * (n - 1) + 2e-9 }')
   if [ "$fifo_release_edge" = none ]; then fifo_release=5e-9; else fifo_release=$(at "$fifo_release_edge"); fi
   {
-    echo "Xdq_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dq vdd 0 driver"
-    echo "Xdqs_driver data 0 0 drive term 0 vdd pu_half pd_half $codes dqs vdd 0 driver"
+    echo "Xdq_driver data 0 0 drive term 0 pu_half pd_half $codes dq vdd 0 driver"
+    echo "Xdqs_driver data 0 0 drive term 0 pu_half pd_half $codes dqs vdd 0 driver"
     echo "Xread_path dq dqs ibias_dqs $(echo vref_rise{0..5} vref_fall{0..5} vref_dqs{0..5} dqs_delay{0..5}) dqs_gate fifo_reset ck4 read_word0 read_word1 $(echo read_data{0..7}) dqs_level vdd 0 read_path"
   } > ${name}_blocks.sp
 

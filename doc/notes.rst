@@ -313,6 +313,35 @@ Driver: half bit per side and post-cursor de-emphasis
   174 s at slow before the taps and 417 to 480 s after them. write_pulse.sp
   takes about 300 s and write_impedance.sp about 130 s at each corner.
 
+- dq_emphasis_b was a port of the driver and of the slice, and every bench made it from
+  dq_emphasis. Nothing in the IP drove it, so on silicon an input left low would turn off
+  the plain copies of both tap segments (3.25 of the always-on leg's 7.33 weights, about
+  44% of G_on) whenever the write mode is off. Fix: a minimum inverter in the driver makes
+  the complement, and the port is gone from the driver and the slice. ``make test`` runs
+  ``tests/slice_ports.py``, which fails on any slice port that is neither a port of
+  sucal_top (bit by bit at a DQ count of 1) nor one of the bench's clocks, biases, supplies
+  and pads. It fails on a copy of the slice with an input that nothing drives
+  (``tests/faults/slice_undriven_input.patch``) and on the slice that still had
+  dq_emphasis_b.
+- The lane write's operating-point deck (``benches/held.py``) kept only the cells inside
+  the driver, so the new inverter was left out and its output floated there. The deck now
+  keeps the driver's own transistors on static nets as well.
+- With the inverter placed first in the driver, the cal bench at slow (``signoff sim``,
+  schematic) read two short pull-down comparisons weaker where the model reads them
+  stronger (codes 11 and 10 on the normal strobe, pads -5.7 and +11.2 mV from vref_half
+  against -6.7 and +10.0 mV before). The comparisons run on a mismatch sample, and the kit
+  draws mismatch in the order of the instances, so every predriver and leg took another
+  draw and the pads moved by about 1 mV and the pad edges by 4 ps. The inverter now comes
+  last in the driver, and the cal bench at slow prints every line that the tree before
+  the change (7ab1d7f) prints at slow: 33 of 33 decisions agree, the same pads and strobe
+  delays, settings 0.77 to 3.37% from the targets.
+- lane_long at slow (``signoff sim``, schematic, no mismatch) gives the figures of the CI
+  run of 44c51f5 with the complement made inside: codes 8 and 8 with the half bit, 50.39 and
+  51.07 ohm, 0 write and 0 read errors in 128 bits each way, eye 411.1 mV and 0.759 UI at
+  the last DRAM pin, model eye 3.9% above it, 6.15 pJ/bit, delay code 33, vref_dqs 26,
+  idle tap 29 at 547.7 mV. That run had the inverter first in the driver, which changes
+  only the order of the instances in a run without mismatch.
+
 Calibration comparator, oneshot and vref_half
 ---------------------------------------------
 
@@ -691,6 +720,23 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   both ends, about 5 ps) and takes the pad's crossing against the clock's at the
   turn: 68 ps after the clock at slow, 54 ps at tt and 39 ps at fast (schematic). The
   whole deck took 33.2 CPU s at slow, 35.4 at tt and 43.3 at fast.
+
+- The comparison with the write mode requested could not fail while the logic holds
+  dq_emphasis low, because its deck is then the mode-off deck. One more tree comparison
+  runs with dq_emphasis forced high at code c of order 0 on the long pull-up, and it must
+  read stronger where the mode-off comparison reads weaker. With the mode on, the tap
+  segments follow post1 and post2, the complement of the hold bits, and pull the held line
+  towards the test level. At slow (``signoff sim``, schematic) the hold sits at 0.241 V and
+  the pad 114.3 mV above vref_half at the strobe at code 8, against -7.7 mV with the mode
+  off, so the code reads stronger. At code c + 1 (9) the forced comparison puts the pad
+  130.4 mV above vref_half (a deck run alone, with the inverter still first in the driver)
+  and reads stronger, as it does with the mode off, so that code cannot show the hazard.
+- The tree's tap cells keep their power-up state until their data has moved both ways, so
+  the forced deck starts them at the hold level with ``.ic``: the inverter cells' latches at
+  their tied inputs and the tap flip-flops at the complement of the hold level.
+- CPU time of the forced comparison, one thread, ``/usr/bin/time``: 28.1 s at slow. The
+  whole bench under ``signoff sim`` at slow with two runs at once took 519 CPU s, against
+  467 CPU s for the tree before the change in the same hour.
 
 Vref ladder and select
 ----------------------
@@ -1921,8 +1967,8 @@ Benches
   the cal bench fails: the link refused the calibration run with the write mode requested
   (cal_emphasis 1, every side with status 16, code 0). The transistor comparison at that code
   read weaker with the mode on and off alike, so here only the link's refusal failed the bench.
-  A comparison at code c + 1 of the mode-off run (which reads stronger with the mode off) would
-  also catch a logic that calibrates with the taps on.
+  A comparison at code c + 1 of the mode-off run would not show the taps either: with the mode
+  forced on it reads stronger, as it does with the mode off (see "Calibration bench").
 - A bare ``printf ..., last > vdd / 2`` in awk redirects to a file named after the threshold
   (the first lane run wrote its idle figures into a file ``0.57``). The comparison is now in
   parentheses.

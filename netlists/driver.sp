@@ -1,4 +1,4 @@
-.subckt driver d post1 post2 drive term emphasis emphasis_b pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vdd vss
+.subckt driver d post1 post2 drive term emphasis pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vdd vss
 + tap1=1.75 tap2=1.5
 
 * ALWAYS-ON LEG
@@ -34,6 +34,13 @@ XL4 pg4 ng4 pad vdd vss driver_leg weight=4
 XP8 d drive term pu3 pd3 vss vss pg8 ng8 vdd vss predriver weight=8
 XL8 pg8 ng8 pad vdd vss driver_leg weight=8
 
+* WRITE MODE COMPLEMENT
+* The plain copies of the tap segments need emphasis low as an enable. It is inverted here, so that
+* every driver input is a logic output and a slice input left low cannot turn the copies off. The
+* inverter comes last, so that the mismatch draws of the legs and predrivers do not depend on it.
+XMEN emphasis_b emphasis vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, eight 0.3 um decode gates
+XMEP emphasis_b emphasis vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as the predriver's drive_b inverter
+
 * WIRE LOADS
 * About 0.2 fF/um of routing. Gate nets grow with the leg they feed, d and pad span all ten legs.
 CPM pgm vss 5f
@@ -59,5 +66,6 @@ CN8 ng8 vss 8f
 CD d vss 12f
 CPOST1 post1 vss 4f
 CPOST2 post2 vss 4f
+CEMB emphasis_b vss 2f
 CPAD pad vss 12f
 .ends

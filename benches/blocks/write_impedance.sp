@@ -15,7 +15,6 @@ Rd ds d 100
 Vdrive drive 0 {vdd}
 Vterm term 0 0
 Vemphasis emphasis 0 0
-Vemphasis_b emphasis_b 0 {vdd}
 Vpost1 post1 0 0
 Vpost2 post2 0 0
 Vpuh pu_half 0 0
@@ -29,7 +28,7 @@ Vpd1 pd1 0 0
 Vpd2 pd2 0 0
 Vpd3 pd3 0 0
 
-Xdrv d post1 post2 drive term emphasis emphasis_b pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vdd 0 driver
+Xdrv d post1 post2 drive term emphasis pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vdd 0 driver
 
 .control
 * Loop state lives in the const plot, because every op opens a new plot.
@@ -213,7 +212,6 @@ foreach mcal 9 13 17 21
   alter vpd2 dc = b2 * vsup
   alter vpd3 dc = b3 * vsup
   alter vemphasis dc = 0
-  alter vemphasis_b dc = vsup
   alter vpad dc = vp + 0.05
   op > /dev/null
   let const.ia = i(vpad)
@@ -223,7 +221,6 @@ foreach mcal 9 13 17 21
   let const.tz = 0.1 / abs(ia - ib)
   echo "z_out_plain_ohm_m$mcal = $&tz"
   alter vemphasis dc = vsup
-  alter vemphasis_b dc = 0
   alter vpad dc = vp + 0.05
   op > /dev/null
   let const.ia = i(vpad)
@@ -234,7 +231,6 @@ foreach mcal 9 13 17 21
   echo "z_out_emphasis_ohm_m$mcal = $&tz"
 end
 alter vemphasis dc = 0
-alter vemphasis_b dc = vsup
 
 * HIGH IMPEDANCE
 alter vdrive dc = 0

@@ -57,7 +57,6 @@ Rw7 w7_src w7 100
 Vdrive drive 0 {vdd}
 Vterm term 0 0
 Vemphasis emphasis 0 {emphasis_on*vdd}
-Vemphasis_b emphasis_b 0 {(1-emphasis_on)*vdd}
 Vpu_half pu_half 0 {vdd}
 Vpd_half pd_half 0 {vdd}
 Vpu0 pu0 0 {(code % 2)*vdd}
@@ -71,7 +70,7 @@ Vpd3 pd3 0 {(floor(code/8) % 2)*vdd}
 
 * DEVICE UNDER TEST
 Xser w0 w1 w2 w3 w4 w5 w6 w7 ck4 ck2 ck ckb q post1 post2 vdd 0 serializer8
-Xdrv q post1 post2 drive term emphasis emphasis_b pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver
+Xdrv q post1 post2 drive term emphasis pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver
 Cq q 0 5f
 Cpost1 post1 0 5f
 Cpost2 post2 0 5f

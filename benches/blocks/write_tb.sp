@@ -87,7 +87,6 @@ Rw7 w7s w7 100
 * Every leg of the mode switches, so each predriver edge can be measured.
 Vdrive drive 0 {vdd}
 Vemphasis emphasis 0 {emphasis_on*vdd}
-Vemphasis_b emphasis_b 0 {(1-emphasis_on)*vdd}
 Vterm term 0 0
 Vpu_half pu_half 0 {vdd}
 Vpd_half pd_half 0 {vdd}
@@ -102,7 +101,7 @@ Vpd3 pd3 0 {vdd}
 
 * DEVICE UNDER TEST
 Xser w0 w1 w2 w3 w4 w5 w6 w7 ck4 ck2 ck ckb q post1 post2 vdds 0 serializer8
-Xdrv q post1 post2 drive term emphasis emphasis_b pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vddd 0 driver
+Xdrv q post1 post2 drive term emphasis pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 pad vddd 0 driver
 
 * PAD LOAD
 Cpad pad 0 200f

@@ -47,15 +47,13 @@ Vdrive drive_source 0 {vdd}
 Rdrive drive_source drive 100
 Vcode code_source 0 {vdd}
 Rcode code_source code8 100
-Vemphasis emphasis_source 0 {vdd}
-Remphasis emphasis_source emphasis_b 100
 
 * LAUNCH PATH
 * The last latch_mux of the tree and the driver at code 8 on both sides, half segments and
 * emphasis off, as in calibration.
 Xlast d0 d1 ck dq_data vdd 0 latch_mux
 Cw_dq_data dq_data 0 5f
-Xdriver dq_data 0 0 drive 0 0 emphasis_b 0 0 0 0 0 code8 0 0 0 code8 pad vdd 0 driver
+Xdriver dq_data 0 0 drive 0 0 0 0 0 0 0 code8 0 0 0 code8 pad vdd 0 driver
 
 * LINE
 * 200 fF of pad and ESD, the read side's load, and 45 ohm to the far end, which sits at the rail

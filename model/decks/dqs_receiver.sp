@@ -21,8 +21,6 @@ Vterm term_s 0 {vdd}
 Rterm term_s term 100
 Rd d 0 100
 Remphasis emphasis 0 100
-Vemphasis_b emphasis_b_s 0 {vdd}
-Remphasis_b emphasis_b_s emphasis_b 100
 Vhalf half_s 0 0
 Rhalf half_s half 100
 Vb0 b0_s 0 0
@@ -51,7 +49,7 @@ Venable enable 0 pwl(0 0 0.975n 0 1.025n 1)
 
 * LONG CHANNEL
 .if (long == 1)
-Xlong d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
+Xlong d d d drive term emphasis half half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
 Croute_long pad_long 0 10f $ pad to receiver route
 Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
 Xlong_dram long_pin dram_s dram_driver
@@ -64,7 +62,7 @@ Crx_long rx_long 0 10f $ delay line input and route
 
 * SHORT CHANNEL
 .if (short == 1)
-Xshort d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
+Xshort d d d drive term emphasis half half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
 Croute_short pad_short 0 10f
 Xshort_channel pad_short dram_short 0 chan_short
 Xshort_dram short_pin dram_s dram_driver

@@ -27,9 +27,9 @@ Btemp temp_c 0 v=temper
 * PULL-UP WITH d HIGH, PULL-DOWN WITH d LOW
 * pu and pd take the same bits and half bit, because in drive mode only the side selected by d
 * conducts. Emphasis is off, as in calibration, so every tap segment follows d.
-Xup high low low high low low high half half b0 b1 b2 b3 b0 b1 b2 b3 pad_up vdd 0 driver
+Xup high low low high low low half half b0 b1 b2 b3 b0 b1 b2 b3 pad_up vdd 0 driver
 Vpad_up pad_up sweep 0
-Xdown low low low high low low high half half b0 b1 b2 b3 b0 b1 b2 b3 pad_down vdd 0 driver
+Xdown low low low high low low half half b0 b1 b2 b3 b0 b1 b2 b3 pad_down vdd 0 driver
 Vpad_down pad_down sweep 0
 Vfraction fraction 0 0
 Esweep sweep 0 fraction 0 {vdd}

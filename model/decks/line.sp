@@ -29,8 +29,6 @@ Vdrive drive_source 0 {vdd}
 Rdrive drive_source drive 100
 Vcode code_source 0 {vdd}
 Rcode code_source code_high 100
-Vemphasis emphasis_source 0 {vdd}
-Remphasis emphasis_source emphasis_b 100
 Venable enable_source 0 {vdd}
 Renable enable_source cal_enable 100
 
@@ -49,7 +47,7 @@ Rd0_rise_reference d0_source_rise_reference d0_rise_reference 100
 Xlast_rise_reference d0_rise_reference d1_rise_reference ck_rise_reference data_rise_reference vdd 0 latch_mux
 Cw_data_rise_reference data_rise_reference 0 5f
 .ic v(xlast_rise_reference.y0)={0*vdd} v(xlast_rise_reference.y1)={0*vdd} v(xlast_rise_reference.y3)={0*vdd}
-Xdriver_rise_reference data_rise_reference 0 0 drive 0 0 emphasis_b 0 0 0 0 0 code_high 0 0 0 code_high pad_rise_reference vdd 0 driver
+Xdriver_rise_reference data_rise_reference 0 0 drive 0 0 0 0 0 0 0 code_high 0 0 0 code_high pad_rise_reference vdd 0 driver
 Cpad_rise_reference pad_rise_reference 0 200f
 Cread_rise_reference pad_rise_reference 0 15f
 Rline_rise_reference pad_rise_reference 0 45
@@ -69,7 +67,7 @@ Rd0_fall_reference d0_source_fall_reference d0_fall_reference 100
 Xlast_fall_reference d0_fall_reference d1_fall_reference ck_fall_reference data_fall_reference vdd 0 latch_mux
 Cw_data_fall_reference data_fall_reference 0 5f
 .ic v(xlast_fall_reference.y0)={1*vdd} v(xlast_fall_reference.y1)={1*vdd} v(xlast_fall_reference.y3)={1*vdd}
-Xdriver_fall_reference data_fall_reference 0 0 drive 0 0 emphasis_b 0 0 0 0 0 code_high 0 0 0 code_high pad_fall_reference vdd 0 driver
+Xdriver_fall_reference data_fall_reference 0 0 drive 0 0 0 0 0 0 0 code_high 0 0 0 code_high pad_fall_reference vdd 0 driver
 Cpad_fall_reference pad_fall_reference 0 200f
 Cread_fall_reference pad_fall_reference 0 15f
 Rline_fall_reference pad_fall_reference vdd 45
@@ -98,7 +96,7 @@ Rd0_long_rise_c4 d0_source_long_rise_c4 d0_long_rise_c4 100
 Xlast_long_rise_c4 d0_long_rise_c4 d1_long_rise_c4 ck_long_rise_c4 data_long_rise_c4 vdd 0 latch_mux
 Cw_data_long_rise_c4 data_long_rise_c4 0 5f
 .ic v(xlast_long_rise_c4.y0)={0*vdd} v(xlast_long_rise_c4.y1)={0*vdd} v(xlast_long_rise_c4.y3)={0*vdd}
-Xdriver_long_rise_c4 data_long_rise_c4 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high 0 0 0 code_high 0 drv_long_rise_c4 vdd 0 driver
+Xdriver_long_rise_c4 data_long_rise_c4 0 0 drive 0 0 0 0 0 0 code_high 0 0 0 code_high 0 drv_long_rise_c4 vdd 0 driver
 Vsense_long_rise_c4 drv_long_rise_c4 pad_long_rise_c4 0
 Cread_long_rise_c4 pad_long_rise_c4 0 15f
 Xchan_long_rise_c4 pad_long_rise_c4 long_rise_c4_dram1 long_rise_c4_dram2 long_rise_c4_dram3 long_rise_c4_dram4 0 chan_long
@@ -118,7 +116,7 @@ Rd0_long_rise_c12 d0_source_long_rise_c12 d0_long_rise_c12 100
 Xlast_long_rise_c12 d0_long_rise_c12 d1_long_rise_c12 ck_long_rise_c12 data_long_rise_c12 vdd 0 latch_mux
 Cw_data_long_rise_c12 data_long_rise_c12 0 5f
 .ic v(xlast_long_rise_c12.y0)={0*vdd} v(xlast_long_rise_c12.y1)={0*vdd} v(xlast_long_rise_c12.y3)={0*vdd}
-Xdriver_long_rise_c12 data_long_rise_c12 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high code_high 0 0 code_high code_high drv_long_rise_c12 vdd 0 driver
+Xdriver_long_rise_c12 data_long_rise_c12 0 0 drive 0 0 0 0 0 0 code_high code_high 0 0 code_high code_high drv_long_rise_c12 vdd 0 driver
 Vsense_long_rise_c12 drv_long_rise_c12 pad_long_rise_c12 0
 Cread_long_rise_c12 pad_long_rise_c12 0 15f
 Xchan_long_rise_c12 pad_long_rise_c12 long_rise_c12_dram1 long_rise_c12_dram2 long_rise_c12_dram3 long_rise_c12_dram4 0 chan_long
@@ -138,7 +136,7 @@ Rd0_long_fall_c4 d0_source_long_fall_c4 d0_long_fall_c4 100
 Xlast_long_fall_c4 d0_long_fall_c4 d1_long_fall_c4 ck_long_fall_c4 data_long_fall_c4 vdd 0 latch_mux
 Cw_data_long_fall_c4 data_long_fall_c4 0 5f
 .ic v(xlast_long_fall_c4.y0)={1*vdd} v(xlast_long_fall_c4.y1)={1*vdd} v(xlast_long_fall_c4.y3)={1*vdd}
-Xdriver_long_fall_c4 data_long_fall_c4 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high 0 0 0 code_high 0 drv_long_fall_c4 vdd 0 driver
+Xdriver_long_fall_c4 data_long_fall_c4 0 0 drive 0 0 0 0 0 0 code_high 0 0 0 code_high 0 drv_long_fall_c4 vdd 0 driver
 Vsense_long_fall_c4 drv_long_fall_c4 pad_long_fall_c4 0
 Cread_long_fall_c4 pad_long_fall_c4 0 15f
 Xchan_long_fall_c4 pad_long_fall_c4 long_fall_c4_dram1 long_fall_c4_dram2 long_fall_c4_dram3 long_fall_c4_dram4 0 chan_long
@@ -158,7 +156,7 @@ Rd0_long_fall_c12 d0_source_long_fall_c12 d0_long_fall_c12 100
 Xlast_long_fall_c12 d0_long_fall_c12 d1_long_fall_c12 ck_long_fall_c12 data_long_fall_c12 vdd 0 latch_mux
 Cw_data_long_fall_c12 data_long_fall_c12 0 5f
 .ic v(xlast_long_fall_c12.y0)={1*vdd} v(xlast_long_fall_c12.y1)={1*vdd} v(xlast_long_fall_c12.y3)={1*vdd}
-Xdriver_long_fall_c12 data_long_fall_c12 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high code_high 0 0 code_high code_high drv_long_fall_c12 vdd 0 driver
+Xdriver_long_fall_c12 data_long_fall_c12 0 0 drive 0 0 0 0 0 0 code_high code_high 0 0 code_high code_high drv_long_fall_c12 vdd 0 driver
 Vsense_long_fall_c12 drv_long_fall_c12 pad_long_fall_c12 0
 Cread_long_fall_c12 pad_long_fall_c12 0 15f
 Xchan_long_fall_c12 pad_long_fall_c12 long_fall_c12_dram1 long_fall_c12_dram2 long_fall_c12_dram3 long_fall_c12_dram4 0 chan_long
@@ -180,7 +178,7 @@ Rd0_short_rise_c4 d0_source_short_rise_c4 d0_short_rise_c4 100
 Xlast_short_rise_c4 d0_short_rise_c4 d1_short_rise_c4 ck_short_rise_c4 data_short_rise_c4 vdd 0 latch_mux
 Cw_data_short_rise_c4 data_short_rise_c4 0 5f
 .ic v(xlast_short_rise_c4.y0)={0*vdd} v(xlast_short_rise_c4.y1)={0*vdd} v(xlast_short_rise_c4.y3)={0*vdd}
-Xdriver_short_rise_c4 data_short_rise_c4 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high 0 0 0 code_high 0 drv_short_rise_c4 vdd 0 driver
+Xdriver_short_rise_c4 data_short_rise_c4 0 0 drive 0 0 0 0 0 0 code_high 0 0 0 code_high 0 drv_short_rise_c4 vdd 0 driver
 Vsense_short_rise_c4 drv_short_rise_c4 pad_short_rise_c4 0
 Cread_short_rise_c4 pad_short_rise_c4 0 15f
 Xchan_short_rise_c4 pad_short_rise_c4 short_rise_c4_dram 0 chan_short
@@ -200,7 +198,7 @@ Rd0_short_rise_c12 d0_source_short_rise_c12 d0_short_rise_c12 100
 Xlast_short_rise_c12 d0_short_rise_c12 d1_short_rise_c12 ck_short_rise_c12 data_short_rise_c12 vdd 0 latch_mux
 Cw_data_short_rise_c12 data_short_rise_c12 0 5f
 .ic v(xlast_short_rise_c12.y0)={0*vdd} v(xlast_short_rise_c12.y1)={0*vdd} v(xlast_short_rise_c12.y3)={0*vdd}
-Xdriver_short_rise_c12 data_short_rise_c12 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high code_high 0 0 code_high code_high drv_short_rise_c12 vdd 0 driver
+Xdriver_short_rise_c12 data_short_rise_c12 0 0 drive 0 0 0 0 0 0 code_high code_high 0 0 code_high code_high drv_short_rise_c12 vdd 0 driver
 Vsense_short_rise_c12 drv_short_rise_c12 pad_short_rise_c12 0
 Cread_short_rise_c12 pad_short_rise_c12 0 15f
 Xchan_short_rise_c12 pad_short_rise_c12 short_rise_c12_dram 0 chan_short
@@ -220,7 +218,7 @@ Rd0_short_fall_c4 d0_source_short_fall_c4 d0_short_fall_c4 100
 Xlast_short_fall_c4 d0_short_fall_c4 d1_short_fall_c4 ck_short_fall_c4 data_short_fall_c4 vdd 0 latch_mux
 Cw_data_short_fall_c4 data_short_fall_c4 0 5f
 .ic v(xlast_short_fall_c4.y0)={1*vdd} v(xlast_short_fall_c4.y1)={1*vdd} v(xlast_short_fall_c4.y3)={1*vdd}
-Xdriver_short_fall_c4 data_short_fall_c4 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high 0 0 0 code_high 0 drv_short_fall_c4 vdd 0 driver
+Xdriver_short_fall_c4 data_short_fall_c4 0 0 drive 0 0 0 0 0 0 code_high 0 0 0 code_high 0 drv_short_fall_c4 vdd 0 driver
 Vsense_short_fall_c4 drv_short_fall_c4 pad_short_fall_c4 0
 Cread_short_fall_c4 pad_short_fall_c4 0 15f
 Xchan_short_fall_c4 pad_short_fall_c4 short_fall_c4_dram 0 chan_short
@@ -240,7 +238,7 @@ Rd0_short_fall_c12 d0_source_short_fall_c12 d0_short_fall_c12 100
 Xlast_short_fall_c12 d0_short_fall_c12 d1_short_fall_c12 ck_short_fall_c12 data_short_fall_c12 vdd 0 latch_mux
 Cw_data_short_fall_c12 data_short_fall_c12 0 5f
 .ic v(xlast_short_fall_c12.y0)={1*vdd} v(xlast_short_fall_c12.y1)={1*vdd} v(xlast_short_fall_c12.y3)={1*vdd}
-Xdriver_short_fall_c12 data_short_fall_c12 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high code_high 0 0 code_high code_high drv_short_fall_c12 vdd 0 driver
+Xdriver_short_fall_c12 data_short_fall_c12 0 0 drive 0 0 0 0 0 0 code_high code_high 0 0 code_high code_high drv_short_fall_c12 vdd 0 driver
 Vsense_short_fall_c12 drv_short_fall_c12 pad_short_fall_c12 0
 Cread_short_fall_c12 pad_short_fall_c12 0 15f
 Xchan_short_fall_c12 pad_short_fall_c12 short_fall_c12_dram 0 chan_short

@@ -19,8 +19,6 @@ Vdrive drive_source 0 {vdd}
 Rdrive drive_source drive 100
 Vcode code_source 0 {vdd}
 Rcode code_source code_high 100
-Vemphasis emphasis_source 0 {vdd}
-Remphasis emphasis_source emphasis_b 100
 Venable enable_source 0 {vdd}
 Renable enable_source cal_enable 100
 
@@ -38,7 +36,7 @@ Rd0_rise_reference d0_source_rise_reference d0_rise_reference 100
 Xlast_rise_reference d0_rise_reference d1_rise_reference ck_rise_reference data_rise_reference vdd 0 latch_mux
 Cw_data_rise_reference data_rise_reference 0 5f
 .ic v(xlast_rise_reference.y0)={0*vdd} v(xlast_rise_reference.y1)={0*vdd} v(xlast_rise_reference.y3)={0*vdd}
-Xdriver_rise_reference data_rise_reference 0 0 drive 0 0 emphasis_b 0 0 0 0 0 code_high 0 0 0 code_high pad_rise_reference vdd 0 driver
+Xdriver_rise_reference data_rise_reference 0 0 drive 0 0 0 0 0 0 0 code_high 0 0 0 code_high pad_rise_reference vdd 0 driver
 Cpad_rise_reference pad_rise_reference 0 200f
 Cread_rise_reference pad_rise_reference 0 15f
 Rline_rise_reference pad_rise_reference 0 45
@@ -58,7 +56,7 @@ Rd0_fall_reference d0_source_fall_reference d0_fall_reference 100
 Xlast_fall_reference d0_fall_reference d1_fall_reference ck_fall_reference data_fall_reference vdd 0 latch_mux
 Cw_data_fall_reference data_fall_reference 0 5f
 .ic v(xlast_fall_reference.y0)={1*vdd} v(xlast_fall_reference.y1)={1*vdd} v(xlast_fall_reference.y3)={1*vdd}
-Xdriver_fall_reference data_fall_reference 0 0 drive 0 0 emphasis_b 0 0 0 0 0 code_high 0 0 0 code_high pad_fall_reference vdd 0 driver
+Xdriver_fall_reference data_fall_reference 0 0 drive 0 0 0 0 0 0 0 code_high 0 0 0 code_high pad_fall_reference vdd 0 driver
 Cpad_fall_reference pad_fall_reference 0 200f
 Cread_fall_reference pad_fall_reference 0 15f
 Rline_fall_reference pad_fall_reference vdd 45
@@ -82,7 +80,7 @@ Rd0_load_rise_c4 d0_source_load_rise_c4 d0_load_rise_c4 100
 Xlast_load_rise_c4 d0_load_rise_c4 d1_load_rise_c4 ck_load_rise_c4 data_load_rise_c4 vdd 0 latch_mux
 Cw_data_load_rise_c4 data_load_rise_c4 0 5f
 .ic v(xlast_load_rise_c4.y0)={0*vdd} v(xlast_load_rise_c4.y1)={0*vdd} v(xlast_load_rise_c4.y3)={0*vdd}
-Xdriver_load_rise_c4 data_load_rise_c4 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high 0 0 0 code_high 0 drv_load_rise_c4 vdd 0 driver
+Xdriver_load_rise_c4 data_load_rise_c4 0 0 drive 0 0 0 0 0 0 code_high 0 0 0 code_high 0 drv_load_rise_c4 vdd 0 driver
 Vsense_load_rise_c4 drv_load_rise_c4 pad_load_rise_c4 0
 Cread_load_rise_c4 pad_load_rise_c4 0 15f
 Xload_rise_c4 pad_load_rise_c4 0 load
@@ -102,7 +100,7 @@ Rd0_load_rise_c12 d0_source_load_rise_c12 d0_load_rise_c12 100
 Xlast_load_rise_c12 d0_load_rise_c12 d1_load_rise_c12 ck_load_rise_c12 data_load_rise_c12 vdd 0 latch_mux
 Cw_data_load_rise_c12 data_load_rise_c12 0 5f
 .ic v(xlast_load_rise_c12.y0)={0*vdd} v(xlast_load_rise_c12.y1)={0*vdd} v(xlast_load_rise_c12.y3)={0*vdd}
-Xdriver_load_rise_c12 data_load_rise_c12 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high code_high 0 0 code_high code_high drv_load_rise_c12 vdd 0 driver
+Xdriver_load_rise_c12 data_load_rise_c12 0 0 drive 0 0 0 0 0 0 code_high code_high 0 0 code_high code_high drv_load_rise_c12 vdd 0 driver
 Vsense_load_rise_c12 drv_load_rise_c12 pad_load_rise_c12 0
 Cread_load_rise_c12 pad_load_rise_c12 0 15f
 Xload_rise_c12 pad_load_rise_c12 0 load
@@ -122,7 +120,7 @@ Rd0_load_fall_c4 d0_source_load_fall_c4 d0_load_fall_c4 100
 Xlast_load_fall_c4 d0_load_fall_c4 d1_load_fall_c4 ck_load_fall_c4 data_load_fall_c4 vdd 0 latch_mux
 Cw_data_load_fall_c4 data_load_fall_c4 0 5f
 .ic v(xlast_load_fall_c4.y0)={1*vdd} v(xlast_load_fall_c4.y1)={1*vdd} v(xlast_load_fall_c4.y3)={1*vdd}
-Xdriver_load_fall_c4 data_load_fall_c4 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high 0 0 0 code_high 0 drv_load_fall_c4 vdd 0 driver
+Xdriver_load_fall_c4 data_load_fall_c4 0 0 drive 0 0 0 0 0 0 code_high 0 0 0 code_high 0 drv_load_fall_c4 vdd 0 driver
 Vsense_load_fall_c4 drv_load_fall_c4 pad_load_fall_c4 0
 Cread_load_fall_c4 pad_load_fall_c4 0 15f
 Xload_fall_c4 pad_load_fall_c4 0 load
@@ -142,7 +140,7 @@ Rd0_load_fall_c12 d0_source_load_fall_c12 d0_load_fall_c12 100
 Xlast_load_fall_c12 d0_load_fall_c12 d1_load_fall_c12 ck_load_fall_c12 data_load_fall_c12 vdd 0 latch_mux
 Cw_data_load_fall_c12 data_load_fall_c12 0 5f
 .ic v(xlast_load_fall_c12.y0)={1*vdd} v(xlast_load_fall_c12.y1)={1*vdd} v(xlast_load_fall_c12.y3)={1*vdd}
-Xdriver_load_fall_c12 data_load_fall_c12 0 0 drive 0 0 emphasis_b 0 0 0 0 code_high code_high 0 0 code_high code_high drv_load_fall_c12 vdd 0 driver
+Xdriver_load_fall_c12 data_load_fall_c12 0 0 drive 0 0 0 0 0 0 code_high code_high 0 0 code_high code_high drv_load_fall_c12 vdd 0 driver
 Vsense_load_fall_c12 drv_load_fall_c12 pad_load_fall_c12 0
 Cread_load_fall_c12 pad_load_fall_c12 0 15f
 Xload_fall_c12 pad_load_fall_c12 0 load

@@ -20,8 +20,6 @@ Vterm term_s 0 {vdd}
 Rterm term_s term 100
 Rd d 0 100
 Remphasis emphasis 0 100
-Vemphasis_b emphasis_b_s 0 {vdd}
-Remphasis_b emphasis_b_s emphasis_b 100
 Vhalf half_s 0 0
 Rhalf half_s half 100
 Vb0 b0_s 0 0
@@ -43,7 +41,7 @@ Venable enable 0 pwl(0 0 0.975n 0 1.025n 1 30.975n 1 31.025n 0)
 
 * LONG CHANNEL, LAST LOAD DRIVING
 .if (long == 1)
-Xlong d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
+Xlong d d d drive term emphasis half half b0 b1 b2 b3 b0 b1 b2 b3 pad_long vdd 0 driver
 Cread_long pad_long 0 42f $ slicers, route and the comparator's idle input
 Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
 Xlong_dram long_pin dram_s dram_driver
@@ -52,7 +50,7 @@ Slong long_pin dram4 enable 0 dram_switch
 
 * SHORT CHANNEL
 .if (short == 1)
-Xshort d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
+Xshort d d d drive term emphasis half half b0 b1 b2 b3 b0 b1 b2 b3 pad_short vdd 0 driver
 Cread_short pad_short 0 42f
 Xshort_channel pad_short dram_short 0 chan_short
 Xshort_dram short_pin dram_s dram_driver

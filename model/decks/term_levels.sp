@@ -12,8 +12,6 @@ Vterm term_s 0 {vdd}
 Rterm term_s term 100
 Rd d 0 100
 Remphasis emphasis 0 100
-Vemphasis_b emphasis_b_s 0 {vdd}
-Remphasis_b emphasis_b_s emphasis_b 100
 Vhalf half_s 0 0
 Rhalf half_s half 100
 Vb0 b0_s 0 0
@@ -27,7 +25,7 @@ Rb3 b3_s b3 100
 
 * DRIVER
 * The pad sits at vdd/2 behind 50 ohm. The gate levels do not depend on it.
-Xterm d d d drive term emphasis emphasis_b half half b0 b1 b2 b3 b0 b1 b2 b3 pad vdd 0 driver
+Xterm d d d drive term emphasis half half b0 b1 b2 b3 b0 b1 b2 b3 pad vdd 0 driver
 Vpad pad_s 0 {vdd/2}
 Rpad pad_s pad 50
 

@@ -84,7 +84,7 @@ Vpost2 post2_s 0 pwl(0 {vdd} 2.98n {vdd} 3.02n 0 14.98n 0 15.02n {vdd})
 Rd_long d_s d_long 100
 Rpost1_long post1_s post1_long 100
 Rpost2_long post2_s post2_long 100
-Xlong d_long post1_long post2_long drive term emphasis_on emphasis_off long_pu_half long_pd_half long_pu0 long_pu1 long_pu2
+Xlong d_long post1_long post2_long drive term emphasis_on long_pu_half long_pd_half long_pu0 long_pu1 long_pu2
 + long_pu3 long_pd0 long_pd1 long_pd2 long_pd3 pad_long vdd 0 driver
 Cidle_long pad_long 0 42f
 Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
@@ -93,7 +93,7 @@ Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
 Rd_short d_s d_short 100
 Rpost1_short post1_s post1_short 100
 Rpost2_short post2_s post2_short 100
-Xshort d_short post1_short post2_short drive term emphasis_off emphasis_on short_pu_half short_pd_half short_pu0 short_pu1 short_pu2
+Xshort d_short post1_short post2_short drive term emphasis_off short_pu_half short_pd_half short_pu0 short_pu1 short_pu2
 + short_pu3 short_pd0 short_pd1 short_pd2 short_pd3 pad_short vdd 0 driver
 Cidle_short pad_short 0 42f
 Xshort_channel pad_short dram_short 0 chan_short

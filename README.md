@@ -189,7 +189,8 @@ On a fresh machine, from the repository root:
 
 ```
 make lane      # builds the tools and runs the long-channel lane at tt, printing its figures
-make -j4 test  # builds everything and runs the tests of the measurement program, channel, model and logic
+make -j4 test  # builds everything and runs the tests of the measurement program, channel, model and logic,
+               # and the check that every slice input comes from the logic or the bench's clocks, bias and supply
 ```
 
 `make lane CORNER=slow` runs another corner. `make signoff` runs the whole sign-off, as CI does
@@ -205,7 +206,9 @@ bit alignment) and write and read PRBS7 on transistors with them, each bit compa
 it was sent. The cal bench confirms the logic's calibration on transistors: for each side and
 input order it compares codes c and c + 1 with the normal strobe and c - 2 and c + 2 with the early
 one, and any decision that differs from the model's fails the bench. One more comparison comes from
-a calibration with the write mode requested, which the logic holds off through every comparison.
+a calibration with the write mode requested, which the logic holds off through every comparison,
+and one runs with dq_emphasis forced high at code c: the tap segments then hold the line off its
+rail, and that code must read stronger, which is why the logic holds the mode off.
 
 Before gate training the logic finds the idle level of the terminated DQS pad itself: with the
 DRAM idle and the gate closed it searches vref_dqs on the receiver's static output dqs_level, and
@@ -256,7 +259,7 @@ position over 16 bursts (16,384 bits).
 | `circuits/` | The twelve leaves, one subcircuit a file; `generate/` holds the generators of the generated ones |
 | `netlists/` | The levels above: serializer8, driver, calibration, read_path, slice |
 | `channel/` | Channel models, their generator and the pulse check against the inverse FFT of S21 |
-| `benches/` | The signoff benches (chan, lane, cal, comparator, model, logic, slicer, dqs_delay) and block decks (`blocks/`) |
+| `benches/` | The signoff benches (chan, lane, cal, comparator, driver, model, logic, slicer, dqs_delay) and block decks (`blocks/`) |
 | `rtl/` | The logic in SystemVerilog, its Makefile (lint, reset test, tests, synthesis) and its port and register tables |
 | `tests/logic/` | Icarus testbenches of the logic: reset, calibration sweep, PRBS, sequencer and byte lane |
 | `model/` | The link model (C++17) with the Verilated logic, its block-run decks and its tests |
