@@ -83,9 +83,9 @@ First review
      - The delay-line fault (tests/faults, c5 bank unconnected) fails
        dqs_range at tt and fast. At slow the 31 lower units still span
        569 ps, so the row holds there; dqs_monotonic fails at every corner.
-       The weight-8 pull-down fault stops the short channel's wake-up at
-       slow (model bench); at fast the driver needs only about 5.5 codes and
-       still calibrates.
+       The weight-8 pull-down fault first stopped the short channel's wake-up
+       at slow (model bench). It now fails the driver deck's row
+       driver_code_range at every corner, at a few CPU seconds a corner.
 
 Second review
 -------------
@@ -356,9 +356,10 @@ signoff/pending.
        comparison (wake-up calibration and retraining's tracking step) and
        restores it afterwards. The model refuses a comparison made with the
        mode on, so a logic that leaves it on cannot calibrate there.
-     - cal bench comparison from a calibration with the mode requested on;
-       logic bench cases write_mode_* at tt, slow and fast; Icarus byte-lane
-       case.
+     - cal bench comparison from a calibration with the mode requested on,
+       and one with dq_emphasis forced high at code c, which must read
+       stronger; logic bench cases write_mode_* at tt, slow and fast; Icarus
+       byte-lane case.
    * - T3
      - The idle DQS level under which gate training places vref_dqs was
        written into the logic by the model before every wake-up. The register
@@ -382,8 +383,7 @@ signoff/pending.
        runs, the decks hold blocks whose inputs are static through a run
        (terminating and gating predrivers, select decoders) at an operating
        point of the run's own cells, and end after their last measurement.
-     - .ci/run CPU table; the weight-8 fault fails wakeup_short from its own
-       model run.
+     - .ci/run CPU table; the weight-8 fault fails driver_code_range.
    * - T5
      - The offset cancellation was never exercised on transistors: the
        model's comparator offsets were zero and no bench had mismatch.

@@ -342,6 +342,29 @@ Driver: half bit per side and post-cursor de-emphasis
   idle tap 29 at 547.7 mV. That run had the inverter first in the driver, which changes
   only the order of the instances in a run without mismatch.
 
+Driver code range
+-----------------
+
+- The weight-8 pull-down fault reran the model bench at every corner to fail
+  wakeup_short, about 5 CPU minutes a corner in the CI run of 44c51f5. A code short of
+  the target range shows in the driver alone, so the fault now fails a row of a short
+  deck. ``benches/driver.sp`` sweeps the code of both sides with the pad held at VDD/2,
+  the half segments and emphasis off as on a calibration edge, and takes the fractional
+  code at 53 ohm (first crossing from code 0) and at 42.3 ohm (last crossing below code 15)
+  by interpolating the conductance. A step that loses strength then counts against the
+  range. Row driver_code_range asks for at least two codes between the target range and
+  each end of the code range, the margin that the bracket in both input orders needs
+  against the comparator's offset.
+- ``signoff sim`` of the driver bench, schematic: the least margin is 5.71 codes at tt
+  (pull-up's 53 ohm end at code 5.71, 42.3 ohm end at 8.89), 3.32 at slow (pull-down's
+  42.3 ohm end at code 11.68) and 3.99 at fast (pull-up's 53 ohm end at code 3.99). Code 0
+  with the half segment off gives 97.3, 113.0 and 83.9 ohm on the pull-up at tt, slow and
+  fast, and the mean step is 1.50, 1.29 and 1.74 mS.
+- With the weight-8 fault applied to a copy, the margin is -4.12 codes at tt, -10.02 at
+  slow and -0.29 at fast, so the row fails at every corner.
+- CPU time, one thread, ``/usr/bin/time``: 4.7 s at slow (16 operating points of two
+  drivers in one DC sweep).
+
 Calibration comparator, oneshot and vref_half
 ---------------------------------------------
 
