@@ -751,9 +751,12 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   segments follow post1 and post2, the complement of the hold bits, and pull the held line
   towards the test level. At slow (``signoff sim``, schematic) the hold sits at 0.241 V and
   the pad 114.3 mV above vref_half at the strobe at code 8, against -7.7 mV with the mode
-  off, so the code reads stronger. At code c + 1 (9) the forced comparison puts the pad
-  130.4 mV above vref_half (a deck run alone, with the inverter still first in the driver)
-  and reads stronger, as it does with the mode off, so that code cannot show the hazard.
+  off, so the code reads stronger. At tt the forced comparison at code 6 holds at 0.260 V
+  and puts the pad 120.6 mV above vref_half, and at fast it reads stronger as well, so the
+  bench passes at all three corners with 33 of 33 decisions agreeing. At code c + 1 (9) the
+  forced comparison at slow puts the pad 130.4 mV above vref_half (a deck run alone, with
+  the inverter still first in the driver) and reads stronger, as it does with the mode off,
+  so that code cannot show the hazard.
 - The tree's tap cells keep their power-up state until their data has moved both ways, so
   the forced deck starts them at the hold level with ``.ic``: the inverter cells' latches at
   their tied inputs and the tap flip-flops at the complement of the hold level.

@@ -35,9 +35,9 @@ XP8 d drive term pu3 pd3 vss vss pg8 ng8 vdd vss predriver weight=8
 XL8 pg8 ng8 pad vdd vss driver_leg weight=8
 
 * WRITE MODE COMPLEMENT
-* The plain copies of the tap segments need emphasis low as an enable. It is inverted here, so that
-* every driver input is a logic output and a slice input left low cannot turn the copies off. The
-* inverter comes last, so that the mismatch draws of the legs and predrivers do not depend on it.
+* The plain copies of the tap segments take emphasis low as their enable. It is inverted here, so
+* that the write mode is one input, driven by the logic. The inverter comes last, so that the
+* mismatch draws of the legs and predrivers do not depend on it.
 XMEN emphasis_b emphasis vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, eight 0.3 um decode gates
 XMEP emphasis_b emphasis vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as the predriver's drive_b inverter
 
