@@ -566,6 +566,24 @@ echo "read_vref_fall_code = $read_vref_fall"
 echo "read_vref_dqs_code = $read_vref_dqs"
 echo "read_delay_code = $read_delay"
 
+# READ TIMING
+# Each slicer samples at its clock's VDD/2 crossing plus the aperture of the slicer's block run.
+# Its margins are taken at the pad against crossings of its own Vref over the burst, which has
+# reached the pad after burst_start and has not yet been released there at release. The DRAM
+# sends 66 DQS edges of each direction, two preamble cycles and 64 burst cycles, so any further
+# slicer clock comes after the burst.
+if [ -n "$codes_given" ]; then
+  echo "note: no slicer aperture without the model's block runs, so no read timing" >&2
+else
+  aperture=$(figure aperture_s "$model_folder/inputs/slicer.txt") ||
+    { echo "no slicer aperture in $model_folder/inputs/slicer.txt" >&2; exit 1; }
+  "$measure" read_timing read.dat --signal "v(dq)" --refs "v(xread_path.vref_r),v(xread_path.vref_f)" \
+    --clocks "v(xread_path.clk_rise),v(xread_path.clk_fall)" --names rise,fall \
+    --clock-threshold "$half" --aperture "$aperture" --ui "$ui" --from "$burst_start" --to "$release" \
+    --expect prbs7 --seed 0x40 --count 128 --clocks-sent 66 --prefix read
+  echo "read_aperture_ps = $(awk -v a="$aperture" 'BEGIN { printf "%.1f", a * 1e12 }')"
+fi
+
 # IDLE LEVEL
 # The DQS pad terminated and undriven before the preamble, against the idle tap that the logic found.
 awk -v from="$idle_from" -v to="$idle_to" -v vdd="$vdd" '

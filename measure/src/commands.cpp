@@ -6,6 +6,7 @@
 #include "sequence.hpp"
 #include "wave.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <ostream>
@@ -26,7 +27,10 @@ const char* const usage_text =
     "      --expect prbs7|BITS --count N [--offset K] [--from T] [--seed 0x7F] [--prefix P]\n"
     "  eye FILE --signal NAME --threshold V --ui T --t0 T --count N --expect prbs7|BITS\n"
     "      [--step 1p] [--seed 0x7F] [--prefix P]\n"
-    "  energy FILE --v NAME --i NAME --from T --to T --bits N [--prefix P]\n";
+    "  energy FILE --v NAME --i NAME --from T --to T --bits N [--prefix P]\n"
+    "  read_timing FILE --signal NAME --refs NAME,... --clocks NAME,... --names NAME,...\n"
+    "      --clock-threshold V --aperture T --ui T --from T --to T --expect prbs7|BITS --count N\n"
+    "      --clocks-sent N [--seed 0x7F] [--hysteresis 5m] [--prefix P]\n";
 
 class Options {
 public:
@@ -279,6 +283,69 @@ void command_energy(const std::vector<std::string>& words, std::ostream& output)
     output << format_figure(options.figure("energy_pj_per_bit"), energy / static_cast<double>(bits) * 1e12) << '\n';
 }
 
+
+// Each slicer's margins at the pad over one burst, sent from and back to zero, and its clocks
+// beyond the clocks_sent DQS edges of its direction, which are the clocks after the one of the
+// burst's last DQS edge unless an edge was lost. The slicers share the burst's bits equally.
+void command_read_timing(const std::vector<std::string>& words, std::ostream& output)
+{
+    Options options(words, {"signal", "refs", "clocks", "names", "clock-threshold", "aperture", "ui", "from", "to",
+                            "expect", "count", "clocks-sent", "seed", "hysteresis", "prefix"}, true);
+    std::vector<std::string> references = split_list(options.text("refs"));
+    std::vector<std::string> clocks = split_list(options.text("clocks"));
+    std::vector<std::string> names = split_list(options.text("names"));
+    if (clocks.size() != references.size() || names.size() != references.size())
+        throw UsageError("--refs, --clocks and --names need one item for each slicer");
+    double ui = options.number("ui");
+    if (!(ui > 0))
+        throw UsageError("ui must be positive");
+    double aperture = options.number("aperture");
+    if (!(aperture >= 0 && aperture < ui))
+        throw UsageError("the aperture must lie between 0 and one UI");
+    long count = options.integer("count");
+    std::vector<int> bits = sent_sequence(options.text("expect"), options.seed(), count);
+    long sent = options.integer("clocks-sent");
+    if (sent < 1)
+        throw UsageError("clocks-sent must be at least 1");
+    long slicers = static_cast<long>(names.size());
+    if (count % slicers != 0)
+        throw UsageError("the slicers cannot share " + std::to_string(count) + " bits equally");
+    long edges = 0;
+    int level = 0;
+    bits.push_back(0);
+    for (int bit : bits) {
+        if (bit != level) ++edges;
+        level = bit;
+    }
+
+    WaveTable table = WaveTable::read(options.file());
+    double worst_margin = INFINITY;
+    double worst_offset = 0;
+    long after = 0;
+    std::vector<SlicerTiming> results;
+    for (std::size_t index = 0; index < names.size(); ++index) {
+        SlicerTiming timing = slicer_timing(table, options.text("signal"), references[index], clocks[index],
+                                            options.number("clock-threshold"), aperture,
+                                            options.number("hysteresis", 5e-3), options.number("from"),
+                                            options.number("to"), edges, count / slicers);
+        worst_margin = std::min({worst_margin, timing.setup, timing.hold});
+        if (std::fabs(timing.offset) > std::fabs(worst_offset)) worst_offset = timing.offset;
+        after += timing.clocks - sent;
+        results.push_back(timing);
+    }
+    for (std::size_t index = 0; index < names.size(); ++index) {
+        const SlicerTiming& timing = results[index];
+        output << format_figure(options.figure(names[index] + "_setup_ps"), timing.setup * 1e12) << '\n'
+               << format_figure(options.figure(names[index] + "_hold_ps"), timing.hold * 1e12) << '\n'
+               << format_figure(options.figure(names[index] + "_offset_ps"), timing.offset * 1e12) << '\n'
+               << format_figure(options.figure(names[index] + "_clocks_after"), static_cast<double>(timing.clocks - sent))
+               << '\n';
+    }
+    output << format_figure(options.figure("margin_ui"), worst_margin / ui) << '\n'
+           << format_figure(options.figure("centre_offset_ps"), std::fabs(worst_offset) * 1e12) << '\n'
+           << format_figure(options.figure("clocks_after_burst"), static_cast<double>(after)) << '\n';
+}
+
 }
 
 int run_command(const std::vector<std::string>& words, std::ostream& output, std::ostream& messages)
@@ -286,7 +353,7 @@ int run_command(const std::vector<std::string>& words, std::ostream& output, std
     static const std::map<std::string, void (*)(const std::vector<std::string>&, std::ostream&)> commands{
         {"loss", command_loss}, {"impedance", command_impedance}, {"prbs7", command_prbs7},
         {"pwl", command_pwl},   {"bits", command_bits},           {"eye", command_eye},
-        {"energy", command_energy}};
+        {"energy", command_energy}, {"read_timing", command_read_timing}};
 
     if (words.empty() || words.front() == "help" || words.front() == "--help") {
         messages << usage_text;

@@ -235,3 +235,75 @@ double supply_energy(const WaveTable& table, const std::string& voltage, const s
     energy += 0.5 * (power + previous_power) * (to - previous_time);
     return energy;
 }
+
+// READ TIMING
+
+std::vector<double> reference_crossings(const WaveTable& table, const std::string& data, const std::string& reference,
+                                        double hysteresis, double from, double to)
+{
+    if (!(hysteresis >= 0))
+        throw UsageError("hysteresis must not be negative");
+    if (!(to > from))
+        throw UsageError("the window must end after it starts");
+    Signal signal = table.signal(data);
+    Signal level = table.signal(reference);
+    const std::vector<double>& time = table.scale();
+    if (from < time.front() || to > time.back())
+        throw MeasureError(table.origin() + ": window " + format_number(from) + " to " + format_number(to)
+                           + " s lies outside the data");
+
+    std::vector<double> found;
+    int side = 0;
+    double zero = from;
+    double before = signal.at(from) - level.at(from);
+    double before_time = from;
+    for (std::size_t index = 0; index < time.size(); ++index) {
+        if (time[index] <= from) continue;
+        if (time[index] > to) break;
+        double difference = signal.value[index] - level.value[index];
+        if ((before < 0) != (difference < 0))
+            zero = before_time + (time[index] - before_time) * before / (before - difference);
+        if (difference > hysteresis && side <= 0) {
+            if (side < 0) found.push_back(zero);
+            side = 1;
+        } else if (difference < -hysteresis && side >= 0) {
+            if (side > 0) found.push_back(zero);
+            side = -1;
+        }
+        before = difference;
+        before_time = time[index];
+    }
+    return found;
+}
+
+SlicerTiming slicer_timing(const WaveTable& table, const std::string& data, const std::string& reference,
+                           const std::string& clock, double clock_threshold, double aperture, double hysteresis,
+                           double from, double to, long edges, long samples)
+{
+    std::vector<double> crossing = reference_crossings(table, data, reference, hysteresis, from, to);
+    if (static_cast<long>(crossing.size()) != edges)
+        throw MeasureError(table.origin() + ": '" + data + "' crosses '" + reference + "' "
+                           + std::to_string(crossing.size()) + " times in the window, the burst has "
+                           + std::to_string(edges) + " edges");
+    if (crossing.size() < 2)
+        throw UsageError("a burst needs at least two edges");
+    std::vector<double> instants = clock_sample_times(table, clock, clock_threshold, Direction::rising, aperture,
+                                                      -INFINITY);
+
+    SlicerTiming result;
+    result.setup = INFINITY;
+    result.hold = INFINITY;
+    result.clocks = static_cast<long>(instants.size());
+    for (double instant : instants) {
+        if (instant < crossing.front() || instant >= crossing.back()) continue;
+        auto next = std::upper_bound(crossing.begin(), crossing.end(), instant);
+        result.setup = std::min(result.setup, instant - *std::prev(next));
+        result.hold = std::min(result.hold, *next - instant);
+        ++result.samples;
+    }
+    if (result.samples != samples)
+        throw MeasureError(table.origin() + ": " + std::to_string(result.samples) + " sampling instants of '" + clock
+                           + "' lie in the burst, expected " + std::to_string(samples));
+    result.offset = (result.setup - result.hold) / 2;
+    return result;
+}

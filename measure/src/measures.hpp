@@ -41,3 +41,25 @@ EyeResult measure_eye(const WaveTable& table, const std::string& signal, double 
 
 double supply_energy(const WaveTable& table, const std::string& voltage, const std::string& current,
                      double from, double to);
+
+// READ TIMING
+
+// Crossings of data through a reference vector between from and to. A crossing counts once the
+// difference has passed the hysteresis on the other side, and is timed where it passed zero.
+std::vector<double> reference_crossings(const WaveTable& table, const std::string& data, const std::string& reference,
+                                        double hysteresis, double from, double to);
+
+struct SlicerTiming {
+    double setup = 0;        // smallest time from a data crossing to a later sampling instant
+    double hold = 0;         // smallest time from a sampling instant to the next data crossing
+    double offset = 0;       // sampling instant after the eye centre, (setup - hold) / 2
+    long samples = 0;        // sampling instants between the first and last data crossing
+    long clocks = 0;         // rising clock crossings in the whole file
+};
+
+// Sampling instants are the clock's rising crossings plus the aperture. The data must cross
+// exactly edges times inside the window, and exactly samples instants must fall between its
+// first and last crossing.
+SlicerTiming slicer_timing(const WaveTable& table, const std::string& data, const std::string& reference,
+                           const std::string& clock, double clock_threshold, double aperture, double hysteresis,
+                           double from, double to, long edges, long samples);

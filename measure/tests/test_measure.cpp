@@ -1133,6 +1133,208 @@ void test_reading()
                  [&] { parse(" frequency v(a) v(a)\n 1 0 0\n 2 0 0\n").signal("a"); });
 }
 
+// READ TIMING
+
+// A burst of PRBS7 from seed 0x40 after 28 bits of zeros, then zeros again, with 60 ps ramps
+// from 0.3 to 0.9 V, so the data crosses 0.6 V 30 ps after a boundary, and 0.62 V 32 ps after a
+// rising one and 28 ps after a falling one. Each slicer clock rises on every other bit, 15 ps
+// ramps before its 0.6 V crossing at the given phase into the bit, from two bits ahead of the
+// burst (two preamble clocks each).
+struct ReadTimingCase {
+    double rise_phase = 200e-12;
+    double fall_phase = 300e-12;
+    bool late_clock = false;     // one rise clock 3 ns after the burst
+    bool lost_clock = false;     // the fall clock of bit 61 missing
+    bool lost_preamble = false;  // the first rise clock missing
+    bool glitch = false;         // a zero pulse in the middle of a one, 100 mV under 0.6 V
+    bool ripple = false;         // a 3 mV wiggle through 0.6 V on one rising edge
+};
+
+const long timing_bits = 128;
+const double timing_ui = 500e-12;
+const double timing_first = 1e-9 + 28 * 500e-12;
+
+fs::path read_timing_case(const std::string& file_name, const ReadTimingCase& setting)
+{
+    std::vector<int> burst = prbs7(timing_bits, 0x40);
+    std::vector<int> bits(28, 0);
+    bits.insert(bits.end(), burst.begin(), burst.end());
+    bits.insert(bits.end(), 12, 0);
+    BitShape shape;
+    shape.first_bit = 1e-9;
+    double end = 1e-9 + static_cast<double>(bits.size() + 4) * timing_ui;
+    Points data = bit_wave(bit_levels(bits, 0.3, 0.9), shape, end);
+    if (setting.glitch) {
+        long one = 60;
+        while (!(burst[static_cast<std::size_t>(one)] && burst[static_cast<std::size_t>(one + 1)])) ++one;
+        double middle = timing_first + (static_cast<double>(one) + 1) * timing_ui;
+        Points glitched;
+        for (const PwlPoint& point : data) {
+            if (point.time > middle && glitched.back().time < middle)
+                for (PwlPoint extra : Points{{middle - 20e-12, 0.9}, {middle, 0.5}, {middle + 20e-12, 0.9}})
+                    glitched.push_back(extra);
+            glitched.push_back(point);
+        }
+        data = glitched;
+    }
+    if (setting.ripple) {
+        long one = 40;
+        while (!(burst[static_cast<std::size_t>(one)] && !burst[static_cast<std::size_t>(one - 1)])) ++one;
+        double start = timing_first + static_cast<double>(one) * timing_ui;
+        Points rippled;
+        for (const PwlPoint& point : data) {
+            if (point.time > start && rippled.back().time <= start) {
+                // 0.3 V to 0.6 V in 30 ps, down by 3 mV and back, then on to 0.9 V
+                for (PwlPoint extra : Points{{start + 30e-12, 0.603}, {start + 34e-12, 0.598}, {start + 38e-12, 0.604}})
+                    rippled.push_back(extra);
+            }
+            rippled.push_back(point);
+        }
+        data = rippled;
+    }
+
+    auto clock = [&](double phase, long first, bool late, bool lost, bool lost_first = false) {
+        Points points{{0.0, 0.0}};
+        auto pulse = [&](double crossing) {
+            points.push_back({crossing - 15e-12, 0.0});
+            points.push_back({crossing + 15e-12, 1.2});
+            points.push_back({crossing + 235e-12, 1.2});
+            points.push_back({crossing + 265e-12, 0.0});
+        };
+        for (long bit = first - 4; bit < timing_bits; bit += 2)
+            if (!(lost && bit == 61) && !(lost_first && bit == first - 4)) pulse(timing_first + static_cast<double>(bit) * timing_ui + phase);
+        if (late) pulse(timing_first + static_cast<double>(timing_bits) * timing_ui + 3e-9);
+        points.push_back({end, 0.0});
+        return points;
+    };
+    Points flat{{0.0, 0.6}, {end, 0.6}};
+    Points raised{{0.0, 0.62}, {end, 0.62}};
+    return write_waves(file_name, end, {{"v(dq)", data},
+                                        {"v(vref_r)", flat},
+                                        {"v(vref_f)", raised},
+                                        {"v(clk_rise)", clock(setting.rise_phase, 0, setting.late_clock, false, setting.lost_preamble)},
+                                        {"v(clk_fall)", clock(setting.fall_phase, 1, false, setting.lost_clock)}});
+}
+
+Run read_timing(const fs::path& path, bool swapped = false, const std::string& count = "128")
+{
+    std::vector<std::string> words{"read_timing", path.string(), "--signal", "v(dq)", "--clock-threshold", "0.6",
+                                   "--aperture", "40p", "--ui", "500p", "--from", text(timing_first - 4e-9),
+                                   "--to", text(timing_first + 130 * timing_ui), "--expect", "prbs7", "--seed",
+                                   "0x40", "--count", count, "--clocks-sent", "66", "--prefix", "read"};
+    std::vector<std::string> order = swapped
+        ? std::vector<std::string>{"--refs", "vref_f,vref_r", "--clocks", "clk_fall,clk_rise", "--names", "fall,rise"}
+        : std::vector<std::string>{"--refs", "vref_r,vref_f", "--clocks", "clk_rise,clk_fall", "--names", "rise,fall"};
+    words.insert(words.end(), order.begin(), order.end());
+    return run(words);
+}
+
+void test_read_timing()
+{
+    // Rise samples 240 ps into its bit: 210 ps after the 0.6 V crossing, 290 ps before the next.
+    // Fall samples 340 ps in: 308 ps after a rising 0.62 V crossing, 188 ps before a falling one.
+    ReadTimingCase fall_worst;
+    fs::path fall_path = read_timing_case("read_timing_fall_worst.txt", fall_worst);
+    for (bool swapped : {false, true}) {
+        run_case(std::string("read_timing_fall_worst") + (swapped ? "_swapped" : ""), [&] {
+            Run result = read_timing(fall_path, swapped);
+            return first_problem({figure(result, "read_rise_setup_ps", 210, 0.01),
+                                  figure(result, "read_rise_hold_ps", 290, 0.01),
+                                  figure(result, "read_rise_offset_ps", -40, 0.01),
+                                  figure(result, "read_fall_setup_ps", 308, 0.01),
+                                  figure(result, "read_fall_hold_ps", 188, 0.01),
+                                  figure(result, "read_fall_offset_ps", 60, 0.01),
+                                  figure(result, "read_margin_ui", 0.376, 1e-5),
+                                  figure(result, "read_centre_offset_ps", 60, 0.01),
+                                  figure(result, "read_rise_clocks_after", 0, 0),
+                                  figure(result, "read_clocks_after_burst", 0, 0)});
+        });
+    }
+
+    // Rise samples 400 ps in (hold 130 ps, 120 ps late), fall 290 ps in (258 and 238 ps).
+    ReadTimingCase rise_worst;
+    rise_worst.rise_phase = 360e-12;
+    rise_worst.fall_phase = 250e-12;
+    fs::path rise_path = read_timing_case("read_timing_rise_worst.txt", rise_worst);
+    for (bool swapped : {false, true}) {
+        run_case(std::string("read_timing_rise_worst") + (swapped ? "_swapped" : ""), [&] {
+            Run result = read_timing(rise_path, swapped);
+            return first_problem({figure(result, "read_rise_setup_ps", 370, 0.01),
+                                  figure(result, "read_rise_hold_ps", 130, 0.01),
+                                  figure(result, "read_fall_setup_ps", 258, 0.01),
+                                  figure(result, "read_fall_hold_ps", 238, 0.01),
+                                  figure(result, "read_margin_ui", 0.26, 1e-5),
+                                  figure(result, "read_centre_offset_ps", 120, 0.01)});
+        });
+    }
+
+    // An early sample is the larger offset by its size: rise 140 ps early against fall 60 ps late.
+    ReadTimingCase early;
+    early.rise_phase = 100e-12;
+    run_case("read_timing_early_offset", [&] {
+        Run result = read_timing(read_timing_case("read_timing_early.txt", early));
+        return first_problem({figure(result, "read_rise_offset_ps", -140, 0.01),
+                              figure(result, "read_centre_offset_ps", 140, 0.01),
+                              figure(result, "read_margin_ui", 0.22, 1e-5)});
+    });
+
+    ReadTimingCase late;
+    late.late_clock = true;
+    run_case("read_timing_clock_after_burst", [&] {
+        Run result = read_timing(read_timing_case("read_timing_late_clock.txt", late));
+        return first_problem({figure(result, "read_rise_clocks_after", 1, 0), figure(result, "read_fall_clocks_after", 0, 0),
+                              figure(result, "read_clocks_after_burst", 1, 0), figure(result, "read_margin_ui", 0.376, 1e-5)});
+    });
+
+    // The rippled edge counts once, from its last pass through 0.6 V at 35.33 ps, which the rise
+    // slicer samples 240 ps into the bit.
+    ReadTimingCase lost_first;
+    lost_first.lost_preamble = true;
+    run_case("read_timing_lost_preamble_clock", [&] {
+        Run result = read_timing(read_timing_case("read_timing_lost_first.txt", lost_first));
+        return first_problem({figure(result, "read_rise_clocks_after", -1, 0), figure(result, "read_fall_clocks_after", 0, 0),
+                              figure(result, "read_clocks_after_burst", -1, 0)});
+    });
+
+    ReadTimingCase ripple;
+    ripple.ripple = true;
+    run_case("read_timing_ripple_one_edge", [&] {
+        Run result = read_timing(read_timing_case("read_timing_ripple.txt", ripple));
+        return first_problem({figure(result, "read_margin_ui", 0.376, 1e-5), figure(result, "read_rise_setup_ps", 204.667, 0.01),
+                              figure(result, "read_fall_setup_ps", 308, 0.01)});
+    });
+
+    ReadTimingCase lost;
+    lost.lost_clock = true;
+    run_case("read_timing_lost_clock_refused",
+             [&] { return refused(read_timing(read_timing_case("read_timing_lost.txt", lost)), 1); });
+    ReadTimingCase glitch;
+    glitch.glitch = true;
+    run_case("read_timing_glitch_refused",
+             [&] { return refused(read_timing(read_timing_case("read_timing_glitch.txt", glitch)), 1); });
+    run_case("read_timing_wrong_burst_refused", [&] { return refused(read_timing(fall_path, false, "126"), 1); });
+    run_case("read_timing_missing_vector_refused", [&] {
+        std::vector<std::string> words{"read_timing", fall_path.string(), "--signal", "v(dq)", "--refs", "vref_r,vref_d",
+                                       "--clocks", "clk_rise,clk_fall", "--names", "rise,fall", "--clock-threshold", "0.6",
+                                       "--aperture", "40p", "--ui", "500p", "--from", text(timing_first - 4e-9), "--to",
+                                       text(timing_first + 130 * timing_ui), "--expect", "prbs7", "--seed", "0x40",
+                                       "--count", "128", "--clocks-sent", "66"};
+        return refused(run(words), 1);
+    });
+    run_case("read_timing_window_outside_refused", [&] {
+        std::vector<std::string> words{"read_timing", fall_path.string(), "--signal", "v(dq)", "--refs", "vref_r,vref_f",
+                                       "--clocks", "clk_rise,clk_fall", "--names", "rise,fall", "--clock-threshold", "0.6",
+                                       "--aperture", "40p", "--ui", "500p", "--from", "0", "--to", "1",
+                                       "--expect", "prbs7", "--seed", "0x40", "--count", "128", "--clocks-sent", "66"};
+        return refused(run(words), 1);
+    });
+    run_case("read_timing_garbled_file_refused", [&] {
+        fs::path garbled = work / "read_timing_garbled.txt";
+        std::ofstream(garbled) << " time v(dq) v(vref_r)\n 0 0.3 0.6\n 1e-12 0.3x 0.6\n";
+        return refused(read_timing(garbled), 1);
+    });
+}
+
 // PROGRAM
 
 void test_program()
@@ -1198,6 +1400,7 @@ int main(int argc, char** argv)
     test_bits_in_position();
     test_eye();
     test_energy();
+    test_read_timing();
     test_reading();
     test_program();
 

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <map>
 #include <ostream>
 #include <sstream>
@@ -452,6 +453,35 @@ void open_line_sweep(Tally& tally, const CornerSet& set, const std::string& fold
                      << format_figure("open_line_boundary_mm_" + set.name, boundary) << '\n';
 }
 
+// The gate must close at the receiver after the burst's last DQS edge has passed it and before
+// the released pad comes back up through vref_dqs, or the release clocks the slicers once more.
+// Times are from the request edge, pad crossings at the DQS response's own 50% point.
+void gate_close_case(Tally& tally, const CornerSet& set, const std::string& channel, const Outcome& outcome)
+{
+    std::string name = "gate_close_" + set.name + "_" + channel;
+    if (!outcome.wakeup.trained) {
+        tally.record(name, false, "not trained");
+        return;
+    }
+    ReadSet read = ReadSet::load(set.folder, channel);
+    const ReadResponses& responses = read.responses;
+    double ui = responses.ui_s;
+    double start = outcome.timing.dram_preamble_s + responses.rise.crossing(0.5);
+    double last_fall = start + (preamble_ui + prbs_burst_words * word_bits - 1) * ui + read.receiver.fall_s;
+    double low = responses.enable.level_before() + responses.enable.final_change();
+    double fraction = (read.ladder.tap_v[static_cast<std::size_t>(outcome.codes.vref_dqs & 0x3F)] - low)
+                      / -responses.enable.final_change();
+    double release = fraction > 0 && fraction < 1
+        ? outcome.timing.dram_preamble_s + (preamble_ui + prbs_burst_words * word_bits + postamble_ui) * ui
+              + responses.release.crossing(fraction) + read.receiver.rise_s
+        : std::numeric_limits<double>::infinity();
+    double close = outcome.timing.gate_close_s + read.fifo.gate_delay_s;
+    tally.record(name, close > last_fall && close < release,
+                 "gate closes " + text(close * 1e9) + " ns, last DQS edge at the receiver output "
+                     + text(last_fall * 1e9) + " ns, released pad through vref_dqs there "
+                     + text(release * 1e9) + " ns");
+}
+
 // DRAM DELAY SWEEP
 // The DRAM delay moves the burst against the ck4 edges, which sets the gate slot, the read
 // latency and the FIFO's capture margin at each DQS delay code. The step (2.13 ns) is 8/15 of
@@ -578,6 +608,7 @@ int logic_bench(const std::map<std::string, std::string>& options, std::ostream&
         for (std::string channel : {"long", "short"}) {
             Outcome outcome = corner_case(tally, set, channel, assumptions, 20e-9, "wakeup_" + set.name + "_" + channel);
             idle_case(tally, set, channel, outcome);
+            gate_close_case(tally, set, channel, outcome);
         }
     short_line_case(tally, sets[1], assumptions);
     for (const CornerSet& set : sets) open_line_sweep(tally, set, found->second + "/open_lines_" + set.name, assumptions);
