@@ -1715,6 +1715,51 @@ and applied with ``patch -p1`` to a copy of the tree. ``signoff sim ... dqs_dela
 --corner fast`` on that copy gave a range of 224 ps (dqs_range
 fails) and a smallest step of -226 ps (dqs_monotonic fails).
 
+Read timing on transistors
+--------------------------
+
+A slicer samples DQ at its clock's VDD/2 crossing plus its aperture. The clock is the
+pad's crossing of vref_dqs, plus the receiver's delay from that crossing, plus the delay
+line at the trained code. The logic finds the DQS delay window on the model, with the
+model's DQ responses at the slicer, and takes the middle of the passing codes. The
+transistor read then samples at the model's codes, so the distance of its sampling
+instant from the transistor eye's centre is the model's error plus any bias of the
+window itself.
+
+The lane read measures this at the pad (``sucal_measure read_timing``). For each slicer
+it takes every DQ crossing of that slicer's own Vref over the burst, and for each
+sampling instant between the first and last crossing the time since the last crossing
+(setup) and to the next one (hold). The smallest of each over the burst give the margins,
+and (setup - hold) / 2 is how far the sample lies after the eye centre. A crossing counts
+once the difference has passed 5 mV on the other side. The read must have exactly the
+burst's crossings in the window and 64 samples a slicer, or the figure fails. The same
+command counts each slicer's clocks beyond the 66 DQS edges of its direction that the
+DRAM sends.
+
+Sources of error in the model's sampling instant:
+
+- Receiver. The model moves the pad crossing to the trained tap, but its receiver delay
+  was measured from the crossing of a tap at VDD/2. A lower tap gives the rising pad more
+  overdrive after its crossing and the falling pad less, so the two edges move apart.
+  The logic trained vref_dqs to 29 at tt (576 mV, 24 mV below VDD/2), 31 at fast and 24 to
+  26 at slow (about 60 mV below) on the committed input sets.
+- Delay line. Its table comes from a deck with 25 fF clock loads in place of the slicers
+  and the FIFO, driven by a receiver on an ideal 35 ohm pulse.
+- Window. At fast the delay line spans 529 ps, just over one UI, and the passing window
+  on the committed input sets runs from code 0 (long 0 to 30, short 0 to 35). The eye
+  continues below code 0, so the middle of the passing codes lies late of the model's
+  own eye centre by half the part cut off. With about 340 ps of window (tt's width) at
+  8.4 ps a code, that is about 5 codes or 40 ps. At tt and slow the window lies inside the
+  range (tt 14 to 45, slow 22 to 44 on the long channel).
+
+lane_long at tt (7ab1d7f, schematic, read deck of the lane run): pad crossing of vref_dqs
+to slicer clock 1244.6 ps rising and 1182.2 ps falling (medians over the burst) against
+the model's 1233.4 and 1169.5 ps, so the transistor clocks come 11 to 13 ps later. The
+margins are 196.7/203.5 ps (rise, setup/hold) and 188.0/208.7 ps (fall), 0.376 UI, and
+the samples lie 3.4 and 10.4 ps early. The clocks number 67 of each kind: the released
+pad rises through vref_dqs at 87.2 ns and clocks clk_rise at 88.95 ns, and the gate
+closing at 89.2 ns ends that pulse with a clk_fall at 90.32 ns.
+
 Logic: reads in position
 ------------------------
 
