@@ -43,6 +43,28 @@ Vvref vref_s 0 {vdd/2}
 Rvref vref_s vref 1k
 Cvref vref 0 1p
 
+* TAPS BELOW AND ABOVE VDD/2
+* The logic trains vref_dqs away from vdd/2, and the receiver's delay from the pad's crossing of
+* its tap moves with the tap, so four more receivers sit on each pad at these taps. Their inputs
+* moved the delays at vdd/2 by 0.1 ps at tt.
+.param offset1 = -0.09 offset2 = -0.06 offset3 = -0.03 offset4 = 0.03
+.csparam offset1 = {offset1}
+.csparam offset2 = {offset2}
+.csparam offset3 = {offset3}
+.csparam offset4 = {offset4}
+Vvref1 vref1_s 0 {vdd/2+offset1}
+Rvref1 vref1_s vref1 1k
+Cvref1 vref1 0 1p
+Vvref2 vref2_s 0 {vdd/2+offset2}
+Rvref2 vref2_s vref2 1k
+Cvref2 vref2 0 1p
+Vvref3 vref3_s 0 {vdd/2+offset3}
+Rvref3 vref3_s vref3 1k
+Cvref3 vref3 0 1p
+Vvref4 vref4_s 0 {vdd/2+offset4}
+Rvref4 vref4_s vref4 1k
+Cvref4 vref4 0 1p
+
 * DRAM DQS
 * Driven low from 1 ns, ten 1 GHz cycles from 5 ns, 150 ps edges into 40 ohm
 Vdram dram_s 0 pulse(0 {vdd} 4.925n 150p 150p 350p 1n 10)
@@ -60,6 +82,22 @@ Ibias_long vdd ibias_long 100u
 Xlong_receiver pad_long vref gate ibias_long rx_long level_long vdd 0 dqs_receiver
 Clevel_long level_long 0 5f $ route to the logic's synchroniser
 Crx_long rx_long 0 10f $ delay line input and route
+Ibias_long1 vdd ibias_long1 100u
+Xlong_receiver1 pad_long vref1 gate ibias_long1 rx_long1 level_long1 vdd 0 dqs_receiver
+Clevel_long1 level_long1 0 5f
+Crx_long1 rx_long1 0 10f
+Ibias_long2 vdd ibias_long2 100u
+Xlong_receiver2 pad_long vref2 gate ibias_long2 rx_long2 level_long2 vdd 0 dqs_receiver
+Clevel_long2 level_long2 0 5f
+Crx_long2 rx_long2 0 10f
+Ibias_long3 vdd ibias_long3 100u
+Xlong_receiver3 pad_long vref3 gate ibias_long3 rx_long3 level_long3 vdd 0 dqs_receiver
+Clevel_long3 level_long3 0 5f
+Crx_long3 rx_long3 0 10f
+Ibias_long4 vdd ibias_long4 100u
+Xlong_receiver4 pad_long vref4 gate ibias_long4 rx_long4 level_long4 vdd 0 dqs_receiver
+Clevel_long4 level_long4 0 5f
+Crx_long4 rx_long4 0 10f
 .endif
 
 * SHORT CHANNEL
@@ -73,6 +111,22 @@ Ibias_short vdd ibias_short 100u
 Xshort_receiver pad_short vref gate ibias_short rx_short level_short vdd 0 dqs_receiver
 Clevel_short level_short 0 5f $ route to the logic's synchroniser
 Crx_short rx_short 0 10f
+Ibias_short1 vdd ibias_short1 100u
+Xshort_receiver1 pad_short vref1 gate ibias_short1 rx_short1 level_short1 vdd 0 dqs_receiver
+Clevel_short1 level_short1 0 5f
+Crx_short1 rx_short1 0 10f
+Ibias_short2 vdd ibias_short2 100u
+Xshort_receiver2 pad_short vref2 gate ibias_short2 rx_short2 level_short2 vdd 0 dqs_receiver
+Clevel_short2 level_short2 0 5f
+Crx_short2 rx_short2 0 10f
+Ibias_short3 vdd ibias_short3 100u
+Xshort_receiver3 pad_short vref3 gate ibias_short3 rx_short3 level_short3 vdd 0 dqs_receiver
+Clevel_short3 level_short3 0 5f
+Crx_short3 rx_short3 0 10f
+Ibias_short4 vdd ibias_short4 100u
+Xshort_receiver4 pad_short vref4 gate ibias_short4 rx_short4 level_short4 vdd 0 dqs_receiver
+Clevel_short4 level_short4 0 5f
+Crx_short4 rx_short4 0 10f
 .endif
 
 * STATIC LEVEL
@@ -120,6 +174,7 @@ setplot tran1
 
 * One edge of each direction after 11 ns, in steady state, from the pad crossing of the tap to
 * the receiver output's 50% point. A receiver edge before the pad's belongs to the edge before.
+* Receiver 0 has its tap at vdd/2, receivers 1 to 4 at vdd/2 plus their offset.
 set channels = ( )
 if const.long
   set channels = ( $channels long )
@@ -128,24 +183,6 @@ if const.short
   set channels = ( $channels short )
 end
 foreach file $channels
-  let rise = -1
-  let fall = -1
-  foreach edge rise fall
-    let pad_at = -1
-    let first = -1
-    let second = -1
-    meas tran pad_at when v(pad_{$file})=const.half {$edge}=1 td=11n > /dev/null
-    meas tran first when v(rx_{$file})=const.half {$edge}=1 td=11n > /dev/null
-    meas tran second when v(rx_{$file})=const.half {$edge}=2 td=11n > /dev/null
-    let found = first - pad_at
-    if found le 0
-      let found = second - pad_at
-    end
-    if pad_at le 0
-      let found = -1
-    end
-    let {$edge} = found
-  end
   echo "kind = receiver" > receiver_{$file}.txt
   echo "channel = $file" >> receiver_{$file}.txt
   echo "vdd_v = $&const.vsup" >> receiver_{$file}.txt
@@ -153,18 +190,46 @@ foreach file $channels
   echo "term_pu = $setting" >> receiver_{$file}.txt
   echo "term_pd = $setting" >> receiver_{$file}.txt
   echo "vref_v = $&const.half" >> receiver_{$file}.txt
-  if rise le 0
-    echo "failed measure of the rising edge" >> receiver_{$file}.txt
-  end
-  if fall le 0
-    echo "failed measure of the falling edge" >> receiver_{$file}.txt
-  end
+  echo "level_offset_v = $&const.level_offset" >> receiver_{$file}.txt
   if const.level_offset lt -0.5
     echo "failed measure of the level flip" >> receiver_{$file}.txt
   end
-  echo "rise_s = $&rise" >> receiver_{$file}.txt
-  echo "fall_s = $&fall" >> receiver_{$file}.txt
-  echo "level_offset_v = $&const.level_offset" >> receiver_{$file}.txt
+  echo "table delay" >> receiver_{$file}.txt
+  echo "vref_v rise_s fall_s" >> receiver_{$file}.txt
+  foreach tap 1 2 3 0 4
+    if $tap = 0
+      let level = const.half
+      set output = rx_{$file}
+    else
+      let level = const.half + const.offset{$tap}
+      set output = rx_{$file}{$tap}
+    end
+    let rise = -1
+    let fall = -1
+    foreach edge rise fall
+      let pad_at = -1
+      let first = -1
+      let second = -1
+      meas tran pad_at when v(pad_{$file})=level {$edge}=1 td=11n > /dev/null
+      meas tran first when v($output)=const.half {$edge}=1 td=11n > /dev/null
+      meas tran second when v($output)=const.half {$edge}=2 td=11n > /dev/null
+      let found = first - pad_at
+      if found le 0
+        let found = second - pad_at
+      end
+      if pad_at le 0
+        let found = -1
+      end
+      let {$edge} = found
+    end
+    if rise le 0
+      echo "failed measure of the rising edge at tap $&level" >> receiver_{$file}.txt
+    end
+    if fall le 0
+      echo "failed measure of the falling edge at tap $&level" >> receiver_{$file}.txt
+    end
+    echo "$&level $&rise $&fall" >> receiver_{$file}.txt
+  end
 end
 .endc
 .end

@@ -141,8 +141,7 @@ Outcome wake_and_read(const CornerSet& set, const std::string& channel, const As
 {
     CalibrationSet calibration = CalibrationSet::load(set.folder, channel);
     ReadSet read = ReadSet::load(set.folder, channel);
-    read.receiver.rise_s += receiver_later_s;
-    read.receiver.fall_s += receiver_later_s;
+    read.receiver.later_s = receiver_later_s;
     PlateauModel plateau(calibration.driver, std::vector<Line>(lane_width, calibration.line), calibration.comparator,
                          assumptions);
     Link link(plateau, &read, assumptions, dram_delay);
@@ -467,13 +466,13 @@ void gate_close_case(Tally& tally, const CornerSet& set, const std::string& chan
     const ReadResponses& responses = read.responses;
     double ui = responses.ui_s;
     double start = outcome.timing.dram_preamble_s + responses.rise.crossing(0.5);
-    double last_fall = start + (preamble_ui + prbs_burst_words * word_bits - 1) * ui + read.receiver.fall_s;
+    double tap = read.ladder.tap_v[static_cast<std::size_t>(outcome.codes.vref_dqs & 0x3F)];
+    double last_fall = start + (preamble_ui + prbs_burst_words * word_bits - 1) * ui + read.receiver.fall_at(tap);
     double low = responses.enable.level_before() + responses.enable.final_change();
-    double fraction = (read.ladder.tap_v[static_cast<std::size_t>(outcome.codes.vref_dqs & 0x3F)] - low)
-                      / -responses.enable.final_change();
+    double fraction = (tap - low) / -responses.enable.final_change();
     double release = fraction > 0 && fraction < 1
         ? outcome.timing.dram_preamble_s + (preamble_ui + prbs_burst_words * word_bits + postamble_ui) * ui
-              + responses.release.crossing(fraction) + read.receiver.rise_s
+              + responses.release.crossing(fraction) + read.receiver.rise_at(tap)
         : std::numeric_limits<double>::infinity();
     double close = outcome.timing.gate_close_s + read.fifo.gate_delay_s;
     tally.record(name, close > last_fall && close < release,

@@ -33,7 +33,7 @@ ReadPlan plan_read(const ReadLane& lane, const ReadSet& inputs, const ReadCodes&
     plan.gate_close = static_cast<long>(std::ceil((first_bit + static_cast<double>(bit_count) * ui - gate_delay) / cycle));
 
     std::size_t code = static_cast<std::size_t>(codes.dqs_delay);
-    double written = start + (preamble_low_ui + word_bits - 1) * ui + inputs.receiver.fall_s
+    double written = start + (preamble_low_ui + word_bits - 1) * ui + inputs.receiver.fall_at(lane.tap(codes.vref_dqs))
                      + inputs.dqs_path.fall_s[code] + inputs.fifo.write_delay_s + inputs.fifo.setup_s;
     double valid = (fifo_positions - word_bits / 2) * 2 * ui;
     plan.first_read = std::lround((written + valid / 2) / cycle) - 1;

@@ -81,20 +81,32 @@ ReadResponses::ReadResponses(const InputFile& file)
 
 Receiver::Receiver(const InputFile& file)
 {
-    file.allow_only({"channel", "vdd_v", "temp_c", "term_pu", "term_pd", "vref_v", "rise_s", "fall_s", "level_offset_v"},
-                    {});
+    file.allow_only({"channel", "vdd_v", "temp_c", "term_pu", "term_pd", "vref_v", "level_offset_v"}, {"delay"});
     file_corner(file);
     channel = file.word("channel");
     term_pullup = static_cast<int>(file.integer("term_pu"));
     term_pulldown = static_cast<int>(file.integer("term_pd"));
     file.number("vref_v");
-    rise_s = file.number("rise_s");
-    fall_s = file.number("fall_s");
     level_offset_v = file.number("level_offset_v");
-    if (!(rise_s > 0) || !(fall_s > 0))
-        throw ModelError(file.origin() + ": receiver delays must be positive");
+    tap_v = file.table("delay").scale();
+    rise_s = file.column("delay", "rise_s");
+    fall_s = file.column("delay", "fall_s");
+    for (std::size_t row = 0; row < tap_v.size(); ++row)
+        if (!(rise_s[row] > 0) || !(fall_s[row] > 0))
+            throw ModelError(file.origin() + ": receiver delays must be positive (tap " + format_number(tap_v[row])
+                             + " V)");
     if (std::fabs(level_offset_v) > 0.1)
         throw ModelError(file.origin() + ": level_offset_v beyond 100 mV is not a receiver offset");
+}
+
+double Receiver::delay_at(double tap, const std::vector<double>& delay) const
+{
+    if (tap <= tap_v.front()) return delay.front();
+    if (tap >= tap_v.back()) return delay.back();
+    std::size_t row = 1;
+    while (tap_v[row] < tap) ++row;
+    double fraction = (tap - tap_v[row - 1]) / (tap_v[row] - tap_v[row - 1]);
+    return delay[row - 1] + fraction * (delay[row] - delay[row - 1]);
 }
 
 DqsPath::DqsPath(const InputFile& file)
@@ -291,8 +303,10 @@ void ReadLane::receiver_edges(const Window& window, bool gate)
     const Receiver& receiver = inputs_.receiver;
     double threshold = tap(codes_.vref_dqs);
     std::size_t code = static_cast<std::size_t>(codes_.dqs_delay);
-    double rise_delay = receiver.rise_s + inputs_.dqs_path.rise_s[code];
-    double fall_delay = receiver.fall_s + inputs_.dqs_path.fall_s[code];
+    double receiver_rise = receiver.rise_at(threshold);
+    double receiver_fall = receiver.fall_at(threshold);
+    double rise_delay = receiver_rise + inputs_.dqs_path.rise_s[code];
+    double fall_delay = receiver_fall + inputs_.dqs_path.fall_s[code];
     double min_width = inputs_.dqs_pulse.min_width_s[code];
     auto emit = [&](double time, bool rising) { queue_clock(time + (rising ? rise_delay : fall_delay), rising, time); };
 
@@ -312,7 +326,7 @@ void ReadLane::receiver_edges(const Window& window, bool gate)
                 // The delay line swallows a receiver output pulse narrower than its minimum, and
                 // neither slicer clock moves. The first preamble pulse after the long low is the one at risk.
                 double fall = falling_crossing(dqs_, crossing, threshold);
-                double width = (fall + receiver.fall_s) - (crossing + receiver.rise_s);
+                double width = (fall + receiver_fall) - (crossing + receiver_rise);
                 if (width < min_width) lost_until_s_ = fall;
                 else emit(crossing, true);
             } else if (crossing > lost_until_s_ + scan_step_s) {  // look-ahead and scan interpolate apart

@@ -32,16 +32,26 @@ struct ReadResponses {
     StepResponse release;    // driven low to released
 };
 
-// The DQS receiver behind one channel, from the pad's crossing of the tap to its output
+// The DQS receiver behind one channel, from the pad's crossing of the tap to its output, at a few
+// taps about VDD/2. Between them the delay is linear in the tap, and beyond the outer taps it
+// holds their values.
 struct Receiver {
     explicit Receiver(const InputFile& file);
+
+    double rise_at(double tap_v) const { return delay_at(tap_v, rise_s) + later_s; }
+    double fall_at(double tap_v) const { return delay_at(tap_v, fall_s) + later_s; }
 
     std::string channel;
     int term_pullup = 0;
     int term_pulldown = 0;
-    double rise_s = 0;
-    double fall_s = 0;
+    std::vector<double> tap_v;
+    std::vector<double> rise_s;
+    std::vector<double> fall_s;
+    double later_s = 0;         // added to both edges, for cases with a slower receiver
     double level_offset_v = 0;  // pad level at which dqs_level flips, less the tap
+
+private:
+    double delay_at(double tap, const std::vector<double>& delay) const;
 };
 
 // The delay line, from the receiver output to each slicer clock

@@ -316,10 +316,14 @@ void write_read_set(const fs::path& folder, const ReadFiles& files)
         << "enable_time_s = 1e-9\nrise_time_s = 11e-9\nfall_time_s = 21e-9\nrelease_time_s = 31e-9\n"
         << wave_table("response", "pad_v", pad, 41e-9);
 
-    std::ofstream(folder / "receiver_long.txt")
-        << "kind = receiver\nchannel = long\n" << corner_lines()
-        << "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nrise_s = " << text(files.receiver_s) << "\nfall_s = "
-        << text(files.receiver_s + files.receiver_fall_extra) << "\nlevel_offset_v = " << text(files.level_offset_v) << "\n";
+    std::ofstream receiver(folder / "receiver_long.txt");
+    receiver << "kind = receiver\nchannel = long\n" << corner_lines()
+             << "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nlevel_offset_v = " << text(files.level_offset_v)
+             << "\ntable delay\n vref_v rise_s fall_s\n";
+    for (double tap : {0.5, 0.6, 0.7})
+        receiver << ' ' << tap << ' ' << text(files.receiver_s) << ' '
+                 << text(files.receiver_s + files.receiver_fall_extra) << '\n';
+    receiver.close();
     std::ofstream path(folder / "dqs_path.txt");
     path << "kind = dqs_path\n" << corner_lines() << "table delay\n code rise_s fall_s\n";
     for (int code = 0; code < delay_codes; ++code)
@@ -444,6 +448,35 @@ void test_reader()
     refusal_case("reader_pulse_width_in_picoseconds", "not a pulse width", [] {
         DqsPulse(InputFile::parse("kind = dqs_pulse\n" + corner_lines() + "table min_width\n code rx_width_s\n 0 209\n 63 456\n",
                                   "inline", "dqs_pulse"));
+    });
+    // 300, 280 and 250 ps rising and 200, 230 and 260 ps falling at 0.5, 0.6 and 0.7 V
+    auto receiver_text = [](const std::string& rows) {
+        return "kind = receiver\nchannel = long\n" + corner_lines()
+               + "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nlevel_offset_v = 0.01\ntable delay\n vref_v rise_s fall_s\n"
+               + rows;
+    };
+    run_case("reader_receiver_delay_at_tap", [&](Check& check) {
+        Receiver receiver(InputFile::parse(receiver_text(" 0.5 300e-12 200e-12\n 0.6 280e-12 230e-12\n 0.7 250e-12 260e-12\n"),
+                                           "inline", "receiver"));
+        check.close("rise at 0.55 V", receiver.rise_at(0.55), 290e-12, 1e-18);
+        check.close("rise at 0.65 V", receiver.rise_at(0.65), 265e-12, 1e-18);
+        check.close("fall at 0.55 V", receiver.fall_at(0.55), 215e-12, 1e-18);
+        check.close("fall at 0.62 V", receiver.fall_at(0.62), 236e-12, 1e-18);
+        check.close("rise below the table", receiver.rise_at(0.4), 300e-12, 1e-18);
+        check.close("fall above the table", receiver.fall_at(0.8), 260e-12, 1e-18);
+        receiver.later_s = 1e-9;
+        check.close("rise 1 ns later", receiver.rise_at(0.6), 1280e-12, 1e-18);
+    });
+    refusal_case("reader_receiver_taps_out_of_order", "does not increase", [&] {
+        Receiver(InputFile::parse(receiver_text(" 0.6 280e-12 230e-12\n 0.5 300e-12 200e-12\n"), "inline", "receiver"));
+    });
+    refusal_case("reader_receiver_one_tap", "fewer than two rows", [&] {
+        Receiver(InputFile::parse(receiver_text(" 0.6 280e-12 230e-12\n"), "inline", "receiver"));
+    });
+    refusal_case("reader_receiver_without_taps", "delay", [&] {
+        Receiver(InputFile::parse("kind = receiver\nchannel = long\n" + corner_lines()
+                                  + "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nlevel_offset_v = 0.01\n", "inline",
+                                  "receiver"));
     });
     refusal_case("reader_receiver_termination", "taken at another termination", [] {
         fs::path folder = work / "read_receiver";
