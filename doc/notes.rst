@@ -1760,6 +1760,55 @@ the samples lie 3.4 and 10.4 ps early. The clocks number 67 of each kind: the re
 pad rises through vref_dqs at 87.2 ns and clocks clk_rise at 88.95 ns, and the gate
 closing at 89.2 ns ends that pulse with a clk_fall at 90.32 ns.
 
+lane_long at fast (7ab1d7f, schematic): the clocks come 11 ps (rising) and 9 ps (falling)
+later than the model's, while the samples lie 78.4 ps (rise) and 44.9 ps (fall) late, with
+113.5 ps of hold on the rise slicer (0.227 UI). The window trained on the model ran from
+code 0 to 30, so most of the offset is the cut window, not the model's delays.
+
+Receiver delay at the trained tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model/decks/dqs_receiver.sp`` now has four more receivers on each pad, with taps at
+VDD/2 - 90, - 60, - 30 and + 30 mV, and writes a table of delays against the tap. The
+model interpolates it at vref_dqs and holds the outer rows beyond them. The extra receivers
+moved the delays at VDD/2 by 0.1 ps at tt. Long channel, model bench runs of the schematic
+(rise/fall):
+
+=======  ==============  ==============  ==============  ==============  ==============
+Corner   VDD/2 - 90 mV   - 60 mV         - 30 mV         VDD/2           + 30 mV
+=======  ==============  ==============  ==============  ==============  ==============
+tt       280/249 ps      268/234 ps      262/222 ps      262/214 ps      266/207 ps
+slow     368/272 ps      351/269 ps      342/263 ps      340/256 ps      345/250 ps
+fast     217/229 ps      211/207 ps      209/195 ps      209/187 ps      213/182 ps
+=======  ==============  ==============  ==============  ==============  ==============
+
+Both edges slow down below VDD/2, the falling one most: at tt's trained tap 29 (576 mV) the
+fall delay is 220.5 ps against 213.7 ps. At fast the trained tap lies within 5 mV of VDD/2,
+so the change does not reach the fast corner's offset. CPU time of the deck at slow, one
+thread, in the model bench run: 5.6 s (long) and 3.9 s (short). At tt it took 6.5 s on the
+long channel there, against 2.7 s with one receiver in a lane's model run.
+
+DQS gate close (review U4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic closes dqs_gate burst_words + 3 slots after the slot that opens it, and the
+released pad then rises through vref_dqs while the gate is still open. That pulse makes one
+clk_rise, and the closing gate ends it with one clk_fall, so each read has one clock of
+each kind beyond the 66 DQS edges of each direction (lane reads at tt and fast, schematic).
+The ring position it writes holds no burst bit.
+
+The logic bench case ``gate_close_CORNER_CHANNEL`` compares the model's gate close at the
+receiver with the last DQS edge at the receiver output and the released pad's crossing of
+vref_dqs. At the 20 ns DRAM delay of the wake-up cases the window between them is 2.2 to
+2.8 ns wide (98.84 to 101.2 ns on the long channel at tt, 98.13 to 100.3 ns on the short),
+and the gate closes at 100.3 to 104.4 ns, so every case misses. dqs_gate moves in 4 ns
+slots, and the gate slot sits anywhere in the 12 ns low preamble, so no fixed slot count
+lands in a window that narrow. One slot earlier would close inside it on the long channel
+at tt (100.3 ns) and cut the short channel's last bits there (96.3 ns against 98.13 ns).
+A close inside the postamble needs the slice to time it from the DQS (the gate held open
+until the burst's last falling edge, or the ring stopped after the burst's edge count).
+Neither is built.
+
 Logic: reads in position
 ------------------------
 
