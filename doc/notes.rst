@@ -1765,6 +1765,47 @@ later than the model's, while the samples lie 78.4 ps (rise) and 44.9 ps (fall) 
 113.5 ps of hold on the rise slicer (0.227 UI). The window trained on the model ran from
 code 0 to 30, so most of the offset is the cut window, not the model's delays.
 
+Lane reads after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` of lane_long and lane_short at each corner, one at a time, schematic, with
+the model's receiver taken at the trained tap (84ee4e8). Margins are setup/hold at the pad,
+the offset is positive when the sample lies after the eye centre, and the last column is
+the transistor's pad-to-clock delay less the model's (rising/falling, medians over the
+burst):
+
+=======  =======  ==========  =====  ========  ===================  ===================  ======  =============
+Corner   Channel  Window      Code   vref_dqs  Rise margins,        Fall margins,        Margin  Clock less
+                                               offset               offset                       the model's
+=======  =======  ==========  =====  ========  ===================  ===================  ======  =============
+tt       long     13 to 45    29     29        197/203, -3.4 ps     188/209, -10.4 ps    0.376   +11/+6 ps
+tt       short    11 to 49    30     29        233/237, -2.2 ps     223/246, -11.7 ps    0.445   +8/+6 ps
+slow     long     21 to 43    32     26        203/191, +6.2 ps     169/173, -2.0 ps     0.338   +12/+14 ps
+slow     short    19 to 45    32     26        237/230, +3.4 ps     226/232, -3.0 ps     0.451   +12/+12 ps
+fast     long     0 to 30     15     31        270/114, +78.4 ps    231/141, +44.9 ps    0.227   +11/+8 ps
+fast     short    0 to 32     16     27        283/181, +51.2 ps    321/141, +89.9 ps    0.283   +14/+8 ps
+=======  =======  ==========  =====  ========  ===================  ===================  ======  =============
+
+- Every read and first-scan read has 0 errors, and every row that the lanes met before is
+  still met. read_margin_long misses at fast (0.227 UI), read_centre_long and
+  read_centre_short miss at fast (78.4 and 89.9 ps), and the clocks after the burst are 2
+  at every corner on both channels.
+- At tt and slow the samples lie within 12 ps of the eye centre. Before the change the same
+  runs gave the same codes and offsets on the long channel at tt and fast, and on the short
+  channel at tt vref_dqs 28 with offsets of -8.3 and -1.9 ps. The model's clock error moved
+  from +11/+13 to +11/+6 ps on the long channel at tt and from +5/+17 to +8/+6 ps on the
+  short one. What remains is common to both edges (8 to 14 ps), most likely the delay line's
+  25 fF clock loads in place of the slicers and the FIFO, and was not traced further.
+- At fast the windows run from code 0 on both channels, so the trained code sits in the
+  middle of a cut window. Moving the model's receiver earlier shows the cut: 150 ps earlier
+  on the fast long set, the window runs from 6 to 47, so at the real delays the model's eye
+  spans about codes -12 to 29 and its centre lies near code 8.5, 6.5 codes (about 55 ps)
+  below the trained code 15. The logic cannot centre a cut window, because it does not know
+  the eye's width in codes. The delay line spans 529 ps at fast, and a whole eye (about
+  350 ps) lies inside the range only when it starts in the first 180 ps of it. A delay unit
+  tied to the clock period, or a range of at least one UI plus an eye at fast, would let the
+  logic find both edges. Neither is built.
+
 Receiver delay at the trained tap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
