@@ -1792,7 +1792,9 @@ fast     short    0 to 32     16     27        283/181, +51.2 ps    321/141, +89
   at every corner on both channels.
 - At tt and slow the samples lie within 12 ps of the eye centre. Before the change the same
   runs gave the same codes and offsets on the long channel at tt and fast, and on the short
-  channel at tt vref_dqs 28 with offsets of -8.3 and -1.9 ps. The model's clock error moved
+  channel at tt vref_dqs 28 with offsets of -8.3 and -1.9 ps, and at fast vref_dqs 31, code
+17 and window 0 to 35 with 86.7 and 60.3 ps late and 0.291 UI. The slow corner was not run
+before the change. The model's clock error moved
   from +11/+13 to +11/+6 ps on the long channel at tt and from +5/+17 to +8/+6 ps on the
   short one. What remains is common to both edges (8 to 14 ps), most likely the delay line's
   25 fF clock loads in place of the slicers and the FIFO, and was not traced further.
