@@ -1787,6 +1787,143 @@ and applied with ``patch -p1`` to a copy of the tree. ``signoff sim ... dqs_dela
 --corner fast`` on that copy gave a range of 224 ps (dqs_range
 fails) and a smallest step of -226 ps (dqs_monotonic fails).
 
+Read timing on transistors
+--------------------------
+
+A slicer samples DQ at its clock's VDD/2 crossing plus its aperture. The clock is the
+pad's crossing of vref_dqs, plus the receiver's delay from that crossing, plus the delay
+line at the trained code. The logic finds the DQS delay window on the model, with the
+model's DQ responses at the slicer, and takes the middle of the passing codes. The
+transistor read then samples at the model's codes, so the distance of its sampling
+instant from the transistor eye's centre is the model's error plus any bias of the
+window itself.
+
+The lane read measures this at the pad (``sucal_measure read_timing``). For each slicer
+it takes every DQ crossing of that slicer's own Vref over the burst, and for each
+sampling instant between the first and last crossing the time since the last crossing
+(setup) and to the next one (hold). The smallest of each over the burst give the margins,
+and (setup - hold) / 2 is how far the sample lies after the eye centre. A crossing counts
+once the difference has passed 5 mV on the other side. The read must have exactly the
+burst's crossings in the window and 64 samples a slicer, or the figure fails. The same
+command counts each slicer's clocks beyond the 66 DQS edges of its direction that the
+DRAM sends.
+
+Sources of error in the model's sampling instant:
+
+- Receiver. The model moves the pad crossing to the trained tap, but its receiver delay
+  was measured from the crossing of a tap at VDD/2. A lower tap gives the rising pad more
+  overdrive after its crossing and the falling pad less, so the two edges move apart.
+  The logic trained vref_dqs to 29 at tt (576 mV, 24 mV below VDD/2), 31 at fast and 24 to
+  26 at slow (about 60 mV below) on the committed input sets.
+- Delay line. Its table comes from a deck with 25 fF clock loads in place of the slicers
+  and the FIFO, driven by a receiver on an ideal 35 ohm pulse.
+- Window. At fast the delay line spans 529 ps, just over one UI, and the passing window
+  on the committed input sets runs from code 0 (long 0 to 30, short 0 to 35). The eye
+  continues below code 0, so the middle of the passing codes lies late of the model's
+  own eye centre by half the part cut off. With about 340 ps of window (tt's width) at
+  8.4 ps a code, that is about 5 codes or 40 ps. At tt and slow the window lies inside the
+  range (tt 14 to 45, slow 22 to 44 on the long channel).
+
+lane_long at tt (7ab1d7f, schematic, read deck of the lane run): pad crossing of vref_dqs
+to slicer clock 1244.6 ps rising and 1182.2 ps falling (medians over the burst) against
+the model's 1233.4 and 1169.5 ps, so the transistor clocks come 11 to 13 ps later. The
+margins are 196.7/203.5 ps (rise, setup/hold) and 188.0/208.7 ps (fall), 0.376 UI, and
+the samples lie 3.4 and 10.4 ps early. The clocks number 67 of each kind: the released
+pad rises through vref_dqs at 87.2 ns and clocks clk_rise at 88.95 ns, and the gate
+closing at 89.2 ns ends that pulse with a clk_fall at 90.32 ns.
+
+lane_long at fast (7ab1d7f, schematic): the clocks come 11 ps (rising) and 9 ps (falling)
+later than the model's, while the samples lie 78.4 ps (rise) and 44.9 ps (fall) late, with
+113.5 ps of hold on the rise slicer (0.227 UI). The window trained on the model ran from
+code 0 to 30, so most of the offset is the cut window, not the model's delays.
+
+Lane reads after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` of lane_long and lane_short at each corner, one at a time, schematic, with
+the model's receiver taken at the trained tap (84ee4e8). Margins are setup/hold at the pad,
+the offset is positive when the sample lies after the eye centre, and the last column is
+the transistor's pad-to-clock delay less the model's (rising/falling, medians over the
+burst):
+
+=======  =======  ==========  =====  ========  ===================  ===================  ======  =============
+Corner   Channel  Window      Code   vref_dqs  Rise margins,        Fall margins,        Margin  Clock less
+                                               offset               offset                       the model's
+=======  =======  ==========  =====  ========  ===================  ===================  ======  =============
+tt       long     13 to 45    29     29        197/203, -3.4 ps     188/209, -10.4 ps    0.376   +11/+6 ps
+tt       short    11 to 49    30     29        233/237, -2.2 ps     223/246, -11.7 ps    0.445   +8/+6 ps
+slow     long     21 to 43    32     26        203/191, +6.2 ps     169/173, -2.0 ps     0.338   +12/+14 ps
+slow     short    19 to 45    32     26        237/230, +3.4 ps     226/232, -3.0 ps     0.451   +12/+12 ps
+fast     long     0 to 30     15     31        270/114, +78.4 ps    231/141, +44.9 ps    0.227   +11/+8 ps
+fast     short    0 to 32     16     27        283/181, +51.2 ps    321/141, +89.9 ps    0.283   +14/+8 ps
+=======  =======  ==========  =====  ========  ===================  ===================  ======  =============
+
+- Every read and first-scan read has 0 errors, and every row that the lanes met before is
+  still met. read_margin_long misses at fast (0.227 UI), read_centre_long and
+  read_centre_short miss at fast (78.4 and 89.9 ps), and the clocks after the burst are 2
+  at every corner on both channels.
+- At tt and slow the samples lie within 12 ps of the eye centre. Before the change the same
+  runs gave the same codes and offsets on the long channel at tt and fast, and on the short
+  channel at tt vref_dqs 28 with offsets of -8.3 and -1.9 ps, and at fast vref_dqs 31, code
+17 and window 0 to 35 with 86.7 and 60.3 ps late and 0.291 UI. The slow corner was not run
+before the change. The model's clock error moved
+  from +11/+13 to +11/+6 ps on the long channel at tt and from +5/+17 to +8/+6 ps on the
+  short one. What remains is common to both edges (8 to 14 ps), most likely the delay line's
+  25 fF clock loads in place of the slicers and the FIFO, and was not traced further.
+- At fast the windows run from code 0 on both channels, so the trained code sits in the
+  middle of a cut window. Moving the model's receiver earlier shows the cut: 150 ps earlier
+  on the fast long set, the window runs from 6 to 47, so at the real delays the model's eye
+  spans about codes -12 to 29 and its centre lies near code 8.5, 6.5 codes (about 55 ps)
+  below the trained code 15. The logic cannot centre a cut window, because it does not know
+  the eye's width in codes. The delay line spans 529 ps at fast, and a whole eye (about
+  350 ps) lies inside the range only when it starts in the first 180 ps of it. A delay unit
+  tied to the clock period, or a range of at least one UI plus an eye at fast, would let the
+  logic find both edges. Neither is built.
+
+Receiver delay at the trained tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model/decks/dqs_receiver.sp`` now has four more receivers on each pad, with taps at
+VDD/2 - 90, - 60, - 30 and + 30 mV, and writes a table of delays against the tap. The
+model interpolates it at vref_dqs and holds the outer rows beyond them. The extra receivers
+moved the delays at VDD/2 by 0.1 ps at tt. Long channel, model bench runs of the schematic
+(rise/fall):
+
+=======  ==============  ==============  ==============  ==============  ==============
+Corner   VDD/2 - 90 mV   - 60 mV         - 30 mV         VDD/2           + 30 mV
+=======  ==============  ==============  ==============  ==============  ==============
+tt       280/249 ps      268/234 ps      262/222 ps      262/214 ps      266/207 ps
+slow     368/272 ps      351/269 ps      342/263 ps      340/256 ps      345/250 ps
+fast     217/229 ps      211/207 ps      209/195 ps      209/187 ps      213/182 ps
+=======  ==============  ==============  ==============  ==============  ==============
+
+Both edges slow down below VDD/2, the falling one most: at tt's trained tap 29 (576 mV) the
+fall delay is 220.5 ps against 213.7 ps. At fast the trained tap lies within 5 mV of VDD/2,
+so the change does not reach the fast corner's offset. CPU time of the deck at slow, one
+thread, in the model bench run: 5.6 s (long) and 3.9 s (short). At tt it took 6.5 s on the
+long channel there, against 2.7 s with one receiver in a lane's model run.
+
+DQS gate close (review U4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic closes dqs_gate burst_words + 3 slots after the slot that opens it, and the
+released pad then rises through vref_dqs while the gate is still open. That pulse makes one
+clk_rise, and the closing gate ends it with one clk_fall, so each read has one clock of
+each kind beyond the 66 DQS edges of each direction (lane reads at tt and fast, schematic).
+The ring position it writes holds no burst bit.
+
+The logic bench case ``gate_close_CORNER_CHANNEL`` compares the model's gate close at the
+receiver with the last DQS edge at the receiver output and the released pad's crossing of
+vref_dqs. At the 20 ns DRAM delay of the wake-up cases the window between them is 2.2 to
+2.8 ns wide (98.84 to 101.2 ns on the long channel at tt, 98.13 to 100.3 ns on the short),
+and the gate closes at 100.3 to 104.4 ns, so every case misses. dqs_gate moves in 4 ns
+slots, and the gate slot sits anywhere in the 12 ns low preamble, so no fixed slot count
+lands in a window that narrow. One slot earlier would close inside it on the long channel
+at tt (100.3 ns) and cut the short channel's last bits there (96.3 ns against 98.13 ns).
+A close inside the postamble needs the slice to time it from the DQS (the gate held open
+until the burst's last falling edge, or the ring stopped after the burst's edge count).
+Neither is built.
+
 Logic: reads in position
 ------------------------
 
