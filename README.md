@@ -230,12 +230,19 @@ The cal bench runs the same deck on the eight samples, gives the worst sample's 
 model's DQ0 and compares on that sample's mismatch: 33 of 33 decisions agreed at tt, slow and
 fast on that revision.
 
-Open 50 ohm lines from 1 to 3 cm and a 6 pF load run through the logic at every corner's inputs
-in the logic bench (model on schematic block runs, `signoff sim` of the logic bench on revision
-52d1d48). The shortest open line that calibrates with good status within 12% is 2 cm at tt, slow
-and fast. The 1 cm line and the 6 pF load end with the failure status and the default code at every
-corner, but the 1.5 cm line still calibrates with good status at fast and on two pull-downs at tt,
-which stands in the pending list.
+Open 50 ohm lines from 1 to 3 cm in 1 mm steps and a 6 pF load run through the logic at every
+corner's inputs in the logic bench (model on schematic block runs, the logic bench run alone at
+revision 8e4c75e with the open-line inputs at 1 mm). The lines up to 1.3 cm and the 6 pF load end
+with the failure status and the default code at every corner. The table gives the shortest line
+from which every side calibrates with good status, and the lines on which a side misses: a side
+more than 12% from its plateau at the strobe that still calibrates, one to two codes low, or a
+healthy side that fails or lands outside 12%. The misses stand in the pending list.
+
+| Corner | Shortest line that calibrates on every side | Lines with a missed side | Sides missed |
+|---|---|---|---|
+| tt | 1.9 cm | 1.5 to 1.8 cm | 25 |
+| slow | 2.0 cm | 1.7 to 1.9 cm | 12 |
+| fast | 1.8 cm | 1.4 to 1.8 cm | 48 |
 
 The drift bench trains the long channel with the DQS path, receiver and slicer at 27 C and 1.2 V
 and then reads and retrains with them at 125 C, 1.14 V (hot) and at -40 C, 1.26 V (cold), at each
