@@ -20,14 +20,16 @@ XMcrsbn crossed_b crossed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0
 XMcrsbp crossed_b crossed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INPUT SWAP
-XMsw1n ap straight inp vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ L = 0.2u gives 31 uA/um at VGS 0.6 V against 20 uA/um at 0.13u (sg13_lv_nmos_gmid_tt.txt)
-XMsw1p ap straight_b inp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u $ wide, it pulls the preamp input down from vdd after a falling test edge
-XMsw2n am straight inm vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMsw2p am straight_b inm vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
-XMsw3n am crossed inp vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMsw3p am crossed_b inp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
-XMsw4n ap crossed inm vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMsw4p ap crossed_b inm vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
+* At ss, -40 C and 1.14 V both devices sit near threshold at vdd/2 and set the input pole. Wider nmos,
+* or L = 0.3u, leak more out of vref_half while the pad sits at a rail at ff and 125 C.
+XMsw1n ap straight inp vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ L = 0.2u gives 31 uA/um at VGS 0.6 V against 20 uA/um at 0.13u (sg13_lv_nmos_gmid_tt.txt)
+XMsw1p ap straight_b inp vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u $ wide, it pulls the preamp input down from vdd after a falling test edge
+XMsw2n am straight inm vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw2p am straight_b inm vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
+XMsw3n am crossed inp vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw3p am crossed_b inp vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
+XMsw4n ap crossed inm vss sg13_lv_nmos w=12u l=0.2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMsw4p ap crossed_b inm vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
 * park the preamp inputs while disabled
 XMpark1 ap enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMpark2 am enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -46,6 +48,11 @@ XMpa1 pa_m ap tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u
 XMpa2 pa_p am tail vss sg13_lv_nmos w=10u l=0.2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
 XRl1 vdd pa_m vss rppd w=0.5u l=2.8u b=0 $ 1.5 kohm, stage gain 2.3 with gm 1.65 mS
 XRl2 vdd pa_p vss rppd w=0.5u l=2.8u b=0
+* Each input is tied to the opposite first-stage output by about the gate-drain capacitance of its own
+* pair device. Without them the drain swing on leaving overload kicks back through the slow swap gates
+* and holds the preamp input several mV off the pad at the strobe (ss, -40 C).
+XCn1 ap pa_p cap_cmim w=2u l=2u $ 6 fF, neutralises XMpa1
+XCn2 am pa_m cap_cmim w=2u l=2u
 
 * PREAMP SECOND STAGE
 XMtail2 tail2 nbias vss vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ 1.33x the diode, 133 uA
