@@ -173,25 +173,42 @@ headers of ``make crossed``, outside CI, on the schematic, one ngspice run at a 
 Block         Figure                   Budget       cold_slow     hot_fast      ss_bcs        ff_wcs
 ============= ======================== ============ ============= ============= ============= =============
 comparator    decisions                >= 8         7 F           8             8             8
-comparator    wrong_decisions          = 0          2 F           0             0             0
+comparator    wrong_decisions          = 0          0             0             0             0
 comparator    missing_events           = 0          1 F           0             0             0
-comparator    decision_ns              <= 2.0       1.03          0.67          0.94          0.58
-comparator    swing_at_strobe_mv       >= 20        -102.7 F      8.11 F        3.66 F        15.6 F
+comparator    decision_ns              <= 2.0       1.01          0.68          0.94          0.59
+comparator    swing_at_strobe_mv       >= 20        -11.1 F       4.07 F        -0.49 F       4.72 F
 comparator    preamp_gain              >= 4         5.11          3.88 F        3.04 F        7.93
 oneshot       strobe_delay_ps          200 to 300   234           241           241           239
 oneshot       strobe_delay_fall_ps     200 to 300   259           254           267           252
 oneshot       early_advance_ps         80 to 120    53.5 F        132.5 F       105.5         105.5
 oneshot       early_advance_fall_ps    80 to 120    49 F          132 F         109           98.5
-vref_half     vref_error_mv            abs < 1      -0.00052      0.0142        0.0268        -0.00070
+vref_half     vref_error_mv            abs < 1      -0.00052      0.898         0.0359        -0.0012
 ============= ======================== ============ ============= ============= ============= =============
 
-The early tap now holds at ss_bcs and ff_wcs, where process and temperature cancel as
-they do at the locked corners, and moves with temperature at the other two. Its ramp
-current is copied from the comparator's bias diode, which runs in weak inversion at
-about 0.3 V, so the copy runs about 25% low at cold_slow and 20% high at hot_fast. At
-cold_slow the comparator now misses the decision of its first test edge at 8 ns and
-makes two wrong ones (28 and 36 ns, falling edges), one more than before. Neither is
-mended. The strobe delays stay inside 200 to 300 ps at every crossing.
+The comparator and vref_half rows are those of a later run of the same deck with the comparator's
+wider swap gates and neutralising capacitors and vref_half's wider strings (revision cd8ab43,
+``bash benches/crossed.sh RUN_FOLDER comparator``, schematic, 112 to 160 CPU s a run). That deck
+judges vref_error as the worst of three operating points, with the pad at 0, at vdd and on the
+plateau, and the 0.898 mV at hot_fast is the one with the pad at vdd. The oneshot rows are still
+those of the first run, because the oneshot is being changed on its own. In the later run the
+committed oneshot gave strobe delays of 233 to 265 ps and early advances of 39.5 and 31 ps
+(cold_slow), 122.5 and 124 ps (hot_fast), 93.5 and 92 ps (ss_bcs) and 89.5 and 85.5 ps (ff_wcs),
+rising and falling.
+
+At cold_slow the comparator now makes no wrong decision. Its one missing decision is the falling
+edge at 28 ns, whose valid rose 1.587 ns after the ck edge, 37 ps after the deck's window (about
+1.14 ns after the pad's crossing). The script counts that run as an error because the deck prints
+the missing decision. The swing at the strobe misses 20 mV at every crossing and the preamp gain
+misses 4 at hot_fast and ss_bcs, because the preamp stages are unchanged (Design notes, Comparator
+swap gates and vref_half for the crossed corners). The same deck with the earlier comparator and
+only the wider strings still missed the first decision and made a wrong one at 28 ns at cold_slow,
+with swings of -102.3, 10.2, 3.80 and 16.3 mV and vref_half within 0.50 mV.
+
+The early tap holds at ss_bcs and ff_wcs, where process and temperature cancel as they do at the
+locked corners, and moves with temperature at the other two. Its ramp current is copied from the
+comparator's bias diode, which runs in weak inversion at about 0.3 V, so the copy runs about 25%
+low at cold_slow and 20% high at hot_fast. The strobe delays stay inside 200 to 300 ps at every
+crossing.
 
 DQS receiver after the tap-range repair
 ---------------------------------------

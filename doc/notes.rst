@@ -412,7 +412,9 @@ Calibration strobe armed from the data, and the early tap
   preamp inputs, which follow the pad, goes to vref when the swap gates turn over. The comparator
   bench changes the order only while the pad is on the plateau. In calibration the logic changes
   cal_swap during the hold, with the pad at a rail, and a comparison 32 ns later would still see
-  about 3 mV of it. Not addressed in the comparator or vref_half.
+  about 3 mV of it. The 5 kohm strings of revision cd8ab43 bring the time constant to about 6 ns,
+  which leaves under 0.2 mV after 32 ns even if the wider swap gates double the step (the step was
+  not run again).
 - ngspice control: ``compose v values 1 -1 1`` reads ``1 -1`` as one expression and gives 0. The
   decks code signs as 0 and 1.
 - The comparator bench sets the line end from a short first run. A one-point correction with the
@@ -2830,6 +2832,91 @@ above vdd/2 and a unit AC source on the pad.
   Comparator bench at slow: every row met, 0.96 ns, strobe delay 242 to 269 ps,
   advance 87 to 90 ps, least overdrive 4.67 mV; 202 CPU s, run beside one crossed run.
 
+Comparator swap gates and vref_half for the crossed corners
+------------------------------------------------------------
+
+At revision cd8ab43 we took the comparator's input path and vref_half up again, this time leaving the
+preamp's loads and tails and the oneshot as they were. Figures are schematic. The unit deck is a
+scratch deck outside the tree: the comparator and vref_half behind a pad source of 22.5 ohm into
+215 fF that leaves the rail with a 100 ps ramp, and a bench strobe ramp whose 50% point is 250 ps
+after the pad's, at 5 mV above and below vref_half on each edge.
+
+- Swap gates at cold_slow. With the gates of the first cut the preamp input at the strobe still lay
+  12 mV above the pad on a falling edge (input +8.2 mV against a pad 4.1 mV below vref_half) and
+  2.8 mV below it on a rising one. The 14u pmos was too weak to finish the pull down from vdd, and
+  the first stage's drains, swinging out of overload, kicked back through the pair's gate-drain
+  capacitance into the slow input nodes. Fix: 28u pmos and 12u nmos (L = 0.2u) in the swap gates,
+  and a 2 by 2 um cap_cmim (6 fF) from each preamp input to the opposite first-stage output, which
+  cancels the pair's gate-drain charge. The input then lags by about 1.5 mV (falling) and 1 mV
+  (rising) at cold_slow, and the crossed deck makes no wrong decision there.
+- The strong swap-line inverters of the reverted repair were tried again and left out. With the
+  28u pmos they made the rising-edge lag at cold_slow 6 mV (12u nmos) and 15 mV (8u nmos) in the
+  unit deck, against about 1 mV with the small drivers. The small drivers let the lines follow the
+  pad edge through the channels for a moment, which drives the on gates harder just when they are
+  slowest.
+- vref_half. The strings went from 0.5 by 38 um to 2 by 38 um, which is four times the area and a
+  quarter of the resistance (about 5 kohm a string, 120 uA at tt). With the pad held at 0 at
+  hot_fast the off swap gates pulled the reference 1.97 mV low before; now the worst operating point
+  is +0.90 mV with the pad at vdd and -0.74 mV with it at 0. Wider or longer nmos leak more at
+  ff and 125 C: 16u at L = 0.2u gave -1.07 mV, 12u at L = 0.3u -1.48 mV (unit deck operating points
+  with the new strings), so the nmos stays at 12u, L = 0.2u. The block deck judges vref_error again as
+  the worst of the operating points with the pad at 0, at vdd and on the plateau.
+- Tried and dropped: a pmos source follower ahead of the first stage, to lift its input common mode.
+  At cold_slow the follower's own current source kept only 44 mV and 9 uA, so the shift runs out of
+  headroom where the tail does. A second-stage tail at L = 0.13u, for a smaller tail node, carried
+  several times its current at slow and the preamp gain fell to 0.2.
+
+Crossed deck (``bash benches/crossed.sh``, comparator deck only, two runs at once, 112 to 160 CPU s
+a run), the comparator and comparator_offset benches and the cal bench at tt, slow and fast
+(``signoff sim``), all at cd8ab43:
+
+- cold_slow: no wrong decision (two before) and one missing. At the falling edge of 28 ns (+5 mV,
+  swapped order) valid rose 1.587 ns after the ck edge, about 1.14 ns after the pad's crossing,
+  while the deck allows 1.55 ns and cal_arm clears the latches at 1.6 ns. The preamp output at the
+  strobe was 11.1 mV on the wrong side there, and the StrongARM still resolved the right way.
+- The swing at the strobe still misses 20 mV at every crossing (-11.1, 4.07, -0.49 and 4.72 mV at
+  cold_slow, hot_fast, ss_bcs and ff_wcs), and the preamp gain 4 at hot_fast (3.88) and ss_bcs
+  (3.04), unchanged because the stages are. In the unit deck each preamp stage leaves overload
+  later than the input settles and costs 1 to 1.5 mV at the strobe on either edge at slow. The gain
+  needs larger loads, which deepened the overload in the reverted repair (swing at the strobe and
+  cold_slow decisions worse in the unit deck with its 1.9 and 4.5 kohm loads and 5x tail).
+- vref_half is within 0.90 mV of vdd/2 at every crossing (hot_fast, pad at vdd), and within 0.05 mV
+  with the pad on the plateau.
+- Comparator bench, every row met: decision time 0.736, 0.964 and 0.587 ns at tt, slow and fast,
+  strobe delay 237 to 258, 242 to 269 and 238 to 250 ps, least overdrive 3.49, 3.19 and 3.67 mV
+  (4.67 mV at slow at 7cfaf1a). CPU by ``/usr/bin/time``: 85.5 s at slow beside one other run,
+  226 s for tt and fast together. The block deck at slow took 96.8 CPU s.
+- Swap residual (eight samples, new draws, because the comparator gained two devices): 1.68 to
+  2.69 mV at tt, 2.22 to 3.72 mV at slow (three samples over 3 mV) and 1.36 to 2.25 mV at fast.
+  Without mismatch the offset deck gives +2.03 mV (rising) and -2.70 mV (falling) at slow, against
+  +1.69 and -3.48 mV before. In scratch copies of the offset deck without mismatch at slow, the
+  neutralising capacitors are worth about 0.5 mV rising and 1 mV falling (+2.54 and -3.74 mV with
+  the 28u pmos and no capacitors). A 14u pmos with the capacitors gave +1.04 and -2.36 mV, but with
+  the 14u pmos the unit deck lost a falling-edge decision at cold_slow.
+- Cal bench, not confirmed (design failure of the comparator and model together, not mended). At tt
+  (sample 4) all 33 decisions agree. At slow (sample 4) one does not: the short pull-up at code 10
+  in order 0 read stronger on transistors with the pad 0.9 mV below vref_half at the strobe, while
+  the model put it 2.2 mV below and read it weaker. At fast (sample 8,
+  whose falling offsets are -25.2 and +20.7 mV) three do not: the long pull-down at code 4 in order 1
+  (pad +25.4 mV on transistors, +20.5 mV in the model), the short pull-up at code 6 in order 1 (+6.4
+  and +7.3 mV) and the short pull-down at code 7 in order 0 (-18.7 and -24.9 mV). So the cal rows
+  were not measured at slow and fast. On the rising comparisons at slow the model's pad sits 1.2 to
+  1.3 mV below the transistors' at the strobe, and in the failing comparison the transistors'
+  turning point lay at least 0.5 mV below the offset deck's (0.41 mV below the sample's vref_half).
+  The same three cal runs with the earlier comparator and only the wider strings agreed on all 33
+  at fast (sample 4) and disagreed at the other two corners. At slow (sample 4) the long pull-down
+  at code 9 in order 0 read weaker on transistors with the pad 4.9 mV below vref_half, and the model
+  put it 8.7 mV below, as in the reverted repair. At tt (sample 4) the long pull-up at code 6 in
+  order 0 disagreed twice, with the last latch_mux and through serializer8 (-7.1 and -7.4 mV against
+  -5.9 mV), and the long pull-down at code 6 in order 1 once (+11.3 against +5.5 mV). The earlier
+  comparator agreed on all 33 at 23ba677 with the narrow strings, so whether a comparison falls
+  between the two pads depends on where the sample's turning points happen to lie. The model's pad
+  at its falling-edge sampling instant differs from the transistors' pad at the strobe by up to
+  6.2 mV, and the offset deck's turning points differ by 0.5 mV or more from those behind the
+  driver, so the sampling instants and the cal bench's offset rule have to be taken again before
+  the cal bench can confirm either comparator. That lies in the model, outside this change, and we
+  kept the comparator of cd8ab43 for its figures above.
+
 Calibration comparator offsets on mismatch samples
 --------------------------------------------------
 
@@ -2866,55 +2953,60 @@ error is in it.
   draws (10.33 mV, vref_half within 1 uV), and it checks vref_half in the hold of every order-0
   pull-up comparison against the offset deck's sample.
 
-Figures of ``signoff sim`` of comparator_offset with ``--samples 8`` (schematic, runs outside CI). Offsets in mV at the pad, rising edge order 0 and
-order 1, falling edge order 0 and order 1, the residual of the worse edge and vref_half's error:
+Figures of ``signoff sim`` of comparator_offset with ``--samples 8`` at revision cd8ab43, with the
+swap gates, neutralising capacitors and vref_half strings of the section before (schematic, runs
+outside CI). Offsets in mV at the pad, rising edge order 0 and order 1, falling edge order 0 and
+order 1, the residual of the worse edge and vref_half's error. The comparator's draws differ from
+those of revision 23ba677, because the kit draws mismatch in the order of the devices and the
+comparator gained two.
 
 ======= ====== ================ ================= ======== ========
 Corner  Sample Rising 0 / 1     Falling 0 / 1     Residual vref_half
 ======= ====== ================ ================= ======== ========
-tt      1      6.01 / -1.75     0.94 / -3.13      2.13     0.92
-tt      2      -16.74 / 19.49   -26.79 / 22.13    2.33     0.22
-tt      3      12.25 / -6.24    13.19 / -14.37    3.01     1.81
-tt      4      -6.99 / 6.24     -11.81 / 4.37     3.72     -1.50
-tt      5      4.51 / -1.76     -7.30 / 2.69      2.31     0.17
-tt      6      5.26 / 2.25      2.70 / -2.37      3.75     2.40
-tt      7      21.00 / -18.99   24.93 / -30.37    2.72     -0.01
-tt      8      4.75 / -5.00     4.94 / -12.11     3.59     -1.26
-slow    1      7.69 / -2.75     1.72 / -6.44      2.47     0.80
-slow    2      -18.30 / 22.23   -28.25 / 20.55    3.85     0.12
-slow    3      14.94 / -7.99    12.21 / -16.18    3.47     1.64
-slow    4      -7.05 / 7.73     -13.27 / 3.55     4.86     -1.51
-slow    5      3.70 / 0.24      -6.53 / -0.45     3.49     0.08
-slow    6      5.19 / 3.25      0.22 / -2.94      4.22     2.20
-slow    7      24.93 / -21.98   23.69 / -31.93    4.12     -0.09
-slow    8      4.94 / -3.75     1.97 / -11.43     4.73     -1.29
-fast    1      4.79 / -0.75     -0.32 / -0.73     2.02     0.97
-fast    2      -16.20 / 18.74   -26.31 / 23.03    1.64     0.24
-fast    3      11.54 / -5.49    14.18 / -13.72    3.02     1.91
-fast    4      -6.71 / 5.74     -10.82 / 4.51     3.15     -1.57
-fast    5      4.55 / -2.01     -7.57 / 4.14      1.72     0.19
-fast    6      5.54 / 1.75      4.18 / -2.22      3.65     2.53
-fast    7      19.79 / -17.74   26.41 / -30.86    2.22     -0.01
-fast    8      5.54 / -6.00     6.43 / -12.47     3.02     -1.31
+tt      1      11.90 / -8.48    13.21 / -16.09    1.71     0.38
+tt      2      -9.07 / 12.72    -12.24 / 9.41     1.82     0.49
+tt      3      2.91 / 2.01      1.50 / -3.08      2.46     1.02
+tt      4      -1.83 / 3.22     -1.52 / -3.85     2.69     -0.78
+tt      5      7.17 / -4.01     -0.77 / -2.60     1.68     0.18
+tt      6      0.17 / 4.24      -6.24 / 4.41      2.20     0.80
+tt      7      9.65 / -6.24     6.48 / -9.09      1.71     0.38
+tt      8      -8.83 / 10.23    -22.98 / 17.83    2.57     -0.46
+slow    1      14.55 / -10.22   12.70 / -17.14    2.22     0.33
+slow    2      -8.41 / 13.71    -13.23 / 8.33     2.65     0.44
+slow    3      3.32 / 2.75      -0.00 / -3.39     3.03     0.95
+slow    4      -1.18 / 4.23     -4.27 / -3.17     3.72     -0.77
+slow    5      6.83 / -2.26     -0.52 / -4.66     2.59     0.14
+slow    6      -0.42 / 5.99     -6.99 / 3.09      2.78     0.73
+slow    7      10.81 / -6.23    6.47 / -10.90     2.29     0.33
+slow    8      -11.66 / 14.21   -22.21 / 15.57    3.32     -0.46
+fast    1      10.72 / -7.74    13.94 / -15.54    1.49     0.40
+fast    2      -9.26 / 12.72    -11.01 / 9.72     1.73     0.52
+fast    3      2.73 / 1.77      2.22 / -2.52      2.25     1.08
+fast    4      -2.01 / 2.97     0.45 / -4.55      2.05     -0.81
+fast    5      7.24 / -4.51     -1.04 / -1.30     1.36     0.19
+fast    6      0.49 / 3.74      -5.77 / 5.21      2.11     0.84
+fast    7      9.22 / -6.23     7.45 / -8.78      1.49     0.40
+fast    8      -8.02 / 9.23     -25.24 / 20.74    2.25     -0.47
 ======= ====== ================ ================= ======== ========
 
-The worst samples are 6 at tt (3.75 mV), 4 at slow (4.86 mV) and 6 at fast (3.65 mV). The row
-holds at 4 of 8 samples at tt and fast and at 1 of 8 at slow.
+The worst samples are 4 at tt (2.69 mV), 4 at slow (3.72 mV) and 3 and 8 at fast (2.25 mV). The
+row holds at every sample at tt and fast and at 5 of 8 at slow (revision 23ba677: 3.75, 4.86 and
+3.65 mV, holding at 4, 1 and 4 of 8).
 
-- The swap leaves more than the 3 mV row at every corner (design failure, not mended). Without
-  mismatch the offset deck gives +1.25, +1.69 and +1.02 mV in both orders on a rising edge and
-  -2.09, -3.48 and -1.52 mV on a falling one at tt, slow and fast. That is the preamp still
-  recovering from the pad's swing from the rail at the strobe: it follows the pad's side, not the
-  input order, so the swap cannot cancel it, and it changes sign with the edge. At slow it moves
-  with the strobe delay by about 0.035 mV/ps on a falling edge (-4.57, -3.48 and -2.76 mV at 230,
-  250 and 270 ps, no mismatch). The second part is vref_half's mismatch, -1.57 to +2.53 mV over the
-  24 samples against its own budget of 1 mV: the two rppd strings of 0.5 by 38 um give about
-  1.3 mV sigma at the output. A divider of about 16 times the area (for example 2 by 152 um each)
-  would bring it to about 0.3 mV sigma; the falling-edge lag needs a faster first preamp stage
-  recovery or a later strobe on falling edges. Both sit in the comparator and vref_half, which
-  another branch is mending for the crossed corners.
-- The reversing offset is large: the offsets of one order span -31.9 to +26.4 mV over the samples
-  (about 15 mV sigma), mostly the first preamp pair (10 by 0.2 um). The swap cancels it while
+- The swap still leaves more than 3 mV at slow on samples 3, 4 and 8 (design failure, not mended).
+  Without mismatch the offset deck gives +2.03 mV on a rising edge and -2.70 mV on a falling one at
+  slow, in both orders (+1.69 and -3.48 mV at 23ba677). That is the preamp still recovering from the
+  pad's swing from the rail at the strobe: it follows the pad's side, not the input order, so the
+  swap cannot cancel it, and it changes sign with the edge. In the unit deck the two preamp stages
+  share it about equally, each leaving overload later than the input settles. vref_half's mismatch,
+  the second part, is now -0.81 to +1.08 mV over the 24 samples (about 0.6 mV sigma, -1.57 to
+  +2.53 mV with the narrow strings), so the preamp's recovery is what is left to mend, by a faster
+  recovery of both stages or a later strobe on falling edges.
+- With the earlier comparator and only the wider strings the residual was 1.59 to 2.97 mV at tt,
+  2.74 to 4.11 mV at slow (five samples over) and 1.39 to 2.28 mV at fast, on that comparator's
+  draws.
+- The reversing offset is large: the offsets of one order span -25.2 to +20.7 mV over the samples
+  (about 11 mV sigma), mostly the first preamp pair (10 by 0.2 um). The swap cancels it while
   neither search saturates, but the code range leaves only about 40 mV beyond both ends, which a
   three-sigma sample would use up.
 
@@ -2922,7 +3014,8 @@ CPU seconds of one run of the offset deck (one sample, both edges and orders, 30
 slow: 8.6 to 11.5 s inside the cal bench (nine runs, 86.8 s, ngspice's own count) and 8.3 to 14.3 s
 by ``/usr/bin/time`` by hand, two at once, on a machine with about twenty other ngspice runs,
 against the 18 s of the budget. ``signoff sim`` of the bench with eight samples took 135 to
-139 CPU s at slow and fast and 107 s at tt (two runs at once).
+139 CPU s at slow and fast and 107 s at tt (two runs at once) at revision 23ba677, and at cd8ab43
+42.5 CPU s at slow (``/usr/bin/time``, beside one other run) and 79.4 s for tt and fast together.
 
 Cal bench on the worst mismatch sample
 --------------------------------------
@@ -2941,24 +3034,15 @@ falling ones less the offsets without mismatch, because the model already reads 
   -7.05 mV from vdd/2 by the offset deck, and the model's lay 1.69 mV lower, which is the rising
   lag without mismatch that the subtraction had taken out. The model has no lag of its own on a
   rising edge, so the rising offsets now go in whole.
-- Slow, sample 4 (residual 4.86 mV), with the rising offsets whole (``signoff sim`` of cal,
-  schematic: DQ0 of the model carries -7.05 and +7.73 mV
-  (rising) and -9.75 and +6.99 mV (falling), and all 33 decisions agree with the model. The
-  non-reversing part moves both long pull-up searches the same way: the logic finds codes 8 and 8
-  (m 17) where it found 7 and 8 (m 16) with the rising lag taken out, and the transistors read
-  code 8 weaker in order 0 (pad -7.3 mV from the sample's vref_half), as the model now does. The
-  settings lie 0.77 (long pull-up), 1.06, 2.02 and 3.37% from the targets. vref_half in the hold
-  of every order-0 pull-up comparison sat within 1 uV of the offset deck's sample.
-
-- Tt, sample 6 (residual 3.75 mV on the rising edge), and fast, sample 6 (3.65 mV, rising): DQ0
-  carries +5.26 and +2.25 mV rising and +4.75 and -0.25 mV falling at tt, +5.54 and +1.75 mV rising
-  and +5.75 and -0.75 mV falling at fast. All 33 decisions agree at both corners, ``cal-fast``). Sample 6's rising offsets hardly reverse (1.5 mV at
-  tt and 1.9 mV at fast against 3.75 and 3.65 mV that do not), so the logic finds equal codes in
-  both orders on every side but the short pull-down at fast (long pull-up, long pull-down, short
-  pull-up and short pull-down: 6 and 6, 6 and 6, 7 and 7, 7 and 7 at tt; 4 and 4, 4 and 4, 5 and 5,
-  5 and 6 at fast). The settings lie 0.29, 0.02, 3.04 and 3.35% (tt) and 1.15, 4.28, 3.26 and 2.33%
-  (fast) from the targets. The whole bench took 1284 CPU s at tt and 1354 s at fast with one ngspice
-  run at a time.
+- Revision cd8ab43 (``signoff sim`` of cal at tt, slow and fast, schematic, two ngspice runs at once).
+  At tt on sample 4 all 33 decisions agree, the logic finds codes 6 and 6, 6 and 6, 7 and 7, 7 and 7
+  (long pull-up, long pull-down, short pull-up, short pull-down), and the settings lie 0.29, 0.02,
+  3.04 and 3.35% from the targets. At slow on sample 4 (codes 8 and 8, 8 and 8, 10 and 10, 10 and 10,
+  settings 0.77, 2.15, 0.95 and 0.38% off) one decision disagrees, and at fast on sample 8 (codes 4
+  and 4, 5 and 3, 5 and 6, 6 and 5) three do, so the bench fails there and its rows are not measured
+  (Comparator swap gates and vref_half for the crossed corners). vref_half in the hold of every
+  order-0 pull-up comparison sat on the offset deck's sample at every corner. The bench took 487,
+  472 and 515 CPU s at slow, tt and fast by ``/usr/bin/time``.
 
 CPU seconds at slow of one ``signoff sim`` of cal with two runs at once, read from each ngspice
 process's own count, with about twenty other ngspice runs on the machine (none of them could be
