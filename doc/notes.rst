@@ -2861,6 +2861,9 @@ after the pad's, at 5 mV above and below vref_half on each edge.
   ff and 125 C: 16u at L = 0.2u gave -1.07 mV, 12u at L = 0.3u -1.48 mV (unit deck operating points
   with the new strings), so the nmos stays at 12u, L = 0.2u. The block deck judges vref_error again as
   the worst of the operating points with the pad at 0, at vdd and on the plateau.
+- The wider swap gates load the pad. The disabled comparator now adds 47 fF to the pad at tt (small
+  signal at 1 GHz, pad at vdd/2, scratch deck) against 27 fF before. The lane, model and write
+  benches see it, and they were not run again with it.
 - Tried and dropped: a pmos source follower ahead of the first stage, to lift its input common mode.
   At cold_slow the follower's own current source kept only 44 mV and 9 uA, so the shift runs out of
   headroom where the tail does. A second-stage tail at L = 0.13u, for a smaller tail node, carried
