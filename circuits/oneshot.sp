@@ -1,4 +1,4 @@
-.subckt oneshot rep_pg early_q early_d early_pg data cal_edge arm early bias edge_b strobe vdd vss
+.subckt oneshot rep_pg early_q early_d early_pg data cal_edge arm early bias bias_comparator edge_b strobe vdd vss
 
 * REPLICA DATA
 XMebn edge_b cal_edge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static, data of both replica latch_mux copies
@@ -157,12 +157,19 @@ XMgefp3 go_early_fall_b sel_early_fall vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 
 * corners and could not hold the advance within 80 to 120 ps, while C dV / I moves only with the
 * capacitors, because the currents are copies of the bench bias. The advance therefore needs
 * ibias_comparator at 100 uA. The switches sit on the ramp side, so each copy keeps its gate voltage.
-XMbmn pbias bias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 12u against the comparator's 60u diode, about 17 uA at 100 uA
+* The bench current enters a diode of its own in strong inversion, and the comparator takes a copy.
+* Copied from the comparator's diode, which runs in weak inversion, the ramp current moved by -25%
+* and +20% at the crossed corners, because exp(dV / n kT/q) carries every threshold difference.
+XMbin bias bias vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ takes the bench's 100 uA at about 0.25 V of overdrive, strong inversion
+XMbmn pbias bias vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two of the twelve unit devices, about 17 uA
 XMbpd pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ strong inversion, so switch drops barely move the copies
 XMbpm nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ the same into the nmos diode
 XMbnd nbias nbias vss vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong inversion, as the pmos diode
 XCpbias pbias vdd cap_cmim w=12u l=12u $ 220 fF holds the gates against the ramp steps
 XCnbias nbias vss cap_cmim w=12u l=12u $ as XCpbias
+XMcmn cbias bias vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ a quarter of the bench current, 25 uA
+XMcpd cbias cbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 25 uA in strong inversion, long for a steady copy
+XMcpm bias_comparator cbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ four times the diode, the comparator's 100 uA
 XMrup up_x pbias vdd vdd sg13_lv_pmos w=3.12u l=0.3u ng=1 m=6 ad=1.061p as=1.061p pd=6.92u ps=6.92u $ about 155 uA, sets the advance on a rising test edge near 90 ps
 XMrups early_d early_q up_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide switches, so the copies stay in saturation up to the predriver threshold
 XMrdns early_d early_q dn_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XMrups, a switch on the ramp side

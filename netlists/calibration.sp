@@ -24,13 +24,13 @@ Cw_early_pg early_pg vss 3f $ as replica_pg
 Cw_early_ng early_ng vss 3f $ as replica_pg
 
 * ONESHOT
-Xoneshot replica_pg early_q early_d early_pg dq_data cal_edge cal_arm cal_early ibias_comparator edge_b strobe
-+ vdd vss oneshot
+Xoneshot replica_pg early_q early_d early_pg dq_data cal_edge cal_arm cal_early ibias_comparator
++ bias_comparator edge_b strobe vdd vss oneshot
 Cw_strobe strobe vss 5f $ oneshot to comparator, about 30 um
 Cw_edge_b edge_b vss 4f $ to both replica latches
 
 * PLATEAU COMPARATOR
 Xvref_half vhalf vdd vss vref_half
-Xcomparator dq vhalf cal_swap cal_enable strobe cal_arm ibias_comparator cal_decision cal_valid vdd vss comparator
+Xcomparator dq vhalf cal_swap cal_enable strobe cal_arm bias_comparator cal_decision cal_valid vdd vss comparator
 Cw_vhalf vhalf vss 5f $ reference route, about 30 um
 .ends calibration
