@@ -44,7 +44,7 @@ load_text() {  # name
   echo ".ends"
 }
 
-loads="open_10mm open_15mm open_20mm open_25mm open_30mm lumped_6pf"
+loads="$(for ((length = 10; length <= 30; length++)); do echo -n "open_${length}mm "; done)lumped_6pf"
 mkdir -p "$target"
 for load in $loads; do
   mkdir -p "$load"

@@ -20,6 +20,7 @@ module sucal_calibration #(
     output logic [4:0]  status,
 
     output logic [3:0]  trial_code,
+    output logic        trial_half,      // half segment of the side under test
     output logic [15:0] word,
     output logic        cal_swap,
     output logic        cal_edge,
@@ -39,7 +40,7 @@ module sucal_calibration #(
     localparam logic [4:0] DEFAULT_M = 5'd16;  // code 8, half bit off
 
     typedef enum logic [2:0] {
-        PHASE_IDLE, PHASE_BRACKET, PHASE_SAR, PHASE_PLATEAU, PHASE_TRACK, PHASE_FINISH
+        PHASE_IDLE, PHASE_BRACKET, PHASE_SAR, PHASE_PLATEAU, PHASE_HALF, PHASE_TRACK, PHASE_FINISH
     } phase_t;
 
     typedef enum logic [2:0] {
@@ -57,6 +58,7 @@ module sucal_calibration #(
     logic       launch;
     logic       next_pending;       // the current step is still to be launched or skipped
     logic       timed_out;
+    logic       half_weaker;        // c with the half segment read weaker on the normal strobe
 
     // DECISION SYNCHRONISERS
     logic [1:0] valid_sync;
@@ -77,6 +79,7 @@ module sucal_calibration #(
     logic [3:0] plan_code;
     logic       plan_swap;
     logic       plan_early;
+    logic       plan_half;
     logic       plan_skip;
     logic [3:0] order_code;
     logic [3:0] sar_bit;
@@ -85,6 +88,7 @@ module sucal_calibration #(
         plan_code = 4'd0;
         plan_swap = 1'b0;
         plan_early = 1'b0;
+        plan_half = 1'b0;
         plan_skip = 1'b0;
         sar_bit = 4'b1000 >> step[1:0];
         case (phase)
@@ -112,6 +116,24 @@ module sucal_calibration #(
                 end else begin
                     plan_skip = order_code <= 4'd1;
                     plan_code = order_code - 4'd2;
+                end
+            end
+            PHASE_HALF: begin
+                // In each order, c with the half segment on the normal strobe tells which half of
+                // the code the threshold lies in. The early strobe then takes the setting half a
+                // code to a code above the threshold, c + 1 or c + 1 with the half segment, which
+                // must still read stronger. A line whose reflection arrives between the two strobes
+                // reads weaker early by more than that, while a healthy line reads stronger there
+                // (the package's reflection). Off the top of the range the step is skipped, and
+                // c + 2 of the plateau check stands for it.
+                plan_swap = step[1];
+                plan_code = order_code;
+                plan_half = 1'b1;
+                if (step[0]) begin
+                    plan_early = 1'b1;
+                    plan_half = half_weaker;
+                    plan_code = order_code + 4'd1;
+                    plan_skip = order_code == 4'd15 || (half_weaker && order_code == 4'd14);
                 end
             end
             PHASE_TRACK: begin
@@ -205,7 +227,7 @@ module sucal_calibration #(
     // SEARCH
     assign timed_out = compare_timeout && (compare == COMPARE_HOLD || compare == COMPARE_WAIT);
     assign searching = phase == PHASE_BRACKET || phase == PHASE_SAR
-                    || phase == PHASE_PLATEAU || phase == PHASE_TRACK;
+                    || phase == PHASE_PLATEAU || phase == PHASE_HALF || phase == PHASE_TRACK;
     assign launch = searching && next_pending && !plan_skip && compare == COMPARE_IDLE && !compare_done;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -218,6 +240,8 @@ module sucal_calibration #(
             rising <= 1'b1;
             next_pending <= 1'b0;
             trial_code <= '0;
+            trial_half <= 1'b0;
+            half_weaker <= 1'b0;
             cal_swap <= 1'b0;
             cal_early <= 1'b0;
             done <= 1'b0;
@@ -231,6 +255,7 @@ module sucal_calibration #(
             if (launch) begin
                 next_pending <= 1'b0;
                 trial_code <= plan_code;
+                trial_half <= plan_half;
                 cal_swap <= plan_swap;
                 cal_early <= plan_early;
             end
@@ -290,11 +315,35 @@ module sucal_calibration #(
                     if (next_pending && plan_skip) begin
                         step <= step + 3'd1;
                         if (step == 3'd3) begin
+                            step <= '0;
+                            phase <= PHASE_HALF;
+                        end
+                    end else if (compare_done) begin
+                        if (stronger != step[0]) begin
+                            flags[STATUS_NO_PLATEAU] <= 1'b1;
+                            phase <= PHASE_FINISH;
+                        end else if (step == 3'd3) begin
+                            step <= '0;
+                            next_pending <= 1'b1;
+                            phase <= PHASE_HALF;
+                        end else begin
+                            step <= step + 3'd1;
+                            next_pending <= 1'b1;
+                        end
+                    end
+                end
+
+                PHASE_HALF: begin
+                    // the early comparison above the threshold must read stronger
+                    if (next_pending && plan_skip) begin
+                        step <= step + 3'd1;
+                        if (step == 3'd3) begin
                             next_pending <= 1'b0;
                             phase <= PHASE_FINISH;
                         end
                     end else if (compare_done) begin
-                        if (stronger != step[0]) begin
+                        if (!step[0]) half_weaker <= !stronger;
+                        if (step[0] && !stronger) begin
                             flags[STATUS_NO_PLATEAU] <= 1'b1;
                             phase <= PHASE_FINISH;
                         end else if (step == 3'd3) begin

@@ -116,6 +116,7 @@ module sucal_top #(
     logic [5*DQ_COUNT-1:0]  cal_m;
     logic [5*DQ_COUNT-1:0]  cal_status;
     logic [4*DQ_COUNT-1:0]  trial_code;
+    logic [DQ_COUNT-1:0]    trial_half;
     logic [16*DQ_COUNT-1:0] cal_word;
     logic [DQ_COUNT-1:0]    line_swap;
     logic [DQ_COUNT-1:0]    line_edge;
@@ -229,7 +230,7 @@ module sucal_top #(
             .retained_c1(cal_side ? pd_c1[4*dq +: 4] : pu_c1[4*dq +: 4]),
             .busy(cal_busy[dq]), .done(cal_done[dq]),
             .c0(cal_c0[4*dq +: 4]), .c1(cal_c1[4*dq +: 4]), .m(cal_m[5*dq +: 5]), .status(cal_status[5*dq +: 5]),
-            .trial_code(trial_code[4*dq +: 4]), .word(cal_word[16*dq +: 16]),
+            .trial_code(trial_code[4*dq +: 4]), .trial_half(trial_half[dq]), .word(cal_word[16*dq +: 16]),
             .cal_swap(line_swap[dq]), .cal_edge(line_edge[dq]), .cal_arm(line_arm[dq]), .cal_early(line_early[dq]),
             .cal_decision(cal_decision[dq]), .cal_valid(cal_valid[dq])
         );
@@ -320,8 +321,8 @@ module sucal_top #(
                 if (cal_busy[dq]) begin
                     pu_code[4*dq +: 4] <= cal_side ? pu_m[5*dq + 1 +: 4] : trial_code[4*dq +: 4];
                     pd_code[4*dq +: 4] <= cal_side ? trial_code[4*dq +: 4] : pd_m[5*dq + 1 +: 4];
-                    pu_half[dq] <= 1'b0;
-                    pd_half[dq] <= 1'b0;
+                    pu_half[dq] <= !cal_side && trial_half[dq];
+                    pd_half[dq] <= cal_side && trial_half[dq];
                     dq_mode[2*dq +: 2] <= MODE_DRIVE;
                     write_words[16*dq +: 16] <= cal_word[16*dq +: 16];
                 end else begin

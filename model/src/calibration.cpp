@@ -381,9 +381,9 @@ CalibrationSet CalibrationSet::load(const std::string& folder, const std::string
 SearchResult reference_search(PlateauModel& model, int line, Side side)
 {
     SearchResult result;
-    auto reads_stronger = [&](int code, bool swap, bool early) {
+    auto reads_stronger = [&](int code, bool swap, bool early, bool half = false) {
         ++result.comparisons;
-        PlateauTrial trial{line, side, code, false, swap, early};
+        PlateauTrial trial{line, side, code, half, swap, early};
         PlateauResult decided = model.decide(trial);
         if (!decided.solved) result.unsolved = true;
         return PlateauModel::stronger(side, swap, decided.decision);
@@ -429,6 +429,24 @@ SearchResult reference_search(PlateauModel& model, int line, Side side)
                 result.no_plateau = true;
                 return failed();
             }
+        }
+    }
+
+    // half-code check: c with the half segment on the normal strobe places the threshold within
+    // its code, and the setting half a code to a code above it (c + 1, with the half segment when
+    // c with it read weaker) must still read stronger on the early strobe; off the range it is
+    // skipped
+    for (bool swap : {false, true}) {
+        int found = result.found[swap ? 1 : 0];
+        bool half_weaker = !reads_stronger(found, swap, false, true);
+        if (result.unsolved) return failed();
+        int trial = found + 1;
+        if (trial >= code_count || (half_weaker && trial == code_count - 1)) continue;
+        bool stronger = reads_stronger(trial, swap, true, half_weaker);
+        if (result.unsolved) return failed();
+        if (!stronger) {
+            result.no_plateau = true;
+            return failed();
         }
     }
     return result;

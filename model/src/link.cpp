@@ -218,7 +218,7 @@ void Link::watch_calibration()
             trial.half = ((rising ? top_->pu_half : top_->pd_half) >> line) & 1;
             trial.swap = (top_->cal_swap >> line) & 1;
             trial.early = (top_->cal_early >> line) & 1;
-            if (trial.half || field(top_->dq_mode, 2, line) != 1 || !((top_->cal_enable >> line) & 1))
+            if (((rising ? top_->pd_half : top_->pu_half) >> line) & 1 || field(top_->dq_mode, 2, line) != 1 || !((top_->cal_enable >> line) & 1))
                 ++wrong_settings_;
             ++comparisons_;
 

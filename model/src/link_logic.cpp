@@ -346,7 +346,7 @@ void sweep_case(Tally& tally, const CornerSet& set, const Assumptions& assumptio
 }
 
 // OPEN LINES
-// Open 50 ohm lines of 1 to 3 cm and a 6 pF load from block runs at each corner (open_line.sp),
+// Open 50 ohm lines of 1 to 3 cm in 1 mm steps and a 6 pF load from block runs at each corner (open_line.sp),
 // eight DQ on the same load. A side whose line at the comparator's sampling instant lies more than
 // 12% from its plateau, or has no impedance there, is too short and must end with a failure status
 // and the default code. Any other side must calibrate with good status within 12% of its plateau.
@@ -354,8 +354,14 @@ void sweep_case(Tally& tally, const CornerSet& set, const Assumptions& assumptio
 // every corner.
 
 constexpr double plateau_row = 0.12;
-const std::vector<std::pair<std::string, double>> open_loads = {
-    {"open_10mm", 10}, {"open_15mm", 15}, {"open_20mm", 20}, {"open_25mm", 25}, {"open_30mm", 30}, {"lumped_6pf", 0}};
+std::vector<std::pair<std::string, double>> open_load_list()
+{
+    std::vector<std::pair<std::string, double>> loads;
+    for (int length = 10; length <= 30; ++length) loads.push_back({"open_" + std::to_string(length) + "mm", length});
+    loads.push_back({"lumped_6pf", 0});
+    return loads;
+}
+const std::vector<std::pair<std::string, double>> open_loads = open_load_list();
 
 struct OpenSide {
     bool too_short = false;

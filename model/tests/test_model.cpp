@@ -704,13 +704,14 @@ void test_unsolved()
                  [] { Line("long", {0, 500e-12}, {std::nan(""), std::nan("")}); });
 }
 
-// The plateau check compares c + 2 and c - 2 on the early strobe: a line that reads two codes or
-// more weaker at the early tap than at the strobe fails, and a flat line, one up to 0.8 codes
-// weaker or one up to 1.6 codes stronger (the package's reflection) passes.
+// The plateau check compares c + 2 and c - 2 on the early strobe, and then half a code to a code
+// above the threshold (c + 1, with the half segment where c with it reads weaker): a line that
+// reads more than a code weaker at the early tap than at the strobe fails, and a flat line, one
+// up to 0.4 codes weaker or one up to 1.6 codes stronger (the package's reflection) passes.
 void test_plateau_check()
 {
     Legs legs;
-    for (double shift : {2.1, 2.5, 0.0, 0.8, -0.3, -1.0, -1.6}) {
+    for (double shift : {1.1, 2.1, 2.5, 0.0, 0.4, -0.3, -1.0, -1.6}) {
         run_case("plateau_check_early_shift_" + text(shift), [&](Check& check) {
             for (int tenth = 25; tenth <= 125; ++tenth) {
                 double code = tenth / 10.0 + 0.013;
@@ -719,9 +720,9 @@ void test_plateau_check()
                 Line line("long", {0, 120e-12, 130e-12, 500e-12}, {early, early, strobe, strobe});
                 PlateauModel model = plateau_model(legs, line, 0, quiet());
                 SearchResult result = reference_search(model, 0, Side::pullup);
-                check.equal("line at code " + text(code) + " flagged", result.no_plateau, shift > 2);
+                check.equal("line at code " + text(code) + " flagged", result.no_plateau, shift > 1);
                 check.equal("line at code " + text(code) + " units", result.units,
-                            shift > 2 ? 16 : 2 * static_cast<int>(code) + 1);
+                            shift > 1 ? 16 : 2 * static_cast<int>(code) + 1);
             }
         });
     }

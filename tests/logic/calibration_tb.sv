@@ -23,6 +23,7 @@ module calibration_tb;
     logic [4:0]  m;
     logic [4:0]  status;
     logic [3:0]  trial_code;
+    logic        trial_half;
     logic [15:0] word;
     logic        cal_swap;
     logic        cal_edge;
@@ -35,7 +36,7 @@ module calibration_tb;
         .clk(clk), .reset_n(reset_n), .cancel(1'b0),
         .start(start), .side(side), .track(track), .retained_c0(retained_c0), .retained_c1(retained_c1),
         .busy(busy), .done(done), .c0(c0), .c1(c1), .m(m), .status(status),
-        .trial_code(trial_code), .word(word), .cal_swap(cal_swap), .cal_edge(cal_edge),
+        .trial_code(trial_code), .trial_half(trial_half), .word(word), .cal_swap(cal_swap), .cal_edge(cal_edge),
         .cal_arm(cal_arm), .cal_early(cal_early), .cal_decision(cal_decision), .cal_valid(cal_valid)
     );
 
@@ -51,9 +52,9 @@ module calibration_tb;
     int   comparisons;
     int   protocol_errors;
 
-    function automatic real pad_level(input logic pull_down, input int code, input logic early);
+    function automatic real pad_level(input logic pull_down, input int code, input logic half, input logic early);
         real g_driver, g_line, level, start_level;
-        g_driver = G_ON + code * G_LSB;
+        g_driver = G_ON + (code + (half ? 0.5 : 0.0)) * G_LSB;
         g_line = G_ON + (line_code + (early ? early_shift : 0.0)) * G_LSB;
         if (short_line) level = pull_down ? 0.1 * VDD : 0.9 * VDD;
         else if (pull_down) level = VDD * g_line / (g_driver + g_line);
@@ -71,6 +72,7 @@ module calibration_tb;
     logic [3:0]  held_code;
     logic        held_swap;
     logic        held_early;
+    logic        held_half;
 
     always @(posedge clk) begin
         previous_word <= word;
@@ -81,6 +83,7 @@ module calibration_tb;
             held_code = trial_code;
             held_swap = cal_swap;
             held_early = cal_early;
+            held_half = trial_half;
             if (!mute) fork decide(); join_none
         end
     end
@@ -89,8 +92,8 @@ module calibration_tb;
         real pad;
         logic raw;
         #25;
-        pad = pad_level(!cal_edge, held_code, held_early);
-        if (trial_code != held_code || cal_swap != held_swap || cal_early != held_early)
+        pad = pad_level(!cal_edge, held_code, held_half, held_early);
+        if (trial_code != held_code || cal_swap != held_swap || cal_early != held_early || trial_half != held_half)
             protocol_errors = protocol_errors + 1;
         // input order 0: pad on the + input; order 1: swapped
         raw = held_swap ? (VDD / 2.0 - pad + offset > 0.0) : (pad - VDD / 2.0 + offset > 0.0);
@@ -261,13 +264,13 @@ module calibration_tb;
 
         // EARLY READING AGAINST THE STROBE'S
         // A healthy line reads 0.3 to 1.8 codes stronger at the early strobe (the package's
-        // reflection), and a flat line or one up to 0.8 codes weaker must pass at every fraction
-        // of a code and offset. A line that reads 2.1 codes or more weaker early (a reflection
+        // reflection), and a flat line or one up to 0.4 codes weaker must pass at every fraction
+        // of a code and offset. A line that reads 1.1 codes or more weaker early (a reflection
         // arriving, a lumped load) must fail. The shift is in the line's conductance, which 40 mV
         // of offset scales by up to 14% in one order. An order that ends at code 14 compares code
-        // 15, a single code above, so the lines reading weaker early leave those cases out.
+        // 15 alone, so the lines reading weaker early leave those cases out.
         begin
-            real shifts [6] = '{-0.3, -1.0, -1.6, 0.0, 0.8, 2.1};
+            real shifts [6] = '{-0.3, -1.0, -1.6, 0.0, 0.4, 1.1};
             int missed;
             for (int s = 0; s < 6; s++) begin
                 early_shift = shifts[s];
@@ -285,7 +288,7 @@ module calibration_tb;
                                 continue;
                             calibrate(side_index == 1, 1'b0);
                             cases = cases + 1;
-                            if (early_shift > 2.0 ? (status != 5'b01000 || m != 5'd16) : (status != 5'b00001)) begin
+                            if (early_shift > 1.0 ? (status != 5'b01000 || m != 5'd16) : (status != 5'b00001)) begin
                                 if (missed == 0)
                                     $display("FAIL early shift %0.1f %s line %0.2f offset %0.0f mV: c0 %0d c1 %0d m %0d status %b",
                                              early_shift, side_index == 1 ? "pd" : "pu", line_code, offset * 1e3, c0, c1, m, status);

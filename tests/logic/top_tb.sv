@@ -85,9 +85,10 @@ module top_tb;
     int   wrong_setting = 0;
     int   emphasis_compares = 0;
 
-    function automatic real pad_level(input int dq, input logic pull_down, input int code, input logic early);
+    function automatic real pad_level(input int dq, input logic pull_down, input int code, input logic half,
+                                      input logic early);
         real g_driver, g_line, level, start_level;
-        g_driver = G_ON + code * G_LSB;
+        g_driver = G_ON + (code + (half ? 0.5 : 0.0)) * G_LSB;
         g_line = G_ON + (pull_down ? line_pd[dq] : line_pu[dq]) * G_LSB;
         if (short_line[dq]) level = pull_down ? 0.1 * VDD : 0.9 * VDD;
         else if (pull_down) level = VDD * g_line / (g_driver + g_line);
@@ -140,10 +141,11 @@ module top_tb;
             swap = cal_swap[dq];
             early = cal_early[dq];
             code = pull_down ? pd_code[4*dq +: 4] : pu_code[4*dq +: 4];
-            if (pu_half[dq] || pd_half[dq] || dq_mode[2*dq +: 2] != 2'b01 || !cal_enable[dq])
+            // only the side under test may take its half segment
+            if ((pull_down ? pu_half[dq] : pd_half[dq]) || dq_mode[2*dq +: 2] != 2'b01 || !cal_enable[dq])
                 wrong_setting = wrong_setting + 1;
             if (dq_emphasis) emphasis_compares = emphasis_compares + 1;
-            pad = pad_level(dq, pull_down, code, early);
+            pad = pad_level(dq, pull_down, code, pull_down ? pd_half[dq] : pu_half[dq], early);
             fork
                 begin
                     #8;
