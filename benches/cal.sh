@@ -217,15 +217,15 @@ level_of() {  # bit: the source level for a logic bit
   awk -v bit="$1" -v vdd="$vdd" 'BEGIN { printf "%g", bit * vdd }'
 }
 
-compare_deck() {  # channel side launch emphasis trial...: each trial is "order code early"
+compare_deck() {  # channel side launch emphasis trial...: each trial is "order code early half"
   local channel=$1 side=$2 launch=$3 emphasis=$4
   shift 4
-  local hold test edge bit t0 stop trial order trial_code early label own other first_code
+  local hold test edge bit t0 stop trial order trial_code early half label own other first_code first_half
   if [ "$side" = pullup ]; then hold=0; test=1; edge=1; own=pu; other=pd
   else hold=1; test=0; edge=0; own=pd; other=pu; fi
   if [ "$launch" = last ]; then t0=2; else t0=5; fi
   stop=$(( t0 + 1 )).8
-  read -r order first_code early <<< "$1"
+  read -r order first_code early first_half <<< "$1"
 
   echo "Calibration comparisons, $channel channel, $side, launch $launch, emphasis $emphasis"
   echo ".option noinit noopiter"  # gmin stepping at once, as the offset decks
@@ -291,6 +291,8 @@ compare_deck() {  # channel side launch emphasis trial...: each trial is "order 
   static_line cal_swap "$(level_of "$order")"
   static_line cal_edge "{$edge*vdd}"
   static_line cal_early "$(level_of "$early")"
+  static_line ${own}_half "$(level_of "$first_half")"
+  static_line ${other}_half "$(level_of 0)"
   static_line drive "{vdd}"
   static_line emphasis "{$emphasis*vdd}"
   static_line emphasis_b "{$(( 1 - emphasis ))*vdd}"
@@ -306,14 +308,14 @@ compare_deck() {  # channel side launch emphasis trial...: each trial is "order 
     echo "Xlast d0 d1 ck dq_data vdd 0 latch_mux"
     echo "Cw_dq_data dq_data 0 5f"
     echo ".ic v(xlast.y0)=$level v(xlast.y1)=$level v(xlast.y3)=$level"
-    echo "Xdriver dq_data 0 0 drive 0 emphasis emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
+    echo "Xdriver dq_data 0 0 drive 0 emphasis emphasis_b pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
   else
     echo "Xserializer w0 w1 w2 w3 w4 w5 w6 w7 ck4 ck2 ck ckb dq_data post1 post2 vdd 0 serializer8"
     echo "Cw_dq_data dq_data 0 5f"
     for cell in x4a x4b x4c x4d x2a x2b x1a; do
       echo ".ic v(xserializer.$cell.y0)=$level v(xserializer.$cell.y1)=$level v(xserializer.$cell.y3)=$level"
     done
-    echo "Xdriver dq_data post1 post2 drive 0 emphasis emphasis_b 0 0 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
+    echo "Xdriver dq_data post1 post2 drive 0 emphasis emphasis_b pu_half pd_half pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 dq vdd 0 driver"
   fi
   echo
   echo "* LINE"
@@ -323,11 +325,12 @@ compare_deck() {  # channel side launch emphasis trial...: each trial is "order 
   echo
   echo ".control"
   for trial in "$@"; do
-    read -r order trial_code early <<< "$trial"
-    label=o${order}_c${trial_code}_e$early
+    read -r order trial_code early half <<< "$trial"
+    label=o${order}_c${trial_code}_e${early}_h$half
     echo "* TRIAL $label"
     echo "alter vcal_swap dc = $(level_of "$order")"
     echo "alter vcal_early dc = $(level_of "$early")"
+    echo "alter v${own}_half dc = $(level_of "$half")"
     for bit in 0 1 2 3; do
       echo "alter v$own$bit dc = $(level_of $(( (trial_code >> bit) & 1 )))"
     done
@@ -436,16 +439,27 @@ for channel in long short; do
 done
 
 # TRIALS
-# Codes c and c + 1 of each order with the normal strobe, c - 2 and c + 2 with the early one.
-# Codes outside 0 to 15 are skipped.
+# Codes c and c + 1 of each order with the normal strobe, c - 2 with the early one, then the
+# half-code check: c with the half segment on the normal strobe, and c + 1 on the early one, with
+# the half segment where the model reads c with it weaker, as the logic takes it. Where c + 1
+# reads stronger early, so does c + 2, so c + 2 is compared only where the half-code check is
+# skipped (c + 1 above 15, or c + 1 with the half segment at code 15). Codes outside 0 to 15 are
+# skipped.
 trials=()
 for channel in long short; do
   for side in pullup pulldown; do
     for order in 0 1; do
       c=${code[${channel}_${side}_code_order$order]}
-      for pair in "$c 0" "$(( c + 1 )) 0" "$(( c - 2 )) 1" "$(( c + 2 )) 1"; do
-        set -- $pair
-        (( $1 >= 0 && $1 <= 15 )) && trials+=("$channel $side $order $1 $2")
+      "$model" plateau --inputs "$inputs" --channel "$channel" --side "$side" --code "$c" --half 1 \
+        --swap "$order" --early 0 --line 0 > "model_half_${channel}_${side}_o$order.txt" &&
+        half_stronger=$(figure stronger "model_half_${channel}_${side}_o$order.txt") || {
+        echo "the model gave no decision for $channel $side order $order code $c with the half segment" >&2; exit 1; }
+      half_weaker=$(( 1 - half_stronger ))
+      check="$(( c + 1 )) 1 $half_weaker"
+      (( c + 1 > 15 || (half_weaker && c + 1 == 15) )) && check="$(( c + 2 )) 1 0"
+      for trial in "$c 0 0" "$(( c + 1 )) 0 0" "$(( c - 2 )) 1 0" "$c 0 1" "$check"; do
+        set -- $trial
+        (( $1 >= 0 && $1 <= 15 )) && trials+=("$channel $side $order $1 $2 $3")
       done
     done
   done
@@ -454,7 +468,7 @@ done
 # The trials of each channel and side share one deck, and the decks run at most $parallel at once.
 # One more comparison goes through the whole serializer8: the long channel's pull-up at code c of
 # order 0.
-tree_trial="long pullup 0 ${code[long_pullup_code_order0]} 0"
+tree_trial="long pullup 0 ${code[long_pullup_code_order0]} 0 0"
 
 # WRITE MODE REQUESTED
 # The code c of order 0 that the logic found with the write mode requested is compared again
@@ -462,7 +476,7 @@ tree_trial="long pullup 0 ${code[long_pullup_code_order0]} 0"
 # it then. Its decision must be that of the same comparison with the mode off.
 emphasis_code=${code[long_emphasis_pullup_code_order0]}
 (( emphasis_code <= 15 )) || { echo "code $emphasis_code of the calibration with the write mode requested is outside 0 to 15" >&2; exit 1; }
-emphasis_on="long pullup 0 $emphasis_code 0 tree $cal_emphasis requested"
+emphasis_on="long pullup 0 $emphasis_code 0 0 tree $cal_emphasis requested"
 
 decks=()
 for channel in long short; do
@@ -470,13 +484,13 @@ for channel in long short; do
     deck="$channel $side last 0 -"
     for trial in "${trials[@]}"; do
       set -- $trial
-      [ "$1 $2" = "$channel $side" ] && deck="$deck|$3 $4 $5"
+      [ "$1 $2" = "$channel $side" ] && deck="$deck|$3 $4 $5 $6"
     done
     decks+=("$deck")
   done
 done
-decks+=("long pullup tree 0 -|0 ${code[long_pullup_code_order0]} 0" "long pullup tree $cal_emphasis requested|0 $emphasis_code 0")
-[ "$emphasis_code" = "${code[long_pullup_code_order0]}" ] || decks+=("long pullup tree 0 -|0 $emphasis_code 0")
+decks+=("long pullup tree 0 -|0 ${code[long_pullup_code_order0]} 0 0" "long pullup tree $cal_emphasis requested|0 $emphasis_code 0 0")
+[ "$emphasis_code" = "${code[long_pullup_code_order0]}" ] || decks+=("long pullup tree 0 -|0 $emphasis_code 0 0")
 
 # A deck with the same text as one before it is not run again but takes that run's log, because
 # ngspice gives the same deck the same result. This is the comparison with the write mode requested
@@ -518,9 +532,9 @@ for name in "${names[@]}"; do
   fi
   IFS='|' read -r -a parts <<< "${trials_of[$name]}"
   for trial in "${parts[@]}"; do
-    read -r order trial_code early <<< "$trial"
-    awk -v label="o${order}_c${trial_code}_e$early" '$1 == "cal_result" && $2 == label { print $1, $3, $4 }' "$name.log" \
-      > "${stem_of[$name]}_o${order}_c${trial_code}_e${early}_${kind_of[$name]}.log" || failed=1
+    read -r order trial_code early half <<< "$trial"
+    awk -v label="o${order}_c${trial_code}_e${early}_h$half" '$1 == "cal_result" && $2 == label { print $1, $3, $4 }' "$name.log" \
+      > "${stem_of[$name]}_o${order}_c${trial_code}_e${early}_h${half}_${kind_of[$name]}.log" || failed=1
   done
 done
 for channel in long short; do
@@ -531,7 +545,7 @@ done
 
 # DECISIONS
 # A comparison counts only with one strobe pulse and a valid decision. The model decides the same
-# trial on DQ0, with the half bit off.
+# trial on DQ0.
 stronger() {  # side order decision: 1 when the trial code reads stronger than the line
   local above=$(( $3 ^ $2 ))
   if [ "$1" = pullup ]; then echo "$above"; else echo $(( 1 - above )); fi
@@ -547,10 +561,11 @@ broken=0
 other_draws=0
 for trial in "${trials[@]}" "$tree_trial tree"; do
   set -- $trial
-  channel=$1 side=$2 order=$3 trial_code=$4 early=$5 launch=${6:-last}
-  log=compare_${channel}_${side}_o${order}_c${trial_code}_e${early}_$launch.log
+  channel=$1 side=$2 order=$3 trial_code=$4 early=$5 half=$6 launch=${7:-last}
+  log=compare_${channel}_${side}_o${order}_c${trial_code}_e${early}_h${half}_$launch.log
   strobe=$( [ "$early" = 1 ] && echo early || echo normal )
-  label="$channel $side order $order code $trial_code $strobe strobe"
+  with_half=$( [ "$half" = 1 ] && echo " with the half segment" || true )
+  label="$channel $side order $order code $trial_code$with_half $strobe strobe"
   [ "$launch" = tree ] && label="$label through serializer8"
   pulses=$(whole pulses "$log") && valid=$(whole valid "$log") && early_valid=$(whole valid_before "$log") \
     && decision=$(whole decision "$log") && plateau=$(result plateau_mv "$log") \
@@ -560,8 +575,8 @@ for trial in "${trials[@]}" "$tree_trial tree"; do
     echo "$label: $pulses strobe pulses, valid $early_valid before the edge and $valid at the end, no decision"
     broken=$(( broken + 1 )); continue
   fi
-  model_out=model_${channel}_${side}_o${order}_c${trial_code}_e$early.txt
-  "$model" plateau --inputs "$inputs" --channel "$channel" --side "$side" --code "$trial_code" --half 0 \
+  model_out=model_${channel}_${side}_o${order}_c${trial_code}_e${early}_h$half.txt
+  "$model" plateau --inputs "$inputs" --channel "$channel" --side "$side" --code "$trial_code" --half "$half" \
     --swap "$order" --early "$early" --line 0 > "$model_out" || {
     echo "$label: the model gave no decision"; broken=$(( broken + 1 )); continue; }
   model_decision=$(figure decision "$model_out") && model_plateau=$(figure plateau_v "$model_out") || {
@@ -577,7 +592,7 @@ for trial in "${trials[@]}" "$tree_trial tree"; do
   fi
   transistors=$(stronger "$side" "$order" "$decision")
   modelled=$(stronger "$side" "$order" "$model_decision")
-  reading[$channel,$side,$order,$trial_code,$early,$launch]=$transistors
+  reading[$channel,$side,$order,$trial_code,$early,$half,$launch]=$transistors
   line=$(awk -v label="$label" -v t="$(word "$transistors")" -v p="$plateau" -v d="$delay" \
     -v m="$(word "$modelled")" -v mp="$model_plateau" -v vref="$model_vref" 'BEGIN {
     printf "%s: transistors %s (pad %+.1f mV from vref_half, strobe %.0f ps after the pad edge), model %s (%+.1f mV)",
@@ -601,7 +616,7 @@ decision_of() {  # log: the latched decision of a comparison with one strobe pul
 set -- $emphasis_on
 emphasis_mismatches=0
 label="long pullup order 0 code $emphasis_code through serializer8"
-if requested=$(decision_of "compare_$1_$2_o$3_c$4_e$5_$6_$8.log") && off=$(decision_of "compare_$1_$2_o$3_c$4_e$5_$6.log"); then
+if requested=$(decision_of "compare_$1_$2_o$3_c$4_e$5_h$6_$7_$9.log") && off=$(decision_of "compare_$1_$2_o$3_c$4_e$5_h$6_$7.log"); then
   echo "$label: write mode requested, dq_emphasis $cal_emphasis at the comparison: $(word "$(stronger pullup 0 "$requested")");" \
        "write mode off: $(word "$(stronger pullup 0 "$off")")"
   [ "$requested" = "$off" ] || { echo "$label: the write mode changed the decision, DISAGREE"; emphasis_mismatches=1; }
@@ -611,17 +626,19 @@ else
 fi
 
 # PLATEAU CHECK
-# In each order c - 2 must still read weaker and c + 2 stronger on the early strobe.
+# In each order c - 2 must still read weaker on the early strobe, and the half-code check's code
+# (or c + 2 where it is skipped) stronger.
 declare -A no_plateau
 for channel in long short; do
   no_plateau[$channel]=0
   for side in pullup pulldown; do
     for order in 0 1; do
       c=${code[${channel}_${side}_code_order$order]}
-      for pair in "$(( c - 2 )) 0" "$(( c + 2 )) 1"; do
-        set -- $pair
-        (( $1 >= 0 && $1 <= 15 )) || continue
-        value=${reading[$channel,$side,$order,$1,1,last]:-}
+      for trial in "${trials[@]}"; do
+        set -- $trial
+        [ "$1 $2 $3 $5" = "$channel $side $order 1" ] || continue
+        set -- $4 $(( $4 > c )) $6
+        value=${reading[$channel,$side,$order,$1,1,$3,last]:-}
         if [ -z "$value" ]; then no_plateau[$channel]=1
         elif [ "$value" != "$2" ]; then no_plateau[$channel]=1; fi
       done
@@ -652,7 +669,7 @@ for channel in long short; do
 done
 for launch in last tree; do
   set -- $tree_trial
-  log=compare_$1_$2_o$3_c$4_e$5_$launch.log
+  log=compare_$1_$2_o$3_c$4_e$5_h$6_$launch.log
   delay=$(result strobe_delay_ps "$log") || delay=failed
   if [ "$launch" = last ]; then echo "last_mux_strobe_delay_ps = $delay"; else echo "tree_strobe_delay_ps = $delay"; fi
 done
