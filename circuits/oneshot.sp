@@ -170,10 +170,10 @@ XCnbias nbias vss cap_cmim w=12u l=12u $ as XCpbias
 XMcmn cbias bias vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ a quarter of the bench current, 25 uA
 XMcpd cbias cbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 25 uA in strong inversion, long for a steady copy
 XMcpm bias_comparator cbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ four times the diode, the comparator's 100 uA
-XMrup up_x pbias vdd vdd sg13_lv_pmos w=3.12u l=0.3u ng=1 m=6 ad=1.061p as=1.061p pd=6.92u ps=6.92u $ about 155 uA, sets the advance on a rising test edge near 90 ps
+XMrup up_x pbias vdd vdd sg13_lv_pmos w=3.12u l=0.3u ng=1 m=6 ad=1.061p as=1.061p pd=6.92u ps=6.92u $ about 155 uA, sets the advance on a rising test edge near 100 ps
 XMrups early_d early_q up_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide switches, so the copies stay in saturation up to the predriver threshold
 XMrdns early_d early_q dn_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XMrups, a switch on the ramp side
-XMrdn dn_x nbias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ about 150 uA, sets the advance on a falling test edge near 90 ps
+XMrdn dn_x nbias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ about 150 uA, sets the advance on a falling test edge near 95 ps
 
 * PULSE DRIVER
 * Each trigger pulls strobe up through its own 12u pmos in series with its gate device, whose static

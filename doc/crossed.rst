@@ -193,6 +193,35 @@ cold_slow the comparator now misses the decision of its first test edge at 8 ns 
 makes two wrong ones (28 and 36 ns, falling edges), one more than before. Neither is
 mended. The strobe delays stay inside 200 to 300 ps at every crossing.
 
+Oneshot with a strong-inversion bias of its own
+-----------------------------------------------
+
+The oneshot's ramp currents were then copied from a diode of its own in strong inversion,
+which takes the bench's 100 uA, and the comparator gets its bias through a copy
+(doc/notes.rst, calibration strobe). The comparator deck was run again at each crossing
+with ``benches/crossed.sh``, on the schematic, two ngspice runs at once (89 to 141 CPU s a
+run).
+
+============= ======================== ============ ============= ============= ============= =============
+Block         Figure                   Budget       cold_slow     hot_fast      ss_bcs        ff_wcs
+============= ======================== ============ ============= ============= ============= =============
+comparator    decisions                >= 8         7 F           8             8             8
+comparator    wrong_decisions          = 0          2 F           0             0             0
+comparator    missing_events           = 0          1 F           0             0             0
+comparator    swing_at_strobe_mv       >= 20        -101.2 F      9.21 F        3.58 F        17.8 F
+comparator    preamp_gain              >= 4         5.09          4.32          3.11 F        9.13
+oneshot       strobe_delay_ps          200 to 300   235           241           241           239
+oneshot       strobe_delay_fall_ps     200 to 300   259           255           266           251
+oneshot       early_advance_ps         80 to 120    68.5 F        111.5         92.5          96.5
+oneshot       early_advance_fall_ps    80 to 120    67 F          113           89            91
+vref_half     vref_error_mv            abs < 1      -0.00052      0.0142        0.0268        -0.00071
+============= ======================== ============ ============= ============= ============= =============
+
+The early tap now holds at hot_fast and still comes early at cold_slow, so its spread over
+the crossings is 67 to 113 ps, against 49 to 132.5 ps on the weak-inversion copy. The
+comparator's figures at cold_slow are those of the table before, and they are not this
+change's.
+
 DQS receiver after the tap-range repair
 ---------------------------------------
 

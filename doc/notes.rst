@@ -433,17 +433,39 @@ Calibration strobe armed from the data, and the early tap
   on the wrong side by up to 1.9 mV for a -5 mV plateau (falling edge, inputs swapped), because the
   preamp is still recovering from the pad's swing. The decision still comes out right within
   0.96 ns.
-- Open: the advance moves with temperature at the crossed corners (comparator block deck,
-  schematic): 53.5 and 49 ps (rising and falling) at cold_slow, 132.5 and 132 ps at hot_fast,
-  105.5 and 109 ps at ss_bcs, 105.5 and 98.5 ps at ff_wcs. The signoff corners pair ss with 125 C
-  and ff with -40 C, where process and temperature cancel. The ramp current copied from the
-  comparator's bias diode runs about 25% low at cold_slow and 20% high at hot_fast against tt.
-  That diode works in weak inversion at about 0.3 V with 10 um fingers, while the copy has 4 um
-  fingers and sits at 0.45 to 0.67 V of drain, so both the narrow-width threshold and the
-  drain-induced barrier lowering come in through exp(dV / n kT/q). A copy with 10 um fingers took
-  the spread from 122 to 190 uA down to 163 to 208 uA. A copy at the diode's drain voltage as
-  well, or a bias current of its own in strong inversion, would remove most of the rest. The
-  strobe delay stays at 234 to 267 ps at all four crossings.
+- The advance moved with temperature at the crossed corners: 53.5 and 49 ps (rising and
+  falling) at cold_slow and 132.5 and 132 ps at hot_fast (comparator block deck, schematic).
+  The ramp current was a copy of the comparator's bias diode, which works in weak inversion at
+  about 0.3 V, and ran about 25% low at cold_slow and 20% high at hot_fast, because every
+  threshold difference between diode and copy (finger width, drain voltage) enters through
+  exp(dV / n kT/q). Fix: the bench's 100 uA now enters a diode of the oneshot's own (twelve
+  1/0.5 um nmos, about 0.25 V of overdrive), the ramp takes two of its units (about 17 uA), and
+  the comparator gets its 100 uA through a copy (25 uA into a pmos diode and four times that
+  out), which costs about 125 uA more supply current. Comparator block deck at the crossings
+  (``benches/crossed.sh``, schematic, 96 to 140 CPU s a run): 68.5 and 67 ps at cold_slow, 111.5 and 113 ps at hot_fast, 92.5 and 89 ps at ss_bcs, 96.5 and 91 ps
+  at ff_wcs (rising and falling), so 67 to 113 ps against 49 to 132.5 ps before, still wider
+  than the 40 ps of the range. The strobe delay
+  stays at 235 to 266 ps. The rest of the spread is the ramp's own: the switch on the ramp
+  side turns on later at ss and -40 C, and the predriver's threshold moves with temperature,
+  neither of which a steady current removes. Not mended.
+- Comparator bench after the bias change (``signoff sim`` of the work tree, schematic, deck
+  unchanged): advance 92 to 95.5 ps at tt, 88 to 91 ps at slow and 94 to 98.5 ps at fast, strobe
+  delay 238 to 258, 243 to 270 and 238 to 251 ps, 98, 80 and 119 CPU s (124 to 163 CPU s in the
+  earlier run on a loaded machine, the same comparisons).
+- Model comparator deck (``model/decks/comparator.sp``, schematic) after the bias change: the
+  advance is 100 and 96 ps at tt, 96 and 94 ps at slow and 102 and 96 ps at fast (rising and
+  falling), about 8 ps more than on the weak-inversion copy, which still keeps the early
+  sample off the package's bump.
+- A late tap 30 to 80 ps after the strobe was built and dropped (model comparator deck, then
+  the logic bench's sweep). A transmission gate (6 and 12 um) that hangs 57 to 80 fF of
+  cap_cmim on the strobe replica's latch output gives a gate delay: with 80 fF 30 and 36 ps at
+  fast, 52 and 54 ps at tt and 72 and 74 ps at slow, so only just inside the range. A 2 and
+  4 um gate hid the capacitor behind its own resistance, and the falling tap moved by under
+  2 ps. Half of each early ramp current instead (the early replica and a slower ramp) gave 50
+  and 52 ps at tt but 26 and 44 ps at slow, because a slow ramp ends in the predriver's slow
+  input region and moves by 6 to 8 ps for each 1% of current. On the logic bench's sweep the
+  late check flagged healthy lines, so it was not kept (see "Short open lines and the
+  plateau check").
 
 - With the early tap 105 to 108 ps before the strobe, the early comparison fell about
   130 ps after the pad's crossing, on the controller package's impedance bump, where code
@@ -685,6 +707,28 @@ under ``signoff sim`` with the work tree's model bench, two runs at once, took
   (45.9 and 45.2 ohm), 0 of 127 write bits and 0 of 127 read bits wrong, write eye
   753 mV and 0.79 UI at the last DRAM pin, model eye 9.5% above it, 5.74 pJ/bit,
   DQS swing 465 mV at the pad. 20.0 CPU minutes, 13.5 minutes of wall.
+
+- Half-code check on transistors (``signoff sim`` of the work tree at slow, schematic, one
+  ngspice run at a time). Each order adds c with the half segment on the normal strobe, and c + 1
+  on the early one takes the half segment where the model reads c with it weaker, as the logic
+  takes it. Where c + 1 reads stronger early, so does c + 2, so c + 2 is now compared only where
+  the half-code check is skipped: 41 comparisons in all, against 33. All 16 comparisons of the
+  check agree with the model, no side is flagged, and the settings lie 0.77 to 3.37% from the
+  targets. Two normal-strobe decisions disagree, both on the short pull-down at c + 1 (code 11 in
+  order 0, code 10 in order 1): the transistors read them weaker with the pad 5.7 mV below and
+  11.2 mV above vref_half at the strobe, and the model reads them stronger. The revision before
+  (c + 2 trials, comparator on the bench's own diode) agreed on 33 of 33 at slow, with the same
+  codes, and with the oneshot and calibration netlist of that revision the 41 comparisons here
+  agree on 40: the two short pull-down decisions agree again, and c = 10 with the half segment
+  on the short pull-up in order 1 (pad 7.1 mV above vref_half against 7.7 mV of offset in that
+  order) now disagrees. Both are decisions within about 1 mV of the comparator's turn. The
+  comparator's bias through the oneshot's copy runs about 4.5% high at slow and 12% high at tt
+  (its diode 2.1 and 4.3 mV above the same diode on an exact 100 uA, ``op``), mostly from the
+  drain voltage of the nmos copy, and longer pmos devices (10/1 um) did not change it. Not
+  resolved: the cal rows are not measured at slow while any decision disagrees.
+  The run took 562 CPU s at slow with its model run (105 CPU s of ngspice in the model run),
+  against 954 CPU s in the notes' earlier run at slow with 32 comparisons on a more loaded
+  machine; the eight added comparisons cost about 115 CPU s a corner (14.3 CPU s each).
 
 - The slicer aperture was an estimate of 20 ps. The model's slicer deck now moves a
   40 mV pad step through the rise slicer's flip point by bisection (7 steps after
@@ -2325,7 +2369,7 @@ Short open lines and the plateau check
 Figures are from the model on block runs of the schematic: the committed sets
 ``tests/cases/model_lane_{tt,slow,fast}`` for the driver, the comparator timing and the
 channels, and the new ``tests/cases/open_lines_{tt,slow,fast}`` from ``model/open_lines.sh``
-(``model/decks/open_line.sp``: open lines of the long channel's trace, 1 to 3 cm in 0.5 cm
+(``model/decks/open_line.sp``: open lines of the long channel's trace, 1 to 3 cm in 1 mm
 steps, and a 6 pF load, each behind the pad and the controller package, driven at codes 4 and 12
 as ``line.sp`` drives the channels). The logic runs are ``sucal_link logic`` in
 a run outside CI. A line is called too short on a side when its impedance at the
@@ -2363,22 +2407,36 @@ more than 80 ps after the strobe at every corner.
   off the range in both orders, and only c - 2 was compared. Fix: c + 2 is taken as code 15 from
   c = 14. The 6 pF load now fails on every side at every corner (range or no-plateau status).
 
-Estimates for a mended check, over threshold positions spread evenly within a code (model, no
-noise, from the same files, a run outside CI): an early comparison at c + 1 with
-the half segment on when a normal-strobe comparison at c with the half segment reads weaker (so
-the compared code lies 0.5 to 1 code above the threshold) catches the fast 1.5 cm pull-up always
-and its pull-down in 7% to 100% of positions, depending on the early tap (20% at the present
-92 ps, where that pull-down reads only 0.60 codes weaker early). A late comparison at the same distance below the
-threshold 30 to 40 ps after the strobe catches every too-short side at every corner, and passes
-the 2.5 cm and 3 cm lines and both channels, but also fails the 2 cm line (3% and 5% high at the
-strobe at tt and slow), whose reflection starts at the strobe. At 20 ps it misses the fast 1.5 cm
-pull-up, and at 60 and 80 ps it fails the 2.5 cm line as well. No healthy channel side is
-flagged by any of them.
+- The sweep now runs from 1 to 3 cm in 1 mm steps (``model/open_lines.sh``, 22 runs of
+  ``open_line.sp`` a corner). Between the old points the check let more through: with c - 2
+  and c + 2 alone, ``sucal_link logic`` missed 79 sides (tt 25, slow 12, fast 42), with the
+  early tap at the oneshot's new 95 to 99 ps.
+- A late check was tried first, as the earlier estimate had it: c with the half segment on the
+  normal strobe places the threshold within its code, and the setting half a code to a code
+  below it must still read weaker on a late strobe. With the late tap at 50 ps (tt), 73 ps
+  (slow) and 32 ps (fast) it missed 295 sides. It flags every line whose reflection arrives
+  just after the strobe, which by the 12% rule is healthy: open lines up to 2.4 cm at tt,
+  2.8 cm at slow and 2.2 cm at fast ended with the no-plateau status. It also passed the fast
+  corner's 1.4 to 1.6 cm pull-ups two codes low, because there the reflection has arrived
+  before the strobe and the pad sits on the reflected step through the late tap. A line is too
+  short when the reflection arrives before the strobe, so the check must look before it.
+- Fix: a half-code check on the early strobe. After c - 2 and c + 2, c with the half segment on
+  the normal strobe places the threshold within its code, and c + 1 (with the half segment
+  where c with it read weaker) must still read stronger on the early strobe, so the compared
+  setting lies half a code to a code above the threshold. A healthy line reads stronger early
+  (the package's reflection), and a line whose reflection arrives between the two strobes reads
+  weaker. Off the range (c = 15, or c = 14 with the half step weaker) the step is skipped and
+  c + 2 stands for it. It costs two comparisons an order. ``sucal_link logic`` with the new
+  inputs then misses 36 sides (tt 12, slow 6, fast 18, the same early tap), all within 2 mm of
+  the boundary: sides 12 to 43% high at the strobe that calibrate one to two codes low, a
+  pull-down at slow 8.8% high that fails on five of eight lines, and lines 9% high that
+  calibrate just past 12%. A line near the boundary moves by one to two codes between the
+  early strobe and the strobe, so whole or half codes cannot place the cut at 12% exactly.
+  Not resolved, see the logic bench's figures in the README.
 
-CPU time, one thread, ``/usr/bin/time``, on a loaded machine: ``model/open_lines.sh`` 363 CPU s
-at slow (six runs of ``open_line.sp``, about 60 s each), 553 at tt and 532 at fast.
-``sucal_link logic`` with the sweep 18 to 22 CPU s, the logic bench 19 CPU s, and 17 CPU s under
-``signoff sim`` (a run outside CI, row logic_short_line missed).
+CPU time, one thread, ``/usr/bin/time``: ``model/open_lines.sh`` with 22 runs took 610 CPU s at
+slow, 755 at tt and 834 at fast, two corners at once on a loaded machine (363, 553 and 532 with
+six runs). ``sucal_link logic`` with the sweep took 11.6 CPU s.
 
 DQS receiver at the crossed corners
 -----------------------------------

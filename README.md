@@ -203,8 +203,10 @@ the schematic at the same corner. The lane benches take every code the logic fou
 legs and half bit of each side, write mode, Vref taps, vref_dqs, DQS delay, gate, read latency and
 bit alignment) and write and read PRBS7 on transistors with them, each bit compared in the position
 it was sent. The cal bench confirms the logic's calibration on transistors: for each side and
-input order it compares codes c and c + 1 with the normal strobe and c - 2 and c + 2 with the early
-one, and any decision that differs from the model's fails the bench. One more comparison comes from
+input order it compares codes c and c + 1 with the normal strobe, c - 2 with the early one and
+the half-code check (c with the half segment on the normal strobe, c + 1 on the early one), with
+c + 2 early only where that check is skipped, and any decision that differs from the model's fails
+the bench. One more comparison comes from
 a calibration with the write mode requested, which the logic holds off through every comparison.
 
 Before gate training the logic finds the idle level of the terminated DQS pad itself: with the
@@ -227,12 +229,22 @@ The cal bench runs the same deck on the eight samples, gives the worst sample's 
 model's DQ0 and compares on that sample's mismatch: 33 of 33 decisions agreed at tt, slow and
 fast on that revision.
 
-Open 50 ohm lines from 1 to 3 cm and a 6 pF load run through the logic at every corner's inputs
-in the logic bench (model on schematic block runs, `signoff sim` of the logic bench on revision
-52d1d48). The shortest open line that calibrates with good status within 12% is 2 cm at tt, slow
-and fast. The 1 cm line and the 6 pF load end with the failure status and the default code at every
-corner, but the 1.5 cm line still calibrates with good status at fast and on two pull-downs at tt,
-which stands in the pending list.
+Open 50 ohm lines from 1 to 3 cm in 1 mm steps and a 6 pF load run through the logic at every
+corner's inputs in the logic bench (model on schematic block runs, the logic bench run by itself
+outside `signoff sim`). The plateau check compares
+c - 2 and c + 2 on the early strobe, then the half-code check. The 6 pF load and the lines up to
+1.5 cm end with the failure status and the default code at every corner. From the lengths below
+on, every side calibrates with good status within 12%:
+
+| Corner | Shortest line that calibrates on every side | Sides missed |
+|---|---|---|
+| tt | 1.9 cm | 12 |
+| slow | 2.0 cm | 6 |
+| fast | 1.8 cm | 18 |
+
+The 36 missed sides lie within 2 mm above these lengths: sides 12 to 43% high at the strobe that
+calibrate one to two codes low, and sides a few percent inside 12% that fail or end just past
+it, which stands in the pending list.
 
 The drift bench trains the long channel with the DQS path, receiver and slicer at 27 C and 1.2 V
 and then reads and retrains with them at 125 C, 1.14 V (hot) and at -40 C, 1.26 V (cold), at each

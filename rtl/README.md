@@ -46,7 +46,7 @@ Vectors hold line n in bits `[w*n +: w]`.
 | `busy` | out | 1 | clk | a sequence runs |
 | `trained` | out | 1 | clk | the last wake-up or retraining ended without a failure |
 | `pu_code`, `pd_code` | out | 4 per line | clk | drive legs, m / 2 |
-| `pu_half`, `pd_half` | out | 1 per line | clk | drive half bit, m mod 2; off during calibration |
+| `pu_half`, `pd_half` | out | 1 per line | clk | drive half bit, m mod 2; the tested side's trial half bit during calibration |
 | `term_pu_code`, `term_pd_code` | out | 4 per line | clk | termination legs, m >> 2 |
 | `term_pu_half`, `term_pd_half` | out | 1 per line | clk | termination half bit, (m >> 1) & 1 |
 | `dq_mode` | out | 2 per line | clk | 01 drive, 10 terminate, 00 off |
@@ -81,13 +81,19 @@ after words of 16'h0000, and 16'h0001 for a pull-down test after 16'hFFFF. The h
 right after the test word, so the next hold runs while the decision comes back. `cal_arm` drops
 when `cal_valid` is seen and rises again once `cal_valid` has been seen low. The decision is
 read one cycle after `cal_valid` is seen high. A comparison takes about 11 core cycles (88 ns).
-The tested side drives the trial code, the other side its stored legs, both half bits off.
+The tested side drives the trial code and half bit, the other side its stored legs with its half bit off.
 
-A side calibrates in up to 16 comparisons: code 0 and code 15 in both input orders, four SAR
+A side calibrates in up to 20 comparisons: code 0 and code 15 in both input orders, four SAR
 steps in each order, then codes c - 2 and c + 2 of each order on the early strobe, where a code
-outside 0 to 15 is skipped. The plan had c - 1: a healthy short line at slow still falls back
-from the controller package's reflection at the early strobe, up to about 1.5 codes on the
-stronger side (doc/notes.rst, calibration bench). The result in half-LSB units is m = c0 + c1 + 1. A failure keeps
+outside 0 to 15 is skipped, then a half-code check in each order. The plan had c - 1: a healthy
+short line at slow still falls back from the controller package's reflection at the early strobe,
+up to about 1.5 codes on the stronger side (doc/notes.rst, calibration bench). The half-code
+check compares c with the half segment on the normal strobe, then c + 1 on the early strobe,
+with the half segment where c with it read weaker, and that setting must read stronger. It lies
+half a code to a code above the threshold, so a line that reads more than a code weaker early
+(a reflection arriving before the strobe) is flagged. It is skipped from c = 15, and from c = 14
+when the half step read weaker. The tested side takes its half segment only in these two
+comparisons. The result in half-LSB units is m = c0 + c1 + 1. A failure keeps
 m = 16 (code 8, half bit off). Wake-up calibrates the lines one after another, pull-up first.
 Retraining makes one tracking step per side on all lines together: per order, c steps down if it
 reads stronger, or up if c + 1 reads weaker.
