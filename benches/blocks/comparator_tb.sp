@@ -85,12 +85,38 @@ Cvalid valid 0 5f
 
 .control
 * REFERENCE AND PREAMP
-* Driver off, pad held 5 mV above and below vdd/2 by the line
+* Driver off. In a calibration hold the pad sits at a rail for 32 ns, against about 6 ns for vref_half,
+* and the off swap gates leak between the two, so the reference is judged with the pad at either rail as
+* well as on the plateau.
 alterparam drive_on = 0
+alterparam line_dc = 0
+reset
+op
+let error = 1000*(v(xcal.vhalf) - v(vdd)/2)
+set vref_low = "$&error"
+echo "vref_error_pad_low_mv = $vref_low"
+alterparam line_dc = {vdd}
+reset
+op
+let error = 1000*(v(xcal.vhalf) - v(vdd)/2)
+set vref_high = "$&error"
+echo "vref_error_pad_high_mv = $vref_high"
+
+* pad held 5 mV above and below vdd/2 by the line
 alterparam line_dc = {vdd/2 + 0.005}
 reset
 op
-let vref_error = 1000*(v(xcal.vhalf) - v(vdd)/2)
+let vref_plateau = 1000*(v(xcal.vhalf) - v(vdd)/2)
+echo "vref_error_plateau_mv = $&vref_plateau"
+let vref_low = $vref_low
+let vref_high = $vref_high
+let vref_error = vref_plateau
+if abs(vref_low) gt abs(vref_error)
+  let vref_error = vref_low
+end
+if abs(vref_high) gt abs(vref_error)
+  let vref_error = vref_high
+end
 let gain = (v(xcal.xcomparator.pb_p) - v(xcal.xcomparator.pb_m))/(v(xcal.xcomparator.ap) - v(xcal.xcomparator.am))
 let swing = 1000*abs(v(xcal.xcomparator.pb_p) - v(xcal.xcomparator.pb_m))
 echo "vref_error_mv = $&vref_error"
