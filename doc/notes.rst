@@ -2534,7 +2534,7 @@ Short open lines and the plateau check
 Figures are from the model on block runs of the schematic: the committed sets
 ``tests/cases/model_lane_{tt,slow,fast}`` for the driver, the comparator timing and the
 channels, and the new ``tests/cases/open_lines_{tt,slow,fast}`` from ``model/open_lines.sh``
-(``model/decks/open_line.sp``: open lines of the long channel's trace, 1 to 3 cm in 0.5 cm
+(``model/decks/open_line.sp``: open lines of the long channel's trace, 1 to 3 cm in 1 mm
 steps, and a 6 pF load, each behind the pad and the controller package, driven at codes 4 and 12
 as ``line.sp`` drives the channels). The logic runs are ``sucal_link logic`` in
 a run outside CI. A line is called too short on a side when its impedance at the
@@ -2572,22 +2572,17 @@ more than 80 ps after the strobe at every corner.
   off the range in both orders, and only c - 2 was compared. Fix: c + 2 is taken as code 15 from
   c = 14. The 6 pF load now fails on every side at every corner (range or no-plateau status).
 
-Estimates for a mended check, over threshold positions spread evenly within a code (model, no
-noise, from the same files, a run outside CI): an early comparison at c + 1 with
-the half segment on when a normal-strobe comparison at c with the half segment reads weaker (so
-the compared code lies 0.5 to 1 code above the threshold) catches the fast 1.5 cm pull-up always
-and its pull-down in 7% to 100% of positions, depending on the early tap (20% at the present
-92 ps, where that pull-down reads only 0.60 codes weaker early). A late comparison at the same distance below the
-threshold 30 to 40 ps after the strobe catches every too-short side at every corner, and passes
-the 2.5 cm and 3 cm lines and both channels, but also fails the 2 cm line (3% and 5% high at the
-strobe at tt and slow), whose reflection starts at the strobe. At 20 ps it misses the fast 1.5 cm
-pull-up, and at 60 and 80 ps it fails the 2.5 cm line as well. No healthy channel side is
-flagged by any of them.
+- The sweep now runs from 1 to 3 cm in 1 mm steps (``model/open_lines.sh``, 21 open lines and the
+  6 pF load a corner). Between the old points the early-strobe check lets more through: 85 sides
+  miss (tt 25 on 1.5 to 1.8 cm, slow 12 on 1.7 to 1.9 cm, fast 48 on 1.4 to 1.8 cm; logic bench
+  run alone at revision 8e4c75e with these inputs). Two attempts at a mended check, a late tap
+  and a half-code check on the early strobe, are in "Oneshot bias and the plateau check, branch
+  not taken". The half-code check took the misses to 36, and neither was taken.
 
-CPU time, one thread, ``/usr/bin/time``, on a loaded machine: ``model/open_lines.sh`` 363 CPU s
-at slow (six runs of ``open_line.sp``, about 60 s each), 553 at tt and 532 at fast.
-``sucal_link logic`` with the sweep 18 to 22 CPU s, the logic bench 19 CPU s, and 17 CPU s under
-``signoff sim`` (a run outside CI, row logic_short_line missed).
+CPU time, one thread, ``/usr/bin/time``: ``model/open_lines.sh`` with 22 runs took 610 CPU s at
+slow, 755 at tt and 834 at fast, two corners at once on a loaded machine (363, 553 and 532 with
+six runs). The logic bench run alone took 155 CPU s of user time with the 1 mm sweep and 143 with
+six lines, both after a rebuild of the model programs.
 
 DQS receiver at the crossed corners
 -----------------------------------
@@ -3038,6 +3033,152 @@ above vdd/2 and a unit AC source on the pad.
   pull-down), 2.02% (short pull-up) and 0.383% (short pull-down). 1,166 CPU s, 362 s wall.
   Comparator bench at slow: every row met, 0.96 ns, strobe delay 242 to 269 ps,
   advance 87 to 90 ps, least overdrive 4.67 mV; 202 CPU s, run beside one crossed run.
+
+Comparator swap gates and vref_half for the crossed corners
+------------------------------------------------------------
+
+On the comparator branch (revision cd8ab43, merged without its changes) we took the comparator's
+input path and vref_half up again, leaving the preamp's loads and tails and the oneshot as they
+were. The tree keeps the comparator and vref_half of before, because the cal bench's transistor
+decisions then disagreed with the model at slow and fast (last bullet), which would leave the cal
+rows unmeasured there. Figures are schematic. The unit deck is a
+scratch deck outside the tree: the comparator and vref_half behind a pad source of 22.5 ohm into
+215 fF that leaves the rail with a 100 ps ramp, and a bench strobe ramp whose 50% point is 250 ps
+after the pad's, at 5 mV above and below vref_half on each edge.
+
+- Swap gates at cold_slow. With the gates of the first cut the preamp input at the strobe still lay
+  12 mV above the pad on a falling edge (input +8.2 mV against a pad 4.1 mV below vref_half) and
+  2.8 mV below it on a rising one. The 14u pmos was too weak to finish the pull down from vdd, and
+  the first stage's drains, swinging out of overload, kicked back through the pair's gate-drain
+  capacitance into the slow input nodes. Fix: 28u pmos and 12u nmos (L = 0.2u) in the swap gates,
+  and a 2 by 2 um cap_cmim (6 fF) from each preamp input to the opposite first-stage output, which
+  cancels the pair's gate-drain charge. The input then lags by about 1.5 mV (falling) and 1 mV
+  (rising) at cold_slow, and the crossed deck makes no wrong decision there.
+- The strong swap-line inverters of the reverted repair were tried again and left out. With the
+  28u pmos they made the rising-edge lag at cold_slow 6 mV (12u nmos) and 15 mV (8u nmos) in the
+  unit deck, against about 1 mV with the small drivers. The small drivers let the lines follow the
+  pad edge through the channels for a moment, which drives the on gates harder just when they are
+  slowest.
+- vref_half. The strings went from 0.5 by 38 um to 2 by 38 um, which is four times the area and a
+  quarter of the resistance (about 5 kohm a string, 120 uA at tt). With the pad held at 0 at
+  hot_fast the off swap gates pulled the reference 1.97 mV low before; now the worst operating point
+  is +0.90 mV with the pad at vdd and -0.74 mV with it at 0. Wider or longer nmos leak more at
+  ff and 125 C: 16u at L = 0.2u gave -1.07 mV, 12u at L = 0.3u -1.48 mV (unit deck operating points
+  with the new strings), so the nmos stays at 12u, L = 0.2u. The block deck judges vref_error again as
+  the worst of the operating points with the pad at 0, at vdd and on the plateau.
+- The wider swap gates load the pad. The disabled comparator now adds 47 fF to the pad at tt (small
+  signal at 1 GHz, pad at vdd/2, scratch deck) against 27 fF before. The lane, model and write
+  benches see it, and they were not run again with it.
+- Tried and dropped: a pmos source follower ahead of the first stage, to lift its input common mode.
+  At cold_slow the follower's own current source kept only 44 mV and 9 uA, so the shift runs out of
+  headroom where the tail does. A second-stage tail at L = 0.13u, for a smaller tail node, carried
+  several times its current at slow and the preamp gain fell to 0.2.
+
+Crossed deck (``bash benches/crossed.sh``, comparator deck only, two runs at once, 112 to 160 CPU s
+a run), the comparator and comparator_offset benches and the cal bench at tt, slow and fast
+(``signoff sim``), all at cd8ab43:
+
+- cold_slow: no wrong decision (two before) and one missing. At the falling edge of 28 ns (+5 mV,
+  swapped order) valid rose 1.587 ns after the ck edge, about 1.14 ns after the pad's crossing,
+  while the deck allows 1.55 ns and cal_arm clears the latches at 1.6 ns. The preamp output at the
+  strobe was 11.1 mV on the wrong side there, and the StrongARM still resolved the right way.
+- The swing at the strobe still misses 20 mV at every crossing (-11.1, 4.07, -0.49 and 4.72 mV at
+  cold_slow, hot_fast, ss_bcs and ff_wcs), and the preamp gain 4 at hot_fast (3.88) and ss_bcs
+  (3.04), unchanged because the stages are. In the unit deck each preamp stage leaves overload
+  later than the input settles and costs 1 to 1.5 mV at the strobe on either edge at slow. The gain
+  needs larger loads, which deepened the overload in the reverted repair (swing at the strobe and
+  cold_slow decisions worse in the unit deck with its 1.9 and 4.5 kohm loads and 5x tail).
+- vref_half is within 0.90 mV of vdd/2 at every crossing (hot_fast, pad at vdd), and within 0.05 mV
+  with the pad on the plateau.
+- Comparator bench, every row met: decision time 0.736, 0.964 and 0.587 ns at tt, slow and fast,
+  strobe delay 237 to 258, 242 to 269 and 238 to 250 ps, least overdrive 3.49, 3.19 and 3.67 mV
+  (4.67 mV at slow at 7cfaf1a). CPU by ``/usr/bin/time``: 85.5 s at slow beside one other run,
+  226 s for tt and fast together. The block deck at slow took 96.8 CPU s.
+- Swap residual (eight samples, new draws, because the comparator gained two devices): 1.68 to
+  2.69 mV at tt, 2.22 to 3.72 mV at slow (three samples over 3 mV) and 1.36 to 2.25 mV at fast.
+  Without mismatch the offset deck gives +2.03 mV (rising) and -2.70 mV (falling) at slow, against
+  +1.69 and -3.48 mV before. In scratch copies of the offset deck without mismatch at slow, the
+  neutralising capacitors are worth about 0.5 mV rising and 1 mV falling (+2.54 and -3.74 mV with
+  the 28u pmos and no capacitors). A 14u pmos with the capacitors gave +1.04 and -2.36 mV, but with
+  the 14u pmos the unit deck lost a falling-edge decision at cold_slow.
+- Cal bench, not confirmed (design failure of the comparator and model together, not mended). At tt
+  (sample 4) all 33 decisions agree. At slow (sample 4) one does not: the short pull-up at code 10
+  in order 0 read stronger on transistors with the pad 0.9 mV below vref_half at the strobe, while
+  the model put it 2.2 mV below and read it weaker. At fast (sample 8,
+  whose falling offsets are -25.2 and +20.7 mV) three do not: the long pull-down at code 4 in order 1
+  (pad +25.4 mV on transistors, +20.5 mV in the model), the short pull-up at code 6 in order 1 (+6.4
+  and +7.3 mV) and the short pull-down at code 7 in order 0 (-18.7 and -24.9 mV). So the cal rows
+  were not measured at slow and fast. On the rising comparisons at slow the model's pad sits 1.2 to
+  1.3 mV below the transistors' at the strobe, and in the failing comparison the transistors'
+  turning point lay at least 0.5 mV below the offset deck's (0.41 mV below the sample's vref_half).
+  The same three cal runs with the earlier comparator and only the wider strings agreed on all 33
+  at fast (sample 4) and disagreed at the other two corners. At slow (sample 4) the long pull-down
+  at code 9 in order 0 read weaker on transistors with the pad 4.9 mV below vref_half, and the model
+  put it 8.7 mV below, as in the reverted repair. At tt (sample 4) the long pull-up at code 6 in
+  order 0 disagreed twice, with the last latch_mux and through serializer8 (-7.1 and -7.4 mV against
+  -5.9 mV), and the long pull-down at code 6 in order 1 once (+11.3 against +5.5 mV). The earlier
+  comparator agreed on all 33 at 23ba677 with the narrow strings, so whether a comparison falls
+  between the two pads depends on where the sample's turning points happen to lie. The model's pad
+  at its falling-edge sampling instant differs from the transistors' pad at the strobe by up to
+  6.2 mV, and the offset deck's turning points differ by 0.5 mV or more from those behind the
+  driver, so the sampling instants and the cal bench's offset rule have to be taken again before
+  the cal bench can confirm either comparator. That lies in the model, outside this change, and we
+  did not take the comparator of cd8ab43 into the tree.
+
+Oneshot bias and the plateau check, branch not taken
+-----------------------------------------------------
+
+On the plateau branch (revisions 56fca04 to 18e7b5b, merged without their changes) the early
+tap's ramp current and the plateau check were taken up again. Figures are schematic, or the model
+on schematic block runs. The tree keeps the oneshot and the early-strobe check of before, because
+the cal bench then disagreed with the model at slow.
+
+- Early tap bias. The bench's 100 uA entered a diode of the oneshot's own (twelve 1/0.5 um nmos,
+  about 0.25 V of overdrive), the ramp took two of its units (about 17 uA) and the comparator got
+  its 100 uA through a copy (25 uA into a pmos diode and four times that out), about 125 uA more
+  supply current. Comparator block deck at the crossings (``benches/crossed.sh``, 89 to 141 CPU s a
+  run): advance 68.5 and 67 ps at cold_slow, 111.5 and 113 ps at hot_fast, 92.5 and 89 ps at
+  ss_bcs, 96.5 and 91 ps at ff_wcs (rising and falling), so 67 to 113 ps against 49 to 132.5 ps on
+  the weak-inversion copy, still wider than the 40 ps of the range. The rest is the ramp's own:
+  its switch turns on later at ss and -40 C, and the predriver's threshold moves with temperature.
+  Comparator bench: advance 92 to 95.5 ps at tt, 88 to 91 at slow, 94 to 98.5 at fast, strobe
+  delay 238 to 270 ps, 98, 80 and 119 CPU s.
+- The comparator's bias through that copy ran about 4.5% high at slow and 12% high at tt (its
+  diode 2.1 and 4.3 mV above the same diode on an exact 100 uA, ``op``), mostly from the drain
+  voltage of the nmos copy. Longer pmos devices (10/1 um) did not change it.
+- A late tap 30 to 80 ps after the strobe was built and dropped. A transmission gate (6 and
+  12 um) hanging 57 to 80 fF of cap_cmim on the strobe replica's latch output gave 30 and 36 ps
+  at fast, 52 and 54 ps at tt and 72 and 74 ps at slow with 80 fF. Half of each early ramp current
+  instead gave 50 and 52 ps at tt but 26 and 44 ps at slow. On the logic bench's sweep (1 mm steps)
+  the late check missed 295 sides: it flags every healthy line whose reflection arrives just after
+  the strobe (open lines up to 2.4 cm at tt, 2.8 cm at slow and 2.2 cm at fast), and it passes the
+  fast 1.4 to 1.6 cm pull-ups two codes low, because their reflection has arrived before the strobe
+  and the pad is flat through the late tap. A line is too short when its reflection arrives before
+  the strobe, so the check has to look before it.
+- Half-code check on the early strobe. After c - 2 and c + 2, c with the half segment on the normal
+  strobe places the threshold within its code, and c + 1 (with the half segment where c with it
+  read weaker) must still read stronger on the early strobe, so the compared setting lies half a
+  code to a code above the threshold. It costs two comparisons an order and a slice input for the
+  half bit of the tested side. The logic bench's sweep then missed 36 sides (tt 12, slow 6, fast 18)
+  against 79 with the early check alone on the same inputs, all within 2 mm above 1.9, 2.0 and
+  1.8 cm. A line near the boundary moves by one to two codes between the early strobe and the
+  strobe, so whole and half codes cannot place the cut at 12% exactly.
+- Cal bench at slow (``signoff sim`` of the branch, 41 comparisons, 562 CPU s with its model run,
+  about 115 CPU s for the eight added comparisons): all 16 comparisons of the half-code check
+  agreed with the model and no side was flagged, but two normal-strobe decisions on the short
+  pull-down at c + 1 disagreed (pad 5.7 mV below and 11.2 mV above vref_half at the strobe), since
+  the comparator took its bias through the oneshot's copy. With the oneshot and calibration netlist
+  of before, 40 of the 41 agreed, and c = 10 with the half segment on the short pull-up in order 1
+  (pad 7.1 mV above vref_half against 7.7 mV of offset) disagreed. Both sit within about 1 mV of the
+  comparator's turn, so the bench ended without figures at slow.
+
+Both branches of this round failed on the same point. The cal bench fails on any transistor
+decision that differs from the model's, and the model's pad at its sampling instant lies up to
+6.2 mV (falling edges at fast) and 1.2 to 1.3 mV (rising edges at slow) from the transistors' pad
+at the strobe. Any change to the comparator, its bias or its mismatch draws moves the sample's
+turning points, and then some comparison at c or c + 1 lands between the two pads. The model's
+comparator sampling instant and offsets must be taken from the calibration netlist behind the
+driver, on both edges, before the comparator or the oneshot can change again.
 
 Calibration comparator offsets on mismatch samples
 --------------------------------------------------
