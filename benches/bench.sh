@@ -50,3 +50,46 @@ join_pulse_runs() {  # dqs_pulse.txt of each code's run, lowest code first -> on
     !/^(kind|vdd_v|temp_c) = / && $0 != "table min_width" && $0 != "code rx_width_s" { bad = 1 }
     END { exit bad || rows != ARGC - 1 }' "$@"
 }
+
+# ngspice puts a breakpoint on every corner of a pulse or pwl source and restarts with a tenth of
+# the step after each, so a clock or a bit stream sets most time points of a long transient. As
+# B sources the same waveforms set no breakpoints, and the error control places the steps.
+unbroken_sources() {  # end: deck on stdin -> the deck with each pulse and pwl V source as a B source
+  awk -v end="$1" -v CONVFMT=%.9g '
+    function flush(   name, nodes, kind, args, n, a, i, t, p, out, v1, v2, td, tr, tf, pw, per) {
+      if (pending == "") return
+      if (match(pending, /^[Vv][^ ]* +[^ ]+ +[^ ]+ +(pwl|PWL|pulse|PULSE) *\(/)) {
+        split(pending, head, " ")
+        name = substr(head[1], 2); nodes = head[2] " " head[3]
+        kind = tolower(substr(pending, RSTART + RLENGTH - 1 - 5, 5)) ~ /pulse/ ? "pulse" : "pwl"
+        args = substr(pending, index(pending, "(") + 1)
+        sub(/\).*$/, "", args)
+        n = split(args, a, " ")
+        if (kind == "pwl") {
+          if (n % 2 || n < 2) { print "unbroken_sources: odd pwl list in " head[1] > "/dev/stderr"; bad = 1; return }
+          out = "-1," a[2]
+          for (i = 1; i < n; i += 2) out = out ", " a[i] "," a[i + 1]
+          out = out ", 1," a[n]
+        } else {
+          if (n != 7) { print "unbroken_sources: " head[1] " is not a full pulse" > "/dev/stderr"; bad = 1; return }
+          v1 = a[1]; v2 = a[2]; td = num(a[3]); tr = num(a[4]); tf = num(a[5]); pw = num(a[6]); per = num(a[7])
+          out = "-1," v1 ", " td "," v1
+          for (t = td; t <= end; t += per)
+            out = out ", " t + tr "," v2 ", " t + tr + pw "," v2 ", " t + tr + pw + tf "," v1 ", " t + per "," v1
+          out = out ", 1," v1
+        }
+        print "B" name " " nodes " V = pwl(time, " out ")" | "fold -s -w 100 | sed \"2,\\$s/^/+ /\""
+        close("fold -s -w 100 | sed \"2,\\$s/^/+ /\"")
+      } else print pending
+      pending = ""
+    }
+    function num(text,   scale, value) {
+      scale = 1
+      if (text ~ /[pP]$/) scale = 1e-12; else if (text ~ /[nN]$/) scale = 1e-9
+      value = text; sub(/[pPnN]$/, "", value)
+      return value * scale
+    }
+    /^\+/ && pending != "" { pending = pending " " substr($0, 2); next }
+    { flush(); pending = $0 }
+    END { flush(); exit bad }'
+}

@@ -339,7 +339,7 @@ python3 "$root/benches/held.py" views --instances write_blocks.sp --cells $held_
   done
   echo ".endc"
   echo ".end"
-} > write.sp
+} | unbroken_sources "$write_end" > write.sp
 
 # READ
 # The read deck holds the read path and both drivers, which terminate the pads. The
@@ -393,10 +393,10 @@ read_deck() {  # name: the held views and the read deck at the present read code
   # every iteration. The read deck therefore uses held views of them. An operating point of the
   # whole drivers, ladder and selects at the read's static inputs gives the voltage of every net,
   # and each driver keeps its legs with their gates held at those voltages. Each select keeps
-  # every transmission gate on a ladder tap or on its output, on or off, and its cap_cmim, with
+  # its on gates, every gate of the selected group and the group gates, and its cap_cmim, with
   # only the gate controls held, so the slicer kickback on Vref still sees the select's own
-  # impedance and junctions and the taps keep their leakage. The views are made from this run's
-  # cells, so a change in a cell reaches the lane.
+  # impedance and junctions. The views are made from this run's cells, so a change in a cell
+  # reaches the lane.
   # KLU's operating point of these blocks fails at fast and ends in a transient op that leaves
   # the held gates 0.3 mV off the rails, so this deck takes the default solver.
   {
@@ -407,7 +407,22 @@ read_deck() {  # name: the held views and the read deck at the present read code
     echo ".end"
   } > ${name}_held_op.sp
   spice ${name}_held_op.sp ${name}_held_op.log
+
+  # Most of what a select keeps is the off fine gates of the seven unselected groups, kept only for
+  # their leakage into the taps and group nodes (about 0.65 nA a tap at slow). They are left out,
+  # and the currents of an operating point of those gates alone, every net held at the read's
+  # operating point, go back on their nets as DC sources.
+  {
+    echo "Leakage of the held selects' off gates, lane read ($name)"
+    echo ".include $header"
+    echo ".include $cells"
+    python3 "$root/benches/held.py" leak --instances ${name}_blocks.sp --cells $held_cells --hold driver:pad vref_select:out \
+      --leak vref_select --op ${name}_held_op.log --vdd "$vdd" || { echo "no leakage deck for the held selects" >&2; exit 1; }
+    echo ".end"
+  } > ${name}_held_leak.sp
+  spice ${name}_held_leak.sp ${name}_held_leak.log
   python3 "$root/benches/held.py" views --instances ${name}_blocks.sp --cells $held_cells --hold driver:pad vref_select:out \
+    --leak vref_select --leak-op ${name}_held_leak.log \
     --op ${name}_held_op.log --vdd "$vdd" --instances-out ${name}_blocks_held.sp > ${name}_views.sp 2> ${name}_views.txt ||
     { cat ${name}_views.txt >&2; echo "the held views could not be made" >&2; exit 1; }
   # Each held select must reach exactly the tap of its code through its on gates.
@@ -468,7 +483,7 @@ read_deck() {  # name: the held views and the read deck at the present read code
     echo "wrdata $name.dat $read_vectors"
     echo ".endc"
     echo ".end"
-  } > $name.sp
+  } | unbroken_sources "$read_end" > $name.sp
 }
 
 # FIRST DELAY SCAN
@@ -493,15 +508,20 @@ echo "read_gate_close_ns = $(awk -v t="$gate_close" 'BEGIN { printf "%.3f", t * 
 echo "read_first_ns = $(awk -v t="$first_read" 'BEGIN { printf "%.3f", t * 1e9 }')"
 
 
-spice write.sp write.log &
-write_job=$!
-spice read.sp read.log &
-read_job=$!
-spice first_scan.sp first_scan.log &
-first_scan_job=$!
-wait $write_job || { echo "write run failed" >&2; exit 1; }
-wait $read_job || { echo "read run failed" >&2; exit 1; }
-wait $first_scan_job || { echo "first-scan read run failed" >&2; exit 1; }
+# The three runs go side by side, or SUCAL_PARALLEL at a time in this order.
+parallel=${SUCAL_PARALLEL:-3}
+whole_in "$parallel" 1 4 || { echo "SUCAL_PARALLEL = $parallel is not 1 to 4" >&2; exit 1; }
+runs=(write read first_scan)
+jobs_started=()
+for ((index = 0; index <= ${#runs[@]}; index++)); do
+  while (( ${#jobs_started[@]} >= parallel || (index == ${#runs[@]} && ${#jobs_started[@]} > 0) )); do
+    wait "${jobs_started[0]%:*}" || { echo "${jobs_started[0]#*:} run failed" >&2; exit 1; }
+    jobs_started=("${jobs_started[@]:1}")
+  done
+  (( index < ${#runs[@]} )) || break
+  spice ${runs[index]}.sp ${runs[index]}.log &
+  jobs_started+=("$!:${runs[index]}")
+done
 
 # FIGURES
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
