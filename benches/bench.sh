@@ -56,38 +56,41 @@ join_pulse_runs() {  # dqs_pulse.txt of each code's run, lowest code first -> on
 # B sources the same waveforms set no breakpoints, and the error control places the steps.
 unbroken_sources() {  # end: deck on stdin -> the deck with each pulse and pwl V source as a B source
   awk -v end="$1" -v CONVFMT=%.9g '
-    function flush(   name, nodes, kind, args, n, a, i, t, p, out, v1, v2, td, tr, tf, pw, per) {
-      if (pending == "") return
-      if (match(pending, /^[Vv][^ ]* +[^ ]+ +[^ ]+ +(pwl|PWL|pulse|PULSE) *\(/)) {
-        split(pending, head, " ")
-        name = substr(head[1], 2); nodes = head[2] " " head[3]
-        kind = tolower(substr(pending, RSTART + RLENGTH - 1 - 5, 5)) ~ /pulse/ ? "pulse" : "pwl"
-        args = substr(pending, index(pending, "(") + 1)
-        sub(/\).*$/, "", args)
-        n = split(args, a, " ")
-        if (kind == "pwl") {
-          if (n % 2 || n < 2) { print "unbroken_sources: odd pwl list in " head[1] > "/dev/stderr"; bad = 1; return }
-          out = "-1," a[2]
-          for (i = 1; i < n; i += 2) out = out ", " a[i] "," a[i + 1]
-          out = out ", 1," a[n]
-        } else {
-          if (n != 7) { print "unbroken_sources: " head[1] " is not a full pulse" > "/dev/stderr"; bad = 1; return }
-          v1 = a[1]; v2 = a[2]; td = num(a[3]); tr = num(a[4]); tf = num(a[5]); pw = num(a[6]); per = num(a[7])
-          out = "-1," v1 ", " td "," v1
-          for (t = td; t <= end; t += per)
-            out = out ", " t + tr "," v2 ", " t + tr + pw "," v2 ", " t + tr + pw + tf "," v1 ", " t + per "," v1
-          out = out ", 1," v1
-        }
-        print "B" name " " nodes " V = pwl(time, " out ")" | "fold -s -w 100 | sed \"2,\\$s/^/+ /\""
-        close("fold -s -w 100 | sed \"2,\\$s/^/+ /\"")
-      } else print pending
-      pending = ""
+    function seconds(text,   value) {
+      value = text
+      if (sub(/[fF]$/, "", value)) return value * 1e-15
+      if (sub(/[pP]$/, "", value)) return value * 1e-12
+      if (sub(/[nN]$/, "", value)) return value * 1e-9
+      if (value !~ /^[-+0-9.eE]+$/) { print "unbroken_sources: cannot read the time " text > "/dev/stderr"; bad = 1 }
+      return value + 0
     }
-    function num(text,   scale, value) {
-      scale = 1
-      if (text ~ /[pP]$/) scale = 1e-12; else if (text ~ /[nN]$/) scale = 1e-9
-      value = text; sub(/[pPnN]$/, "", value)
-      return value * scale
+    function flush(   head, kind, args, n, a, i, t, points, low, high, delay, rise, fall, width, period, fold) {
+      if (pending == "") return
+      split(pending, head, " ")
+      kind = tolower(substr(pending, index(pending, head[4])))
+      sub(/ *\(.*$/, "", kind)
+      if (head[1] !~ /^[Vv]/ || (kind != "pwl" && kind != "pulse")) { print pending; pending = ""; return }
+      args = substr(pending, index(pending, "(") + 1)
+      sub(/\).*$/, "", args)
+      n = split(args, a, " ")
+      if (kind == "pwl") {
+        if (n % 2 || n < 2) { print "unbroken_sources: odd pwl list in " head[1] > "/dev/stderr"; bad = 1 }
+        points = "-1," a[2]
+        for (i = 1; i < n; i += 2) points = points ", " seconds(a[i]) "," a[i + 1]
+        points = points ", 1," a[n]
+      } else {
+        if (n != 7) { print "unbroken_sources: " head[1] " is not a full pulse" > "/dev/stderr"; bad = 1 }
+        low = a[1]; high = a[2]
+        delay = seconds(a[3]); rise = seconds(a[4]); fall = seconds(a[5]); width = seconds(a[6]); period = seconds(a[7])
+        points = "-1," low ", " delay "," low
+        for (t = delay; t <= end; t += period)
+          points = points ", " t + rise "," high ", " t + rise + width "," high ", " t + rise + width + fall "," low ", " t + period "," low
+        points = points ", 1," low
+      }
+      fold = "fold -s -w 100 | sed \"2,\\$s/^/+ /\""
+      print "B" substr(head[1], 2) " " head[2] " " head[3] " V = pwl(time, " points ")" | fold
+      close(fold)
+      pending = ""
     }
     /^\+/ && pending != "" { pending = pending " " substr($0, 2); next }
     { flush(); pending = $0 }
