@@ -3720,41 +3720,25 @@ alone and 601.9 s before. Short channel 408.8 s (``held-short-slow``). Long chan
 476.4 s and at fast 555.9 s, short channel at fast 649.1 s (not timed
 before). The two operating points run in one small deck, which was not timed alone.
 
-Read deck, leakage of the selects' off gates as DC currents (not committed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Read deck, leakage of the selects' off gates as DC currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The held selects kept every gate with its channel on a tap, so that the off gates' leakage
-still set the taps. ``held.py leak`` now leaves out the off transistors on a tap that touch no
-moving net (the off fine gates of the seven unselected groups, 98 transistors a select), and
-an operating point of those transistors alone, with every net held at the read's operating
-point (``held_leak.sp``), gives the current that each net delivers to them. The views put
-these back as DC current sources on the taps and group nodes (56 a select, about 0.65 nA into
-a tap and 4.3 nA into a group node at slow).
-A select keeps 47 of its 297 transistors, against 145.
+still set the taps. With ``--leak vref_select``, ``held.py`` leaves out the off transistors on a
+tap that touch no moving net (the off fine gates of the seven unselected groups, 98 transistors
+a select). ``held.py leak`` writes an operating point of those transistors alone, with every
+net held at the read's operating point (``read_held_leak.sp`` and ``first_scan_held_leak.sp``,
+under a second each), and the views put the current that each net delivers to them back as DC
+current sources on the taps and group nodes (about 0.65 nA into a tap and 4.6 nA into a group
+node at slow). A select keeps 47 of its 297 elements, against 145.
 
-Long channel at slow (``leak-long-slow``, read deck alone), against the
-CI run's read, compared by the first round's ``compare_read.py``:
-
-- Read bits in position (17 words): none differs.
-- Slicer clock crossings: 0.43 ps (rise) and 0.44 ps (fall) at most, 134 each.
-- dqs_level: 0.40 ps at most, 134 crossings.
-- vref_r 0.34 mV and vref_f 0.24 mV at most from 2.8 ns; the burst means agree to 1 uV.
-- read_idle_pad_mv 574.21 against 574.21, read_idle_level 1 against 1.
-- read_data edges from 28.5 ns on (the first read is at 29 ns): the same counts, 0.16 ps at
-  most.
-- read_data before the first read differs. Outputs 1, 3, 5 and 7 step at 1.61 ns, and the word
-  read at 25.4 ns (before the burst's first word reaches the FIFO) is different. This is the
-  FIFO storage's power-up content, which the read deck's operating point sets. It is not reset,
-  no figure reads it, and it changed here only because the op's matrix changed. The first
-  round's held runs happened to land in the CI run's state. ``compare_read.py`` counts every
-  edge of the run, so it reports a failure.
-
-CPU at slow, long channel: 559.1 s against 646.8 s for the first round's views (14% less).
-The leakage deck adds about a second.
-
-Because of the pre-read difference this step is left out of the branch; it is in
-``read_leak.patch`` (``lane.sh`` only; ``held.py``'s leak command is
-committed and unused). It was run on the long channel at slow only.
+An earlier trial of this step changed the read FIFO's power-up content, which the read deck's
+operating point sets and which no figure reads (the word read before the burst reaches the
+FIFO). In the runs below, which also carry the sources without breakpoints, every read_data
+edge of the whole run is the same as before, and only the fall slicer's output before the first
+DQS edge settles differently (at 2.9 instead of 2.5 ns in the long channel's read at slow,
+and with an extra edge at 15 ns in its first-scan read, while the FIFO ignores the preamble).
+The figures are given with the sources in the next section.
 
 CI time after the held views
 ----------------------------
@@ -3798,3 +3782,118 @@ comparator                    4.5          2.1
   full run; it was stopped after ten minutes. In the CI run the faults ran two corners of a
   bench at once and the dqs_delay fault's third corner began only when the first two ended, so
   its 6.1 to 6.3 minutes at slow and tt and 4.4 at fast set the faults' 636 s.
+
+Lane decks without source breakpoints
+-------------------------------------
+
+ngspice puts a breakpoint on every corner of a pulse or pwl source. At each one it drops to
+first order and restarts with a tenth of the shorter of the last step and the gap to the next
+breakpoint, so the step needs four or five more points to grow back to the bound. The write
+deck's five clocks alone have eight corners a ns, and in the read decks the DRAM's DQS and DQ
+sources (150 ps edges) add about six a ns over the burst. In the long lane's decks at slow
+(codes of a ``lane_long`` run at slow of 7ab1d7f) the write took 6,266 time points, of which
+2,139 were at the 20 ps bound and 2,465 under 10 ps, and the read took 5,956, of which 3,997
+were at the bound and 1,403 under 10 ps. The read needs at least 4,750 at the bound.
+
+``unbroken_sources`` (``benches/bench.sh``) rewrites every pulse and pwl V source of a deck as a
+B source of the same corners, ``V = pwl(time, ...)``, held flat before the first corner and
+after the last. A B source sets no breakpoints, so the error control and the bound place the
+steps. The lane's write, read and first-scan decks go through it. The write then takes 4,130
+points (2,911 at the bound, 13 under 10 ps) and the read 4,773 (4,706 at the bound). The
+stimulus is the same waveform, and ck4's crossings in the read move by 0.1 ps at most.
+
+The read decks also take the held selects' off gates as leakage currents (the section
+above). A lane runs its three decks side by side as before, or ``SUCAL_PARALLEL`` at a time in
+the order write, read, first-scan.
+
+Figures
+~~~~~~~
+
+Each lane below was run with ``signoff sim`` at the corner (schematic, ``SUCAL_PARALLEL=2``),
+and its write, read and first-scan decks were also written by the lane script of 7ab1d7f at the
+same codes and run alone, as the before case. Both runs take the same codes from the same
+model run, so every code is the same. Bits are in position, as the lane compares them.
+
+Before, then after. The errors are those of the write, the read and the first-scan read. Every
+row that the lanes judge was met in both cases.
+
+=========================== =============== =============== =============== =============== =========
+Figure                      long, slow      short, slow     long, fast      short, fast     limit
+=========================== =============== =============== =============== =============== =========
+errors of 128 bits          0, 0, 0 / same  0, 0, 0 / same  0, 0, 0 / same  0, 0, 0 / same  0 max
+eye_height_mv               411.06 / 410.02 750.50 / 747.27 393.42 / 393.05 869.87 / 867.76 300 min
+eye_width_ui                0.7590 / 0.7575 0.8017 / 0.7959 0.7080 / 0.7070 0.8821 / 0.8825 0.55 min
+energy_pj_per_bit           6.150 / 6.146   5.787 / 5.783   7.518 / 7.530   6.895 / 6.912   10 max
+model_eye_error_pct         3.9 / 4.1       9.8 / 10.3      0.6 / 0.7       2.7 / 3.0       20 max
+write_dqs_delay_ps          1383.3 / 1384.1 739.1 / 740.1   1233.2 / 1233.4 591.3 / 591.3
+read_idle_pad_mv            574.2 / 574.2   574.3 / 574.3   639.8 / 639.8   623.2 / 623.2
+read_dqs_swing_mv           280.7 / 280.4   407.6 / 406.6   288.4 / 288.3   418.2 / 417.1
+=========================== =============== =============== =============== =============== =========
+
+The eye rows judge the long channel at slow. The largest move against a row's distance to its
+limit is model_eye_short at slow, 0.5 points of 9.7. Every code, read alignment and idle level
+is the same, and the 128 bits of each read and write are the same in position.
+
+At slow, every read_data edge after 28.5 ns (the first read is at 29 ns) moves by 2.7 ps at
+most, and the slicer clocks by 2.0 ps at most and 0.3 to 1.2 ps later on average, except the
+clock edge at the gate's close after the burst, where the pad crosses vref_d on a slow ramp
+(up to 6.6 ps, as the held views also found). The slicer outputs come 1.2 to 1.9 ps later on
+average. At fast the clocks come 1.3 ps later on average and 3.9 ps at most, read_data 1.3 to
+3.5 ps later on average and 4.9 ps at most. vref_r and vref_f move by
+0.66 mV at slow and 1.7 mV at fast at most, on the kickback's edges. The write's pin crossings
+move by up to 3.8 ps, 0.7 to 1.6 ps later on average. These moves are within the 20 ps bound's
+own error against an 11 ps run (4 to 5 ps at the slicer clocks).
+
+CPU
+~~~
+
+CPU seconds of each ngspice run (user + sys), logged by ``.ci/cpu`` in the ``signoff sim``
+runs and by ``/usr/bin/time`` for the before decks, with other ngspice runs on the machine, so
+a figure can move by about 5% between runs:
+
+============================ ============== ============== ============== ==============
+CPU s, before / after        long, slow     short, slow    long, fast     short, fast
+============================ ============== ============== ============== ==============
+write                        155.1 / 116.4  154.2 / 108.9  228.0 / 181.7  228.6 / 177.0
+read                         273.2 / 182.8  247.8 / 175.6  325.6 / 260.9  290.8 / 209.4
+first-scan read              273.7 / 177.2  247.3 / 172.3  344.1 / 249.0  290.4 / 199.2
+operating points, leakage    35.4 / 34.4    34.2 / 35.6    39.9 / 41.3    77.7 / 79.1
+lane decks, CPU minutes      12.3 / 8.5     11.4 / 8.2     15.6 / 12.2    14.8 / 11.1
+============================ ============== ============== ============== ==============
+
+The long channel's before case at slow is a ``signoff sim`` run of 7ab1d7f. The other before
+decks ran alone, and their operating points are those of the after run without the two
+leakage decks (0.7 s each), which are otherwise the same decks. Each lane's model run took 3.5
+to 4.0 CPU minutes in these runs and is not changed here.
+
+A lane gives back 3.2 to 3.8 CPU minutes a corner, about 21 over the six lane runs if tt
+falls between, against the 35 that the CI budget needs from the lanes. Neither tt nor a whole
+CI run was run.
+
+Tried and left out
+~~~~~~~~~~~~~~~~~~
+
+All on the long channel's read or write deck at slow with the sources above (runs in a
+scratch folder, not kept):
+
+- Read at a 30 ps bound: 181 against 219 CPU s, but the slicer clocks came out 7 ps late on
+  average and the slicer outputs 12 ps late.
+- Write at a 30 ps bound: 129 against 132 CPU s, because 960 of 4,346 steps were rejected.
+  The eye came out 3.6 mV lower than the 20 ps deck of 7ab1d7f.
+- ``method=gear`` in the read: 211 CPU s, and the slicer clocks 13 ps late.
+- ``vntol=1e-5`` or ``1e-4``, ``reltol=2e-3`` in the read: 17,836 to 18,051 Newton
+  iterations against about 18,050, so no gain. ``abstol=1e-9`` in the write: more points and
+  no gain.
+
+The read now takes 3.8 Newton iterations a time point, almost every point at the 20 ps bound,
+and 90% of its time is the devices' load, so the settings have no more to give. What is left
+is the number of transistors (the FIFO holds 1,148 of the read deck's about 1,800).
+
+Not done
+~~~~~~~~
+
+- The model's block decks (``benches/model.sh``), which every lane, the cal bench and the model
+  bench run, use pulse and pwl sources too and could go through ``unbroken_sources``.
+- The DQS delay line's switched loads sit at a static code through the read. Of its 64 loads,
+  the off ones could leave out their grounding switch and MOS capacitor (about 70 transistors,
+  4% of the read deck).
