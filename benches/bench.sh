@@ -50,3 +50,49 @@ join_pulse_runs() {  # dqs_pulse.txt of each code's run, lowest code first -> on
     !/^(kind|vdd_v|temp_c) = / && $0 != "table min_width" && $0 != "code rx_width_s" { bad = 1 }
     END { exit bad || rows != ARGC - 1 }' "$@"
 }
+
+# ngspice puts a breakpoint on every corner of a pulse or pwl source and restarts with a tenth of
+# the step after each, so a clock or a bit stream sets most time points of a long transient. As
+# B sources the same waveforms set no breakpoints, and the error control places the steps.
+unbroken_sources() {  # end: deck on stdin -> the deck with each pulse and pwl V source as a B source
+  awk -v end="$1" -v CONVFMT=%.9g '
+    function seconds(text,   value) {
+      value = text
+      if (sub(/[fF]$/, "", value)) return value * 1e-15
+      if (sub(/[pP]$/, "", value)) return value * 1e-12
+      if (sub(/[nN]$/, "", value)) return value * 1e-9
+      if (value !~ /^[-+0-9.eE]+$/) { print "unbroken_sources: cannot read the time " text > "/dev/stderr"; bad = 1 }
+      return value + 0
+    }
+    function flush(   head, kind, args, n, a, i, t, points, low, high, delay, rise, fall, width, period, fold) {
+      if (pending == "") return
+      split(pending, head, " ")
+      kind = tolower(substr(pending, index(pending, head[4])))
+      sub(/ *\(.*$/, "", kind)
+      if (head[1] !~ /^[Vv]/ || (kind != "pwl" && kind != "pulse")) { print pending; pending = ""; return }
+      args = substr(pending, index(pending, "(") + 1)
+      sub(/\).*$/, "", args)
+      n = split(args, a, " ")
+      if (kind == "pwl") {
+        if (n % 2 || n < 2) { print "unbroken_sources: odd pwl list in " head[1] > "/dev/stderr"; bad = 1 }
+        points = "-1," a[2]
+        for (i = 1; i < n; i += 2) points = points ", " seconds(a[i]) "," a[i + 1]
+        points = points ", 1," a[n]
+      } else {
+        if (n != 7) { print "unbroken_sources: " head[1] " is not a full pulse" > "/dev/stderr"; bad = 1 }
+        low = a[1]; high = a[2]
+        delay = seconds(a[3]); rise = seconds(a[4]); fall = seconds(a[5]); width = seconds(a[6]); period = seconds(a[7])
+        points = "-1," low ", " delay "," low
+        for (t = delay; t <= end; t += period)
+          points = points ", " t + rise "," high ", " t + rise + width "," high ", " t + rise + width + fall "," low ", " t + period "," low
+        points = points ", 1," low
+      }
+      fold = "fold -s -w 100 | sed \"2,\\$s/^/+ /\""
+      print "B" substr(head[1], 2) " " head[2] " " head[3] " V = pwl(time, " points ")" | fold
+      close(fold)
+      pending = ""
+    }
+    /^\+/ && pending != "" { pending = pending " " substr($0, 2); next }
+    { flush(); pending = $0 }
+    END { flush(); exit bad }'
+}
