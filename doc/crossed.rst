@@ -251,3 +251,47 @@ the boosted slicer kicks back harder, and the Vref training takes it out with th
 
 What still fails at the crossings: the DQS receiver's duty cycle at cold_slow (-31.9 ps), the
 driver leg's rppd share at ss_bcs, and the comparator and early tap of the record above.
+
+After the review of the edges
+-----------------------------
+
+Run: ``bash benches/crossed.sh RUN comparator write write_impedance`` on the schematic at
+revision 3ddc43e, two ngspice runs at once, 2,628 CPU s. The driver now makes the complement
+of dq_emphasis itself, and the comparator deck judges vref_half with the pad at either rail as
+well as on the plateau. The comparator, oneshot and vref_half are those of the record above,
+with the early ramp's current copies 8% narrower (Design notes, calibration strobe). Exit
+status 1: the comparator run at cold_slow is an error, because one test edge gets no decision.
+
+============= ======================== ============ ============= ============= ============= =============
+Block         Figure                   Budget       cold_slow     hot_fast      ss_bcs        ff_wcs
+============= ======================== ============ ============= ============= ============= =============
+comparator    decisions                >= 8         7 E           8             8             8
+comparator    wrong_decisions          = 0          1 E           0             0             0
+comparator    missing_events           = 0          1 E           0             0             0
+comparator    decision_ns              <= 2.0       1.025         0.673         0.94          0.578
+comparator    swing_at_strobe_mv       >= 20        -101.6 E      8.18 F        3.66 F        15.78 F
+comparator    preamp_gain              >= 4         5.11          3.88 F        3.04 F        7.93
+oneshot       strobe_delay_ps          200 to 300   234           241           241           239
+oneshot       strobe_delay_fall_ps     200 to 300   260           255           266           252
+oneshot       early_advance_ps         80 to 120    39.5 E        122.5 F       93.5          89.5
+oneshot       early_advance_fall_ps    80 to 120    31 E          124 F         92            85.5
+vref_half     vref_error_mv            abs < 1      -0.0005       -1.956 F      -0.074        -0.002
+latch_mux     tcq_max_ps               < 150        132.7         96.8          141.1         77.9
+predriver     gate_edge_max_ps         <= 80        68.1          56.1          77.0          41.9
+serializer8   wrong_bits               = 0          0             0             0             0
+driver_leg    rppd_share_pu            >= 0.75      0.801         0.815         0.737 F       0.875
+driver_leg    rppd_share_pd            >= 0.75      0.805         0.752         0.716 F       0.851
+============= ======================== ============ ============= ============= ============= =============
+
+- The write path and the driver leg give the figures of the record above, so the inverter inside
+  the driver changes nothing at the crossings.
+- vref_half sits 1.96 mV below vdd/2 at hot_fast with the pad held at 0 and 1.85 mV above with it
+  at vdd, and within 0.015 mV on the plateau. This is the difference between the two earlier
+  comparator decks: the off swap gates leak between the pad at a rail and the reference at ff and
+  125 C, and a calibration hold keeps the pad at a rail for 32 ns against vref_half's settling of
+  about 20 ns.
+- The early tap moved with the narrower current copies to 31 to 39.5 ps before the strobe at
+  cold_slow and 122.5 to 124 ps at hot_fast, so its spread over the crossings grew.
+- Two attempts at the comparator and the early tap were built on branches and not taken (Design
+  notes, Comparator swap gates and vref_half for the crossed corners, and Oneshot bias and the
+  plateau check), because the cal bench then disagreed with the model.
