@@ -460,6 +460,112 @@ signoff/pending.
      - make crossed, recorded in doc/crossed.rst.
 
 
+Review of the edges
+-------------------
+
+The slice after the trained-slice repairs was read as a whole again, with the six lane reads
+checked bit by bit and measured for read timing at the pad, cases that no bench uses run on the
+project's benches and model (another PRBS7 seed, words of all ones and all zeros, a 45 ohm line,
+open lines between the sweep's points, eight more mismatch seeds, a supply step), and one
+clean-clone CI run timed. U2, U3 and U8 are mended. U1 is measured and
+mended at tt and slow. U4 to U7 stand in signoff/pending with their figures and attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - U1
+     - Read timing was never compared between the model and the
+       transistors. At fast the sampling instants lay 63 to 93 ps late of
+       the transistor eye's centre.
+     - serious
+     - The lane read measures each slicer's setup and hold margin at the pad
+       and the offset of its sampling instant (clock crossing plus the
+       slicer's aperture) from the eye centre, and the model takes the
+       receiver's delay at the trained vref_dqs from a delay table. Met at
+       tt and slow on both channels. At fast the trained DQS delay window
+       starts at code 0 and the eye continues below it, so the logic centres
+       a cut window about 55 ps late (44.9 to 89.9 ps, margin 0.227 UI on
+       the long channel). That needs a delay unit tied to the clock period
+       or more range, and stands in the pending list.
+     - rows read_margin_* and read_centre_* from lane_long and lane_short
+       at every corner; measure tests of read_timing
+   * - U2
+     - The comparison with the write mode requested could not fail.
+     - moderate
+     - One tree deck with dq_emphasis forced high at code c, where the
+       mode-off comparison reads weaker: it reads stronger at every corner
+       (at c + 1 both read stronger, so that code shows nothing).
+     - cal bench at every corner (emphasis_hazard_misses)
+   * - U3
+     - dq_emphasis_b had no source in the IP.
+     - serious
+     - An inverter inside the driver makes the complement, and the port is
+       gone from driver and slice. A test reads the slice's ports and fails
+       on any input that is neither a port of sucal_top nor a listed bench
+       clock, bias, supply or pad.
+     - make test (slice ports, with a planted undriven input on a copy);
+       lanes and cal bench
+   * - U4
+     - One slicer clock passes after every burst.
+     - moderate
+     - Not mended. The lanes now count two: one from the released pad's
+       rise through vref_dqs and one when the gate then closes. At the
+       receiver the window between the last DQS edge and the released pad's
+       crossing is 2.2 to 2.8 ns, while dqs_gate moves in 4 ns steps from a
+       slot anywhere in the preamble, so no fixed count of ck4 cycles closes
+       inside it. A close timed by DQS inside the slice (or a ring counter
+       that stops after the burst's edge count) is needed.
+     - rows read_clocks_after_* (pending); logic bench cases gate_close_*
+       (listed misses)
+   * - U5
+     - Row retrain is judged on a retraining with no drift.
+     - moderate
+     - Not built. The drift bench runs the hot and cold ends outside CI; the
+       drift ends' block runs would add several CPU minutes a corner to a
+       CI already at its CPU limit.
+     - retrain_drift in the pending list
+   * - U6
+     - Open lines between the sweep's points calibrated with good status up
+       to two codes low.
+     - serious
+     - The logic bench sweeps in 1 mm steps (85 sides missed at the three
+       corners' inputs). A late tap (295 misses) and a half-code check on
+       the early strobe (36 misses) were built on a branch, and neither was
+       taken, because the cal bench then disagreed with the model.
+     - logic bench, row logic_short_line (pending)
+   * - U7
+     - The swap residual reached 6.5 mV on other mismatch seeds.
+     - serious
+     - Wider swap gates, neutralising capacitors and vref_half strings of
+       four times the area met 3 mV at tt and fast (3.72 mV at slow), and
+       were not taken for the same reason as U6. The model's comparator
+       sampling instant and offsets must first be taken behind the driver
+       on both edges.
+     - comparator_offset bench, row comparator_swap_residual (pending)
+   * - U8
+     - CI took 241 CPU minutes, and the weight-8 fault reran the model
+       bench at every corner.
+     - moderate
+     - The weight-8 fault fails the driver deck's row driver_code_range.
+       The lane decks take their sources without breakpoints and the held
+       selects' off gates as DC leakage currents.
+       The clean-clone CI run of 34d211d took 23 minutes on 8 cores and
+       167 CPU minutes (156.5 of ngspice), against 232.
+     - .ci/run, which prints its CPU minutes
+   * - U9
+     - README figures that the named run did not make.
+     - minor
+     - The results table, the codes and read timing tables, the text figures
+       and the eye plots are regenerated from the clean-clone CI run of
+       34d211d, which they name.
+     - README against that run's logs
+
 Later findings
 --------------
 

@@ -4090,48 +4090,39 @@ DQS edge settles differently (at 2.9 instead of 2.5 ns in the long channel's rea
 and with an extra edge at 15 ns in its first-scan read, while the FIFO ignores the preamble).
 The figures are given with the sources in the next section.
 
-CI time after the held views
-----------------------------
+CI time after the lane decks' trim
+----------------------------------
 
-The clean-clone CI run of fc4ccfc (``.ci/run``, 8 cores, exit 0, SIGNOFF OPEN, 37 of 47 rows met
-with the ten misses pending, three of three faults caught) took 60 minutes by its own count in
-whole minutes and 394 CPU minutes of ngspice, against 72 and 514 for 4cbf328. Every figure is
-from the schematic or the model on schematic block runs.
+The clean-clone CI run of 34d211d (``.ci/run``, 8 cores, exit 0, SIGNOFF OPEN, 41 of 56 rows met
+with the fifteen misses pending, three of three faults caught, ``make test`` passed) took 23
+minutes by its own count and 167 CPU minutes of user and system time (``/usr/bin/time -v``),
+156.5 of them ngspice, within the 200 CPU minutes. The run of 44c51f5 took 31 and 232 (220 of
+ngspice). Every figure is from the schematic or the model on schematic block runs.
 
 ============================ ============ ============
-Bench, CPU minutes a corner   fc4ccfc      44c51f5
+Bench, CPU minutes a corner   44c51f5      34d211d
 ============================ ============ ============
-lane_short                    22.5         16.4
-lane_long                     21.0         16.5
-lane model runs               8.5, 8.8     4.7, 4.6
-cal, its model run            17.8, 5.2    8.4, 2.4
-model, its fault run          10.9, 10.9   5.3, 4.9
-slicer (eight samples)        9.2          3.5
-dqs_delay, its fault run      5.4, 4.8     2.0, 1.7
-comparator                    4.5          2.1
+lane_short                    16.4         10.4
+lane_long                     16.5         10.2
+lane model runs               4.7, 4.6     4.2, 4.1
+cal, its model run            8.4, 2.4     7.4, 2.1
+model                         5.3          4.7
+weight-8 fault                4.9          0.1 (driver deck)
+slicer (eight samples)        3.5          3.2
+dqs_delay, its fault run      2.0, 1.7     1.8, 1.5
+comparator                    2.1          1.8
 ============================ ============ ============
 
-- The clean-clone CI run of 44c51f5 (exit 0, SIGNOFF OPEN, 39 of 49 rows met with the ten
-  misses pending, three of three faults caught) took 31 minutes on 8 cores and 232 CPU minutes
-  of user and system time, 220 of them ngspice. The spec check took 1,541 s and the faults
-  229 s. Most of the drop is the host: the long lane's read deck at slow, timed alone, took
-  284 CPU s here against 647 s in the fc4ccfc notes, and the deck has changed since only by
-  the slicer's sink hold. The lanes now run one more read deck a corner.
-- In the fc4ccfc run the spec check took 2,835 s, with the cores loaded to 14 to 18 ngspice processes while the
-  lanes and cal ran their model runs, and the faults took 636 s after it on about half the
-  cores. The wall time is now set as much by that tail as by the CPU total.
-- Every read and write bit, code, decision and status of the benches is as before. The short
-  channel's codes moved by one step where its read responses are now taken at its own
-  setting (see the model block runs above), and the write eye is 1 to 3 mV higher with the
-  predrivers held. The rows' figures moved by under a tenth of their distance to the limits.
-- Not mended: the read deck's off select gates as DC leakage currents (559 against 647 CPU s
-  at slow on the long channel) changes the read FIFO's power-up content, which no figure
-  reads, and was left out; ``signoff run -j`` above the core count was not tried in a whole
-  CI run. ``signoff run --only faults -j 16``, started to time the faults alone, first runs the
-  whole spec check on a clean copy (its ``clean-spec`` folder), so it times nothing less than a
-  full run; it was stopped after ten minutes. In the CI run the faults ran two corners of a
-  bench at once and the dqs_delay fault's third corner began only when the first two ended, so
-  its 6.1 to 6.3 minutes at slow and tt and 4.4 at fast set the faults' 636 s.
+- The lanes' write, read and first-scan decks run without source breakpoints, and the read
+  decks take the selects' unselected off gates as leakage currents (next two sections). The
+  weight-8 fault fails the driver deck's row instead of rerunning the model bench.
+- The spec check took 1,175 s and the faults 179 s after it.
+- Every read and write bit and every row met in the run of 44c51f5 is met again. With the
+  model's receiver delay now taken at the trained tap, the long channel's DQS delay at slow
+  moved from 33 to 32, the short channel's vref_dqs from 28, 24 and 31 to 29, 26 and 27 at tt,
+  slow and fast, and its DQS delay at fast from 17 to 16. The write eyes moved by up to 4 mV.
+- A later machine with two cores would take about 84 minutes of wall time at this CPU total,
+  inside CI's 120, before the layout's extracted views and the flow are added.
 
 Lane decks without source breakpoints
 -------------------------------------

@@ -45,9 +45,9 @@ Read timing at the DRAM pin, in UI of 500 ps from the start of the preamble:
 ## Results
 
 The table below is written by `doc/results.py` from the `spec/values.csv` of the clean-clone CI
-run of revision 44c51f5 (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
-the three planted faults caught, 31 minutes on 8 cores, 232 CPU minutes in all of which 220 were
-ngspice). The eye plots and the table of codes below the results are from the same run. Every
+run of revision 34d211d (`.ci/run`, exit 0, SIGNOFF OPEN with every miss on the pending list and
+the three planted faults caught, 23 minutes on 8 cores, 167 CPU minutes of user and system time in
+all, of which 156.5 were ngspice). The eye plots and the table of codes below the results are from the same run. Every
 transistor figure is from the schematic (leaves with estimated wire loads). No layout is drawn
 yet, so no figure is extracted. The model rows come from the link model, which each bench builds
 from its own block runs of the schematic at the corner, with the logic Verilated around it. Its
@@ -58,7 +58,7 @@ skew of up to 10 ps from a fixed seed (DQ0, the slice's own line, has none). The
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of revision 44c51f5. A blank cell is a corner the row was not measured at.
+Figures from the clean-clone CI run of revision 34d211d. A blank cell is a corner the row was not measured at.
 
 | Row | Limit | Unit | tt | slow | fast | Status | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -72,15 +72,15 @@ Figures from the clean-clone CI run of revision 44c51f5. A blank cell is a corne
 | prbs_long_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
 | prbs_long_write_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_long |
 | prbs_long_read_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_long |
-| eye_height | at least 300 | mV |  | 411.1 |  | met | schematic | lane_long |
-| eye_width | at least 0.55 | UI |  | 0.759 |  | met | schematic | lane_long |
-| model_eye_long | at most 20 | % | 0.7 | 3.9 | 0.6 | met | schematic | lane_long |
-| energy_long (stretch) | at most 10 | pJ | 6.88 | 6.15 | 7.52 | met | schematic | lane_long |
+| eye_height | at least 300 | mV |  | 410 |  | met | schematic | lane_long |
+| eye_width | at least 0.55 | UI |  | 0.757 |  | met | schematic | lane_long |
+| model_eye_long | at most 20 | % | 0.7 | 4.2 | 0.6 | met | schematic | lane_long |
+| energy_long (stretch) | at most 10 | pJ | 6.88 | 6.15 | 7.53 | met | schematic | lane_long |
 | prbs_short_write | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
 | prbs_short_read | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
 | prbs_short_write_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_short |
 | prbs_short_read_bits | at least 127 | bits | 128 | 128 | 128 | met | schematic | lane_short |
-| model_eye_short | at most 20 | % | 5.4 | 9.8 | 2.7 | met | schematic | lane_short |
+| model_eye_short | at most 20 | % | 5.6 | 10.3 | 3.2 | met | schematic | lane_short |
 | cal_short_pullup | at most 12 | % | 3.04 | 2.02 | 3.26 | met | schematic | cal |
 | cal_short_pulldown | at most 12 | % | 3.35 | 3.37 | 2.33 | met | schematic | cal |
 | cal_long_pullup | at most 12 | % | 0.294 | 0.774 | 1.15 | met | schematic | cal |
@@ -96,9 +96,9 @@ Figures from the clean-clone CI run of revision 44c51f5. A blank cell is a corne
 | dqs_range | at least 500 | ps | 702.7 | 954.3 | 529.4 | met | schematic | dqs_delay |
 | dqs_step | at most 25 | ps | 16.8 | 22.5 | 12.5 | met | schematic | dqs_delay |
 | dqs_monotonic | at least 1 | ps | 5.79 | 7.95 | 4.51 | met | schematic | dqs_delay |
-| wakeup_long | at most 100 | us | 42.4 | 43.1 | 42.3 | met | model | model |
-| wakeup_short | at most 100 | us | 44.6 | 40.2 | 38.4 | met | model | model |
-| retrain (stretch) | at most 5 | us | 4.27 | 4.05 | 4.32 | met | model | model |
+| wakeup_long | at most 100 | us | 42 | 42.6 | 42.3 | met | model | model |
+| wakeup_short | at most 100 | us | 41.7 | 44.9 | 37.2 | met | model | model |
+| retrain (stretch) | at most 5 | us | 4.05 | 4.05 | 4.32 | met | model | model |
 | write_margin_width (stretch) | at least 0.2 | UI | 0.639 | 0.645 | 0.561 | met | model | model |
 | write_margin_height (stretch) | at least 120 | mV | 343.8 | 353.8 | 301.5 | met | model | model |
 | logic_cal_codes | at most 1 | LSB | 0.524 |  |  | met | logic on the model | logic |
@@ -115,8 +115,15 @@ Figures from the clean-clone CI run of revision 44c51f5. A blank cell is a corne
 | flow_hold_fast | at least 0 | ns |  |  |  | not measured | not measured | flow |
 | prbs_long_read_first_scan | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_long |
 | prbs_short_read_first_scan | at most 0 | bits | 0 | 0 | 0 | met | schematic | lane_short |
+| read_margin_long | at least 0.25 | UI | 0.377 | 0.34 | 0.223 | missed | schematic | lane_long |
+| read_margin_short | at least 0.25 | UI | 0.449 | 0.453 | 0.28 | met | schematic | lane_short |
+| read_centre_long | at most 30 | ps | 9.17 | 6.81 | 80.5 | missed | schematic | lane_long |
+| read_centre_short | at most 30 | ps | 10.1 | 3.94 | 91.9 | missed | schematic | lane_short |
+| read_clocks_after_long | at most 0 | clocks | 2 | 2 | 2 | missed | schematic | lane_long |
+| read_clocks_after_short | at most 0 | clocks | 2 | 2 | 2 | missed | schematic | lane_short |
 | comparator_swap_residual | at most 3 | mV | 3.75 | 4.86 | 3.65 | missed | schematic | comparator_offset |
 | logic_wakeup_sweep | at most 0 | wake-ups | 0 |  |  | met | logic on the model | logic |
+| driver_code_range | at least 2 | codes | 5.71 | 3.32 | 3.99 | met | schematic | driver |
 
 <!-- end of results table -->
 
@@ -128,10 +135,10 @@ over shift. Both lanes read and write all 128 bits without error at every corner
 each channel. The trained
 sample point lags its DQS edge by 2 UI at tt, 3 at slow and 1 at fast on both channels, and the
 logic's bit alignment is 4 minus that lag in each case. The long lane's write eye at the last DRAM
-pin is 434 mV and 0.75 UI at tt, 411 mV and 0.76 UI at slow and 393 mV and 0.71 UI at fast,
-within 0.6 to 3.9% of the model's eye for the same pattern and codes. The short lane writes
-805 mV and 0.85 UI (tt), 751 mV and 0.80 UI (slow) and 870 mV and 0.88 UI (fast), within 2.7 to
-9.8% of the model's eye.
+pin is 434 mV and 0.75 UI at tt, 410 mV and 0.76 UI at slow and 393 mV and 0.71 UI at fast,
+within 0.6 to 4.2% of the model's eye for the same pattern and codes. The short lane writes
+804 mV and 0.85 UI (tt), 747 mV and 0.80 UI (slow) and 866 mV and 0.88 UI (fast), within 3.2 to
+10.3% of the model's eye.
 
 Each lane also reads the burst on transistors at the settings the logic holds in its first DQS
 delay scan: vref_dqs at the gate-training tap, 5 codes below the idle tap, the slicers at the
@@ -153,16 +160,38 @@ level (639.8 mV).
 The cal bench confirms the logic's calibration on transistors. At every corner all 33 decisions
 agree with the model, no plateau is flagged on either channel, and the logic's settings lie
 0.02 to 4.3% from the targets. The comparison taken from a calibration with the write mode
-requested sees dq_emphasis low, as the logic holds it, and decides as the mode-off one.
+requested sees dq_emphasis low, as the logic holds it, and decides as the mode-off one. The
+comparison with dq_emphasis forced high at code c reads stronger at every corner, where the
+mode-off comparison at that code reads weaker.
 
-| Figure (CI run of 44c51f5) | tt | slow | fast | Run |
+| Figure (CI run of 34d211d) | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Logic's setting of DQ0, long channel, pull-up / pull-down (legs + half bit) | 6.5 / 6.5 | 8.5 / 8.5 | 4.5 / 4.5 | lane_long, model |
 | Logic's setting of DQ0, short channel, pull-up / pull-down (legs + half bit) | 7.5 / 7.5 | 10 / 10.5 | 5.5 / 6 | lane_short, model |
-| DQS delay code, vref_dqs code and bit alignment the logic trained, long channel | 29, 29, 2 | 33, 26, 1 | 15, 31, 3 | lane_long, model |
-| Same, short channel | 30, 28, 2 | 32, 24, 1 | 17, 31, 3 | lane_short, model |
+| DQS delay code, vref_dqs code and bit alignment the logic trained, long channel | 29, 29, 2 | 32, 26, 1 | 15, 31, 3 | lane_long, model |
+| Same, short channel | 30, 29, 2 | 32, 26, 1 | 16, 27, 3 | lane_short, model |
 | Write energy from the slice supply, short channel, no emphasis (pJ/bit) | 6.3 | 5.8 | 6.9 | lane_short |
 | Strobe after the pad edge through the whole serializer8 (ps) | 234 | 250 | 234 | cal |
+
+Each lane's read is also timed at the pad (`sucal_measure read_timing`): for each slicer, the
+setup and hold margin from the DQ crossings of its own Vref to its sampling instant (the clock's
+crossing plus the slicer's aperture from its block run), and the offset of that instant from the
+transistor eye's centre, positive when late (schematic). The model places the sample within
+10.1 ps of the centre at tt and slow on both channels. At fast the trained DQS delay window starts at code 0 and
+the eye continues below it, so the logic centres a cut window and samples about 50 to 90 ps late,
+with 0.223 UI left on the long channel's hold side. Each read also sees two slicer clocks after the
+burst: one from the released pad's rise through vref_dqs and one as the gate closes, because
+dqs_gate moves in 4 ns steps while the postamble leaves 2.2 to 2.8 ns at the receiver. Both stand
+in the pending list.
+
+| Read timing (CI run of 34d211d) | tt | slow | fast |
+|---|---|---|---|
+| Long channel, rise slicer setup / hold (ps) | 198 / 203 | 204 / 190 | 272 / 111 |
+| Long channel, fall slicer setup / hold (ps) | 189 / 207 | 170 / 173 | 233 / 140 |
+| Long channel, rise / fall sample offset (ps) | -2.5 / -9.2 | 6.8 / -1.4 | 80.5 / 46.6 |
+| Short channel, rise slicer setup / hold (ps) | 234 / 236 | 237 / 230 | 283 / 180 |
+| Short channel, fall slicer setup / hold (ps) | 224 / 244 | 227 / 230 | 324 / 140 |
+| Short channel, rise / fall sample offset (ps) | -0.9 / -10.1 | 3.9 / -1.6 | 51.5 / 91.9 |
 
 ![Trace loss](doc/channel_loss.png) ![Write eye](doc/write_eye.png) ![Read eye](doc/read_eye.png)
 
