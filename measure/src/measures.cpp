@@ -204,6 +204,23 @@ EyeResult measure_eye(const WaveTable& table, const std::string& signal, double 
     return result;
 }
 
+// MEASUREMENT WINDOW
+
+namespace {
+
+void check_window(const WaveTable& table, const std::string& what, double from, double to)
+{
+    if (!(to > from))
+        throw UsageError("the " + what + " must end after it starts");
+    const std::vector<double>& time = table.scale();
+    if (from < time.front() || to > time.back())
+        throw MeasureError(table.origin() + ": " + what + " " + format_number(from) + " to " + format_number(to)
+                           + " s lies outside the data (" + format_number(time.front()) + " to "
+                           + format_number(time.back()) + ")");
+}
+
+}
+
 // ENERGY
 
 // Trapezoidal integral of v * (-i) over the time steps. A source current is
@@ -211,15 +228,10 @@ EyeResult measure_eye(const WaveTable& table, const std::string& signal, double 
 double supply_energy(const WaveTable& table, const std::string& voltage, const std::string& current,
                      double from, double to)
 {
-    if (!(to > from))
-        throw UsageError("the energy window must end after it starts");
+    check_window(table, "energy window", from, to);
     Signal supply = table.signal(voltage);
     Signal flow = table.signal(current);
     const std::vector<double>& time = table.scale();
-    if (from < time.front() || to > time.back())
-        throw MeasureError(table.origin() + ": window " + format_number(from) + " to " + format_number(to)
-                           + " s lies outside the data (" + format_number(time.front()) + " to "
-                           + format_number(time.back()) + ")");
 
     double energy = 0;
     double previous_time = from;
@@ -243,14 +255,10 @@ std::vector<double> reference_crossings(const WaveTable& table, const std::strin
 {
     if (!(hysteresis >= 0))
         throw UsageError("hysteresis must not be negative");
-    if (!(to > from))
-        throw UsageError("the window must end after it starts");
+    check_window(table, "window", from, to);
     Signal signal = table.signal(data);
     Signal level = table.signal(reference);
     const std::vector<double>& time = table.scale();
-    if (from < time.front() || to > time.back())
-        throw MeasureError(table.origin() + ": window " + format_number(from) + " to " + format_number(to)
-                           + " s lies outside the data");
 
     std::vector<double> found;
     int side = 0;
