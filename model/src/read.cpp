@@ -101,12 +101,7 @@ Receiver::Receiver(const InputFile& file)
 
 double Receiver::delay_at(double tap, const std::vector<double>& delay) const
 {
-    if (tap <= tap_v.front()) return delay.front();
-    if (tap >= tap_v.back()) return delay.back();
-    std::size_t row = 1;
-    while (tap_v[row] < tap) ++row;
-    double fraction = (tap - tap_v[row - 1]) / (tap_v[row] - tap_v[row - 1]);
-    return delay[row - 1] + fraction * (delay[row] - delay[row - 1]);
+    return interpolate(tap_v, delay, std::clamp(tap, tap_v.front(), tap_v.back()));
 }
 
 DqsPath::DqsPath(const InputFile& file)
