@@ -352,8 +352,9 @@ def channel_nets(elements):
 def leak_deck(args, cells, top, targets, parents):
     # The dropped transistors of each target alone, every net held at the operating point, so
     # that each source's current is the leakage that its net delivers to them.
+    planned = plans(args, cells, top, targets, parents)
     out = []
-    for index, (target, voltage, _, _, _, _, dropped) in enumerate(plans(args, cells, top, targets, parents)):
+    for index, (target, voltage, _, _, _, _, dropped) in enumerate(planned):
         if not dropped:
             continue
         nets = []
@@ -369,7 +370,7 @@ def leak_deck(args, cells, top, targets, parents):
         raise SystemExit("held.py: no transistor leaks in the held views")
     out.append(".control")
     out.append("op")
-    for index, (_, _, _, _, _, _, dropped) in enumerate(plans(args, cells, top, targets, parents)):
+    for index, (_, _, _, _, _, _, dropped) in enumerate(planned):
         out += [f"print i(vlk{index}_{n})" for n in channel_nets(dropped)]
     out.append(".endc")
     print("\n".join(out))
