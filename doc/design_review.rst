@@ -535,7 +535,7 @@ mended at tt and slow. U4 to U7 stand in signoff/pending with their figures and 
        to two codes low.
      - serious
      - The logic bench sweeps in 1 mm steps (85 sides missed at the three
-       corners' inputs). A late tap (295 misses) and a half-code check on
+       corners' inputs in the CI run of 34d211d). A late tap (295 misses) and a half-code check on
        the early strobe (36 misses) were built on a branch, and neither was
        taken, because the cal bench then disagreed with the model.
      - logic bench, row logic_short_line (pending)

@@ -2575,7 +2575,7 @@ more than 80 ps after the strobe at every corner.
 - The sweep now runs from 1 to 3 cm in 1 mm steps (``model/open_lines.sh``, 21 open lines and the
   6 pF load a corner). Between the old points the early-strobe check lets more through: 85 sides
   miss (tt 25 on 1.5 to 1.8 cm, slow 12 on 1.7 to 1.9 cm, fast 48 on 1.4 to 1.8 cm; logic bench
-  run alone at revision 8e4c75e with these inputs). Two attempts at a mended check, a late tap
+  of the clean-clone CI run of 34d211d with these inputs). Two attempts at a mended check, a late tap
   and a half-code check on the early strobe, are in "Oneshot bias and the plateau check, branch
   not taken". The half-code check took the misses to 36, and neither was taken.
 

@@ -260,8 +260,8 @@ model's DQ0 and compares on that sample's mismatch: 33 of 33 decisions agreed at
 fast on that revision.
 
 Open 50 ohm lines from 1 to 3 cm in 1 mm steps and a 6 pF load run through the logic at every
-corner's inputs in the logic bench (model on schematic block runs, the logic bench run alone at
-revision 8e4c75e with the open-line inputs at 1 mm). The lines up to 1.3 cm and the 6 pF load end
+corner's inputs in the logic bench (model on schematic block runs, the clean-clone CI run of revision
+34d211d). The lines up to 1.3 cm and the 6 pF load end
 with the failure status and the default code at every corner. The table gives the shortest line
 from which every side calibrates with good status, and the lines on which a side misses: a side
 more than 12% from its plateau at the strobe that still calibrates, one to two codes low, or a
