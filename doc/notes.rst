@@ -4117,6 +4117,11 @@ comparator                    2.1          1.8
   decks take the selects' unselected off gates as leakage currents (next two sections). The
   weight-8 fault fails the driver deck's row instead of rerunning the model bench.
 - The spec check took 1,175 s and the faults 179 s after it.
+- A second clean-clone run, of c545309 (the measurement window check, the receiver's
+  interpolation and held.py's leak deck shared, no figure changed), gave a values.csv identical
+  to that of 34d211d and took 26 minutes and 185 CPU minutes, 172 of them ngspice. The CPU total
+  moves by about a tenth between runs on this host, so the margin to the 200 CPU minutes is
+  about 15.
 - Every read and write bit and every row met in the run of 44c51f5 is met again. With the
   model's receiver delay now taken at the trained tap, the long channel's DQS delay at slow
   moved from 33 to 32, the short channel's vref_dqs from 28, 24 and 31 to 29, 26 and 27 at tt,
