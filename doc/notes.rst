@@ -1879,6 +1879,13 @@ before the change. The model's clock error moved
   350 ps) lies inside the range only when it starts in the first 180 ps of it. A delay unit
   tied to the clock period, or a range of at least one UI plus an eye at fast, would let the
   logic find both edges. Neither is built.
+- A longer range on the same 64 codes does not fit the step limit. One UI plus the fast
+  eye (384 ps of setup and hold at the rise slicer on the long channel) is about 880 ps at
+  fast. The line's range grows 1.80 times from fast to slow (529 to 954 ps, dqs_delay bench),
+  so that would be about 1,590 ps at slow, 25.3 ps a code on average against the limit of
+  25 ps, and the largest step runs 1.49 times the average today (22.5 against 15.1 ps). The
+  range needs a seventh code bit or a unit tied to the clock period (arithmetic on the figures
+  above, no run).
 
 Receiver delay at the trained tap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
