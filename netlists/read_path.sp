@@ -13,11 +13,12 @@ Cw_vref_f vref_f vss 5f $ as vref_r
 Cw_vref_d vref_d vss 5f $ as vref_r
 
 * READ DQS PATH
-Xdqs_receiver dqs vref_d dqs_gate ibias_dqs dqs_rx dqs_level vdd vss dqs_receiver
+Xdqs_receiver dqs vref_d dqs_gate ibias_dqs dqs_rx dqs_level gate_held vdd vss dqs_receiver
 Xdqs_delay dqs_rx dqs_delay0 dqs_delay1 dqs_delay2 dqs_delay3 dqs_delay4 dqs_delay5 clk_rise clk_fall vdd vss dqs_delay
 Cw_dqs_rx dqs_rx vss 5f $ receiver to delay line, about 30 um
 Cw_clk_rise clk_rise vss 10f $ delay line to slicer and FIFO, about 60 um
 Cw_clk_fall clk_fall vss 10f $ as clk_rise
+Cw_gate_held gate_held vss 10f $ receiver to FIFO reset, about 60 um
 
 * READ SLICERS AND FIFO
 Xslicer_rise dq vref_r clk_rise q_rise qb_rise vdd vss slicer
@@ -25,5 +26,5 @@ Xslicer_fall dq vref_f clk_fall q_fall qb_fall vdd vss slicer
 Cw_dq_read dq vss 10f $ pad to slicers and comparator, about 60 um
 Cw_q_rise q_rise vss 5f $ slicer to FIFO, about 30 um
 Cw_q_fall q_fall vss 5f $ as q_rise
-Xfifo q_rise q_fall clk_rise dqs_gate fifo_reset ck4 read_word0 read_word1 read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 vdd vss read_fifo
+Xfifo q_rise q_fall clk_rise gate_held fifo_reset ck4 read_word0 read_word1 read_data0 read_data1 read_data2 read_data3 read_data4 read_data5 read_data6 read_data7 vdd vss read_fifo
 .ends read_path

@@ -7,10 +7,12 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 100u
 
 * DQS PAD
-* 1 GHz, 0.33 to 0.87 V, 150 ps edges, 35 ohm source
+* 1 GHz, 0.33 to 0.87 V, 150 ps edges, 35 ohm source, toggling until its last fall ends at 7.85 ns.
+* It stays low for 2.2 ns, the shortest time from the last edge to the released pad's crossing
+* at the receiver in the lane's reads (slow), and then rises to an idle level above the tap.
 * Vsine is zero until the tap range runs, which replace the pulses with the long channel's
 * 1 GHz sine at the pad (0.565 V, 134 mV peak in the lane's read at slow).
-Vdqs source 0 ac 1 pulse(0.33 0.87 0.2n 150p 150p 350p 1n)
+Vdqs source 0 ac 1 pwl(0 0.33 0.2n 0.33 0.35n 0.87 0.7n 0.87 0.85n 0.33 1.2n 0.33 1.35n 0.87 1.7n 0.87 1.85n 0.33 2.2n 0.33 2.35n 0.87 2.7n 0.87 2.85n 0.33 3.2n 0.33 3.35n 0.87 3.7n 0.87 3.85n 0.33 4.2n 0.33 4.35n 0.87 4.7n 0.87 4.85n 0.33 5.2n 0.33 5.35n 0.87 5.7n 0.87 5.85n 0.33 6.2n 0.33 6.35n 0.87 6.7n 0.87 6.85n 0.33 7.2n 0.33 7.35n 0.87 7.7n 0.87 7.85n 0.33 10.05n 0.33 10.35n 0.65)
 Vsine drive source sin(0 0 1e9 0)
 Rdqs drive pad 35
 
@@ -21,16 +23,20 @@ Rvref vref_source vref 1k
 Cvref vref 0 1p
 
 * GATE
-* opens at 3 ns and closes at 9 ns, both while DQS is low
-Vgate gate_source 0 pwl(0 0 2.98n 0 3.03n {vdd} 8.98n {vdd} 9.03n 0)
+* opens at 3 ns while DQS is low and drops at 6.4 ns while DQS is high, as the logic's gate now
+* does inside the burst, so the held gate must keep the last pulses whole and close after the
+* last fall
+Vgate gate_source 0 pwl(0 0 2.98n 0 3.03n {vdd} 6.38n {vdd} 6.43n 0)
 Rgate gate_source gate 100
 
-X1 pad vref gate ibias out level vdd 0 dqs_receiver
+X1 pad vref gate ibias out level held vdd 0 dqs_receiver
 
 * delay line input gate and wire
 Cout out 0 5f
 * route to the logic's synchroniser
 Clevel level 0 5f
+* route to the read FIFO
+Cheld held 0 10f
 
 .control
 tran 1p 11n
@@ -50,15 +56,35 @@ echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 echo "dcd_ps = $&dcd_ps"
 
+* HOLD
+* last output fall to the held gate's fall, and the held gate's fall to the released pad's
+* crossing of the tap
+let hold = -1
+let last_fall = -1
+let held_fall = -1
+let release_at = -1
+meas tran last_fall when v(out)=half fall=LAST td=3n > /dev/null
+meas tran held_fall when v(held)=half fall=1 > /dev/null
+meas tran release_at when v(pad)=0.6 rise=1 td=9n > /dev/null
+let hold_ps = (held_fall - last_fall)*1e12
+let release_margin_ps = (release_at - held_fall)*1e12
+if last_fall le 0 or held_fall le 0 or release_at le 0
+  let hold_ps = -1
+  let release_margin_ps = -1
+end
+echo "hold_ps = $&hold_ps"
+echo "release_margin_ps = $&release_margin_ps"
+
 * EDGES WHILE GATE LOW
+* closed before the gate opens, with DQS toggling, and from the last DQS fall on
 let high = v(out) gt half
 let count = length(high)
 let rising = (high[1,count-1] - high[0,count-2]) gt 0.5
 let stamp = time[1,count-1]
-let closed = (stamp lt 3.0e-9) + (stamp gt 9.2e-9)
+let closed = (stamp lt 3.0e-9) + (stamp gt 8.2e-9)
 let closed_edges = mean(rising*closed)*(count-1)
 let open_edges = mean(rising*(1 - closed))*(count-1)
-let shut = (time lt 3.0e-9) + (time gt 9.2e-9)
+let shut = (time lt 3.0e-9) + (time gt 8.5e-9)
 let closed_max_v = vecmax(v(out)*shut)
 echo "closed_edges = $&closed_edges"
 echo "open_edges = $&open_edges"
@@ -75,7 +101,7 @@ echo "closed_level_edges = $&closed_level_edges"
 * to the end. The tap sits 90 mV below, at and 40 mV above the swing centre, the range
 * that gate training and the duty-cycle loop give vref_dqs. Every one of the ten sine
 * periods from 6 to 16 ns must give an output edge.
-alter @vdqs[pulse] = [ 0.3 0.565 3.7n 300p 300p 100n 200n ]
+alter @vdqs[pwl] = [ 0 0.3 3.7n 0.3 4n 0.565 ]
 alter @vsine[sin] = [ 0 0.134 1e9 4n ]
 alter @vgate[pwl] = [ 0 0 2.98n 0 3.03n $&supply ]
 setplot const
@@ -126,7 +152,7 @@ end
 * at the trip point, where the Miller part is largest
 alter @vsine[sin] = [ 0 0 1e9 0 ]
 alter vvref dc = 0.6
-alter @vdqs[pulse] = [ 0.6 0.6 0 1p 1p 1n 2n ]
+alter @vdqs[pwl] = [ 0 0.6 1n 0.6 ]
 ac lin 1 1e9 1e9
 let cin_ff = -imag(i(vdqs))/(2*pi*1e9)*1e15
 echo "cin_ff = $&cin_ff"

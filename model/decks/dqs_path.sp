@@ -36,7 +36,7 @@ Vc5 k5 0 0
 Rc5 k5 c5 100
 
 * RECEIVER, DELAY LINE AND SLICER CLOCK LOADS
-Xreceiver pad vref gate ibias dqs_rx level vdd 0 dqs_receiver
+Xreceiver pad vref gate ibias dqs_rx level held vdd 0 dqs_receiver
 Clevel level 0 5f $ route to the logic's synchroniser
 Cw_dqs_rx dqs_rx 0 5f $ receiver to delay line
 Xdelay dqs_rx c0 c1 c2 c3 c4 c5 clk_rise clk_fall vdd 0 dqs_delay

@@ -77,23 +77,23 @@ Xlong_channel pad_long dram1 dram2 dram3 dram4 0 chan_long
 Xlong_dram long_pin dram_s dram_driver
 Slong long_pin dram4 enable 0 dram_switch
 Ibias_long vdd ibias_long 100u
-Xlong_receiver pad_long vref gate ibias_long rx_long level_long vdd 0 dqs_receiver
+Xlong_receiver pad_long vref gate ibias_long rx_long level_long held_long vdd 0 dqs_receiver
 Clevel_long level_long 0 5f $ route to the logic's synchroniser
 Crx_long rx_long 0 10f $ delay line input and route
 Ibias_long1 vdd ibias_long1 100u
-Xlong_receiver1 pad_long vref1 gate ibias_long1 rx_long1 level_long1 vdd 0 dqs_receiver
+Xlong_receiver1 pad_long vref1 gate ibias_long1 rx_long1 level_long1 held_long1 vdd 0 dqs_receiver
 Clevel_long1 level_long1 0 5f
 Crx_long1 rx_long1 0 10f
 Ibias_long2 vdd ibias_long2 100u
-Xlong_receiver2 pad_long vref2 gate ibias_long2 rx_long2 level_long2 vdd 0 dqs_receiver
+Xlong_receiver2 pad_long vref2 gate ibias_long2 rx_long2 level_long2 held_long2 vdd 0 dqs_receiver
 Clevel_long2 level_long2 0 5f
 Crx_long2 rx_long2 0 10f
 Ibias_long3 vdd ibias_long3 100u
-Xlong_receiver3 pad_long vref3 gate ibias_long3 rx_long3 level_long3 vdd 0 dqs_receiver
+Xlong_receiver3 pad_long vref3 gate ibias_long3 rx_long3 level_long3 held_long3 vdd 0 dqs_receiver
 Clevel_long3 level_long3 0 5f
 Crx_long3 rx_long3 0 10f
 Ibias_long4 vdd ibias_long4 100u
-Xlong_receiver4 pad_long vref4 gate ibias_long4 rx_long4 level_long4 vdd 0 dqs_receiver
+Xlong_receiver4 pad_long vref4 gate ibias_long4 rx_long4 level_long4 held_long4 vdd 0 dqs_receiver
 Clevel_long4 level_long4 0 5f
 Crx_long4 rx_long4 0 10f
 .endif
@@ -106,23 +106,23 @@ Xshort_channel pad_short dram_short 0 chan_short
 Xshort_dram short_pin dram_s dram_driver
 Sshort short_pin dram_short enable 0 dram_switch
 Ibias_short vdd ibias_short 100u
-Xshort_receiver pad_short vref gate ibias_short rx_short level_short vdd 0 dqs_receiver
+Xshort_receiver pad_short vref gate ibias_short rx_short level_short held_short vdd 0 dqs_receiver
 Clevel_short level_short 0 5f $ route to the logic's synchroniser
 Crx_short rx_short 0 10f
 Ibias_short1 vdd ibias_short1 100u
-Xshort_receiver1 pad_short vref1 gate ibias_short1 rx_short1 level_short1 vdd 0 dqs_receiver
+Xshort_receiver1 pad_short vref1 gate ibias_short1 rx_short1 level_short1 held_short1 vdd 0 dqs_receiver
 Clevel_short1 level_short1 0 5f
 Crx_short1 rx_short1 0 10f
 Ibias_short2 vdd ibias_short2 100u
-Xshort_receiver2 pad_short vref2 gate ibias_short2 rx_short2 level_short2 vdd 0 dqs_receiver
+Xshort_receiver2 pad_short vref2 gate ibias_short2 rx_short2 level_short2 held_short2 vdd 0 dqs_receiver
 Clevel_short2 level_short2 0 5f
 Crx_short2 rx_short2 0 10f
 Ibias_short3 vdd ibias_short3 100u
-Xshort_receiver3 pad_short vref3 gate ibias_short3 rx_short3 level_short3 vdd 0 dqs_receiver
+Xshort_receiver3 pad_short vref3 gate ibias_short3 rx_short3 level_short3 held_short3 vdd 0 dqs_receiver
 Clevel_short3 level_short3 0 5f
 Crx_short3 rx_short3 0 10f
 Ibias_short4 vdd ibias_short4 100u
-Xshort_receiver4 pad_short vref4 gate ibias_short4 rx_short4 level_short4 vdd 0 dqs_receiver
+Xshort_receiver4 pad_short vref4 gate ibias_short4 rx_short4 level_short4 held_short4 vdd 0 dqs_receiver
 Clevel_short4 level_short4 0 5f
 Crx_short4 rx_short4 0 10f
 .endif
@@ -131,7 +131,7 @@ Crx_short4 rx_short4 0 10f
 * A third receiver with its pad on a source and its gate closed, swept after the transient
 Vlevel_pad level_pad 0 {vdd/2}
 Ibias_level vdd ibias_level 100u
-Xlevel_receiver level_pad vref 0 ibias_level rx_level level vdd 0 dqs_receiver
+Xlevel_receiver level_pad vref 0 ibias_level rx_level level held_level vdd 0 dqs_receiver
 Clevel level 0 5f
 
 * The operating point goes straight to gmin stepping, which plain iteration ends in anyway.
