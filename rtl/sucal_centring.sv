@@ -147,10 +147,13 @@ module sucal_centring #(
 
     // BURST ENGINE
     // A burst asks the DRAM for TRAIN_WORDS training words or PRBS_WORDS PRBS7 words. The gate
-    // opens at slot gate, in the low part of the preamble, and closes burst_words + 3 slots
-    // later, after the last data edge. The ring also counts the preamble edges, so the burst
-    // spans one raw FIFO word more than it has words: raw word i is read at slot
-    // gate + latency + i with read_word = i mod 4. Slot s is half (s mod 2) of burst cycle s / 2.
+    // opens at slot gate, in the low part of the preamble, and drops burst_words slots later,
+    // while DQS still toggles (for another 1.5 to 13.5 ns, wherever the gate opened in the low
+    // preamble). The receiver then holds it open until DQS has stayed low after its last edge,
+    // because no slot count closes it inside the 2.2 ns before the released pad comes back up.
+    // The ring also counts the preamble edges, so the burst spans one raw FIFO word more than it
+    // has words: raw word i is read at slot gate + latency + i with read_word = i mod 4. Slot s
+    // is half (s mod 2) of burst cycle s / 2.
     typedef enum logic [1:0] {BURST_IDLE, BURST_SETTLE, BURST_RUN, BURST_EVALUATE} burst_t;
 
     burst_t     burst;
@@ -184,7 +187,7 @@ module sucal_centring #(
         for (int half = 0; half < 2; half++) begin
             slot[half] = {burst_cycle, 1'(half)};
             slot_index[half] = slot[half] - 7'(gate) - 7'(latency);
-            slot_gate[half] = slot[half] >= 7'(gate) && slot[half] < 7'(gate) + 7'(burst_words) + 7'd3;
+            slot_gate[half] = slot[half] >= 7'(gate) && slot[half] < 7'(gate) + 7'(burst_words);
             slot_valid[half] = slot[half] >= 7'(gate) + 7'(latency)
                              && slot[half] <= 7'(gate) + 7'(latency) + 7'(burst_words);
             slot_fifo_reset[half] = slot[half] < 7'(gate);

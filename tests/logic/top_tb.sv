@@ -202,6 +202,17 @@ module top_tb;
     logic         dqs_rx;
     logic         gate_open = 1'b0;
     logic         gated;
+    real          hold_time = 1.2;    // receiver hold at tt
+    logic         recent = 1'b0;
+    logic         held = 1'b0;
+    real          rx_fell = -1.0e9;
+    int           rx_falls = 0;
+    int           rx_falls_seen = 0;
+    logic         clk_recent = 1'b0;
+    logic         fifo_held = 1'b0;
+    real          clk_fell = -1.0e9;
+    int           clk_falls = 0;
+    int           clk_falls_seen = 0;
     logic         clk_rise = 1'b0;
     logic         clk_fall = 1'b0;
     logic [8*DQ_COUNT-1:0] fifo_slot [4];
@@ -259,16 +270,38 @@ module top_tb;
         return $rtoi($floor(rise_delay() / 0.5));
     endfunction
 
+    // The receiver holds the gate open after the logic drops it until DQS has stayed low for
+    // hold_time, and the FIFO holds it again on its own clock. Each fall schedules a look at the
+    // hold's end under its own count, so that a later edge never ends the hold early.
     always @(dqs_gate) gate_open <= #0.1 dqs_gate;
-    assign gated = dqs_rx & gate_open & !fifo_reset;
+
+    always @(posedge dqs_rx) recent = 1'b1;
+    always @(negedge dqs_rx) begin
+        rx_fell = $realtime;
+        rx_falls = rx_falls + 1;
+        rx_falls_seen <= #(hold_time) rx_falls;
+    end
+    always @(rx_falls_seen) if (!dqs_rx && $realtime - rx_fell >= hold_time - 1.0e-3) recent = 1'b0;
+    always @(gate_open or recent) held = gate_open || (held && recent);
+
+    always @(posedge clk_rise) clk_recent = 1'b1;
+    always @(negedge clk_rise) begin
+        clk_fell = $realtime;
+        clk_falls = clk_falls + 1;
+        clk_falls_seen <= #(hold_time) clk_falls;
+    end
+    always @(clk_falls_seen) if (!clk_rise && $realtime - clk_fell >= hold_time - 1.0e-3) clk_recent = 1'b0;
+    always @(held or clk_recent) fifo_held = held || (fifo_held && clk_recent);
+
+    assign gated = dqs_rx & held & !fifo_reset;
     always @(gated) begin
         clk_rise <= #(rise_delay()) gated;
         clk_fall <= #(fall_delay()) !gated;
     end
 
-    // The ring is held at its start while the gate is closed, and a clock that reaches it
+    // The ring is held at its start while the held gate is closed, and a clock that reaches it
     // then is lost.
-    always @(negedge gate_open or posedge fifo_reset) begin
+    always @(negedge fifo_held or posedge fifo_reset) begin
         ring_position = 0;
         last_position = -1;
     end
@@ -302,7 +335,7 @@ module top_tb;
     endfunction
 
     always @(posedge clk_rise) begin
-        if (gate_open && !fifo_reset) begin
+        if (fifo_held && !fifo_reset) begin
             last_position = ring_position;
             ring_position = ring_position + 1;
             for (int dq = 0; dq < DQ_COUNT; dq++)
@@ -311,7 +344,7 @@ module top_tb;
     end
 
     always @(posedge clk_fall) begin
-        if (gate_open && !fifo_reset && last_position >= 0)
+        if (fifo_held && !fifo_reset && last_position >= 0)
             for (int dq = 0; dq < DQ_COUNT; dq++)
                 fifo_slot[(last_position / 4) % 4][8*dq + 2*(last_position % 4) + 1] = slice(dq, DQ_COUNT + dq, $realtime);
     end
