@@ -31,7 +31,9 @@ Vb2 b2_s 0 0
 Rb2 b2_s b2 100
 Vb3 b3_s 0 0
 Rb3 b3_s b3 100
-Vgate gate_s 0 {vdd}
+* The gate drops at 13.1 ns while DQS still toggles, as the logic's gate does inside a burst, and
+* the receiver holds it open until DQS has stayed low for its hold.
+Vgate gate_s 0 pwl(0 {vdd} 13.1n {vdd} 13.15n 0)
 Rgate gate_s gate 100
 Btemp temp_c 0 v=temper
 
@@ -152,8 +154,8 @@ alter vb2 dc = bit * vsup
 let bit = floor(code / 8) % 2
 alter vb3 dc = bit * vsup
 alter vhalf dc = ($setting % 2) * vsup
-* The edges measured end by 13 ns.
-tran 5p 13.5n 0 10p
+* The edges measured end by 13 ns, and the hold after the last DQS fall by 19 ns.
+tran 5p 19n 0 10p
 let temp = v(temp_c)[0]
 
 * Pad voltage where level crosses half the supply, against the tap at vdd/2
@@ -192,6 +194,22 @@ foreach file $channels
   if const.level_offset lt -0.5
     echo "failed measure of the level flip" >> receiver_{$file}.txt
   end
+
+  * Hold: the last output fall to the held gate's fall, with no output edge after it
+  let last_fall = -1
+  let held_fall = -1
+  let late_edge = -1
+  meas tran last_fall when v(rx_{$file})=const.half fall=LAST td=11n > /dev/null
+  meas tran held_fall when v(held_{$file})=const.half fall=1 td=11n > /dev/null
+  let hold_time = held_fall - last_fall
+  if last_fall le 0 or held_fall le 0 or hold_time le 0
+    echo "failed measure of the hold" >> receiver_{$file}.txt
+  end
+  let late = (time gt held_fall) * (v(rx_{$file}) gt const.half)
+  if vecmax(late) gt 0
+    echo "failed measure of the hold, an output edge after the held gate fell" >> receiver_{$file}.txt
+  end
+  echo "hold_s = $&hold_time" >> receiver_{$file}.txt
   echo "table delay" >> receiver_{$file}.txt
   echo "vref_v rise_s fall_s" >> receiver_{$file}.txt
   foreach tap 1 2 3 0 4

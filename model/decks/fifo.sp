@@ -64,6 +64,7 @@ let gate_delay = -1
 let write_delay = -1
 let store_after = -1
 let failed = 0
+let hold = -1
 
 * TRIALS
 * The DQS start td is bisected so that position 0 reaches storage between 400 ps before the
@@ -128,6 +129,24 @@ while step lt 5
 end
 let setup = capture - ((early + late) / 2 + store_after)
 
+* HOLD
+* The gate drops at 1.5 ns while the clocks still toggle, and the FIFO must hold its reset off
+* until its own hold after the last clk_rise fall (the third, at 3.1 ns).
+alter @vgate[pwl] = [ 0 $&vsup 1.5n $&vsup 1.54n 0 ]
+alter @vreset[pwl] = [ 0 0 1n 0 ]
+alter @vclk_rise[pulse] = [ 0 $&vsup 0.6n 40p 40p 460p 1n 3 ]
+alter @vclk_fall[pulse] = [ $&vsup 0 0.6n 40p 40p 460p 1n 3 ]
+tran 2p 6n 0 20p
+let last_clock_fall = -1
+let held_fall = -1
+meas tran last_clock_fall when v(clk_rise)=const.half fall=LAST > /dev/null
+meas tran held_fall when v(xfifo.held)=const.half fall=1 td=1.5n > /dev/null
+let const.hold = held_fall - last_clock_fall
+if last_clock_fall le 0 or held_fall le 0 or const.hold le 0
+  let const.failed = 1
+end
+setplot const
+
 * FILE
 * A failed measure or a setup that never passed writes a line that the model's reader refuses.
 echo "kind = fifo" > fifo.txt
@@ -139,5 +158,6 @@ end
 echo "gate_delay_s = $&gate_delay" >> fifo.txt
 echo "write_delay_s = $&write_delay" >> fifo.txt
 echo "setup_s = $&setup" >> fifo.txt
+echo "hold_s = $&hold" >> fifo.txt
 .endc
 .end

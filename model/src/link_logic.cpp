@@ -458,9 +458,11 @@ void open_line_sweep(Tally& tally, const CornerSet& set, const std::string& fold
                      << format_figure("open_line_boundary_mm_" + set.name, boundary) << '\n';
 }
 
-// The gate must close at the receiver after the burst's last DQS edge has passed it and before
-// the released pad comes back up through vref_dqs, or the release clocks the slicers once more.
-// Times are from the request edge, pad crossings at the DQS response's own 50% point.
+// The logic must drop the gate while DQS still toggles at the receiver, and the receiver holds it
+// open until its output has stayed low for the hold. That close must come after the burst's last
+// DQS edge has passed the receiver and before the released pad comes back up through vref_dqs,
+// or the release clocks the slicers once more. Times are from the request edge, pad crossings at
+// the DQS response's own 50% point.
 void gate_close_case(Tally& tally, const CornerSet& set, const std::string& channel, const Outcome& outcome)
 {
     std::string name = "gate_close_" + set.name + "_" + channel;
@@ -473,6 +475,7 @@ void gate_close_case(Tally& tally, const CornerSet& set, const std::string& chan
     double ui = responses.ui_s;
     double start = outcome.timing.dram_preamble_s + responses.rise.crossing(0.5);
     double tap = read.ladder.tap_v[static_cast<std::size_t>(outcome.codes.vref_dqs & 0x3F)];
+    double first_rise = start + preamble_low_ui * ui + read.receiver.rise_at(tap);
     double last_fall = start + (preamble_ui + prbs_burst_words * word_bits - 1) * ui + read.receiver.fall_at(tap);
     double low = responses.enable.level_before() + responses.enable.final_change();
     double fraction = (tap - low) / -responses.enable.final_change();
@@ -480,11 +483,13 @@ void gate_close_case(Tally& tally, const CornerSet& set, const std::string& chan
         ? outcome.timing.dram_preamble_s + (preamble_ui + prbs_burst_words * word_bits + postamble_ui) * ui
               + responses.release.crossing(fraction) + read.receiver.rise_at(tap)
         : std::numeric_limits<double>::infinity();
-    double close = outcome.timing.gate_close_s + read.fifo.gate_delay_s;
-    tally.record(name, close > last_fall && close < release,
-                 "gate closes " + text(close * 1e9) + " ns, last DQS edge at the receiver output "
-                     + text(last_fall * 1e9) + " ns, released pad through vref_dqs there "
-                     + text(release * 1e9) + " ns");
+    double drop = outcome.timing.gate_close_s + read.fifo.gate_delay_s;
+    double close = std::max(drop, last_fall + read.receiver.hold_s);
+    bool inside = drop > first_rise && drop < last_fall;
+    tally.record(name, inside && close > last_fall && close < release,
+                 "logic drops the gate " + text(drop * 1e9) + " ns, DQS toggles at the receiver output from "
+                     + text(first_rise * 1e9) + " to " + text(last_fall * 1e9) + " ns, held gate closes "
+                     + text(close * 1e9) + " ns, released pad through vref_dqs there " + text(release * 1e9) + " ns");
 }
 
 // DRAM DELAY SWEEP

@@ -19,8 +19,9 @@ std::vector<std::vector<int>> burst_bits(long count)
     return std::vector<std::vector<int>>(lane_width, prbs7(count, prbs_burst_seed));
 }
 
-// The gate opens mid-preamble at the pad and closes at the first ck4 edge of the postamble. Raw
-// word 0 is read at the ck4 edge nearest the middle of the 12 ns for which it stays valid.
+// The gate opens mid-preamble at the pad and drops one burst length later, as the logic's does,
+// while DQS still toggles, and the receiver holds it open past the last DQS fall. Raw word 0 is
+// read at the ck4 edge nearest the middle of the 12 ns for which it stays valid.
 ReadPlan plan_read(const ReadLane& lane, const ReadSet& inputs, const ReadCodes& codes, long bit_count)
 {
     ReadPlan plan;
@@ -28,9 +29,8 @@ ReadPlan plan_read(const ReadLane& lane, const ReadSet& inputs, const ReadCodes&
     double cycle = lane.cycle_s();
     double start = lane.burst_start(plan.burst_cycle) + lane.channel_delay();
     double gate_delay = inputs.fifo.gate_delay_s;
-    double first_bit = start + preamble_ui * ui;
     plan.gate_open = std::lround((start + preamble_low_ui * ui / 2 - gate_delay) / cycle);
-    plan.gate_close = static_cast<long>(std::ceil((first_bit + static_cast<double>(bit_count) * ui - gate_delay) / cycle));
+    plan.gate_close = plan.gate_open + bit_count / word_bits;
 
     std::size_t code = static_cast<std::size_t>(codes.dqs_delay);
     double written = start + (preamble_low_ui + word_bits - 1) * ui + inputs.receiver.fall_at(lane.tap(codes.vref_dqs))

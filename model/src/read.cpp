@@ -81,13 +81,14 @@ ReadResponses::ReadResponses(const InputFile& file)
 
 Receiver::Receiver(const InputFile& file)
 {
-    file.allow_only({"channel", "vdd_v", "temp_c", "term_pu", "term_pd", "vref_v", "level_offset_v"}, {"delay"});
+    file.allow_only({"channel", "vdd_v", "temp_c", "term_pu", "term_pd", "vref_v", "level_offset_v", "hold_s"}, {"delay"});
     file_corner(file);
     channel = file.word("channel");
     term_pullup = static_cast<int>(file.integer("term_pu"));
     term_pulldown = static_cast<int>(file.integer("term_pd"));
     file.number("vref_v");
     level_offset_v = file.number("level_offset_v");
+    hold_s = file.number("hold_s");
     tap_v = file.table("delay").scale();
     rise_s = file.column("delay", "rise_s");
     fall_s = file.column("delay", "fall_s");
@@ -97,6 +98,8 @@ Receiver::Receiver(const InputFile& file)
                              + " V)");
     if (std::fabs(level_offset_v) > 0.1)
         throw ModelError(file.origin() + ": level_offset_v beyond 100 mV is not a receiver offset");
+    if (!(hold_s > 0))
+        throw ModelError(file.origin() + ": the receiver's hold must be positive");
 }
 
 double Receiver::delay_at(double tap, const std::vector<double>& delay) const
@@ -165,13 +168,16 @@ Ladder::Ladder(const InputFile& file)
 
 FifoTiming::FifoTiming(const InputFile& file)
 {
-    file.allow_only({"vdd_v", "temp_c", "gate_delay_s", "write_delay_s", "setup_s"}, {});
+    file.allow_only({"vdd_v", "temp_c", "gate_delay_s", "write_delay_s", "setup_s", "hold_s"}, {});
     file_corner(file);
     gate_delay_s = file.number("gate_delay_s");
     write_delay_s = file.number("write_delay_s");
     setup_s = file.number("setup_s");
+    hold_s = file.number("hold_s");
     if (gate_delay_s < 0 || write_delay_s < 0)
         throw ModelError(file.origin() + ": gate and write delays cannot be negative");
+    if (!(hold_s > 0))
+        throw ModelError(file.origin() + ": the FIFO's hold must be positive");
 }
 
 ReadSet ReadSet::load(const std::string& folder, const std::string& channel, bool mixed)
@@ -211,7 +217,7 @@ ReadLane::ReadLane(const ReadSet& inputs, const Assumptions& assumptions, double
     if (dram_delay_s < 0)
         throw ModelError("the DRAM's delay after the ck4 edge cannot be negative");
     edges_.push_back(0);
-    windows_.push_back(Window{-1e30, inputs.fifo.gate_delay_s, true});
+    windows_.push_back(Window{-1e30, inputs.fifo.gate_delay_s, -1e30});
 }
 
 double ReadLane::tap(int code) const
@@ -292,7 +298,9 @@ void ReadLane::queue_clock(double time, bool rise, double pad_s)
 }
 
 // The receiver output is the gate AND the pad above the tap. A gate that opens or closes while
-// the pad is above the tap makes an edge of its own.
+// the pad is above the tap makes an edge of its own. Once the logic's gate drops, the receiver
+// holds it open until its output has stayed low for the hold after its last fall, and the FIFO
+// holds its reset off until its own hold after the last slicer clock.
 void ReadLane::receiver_edges(const Window& window, bool gate)
 {
     const Receiver& receiver = inputs_.receiver;
@@ -303,12 +311,35 @@ void ReadLane::receiver_edges(const Window& window, bool gate)
     double rise_delay = receiver_rise + inputs_.dqs_path.rise_s[code];
     double fall_delay = receiver_fall + inputs_.dqs_path.fall_s[code];
     double min_width = inputs_.dqs_pulse.min_width_s[code];
-    auto emit = [&](double time, bool rising) { queue_clock(time + (rising ? rise_delay : fall_delay), rising, time); };
+    auto emit = [&](double time, bool rising) {
+        queue_clock(time + (rising ? rise_delay : fall_delay), rising, time);
+        if (!rising) last_clock_fall_s_ = std::max(last_clock_fall_s_, time + fall_delay);
+    };
 
-    bool high = dqs_.at(window.start) > threshold && window.start >= lost_until_s_;
-    if (gate != gate_ && high) emit(window.start, gate);
-    gate_ = gate;
-    if (!gate || dqs_.quiet(window.start, window.end)) return;
+    bool pad_high = dqs_.at(window.start) > threshold;
+    if (gate_ && !gate) {
+        held_ = true;
+        hold_end_s_ = pad_high ? 1e30 : last_output_fall_s_ + receiver.hold_s;
+    }
+    if (gate) held_ = false;
+    bool open = gate || held_;
+    bool high = pad_high && window.start >= lost_until_s_;
+    if (open != gate_ && high) emit(window.start, open);
+    gate_ = open;
+    if (!open) return;
+
+    // The held gate falls once the output has been low for the hold, which a later rising
+    // output edge would have cut short.
+    auto release = [&](double when) {
+        held_ = false;
+        gate_ = false;
+        fifo_close_s_ = std::max(when, last_clock_fall_s_ + inputs_.fifo.hold_s);
+    };
+
+    if (dqs_.quiet(window.start, window.end)) {
+        if (held_ && !pad_high && hold_end_s_ <= window.end + receiver_rise) release(hold_end_s_);
+        return;
+    }
 
     double time = window.start;
     double before = dqs_.at(time) - threshold;
@@ -318,19 +349,28 @@ void ReadLane::receiver_edges(const Window& window, bool gate)
         if ((before > 0) != (after > 0)) {
             double crossing = time + (next - time) * before / (before - after);
             if (after > 0) {
+                if (held_ && crossing + receiver_rise >= hold_end_s_) {
+                    release(hold_end_s_);
+                    return;
+                }
+                hold_end_s_ = 1e30;
                 // The delay line swallows a receiver output pulse narrower than its minimum, and
                 // neither slicer clock moves. The first preamble pulse after the long low is the one at risk.
                 double fall = falling_crossing(dqs_, crossing, threshold);
                 double width = (fall + receiver_fall) - (crossing + receiver_rise);
                 if (width < min_width) lost_until_s_ = fall;
                 else emit(crossing, true);
-            } else if (crossing > lost_until_s_ + scan_step_s) {  // look-ahead and scan interpolate apart
-                emit(crossing, false);
+            } else {
+                last_output_fall_s_ = crossing + receiver_fall;
+                if (held_) hold_end_s_ = last_output_fall_s_ + receiver.hold_s;
+                if (crossing > lost_until_s_ + scan_step_s)  // look-ahead and scan interpolate apart
+                    emit(crossing, false);
             }
         }
         time = next;
         before = after;
     }
+    if (held_ && before <= 0 && hold_end_s_ <= window.end + receiver_rise) release(hold_end_s_);
 }
 
 // DQ bit u of a burst crosses the pad from start + u UI + the channel's delay, and a DQS crossing
@@ -358,7 +398,7 @@ bool ReadLane::reset_at(double time) const
     auto found = std::upper_bound(windows_.begin(), windows_.end(), time,
                                   [](double instant, const Window& window) { return instant < window.start; });
     if (found == windows_.begin()) return true;
-    return std::prev(found)->reset;
+    return time >= std::prev(found)->reset_from;
 }
 
 std::uint8_t ReadLane::slice(int line, bool rise, double time)
@@ -417,16 +457,18 @@ ReadData ReadLane::clock(const ReadControls& controls)
     double opening = edge_time(cycle_);
     double closing = edge_time(cycle_ + 1);
     double delay = inputs_.fifo.gate_delay_s;
-    Window window{opening + delay, closing + delay, controls.fifo_reset || !controls.dqs_gate};
+    Window window{opening + delay, closing + delay, 1e30};
+    receiver_edges(window, controls.dqs_gate);
+    if (controls.fifo_reset) window.reset_from = window.start;
+    else if (!controls.dqs_gate && !held_) window.reset_from = std::max(window.start, fifo_close_s_);
     windows_.push_back(window);
 
     // Every clock before this window has run, so a reset takes the counter back at its start.
-    if (window.reset) {
+    if (window.reset_from <= window.start) {
         position_ = fifo_positions - 1;
         open_position_ = -1;
     }
 
-    receiver_edges(window, controls.dqs_gate);
     run_clocks(window.end);
 
     // read_data flip-flops at the closing edge

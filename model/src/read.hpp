@@ -49,6 +49,7 @@ struct Receiver {
     std::vector<double> fall_s;
     double later_s = 0;         // added to both edges, for cases with a slower receiver
     double level_offset_v = 0;  // pad level at which dqs_level flips, less the tap
+    double hold_s = 0;          // last output fall to the fall of the gate it holds open
 
 private:
     double delay_at(double tap, const std::vector<double>& delay) const;
@@ -89,6 +90,7 @@ struct FifoTiming {
     double gate_delay_s = 0;   // ck4 edge to a dqs_gate change at the receiver
     double write_delay_s = 0;  // fall slicer clock to both bits of a position in storage
     double setup_s = 0;        // storage to the ck4 edge that captures read_data
+    double hold_s = 0;         // last rise slicer clock fall to the fall of the gate it holds open
 };
 
 // One corner's read inputs, all from the same supply and temperature unless mixed is set (a drift
@@ -172,7 +174,7 @@ private:
     struct Window {
         double start;
         double end;
-        bool reset;
+        double reset_from;  // the ring counter is reset from here to the window's end
     };
 
     double edge_time(long index);
@@ -200,7 +202,12 @@ private:
 
     long cycle_ = 0;
     std::vector<double> edges_;  // ck4 edges with their jitter
-    bool gate_ = false;
+    bool gate_ = false;             // the receiver's gate, the logic's or the held one
+    bool held_ = false;             // the logic's gate is low and the receiver still holds it
+    double hold_end_s_ = 1e30;      // receiver output time at which the held gate falls
+    double last_output_fall_s_ = -1e30;
+    double last_clock_fall_s_ = -1e30;
+    double fifo_close_s_ = -1e30;   // the FIFO's own hold ends, and its reset takes over
     std::vector<Window> windows_;
     std::vector<Clock> clocks_;
     std::array<long, 2> clocks_run_{};

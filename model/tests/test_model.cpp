@@ -295,9 +295,10 @@ struct ReadFiles {
     double receiver_s = 300e-12;
     double receiver_fall_extra = 0;  // receiver fall delay less its rise delay
     double level_offset_v = 0;
+    double receiver_hold_s = 1.2e-9;
     std::vector<double> taps;
     std::string min_width = " 0 100e-12\n 63 100e-12\n";
-    std::string fifo = "gate_delay_s = 100e-12\nwrite_delay_s = 100e-12\nsetup_s = 50e-12\n";
+    std::string fifo = "gate_delay_s = 100e-12\nwrite_delay_s = 100e-12\nsetup_s = 50e-12\nhold_s = 1.2e-9\n";
 };
 
 void write_read_set(const fs::path& folder, const ReadFiles& files)
@@ -319,7 +320,7 @@ void write_read_set(const fs::path& folder, const ReadFiles& files)
     std::ofstream receiver(folder / "receiver_long.txt");
     receiver << "kind = receiver\nchannel = long\n" << corner_lines()
              << "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nlevel_offset_v = " << text(files.level_offset_v)
-             << "\ntable delay\n vref_v rise_s fall_s\n";
+             << "\nhold_s = " << text(files.receiver_hold_s) << "\ntable delay\n vref_v rise_s fall_s\n";
     for (double tap : {0.5, 0.6, 0.7})
         receiver << ' ' << tap << ' ' << text(files.receiver_s) << ' '
                  << text(files.receiver_s + files.receiver_fall_extra) << '\n';
@@ -452,7 +453,7 @@ void test_reader()
     // 300, 280 and 250 ps rising and 200, 230 and 260 ps falling at 0.5, 0.6 and 0.7 V
     auto receiver_text = [](const std::string& rows) {
         return "kind = receiver\nchannel = long\n" + corner_lines()
-               + "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nlevel_offset_v = 0.01\ntable delay\n vref_v rise_s fall_s\n"
+               + "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nlevel_offset_v = 0.01\nhold_s = 1.2e-9\ntable delay\n vref_v rise_s fall_s\n"
                + rows;
     };
     run_case("reader_receiver_delay_at_tap", [&](Check& check) {
@@ -475,7 +476,7 @@ void test_reader()
     });
     refusal_case("reader_receiver_without_taps", "delay", [&] {
         Receiver(InputFile::parse("kind = receiver\nchannel = long\n" + corner_lines()
-                                  + "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nlevel_offset_v = 0.01\n", "inline",
+                                  + "term_pu = 13\nterm_pd = 13\nvref_v = 0.6\nlevel_offset_v = 0.01\nhold_s = 1.2e-9\n", "inline",
                                   "receiver"));
     });
     refusal_case("reader_receiver_termination", "taken at another termination", [] {
@@ -1235,7 +1236,7 @@ void test_read()
         // capturing edge after the last write of each word but inside its setup time, so
         // every word reads as the storage held it before.
         ReadFiles files;
-        files.fifo = "gate_delay_s = 100e-12\nwrite_delay_s = 100e-12\nsetup_s = 4.5e-9\n";
+        files.fifo = "gate_delay_s = 100e-12\nwrite_delay_s = 100e-12\nsetup_s = 4.5e-9\nhold_s = 1.2e-9\n";
         fs::path folder = work / "read_setup";
         write_read_set(folder, files);
         ReadSet set = ReadSet::load(folder.string(), "long");
@@ -1365,6 +1366,35 @@ void test_read()
                 check.equal("fall clocks" + at, lane.slicer_clocks(false), want);
                 if (margin < 0)
                     check.equal("errors" + at, run_read(set, quiet(), dram_delay, codes, burst_bits(128)).total(), 0);
+            }
+        }
+    });
+
+    // The plan drops the gate one burst length after it opens, while DQS still toggles. A hold
+    // longer than a DQS low phase keeps every pulse of the burst, and a shorter one closes the
+    // gate in the first low phase after the drop.
+    run_case("read_gate_held_past_last_fall", [](Check& check) {
+        for (double hold : {1.2e-9, 0.3e-9}) {
+            ReadFiles files;
+            files.receiver_hold_s = hold;
+            fs::path folder = work / "read_hold";
+            write_read_set(folder, files);
+            ReadSet set = ReadSet::load(folder.string(), "long");
+            ReadCodes codes = middle_codes(12);
+            ReadLane lane(set, quiet(), 1.3e-9);
+            lane.set_codes(codes);
+            ReadPlan plan = plan_read(lane, set, codes, 128);
+            double last_edge = lane.burst_start(plan.burst_cycle) + lane.channel_delay() + (preamble_ui + 127) * 500e-12;
+            check.equal("drop before the last DQS edge", plan.gate_close * lane.cycle_s() + 100e-12 < last_edge, true);
+            lane.send_burst(plan.burst_cycle, burst_bits(128));
+            raw_stream(lane, plan, plan.gate_close + 4);
+            std::string at = " with a hold of " + text(hold * 1e9) + " ns";
+            if (hold > 1e-9) {
+                check.equal("rise clocks" + at, lane.slicer_clocks(true), 66);
+                check.equal("fall clocks" + at, lane.slicer_clocks(false), 66);
+                check.equal("errors" + at, run_read(set, quiet(), 1.3e-9, codes, burst_bits(128)).total(), 0);
+            } else {
+                check.equal("rise clocks cut short" + at, lane.slicer_clocks(true) < 66, true);
             }
         }
     });
