@@ -86,6 +86,7 @@ dqs_receiver open_edges gt 0
 dqs_receiver low_tap_edges eq 10
 dqs_receiver centre_tap_edges eq 10
 dqs_receiver high_tap_edges eq 10
+dqs_receiver release_margin_ps gt 0
 EOF
       ;;
     vref) cat <<EOF

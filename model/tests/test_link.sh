@@ -63,10 +63,10 @@ for corner in slow fast; do
 done
 
 # READ TIMING IN POSITION
-# The gate stays open for the 16 words and three slots and opens inside the low preamble, raw
-# word 0 is read latency slots after the gate opens and held from the slot's closing edge,
-# fifo_reset falls with the gate, 17 raw words are read, and the logic's alignment puts burst
-# bit 0 where the model's sample lag does. The recorded raw words hold the burst there.
+# The gate opens inside the low preamble and stays open for the 16 words' slots, so it drops
+# while DQS still toggles. Raw word 0 is read latency slots after the gate opens and held from
+# the slot's closing edge, fifo_reset falls with the gate, 17 raw words are read, and the
+# logic's alignment puts burst bit 0 where the model's sample lag does. The recorded raw words hold the burst there.
 for corner in slow fast; do
   for channel in long short; do
     codes=$scratch/codes_${corner}_$channel.txt
@@ -75,7 +75,7 @@ for corner in slow fast; do
          function near(a, b) { return (a - b < 1e-13 && b - a < 1e-13) }
          END {
            if (!near(got["dram_preamble_s"], 4.8e-9)) exit 1
-           if (!near(got["gate_close_s"] - got["gate_open_s"], (got["read_words"] + 2) * 4e-9)) exit 1
+           if (!near(got["gate_close_s"] - got["gate_open_s"], (got["read_words"] - 1) * 4e-9)) exit 1
            if (!near(got["read_first_s"], got["gate_open_s"] + (got["read_latency"] + 1) * 4e-9)) exit 1
            if (!near(got["fifo_reset_release_s"], got["gate_open_s"])) exit 1
            if (got["read_word_first"] != 0 || got["read_words"] != 17) exit 1
