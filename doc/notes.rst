@@ -1924,6 +1924,47 @@ A close inside the postamble needs the slice to time it from the DQS (the gate h
 until the burst's last falling edge, or the ring stopped after the burst's edge count).
 Neither is built.
 
+DQS gate held by the receiver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault above is mended in the slice. The logic now drops dqs_gate burst_words slots after
+the slot that opens it, while DQS still toggles (for another 1.5 to 13.5 ns, wherever the
+gate opened in the low preamble), and the receiver holds the gate open until DQS has stayed
+low for its hold. The held gate is gate OR (held AND recent), where recent is timed by two
+stages that discharge a gate load through rppd from the last DQS fall and are reset fast by
+each high phase, so the hold runs from the burst's last fall and spreads with rppd. The read
+FIFO takes the held gate and holds it again on its own clock with the same chain, because its
+last fall slicer clock arrives later by the delay line and must still write its bits.
+
+The model takes both holds. The receiver's model deck drops its gate at 13.1 ns while DQS
+toggles and writes hold_s, the last output fall to the held gate's fall. The FIFO deck drops
+its gate while three clk_rise pulses run and writes hold_s from the last clk_rise fall. The
+lane closes the receiver's gate at the later of the logic's drop and the hold after the last
+output fall, and resets the ring only after the later of that and the FIFO's hold after the
+last fall slicer clock. Model bench runs of the schematic, ``signoff sim`` at each corner:
+
+=======  =====================  ===========  ===============
+Corner   Receiver hold,         FIFO hold    FIFO gate delay
+         long/short
+=======  =====================  ===========  ===============
+tt       1.165/1.168 ns         1.258 ns     502 ps
+slow     1.371/1.391 ns         1.502 ns     626 ps
+fast     0.951/0.952 ns         1.022 ns     424 ps
+=======  =====================  ===========  ===============
+
+- The FIFO's gate delay was 348 ps at tt and 402 ps at slow before, because the reset now
+  comes through the held gate's static gate and inverter.
+- CPU time at slow, one thread, ``/usr/bin/time`` in the model bench run: the receiver deck
+  28.5 s (long) and 21.6 s (short), which now runs to 19 ns instead of 13.5 ns, and the FIFO
+  deck 77.3 s with its hold transient. The receiver deck alone with the full driver (no held
+  predrivers) took 104.5 s for the long channel.
+- Logic bench (``benches/logic.sh`` on the refreshed input sets, model): every
+  ``gate_close`` case passes. On the long channel at tt the logic drops the gate at 92.5 ns,
+  DQS toggles at the receiver output from 33.38 to 98.84 ns, the held gate closes at 100.0 ns
+  and the released pad crosses vref_dqs at 101.2 ns. The least distance from the held close
+  to the release is 0.72 ns (short channel at slow), the largest 1.84 ns (long at fast). The
+  other cases are as before (misses 12, the open-line sides).
+
 Logic: reads in position
 ------------------------
 
