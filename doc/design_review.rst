@@ -514,15 +514,17 @@ mended at tt and slow. U4 to U7 stand in signoff/pending with their figures and 
    * - U4
      - One slicer clock passes after every burst.
      - moderate
-     - Not mended. The lanes now count two: one from the released pad's
-       rise through vref_dqs and one when the gate then closes. At the
-       receiver the window between the last DQS edge and the released pad's
-       crossing is 2.2 to 2.8 ns, while dqs_gate moves in 4 ns steps from a
-       slot anywhere in the preamble, so no fixed count of ck4 cycles closes
-       inside it. A close timed by DQS inside the slice (or a ring counter
-       that stops after the burst's edge count) is needed.
-     - rows read_clocks_after_* (pending); logic bench cases gate_close_*
-       (listed misses)
+     - The lanes counted two after every burst: one from the released
+       pad's rise through vref_dqs and one when the gate then closed, because
+       dqs_gate moves in 4 ns slots and the window between the last DQS edge
+       and the released pad's crossing is 2.2 to 2.8 ns. The logic now drops
+       the gate burst_words slots after it opens, while DQS still toggles,
+       and the receiver holds it open until DQS has stayed low for its hold
+       (0.95 to 1.39 ns, model bench runs); the FIFO holds its reset off on
+       its own clock. The model takes both holds.
+     - logic bench cases gate_close_* (all pass on the refreshed input
+       sets); lane_long at slow (signoff sim, schematic); rows
+       read_clocks_after_* (pending until both channels run at every corner)
    * - U5
      - Row retrain is judged on a retraining with no drift.
      - moderate
