@@ -1964,6 +1964,16 @@ fast     0.951/0.952 ns         1.022 ns     424 ps
   and the released pad crosses vref_dqs at 101.2 ns. The least distance from the held close
   to the release is 0.72 ns (short channel at slow), the largest 1.84 ns (long at fast). The
   other cases are as before (misses 12, the open-line sides).
+- lane_long at slow (``signoff sim``, schematic, revision 8d7249d with the logic's gate
+  dropped inside the burst): 0 slicer clocks of either kind after the last data edge, 0 of
+  128 read and 0 of 128 written bits wrong in position, first-scan read 0 wrong. The logic
+  dropped the gate at 77.2 ns after opening it at 13.2 ns. The read trained vref_dqs 24 and
+  delay code 31 (26 and 32 before). Margins 175/220 ps (rise, setup/hold) and 200/144 ps
+  (fall), 0.288 UI, with the samples 22.5 ps early and 28.3 ps late, so read_margin_long and
+  read_centre_long still hold but with less room than the 0.338 UI and 6.2 ps of the run
+  before the change. The rise and fall samples now lie on opposite sides of the centre, which
+  points at the receiver's duty cycle with the hold chain on dqsb, and was not traced further.
+- Not run yet: lane_long at tt and fast, and lane_short at any corner.
 
 Logic: reads in position
 ------------------------
