@@ -295,3 +295,28 @@ driver_leg    rppd_share_pd            >= 0.75      0.805         0.752         
 - Two attempts at the comparator and the early tap were built on branches and not taken (Design
   notes, Comparator swap gates and vref_half for the crossed corners, and Oneshot bias and the
   plateau check), because the cal bench then disagreed with the model.
+
+DQS receiver with the held gate
+-------------------------------
+
+Run: ``bash benches/crossed.sh RUN dqs_receiver`` on the schematic at revision 8d7249d, two
+ngspice runs at once, 217 CPU s. The receiver holds the logic's gate open until DQS has stayed
+low for its hold, and its block deck drops the gate inside the toggling and stops DQS as a read
+does. Exit status 2: dcd_ps misses its budget at cold_slow and ss_bcs.
+
+============= ======================== ============ ============= ============= ============= =============
+Block         Figure                   Budget       cold_slow     hot_fast      ss_bcs        ff_wcs
+============= ======================== ============ ============= ============= ============= =============
+dqs_receiver  delay_rise_ps            > 0          232.0         182.3         243.3         158.4
+dqs_receiver  delay_fall_ps            > 0          263.3         170.1         222.2         174.5
+dqs_receiver  dcd_ps                   abs < 20     -31.2 F       12.3          21.1 F        -16.1
+dqs_receiver  closed_edges             = 0          0             0             0             0
+dqs_receiver  low/centre/high taps     = 10 each    10            10            10            10
+dqs_receiver  hold_ps                  (none)       1661          1018          1344          1109
+dqs_receiver  release_margin_ps        > 0          604           1340          962           1245
+============= ======================== ============ ============= ============= ============= =============
+
+- The held gate closes 1.02 to 1.66 ns after the last output fall, and at least 604 ps before the
+  released pad's crossing of the tap (cold_slow), 2.2 ns after the last DQS fall.
+- dcd_ps was -31.9, 10.7, 19.3 and -16.9 ps in the record above. ss_bcs moved from 19.3 to
+  21.1 ps and now misses, most likely from the hold chain's load on dqsb. It was not trimmed.
