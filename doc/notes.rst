@@ -1973,6 +1973,10 @@ fast     0.951/0.952 ns         1.022 ns     424 ps
   read_centre_long still hold but with less room than the 0.338 UI and 6.2 ps of the run
   before the change. The rise and fall samples now lie on opposite sides of the centre, which
   points at the receiver's duty cycle with the hold chain on dqsb, and was not traced further.
+- Crossed corners (``benches/crossed.sh`` at revision 8d7249d, schematic, see Crossed corners,
+  section "DQS receiver with the held gate"): hold 1.02 to 1.66 ns, and the held gate closes
+  at least 604 ps before the released pad's crossing. dcd_ps now misses at ss_bcs (21.1 ps
+  against 19.3 before) as well as at cold_slow.
 - Not run yet: lane_long at tt and fast, and lane_short at any corner.
 
 Logic: reads in position
