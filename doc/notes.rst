@@ -1931,6 +1931,61 @@ A close inside the postamble needs the slice to time it from the DQS (the gate h
 until the burst's last falling edge, or the ring stopped after the burst's edge count).
 Neither is built.
 
+DQS gate held by the receiver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault above is mended in the slice. The logic now drops dqs_gate burst_words slots after
+the slot that opens it, while DQS still toggles (for another 1.5 to 13.5 ns, wherever the
+gate opened in the low preamble), and the receiver holds the gate open until DQS has stayed
+low for its hold. The held gate is gate OR (held AND recent), where recent is timed by two
+stages that discharge a gate load through rppd from the last DQS fall and are reset fast by
+each high phase, so the hold runs from the burst's last fall and spreads with rppd. The read
+FIFO takes the held gate and holds it again on its own clock with the same chain, because its
+last fall slicer clock arrives later by the delay line and must still write its bits.
+
+The model takes both holds. The receiver's model deck drops its gate at 13.1 ns while DQS
+toggles and writes hold_s, the last output fall to the held gate's fall. The FIFO deck drops
+its gate while three clk_rise pulses run and writes hold_s from the last clk_rise fall. The
+lane closes the receiver's gate at the later of the logic's drop and the hold after the last
+output fall, and resets the ring only after the later of that and the FIFO's hold after the
+last fall slicer clock. Model bench runs of the schematic, ``signoff sim`` at each corner:
+
+=======  =====================  ===========  ===============
+Corner   Receiver hold,         FIFO hold    FIFO gate delay
+         long/short
+=======  =====================  ===========  ===============
+tt       1.165/1.168 ns         1.258 ns     502 ps
+slow     1.371/1.391 ns         1.502 ns     626 ps
+fast     0.951/0.952 ns         1.022 ns     424 ps
+=======  =====================  ===========  ===============
+
+- The FIFO's gate delay was 348 ps at tt and 402 ps at slow before, because the reset now
+  comes through the held gate's static gate and inverter.
+- CPU time at slow, one thread, ``/usr/bin/time`` in the model bench run: the receiver deck
+  28.5 s (long) and 21.6 s (short), which now runs to 19 ns instead of 13.5 ns, and the FIFO
+  deck 77.3 s with its hold transient. The receiver deck alone with the full driver (no held
+  predrivers) took 104.5 s for the long channel.
+- Logic bench (``benches/logic.sh`` on the refreshed input sets, model): every
+  ``gate_close`` case passes. On the long channel at tt the logic drops the gate at 92.5 ns,
+  DQS toggles at the receiver output from 33.38 to 98.84 ns, the held gate closes at 100.0 ns
+  and the released pad crosses vref_dqs at 101.2 ns. The least distance from the held close
+  to the release is 0.72 ns (short channel at slow), the largest 1.84 ns (long at fast). The
+  other cases are as before (misses 12, the open-line sides).
+- lane_long at slow (``signoff sim``, schematic, revision 8d7249d with the logic's gate
+  dropped inside the burst): 0 slicer clocks of either kind after the last data edge, 0 of
+  128 read and 0 of 128 written bits wrong in position, first-scan read 0 wrong. The logic
+  dropped the gate at 77.2 ns after opening it at 13.2 ns. The read trained vref_dqs 24 and
+  delay code 31 (26 and 32 before). Margins 175/220 ps (rise, setup/hold) and 200/144 ps
+  (fall), 0.288 UI, with the samples 22.5 ps early and 28.3 ps late, so read_margin_long and
+  read_centre_long still hold but with less room than the 0.338 UI and 6.2 ps of the run
+  before the change. The rise and fall samples now lie on opposite sides of the centre, which
+  points at the receiver's duty cycle with the hold chain on dqsb, and was not traced further.
+- Crossed corners (``benches/crossed.sh`` at revision 8d7249d, schematic, see Crossed corners,
+  section "DQS receiver with the held gate"): hold 1.02 to 1.66 ns, and the held gate closes
+  at least 604 ps before the released pad's crossing. dcd_ps now misses at ss_bcs (21.1 ps
+  against 19.3 before) as well as at cold_slow.
+- Not run yet: lane_long at tt and fast, and lane_short at any corner.
+
 Logic: reads in position
 ------------------------
 
