@@ -70,12 +70,55 @@ for channel in reference long short; do
     END { exit found != 2 }' line.sp > "line_$channel.sp" || { echo "no channel and reference parameters in line.sp" >&2; exit 1; }
 done
 
+# DRIFT ENDS
+# Retraining is judged after drift on the long channel, at the corner's process and passives:
+# trained at 27 C and 1.2 V, then read and retrained at 125 C and 1.14 V (hot) and at -40 C and
+# 1.26 V (cold), and trained at 27 C and 1.26 V, then read and retrained at 27 C and 1.14 V after
+# a supply step (step). Only the DQS path, the receiver and the slicer run at each end. An end at
+# the corner's own temperature and supply takes the corner's runs.
+conditions=("trained 27 1.2" "hot 125 1.14" "cold -40 1.26" "step_high 27 1.26" "step_low 27 1.14")
+drift_cases=("hot trained hot" "cold trained cold" "step step_high step_low")
+ends=""
+rm -rf drift_*
+rm -f corner_*.spice
+if [ "$scope" = all ]; then
+  corner_temp=$(awk '/^\.temp[ \t]/ { print $2; found++ } END { exit found != 1 }' corner.spice) &&
+    corner_vdd=$(awk -F= '/^\.param[ \t]+vdd[ \t]*=/ { print $2 + 0; found++ } END { exit found != 1 }' corner.spice) ||
+    { echo "the corner header has no single .temp line and vdd parameter" >&2; exit 1; }
+  for condition in "${conditions[@]}"; do
+    read -r name temp vdd <<< "$condition"
+    if awk -v a="$temp" -v b="$corner_temp" -v c="$vdd" -v d="$corner_vdd" 'BEGIN { exit !(a == b && c == d) }'; then
+      echo "the $name end ($temp C, $vdd V) is the corner's own condition and takes its runs" >&2
+      declare "${name}_folder=$inputs"
+      continue
+    fi
+    ends="$ends $name"
+    declare "${name}_folder=$run/drift_${name}_inputs" "${name}_ratio=$(awk -v a="$vdd" -v b="$corner_vdd" 'BEGIN { printf "%.9g", a / b }')"
+    awk -v temp="$temp" -v vdd="$vdd" '
+      /^\.temp[ \t]/ { print ".temp " temp; next }
+      /^\.param[ \t]+vdd[ \t]*=/ { print ".param vdd=" vdd; next }
+      { print }' corner.spice > "corner_$name.spice"
+  done
+fi
+
+# The held decoders and predrivers of an end sit at the rails, so the corner's levels are scaled to
+# the end's supply.
+scaled_levels() {  # levels ratio -> the levels times the ratio, on stdout
+  awk -v ratio="$2" 'NF >= 3 && $2 == "=" { $3 = $3 * ratio } { print }' "$1"
+}
+
 # deck_job FOLDER DECK [ngspice options]: one run in its own folder, which fails on an ngspice error
 deck_job() {
-  local folder=$1 deck=$2
-  shift 2
+  deck_at corner.spice "$@"
+}
+
+# deck_at HEADER FOLDER DECK [ngspice options]: the same with another header as the folder's corner.spice
+deck_at() {
+  local header=$1 folder=$2 deck=$3
+  shift 3
   mkdir -p "$folder"
-  cp .spiceinit corner.spice cells.spice "$folder/"
+  cp .spiceinit cells.spice "$folder/"
+  cp "$header" "$folder/corner.spice"
   ( cd "$folder" && /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b "$@" "$run/$deck.sp" > run.log 2>&1 ) ||
     { echo "$deck.sp failed in $folder" >&2; return 1; }
   if grep -q -i -E "^error|fatal|failed measure|singular matrix.*abort" "$folder/run.log"; then
@@ -90,6 +133,10 @@ cpu_seconds() {
     echo "$(basename "$(dirname "$file")") $(awk 'NF == 2 { print $1 + $2 }' "$file" | tail -n 1)"
   done > cpu_seconds.txt
   awk '{ sum += $2 } END { printf "ngspice CPU seconds of this model run: %.0f\n", sum }' cpu_seconds.txt >&2
+  if [ -n "${ends:-}" ]; then
+    cat drift_*_link.cpu 2>/dev/null | awk -v ngspice="$(awk '$1 ~ /^drift_/ { sum += $2 } END { print sum + 0 }' cpu_seconds.txt)" \
+      '{ link += $1 + $2 } END { printf "CPU seconds of the drift ends: ngspice %.0f, link model %.1f\n", ngspice, link }' >&2
+  fi
 }
 trap cpu_seconds EXIT
 
@@ -197,22 +244,38 @@ hold_select() {  # levels netlist: vref_select_held from the operating point of 
     }
   ' "$1" "$2"
 }
-slicer_job() {
-  deck_job ladder ladder || return 1
-  local status=0
-  hold_select ladder/ladder_levels.txt cells.spice > vref_select_held.sp || status=$?
+held_slicer() {  # header folder levels suffix [ngspice options]: the slicer run with its selects held at the levels
+  local header=$1 folder=$2 levels=$3 suffix=$4 status=0
+  shift 4
+  hold_select "$levels" cells.spice > "vref_select_held$suffix.sp" || status=$?
   if [ $status = 2 ]; then
     echo "the selects have elements other than MOS and cap_cmim, so the slicer runs with them whole" >&2
-    deck_job slicer slicer
+    deck_at "$header" "$folder" slicer "$@"
     return
   fi
   [ $status = 0 ] || { echo "no held selects for the slicer run" >&2; return 1; }
-  awk -v held="$run/vref_select_held.sp" '
+  awk -v held="$run/vref_select_held$suffix.sp" '
     /^\.include cells\.spice/ { print; print ".include " held; next }
     $1 == "+" && $NF == "vref_select" { $NF = "vref_select_held"; replaced++ }
     { print }
-    END { exit replaced != 2 }' slicer.sp > slicer_held.sp || { echo "no two selects to hold in slicer.sp" >&2; return 1; }
-  deck_job slicer slicer_held
+    END { exit replaced != 2 }' slicer.sp > "slicer_held$suffix.sp" || { echo "no two selects to hold in slicer.sp" >&2; return 1; }
+  deck_at "$header" "$folder" "slicer_held$suffix" "$@"
+}
+slicer_job() {
+  deck_job ladder ladder || return 1
+  held_slicer corner.spice slicer ladder/ladder_levels.txt ""
+}
+
+# A drift end's slicer searches 8 mV each side of the corner's flip points (4 bursts) and 37.5 ps
+# each side of its aperture (6 runs). A flip point or aperture outside its span leaves a line in
+# slicer.txt that the model refuses.
+end_slicer_job() {  # end
+  local ratio=${1}_ratio start
+  start=$(awk '$1 == "aperture_s" && $2 == "=" { aperture = $3 } $1 == "0" && NF == 3 { rise = $2; fall = $3 }
+    END { if (aperture == "" || rise == "") exit 1; print "-D aperture_from=" aperture " -D rise_from=" rise " -D fall_from=" fall }' \
+    slicer/slicer.txt) || { echo "no aperture and offsets in slicer/slicer.txt" >&2; return 1; }
+  scaled_levels ladder/ladder_levels.txt "${!ratio}" > "levels_select_$1.txt" || return 1
+  held_slicer "corner_$1.spice" "drift_$1_slicer" "levels_select_$1.txt" "_$1" -D flip_steps=4 -D aperture_steps=6 $start
 }
 
 # The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
@@ -227,6 +290,10 @@ if [ "$scope" != cal ]; then
   pool slicer_job
   pool deck_job fifo fifo
 fi
+# At each drift end the DQS path runs at codes 0 and 63 only (sucal_model drift-path).
+for name in $ends; do
+  pool deck_at "corner_$name.spice" "drift_${name}_path" dqs_path -D first=0 -D last=63 -D stride=63
+done
 wait_pool "a block run of the first group failed"
 
 cp driver/driver.txt "$inputs/"
@@ -290,16 +357,16 @@ for channel in $channels; do
   declare "${channel}_setting=$setting"
   pool deck_job "levels_$channel" term_levels -D setting=$setting
 done
-wait_pool "a run of the terminating driver's gate levels failed"
+for name in $ends; do pool end_slicer_job "$name"; done
+wait_pool "a run of the terminating driver's gate levels or a drift end's slicer failed"
 
 # HELD PREDRIVERS
 # Every input of the terminating driver is static through a read, so its predrivers are held at
 # their operating point: in each channel's read and receiver copies the driver becomes a copy of
 # the netlist's driver in which each predriver is replaced by sources at its pg and ng levels from
 # term_levels.sp. The predrivers hold most of the devices of these decks.
-for channel in $channels; do
-  levels=levels_$channel/term_levels.txt
-  awk -v levels="$levels" '
+held_driver() {  # levels: the netlist's driver with its predrivers held, on stdout
+  awk -v levels="$1" '
     BEGIN {
       while ((getline line < levels) > 0) {
         n = split(line, field, /[ \t]+/)
@@ -319,21 +386,38 @@ for channel in $channels; do
     }
     { print }
     END { if (bad || missing != "" || held == 0) { print "predrivers not held:" missing > "/dev/stderr"; exit 1 } }
-  ' "$root/netlists/driver.sp" > "driver_held_$channel.sp" || { echo "no held driver for the $channel channel" >&2; exit 1; }
+  ' "$root/netlists/driver.sp"
+}
+with_held_driver() {  # deck channel held: the deck with the channel's driver held, on stdout
+  awk -v channel="$2" -v held="$3" '
+    /^\.include netlists\/driver\.sp/ { print; print ".include " held; next }
+    $1 == "X" channel && $NF == "driver" { $NF = "driver_held"; replaced++ }
+    { print }
+    END { exit replaced != 1 }' "$1"
+}
+for channel in $channels; do
+  held_driver "levels_$channel/term_levels.txt" > "driver_held_$channel.sp" ||
+    { echo "no held driver for the $channel channel" >&2; exit 1; }
   for deck in "read_$channel" "dqs_receiver_$channel"; do
-    awk -v channel="$channel" -v held="$run/driver_held_$channel.sp" '
-      /^\.include netlists\/driver\.sp/ { print; print ".include " held; next }
-      $1 == "X" channel && $NF == "driver" { $NF = "driver_held"; replaced++ }
-      { print }
-      END { exit replaced != 1 }' "$deck.sp" > "${deck}_held.sp" ||
+    with_held_driver "$deck.sp" "$channel" "$run/driver_held_$channel.sp" > "${deck}_held.sp" ||
       { echo "no terminating driver to hold in $deck.sp" >&2; exit 1; }
   done
+done
+for name in $ends; do
+  ratio=${name}_ratio
+  scaled_levels levels_long/term_levels.txt "${!ratio}" > "levels_driver_$name.txt" &&
+    held_driver "levels_driver_$name.txt" > "driver_held_long_$name.sp" &&
+    with_held_driver dqs_receiver_long.sp long "$run/driver_held_long_$name.sp" > "dqs_receiver_long_held_$name.sp" ||
+    { echo "no held driver for the $name end" >&2; exit 1; }
 done
 
 for channel in $channels; do
   setting=${channel}_setting
   pool deck_job "read_$channel" "read_${channel}_held" -D setting=${!setting}
   pool deck_job "receiver_$channel" "dqs_receiver_${channel}_held" -D setting=${!setting}
+done
+for name in $ends; do
+  pool deck_at "corner_$name.spice" "drift_${name}_receiver" "dqs_receiver_long_held_$name" -D setting=$long_setting
 done
 wait_pool "a read block run failed"
 for channel in $channels; do
@@ -386,13 +470,32 @@ touch done
 write_ok=1
 "$model" write --inputs "$inputs" --channel long --pullup "$long_pullup" --pulldown "$long_pulldown" > write_long.txt || write_ok=0
 
+# DRIFT CASES
+# Each end's set is the corner's inputs with the end's receiver, slicer, DQS path and pulse widths.
+for name in $ends; do
+  folder=${name}_folder
+  mkdir -p "${!folder}"
+  cp "$inputs"/{driver,line_long,comparator,read_long,ladder,fifo}.txt "${!folder}/"
+  cp "drift_${name}_receiver/receiver_long.txt" "drift_${name}_slicer/slicer.txt" "${!folder}/"
+  "$model" drift-path --inputs "$inputs" --ends "drift_${name}_path/dqs_path.txt" --out "${!folder}" \
+    > "drift_${name}_tables.txt" || { echo "no DQS path tables for the $name end" >&2; exit 1; }
+done
+drift_status=0
+for drift_case in "${drift_cases[@]}"; do
+  read -r name trained drifted <<< "$drift_case"
+  from=${trained}_folder to=${drifted}_folder
+  /usr/bin/time -f "%U %S" -o "drift_${name}_link.cpu" \
+    "$link" drift --inputs "${!from}" --drifted "${!to}" --channel long --dram-delay $dram_delay > "drift_$name.txt" ||
+    { echo "the $name drift case failed on the link model" >&2; drift_status=1; }
+done
+
 # FIGURES
 grep "^assumed_" wakeup_long.txt
 echo "write_long_pullup = $long_pullup"
 echo "write_long_pulldown = $long_pulldown"
 echo "wakeup_long_us = $(figure wakeup_us wakeup_long.txt)"
 echo "wakeup_short_us = $(figure wakeup_us wakeup_short.txt)"
-echo "retrain_us = $(figure retrain_us wakeup_long.txt)"
+echo "retrain_no_drift_us = $(figure retrain_us wakeup_long.txt)"
 if [ $write_ok = 1 ]; then
   echo "write_width_1e12_ui = $(figure margin_width_ui write_long.txt)"
   echo "write_height_1e12_mv = $(figure margin_height_mv write_long.txt)"
@@ -411,3 +514,27 @@ for channel in long short; do
     $2 == "=" && $1 !~ /^(assumed_|skew_|line_scale_|wakeup_us|retrain_us)/ { print channel "_" $1 " = " $3 }
   ' "wakeup_$channel.txt"
 done
+
+# Row retrain takes the slowest drift case. A case that ends untrained, or trained with read
+# errors or bits out of position after retraining, counts as failed.
+worst=""
+failed_cases=0
+for drift_case in "${drift_cases[@]}"; do
+  read -r name trained drifted <<< "$drift_case"
+  file=drift_$name.txt
+  for key in trained before_errors before_position_errors retrained retrain_status retrain_full_centring retrain_us \
+             after_errors after_position_errors trained_with_errors; do
+    value=$(figure $key "$file" 2> /dev/null) || { echo "no $key in $file" >&2; drift_status=1; continue; }
+    echo "drift_${name}_$key = $value"
+  done
+  retrain=$(figure retrain_us "$file" 2> /dev/null) || continue
+  worst=$(awk -v a="$retrain" -v b="$worst" 'BEGIN { print (b == "" || a + 0 > b + 0) ? a : b }')
+  awk -v file="$file" 'FNR == 1 { failed = 1 }
+    $2 == "=" && ($1 == "retrained" && $3 == 1) { failed = 0 }
+    $2 == "=" && ($1 == "after_errors" || $1 == "after_position_errors") && $3 != 0 { errors = 1 }
+    END { exit !(failed || errors) }' "$file" && failed_cases=$((failed_cases + 1))
+done
+[ -z "$worst" ] || echo "retrain_us = $worst"
+echo "drift_failed_cases = $failed_cases"
+exit $drift_status
+

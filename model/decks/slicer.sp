@@ -79,6 +79,27 @@ Cq_rise q_rise 0 7f $ route and FIFO input
 Cq_fall q_fall 0 7f
 
 .control
+* SEARCH RANGES
+* The flip points are bisected over 64 mV about the tap in 6 bursts, and the aperture over 600 ps
+* in 9 runs (the two ends, then 7 halvings). Fewer steps (-D flip_steps, -D aperture_steps)
+* narrow each span about a start (-D rise_from, fall_from and aperture_from) at the same
+* resolution. The model bench's drift ends start from the corner's own run.
+if $?flip_steps = 0
+  set flip_steps = 6
+end
+if $?rise_from = 0
+  set rise_from = 0
+end
+if $?fall_from = 0
+  set fall_from = 0
+end
+if $?aperture_steps = 0
+  set aperture_steps = 9
+end
+if $?aperture_from = 0
+  set aperture_from = 0
+end
+
 * Loop state lives in the const plot, because every tran makes a new current plot.
 setplot const
 let supply = @vdd[dc]
@@ -91,18 +112,19 @@ let ones_f = 0
 * FLIP POINTS
 * Each burst is one tran of two decisions a slicer from the operating point, with the pad held at
 * the trial level around every clock edge. A slicer decides its level high when one of its two
-* decisions is a one. Both flip points are bisected over 64 mV about the tap in 6 bursts.
+* decisions is a one. Both flip points are bisected about the tap, or about the given offsets.
 let centre = supply * (0.25 + 32 / 126)
-let low_r = -32m
-let high_r = 32m
-let low_f = -32m
-let high_f = 32m
+let span = 32m / 2 ^ (6 - $flip_steps)
+let low_r = $rise_from - span
+let high_r = $rise_from + span
+let low_f = $fall_from - span
+let high_f = $fall_from + span
 let low_seen_r = 0
 let high_seen_r = 0
 let low_seen_f = 0
 let high_seen_f = 0
 let step = 0
-while step lt 6
+while step lt $flip_steps
   let level_r = centre + (low_r + high_r) / 2
   let level_f = centre + (low_f + high_f) / 2
   alter vpad_base dc = level_r
@@ -142,10 +164,12 @@ end
 * The pad steps from 20 mV below the rise slicer's flip point to 20 mV above it, and the step is
 * moved by bisection until the decision at the clock edge of 1.1 ns turns. The aperture is the
 * pad's 50% crossing at that step against the clock's 50% crossing, positive when the slicer
-* samples after the clock. The step goes from 300 ps before to 300 ps after the clock edge.
+* samples after the clock. The step goes from 300 ps before to 300 ps after the clock edge, or
+* over the span of the given steps about a given aperture.
 let flip_r = centre + (low_r + high_r) / 2
-let early = -300p
-let late = 300p
+let span = 600p / 2 ^ (9 - $aperture_steps)
+let early = $aperture_from - span / 2
+let late = $aperture_from + span / 2
 let early_seen = 0
 let late_seen = 0
 let cross = 0
@@ -155,7 +179,7 @@ let start = 0
 let up = 0
 let step = 0
 alter vpad_base dc = flip_r - 20m
-while step lt 9
+while step lt $aperture_steps
   if step eq 0
     let shift = early
   else

@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <map>
 #include <ostream>
 #include <sstream>
@@ -328,13 +329,73 @@ void read(const Options& options, std::ostream& output)
     output << figures.str();
 }
 
+// DQS PATH AT A DRIFT END
+// The model bench runs the delay line at a drift end at codes 0 and 63 only. The end's table is
+// the corner's own, stretched edge by edge so that both codes land on the end's run:
+//   d_end(c) = d_end(0) + (d_corner(c) - d_corner(0)) * (d_end(63) - d_end(0)) / (d_corner(63) - d_corner(0))
+// The narrowest pulse that the line passes scales with the path's delay at the same code:
+//   w_end(c) = w_corner(c) * (rise_end(c) + fall_end(c)) / (rise_corner(c) + fall_corner(c))
+
+void drift_path(const Options& options, std::ostream& output)
+{
+    std::string corner_folder = options.text("inputs");
+    InputFile ends = InputFile::read(options.text("ends"), "dqs_path");
+    ends.allow_only({"vdd_v", "temp_c"}, {"delay"});
+    Corner condition = file_corner(ends);
+    std::vector<double> codes = ends.table("delay").scale();
+    std::vector<double> end_rise = ends.column("delay", "rise_s");
+    std::vector<double> end_fall = ends.column("delay", "fall_s");
+    constexpr int last = delay_codes - 1;
+    if (codes.size() != 2 || codes[0] != 0 || codes[1] != last)
+        throw ModelError(ends.origin() + ": table delay must hold codes 0 and " + std::to_string(last) + " only");
+    for (std::size_t row = 0; row < 2; ++row)
+        if (!(end_rise[row] > 0) || !(end_fall[row] > 0))
+            throw ModelError(ends.origin() + ": delay at code " + format_number(codes[row]) + " is not positive");
+
+    DqsPath corner(InputFile::read(corner_folder + "/dqs_path.txt", "dqs_path"));
+    DqsPulse corner_pulse(InputFile::read(corner_folder + "/dqs_pulse.txt", "dqs_pulse"));
+    auto stretched = [&](const std::array<double, delay_codes>& table, const std::vector<double>& end, int code) {
+        std::size_t at = static_cast<std::size_t>(code);
+        return end[0] + (table[at] - table[0]) * (end[1] - end[0]) / (table[last] - table[0]);
+    };
+
+    std::ostringstream path;
+    std::ostringstream pulse;
+    path << "kind = dqs_path\n" << format_figure("vdd_v", condition.vdd) << '\n'
+         << format_figure("temp_c", condition.temp_c) << "\ntable delay\ncode rise_s fall_s\n";
+    pulse << "kind = dqs_pulse\n" << format_figure("vdd_v", condition.vdd) << '\n'
+          << format_figure("temp_c", condition.temp_c) << "\ntable min_width\ncode rx_width_s\n";
+    for (int code = 0; code < delay_codes; ++code) {
+        std::size_t at = static_cast<std::size_t>(code);
+        double rise = stretched(corner.rise_s, end_rise, code);
+        double fall = stretched(corner.fall_s, end_fall, code);
+        double width = corner_pulse.min_width_s[at] * (rise + fall) / (corner.rise_s[at] + corner.fall_s[at]);
+        path << code << ' ' << format_number(rise) << ' ' << format_number(fall) << '\n';
+        pulse << code << ' ' << format_number(width) << '\n';
+    }
+    auto save = [](const std::string& file_path, const std::ostringstream& text) {
+        std::ofstream file(file_path);
+        if (!(file << text.str())) throw ModelError("cannot write " + file_path);
+    };
+    save(options.text("out") + "/dqs_path.txt", path);
+    save(options.text("out") + "/dqs_pulse.txt", pulse);
+
+    output << format_figure("vdd_v", condition.vdd) << '\n'
+           << format_figure("temp_c", condition.temp_c) << '\n'
+           << format_figure("rise_shift_code0_ps", (end_rise[0] - corner.rise_s[0]) * 1e12) << '\n'
+           << format_figure("rise_shift_code63_ps", (end_rise[1] - corner.rise_s[last]) * 1e12) << '\n'
+           << format_figure("fall_shift_code0_ps", (end_fall[0] - corner.fall_s[0]) * 1e12) << '\n'
+           << format_figure("fall_shift_code63_ps", (end_fall[1] - corner.fall_s[last]) * 1e12) << '\n';
+}
+
 }
 
 // DISPATCH
 
 int run_command(const std::vector<std::string>& words, std::ostream& output, std::ostream& messages)
 {
-    const std::string usage = "usage: sucal_model plateau|calibrate|write|read --inputs FOLDER --channel long|short ...";
+    const std::string usage = "usage: sucal_model plateau|calibrate|write|read --inputs FOLDER --channel long|short ...\n"
+        "       sucal_model drift-path --inputs FOLDER --ends FILE --out FOLDER";
     try {
         if (words.empty())
             throw UsageError(usage);
@@ -346,6 +407,8 @@ int run_command(const std::vector<std::string>& words, std::ostream& output, std
             calibrate(Options(words, common), figures);
         else if (command == "write")
             write(Options(words, with_common({"pullup", "pulldown", "rate", "lead-zeros"})), figures);
+        else if (command == "drift-path")
+            drift_path(Options(words, {"inputs", "ends", "out"}), figures);
         else if (command == "read")
             read(Options(words, with_common({"delay", "vref-rise", "vref-fall", "vref-dqs", "dram-delay", "bits", "latency",
                                              "alignment"})),
