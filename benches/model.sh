@@ -2,13 +2,14 @@
 # Block runs at the corner and the link model on them, in the calling bench's own run folder.
 set -euo pipefail
 
-usage="usage: model.sh [all|cal|long|short] [DQ0 comparator offsets, with cal]"
+usage="usage: model.sh [all|cal|long|short|drift] [DQ0 comparator offsets, with cal]"
 scope=${1:-all}
 dq0_offsets=${2:-}
 [ -z "$dq0_offsets" ] || [ "$scope" = cal ] || { echo "$usage" >&2; exit 2; }
 case "$scope" in
   all|cal) channels="long short" ;;
   long|short) channels=$scope ;;
+  drift) channels=long ;;
   *) echo "$usage" >&2; exit 2 ;;
 esac
 
@@ -81,7 +82,7 @@ drift_cases=("hot trained hot" "cold trained cold" "step step_high step_low")
 ends=""
 rm -rf drift_*
 rm -f corner_*.spice
-if [ "$scope" = all ]; then
+if [ "$scope" = all ] || [ "$scope" = drift ]; then
   corner_temp=$(awk '/^\.temp[ \t]/ { print $2; found++ } END { exit found != 1 }' corner.spice) &&
     corner_vdd=$(awk -F= '/^\.param[ \t]+vdd[ \t]*=/ { print $2 + 0; found++ } END { exit found != 1 }' corner.spice) ||
     { echo "the corner header has no single .temp line and vdd parameter" >&2; exit 1; }
@@ -101,8 +102,8 @@ if [ "$scope" = all ]; then
   done
 fi
 
-# The held decoders and predrivers of an end sit at the rails, so the corner's levels are scaled to
-# the end's supply.
+# The held decoders, predrivers and group lines of an end sit at the rails or on the ladder, so
+# the corner's levels are scaled to the end's supply.
 scaled_levels() {  # levels ratio -> the levels times the ratio, on stdout
   awk -v ratio="$2" 'NF >= 3 && $2 == "=" { $3 = $3 * ratio } { print }' "$1"
 }
@@ -244,9 +245,68 @@ hold_select() {  # levels netlist: vref_select_held from the operating point of 
     }
   ' "$1" "$2"
 }
-held_slicer() {  # header folder levels suffix [ngspice options]: the slicer run with its selects held at the levels
-  local header=$1 folder=$2 levels=$3 suffix=$4 status=0
-  shift 4
+# A drift end's selects keep only the selected group: its tap switches and the group switches
+# on the output, with the other groups' lines held at their levels from the ladder run. Against
+# the held selects this moved the flip points by 0.15 mV at 125 C (the off switches' leakage on
+# the taps) and left the aperture as it was, in a third of the CPU time.
+light_select() {  # levels held -> vref_select_light, the held select cut to the selected group, on stdout
+  awk -v prefix=xselect_rise. '
+    FNR == NR {
+      if (NF >= 3 && $2 == "=") { name = tolower($1); gsub(/^v\(|\)$/, "", name); level[name] = $3 }
+      next
+    }
+    /^\.subckt/ { header = $0; for (i = 3; i <= NF; i++) port[tolower($i)] = 1; out = tolower($(NF - 2)); ground = $NF; next }
+    /^Vheld_/ { held[tolower($2)] = $4; if ($4 + 0 > top) top = $4 + 0; next }
+    /^\.ends/ { next }
+    NF { line[++count] = $0 }
+    END {
+      for (i = 1; i <= count; i++) {
+        split(line[i], field, /[ \t]+/)
+        mos[i] = tolower(field[6]) ~ /^sg13_lv_(n|p)mos$/
+        if (!mos[i]) continue
+        drain[i] = tolower(field[2]); gate[i] = tolower(field[3]); source[i] = tolower(field[4])
+        if (!(gate[i] in held)) { on[i] = 1; continue }
+        high = held[gate[i]] > top / 2
+        on[i] = tolower(field[6]) ~ /nmos/ ? high : !high
+      }
+      # nets joined to the output through switches that are on
+      live[out] = 1
+      do {
+        grown = 0
+        for (i = 1; i <= count; i++) {
+          if (!mos[i] || !on[i] || crossed[i] || !((drain[i] in live) || (source[i] in live))) continue
+          crossed[i] = 1; grown = 1
+          if (!(drain[i] in port)) live[drain[i]] = 1
+          if (!(source[i] in port)) live[source[i]] = 1
+        }
+      } while (grown)
+      sub(/^\.subckt[ \t]+[^ \t]+/, ".subckt vref_select_light", header)
+      print header
+      for (i = 1; i <= count; i++) {
+        if (mos[i] && !((drain[i] in live) || (source[i] in live))) continue
+        print line[i]
+        if (!mos[i]) continue
+        kept++
+        if ((gate[i] in held) && !(gate[i] in used)) { used[gate[i]] = 1; order[++nused] = gate[i] }
+        nodes[1] = drain[i]; nodes[2] = source[i]
+        for (e = 1; e <= 2; e++) {
+          node = nodes[e]
+          if ((node in live) || (node in port) || (node in tied)) continue
+          if (!((prefix node) in level)) { print "no level for " node > "/dev/stderr"; exit 1 }
+          tied[node] = level[prefix node]; ties[++ntied] = node
+        }
+      }
+      for (i = 1; i <= nused; i++) print "Vheld_" order[i] " " order[i] " " ground " " held[order[i]]
+      for (i = 1; i <= ntied; i++) print "Vline_" ties[i] " " ties[i] " " ground " " tied[ties[i]]
+      print ".ends"
+      if (kept == 0) { print "no switch kept in the light select" > "/dev/stderr"; exit 1 }
+    }
+  ' "$1" "$2"
+}
+
+held_slicer() {  # header folder levels suffix held|light [ngspice options]: the slicer run with its selects held
+  local header=$1 folder=$2 levels=$3 suffix=$4 view=$5 cell=vref_select_held status=0
+  shift 5
   hold_select "$levels" cells.spice > "vref_select_held$suffix.sp" || status=$?
   if [ $status = 2 ]; then
     echo "the selects have elements other than MOS and cap_cmim, so the slicer runs with them whole" >&2
@@ -254,28 +314,39 @@ held_slicer() {  # header folder levels suffix [ngspice options]: the slicer run
     return
   fi
   [ $status = 0 ] || { echo "no held selects for the slicer run" >&2; return 1; }
-  awk -v held="$run/vref_select_held$suffix.sp" '
-    /^\.include cells\.spice/ { print; print ".include " held; next }
-    $1 == "+" && $NF == "vref_select" { $NF = "vref_select_held"; replaced++ }
+  local select=$run/vref_select_held$suffix.sp
+  if [ "$view" = light ]; then
+    cell=vref_select_light
+    select=$run/vref_select_light$suffix.sp
+    light_select "$levels" "vref_select_held$suffix.sp" > "$select" || { echo "no light selects for the slicer run" >&2; return 1; }
+  fi
+  awk -v include="$select" -v cell="$cell" '
+    /^\.include cells\.spice/ { print; print ".include " include; next }
+    $1 == "+" && $NF == "vref_select" { $NF = cell; replaced++ }
     { print }
-    END { exit replaced != 2 }' slicer.sp > "slicer_held$suffix.sp" || { echo "no two selects to hold in slicer.sp" >&2; return 1; }
-  deck_at "$header" "$folder" "slicer_held$suffix" "$@"
+    END { exit replaced != 2 }' slicer.sp > "slicer_$view$suffix.sp" || { echo "no two selects to hold in slicer.sp" >&2; return 1; }
+  deck_at "$header" "$folder" "slicer_$view$suffix" "$@"
 }
 slicer_job() {
   deck_job ladder ladder || return 1
-  held_slicer corner.spice slicer ladder/ladder_levels.txt ""
+  held_slicer corner.spice slicer ladder/ladder_levels.txt "" held
 }
 
-# A drift end's slicer searches 8 mV each side of the corner's flip points (4 bursts) and 37.5 ps
-# each side of its aperture (6 runs). A flip point or aperture outside its span leaves a line in
-# slicer.txt that the model refuses.
+# In the model bench a drift end's slicer searches 8 mV each side of the corner's flip points
+# (4 bursts) and 37.5 ps each side of its aperture (6 runs), with light selects. A flip point or
+# aperture outside its span leaves a line in slicer.txt that the model refuses. The drift bench
+# runs the corner's own search and held selects at each end.
 end_slicer_job() {  # end
   local ratio=${1}_ratio start
+  scaled_levels ladder/ladder_levels.txt "${!ratio}" > "levels_select_$1.txt" || return 1
+  if [ "$scope" = drift ]; then
+    held_slicer "corner_$1.spice" "drift_$1_slicer" "levels_select_$1.txt" "_$1" held
+    return
+  fi
   start=$(awk '$1 == "aperture_s" && $2 == "=" { aperture = $3 } $1 == "0" && NF == 3 { rise = $2; fall = $3 }
     END { if (aperture == "" || rise == "") exit 1; print "-D aperture_from=" aperture " -D rise_from=" rise " -D fall_from=" fall }' \
     slicer/slicer.txt) || { echo "no aperture and offsets in slicer/slicer.txt" >&2; return 1; }
-  scaled_levels ladder/ladder_levels.txt "${!ratio}" > "levels_select_$1.txt" || return 1
-  held_slicer "corner_$1.spice" "drift_$1_slicer" "levels_select_$1.txt" "_$1" -D flip_steps=4 -D aperture_steps=6 $start
+  held_slicer "corner_$1.spice" "drift_$1_slicer" "levels_select_$1.txt" "_$1" light -D flip_steps=4 -D aperture_steps=6 $start
 }
 
 # The DQS path is run at every eighth code and at 63 and is taken as linear between them. On
@@ -290,9 +361,17 @@ if [ "$scope" != cal ]; then
   pool slicer_job
   pool deck_job fifo fifo
 fi
-# At each drift end the DQS path runs at codes 0 and 63 only (sucal_model drift-path).
+# In the model bench a drift end's DQS path runs at code 63 alone, and the end's tables are the
+# corner's scaled to it (sucal_model drift-path). The drift bench runs the corner's own codes.
 for name in $ends; do
-  pool deck_at "corner_$name.spice" "drift_${name}_path" dqs_path -D first=0 -D last=63 -D stride=63
+  if [ "$scope" = drift ]; then
+    pool deck_at "corner_$name.spice" "drift_${name}_path" dqs_path -D first=0 -D last=63 -D stride=8
+    for code in $pulse_codes; do
+      pool deck_at "corner_$name.spice" "drift_${name}_pulse_$code" dqs_pulse -D code=$code
+    done
+  else
+    pool deck_at "corner_$name.spice" "drift_${name}_path" dqs_path -D first=63 -D last=63 -D head=1
+  fi
 done
 wait_pool "a block run of the first group failed"
 
@@ -328,19 +407,22 @@ if [ "$scope" = cal ]; then
   exit 0
 fi
 
+path_table() {  # dqs_path.txt of a run at every eighth code and 63 -> the table at every code, on stdout
+  awk 'BEGIN { n = 0 }
+    /^[0-9]/ { code[n] = $1; rise[n] = $2; fall[n] = $3; n++; next }
+    NF && $0 !~ /^(kind|vdd_v|temp_c|table|code) / { bad = 1 }
+    { print }
+    END {
+      if (bad || n != 9 || code[0] != 0 || code[n - 1] != 63) exit 1
+      for (i = 0; i + 1 < n; i++)
+        for (c = code[i]; c < code[i + 1] || (i + 2 == n && c <= code[i + 1]); c++) {
+          f = (c - code[i]) / (code[i + 1] - code[i])
+          printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
+        }
+    }' "$1"
+}
 cp ladder/ladder.txt slicer/slicer.txt fifo/fifo.txt "$inputs/"
-awk 'BEGIN { n = 0 }
-  /^[0-9]/ { code[n] = $1; rise[n] = $2; fall[n] = $3; n++; next }
-  NF && $0 !~ /^(kind|vdd_v|temp_c|table|code) / { bad = 1 }
-  { print }
-  END {
-    if (bad || n != 9 || code[0] != 0 || code[n - 1] != 63) exit 1
-    for (i = 0; i + 1 < n; i++)
-      for (c = code[i]; c < code[i + 1] || (i + 2 == n && c <= code[i + 1]); c++) {
-        f = (c - code[i]) / (code[i + 1] - code[i])
-        printf "%d %.6g %.6g\n", c, rise[i] + f * (rise[i + 1] - rise[i]), fall[i] + f * (fall[i + 1] - fall[i])
-      }
-  }' path/dqs_path.txt > "$inputs/dqs_path.txt" || { echo "DQS path run incomplete" >&2; exit 1; }
+path_table path/dqs_path.txt > "$inputs/dqs_path.txt" || { echo "DQS path run incomplete" >&2; exit 1; }
 join_pulse_runs $(for code in $pulse_codes; do echo "pulse_$code/dqs_pulse.txt"; done) > "$inputs/dqs_pulse.txt" ||
   { echo "DQS pulse runs incomplete or failed, see pulse_*/dqs_pulse.txt" >&2; exit 1; }
 
@@ -434,41 +516,33 @@ for channel in $channels; do
 done
 
 # WRITE RESPONSES AT THE LOGIC'S CODES
+# The drift bench reads only, so it has no write runs.
 code_of() {  # name file
   awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"
 }
-for channel in $channels; do
+[ "$scope" = drift ] || for channel in $channels; do
   pullup=$(code_of dq0_pullup_m "$run/codes_$channel.txt")
   pulldown=$(code_of dq0_pulldown_m "$run/codes_$channel.txt")
   case "$pullup$pulldown" in
     ''|*[!0-9]*) echo "no DQ0 settings in codes_$channel.txt" >&2; exit 1 ;;
   esac
   declare "${channel}_pullup=$pullup" "${channel}_pulldown=$pulldown"
-done
-for channel in $channels; do
-  pullup=${channel}_pullup pulldown=${channel}_pulldown
-  pool deck_job "write_$channel" "write_$channel" -D "${channel}_pu=${!pullup}" -D "${channel}_pd=${!pulldown}"
+  pool deck_job "write_$channel" "write_$channel" -D "${channel}_pu=$pullup" -D "${channel}_pd=$pulldown"
 done
 wait_pool "the write run at the logic's codes failed"
-for channel in $channels; do cp "write_$channel/write_$channel.txt" "$inputs/"; done
 
 # MODEL EYES
 # The eyes are for the lane's own write pattern: two words of zeros, then PRBS7 from seed 0x40,
 # which is the default stream after its first six zeros, so the model leads with ten zeros.
-for channel in $channels; do
+[ "$scope" = drift ] || for channel in $channels; do
+  cp "write_$channel/write_$channel.txt" "$inputs/"
   pullup=${channel}_pullup pulldown=${channel}_pulldown
   "$model" write --inputs "$inputs" --channel $channel --pullup "${!pullup}" --pulldown "${!pulldown}" --lead-zeros 10 \
     > "eye_$channel.txt" || { echo "the write model refused the $channel responses; no model eye" >&2; continue; }
   grep -E "^(eye_height_mv|eye_width_ui|emphasis|bits|lead_zeros) " "eye_$channel.txt" > "$run/model_eye_$channel.txt"
 done
 touch done
-[ "$scope" = all ] || exit 0
-
-# WRITE MARGIN
-# A write model that refuses the responses (an edge that never settles, say) leaves the write
-# figures out, so their rows fail as unmeasured while the wake-up figures still count.
-write_ok=1
-"$model" write --inputs "$inputs" --channel long --pullup "$long_pullup" --pulldown "$long_pulldown" > write_long.txt || write_ok=0
+[ "$scope" = all ] || [ "$scope" = drift ] || exit 0
 
 # DRIFT CASES
 # Each end's set is the corner's inputs with the end's receiver, slicer, DQS path and pulse widths.
@@ -477,8 +551,14 @@ for name in $ends; do
   mkdir -p "${!folder}"
   cp "$inputs"/{driver,line_long,comparator,read_long,ladder,fifo}.txt "${!folder}/"
   cp "drift_${name}_receiver/receiver_long.txt" "drift_${name}_slicer/slicer.txt" "${!folder}/"
-  "$model" drift-path --inputs "$inputs" --ends "drift_${name}_path/dqs_path.txt" --out "${!folder}" \
-    > "drift_${name}_tables.txt" || { echo "no DQS path tables for the $name end" >&2; exit 1; }
+  if [ "$scope" = drift ]; then
+    path_table "drift_${name}_path/dqs_path.txt" > "${!folder}/dqs_path.txt" &&
+      join_pulse_runs $(for code in $pulse_codes; do echo "drift_${name}_pulse_$code/dqs_pulse.txt"; done) > "${!folder}/dqs_pulse.txt" ||
+      { echo "DQS path or pulse runs incomplete at the $name end" >&2; exit 1; }
+  else
+    "$model" drift-path --inputs "$inputs" --end "drift_${name}_path/dqs_path.txt" --out "${!folder}" \
+      > "drift_${name}_tables.txt" || { echo "no DQS path tables for the $name end" >&2; exit 1; }
+  fi
 done
 drift_status=0
 for drift_case in "${drift_cases[@]}"; do
@@ -491,50 +571,57 @@ done
 
 # FIGURES
 grep "^assumed_" wakeup_long.txt
-echo "write_long_pullup = $long_pullup"
-echo "write_long_pulldown = $long_pulldown"
-echo "wakeup_long_us = $(figure wakeup_us wakeup_long.txt)"
-echo "wakeup_short_us = $(figure wakeup_us wakeup_short.txt)"
-echo "retrain_no_drift_us = $(figure retrain_us wakeup_long.txt)"
-if [ $write_ok = 1 ]; then
-  echo "write_width_1e12_ui = $(figure margin_width_ui write_long.txt)"
-  echo "write_height_1e12_mv = $(figure margin_height_mv write_long.txt)"
-  echo "write_bits_simulated = $(figure bits write_long.txt)"
-else
-  echo "the write model refused the long responses; no write figures" >&2
-fi
-for channel in long short; do
-  if [ -f "$run/model_eye_$channel.txt" ]; then
-    echo "model_eye_${channel}_height_mv = $(figure eye_height_mv "$run/model_eye_$channel.txt")"
-    echo "model_eye_${channel}_width_ui = $(figure eye_width_ui "$run/model_eye_$channel.txt")"
+if [ "$scope" = all ]; then
+  # A write model that refuses the responses (an edge that never settles, say) leaves the write
+  # figures out, so their rows fail as unmeasured while the wake-up figures still count.
+  write_ok=1
+  "$model" write --inputs "$inputs" --channel long --pullup "$long_pullup" --pulldown "$long_pulldown" > write_long.txt ||
+    write_ok=0
+  echo "write_long_pullup = $long_pullup"
+  echo "write_long_pulldown = $long_pulldown"
+  echo "wakeup_long_us = $(figure wakeup_us wakeup_long.txt)"
+  echo "wakeup_short_us = $(figure wakeup_us wakeup_short.txt)"
+  if [ $write_ok = 1 ]; then
+    echo "write_width_1e12_ui = $(figure margin_width_ui write_long.txt)"
+    echo "write_height_1e12_mv = $(figure margin_height_mv write_long.txt)"
+    echo "write_bits_simulated = $(figure bits write_long.txt)"
+  else
+    echo "the write model refused the long responses; no write figures" >&2
   fi
-done
-for channel in long short; do
+  for channel in long short; do
+    if [ -f "$run/model_eye_$channel.txt" ]; then
+      echo "model_eye_${channel}_height_mv = $(figure eye_height_mv "$run/model_eye_$channel.txt")"
+      echo "model_eye_${channel}_width_ui = $(figure eye_width_ui "$run/model_eye_$channel.txt")"
+    fi
+  done
+fi
+for channel in $channels; do
   awk -v channel="$channel" '
     $2 == "=" && $1 !~ /^(assumed_|skew_|line_scale_|wakeup_us|retrain_us)/ { print channel "_" $1 " = " $3 }
   ' "wakeup_$channel.txt"
 done
 
-# Row retrain takes the slowest drift case. A case that ends untrained, or trained with read
-# errors or bits out of position after retraining, counts as failed.
-worst=""
+# Row retrain takes the slowest drift case, and the retraining with no drift is printed beside it.
+# A case that ends untrained, or trained with read errors or bits out of position after
+# retraining, is a failed case. A case without its figures leaves retrain_us out.
+echo "retrain_no_drift_us = $(figure retrain_us wakeup_long.txt)"
+worst=0
 failed_cases=0
 for drift_case in "${drift_cases[@]}"; do
   read -r name trained drifted <<< "$drift_case"
   file=drift_$name.txt
   for key in trained before_errors before_position_errors retrained retrain_status retrain_full_centring retrain_us \
              after_errors after_position_errors trained_with_errors; do
-    value=$(figure $key "$file" 2> /dev/null) || { echo "no $key in $file" >&2; drift_status=1; continue; }
-    echo "drift_${name}_$key = $value"
+    value=$(figure $key "$file" 2> /dev/null) || { value=""; echo "no $key in $file" >&2; drift_status=1; }
+    declare "case_$key=$value"
+    [ -z "$value" ] || echo "drift_${name}_$key = $value"
   done
-  retrain=$(figure retrain_us "$file" 2> /dev/null) || continue
-  worst=$(awk -v a="$retrain" -v b="$worst" 'BEGIN { print (b == "" || a + 0 > b + 0) ? a : b }')
-  awk -v file="$file" 'FNR == 1 { failed = 1 }
-    $2 == "=" && ($1 == "retrained" && $3 == 1) { failed = 0 }
-    $2 == "=" && ($1 == "after_errors" || $1 == "after_position_errors") && $3 != 0 { errors = 1 }
-    END { exit !(failed || errors) }' "$file" && failed_cases=$((failed_cases + 1))
+  if [ "$case_retrained" != 1 ] || [ "$case_after_errors" != 0 ] || [ "$case_after_position_errors" != 0 ]; then
+    echo "the $name drift case ends untrained or with read errors after retraining" >&2
+    failed_cases=$((failed_cases + 1))
+  fi
+  [ -z "$case_retrain_us" ] || worst=$(awk -v a="$case_retrain_us" -v b="$worst" 'BEGIN { print ((a + 0 > b + 0) ? a : b) }')
 done
-[ -z "$worst" ] || echo "retrain_us = $worst"
+[ $drift_status != 0 ] || echo "retrain_us = $worst"
 echo "drift_failed_cases = $failed_cases"
 exit $drift_status
-

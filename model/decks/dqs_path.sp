@@ -54,6 +54,9 @@ end
 if $?stride = 0
   set stride = 1
 end
+if $?head = 0
+  set head = 0
+end
 op > /dev/null
 setplot const
 let vsup = op1.v(vdd)
@@ -66,8 +69,12 @@ let fall = 0
 let following = 0
 
 * The first group writes the head, later groups (-D first=8 -D last=15 and so on) append rows.
-* With -D stride=N the codes from first go up by N, and last is run as well.
+* With -D stride=N the codes from first go up by N, and last is run as well. -D head=1 writes
+* the head whatever the first code.
 if $first = 0
+  set head = 1
+end
+if $head = 1
   echo "kind = dqs_path" > dqs_path.txt
   echo "vdd_v = $&vsup" >> dqs_path.txt
   echo "temp_c = $&temp" >> dqs_path.txt

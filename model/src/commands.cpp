@@ -330,34 +330,32 @@ void read(const Options& options, std::ostream& output)
 }
 
 // DQS PATH AT A DRIFT END
-// The model bench runs the delay line at a drift end at codes 0 and 63 only. The end's table is
-// the corner's own, stretched edge by edge so that both codes land on the end's run:
-//   d_end(c) = d_end(0) + (d_corner(c) - d_corner(0)) * (d_end(63) - d_end(0)) / (d_corner(63) - d_corner(0))
-// The narrowest pulse that the line passes scales with the path's delay at the same code:
-//   w_end(c) = w_corner(c) * (rise_end(c) + fall_end(c)) / (rise_corner(c) + fall_corner(c))
+// The model bench runs the delay line at a drift end at code 63 alone. Each edge of the end's
+// table is the corner's, scaled by the ratio of the two runs at code 63:
+//   d_end(c) = d_corner(c) * d_end(63) / d_corner(63)
+// The narrowest pulse that the line passes scales with the path's two edges at code 63:
+//   w_end(c) = w_corner(c) * (rise_end(63) + fall_end(63)) / (rise_corner(63) + fall_corner(63))
 
 void drift_path(const Options& options, std::ostream& output)
 {
     std::string corner_folder = options.text("inputs");
-    InputFile ends = InputFile::read(options.text("ends"), "dqs_path");
-    ends.allow_only({"vdd_v", "temp_c"}, {"delay"});
-    Corner condition = file_corner(ends);
-    std::vector<double> codes = ends.table("delay").scale();
-    std::vector<double> end_rise = ends.column("delay", "rise_s");
-    std::vector<double> end_fall = ends.column("delay", "fall_s");
+    InputFile end = InputFile::read(options.text("end"), "dqs_path");
+    end.allow_only({"vdd_v", "temp_c"}, {"delay"});
+    Corner condition = file_corner(end);
+    std::vector<double> codes = end.table("delay").scale();
     constexpr int last = delay_codes - 1;
-    if (codes.size() != 2 || codes[0] != 0 || codes[1] != last)
-        throw ModelError(ends.origin() + ": table delay must hold codes 0 and " + std::to_string(last) + " only");
-    for (std::size_t row = 0; row < 2; ++row)
-        if (!(end_rise[row] > 0) || !(end_fall[row] > 0))
-            throw ModelError(ends.origin() + ": delay at code " + format_number(codes[row]) + " is not positive");
+    if (codes.size() != 1 || codes[0] != last)
+        throw ModelError(end.origin() + ": table delay must hold code " + std::to_string(last) + " alone");
+    double end_rise = end.column("delay", "rise_s")[0];
+    double end_fall = end.column("delay", "fall_s")[0];
+    if (!(end_rise > 0) || !(end_fall > 0))
+        throw ModelError(end.origin() + ": delay at code " + std::to_string(last) + " is not positive");
 
     DqsPath corner(InputFile::read(corner_folder + "/dqs_path.txt", "dqs_path"));
     DqsPulse corner_pulse(InputFile::read(corner_folder + "/dqs_pulse.txt", "dqs_pulse"));
-    auto stretched = [&](const std::array<double, delay_codes>& table, const std::vector<double>& end, int code) {
-        std::size_t at = static_cast<std::size_t>(code);
-        return end[0] + (table[at] - table[0]) * (end[1] - end[0]) / (table[last] - table[0]);
-    };
+    double rise_ratio = end_rise / corner.rise_s[last];
+    double fall_ratio = end_fall / corner.fall_s[last];
+    double width_ratio = (end_rise + end_fall) / (corner.rise_s[last] + corner.fall_s[last]);
 
     std::ostringstream path;
     std::ostringstream pulse;
@@ -367,11 +365,9 @@ void drift_path(const Options& options, std::ostream& output)
           << format_figure("temp_c", condition.temp_c) << "\ntable min_width\ncode rx_width_s\n";
     for (int code = 0; code < delay_codes; ++code) {
         std::size_t at = static_cast<std::size_t>(code);
-        double rise = stretched(corner.rise_s, end_rise, code);
-        double fall = stretched(corner.fall_s, end_fall, code);
-        double width = corner_pulse.min_width_s[at] * (rise + fall) / (corner.rise_s[at] + corner.fall_s[at]);
-        path << code << ' ' << format_number(rise) << ' ' << format_number(fall) << '\n';
-        pulse << code << ' ' << format_number(width) << '\n';
+        path << code << ' ' << format_number(corner.rise_s[at] * rise_ratio) << ' '
+             << format_number(corner.fall_s[at] * fall_ratio) << '\n';
+        pulse << code << ' ' << format_number(corner_pulse.min_width_s[at] * width_ratio) << '\n';
     }
     auto save = [](const std::string& file_path, const std::ostringstream& text) {
         std::ofstream file(file_path);
@@ -382,10 +378,11 @@ void drift_path(const Options& options, std::ostream& output)
 
     output << format_figure("vdd_v", condition.vdd) << '\n'
            << format_figure("temp_c", condition.temp_c) << '\n'
-           << format_figure("rise_shift_code0_ps", (end_rise[0] - corner.rise_s[0]) * 1e12) << '\n'
-           << format_figure("rise_shift_code63_ps", (end_rise[1] - corner.rise_s[last]) * 1e12) << '\n'
-           << format_figure("fall_shift_code0_ps", (end_fall[0] - corner.fall_s[0]) * 1e12) << '\n'
-           << format_figure("fall_shift_code63_ps", (end_fall[1] - corner.fall_s[last]) * 1e12) << '\n';
+           << format_figure("rise_ratio", rise_ratio) << '\n'
+           << format_figure("fall_ratio", fall_ratio) << '\n'
+           << format_figure("width_ratio", width_ratio) << '\n'
+           << format_figure("rise_shift_code63_ps", (end_rise - corner.rise_s[last]) * 1e12) << '\n'
+           << format_figure("fall_shift_code63_ps", (end_fall - corner.fall_s[last]) * 1e12) << '\n';
 }
 
 }
@@ -395,7 +392,7 @@ void drift_path(const Options& options, std::ostream& output)
 int run_command(const std::vector<std::string>& words, std::ostream& output, std::ostream& messages)
 {
     const std::string usage = "usage: sucal_model plateau|calibrate|write|read --inputs FOLDER --channel long|short ...\n"
-        "       sucal_model drift-path --inputs FOLDER --ends FILE --out FOLDER";
+        "       sucal_model drift-path --inputs FOLDER --end FILE --out FOLDER";
     try {
         if (words.empty())
             throw UsageError(usage);
@@ -408,7 +405,7 @@ int run_command(const std::vector<std::string>& words, std::ostream& output, std
         else if (command == "write")
             write(Options(words, with_common({"pullup", "pulldown", "rate", "lead-zeros"})), figures);
         else if (command == "drift-path")
-            drift_path(Options(words, {"inputs", "ends", "out"}), figures);
+            drift_path(Options(words, {"inputs", "end", "out"}), figures);
         else if (command == "read")
             read(Options(words, with_common({"delay", "vref-rise", "vref-fall", "vref-dqs", "dram-delay", "bits", "latency",
                                              "alignment"})),
