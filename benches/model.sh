@@ -556,8 +556,15 @@ for name in $ends; do
       join_pulse_runs $(for code in $pulse_codes; do echo "drift_${name}_pulse_$code/dqs_pulse.txt"; done) > "${!folder}/dqs_pulse.txt" ||
       { echo "DQS path or pulse runs incomplete at the $name end" >&2; exit 1; }
   else
-    "$model" drift-path --inputs "$inputs" --end "drift_${name}_path/dqs_path.txt" --out "${!folder}" \
-      > "drift_${name}_tables.txt" || { echo "no DQS path tables for the $name end" >&2; exit 1; }
+    # The reader takes a table of two rows or more, so the end's one row becomes named values.
+    awk '/^kind = dqs_path$/ { print "kind = dqs_path_end"; next }
+      /^(vdd_v|temp_c) = / { print; next }
+      /^[0-9]/ && NF == 3 { print "code = " $1; print "rise_s = " $2; print "fall_s = " $3; rows++; next }
+      $0 == "table delay" || $0 == "code rise_s fall_s" { next }
+      { bad = 1 }
+      END { exit bad || rows != 1 }' "drift_${name}_path/dqs_path.txt" > "drift_${name}_path/dqs_path_end.txt" &&
+      "$model" drift-path --inputs "$inputs" --end "drift_${name}_path/dqs_path_end.txt" --out "${!folder}" \
+        > "drift_${name}_tables.txt" || { echo "no DQS path tables for the $name end" >&2; exit 1; }
   fi
 done
 drift_status=0

@@ -339,15 +339,14 @@ void read(const Options& options, std::ostream& output)
 void drift_path(const Options& options, std::ostream& output)
 {
     std::string corner_folder = options.text("inputs");
-    InputFile end = InputFile::read(options.text("end"), "dqs_path");
-    end.allow_only({"vdd_v", "temp_c"}, {"delay"});
+    InputFile end = InputFile::read(options.text("end"), "dqs_path_end");
+    end.allow_only({"vdd_v", "temp_c", "code", "rise_s", "fall_s"}, {});
     Corner condition = file_corner(end);
-    std::vector<double> codes = end.table("delay").scale();
     constexpr int last = delay_codes - 1;
-    if (codes.size() != 1 || codes[0] != last)
-        throw ModelError(end.origin() + ": table delay must hold code " + std::to_string(last) + " alone");
-    double end_rise = end.column("delay", "rise_s")[0];
-    double end_fall = end.column("delay", "fall_s")[0];
+    if (end.integer("code") != last)
+        throw ModelError(end.origin() + ": the end's run must be at code " + std::to_string(last));
+    double end_rise = end.number("rise_s");
+    double end_fall = end.number("fall_s");
     if (!(end_rise > 0) || !(end_fall > 0))
         throw ModelError(end.origin() + ": delay at code " + std::to_string(last) + " is not positive");
 
