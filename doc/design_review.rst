@@ -239,9 +239,10 @@ lane bench, pending list, eyes at tt and one clean-clone CI run.
        slice trained cold keeps a stale sampling point when it warms.
      - moderate
      - Retraining from retained codes runs on the model (2.9 to 3.6 us,
-       both channels, with each stored edge tried first). The drift case,
-       trained at one corner and run at another, is not built.
-     - model bench (row retrain); the drift case is not built.
+       both channels, with each stored edge tried first). Drift cases in
+       temperature and supply at the corner's process run in the model
+       bench (U5).
+     - model bench (rows retrain and retrain_drift_cases)
 
 Review of the revised plan
 --------------------------
@@ -424,10 +425,10 @@ signoff/pending.
        runs a full centring. A drift bench trains the long channel with the
        DQS path, receiver and slicer at 27 C and 1.2 V, then reads and
        retrains at 125 C, 1.14 V and at -40 C, 1.26 V: every case ends
-       trained with no read error at tt, slow and fast. It costs 13 to 17
-       CPU minutes a corner and has no row in CI yet. Pending.
-     - drift bench run at each corner outside CI; sequencer and byte-lane
-       tests; link tests.
+       trained with no read error at tt, slow and fast. The model bench
+       now runs these cases and a supply step at every corner (U5).
+     - model bench at every corner (row retrain_drift_cases); sequencer and
+       byte-lane tests; link tests.
    * - T8
      - Wake-up at slow on the short channel trained with error flags at some
        DRAM delays.
@@ -526,10 +527,19 @@ mended at tt and slow. U4 to U7 stand in signoff/pending with their figures and 
    * - U5
      - Row retrain is judged on a retraining with no drift.
      - moderate
-     - Not built. The drift bench runs the hot and cold ends outside CI; the
-       drift ends' block runs would add several CPU minutes a corner to a
-       CI already at its CPU limit.
-     - retrain_drift in the pending list
+     - The model bench runs three drift cases of the long channel at every
+       corner: trained at 27 C and 1.2 V, then read and retrained at 125 C,
+       1.14 V and at -40 C, 1.26 V, and trained at 27 C, 1.26 V, then read
+       and retrained at 27 C, 1.14 V. Only the DQS path (code 63, with the
+       corner's table scaled to it), the receiver and the slicer (selects cut
+       to the selected group) run at an end, and an end at the corner's own
+       condition takes the corner's runs, for about 1.7 CPU minutes a
+       corner. Row retrain takes the slowest case and is missed: 31.3 us at
+       slow (the hot end and the supply step go through a full centring),
+       model on schematic block runs; every case ends trained with no read
+       error. The drift bench stays outside CI as ``model.sh drift``.
+     - model bench at every corner (rows retrain and retrain_drift_cases);
+       retrain_drift in the pending list
    * - U6
      - Open lines between the sweep's points calibrated with good status up
        to two codes low.

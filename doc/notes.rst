@@ -2931,6 +2931,75 @@ read                53.1         55.8
 ladder              4.2          5.9
 =================== ============ ============
 
+Drift cases in the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench's script is now part of ``benches/model.sh``. The model bench runs three drift
+cases of the long channel at its corner's process and passives, and row retrain is judged on the
+slowest. The retraining with no drift (``retrain_no_drift_us``) is printed beside it and gates
+nothing. Row retrain_drift_cases counts the cases that end untrained, or trained with read errors
+or bits out of position after retraining, and each case prints its errors before and after.
+
+=======  ====================  ==========================
+Case     Trained at            Read and retrained at
+=======  ====================  ==========================
+hot      27 C, 1.2 V           125 C, 1.14 V
+cold     27 C, 1.2 V           -40 C, 1.26 V
+step     27 C, 1.26 V          27 C, 1.14 V
+=======  ====================  ==========================
+
+Only the DQS path, the receiver behind the long channel and the slicer run at an end. Every other
+input is the corner's. An end at the corner's own temperature and supply (trained at tt, hot at
+slow, cold at fast) takes the corner's runs, so each corner runs four ends. To keep the ends
+near 2 CPU minutes a corner:
+
+- The DQS path runs at code 63 alone (``dqs_path.sp -D head=1``, which only writes the file's
+  head and moves no figure). ``sucal_model drift-path`` scales the corner's table edge by edge,
+  d_end(c) = d_corner(c) x d_end(63) / d_corner(63), and the pulse widths by the sum of both
+  edges at code 63. Against the drift bench's own runs at slow (``signoff sim`` of the drift bench
+  at 2637359, codes 0, 16, 32, 48 and 63 at each end), scaling the 125 C table to 27 C and to
+  -40 C this way was within 6.0 and 3.5 ps on the rising edge and 23.5 and 26.8 ps on the falling
+  edge, whose 125 C table bends more at the high codes. Scaling both codes 0 and 63 was within
+  2.8 to 3.8 ps and 17.8 to 19.4 ps for 8 CPU s more an end. The scaled pulse widths came within
+  4 ps of the bench's at codes 0, 32 and 63.
+- The slicer's selects keep only the selected group's tap switches and the group switches, with
+  the other group lines held at their ladder levels (``light_select``). At slow this took 12.8
+  against 37.1 CPU s at 27 C and 12.0 against 27.2 s at 125 C, with the same aperture (39.3 and
+  44.8 ps) and flip points 0.11 uV and 0.15 mV from the held selects' (the off switches' leakage
+  on the taps at 125 C). The search narrows to 8 mV each side of the corner's flip points and
+  37.5 ps each side of its aperture at the same resolution (``slicer.sp -D flip_steps=4
+  -D aperture_steps=6``). A result outside that span fails the run.
+- The held decoders, group lines and terminating predrivers take the corner's levels scaled to
+  the end's supply, since they sit at the rails or on the resistive ladder.
+
+One DQS path run at code 63 took 9.0 to 13.3 CPU s at slow and 27 C, and both codes 0 and 63 in
+one run 16.8 s (timed alone, before the bench was built on them).
+
+The drift bench (``signoff sim ... drift``, ``model.sh drift``, outside CI) runs the same ends
+with the corner's own codes, pulse runs, held selects and full slicer search, and no write runs.
+It was not run after the change.
+
+Figures from ``signoff sim signoff/sucal.toml model --corner slow`` at 4afa06b (model on
+schematic block runs, seed 1, DRAM delay 4.8 ns). Errors count the 16 bursts of a read check
+(16,384 bits) in position:
+
+=======  =============  ============  ===============  ==============
+Case     Errors before  Errors after  Full centring    Retraining
+=======  =============  ============  ===============  ==============
+hot      482            0             yes              31.272 us
+cold     0              0             no               7.440 us
+step     1,516          0             yes              30.512 us
+=======  =============  ============  ===============  ==============
+
+Row retrain is missed at slow (31.272 us against 5 us), and the retraining with no drift took
+4.048 us. No case ended untrained or with errors or bits out of position after retraining. The
+other model rows came out exactly as before the change (wakeup_long 42.584 us, wakeup_short
+44.92 us, write width 0.6449 UI and height 353.79 mV). The ends cost 94 CPU s of ngspice and
+5.1 s of the link model at slow (path 9 to 14 s, receiver 10 to 12 s and slicer about 7 s an
+end), 1.65 CPU minutes, against 209 s of ngspice for the first version with held selects and
+the path at codes 0 and 63. The whole model run took 578 CPU s of ngspice. An earlier run of the
+same ends at fast, which stopped at the table step, spent 121 CPU s of ngspice on them.
+
 Comparator, oneshot and vref_half at the crossed corners
 --------------------------------------------------------
 
