@@ -534,7 +534,7 @@ mended at tt and slow. U4 to U7 stand in signoff/pending with their figures and 
        corner's table scaled to it), the receiver and the slicer (selects cut
        to the selected group) run at an end, and an end at the corner's own
        condition takes the corner's runs, for about 1.7 CPU minutes a
-       corner. Row retrain takes the slowest case and is missed: 31.3 us at
+       corner. Row retrain takes the slowest case and is missed: 10.8 us at tt and 31.3 us at
        slow (the hot end and the supply step go through a full centring),
        model on schematic block runs; every case ends trained with no read
        error. The drift bench stays outside CI as ``model.sh drift``.

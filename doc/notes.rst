@@ -2979,17 +2979,25 @@ The drift bench (``signoff sim ... drift``, ``model.sh drift``, outside CI) runs
 with the corner's own codes, pulse runs, held selects and full slicer search, and no write runs.
 It was not run after the change.
 
-Figures from ``signoff sim signoff/sucal.toml model --corner slow`` at 4afa06b (model on
-schematic block runs, seed 1, DRAM delay 4.8 ns). Errors count the 16 bursts of a read check
-(16,384 bits) in position:
+Figures from ``signoff sim signoff/sucal.toml model --corner C`` at 4afa06b, one corner at a
+time (model on schematic block runs, seed 1, DRAM delay 4.8 ns). Errors count the 16 bursts of
+a read check (16,384 bits) in position:
 
-=======  =============  ============  ===============  ==============
-Case     Errors before  Errors after  Full centring    Retraining
-=======  =============  ============  ===============  ==============
-hot      482            0             yes              31.272 us
-cold     0              0             no               7.440 us
-step     1,516          0             yes              30.512 us
-=======  =============  ============  ===============  ==============
+=======  =======  =============  ============  ===============  ==============
+Corner   Case     Errors before  Errors after  Full centring    Retraining
+=======  =======  =============  ============  ===============  ==============
+tt       hot      0              0             no               8.848 us
+tt       cold     0              0             no               8.272 us
+tt       step     822            0             no               10.832 us
+slow     hot      482            0             yes              31.272 us
+slow     cold     0              0             no               7.440 us
+slow     step     1,516          0             yes              30.512 us
+=======  =======  =============  ============  ===============  ==============
+
+At tt row retrain is missed at 10.832 us, with 4.048 us without drift, and the ends cost 104
+CPU s of ngspice and 4.9 s of the link model (709 s of ngspice for the whole run). The other tt
+rows were as before (wakeup_long 41.952 us, wakeup_short 41.744 us, write width 0.63902 UI and
+height 343.83 mV).
 
 Row retrain is missed at slow (31.272 us against 5 us), and the retraining with no drift took
 4.048 us. No case ended untrained or with errors or bits out of position after retraining. The
