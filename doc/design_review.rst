@@ -533,9 +533,10 @@ mended at tt and slow. U4 to U7 stand in signoff/pending with their figures and 
        and retrained at 27 C, 1.14 V. Only the DQS path (code 63, with the
        corner's table scaled to it), the receiver and the slicer (selects cut
        to the selected group) run at an end, and an end at the corner's own
-       condition takes the corner's runs, for about 1.7 CPU minutes a
-       corner. Row retrain takes the slowest case and is missed: 10.8 us at tt and 31.3 us at
-       slow (the hot end and the supply step go through a full centring),
+       condition takes the corner's runs, for 1.65 to 1.82 CPU minutes a
+       corner. Row retrain takes the slowest case and is missed: 10.8 us at tt, 31.3 us at slow
+       and 30.7 us at fast (there the hot end and the supply step go through
+       a full centring),
        model on schematic block runs; every case ends trained with no read
        error. The drift bench stays outside CI as ``model.sh drift``.
      - model bench at every corner (rows retrain and retrain_drift_cases);

@@ -2992,12 +2992,19 @@ tt       step     822            0             no               10.832 us
 slow     hot      482            0             yes              31.272 us
 slow     cold     0              0             no               7.440 us
 slow     step     1,516          0             yes              30.512 us
+fast     hot      1,071          0             yes              30.704 us
+fast     cold     0              0             no               7.328 us
+fast     step     994            0             yes              28.552 us
 =======  =======  =============  ============  ===============  ==============
 
 At tt row retrain is missed at 10.832 us, with 4.048 us without drift, and the ends cost 104
 CPU s of ngspice and 4.9 s of the link model (709 s of ngspice for the whole run). The other tt
 rows were as before (wakeup_long 41.952 us, wakeup_short 41.744 us, write width 0.63902 UI and
-height 343.83 mV).
+height 343.83 mV). At fast row retrain is missed at 30.704 us, with 4.32 us without drift, and
+the ends cost 103 CPU s of ngspice and 4.5 s of the link model (726 s of ngspice for the whole
+run). The other fast rows were as before (wakeup_long 42.32 us, wakeup_short 37.224 us, write
+width 0.561206 UI and height 301.451 mV). Over the three corners the ends cost 94 to 104 CPU s
+of ngspice and 4.5 to 5.1 s of the link model, 1.65 to 1.82 CPU minutes a corner.
 
 Row retrain is missed at slow (31.272 us against 5 us), and the retraining with no drift took
 4.048 us. No case ended untrained or with errors or bits out of position after retraining. The
@@ -3005,9 +3012,7 @@ other model rows came out exactly as before the change (wakeup_long 42.584 us, w
 44.92 us, write width 0.6449 UI and height 353.79 mV). The ends cost 94 CPU s of ngspice and
 5.1 s of the link model at slow (path 9 to 14 s, receiver 10 to 12 s and slicer about 7 s an
 end), 1.65 CPU minutes, against 209 s of ngspice for the first version with held selects and
-the path at codes 0 and 63. The whole model run took 578 CPU s of ngspice. An earlier run of the
-same ends at fast, which stopped at the table step, spent 121 CPU s of ngspice on them.
-
+the path at codes 0 and 63. The whole model run took 578 CPU s of ngspice. 
 Comparator, oneshot and vref_half at the crossed corners
 --------------------------------------------------------
 
