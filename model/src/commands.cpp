@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <map>
 #include <ostream>
 #include <sstream>
@@ -328,13 +329,69 @@ void read(const Options& options, std::ostream& output)
     output << figures.str();
 }
 
+// DQS PATH AT A DRIFT END
+// The model bench runs the delay line at a drift end at code 63 alone. Each edge of the end's
+// table is the corner's, scaled by the ratio of the two runs at code 63:
+//   d_end(c) = d_corner(c) * d_end(63) / d_corner(63)
+// The narrowest pulse that the line passes scales with the path's two edges at code 63:
+//   w_end(c) = w_corner(c) * (rise_end(63) + fall_end(63)) / (rise_corner(63) + fall_corner(63))
+
+void drift_path(const Options& options, std::ostream& output)
+{
+    std::string corner_folder = options.text("inputs");
+    InputFile end = InputFile::read(options.text("end"), "dqs_path_end");
+    end.allow_only({"vdd_v", "temp_c", "code", "rise_s", "fall_s"}, {});
+    Corner condition = file_corner(end);
+    constexpr int last = delay_codes - 1;
+    if (end.integer("code") != last)
+        throw ModelError(end.origin() + ": the end's run must be at code " + std::to_string(last));
+    double end_rise = end.number("rise_s");
+    double end_fall = end.number("fall_s");
+    if (!(end_rise > 0) || !(end_fall > 0))
+        throw ModelError(end.origin() + ": delay at code " + std::to_string(last) + " is not positive");
+
+    DqsPath corner(InputFile::read(corner_folder + "/dqs_path.txt", "dqs_path"));
+    DqsPulse corner_pulse(InputFile::read(corner_folder + "/dqs_pulse.txt", "dqs_pulse"));
+    double rise_ratio = end_rise / corner.rise_s[last];
+    double fall_ratio = end_fall / corner.fall_s[last];
+    double width_ratio = (end_rise + end_fall) / (corner.rise_s[last] + corner.fall_s[last]);
+
+    std::ostringstream path;
+    std::ostringstream pulse;
+    path << "kind = dqs_path\n" << format_figure("vdd_v", condition.vdd) << '\n'
+         << format_figure("temp_c", condition.temp_c) << "\ntable delay\ncode rise_s fall_s\n";
+    pulse << "kind = dqs_pulse\n" << format_figure("vdd_v", condition.vdd) << '\n'
+          << format_figure("temp_c", condition.temp_c) << "\ntable min_width\ncode rx_width_s\n";
+    for (int code = 0; code < delay_codes; ++code) {
+        std::size_t at = static_cast<std::size_t>(code);
+        path << code << ' ' << format_number(corner.rise_s[at] * rise_ratio) << ' '
+             << format_number(corner.fall_s[at] * fall_ratio) << '\n';
+        pulse << code << ' ' << format_number(corner_pulse.min_width_s[at] * width_ratio) << '\n';
+    }
+    auto save = [](const std::string& file_path, const std::ostringstream& text) {
+        std::ofstream file(file_path);
+        if (!(file << text.str())) throw ModelError("cannot write " + file_path);
+    };
+    save(options.text("out") + "/dqs_path.txt", path);
+    save(options.text("out") + "/dqs_pulse.txt", pulse);
+
+    output << format_figure("vdd_v", condition.vdd) << '\n'
+           << format_figure("temp_c", condition.temp_c) << '\n'
+           << format_figure("rise_ratio", rise_ratio) << '\n'
+           << format_figure("fall_ratio", fall_ratio) << '\n'
+           << format_figure("width_ratio", width_ratio) << '\n'
+           << format_figure("rise_shift_code63_ps", (end_rise - corner.rise_s[last]) * 1e12) << '\n'
+           << format_figure("fall_shift_code63_ps", (end_fall - corner.fall_s[last]) * 1e12) << '\n';
+}
+
 }
 
 // DISPATCH
 
 int run_command(const std::vector<std::string>& words, std::ostream& output, std::ostream& messages)
 {
-    const std::string usage = "usage: sucal_model plateau|calibrate|write|read --inputs FOLDER --channel long|short ...";
+    const std::string usage = "usage: sucal_model plateau|calibrate|write|read --inputs FOLDER --channel long|short ...\n"
+        "       sucal_model drift-path --inputs FOLDER --end FILE --out FOLDER";
     try {
         if (words.empty())
             throw UsageError(usage);
@@ -346,6 +403,8 @@ int run_command(const std::vector<std::string>& words, std::ostream& output, std
             calibrate(Options(words, common), figures);
         else if (command == "write")
             write(Options(words, with_common({"pullup", "pulldown", "rate", "lead-zeros"})), figures);
+        else if (command == "drift-path")
+            drift_path(Options(words, {"inputs", "end", "out"}), figures);
         else if (command == "read")
             read(Options(words, with_common({"delay", "vref-rise", "vref-fall", "vref-dqs", "dram-delay", "bits", "latency",
                                              "alignment"})),
