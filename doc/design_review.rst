@@ -469,7 +469,8 @@ checked bit by bit and measured for read timing at the pad, cases that no bench 
 project's benches and model (another PRBS7 seed, words of all ones and all zeros, a 45 ohm line,
 open lines between the sweep's points, eight more mismatch seeds, a supply step), and one
 clean-clone CI run timed. U2, U3 and U8 are mended. U1 is measured and
-mended at tt and slow. U4 to U7 stand in signoff/pending with their figures and attempts.
+mended at tt and slow. U4 and U5 are built, and the clean-clone CI run judges them. U5's row
+retrain is missed, and U6 and U7 stand in signoff/pending with their figures and attempts.
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +543,7 @@ mended at tt and slow. U4 to U7 stand in signoff/pending with their figures and 
        model on schematic block runs; every case ends trained with no read
        error. The drift bench stays outside CI as ``model.sh drift``.
      - model bench at every corner (rows retrain and retrain_drift_cases);
-       retrain_drift in the pending list
+       retrain in the pending list
    * - U6
      - Open lines between the sweep's points calibrated with good status up
        to two codes low.
