@@ -3074,7 +3074,8 @@ other model rows came out exactly as before the change (wakeup_long 42.584 us, w
 44.92 us, write width 0.6449 UI and height 353.79 mV). The ends cost 94 CPU s of ngspice and
 5.1 s of the link model at slow (path 9 to 14 s, receiver 10 to 12 s and slicer about 7 s an
 end), 1.65 CPU minutes, against 209 s of ngspice for the first version with held selects and
-the path at codes 0 and 63. The whole model run took 578 CPU s of ngspice. 
+the path at codes 0 and 63. The whole model run took 578 CPU s of ngspice.
+
 Comparator, oneshot and vref_half at the crossed corners
 --------------------------------------------------------
 
