@@ -4274,6 +4274,15 @@ comparator                    2.1          1.8
 - A later machine with two cores would take about 84 minutes of wall time at this CPU total,
   inside CI's 120, before the layout's extracted views and the flow are added.
 
+- The clean-clone CI run of 3b603ac (the held DQS gate and the drift cases merged) judged
+  43 of 59 spec items passed. It failed on two pending rows that no longer failed: the
+  long channel's slicer clocks after the burst (0 at tt, slow and fast) and the stretch row
+  retrain, which gates nothing. Both rows were mended in the pending list after the run,
+  and no CI has run on that commit. The short channel still gives one clock after the
+  burst at tt (0 at slow and fast), read_centre_long is met at slow at 28.3 ps, and
+  read_margin_long drops to 0.214 UI at fast (schematic, lane benches of that run).
+  The run took about 56 minutes of wall time, with one lane run beside it outside CI.
+
 Lane decks without source breakpoints
 -------------------------------------
 
