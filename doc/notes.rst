@@ -4281,7 +4281,12 @@ comparator                    2.1          1.8
   and no CI has run on that commit. The short channel still gives one clock after the
   burst at tt (0 at slow and fast), read_centre_long is met at slow at 28.3 ps, and
   read_margin_long drops to 0.214 UI at fast (schematic, lane benches of that run).
-  The run took about 56 minutes of wall time, with one lane run beside it outside CI.
+  The run caught three of three faults, and ``make test`` passed. It took 61 minutes and
+  431 CPU minutes (404.7 of ngspice) while other runs loaded the machine to a load average
+  of 17 to 21 on 8 cores. Unchanged decks then cost about 2.5 times their CPU of the run
+  of 34d211d (dqs_delay 5.0 against 1.8 CPU minutes a corner), so the figure is not a
+  measure of the change. A run on an idle machine is needed before the 200 CPU minutes
+  can be claimed again.
 
 Lane decks without source breakpoints
 -------------------------------------
